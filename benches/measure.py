@@ -1,0 +1,246 @@
+"""Measurements of the loop and the oscillator, from waveforms and edge lists that the benches write.
+
+Product code: numpy only. Each function is one equation, named as a PLL text names it. Every input
+is checked first; a missing, empty, NaN, unsorted or mismatched input raises MeasureError, never
+reads as a zero. Times in s, frequencies in Hz, voltages in V, currents in A.
+
+Its tests: python3 -m pytest -q tests/test_measure.py
+"""
+import numpy as np
+
+
+class MeasureError(Exception):
+    """An input that cannot be measured: missing, empty, NaN, unsorted, mismatched or garbled."""
+
+
+# ----------------------------------------------------------------------------- input checks
+
+def _vector(x, name, min_len=1):
+    """x as a finite 1-D float array of at least min_len values."""
+    if x is None:
+        raise MeasureError(f"{name}: missing")
+    try:
+        a = np.asarray(x, dtype=float)
+    except (TypeError, ValueError) as exc:
+        raise MeasureError(f"{name}: not numbers ({exc})") from exc
+    if a.ndim != 1:
+        raise MeasureError(f"{name}: expected one dimension, got shape {a.shape}")
+    if a.size < min_len:
+        raise MeasureError(f"{name}: {a.size} values, at least {min_len} needed")
+    if not np.all(np.isfinite(a)):
+        raise MeasureError(f"{name}: NaN or infinite value")
+    return a
+
+
+def _increasing(a, name):
+    """a, which must rise strictly (times, edge lists)."""
+    if a.size > 1 and np.any(np.diff(a) <= 0):
+        raise MeasureError(f"{name}: not strictly increasing")
+    return a
+
+
+def _scalar(x, name):
+    """x as a finite float."""
+    if x is None:
+        raise MeasureError(f"{name}: missing")
+    try:
+        v = float(x)
+    except (TypeError, ValueError) as exc:
+        raise MeasureError(f"{name}: not a number ({exc})") from exc
+    if not np.isfinite(v):
+        raise MeasureError(f"{name}: NaN or infinite")
+    return v
+
+
+def _waveform(t, v):
+    """t (strictly rising) and v of the same length, at least two samples."""
+    t = _increasing(_vector(t, "t", 2), "t")
+    v = _vector(v, "v", 2)
+    if t.size != v.size:
+        raise MeasureError(f"t and v differ in length ({t.size} and {v.size})")
+    return t, v
+
+
+def _count(x, name):
+    """x as a non-negative integer (a float that is not whole is garbled)."""
+    v = _scalar(x, name)
+    if v < 0 or v != round(v):
+        raise MeasureError(f"{name}: {x!r} is not a whole count")
+    return int(round(v))
+
+
+# ----------------------------------------------------------------------------- waveforms
+
+def edges(t, v, level, rising=True):
+    """Crossing times of level, linearly interpolated between the samples that bracket them."""
+    t, v = _waveform(t, v)
+    level = _scalar(level, "level")
+    a, b = v[:-1], v[1:]
+    # rising: v_k < level <= v_k+1; falling: v_k > level >= v_k+1
+    k = np.nonzero((a < level) & (b >= level) if rising else (a > level) & (b <= level))[0]
+    # t_x = t_k + (level - v_k) (t_k+1 - t_k) / (v_k+1 - v_k)
+    return t[k] + (level - v[k]) * (t[k + 1] - t[k]) / (v[k + 1] - v[k])
+
+
+def frequency(t, v, level=0.0, skip=0.5):
+    """Oscillation frequency from the rising crossings after the first `skip` share of the span."""
+    t, v = _waveform(t, v)
+    skip = _scalar(skip, "skip")
+    if not 0.0 <= skip < 1.0:
+        raise MeasureError(f"skip: {skip} is outside 0 <= skip < 1")
+    e = edges(t, v, level, rising=True)
+    e = e[e >= t[0] + skip * (t[-1] - t[0])]
+    if e.size < 5:
+        raise MeasureError(f"frequency: {e.size} rising crossings of {level} after the skip, at least 5 needed")
+    # f = (n - 1) / (t_n - t_1): mean period over whole cycles
+    return float((e.size - 1) / (e[-1] - e[0]))
+
+
+# ----------------------------------------------------------------------------- oscillator bands
+
+def band_overlap(f_lo, f_hi):
+    """Worst and per-pair overlap of adjacent bands, as a share of their spacing (%)."""
+    lo, hi = _vector(f_lo, "f_lo", 2), _vector(f_hi, "f_hi", 2)
+    if lo.size != hi.size:
+        raise MeasureError(f"f_lo and f_hi differ in length ({lo.size} and {hi.size})")
+    if np.any(hi < lo):
+        raise MeasureError("a band's highest frequency lies below its lowest")
+    centre = 0.5 * (lo + hi)
+    spacing = np.diff(centre)
+    # overlap_b = 100 (f_hi[b] - f_lo[b+1]) / (centre[b+1] - centre[b]); -100 where the spacing is <= 0
+    safe = np.where(spacing > 0, spacing, 1.0)
+    pair = np.where(spacing > 0, 100.0 * (hi[:-1] - lo[1:]) / safe, -100.0)
+    return float(pair.min()), pair
+
+
+# ----------------------------------------------------------------------------- loop
+
+def phase_errors(ref_edges, fb_edges, period):
+    """Phase error of each reference edge: t_fb - t_ref of the nearest feedback edge (positive: feedback late)."""
+    ref = _increasing(_vector(ref_edges, "ref_edges"), "ref_edges")
+    fb = _increasing(_vector(fb_edges, "fb_edges"), "fb_edges")
+    period = _scalar(period, "period")
+    if period <= 0:
+        raise MeasureError(f"period: {period} is not positive")
+    j = np.searchsorted(fb, ref)                     # fb[j-1] < ref <= fb[j]
+    before = fb[np.clip(j - 1, 0, fb.size - 1)] - ref
+    after = fb[np.clip(j, 0, fb.size - 1)] - ref
+    # the nearer of the two neighbours; a tie goes to the earlier edge
+    err = np.where(np.abs(before) <= np.abs(after), before, after)
+    lost = np.nonzero(np.abs(err) > 0.5 * period)[0]
+    if lost.size:
+        raise MeasureError(f"phase_errors: no feedback edge within +-period/2 of reference edge {lost[0]} "
+                           f"(t = {ref[lost[0]]:.6g} s); {lost.size} such edges")
+    # e_k = t_fb - t_ref,k
+    return err
+
+
+def lock_err(errors, last=16):
+    """Static phase error at lock: |mean| of the last `last` phase errors."""
+    e = _vector(errors, "errors")
+    last = _count(last, "last")
+    if last < 1 or e.size < last:
+        raise MeasureError(f"lock_err: {e.size} errors, the last {last} are needed")
+    # |mean(e_{n-last+1} .. e_n)|
+    return float(abs(np.mean(e[-last:])))
+
+
+def count_err(osc_edges, div_edges, n_cmd, n_ref=None, n_fb=None):
+    """Wrong divisions: oscillator edges in (t_k, t_k+1] against the commanded N_k, plus |n_fb - n_ref|."""
+    osc = _increasing(_vector(osc_edges, "osc_edges"), "osc_edges")
+    div = _increasing(_vector(div_edges, "div_edges", 2), "div_edges")
+    n = [_count(x, f"n_cmd[{k}]") for k, x in enumerate(_vector(n_cmd, "n_cmd"))]
+    if len(n) < div.size - 1:
+        raise MeasureError(f"count_err: {div.size - 1} divisions but {len(n)} commanded N")
+    if osc[0] > div[0] or osc[-1] < div[-1]:
+        raise MeasureError("count_err: the oscillator's edges do not span the divider's edges")
+    if (n_ref is None) != (n_fb is None):
+        raise MeasureError("count_err: n_ref and n_fb come together or not at all")
+    # N_k = #{osc edges in (t_k, t_k+1]}
+    counted = np.searchsorted(osc, div[1:], side="right") - np.searchsorted(osc, div[:-1], side="right")
+    # count_err = sum_k [N_k != N_cmd,k] + |n_fb - n_ref|
+    wrong = int(np.sum(counted != np.asarray(n[:div.size - 1])))
+    if n_ref is not None:
+        wrong += abs(_count(n_fb, "n_fb") - _count(n_ref, "n_ref"))
+    return wrong
+
+
+def correction_ok(start_err_s, dvtune_v, kvco_hz_per_v):
+    """1 when the pump's first correction moves the frequency the way that removes the start error."""
+    err = _scalar(start_err_s, "start_err_s")
+    dv = _scalar(dvtune_v, "dvtune_v")
+    kvco = _scalar(kvco_hz_per_v, "kvco_hz_per_v")
+    if 0.0 in (err, dv, kvco):
+        raise MeasureError(f"correction_ok: a zero input (start_err {err}, dvtune {dv}, kvco {kvco})")
+    # ok = [sign(Kvco dVtune) = sign(e_start)]: feedback late (e > 0) needs a higher frequency
+    return int(np.sign(kvco * dv) == np.sign(err))
+
+
+def mean_power(t, i_supply, vdd, t0, t1):
+    """Mean supply power over [t0, t1]: (1 / (t1 - t0)) * integral of vdd * i dt (trapezoid).
+    i_supply is the current drawn from the supply (ngspice's -i(vdd))."""
+    t, i = _waveform(t, i_supply)
+    vdd = _scalar(vdd, "vdd")
+    t0, t1 = _scalar(t0, "t0"), _scalar(t1, "t1")
+    if not t[0] <= t0 < t1 <= t[-1]:
+        raise MeasureError(f"mean_power: window [{t0}, {t1}] is empty or outside [{t[0]}, {t[-1]}]")
+    inside = (t > t0) & (t < t1)
+    tw = np.concatenate(([t0], t[inside], [t1]))
+    iw = np.concatenate(([np.interp(t0, t, i)], i[inside], [np.interp(t1, t, i)]))
+    # P = vdd * sum((i_k + i_k+1) / 2 * (t_k+1 - t_k)) / (t1 - t0)
+    return float(vdd * np.sum(0.5 * (iw[1:] + iw[:-1]) * np.diff(tw)) / (t1 - t0))
+
+
+# ----------------------------------------------------------------------------- files
+
+def read_wrdata(path, names):
+    """An ngspice wrdata file as {"t": time, name: values, ...}, the names in the file's column order.
+
+    Reads both layouts: a time column before each vector (the default) or one shared time column
+    (wr_singlescale); one header line of vector names (wr_vecnames) is skipped. Real vectors only."""
+    if path is None:
+        raise MeasureError("read_wrdata: missing path")
+    names = list(names or [])
+    if not names or len(set(names)) != len(names) or "t" in names:
+        raise MeasureError(f"read_wrdata: names must be distinct, non-empty and not 't': {names!r}")
+    try:
+        with open(path) as f:
+            lines = [ln.split() for ln in f if ln.strip()]
+    except OSError as exc:
+        raise MeasureError(f"{path}: unreadable ({exc})") from exc
+    if lines and not any(_numeric(word) for word in lines[0]):
+        lines = lines[1:]                             # the wr_vecnames header: names only
+    if len(lines) < 2:
+        raise MeasureError(f"{path}: {len(lines)} data rows, at least 2 needed")
+    width = len(lines[0])
+    try:
+        if any(len(row) != width for row in lines):
+            raise ValueError("rows differ in length")
+        raw = np.array([[float(x) for x in row] for row in lines])
+    except ValueError as exc:
+        raise MeasureError(f"{path}: garbled ({exc})") from exc
+    if not np.all(np.isfinite(raw)):
+        raise MeasureError(f"{path}: NaN or infinite value")
+    n = len(names)
+    if width == 2 * n:
+        scales = raw[:, 0::2]
+        if np.any(scales != scales[:, :1]):
+            raise MeasureError(f"{path}: the time columns disagree")
+        values = raw[:, 1::2]
+    elif width == n + 1:
+        values = raw[:, 1:]
+    else:
+        raise MeasureError(f"{path}: {width} columns do not hold {n} real vectors")
+    t = _increasing(raw[:, 0], f"{path}: time")
+    out = {"t": t}
+    out.update({name: values[:, k].copy() for k, name in enumerate(names)})
+    return out
+
+
+def _numeric(word):
+    """True when word reads as a number."""
+    try:
+        float(word)
+    except ValueError:
+        return False
+    return True

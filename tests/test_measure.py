@@ -1,0 +1,451 @@
+"""Tests of the measurement library (benches/measure.py): known answers tight enough to catch a factor
+of 2, a swapped edge or a swapped sign; both orders wherever a worst is picked; and missing or
+garbled inputs, which must raise."""
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "benches"))
+from measure import (MeasureError, band_overlap, correction_ok, count_err, edges, frequency,  # noqa: E402
+                     lock_err, mean_power, phase_errors, read_wrdata)
+
+CASES = Path(__file__).resolve().parent / "cases"
+F_OSC = 2.45e9
+T_REF = 10e-9          # 100 MHz reference
+
+
+def sine(f, cycles, per_cycle=100, jitter=0.0, seed=1):
+    """A sine of f Hz, phase 0 at t = 0, sampled per_cycle times a cycle; jitter moves each sample
+    by up to that share of a step (seeded), as a simulator's uneven steps do."""
+    n = int(cycles * per_cycle) + 1
+    t = np.arange(n) / (f * per_cycle)
+    if jitter:
+        rng = np.random.default_rng(seed)
+        t[1:-1] += rng.uniform(-jitter, jitter, n - 2) / (f * per_cycle)
+    return t, np.sin(2 * np.pi * f * t)
+
+
+# ----------------------------------------------------------------------------- edges
+
+def test_edges_rising_of_a_sine_sit_on_whole_periods():
+    t, v = sine(F_OSC, 20)
+    e = edges(t, v, 0.0, rising=True)
+    k = np.arange(1, e.size + 1)           # t = 0 is the first sample, not a crossing from below
+    assert e.size == 19
+    assert np.max(np.abs(e - k / F_OSC)) < 1e-15
+
+
+def test_edges_falling_sit_half_a_period_later():
+    t, v = sine(F_OSC, 20)
+    e = edges(t, v, 0.0, rising=False)
+    assert e.size == 20
+    assert np.max(np.abs(e - (np.arange(e.size) + 0.5) / F_OSC)) < 1e-15
+
+
+def test_edges_interpolate_a_ramp_exactly_at_the_level():
+    t = np.array([0.0, 1e-9, 2e-9, 3e-9])
+    v = np.array([0.0, 0.4, 1.2, 1.8])
+    assert edges(t, v, 0.9)[0] == pytest.approx(1e-9 + 0.5 / 0.8 * 1e-9, rel=1e-12)
+    assert edges(t, v, 0.9, rising=False).size == 0
+    assert edges(t, v[::-1], 0.9, rising=False)[0] == pytest.approx(2e-9 - 0.5 / 0.8 * 1e-9, rel=1e-12)
+
+
+@pytest.mark.parametrize("t, v", [
+    (None, [0, 1]),
+    ([], []),
+    ([0.0, 1.0, 2.0], [0.0, np.nan, 1.0]),
+    ([0.0, 2.0, 1.0], [0.0, 1.0, 0.0]),          # time not increasing
+    ([0.0, 1.0, 1.0], [0.0, 1.0, 0.0]),          # a repeated time
+    ([0.0, 1.0, 2.0], [0.0, 1.0]),               # lengths differ
+    ([[0.0, 1.0]], [[0.0, 1.0]]),                # two dimensions
+    (["a", "b"], [0, 1]),
+])
+def test_edges_refuses_garbled_waveforms(t, v):
+    with pytest.raises(MeasureError):
+        edges(t, v, 0.5)
+
+
+def test_edges_refuses_a_nan_level():
+    with pytest.raises(MeasureError):
+        edges([0.0, 1.0], [0.0, 1.0], float("nan"))
+
+
+# ----------------------------------------------------------------------------- frequency
+
+def test_frequency_of_a_2g45_sine_on_uneven_steps():
+    t, v = sine(F_OSC, 200, per_cycle=50, jitter=0.3)
+    assert frequency(t, v) == pytest.approx(F_OSC, rel=1e-6)
+
+
+def test_frequency_of_a_square_wave_at_its_mid_level():
+    # a 1.25 GHz rail-to-rail clock with 20 ps edges, read at vdd/2
+    f, tr = 1.25e9, 20e-12
+    t = np.arange(0, 100e-9, 1e-12)
+    phase = (t * f) % 1.0
+    v = np.clip((np.minimum(phase, 1 - phase) * 2 - 0.5) / (tr * f * 2) + 0.5, 0, 1) * 1.8
+    assert frequency(t, v, level=0.9) == pytest.approx(f, rel=1e-6)
+
+
+def test_frequency_skips_the_first_share():
+    # 2.0 GHz for the first half, then 2.5 GHz, phase continuous: skip=0.5 reads the second part only
+    t = np.linspace(0, 40e-9, 400001)
+    f1, f2, ts = 2.0e9, 2.5e9, 20e-9
+    phase = np.where(t < ts, f1 * t, f1 * ts + f2 * (t - ts))
+    v = np.sin(2 * np.pi * phase)
+    assert frequency(t, v, skip=0.5) == pytest.approx(f2, rel=1e-6)
+    assert frequency(t, v, skip=0.0) == pytest.approx((f1 + f2) / 2, rel=0.02)
+
+
+def test_frequency_needs_five_crossings():
+    t, v = sine(1e9, 3.5)                  # three rising crossings after t = 0
+    with pytest.raises(MeasureError):
+        frequency(t, v, skip=0.0)
+    with pytest.raises(MeasureError):
+        frequency(np.linspace(0, 1e-9, 100), np.full(100, 0.3))   # a dead oscillator
+
+
+@pytest.mark.parametrize("skip", [-0.1, 1.0, float("nan"), None])
+def test_frequency_refuses_a_bad_skip(skip):
+    t, v = sine(F_OSC, 20)
+    with pytest.raises(MeasureError):
+        frequency(t, v, skip=skip)
+
+
+# ----------------------------------------------------------------------------- band_overlap
+
+def test_band_overlap_known_pairs_worst_last():
+    # centres 1.8, 2.6, 3.5 GHz: pair 0 = 100 (2.6 - 2.0) / 0.8 = 75 %, pair 1 = 100 (3.2 - 3.0) / 0.9 = 22.2 %
+    worst, pair = band_overlap([1.0e9, 2.0e9, 3.0e9], [2.6e9, 3.2e9, 4.0e9])
+    assert pair == pytest.approx([75.0, 200 / 9], rel=1e-12)
+    assert worst == pytest.approx(200 / 9, rel=1e-12)
+
+
+def test_band_overlap_known_pairs_worst_first():
+    # the same bands mirrored: the 22.2 % pair now comes first
+    lo = [1.0e9, 1.8e9, 2.4e9]
+    hi = [2.0e9, 3.0e9, 4.0e9]
+    # centres 1.5, 2.4, 3.2: pair 0 = 100 (2.0 - 1.8) / 0.9 = 22.2 %, pair 1 = 100 (3.0 - 2.4) / 0.8 = 75 %
+    worst, pair = band_overlap(lo, hi)
+    assert pair == pytest.approx([200 / 9, 75.0], rel=1e-12)
+    assert worst == pytest.approx(200 / 9, rel=1e-12)
+
+
+def test_band_overlap_gap_reads_negative():
+    worst, pair = band_overlap([1.0e9, 2.2e9], [2.0e9, 3.2e9])   # a 0.2 GHz hole, spacing 1.2 GHz
+    assert worst == pytest.approx(-100 * 0.2 / 1.2, rel=1e-12)
+
+
+@pytest.mark.parametrize("lo, hi", [
+    ([2.0e9, 1.0e9, 3.0e9], [3.0e9, 2.0e9, 4.0e9]),   # band 1 below band 0
+    ([1.0e9, 3.0e9, 2.0e9], [2.0e9, 4.0e9, 3.0e9]),   # band 2 below band 1
+])
+def test_band_overlap_band_not_rising_reads_minus_100_in_both_places(lo, hi):
+    worst, pair = band_overlap(lo, hi)
+    assert worst == -100.0
+    assert np.sum(pair == -100.0) == 1
+
+
+def test_band_overlap_equal_centres_read_minus_100():
+    worst, _ = band_overlap([1.0e9, 1.0e9], [2.0e9, 2.0e9])
+    assert worst == -100.0
+
+
+@pytest.mark.parametrize("lo, hi", [
+    ([1.0e9], [2.0e9]),                       # one band: no pair
+    ([1.0e9, 2.0e9], [2.0e9]),                # lengths differ
+    ([1.0e9, 2.0e9], [2.5e9, np.nan]),
+    ([1.0e9, 2.0e9], [0.5e9, 3.0e9]),         # highest below lowest
+    (None, [1.0e9, 2.0e9]),
+    ([], []),
+])
+def test_band_overlap_refuses_garbled_bands(lo, hi):
+    with pytest.raises(MeasureError):
+        band_overlap(lo, hi)
+
+
+# ----------------------------------------------------------------------------- phase_errors, lock_err
+
+REF = np.arange(40) * T_REF + 5e-9
+
+
+def test_phase_errors_late_feedback_reads_positive():
+    assert phase_errors(REF, REF + 400e-12, T_REF) == pytest.approx(np.full(40, 400e-12), abs=1e-18)
+
+
+def test_phase_errors_early_feedback_reads_negative():
+    assert phase_errors(REF, REF - 400e-12, T_REF) == pytest.approx(np.full(40, -400e-12), abs=1e-18)
+
+
+def test_phase_errors_each_edge_its_own_and_the_nearest():
+    err = np.linspace(-4e-9, 4.5e-9, 40)     # up to 0.45 period either way
+    fb = np.sort(REF + err)
+    assert phase_errors(REF, fb, T_REF) == pytest.approx(err, abs=1e-18)
+    # a stray feedback edge far from every reference edge is ignored
+    stray = np.sort(np.append(fb, REF[10] + 5.0e-9 + 0.2e-9))
+    assert phase_errors(REF, stray, T_REF)[10] == pytest.approx(err[10], abs=1e-18)
+
+
+def test_phase_errors_lost_edge_raises():
+    fb = np.delete(REF + 400e-12, 17)
+    with pytest.raises(MeasureError):
+        phase_errors(REF, fb, T_REF)
+
+
+@pytest.mark.parametrize("ref, fb, period", [
+    (REF, REF, 0.0),
+    (REF, REF, -T_REF),
+    (REF, REF, float("nan")),
+    (REF[::-1], REF, T_REF),
+    (REF, np.append(REF[1:], REF[0]), T_REF),
+    ([], REF, T_REF),
+    (REF, [], T_REF),
+    (REF, None, T_REF),
+    (np.where(np.arange(40) == 3, np.nan, REF), REF, T_REF),
+])
+def test_phase_errors_refuses_garbled_edges(ref, fb, period):
+    with pytest.raises(MeasureError):
+        phase_errors(ref, fb, period)
+
+
+def test_lock_err_uses_the_last_errors_and_their_magnitude():
+    errors = np.concatenate([np.full(30, 400e-12), np.full(16, -20e-12)])
+    assert lock_err(errors) == pytest.approx(20e-12, rel=1e-12)
+    # one more error reaches back to the start: (400 - 16 * 20) / 17 ps
+    assert lock_err(errors, last=17) == pytest.approx(80e-12 / 17, rel=1e-12)
+
+
+def test_lock_err_mean_not_mean_of_magnitudes():
+    # +-50 ps dithering around zero is a locked loop: the mean is 0, not 50 ps
+    assert lock_err(np.tile([50e-12, -50e-12], 8)) == pytest.approx(0.0, abs=1e-24)
+
+
+@pytest.mark.parametrize("errors, last", [
+    (np.zeros(15), 16),
+    ([], 16),
+    (None, 16),
+    (np.zeros(20), 0),
+    (np.zeros(20), 2.5),
+    (np.append(np.zeros(19), np.nan), 16),
+])
+def test_lock_err_refuses_short_or_garbled(errors, last):
+    with pytest.raises(MeasureError):
+        lock_err(errors, last=last)
+
+
+# ----------------------------------------------------------------------------- count_err (R10)
+
+T_OSC = 1 / 2.45e9
+DELAY = 30e-12          # the divider's output follows the oscillator edge that ends a division
+
+
+def divided(n_seq, extra=0):
+    """Oscillator rising edges and divider edges for divisions of n_seq[k] cycles (+ extra)."""
+    total = int(sum(n_seq)) + extra * len(n_seq) + 10
+    osc = np.arange(total) * T_OSC + 1e-9
+    idx = np.concatenate([[2], 2 + np.cumsum(np.asarray(n_seq) + extra)])
+    return osc, osc[idx] + DELAY
+
+
+def test_count_err_correct_division_reads_zero():
+    n = [24, 25, 24, 25, 25, 24, 24, 25, 24, 25]
+    osc, div = divided(n)
+    assert count_err(osc, div, n) == 0
+
+
+def test_count_err_one_n_plus_1_division_reads_one():
+    n = [24, 25, 24, 25, 25, 24, 24, 25, 24, 25]
+    wrong = list(n)
+    wrong[6] += 1                           # the divider counts 25 where 24 was commanded, once
+    osc, div = divided(wrong)
+    assert count_err(osc, div, n) >= 1
+    assert count_err(osc, div, n) == 1
+
+
+def test_count_err_n_plus_1_every_time_reads_every_division():
+    n = [24, 25, 24, 25, 25, 24, 24, 25, 24, 25]
+    osc, div = divided(n, extra=1)
+    assert count_err(osc, div, n) == len(n)
+
+
+def test_count_err_sequence_order_matters():
+    # the right counts in the wrong order are wrong divisions
+    n = [24, 25] * 5
+    osc, div = divided(n)
+    assert count_err(osc, div, [25, 24] * 5) == 10
+
+
+def test_count_err_edges_on_the_same_instant():
+    # div edges exactly on oscillator edges: each division is (t_k, t_k+1], so it still counts N
+    n = [24] * 6
+    osc = np.arange(200) * T_OSC
+    div = osc[np.arange(7) * 24 + 3]
+    assert count_err(osc, div, n) == 0
+
+
+def test_count_err_division_is_open_at_its_start_and_closed_at_its_end():
+    # (t_k, t_k+1]: a division from 30 ps after osc edge 3 to exactly osc edge 27 holds edges 4..27 = 24
+    osc = np.arange(100) * T_OSC
+    div = np.array([osc[3] + DELAY, osc[27], osc[51] + DELAY])
+    assert count_err(osc, div, [24, 24]) == 0
+    assert count_err(osc, div, [23, 24]) == 1
+
+
+def test_count_err_adds_lost_feedback_edges():
+    n = [24] * 5
+    osc, div = divided(n)
+    assert count_err(osc, div, n, n_ref=40, n_fb=39) == 1
+    assert count_err(osc, div, n, n_ref=39, n_fb=40) == 1
+    assert count_err(osc, div, n, n_ref=40, n_fb=40) == 0
+
+
+@pytest.mark.parametrize("case", ["short_n", "fractional_n", "one_count", "osc_late", "osc_early_end",
+                                  "div_one", "div_unsorted", "nan_osc", "none_n", "negative_n"])
+def test_count_err_refuses_garbled(case):
+    n = [24] * 5
+    osc, div = divided(n)
+    args = dict(osc_edges=osc, div_edges=div, n_cmd=n)
+    if case == "short_n":
+        args["n_cmd"] = n[:4]
+    elif case == "fractional_n":
+        args["n_cmd"] = [24.5] * 5
+    elif case == "one_count":
+        args["n_ref"] = 40
+    elif case == "osc_late":
+        args["osc_edges"] = osc[osc > div[0] + T_OSC]
+    elif case == "osc_early_end":
+        args["osc_edges"] = osc[osc < div[-1] - T_OSC]
+    elif case == "div_one":
+        args["div_edges"] = div[:1]
+    elif case == "div_unsorted":
+        args["div_edges"] = div[::-1]
+    elif case == "nan_osc":
+        args["osc_edges"] = np.where(np.arange(osc.size) == 5, np.nan, osc)
+    elif case == "none_n":
+        args["n_cmd"] = None
+    elif case == "negative_n":
+        args["n_cmd"] = [-24] * 5
+    with pytest.raises(MeasureError):
+        count_err(**args)
+
+
+# ----------------------------------------------------------------------------- correction_ok
+
+@pytest.mark.parametrize("err, dv, kvco, ok", [
+    (+400e-12, -0.02, -25e6, 1),    # late; vtune falls on a negative-Kvco tank: frequency rises
+    (+400e-12, +0.02, -25e6, 0),    # late; vtune rises: frequency falls, the error grows
+    (-400e-12, +0.02, -25e6, 1),    # early; frequency falls
+    (-400e-12, -0.02, -25e6, 0),
+    (+400e-12, +0.02, +25e6, 1),    # a positive-Kvco oscillator
+    (-400e-12, +0.02, +25e6, 0),
+])
+def test_correction_ok_sign(err, dv, kvco, ok):
+    assert correction_ok(err, dv, kvco) == ok
+
+
+@pytest.mark.parametrize("args", [(0.0, -0.02, -25e6), (400e-12, 0.0, -25e6), (400e-12, -0.02, 0.0),
+                                  (float("nan"), -0.02, -25e6), (400e-12, None, -25e6),
+                                  (400e-12, -0.02, "fast")])
+def test_correction_ok_refuses_zero_or_nan(args):
+    with pytest.raises(MeasureError):
+        correction_ok(*args)
+
+
+# ----------------------------------------------------------------------------- mean_power
+
+def test_mean_power_of_a_steady_current():
+    t = np.linspace(0, 100e-9, 1001)
+    assert mean_power(t, np.full(t.size, 10e-3), 1.8, 20e-9, 80e-9) == pytest.approx(18e-3, rel=1e-12)
+
+
+def test_mean_power_of_a_ramp_over_a_window_off_the_samples():
+    # i = 1 mA + 1 mA/ns * t, window 2.25 .. 7.5 ns: mean i = 1 mA + 4.875 mA = 5.875 mA -> 10.575 mW at 1.8 V
+    t = np.linspace(0, 10e-9, 11)
+    i = 1e-3 + 1e6 * t
+    assert mean_power(t, i, 1.8, 2.25e-9, 7.5e-9) == pytest.approx(1.8 * 5.875e-3, rel=1e-12)
+
+
+def test_mean_power_of_a_pulsed_current_counts_its_duty():
+    # 20 mA for 1 ns of every 4 ns (1 ps edges) over 10 whole periods: 5 mA mean -> 9 mW, not 18 or 36
+    t = np.arange(0, 40e-9 + 1e-13, 1e-12)
+    i = np.where((t % 4e-9) < 1e-9, 20e-3, 0.0)
+    assert mean_power(t, i, 1.8, 0.0, 40e-9) == pytest.approx(9e-3, rel=2e-3)
+
+
+@pytest.mark.parametrize("t0, t1", [(50e-9, 50e-9), (60e-9, 50e-9), (-1e-9, 50e-9), (10e-9, 101e-9),
+                                    (float("nan"), 50e-9)])
+def test_mean_power_refuses_a_bad_window(t0, t1):
+    t = np.linspace(0, 100e-9, 101)
+    with pytest.raises(MeasureError):
+        mean_power(t, np.full(t.size, 1e-3), 1.8, t0, t1)
+
+
+def test_mean_power_refuses_garbled_samples():
+    t = np.linspace(0, 100e-9, 101)
+    with pytest.raises(MeasureError):
+        mean_power(t, np.full(100, 1e-3), 1.8, 0, 50e-9)
+    with pytest.raises(MeasureError):
+        mean_power(t, np.where(t > 3e-8, np.nan, 1e-3), 1.8, 0, 50e-9)
+    with pytest.raises(MeasureError):
+        mean_power(t, np.full(101, 1e-3), None, 0, 50e-9)
+
+
+# ----------------------------------------------------------------------------- read_wrdata
+
+def test_read_wrdata_reads_ngspice_output():
+    # tests/cases/wrdata_rc.txt: ngspice's own wrdata of an RC (1 kohm, 1 pF) step to 1 V at t = 0 with
+    # 1 ps edge, written by tests/cases/wrdata_rc.sp; v(out) = 1 - exp(-t / 1 ns), i(vin) = -(1 - v(out)) / 1 kohm
+    d = read_wrdata(CASES / "wrdata_rc.txt", ["out", "iin"])
+    assert set(d) == {"t", "out", "iin"}
+    t = d["t"]
+    assert t[0] == 0.0 and t[-1] == pytest.approx(5e-9)
+    late = t > 0.1e-9
+    assert d["out"][late] == pytest.approx(1 - np.exp(-t[late] / 1e-9), abs=2e-3)
+    assert d["iin"][late] == pytest.approx(-np.exp(-t[late] / 1e-9) * 1e-3, abs=2e-6)
+
+
+def write(path, text):
+    path.write_text(text)
+    return path
+
+
+def test_read_wrdata_both_layouts_and_a_header(tmp_path):
+    pairs = write(tmp_path / "pairs.txt", "0 1.0 0 -2.0\n1e-9 1.5 1e-9 -2.5\n2e-9 2.0 2e-9 -3.0\n")
+    single = write(tmp_path / "single.txt", "0 1.0 -2.0\n1e-9 1.5 -2.5\n2e-9 2.0 -3.0\n")
+    named = write(tmp_path / "named.txt", "time v(a) time i(b)\n0 1.0 0 -2.0\n1e-9 1.5 1e-9 -2.5\n2e-9 2.0 2e-9 -3.0\n")
+    for path in (pairs, single, named):
+        d = read_wrdata(path, ["a", "b"])
+        assert d["t"] == pytest.approx([0, 1e-9, 2e-9])
+        assert d["a"] == pytest.approx([1.0, 1.5, 2.0])      # not swapped with b
+        assert d["b"] == pytest.approx([-2.0, -2.5, -3.0])
+
+
+@pytest.mark.parametrize("text, names", [
+    ("0 1.0 0 2.0\n", ["a", "b"]),                               # one row: short
+    ("", ["a"]),                                                 # empty
+    ("time v(a)\n", ["a"]),                                      # header only
+    ("0 1.0 0 2.0\n1e-9 1.5 1e-9\n", ["a", "b"]),                # ragged row
+    ("0 1.0 0 2.0\n1e-9 x 1e-9 2.5\n", ["a", "b"]),              # garbled number
+    ("0 1.0 0 2.0\n1e-9 nan 1e-9 2.5\n", ["a", "b"]),            # NaN
+    ("0 1.0 0 2.0\n1e-9 1.5 2e-9 2.5\n", ["a", "b"]),            # time columns disagree
+    ("0 1.0\n0 1.5\n", ["a"]),                                   # time does not rise
+    ("0 1.0 0 2.0 0 3.0\n1e-9 1 1e-9 2 1e-9 3\n", ["a", "b"]),   # more vectors than names
+    ("0 1.0 2.0\n1e-9 1.5 2.5\n", ["a", "b", "c"]),              # fewer
+    ("0 1.0\n1e-9 1.5\n", []),                                   # no names
+    ("0 1.0 2.0\n1e-9 1.5 2.5\n", ["a", "a"]),                   # a name twice
+    ("0 1.0\n1e-9 1.5\n", ["t"]),                                # a name that hides the time
+])
+def test_read_wrdata_refuses_short_or_garbled(tmp_path, text, names):
+    path = write(tmp_path / "bad.txt", text)
+    with pytest.raises(MeasureError):
+        read_wrdata(path, names)
+
+
+def test_read_wrdata_refuses_a_missing_file(tmp_path):
+    with pytest.raises(MeasureError):
+        read_wrdata(tmp_path / "none.txt", ["a"])
+    with pytest.raises(MeasureError):
+        read_wrdata(None, ["a"])

@@ -19,7 +19,7 @@ Each block's header repeats the part of this page that it relies on.
 | `ib_mon` | current **sunk** by bias from the consumer's pin | 20 µA | mon: diode-connected pfet_01v8 at `ib` |
 | `vb_cml` | gate voltage of a diode-connected nfet_01v8 in bias, L = 0.5 µm, 10 µA per µm of W | 100 µA in W = 10 µm | presc, qdiv and vwin: nfet tails of L = 0.5 µm, W scaled to the current (10 µA/µm) |
 
-A consumer's `ib` pin sits near vdd − |Vgs,p| (about 0.9 to 1.1 V); bias keeps its sinking mirrors
+A consumer's `ib` pin sits near vdd − |Vgs,p| (about 0.7 to 1.1 V; 0.78 V at the oscillator at tt); bias keeps its sinking mirrors
 saturated down to 0.5 V. `vb_cml` is a gate net: consumers load it only with gates (and its wire).
 vwin's `ib` port is fed from `vb_cml`.
 
@@ -85,3 +85,8 @@ met1/met2 routing.
   on phase error alone (the frequency-window count over several tries), and band and vctrl are left
   untouched while the phase holds; a slow drift of vtune past a window threshold is not a loss of
   lock. The logic bench carries a drift case.
+
+## Multipliers
+`m=` on an own subcircuit that wraps kit MOSFETs does not scale their current in ngspice 45 (m = 16
+gave the current of m = 1 in the kit-table runs); it does act on a kit device directly and on a
+resistor. Scale with `nf`, W or explicit copies.
