@@ -34,29 +34,29 @@
 .subckt vco vdd vss vtune band4 band3 band2 band1 band0 ib lp ln outp outn
 
 * ---- bias: 100 uA reference mirrored 1:37 into the tail ----
-XMD   ib  ib  vdd vdd sky130_fd_pr__pfet_01v8 W=32 L=0.25 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9       $ diode: 100 uA at 3.1 uA/um, gm/ID = 11 (pfet_01v8 L=0.25 table, Vsg 1.02 V): ib near 0.78 V at tt and >= 0.56 V at ss, cold, 1.71 V; L = 0.25 for flicker and rout
+XMD   ib  ib  vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=0.25 nf=1 m=8 ad=0.58 as=0.725 pd=4.29 ps=5.362       $ diode: 100 uA at 3.1 uA/um, gm/ID = 11 (pfet_01v8 L=0.25 table, Vsg 1.02 V): ib near 0.78 V at tt and >= 0.56 V at ss, cold, 1.71 V; L = 0.25 for flicker and rout
 XRF   ib  vbt vss sky130_fd_pr__res_xhigh_po W=0.35 L=7                                              $ about 45 kohm: with the tail gates (1.8 pF) and XMCF (0.8 pF), a pole near 1.3 MHz on the reference's noise
-XMCF  vdd vbt vdd vdd sky130_fd_pr__pfet_01v8 W=20 L=5 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74         $ 0.8 pF inversion cap (100 um2, Vgs = -1.1 V) filtering the tail gate
-XMT1  vs  vbt vdd vdd sky130_fd_pr__pfet_01v8 W=592 L=0.25 nf=148 ad=85.84 as=87 pd=634.92 ps=643.5 $ tail, half: with XMT2 37 x the diode = 3.7 mA (3.8 mA measured at tt: its Vsd exceeds the diode's); Vsd,sat about 0.2 V
-XMT2  vs  vbt vdd vdd sky130_fd_pr__pfet_01v8 W=592 L=0.25 nf=148 ad=85.84 as=87 pd=634.92 ps=643.5 $ tail, other half (the kit's bins end at W = 1000 um a device)
+XMCF  vdd vbt vdd vdd sky130_fd_pr__pfet_01v8 W=5 L=5 nf=1 m=4 ad=0.725 as=1.087 pd=5.29 ps=7.935         $ 0.8 pF inversion cap (100 um2, Vgs = -1.1 V) filtering the tail gate
+XMT1  vs  vbt vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=0.25 nf=1 m=148 ad=0.58 as=0.5878 pd=4.29 ps=4.348 $ tail, half: with XMT2 37 x the diode = 3.7 mA (3.8 mA measured at tt: its Vsd exceeds the diode's); Vsd,sat about 0.2 V
+XMT2  vs  vbt vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=0.25 nf=1 m=148 ad=0.58 as=0.5878 pd=4.29 ps=4.348 $ tail, other half (the kit's bins end at W = 1000 um a device)
 Cw_ib  ib  vss 5f     $ wire: 50 um of met2 from the pin to the diode
 Cw_vbt vbt vss 3f     $ wire: 30 um of met1 from the filter to the tail gate
 Cw_vs  vs  vss 8f     $ wire: 80 um of met2 from the tail to the pair's sources
 
 * ---- cross-coupled pair (body tied to the common source: no body effect on |Vth|) ----
-XMP1  lp  ln  vs  vs  sky130_fd_pr__pfet_01v8 W=120 L=0.15 nf=24 ad=17.4 as=18.85 pd=126.96 ps=137.54 $ 1.9 mA at 15.4 uA/um: gm/ID = 6.2 (pfet_01v8 L=0.15 table), gm = 12 mS, 3 x the start-up need 2/Rp (4 mS)
-XMP2  ln  lp  vs  vs  sky130_fd_pr__pfet_01v8 W=120 L=0.15 nf=24 ad=17.4 as=18.85 pd=126.96 ps=137.54 $ same as XMP1
+XMP1  lp  ln  vs  vs  sky130_fd_pr__pfet_01v8 W=5 L=0.15 nf=1 m=24 ad=0.725 as=0.7854 pd=5.29 ps=5.731 $ 1.9 mA at 15.4 uA/um: gm/ID = 6.2 (pfet_01v8 L=0.15 table), gm = 12 mS, 3 x the start-up need 2/Rp (4 mS)
+XMP2  ln  lp  vs  vs  sky130_fd_pr__pfet_01v8 W=5 L=0.15 nf=1 m=24 ad=0.725 as=0.7854 pd=5.29 ps=5.731 $ same as XMP1
 
 * ---- varactors: PMOS in inversion, gate on the tank, source/drain/body at vtune ----
-XMVP  vtune lp vtune vtune sky130_fd_pr__pfet_01v8 W=24 L=0.5 nf=12 ad=3.48 as=4.06 pd=27.48 ps=32.06  $ C-V step centred near vtune 0.95 V (cgg 3.8 fF/um inverted, 1.0 depleted, at L = 0.5); with the swing, about 2.3 bank steps over 0.4..1.3 V
-XMVN  vtune ln vtune vtune sky130_fd_pr__pfet_01v8 W=24 L=0.5 nf=12 ad=3.48 as=4.06 pd=27.48 ps=32.06  $ same as XMVP
+XMVP  vtune lp vtune vtune sky130_fd_pr__pfet_01v8 W=2 L=0.5 nf=1 m=12 ad=0.29 as=0.3383 pd=2.29 ps=2.672  $ C-V step centred near vtune 0.95 V (cgg 3.8 fF/um inverted, 1.0 depleted, at L = 0.5); with the swing, about 2.3 bank steps over 0.4..1.3 V
+XMVN  vtune ln vtune vtune sky130_fd_pr__pfet_01v8 W=2 L=0.5 nf=1 m=12 ad=0.29 as=0.3383 pd=2.29 ps=2.672  $ same as XMVP
 Cw_vtune vtune vss 5f   $ wire: 50 um of met2 from the filter
 
 * ---- fixed tank capacitance: pfet inversion capacitor, gate on the tank, S/D/B at vdd ----
-XMFP1 vdd lp  vdd vdd sky130_fd_pr__pfet_01v8 W=540 L=0.15 nf=108 ad=78.3 as=79.75 pd=571.32 ps=581.9 $ cgg 1.3 fF/um in inversion (pfet_01v8 L=0.15 table, VGS 1.8 V): with XMFP2 fills the tank to 1.96 pF at band 31; L = 0.15 keeps its Q near 200 (estimate)
-XMFP2 vdd lp  vdd vdd sky130_fd_pr__pfet_01v8 W=540 L=0.15 nf=108 ad=78.3 as=79.75 pd=571.32 ps=581.9 $ second half (the kit's bins end at W = 1000 um a device)
-XMFN1 vdd ln  vdd vdd sky130_fd_pr__pfet_01v8 W=540 L=0.15 nf=108 ad=78.3 as=79.75 pd=571.32 ps=581.9 $ same as XMFP1
-XMFN2 vdd ln  vdd vdd sky130_fd_pr__pfet_01v8 W=540 L=0.15 nf=108 ad=78.3 as=79.75 pd=571.32 ps=581.9 $ same as XMFP2
+XMFP1 vdd lp  vdd vdd sky130_fd_pr__pfet_01v8 W=5 L=0.15 nf=1 m=108 ad=0.725 as=0.7384 pd=5.29 ps=5.388 $ cgg 1.3 fF/um in inversion (pfet_01v8 L=0.15 table, VGS 1.8 V): with XMFP2 fills the tank to 1.96 pF at band 31; L = 0.15 keeps its Q near 200 (estimate)
+XMFP2 vdd lp  vdd vdd sky130_fd_pr__pfet_01v8 W=5 L=0.15 nf=1 m=108 ad=0.725 as=0.7384 pd=5.29 ps=5.388 $ second half (the kit's bins end at W = 1000 um a device)
+XMFN1 vdd ln  vdd vdd sky130_fd_pr__pfet_01v8 W=5 L=0.15 nf=1 m=108 ad=0.725 as=0.7384 pd=5.29 ps=5.388 $ same as XMFP1
+XMFN2 vdd ln  vdd vdd sky130_fd_pr__pfet_01v8 W=5 L=0.15 nf=1 m=108 ad=0.725 as=0.7384 pd=5.29 ps=5.388 $ same as XMFP2
 
 * ---- 5-bit binary bank: MIM top plate on the tank, nfet switch on the bottom plate ----
 * Unit: 22.6 fF MIM (3.21 x 3.21 um) over a W = 7.5 um switch. On: Ron = 820 ohm um (scratch sweep,
@@ -88,36 +88,36 @@ Cw_r0 r0 vss 2f
 
 XCP4  lp  bp4 sky130_fd_pr__cap_mim_m3_1 W=3.21 L=3.21 m=16       $ bit 4: 16 units, 362 fF
 XCN4  ln  bn4 sky130_fd_pr__cap_mim_m3_1 W=3.21 L=3.21 m=16
-XSP4  bp4 g4 vss vss sky130_fd_pr__nfet_01v8 W=120 L=0.15 nf=32 ad=17.4 as=18.4875 pd=129.28 ps=137.36  $ 16 unit switches
-XSN4  bn4 g4 vss vss sky130_fd_pr__nfet_01v8 W=120 L=0.15 nf=32 ad=17.4 as=18.4875 pd=129.28 ps=137.36
+XSP4  bp4 g4 vss vss sky130_fd_pr__nfet_01v8 W=3.75 L=0.15 nf=1 m=32 ad=0.5437 as=0.5777 pd=4.04 ps=4.293  $ 16 unit switches
+XSN4  bn4 g4 vss vss sky130_fd_pr__nfet_01v8 W=3.75 L=0.15 nf=1 m=32 ad=0.5437 as=0.5777 pd=4.04 ps=4.293
 XRP4  bp4 r4 vss sky130_fd_pr__res_xhigh_po W=0.35 L=9    $ about 60 kohm pull-up while off (>> 1/(w Coff))
 XRN4  bn4 r4 vss sky130_fd_pr__res_xhigh_po W=0.35 L=9
 
 XCP3  lp  bp3 sky130_fd_pr__cap_mim_m3_1 W=3.21 L=3.21 m=8        $ bit 3: 8 units, 181 fF
 XCN3  ln  bn3 sky130_fd_pr__cap_mim_m3_1 W=3.21 L=3.21 m=8
-XSP3  bp3 g3 vss vss sky130_fd_pr__nfet_01v8 W=60 L=0.15 nf=16 ad=8.7 as=9.7875 pd=64.64 ps=72.72
-XSN3  bn3 g3 vss vss sky130_fd_pr__nfet_01v8 W=60 L=0.15 nf=16 ad=8.7 as=9.7875 pd=64.64 ps=72.72
+XSP3  bp3 g3 vss vss sky130_fd_pr__nfet_01v8 W=3.75 L=0.15 nf=1 m=16 ad=0.5437 as=0.6117 pd=4.04 ps=4.545
+XSN3  bn3 g3 vss vss sky130_fd_pr__nfet_01v8 W=3.75 L=0.15 nf=1 m=16 ad=0.5437 as=0.6117 pd=4.04 ps=4.545
 XRP3  bp3 r3 vss sky130_fd_pr__res_xhigh_po W=0.35 L=9
 XRN3  bn3 r3 vss sky130_fd_pr__res_xhigh_po W=0.35 L=9
 
 XCP2  lp  bp2 sky130_fd_pr__cap_mim_m3_1 W=3.21 L=3.21 m=4        $ bit 2: 4 units, 90 fF
 XCN2  ln  bn2 sky130_fd_pr__cap_mim_m3_1 W=3.21 L=3.21 m=4
-XSP2  bp2 g2 vss vss sky130_fd_pr__nfet_01v8 W=30 L=0.15 nf=8 ad=4.35 as=5.4375 pd=32.32 ps=40.4
-XSN2  bn2 g2 vss vss sky130_fd_pr__nfet_01v8 W=30 L=0.15 nf=8 ad=4.35 as=5.4375 pd=32.32 ps=40.4
+XSP2  bp2 g2 vss vss sky130_fd_pr__nfet_01v8 W=3.75 L=0.15 nf=1 m=8 ad=0.5437 as=0.6797 pd=4.04 ps=5.05
+XSN2  bn2 g2 vss vss sky130_fd_pr__nfet_01v8 W=3.75 L=0.15 nf=1 m=8 ad=0.5437 as=0.6797 pd=4.04 ps=5.05
 XRP2  bp2 r2 vss sky130_fd_pr__res_xhigh_po W=0.35 L=9
 XRN2  bn2 r2 vss sky130_fd_pr__res_xhigh_po W=0.35 L=9
 
 XCP1  lp  bp1 sky130_fd_pr__cap_mim_m3_1 W=3.21 L=3.21 m=2        $ bit 1: 2 units, 45 fF
 XCN1  ln  bn1 sky130_fd_pr__cap_mim_m3_1 W=3.21 L=3.21 m=2
-XSP1  bp1 g1 vss vss sky130_fd_pr__nfet_01v8 W=15 L=0.15 nf=4 ad=2.175 as=3.2625 pd=16.16 ps=24.24
-XSN1  bn1 g1 vss vss sky130_fd_pr__nfet_01v8 W=15 L=0.15 nf=4 ad=2.175 as=3.2625 pd=16.16 ps=24.24
+XSP1  bp1 g1 vss vss sky130_fd_pr__nfet_01v8 W=3.75 L=0.15 nf=1 m=4 ad=0.5437 as=0.8156 pd=4.04 ps=6.06
+XSN1  bn1 g1 vss vss sky130_fd_pr__nfet_01v8 W=3.75 L=0.15 nf=1 m=4 ad=0.5437 as=0.8156 pd=4.04 ps=6.06
 XRP1  bp1 r1 vss sky130_fd_pr__res_xhigh_po W=0.35 L=9
 XRN1  bn1 r1 vss sky130_fd_pr__res_xhigh_po W=0.35 L=9
 
 XCP0  lp  bp0 sky130_fd_pr__cap_mim_m3_1 W=3.21 L=3.21 m=1        $ bit 0: 1 unit, 22.6 fF
 XCN0  ln  bn0 sky130_fd_pr__cap_mim_m3_1 W=3.21 L=3.21 m=1
-XSP0  bp0 g0 vss vss sky130_fd_pr__nfet_01v8 W=7.5 L=0.15 nf=2 ad=1.0875 as=2.175 pd=8.08 ps=16.16
-XSN0  bn0 g0 vss vss sky130_fd_pr__nfet_01v8 W=7.5 L=0.15 nf=2 ad=1.0875 as=2.175 pd=8.08 ps=16.16
+XSP0  bp0 g0 vss vss sky130_fd_pr__nfet_01v8 W=3.75 L=0.15 nf=1 m=2 ad=0.5437 as=1.087 pd=4.04 ps=8.08
+XSN0  bn0 g0 vss vss sky130_fd_pr__nfet_01v8 W=3.75 L=0.15 nf=1 m=2 ad=0.5437 as=1.087 pd=4.04 ps=8.08
 XRP0  bp0 r0 vss sky130_fd_pr__res_xhigh_po W=0.35 L=9
 XRN0  bn0 r0 vss sky130_fd_pr__res_xhigh_po W=0.35 L=9
 

@@ -1,0 +1,78 @@
+* divider_chain: prescaler, counters and retime together, as wired in the top level, at one corner.
+* Feeds: every (P, S) with P 5..7, S 0..3 gives 4P+S oscillator cycles between div rising edges
+* with P and S changed between divisions; S = 0 keeps mc low for the whole division; fb rises on
+* pck rising edges; the delay from an oscillator edge to the fb edge (for the loop's behavioural
+* divider); power of each block. benches/divider.py fills the @..@ fields and measures.
+*
+* Source: the tank as a differential sine, DC 0 V, amp = 0.5 V peak each side unless the run sets
+* another, 50 ohm each side.
+* Bias: vb_cml from a diode-connected nfet L = 0.5 um, W = 10 um fed by 100 uA.
+* P and S: each bit from a kit buf_2, as the modulator's word reaches the counters in the top
+* level; the buffer inputs stand for the modulator's outputs and change 0.3 ns after a div rising
+* edge (the modulator changes P and S 0.1..0.5 ns after it), with 100 ps edges.
+* Loads as in the top level: pck also drives the logic's pin (a kit flop's clock), div the
+* modulator's clock buffer, fb the pfd's input inverters; wires as the top level estimates them.
+.title divider_chain
+.include @HEADER@
+.include @CELLS@
+.include @IP@/presc.sp
+.include @IP@/counters.sp
+.include @IP@/retime.sp
+.param fin=@FIN@
+.param amp=@AMP@
+
+Vdd vdd 0 {vdd}
+Vtp tp 0 sin(0 {amp} {fin} 0 0 0)
+Vtn tn 0 sin(0 {-amp} {fin} 0 0 0)
+Rtp tp ckp 50
+Rtn tn ckn 50
+Ivb vdd vb 100u
+XMvb vb vb 0 0 sky130_fd_pr__nfet_01v8 W=10 L=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+* the modulator's word (bench side), then the kit buffers of the top level
+Vmp2 mp2 0 @PWL_P2@
+Vmp1 mp1 0 @PWL_P1@
+Vmp0 mp0 0 @PWL_P0@
+Vms1 ms1 0 @PWL_S1@
+Vms0 ms0 0 @PWL_S0@
+Xbp2 mp2 0 0 vdd vdd p2 sky130_fd_sc_hd__buf_2
+Xbp1 mp1 0 0 vdd vdd p1 sky130_fd_sc_hd__buf_2
+Xbp0 mp0 0 0 vdd vdd p0 sky130_fd_sc_hd__buf_2
+Xbs1 ms1 0 0 vdd vdd s1 sky130_fd_sc_hd__buf_2
+Xbs0 ms0 0 0 vdd vdd s0 sky130_fd_sc_hd__buf_2
+Cw_p2 p2 0 5f                                      $ 50 um buffer -> counters, each bit (top level)
+Cw_p1 p1 0 5f
+Cw_p0 p0 0 5f
+Cw_s1 s1 0 5f
+Cw_s0 s0 0 5f
+
+* the three blocks, each through its own ammeter
+Vipr vdd vdd_presc 0
+Vicn vdd vdd_cnt 0
+Virt vdd vdd_ret 0
+Xpresc vdd_presc 0 ckp ckn vb mc pck presc
+Xcnt vdd_cnt 0 pck p2 p1 p0 s1 s0 mc div counters
+Xret vdd_ret 0 pck div fb retime
+Cw_pck pck 0 5f                                    $ 50 um presc -> counters, retime and the logic's pin
+Cw_mc mc 0 2f                                      $ 20 um counters -> presc
+Cw_div div 0 3f                                    $ 30 um counters -> retime and the clock buffer
+Cw_fb fb 0 10f                                     $ 100 um retime -> pfd
+Xlogic pck 0 0 0 vdd vdd qlogic sky130_fd_sc_hd__dfxtp_1
+Xdivbuf div 0 0 vdd vdd mash_clk sky130_fd_sc_hd__buf_2
+Xfb1 fb 0 0 vdd vdd fb_n sky130_fd_sc_hd__inv_1
+Xfb2 fb_n 0 0 vdd vdd fb_ck sky130_fd_sc_hd__inv_2
+
+.options method=trap
+* Start from uic: at ss the operating point of the CML ring with the TSPC counters on its output
+* does not converge (gmin and source stepping fail and the transient operating point stalls).
+* The input bias nodes start at their divider value (vcmi = 44/(28+44) vdd) so that the slow
+* coupling networks need not settle; every other node starts at 0 and settles before T_SETTLE.
+.ic v(xpresc.vcmi)={0.611*vdd} v(xpresc.ckpa)={0.611*vdd} v(xpresc.ckna)={0.611*vdd}
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+tran @TSTEP@ @TSTOP@ 0 @TSTEP@ uic
+wrdata @OUT@ v(tp) v(tn) v(ckp) v(ckn) v(pck) v(mc) v(div) v(fb) v(p2) v(p1) v(p0) v(s1) v(s0) v(xpresc.q2p) v(xpresc.q2n) i(Vipr) i(Vicn) i(Virt)
+.endc
+.end

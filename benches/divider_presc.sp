@@ -1,0 +1,63 @@
+* divider_presc: the 4/5 prescaler alone with mc tied, at one corner and one input frequency.
+* Feeds: the prescaler's ratio (4 with mc low, 5 with mc high), its speed at ss and ff (run at
+* 2.9 GHz + 10 %), its input load on each tank node (<= 25 fF, block-interface page) and its power.
+* benches/divider.py fills the @..@ fields (kit header of the corner, paths, frequency, mc level)
+* and measures the written waveforms.
+*
+* Source: the tank as a differential sine, DC 0 V, amp = 0.5 V peak each side (the least swing the
+* oscillator guarantees) unless the run sets another, through 50 ohm each side, into the
+* prescaler's own AC coupling.
+* Bias: vb_cml from a diode-connected nfet L = 0.5 um, W = 10 um fed by 100 uA.
+* mc: from a kit buf_2 whose input is tied to vdd or vss as a tie cell would tie it.
+* Load: pck drives the counters and retime (P = 6, S = 0 tied) and the logic's pin (a kit flop's
+* clock) as in the top level; fb drives the pfd's input inverters.
+.title divider_presc
+.include @HEADER@
+.include @CELLS@
+.include @IP@/presc.sp
+.include @IP@/counters.sp
+.include @IP@/retime.sp
+.param fin=@FIN@
+.param amp=@AMP@
+
+Vdd vdd 0 {vdd}
+* the tank: two sines in antiphase, 50 ohm each side
+Vtp tp 0 sin(0 {amp} {fin} 0 0 0)
+Vtn tn 0 sin(0 {-amp} {fin} 0 0 0)
+Rtp tp ckp 50
+Rtn tn ckn 50
+* bench vb_cml: diode-connected nfet, L = 0.5 um, W = 10 um, 100 uA
+Ivb vdd vb 100u
+XMvb vb vb 0 0 sky130_fd_pr__nfet_01v8 W=10 L=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* mc tied through a kit buffer
+Xmcbuf @MC@ 0 0 vdd vdd mc sky130_fd_sc_hd__buf_2
+Cw_mc mc 0 2f                                      $ 20 um counters -> presc (top level)
+* the block, its supply through an ammeter
+Vipr vdd vdd_presc 0
+Xpresc vdd_presc 0 ckp ckn vb mc pck presc
+* its load: counters (their own mc left on a 2 fF wire), retime, the logic's pin, wires
+Xcnt vdd 0 pck vdd vdd 0 0 0 mcx div counters
+Cw_mcx mcx 0 2f
+Xret vdd 0 pck div fb retime
+Xlogic pck 0 0 0 vdd vdd qlogic sky130_fd_sc_hd__dfxtp_1
+Cw_pck pck 0 5f                                    $ 50 um presc -> counters, retime, logic (top level)
+Cw_div div 0 3f
+Xdivbuf div 0 0 vdd vdd mash_clk sky130_fd_sc_hd__buf_2
+Cw_fb fb 0 10f
+Xfb1 fb 0 0 vdd vdd fb_n sky130_fd_sc_hd__inv_1
+Xfb2 fb_n 0 0 vdd vdd fb_ck sky130_fd_sc_hd__inv_2
+
+.options method=trap
+* Start from uic: at ss the operating point of the CML ring with the TSPC counters on its output
+* does not converge (gmin and source stepping fail and the transient operating point stalls).
+* The input bias nodes start at their divider value (vcmi = 44/(28+44) vdd) so that the slow
+* coupling networks need not settle; every other node starts at 0 and settles before T_SETTLE.
+.ic v(xpresc.vcmi)={0.611*vdd} v(xpresc.ckpa)={0.611*vdd} v(xpresc.ckna)={0.611*vdd}
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+tran @TSTEP@ @TSTOP@ 0 @TSTEP@ uic
+wrdata @OUT@ v(tp) v(tn) v(ckp) v(ckn) i(Vtp) i(Vtn) v(pck) i(Vipr) v(mc)
+.endc
+.end

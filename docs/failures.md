@@ -42,3 +42,23 @@ Each entry: what happened, why, what changed. Figures are schematic simulations 
 - **The tail's ib pin reached 0.50 V** at the crossing ss, cap high, −40 °C, 1.71 V, the edge of the
   bias block's compliance. Diode and tail now run at half the current density; the pin sits at
   0.56 V there (scratch crossing run).
+
+## Multi-finger devices (all blocks)
+- **`nf` > 1 gave currents off by up to 8 times.** Found while sizing the quadrature divider: an
+  nfet_01v8 of W = 6 µm, nf = 2, L = 0.15 carried 35 µA where two W = 3 µm devices carried 260 µA
+  (VGS = VDS = 0.9 V, tt), and a W = 6.72 µm, nf = 16 device failed the model's parameter checks. A
+  scratch scan of finger widths 0.42 to 7 µm at L = 0.15, 0.25 and 0.5 found two-finger to
+  two-device ratios from 0.13 to 2.2, nfets and pfets both. Every kit MOSFET is now written with
+  nf = 1 and `m` fingers (W, ad, as, pd, ps per finger), and the blocks' benches were run again.
+
+## Prescaler, counters, retiming (ip/presc.sp, ip/counters.sp, ip/retime.sp)
+- **The first prescaler divided by 2 at tt.** Its clock pairs ran at 83 µA/µm with a 0.49 V clock and
+  did not steer the whole tail, so the masters kept tracking after the edge and data raced through.
+  Clock pairs are now W = 4 µm (50 µA/µm) on 200 µA tails with a larger clock swing.
+- **÷5 was lost at ss, 3.19 GHz**: the input buffer's 500 µA gave a 0.45 V clock. Now 700 µA and a
+  W = 5 µm input pair.
+- **Wrong divisions at the crossing ss transistors with low passives** (2.9 and 3.19 GHz): with a fixed
+  tail, resistors 15 % low left 0.41 V of latch swing and FF1's master a weak state. Rebalancing the
+  NOR network and a 240 µA tail both failed; loads of 2.75 kΩ and 1.18 kΩ (+15 % swing) mended it.
+- **The ss bench stalled in its operating point** (gmin and source stepping failed; the transient's
+  own operating point took over 10 minutes for 2 ns). The decks start with `uic` and preset bias nodes.

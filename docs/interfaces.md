@@ -89,4 +89,11 @@ met1/met2 routing.
 ## Multipliers
 `m=` on an own subcircuit that wraps kit MOSFETs does not scale their current in ngspice 45 (m = 16
 gave the current of m = 1 in the kit-table runs); it does act on a kit device directly and on a
-resistor. Scale with `nf`, W or explicit copies.
+resistor. Scale with `m` on the kit device itself.
+
+`nf` > 1 on a kit MOSFET is not trusted either: in ngspice 45 with the kit's binned models, a
+two-finger device disagrees with two one-finger devices of the same finger width by up to 8 times
+(nfet_01v8 W = 6, nf = 2, L = 0.15: 35 µA against 260 µA at VGS = VDS = 0.9 V, tt; a scratch scan of
+finger widths 0.42 to 7 µm at L = 0.15, 0.25, 0.5 found ratios from 0.13 to 2.2). The model's bin is
+chosen from the whole W while the device is evaluated per finger. Every kit MOSFET here is written
+with nf = 1 and its fingers counted by `m` (W, ad, as, pd, ps per finger).
