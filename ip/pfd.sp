@@ -1,0 +1,93 @@
+* pfd: tri-state phase-frequency detector of kit flip-flops, AND reset with a delay.
+* Ports: vdd vss ref fb up upb dn dnb (1.8 V logic; upb, dnb are the complements of up, dn).
+*   ref  100 MHz reference, through 50 ohm with 100 ps edges; buffered here by two inverters.
+*   fb   divided clock from retime (rail-to-rail); buffered by the same two inverters so that both
+*        clocks reach their flip-flops through equal delays (no static phase offset).
+*   up   high from a ref rising edge to the following fb rising edge (ref leads);
+*   dn   high from a fb rising edge to the following ref rising edge (fb leads).
+*   up/upb, dn/dnb drive the gates of the pump's current-steering switch pairs (ip/cp.sp): each
+*   pair comes from one node through an inverter pair and through a pass gate and an inverter, so
+*   the true and complement outputs cross together.
+* Reset: rst_d = NAND(qu, qd) with a starved pull-down, sharpened by two inverters to rst_b, which
+*   clears both flip-flops (RESET_B) and gates the outputs: up = qu AND rst_b, dn = qd AND rst_b.
+*   The kit flip-flop's reset path is slow (NAND + RESET_B-to-Q measured 298/437/206 ps at
+*   tt/ss/ff, scratch sweep), so the outputs are ended by the gate, not by the flip-flops.
+*   Plain gates move about 2.0x from ff to ss, as wide as the 150..300 ps window itself; the one
+*   delay stage is current-starved with Iref = (vdd - Vgs,n) / R of a poly resistor, which moves
+*   less than the gates (it is faster, relative to them, at ss: hot, Vth low). Measured spread with
+*   28 fF loads (scratch sweep, schematic): 286 / 354 / 228 ps at tt / ss / ff: ss is over 300;
+*   the fixed gates of the path, not the starved stage, now set most of the width.
+* Load: the pump's switch gates (about 14 fF each) and 60 um of wire on each output.
+* The kit's standard cells are subcircuits of sky130_fd_sc_hd; the deck or top level .includes
+* $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice.
+.subckt pfd vdd vss ref fb up upb dn dnb
+
+* ---- tie-high for the flip-flops' D (a tie cell, as a static input is tied)
+Xtie vss vss vdd vdd d_hi tie_lo sky130_fd_sc_hd__conb_1
+
+* ---- clock buffers: two inverters each, inv_1 then inv_2 (inv_2 drives the flip-flop's CLK pin)
+Xbr1 ref vss vss vdd vdd ref_n sky130_fd_sc_hd__inv_1
+Xbr2 ref_n vss vss vdd vdd ref_ck sky130_fd_sc_hd__inv_2
+Xbf1 fb vss vss vdd vdd fb_n sky130_fd_sc_hd__inv_1
+Xbf2 fb_n vss vss vdd vdd fb_ck sky130_fd_sc_hd__inv_2
+
+* ---- the two state flip-flops (D = 1, asynchronous reset)
+Xffu ref_ck d_hi rst_b vss vss vdd vdd qu sky130_fd_sc_hd__dfrtp_1
+Xffd fb_ck d_hi rst_b vss vss vdd vdd qd sky130_fd_sc_hd__dfrtp_1
+
+* ---- reset: rst_d = NAND(qu, qd) with a starved pull-down (the current source on top of the
+*      stack, so the delay is the same whichever state comes last); its falling edge comes late by
+*      C x vdd/2 / Istarve, its rising edge (release) is fast. Two inverters sharpen it to rst_b,
+*      which clears the flip-flops and gates the outputs.
+XMP_r1 rst_d qu vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ reset NAND pull-ups: fast release
+XMP_r2 rst_d qd vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMN_s1 rst_d vbst nr vss sky130_fd_pr__nfet_01v8 W=6 L=0.5 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ current source on top of the stack: Istarve = 12 Iref; W from the reset-pulse sweep (1.5..8 um; the width stops falling above 6 um)
+XMN_r1 nr qu nr2 vss sky130_fd_pr__nfet_01v8 W=3 L=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ stack below the source: whichever state comes last, rst_d falls at Istarve; 3 um so the stack does not set the delay
+XMN_r2 nr2 qd vss vss sky130_fd_pr__nfet_01v8 W=3 L=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMN_d2 rst_dn rst_d vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ reset buffer to the flip-flops, first inverter
+XMP_d2 rst_dn rst_d vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ 2x nfet
+XMN_d3 rst_b rst_dn vss vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ drives both RESET_B pins, both output gates and 40 um
+XMP_d3 rst_b rst_dn vdd vdd sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94  $ 2x nfet
+* starve reference: Iref = (vdd - Vgs,n) / R, about 16 uA at tt (R ~ 50 kohm)
+XR_st vdd vbst vss sky130_fd_pr__res_xhigh_po W=0.69 L=16  $ R: sets Iref; xhigh_po for a short body
+XMN_st vbst vbst vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ reference diode, L = 0.5 as the source it feeds
+XC_st vbst vss sky130_fd_pr__cap_mim_m3_1 W=10 L=10  $ 0.2 pF: holds vbst while the source's gate couples to its falling source (a 0.15 V dip without it)
+
+* ---- output gates and drivers: x = NAND(q, rst_b); up = NOT(pass(x)), upb = NOT(NOT(x))
+XMP_gu1 xu qu vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ output NAND: pull-ups in parallel
+XMP_gu2 xu rst_b vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMN_gu1 xu qu nug vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ output NAND: stack of two, 2x width
+XMN_gu2 nug rst_b vss vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ rst_b at the bottom: the input that ends the pulse
+XMN_au xu_n xu vss vss sky130_fd_pr__nfet_01v8 W=0.65 L=0.15 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88  $ first inverter of the true-complement pair
+XMP_au xu_n xu vdd vdd sky130_fd_pr__pfet_01v8 W=1.3 L=0.15 nf=1 ad=0.377 as=0.377 pd=3.18 ps=3.18  $ 2x the nfet for equal edges
+XMN_tu xu_d vdd xu vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ always-on pass gate: one inverter delay, no inversion
+XMP_tu xu_d vss xu vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ pass gate, pfet half
+XMN_bu upb xu_n vss vss sky130_fd_pr__nfet_01v8 W=1.3 L=0.15 nf=1 ad=0.377 as=0.377 pd=3.18 ps=3.18  $ upb driver: the pump switch gate (~14 fF) + 8 fF of wire; 1.3/2.6 um so the pulse reaches full swing (0.65/1.3 peaked at 1.16 V into 28 fF)
+XMP_bu upb xu_n vdd vdd sky130_fd_pr__pfet_01v8 W=2.6 L=0.15 nf=1 ad=0.754 as=0.754 pd=5.78 ps=5.78  $ 2x the nfet
+XMN_cu up xu_d vss vss sky130_fd_pr__nfet_01v8 W=1.3 L=0.15 nf=1 ad=0.377 as=0.377 pd=3.18 ps=3.18  $ up driver: same as the upb driver
+XMP_cu up xu_d vdd vdd sky130_fd_pr__pfet_01v8 W=2.6 L=0.15 nf=1 ad=0.754 as=0.754 pd=5.78 ps=5.78  $ 2x the nfet
+XMP_gd1 xd qd vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ output NAND: pull-ups in parallel
+XMP_gd2 xd rst_b vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMN_gd1 xd qd ndg vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ output NAND: stack of two, 2x width
+XMN_gd2 ndg rst_b vss vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ rst_b at the bottom: the input that ends the pulse
+XMN_ad xd_n xd vss vss sky130_fd_pr__nfet_01v8 W=0.65 L=0.15 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88  $ first inverter of the true-complement pair
+XMP_ad xd_n xd vdd vdd sky130_fd_pr__pfet_01v8 W=1.3 L=0.15 nf=1 ad=0.377 as=0.377 pd=3.18 ps=3.18  $ 2x the nfet for equal edges
+XMN_td xd_d vdd xd vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ always-on pass gate: one inverter delay, no inversion
+XMP_td xd_d vss xd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ pass gate, pfet half
+XMN_bd dnb xd_n vss vss sky130_fd_pr__nfet_01v8 W=1.3 L=0.15 nf=1 ad=0.377 as=0.377 pd=3.18 ps=3.18  $ dnb driver: the pump switch gate (~14 fF) + 8 fF of wire; 1.3/2.6 um so the pulse reaches full swing (0.65/1.3 peaked at 1.16 V into 28 fF)
+XMP_bd dnb xd_n vdd vdd sky130_fd_pr__pfet_01v8 W=2.6 L=0.15 nf=1 ad=0.754 as=0.754 pd=5.78 ps=5.78  $ 2x the nfet
+XMN_cd dn xd_d vss vss sky130_fd_pr__nfet_01v8 W=1.3 L=0.15 nf=1 ad=0.377 as=0.377 pd=3.18 ps=3.18  $ dn driver: same as the dnb driver
+XMP_cd dn xd_d vdd vdd sky130_fd_pr__pfet_01v8 W=2.6 L=0.15 nf=1 ad=0.754 as=0.754 pd=5.78 ps=5.78  $ 2x the nfet
+
+* ---- wire loads (0.1 fF/um, met1/met2)
+Cw_ref ref_ck vss 3f      $ 30 um: clock buffer to flip-flop
+Cw_fb fb_ck vss 3f        $ 30 um
+Cw_qu qu vss 4f           $ 40 um: flip-flop to NANDs
+Cw_qd qd vss 4f           $ 40 um
+Cw_rstd rst_d vss 3f      $ 30 um: starved NAND to the reset buffer
+Cw_rstb rst_b vss 4f      $ 40 um: reset buffer to both flip-flops
+Cw_up up vss 6f           $ 60 um: to the pump
+Cw_upb upb vss 6f         $ 60 um
+Cw_dn dn vss 6f           $ 60 um
+Cw_dnb dnb vss 6f         $ 60 um
+.ends pfd

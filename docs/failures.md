@@ -62,3 +62,32 @@ Each entry: what happened, why, what changed. Figures are schematic simulations 
   NOR network and a 240 µA tail both failed; loads of 2.75 kΩ and 1.18 kΩ (+15 % swing) mended it.
 - **The ss bench stalled in its operating point** (gmin and source stepping failed; the transient's
   own operating point took over 10 minutes for 2 ns). The decks start with `uic` and preset bias nodes.
+
+## Quadrature divider (ip/qdiv.sp)
+- **The first duty trim moved 0.1 % a code, ±1.5 % in all**: rail units of L = 0.15 were stronger
+  than the signal device and the rail node shared its charge. Now L = 4 units of base 8 on a lightly
+  loaded stage; L = 8 lost phase I's edges at code 31 at ss, so L = 4 stays.
+- **The tails sat in triode** (0.10 V of VDS) with the clock bias at 1.0 V, so the clock's bias and
+  not `vb` set the current. The clock bias is now 3/4 of vdd (0.34 V of VDS at tt, 0.25 V at ss).
+- **The bench read a false 3.5° quadrature error at tt** (from 6 ns) and 0.36° at ss (from 13 ns):
+  the converters' self-bias settles with τ ≈ 3.5 ns. The bench reads from 21 ns.
+- **The bench's case loop ran only the first code change**: a counter kept as a vector vanished with
+  each new transient. It is now a variable.
+- Open: the duty trim reaches only −3.6/+4.0 % at ff (qdiv bench, schematic) against ±6 %, with a
+  step that varies about threefold over the corners; it also moves the rising edge (0.41° a code at
+  tt). Listed for the trim work.
+
+## Phase detector, pump, filter (ip/pfd.sp, ip/cp.sp, ip/lf.sp)
+- **The kit flip-flops' reset path alone was too slow**: flip-flop reset plus NAND gave 298/437/206 ps
+  at tt/ss/ff against the 150 to 300 ps plan. The outputs now end through a gate, with a
+  current-starved delay stage; still 302/366/245 ps (pfd_pulse bench, schematic): open.
+- **The reset width depended on which input came last**: with the starving device at the bottom of
+  the stack, 315 ps when fb came last and a 61 ps runt when ref did. The current source moved to the
+  top of the stack (290/282 ps).
+- **The starving bias dipped 0.15 V**, coupled through the source's gate capacitance: 0.2 pF MIM on it.
+- **The outputs peaked at 1.16 V** into about 28 fF with 0.65/1.3 µm drivers: doubled, skew ±15 ps.
+- **A constant −4.1 % up/dn mismatch**: the up source had 30 µm fingers against the replica's 10 µm.
+  Both now 10 µm, and the pmos switches' wells tied to their sources (0.32 % worst at tt, cp_match).
+- **`hold` drove vctrl to 1.74 V**: with the sinks off the replica amplifier turned the up source fully
+  on and latched. A pfet now pulls the up source's gate to vdd in hold.
+- **An nfet of W = 0.4 µm** was under the kit's 0.42 µm minimum: resized.
