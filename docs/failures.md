@@ -91,3 +91,19 @@ Each entry: what happened, why, what changed. Figures are schematic simulations 
 - **`hold` drove vctrl to 1.74 V**: with the sinks off the replica amplifier turned the up source fully
   on and latched. A pfet now pulls the up source's gate to vdd in hold.
 - **An nfet of W = 0.4 µm** was under the kit's 0.42 µm minimum: resized.
+
+## Bias, window comparator, first-cut monitor (ip/bias.sp, ip/vwin.sp, ip/mon.sp)
+- **The bias held at 1 µA at ss, −40 °C**: the start-up device fed current from the pfet gate into
+  the nfet gate, and there the pfet gate sat below the nfet gate. It now pulls the pfet gate to ground.
+- **vwin's hysteresis collapsed to 0.2 to 0.9 mV at ff, 125 °C**: the loads leaked and the lo pair
+  neared the edge of saturation. Loads of L = 2 and lo loads of W = 8 brought back 5 to 7 mV.
+- **The monitor's routing loaded each phase by its number of enabled routes** (I 8 ps late), and the
+  kit NANDs' weak pull-ups cut each pin's high time by 150 ps. Own inverters and transmission gates
+  replaced them.
+- **XOR(I,Qb) took the leading phase on pin B**: about −4 % of duty offset within one chop state. Both
+  XORs now take the leading phase on pin A.
+- **A 22-minute monitor run lost its analog figures**: `meas` takes no `v(a,b)`, and `>` inside `let`
+  is read as a redirect. The bench uses `let` differences and `gt`.
+- Open: the monitor reads +0.39° (tt), +0.68° (ss), +0.36° (ff) of offset before mismatch
+  (mon_first bench, schematic), against 0.7° for offset and leftover duty: in quadrature mode the I
+  path has two switches on and Q/Qb one each. Duty mode is not benched yet.
