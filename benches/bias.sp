@@ -20,32 +20,32 @@ bias bench: start-up, currents, enable, power and the sinks' compliance
 * ---- X1: 1 us supply ramp, en with the supply ----
 V1 vdd1 0 pwl(0 0 1u {vdd})
 X1 vdd1 0 vdd1 cp1 vco1 vb1 mon1 bias
-XL1C lc1 lc1 vdd1 vdd1 sky130_fd_pr__pfet_01v8 W=10 L=0.5 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16
-XL1V lv1 lv1 vdd1 vdd1 sky130_fd_pr__pfet_01v8 W=50 L=0.5 nf=10 ad=14.5 as=14.5 pd=105.8 ps=105.8
-XL1M lm1 lm1 vdd1 vdd1 sky130_fd_pr__pfet_01v8 W=10 L=0.5 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16
+XL1C lc1 lc1 vdd1 vdd1 sky130_fd_pr__pfet_01v8 W=5 L=0.5 nf=1 m=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XL1V lv1 lv1 vdd1 vdd1 sky130_fd_pr__pfet_01v8 W=5 L=0.5 nf=1 m=10 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XL1M lm1 lm1 vdd1 vdd1 sky130_fd_pr__pfet_01v8 W=5 L=0.5 nf=1 m=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
 vm1c lc1 cp1 0
 vm1v lv1 vco1 0
 vm1m lm1 mon1 0
-XL1T lt1 vb1 0 0 sky130_fd_pr__nfet_01v8 W=10 L=0.5 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16
+XL1T lt1 vb1 0 0 sky130_fd_pr__nfet_01v8 W=5 L=0.5 nf=1 m=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
 vt1 lt1 0 1.0
 
 * ---- X2: 10 ns supply ramp, en with the supply ----
 V2 vdd2 0 pwl(0 0 10n {vdd})
 X2 vdd2 0 vdd2 cp2 vco2 vb2 mon2 bias
-XL2C lc2 lc2 vdd2 vdd2 sky130_fd_pr__pfet_01v8 W=10 L=0.5 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16
-XL2V lv2 lv2 vdd2 vdd2 sky130_fd_pr__pfet_01v8 W=50 L=0.5 nf=10 ad=14.5 as=14.5 pd=105.8 ps=105.8
-XL2M lm2 lm2 vdd2 vdd2 sky130_fd_pr__pfet_01v8 W=10 L=0.5 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16
+XL2C lc2 lc2 vdd2 vdd2 sky130_fd_pr__pfet_01v8 W=5 L=0.5 nf=1 m=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XL2V lv2 lv2 vdd2 vdd2 sky130_fd_pr__pfet_01v8 W=5 L=0.5 nf=1 m=10 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XL2M lm2 lm2 vdd2 vdd2 sky130_fd_pr__pfet_01v8 W=5 L=0.5 nf=1 m=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
 vm2c lc2 cp2 0
 vm2v lv2 vco2 0
 vm2m lm2 mon2 0
-XL2T lt2 vb2 0 0 sky130_fd_pr__nfet_01v8 W=10 L=0.5 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16
+XL2T lt2 vb2 0 0 sky130_fd_pr__nfet_01v8 W=5 L=0.5 nf=1 m=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
 vt2 lt2 0 1.0
 * the block's own supply current, apart from its loads
 vs2 vdd2 vdd2b 0
 X2P vdd2b 0 vdd2b cp2p vco2p vb2p mon2p bias
-XL2PC lc2p lc2p vdd2 vdd2 sky130_fd_pr__pfet_01v8 W=10 L=0.5 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16
-XL2PV lv2p lv2p vdd2 vdd2 sky130_fd_pr__pfet_01v8 W=50 L=0.5 nf=10 ad=14.5 as=14.5 pd=105.8 ps=105.8
-XL2PM lm2p lm2p vdd2 vdd2 sky130_fd_pr__pfet_01v8 W=10 L=0.5 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16
+XL2PC lc2p lc2p vdd2 vdd2 sky130_fd_pr__pfet_01v8 W=5 L=0.5 nf=1 m=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XL2PV lv2p lv2p vdd2 vdd2 sky130_fd_pr__pfet_01v8 W=5 L=0.5 nf=1 m=10 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XL2PM lm2p lm2p vdd2 vdd2 sky130_fd_pr__pfet_01v8 W=5 L=0.5 nf=1 m=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
 vm2pc lc2p cp2p 0
 vm2pv lv2p vco2p 0
 vm2pm lm2p mon2p 0
@@ -55,13 +55,13 @@ V3 vdd3 0 pwl(0 0 10n {vdd})
 Ven3 en3s 0 pwl(0 0 2u 0 2.0001u {vdd})
 Ren3 en3s en3 50
 X3 vdd3 0 en3 cp3 vco3 vb3 mon3 bias
-XL3C lc3 lc3 vdd3 vdd3 sky130_fd_pr__pfet_01v8 W=10 L=0.5 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16
-XL3V lv3 lv3 vdd3 vdd3 sky130_fd_pr__pfet_01v8 W=50 L=0.5 nf=10 ad=14.5 as=14.5 pd=105.8 ps=105.8
-XL3M lm3 lm3 vdd3 vdd3 sky130_fd_pr__pfet_01v8 W=10 L=0.5 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16
+XL3C lc3 lc3 vdd3 vdd3 sky130_fd_pr__pfet_01v8 W=5 L=0.5 nf=1 m=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XL3V lv3 lv3 vdd3 vdd3 sky130_fd_pr__pfet_01v8 W=5 L=0.5 nf=1 m=10 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XL3M lm3 lm3 vdd3 vdd3 sky130_fd_pr__pfet_01v8 W=5 L=0.5 nf=1 m=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
 vm3c lc3 cp3 0
 vm3v lv3 vco3 0
 vm3m lm3 mon3 0
-XL3T lt3 vb3 0 0 sky130_fd_pr__nfet_01v8 W=10 L=0.5 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16
+XL3T lt3 vb3 0 0 sky130_fd_pr__nfet_01v8 W=5 L=0.5 nf=1 m=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
 vt3 lt3 0 1.0
 vs3 vdd3 vdd3b 0
 X3P vdd3b 0 en3 cp3p vco3p vb3p mon3p bias

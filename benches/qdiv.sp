@@ -32,7 +32,7 @@
 Vsup vdd 0 {vdd}                                                    $ the qdiv supply alone
 Vbsup vddb 0 {vdd}                                                  $ the bench's bias supply
 Ibias vddb vb 100u                                                  $ what bias sinks through its vb_cml diode
-XMb vb vb 0 0 sky130_fd_pr__nfet_01v8 W=10 L=0.5 nf=2 ad=2.9 as=2.9 pd=20.6 ps=20.6
+XMb vb vb 0 0 sky130_fd_pr__nfet_01v8 W=5 L=0.5 nf=1 m=2 ad=1.45 as=1.45 pd=10.3 ps=10.3
 Cw_vb vb 0 10f                                                      $ 100 um from bias
 
 Vsp srcp 0 SIN(0 {amp} {fin} 0 0 0) AC 1

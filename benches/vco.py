@@ -12,8 +12,8 @@ Also writes vco_bands.csv (band, vtune, freq_hz, swing_v) for tools/plot_tuning.
 
 Each point: the vco with the coil (tap at vss), ib sunk by an nfet mirror fed from a bench 100 uA
 source, vtune from an ideal source through 1 kohm with 1.9 pF of kit MIM at the pin (the filter's
-last capacitor), band bits tied to vdd or vss, and each of outp and outn loaded by two 25 fF kit MIM
-capacitors (the input of presc and of qdiv, 25 fF each at most). A small kick (+-0.1 V on the tank)
+last capacitor), band bits tied to vdd or vss, and each of outp and outn loaded by two kit MIM
+capacitors equal to the measured inputs of presc (6.7 fF) and qdiv (16.2 fF). A small kick (+-0.1 V on the tank)
 starts it; the transient runs 20 ns with steps of at most 2.5 ps and the last 10 ns are measured.
 Exits non-zero when any simulation fails or any figure is missing.
 
@@ -51,8 +51,8 @@ Vss vss 0 0
 * ib: the bias block sinks 100 uA from the pin through an nfet mirror; a bench source feeds the mirror
 Vbb vbb 0 {{vdd}}
 Iref vbb nref 100u
-XMB1 nref nref vss vss sky130_fd_pr__nfet_01v8 W=10 L=1 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-XMB2 ib   nref vss vss sky130_fd_pr__nfet_01v8 W=10 L=1 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+XMB1 nref nref vss vss sky130_fd_pr__nfet_01v8 W=5 L=1 nf=1 m=2 ad=0.725 as=1.45 pd=5.29 ps=10.58
+XMB2 ib   nref vss vss sky130_fd_pr__nfet_01v8 W=5 L=1 nf=1 m=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
 * vtune: ideal source through 1 kohm, with the filter's last capacitor (1.9 pF kit MIM) at the pin
 Vtn vts 0 {vtune}
 Rtn vts vtune 1k
@@ -60,11 +60,12 @@ XCtn vtune vss sky130_fd_pr__cap_mim_m3_1 W=30 L=30
 * the coil, its tap at vss
 Xcoil lp ln vss vss coil
 Xdut vdd vss vtune {bits} ib lp ln outp outn vco
-* dividers' inputs: presc and qdiv each load each tank node with 25 fF (kit MIM, 3.39 um square)
-XLp1 outp vss sky130_fd_pr__cap_mim_m3_1 W=3.39 L=3.39
-XLp2 outp vss sky130_fd_pr__cap_mim_m3_1 W=3.39 L=3.39
-XLn1 outn vss sky130_fd_pr__cap_mim_m3_1 W=3.39 L=3.39
-XLn2 outn vss sky130_fd_pr__cap_mim_m3_1 W=3.39 L=3.39
+* dividers' inputs on each tank node, as their benches measured them at tt (schematic): presc 6.7 fF
+* (divider bench) and qdiv 16.2 fF (qdiv bench), as kit MIM caps of 1.68 and 2.70 um square
+XLp1 outp vss sky130_fd_pr__cap_mim_m3_1 W=1.68 L=1.68
+XLp2 outp vss sky130_fd_pr__cap_mim_m3_1 W=2.70 L=2.70
+XLn1 outn vss sky130_fd_pr__cap_mim_m3_1 W=1.68 L=1.68
+XLn2 outn vss sky130_fd_pr__cap_mim_m3_1 W=2.70 L=2.70
 .ic v(lp)=0.1 v(ln)=-0.1
 .control
 set num_threads=1
@@ -219,7 +220,7 @@ def main():
     except (KeyError, ValueError) as exc:
         print(f"vco: environment incomplete ({exc})", file=sys.stderr)
         return 2
-    jobs = int(os.environ.get("VCO_JOBS", "4"))
+    jobs = int(os.environ.get("VCO_JOBS", "2"))
     todo = [(b, v) for b in range(NBANDS) for v in VTUNES]
     points, failures = [], []
     with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:

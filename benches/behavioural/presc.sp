@@ -1,0 +1,25 @@
+* presc (behavioural stand-in, bench-only): synchronous 4/5 prescaler of three XSPICE flip-flops.
+* Ports as the leaf: vdd vss ckp ckn vb mc pck. States (Q1 Q2 Q3) 000 100 110 010 (001 when mc):
+* D1 = NOR(Q2, Q3), D2 = Q1, D3 = Q2 & !Q1 & mc; pck = Q2, rail to rail. mc is sampled on the
+* fourth oscillator edge of a cycle, two edges after pck rises. ckp is read at 0 V (the tank's DC).
+* The flip-flops' clock-to-output delay is the deck's parameter beh_pre_delay (the loop bench sets
+* it from the transistor prescaler's delay at its corner).
+.subckt presc vdd vss ckp ckn vb mc pck
+Ack [ckp] [ck] pre_tank
+Amc [mc] [mcd] pre_adc
+Aff1 d1 ck null null q1 q1b pre_ff
+Aff2 q1 ck null null q2 q2b pre_ff
+Aff3 d3 ck null null q3 q3b pre_ff
+Anor [q2 q3] d1 pre_nor
+Aand [q2 q1b mcd] d3 pre_and
+Aout [q2] [pck] pre_dac
+Cin_p ckp vss 20f                        $ the interface's 25 fF limit on a tank node
+Cin_n ckn vss 20f
+Cvb vb vss 5f                            $ tail gates on vb_cml
+.model pre_tank adc_bridge(in_low=-0.01 in_high=0.01 rise_delay=5e-12 fall_delay=5e-12)
+.model pre_adc adc_bridge(in_low={vdd/2-0.01} in_high={vdd/2+0.01} rise_delay=10e-12 fall_delay=10e-12)
+.model pre_ff d_dff(clk_delay={beh_pre_delay} set_delay=20e-12 reset_delay=20e-12 ic=0 rise_delay=10e-12 fall_delay=10e-12)
+.model pre_nor d_nor(rise_delay=10e-12 fall_delay=10e-12 input_load=1e-15)
+.model pre_and d_and(rise_delay=10e-12 fall_delay=10e-12 input_load=1e-15)
+.model pre_dac dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1e-15 t_rise=30e-12 t_fall=30e-12)
+.ends presc

@@ -1,0 +1,605 @@
+#!/usr/bin/env python3
+"""loop: the closed loop at one corner -- fit, whole-IP transistor run, settling run.
+
+Feeds rows lock_tt and lock (lock_err_ps), lock_count (count_err), lock_sign (correction_ok) and
+power (power_mw). Run by signoff once per corner with SIGNOFF_CORNER, SIGNOFF_VDD, SIGNOFF_DIR,
+SIGNOFF_HEADER and SIGNOFF_NETLIST set; every deck it writes lives in SIGNOFF_DIR and includes the
+corner's header, the cells' netlist (or a copy of it with the behavioural blocks swapped in), the
+coil (ip/coil.sp), the kit's standard cells and the top level (ip/hushlane.sp). No result is
+shared with another bench or another corner; nothing is cached.
+
+  a. fit      The oscillator on transistors at this corner (benches/vco.py, simulate_point) for the
+              bands around the target f = (24 + F / 2^24) x 100 MHz, F = 0x800005: the band whose
+              f(vtune) crosses the target closest to the window's centre (0.85 V) is chosen, and
+              f(vtune) is fitted by a quadratic through three points -> lock vtune and Kvco (signed).
+  b. transistor run
+              The whole IP, every analog block on transistors, the MASH through d_cosim, from the
+              fitted lock point: band tied, vtune preset on every node of the filter by .ic, MASH
+              from reset. A first run finds the feedback edges with the pump held idle: there the
+              reference input follows fb itself, so each fb edge meets a reference edge in step (a
+              reference held low would leave dn latched from the first fb edge and move vtune before
+              the start). The second run is the same circuit, its reference again following fb, until
+              1 ns before the first feedback edge after the oscillator has settled; from there a
+              100 MHz source (50 ohm, 100 ps edges) drives it, its first edge 400 ps before that
+              feedback edge: feedback starts 400 ps late, from the same operating point as the
+              finding run (detector state included) and the pump at rest. It lasts 10
+              reference cycles, fixed (the floor; 40 would take about 92 minutes a corner). Figures:
+              count_err, correction_ok, power_mw; a CSV of phase error per reference cycle
+              (loop_transistor.csv).
+  c. settling run
+              >= 300 reference cycles. On transistors it would take about 12 hours a corner, so the oscillator (benches/behavioural/vco_dig.sp, the table
+              of step a) and the feedback dividers (presc_dig.sp, counters.sp, retime.sp, with the
+              prescaler's and the retiming's delays from step b's finding run) are behavioural,
+              joined by digital tank nodes (the tank nets' wire capacitors are dropped from the run's
+              copy of the top level), the quadrature divider rests (qdiv_idle.sp), the monitor and
+              the window comparator are their stand-ins, and bias, pfd, cp, lf and the MASH stay as
+              they are. The transistor run goes on at the same time (two ngspice). Figure lock_err_ps
+              = |mean phase error| over the last 16 reference cycles; loop_settle.csv, and
+              loop_runs.txt naming both runs (for tools/plots.py).
+  d. figures  `name = number`: lock_err_ps, count_err, correction_ok, power_mw, and fit_band,
+              fit_vtune_v, fit_kvco_mhz_per_v, start_err_ps, dvtune_mv; with a `run:` line naming the run
+              that gave each figure.
+
+Exits non-zero when any simulation fails or any figure is missing.
+"""
+import concurrent.futures
+import os
+import pathlib
+import re
+import subprocess
+import sys
+import time
+
+import numpy as np
+
+HERE = pathlib.Path(__file__).resolve().parent
+ROOT = HERE.parent
+sys.path.insert(0, str(HERE))
+import measure  # noqa: E402
+from measure import MeasureError  # noqa: E402
+
+# ---- the loop's operating point (specification and block-interface page)
+FREF = 100e6                      # Hz
+TREF = 1.0 / FREF
+INT_WORD = 24
+FRAC_WORD = 0x800005              # near one half, as the jitter row asks
+F_TARGET = (INT_WORD + FRAC_WORD / 2 ** 24) * FREF
+START_LATE = 400e-12              # s: feedback starts this late
+V_CENTRE = 0.85                   # V: the pump's window 0.4..1.3 V, centre
+V_WINDOW = (0.4, 1.3)
+FIT_V = (0.6, 0.85, 1.1)          # V: the three fitted points of the chosen band
+NBANDS = 32
+BAND_PLAN = (2.33e9, 2.68e9)      # Hz at tt (architecture, budgets): the first guess of a band only
+ICP_CODE = (1, 0)                 # icp1 icp0: code 2, 300 uA
+QUAD_MID = 32                     # trims at mid-code
+DTY_MID = 16
+
+# ---- run lengths and steps
+HELD_STOP = 22e-9                 # s: the finding run (pump idle) that finds the feedback edges
+SETTLE_T = 10e-9                  # s: the oscillator counts as settled after this (vco bench: within 10 ns)
+TR_CYCLES = 10                    # reference cycles of the transistor run: the floor of 10, fixed by count.
+                                  # About 40 were planned, but the whole IP ran at 138 s of wall time a
+                                  # reference cycle at tt (loop bench, schematic): 40 cycles would take
+                                  # about 92 minutes a corner
+TR_TMAX = 5e-12                   # s: 80 steps a cycle at 2.45 GHz. Trapezoidal frequency error (w h)^2/12
+                                  # = 5e-4 (1.2 MHz low; 0.9 MHz below the fit, made at 2.5 ps: about 4 ps
+                                  # of drift a reference cycle); 2.5 ps steps would not fit the time
+SETTLE_CYCLES = 320               # reference cycles of the settling run (>= 300)
+SETTLE_TMAX = 25e-12              # s: behavioural oscillator, event-timed edges
+SETTLE_ON_TRANSISTORS = False     # the settling run on transistors would take about 12 hours a corner at
+                                  # the speed above (320 cycles x 138 s), far past 30 minutes, so the
+                                  # oscillator and dividers are behavioural, fitted at the corner
+TIMEOUT_S = 28 * 60               # s: any one ngspice run
+FIT_WORKERS = 2                   # oscillator points simulated at once (two ngspice at most)
+# the settling run's stand-ins: block -> file under benches/behavioural (digital tank nodes, idle qdiv)
+STANDIN_SETTLE = {"vco": "vco_dig", "presc": "presc_dig", "counters": "counters", "retime": "retime",
+                  "qdiv": "qdiv_idle", "mon": "mon", "vwin": "vwin"}
+TANK_WIRES = ("Cw_outp", "Cw_outn")  # dropped from the settling run's copy of the top level (digital tank)
+
+STDCELLS = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+COIL = ROOT / "ip" / "coil.sp"
+TOP = ROOT / "ip" / "hushlane.sp"
+BEHAVIOURAL = ROOT / "benches" / "behavioural"
+COSIM = ROOT / "build" / "cosim" / "mash_cosim.so"
+
+# vectors logged by the runs (wrdata, one time column a vector)
+LOG_NAMES = ["ref", "fb", "div", "pck", "vosc", "vtune", "p2", "p1", "p0", "s1", "s0", "idd"]
+LOG_VECS = ["v(ref)", "v(fb)", "v(xip.div)", "v(pck)", "vosc", "v(xip.vtune)",
+            "v(xip.p2)", "v(xip.p1)", "v(xip.p0)", "v(xip.s1)", "v(xip.s0)", "idd"]
+
+
+class BenchError(Exception):
+    """A simulation that failed or a figure that could not be made."""
+
+
+def note(msg):
+    """A line of the run log that is not a figure."""
+    print(f"# {msg}", flush=True)
+
+
+# ============================================================================ netlists
+
+SUBCKT_RE = re.compile(r"^\s*\.subckt\s+(\S+)(.*)$", re.IGNORECASE)
+ENDS_RE = re.compile(r"^\s*\.ends\b", re.IGNORECASE)
+
+
+def join_continuations(text):
+    """SPICE lines with their '+' continuations joined."""
+    out = []
+    for line in text.splitlines():
+        if line.startswith("+") and out:
+            out[-1] += " " + line[1:]
+        else:
+            out.append(line)
+    return out
+
+
+def subckts(text):
+    """{name: (ports, body lines)} of every .subckt in text (names lower-case)."""
+    found, name, ports, body = {}, None, None, None
+    for line in join_continuations(text):
+        m = SUBCKT_RE.match(line)
+        if m and name is None:
+            name = m.group(1).lower()
+            ports = [w for w in m.group(2).split() if "=" not in w and w.lower() != "params:"]
+            body = []
+        elif name is not None and ENDS_RE.match(line):
+            found[name] = (ports, body)
+            name = None
+        elif name is not None:
+            body.append(line)
+    return found
+
+
+def drop_subckts(text, names):
+    """text without the .subckt blocks of the given names."""
+    keep, skipping = [], False
+    for line in text.splitlines():
+        m = SUBCKT_RE.match(line)
+        if m and m.group(1).lower() in names:
+            skipping = True
+        if not skipping:
+            keep.append(line)
+        if skipping and ENDS_RE.match(line):
+            skipping = False
+    return "\n".join(keep) + "\n"
+
+
+def cells_file(netlist, standins, out_path):
+    """The cells' netlist with the named blocks replaced by their behavioural stand-ins
+    (standins: names, each from benches/behavioural/NAME.sp, or a dict of name -> file stem)."""
+    if not isinstance(standins, dict):
+        standins = {name: name for name in standins}
+    text = pathlib.Path(netlist).read_text()
+    have = set(subckts(text))
+    lines = [f"* cells of the loop bench: {netlist}",
+             f"* behavioural stand-ins (bench-only): {', '.join(standins.values()) if standins else 'none'}"]
+    body = drop_subckts(text, set(standins))
+    for name, stem in standins.items():
+        src = BEHAVIOURAL / f"{stem}.sp"
+        if not src.exists():
+            raise BenchError(f"stand-in {src} is missing")
+        body += f"\n* ---- stand-in {src.relative_to(ROOT)}\n" + src.read_text()
+    missing = [c for c in ("bias", "pfd", "cp", "lf", "vwin", "vco", "qdiv", "presc", "counters", "retime", "mon")
+               if c not in have and c not in standins]
+    if missing:
+        raise BenchError(f"{netlist} lacks the cells {missing}")
+    pathlib.Path(out_path).write_text("\n".join(lines) + "\n" + body)
+    return out_path
+
+
+def lf_nodes(cells_text):
+    """Every node of the filter's subckt other than vss: each holds vtune at lock (no DC current)."""
+    ports, body = subckts(cells_text)["lf"]
+    vss = ports[2] if len(ports) == 3 else "vss"
+    nodes = []
+    for line in body:
+        words = line.split("$")[0].split()
+        if not words or words[0][0] in "*.":
+            continue
+        kind = words[0][0].lower()
+        if kind in "rc":
+            cand = words[1:3]
+        elif kind == "x":
+            cand = [w for w in words[1:] if "=" not in w][:-1]
+        else:
+            raise BenchError(f"lf: unexpected device line {line!r}")
+        nodes += [w for w in cand if w.lower() != vss.lower() and w not in nodes]
+    inner = []
+    for n in nodes:
+        if n in ports:
+            inner.append(f"xip.{['vctrl', 'vtune', 'vss'][ports.index(n)]}")
+        else:
+            inner.append(f"xip.xlf.{n}")
+    return sorted(set(inner))
+
+
+# ============================================================================ decks
+
+def settle_top(out_path):
+    """A copy of the top level without the tank nets' wire capacitors, for digital tank stand-ins."""
+    lines = TOP.read_text().splitlines()
+    keep = [ln for ln in lines if ln.split()[:1] not in ([w] for w in TANK_WIRES)]
+    if len(lines) - len(keep) != len(TANK_WIRES):
+        raise BenchError(f"{TOP}: expected the wire capacitors {TANK_WIRES} once each")
+    pathlib.Path(out_path).write_text(f"* {TOP.name} for the settling run: {', '.join(TANK_WIRES)} dropped "
+                                      "(digital tank nodes of the behavioural oscillator)\n" + "\n".join(keep) + "\n")
+    return out_path
+
+
+def bits(value, width, one="hi", zero="lo"):
+    """Tie nets, most significant bit first."""
+    return " ".join(one if (value >> k) & 1 else zero for k in range(width - 1, -1, -1))
+
+
+def ref_pwl(vdd, edges_50, t_stop, width=4.9e-9):
+    """PWL points of the reference: a rising edge whose 50 % point is at each time in edges_50,
+    100 ps edges, high for `width` (or until 0.2 ns before the next rising edge)."""
+    tr = 100e-12
+    pts = [(0.0, 0.0)]
+    for k, t50 in enumerate(edges_50):
+        t0 = t50 - tr / 2
+        nxt = edges_50[k + 1] - tr / 2 if k + 1 < len(edges_50) else t_stop
+        hi_end = min(t0 + tr + width, nxt - 0.2e-9 - tr)
+        if t0 <= pts[-1][0] or hi_end <= t0 + tr:
+            raise BenchError(f"reference edges too close at {t50:.4g} s")
+        pts += [(t0, 0.0), (t0 + tr, vdd), (hi_end, vdd), (hi_end + tr, 0.0)]
+    return " ".join(f"{t:.6e} {v:.4g}" for t, v in pts)
+
+
+def deck_text(*, title, header, cells, vdd, band, vlock, ic_nodes, ref_edges, tstop, tmax,
+              data, beh=None, top=TOP, follow_until=None):
+    # a digital tank (settling run) has no analog oscillator voltage to log
+    names = [n for n in LOG_NAMES if not (n == "vosc" and top != TOP)]
+    vecs = [v for n, v in zip(LOG_NAMES, LOG_VECS) if n in names]
+    """One loop deck: the IP (ip/hushlane.sp) with the MASH in d_cosim and the static codes tied."""
+    fbits = bits(FRAC_WORD, 24, "one", "zero")
+    ibits = bits(INT_WORD, 5, "one", "zero")
+    beh = beh or {}
+    params = "\n".join(f".param {k}={v:.9g}" for k, v in beh.items())
+    if ref_edges:                           # the main run: fb followed until follow_until, then 100 MHz
+        vref = (f"Vpwl pwl 0 PWL({ref_pwl(vdd, ref_edges, tstop)})\n"
+                f"Bref refs 0 V = v(fb) * u({follow_until:.6e} - time) + v(pwl) * u(time - {follow_until:.6e})")
+    else:                                   # the finding run: the reference follows fb, the pump idles
+        vref = "Bref refs 0 V = v(fb)"
+    ics = " ".join(f"v({n})={vlock:.4f}" for n in ic_nodes)
+    return f"""* {title}
+* rows lock_tt, lock, lock_count, lock_sign, power; written by benches/loop.py
+.include {header}
+.include {STDCELLS}
+.include {cells}
+.include {COIL}
+.include {top}
+{params}
+.options method=trap
+Vdd vdd 0 {vdd}
+Vss vss 0 0
+* tie cell: static codes tied as the IP's register bits would be
+Xtie vss vss vdd vdd hi lo sky130_fd_sc_hd__conb_1
+* reference through 50 ohm, 100 ps edges
+{vref}
+Rref refs ref 50
+* the IP: en high, hold low, band {band}, icp code 2, trims at mid-code, monitor idle
+Xip vdd vss hi ref lo {bits(band, 5)} {bits(ICP_CODE[0] * 2 + ICP_CODE[1], 2)}
++ {bits(QUAD_MID, 6)}
++ {bits(DTY_MID, 5)} {bits(DTY_MID, 5)} {bits(DTY_MID, 5)} {bits(DTY_MID, 5)}
++ lo lo lo lo lo
++ mp2 mp1 mp0 ms1 ms0 mclk fb pck vlo vhi dec pi pib pq pqb hushlane
+* the MASH 1-1-1 (rtl/mash.sv) in d_cosim, clocked by the IP's buffered divided clock, from reset;
+* its outputs leave the logic through a 1 kohm output resistance, with 100 ps edges
+Vrst rsta 0 PWL(0 0 1n 0 1.1n {vdd})
+Abr [rsta mclk] [rstd clkd] m_adc
+Aone one m_one
+Azero zero m_zero
+Amash [rstd clkd {ibits} {fbits}] [p2d p1d p0d s1d s0d] m_mash
+Aout [p2d p1d p0d s1d s0d] [mp2a mp1a mp0a ms1a ms0a] m_dac
+Rp2 mp2a mp2 1k
+Rp1 mp1a mp1 1k
+Rp0 mp0a mp0 1k
+Rs1 ms1a ms1 1k
+Rs0 ms0a ms0 1k
+.model m_adc adc_bridge(in_low={vdd / 2 - 0.01:.4f} in_high={vdd / 2 + 0.01:.4f} rise_delay=10e-12 fall_delay=10e-12)
+.model m_one d_pullup(load=1e-15)
+.model m_zero d_pulldown(load=1e-15)
+.model m_mash d_cosim(simulation="{COSIM}" delay=100e-12)
+.model m_dac dac_bridge(out_low=0 out_high={vdd} out_undef={vdd / 2:.4f} input_load=1e-15 t_rise=100e-12 t_fall=100e-12)
+* preset: vtune on every filter node; a small kick starts the tank
+.ic {ics} v(xip.lp)=0.1 v(xip.ln)=-0.1
+.control
+set num_threads=1
+set numdgt=12
+tran {tmax:.3g} {tstop:.6g} 0 {tmax:.3g}
+{"let vosc = v(xip.outp) - v(xip.outn)" if "vosc" in names else "* tank nodes digital: no vosc"}
+let idd = -i(vdd)
+wrdata {data} {' '.join(vecs)}
+quit
+.endc
+.end
+"""
+
+
+def run_ngspice(deck, log, timeout=TIMEOUT_S):
+    """Runs one deck; returns its wall time. Raises BenchError when ngspice fails."""
+    start = time.time()
+    try:
+        run = subprocess.run(["ngspice", "-b", str(deck)], cwd=str(deck.parent), capture_output=True,
+                             text=True, timeout=timeout)
+    except subprocess.TimeoutExpired as exc:
+        raise BenchError(f"{deck.name}: ngspice timed out after {timeout} s") from exc
+    text = run.stdout + run.stderr
+    log.write_text(text)
+    errors = [ln for ln in text.splitlines()
+              if re.match(r"\s*(error|fatal)", ln, re.IGNORECASE) or "aborted" in ln.lower()
+              or "simulation interrupted" in ln.lower()]
+    if run.returncode != 0 or errors:
+        raise BenchError(f"{deck.name}: ngspice failed (exit {run.returncode}); {errors[:3]}; see {log}")
+    return time.time() - start
+
+
+# ============================================================================ a. fit
+
+def fit(header, netlist, workdir, simulate_point):
+    """Band and f(vtune) of this corner: returns band, vlock, kvco (Hz/V, signed), table (v, f)."""
+    workdir.mkdir(parents=True, exist_ok=True)
+    cache = {}
+
+    def freq(points):
+        todo = [p for p in points if p not in cache]
+        with concurrent.futures.ThreadPoolExecutor(max_workers=FIT_WORKERS) as pool:
+            for p, res in zip(todo, pool.map(lambda q: simulate_point(q[0], q[1], header, netlist, workdir), todo)):
+                if "freq_hz" not in res or not np.isfinite(res["freq_hz"]):
+                    raise BenchError(f"fit: band {p[0]} at {p[1]} V gave no frequency")
+                cache[p] = float(res["freq_hz"])
+                note(f"fit: band {p[0]:2d} vtune {p[1]:.3f} V -> {cache[p] / 1e9:.5f} GHz (transistor vco)")
+        return [cache[p] for p in points]
+
+    spacing = (BAND_PLAN[1] - BAND_PLAN[0]) / (NBANDS - 1)
+    band = int(np.clip(round((F_TARGET - BAND_PLAN[0]) / spacing), 1, NBANDS - 2))
+    for _ in range(6):                                   # walk toward the target, a few steps at most
+        lo, mid, hi = (max(band - 1, 0), band, min(band + 1, NBANDS - 1))
+        f = dict(zip((lo, mid, hi), freq([(lo, V_CENTRE), (mid, V_CENTRE), (hi, V_CENTRE)])))
+        best = min(f, key=lambda b: abs(f[b] - F_TARGET))
+        if best == mid or best in (0, NBANDS - 1):
+            band = best
+            break
+        step = (f[hi] - f[lo]) / max(hi - lo, 1)        # Hz a band, measured
+        if step <= 0:
+            raise BenchError(f"fit: frequency does not rise with the band code near band {band}")
+        band = int(np.clip(best + round((F_TARGET - f[best]) / step), 1, NBANDS - 2))
+    else:
+        raise BenchError("fit: no band found within six steps")
+    fv = np.array(freq([(band, v) for v in FIT_V]))
+    c = np.polyfit(np.array(FIT_V), fv, 2)              # f(v) = c0 v^2 + c1 v + c2
+    roots = np.roots([c[0], c[1], c[2] - F_TARGET])
+    roots = [r.real for r in roots if abs(r.imag) < 1e-9]
+    if not roots:
+        raise BenchError(f"fit: band {band} never reaches {F_TARGET / 1e9:.6f} GHz")
+    vlock = min(roots, key=lambda r: abs(r - V_CENTRE))
+    if not V_WINDOW[0] <= vlock <= V_WINDOW[1]:
+        raise BenchError(f"fit: lock vtune {vlock:.3f} V of band {band} is outside the window {V_WINDOW}")
+    kvco = float(2 * c[0] * vlock + c[1])
+    table_v = np.array([0.2, 0.5, 0.85, 1.2, 1.5])
+    table = (table_v, np.polyval(c, table_v))
+    return band, float(vlock), kvco, table
+
+
+# ============================================================================ b, c: runs and figures
+
+def logged(path, top=TOP):
+    """The logged vectors of a run, as a dict of arrays (no vosc with a digital tank)."""
+    return measure.read_wrdata(path, [n for n in LOG_NAMES if not (n == "vosc" and top != TOP)])
+
+
+def sampled_n(w, div_edges, vdd):
+    """Commanded N_k = 4P + S for each division k: P, S as on the buffered p2..s0 just before the
+    pck rising edge that launches div rising edge k (header of ip/counters.sp)."""
+    pck = measure.edges(w["t"], w["pck"], vdd / 2)
+    n = []
+    for td in div_edges:
+        j = np.searchsorted(pck, td) - 1
+        if j < 0:
+            raise MeasureError(f"no pck edge before the div edge at {td:.4g} s")
+        ts = pck[j] - 20e-12
+        bit = {k: int(np.interp(ts, w["t"], w[k]) > vdd / 2) for k in ("p2", "p1", "p0", "s1", "s0")}
+        p = 4 * bit["p2"] + 2 * bit["p1"] + bit["p0"]
+        s = 2 * bit["s1"] + bit["s0"]
+        n.append(4 * p + s)
+    return n
+
+
+def finding_run(name, header, cells, vdd, band, vlock, ic_nodes, workdir, tmax, beh=None, top=TOP):
+    """The finding run (reference follows fb, pump idle): feedback edges, settling and the dividers' delays."""
+    deck, data, log = (workdir / f"{name}_find.sp", workdir / f"{name}_find.txt", workdir / f"{name}_find.log")
+    deck.write_text(deck_text(title=f"loop {name}: reference follows fb (pump idle), feedback edges", header=header, cells=cells,
+                              vdd=vdd, band=band, vlock=vlock, ic_nodes=ic_nodes, ref_edges=None,
+                              tstop=HELD_STOP, tmax=tmax, data=data, beh=beh, top=top))
+    wall = run_ngspice(deck, log)
+    w = logged(data, top)
+    fb = measure.edges(w["t"], w["fb"], vdd / 2)
+    after = fb[fb >= SETTLE_T]
+    if after.size < 1:
+        raise BenchError(f"{name}: no feedback edge after {SETTLE_T * 1e9:.0f} ns in the finding run")
+    t_k = float(after[0])
+    if "vosc" not in w:                              # behavioural oscillator: settled from the start
+        note(f"{name} finding run: {wall:.0f} s wall; fb edges {', '.join(f'{x * 1e9:.3f}' for x in fb[:6])} ns; "
+             f"start edge {t_k * 1e9:.3f} ns")
+        return fb[fb < t_k], t_k, {"wall": wall, "w": w}
+    osc = measure.edges(w["t"], w["vosc"], 0.0)
+    pck = measure.edges(w["t"], w["pck"], vdd / 2)
+    # oscillator settled: frequency over the 3 ns before t_k against the 3 ns before that
+    f1 = measure.frequency(w["t"][(w["t"] > t_k - 6e-9) & (w["t"] <= t_k - 3e-9)],
+                           w["vosc"][(w["t"] > t_k - 6e-9) & (w["t"] <= t_k - 3e-9)], 0.0, 0.0)
+    f2 = measure.frequency(w["t"][(w["t"] > t_k - 3e-9) & (w["t"] <= t_k)],
+                           w["vosc"][(w["t"] > t_k - 3e-9) & (w["t"] <= t_k)], 0.0, 0.0)
+    # delays: fb rising after its pck rising edge, pck rising after its oscillator rising edge
+    jp = np.searchsorted(pck, t_k) - 1
+    jo = np.searchsorted(osc, pck[jp]) - 1
+    d_ret, d_pre = t_k - pck[jp], pck[jp] - osc[jo]
+    note(f"{name} finding run: {wall:.0f} s wall; fb edges {', '.join(f'{x * 1e9:.3f}' for x in fb[:6])} ns; "
+         f"start edge {t_k * 1e9:.3f} ns; oscillator {f1 / 1e9:.5f} then {f2 / 1e9:.5f} GHz before it; "
+         f"pck->fb {d_ret * 1e12:.0f} ps, osc->pck {d_pre * 1e12:.0f} ps")
+    return fb[fb < t_k], t_k, {"f_before": f2, "d_ret": d_ret, "d_pre": d_pre, "wall": wall, "w": w}
+
+
+def main_run(name, header, cells, vdd, band, vlock, ic_nodes, workdir, tmax, early, t_k, cycles, beh=None,
+             top=TOP, found_w=None):
+    """The reference starts START_LATE before the feedback edge t_k. Until 1 ns before that it follows fb,
+    as in the finding run, so both runs start from the same operating point (the detector's flip-flops
+    included) and meet the earlier feedback edges in step; fb and ref are both low at the hand-over."""
+    start = t_k - START_LATE
+    t_sw = t_k - 1e-9
+    if found_w is not None and np.interp(t_sw, found_w["t"], found_w["fb"]) > vdd / 2:
+        raise BenchError(f"{name}: fb is high at the hand-over {t_sw:.4g} s")
+    if early.size and early[-1] > t_sw - 0.5e-9:
+        raise BenchError(f"{name}: a feedback edge at {early[-1]:.4g} s lies too near the hand-over")
+    edges_50 = [start + k * TREF for k in range(cycles + 1)]
+    tstop = start + (cycles + 0.5) * TREF
+    deck, data, log = (workdir / f"{name}.sp", workdir / f"{name}.txt", workdir / f"{name}.log")
+    deck.write_text(deck_text(title=f"loop {name}: {cycles} reference cycles from 400 ps late", header=header,
+                              cells=cells, vdd=vdd, band=band, vlock=vlock, ic_nodes=ic_nodes,
+                              ref_edges=edges_50, tstop=tstop, tmax=tmax, data=data, beh=beh, top=top,
+                              follow_until=t_sw))
+    wall = run_ngspice(deck, log)
+    return logged(data, top), start, tstop, wall
+
+
+def phase_table(w, start, vdd, path):
+    """Phase error of each reference edge from the start, with vtune; written as CSV."""
+    ref = measure.edges(w["t"], w["ref"], vdd / 2)
+    fb = measure.edges(w["t"], w["fb"], vdd / 2)
+    ref = ref[ref >= start - 50e-12]
+    err = measure.phase_errors(ref, fb, TREF)
+    vt = np.interp(ref, w["t"], w["vtune"])
+    with open(path, "w") as f:
+        f.write("cycle,t_ref_ns,phase_err_ps,vtune_v\n")
+        for k, (tr, e, v) in enumerate(zip(ref, err, vt)):
+            f.write(f"{k},{tr * 1e9:.4f},{e * 1e12:.3f},{v:.5f}\n")
+    return ref, fb, err
+
+
+def transistor_figures(w, start, tstop, vdd, kvco, ref, fb, err):
+    """count_err, correction_ok (with the start error and dvtune), power_mw of the transistor run."""
+    t = w["t"]
+    div = measure.edges(t, w["div"], vdd / 2)
+    osc = measure.edges(t, w["vosc"], 0.0)
+    div = div[(div >= start - TREF) & (div <= osc[-1])]
+    n_cmd = sampled_n(w, div, vdd)
+    lo, hi = ref[0] - TREF / 2, ref[-1] + TREF / 2 if ref[-1] + TREF / 2 < tstop else ref[-1] - TREF / 2
+    n_ref = int(np.sum((ref > lo) & (ref <= hi)))
+    n_fb = int(np.sum((fb > lo) & (fb <= hi)))
+    count = measure.count_err(osc, div, n_cmd, n_ref=n_ref, n_fb=n_fb)
+    # first corrections: vtune over the first reference cycle, from just before the first edge
+    v0 = float(np.interp(ref[0] - 0.1e-9, t, w["vtune"]))
+    v1 = float(np.interp(ref[0] + TREF - 0.1e-9, t, w["vtune"]))
+    ok = measure.correction_ok(err[0], v1 - v0, kvco)
+    power = measure.mean_power(t, w["idd"], vdd, start, min(tstop, t[-1]))   # the run ends on tstop, to print precision
+    return {"count_err": count, "correction_ok": ok, "power_mw": power * 1e3,
+            "start_err_ps": err[0] * 1e12, "dvtune_mv": (v1 - v0) * 1e3,
+            "divisions": len(div) - 1, "n_ref": n_ref, "n_fb": n_fb}
+
+
+# ============================================================================ main
+
+def environment():
+    need = ["SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"]
+    missing = [k for k in need if not os.environ.get(k)]
+    if missing:
+        raise BenchError(f"environment lacks {missing}")
+    env = {k: os.environ[k] for k in need}
+    for k in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        if not pathlib.Path(env[k]).is_file():
+            raise BenchError(f"{k}: {env[k]} is not a file")
+    for p in (STDCELLS, COIL, TOP, COSIM):
+        if not p.is_file():
+            raise BenchError(f"{p} is missing (the MASH library comes from `make cosim`)")
+    return env
+
+
+def main():
+    try:
+        env = environment()
+        import vco as vco_bench  # the oscillator bench's point simulation
+        corner, vdd = env["SIGNOFF_CORNER"], float(env["SIGNOFF_VDD"])
+        workdir = pathlib.Path(env["SIGNOFF_DIR"]).resolve()
+        header, netlist = pathlib.Path(env["SIGNOFF_HEADER"]).resolve(), pathlib.Path(env["SIGNOFF_NETLIST"]).resolve()
+        note(f"loop bench at {corner}, vdd {vdd} V; target {F_TARGET / 1e9:.7f} GHz (fractional word 0x{FRAC_WORD:06x})")
+
+        # a. fit
+        t0 = time.time()
+        band, vlock, kvco, table = fit(header, netlist, workdir / "fit", vco_bench.simulate_point)
+        note(f"fit: band {band}, lock vtune {vlock:.4f} V, Kvco {kvco / 1e6:+.2f} MHz/V ({time.time() - t0:.0f} s)")
+
+        # b. transistor run
+        cells_tr = cells_file(netlist, (), workdir / "cells_transistor.spice")
+        ic_tr = lf_nodes(pathlib.Path(cells_tr).read_text())
+        early, t_k, found = finding_run("transistor", header, cells_tr, vdd, band, vlock, ic_tr, workdir, TR_TMAX)
+        speed = found["wall"] / HELD_STOP                 # wall s per simulated s
+        cycles = TR_CYCLES
+        note(f"transistor run: {cycles} reference cycles (finding run {speed * TREF:.1f} s wall a cycle)")
+
+        # c. settling run: on transistors if it fits, else behavioural oscillator and dividers
+        settle_tr = SETTLE_ON_TRANSISTORS
+        if settle_tr:
+            cells_st, beh, ic_st, tmax_st, top_st = cells_tr, None, ic_tr, TR_TMAX, TOP
+            settle_kind = "transistors (every analog block)"
+        else:
+            cells_st = cells_file(netlist, STANDIN_SETTLE, workdir / "cells_settle.spice")
+            ic_st = lf_nodes(pathlib.Path(cells_st).read_text())
+            beh = {f"beh_v{k}": v for k, v in enumerate(table[0])}
+            beh.update({f"beh_f{k}": f for k, f in enumerate(table[1])})
+            beh["beh_pre_delay"] = max(5e-12, found["d_pre"] - 20e-12)   # the stand-in's bridges add ~20 ps
+            beh["beh_ret_delay"] = max(5e-12, found["d_ret"] - 40e-12)   # and ~40 ps here
+            tmax_st = SETTLE_TMAX
+            top_st = settle_top(workdir / "hushlane_settle.sp")
+            settle_kind = ("behavioural oscillator (fitted f(vtune) at this corner) and feedback dividers "
+                           "(stand-ins, delays from the finding run), quadrature divider idle, monitor and "
+                           "window comparator as loads; bias, pfd, cp, lf and the MASH as they are")
+        note(f"settling run: {SETTLE_CYCLES} cycles on {settle_kind}; a transistor settling run would take "
+             f"about {speed * TREF * SETTLE_CYCLES / 60:.0f} min at this corner")
+
+        with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+            job_tr = pool.submit(main_run, "transistor", header, cells_tr, vdd, band, vlock, ic_tr, workdir,
+                                 TR_TMAX, early, t_k, cycles, None, TOP, found["w"])
+
+            def settle():
+                e2, tk2, h2 = finding_run("settle", header, cells_st, vdd, band, vlock, ic_st, workdir, tmax_st, beh,
+                                          top_st)
+                return main_run("settle", header, cells_st, vdd, band, vlock, ic_st, workdir, tmax_st, e2, tk2,
+                                SETTLE_CYCLES, beh, top_st, h2["w"])
+            job_st = pool.submit(settle)
+            w_tr, start_tr, stop_tr, wall_tr = job_tr.result()
+            w_st, start_st, stop_st, wall_st = job_st.result()
+
+        ref, fb, err = phase_table(w_tr, start_tr, vdd, workdir / "loop_transistor.csv")
+        figs = transistor_figures(w_tr, start_tr, stop_tr, vdd, kvco, ref, fb, err)
+        note(f"transistor run: {cycles} cycles in {wall_tr / 60:.1f} min; {figs['divisions']} divisions, "
+             f"{figs['n_ref']} ref and {figs['n_fb']} fb edges")
+        ref_s, fb_s, err_s = phase_table(w_st, start_st, vdd, workdir / "loop_settle.csv")
+        lock = measure.lock_err(err_s * 1e12, 16)
+        note(f"settling run: {len(err_s)} cycles in {wall_st / 60:.1f} min")
+
+        (workdir / "loop_runs.txt").write_text(
+            f"settle: {settle_kind}; {len(err_s)} reference cycles, {corner}, schematic\n"
+            f"transistor: whole IP on transistors, MASH in d_cosim; {cycles} reference cycles, {corner}, schematic\n")
+        run_tr = f"run: transistor run (whole IP on transistors, schematic, {corner}, {cycles} reference cycles)"
+        run_st = f"run: settling run ({settle_kind}; schematic, {corner}, {len(err_s)} reference cycles)"
+        print(f"{run_st}: lock_err_ps")
+        print(f"{run_tr}: count_err correction_ok power_mw start_err_ps dvtune_mv")
+        print("run: fit (transistor oscillator bench points): fit_band fit_vtune_v fit_kvco_mhz_per_v")
+        print(f"lock_err_ps = {lock:.3f}")
+        print(f"count_err = {figs['count_err']}")
+        print(f"correction_ok = {figs['correction_ok']}")
+        print(f"power_mw = {figs['power_mw']:.3f}")
+        print(f"start_err_ps = {figs['start_err_ps']:.1f}")
+        print(f"dvtune_mv = {figs['dvtune_mv']:.3f}")
+        print(f"fit_band = {band}")
+        print(f"fit_vtune_v = {vlock:.4f}")
+        print(f"fit_kvco_mhz_per_v = {kvco / 1e6:.3f}")
+        return 0
+    except (BenchError, MeasureError, RuntimeError, OSError, KeyError, ValueError) as exc:
+        print(f"loop: FAILED: {exc}", file=sys.stderr)
+        return 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,110 @@
+* hushlane: the whole IP -- fractional-N clock, four quadrature phases at 1.22..1.28 GHz.
+*
+* The leaves are instantiated by name and never included here: a deck includes the leaves (the
+* sign-off netlist), ip/coil.sp, the kit's standard cells and this file. The MASH 1-1-1 is
+* synthesised logic that the deck co-simulates (d_cosim); it enters at mash_p*/mash_s* and each
+* bit reaches the counters through a kit buffer, so a real gate drives every counter input.
+*
+* Ports (levels of the block-interface page):
+*   vdd vss          supply 1.8 V +-5 %, ground
+*   en               bias enable, 1.8 V logic, high = on
+*   ref              100 MHz reference, CMOS level (the deck drives it through 50 ohm, 100 ps edges)
+*   hold             high parks vctrl at vmid (sequencer)
+*   band4..band0     oscillator band code, static (tied as tie cells would tie them)
+*   icp1 icp0        pump current code, static (code 2: 300 uA)
+*   quad5..quad0     quadrature trim, static (mid-code 32)
+*   dty_i4..dty_i0, dty_ib4..dty_ib0, dty_q4..dty_q0, dty_qb4..dty_qb0
+*                    duty trims of each phase, static (mid-code 16)
+*   sel2 sel1 sel0 chop mclk
+*                    monitor select, chop phase and comparator clock (trim engine)
+*   mash_p2 mash_p1 mash_p0 mash_s1 mash_s0
+*                    the modulator's N = 4P + S, straight from the synthesised logic (unbuffered)
+*   mash_clk         out: the divided clock through a kit buffer, clocking the modulator
+*   fb               out: retimed feedback clock (also to the lock detector)
+*   pck              out: prescaler output (the band search counts it with mc held)
+*   lo hi            out: vtune below 0.5 V / above 1.2 V (vwin)
+*   dec              out: monitor decision
+*   i ib q qb        out: the four phases, each loaded here by the serializer's 40 fF
+*
+* Loop sign (block-interface page, "Loop sign"): Kvco < 0, so a late feedback edge must lower
+* vtune. The pfd's up (ref leads) therefore drives the pump's dn, and the pfd's dn drives the
+* pump's up, with their complements. This crossing lives here alone.
+*
+* Wire loads: Cw_* at 0.1 fF per um of met1/met2, the length estimated from the floorplan
+* (oscillator and dividers in the middle, pump and filter beside the oscillator, bias at one end).
+
+.subckt hushlane vdd vss en ref hold
++ band4 band3 band2 band1 band0 icp1 icp0
++ quad5 quad4 quad3 quad2 quad1 quad0
++ dty_i4 dty_i3 dty_i2 dty_i1 dty_i0 dty_ib4 dty_ib3 dty_ib2 dty_ib1 dty_ib0
++ dty_q4 dty_q3 dty_q2 dty_q1 dty_q0 dty_qb4 dty_qb3 dty_qb2 dty_qb1 dty_qb0
++ sel2 sel1 sel0 chop mclk
++ mash_p2 mash_p1 mash_p0 mash_s1 mash_s0 mash_clk
++ fb pck lo hi dec i ib q qb
+
+* ---- bias: one beta multiplier feeds every block that needs a current ----
+Xbias vdd vss en ib_cp ib_vco vb_cml ib_mon bias          $ ib_cp -> cp, ib_vco -> vco tail, vb_cml -> presc, qdiv, vwin, ib_mon -> mon
+Cw_ib_cp ib_cp vss 30f                                     $ 300 um from bias to the pump
+Cw_ib_vco ib_vco vss 30f                                   $ 300 um from bias to the oscillator
+Cw_ib_mon ib_mon vss 50f                                   $ 500 um from bias to the monitor beside the phases
+Cw_vb_cml vb_cml vss 40f                                   $ 400 um: a gate net shared by presc, qdiv and vwin
+
+* ---- phase detector and pump: the loop-sign crossing ----
+Xpfd vdd vss ref fb up upb dn dnb pfd                     $ up: ref leads; dn: fb leads
+Xcp vdd vss dn dnb up upb ib_cp hold icp1 icp0 vctrl cp   $ pfd dn -> cp up (vctrl rises, f falls), pfd up -> cp dn: Kvco < 0
+Cw_ref ref vss 20f                                         $ 200 um from the reference pad
+Cw_up up vss 5f                                            $ 50 um pfd -> cp, each of the four
+Cw_upb upb vss 5f
+Cw_dn dn vss 5f
+Cw_dnb dnb vss 5f
+
+* ---- filter and window comparator ----
+Xlf vctrl vtune vss lf                                     $ R1 C1 C2 R3 C3; vtune to the varactors
+Xvwin vdd vss vtune vb_cml lo hi vwin                      $ vwin's ib from vb_cml (block-interface page, "Bias")
+Cw_vctrl vctrl vss 5f                                      $ 50 um cp -> lf
+Cw_vtune vtune vss 20f                                     $ 200 um lf -> vco and vwin
+
+* ---- oscillator and its coil (pi model, outside every drawn cell; tap ct at vss) ----
+Xvco vdd vss vtune band4 band3 band2 band1 band0 ib_vco lp ln outp outn vco
+Xcoil lp ln vss vss coil                                   $ ct at vss: tank DC at 0 V (block-interface page)
+Cw_outp outp vss 5f                                        $ 50 um tank -> presc and qdiv, part of the tank
+Cw_outn outn vss 5f
+
+* ---- quadrature divider and the serializer's load ----
+Xqdiv vdd vss outp outn vb_cml quad5 quad4 quad3 quad2 quad1 quad0
++ dty_i4 dty_i3 dty_i2 dty_i1 dty_i0 dty_ib4 dty_ib3 dty_ib2 dty_ib1 dty_ib0
++ dty_q4 dty_q3 dty_q2 dty_q1 dty_q0 dty_qb4 dty_qb3 dty_qb2 dty_qb1 dty_qb0 i ib q qb qdiv
+XCser_i i vss sky130_fd_pr__cap_mim_m3_1 W=4.32 L=4.32      $ serializer load 40 fF: 2 fF/um2 x (4.32 + 0.15)^2
+XCser_ib ib vss sky130_fd_pr__cap_mim_m3_1 W=4.32 L=4.32
+XCser_q q vss sky130_fd_pr__cap_mim_m3_1 W=4.32 L=4.32
+XCser_qb qb vss sky130_fd_pr__cap_mim_m3_1 W=4.32 L=4.32
+Cw_i i vss 10f                                             $ 100 um qdiv -> monitor tap, each phase
+Cw_ib ib vss 10f
+Cw_q q vss 10f
+Cw_qb qb vss 10f
+
+* ---- monitor ----
+Xmon vdd vss i ib q qb sel2 sel1 sel0 chop mclk ib_mon dec mon
+
+* ---- feedback: prescaler, counters, retiming ----
+Xpresc vdd vss outp outn vb_cml mc pck presc               $ /4 (mc low) or /5 (mc high)
+Xcnt vdd vss pck p2 p1 p0 s1 s0 mc div counters            $ one division = 4P + S oscillator cycles
+Xret vdd vss pck div fb retime                             $ fb = div retimed on pck: the counters' delay removed
+Cw_pck pck vss 5f                                          $ 50 um presc -> counters, retime and the logic's pin
+Cw_mc mc vss 2f                                            $ 20 um counters -> presc
+Cw_div div vss 3f                                          $ 30 um counters -> retime and the clock buffer
+Cw_fb fb vss 10f                                           $ 100 um retime -> pfd
+
+* ---- the modulator's word and clock through kit buffers (a real gate drives each pin) ----
+Xbuf_p2 mash_p2 vss vss vdd vdd p2 sky130_fd_sc_hd__buf_2  $ P, S from the logic: buf_2, a kit buffer of twice the minimum drive, for 50 um of wire and one TSPC input
+Xbuf_p1 mash_p1 vss vss vdd vdd p1 sky130_fd_sc_hd__buf_2
+Xbuf_p0 mash_p0 vss vss vdd vdd p0 sky130_fd_sc_hd__buf_2
+Xbuf_s1 mash_s1 vss vss vdd vdd s1 sky130_fd_sc_hd__buf_2
+Xbuf_s0 mash_s0 vss vss vdd vdd s0 sky130_fd_sc_hd__buf_2
+Xbuf_clk div vss vss vdd vdd mash_clk sky130_fd_sc_hd__buf_2  $ the modulator's clock, buffered off div so the counters see one gate
+Cw_p2 p2 vss 5f                                            $ 50 um buffer -> counters, each bit
+Cw_p1 p1 vss 5f
+Cw_p0 p0 vss 5f
+Cw_s1 s1 vss 5f
+Cw_s0 s0 vss 5f
+.ends hushlane

@@ -73,3 +73,26 @@ Filter: R1 13.84 kΩ, C1 109.1 pF, C2 2.18 pF, R3 9.61 kΩ, C3 2.18 pF. Loop des
 ## Modulator (mash)
 Run: `python3 -m pytest tests/test_mash.py` (Icarus, 2^16 divided cycles a case): mean ratio within
 2.1e-5 of I + F/2^24 over six words at I = 24 and 25; output offset −3 .. +4.
+
+## Bias (bias)
+Run: `benches/bias.sp` at each corner (loads like the consumers').
+
+| | tt | ss | ff |
+|---|---|---|---|
+| ib_cp / ib_vco / ib_mon (µA) | 20.2 / 100.9 / 20.2 | 21.4 / 107.4 / 21.4 | 20.2 / 100.7 / 20.2 |
+| vb_cml, per 10 µm of tail (µA) | 102.9 | 108.7 | 103.5 |
+| power, block / with sinks (µW) | 258 / 512 | 258 / 515 | 273 / 540 |
+
+Starts from all nodes at 0 with 1 µs and 10 ns supply ramps and with en after the supply, at every
+corner. At the crossings (scratch runs) ib_vco moves −31 % (ss, −40 °C) to +57 % (ss, low resistors),
+as a constant-gm core does.
+
+## Window comparator (vwin)
+Run: `benches/vwin.sp` (slow vtune ramps, real bias). Thresholds 0.500/1.200 V at tt, 0.475/1.140 V at
+ss, 0.525/1.260 V at ff (5/18 and 12/18 of vdd); hysteresis 14 to 16 mV (lo) and 9 to 10.5 mV (hi).
+Draws under 0.1 nA from vtune.
+
+## Monitor, first cut (mon)
+Run: `benches/mon_first.sp` (four ideal phases with 30 ps edges at 1.25 GHz, ±2°, both chop states).
+Decisions right at tt, ss, ff; chopped readings +2.14°/−1.36° (tt), +2.45°/−1.08° (ss), +2.22°/−1.50°
+(ff), an offset of +0.39°, +0.68°, +0.36°. Input load 2.7 to 2.8 fF a phase; power 0.67 to 0.81 mW.

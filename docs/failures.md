@@ -107,3 +107,26 @@ Each entry: what happened, why, what changed. Figures are schematic simulations 
 - Open: the monitor reads +0.39° (tt), +0.68° (ss), +0.36° (ff) of offset before mismatch
   (mon_first bench, schematic), against 0.7° for offset and leftover duty: in quadrature mode the I
   path has two switches on and Q/Qb one each. Duty mode is not benched yet.
+
+## Top level and loop bench (ip/hushlane.sp, benches/loop.py)
+- **Two d_cosim models in one ngspice run crashed** (Verilator with Verilator, or with Icarus). The
+  counters' stand-in is built of XSPICE gates; the modulator holds the deck's one d_cosim.
+- **A reference held low before the start latched dn** at the first feedback edge, and the pump moved
+  vtune from 0.85 to 1.46 V before the start. The finding run drives the reference from fb itself,
+  so the pump stays idle.
+- **Replaying those edges from a source** gave the detector another DC state, and vtune rose 0.727 →
+  0.909 V before the start. The main run also follows fb until 1 ns before the start (start vtune
+  0.752 V against a 0.759 V preset, tt).
+- **`bypass=1` let the oscillator die away** (swing 1.26 → 0.26 V in 4 ns): option removed.
+- **2.5 ps steps were too slow** (677 s for the 30 ns finding run). Now 5 ps: the simulated
+  oscillator runs about 0.9 MHz below the fit, about 4 ps of drift a reference cycle, as the
+  bench's comments say.
+- **The behavioural settling run was too slow** (212k time points a µs). Digital tank nodes and a
+  resting quadrature divider brought it to 61k.
+- **`wrdata`'s default precision repeated time stamps**, which the measurements refused: `numdgt=12`.
+- **The oscillator ran 10 to 14.6 MHz above its fit inside the IP**: the vco bench loaded each tank
+  node with 2 × 25 fF, the dividers' budget, while they present 6.7 fF and 16.2 fF. The vco bench now
+  loads each node with those two measured inputs.
+- **The transistor run's length followed the machine's speed** (40 cycles where they fit in 12
+  minutes): a figure chosen by seconds. It is now fixed at 10 reference cycles; the settling run is
+  always behavioural, since on transistors it would take about 12 hours a corner.
