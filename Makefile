@@ -31,6 +31,7 @@ loop-tt: cosim
 	signoff sim signoff/hushlane.toml loop --corner tt
 	signoff sim signoff/hushlane.toml vco --corner tt
 	$(PYTHON) tools/plots.py --from $(BUILD)/signoff --out docs/plots
+	$(PYTHON) tools/plot_tuning.py $(BUILD)/signoff/hushlane.sim.vco/spec/vco/tt --out docs/plots/tuning.png
 
 clean:
 	rm -rf $(BUILD)

@@ -319,20 +319,37 @@ quit
 
 
 def run_ngspice(deck, log, timeout=TIMEOUT_S):
-    """Runs one deck; returns its wall time. Raises BenchError when ngspice fails."""
+    """Runs one deck; returns its wall time. Raises BenchError when ngspice fails.
+
+    The operating point is part of the run: where gmin stepping and source stepping have both failed,
+    ngspice falls back to a pseudo-transient operating point that did not end in 30 minutes on the
+    whole IP at ss and ff. The run stops there and fails, with that reason, rather than wait.
+    """
     start = time.time()
-    try:
-        run = subprocess.run(["ngspice", "-b", str(deck)], cwd=str(deck.parent), capture_output=True,
-                             text=True, timeout=timeout)
-    except subprocess.TimeoutExpired as exc:
-        raise BenchError(f"{deck.name}: ngspice timed out after {timeout} s") from exc
-    text = run.stdout + run.stderr
-    log.write_text(text)
+    with open(log, "w") as out:
+        proc = subprocess.Popen(["ngspice", "-b", str(deck)], cwd=str(deck.parent), stdout=out,
+                                stderr=subprocess.STDOUT, text=True)
+        op_failed = False
+        while proc.poll() is None:
+            time.sleep(2)
+            if time.time() - start > timeout:
+                proc.kill()
+                proc.wait()
+                raise BenchError(f"{deck.name}: ngspice timed out after {timeout} s")
+            if "source stepping failed" in pathlib.Path(log).read_text(errors="replace"):
+                op_failed = True
+                proc.kill()
+                proc.wait()
+                break
+    text = pathlib.Path(log).read_text(errors="replace")
+    if op_failed:
+        raise BenchError(f"{deck.name}: the DC operating point did not converge (gmin stepping and source "
+                         f"stepping failed); see {log}")
     errors = [ln for ln in text.splitlines()
               if re.match(r"\s*(error|fatal)", ln, re.IGNORECASE) or "aborted" in ln.lower()
               or "simulation interrupted" in ln.lower()]
-    if run.returncode != 0 or errors:
-        raise BenchError(f"{deck.name}: ngspice failed (exit {run.returncode}); {errors[:3]}; see {log}")
+    if proc.returncode != 0 or errors:
+        raise BenchError(f"{deck.name}: ngspice failed (exit {proc.returncode}); {errors[:3]}; see {log}")
     return time.time() - start
 
 

@@ -31,8 +31,10 @@ supplies fvco/4 hides it.
 Rule now in the plan: from before the first count until the search ends, the logic drives S = 0 and
 a fixed P (the modulator held); with S = 0 the counters keep mc low for the whole division, so pck is
 exactly the oscillator divided by 4; the loop model derives pck from the P and S actually driven.
-The counters' bench shows mc low at S = 0 (see the counters' header for the run). Status: the
-counters' part is built; the logic and the model are not built yet; listed as ``search-mc-hold``.
+The divider chain's bench (``python3 benches/divider.py all --corner C``, schematic) shows it:
+in the S = 0 divisions mc never rose above 5 mV (tt), 6 mV (ss), 4 mV (ff), and no pck period
+differed from 4 oscillator cycles. Status: the counters' part is built and shown; the logic and the
+model are not built yet; listed as ``search-mc-hold``.
 
 3. A small drift after lock trips vwin and restarts a healthy loop
 -------------------------------------------------------------------

@@ -130,3 +130,13 @@ Each entry: what happened, why, what changed. Figures are schematic simulations 
 - **The transistor run's length followed the machine's speed** (40 cycles where they fit in 12
   minutes): a figure chosen by seconds. It is now fixed at 10 reference cycles; the settling run is
   always behavioural, since on transistors it would take about 12 hours a corner.
+- **The whole IP's DC operating point does not converge at ss and ff.** In the loop bench's finding
+  run at ss, gmin stepping and source stepping both failed and ngspice's pseudo-transient operating
+  point had not ended after 20 minutes (ff alike; tt converges through true gmin stepping). The
+  divider chain's own benches met the same at ss and start from `uic`, and the bias block did not
+  start from `uic` in a scratch run. Three attempts on the ss deck, each failed in the same way:
+  (1) node sets from the same circuit's tt operating point (523 nodes); (2) `rshunt = 1e12`, and
+  separately `gmin = 1e-10` with 200 gmin and source steps; (3) without the tank's ±0.1 V kick held
+  during the operating point. Open: the rows lock, lock_count and lock_sign stand unmet at ss and ff
+  with no figure. The bench now stops a run once source stepping has failed and says why, instead of
+  waiting on the pseudo-transient.
