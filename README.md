@@ -29,7 +29,34 @@ phase detector's up and down into the pump so that a late feedback edge raises t
 
 ## Results
 
-RESULTS_TABLE
+Figures of the sign-off run (`signoff run signoff/hushlane.toml`, CI) unless a row says otherwise.
+Every figure is **schematic** (transistor-level SPICE of the hand-written blocks with junction areas
+and estimated wire loads; nothing is drawn or extracted yet) or **model**; none is extracted. The
+verdict is **SIGNOFF OPEN**: what is unmet or not built stands in `signoff/pending`.
+
+| row (limit) | tt | ss | ff | run | status |
+|---|---|---|---|---|---|
+| vco_fmin (≤ 2.44 GHz) | 2.346 | 2.285 | 2.401 | `vco` bench, schematic | met |
+| vco_fmax (≥ 2.56 GHz) | 2.694 | 2.679 | 2.703 | `vco` bench, schematic | met |
+| vco_overlap (≥ 30 %) | 103.3 | 78.6 | 123.5 | `vco` bench, schematic | met |
+| lock_tt (≤ 100 ps) | 32.8 ps | | | `loop` bench, settling run (320 cycles; behavioural oscillator and dividers fitted at tt), schematic | met |
+| lock (≤ 100 ps) | 32.8 ps | no figure | no figure | `loop` bench | unmet at ss, ff: the whole IP's DC operating point does not converge there |
+| lock_count (= 0) | 0 | no figure | no figure | `loop` bench, whole-IP transistor run (10 reference cycles), schematic | unmet at ss, ff (same) |
+| lock_sign (= 1) | 1 (start +398.8 ps, vtune −13.3 mV) | no figure | no figure | `loop` bench, whole-IP transistor run, schematic | unmet at ss, ff (same) |
+| power (≤ 50 mW, tt) | 17.7 mW | | | `loop` bench, whole-IP transistor run, schematic | met |
+| model_agree (≤ 20 %) | — | — | — | needs the loop model | not built |
+| lock_time, bandwidth, peaking, jitter | — | — | — | model bench | not built (filter design alone, model: bandwidth 1.00 MHz, peaking 1.14 dB at tt; `tools/loop_design.py`) |
+| quad_err, duty_err, monitor_sign | — | — | — | qtrim and qmon benches | not built |
+| logic_bench, logic_reset, flow rows | — | — | — | logic bench and flow | not built |
+
+Planted fault: `vco_bank_msb` (the bank's MSB drawn at bit 3's weight) turns row vco_overlap to
+−100 % (a band folds back); the sign-off's faults check reruns it at every corner.
+Blocks' own figures (schematic, with their benches) are in the datasheet, `docs/datasheet.md`;
+the design review's findings and their status in `docs/review.md`, the second review's cases in
+`doc/design_review.rst`, and every design failure with its cause and fix in `docs/failures.md`.
+
+![lock at tt](docs/plots/lock_tt.png)
+![tuning curves at tt](docs/plots/tuning.png)
 
 ## Set-up and the two commands
 

@@ -6,17 +6,17 @@ The sign-off figures (rows of the specification) are in the README's results tab
 the blocks' own figures. Nothing here is trimmed, noise-analysed or run with mismatch unless said.
 
 ## Oscillator (vco, coil)
-Run: `signoff sim signoff/hushlane.toml vco --corner C` (bench `benches/vco.py`, every band at vtune
-0.4 and 1.3 V, 2 × 25 fF of divider load on each tank node).
+Run: the `vco` bench of the sign-off run (`benches/vco.py`, every band at vtune 0.4 and 1.3 V, each
+tank node loaded with the dividers' measured inputs, 6.7 fF and 16.2 fF), at each corner.
 
 | | tt | ss | ff |
 |---|---|---|---|
-| lowest / highest frequency (GHz) | 2.334 / 2.677 | 2.272 / 2.659 | 2.390 / 2.688 |
-| worst adjacent overlap (% of spacing) | 105 | 80 | 126 |
-| Kvco over bands and window (MHz/V) | −24.7 .. −28.4 | −23.2 .. −28.6 | −23.8 .. −26.5 |
-| tuning over spacing, per band | 2.08 .. 2.53 | 1.81 .. 2.13 | 2.27 .. 2.76 |
-| smallest differential swing (V) | 1.16 | 0.99 (band 0 only) | 1.28 |
-| power (mW) | 6.99 | 6.69 | 7.36 |
+| lowest / highest frequency (GHz) | 2.346 / 2.694 | 2.285 / 2.679 | 2.401 / 2.703 |
+| worst adjacent overlap (% of spacing) | 103.3 | 78.6 | 123.5 |
+| Kvco over bands and window (MHz/V) | −24.9 .. −28.3 | −23.5 .. −28.7 | −23.9 .. −26.4 |
+| tuning over spacing, per band | 2.04 .. 2.51 | 1.79 .. 2.12 | 2.24 .. 2.73 |
+| smallest differential swing (V) | 1.18 | 1.00 | 1.29 |
+| power (mW) | 6.98 | 6.67 | 7.38 |
 
 Coil: 3.6 nH differential (two 1.2 nH halves, k = 0.5), Q = 10 at 2.5 GHz, 80 fF a side (pi model,
 outside every drawn cell). Tank: PMOS cross-coupled pair, 3.8 mA PMOS tail (1:37 mirror of the
@@ -96,3 +96,22 @@ Draws under 0.1 nA from vtune.
 Run: `benches/mon_first.sp` (four ideal phases with 30 ps edges at 1.25 GHz, ±2°, both chop states).
 Decisions right at tt, ss, ff; chopped readings +2.14°/−1.36° (tt), +2.45°/−1.08° (ss), +2.22°/−1.50°
 (ff), an offset of +0.39°, +0.68°, +0.36°. Input load 2.7 to 2.8 fF a phase; power 0.67 to 0.81 mW.
+
+## Closed loop (whole IP)
+Run: the `loop` bench of the sign-off run at tt (`benches/loop.py`): the fit on transistor
+oscillator points, the whole-IP transistor run (10 reference cycles from 400 ps late) and the
+settling run (320 reference cycles, oscillator and dividers behavioural, fitted at tt).
+
+| figure | tt | run |
+|---|---|---|
+| band, lock vtune, Kvco of the fit | 10, 0.896 V, −29.7 MHz/V | fit, schematic |
+| lock_err (mean phase error, last 16 cycles) | 32.8 ps | settling run, schematic |
+| count_err | 0 | transistor run, schematic |
+| first correction | vtune −13.3 mV from +398.8 ps: raises the frequency | transistor run, schematic |
+| supply power | 17.7 mW | transistor run, schematic |
+
+The raw phase error per cycle swings about ±600 ps with the modulator's quantisation; the 16-cycle
+mean settles within ±100 ps after about 150 cycles. Over the first divisions the modulator's
+pipeline is still filling from reset (ratio 24 instead of 24.5), so the phase drifts about −200 ps
+a cycle there (listed). At ss and ff the whole IP's DC operating point does not converge, so the
+bench gives no loop figure there (listed). Plot: `docs/plots/lock_tt.png`.
