@@ -140,3 +140,9 @@ Each entry: what happened, why, what changed. Figures are schematic simulations 
   during the operating point. Open: the rows lock, lock_count and lock_sign stand unmet at ss and ff
   with no figure. The bench now stops a run once source stepping has failed and says why, instead of
   waiting on the pseudo-transient.
+
+## Planted fault (tests/faults/vco_bank_msb.patch)
+- **The fault's patch no longer applied** in the clean-clone CI run (sign-off: "1 out of 1 hunk
+  FAILED"): the oscillator had been rewritten with one-finger devices after the patch was made. The
+  patch is now made against the current file; on a patched copy the vco bench at tt reads
+  overlap_pct −100 (band 16 folds below band 15) with fmin 2.431 and fmax 2.698 GHz (schematic).
