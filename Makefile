@@ -3,8 +3,9 @@
 PYTHON ?= python3
 BUILD  := build
 CORNER ?= tt
+SIM    := $(BUILD)/signoff
 
-.PHONY: all tables cosim unit test signoff loop-tt clean
+.PHONY: all tables cosim unit test signoff loop-tt loop-long clean
 
 all: tables cosim
 
@@ -16,7 +17,7 @@ tables:
 cosim:
 	bash tools/build_cosim.sh $(BUILD)/cosim
 
-# Short tests of the measurements, the modulator and the benches' own code.
+# Short tests of the measurements, the modulator, the model and the benches' own code.
 unit: cosim
 	$(PYTHON) -m pytest -q tests
 
@@ -26,12 +27,22 @@ test: unit signoff
 signoff: cosim
 	signoff run signoff/hushlane.toml
 
-# Main job: the typical-corner loop (whole-IP transistor run and settling run) and its plots.
+# Main job: the typical-corner loop (fit, whole-IP transistor run, settling run, model run), the
+# oscillator's bands and the model's phase noise, and their plots. `signoff sim` prints every row
+# with its status and exits non-zero while any row is unmet or unmeasured; that is printed, not
+# fatal here. The job fails only when a run left no data to plot (the loop did not run).
 loop-tt: cosim
-	signoff sim signoff/hushlane.toml loop --corner tt
-	signoff sim signoff/hushlane.toml vco --corner tt
-	$(PYTHON) tools/plots.py --from $(BUILD)/signoff --out docs/plots
-	$(PYTHON) tools/plot_tuning.py $(BUILD)/signoff/hushlane.sim.vco/spec/vco/tt --out docs/plots/tuning.png
+	-signoff sim signoff/hushlane.toml loop --corner tt
+	-signoff sim signoff/hushlane.toml vco --corner tt
+	-signoff sim signoff/hushlane.toml model --corner tt
+	$(PYTHON) tools/plots.py --from $(SIM)/hushlane.sim.loop --out doc/plots
+	$(PYTHON) tools/plot_tuning.py $(SIM)/hushlane.sim.vco/spec/vco/tt --out doc/plots/tuning.png
+	$(PYTHON) tools/plot_phase_noise.py $(SIM)/hushlane.sim.model/spec/model/tt --out doc/plots/phase_noise.png
+
+# The whole-IP transistor run for about 40 reference cycles at tt (outside CI, about 95 minutes);
+# its figures are recorded in the datasheet with this run.
+loop-long: cosim
+	HUSHLANE_TR_CYCLES=40 signoff sim signoff/hushlane.toml loop --corner tt
 
 clean:
 	rm -rf $(BUILD)

@@ -2,7 +2,7 @@
 *
 * Cells: qdiv (ip/qdiv.sp). The kit's models and the cell come from signoff (signoff sim) or, by hand,
 * from a header of the corner's kit sections plus ip/qdiv.sp placed before this deck.
-* Source: a differential sine of 0.5 V peak on each side (the tank's minimum swing, docs/interfaces.md)
+* Source: a differential sine of 0.5 V peak on each side (the tank's minimum swing, block interfaces page)
 * at DC 0 V, through 125 ohm a side (the resistive part of a Q = 10 tank of about 1.6 nH at
 * resonance, 250 ohm differential). Loads: 40 fF kit MIM cap on each phase (the serializer) and 5 fF
 * (the monitor's inputs). vb: a diode nfet L = 0.5 um, W = 10 um fed 100 uA, as bias makes vb_cml.

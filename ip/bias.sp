@@ -42,7 +42,7 @@ XMP4 pg pg vdd vdd sky130_fd_pr__pfet_01v8 W=5 L=1 nf=1 ad=1.45 as=1.45 pd=10.58
 
 * ---- start-up: su is high while the core is dead, and MSI then pulls pg down ----
 * (MSI sinks to vss, not into ng: at ss and -40 C a running core has pg below ng, and a
-* device between them would then pull the core back; docs/failures note)
+* device between them would then pull the core back; design failures note)
 XMSU su enb vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42     $ weak pull-up, ~1 uA: long L keeps the running cost small
 XMSS su ng vss vss sky130_fd_pr__nfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58             $ senses the core: at ng of a running core it sinks >> the pull-up, su near vss
 XMSI pg su vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42      $ pulls pg down while su is high, so MP3 lifts ng; off once su falls

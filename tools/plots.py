@@ -1,12 +1,12 @@
 #!/usr/bin/env python3
 """plots: the loop's figures for the datasheet, from the CSVs that the loop bench leaves in its run folder.
 
-    python3 tools/plots.py --from build/signoff --out docs/plots
+    python3 tools/plots.py --from build/signoff/hushlane.sim.loop --out doc/plots
 
 Writes lock_tt.png: the phase error of each reference cycle and vtune over the typical-corner
 settling run, with the whole-IP transistor run's cycles laid over its start. Reads
-build/signoff/*/spec/loop/tt/{loop_settle.csv, loop_transistor.csv, loop_runs.txt} (the newest
-run folder that holds all three; `signoff run` and `signoff sim` both leave one). Exits non-zero
+FROM/**/spec/loop/tt/{loop_settle.csv, loop_transistor.csv, loop_runs.txt} (the newest run folder
+below FROM that holds all three; `signoff run` and `signoff sim` both leave one). Exits non-zero
 when a file is missing or garbled. (tuning.png is tools/plot_tuning.py's.)
 """
 import argparse
@@ -30,7 +30,7 @@ class PlotError(Exception):
 
 def run_folder(root, corner):
     """The newest loop run folder of the corner that holds every file the plot needs."""
-    found = [d for d in pathlib.Path(root).glob(f"*/spec/loop/{corner}")
+    found = [d for d in pathlib.Path(root).glob(f"**/spec/loop/{corner}")
              if all((d / f).is_file() for f in FILES)]
     if not found:
         raise PlotError(f"no loop run folder for {corner} under {root} holds {', '.join(FILES)}")
@@ -100,7 +100,7 @@ def lock_plot(folder, out_png, corner):
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--from", dest="src", required=True, help="signoff's build folder (build/signoff)")
-    ap.add_argument("--out", required=True, help="folder of the committed plots (docs/plots)")
+    ap.add_argument("--out", required=True, help="folder of the committed plots (doc/plots)")
     ap.add_argument("--corner", default="tt")
     args = ap.parse_args(argv)
     try:

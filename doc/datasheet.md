@@ -114,4 +114,4 @@ The raw phase error per cycle swings about ±600 ps with the modulator's quantis
 mean settles within ±100 ps after about 150 cycles. Over the first divisions the modulator's
 pipeline is still filling from reset (ratio 24 instead of 24.5), so the phase drifts about −200 ps
 a cycle there (listed). At ss and ff the whole IP's DC operating point does not converge, so the
-bench gives no loop figure there (listed). Plot: `docs/plots/lock_tt.png`.
+bench gives no loop figure there (listed). Plot: `doc/plots/lock_tt.png`.
