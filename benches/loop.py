@@ -70,6 +70,11 @@ V_WINDOW = (0.4, 1.3)
 FIT_V = (0.6, 0.85, 1.1)          # V: the three fitted points of the chosen band
 NBANDS = 32
 BAND_PLAN = (2.33e9, 2.68e9)      # Hz at tt (architecture, budgets): the first guess of a band only
+RESET_RELEASE = 1.1e-9            # s: the modulator's reset rises (Vrst)
+LOCK_DIVISIONS = 256              # divisions of the settling run's locked frequency error (MASH: < 4 cycles in 256 x 24.5, 640 ppm)
+PREROLL = 24                      # modulator clocks before the first division (pipeline 5 + reset 3, with margin)
+PREROLL_T0 = 1.3e-9               # s: first pre-roll edge, after reset is released at 1.1 ns
+PREROLL_PERIOD = 100e-12          # s: the train ends at 3.7 ns, before the oscillator's first division
 ICP_CODE = (1, 0)                 # icp1 icp0: code 2, 300 uA
 QUAD_MID = 32                     # trims at mid-code
 DTY_MID = 16
@@ -77,10 +82,10 @@ DTY_MID = 16
 # ---- run lengths and steps
 HELD_STOP = 22e-9                 # s: the finding run (pump idle) that finds the feedback edges
 SETTLE_T = 10e-9                  # s: the oscillator counts as settled after this (vco bench: within 10 ns)
-TR_CYCLES = 10                    # reference cycles of the transistor run: the floor of 10, fixed by count.
-                                  # About 40 were planned, but the whole IP ran at 138 s of wall time a
-                                  # reference cycle at tt (loop bench, schematic): 40 cycles would take
-                                  # about 92 minutes a corner
+TR_CYCLES = 10                    # reference cycles of the transistor run in the sign-off: the floor of 10,
+                                  # fixed by count. The whole IP runs at about 140 s of wall time a reference
+                                  # cycle at tt, so about 40 cycles (make loop-long: HUSHLANE_TR_CYCLES=40)
+                                  # take about 95 minutes a corner and stay outside CI
 TR_TMAX = 5e-12                   # s: 80 steps a cycle at 2.45 GHz. Trapezoidal frequency error (w h)^2/12
                                   # = 5e-4 (1.2 MHz low; 0.9 MHz below the fit, made at 2.5 ps: about 4 ps
                                   # of drift a reference cycle); 2.5 ps steps would not fit the time
@@ -90,6 +95,7 @@ SETTLE_ON_TRANSISTORS = False     # the settling run on transistors would take a
                                   # the speed above (320 cycles x 138 s), far past 30 minutes, so the
                                   # oscillator and dividers are behavioural, fitted at the corner
 TIMEOUT_S = 28 * 60               # s: any one ngspice run
+FIT_TIMEOUT_S = 10 * 60           # s: one fit point
 FIT_WORKERS = 2                   # oscillator points simulated at once (two ngspice at most)
 # the settling run's stand-ins: block -> file under benches/behavioural (digital tank nodes, idle qdiv)
 STANDIN_SETTLE = {"vco": "vco_dig", "presc": "presc_dig", "counters": "counters", "retime": "retime",
@@ -103,9 +109,9 @@ BEHAVIOURAL = ROOT / "benches" / "behavioural"
 COSIM = ROOT / "build" / "cosim" / "mash_cosim.so"
 
 # vectors logged by the runs (wrdata, one time column a vector)
-LOG_NAMES = ["ref", "fb", "div", "pck", "vosc", "vtune", "p2", "p1", "p0", "s1", "s0", "idd"]
+LOG_NAMES = ["ref", "fb", "div", "pck", "vosc", "vtune", "p2", "p1", "p0", "s1", "s0", "idd", "mck"]
 LOG_VECS = ["v(ref)", "v(fb)", "v(xip.div)", "v(pck)", "vosc", "v(xip.vtune)",
-            "v(xip.p2)", "v(xip.p1)", "v(xip.p0)", "v(xip.s1)", "v(xip.s0)", "idd"]
+            "v(xip.p2)", "v(xip.p1)", "v(xip.p0)", "v(xip.s1)", "v(xip.s0)", "idd", "v(mck)"]
 
 
 class BenchError(Exception):
@@ -247,6 +253,45 @@ def ref_pwl(vdd, edges_50, t_stop, width=4.9e-9):
     return " ".join(f"{t:.6e} {v:.4g}" for t, v in pts)
 
 
+def ip_nets(band, ref="ref", mash=("mp2", "mp1", "mp0", "ms1", "ms0")):
+    """{port of ip/hushlane.sp: the deck's net}: en high, hold and fast low, band tied, icp code 2,
+    trims at mid-code, monitor idle; the modulator's word on `mash` (nets or tie nets)."""
+    nets = {"vdd": "vdd", "vss": "vss", "en": "hi", "ref": ref, "hold": "lo", "fast": "lo",
+            "sel2": "lo", "sel1": "lo", "sel0": "lo", "chop": "lo", "mclk": "lo",
+            "mash_clk": "mclk", "fb": "fb", "pck": "pck", "lo": "vlo", "hi": "vhi", "dec": "dec",
+            "i": "pi", "ib": "pib", "q": "pq", "qb": "pqb", "cg1": "cg1", "cg0": "cg0"}
+    for name, value, width in (("band", band, 5), ("icp", ICP_CODE[0] * 2 + ICP_CODE[1], 2),
+                               ("quad", QUAD_MID, 6)):
+        for k, net in zip(range(width - 1, -1, -1), bits(value, width).split()):
+            nets[f"{name}{k}"] = net
+    for ph in ("i", "ib", "q", "qb"):
+        for k, net in zip(range(4, -1, -1), bits(DTY_MID, 5).split()):
+            nets[f"dty_{ph}{k}"] = net
+    for port, net in zip(("mash_p2", "mash_p1", "mash_p0", "mash_s1", "mash_s0"), mash):
+        nets[port] = net
+    return nets
+
+
+def ip_line(nets, ports, cell):
+    """The instance line Xip of `cell` with the nets of `ports`, in the order of the ports."""
+    missing = [p for p in ports if p not in nets]
+    if missing:
+        raise BenchError(f"{cell}: the loop bench has no net for the ports {missing}")
+    words = [nets[p] for p in ports]
+    lines = ["Xip " + " ".join(words[:16])]
+    lines += ["+ " + " ".join(words[k:k + 16]) for k in range(16, len(words), 16)]
+    return "\n".join(lines) + f" {cell}"
+
+
+def preroll_pwl(vdd):
+    """PWL points of the pre-roll train: PREROLL pulses of half a period, 20 ps edges."""
+    pts = [(0.0, 0.0)]
+    for k in range(PREROLL):
+        t0 = PREROLL_T0 + k * PREROLL_PERIOD
+        pts += [(t0, 0.0), (t0 + 20e-12, vdd), (t0 + PREROLL_PERIOD / 2, vdd), (t0 + PREROLL_PERIOD / 2 + 20e-12, 0.0)]
+    return " ".join(f"{t:.6e} {v:.4g}" for t, v in pts)
+
+
 def deck_text(*, title, header, cells, vdd, band, vlock, ic_nodes, ref_edges, tstop, tmax,
               data, beh=None, top=TOP, follow_until=None):
     # a digital tank (settling run) has no analog oscillator voltage to log
@@ -279,16 +324,17 @@ Xtie vss vss vdd vdd hi lo sky130_fd_sc_hd__conb_1
 * reference through 50 ohm, 100 ps edges
 {vref}
 Rref refs ref 50
-* the IP: en high, hold low, band {band}, icp code 2, trims at mid-code, monitor idle
-Xip vdd vss hi ref lo {bits(band, 5)} {bits(ICP_CODE[0] * 2 + ICP_CODE[1], 2)}
-+ {bits(QUAD_MID, 6)}
-+ {bits(DTY_MID, 5)} {bits(DTY_MID, 5)} {bits(DTY_MID, 5)} {bits(DTY_MID, 5)}
-+ lo lo lo lo lo
-+ mp2 mp1 mp0 ms1 ms0 mclk fb pck vlo vhi dec pi pib pq pqb hushlane
+* the IP: en high, hold and fast low, band {band}, icp code 2, trims at mid-code, monitor idle
+{ip_line(ip_nets(band), subckts(TOP.read_text())["hushlane"][0], "hushlane")}
 * the MASH 1-1-1 (rtl/mash.sv) in d_cosim, clocked by the IP's buffered divided clock, from reset;
 * its outputs leave the logic through a 1 kohm output resistance, with 100 ps edges
-Vrst rsta 0 PWL(0 0 1n 0 1.1n {vdd})
-Abr [rsta mclk] [rstd clkd] m_adc
+Vrst rsta 0 PWL(0 0 1n 0 {RESET_RELEASE:.4g} {vdd})
+* pre-roll: {PREROLL} clocks of a bench pulse train after reset, before the first division, fill the
+* modulator's pipeline so that its mean ratio is I + F/2^24 from the first division on; the
+* modulator's clock is the OR of that train and the IP's divided clock (logged as mck)
+Vpre pre 0 PWL({preroll_pwl(vdd)})
+Bmck mck 0 V = max(v(mclk), v(pre))
+Abr [rsta mck] [rstd clkd] m_adc
 Aone one m_one
 Azero zero m_zero
 Amash [rstd clkd {ibits} {fbits}] [p2d p1d p0d s1d s0d] m_mash
@@ -303,8 +349,9 @@ Rs0 ms0a ms0 1k
 .model m_zero d_pulldown(load=1e-15)
 .model m_mash d_cosim(simulation="{COSIM}" delay=100e-12)
 .model m_dac dac_bridge(out_low=0 out_high={vdd} out_undef={vdd / 2:.4f} input_load=1e-15 t_rise=100e-12 t_fall=100e-12)
-* preset: vtune on every filter node; a small kick starts the tank
-.ic {ics} v(xip.lp)=0.1 v(xip.ln)=-0.1
+* preset: vtune on every filter node; a small kick starts the tank;
+* pck held low through the operating point: the TSPC counters float with pck high at DC
+.ic {ics} v(xip.lp)=0.1 v(xip.ln)=-0.1 v(pck)=0
 .control
 set num_threads=1
 set numdgt=12
@@ -355,19 +402,98 @@ def run_ngspice(deck, log, timeout=TIMEOUT_S):
 
 # ============================================================================ a. fit
 
-def fit(header, netlist, workdir, simulate_point):
-    """Band and f(vtune) of this corner: returns band, vlock, kvco (Hz/V, signed), table (v, f)."""
+FIT_DROP = ("Xpfd", "Xcp", "Xlf", "Xvwin", "Xmon")   # not on the tank or its bias: dropped from the fit's top
+FIT_TSTOP = 20e-9                  # s: the tank starts from a kick and settles within 10 ns (vco bench)
+FIT_TSAVE = 10e-9                  # s: the last 10 ns are measured
+
+
+def fit_top(out_path):
+    """The top level cut to the oscillator as it sits in the IP (design review R21): the bias block's
+    current, the coil, the tank wires, the quadrature divider with its loads and the feedback dividers
+    on the tank; pfd, cp, lf, vwin and mon dropped, vtune a port."""
+    ports, body = subckts(TOP.read_text())["hushlane"]
+    keep = [ln for ln in body if not (ln.split()[:1] and ln.split()[0] in FIT_DROP)]
+    if len(body) - len(keep) != len(FIT_DROP):
+        raise BenchError(f"{TOP}: expected the instances {FIT_DROP} once each")
+
+    def nets(line):
+        return [w for w in line.split("$")[0].split()[1:] if "=" not in w]
+    # wire capacitors of the dropped blocks' own nets, and ports that nothing drives or loads any more
+    used = {}
+    for ln in keep:
+        if ln.split()[:1] and ln.split()[0][0] not in "*.":
+            for n in set(nets(ln)):
+                used[n] = used.get(n, 0) + 1
+    keep = [ln for ln in keep if not (ln.split()[:1] and ln.split()[0].lower().startswith("cw_")
+                                      and used.get(nets(ln)[0], 0) == 1)]
+    live = set()
+    for ln in keep:
+        if ln.split()[:1] and ln.split()[0][0] not in "*.":
+            live.update(nets(ln))
+    fit_ports = [p for p in ports if p in live] + ["vtune"]
+    pathlib.Path(out_path).write_text(
+        f"* {TOP.name} cut for the loop bench's fit ({', '.join(FIT_DROP)} and their wires dropped, "
+        "vtune a port); written by benches/loop.py\n"
+        f".subckt hushlane_fit {' '.join(fit_ports)}\n" + "\n".join(keep) + "\n.ends hushlane_fit\n")
+    return out_path, fit_ports
+
+
+def fit_point(band, vtune, header, cells, top_fit, vdd, workdir):
+    """One fit point: the oscillator in its IP surroundings at band, vtune (an ideal source through
+    10 kohm, the filter's output impedance scale); the divider held at P = 6, S = 0. Same time step
+    as the transistor run, so the fit and that run share the integration's frequency error.
+    Returns the frequency (Hz) over the last FIT_TSAVE."""
+    tag = f"fit_b{band:02d}_v{vtune:.4f}".replace(".", "p")
+    deck, data, log = workdir / f"{tag}.sp", workdir / f"{tag}.txt", workdir / f"{tag}.log"
+    deck.write_text(f"""* loop fit point: band {band}, vtune {vtune:.4f} V, the oscillator as it sits in the IP
+* feeds the loop bench's fit (band, lock vtune, Kvco, the settling run's table); written by benches/loop.py
+.include {header}
+.include {STDCELLS}
+.include {cells}
+.include {COIL}
+.include {top_fit[0]}
+.options method=trap
+Vdd vdd 0 {vdd}
+Vss vss 0 0
+Xtie vss vss vdd vdd hi lo sky130_fd_sc_hd__conb_1
+Vt vts 0 {vtune:.5f}
+Rt vts vtune 10k
+* en high, ref, hold and fast low, band {band}, icp code 2, trims at mid-code, P = 6 and S = 0
+{ip_line(dict(ip_nets(band, ref="lo", mash=("hi", "hi", "lo", "lo", "lo")), vtune="vtune"), top_fit[1], "hushlane_fit")}
+.ic v(xip.lp)=0.1 v(xip.ln)=-0.1 v(pck)=0 v(vtune)={vtune:.5f}
+.control
+set num_threads=1
+set numdgt=12
+tran {TR_TMAX:.3g} {FIT_TSTOP:.3g} {FIT_TSTOP - FIT_TSAVE:.3g} {TR_TMAX:.3g}
+let vosc = v(xip.outp) - v(xip.outn)
+wrdata {data} vosc
+quit
+.endc
+.end
+""")
+    run_ngspice(deck, log, timeout=FIT_TIMEOUT_S)
+    w = measure.read_wrdata(data, ["vosc"])
+    return measure.frequency(w["t"], w["vosc"], 0.0, 0.0)
+
+
+def fit(header, cells, vdd, workdir):
+    """Band and f(vtune) of this corner, on the oscillator as it sits in the IP: returns band, vlock,
+    kvco (Hz/V, signed), table (v, f)."""
     workdir.mkdir(parents=True, exist_ok=True)
+    top_fit = fit_top(workdir / "hushlane_fit.sp")
     cache = {}
+
+    def simulate_point(b, v, header, netlist, wd):
+        return {"freq_hz": fit_point(b, v, header, cells, top_fit, vdd, wd)}
 
     def freq(points):
         todo = [p for p in points if p not in cache]
         with concurrent.futures.ThreadPoolExecutor(max_workers=FIT_WORKERS) as pool:
-            for p, res in zip(todo, pool.map(lambda q: simulate_point(q[0], q[1], header, netlist, workdir), todo)):
+            for p, res in zip(todo, pool.map(lambda q: simulate_point(q[0], q[1], header, cells, workdir), todo)):
                 if "freq_hz" not in res or not np.isfinite(res["freq_hz"]):
                     raise BenchError(f"fit: band {p[0]} at {p[1]} V gave no frequency")
                 cache[p] = float(res["freq_hz"])
-                note(f"fit: band {p[0]:2d} vtune {p[1]:.3f} V -> {cache[p] / 1e9:.5f} GHz (transistor vco)")
+                note(f"fit: band {p[0]:2d} vtune {p[1]:.3f} V -> {cache[p] / 1e9:.5f} GHz (oscillator in the IP, transistors)")
         return [cache[p] for p in points]
 
     spacing = (BAND_PLAN[1] - BAND_PLAN[0]) / (NBANDS - 1)
@@ -407,23 +533,6 @@ def logged(path, top=TOP):
     return measure.read_wrdata(path, [n for n in LOG_NAMES if not (n == "vosc" and top != TOP)])
 
 
-def sampled_n(w, div_edges, vdd):
-    """Commanded N_k = 4P + S for each division k: P, S as on the buffered p2..s0 just before the
-    pck rising edge that launches div rising edge k (header of ip/counters.sp)."""
-    pck = measure.edges(w["t"], w["pck"], vdd / 2)
-    n = []
-    for td in div_edges:
-        j = np.searchsorted(pck, td) - 1
-        if j < 0:
-            raise MeasureError(f"no pck edge before the div edge at {td:.4g} s")
-        ts = pck[j] - 20e-12
-        bit = {k: int(np.interp(ts, w["t"], w[k]) > vdd / 2) for k in ("p2", "p1", "p0", "s1", "s0")}
-        p = 4 * bit["p2"] + 2 * bit["p1"] + bit["p0"]
-        s = 2 * bit["s1"] + bit["s0"]
-        n.append(4 * p + s)
-    return n
-
-
 def finding_run(name, header, cells, vdd, band, vlock, ic_nodes, workdir, tmax, beh=None, top=TOP):
     """The finding run (reference follows fb, pump idle): feedback edges, settling and the dividers' delays."""
     deck, data, log = (workdir / f"{name}_find.sp", workdir / f"{name}_find.txt", workdir / f"{name}_find.log")
@@ -449,9 +558,7 @@ def finding_run(name, header, cells, vdd, band, vlock, ic_nodes, workdir, tmax, 
     f2 = measure.frequency(w["t"][(w["t"] > t_k - 3e-9) & (w["t"] <= t_k)],
                            w["vosc"][(w["t"] > t_k - 3e-9) & (w["t"] <= t_k)], 0.0, 0.0)
     # delays: fb rising after its pck rising edge, pck rising after its oscillator rising edge
-    jp = np.searchsorted(pck, t_k) - 1
-    jo = np.searchsorted(osc, pck[jp]) - 1
-    d_ret, d_pre = t_k - pck[jp], pck[jp] - osc[jo]
+    d_pre, d_ret = measure.divider_delays(osc, pck, t_k)
     note(f"{name} finding run: {wall:.0f} s wall; fb edges {', '.join(f'{x * 1e9:.3f}' for x in fb[:6])} ns; "
          f"start edge {t_k * 1e9:.3f} ns; oscillator {f1 / 1e9:.5f} then {f2 / 1e9:.5f} GHz before it; "
          f"pck->fb {d_ret * 1e12:.0f} ps, osc->pck {d_pre * 1e12:.0f} ps")
@@ -494,25 +601,56 @@ def phase_table(w, start, vdd, path):
     return ref, fb, err
 
 
+def word_check(w, div, n_cmd, vdd):
+    """Divisions whose commanded N (at the counters' pins) differs from the modulator's Python
+    reference (model/mash.py) at the same clock (design review R22): the reference's clock count is
+    the modulator clock's rising edges (pre-roll and divided clock, logged as mck) from the release
+    of its reset to the first logged division, never searched for."""
+    mck = measure.edges(w["t"], w["mck"], vdd / 2)
+    clocks = measure.modulator_clocks(mck, RESET_RELEASE, div[0])
+    return measure.n_cmd_err(n_cmd, INT_WORD, FRAC_WORD, clocks), clocks
+
+
 def transistor_figures(w, start, tstop, vdd, kvco, ref, fb, err):
-    """count_err, correction_ok (with the start error and dvtune), power_mw of the transistor run."""
+    """count_err (wrong divisions against the commanded N, commanded N against the modulator's
+    reference, and |fb - ref| edges), correction_ok (with the start error and dvtune), power_mw and
+    the oscillator's mean frequency error in ppm over the run."""
     t = w["t"]
     div = measure.edges(t, w["div"], vdd / 2)
     osc = measure.edges(t, w["vosc"], 0.0)
     div = div[(div >= start - TREF) & (div <= osc[-1])]
-    n_cmd = sampled_n(w, div, vdd)
-    lo, hi = ref[0] - TREF / 2, ref[-1] + TREF / 2 if ref[-1] + TREF / 2 < tstop else ref[-1] - TREF / 2
+    n_cmd = measure.sampled_n(w, div, vdd)
+    # the window of edges: from half a cycle before the first reference edge to half a cycle before
+    # the last one (the run ends half a cycle after it, so that cycle's fb edge may be cut off)
+    lo, hi = ref[0] - TREF / 2, ref[-1] - TREF / 2
     n_ref = int(np.sum((ref > lo) & (ref <= hi)))
     n_fb = int(np.sum((fb > lo) & (fb <= hi)))
-    count = measure.count_err(osc, div, n_cmd, n_ref=n_ref, n_fb=n_fb)
+    word_err, clocks = word_check(w, div, n_cmd, vdd)
+    count = measure.count_err(osc, div, n_cmd, n_ref=n_ref, n_fb=n_fb) + word_err
     # first corrections: vtune over the first reference cycle, from just before the first edge
     v0 = float(np.interp(ref[0] - 0.1e-9, t, w["vtune"]))
     v1 = float(np.interp(ref[0] + TREF - 0.1e-9, t, w["vtune"]))
     ok = measure.correction_ok(err[0], v1 - v0, kvco)
     power = measure.mean_power(t, w["idd"], vdd, start, min(tstop, t[-1]))   # the run ends on tstop, to print precision
-    return {"count_err": count, "correction_ok": ok, "power_mw": power * 1e3,
-            "start_err_ps": err[0] * 1e12, "dvtune_mv": (v1 - v0) * 1e3,
-            "divisions": len(div) - 1, "n_ref": n_ref, "n_fb": n_fb}
+    ppm = measure.freq_err_ppm(osc[(osc >= start) & (osc <= hi)], INT_WORD, FRAC_WORD)
+    return {"count_err": count, "word_err": word_err, "mash_clocks": clocks, "correction_ok": ok,
+            "power_mw": power * 1e3, "start_err_ps": err[0] * 1e12, "dvtune_mv": (v1 - v0) * 1e3,
+            "freq_err_ppm": ppm, "divisions": len(div) - 1, "n_ref": n_ref, "n_fb": n_fb}
+
+
+def settle_figures(w, vdd, fb, last=LOCK_DIVISIONS):
+    """The settling run's locked frequency error in ppm over its last `last` divisions (fb edges with
+    the N that the counters took for each), and its commanded N against the modulator's reference."""
+    div = measure.edges(w["t"], w["div"], vdd / 2)
+    div = div[div <= w["t"][-1] - TREF]
+    n_cmd = measure.sampled_n(w, div, vdd)
+    word_err, _ = word_check(w, div, n_cmd, vdd)
+    # fb edge k follows div edge k by the retiming delay: pair them in order, the last `last` divisions
+    fb = fb[fb >= div[0]][:len(div)]
+    if len(fb) < last + 1:
+        raise BenchError(f"settling run: {len(fb)} feedback edges, {last + 1} needed for the frequency error")
+    ppm = measure.freq_err_ppm(fb[-(last + 1):], INT_WORD, FRAC_WORD, cycles=n_cmd[len(fb) - last - 1:len(fb) - 1])
+    return {"word_err": word_err, "freq_err_ppm": ppm}
 
 
 # ============================================================================ main
@@ -535,7 +673,6 @@ def environment():
 def main():
     try:
         env = environment()
-        import vco as vco_bench  # the oscillator bench's point simulation
         corner, vdd = env["SIGNOFF_CORNER"], float(env["SIGNOFF_VDD"])
         workdir = pathlib.Path(env["SIGNOFF_DIR"]).resolve()
         header, netlist = pathlib.Path(env["SIGNOFF_HEADER"]).resolve(), pathlib.Path(env["SIGNOFF_NETLIST"]).resolve()
@@ -543,15 +680,20 @@ def main():
 
         # a. fit
         t0 = time.time()
-        band, vlock, kvco, table = fit(header, netlist, workdir / "fit", vco_bench.simulate_point)
+        cells_tr = cells_file(netlist, (), workdir / "cells_transistor.spice")
+        band, vlock, kvco, table = fit(header, cells_tr, vdd, workdir / "fit")
         note(f"fit: band {band}, lock vtune {vlock:.4f} V, Kvco {kvco / 1e6:+.2f} MHz/V ({time.time() - t0:.0f} s)")
 
         # b. transistor run
-        cells_tr = cells_file(netlist, (), workdir / "cells_transistor.spice")
         ic_tr = lf_nodes(pathlib.Path(cells_tr).read_text())
         early, t_k, found = finding_run("transistor", header, cells_tr, vdd, band, vlock, ic_tr, workdir, TR_TMAX)
         speed = found["wall"] / HELD_STOP                 # wall s per simulated s
-        cycles = TR_CYCLES
+        # R21: the transistor run's oscillator (pump idle, vtune preset at vlock) against the fit
+        fit_gap_mhz = (found["f_before"] - F_TARGET) / 1e6
+        note(f"fit gap: the IP's oscillator at the preset vtune runs {fit_gap_mhz:+.3f} MHz from the fit")
+        cycles = int(os.environ.get("HUSHLANE_TR_CYCLES", TR_CYCLES))   # the make target loop-long sets 40
+        if cycles < TR_CYCLES:
+            raise BenchError(f"HUSHLANE_TR_CYCLES={cycles}: the transistor run needs at least {TR_CYCLES} cycles")
         note(f"transistor run: {cycles} reference cycles (finding run {speed * TREF:.1f} s wall a cycle)")
 
         # c. settling run: on transistors if it fits, else behavioural oscillator and dividers
@@ -593,6 +735,7 @@ def main():
              f"{figs['n_ref']} ref and {figs['n_fb']} fb edges")
         ref_s, fb_s, err_s = phase_table(w_st, start_st, vdd, workdir / "loop_settle.csv")
         lock = measure.lock_err(err_s * 1e12, 16)
+        sfig = settle_figures(w_st, vdd, fb_s)
         note(f"settling run: {len(err_s)} cycles in {wall_st / 60:.1f} min")
 
         (workdir / "loop_runs.txt").write_text(
@@ -600,11 +743,19 @@ def main():
             f"transistor: whole IP on transistors, MASH in d_cosim; {cycles} reference cycles, {corner}, schematic\n")
         run_tr = f"run: transistor run (whole IP on transistors, schematic, {corner}, {cycles} reference cycles)"
         run_st = f"run: settling run ({settle_kind}; schematic, {corner}, {len(err_s)} reference cycles)"
-        print(f"{run_st}: lock_err_ps")
-        print(f"{run_tr}: count_err correction_ok power_mw start_err_ps dvtune_mv")
-        print("run: fit (transistor oscillator bench points): fit_band fit_vtune_v fit_kvco_mhz_per_v")
+        print(f"{run_st}: lock_err_ps settle_word_err settle_freq_err_ppm")
+        print(f"{run_tr}: count_err word_err correction_ok power_mw start_err_ps dvtune_mv freq_err_ppm")
+        note(f"transistor run: the modulator's reference taken after {figs['mash_clocks']} clocks "
+             f"({PREROLL} pre-roll) at the first logged division; freq_err_ppm over the run includes "
+             f"the correction of the 400 ps start")
+        print("run: fit (the oscillator as it sits in the IP, transistors, schematic) and the transistor run's finding run: "
+              "fit_band fit_vtune_v fit_kvco_mhz_per_v fit_gap_mhz")
         print(f"lock_err_ps = {lock:.3f}")
         print(f"count_err = {figs['count_err']}")
+        print(f"word_err = {figs['word_err']}")
+        print(f"freq_err_ppm = {figs['freq_err_ppm']:.1f}")
+        print(f"settle_word_err = {sfig['word_err']}")
+        print(f"settle_freq_err_ppm = {sfig['freq_err_ppm']:.1f}")
         print(f"correction_ok = {figs['correction_ok']}")
         print(f"power_mw = {figs['power_mw']:.3f}")
         print(f"start_err_ps = {figs['start_err_ps']:.1f}")
@@ -612,6 +763,7 @@ def main():
         print(f"fit_band = {band}")
         print(f"fit_vtune_v = {vlock:.4f}")
         print(f"fit_kvco_mhz_per_v = {kvco / 1e6:.3f}")
+        print(f"fit_gap_mhz = {fit_gap_mhz:.3f}")
         return 0
     except (BenchError, MeasureError, RuntimeError, OSError, KeyError, ValueError) as exc:
         print(f"loop: FAILED: {exc}", file=sys.stderr)

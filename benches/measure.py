@@ -1,12 +1,21 @@
 """Measurements of the loop and the oscillator, from waveforms and edge lists that the benches write.
 
-Product code: numpy only. Each function is one equation, named as a PLL text names it. Every input
-is checked first; a missing, empty, NaN, unsorted or mismatched input raises MeasureError, never
-reads as a zero. Times in s, frequencies in Hz, voltages in V, currents in A.
+Product code: numpy, and the modulator's bit-exact reference (model/mash.py) for the commanded N.
+Each function is one equation, named as a PLL text names it. Every input is checked first; a
+missing, empty, NaN, unsorted or mismatched input raises MeasureError, never reads as a zero.
+Times in s, frequencies in Hz, voltages in V, currents in A.
 
 Its tests: python3 -m pytest -q tests/test_measure.py
 """
+import pathlib
+import sys
+
 import numpy as np
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
+from model.mash import M as FRAC_MOD, Mash  # noqa: E402
+
+FREF = 100e6                     # Hz: the reference
 
 
 class MeasureError(Exception):
@@ -165,6 +174,126 @@ def count_err(osc_edges, div_edges, n_cmd, n_ref=None, n_fb=None):
     return wrong
 
 
+def n_cmd_err(n_logged, int_word, frac_word, clocks_before, seed=0):
+    """Divisions whose commanded N differs from the modulator's reference (model/mash.py).
+
+    n_logged[k] is the N = 4P + S that the counters took for logged division k, in order, one per
+    division with none left out (sampled_n). clocks_before is the number of rising edges of the
+    modulator's clock from the release of its reset (rst_ni rising; the synchroniser's two edges
+    counted) up to the div rising edge that starts logged division 0, that edge excluded: the
+    pre-roll clocks plus every div rising edge after the release and before that one. A division
+    takes the N that the modulator showed after the edge before the one that starts it, so
+    n_logged[k] must equal the reference after clocks_before + k edges (after 0 edges: I, held to
+    21..29). The alignment is given, never searched for: a wrong word must not find a shift that fits.
+    """
+    n = _vector(n_logged, "n_logged")
+    if np.any(n != np.round(n)):
+        raise MeasureError("n_logged: not whole numbers")
+    words = [_count(int_word, "int_word"), _count(frac_word, "frac_word"), _count(seed, "seed")]
+    m = _count(clocks_before, "clocks_before")
+    try:
+        mash = Mash(*words)
+    except ValueError as exc:
+        raise MeasureError(f"n_cmd_err: {exc}") from exc
+    ref = []
+    p, s = mash.out()
+    for k in range(m + n.size):
+        if k >= m:
+            ref.append(4 * p + s)                    # N_ref after clocks_before + (k - m) edges
+        p, s = mash.step()
+    # n_cmd_err = sum_k [N_logged,k != N_ref(clocks_before + k)]
+    return int(np.sum(n != np.asarray(ref)))
+
+
+def modulator_clocks(mck_edges, t_release, t_start):
+    """Rising edges of the modulator's clock in (t_release, t_start): n_cmd_err's clocks_before when
+    t_release is the release of the modulator's reset and t_start the div rising edge that starts
+    the first logged division (the edge that this div edge itself makes in the clock comes after it)."""
+    mck = _increasing(_vector(mck_edges, "mck_edges"), "mck_edges")
+    t0, t1 = _scalar(t_release, "t_release"), _scalar(t_start, "t_start")
+    if not t0 < t1 or mck[-1] < t0:
+        raise MeasureError(f"modulator_clocks: window ({t0:.6g}, {t1:.6g}) s is empty or after the clock's log")
+    # m = #{t_release < t_mck < t_start}
+    return int(np.sum((mck > t0) & (mck < t1)))
+
+
+def freq_err_ppm(edge_times, int_word, frac_word, cycles=None, fref=FREF):
+    """Oscillator frequency's error in ppm against (I + F / 2^24) fref, over whole intervals of edges.
+
+    edge_times: oscillator rising edges (cycles None: one cycle each interval), or feedback edges
+    with cycles[k] the oscillator cycles between edge k and k+1 (the N of each division)."""
+    t = _increasing(_vector(edge_times, "edge_times", 2), "edge_times")
+    i_word, f_word = _count(int_word, "int_word"), _count(frac_word, "frac_word")
+    if f_word >= FRAC_MOD:
+        raise MeasureError(f"frac_word: {frac_word!r} is wider than 24 bits")
+    fref = _scalar(fref, "fref")
+    if fref <= 0 or i_word == 0:
+        raise MeasureError(f"freq_err_ppm: no target (int_word {i_word}, fref {fref})")
+    if cycles is None:
+        total = t.size - 1
+    else:
+        c = [_count(x, f"cycles[{k}]") for k, x in enumerate(_vector(cycles, "cycles"))]
+        if len(c) != t.size - 1 or 0 in c:
+            raise MeasureError(f"freq_err_ppm: {len(c)} cycle counts for {t.size - 1} intervals, each >= 1")
+        total = sum(c)
+    f = total / (t[-1] - t[0])                       # f = cycles / (t_last - t_first)
+    f_target = (i_word + f_word / FRAC_MOD) * fref   # (I + F / 2^24) fref
+    # err = 1e6 (f / f_target - 1)
+    return float(1e6 * (f / f_target - 1.0))
+
+
+def divider_delays(osc_edges, pck_edges, fb_edge):
+    """(d_pre, d_ret): osc -> pck and pck -> fb delays at one feedback edge.
+
+    d_ret = t_fb - the last pck rising edge before it; d_pre = that pck edge - the last oscillator
+    edge before it. Valid while each delay is shorter than its clock's period (the prescaler's edge
+    within one oscillator cycle, the retiming within one pck cycle); a delay longer than the period
+    just before it means an edge list cut short or a missing edge, and fails."""
+    osc = _increasing(_vector(osc_edges, "osc_edges", 2), "osc_edges")
+    pck = _increasing(_vector(pck_edges, "pck_edges", 2), "pck_edges")
+    t_fb = _scalar(fb_edge, "fb_edge")
+    jp = int(np.searchsorted(pck, t_fb)) - 1         # pck[jp] < t_fb <= pck[jp + 1]
+    if jp < 1:
+        raise MeasureError(f"divider_delays: fewer than two pck edges before the fb edge at {t_fb:.6g} s")
+    jo = int(np.searchsorted(osc, pck[jp])) - 1      # osc[jo] < pck[jp] <= osc[jo + 1]
+    if jo < 1:
+        raise MeasureError(f"divider_delays: fewer than two oscillator edges before the pck edge at {pck[jp]:.6g} s")
+    d_ret = t_fb - pck[jp]                           # pck -> fb (retiming)
+    d_pre = pck[jp] - osc[jo]                        # osc -> pck (prescaler)
+    if d_ret >= pck[jp] - pck[jp - 1] or d_pre >= osc[jo] - osc[jo - 1]:
+        raise MeasureError(f"divider_delays: a delay longer than its clock's period (d_pre {d_pre:.4g} s, "
+                           f"d_ret {d_ret:.4g} s): an edge is missing")
+    return float(d_pre), float(d_ret)
+
+
+def sampled_n(w, div_edges, vdd, setup=20e-12, margin=0.25):
+    """Commanded N_k = 4P + S of each division k, as the counters take it: p2..p0, s1 s0 read
+    `setup` before the last pck rising edge before div rising edge k (the load edge that launches
+    it; ip/counters.sp). A bit within margin x vdd of vdd / 2 there is neither level: garbled."""
+    names = ("p2", "p1", "p0", "s1", "s0")
+    if w is None or any(k not in w for k in ("t", "pck") + names):
+        raise MeasureError("sampled_n: waveforms t, pck, p2..p0, s1, s0 needed")
+    t, pck_v = _waveform(w["t"], w["pck"])
+    v = {k: _waveform(t, w[k])[1] for k in names}
+    vdd, setup, margin = _scalar(vdd, "vdd"), _scalar(setup, "setup"), _scalar(margin, "margin")
+    div = _increasing(_vector(div_edges, "div_edges"), "div_edges")
+    pck = edges(t, pck_v, vdd / 2)
+    n = []
+    for td in div:
+        j = int(np.searchsorted(pck, td)) - 1        # the load edge: the last pck edge before div rises
+        if j < 0 or pck[j] - setup < t[0]:
+            raise MeasureError(f"sampled_n: no pck edge before the div edge at {td:.6g} s")
+        ts = pck[j] - setup
+        level = {k: float(np.interp(ts, t, v[k])) for k in names}
+        bad = [k for k, x in level.items() if abs(x - vdd / 2) < margin * vdd]
+        if bad:
+            raise MeasureError(f"sampled_n: {', '.join(bad)} at neither level at {ts:.6g} s")
+        b = {k: int(x > vdd / 2) for k, x in level.items()}
+        # N = 4P + S, P = 4 p2 + 2 p1 + p0, S = 2 s1 + s0
+        n.append(4 * (4 * b["p2"] + 2 * b["p1"] + b["p0"]) + 2 * b["s1"] + b["s0"])
+    return n
+
+
 def correction_ok(start_err_s, dvtune_v, kvco_hz_per_v):
     """1 when the pump's first correction moves the frequency the way that removes the start error."""
     err = _scalar(start_err_s, "start_err_s")
@@ -231,6 +360,10 @@ def read_wrdata(path, names):
         values = raw[:, 1:]
     else:
         raise MeasureError(f"{path}: {width} columns do not hold {n} real vectors")
+    if len(raw) > 2 and raw[-1, 0] == raw[-2, 0]:
+        # ngspice can write the stop time twice (seen at tstop with many PWL breakpoints): the last
+        # row is the accepted solution there. Only this one repeat, at the end, is taken.
+        raw, values = np.delete(raw, -2, axis=0), np.delete(values, -2, axis=0)
     t = _increasing(raw[:, 0], f"{path}: time")
     out = {"t": t}
     out.update({name: values[:, k].copy() for k, name in enumerate(names)})

@@ -1,7 +1,10 @@
 """Short tests of the loop bench's own code (benches/loop.py) and of tools/plots.py.
 
 Each has a known answer tight enough to catch a factor of 2, a swapped bit or a swapped sign, and a
-missing or garbled input that must fail. No simulator runs here.
+missing or garbled input that must fail. No simulator runs here. The figures' code (design review
+R24): the commanded N of each division (sampled_n, the bench's and the checked one in
+benches/measure.py), and the transistor run's figures (transistor_figures: division windows,
+count_err, the first correction's sign, the power window) on a synthetic run with known answers.
 """
 import pathlib
 import sys
@@ -15,6 +18,9 @@ sys.path.insert(0, str(ROOT / "tools"))
 import loop  # noqa: E402
 import measure  # noqa: E402
 import plots  # noqa: E402
+
+sys.path.insert(0, str(ROOT))
+from model.mash import sequence  # noqa: E402
 
 VDD = 1.8
 LF_TEXT = """* a filter
@@ -93,7 +99,12 @@ def logic_wave(t, times, levels):
     return v
 
 
-def test_sampled_n_reads_p_and_s_before_the_load_edge():
+SAMPLERS = [measure.sampled_n]          # the loop bench reads N_k with this one
+SAMPLER_IDS = ["measure"]
+
+
+@pytest.mark.parametrize("sampled_n", SAMPLERS, ids=SAMPLER_IDS)
+def test_sampled_n_reads_p_and_s_before_the_load_edge(sampled_n):
     t = np.linspace(0, 40e-9, 40001)
     # pck rising every 2 ns (at 1, 3, 5, ... ns); div rising 0.2 ns after the load edges 9 ns and 19 ns
     pck = ((t - 1e-9) % 2e-9 < 1e-9).astype(float) * VDD
@@ -104,31 +115,248 @@ def test_sampled_n_reads_p_and_s_before_the_load_edge():
          "p0": logic_wave(t, [0, 9.3e-9], [0, 1]), "s1": logic_wave(t, [0, 9.3e-9], [0, 1]),
          "s0": logic_wave(t, [0, 9.3e-9], [1, 1])}
     div_edges = measure.edges(t, div, VDD / 2)
-    assert loop.sampled_n(w, div_edges, VDD) == [4 * 6 + 1, 4 * 5 + 3]
+    assert sampled_n(w, div_edges, VDD) == [4 * 6 + 1, 4 * 5 + 3]
 
 
-def test_sampled_n_refuses_a_div_edge_before_any_pck_edge():
+@pytest.mark.parametrize("sampled_n", SAMPLERS, ids=SAMPLER_IDS)
+def test_sampled_n_refuses_a_div_edge_before_any_pck_edge(sampled_n):
     t = np.linspace(0, 10e-9, 1001)
     w = {"t": t, "pck": logic_wave(t, [5e-9], [1])}
     w.update({k: np.zeros_like(t) for k in ("p2", "p1", "p0", "s1", "s0")})
     with pytest.raises(measure.MeasureError):
-        loop.sampled_n(w, np.array([2e-9]), VDD)
+        sampled_n(w, np.array([2e-9]), VDD)
+
+
+# ---------------------------------------------------------------- a synthetic transistor run
+
+T_OSC = 1.0 / loop.F_TARGET       # the oscillator exactly at the target
+D_PRE = 100e-12                   # osc -> pck
+D_DIV = 200e-12                   # load edge -> div rising (counters)
+D_PS = 300e-12                    # div rising -> new P, S at the counters' pins
+D_RET = 150e-12                   # div -> fb (retiming, as an edge list here)
+D_MCK = 60e-12                    # div -> the modulator's clock (kit buffer)
+RISE = 10e-12
+T_RELEASE = 0.2e-9                # the modulator's reset released
+T_OSC0 = 3.0e-9                   # the oscillator's first rising edge, after the pre-roll train
+N_PREROLL = 24                    # pre-roll clocks, 100 ps apart from 0.3 ns
+
+
+def steps_wave(t, steps, v0=0.0):
+    """A 0/VDD waveform from (time, level) steps with RISE edges (levels 0 or 1)."""
+    pt, pv, lv = [t[0]], [v0 * VDD], v0
+    for tk, new in steps:
+        pt += [tk, tk + RISE]
+        pv += [lv * VDD, new * VDD]
+        lv = new
+    pt.append(max(t[-1], pt[-1]) + 1e-12)
+    pv.append(lv * VDD)
+    return np.interp(t, pt, pv)
+
+
+def synthetic_run(n_cmd, counted=None, bits_of=None, cycles=10, dv=-13e-3, i_run=10e-3, i_before=50e-3):
+    """A transistor run's logged vectors with known answers.
+
+    n_cmd[k] is what the pins show for division k; counted[k] the oscillator cycles the counters
+    take for it (default n_cmd); bits_of maps N to the (p2, p1, p0, s1, s0) levels at the pins.
+    The reference starts 400 ps before fb edge 2; vtune moves by dv over the first reference cycle;
+    the supply draws i_before until 2 ns before the start and i_run from there. The modulator's
+    clock mck: N_PREROLL pre-roll pulses after T_RELEASE, then div through a buffer, so division k
+    takes the N of the modulator after N_PREROLL + k clocks."""
+    counted = list(n_cmd) if counted is None else counted
+    bits_of = bits_of or (lambda n: [(n >> 4) & 1, (n >> 3) & 1, (n >> 2) & 1, (n >> 1) & 1, n & 1])
+    o = np.concatenate([[3], 3 + np.cumsum(counted)])            # oscillator index of each division's start
+    osc = T_OSC0 + np.arange(o[-1] + 30) * T_OSC                  # oscillator rising edges
+    load = osc[o] + D_PRE                                         # load edges (pck)
+    div = load + D_DIV
+    fb = div + D_RET
+    start = fb[2] - loop.START_LATE
+    tstop = start + (cycles + 0.5) * loop.TREF
+    t = np.arange(0.0, tstop + 1e-13, 2e-12)
+    assert div[-1] > tstop
+    pck_up = []
+    for k, n in enumerate(counted):                               # /4 once, /5 S times, then /4
+        p, s = divmod(n, 4)
+        lengths = [4] + [5] * s + [4] * (p - 1 - s)
+        pck_up += list(osc[o[k] + np.concatenate([[0], np.cumsum(lengths)[:-1]])] + D_PRE)
+    pck_steps = []
+    for a, b in zip(pck_up, pck_up[1:] + [pck_up[-1] + 4 * T_OSC]):
+        pck_steps += [(a, 1), ((a + b) / 2, 0)]
+    ref = start + np.arange(cycles + 1) * loop.TREF
+    w = {"t": t, "pck": steps_wave(t, pck_steps),
+         "div": steps_wave(t, [x for d in div for x in ((d, 1), (d + 0.8e-9, 0))]),
+         "vosc": np.sin(2 * np.pi * (t - T_OSC0) / T_OSC),
+         "mck": steps_wave(t, [x for k in range(N_PREROLL) for x in ((0.3e-9 + k * 1e-10, 1), (0.35e-9 + k * 1e-10, 0))]
+                           + [x for d in div for x in ((d + D_MCK, 1), (d + D_MCK + 0.8e-9, 0))]),
+         "vtune": 0.85 + dv * np.clip((t - ref[0]) / 5e-9, 0.0, 1.0),
+         "idd": np.where(t < start - 2e-9, i_before, i_run)}
+    levels = [bits_of(n) for n in n_cmd]
+    for b, name in enumerate(("p2", "p1", "p0", "s1", "s0")):
+        w[name] = steps_wave(t, [(div[k] + D_PS, levels[k + 1][b]) for k in range(len(n_cmd) - 1)],
+                             v0=levels[0][b])
+    return {"w": w, "start": start, "tstop": tstop, "ref": ref, "fb": fb[fb < tstop],
+            "div": div, "load": load, "osc": osc}
+
+
+N_REF = sequence(loop.INT_WORD, loop.FRAC_WORD, N_PREROLL + 40)[N_PREROLL - 1:]
+
+
+def figures(run, kvco=-25e6, err0=400e-12, fb=None):
+    err = np.full(len(run["ref"]), err0)
+    return loop.transistor_figures(run["w"], run["start"], run["tstop"], VDD, kvco, run["ref"],
+                                   run["fb"] if fb is None else fb, err)
+
+
+@pytest.mark.parametrize("sampled_n", SAMPLERS, ids=SAMPLER_IDS)
+def test_sampled_n_reads_every_bit_at_its_weight(sampled_n):
+    # N 21, 26, 29, 22, 28, 25, 23: each of the five bits both ways; a swapped pair or weight misreads
+    n = [21, 26, 29, 22, 28, 25, 23, 24, 27]
+    run = synthetic_run(n, cycles=1)
+    div = measure.edges(run["w"]["t"], run["w"]["div"], VDD / 2)
+    assert div == pytest.approx(run["div"][:div.size] + RISE / 2, abs=1e-13)
+    assert sampled_n(run["w"], div, VDD) == n[:div.size]
+
+
+@pytest.mark.parametrize("sampled_n", SAMPLERS, ids=SAMPLER_IDS)
+@pytest.mark.parametrize("bad", [VDD / 2, np.nan])
+def test_sampled_n_refuses_a_bit_at_neither_level(sampled_n, bad):
+    run = synthetic_run([24, 25, 24, 25], cycles=1)
+    w = dict(run["w"])
+    w["s0"] = np.where(w["t"] > run["div"][1], bad, w["s0"])
+    div = run["div"][:3]
+    raised = False
+    try:
+        sampled_n(w, div, VDD)
+    except (measure.MeasureError, ValueError):
+        raised = True
+    assert raised
+
+
+@pytest.mark.parametrize("sampled_n", SAMPLERS, ids=SAMPLER_IDS)
+def test_sampled_n_refuses_a_missing_bit(sampled_n):
+    run = synthetic_run([24, 25, 24, 25], cycles=1)
+    w = {k: v for k, v in run["w"].items() if k != "p1"}
+    with pytest.raises((measure.MeasureError, KeyError)):
+        sampled_n(w, run["div"][:3], VDD)
+
+
+def test_transistor_figures_known_answers():
+    run = synthetic_run(N_REF[:14])
+    f = figures(run)
+    assert f["count_err"] == 0
+    assert f["correction_ok"] == 1
+    assert f["power_mw"] == pytest.approx(1.8 * 10.0, rel=1e-9)       # 10 mA in the window, 50 mA before it
+    assert f["start_err_ps"] == pytest.approx(400.0)
+    assert f["dvtune_mv"] == pytest.approx(-13.0, abs=1e-6)
+    assert f["n_ref"] == f["n_fb"] in (10, 11)     # the last edge's window ends on tstop itself
+    # div edges logged from one reference period before the start: 15.1 ns .. 124.5 ns, 12 edges
+    assert f["divisions"] == 11
+
+
+def test_transistor_figures_count_an_n_plus_1_division_and_a_lost_fb_edge():
+    counted = list(N_REF[:14])
+    counted[5] += 1                                                    # R10: one division one cycle long
+    assert figures(synthetic_run(N_REF[:14], counted=counted))["count_err"] == 1
+    run = synthetic_run(N_REF[:14])
+    assert figures(run, fb=np.delete(run["fb"], 4))["count_err"] == 1
+
+
+def test_transistor_figures_correction_sign_both_ways():
+    assert figures(synthetic_run(N_REF[:14], dv=+13e-3))["correction_ok"] == 0
+    assert figures(synthetic_run(N_REF[:14]), kvco=+25e6)["correction_ok"] == 0
+    assert figures(synthetic_run(N_REF[:14]), err0=-400e-12)["correction_ok"] == 0
+    assert figures(synthetic_run(N_REF[:14], dv=+13e-3), err0=-400e-12)["correction_ok"] == 1
+
+
+def test_transistor_figures_power_window():
+    # twice the current in the window reads twice the power; the current before the start never counts
+    assert figures(synthetic_run(N_REF[:14], i_run=20e-3))["power_mw"] == pytest.approx(36.0, rel=1e-9)
+    assert figures(synthetic_run(N_REF[:14], i_before=0.0))["power_mw"] == pytest.approx(18.0, rel=1e-9)
+
+
+def test_transistor_figures_refuse_a_garbled_run():
+    run = synthetic_run(N_REF[:14])
+    run["w"]["vtune"] = np.full(run["w"]["t"].size, np.nan)
+    with pytest.raises(measure.MeasureError):
+        figures(run)
+    run = synthetic_run(N_REF[:14])
+    del run["w"]["idd"]
+    with pytest.raises(KeyError):
+        figures(run)
+
+
+def preroll_deviation(m, k_max=40):
+    """Largest |sum of N over the first K divisions - K (I + F / 2^24)|, K = 1..k_max, for divisions
+    that start after m clocks of the modulator (the model's reference)."""
+    seq = sequence(loop.INT_WORD, loop.FRAC_WORD, m + k_max)
+    n = [loop.INT_WORD if m + k == 0 else seq[m + k - 1] for k in range(k_max)]
+    ratio = loop.INT_WORD + loop.FRAC_WORD / 2 ** 24
+    return max(abs(sum(n[:k]) - k * ratio) for k in range(1, k_max + 1))
+
+
+def test_preroll_fills_the_modulator_pipeline():
+    # R27. With the pipeline full, N = I + z^-5 (F + d) / 2^24 - (1 - z^-1)^3 r / 2^24 (0 <= r < 2^24),
+    # so over any K divisions sum N - K (I + F/2^24) = -(1 - z^-1)^2 r / 2^24 at both ends (+ the
+    # dither): always within +-4. From reset the pipeline's first clocks carry no F: 8 clocks of I
+    # alone, 4 cycles behind (the phase drift the review found).
+    assert preroll_deviation(loop.PREROLL) < 4.0
+    assert all(preroll_deviation(m) < 4.0 for m in range(loop.PREROLL, loop.PREROLL + 60))
+    ratio = loop.INT_WORD + loop.FRAC_WORD / 2 ** 24
+    assert sequence(loop.INT_WORD, loop.FRAC_WORD, 7) == [loop.INT_WORD] * 7
+    # from reset: 8 N of I, then the sequence: 4 cycles short for good (plus K x 3e-7 of the word's offset)
+    assert preroll_deviation(0) == pytest.approx(8 * (ratio - loop.INT_WORD) + 32 * (ratio - 24.5), abs=1e-9)
+    assert preroll_deviation(0) >= 4.0
+
+
+def crossed_s_bits(n):
+    """The pins' levels with S's two bits crossed between modulator and counters."""
+    return [(n >> 4) & 1, (n >> 3) & 1, (n >> 2) & 1, n & 1, (n >> 1) & 1]
+
+
+def test_lock_count_with_the_reference_sees_a_crossed_bit():
+    # R22: the counters divide by what their pins show, so the divisions alone read right; the
+    # commanded N against the modulator's reference (measure.n_cmd_err, aligned by the pre-roll)
+    # reads each division with S = 1 or 2, and the bench's count_err adds it.
+    crossed = [int("".join(map(str, crossed_s_bits(n))), 2) for n in N_REF[:14]]
+    run = synthetic_run(N_REF[:14], counted=crossed, bits_of=crossed_s_bits)
+    w, div = run["w"], run["div"][run["div"] < run["tstop"]]
+    n_pins = measure.sampled_n(w, div, VDD)
+    assert n_pins == crossed[:div.size]
+    fig = figures(run)
+    assert fig["word_err"] >= 1 and fig["count_err"] == fig["word_err"]
+    # the alignment as the bench takes it: the modulator's clock edges from reset release to div edge 0
+    m = measure.modulator_clocks(measure.edges(w["t"], w["mck"], VDD / 2), T_RELEASE, div[0])
+    assert m == N_PREROLL
+    assert measure.n_cmd_err(n_pins, loop.INT_WORD, loop.FRAC_WORD, m) == \
+        sum(1 for n in N_REF[:div.size] if n & 3 in (1, 2)) >= 1
+    # from the transistor run's first division on (one reference period before the start)
+    first = int(np.searchsorted(div, run["start"] - loop.TREF))
+    m = measure.modulator_clocks(measure.edges(w["t"], w["mck"], VDD / 2), T_RELEASE, div[first])
+    assert m == N_PREROLL + first and first >= 1
+    assert measure.n_cmd_err(n_pins[first:], loop.INT_WORD, loop.FRAC_WORD, m) == \
+        sum(1 for n in N_REF[first:div.size] if n & 3 in (1, 2))
+    assert measure.n_cmd_err(n_pins[first:], loop.INT_WORD, loop.FRAC_WORD, m - 1) >= 3
+    # the right modulator at the same alignment reads 0
+    right = synthetic_run(N_REF[:14])
+    n_right = measure.sampled_n(right["w"], right["div"][right["div"] < right["tstop"]], VDD)
+    assert measure.n_cmd_err(n_right, loop.INT_WORD, loop.FRAC_WORD, N_PREROLL) == 0
 
 
 # ---------------------------------------------------------------- fit
 
-def fake_vco(kvco, f_of_band):
-    """simulate_point of a made-up oscillator: f = f_of_band(band) + kvco (vtune - 0.85)."""
-    def simulate_point(band, vtune, header, netlist, workdir):
-        return {"freq_hz": f_of_band(band) + kvco * (vtune - 0.85) + 2e6 * (vtune - 0.85) ** 2}
-    return simulate_point
+def fake_vco(monkeypatch, kvco, f_of_band):
+    """The fit's point simulation replaced by a made-up oscillator: f = f_of_band(band) + kvco (vtune - 0.85)
+    + 2 MHz/V^2 (vtune - 0.85)^2; the fit's cut of the top level is not written."""
+    monkeypatch.setattr(loop, "fit_top", lambda out_path: (out_path, []))
+    monkeypatch.setattr(loop, "fit_point", lambda band, vtune, *rest: f_of_band(band) + kvco * (vtune - 0.85)
+                        + 2e6 * (vtune - 0.85) ** 2)
 
 
 @pytest.mark.parametrize("kvco", [-25e6, 25e6])
-def test_fit_picks_the_band_nearest_the_centre_and_keeps_kvco_sign(tmp_path, kvco):
+def test_fit_picks_the_band_nearest_the_centre_and_keeps_kvco_sign(tmp_path, monkeypatch, kvco):
     # bands 11.3 MHz apart; the target lies 3 MHz above band 13's centre frequency
     plan = lambda b: loop.F_TARGET - 3e6 + (b - 13) * 11.3e6  # noqa: E731
-    band, vlock, k, table = loop.fit("h", "n", tmp_path, fake_vco(kvco, plan))
+    fake_vco(monkeypatch, kvco, plan)
+    band, vlock, k, table = loop.fit("h", "c", VDD, tmp_path)
     assert band == 13
     assert k == pytest.approx(kvco + 4e6 * (vlock - 0.85), rel=1e-6)
     assert np.sign(k) == np.sign(kvco)
@@ -136,24 +364,28 @@ def test_fit_picks_the_band_nearest_the_centre_and_keeps_kvco_sign(tmp_path, kvc
     assert abs(vlock - 0.85) == pytest.approx(3e6 / 25e6, rel=0.05)
 
 
-def test_fit_prefers_the_nearer_band_in_either_order(tmp_path):
+def test_fit_prefers_the_nearer_band_in_either_order(tmp_path, monkeypatch):
     # target 4 MHz above band 12 and 7.3 MHz below band 13: band 12; mirrored: band 13
     up = lambda b: loop.F_TARGET - 4e6 + (b - 12) * 11.3e6  # noqa: E731
     dn = lambda b: loop.F_TARGET + 4e6 + (b - 13) * 11.3e6  # noqa: E731
-    assert loop.fit("h", "n", tmp_path, fake_vco(-25e6, up))[0] == 12
-    assert loop.fit("h", "n", tmp_path, fake_vco(-25e6, dn))[0] == 13
+    fake_vco(monkeypatch, -25e6, up)
+    assert loop.fit("h", "c", VDD, tmp_path)[0] == 12
+    fake_vco(monkeypatch, -25e6, dn)
+    assert loop.fit("h", "c", VDD, tmp_path)[0] == 13
 
 
-def test_fit_fails_when_lock_lies_outside_the_window(tmp_path):
+def test_fit_fails_when_lock_lies_outside_the_window(tmp_path, monkeypatch):
     # every band 40 MHz off the target at the window's centre: with 25 MHz/V, lock is 1.6 V away
     far = lambda b: loop.F_TARGET + 40e6 + (b - 13) * 200e6  # noqa: E731
+    fake_vco(monkeypatch, -25e6, far)
     with pytest.raises(loop.BenchError):
-        loop.fit("h", "n", tmp_path, fake_vco(-25e6, far))
+        loop.fit("h", "c", VDD, tmp_path)
 
 
-def test_fit_fails_on_a_point_without_frequency(tmp_path):
+def test_fit_fails_on_a_point_without_frequency(tmp_path, monkeypatch):
+    fake_vco(monkeypatch, -25e6, lambda b: float("nan"))
     with pytest.raises(loop.BenchError):
-        loop.fit("h", "n", tmp_path, lambda *a: {"swing_v": 1.0})
+        loop.fit("h", "c", VDD, tmp_path)
 
 
 # ---------------------------------------------------------------- plots

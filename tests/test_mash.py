@@ -2,6 +2,8 @@
 
 Each case builds mash.sv with a small test bench into a temporary folder and runs it for 2^16
 divided-clock cycles after the pipeline has filled. Checks:
+  - bit-exact: P and S after every rising edge from reset release on equal those of the Python
+    reference (model/mash.py: pipeline, LFSR dither, reset synchroniser), every cycle of every case;
   - mean ratio: mean(4P + S) = I + F/2^24 within 1e-4;
   - range: the modulator's y stays in -3..+4, and 4P + S = I + y with P 5..7, S < P;
   - noise shaping: the third running sum of (2^24 y[n] - x[n-5]) stays in (-2^24, 0], where
@@ -9,18 +11,25 @@ divided-clock cycles after the pipeline has filled. Checks:
     (1 - z^-1)^3 and the signal path is a pure 5-clock delay;
   - reset: outputs defined (no X or Z) and equal to the integer word, with no divided clock at
     all and when reset is asserted while the clock runs.
-Two deliberate test bugs kept in tests/cases/ are applied to copies of mash.sv; the same checks
-must then fail. A missing simulator fails the tests; nothing here skips.
+Four deliberate test bugs kept in tests/cases/ are applied to copies of mash.sv; the same checks
+must then fail (the modulator without dither fails the bit-exact check alone, design review R23).
+The reference itself has tests of its own, without a simulator, at the end. A missing simulator
+fails the tests; nothing here skips.
 """
 
+import functools
 import os
 import pathlib
 import shutil
 import subprocess
+import sys
 
 import pytest
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from model.mash import Mash, sequence  # noqa: E402
+
 RTL = ROOT / "rtl" / "mash.sv"
 CASES = ROOT / "tests" / "cases"
 
@@ -44,7 +53,9 @@ RATIO_CASES = [
 TB = r"""
 // Test bench of mash.sv for tests/test_mash.py (generated into a temporary folder).
 `timescale 1ns/1ps
-module mash_tb;
+module mash_tb #(
+  parameter logic [22:0] Seed = 23'h000000   // the modulator's LfsrSeed (iverilog -Pmash_tb.Seed=)
+);
   logic       clk = 1'b0;
   logic       rst_n;         // unknown until the driving gate settles
   logic [4:0] int_w;
@@ -56,7 +67,7 @@ module mash_tb;
 
   // Unknown bits are found by reduction XOR (x for any X or Z bit): Icarus 13 reads
   // $isunknown of a concatenation of port nets as 1 even when every bit is known.
-  mash dut (.clk_i(clk), .rst_ni(rst_n), .int_i(int_w), .frac_i(frac_w), .p_o(p), .s_o(s));
+  mash #(.LfsrSeed(Seed)) dut (.clk_i(clk), .rst_ni(rst_n), .int_i(int_w), .frac_i(frac_w), .p_o(p), .s_o(s));
 
   initial begin
     if (!$value$plusargs("int=%d", int_w)) $fatal(1, "no +int");
@@ -92,15 +103,17 @@ class SimError(RuntimeError):
     """The simulator is missing, failed, or printed something that can't be read."""
 
 
-def build(rtl: pathlib.Path, workdir: pathlib.Path) -> pathlib.Path:
-    """Compile rtl and the bench with Icarus into workdir; return the vvp image."""
+def build(rtl: pathlib.Path, workdir: pathlib.Path, seed: int | None = None) -> pathlib.Path:
+    """Compile rtl and the bench with Icarus into workdir; return the vvp image.
+    seed: the modulator's LfsrSeed (None: the module's default)."""
     iverilog = shutil.which("iverilog")
     if iverilog is None or shutil.which("vvp") is None:
         raise SimError("iverilog/vvp not found on PATH: the modulator tests can't run")
     tb = workdir / "mash_tb.sv"
     tb.write_text(TB)
     image = workdir / "mash_tb.vvp"
-    res = subprocess.run([iverilog, "-g2012", "-o", str(image), "-s", "mash_tb", str(tb), str(rtl)],
+    params = [] if seed is None else [f"-Pmash_tb.Seed={seed}"]
+    res = subprocess.run([iverilog, "-g2012", *params, "-o", str(image), "-s", "mash_tb", str(tb), str(rtl)],
                          capture_output=True, text=True, timeout=120)
     if res.returncode != 0:
         raise SimError(f"iverilog failed:\n{res.stdout}{res.stderr}")
@@ -203,12 +216,35 @@ def shaping_worst(y_seq, x_seq, latency: int) -> int:
     return worst
 
 
-def check_case(image: pathlib.Path, int_word: int, frac: int) -> dict:
+@functools.lru_cache(maxsize=32)
+def _reference(int_word: int, frac: int, seed: int, n: int) -> tuple:
+    """(P, S) of the reference after each of the first n rising edges (kept: every case reruns it)."""
+    ref = Mash(int_word, frac, seed)
+    return tuple(ref.step() for _ in range(n))
+
+
+def reference_faults(samples, int_word: int, frac: int, seed: int = 0) -> list[str]:
+    """Every cycle whose (P, S) differs from the reference's after the same rising edge.
+
+    samples[k] is printed after the (k+1)-th rising edge from reset release, as Mash.step() k+1."""
+    if not samples:
+        raise SimError("bit-exact check needs samples")
+    faults = []
+    for k, ((unk, p, s, _, _, _), want) in enumerate(zip(samples, _reference(int_word, frac, seed, len(samples)))):
+        if unk or (p, s) != want:
+            faults.append(f"cycle {k}: (P, S) = ({p}, {s}), reference {want}")
+    return faults
+
+
+def check_case(image: pathlib.Path, int_word: int, frac: int, seed: int = 0) -> dict:
     """Run one case; return every figure and the list of failed checks."""
     cycles = WARMUP + RUN_CYCLES
     out = parse(run(image, int_word, frac, cycles), cycles)
     samples = out["samples"]
     failed = []
+    wrong = reference_faults(samples, int_word, frac, seed)
+    if wrong:
+        failed.append(f"bit-exact: {len(wrong)} of {len(samples)} cycles differ, first {wrong[0]}")
     faults = range_faults(samples, int_word)
     if faults:
         failed.append(f"range: {len(faults)} cycles, first {faults[0]}")
@@ -275,6 +311,8 @@ def test_modulator(image, int_word, frac):
 BUGS = [
     ("mash_bug_sign.patch", "noise shaping"),
     ("mash_bug_offbyone.patch", "mean ratio"),
+    ("mash_bug_nodither.patch", "bit-exact"),     # design review R23
+    ("mash_bug_crossed.patch", "bit-exact"),
 ]
 
 
@@ -287,6 +325,10 @@ def test_checks_catch_bug(tmp_path_factory, patch_name, catcher):
     print(f"{patch_name}: {len(caught)} failed checks, e.g. {caught[:2]}")
     assert caught, f"{patch_name} passed every check"
     assert any(c.startswith(catcher) for c in caught), caught
+    if patch_name == "mash_bug_nodither.patch":
+        # R23: without the reference every other check passes a modulator without dither
+        assert all(c.startswith("bit-exact") for c in caught), caught
+        assert len(caught) == len(RATIO_CASES)
 
 
 def test_integer_word_outside_specification_held(image):
@@ -298,6 +340,16 @@ def test_integer_word_outside_specification_held(image):
         rows = [out["noclk"][1:], out["arst"][1:]] + [smp[1:3] for smp in out["samples"]]
         assert all(p is not None and 5 <= p <= 7 and s < p for p, s in rows)
         assert 4 * out["noclk"][1] + out["noclk"][2] == n_expect
+        assert reference_faults(out["samples"], int_word, 0x800123) == []
+
+
+def test_seed_reaches_the_dither_bit_exact(tmp_path):
+    # The LfsrSeed parameter, a seed other than zero: the RTL equals the reference built with the
+    # same seed, and differs from the reference with seed 0 (the seed is not ignored by either).
+    seed, cycles = 0x2A5F1C, 3000
+    out = parse(run(build(RTL, tmp_path, seed=seed), 24, 0x800123, cycles), cycles)
+    assert reference_faults(out["samples"], 24, 0x800123, seed=seed) == []
+    assert reference_faults(out["samples"], 24, 0x800123, seed=0)
 
 
 def test_missing_simulator_fails(tmp_path, monkeypatch):
@@ -512,6 +564,7 @@ def test_mash_cosim_matches_icarus(image, tmp_path):
     ref = parse(run(image, int_word, frac, len(n_seq)), len(n_seq))["samples"]
     assert len(n_seq) >= cycles - 6
     assert n_seq == [4 * p + s for (_, p, s, _, _, _) in ref]
+    assert n_seq == sequence(int_word, frac, len(n_seq))         # and the Python reference
 
 
 def test_fdiv_cosim_period_is_nk(image, tmp_path):
@@ -537,6 +590,7 @@ def test_fdiv_cosim_period_is_nk(image, tmp_path):
     assert lengths[0][1] == int_word
     ref = parse(run(image, int_word, frac, len(lengths) - 1), len(lengths) - 1)["samples"]
     assert [n for _, n in lengths[1:]] == [4 * p + s for (_, p, s, _, _, _) in ref]
+    assert [n for _, n in lengths[1:]] == sequence(int_word, frac, len(lengths) - 1)
 
 
 def test_read_vcd_known_and_garbled():
@@ -551,3 +605,97 @@ def test_read_vcd_known_and_garbled():
         read_vcd(good.replace("wire 1 #", "wire 3 #"))  # a vector
     with pytest.raises(SimError):
         read_vcd("")
+
+
+# ------------------------------------------------------------------------------------------
+# The Python reference itself (model/mash.py), without a simulator
+# ------------------------------------------------------------------------------------------
+
+def test_reference_faults_known_and_garbled():
+    ref = Mash(24, 0x800123)
+    good = [_sample(*ref.step(), 0) for _ in range(40)]
+    assert reference_faults(good, 24, 0x800123) == []
+    crossed = list(good)
+    k = next(i for i, (_, p, s, _, _, _) in enumerate(good) if s in (1, 2))
+    crossed[k] = _sample(good[k][1], 3 - good[k][2], 0)          # S's two bits swapped, once
+    assert len(reference_faults(crossed, 24, 0x800123)) == 1
+    assert len(reference_faults(good, 25, 0x800123)) == 40        # the other integer word
+    assert reference_faults(good[:1] + [_sample(6, 0, 0, unk=1)], 24, 0x800123)
+    with pytest.raises(SimError):
+        reference_faults([], 24, 0x800123)
+
+
+def test_reference_lfsr_known_start_and_maximal_length():
+    from model.mash import lfsr_next
+    # From zero the XNOR feedback shifts in ones until bit 17 is set (18 shifts), then zeros.
+    q, states = 0, []
+    for _ in range(20):
+        q = lfsr_next(q)
+        states.append(q)
+    assert states[:18] == [(1 << k) - 1 for k in range(1, 19)]
+    assert states[18] == (1 << 19) - 2 and states[19] == (1 << 20) - 4
+    # x^23 + x^18 + 1 is primitive: 2^23 - 1 states before the first comes back
+    q0 = q = 0x2A5F1C
+    for n in range(1, 1 << 23):
+        q = lfsr_next(q)
+        if q == q0:
+            break
+    assert n == (1 << 23) - 1 and q == q0
+    assert lfsr_next((1 << 23) - 1) == (1 << 23) - 1              # all ones: the lock-up state
+
+
+def test_reference_reset_release_on_the_third_edge():
+    m = Mash(25, 0xABC123)
+    assert m.out() == (6, 1)                                      # before any edge: N = I
+    for _ in range(2):                                            # edges 1, 2: the synchroniser fills
+        assert m.step() == (6, 1)
+        assert m.lo == [0, 0, 0] and m.lfsr == 0 and m.frac_hi == 0
+    m.step()                                                      # edge 3: the first accumulator moves
+    assert m.lo == [0x123, 0, 0] and m.frac_hi == 0xABC and m.hi == [0, 0, 0] and m.lfsr == 1
+    m.reset()
+    assert m.sync == 0 and m.step() == (6, 1) and m.lo == [0, 0, 0]
+
+
+@pytest.mark.parametrize("int_word,frac", RATIO_CASES, ids=[f"I{i}-F{f:06x}" for i, f in RATIO_CASES])
+def test_reference_mean_range_and_shaping(int_word, frac):
+    m = Mash(int_word, frac)
+    ys, xs, ns = [], [], []
+    for _ in range(WARMUP + RUN_CYCLES):
+        p, s = m.step()
+        ns.append(4 * p + s)
+        ys.append(m.y)
+        # as the bench reads x after each edge: the dither bit and the run state the next edge uses
+        xs.append(frac + m.dither if m.sync >> 1 else 0)
+    mean = sum(ns[WARMUP:]) / RUN_CYCLES
+    assert abs(mean - (int_word + frac / M)) < MEAN_TOL
+    assert min(ys) >= Y_MIN and max(ys) <= Y_MAX
+    assert all(n == int_word + y for n, y in zip(ns, ys))
+    assert shaping_worst(ys, xs, LATENCY) == 0
+    assert shaping_worst(ys, xs, LATENCY + 1) > 0                 # the latency is 5, not 6
+
+
+def test_reference_dither_moves_the_sequence():
+    # Same word, seeds apart: different sequences with the same mean (the dither is live in the model).
+    a, b = sequence(24, 0x800000, 4000), sequence(24, 0x800000, 4000, seed=0x155555)
+    assert a != b
+    assert abs(sum(a[16:]) - sum(b[16:])) <= 8
+    assert sequence(24, 0x800000, 100) == a[:100] and sequence(24, 0x800000, 0) == []
+
+
+def test_reference_holds_words_outside_the_specification():
+    assert set(sequence(0, 0x800123, 500)) == {21}
+    assert set(sequence(31, 0x800123, 500)) == {29}
+
+
+@pytest.mark.parametrize("args", [(32, 0, 0), (-1, 0, 0), (24, M, 0), (24, -1, 0), (24.0, 0, 0),
+                                  (24, 0, (1 << 23) - 1), (24, 0, 1 << 23), (None, 0, 0)])
+def test_reference_refuses_words_outside_its_ports(args):
+    with pytest.raises(ValueError):
+        Mash(*args)
+
+
+def test_sequence_refuses_a_bad_count():
+    with pytest.raises(ValueError):
+        sequence(24, 0, -1)
+    with pytest.raises(ValueError):
+        sequence(24, 0, 2.5)

@@ -10,8 +10,12 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "benches"))
-from measure import (MeasureError, band_overlap, correction_ok, count_err, edges, frequency,  # noqa: E402
-                     lock_err, mean_power, phase_errors, read_wrdata)
+from measure import (MeasureError, band_overlap, correction_ok, count_err, divider_delays, edges,  # noqa: E402
+                     freq_err_ppm, frequency, lock_err, mean_power, modulator_clocks, n_cmd_err, phase_errors,
+                     read_wrdata)
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
+from model.mash import sequence  # noqa: E402
 
 CASES = Path(__file__).resolve().parent / "cases"
 F_OSC = 2.45e9
@@ -332,6 +336,228 @@ def test_count_err_refuses_garbled(case):
         count_err(**args)
 
 
+# ----------------------------------------------------------------------------- n_cmd_err (R22, R27)
+
+I_W, F_W = 24, 0x800005          # the loop bench's words
+REF_SEQ = sequence(I_W, F_W, 1000)
+
+
+def n_after(m):
+    """The reference's N after m edges of its clock from reset release (0 edges: I)."""
+    return I_W if m == 0 else REF_SEQ[m - 1]
+
+
+def crossed_s(n):
+    """N as the counters read it with S's two bits crossed between modulator and counters."""
+    s = n & 3
+    return (n & ~3) | ((s & 1) << 1) | (s >> 1)
+
+
+def test_n_cmd_err_reads_zero_on_the_reference_at_its_alignment():
+    # pre-rolled by 200 clocks: the logged divisions are N after 200, 201, ... edges
+    logged = [n_after(200 + k) for k in range(60)]
+    assert n_cmd_err(logged, I_W, F_W, 200) == 0
+    # from reset, no pre-roll: the first division takes I, then the pipeline's zeros, then the sequence
+    assert n_cmd_err([n_after(k) for k in range(40)], I_W, F_W, 0) == 0
+    assert n_after(0) == 24 and len(set(REF_SEQ[100:160])) >= 4
+
+
+def test_n_cmd_err_does_not_search_for_an_alignment():
+    logged = [n_after(200 + k) for k in range(60)]
+    for m in (199, 201):          # one clock either way is a wrong alignment, read as such
+        assert n_cmd_err(logged, I_W, F_W, m) >= 20
+
+
+def test_n_cmd_err_one_crossed_bit_counts_where_count_err_is_blind():
+    # R22: S's bits crossed between modulator and counters. The counters divide by what they read,
+    # so oscillator cycles and the N at their pins agree (count_err 0); against the reference every
+    # division with S = 1 or 2 is wrong.
+    ref = [n_after(200 + k) for k in range(40)]
+    at_pins = [crossed_s(n) for n in ref]
+    osc, div = divided(at_pins)
+    assert count_err(osc, div, at_pins) == 0
+    want = sum(1 for n in ref if n & 3 in (1, 2))
+    assert want >= 5
+    assert n_cmd_err(at_pins, I_W, F_W, 200) == want
+    # crossed on one division only
+    once = list(ref)
+    k = next(i for i, n in enumerate(ref) if n & 3 in (1, 2))
+    once[k] = crossed_s(once[k])
+    assert n_cmd_err(once, I_W, F_W, 200) == 1
+
+
+def test_n_cmd_err_with_count_err_catches_an_n_plus_1_division():
+    # R10: the counters take the right N but count one more once: the word check reads 0, the
+    # count check 1; the loop bench's lock_count is their sum.
+    ref = [n_after(200 + k) for k in range(40)]
+    counted = list(ref)
+    counted[13] += 1
+    osc, div = divided(counted)
+    assert n_cmd_err(ref, I_W, F_W, 200) == 0
+    assert count_err(osc, div, ref) == 1
+    assert count_err(osc, div, ref) + n_cmd_err(ref, I_W, F_W, 200) >= 1
+
+
+def test_n_cmd_err_reads_the_words():
+    logged = [n_after(200 + k) for k in range(60)]
+    assert n_cmd_err([n + 1 for n in logged], I_W + 1, F_W, 200) == 0
+    assert n_cmd_err(logged, I_W + 1, F_W, 200) == 60
+    assert n_cmd_err(logged, I_W, 0x2AAAAA, 200) >= 10
+    # the dither's seed: its LSB reaches the output after about 420 clocks (model, these words)
+    longer = [n_after(200 + k) for k in range(600)]
+    assert n_cmd_err(longer, I_W, F_W, 200) == 0
+    assert n_cmd_err(longer, I_W, F_W, 200, seed=0x155555) >= 1
+
+
+@pytest.mark.parametrize("args", [
+    ([], I_W, F_W, 0), (None, I_W, F_W, 0), ([24, np.nan], I_W, F_W, 0), ([24, 24.5], I_W, F_W, 0),
+    ([[24, 24]], I_W, F_W, 0), ([24], I_W, F_W, -1), ([24], I_W, F_W, 2.5), ([24], I_W, F_W, None),
+    ([24], 32, F_W, 0), ([24], I_W, 1 << 24, 0), ([24], I_W, -5, 0), ([24], None, F_W, 0),
+    ([24], I_W, F_W, 0, (1 << 23) - 1), (["24"] * 2 + ["x"], I_W, F_W, 0),
+])
+def test_n_cmd_err_refuses_garbled(args):
+    with pytest.raises(MeasureError):
+        n_cmd_err(*args)
+
+
+def test_modulator_clocks_counts_the_pre_roll_and_the_divisions_before_the_start():
+    # 24 pre-roll pulses every 100 ps from 1.3 ns, then the divided clock every 10 ns from 5.1 ns;
+    # the first logged division starts at the div edge of 45.0 ns, whose own clock edge follows at 45.1 ns
+    mck = np.concatenate([1.3e-9 + np.arange(24) * 100e-12, 5.1e-9 + np.arange(8) * 10e-9])
+    assert modulator_clocks(mck, 1.1e-9, 45.0e-9) == 24 + 4
+    assert modulator_clocks(mck, 1.1e-9, 45.1e-9) == 24 + 4          # an edge on t_start is not before it
+    assert modulator_clocks(mck, 1.1e-9, 45.2e-9) == 24 + 5
+    assert modulator_clocks(mck, 1.35e-9, 45.0e-9) == 23 + 4         # edges before the release do not count
+    # the loop bench's use: the logged divisions against the reference at that alignment
+    m = modulator_clocks(mck, 1.1e-9, 45.0e-9)
+    assert n_cmd_err([n_after(m + k) for k in range(20)], I_W, F_W, m) == 0
+
+
+@pytest.mark.parametrize("args", [([], 1e-9, 2e-9), (None, 1e-9, 2e-9), ([3e-9, 2e-9], 1e-9, 4e-9),
+                                  ([2e-9], 5e-9, 4e-9), ([2e-9], 1e-9, float("nan")), ([2e-9], 3e-9, 4e-9),
+                                  ([2e-9], None, 4e-9)])
+def test_modulator_clocks_refuses_garbled(args):
+    with pytest.raises(MeasureError):
+        modulator_clocks(*args)
+
+
+# ----------------------------------------------------------------------------- freq_err_ppm (R22)
+
+F_TGT = (I_W + F_W / 2 ** 24) * 100e6
+
+
+def test_freq_err_ppm_of_oscillator_edges():
+    for ppm in (+100.0, -100.0):
+        osc = 1e-9 + np.arange(2000) / (F_TGT * (1 + ppm * 1e-6))
+        assert freq_err_ppm(osc, I_W, F_W) == pytest.approx(ppm, abs=1e-3)
+    osc = 1e-9 + np.arange(2000) / (F_TGT / 2)               # half the frequency
+    assert freq_err_ppm(osc, I_W, F_W) == pytest.approx(-5e5, abs=1e-3)
+    # the integer word counts: 25 instead of 24 is (24 + F) / (25 + F) - 1
+    osc = 1e-9 + np.arange(2000) / F_TGT
+    assert freq_err_ppm(osc, I_W + 1, F_W) == pytest.approx(1e6 * (F_TGT / (F_TGT + 100e6) - 1), abs=1e-3)
+
+
+def test_freq_err_ppm_of_feedback_edges_with_their_counts():
+    fb = 5e-9 + np.arange(41) * T_REF                          # feedback exactly on the reference
+    assert freq_err_ppm(fb, 24, 0x800000, cycles=[25] * 40) == pytest.approx(1e6 * (25 / 24.5 - 1), rel=1e-9)
+    assert freq_err_ppm(fb, 24, 0x800000, cycles=[24] * 40) == pytest.approx(1e6 * (24 / 24.5 - 1), rel=1e-9)
+    assert freq_err_ppm(fb, 24, 0x800000, cycles=[24, 25] * 20) == pytest.approx(0.0, abs=1e-6)
+    # R22: locked with S's bits crossed, the oscillator runs at the crossed word's mean ratio
+    at_pins = [crossed_s(n_after(200 + k)) for k in range(40)]
+    assert abs(freq_err_ppm(fb, I_W, F_W, cycles=at_pins)) > 1000
+
+
+@pytest.mark.parametrize("case", ["one_edge", "unsorted", "nan", "counts_short", "count_zero",
+                                  "count_fraction", "frac_wide", "int_zero", "fref_zero", "none"])
+def test_freq_err_ppm_refuses_garbled(case):
+    fb = 5e-9 + np.arange(11) * T_REF
+    args = dict(edge_times=fb, int_word=I_W, frac_word=F_W, cycles=[24] * 10)
+    if case == "one_edge":
+        args.update(edge_times=fb[:1], cycles=None)
+    elif case == "unsorted":
+        args["edge_times"] = fb[::-1]
+    elif case == "nan":
+        args["edge_times"] = np.where(np.arange(11) == 4, np.nan, fb)
+    elif case == "counts_short":
+        args["cycles"] = [24] * 9
+    elif case == "count_zero":
+        args["cycles"] = [24] * 9 + [0]
+    elif case == "count_fraction":
+        args["cycles"] = [24.5] * 10
+    elif case == "frac_wide":
+        args["frac_word"] = 1 << 24
+    elif case == "int_zero":
+        args["int_word"] = 0
+    elif case == "fref_zero":
+        args["fref"] = 0.0
+    elif case == "none":
+        args["edge_times"] = None
+    with pytest.raises(MeasureError):
+        freq_err_ppm(**args)
+
+
+# ----------------------------------------------------------------------------- divider_delays (R24)
+
+def delay_edges(d_pre, d_ret):
+    """Oscillator edges every T_OSC from 1 ns; pck d_pre after every 4th; fb d_ret after pck edge 7."""
+    osc = 1e-9 + np.arange(200) * T_OSC
+    pck = osc[2::4] + d_pre
+    return osc, pck, pck[7] + d_ret
+
+
+@pytest.mark.parametrize("d_pre, d_ret", [(150e-12, 80e-12), (60e-12, 230e-12)])
+def test_divider_delays_known_in_both_orders(d_pre, d_ret):
+    osc, pck, fb = delay_edges(d_pre, d_ret)
+    got = divider_delays(osc, pck, fb)
+    assert got == pytest.approx((d_pre, d_ret), abs=1e-16)
+
+
+def test_divider_delays_reads_the_edges_before_not_after():
+    # the pck edge after fb lies 1.5 ns on; the oscillator edge after pck 300 ps on: neither is read
+    osc, pck, fb = delay_edges(100e-12, 50e-12)
+    d_pre, d_ret = divider_delays(osc, pck, fb)
+    assert 0 < d_pre < T_OSC and 0 < d_ret < pck[1] - pck[0]
+    assert d_ret == pytest.approx(50e-12, abs=1e-16) and d_pre == pytest.approx(100e-12, abs=1e-16)
+
+
+def test_divider_delays_needs_no_edge_after_the_one_it_reads():
+    # the finding run may end soon after its fb edge: edges up to fb's pck edge and oscillator edge suffice
+    osc, pck, fb = delay_edges(150e-12, 80e-12)
+    assert divider_delays(osc[osc < pck[7]], pck[:8], fb) == pytest.approx((150e-12, 80e-12), abs=1e-16)
+
+
+@pytest.mark.parametrize("case", ["fb_first", "pck_one_before", "pck_cut", "pck_lost", "osc_late", "osc_cut",
+                                  "osc_lost", "nan", "unsorted", "fb_none", "fb_nan", "pck_one"])
+def test_divider_delays_refuses_garbled(case):
+    osc, pck, fb = delay_edges(150e-12, 80e-12)
+    if case == "fb_first":
+        fb = pck[0] - 10e-12                                  # no pck edge before it
+    elif case == "pck_one_before":
+        pck = pck[7:]                                         # fb's pck edge alone: no period to hold d_ret to
+    elif case == "pck_cut":
+        pck = pck[:6]                                         # the pck list stops two edges before fb's
+    elif case == "pck_lost":
+        pck = np.delete(pck, 7)                               # fb's own pck edge missing
+    elif case == "osc_late":
+        osc = osc[osc > pck[7]]                               # no oscillator edge before that pck edge
+    elif case == "osc_cut":
+        osc = osc[osc < pck[7] - 2 * T_OSC]                   # the oscillator list stops two edges early
+    elif case == "osc_lost":
+        osc = np.delete(osc, np.searchsorted(osc, pck[7]) - 1)   # pck's own oscillator edge missing
+    elif case == "nan":
+        osc = np.where(np.arange(osc.size) == 3, np.nan, osc)
+    elif case == "unsorted":
+        pck = pck[::-1]
+    elif case == "fb_none":
+        fb = None
+    elif case == "fb_nan":
+        fb = float("nan")
+    elif case == "pck_one":
+        pck = pck[7:8]
+    with pytest.raises(MeasureError):
+        divider_delays(osc, pck, fb)
+
+
 # ----------------------------------------------------------------------------- correction_ok
 
 @pytest.mark.parametrize("err, dv, kvco, ok", [
@@ -432,6 +658,8 @@ def test_read_wrdata_both_layouts_and_a_header(tmp_path):
     ("0 1.0 0 2.0\n1e-9 nan 1e-9 2.5\n", ["a", "b"]),            # NaN
     ("0 1.0 0 2.0\n1e-9 1.5 2e-9 2.5\n", ["a", "b"]),            # time columns disagree
     ("0 1.0\n0 1.5\n", ["a"]),                                   # time does not rise
+    ("0 1.0\n1e-9 1.5\n1e-9 1.6\n2e-9 1.7\n", ["a"]),             # a repeat before the end
+    ("0 1.0\n1e-9 1.5\n2e-9 1.6\n2e-9 1.7\n2e-9 1.8\n", ["a"]),  # the stop time three times
     ("0 1.0 0 2.0 0 3.0\n1e-9 1 1e-9 2 1e-9 3\n", ["a", "b"]),   # more vectors than names
     ("0 1.0 2.0\n1e-9 1.5 2.5\n", ["a", "b", "c"]),              # fewer
     ("0 1.0\n1e-9 1.5\n", []),                                   # no names
@@ -442,6 +670,15 @@ def test_read_wrdata_refuses_short_or_garbled(tmp_path, text, names):
     path = write(tmp_path / "bad.txt", text)
     with pytest.raises(MeasureError):
         read_wrdata(path, names)
+
+
+def test_read_wrdata_takes_the_stop_time_written_twice(tmp_path):
+    # ngspice can write the stop time twice: the last row is kept, the one before it dropped
+    path = write(tmp_path / "dup.txt", "0 1.0 0 -2.0\n1e-9 1.5 1e-9 -2.5\n2e-9 2.0 2e-9 -3.0\n2e-9 2.1 2e-9 -3.1\n")
+    d = read_wrdata(path, ["a", "b"])
+    assert d["t"] == pytest.approx([0, 1e-9, 2e-9])
+    assert d["a"] == pytest.approx([1.0, 1.5, 2.1])
+    assert d["b"] == pytest.approx([-2.0, -2.5, -3.1])
 
 
 def test_read_wrdata_refuses_a_missing_file(tmp_path):
