@@ -19,7 +19,7 @@
 *   fghz_TAG             output frequency (I rising edges over 3 periods), TAG = base, q31, ...
 *   ratio_TAG            input over output frequency (2 when the divider works)
 *   iq_TAG qib_TAG ibqb_TAG qbi_TAG   the four adjacent rising-edge spacings, degrees
-*   qerr_TAG             worst |spacing - 90|, degrees (the quadrature error, see ip/qdiv.sp)
+*   qerr_TAG             worst |spacing - 90|, degrees (the quadrature error, block interfaces page, "Quadrature and duty")
 *   dty_i_TAG dty_ib_TAG dty_q_TAG dty_qb_TAG   duty of each phase, % (high time at vdd/2 over period)
 *   tr_TAG tf_TAG        rise and fall time of I, 20-80 %, ps
 *   pwr_TAG              power from the qdiv supply, mW (averaged over 3 output periods)

@@ -1,27 +1,7 @@
-* bias: constant-gm beta-multiplier bias with start-up and enable.
-*
-* Ports (architecture, block table): vdd vss en ib_cp ib_vco vb_cml ib_mon
-*   en      1.8 V logic input, high enables every current; low: every current off and every
-*           internal gate clamped to a rail (none left floating).
-*   ib_cp   20 uA sunk by an nfet mirror from the pump's diode-connected pfet (saturated down to 0.5 V)
-*   ib_vco  100 uA sunk, same kind (oscillator tail reference)
-*   ib_mon  20 uA sunk, same kind (monitor)
-*   vb_cml  gate of a diode-connected nfet_01v8 W = 10 L = 0.5 carrying 100 uA (10 uA per um of W);
-*           presc, qdiv and vwin mirror it with L = 0.5 tails. A gate net: consumers add gates only.
-* Levels are those of the block-interface page, "Bias". Currents are the typical-corner targets;
-* a constant-gm core keeps gm = 1/Rs, so its current follows 1/(mu*Rs^2): it rises with temperature
-* and with slow mobility. The spread over corners is in the bias bench's printout.
-*
-* Core: MN1 (1 unit) and MN2 (K = 4 units) with Rs under MN2; MP3/MP4 force equal currents.
-* Square law: I0 = 2 (1 - 1/sqrt(K))^2 / (beta1 Rs^2); gm1 = 2 (1 - 1/sqrt(K)) / Rs = 1/Rs for K = 4.
-* I0 = 10 uA per branch at tt. Rs set by simulation (bias bench) for 10 uA.
-* Sizes: kit tables (tools/kit_tables.py, tt, |Vds| 0.9 V) for L <= 1: pfet_01v8 L = 1: gm/ID 8 at
-* 2.0 uA/um (|Vgs| ~1.2 V); nfet L = 0.5: gm/ID ~9.5 at 10 uA/um (8 at 13.8, 10 at 8.8). For L = 2,
-* which the tables do not cover, a scratch sweep at tt, Vds 0.6 V: nfet L = 2: gm/ID 14 at
-* 1.25 uA/um, gm/ID 10 at 2.4 uA/um.
-* Power at tt: core 20 uA + nfet reference 20 uA + vb_cml diode 100 uA + start-up sense < 2 uA,
-* about 0.26 mW from vdd; with the 140 uA that the sinks draw from the consumers' pins, 0.5 mW
-* (budget 1 mW).
+* bias: constant-gm beta-multiplier bias with start-up and enable (levels: block-interface page, "Bias").
+* Ports: en 1.8 V logic, high on, low turns every current off and clamps every gate to a rail |
+*   ib_cp, ib_mon 20 uA and ib_vco 100 uA sunk by nfet mirrors, saturated down to 0.5 V |
+*   vb_cml gate of a diode nfet, L = 0.5, 10 uA per um of W (a gate net: consumers add gates only).
 
 .subckt bias vdd vss en ib_cp ib_vco vb_cml ib_mon
 
@@ -33,10 +13,10 @@ XMC_NG ng enb vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd
 XMC_NR nref enb vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58     $ en low: sink mirrors' gate to vss, ib_* off
 XMC_VB vb_cml enb vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ en low: vb_cml to vss, every CML tail off
 
-* ---- constant-gm core, 10 uA a branch ----
+* ---- constant-gm core, 10 uA a branch (equations: datasheet, design notes) ----
 XMN1 ng ng vss vss sky130_fd_pr__nfet_01v8 W=4 L=2 nf=1 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58          $ 1 unit, gm/ID 14 at 1.25 uA/um; L = 2 for rout (gm/gds > 100)
 XMN2 pg ng ns vss sky130_fd_pr__nfet_01v8 W=4 L=2 nf=1 m=8 ad=1.16 as=1.16 pd=8.58 ps=8.58          $ K = 4 units, same finger as MN1 for matching
-XRS ns vss vss sky130_fd_pr__res_high_po W=1 L=19.5                                                   $ Rs ~ 6.5 kohm: gm1 = 1/Rs; res_high_po tc1 0.5e-3/K, small
+XRS ns vss vss sky130_fd_pr__res_high_po W=1 L=19.5                                                   $ Rs ~ 6.5 kohm, set on the bias bench for 10 uA a branch: gm1 = 1/Rs; res_high_po tc1 0.5e-3/K, small
 XMP3 ng pg vdd vdd sky130_fd_pr__pfet_01v8 W=5 L=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58           $ mirror, gm/ID 8 at 2 uA/um; L = 1 keeps Vsd mismatch error < 3 %
 XMP4 pg pg vdd vdd sky130_fd_pr__pfet_01v8 W=5 L=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58           $ diode of the pfet mirror, same unit as MP3
 

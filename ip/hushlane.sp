@@ -1,37 +1,8 @@
-* hushlane: the whole IP -- fractional-N clock, four quadrature phases at 1.22..1.28 GHz.
-*
-* The leaves are instantiated by name and never included here: a deck includes the leaves (the
-* sign-off netlist), ip/coil.sp, the kit's standard cells and this file. The MASH 1-1-1 is
-* synthesised logic that the deck co-simulates (d_cosim); it enters at mash_p*/mash_s* and each
-* bit reaches the counters through a kit buffer, so a real gate drives every counter input.
-*
-* Ports (levels of the block-interface page):
-*   vdd vss          supply 1.8 V +-5 %, ground
-*   en               bias enable, 1.8 V logic, high = on
-*   ref              100 MHz reference, CMOS level (the deck drives it through 50 ohm, 100 ps edges)
-*   hold             high parks vctrl at vmid (sequencer)
-*   band4..band0     oscillator band code, static (tied as tie cells would tie them)
-*   icp1 icp0        pump current code, static (code 2: 300 uA)
-*   quad5..quad0     quadrature trim, static (mid-code 32)
-*   dty_i4..dty_i0, dty_ib4..dty_ib0, dty_q4..dty_q0, dty_qb4..dty_qb0
-*                    duty trims of each phase, static (mid-code 16)
-*   sel2 sel1 sel0 chop mclk
-*                    monitor select, chop phase and comparator clock (trim engine)
-*   mash_p2 mash_p1 mash_p0 mash_s1 mash_s0
-*                    the modulator's N = 4P + S, straight from the synthesised logic (unbuffered)
-*   mash_clk         out: the divided clock through a kit buffer, clocking the modulator
-*   fb               out: retimed feedback clock (also to the lock detector)
-*   pck              out: prescaler output (the band search counts it with mc held)
-*   lo hi            out: vtune below 0.5 V / above 1.2 V (vwin)
-*   dec              out: monitor decision
-*   i ib q qb        out: the four phases, each loaded here by the serializer's 40 fF
-*
-* Loop sign (block-interface page, "Loop sign"): Kvco < 0, so a late feedback edge must lower
-* vtune. The pfd's up (ref leads) therefore drives the pump's dn, and the pfd's dn drives the
-* pump's up, with their complements. This crossing lives here alone.
-*
-* Wire loads: Cw_* at 0.1 fF per um of met1/met2, the length estimated from the floorplan
-* (oscillator and dividers in the middle, pump and filter beside the oscillator, bias at one end).
+* hushlane: the whole IP, a fractional-N clock with four quadrature phases at 1.22..1.28 GHz; the leaves
+* are instantiated by name, never included here. Ports (levels: block-interface page): vdd 1.8 V +-5 %, vss |
+*   en, hold 1.8 V logic, high = on / park | ref 100 MHz CMOS | band*, icp*, quad*, dty_* static codes |
+*   sel*, chop, mclk from the trim engine | mash_p*, mash_s* the modulator's N = 4P + S, unbuffered |
+*   out: mash_clk, fb, pck, lo, hi, dec (1.8 V CMOS) and i ib q qb (each loaded here by the serializer's 40 fF).
 
 .subckt hushlane vdd vss en ref hold
 + band4 band3 band2 band1 band0 icp1 icp0

@@ -1,43 +1,7 @@
-* mon: quadrature and duty monitor, first cut -- XOR pair, RC averages, chopping, clocked comparator.
-*
-* Ports: vdd vss i ib q qb sel2 sel1 sel0 chop clk ibias dec
-*   The architecture's block table lists "ib" twice (the phase Ib and the bias current). Here the
-*   phase input is `ib` and the bias current input is `ibias`; the order is that of the table.
-*   i ib q qb   the four 1.25 GHz phases, CMOS rail to rail from qdiv's drivers; each loads its
-*               phase with one inverter (nfet 0.42, pfet 1.0) and 10 um of wire, ~3 fF (limit 5 fF)
-*   sel2..sel0  static: sel2 = 0 quadrature; sel2 = 1 duty of the phase sel1 sel0 = 00 I, 01 Ib,
-*               10 Q, 11 Qb (each phase against its own complement, made here by an XOR with 1)
-*   chop        static during a decision: exchanges the inputs of the two XOR paths (on XOR_a it
-*               swaps Q for Qb and pins A/B) together with the comparator's sense (dec = raw
-*               decision XOR chop), so that the paths' offsets cancel between the two chop states
-*               while dec keeps its meaning
-*   clk         comparator clock, rising edge decides (trim engine, reference domain)
-*   ibias       the bias block's ib_mon: 20 uA sunk from a diode-connected pfet_01v8 here. The first
-*               cut has no preamplifier; the diode terminates the sink as the interface asks.
-*   dec         rail-to-rail CMOS, held from one clk rising edge to the next:
-*                 quadrature: 1 when Q lags I by more than 90 deg (XOR(I,Q) wider than XOR(Qb,I))
-*                 duty:       1 when the selected phase is high for more than half its period
-*
-* Reading (architecture, "monitor"): avg_a - avg_b = vdd * 4*phi/360 for a quadrature error phi
-* (20 mV per degree at 1.8 V; sign flipped in chop 1), and +-(2d - 1) * vdd for a duty d.
-* Averages: two RC poles on each side, R 30 kohm then 60 kohm (res_xhigh_po), C ~1 pF then
-* ~0.5 pF (MIM): tau ~30 ns each, poles near 5 MHz; ripple of the 2.5 GHz XOR output < 0.01 mV.
-*
-* XOR inputs (pins carry the inverted phases; XOR(not a, not b) = XOR(a, b)):
-*   chop 0, quadrature: XOR_a(A = I,  B = Q),  XOR_b(A = Qb, B = I)
-*   chop 1, quadrature: XOR_a(A = Qb, B = I),  XOR_b(A = I,  B = Q)
-* In both XORs the leading phase is on pin A, so the xor2's pin-to-pin delay difference is common
-* to both averages in each chop state; exchanging the paths cancels XOR, RC and comparator offsets.
-*   chop 0, duty of X:  XOR_a = X,      XOR_b = not X   (pins Ba held at 1, Bb held at 0)
-*   chop 1, duty of X:  XOR_a = not X,  XOR_b = X       (pins Aa held at 0, Ab held at 1)
-* Path of each XOR pin: input inverter (one a phase) -> route inverter (one per phase and pin) ->
-* transmission gate -> pin node m_* -> pin inverter -> XOR. A phase always drives its four route
-* inverters; a pin node always carries four gates and two force devices.
-* Not cancelled by chop (first cut): the route delay difference between I (two gates on in
-* quadrature) and Q, Qb (one each); in duty mode, the duty distortion of the path from the phase
-* input to the pin node (it moves X and not X alike, so it reads as duty).
-* Decoder and latch: kit sky130_fd_sc_hd cells (transistor level); data path: own transistors.
-* Power at tt: see the monitor bench (power_uw); budget 1 mW.
+* mon: quadrature and duty monitor, first cut: XOR pair, two-pole RC averages, chopping, StrongARM comparator.
+* Ports: i ib q qb phases in, 1.8 V CMOS, ~3 fF each | sel2..sel0, chop static logic (sel2 0 quadrature, 1 duty of
+*   sel1 sel0 = I, Ib, Q, Qb; chop swaps the XOR paths and dec's sense) | clk rising edge decides | ibias 20 uA sunk
+*   by bias (ib_mon) | dec 1.8 V CMOS, held between clk edges: 1 when Q lags I by > 90 deg, or duty > 50 %.
 
 .subckt mon vdd vss i ib q qb sel2 sel1 sel0 chop clk ibias dec
 
@@ -182,7 +146,7 @@ XMF_BB_P m_bb fpb_bb vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.121
 XMP_BB_N p_bb m_bb vss vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMP_BB_P p_bb m_bb vdd vdd sky130_fd_pr__pfet_01v8 W=2.0 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* ---- the XOR pair ----
+* ---- the XOR pair: the leading phase on pin A of both, so the pins' delay difference is common to both averages ----
 XX_A p_aa p_ba vss vss vdd vdd x_a sky130_fd_sc_hd__xor2_1
 XX_B p_ab p_bb vss vss vdd vdd x_b sky130_fd_sc_hd__xor2_1
 

@@ -1,32 +1,14 @@
-* pfd: tri-state phase-frequency detector of kit flip-flops, AND reset with a delay.
-* Ports: vdd vss ref fb up upb dn dnb (1.8 V logic; upb, dnb are the complements of up, dn).
-*   ref  100 MHz reference, through 50 ohm with 100 ps edges; buffered here by two inverters.
-*   fb   divided clock from retime (rail-to-rail); buffered by the same two inverters so that both
-*        clocks reach their flip-flops through equal delays (no static phase offset).
-*   up   high from a ref rising edge to the following fb rising edge (ref leads);
-*   dn   high from a fb rising edge to the following ref rising edge (fb leads).
-*   up/upb, dn/dnb drive the gates of the pump's current-steering switch pairs (ip/cp.sp): each
-*   pair comes from one node through an inverter pair and through a pass gate and an inverter, so
-*   the true and complement outputs cross together.
-* Reset: rst_d = NAND(qu, qd) with a starved pull-down, sharpened by two inverters to rst_b, which
-*   clears both flip-flops (RESET_B) and gates the outputs: up = qu AND rst_b, dn = qd AND rst_b.
-*   The kit flip-flop's reset path is slow (NAND + RESET_B-to-Q measured 298/437/206 ps at
-*   tt/ss/ff, scratch sweep), so the outputs are ended by the gate, not by the flip-flops.
-*   Plain gates move about 2.0x from ff to ss, as wide as the 150..300 ps window itself; the one
-*   delay stage is current-starved with Iref = (vdd - Vgs,n) / R of a poly resistor, which moves
-*   less than the gates (it is faster, relative to them, at ss: hot, Vth low). Measured spread with
-*   28 fF loads (scratch sweep, schematic): 286 / 354 / 228 ps at tt / ss / ff: ss is over 300;
-*   the fixed gates of the path, not the starved stage, now set most of the width.
-* Load: the pump's switch gates (about 14 fF each) and 60 um of wire on each output.
-* The kit's standard cells are subcircuits of sky130_fd_sc_hd; the deck or top level .includes
-* $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice.
+* pfd: tri-state phase-frequency detector of kit flip-flops, AND reset through a starved delay;
+* the kit cells are sky130_fd_sc_hd subcircuits, whose netlist the deck or top level includes.
+* Ports: vdd vss | ref 100 MHz, fb from retime: 1.8 V CMOS in | up (ref leads), dn (fb leads) and
+*   their complements upb, dnb: 1.8 V CMOS out to the pump's switch gates (~14 fF + 60 um each).
 .subckt pfd vdd vss ref fb up upb dn dnb
 
 * ---- tie-high for the flip-flops' D (a tie cell, as a static input is tied)
 Xtie vss vss vdd vdd d_hi tie_lo sky130_fd_sc_hd__conb_1
 
 * ---- clock buffers: two inverters each, inv_1 then inv_2 (inv_2 drives the flip-flop's CLK pin)
-Xbr1 ref vss vss vdd vdd ref_n sky130_fd_sc_hd__inv_1
+Xbr1 ref vss vss vdd vdd ref_n sky130_fd_sc_hd__inv_1   $ ref and fb through equal buffers: no static phase offset
 Xbr2 ref_n vss vss vdd vdd ref_ck sky130_fd_sc_hd__inv_2
 Xbf1 fb vss vss vdd vdd fb_n sky130_fd_sc_hd__inv_1
 Xbf2 fb_n vss vss vdd vdd fb_ck sky130_fd_sc_hd__inv_2
@@ -60,7 +42,7 @@ XMN_gu1 xu qu nug vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.
 XMN_gu2 nug rst_b vss vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ rst_b at the bottom: the input that ends the pulse
 XMN_au xu_n xu vss vss sky130_fd_pr__nfet_01v8 W=0.65 L=0.15 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88  $ first inverter of the true-complement pair
 XMP_au xu_n xu vdd vdd sky130_fd_pr__pfet_01v8 W=1.3 L=0.15 nf=1 ad=0.377 as=0.377 pd=3.18 ps=3.18  $ 2x the nfet for equal edges
-XMN_tu xu_d vdd xu vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ always-on pass gate: one inverter delay, no inversion
+XMN_tu xu_d vdd xu vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ always-on pass gate: one inverter delay, no inversion, so up and upb cross together
 XMP_tu xu_d vss xu vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ pass gate, pfet half
 XMN_bu upb xu_n vss vss sky130_fd_pr__nfet_01v8 W=1.3 L=0.15 nf=1 ad=0.377 as=0.377 pd=3.18 ps=3.18  $ upb driver: the pump switch gate (~14 fF) + 8 fF of wire; 1.3/2.6 um so the pulse reaches full swing (0.65/1.3 peaked at 1.16 V into 28 fF)
 XMP_bu upb xu_n vdd vdd sky130_fd_pr__pfet_01v8 W=2.6 L=0.15 nf=1 ad=0.754 as=0.754 pd=5.78 ps=5.78  $ 2x the nfet
@@ -72,7 +54,7 @@ XMN_gd1 xd qd ndg vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.
 XMN_gd2 ndg rst_b vss vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ rst_b at the bottom: the input that ends the pulse
 XMN_ad xd_n xd vss vss sky130_fd_pr__nfet_01v8 W=0.65 L=0.15 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88  $ first inverter of the true-complement pair
 XMP_ad xd_n xd vdd vdd sky130_fd_pr__pfet_01v8 W=1.3 L=0.15 nf=1 ad=0.377 as=0.377 pd=3.18 ps=3.18  $ 2x the nfet for equal edges
-XMN_td xd_d vdd xd vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ always-on pass gate: one inverter delay, no inversion
+XMN_td xd_d vdd xd vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ always-on pass gate: one inverter delay, no inversion, so dn and dnb cross together
 XMP_td xd_d vss xd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ pass gate, pfet half
 XMN_bd dnb xd_n vss vss sky130_fd_pr__nfet_01v8 W=1.3 L=0.15 nf=1 ad=0.377 as=0.377 pd=3.18 ps=3.18  $ dnb driver: the pump switch gate (~14 fF) + 8 fF of wire; 1.3/2.6 um so the pulse reaches full swing (0.65/1.3 peaked at 1.16 V into 28 fF)
 XMP_bd dnb xd_n vdd vdd sky130_fd_pr__pfet_01v8 W=2.6 L=0.15 nf=1 ad=0.754 as=0.754 pd=5.78 ps=5.78  $ 2x the nfet

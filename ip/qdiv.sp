@@ -1,68 +1,7 @@
-* qdiv: quadrature divider. The tank's 2.44..2.56 GHz is AC-coupled into a CML divide-by-2 of two
-* CML D-latches in a loop (master gives I/Ib, slave gives Q/Qb); four matched CML-to-CMOS converters
-* (AC-coupled self-biased inverter, duty-trim stage, quad-trim stage, pre-driver, driver) give
-* rail-to-rail i ib q qb at 1.22..1.28 GHz into 40 fF each (the serializer's kit MIM cap, outside
-* this cell) plus the monitor's < 5 fF.
-*
-* Ports (architecture, block table; buses high to low):
-*   vdd vss      1.8 V +-5 %, 0 V
-*   ckp ckn      tank nodes (vco outp/outn): DC 0 V, >= 0.5 V peak each side. Coupled through kit
-*                MIM caps into this cell's own clock bias; load on each tank node <= 25 fF.
-*   vb           vb_cml: gate of a diode nfet L = 0.5 um in bias, 10 uA per um of W. Loaded with
-*                gates only (two tails, 6 x 10 um each: 2 x 600 uA).
-*   quad[5:0]    I/Q spacing trim, static 0/vdd, code 32 = no shift. Bit k drives source and drain
-*                of 2^k unit pfet gate caps (W 0.42, L 0.15, body vdd) on the quad node of the Q and
-*                Qb converters: a bit at vdd inverts their channels (cap on), a bit at 0 leaves them
-*                depleted (cap off). The I and Ib converters carry the same bank tied to code 32.
-*                A higher code delays Q and Qb together: I->Q and Ib->Qb grow, Q->Ib and Qb->I
-*                shrink. Schematic, benches/qdiv.sp at 2.5 GHz: +-0.31 deg a code about code 32
-*                and -10.0/+9.6 deg at codes 0/63 at tt; +-0.27 deg and -8.6/+8.2 deg at ff;
-*                +-0.40 deg and -12.6/+12.0 deg at ss. The bank's caps switch on with the node
-*                below about vdd - 0.5 V, so they slow Q's rising edge more than its falling edge:
-*                Q's duty moves by +0.9/-0.9 % from code 32 to codes 0/63 at tt.
-*   dty_i[4:0] dty_ib[4:0] dty_q[4:0] dty_qb[4:0]
-*                duty trim of each phase, static 0/vdd, code 16 = no shift. The duty stage is a
-*                starved inverter: a set bit k adds 2^k unit nfets to its pull-down rail, a clear
-*                bit k adds 2^k unit pfets to its pull-up rail (a fixed base in each rail), so a
-*                higher code pulls the duty node down faster and up slower. The duty node has the
-*                sense of the converter's input, the complement of its output, so a higher code
-*                raises that phase's duty: both of its edges move, the rising edge earlier and
-*                the falling edge later. Schematic, benches/qdiv.sp at 2.5 GHz, phase I: +-0.22 % a
-*                code about code 16 and -6.0/+7.3 % at codes 0/31 at tt; +-0.39 % and
-*                -10.9/+13.5 % at ss; +-0.13 % and -3.6/+4.0 % at ff, short of +-6 % (code 31
-*                reaches 51.7 % from an untrimmed 47.7 %; open item). Its rising edge moves
-*                0.41 deg a code about code 16 at tt (0.68 deg at ss).
-*                The step is not uniform (a starved rail's delay goes as 1/conductance): it grows
-*                toward both ends of the code; it is monotonic over the codes run
-*                (0, 15, 16, 17, 31).
-*   i ib q qb    rail-to-rail CMOS, I rises first, then Q, Ib, Qb (90 deg apart): i has the sense
-*                of the master's mp, q of the slave's sp.
-*
-* Quadrature error (rule for the trim work): it is the worst of the four adjacent rising-edge
-* spacings I->Q, Q->Ib, Ib->Qb and Qb->I against 90 deg, never the I->Q spacing alone. One quad code
-* moves Q and Qb together against I and Ib, so it cannot correct Ib's own timing against I (nor
-* the rising-edge shift that each phase's duty trim brings); a per-phase delay trim may be needed
-* for that (open item).
-*
-* Budget (architecture, budgets): about 12 mW at tt; divide-by-2 to 2.9 GHz at ss with >= 10 % margin
-* over 2.56 GHz. Schematic, benches/qdiv.sp (0.5 V peak a side through 125 ohm, every code at
-* mid-code, 40 fF + 5 fF a phase):
-*   tt 2.5 GHz: 4.4 mW, worst spacing error 0.005 deg, duty 49.2 %, I rise/fall 49/38 ps (20-80 %),
-*               tank-node load 16.2 fF;
-*   ss 2.9 GHz: divides by 2, worst spacing error 0.008 deg, duty 51.5 %, 4.4 mW; it also divides
-*               by 2 at 3.2 and 3.5 GHz (error 0.006 deg); at 2.5 GHz rise/fall 64/57 ps, load 17.4 fF;
-*   ff 2.5 GHz: 4.7 mW, duty 47.7 %, rise/fall 38/28 ps, load 15.6 fF; at 2.9 GHz divides by 2,
-*               error 0.003 deg.
-* The untrimmed duty moves with the corner (47.7 % ff, 49.2 % tt, 51.1 % ss at 2.5 GHz): the trim
-* must take it. Not run yet: mismatch, noise (jitter budget 0.3 ps), codes other than those above.
-* Sizes cite the kit tables of tools/kit_tables.py at tt (nfet_01v8 L = 0.15, |VDS| = 0.9 V:
-* 41.6 uA/um at gm/ID = 8, 452 uA/um at VGS = 1.8 V; pfet_01v8 L = 0.15: 150 uA/um at 1.8 V, so
-* pfets are drawn 2.2..2.7 x their nfets; cgg 1.3 fF/um; nfet L = 0.5 at 10 uA/um: VGS 0.8 V;
-* nfet L = 1 at VGS 1.8 V, |VDS| 0.3 V: 67 uA/um; pfet: 12.8 uA/um).
-* Devices of several fingers are m parallel fingers of nf = 1: with nf > 1 the kit's models bin by
-* the whole W and, at L = 0.15, give a W = 6 um, nf = 2 nfet an eighth of the current of two W = 3 um
-* fingers. Junctions per finger: ad = as = 0.29 W, pd = ps = 2 (W + 0.29). Wires: Cw_ at 0.1 fF/um
-* (met1/met2).
+* qdiv: quadrature divider: AC-coupled CML divide-by-2 of two latches and four matched CML-to-CMOS converters with duty and quad trims.
+* Ports: ckp ckn tank nodes (DC 0 V, >= 0.5 V peak a side; <= 25 fF load each) | vb = vb_cml (gates only: 2 x 600 uA tails) |
+*   quad[5:0] static 0/vdd, code 32 = no shift, a higher code delays Q and Qb | dty_x[4:0] static 0/vdd, code 16 = no shift,
+*   a higher code raises phase x's duty | i ib q qb 1.8 V CMOS, 1.22..1.28 GHz into 40 fF + 5 fF, rising I, Q, Ib, Qb.
 .subckt qdiv vdd vss ckp ckn vb quad5 quad4 quad3 quad2 quad1 quad0
 + dty_i4 dty_i3 dty_i2 dty_i1 dty_i0 dty_ib4 dty_ib3 dty_ib2 dty_ib1 dty_ib0
 + dty_q4 dty_q3 dty_q2 dty_q1 dty_q0 dty_qb4 dty_qb3 dty_qb2 dty_qb1 dty_qb0 i ib q qb
@@ -94,7 +33,7 @@ Cw_vck vck vss 1f                                                   $ 10 um
 * 41.6 uA/um, so W = 7 um; gm = 2.4 mS, x 1.1 kohm = 2.6 > 1 (latch pair regenerates).
 * Load: kit high-po W = 1, L = 1.9, about 1.1 kohm with its heads (0.63 V swing at tt in the
 * bench); tau = 1.1 kohm x 35 fF = 39 ps against a 172 ps half period at 2.9 GHz.
-XMmt mt vb vss vss sky130_fd_pr__nfet_01v8 W=10 L=0.5 nf=1 m=6 ad=2.9 as=2.9 pd=20.58 ps=20.58          $ tail 600 uA, L = 0.5 as vb_cml
+XMmt mt vb vss vss sky130_fd_pr__nfet_01v8 W=10 L=0.5 nf=1 m=6 ad=2.9 as=2.9 pd=20.58 ps=20.58          $ tail 600 uA, L = 0.5 as vb_cml; fingers as m of nf = 1, as everywhere here (kit models bin nf > 1 by the whole W)
 XMmck1 msn ckpi mt vss sky130_fd_pr__nfet_01v8 W=3 L=0.15 nf=1 m=2 ad=0.87 as=0.87 pd=6.58 ps=6.58         $ clock to sense pair; gm/ID = 8 at 300 uA needs 7 um, 6 um keeps the tank load low
 XMmck2 mhd ckni mt vss sky130_fd_pr__nfet_01v8 W=3 L=0.15 nf=1 m=2 ad=0.87 as=0.87 pd=6.58 ps=6.58         $ clock to hold pair
 XMms1 mn sn msn vss sky130_fd_pr__nfet_01v8 W=3.5 L=0.15 nf=1 m=2 ad=1.015 as=1.015 pd=7.58 ps=7.58             $ sense: gm/ID = 8 at 300 uA (41.6 uA/um)
@@ -244,7 +183,7 @@ XMqdp3 vpq dty_q3 vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=4 nf=1 m=8 ad=0.29 as=0.
 XMqdp4 vpq dty_q4 vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=4 nf=1 m=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMq3n dq cq vss vss sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XMq3p dq cq vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMqq0 quad0 dq quad0 vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42      $ quad cap bit 0: 1 unit(s)
+XMqq0 quad0 dq quad0 vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42      $ quad cap bit 0: 1 unit(s); bit at vdd: channel inverted, cap on
 XMqq1 quad1 dq quad1 vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 m=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMqq2 quad2 dq quad2 vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 m=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMqq3 quad3 dq quad3 vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 m=8 ad=0.122 as=0.122 pd=1.42 ps=1.42

@@ -1,30 +1,10 @@
-* vwin: window comparator on vtune; tells the logic that vtune has left the pump's window.
-*
-* Ports (architecture, block table): vdd vss vtune ib lo hi
-*   vtune  control voltage, loaded with two gates only (no DC current)
-*   ib     the bias block's vb_cml: gate of its diode nfet L = 0.5, 10 uA per um of W
-*   lo     rail-to-rail CMOS, high while vtune < vth_lo = (5/18) vdd = 0.50 V at vdd = 1.8 V
-*   hi     rail-to-rail CMOS, high while vtune > vth_hi = (12/18) vdd = 1.20 V at vdd = 1.8 V
-* The thresholds are a kit poly-resistor divider of vdd, so they move with the supply:
-* 0.475 / 1.14 V at 1.71 V and 0.525 / 1.26 V at 1.89 V (the 5 % supply tolerance). The pump's
-* window 0.4..1.3 V holds them at both supply ends.
-* Each comparator has a positive-feedback load (diode plus cross-coupled pair, cross/diode
-* width ratio alpha = W_X/W_D > 1) for a little hysteresis (vwin bench: 10 mV hi, 15 mV lo at tt); an output stage
-* turns the two load currents into one rail-to-rail node, and two inverters drive the pin.
-*   hi: nfet pair (common mode 1.2 V), pfet_01v8_lvt loads so the pair's drains stay near
-*       vdd - 0.7 V and the pair saturated at 1.71 V.
-*   lo: pfet_01v8_lvt pair in its own well (common mode 0.5 V; a pfet_01v8 pair would need
-*       ~1.1 V of |Vgs| and leave no room for its tail at 1.71 V), nfet loads.
-* Sizes: kit tables (tools/kit_tables.py, tt, |Vds| 0.9 V): nfet L = 1: gm/ID 15 at 1.5 uA/um;
-* nfet L = 0.5: gm/ID ~9.5 at 10 uA/um (the vb_cml density); pfet_01v8_lvt L = 1: gm/ID 12 at
-* 0.4 uA/um, |Vgs| 0.6 V at gm/ID 10; pfet_01v8 L = 1: gm/ID 8 at 2.0 uA/um. For L = 2 (loads),
-* which the tables do not cover, a scratch sweep at tt: nfet L = 2 gm/ID 15 at 0.8 uA/um.
-* Current at tt: divider 9.6 uA, each comparator 10 uA tail + ~10 uA output stage, lo's pfet tail
-* reference 10 uA: about 40 uA, 73 uW (vwin bench, tt).
+* vwin: window comparator on vtune, with a little hysteresis; tells the logic that vtune has left the pump's window.
+* Ports: vtune (gates only) | ib = vb_cml (10 uA per um of W at L = 0.5) | lo high while vtune < 5/18 vdd
+*   (0.50 V), hi high while vtune > 12/18 vdd (1.20 V): 1.8 V CMOS out.
 
 .subckt vwin vdd vss vtune ib lo hi
 
-* ---- divider: 18 equal res_high_po units, W = 1 L = 30 (about 10.4 kohm each, 9.6 uA) ----
+* ---- divider: 18 equal res_high_po units, W = 1 L = 30 (about 10.4 kohm each, 9.6 uA); a ratio of vdd, so the thresholds follow the supply ----
 * equal units make the ratios 5/18 and 12/18 exact but for mismatch; the taps see gates only
 XR01 vdd r17 vss sky130_fd_pr__res_high_po W=1 L=30
 XR02 r17 r16 vss sky130_fd_pr__res_high_po W=1 L=30
@@ -51,7 +31,7 @@ XCRL vrefl vss sky130_fd_pr__cap_mim_m3_1 W=10 L=10                             
 XMH_T th ib vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58           $ tail 10 uA: mirrors vb_cml at 10 uA/um, L = 0.5 as the interface fixes
 XMH_1 ha vtune th vss sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58          $ gm/ID 14 at 5 uA; L = 1 and W*L = 4 um2 for offset ~ 3 mV (1 sigma)
 XMH_2 hb vrefh th vss sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58          $ matched to XMH_1
-XMH_D1 ha ha vdd vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58        $ diode load, gm/ID 6; L = 2 so that gds stays < 2 % of gm (the feedback margin is alpha - 1)
+XMH_D1 ha ha vdd vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58        $ diode load, gm/ID 6; L = 2 so that gds stays < 2 % of gm (the feedback margin is alpha - 1); lvt: pair saturated at 1.71 V
 XMH_X1 ha hb vdd vdd sky130_fd_pr__pfet_01v8_lvt W=4.6 L=2 nf=1 ad=1.334 as=1.334 pd=9.78 ps=9.78    $ cross-coupled, alpha = 1.15: the hysteresis
 XMH_D2 hb hb vdd vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMH_X2 hb ha vdd vdd sky130_fd_pr__pfet_01v8_lvt W=4.6 L=2 nf=1 ad=1.334 as=1.334 pd=9.78 ps=9.78
@@ -68,7 +48,7 @@ XMH_I2N hi hob vss vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0
 XML_B pb ib vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58           $ 10 uA from vb_cml into the pfet reference
 XML_BD pb pb vdd vdd sky130_fd_pr__pfet_01v8 W=5 L=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58         $ pfet reference diode, gm/ID 8
 XML_T tl pb vdd vdd sky130_fd_pr__pfet_01v8 W=5 L=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58          $ tail 10 uA; sits at ~0.6 V below vdd (Vsd,sat ~0.25 V)
-XML_1 la vtune tl tl sky130_fd_pr__pfet_01v8_lvt W=4 L=1 nf=1 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58     $ gm/ID ~13 at 5 uA; well on the source: no body effect
+XML_1 la vtune tl tl sky130_fd_pr__pfet_01v8_lvt W=4 L=1 nf=1 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58     $ gm/ID ~13 at 5 uA; well on the source: no body effect; lvt: a pfet_01v8 pair at 0.5 V leaves its tail no room at 1.71 V
 XML_2 lb vrefl tl tl sky130_fd_pr__pfet_01v8_lvt W=4 L=1 nf=1 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58     $ matched to XML_1
 XML_D1 la la vss vss sky130_fd_pr__nfet_01v8 W=4 L=2 nf=1 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58          $ diode load, gm/ID 15 at ~1 uA/um: Vgs low enough to keep the pair saturated at ff 125 C (failures note)
 XML_X1 la lb vss vss sky130_fd_pr__nfet_01v8 W=4.4 L=2 nf=1 m=2 ad=1.276 as=1.276 pd=9.38 ps=9.38      $ cross-coupled, alpha = 1.1

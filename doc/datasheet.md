@@ -115,3 +115,182 @@ mean settles within ±100 ps after about 150 cycles. Over the first divisions th
 pipeline is still filling from reset (ratio 24 instead of 24.5), so the phase drifts about −200 ps
 a cycle there (listed). At ss and ff the whole IP's DC operating point does not converge, so the
 bench gives no loop figure there (listed). Plot: `doc/plots/lock_tt.png`.
+
+## Design notes
+The sizing notes of each block: the equations its devices were sized from, the kit-table figures
+they cite, and the figures its bench measured while it was designed. Each figure names its run as it
+was recorded (a bench, a corner, schematic or model); "kit tables" is `tools/kit_tables.py`, a sweep of
+the kit's device models; "scratch sweep" is a run whose deck is not kept; "run not recorded" marks a
+figure that was recorded without its run. Equations and the arithmetic from them are marked
+"equation". Where a figure here and the tables above differ, they come from different runs, each
+named.
+
+### bias
+- Levels are those of the block-interface page, "Bias". Currents are the typical-corner targets.
+- A constant-gm core keeps gm = 1/Rs, so its current follows 1/(µ·Rs²): it rises with temperature
+  and with slow mobility. The spread over corners is in the bias bench's printout (table "Bias" above).
+- Core: MN1 (1 unit) and MN2 (K = 4 units) with Rs under MN2; MP3/MP4 force equal currents.
+  Square law (equation): I0 = 2·(1 − 1/√K)² / (β1·Rs²); gm1 = 2·(1 − 1/√K)/Rs = 1/Rs for K = 4.
+- I0 = 10 µA per branch at tt; Rs set by simulation for 10 µA (bias bench, tt, schematic).
+- Sizes, kit tables (tt, |Vds| 0.9 V) for L ≤ 1: pfet_01v8 L = 1: gm/ID 8 at 2.0 µA/µm
+  (|Vgs| ≈ 1.2 V); nfet_01v8 L = 0.5: gm/ID ≈ 9.5 at 10 µA/µm (8 at 13.8, 10 at 8.8 µA/µm).
+- For L = 2, which the kit tables do not cover, a scratch sweep at tt, Vds 0.6 V: nfet_01v8 L = 2:
+  gm/ID 14 at 1.25 µA/µm, gm/ID 10 at 2.4 µA/µm.
+- Power at tt (equation, from the branch currents; run not recorded): core 20 µA + nfet reference
+  20 µA + vb_cml diode 100 µA + start-up sense < 2 µA, about 0.26 mW from vdd; with the 140 µA that
+  the sinks draw from the consumers' pins, 0.5 mW (budget 1 mW).
+
+### pfd
+- ref is the 100 MHz reference, through 50 Ω with 100 ps edges on the benches; ref and fb (from
+  retime, rail to rail) pass through the same two inverters, so both clocks reach their flip-flops
+  through equal delays (no static phase offset).
+- up is high from a ref rising edge to the following fb rising edge (ref leads); dn from a fb
+  rising edge to the following ref rising edge (fb leads). up/upb and dn/dnb drive the gates of the
+  pump's current-steering switch pairs: each pair comes from one node, through an inverter pair and
+  through a pass gate and an inverter, so true and complement cross together.
+- Reset: rst_d = NAND(qu, qd) with a starved pull-down, sharpened by two inverters to rst_b, which
+  clears both flip-flops (RESET_B) and gates the outputs: up = qu AND rst_b, dn = qd AND rst_b.
+- The kit flip-flop's reset path is slow: NAND + RESET_B-to-Q 298 / 437 / 206 ps at tt / ss / ff
+  (scratch sweep; run not recorded), so the outputs are ended by the gate, not by
+  the flip-flops.
+- Plain gates move about 2.0× from ff to ss (run not recorded), as wide as the 150..300 ps window
+  itself. The one delay stage is current-starved with Iref = (vdd − Vgs,n)/R of a poly resistor
+  (equation), which moves less than the gates (it is faster, relative to them, at ss: hot, Vth low).
+- Spread with 28 fF loads (scratch sweep, schematic): 286 / 354 / 228 ps at tt / ss / ff; ss is over
+  300 ps; the fixed gates of the path, not the starved stage, set most of the width. The
+  `benches/pfd_pulse.sp` run in the table above gives 302/307, 366/374, 245/250 ps (up/dn).
+- Load: the pump's switch gates (about 14 fF each) and 60 µm of wire on each output.
+
+### vwin
+- Thresholds: a kit poly-resistor divider of vdd, vth_lo = (5/18)·vdd = 0.50 V and
+  vth_hi = (12/18)·vdd = 1.20 V at 1.8 V; they move with the supply (equation): 0.475 / 1.14 V at
+  1.71 V and 0.525 / 1.26 V at 1.89 V (the 5 % supply tolerance). The pump's window 0.4..1.3 V holds
+  them at both supply ends.
+- Each comparator has a positive-feedback load (diode plus cross-coupled pair, width ratio
+  α = W_X/W_D > 1) for a little hysteresis: vwin bench, tt: 10 mV (hi), 15 mV (lo). An output stage
+  turns the two load currents into one rail-to-rail node, and two inverters drive the pin.
+- hi: nfet pair (common mode 1.2 V), pfet_01v8_lvt loads so that the pair's drains stay near
+  vdd − 0.7 V and the pair stays saturated at 1.71 V.
+- lo: pfet_01v8_lvt pair in its own well (common mode 0.5 V; a pfet_01v8 pair would need about
+  1.1 V of |Vgs| and leave no room for its tail at 1.71 V), nfet loads.
+- Sizes, kit tables (tt, |Vds| 0.9 V): nfet_01v8 L = 1: gm/ID 15 at 1.5 µA/µm; nfet_01v8 L = 0.5:
+  gm/ID ≈ 9.5 at 10 µA/µm (the vb_cml density); pfet_01v8_lvt L = 1: gm/ID 12 at 0.4 µA/µm, |Vgs|
+  0.6 V at gm/ID 10; pfet_01v8 L = 1: gm/ID 8 at 2.0 µA/µm. For L = 2 (loads), which the tables do
+  not cover, a scratch sweep at tt: nfet_01v8 L = 2: gm/ID 15 at 0.8 µA/µm.
+- Current at tt: divider 9.6 µA, each comparator 10 µA tail + about 10 µA output stage, lo's pfet
+  tail reference 10 µA: about 40 µA, 73 µW (vwin bench, tt, schematic; the parts as listed add to
+  about 60 µA, the 40 µA total is the bench's).
+
+### mon
+- Ports: the architecture's block table names the bias input `ibias`; it takes the bias block's
+  ib_mon, 20 µA sunk from a diode-connected pfet_01v8 here. The first cut has no preamplifier; the
+  diode terminates the sink as the block-interface page asks. Each phase input is one inverter
+  (nfet 0.42, pfet 1.0 µm) and 10 µm of wire, about 3 fF (limit 5 fF; equation, from the kit tables'
+  cgg).
+- chop is static during a decision: it exchanges the inputs of the two XOR paths (on XOR_a it swaps
+  Q for Qb and pins A/B) together with the comparator's sense (dec = raw decision XOR chop), so that
+  the paths' offsets cancel between the two chop states while dec keeps its meaning.
+- dec in quadrature mode is 1 when XOR(I, Q) is wider than XOR(Qb, I).
+- Reading (architecture, "monitor"; equation): avg_a − avg_b = vdd·4φ/360 for a quadrature error φ
+  (20 mV per degree at 1.8 V; sign flipped in chop 1), and ±(2d − 1)·vdd for a duty d.
+- Averages: two RC poles on each side, R 30 kΩ then 60 kΩ (res_xhigh_po), C about 1 pF then about
+  0.5 pF (MIM): τ ≈ 30 ns each, poles near 5 MHz; ripple of the 2.5 GHz XOR output < 0.01 mV
+  (run not recorded).
+- XOR inputs (the pins carry the inverted phases; XOR(not a, not b) = XOR(a, b)):
+  chop 0, quadrature: XOR_a(A = I, B = Q), XOR_b(A = Qb, B = I);
+  chop 1, quadrature: XOR_a(A = Qb, B = I), XOR_b(A = I, B = Q).
+  In both XORs the leading phase is on pin A, so the xor2's pin-to-pin delay difference is common to
+  both averages in each chop state; exchanging the paths cancels XOR, RC and comparator offsets.
+  chop 0, duty of X: XOR_a = X, XOR_b = not X (pins Ba held at 1, Bb held at 0);
+  chop 1, duty of X: XOR_a = not X, XOR_b = X (pins Aa held at 0, Ab held at 1).
+- Path of each XOR pin: input inverter (one a phase) → route inverter (one per phase and pin) →
+  transmission gate → pin node m_* → pin inverter → XOR. A phase always drives its four route
+  inverters; a pin node always carries four gates and two force devices.
+- Not cancelled by chop (first cut): the route delay difference between I (two gates on in
+  quadrature) and Q, Qb (one each); in duty mode, the duty distortion of the path from the phase
+  input to the pin node (it moves X and not X alike, so it reads as duty).
+- Decoder and latch: kit sky130_fd_sc_hd cells (transistor level); data path: own transistors.
+- Power at tt: the monitor bench's power_uw (table "Monitor, first cut" above); budget 1 mW.
+
+### qdiv
+- The tank's 2.44..2.56 GHz is AC-coupled into a CML divide-by-2 of two CML D-latches in a loop
+  (master gives I/Ib, slave gives Q/Qb); four matched CML-to-CMOS converters (AC-coupled self-biased
+  inverter, duty-trim stage, quad-trim stage, pre-driver, driver) give rail-to-rail i ib q qb at
+  1.22..1.28 GHz into 40 fF each (the serializer's kit MIM cap, outside this cell) plus the
+  monitor's < 5 fF. i has the sense of the master's mp, q of the slave's sp.
+- ckp, ckn: coupled through kit MIM caps into the cell's own clock bias. vb: loaded with gates only
+  (two tails, 6 × 10 µm each: 2 × 600 µA).
+- quad[5:0]: bit k drives source and drain of 2^k unit pfet gate caps (W 0.42, L 0.15, body vdd) on
+  the quad node of the Q and Qb converters: a bit at vdd inverts their channels (cap on), a bit at 0
+  leaves them depleted (cap off). The I and Ib converters carry the same bank tied to code 32. A
+  higher code delays Q and Qb together: I→Q and Ib→Qb grow, Q→Ib and Qb→I shrink.
+  `benches/qdiv.sp` at 2.5 GHz (schematic): ±0.31° a code about code 32 and −10.0/+9.6° at codes
+  0/63 at tt; ±0.27° and −8.6/+8.2° at ff; ±0.40° and −12.6/+12.0° at ss. The bank's caps switch on
+  with the node below about vdd − 0.5 V, so they slow Q's rising edge more than its falling edge:
+  Q's duty moves by +0.9/−0.9 % from code 32 to codes 0/63 at tt (same run).
+- dty_x[4:0]: the duty stage is a starved inverter: a set bit k adds 2^k unit nfets to its pull-down
+  rail, a clear bit k adds 2^k unit pfets to its pull-up rail (a fixed base in each rail), so a
+  higher code pulls the duty node down faster and up slower. The duty node has the sense of the
+  converter's input, the complement of its output, so a higher code raises that phase's duty: both
+  of its edges move, the rising edge earlier and the falling edge later. `benches/qdiv.sp` at
+  2.5 GHz, phase I (schematic): ±0.22 % a code about code 16 and −6.0/+7.3 % at codes 0/31 at tt;
+  ±0.39 % and −10.9/+13.5 % at ss; ±0.13 % and −3.6/+4.0 % at ff, short of ±6 % (code 31 reaches
+  51.7 % from an untrimmed 47.7 %; open item). Its rising edge moves 0.41° a code about code 16 at
+  tt (0.68° at ss). The step is not uniform (a starved rail's delay goes as 1/conductance): it grows
+  toward both ends of the code; it is monotonic over the codes run (0, 15, 16, 17, 31).
+- Quadrature error (the rule for the trim work; block-interface page, "Quadrature and duty"): the
+  worst of the four adjacent rising-edge spacings I→Q, Q→Ib, Ib→Qb and Qb→I against 90°, never the
+  I→Q spacing alone. One quad code moves Q and Qb together against I and Ib, so it cannot correct
+  Ib's own timing against I (nor the rising-edge shift that each phase's duty trim brings); a
+  per-phase delay trim may be needed for that (open item).
+- Budget (architecture, budgets): about 12 mW at tt; divide-by-2 to 2.9 GHz at ss with ≥ 10 % margin
+  over 2.56 GHz. `benches/qdiv.sp` (schematic; 0.5 V peak a side through 125 Ω, every code at
+  mid-code, 40 fF + 5 fF a phase):
+  - tt 2.5 GHz: 4.4 mW, worst spacing error 0.005°, duty 49.2 %, I rise/fall 49/38 ps (20–80 %),
+    tank-node load 16.2 fF;
+  - ss 2.9 GHz: divides by 2, worst spacing error 0.008°, duty 51.5 %, 4.4 mW; it also divides by 2
+    at 3.2 and 3.5 GHz (error 0.006°); at 2.5 GHz rise/fall 64/57 ps, load 17.4 fF;
+  - ff 2.5 GHz: 4.7 mW, duty 47.7 %, rise/fall 38/28 ps, load 15.6 fF; at 2.9 GHz divides by 2,
+    error 0.003°.
+  The untrimmed duty moves with the corner (47.7 % ff, 49.2 % tt, 51.1 % ss at 2.5 GHz, same run):
+  the trim must take it. Not run yet: mismatch, noise (jitter budget 0.3 ps), codes other than
+  those above.
+- Sizes cite the kit tables at tt (nfet_01v8 L = 0.15, |VDS| = 0.9 V: 41.6 µA/µm at gm/ID = 8,
+  452 µA/µm at VGS = 1.8 V; pfet_01v8 L = 0.15: 150 µA/µm at 1.8 V, so pfets are drawn 2.2..2.7× their
+  nfets; cgg 1.3 fF/µm; nfet_01v8 L = 0.5 at 10 µA/µm: VGS 0.8 V; nfet_01v8 L = 1 at VGS 1.8 V,
+  |VDS| 0.3 V: 67 µA/µm; pfet: 12.8 µA/µm).
+- Devices of several fingers are m parallel fingers of nf = 1: with nf > 1 the kit's models bin by
+  the whole W and, at L = 0.15, give a W = 6 µm, nf = 2 nfet an eighth of the current of two W = 3 µm
+  fingers (block-interface page, "Multipliers"). Junctions per finger: ad = as = 0.29·W,
+  pd = ps = 2·(W + 0.29). Wires: Cw_ at 0.1 fF/µm (met1/met2).
+
+### coil
+- Differential mode at 2.5 GHz (equations): L = 2·Lh·(1 + k) = 2 × 1.2 nH × 1.5 = 3.6 nH between lp
+  and ln.
+- Why 3.6 nH: the tank then needs 1.13 pF differential (2.25 pF a side) at 2.5 GHz, room for the
+  5-bit bank, the varactor, the devices and a fixed MOS capacitor; and the coil's parallel
+  resistance Rp = Q·ω·L = 10 × 15.7e9 × 3.6e-9 = 565 Ω keeps the differential peak
+  (2/π)·Itail·Rp above 1 V in the lowest band with a 3.8 mA tail, where Rp ∝ f² is smallest
+  (3.0 nH left band 0 at 0.87 V; run not recorded).
+- Q = 10: each half carries R = ω·Lh·(1 + k)/Q = 15.7e9 × 1.8e-9 / 10 = 2.83 Ω, so the differential
+  Q is ω·L/(2R) = 10 at 2.5 GHz (it scales with f, as a series R-L does).
+- k = 0.5: coupling of the two turns of a two-turn, centre-tapped octagonal coil; the common mode
+  sees Lh·(1 − k)/2 = 0.3 nH from the tap.
+- C = 80 fF at each end: the coil's capacitance to the substrate shield (about 250 µm across on the
+  top metals, its plate capacitance lumped half at each end). An estimate, not extracted.
+
+### hushlane (top level)
+- The leaves are instantiated by name and never included in the top level: a deck includes the
+  leaves (the sign-off netlist), the coil, the kit's standard cells and the top level. The MASH
+  1-1-1 is synthesised logic that the deck co-simulates (d_cosim); it enters at mash_p*/mash_s* and
+  each bit reaches the counters through a kit buffer, so a real gate drives every counter input.
+- Ports (levels of the block-interface page): ref is driven by the deck through 50 Ω with 100 ps
+  edges; hold parks vctrl at vmid (sequencer); band, icp, quad and dty codes are tied as tie cells
+  would tie them (icp code 2: 300 µA; quad mid-code 32; dty mid-code 16); mash_clk is the divided
+  clock through a kit buffer, clocking the modulator; fb also feeds the lock detector; pck is counted
+  by the band search with mc held; lo/hi: vtune below 0.5 V / above 1.2 V.
+- Loop sign (block-interface page, "Loop sign"): Kvco < 0, so a late feedback edge must lower
+  vtune. The pfd's up (ref leads) therefore drives the pump's dn, and the pfd's dn drives the pump's
+  up, with their complements. This crossing lives in the top level alone.
+- Wire loads: Cw_* at 0.1 fF per µm of met1/met2, the length estimated from the floorplan
+  (oscillator and dividers in the middle, pump and filter beside the oscillator, bias at one end).

@@ -2,7 +2,7 @@
 
 What each leaf block may assume of its neighbours: levels, currents, loads, senses. The ports and
 their SPICE order are the architecture's block table; this page fixes what flows through them.
-Each block's header repeats the part of this page that it relies on.
+Each block's header cites the section of this page that it relies on.
 
 ## Supplies and static codes
 - `vdd` 1.8 V ± 5 % (1.71 V at ss, 1.89 V at ff), `vss` 0 V. Decks take the supply from `{vdd}`.
