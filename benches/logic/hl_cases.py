@@ -1,0 +1,511 @@
+"""The logic bench's cases: hl_logic in Icarus, closed around model.plant.Plant.
+
+The Plant takes Params.nominal(), the architecture's planned figures (not measured; for this bench
+alone), except where a case changes one figure and says so. Each check is recorded as one line in
+$HL_RESULTS; benches/logic.py counts the failed ones. Design review findings shown: R4, R5, R6,
+R11, R28, R30, R35, S1, S2, S3.
+"""
+from __future__ import annotations
+
+import cocotb
+from cocotb.triggers import RisingEdge
+from cocotb.utils import get_sim_time
+
+from model.params import Params
+from model.plant import Plant
+
+from hl_env import (BAND, C_ENABLE, C_MAN_BAND, C_MAN_TRIM, C_START, CTRL, DLY_I, DLY_IB, DTY_Q,
+                    FRAC_WORD, ICP, INT_WORD, LOCK_WINDOW, MON, PHASES, S_DONE, S_FAIL, S_LOCK, S_LOL,
+                    S_REG_ERR, STATUS, Loop, QuadStandin, Recorder, Regs, codes_of, cycles,
+                    run_monitor, start, wait_for)
+
+LOCK_LIMIT_US = 40.0          # specification: power-up to lock within 40 us
+LOCK_LIMIT_CYCLES = 4000      # the bench's wait for lock: 40 us
+FAIL_LIMIT_CYCLES = 20000     # the bench's wait for cal_fail: 200 us (three tries)
+TRIM_LIMIT_CYCLES = 6000      # the bench's wait for cal_done after lock: 60 us
+
+
+def target_hz(p, int_word, frac_word):
+    return (int_word + frac_word / 2 ** 24) * p.fref
+
+
+def band_error_ok(p, band, f_t):
+    """R5: the band chosen by the search lies within half a band of the ideal one, the count's
+    +-1 (a quarter band) allowed: |f(b, vmid) - f_t| <= |f(b_ideal, vmid) - f_t| + spacing / 4."""
+    fv = [p.f_osc(b, p.vmid) for b in range(32)]
+    ideal = min(range(32), key=lambda b: abs(fv[b] - f_t))
+    spacing = (fv[31] - fv[0]) / 31
+    err = abs(fv[band] - f_t)
+    return err <= abs(fv[ideal] - f_t) + spacing / 4, ideal, err / spacing
+
+
+def search_band(loop):
+    """The band the logic drove when the search ended (search falling)."""
+    prev = None
+    for k, outs, *_ in loop.trace:
+        if prev is not None and prev["search"] and not outs["search"]:
+            return prev["band"], k
+        prev = outs
+    return None, None
+
+
+async def power_up(dut, regs, int_word, frac_word, ctrl_extra=0):
+    await regs.write(INT_WORD, int_word)
+    await regs.write(FRAC_WORD, frac_word)
+    await regs.write(CTRL, C_ENABLE | C_START | ctrl_extra)
+    return get_sim_time("ps")
+
+
+def watch_s2(dut, flags):
+    """S2: whenever the band search is counting (its busy flag, probed inside the logic), the
+    divider is held (search: P = 6, S = 0, MASH in reset) and vtune parked (hold)."""
+    def on_cycle(k, lp):
+        if int(dut.u_search.busy_o.value):
+            flags["counted"] = flags.get("counted", 0) + 1
+            if not (lp.last.get("search") and lp.last.get("hold")):
+                flags["s2_broken"] = True
+    return on_cycle
+
+
+async def lock_case(dut, name, int_word, frac_word, params=None, check_search=True):
+    """Power-up to lock: lock within 40 us, vtune in the window at lock, the search's band."""
+    rec = Recorder(name)
+    p = params or Params.nominal()
+    await start(dut)
+    regs = Regs(dut)
+    plant = Plant(p, int_word, frac_word)
+    flags = {}
+    loop = Loop(dut, plant, watch_s2(dut, flags))
+    cocotb.start_soon(loop.run())
+    t0 = await power_up(dut, regs, int_word, frac_word)
+    n = await wait_for(dut, lambda: int(dut.lock_o.value) == 1, LOCK_LIMIT_CYCLES)
+    t_lock_us = (get_sim_time("ps") - t0) / 1e6
+    rec.check("lock", n is not None, round(t_lock_us, 3), f"lock within {LOCK_LIMIT_US} us of start")
+    if n is not None:
+        ev = loop.ev
+        rec.check("vtune_in_window_at_lock", p.vwin_lo <= ev["vtune"] <= p.vwin_hi,
+                  round(ev["vtune"], 4), "V")
+        # the oscillator's mean frequency over ten windows from the fifth after lock
+        await cycles(dut, 4 * LOCK_WINDOW)
+        loop.f_log = []
+        await cycles(dut, 10 * LOCK_WINDOW)
+        f_mean = sum(loop.f_log) / max(len(loop.f_log), 1)
+        f_t = target_hz(p, int_word, frac_word)
+        rec.check("locked_frequency", abs(f_mean - f_t) < 0.1e6 and int(dut.lock_o.value) == 1,
+                  round(f_mean / 1e6, 4), f"MHz against {f_t / 1e6:.4f} (within 0.1 MHz, still locked)")
+    b, _ = search_band(loop)
+    if check_search:
+        ok, ideal, err = band_error_ok(p, b if b is not None else 0, target_hz(p, int_word, frac_word))
+        rec.check("search_band_R5", b is not None and ok, b,
+                  f"ideal {ideal}, |f(b, vmid) - target| = {err:.2f} spacings")
+    rec.check("search_holds_divider_S2", flags.get("counted", 0) > 0 and not flags.get("s2_broken", False),
+              flags.get("counted", 0), "cycles of search, each with search and hold high")
+    loop.stop()
+    return rec, loop, plant, t_lock_us, b
+
+
+@cocotb.test()
+async def lock_int24(dut):
+    """Power-up to lock at integer word 24 (N = 24.0)."""
+    rec, *_ = await lock_case(dut, "lock_int24", 24, 0)
+    rec.completed()
+
+
+@cocotb.test()
+async def lock_int25(dut):
+    """Power-up to lock at integer word 25 (N = 25.0): without S = 0 held through the search the
+    count would read 864 for 900 and end about nine bands high (S2)."""
+    rec, *_ = await lock_case(dut, "lock_int25", 25, 0)
+    rec.completed()
+
+
+@cocotb.test()
+async def band_edge(dut):
+    """A target half-way between two bands' frequencies at vmid: either band, then lock with vtune
+    in the window (R6)."""
+    p = Params.nominal()
+    b = 11
+    f_t = (p.f_osc(b, p.vmid) + p.f_osc(b + 1, p.vmid)) / 2
+    n = f_t / p.fref
+    int_word = int(n)
+    frac = int(round((n - int_word) * 2 ** 24))
+    rec, loop, plant, t_us, bsel = await lock_case(dut, "band_edge", int_word, frac, check_search=False)
+    rec.check("band_either_side", bsel in (b, b + 1), bsel, f"{b} or {b + 1}")
+    rec.completed()
+
+
+@cocotb.test()
+async def railed_false_lock(dut):
+    """R6: after the search, the oscillator falls so far that the chosen band reaches the target only
+    1 MHz short with vtune railed at 0 V: the loop slips about once in 25 us and most windows read
+    exactly M (fraction near 1/2). vwin must keep the lock flag down in that band and step the band
+    up until vtune is in the window; then lock."""
+    rec = Recorder("railed_false_lock")
+    p = Params.nominal()
+    int_word, frac = 24, 0x800000
+    f_t = target_hz(p, int_word, frac)
+    await start(dut)
+    regs = Regs(dut)
+    plant = Plant(p, int_word, frac)
+    state = {"band": None, "df": None}
+
+    def on_cycle(k, lp):
+        o = lp.last
+        if state["band"] is None and o.get("en") and not o.get("search") and not o.get("hold"):
+            b = o["band"]
+            reach = p.f_osc(b, 0.0)                      # the band's top, vtune at the rail
+            state["band"], state["df"] = b, (f_t - 1e6) - reach
+            lp.plant.drift(state["df"])
+        if state["band"] is not None and int(dut.lock_o.value) and o.get("band") == state["band"]:
+            state["false_lock"] = True
+        if int(dut.lock_o.value) and (lp.ev["lo"] or lp.ev["hi"]):
+            state["lock_out"] = True
+
+    loop = Loop(dut, plant, on_cycle)
+    cocotb.start_soon(loop.run())
+    await power_up(dut, regs, int_word, frac)
+    n = await wait_for(dut, lambda: int(dut.lock_o.value) == 1, 2 * LOCK_LIMIT_CYCLES)
+    rec.check("drift_applied", state["df"] is not None, round((state["df"] or 0) / 1e6, 3), "MHz")
+    rec.check("no_lock_in_railed_band", not state.get("false_lock", False), state["band"])
+    rec.check("lock_after_band_steps", n is not None and int(dut.band_o.value) > (state["band"] or 99),
+              int(dut.band_o.value), f"searched band {state['band']}")
+    if n is not None:
+        await cycles(dut, 4 * LOCK_WINDOW)
+        rec.check("vtune_in_window_at_lock", p.vwin_lo <= loop.ev["vtune"] <= p.vwin_hi,
+                  round(loop.ev["vtune"], 4), "V")
+    rec.check("never_locked_with_vtune_out", not state.get("lock_out", False), None)
+    loop.stop()
+    rec.completed()
+
+
+@cocotb.test()
+async def unreachable(dut):
+    """R6: every band 300 MHz below the plan (this case's Params: f_table - 300 MHz), so 2.45 GHz is
+    out of reach: the search ends on band 31 with vtune railed, and cal_fail rises; never lock."""
+    rec = Recorder("unreachable")
+    p0 = Params.nominal()
+    d = p0.to_dict()
+    d["f_table"] = [[f - 300e6 for f in row] for row in d["f_table"]]
+    p = Params.from_dict(d)
+    await start(dut)
+    regs = Regs(dut)
+    plant = Plant(p, 24, 0x800000)
+    seen = {"lock": False}
+
+    def on_cycle(k, lp):
+        if int(dut.lock_o.value):
+            seen["lock"] = True
+
+    loop = Loop(dut, plant, on_cycle)
+    cocotb.start_soon(loop.run())
+    await power_up(dut, regs, 24, 0x800000)
+    n = await wait_for(dut, lambda: int(dut.cal_fail_o.value) == 1, FAIL_LIMIT_CYCLES)
+    rec.check("cal_fail", n is not None, n, "reference cycles from start")
+    b, _ = search_band(loop)
+    rec.check("search_end_code", b == 31, b)
+    rec.check("never_lock", not seen["lock"], None)
+    st = await regs.read(STATUS)
+    rec.check("status_cal_fail", bool(st & S_FAIL) and not st & S_LOCK, st)
+    loop.stop()
+    rec.completed()
+
+
+@cocotb.test()
+async def three_tries(dut):
+    """R6: manual band set eight bands low (band 3 for a target in band 11): vtune rails, vwin keeps
+    lock down, the band is never stepped (manual), each try ends at its count of windows, and the
+    third failed try raises cal_fail: hold parks vtune before each try and is released three times."""
+    rec = Recorder("three_tries")
+    p = Params.nominal()
+    await start(dut)
+    regs = Regs(dut)
+    plant = Plant(p, 24, 0x800000)
+    seen = {"lock": False, "bands": set()}
+
+    def on_cycle(k, lp):
+        if int(dut.lock_o.value):
+            seen["lock"] = True
+        if lp.last.get("en"):
+            seen["bands"].add(lp.last.get("band"))
+
+    loop = Loop(dut, plant, on_cycle)
+    cocotb.start_soon(loop.run())
+    await regs.write(CTRL, C_MAN_BAND)
+    await regs.write(BAND, 3)
+    await power_up(dut, regs, 24, 0x800000, ctrl_extra=C_MAN_BAND)
+    n = await wait_for(dut, lambda: int(dut.cal_fail_o.value) == 1, FAIL_LIMIT_CYCLES)
+    rec.check("cal_fail", n is not None, n, "reference cycles from start")
+    releases = [k1 for (k, o, *_), (k1, o1, *_) in zip(loop.trace, loop.trace[1:])
+                if o["hold"] and not o1["hold"]]
+    rec.check("tries", len(releases) == 3, len(releases), "releases of hold (one a try)")
+    rec.check("band_left_alone", seen["bands"] == {3}, sorted(seen["bands"]))
+    rec.check("never_lock", not seen["lock"], None)
+    loop.stop()
+    rec.completed()
+
+
+@cocotb.test()
+async def dead_oscillator(dut):
+    """R11: the oscillator never runs (no fb, no cg): every count reads zero, the search ends on
+    band 31 and the logic raises cal_fail within a bounded count of reference cycles."""
+    rec = Recorder("dead_oscillator")
+    p = Params.nominal()
+    await start(dut)
+    regs = Regs(dut)
+    plant = Plant(p, 24, 0x800000, osc_dead=True)
+    loop = Loop(dut, plant)
+    cocotb.start_soon(loop.run())
+    await power_up(dut, regs, 24, 0x800000)
+    n = await wait_for(dut, lambda: int(dut.cal_fail_o.value) == 1, FAIL_LIMIT_CYCLES)
+    rec.check("cal_fail_no_hang", n is not None, n, f"reference cycles (limit {FAIL_LIMIT_CYCLES})")
+    rec.check("no_divided_clock", loop.fb_events == 0 and loop.cg_events == 0,
+              [loop.fb_events, loop.cg_events])
+    rec.check("never_lock", int(dut.lock_o.value) == 0, None)
+    loop.stop()
+    rec.completed()
+
+
+@cocotb.test()
+async def lock_1000_windows(dut):
+    """R28: lock at a fractional word near 1/2 (0x800001), then 1000 lock windows with no loss of
+    lock: the windows end on the reference's falling edges, where no fb edge falls."""
+    rec = Recorder("lock_1000_windows")
+    p = Params.nominal()
+    int_word, frac = 24, 0x800001
+    await start(dut)
+    regs = Regs(dut)
+    plant = Plant(p, int_word, frac)
+    loop = Loop(dut, plant)
+    cocotb.start_soon(loop.run())
+    await power_up(dut, regs, int_word, frac)
+    n = await wait_for(dut, lambda: int(dut.lock_o.value) == 1, LOCK_LIMIT_CYCLES)
+    rec.check("lock", n is not None, n)
+    drops = 0
+    if n is not None:
+        for _ in range(1000 * LOCK_WINDOW):
+            await RisingEdge(dut.clk_ref_i)
+            if int(dut.lock_o.value) == 0:
+                drops += 1
+                break
+    st = await regs.read(STATUS)
+    rec.check("no_loss_in_1000_windows", n is not None and drops == 0 and not st & S_LOL, st,
+              f"{1000 * LOCK_WINDOW} reference cycles in lock")
+    loop.stop()
+    rec.completed()
+
+
+@cocotb.test()
+async def drift_keeps_lock(dut):
+    """S3: after lock the oscillator drifts down slowly (0.5 MHz/us) until vtune has crossed vwin's lo
+    threshold by 50 mV; the loop tracks it, so lock holds, no loss of lock is flagged, and the band
+    is left alone."""
+    rec = Recorder("drift_keeps_lock")
+    p = Params.nominal()
+    int_word, frac = 24, 0x800000
+    await start(dut)
+    regs = Regs(dut)
+    plant = Plant(p, int_word, frac)
+    st8 = {"start": None, "steps": 0, "crossed": False, "dropped": False}
+    dstep = 5e3            # Hz a reference cycle: 0.5 MHz/us
+
+    def on_cycle(k, lp):
+        if st8["start"] is not None and st8["start"] <= k < st8["start"] + st8["steps"]:
+            lp.plant.drift(-dstep)
+        if st8["start"] is not None:
+            if lp.ev["lo"]:
+                st8["crossed"] = True
+            if not int(dut.lock_o.value):
+                st8["dropped"] = True
+
+    loop = Loop(dut, plant, on_cycle)
+    cocotb.start_soon(loop.run())
+    await power_up(dut, regs, int_word, frac)
+    n = await wait_for(dut, lambda: int(dut.lock_o.value) == 1, LOCK_LIMIT_CYCLES)
+    rec.check("lock", n is not None, n)
+    if n is not None:
+        band0 = int(dut.band_o.value)
+        v0 = loop.ev["vtune"]
+        # the drift that takes vtune to 0.05 V under lo's threshold: df = Kvco (v_end - v0)
+        kv = abs(p.kvco(band0, v0))
+        st8["steps"] = int((v0 - (p.vwin_lo - 0.05)) * kv / dstep) + 1
+        await cycles(dut, 4 * LOCK_WINDOW)
+        st8["start"] = loop.k
+        await cycles(dut, st8["steps"] + 20 * LOCK_WINDOW)
+        rec.check("vtune_crossed_lo", st8["crossed"], round(loop.ev["vtune"], 4),
+                  f"V, from {v0:.4f} V")
+        rec.check("lock_held", not st8["dropped"], None)
+        st = await regs.read(STATUS)
+        rec.check("no_loss_of_lock", not st & S_LOL and st & S_LOCK, st)
+        rec.check("band_unchanged", int(dut.band_o.value) == band0, int(dut.band_o.value))
+    loop.stop()
+    rec.completed()
+
+
+@cocotb.test()
+async def slip_drops_lock(dut):
+    """R28, S3: a forced cycle slip after lock drops lock within two windows, sets the sticky loss of
+    lock (kept while the status address is held: no clear on read, R35), restarts the search and
+    locks again; a 1 written to the bit clears it."""
+    rec = Recorder("slip_drops_lock")
+    p = Params.nominal()
+    int_word, frac = 24, 0x800000
+    await start(dut)
+    regs = Regs(dut)
+    plant = Plant(p, int_word, frac)
+    loop = Loop(dut, plant)
+    cocotb.start_soon(loop.run())
+    await power_up(dut, regs, int_word, frac)
+    n = await wait_for(dut, lambda: int(dut.lock_o.value) == 1, LOCK_LIMIT_CYCLES)
+    rec.check("lock", n is not None, n)
+    await cycles(dut, 10 * LOCK_WINDOW)
+    rec.check("still_locked_before_slip", int(dut.lock_o.value) == 1, None)
+    loop.slip_next = True
+    m = await wait_for(dut, lambda: int(dut.lock_o.value) == 0, 2 * LOCK_WINDOW + 4)
+    rec.check("lock_dropped", m is not None, m, "reference cycles after the slip")
+    # hold the status address for many cycles: the sticky bit stays
+    dut.reg_addr_i.value = STATUS
+    await cycles(dut, 50)
+    st = await regs.read(STATUS)
+    rec.check("loss_of_lock_sticky", bool(st & S_LOL), st)
+    r = await wait_for(dut, lambda: int(dut.lock_o.value) == 1, LOCK_LIMIT_CYCLES)
+    rec.check("relock", r is not None, r)
+    await regs.write(STATUS, S_LOL)
+    st = await regs.read(STATUS)
+    rec.check("loss_of_lock_cleared_by_1", not st & S_LOL and not st & S_REG_ERR, st)
+    loop.stop()
+    rec.completed()
+
+
+@cocotb.test()
+async def register_rules(dut):
+    """R35: out-of-range writes are refused, leave every register as it was, and set the sticky
+    reg_err; a written 1 clears it; allowed writes take effect."""
+    rec = Recorder("register_rules")
+    await start(dut)
+    regs = Regs(dut)
+    bad = [(INT_WORD, 23, "int_word 23"), (INT_WORD, 26, "int_word 26"), (INT_WORD, 0, "int_word 0"),
+           (INT_WORD, 24 + 32, "int_word 24 with a bit above the field"),
+           (15, 1, "unknown address 15"), (BAND, 3, "band without manual band"),
+           (DLY_I, 10, "dly_i without manual trim"), (DTY_Q, 40, "dty_q without manual trim"),
+           (ICP, 4, "icp 4"), (CTRL, 0x10, "ctrl bit 4"), (MON, 0x10, "mon bit 4")]
+    for addr, data, what in bad:
+        before = await regs.dump()
+        await regs.write(addr, data)
+        after = await regs.dump()
+        changed = [n for n in before if n != "status" and before[n] != after[n]]
+        rec.check(f"refused: {what}", not changed and bool(after["status"] & S_REG_ERR)
+                  and (before["status"] & ~S_REG_ERR) == (after["status"] & ~S_REG_ERR),
+                  changed, f"status {after['status']:#x}")
+        await regs.write(STATUS, S_REG_ERR)
+        st = await regs.read(STATUS)
+        rec.check(f"reg_err cleared after: {what}", not st & S_REG_ERR, st)
+    # a refused write while reg_err is set keeps it set; a write of 0 to status does not clear it
+    await regs.write(INT_WORD, 7)
+    await regs.write(STATUS, 0)
+    st = await regs.read(STATUS)
+    rec.check("reg_err kept by a written 0", bool(st & S_REG_ERR), st)
+    await regs.write(STATUS, S_REG_ERR)
+    # allowed writes
+    await regs.write(INT_WORD, 25)
+    rec.check("int_word 25 taken", await regs.read(INT_WORD) == 25, None)
+    await regs.write(FRAC_WORD, 0x123456)
+    rec.check("frac_word taken", await regs.read(FRAC_WORD) == 0x123456, None)
+    await regs.write(ICP, 1)
+    rec.check("icp taken", await regs.read(ICP) == 1 and int(dut.icp_o.value) == 1, None)
+    await regs.write(CTRL, C_MAN_BAND | C_MAN_TRIM)
+    await regs.write(BAND, 7)
+    rec.check("band taken in manual band", await regs.read(BAND) == 7 and int(dut.band_o.value) == 7,
+              None)
+    await regs.write(DLY_IB, 45)
+    rec.check("dly_ib taken in manual trim", await regs.read(DLY_IB) == 45
+              and int(dut.dly_ib_o.value) == 45, None)
+    await regs.write(MON, 0xD)
+    rec.check("mon taken in manual trim", int(dut.mon_sel_o.value) == 5 and int(dut.mon_chop_o.value) == 1,
+              None)
+    await regs.write(DLY_IB, 64)
+    st = await regs.read(STATUS)
+    rec.check("dly_ib 64 refused in manual trim", bool(st & S_REG_ERR) and await regs.read(DLY_IB) == 45,
+              st)
+    await regs.write(STATUS, S_REG_ERR)
+    rec.check("no error left", not (await regs.read(STATUS)) & S_REG_ERR, None)
+    rec.completed()
+
+
+async def trim_case(dut, name, quad, quad_limit, duty_limit):
+    """Lock (plan figures), then the trim engine against the stand-in until cal_done."""
+    rec = Recorder(name)
+    p = Params.nominal()
+    await start(dut)
+    regs = Regs(dut)
+    plant = Plant(p, 24, 0x800000)
+    loop = Loop(dut, plant)
+    cocotb.start_soon(loop.run())
+    cocotb.start_soon(run_monitor(dut, quad))
+    await power_up(dut, regs, 24, 0x800000)
+    n = await wait_for(dut, lambda: int(dut.lock_o.value) == 1, LOCK_LIMIT_CYCLES)
+    rec.check("lock", n is not None, n)
+    raw = quad.figures({f"{k}_{p_}": 32 for k in ("dly", "dty") for p_ in PHASES})
+    m = await wait_for(dut, lambda: int(dut.cal_done_o.value) == 1, TRIM_LIMIT_CYCLES)
+    rec.check("cal_done", m is not None, m, "reference cycles after lock")
+    codes = codes_of(dut)
+    q, dmax, sp = quad.figures(codes)
+    rec.check("quad_err", q <= quad_limit, round(q, 3),
+              f"deg (limit {quad_limit}; before trim {raw[0]:.2f}); spacings {[round(s, 2) for s in sp]}")
+    rec.check("duty_err", dmax <= duty_limit, round(dmax, 3),
+              f"% (limit {duty_limit}; before trim {raw[1]:.2f})")
+    st = await regs.read(STATUS)
+    rec.check("status_cal_done", bool(st & S_DONE) and bool(st & S_LOCK), st)
+    loop.stop()
+    return rec, codes
+
+
+def order_of(sels):
+    """The selections in the order the engine visited them, one entry a code (12 decisions)."""
+    seq = [s for s, _ in sels]
+    blocks = [seq[i:i + 12] for i in range(0, len(seq), 12)]
+    return [b[0] if len(set(b)) == 1 else None for b in blocks]
+
+
+@cocotb.test()
+async def trim_order(dut):
+    """R4: I's duty 2 % high and Q's 1 % low, with rising-edge errors of a degree or two: the engine
+    trims duty first (sel 4..7), then the delays in one pass (sel 0..3), then duty again, each code
+    from six decisions in each chop state; quadrature then within 1 deg (budget) and duty 0.3 %."""
+    quad = QuadStandin(e0={"i": 1.0, "ib": -0.6, "q": -1.4, "qb": 0.8},
+                       d0={"i": 2.0, "ib": 0.4, "q": -1.0, "qb": -0.3})
+    rec, codes = await trim_case(dut, "trim_order", quad, 1.0, 0.3)
+    order = order_of(quad.sels)
+    want = [4, 5, 6, 7, 0, 1, 2, 3, 4, 5, 6, 7]
+    rec.check("order_duty_delay_duty", order == want, order, f"expected {want}")
+    chops = [c for _, c in quad.sels]
+    want_chop = ([0] * 6 + [1] * 6) * 12
+    rec.check("both_chop_states", chops == want_chop, sum(chops), "six decisions in each, every code")
+    rec.completed()
+
+
+@cocotb.test()
+async def trim_ib_late(dut):
+    """S1: Ib alone 5 deg late, every duty at 50 %: its own selection (sel 1, Ib against Q and Qb)
+    sees it and its own delay code removes it: all four spacings within 0.5 deg."""
+    quad = QuadStandin(e0={"ib": 5.0})
+    rec, codes = await trim_case(dut, "trim_ib_late", quad, 0.5, 0.3)
+    rec.check("dly_ib_moved", codes["dly_ib"] < 32 - 15, codes["dly_ib"], "about 25 codes early")
+    rec.completed()
+
+
+@cocotb.test()
+async def trim_offset(dut):
+    """R30: a monitor offset of 0.8 deg (and 0.2 % in duty), sign changing with chop, with I's and
+    Q's edges 0.79 deg off: every reading lies inside the offset, so a rule that stopped where the
+    chop states disagree would stop at mid-code and leave 1.58 deg; the mean of the two searches
+    leaves at most 0.5 deg (0.35 deg in the design review's worked case)."""
+    quad = QuadStandin(e0={"i": 0.79, "q": -0.79, "ib": 0.79, "qb": -0.79},
+                       offset_deg=0.8, offset_pct=0.2)
+    rec, codes = await trim_case(dut, "trim_offset", quad, 0.5, 0.3)
+    rec.completed()
+
+
+CASES = ["lock_int24", "lock_int25", "band_edge", "railed_false_lock", "unreachable", "three_tries",
+         "dead_oscillator",
+         "lock_1000_windows", "drift_keeps_lock", "slip_drops_lock", "register_rules", "trim_order",
+         "trim_ib_late", "trim_offset"]
