@@ -326,7 +326,8 @@ Xtie vss vss vdd vdd hi lo sky130_fd_sc_hd__conb_1
 Rref refs ref 50
 * the IP: en high, hold and fast low, band {band}, icp code 2, trims at mid-code, monitor idle
 {ip_line(ip_nets(band), subckts(TOP.read_text())["hushlane"][0], "hushlane")}
-* the MASH 1-1-1 (rtl/mash.sv) in d_cosim, clocked by the IP's buffered divided clock, from reset;
+* the MASH 1-1-1 (rtl/mash.sv, through the search's P/S mux, search low) in d_cosim, clocked by the
+* IP's buffered divided clock, from reset;
 * its outputs leave the logic through a 1 kohm output resistance, with 100 ps edges
 Vrst rsta 0 PWL(0 0 1n 0 {RESET_RELEASE:.4g} {vdd})
 * pre-roll: {PREROLL} clocks of a bench pulse train after reset, before the first division, fill the
@@ -337,7 +338,7 @@ Bmck mck 0 V = max(v(mclk), v(pre))
 Abr [rsta mck] [rstd clkd] m_adc
 Aone one m_one
 Azero zero m_zero
-Amash [rstd clkd {ibits} {fbits}] [p2d p1d p0d s1d s0d] m_mash
+Amash [zero rstd clkd {ibits} {fbits}] [p2d p1d p0d s1d s0d] m_mash
 Aout [p2d p1d p0d s1d s0d] [mp2a mp1a mp0a ms1a ms0a] m_dac
 Rp2 mp2a mp2 1k
 Rp1 mp1a mp1 1k
@@ -365,7 +366,18 @@ quit
 """
 
 
-def run_ngspice(deck, log, timeout=TIMEOUT_S):
+STEP_TOO_SMALL = re.compile(r"Timestep too small; time = ([0-9.eE+-]+)")
+
+
+def landed_at_stop(text, tstop):
+    """True when ngspice's only trouble was a time step too small at the stop time itself (seen at
+    ss and ff on a kit latch's floating node in the idle monitor: every point up to tstop is written
+    and the run lacks nothing). Anywhere before tstop it is a failed run."""
+    hits = STEP_TOO_SMALL.findall(text)
+    return bool(hits) and tstop is not None and all(float(h) >= tstop - 1e-12 for h in hits)
+
+
+def run_ngspice(deck, log, timeout=TIMEOUT_S, tstop=None):
     """Runs one deck; returns its wall time. Raises BenchError when ngspice fails.
 
     The operating point is part of the run: where gmin stepping and source stepping have both failed,
@@ -395,6 +407,10 @@ def run_ngspice(deck, log, timeout=TIMEOUT_S):
     errors = [ln for ln in text.splitlines()
               if re.match(r"\s*(error|fatal)", ln, re.IGNORECASE) or "aborted" in ln.lower()
               or "simulation interrupted" in ln.lower()]
+    if errors and landed_at_stop(text, tstop) and all("tran simulation(s) aborted" in e for e in errors):
+        note(f"{deck.name}: the time step fell too small at the stop time {tstop:.4g} s itself; every "
+             "point up to it was written, so the run is used")
+        errors = []
     if proc.returncode != 0 or errors:
         raise BenchError(f"{deck.name}: ngspice failed (exit {proc.returncode}); {errors[:3]}; see {log}")
     return time.time() - start
@@ -402,15 +418,15 @@ def run_ngspice(deck, log, timeout=TIMEOUT_S):
 
 # ============================================================================ a. fit
 
-FIT_DROP = ("Xpfd", "Xcp", "Xlf", "Xvwin", "Xmon")   # not on the tank or its bias: dropped from the fit's top
+FIT_DROP = ("Xpfd", "Xcp", "Xmon")   # not on the tank, its bias or vtune: dropped from the fit's top
 FIT_TSTOP = 20e-9                  # s: the tank starts from a kick and settles within 10 ns (vco bench)
 FIT_TSAVE = 10e-9                  # s: the last 10 ns are measured
 
 
 def fit_top(out_path):
     """The top level cut to the oscillator as it sits in the IP (design review R21): the bias block's
-    current, the coil, the tank wires, the quadrature divider with its loads and the feedback dividers
-    on the tank; pfd, cp, lf, vwin and mon dropped, vtune a port."""
+    current, the coil, the tank wires, the quadrature divider with its loads, the feedback dividers
+    on the tank, and the filter and vwin on vtune; pfd, cp and mon dropped, vctrl a port."""
     ports, body = subckts(TOP.read_text())["hushlane"]
     keep = [ln for ln in body if not (ln.split()[:1] and ln.split()[0] in FIT_DROP)]
     if len(body) - len(keep) != len(FIT_DROP):
@@ -430,18 +446,19 @@ def fit_top(out_path):
     for ln in keep:
         if ln.split()[:1] and ln.split()[0][0] not in "*.":
             live.update(nets(ln))
-    fit_ports = [p for p in ports if p in live] + ["vtune"]
+    fit_ports = [p for p in ports if p in live] + ["vctrl"]
     pathlib.Path(out_path).write_text(
         f"* {TOP.name} cut for the loop bench's fit ({', '.join(FIT_DROP)} and their wires dropped, "
-        "vtune a port); written by benches/loop.py\n"
+        "vctrl a port); written by benches/loop.py\n"
         f".subckt hushlane_fit {' '.join(fit_ports)}\n" + "\n".join(keep) + "\n.ends hushlane_fit\n")
     return out_path, fit_ports
 
 
 def fit_point(band, vtune, header, cells, top_fit, vdd, workdir):
-    """One fit point: the oscillator in its IP surroundings at band, vtune (an ideal source through
-    10 kohm, the filter's output impedance scale); the divider held at P = 6, S = 0. Same time step
-    as the transistor run, so the fit and that run share the integration's frequency error.
+    """One fit point: the oscillator in its IP surroundings at band, vtune: vctrl from an ideal
+    source, the filter between it and vtune as in the IP (its C3 holds vtune against the varactor's
+    ripple); the divider held at P = 6, S = 0. Same time step as the transistor run, so the fit and
+    that run share the integration's frequency error.
     Returns the frequency (Hz) over the last FIT_TSAVE."""
     tag = f"fit_b{band:02d}_v{vtune:.4f}".replace(".", "p")
     deck, data, log = workdir / f"{tag}.sp", workdir / f"{tag}.txt", workdir / f"{tag}.log"
@@ -456,11 +473,10 @@ def fit_point(band, vtune, header, cells, top_fit, vdd, workdir):
 Vdd vdd 0 {vdd}
 Vss vss 0 0
 Xtie vss vss vdd vdd hi lo sky130_fd_sc_hd__conb_1
-Vt vts 0 {vtune:.5f}
-Rt vts vtune 10k
+Vctrl vctrl 0 {vtune:.5f}
 * en high, ref, hold and fast low, band {band}, icp code 2, trims at mid-code, P = 6 and S = 0
-{ip_line(dict(ip_nets(band, ref="lo", mash=("hi", "hi", "lo", "lo", "lo")), vtune="vtune"), top_fit[1], "hushlane_fit")}
-.ic v(xip.lp)=0.1 v(xip.ln)=-0.1 v(pck)=0 v(vtune)={vtune:.5f}
+{ip_line(dict(ip_nets(band, ref="lo", mash=("hi", "hi", "lo", "lo", "lo")), vctrl="vctrl"), top_fit[1], "hushlane_fit")}
+.ic v(xip.lp)=0.1 v(xip.ln)=-0.1 v(pck)=0
 .control
 set num_threads=1
 set numdgt=12
@@ -471,7 +487,7 @@ quit
 .endc
 .end
 """)
-    run_ngspice(deck, log, timeout=FIT_TIMEOUT_S)
+    run_ngspice(deck, log, timeout=FIT_TIMEOUT_S, tstop=FIT_TSTOP)
     w = measure.read_wrdata(data, ["vosc"])
     return measure.frequency(w["t"], w["vosc"], 0.0, 0.0)
 
@@ -539,7 +555,7 @@ def finding_run(name, header, cells, vdd, band, vlock, ic_nodes, workdir, tmax, 
     deck.write_text(deck_text(title=f"loop {name}: reference follows fb (pump idle), feedback edges", header=header, cells=cells,
                               vdd=vdd, band=band, vlock=vlock, ic_nodes=ic_nodes, ref_edges=None,
                               tstop=HELD_STOP, tmax=tmax, data=data, beh=beh, top=top))
-    wall = run_ngspice(deck, log)
+    wall = run_ngspice(deck, log, tstop=HELD_STOP)
     w = logged(data, top)
     fb = measure.edges(w["t"], w["fb"], vdd / 2)
     after = fb[fb >= SETTLE_T]
@@ -583,7 +599,7 @@ def main_run(name, header, cells, vdd, band, vlock, ic_nodes, workdir, tmax, ear
                               cells=cells, vdd=vdd, band=band, vlock=vlock, ic_nodes=ic_nodes,
                               ref_edges=edges_50, tstop=tstop, tmax=tmax, data=data, beh=beh, top=top,
                               follow_until=t_sw))
-    wall = run_ngspice(deck, log)
+    wall = run_ngspice(deck, log, tstop=tstop)
     return logged(data, top), start, tstop, wall
 
 

@@ -466,8 +466,8 @@ Vlo lo 0 0
 Rclk clk_s clk_a 50
 Cclk clk_a 0 5f
 Vrst rst_a 0 PWL(0 0 52n 0 52.1n 1.8)
-Aad [rst_a clk_a {word_nodes(int_word, 5)} {word_nodes(frac, 24)}] [rst_n clk i4 i3 i2 i1 i0 {fd}] to_d
-Adut [rst_n clk i4 i3 i2 i1 i0 {fd}] [p2 p1 p0 s1 s0] dut
+Aad [lo rst_a clk_a {word_nodes(int_word, 5)} {word_nodes(frac, 24)}] [srch rst_n clk i4 i3 i2 i1 i0 {fd}] to_d
+Adut [srch rst_n clk i4 i3 i2 i1 i0 {fd}] [p2 p1 p0 s1 s0] dut
 Ada [p2 p1 p0 s1 s0] [p2_a p1_a p0_a s1_a s0_a] to_a
 """
         nodes = "clk rst_n p2 p1 p0 s1 s0"

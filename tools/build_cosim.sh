@@ -1,6 +1,6 @@
 #!/usr/bin/env bash
 # Builds the d_cosim libraries from source with Verilator, through ngspice's vlnggen script:
-#   OUTDIR/mash_cosim.so   the modulator: rtl/mash_cosim.sv around rtl/mash.sv
+#   OUTDIR/mash_cosim.so   the modulator: rtl/mash_cosim.sv around rtl/mash.sv and rtl/hl_psmux.sv
 #   OUTDIR/fdiv_cosim.so   the behavioural divider (bench only): benches/behavioural/fdiv_cosim.sv
 #                          around rtl/mash.sv
 # Usage: tools/build_cosim.sh OUTDIR      (the Makefile's `make cosim` gives build/cosim)
@@ -65,5 +65,5 @@ build_one() {
   echo "build_cosim: $outdir/$name.so ($((end - start)) s)"
 }
 
-build_one mash_cosim mash_cosim "$root/rtl/mash_cosim.sv" "$root/rtl/mash.sv"
+build_one mash_cosim mash_cosim "$root/rtl/mash_cosim.sv" "$root/rtl/mash.sv" "$root/rtl/hl_psmux.sv"
 build_one fdiv_cosim fdiv_cosim "$root/benches/behavioural/fdiv_cosim.sv" "$root/rtl/mash.sv"
