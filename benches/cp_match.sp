@@ -2,7 +2,8 @@
 * (schematic). vctrl is held by a bench source (swept); each pump's ib is a bench sink of 20 uA.
 * Static inputs stand for the pfd: A up only, B dn only, C both on (the net current is the mismatch
 * that the pump delivers at lock); D, E, F up only at icp codes 00, 01, 11. R1 is a copy of the
-* filter's R1 (res_high_po W = 0.69 L = 28.26) measured in the same run.
+* filter's R1 (res_high_po W = 0.69 L = 24.52) measured in the same run.
+* Feeds the project's row cp_match (match_pct <= 3).
 * Figures:
 *   icp_ua                 up current at vctrl 0.85 V, code 10 (300 uA nominal)
 *   icp_min_ua icp_max_ua  the smallest and largest of up and dn over 0.4..1.3 V
@@ -11,10 +12,10 @@
 *   icp_r1_v               Icp x R1 at 0.85 V (architecture: within +-15 % over corners)
 *   trim_00 trim_01 trim_11  up current at those codes over the code-10 current at 0.85 V
 *   ib_pin_v               voltage of the ib pin (the bias block's sinking mirror needs >= 0.5 V)
-* Models: signoff supplies them at each corner; run by hand from benches/ the line below loads tt.
+* Models, supply and temperature: signoff supplies them at each corner; run by hand from benches/ the
+* lines below load tt at 1.8 V (ngspice's default temperature is 27 C).
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .param vdd=1.8
-.temp 27
 .include ../ip/cp.sp
 
 Vdd vdd 0 {vdd}
@@ -40,7 +41,7 @@ XF vdd 0 hi lo lo hi ibF lo hi hi cF cp
 VmF vc cF 0
 IbF ibF 0 20u
 * R1 copy, 1 V across it
-XR1 r1a 0 0 sky130_fd_pr__res_high_po W=0.69 L=28.26
+XR1 r1a 0 0 sky130_fd_pr__res_high_po W=0.69 L=24.52
 Vr1 r1a 0 1
 
 .control

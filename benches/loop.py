@@ -75,6 +75,8 @@ LOCK_DIVISIONS = 256              # divisions of the settling run's locked frequ
 PREROLL = 24                      # modulator clocks before the first division (pipeline 5 + reset 3, with margin)
 PREROLL_T0 = 1.3e-9               # s: first pre-roll edge, after reset is released at 1.1 ns
 PREROLL_PERIOD = 100e-12          # s: the train ends at 3.7 ns, before the oscillator's first division
+PREROLL_END = PREROLL_T0 + PREROLL * PREROLL_PERIOD + 1e-9   # s: divisions that start before this may
+                                  # have taken P, S while the pre-roll moved them: not judged
 ICP_CODE = (1, 0)                 # icp1 icp0: code 2, 300 uA
 QUAD_MID = 32                     # trims at mid-code
 DTY_MID = 16
@@ -634,7 +636,7 @@ def transistor_figures(w, start, tstop, vdd, kvco, ref, fb, err):
     t = w["t"]
     div = measure.edges(t, w["div"], vdd / 2)
     osc = measure.edges(t, w["vosc"], 0.0)
-    div = div[(div >= start - TREF) & (div <= osc[-1])]
+    div = div[(div >= max(start - TREF, PREROLL_END)) & (div <= osc[-1])]
     n_cmd = measure.sampled_n(w, div, vdd)
     # the window of edges: from half a cycle before the first reference edge to half a cycle before
     # the last one (the run ends half a cycle after it, so that cycle's fb edge may be cut off)
@@ -658,7 +660,7 @@ def settle_figures(w, vdd, fb, last=LOCK_DIVISIONS):
     """The settling run's locked frequency error in ppm over its last `last` divisions (fb edges with
     the N that the counters took for each), and its commanded N against the modulator's reference."""
     div = measure.edges(w["t"], w["div"], vdd / 2)
-    div = div[div <= w["t"][-1] - TREF]
+    div = div[(div >= PREROLL_END) & (div <= w["t"][-1] - TREF)]
     n_cmd = measure.sampled_n(w, div, vdd)
     word_err, _ = word_check(w, div, n_cmd, vdd)
     # fb edge k follows div edge k by the retiming delay: pair them in order, the last `last` divisions

@@ -2,7 +2,8 @@
 * Ports as the leaf: vdd vss up upb dn dnb ib hold icp1 icp0 vctrl. up high sources Icp into vctrl,
 * dn high sinks Icp (block-interface page, "Loop sign"). Icp = 100 uA x (code + 1): 300 uA at code
 * 2 (icp1 = 1, icp0 = 0). Both currents fade within 0.15 V of a rail (compliance). hold high parks
-* vctrl at 0.85 V through 1 kohm and stops both currents. ib: the 20 uA bias pin, a resistor from
+* vctrl at 0.85 V through 1 kohm and stops both currents (the leaf keeps them running with its idle
+* branch joined to vctrl, so their net is nil there too). ib: the 20 uA bias pin, a resistor from
 * vdd standing for the pump's diode-connected pfet.
 .subckt cp vdd vss up upb dn dnb ib hold icp1 icp0 vctrl
 Bsw_up sup vss V = 0.5*(1 + tanh((v(up, vss) - {vdd}/2)/0.05))

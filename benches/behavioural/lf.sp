@@ -1,11 +1,10 @@
 * lf (behavioural stand-in, bench-only): third-order passive filter with ideal parts.
-* Ports as the leaf: vctrl vtune vss. Values from an early run of the loop design script
-* (tools/loop_design.py at Icp 300 uA, |Kvco| 25 MHz/V, N 24.5, which then printed bandwidth 1.0 MHz,
-* phase margin 70.5 deg); the script has since moved on, and ip/lf.sp holds the design's values.
+* Ports as the leaf: vctrl vtune vss. Values: the kit sizes of ip/lf.sp at tt (tools/loop_design.py,
+* kit_R1 .. kit_C3), without the leaf's wire loads.
 .subckt lf vctrl vtune vss
-R1 vctrl n1 14.92k
-C1 n1 vss 89.02p
-C2 vctrl vss 1.113p
-R3 vctrl vtune 66.31k
-C3 vtune vss 0.278p
+R1 vctrl n1 12.074k
+C1 n1 vss 122.24p
+C2 vctrl vss 2.038p
+R3 vctrl vtune 6.036k
+C3 vtune vss 2.038p
 .ends lf
