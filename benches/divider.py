@@ -3,12 +3,15 @@
 
     python3 benches/divider.py presc --corner tt --fin 2.5e9 --mc 0     prescaler alone, mc tied
     python3 benches/divider.py chain --corner tt --fin 2.5e9            the chain, P and S stepped
+    python3 benches/divider.py op --corner ss                           presc + counters + retime, tank still
     python3 benches/divider.py all --corner tt                          the corner's standard set
     python3 -m pytest -q benches/divider.py                             the measurements' own tests
 
 Each run fills a deck of benches/ (divider_presc.sp, divider_chain.sp) with the corner's kit
 header, runs ngspice once (one process, one thread) and measures the written waveforms. Figures
 print as "name = number" and are schematic figures (transistor-level blocks, estimated wire loads).
+'all' runs the still-tank operating point, the prescaler alone (mc 0 and 1 at 0.4 V a side, mc 0 at
+0.5 V) and the chain at 0.4 and 0.5 V a side; 'presc' and 'chain' run 0.4 V unless --amp says.
 The corner comes from the specification's corner table through tools/kit_tables.py; inside a
 sign-off run $SIGNOFF_HEADER is used instead. --temp and --vdd override the corner's values for the
 crossings that the specification asks to be run once outside CI; the run's label then says so.
@@ -19,6 +22,7 @@ undecided logic level) raises, prints "divider_error = 1" and exits non-zero: ne
 import argparse
 import math
 import os
+import re
 import shutil
 import subprocess
 import sys
@@ -41,8 +45,11 @@ F_MARGIN = 2.9e9 * 1.1
 SEQUENCE = [(5, 0), (7, 3), (6, 1), (5, 2), (7, 0), (6, 3), (5, 1), (7, 2), (6, 0), (5, 3), (7, 1), (6, 2)]
 T_CHANGE = 0.3e-9      # P, S change this long after a div rising edge (the modulator: 0.1..0.5 ns)
 T_EDGE = 100e-12       # edges of the bench's digital sources
-T_SETTLE = 10e-9       # start-up from uic (bias, latches, counters) before anything is measured
+T_SETTLE = 10e-9       # from the still-tank operating point: the tank's first cycles, latches, counters
 TSTEP = "5p"
+OP_NAMES = ["v(pck)", "v(div)", "v(fb)", "v(mc)", "v(cg1)", "v(cg0)", "v(xpresc.vout)", "v(xpresc.ga)", "v(xpresc.gb)",
+            "v(xpresc.q2p)", "v(xpresc.q2n)"]
+T_STILL = 200e-9       # the still-tank run from the operating point (50 tau of the converter's coupling)
 
 
 class DividerError(Exception):
@@ -203,6 +210,66 @@ def osc_to_fb(wf, rows, vdd):
     return np.array(total), np.array(to_pck)
 
 
+GRAY_NEXT = {0b00: 0b01, 0b01: 0b11, 0b11: 0b10, 0b10: 0b00}   # cg[1:0] on successive pck rising edges
+
+
+def cg_count(wf, vdd, t_from):
+    """The Johnson count cg[1:0] against pck after t_from. cg is read halfway between successive pck
+    rising edges and must step 00 -> 01 -> 11 -> 10 -> 00 once an edge; a read between 20 % and 80 % of
+    vdd, a wrong step, and each mid-rail crossing of a bit beyond its read changes (a glitch) count as
+    misses. Returns (steps read, misses)."""
+    t = wf["time"]
+    pck = crossings(t, wf["v(pck)"], vdd / 2)
+    pck = pck[pck > t_from]
+    if len(pck) < 6:
+        raise DividerError(f"cg: {len(pck)} pck edges after t = {t_from * 1e9:.1f} ns")
+    mids = (pck[:-1] + pck[1:]) / 2
+    misses, vals = 0, []
+    for m in mids:
+        bits = []
+        for b in (1, 0):
+            x = float(np.interp(m, t, wf[f"v(cg{b})"]))
+            bits.append(1 if x > 0.8 * vdd else 0 if x < 0.2 * vdd else None)
+        vals.append(None if None in bits else bits[0] << 1 | bits[1])
+    misses += sum(1 for v in vals if v is None)
+    misses += sum(1 for a, b in zip(vals[:-1], vals[1:]) if a is not None and b is not None and GRAY_NEXT[a] != b)
+    for b in (1, 0):
+        v = wf[f"v(cg{b})"]
+        edges = np.concatenate([crossings(t, v, vdd / 2, r) for r in (True, False)])
+        n_cross = int(np.sum((edges > mids[0]) & (edges < mids[-1])))
+        n_change = sum(1 for x, y in zip(vals[:-1], vals[1:])
+                       if x is not None and y is not None and (x >> b & 1) != (y >> b & 1))
+        misses += abs(n_cross - n_change)
+    return len(vals) - 1, misses
+
+
+def still_tank(wf, vdd, t_from):
+    """A run from the operating point with the tank still: the highest pck and its rising edges after
+    t_from (pck must rest low: no edge, and no more than 10 % of vdd)."""
+    m = wf["time"] >= t_from
+    if np.sum(m) < 10:
+        raise DividerError("still-tank run too short")
+    return float(np.max(wf["v(pck)"][m])), len(crossings(wf["time"][m], wf["v(pck)"][m], vdd / 2))
+
+
+def parse_print(text, names):
+    """Values of an ngspice 'print' after an operating point ("v(x) = 1.2e-03" lines), by name."""
+    out = {}
+    for line in text.splitlines():
+        mm = re.match(r"^\s*([\w.()]+)\s*=\s*(\S+)\s*$", line)
+        if mm and mm[1].lower() in names:
+            try:
+                out[mm[1].lower()] = float(mm[2])
+            except ValueError:
+                raise DividerError(f"unreadable operating-point value: {line!r}") from None
+    missing = [n for n in names if n not in out]
+    if missing:
+        raise DividerError(f"operating point: no value for {', '.join(missing)} (did it converge?)")
+    if not all(np.isfinite(list(out.values()))):
+        raise DividerError("operating point: non-finite value")
+    return out
+
+
 def fundamental(t, x, f, t0, n):
     """Phasor (peak) of x at f over n whole cycles from t0, from a uniform resampling."""
     tt = t0 + np.arange(n * 200) / (200 * f)
@@ -306,9 +373,10 @@ def bench_presc(corner, fin, mc, cross=None, out_root=ROOT / "build" / "divider"
     run_dir = out_root / (run_name("presc", corner, cross, fin) + f"_mc{mc}")
     fields, v, label = common_fields(corner, cross, run_dir)
     tstop = T_SETTLE + 40 / fin * 5
+    names = ["v(tp)", "v(tn)", "v(ckp)", "v(ckn)", "i(vtp)", "i(vtn)", "v(pck)", "i(vipr)", "v(mc)", "v(cg1)", "v(cg0)"]
     fields.update({"FIN": f"{fin:.6g}", "MC": "vdd" if mc else "0", "TSTOP": f"{tstop:.4g}",
-                   "OUT": run_dir / "presc.txt"})
-    names = ["v(tp)", "v(tn)", "v(ckp)", "v(ckn)", "i(vtp)", "i(vtn)", "v(pck)", "i(vipr)", "v(mc)"]
+                   "OUT": run_dir / "presc.txt",
+                   "RUN": f"tran {TSTEP} {tstop:.4g} 0 {TSTEP}\nwrdata {run_dir / 'presc.txt'} " + " ".join(names)})
     wf = read_wrdata(run_deck("divider_presc.sp", fields, run_dir), names)
     pck = crossings(wf["time"], wf["v(pck)"], v / 2)
     pck = pck[pck > T_SETTLE]
@@ -325,7 +393,37 @@ def bench_presc(corner, fin, mc, cross=None, out_root=ROOT / "build" / "divider"
             f"{tag}_cin_ff": worst(c for c, g in loads) * 1e15,
             f"{tag}_gin_us": worst(g for c, g in loads) * 1e6,
             f"{tag}_power_mw": power_mw(wf, "i(vipr)", v, T_SETTLE, wf["time"][-1])}
+    steps, misses = cg_count(wf, v, T_SETTLE)
+    figs[f"{tag}_cg_steps"] = steps
+    figs[f"{tag}_cg_misses"] = misses
     return figs
+
+
+def bench_op(corner, cross=None, out_root=ROOT / "build" / "divider"):
+    """presc + counters + retime (the presc deck's load) with the tank still (amp = 0): the operating
+    point with no node held, then a short run from it. pck must rest low."""
+    cross = {k: v for k, v in (cross or {}).items() if k != "amp"}
+    run_dir = out_root / run_name("op", corner, cross, 0.0)
+    fields, v, label = common_fields(corner, cross, run_dir)
+    fields.update({"FIN": "2.5e9", "AMP": 0, "MC": "0", "OUT": run_dir / "still.txt", "TSTOP": f"{T_STILL:.4g}",
+                   "RUN": "op\nprint " + " ".join(OP_NAMES) + f"\ntran {TSTEP} {T_STILL:.4g}\n"
+                          f"wrdata {run_dir / 'still.txt'} v(pck) v(div) v(fb) v(cg1) v(cg0)"})
+    out = run_deck("divider_presc.sp", fields, run_dir)
+    op = parse_print((run_dir / "ngspice.log").read_text(), OP_NAMES)
+    wf = read_wrdata(out, ["v(pck)", "v(div)", "v(fb)", "v(cg1)", "v(cg0)"])
+    # the operating point may sit on the latches' metastable balance; as they resolve, one step of Q2 may
+    # pass the converter's coupling (tau 4 ns) as one pck pulse: pck is judged over the run's second half
+    pk_max, pk_edges = still_tank(wf, v, T_STILL / 2)
+    pk_end = float(wf["v(pck)"][-1])
+    tag = f"op_{label}"
+    return {f"{tag}_pck_v": op["v(pck)"], f"{tag}_div_v": op["v(div)"], f"{tag}_fb_v": op["v(fb)"],
+            f"{tag}_mc_v": op["v(mc)"], f"{tag}_cg1_v": op["v(cg1)"], f"{tag}_cg0_v": op["v(cg0)"],
+            f"{tag}_vout_v": op["v(xpresc.vout)"],
+            f"{tag}_rest_offset_mv": (op["v(xpresc.ga)"] - op["v(xpresc.gb)"]) * 1e3,
+            f"{tag}_q2_diff_mv": (op["v(xpresc.q2p)"] - op["v(xpresc.q2n)"]) * 1e3,
+            f"{tag}_pck_low": int(op["v(pck)"] < 0.1 * v),
+            f"{tag}_still_pck_max_v": pk_max, f"{tag}_still_pck_edges": pk_edges, f"{tag}_still_pck_end_v": pk_end,
+            f"{tag}_still_pck_low": int(pk_max < 0.1 * v and pk_edges == 0)}
 
 
 def schedule(t_first, seq, f, t_change=T_CHANGE):
@@ -350,7 +448,7 @@ def bench_chain(corner, fin, cross=None, out_root=ROOT / "build" / "divider"):
     cross = cross or {}
     base = out_root / run_name("chain", corner, cross, fin)
     names = ["v(tp)", "v(tn)", "v(ckp)", "v(ckn)", "v(pck)", "v(mc)", "v(div)", "v(fb)", "v(p2)", "v(p1)", "v(p0)",
-             "v(s1)", "v(s0)", "v(xpresc.q2p)", "v(xpresc.q2n)", "i(vipr)", "i(vicn)", "i(virt)"]
+             "v(s1)", "v(s0)", "v(xpresc.q2p)", "v(xpresc.q2n)", "i(vipr)", "i(vicn)", "i(virt)", "v(cg1)", "v(cg0)"]
 
     def fields_for(run_dir, seq_bits, t_changes, tstop):
         fields, v, label = common_fields(corner, cross, run_dir)
@@ -393,6 +491,9 @@ def bench_chain(corner, fin, cross=None, out_root=ROOT / "build" / "divider"):
     mc_edges = np.sort(np.concatenate([crossings(wf["time"], wf["v(mc)"], v / 2, r) for r in (True, False)]))
     mc_d = edge_delays(pck_all, mc_edges[(mc_edges > t0) & (mc_edges < t1)])
     div_d = edge_delays(pck_all, [r["t_div"] for r in rows])
+    cg_steps, cg_misses = cg_count(wf, v, t0)
+    cg_edges = np.sort(np.concatenate([crossings(wf["time"], wf[f"v(cg{b})"], v / 2, r) for b in (1, 0) for r in (True, False)]))
+    cg_d = edge_delays(pck_all, cg_edges[(cg_edges > t0) & (cg_edges < t1)])
     tag = f"chain_{label}" + (f"_change{t_change * 1e9:.1f}ns" if cross.get("t_change") else "") + f"_{fin / 1e9:.2f}ghz"
     figs = {f"{tag}_divisions": len(rows),
             f"{tag}_division_misses": division_misses(rows),
@@ -409,6 +510,9 @@ def bench_chain(corner, fin, cross=None, out_root=ROOT / "build" / "divider"):
             f"{tag}_osc_to_pck_ps": float(np.mean(to_pck)) * 1e12,
             f"{tag}_osc_to_fb_ps": float(np.mean(total)) * 1e12,
             f"{tag}_osc_to_fb_spread_ps": float(np.ptp(total)) * 1e12,
+            f"{tag}_cg_steps": cg_steps,
+            f"{tag}_cg_misses": cg_misses,
+            f"{tag}_pck_to_cg_max_ps": float(np.max(cg_d)) * 1e12,
             f"{tag}_power_presc_mw": power_mw(wf, "i(vipr)", v, t0, t1),
             f"{tag}_power_counters_mw": power_mw(wf, "i(vicn)", v, t0, t1),
             f"{tag}_power_retime_mw": power_mw(wf, "i(virt)", v, t0, t1)}
@@ -420,7 +524,7 @@ def bench_chain(corner, fin, cross=None, out_root=ROOT / "build" / "divider"):
 
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    ap.add_argument("what", choices=["presc", "chain", "all"])
+    ap.add_argument("what", choices=["op", "presc", "chain", "all"])
     ap.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
     ap.add_argument("--fin", type=float)
     ap.add_argument("--mc", type=int, choices=[0, 1], default=0)
@@ -428,7 +532,7 @@ def main(argv=None):
     ap.add_argument("--vdd", type=float, help="crossing run: supply instead of the corner's")
     ap.add_argument("--res", choices=["low", "typ", "high"], help="crossing run: resistors instead of the corner's")
     ap.add_argument("--cap", choices=["low", "typ", "high"], help="crossing run: capacitors instead of the corner's")
-    ap.add_argument("--amp", type=float, help="tank amplitude, V peak each side (default 0.5)")
+    ap.add_argument("--amp", type=float, help="tank amplitude, V peak each side (default: 0.4 and 0.5 in all, 0.4 otherwise)")
     ap.add_argument("--t-change", type=float, dest="t_change",
                     help="chain: P, S change this long after a div rising edge, 0.1e-9..0.5e-9 (default 0.3e-9)")
     a = ap.parse_args(argv)
@@ -437,14 +541,18 @@ def main(argv=None):
         ap.error("--t-change must lie in 0.1e-9..0.5e-9 (where the modulator changes P and S)")
     figs = {}
     try:
+        if a.what in ("op", "all"):
+            figs.update(bench_op(a.corner, cross))
+        # 'all': the least swing the dividers must take (0.4 V a side) and the oscillator's least (0.5 V)
+        amps = [cross["amp"]] if "amp" in cross else [0.4, 0.5]
         if a.what in ("presc", "all"):
-            fins = [a.fin] if a.fin else [F_USE["tt"] if a.corner == "tt" else F_MARGIN]
-            mcs = [a.mc] if a.what == "presc" else [0, 1]
-            for fin in fins:
-                for mc in mcs:
-                    figs.update(bench_presc(a.corner, fin, mc, cross))
+            fin = a.fin or (F_USE["tt"] if a.corner == "tt" else F_MARGIN)
+            runs = [(amps[0], a.mc)] if a.what == "presc" else [(amps[0], 0), (amps[0], 1)] + [(x, 0) for x in amps[1:]]
+            for amp, mc in runs:
+                figs.update(bench_presc(a.corner, fin, mc, {**cross, "amp": amp}))
         if a.what in ("chain", "all"):
-            figs.update(bench_chain(a.corner, a.fin or F_USE.get(a.corner, 2.9e9), cross))
+            for amp in amps if a.what == "all" else amps[:1]:
+                figs.update(bench_chain(a.corner, a.fin or F_USE.get(a.corner, 2.9e9), {**cross, "amp": amp}))
     except DividerError as e:
         print(f"divider: {e}", file=sys.stderr)
         print("divider_error = 1")
@@ -635,6 +743,70 @@ def test_schedule_and_pwl():
     assert np.allclose(d, [10e-9, 18e-9, 30e-9]) and np.allclose(tc, [10.3e-9])
     s = pwl([0, 1], tc, 1.8)
     assert s.startswith("pwl(0.000000e+00 0") and "1.030000e-08 0" in s and "1.040000e-08 1.8" in s
+
+
+def _johnson(n_edges=40, f_pck=725e6, vdd=1.8, delay=0.2e-9, every=1, swap=False, glitch_at=None, step_back_at=None):
+    """pck at f_pck and an ideal cg[1:0] stepping (Gray) `every` pck rising edges, `delay` after it."""
+    T = 1 / f_pck
+    edges = 1e-9 + np.arange(n_edges) * T
+    t = np.arange(0, edges[-1] + T, 5e-12)
+    pck = np.zeros_like(t)
+    for e in edges:
+        pck[(t >= e) & (t < e + T / 2)] = vdd
+    seq, state = [], 0
+    for k in range(n_edges):
+        if k % every == 0:
+            state = GRAY_NEXT[state]
+        if step_back_at is not None and k == step_back_at:
+            state = {v: u for u, v in GRAY_NEXT.items()}[state]
+        seq.append(state)
+    cg = {1: np.zeros_like(t), 0: np.zeros_like(t)}
+    for k, e in enumerate(edges):
+        nxt = edges[k + 1] if k + 1 < n_edges else t[-1] + 1
+        m = (t >= e + delay) & (t < nxt + delay)
+        for b in (1, 0):
+            cg[b][m] = vdd * (seq[k] >> b & 1)
+    if glitch_at is not None:        # a 60 ps spike to vdd on cg0 in the middle of a pck cycle
+        tm = edges[glitch_at] + T / 4
+        cg[0][(t >= tm) & (t < tm + 60e-12)] = vdd if cg[0][np.searchsorted(t, tm)] == 0 else 0
+    wf = {"time": t, "v(pck)": pck, "v(cg1)": cg[0 if swap else 1], "v(cg0)": cg[1 if swap else 0]}
+    return wf
+
+
+def test_cg_count_known_and_faults():
+    steps, miss = cg_count(_johnson(), 1.8, 0.0)
+    assert steps >= 35 and miss == 0
+    assert cg_count(_johnson(every=2), 1.8, 0.0)[1] >= 15          # counting at half the rate
+    assert cg_count(_johnson(swap=True), 1.8, 0.0)[1] >= 30         # bits swapped: the count runs backwards
+    assert cg_count(_johnson(glitch_at=20), 1.8, 0.0)[1] >= 2        # one glitch crossing mid-rail twice
+    assert cg_count(_johnson(step_back_at=20), 1.8, 0.0)[1] >= 1     # one step the wrong way
+    wf = _johnson()                                                   # a bit stuck half-way: undecided reads
+    wf["v(cg1)"] = np.full_like(wf["time"], 0.9)
+    assert cg_count(wf, 1.8, 0.0)[1] >= 35
+    try:
+        cg_count(_johnson(n_edges=4), 1.8, 0.0)
+    except DividerError:
+        pass
+    else:
+        raise AssertionError("too few pck edges must fail")
+
+
+def test_still_tank_and_parse_print():
+    t = np.arange(0, 20e-9, 5e-12)
+    v = np.full_like(t, 0.01)
+    assert still_tank({"time": t, "v(pck)": v}, 1.8, 0.0) == (0.01, 0)
+    v2 = np.where(np.sin(2 * np.pi * 300e6 * t) > 0, 1.8, 0.0)
+    mx, n = still_tank({"time": t, "v(pck)": v2}, 1.8, 0.0)
+    assert mx == 1.8 and n == 6
+    log = "v(pck) = 1.234000e-03\nv(div) = 1.80e+00\n v(xpresc.vout) = 2.1e-02\n"
+    assert parse_print(log, ["v(pck)", "v(div)", "v(xpresc.vout)"]) == {"v(pck)": 1.234e-3, "v(div)": 1.8,
+                                                                         "v(xpresc.vout)": 0.021}
+    for bad in ("v(pck) = 1.2e-3\n", "v(pck) = x\nv(div) = 1\n", "", "v(pck) = nan\nv(div) = 1\n"):
+        try:
+            parse_print(bad, ["v(pck)", "v(div)"])
+        except DividerError:
+            continue
+        raise AssertionError(f"garbled operating point read: {bad!r}")
 
 
 if __name__ == "__main__":

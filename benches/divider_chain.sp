@@ -2,7 +2,8 @@
 * Feeds: every (P, S) with P 5..7, S 0..3 gives 4P+S oscillator cycles between div rising edges
 * with P and S changed between divisions; S = 0 keeps mc low for the whole division; fb rises on
 * pck rising edges; the delay from an oscillator edge to the fb edge (for the loop's behavioural
-* divider); power of each block. benches/divider.py fills the @..@ fields and measures.
+* divider); cg[1:0] stepping once a pck edge; power of each block. benches/divider.py fills the
+* @..@ fields and measures.
 *
 * Source: the tank as a differential sine, DC 0 V, amp = 0.5 V peak each side unless the run sets
 * another, 50 ohm each side.
@@ -11,7 +12,8 @@
 * level; the buffer inputs stand for the modulator's outputs and change 0.3 ns after a div rising
 * edge (the modulator changes P and S 0.1..0.5 ns after it), with 100 ps edges.
 * Loads as in the top level: pck also drives the logic's pin (a kit flop's clock), div the
-* modulator's clock buffer, fb the pfd's input inverters; wires as the top level estimates them.
+* modulator's clock buffer, fb the pfd's input inverters, cg1 and cg0 a kit buf_1 each (the logic's
+* inputs) over 100 um; wires as the top level estimates them.
 .title divider_chain
 .include @HEADER@
 .include @CELLS@
@@ -51,11 +53,15 @@ Vipr vdd vdd_presc 0
 Vicn vdd vdd_cnt 0
 Virt vdd vdd_ret 0
 Xpresc vdd_presc 0 ckp ckn vb mc pck presc
-Xcnt vdd_cnt 0 pck p2 p1 p0 s1 s0 mc div counters
+Xcnt vdd_cnt 0 pck p2 p1 p0 s1 s0 mc div cg1 cg0 counters
 Xret vdd_ret 0 pck div fb retime
 Cw_pck pck 0 5f                                    $ 50 um presc -> counters, retime and the logic's pin
 Cw_mc mc 0 2f                                      $ 20 um counters -> presc
 Cw_div div 0 3f                                    $ 30 um counters -> retime and the clock buffer
+Cw_cg1 cg1 0 10f                                   $ 100 um counters -> the logic, each bit
+Cw_cg0 cg0 0 10f
+Xcgb1 cg1 0 0 vdd vdd cg1_l sky130_fd_sc_hd__buf_1   $ the logic's input on each bit: a kit cell
+Xcgb0 cg0 0 0 vdd vdd cg0_l sky130_fd_sc_hd__buf_1
 Cw_fb fb 0 10f                                     $ 100 um retime -> pfd
 Xlogic pck 0 0 0 vdd vdd qlogic sky130_fd_sc_hd__dfxtp_1
 Xdivbuf div 0 0 vdd vdd mash_clk sky130_fd_sc_hd__buf_2
@@ -63,16 +69,13 @@ Xfb1 fb 0 0 vdd vdd fb_n sky130_fd_sc_hd__inv_1
 Xfb2 fb_n 0 0 vdd vdd fb_ck sky130_fd_sc_hd__inv_2
 
 .options method=trap
-* Start from uic: at ss the operating point of the CML ring with the TSPC counters on its output
-* does not converge (gmin and source stepping fail and the transient operating point stalls).
-* The input bias nodes start at their divider value (vcmi = 44/(28+44) vdd) so that the slow
-* coupling networks need not settle; every other node starts at 0 and settles before T_SETTLE.
-.ic v(xpresc.vcmi)={0.611*vdd} v(xpresc.ckpa)={0.611*vdd} v(xpresc.ckna)={0.611*vdd}
+* The run starts from the operating point with the tank still (nothing held, no uic): the sines
+* start at 0 V, so the chain starts as it would from a still tank.
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran @TSTEP@ @TSTOP@ 0 @TSTEP@ uic
-wrdata @OUT@ v(tp) v(tn) v(ckp) v(ckn) v(pck) v(mc) v(div) v(fb) v(p2) v(p1) v(p0) v(s1) v(s0) v(xpresc.q2p) v(xpresc.q2n) i(Vipr) i(Vicn) i(Virt)
+tran @TSTEP@ @TSTOP@ 0 @TSTEP@
+wrdata @OUT@ v(tp) v(tn) v(ckp) v(ckn) v(pck) v(mc) v(div) v(fb) v(p2) v(p1) v(p0) v(s1) v(s0) v(xpresc.q2p) v(xpresc.q2n) i(Vipr) i(Vicn) i(Virt) v(cg1) v(cg0)
 .endc
 .end

@@ -1,8 +1,10 @@
 * divider_presc: the 4/5 prescaler alone with mc tied, at one corner and one input frequency.
 * Feeds: the prescaler's ratio (4 with mc low, 5 with mc high), its speed at ss and ff (run at
-* 2.9 GHz + 10 %), its input load on each tank node (<= 25 fF, block-interface page) and its power.
-* benches/divider.py fills the @..@ fields (kit header of the corner, paths, frequency, mc level)
-* and measures the written waveforms.
+* 2.9 GHz + 10 %), its input load on each tank node (<= 25 fF, block-interface page), its power, the
+* Johnson count cg[1:0] at pck up to 797 MHz; and, with amp = 0 (a still tank), the operating point
+* of presc + counters + retime with nothing held (pck must rest low) and a short run from it.
+* benches/divider.py fills the @..@ fields (kit header of the corner, paths, frequency, mc level,
+* the analysis) and measures the written waveforms.
 *
 * Source: the tank as a differential sine, DC 0 V, amp = 0.5 V peak each side (the least swing the
 * oscillator guarantees) unless the run sets another, through 50 ohm each side, into the
@@ -36,28 +38,28 @@ Cw_mc mc 0 2f                                      $ 20 um counters -> presc (to
 Vipr vdd vdd_presc 0
 Xpresc vdd_presc 0 ckp ckn vb mc pck presc
 * its load: counters (their own mc left on a 2 fF wire), retime, the logic's pin, wires
-Xcnt vdd 0 pck vdd vdd 0 0 0 mcx div counters
+Xcnt vdd 0 pck vdd vdd 0 0 0 mcx div cg1 cg0 counters
 Cw_mcx mcx 0 2f
 Xret vdd 0 pck div fb retime
 Xlogic pck 0 0 0 vdd vdd qlogic sky130_fd_sc_hd__dfxtp_1
 Cw_pck pck 0 5f                                    $ 50 um presc -> counters, retime, logic (top level)
 Cw_div div 0 3f
 Xdivbuf div 0 0 vdd vdd mash_clk sky130_fd_sc_hd__buf_2
+Cw_cg1 cg1 0 10f                                   $ 100 um counters -> the logic, each bit
+Cw_cg0 cg0 0 10f
+Xcgb1 cg1 0 0 vdd vdd cg1_l sky130_fd_sc_hd__buf_1   $ the logic's input on each bit: a kit cell
+Xcgb0 cg0 0 0 vdd vdd cg0_l sky130_fd_sc_hd__buf_1
 Cw_fb fb 0 10f
 Xfb1 fb 0 0 vdd vdd fb_n sky130_fd_sc_hd__inv_1
 Xfb2 fb_n 0 0 vdd vdd fb_ck sky130_fd_sc_hd__inv_2
 
 .options method=trap
-* Start from uic: at ss the operating point of the CML ring with the TSPC counters on its output
-* does not converge (gmin and source stepping fail and the transient operating point stalls).
-* The input bias nodes start at their divider value (vcmi = 44/(28+44) vdd) so that the slow
-* coupling networks need not settle; every other node starts at 0 and settles before T_SETTLE.
-.ic v(xpresc.vcmi)={0.611*vdd} v(xpresc.ckpa)={0.611*vdd} v(xpresc.ckna)={0.611*vdd}
+* Every run starts from the operating point with the tank still (nothing held, no uic): the
+* sines start at 0 V, so the prescaler starts as it would from a still tank.
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran @TSTEP@ @TSTOP@ 0 @TSTEP@ uic
-wrdata @OUT@ v(tp) v(tn) v(ckp) v(ckn) i(Vtp) i(Vtn) v(pck) i(Vipr) v(mc)
+@RUN@
 .endc
 .end

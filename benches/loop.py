@@ -82,8 +82,10 @@ QUAD_MID = 32                     # trims at mid-code
 DTY_MID = 16
 
 # ---- run lengths and steps
-HELD_STOP = 22e-9                 # s: the finding run (pump idle) that finds the feedback edges
-SETTLE_T = 10e-9                  # s: the oscillator counts as settled after this (vco bench: within 10 ns)
+HELD_STOP = 28e-9                 # s: the finding run (pump idle) that finds the feedback edges
+SETTLE_T = 16e-9                  # s: the oscillator and the prescaler's AC-coupled converter count as settled
+                                  # after this (vco bench: within 10 ns; pck's delay within 3 ps of its final
+                                  # value by 16 ns, divider bench's start-up deck)
 TR_CYCLES = 10                    # reference cycles of the transistor run in the sign-off: the floor of 10,
                                   # fixed by count. The whole IP runs at about 140 s of wall time a reference
                                   # cycle at tt, so about 40 cycles (make loop-long: HUSHLANE_TR_CYCLES=40)
@@ -96,7 +98,8 @@ SETTLE_TMAX = 25e-12              # s: behavioural oscillator, event-timed edges
 SETTLE_ON_TRANSISTORS = False     # the settling run on transistors would take about 12 hours a corner at
                                   # the speed above (320 cycles x 138 s), far past 30 minutes, so the
                                   # oscillator and dividers are behavioural, fitted at the corner
-TIMEOUT_S = 28 * 60               # s: any one ngspice run
+TIMEOUT_S = 80 * 60               # s: any one ngspice run; the bench's own limit in the configuration
+                                  # (minutes) governs, this only stops a run that hangs
 FIT_TIMEOUT_S = 10 * 60           # s: one fit point
 FIT_WORKERS = 2                   # oscillator points simulated at once (two ngspice at most)
 # the settling run's stand-ins: block -> file under benches/behavioural (digital tank nodes, idle qdiv)

@@ -2,7 +2,7 @@
 * are instantiated by name, never included here. Ports (levels: block-interface page): vdd 1.8 V +-5 %, vss |
 *   en, hold 1.8 V logic, high = on / park | ref 100 MHz CMOS | band*, icp*, quad*, dty_* static codes |
 *   sel*, chop, mclk from the trim engine | mash_p*, mash_s* the modulator's N = 4P + S, unbuffered |
-*   out: mash_clk, fb, pck, lo, hi, dec (1.8 V CMOS) and i ib q qb (each loaded here by the serializer's 40 fF).
+*   out: mash_clk, fb, pck, cg1 cg0 (Gray count of pck), lo, hi, dec (1.8 V CMOS) and i ib q qb (each loaded here by the serializer's 40 fF).
 
 .subckt hushlane vdd vss en ref hold
 + band4 band3 band2 band1 band0 icp1 icp0
@@ -11,7 +11,7 @@
 + dty_q4 dty_q3 dty_q2 dty_q1 dty_q0 dty_qb4 dty_qb3 dty_qb2 dty_qb1 dty_qb0
 + sel2 sel1 sel0 chop mclk
 + mash_p2 mash_p1 mash_p0 mash_s1 mash_s0 mash_clk
-+ fb pck lo hi dec i ib q qb
++ fb pck cg1 cg0 lo hi dec i ib q qb
 
 * ---- bias: one beta multiplier feeds every block that needs a current ----
 Xbias vdd vss en ib_cp ib_vco vb_cml ib_mon bias          $ ib_cp -> cp, ib_vco -> vco tail, vb_cml -> presc, qdiv, vwin, ib_mon -> mon
@@ -59,9 +59,11 @@ Xmon vdd vss i ib q qb sel2 sel1 sel0 chop mclk ib_mon dec mon
 
 * ---- feedback: prescaler, counters, retiming ----
 Xpresc vdd vss outp outn vb_cml mc pck presc               $ /4 (mc low) or /5 (mc high)
-Xcnt vdd vss pck p2 p1 p0 s1 s0 mc div counters            $ one division = 4P + S oscillator cycles
+Xcnt vdd vss pck p2 p1 p0 s1 s0 mc div cg1 cg0 counters    $ one division = 4P + S oscillator cycles; cg: the search's count
 Xret vdd vss pck div fb retime                             $ fb = div retimed on pck: the counters' delay removed
 Cw_pck pck vss 5f                                          $ 50 um presc -> counters, retime and the logic's pin
+Cw_cg1 cg1 vss 10f                                         $ 100 um counters -> the logic's search counter, each bit
+Cw_cg0 cg0 vss 10f
 Cw_mc mc vss 2f                                            $ 20 um counters -> presc
 Cw_div div vss 3f                                          $ 30 um counters -> retime and the clock buffer
 Cw_fb fb vss 10f                                           $ 100 um retime -> pfd

@@ -1,5 +1,5 @@
 * counters (behavioural stand-in, bench-only): pulse-swallow P and S counters of XSPICE gates.
-* Ports as the leaf: vdd vss pck p2 p1 p0 s1 s0 mc div.
+* Ports as the leaf: vdd vss pck p2 p1 p0 s1 s0 mc div cg1 cg0.
 * A division is P cycles of pck, the first S with mc high (the prescaler divides by 5), the other
 * P - S with mc low (by 4): 4P + S oscillator cycles. P and S are sampled at the pck rising edge
 * that starts the division (the div rising edge) and set that division.
@@ -10,8 +10,9 @@
 *   sc'   = load ? S : (sc == 0 ? 0 : sc - 1)        (sc - 1 saturating: bit1 = sc1 & sc0, bit0 = sc1 & !sc0)
 *   mc'   = (sc' != 0)
 *   div'  = load                                     (div high for the first pck cycle of a division)
+*   cg0'  = not cg1, cg1' = cg0                      (Johnson count of pck: cg[1:0] 00 -> 01 -> 11 -> 10 -> 00)
 * (One co-simulated model per deck: the modulator holds d_cosim, so this stand-in is gates.)
-.subckt counters vdd vss pck p2 p1 p0 s1 s0 mc div
+.subckt counters vdd vss pck p2 p1 p0 s1 s0 mc div cg1 cg0
 Ain [pck p2 p1 p0 s1 s0] [ck pp2 pp1 pp0 ps1 ps0] cnt_adc
 * present state
 Afpc0 npc0 ck null null pc0 pc0b cnt_ff
@@ -21,6 +22,8 @@ Afsc0 nsc0 ck null null sc0 sc0b cnt_ff
 Afsc1 nsc1 ck null null sc1 sc1b cnt_ff
 Afmc nmc ck null null mcq mcqb cnt_ff
 Afdv load ck null null dvq dvqb cnt_ff
+Afj0 j1b ck null null j0 j0b cnt_ff
+Afj1 j0 ck null null j1 j1b cnt_ff
 * load = (pc == 0)
 Aload [pc2 pc1 pc0] load cnt_nor
 Ainl load loadb cnt_inv
@@ -55,13 +58,15 @@ As1b [loadb sd1] s1b cnt_and
 As1 [s1a s1b] nsc1 cnt_or
 * mc' = (sc' != 0)
 Amc [nsc1 nsc0] nmc cnt_or
-Aout [mcq dvq] [mc div] cnt_dac
+Aout [mcq dvq j1 j0] [mc div cg1 cg0] cnt_dac
 Cin_pck pck vss 4f                        $ loads like TSPC inputs
 Cin_p2 p2 vss 2f
 Cin_p1 p1 vss 2f
 Cin_p0 p0 vss 2f
 Cin_s1 s1 vss 2f
 Cin_s0 s0 vss 2f
+Cw_cg1 cg1 vss 1f                         $ as the leaf's wire inside the block
+Cw_cg0 cg0 vss 1f
 .model cnt_adc adc_bridge(in_low={vdd/2-0.01} in_high={vdd/2+0.01} rise_delay=10e-12 fall_delay=10e-12)
 .model cnt_ff d_dff(clk_delay=30e-12 set_delay=30e-12 reset_delay=30e-12 ic=0 rise_delay=30e-12 fall_delay=30e-12)
 .model cnt_and d_and(rise_delay=10e-12 fall_delay=10e-12 input_load=1e-15)

@@ -3,6 +3,7 @@
 * Ports as the leaf: vdd vss ckp ckn vb mc pck. States (Q1 Q2 Q3) 000 100 110 010 (001 when mc):
 * D1 = NOR(Q2, Q3), D2 = Q1, D3 = Q2 & !Q1 & mc; pck = Q2, rail to rail. mc is sampled on the
 * fourth oscillator edge of a cycle, two edges after pck rises. ckp is a digital node here.
+* The flip-flops start at 0 (ic), so pck starts low, as the leaf rests low with a still tank.
 * The flip-flops' clock-to-output delay is the deck's parameter beh_pre_delay (the loop bench sets
 * it from the transistor prescaler's delay at its corner).
 .subckt presc vdd vss ckp ckn vb mc pck

@@ -139,7 +139,58 @@ Each entry: what happened, why, what changed. Figures are schematic simulations 
   separately `gmin = 1e-10` with 200 gmin and source steps; (3) without the tank's ±0.1 V kick held
   during the operating point. Open: the rows lock, lock_count and lock_sign stand unmet at ss and ff
   with no figure. The bench now stops a run once source stepping has failed and says why, instead of
-  waiting on the pseudo-transient.
+  waiting on the pseudo-transient. Cause, found at the first loop's review: the TSPC counters' dynamic nodes have no DC
+  path with pck high, and the prescaler's DC state drove pck high at ss and ff. Fix: the decks hold
+  pck low through the operating point (`.ic v(pck)=0`, not `uic`); the whole IP's operating point then
+  converged at ss and ff by dynamic gmin stepping (loop bench, finding runs, schematic).
+- **The fit missed the oscillator in the IP by 1.42 MHz at ss.** The fit fed the oscillator's vtune
+  from a source through 10 kΩ: the varactor's ripple moved vtune, where in the IP the filter's C3
+  holds it. The fit's top level now keeps the filter and vwin on vtune and drives vctrl; the same ss
+  point then read 2.44857 GHz against the finding run's 2.44858 GHz (scratch run of the fit point, ss);
+  at ff the loop bench read fit_gap_mhz +0.049 (development run, old pump and filter).
+- **The stop time came back twice, or as a time step too small.** At ss the finding run's data held
+  the stop time twice, which the measurements refused; at ff ngspice ended with "timestep too small"
+  at exactly the stop time, on a kit latch's floating node in the idle monitor, with every point up to
+  it written. The reader now takes one repeated final row (the last), and a run whose only trouble is
+  at the stop time itself is used, with a note; anywhere earlier it still fails.
+- **The transistor run timed out at ss** after 28 minutes: with every helper's bench running, a
+  reference cycle took 183 s of wall time. The bench's own time-out was a limit by seconds below the
+  configuration's; it is now only a guard against a hung run (80 minutes), and the configuration's
+  minutes govern.
+- **A division started during the modulator's pre-roll.** The behavioural dividers launched a div edge
+  at 2.65 ns, inside the pre-roll's pulse train, whose P and S were taken while the train moved them:
+  the word check then failed on its window. Divisions that start before the train's end plus 1 ns are
+  not judged.
+
+## Pump and filter, second cut (ip/cp.sp, ip/lf.sp)
+- **Pump capacitors 100 times too large**: the sides were not sized from the kit's MIM formula
+  (220..312 µm for 1..2 pF). Now from C = 2.0 fF/µm² × (W + 0.15)(L + 0.15), plates of at most 30 µm.
+- **No up current after hold** (old pump, tt, cp_hold's release case by hand): hold switched the sources
+  off and the replica amplifier slewed back, more than 4.7 µs. The pump now runs through hold with the
+  idle branch joined to vctrl, so nothing restarts when hold falls.
+- **Park slew-limited** (old pump, tt): vctrl reached only 0.718 V at 5.9 µs from 0 V. A follower that
+  acts only in hold now parks it (0.55 µs at tt, cp_hold).
+- **The park follower's switch left nodes floating out of hold**: at ff every DC point of cp_match
+  needed gmin stepping (3.5 minutes instead of 15 s). The switch moved between pair and tail, and a
+  pfet pulls the pair's sources to vdd out of hold.
+- **The first filter ignored the pins' capacitance** (0.30 pF on vctrl, 0.15 pF on vtune): the margin at
+  the highest gain with ss passives fell to 57.3°. The pins are now in the design.
+- **The release measurement passed a dead pump**: a current ending at 0 read as "within 3 % of its
+  final value". Its own test caught it; a final current below 10 µA now counts the whole window.
+
+## Logic (rtl/)
+- **The search's count window was one reference cycle long** (145 for 144), found by reading the
+  timing before any run; the count state's timer starts at 142.
+- **The bench's reference clock left the model's time grid**: each case started its clock where the
+  previous one ended, window ends drifted onto fb edges and a case lost lock. The clock now starts on a
+  multiple of 10 ns, the model's t = 0.
+- **A forced slip went unseen on the pin**: its extra fb edge landed within 2 ns of a regular one and
+  merged into one pulse. The slip is made 3 ns into a cycle and fb's pulse is 1 ns.
+- **Holding the modulator in reset was not enough for the search** (S2): at integer word 25 it gives
+  S = 1. A P/S mux (rtl/hl_psmux.sv) gives the counters P = 6, S = 0 while the search runs; the loop
+  decks' d_cosim model carries it too.
+- **lock_time.py could not find the model when run as a script**: cocotb's runner builds the
+  simulator's path from the caller's; the runner now adds the project root.
 
 ## Planted fault (tests/faults/vco_bank_msb.patch)
 - **The fault's patch no longer applied** in the clean-clone CI run (sign-off: "1 out of 1 hunk

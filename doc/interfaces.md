@@ -49,11 +49,15 @@ vwin's `ib` port is fed from `vb_cml`.
   at 2.5 GHz and stays outside every drawn cell.
 
 ## Feedback dividers
-- presc: ÷4 with `mc` low, ÷5 with `mc` high; `pck` is a rail-to-rail CMOS clock.
+- presc: ÷4 with `mc` low, ÷5 with `mc` high; `pck` is a rail-to-rail CMOS clock. With the tank
+  still, `pck` rests low and the prescaler does not run by itself (its converter is AC-coupled with
+  an offset, its clock buffer latches), so the TSPC counters never float with `pck` high at DC.
 - counters: pulse swallow, one division of the oscillator lasts 4P + S cycles (P 5..7, S 0..3,
   S < P). `p[2:0]`, `s[1:0]` are loaded once each division; the header of `ip/counters.sp` states the
   edge at which they are sampled and which division they set. With S = 0, `mc` stays low for the
   whole division, so `pck` is the oscillator divided by 4 (the band search counts `pck` so).
+- counters also give `cg[1:0]`, a 2-bit Johnson count of `pck` (00, 01, 11, 10: Gray), for the band
+  search: the logic counts `cg1` (pck/4, up to 181 MHz) and reads `cg[1:0]` at a window's ends.
 - retime: `fb` is `div` retimed by `pck` (rising edge), so fb edges sit on pck edges.
 - The MASH 1-1-1 (`rtl/mash.sv`) is clocked by the divided clock, reaches the counters through
   d_cosim (Verilator, one input vector, one output vector) and kit buffers.

@@ -18,11 +18,11 @@ beh_v0..beh_v4 and beh_f0..beh_f4: a deck that includes them defines these. Digi
 | bias.sp | bias | ideal sinks with 0.2 V compliance for ib_cp/ib_vco/ib_mon; vb_cml from a kit nfet diode fed 100 uA |
 | pfd.sp | pfd | two XSPICE d_dff, reset through d_and with a 200 ps delay |
 | cp.sp | cp | switched B-source currents, Icp = 100 uA x (code + 1), hold parks vctrl at 0.85 V |
-| lf.sp | lf | ideal R1 C1 C2 R3 C3 from an early run of tools/loop_design.py |
+| lf.sp | lf | ideal R1 C1 C2 R3 C3 at the kit sizes of ip/lf.sp |
 | vwin.sp | vwin | two smooth comparators at 0.5 V and 1.2 V |
 | vco.sp | vco | XSPICE d_osc with a five-point f(vtune) table from the deck's `.param beh_v0..4 beh_f0..4` |
 | presc.sp | presc | synchronous 4/5 of three d_dff: D1 = NOR(Q2, Q3), D2 = Q1, D3 = Q2 & !Q1 & mc; pck = Q2 |
-| counters.sp | counters | pulse-swallow P and S counters of XSPICE gates (one co-simulated model per deck: the modulator holds it) |
+| counters.sp | counters | pulse-swallow P and S counters and the Johnson count cg[1:0] of XSPICE gates (one co-simulated model per deck: the modulator holds it) |
 | retime.sp | retime | one d_dff on pck |
 | qdiv.sp | qdiv | two d_dff toggling on opposite edges of ckp |
 | mon.sp | mon | loads on its inputs, dec held low |
