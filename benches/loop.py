@@ -57,6 +57,19 @@ ROOT = HERE.parent
 sys.path.insert(0, str(HERE))
 import measure  # noqa: E402
 from measure import MeasureError  # noqa: E402
+sys.path.insert(0, str(ROOT))                     # the model package (model/) before benches/model.py
+import model.loop as model_loop  # noqa: E402
+
+
+def _model_bench():
+    """benches/model.py (the model bench's measurements), loaded under its own name: the package
+    model/ holds the name `model`."""
+    import importlib.util
+    spec = importlib.util.spec_from_file_location("model_bench", HERE / "model.py")
+    mod = importlib.util.module_from_spec(spec)
+    sys.modules["model_bench"] = mod
+    spec.loader.exec_module(mod)
+    return mod
 
 # ---- the loop's operating point (specification and block-interface page)
 FREF = 100e6                      # Hz
@@ -674,6 +687,42 @@ def settle_figures(w, vdd, fb, last=LOCK_DIVISIONS):
     return {"word_err": word_err, "freq_err_ppm": ppm}
 
 
+# ============================================================================ d. the model from the same start
+
+def clocks_at_start(w, t_k, vdd):
+    """The modulator's clock edges from the release of its reset to the div edge that launched the
+    start's feedback edge t_k: the model's modulator is stepped as often, so that it loads the same N
+    at the start edge as the counters did."""
+    div = measure.edges(w["t"], w["div"], vdd / 2)
+    before = div[div < t_k]
+    if before.size == 0:
+        raise BenchError(f"no div edge before the start edge {t_k:.4g} s")
+    mck = measure.edges(w["t"], w["mck"], vdd / 2)
+    return measure.modulator_clocks(mck, RESET_RELEASE, before[-1])
+
+
+def model_vlock(params, band):
+    """The vtune at which the model's own f(band, vtune) gives the target (the model starts in
+    frequency lock, as the transistor run does at its own fit)."""
+    vs = np.linspace(V_WINDOW[0], V_WINDOW[1], 1801)
+    f = params.f_osc(band, vs)
+    k = int(np.argmin(np.abs(f - F_TARGET)))
+    if abs(f[k] - F_TARGET) > 0.5e6:
+        raise BenchError(f"model: band {band} does not reach {F_TARGET / 1e9:.6f} GHz inside {V_WINDOW} V")
+    return float(vs[k])
+
+
+def model_response(params, band, clocks, cycles):
+    """The model's phase error at each reference edge from the same start: band, its own lock vtune,
+    the modulator after `clocks` edges, feedback 400 ps late."""
+    from model.loop import phase_step
+    from model.mash import Mash
+    mash = Mash(INT_WORD, FRAC_WORD)
+    for _ in range(clocks):
+        mash.step()
+    return phase_step(params, band, model_vlock(params, band), mash, start_late=START_LATE, cycles=cycles)
+
+
 # ============================================================================ main
 
 def environment():
@@ -737,9 +786,12 @@ def main():
         note(f"settling run: {SETTLE_CYCLES} cycles on {settle_kind}; a transistor settling run would take "
              f"about {speed * TREF * SETTLE_CYCLES / 60:.0f} min at this corner")
 
-        with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+        with concurrent.futures.ThreadPoolExecutor(max_workers=3) as pool:
             job_tr = pool.submit(main_run, "transistor", header, cells_tr, vdd, band, vlock, ic_tr, workdir,
                                  TR_TMAX, early, t_k, cycles, None, TOP, found["w"])
+            # the model's parameters, measured on transistors at this corner by the model bench's code
+            # (benches/model.py measure_params) in this bench's own folder: nothing shared between benches
+            job_pm = pool.submit(_model_bench().measure_params, header, netlist, workdir / "model", corner, vdd)
 
             def settle():
                 e2, tk2, h2 = finding_run("settle", header, cells_st, vdd, band, vlock, ic_st, workdir, tmax_st, beh,
@@ -749,6 +801,7 @@ def main():
             job_st = pool.submit(settle)
             w_tr, start_tr, stop_tr, wall_tr = job_tr.result()
             w_st, start_st, stop_st, wall_st = job_st.result()
+            params = job_pm.result()
 
         ref, fb, err = phase_table(w_tr, start_tr, vdd, workdir / "loop_transistor.csv")
         figs = transistor_figures(w_tr, start_tr, stop_tr, vdd, kvco, ref, fb, err)
@@ -758,6 +811,22 @@ def main():
         lock = measure.lock_err(err_s * 1e12, 16)
         sfig = settle_figures(w_st, vdd, fb_s)
         note(f"settling run: {len(err_s)} cycles in {wall_st / 60:.1f} min")
+
+        # d. the model from the same start: agree_pct against the transistor run and the settling run
+        clk_tr = clocks_at_start(w_tr, start_tr + START_LATE, vdd)
+        clk_st = clocks_at_start(w_st, start_st + START_LATE, vdd)
+        m_tr = model_response(params, band, clk_tr, len(err))
+        m_st = model_response(params, band, clk_st, len(err_s))
+        agree_tr = model_loop.agree_pct(m_tr, err, START_LATE)
+        agree_st = model_loop.agree_pct(m_st, err_s, START_LATE)
+        with open(workdir / "loop_model.csv", "w") as f:
+            f.write("cycle,model_tr_ps,transistor_ps,model_st_ps,settle_ps\n")
+            for k in range(len(err_s)):
+                a = f"{m_tr[k] * 1e12:.3f},{err[k] * 1e12:.3f}" if k < len(err) else ","
+                f.write(f"{k},{a},{m_st[k] * 1e12:.3f},{err_s[k] * 1e12:.3f}\n")
+        note(f"model: band {band}, its own lock vtune {model_vlock(params, band):.4f} V; modulator after "
+             f"{clk_tr} (transistor run) and {clk_st} (settling run) clocks; agreement {agree_tr:.1f} % and "
+             f"{agree_st:.1f} % of the 400 ps start")
 
         (workdir / "loop_runs.txt").write_text(
             f"settle: {settle_kind}; {len(err_s)} reference cycles, {corner}, schematic\n"
@@ -771,6 +840,8 @@ def main():
              f"the correction of the 400 ps start")
         print("run: fit (the oscillator as it sits in the IP, transistors, schematic) and the transistor run's finding run: "
               "fit_band fit_vtune_v fit_kvco_mhz_per_v fit_gap_mhz")
+        print(f"run: model (model/loop.py, parameters from schematic block benches at {corner}) against the transistor "
+              "run and the settling run: agree_pct (the worse of agree_tr_pct, agree_settle_pct)")
         print(f"lock_err_ps = {lock:.3f}")
         print(f"count_err = {figs['count_err']}")
         print(f"word_err = {figs['word_err']}")
@@ -785,6 +856,9 @@ def main():
         print(f"fit_vtune_v = {vlock:.4f}")
         print(f"fit_kvco_mhz_per_v = {kvco / 1e6:.3f}")
         print(f"fit_gap_mhz = {fit_gap_mhz:.3f}")
+        print(f"agree_pct = {max(agree_tr, agree_st):.2f}")
+        print(f"agree_tr_pct = {agree_tr:.2f}")
+        print(f"agree_settle_pct = {agree_st:.2f}")
         return 0
     except (BenchError, MeasureError, RuntimeError, OSError, KeyError, ValueError) as exc:
         print(f"loop: FAILED: {exc}", file=sys.stderr)
