@@ -1,10 +1,10 @@
 * hushlane: the whole IP, a fractional-N clock with four quadrature phases at 1.22..1.28 GHz; the leaves
 * are instantiated by name, never included here. Ports (levels: block-interface page): vdd 1.8 V +-5 %, vss |
-*   en, hold 1.8 V logic, high = on / park | ref 100 MHz CMOS | band*, icp*, quad*, dty_* static codes |
+*   en, hold, fast 1.8 V logic, high = on / park / tail filter bypassed (start-up) | ref 100 MHz CMOS | band*, icp*, quad*, dty_* static codes |
 *   sel*, chop, mclk from the trim engine | mash_p*, mash_s* the modulator's N = 4P + S, unbuffered |
 *   out: mash_clk, fb, pck, cg1 cg0 (Gray count of pck), lo, hi, dec (1.8 V CMOS) and i ib q qb (each loaded here by the serializer's 40 fF).
 
-.subckt hushlane vdd vss en ref hold
+.subckt hushlane vdd vss en ref hold fast
 + band4 band3 band2 band1 band0 icp1 icp0
 + quad5 quad4 quad3 quad2 quad1 quad0
 + dty_i4 dty_i3 dty_i2 dty_i1 dty_i0 dty_ib4 dty_ib3 dty_ib2 dty_ib1 dty_ib0
@@ -36,7 +36,7 @@ Cw_vctrl vctrl vss 5f                                      $ 50 um cp -> lf
 Cw_vtune vtune vss 20f                                     $ 200 um lf -> vco and vwin
 
 * ---- oscillator and its coil (pi model, outside every drawn cell; tap ct at vss) ----
-Xvco vdd vss vtune band4 band3 band2 band1 band0 ib_vco lp ln outp outn vco
+Xvco vdd vss vtune band4 band3 band2 band1 band0 fast ib_vco lp ln outp outn vco
 Xcoil lp ln vss vss coil                                   $ ct at vss: tank DC at 0 V (block-interface page)
 Cw_outp outp vss 5f                                        $ 50 um tank -> presc and qdiv, part of the tank
 Cw_outn outn vss 5f

@@ -23,7 +23,8 @@ def plan(step=STEP, kvco=KVCO, shift=None):
         for v in vco.VTUNES:
             f = F0 + b * step + kvco * (v - 0.4) + shift.get(b, 0.0)
             pts.append({"band": b, "vtune": v, "freq_hz": f, "swing_v": 1.2 + 0.01 * b,
-                        "swing_se_v": 0.6, "idd_a": 3.8e-3, "settle_hz": 1e4, "vib_v": 0.7})
+                        "swing_se_v": 0.6, "swing_se_max_v": 0.7, "idd_a": 3.8e-3, "settle_hz": 1e4,
+                        "vib_v": 0.7, "stress_v": 1.5, "stress_dev": "xdut.xa gd"})
     return pts
 
 
@@ -37,7 +38,10 @@ def test_known_plan():
         assert s[f"kvco_mhz_per_v_b{b:02d}"] == pytest.approx(-25.0, rel=1e-9)      # sign kept
         assert s[f"tune_over_spacing_b{b:02d}"] == pytest.approx(2.25, rel=1e-9)
     assert s["swing_min_v"] == pytest.approx(1.2)
+    assert s["swing_side_min_v"] == pytest.approx(0.6)
+    assert s["swing_side_max_v"] == pytest.approx(0.7)
     assert s["idd_max_ma"] == pytest.approx(3.8)
+    assert s["stress_v"] == pytest.approx(1.5)
 
 
 def test_positive_kvco_keeps_its_sign():
@@ -52,11 +56,21 @@ def test_worst_pair_and_minimum_in_both_orders(order):
     pts = plan(shift={9: 8e6})
     pts[3]["swing_v"] = 0.5            # band 1 at vtune 1.3 V: smallest swing
     pts[40]["idd_a"] = 4.4e-3          # band 20 at vtune 0.4 V: largest current
+    pts[11]["swing_se_v"] = 0.45       # band 5 at vtune 1.3 V: smallest peak of one side
+    pts[12]["swing_se_max_v"] = 0.95   # band 6 at vtune 0.4 V: largest peak of one side
+    pts[63]["stress_v"] = 1.93         # band 31 at vtune 1.3 V: most stress
+    pts[62]["stress_v"] = 1.90
+    pts[63]["stress_dev"] = "xdut.xmvn gs"
     s = vco.summarise(pts[::order])
     gap = STEP + 8e6
     assert s["overlap_pct"] == pytest.approx(100 * (22.5e6 - gap) / gap, rel=1e-9)
     assert s["swing_min_v"] == pytest.approx(0.5)
+    assert s["swing_side_min_v"] == pytest.approx(0.45)
+    assert s["swing_side_max_v"] == pytest.approx(0.95)
     assert s["idd_max_ma"] == pytest.approx(4.4)
+    assert s["stress_v"] == pytest.approx(1.93)
+    assert s["stress_band"] == 31 and s["stress_vtune_v"] == pytest.approx(1.3)
+    assert vco.worst_stress(pts[::order])["stress_dev"] == "xdut.xmvn gs"
 
 
 def test_bands_out_of_order_read_as_no_overlap():
@@ -72,6 +86,15 @@ def test_missing_duplicate_and_bad_points_fail():
         vco.summarise(pts + [dict(pts[0])])
     bad = [dict(p) for p in pts]
     bad[7]["freq_hz"] = float("nan")
+    with pytest.raises(MeasureError):
+        vco.summarise(bad)
+    for garbled in (float("nan"), 0.0, None):
+        bad = [dict(p) for p in pts]
+        bad[9]["stress_v"] = garbled
+        with pytest.raises(MeasureError):
+            vco.summarise(bad)
+    bad = [dict(p) for p in pts]
+    del bad[9]["stress_v"]
     with pytest.raises(MeasureError):
         vco.summarise(bad)
     with pytest.raises(MeasureError):
@@ -92,6 +115,7 @@ def test_measure_point_known_sine():
     assert m["freq_hz"] == pytest.approx(2.5e9, rel=2e-4)
     assert m["swing_v"] == pytest.approx(0.6, rel=2e-3)       # differential peak of 2 x 0.3 V
     assert m["swing_se_v"] == pytest.approx(0.3, rel=2e-3)
+    assert m["swing_se_max_v"] == pytest.approx(0.3, rel=2e-3)
     assert m["idd_a"] == pytest.approx(3.8e-3, rel=1e-9)      # drawn from vdd, positive
     assert m["settle_hz"] < 1e6
 
@@ -132,3 +156,184 @@ def test_band_ties():
     for bad in (-1, 32, 2.0):
         with pytest.raises(ValueError):
             vco.bits_of(bad)
+
+
+def test_side_peaks_of_an_offset_tank():
+    # lp peaks +0.5 / -0.3 (0.1 V offset), ln the mirror: smallest side peak 0.3, largest 0.5
+    t, vp, vn, idd, vib = _sine(amp=0.4)
+    m = vco.measure_point(t, vp + 0.1, vn - 0.1, idd, vib)
+    assert m["swing_se_v"] == pytest.approx(0.3, rel=5e-3)
+    assert m["swing_se_max_v"] == pytest.approx(0.5, rel=5e-3)
+    assert m["swing_v"] == pytest.approx(0.8, rel=5e-3)       # differential peak: the offset cancels in (max - min) / 2
+
+
+# ---- stress: netlist side ----
+NETLIST = """* a made-up cell for the stress tests
+.subckt inv a y vdd vss
+XN y a vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1   $ comment with = signs, ignored
+XP y a vdd vdd sky130_fd_pr__pfet_01v8 W=2
++ L=0.15 nf=1
+.ends inv
+.subckt vco vdd vss vtune lp ln
+XMP1 lp ln vs vs sky130_fd_pr__pfet_01v8 W=5 L=0.15 nf=1 m=4
+XMV vtune vg vtune vtune sky130_fd_pr__pfet_01v8_lvt W=2 L=0.5 nf=1
+XV vtune vg2 vss sky130_fd_pr__cap_var_lvt w=5 l=0.5
+XCF vdd lp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=5 L=0.5 nf=1
+XC lp vg sky130_fd_pr__cap_mim_m3_1 W=10 L=10
+XR vg vss vss sky130_fd_pr__res_xhigh_po W=0.35 L=9
+XI1 lp y1 vdd vss inv
+.ends vco
+"""
+
+
+def test_thin_devices_flatten_and_name_nets():
+    devs = vco.thin_devices(NETLIST, "vco", ["vdd", "vss", "vtn", "lp", "ln"])
+    by = {path: (kind, term) for path, kind, term in devs}
+    assert set(by) == {"xdut.xmp1", "xdut.xmv", "xdut.xv", "xdut.xi1.xn", "xdut.xi1.xp"}   # no thick, MIM, res
+    assert by["xdut.xmp1"] == ("mos", {"d": "lp", "g": "ln", "s": "xdut.vs", "b": "xdut.vs"})
+    assert by["xdut.xmv"][1]["g"] == "xdut.vg" and by["xdut.xmv"][1]["s"] == "vtn"
+    assert by["xdut.xv"] == ("var", {"g": "vtn", "w": "xdut.vg2"})
+    assert by["xdut.xi1.xp"] == ("mos", {"d": "xdut.y1", "g": "lp", "s": "vdd", "b": "vdd"})   # continuation joined
+    pairs = vco.stress_pairs(devs)
+    assert ("xdut.vs", "xdut.vs") not in pairs and ("lp", "xdut.vs") in pairs
+    assert pairs == sorted(set(pairs))
+
+
+def test_thin_devices_missing_or_garbled_fail():
+    for text in ("", NETLIST.replace(".subckt vco", ".subckt vcx"), NETLIST.replace(".ends vco", ""),
+                 ".subckt vco a b\nXC a b sky130_fd_pr__cap_mim_m3_1 W=1 L=1\n.ends vco\n",
+                 ".subckt vco a b\nXM a b a sky130_fd_pr__nfet_01v8 W=1 L=1\n.ends vco\n"):
+        with pytest.raises(MeasureError):
+            vco.thin_devices(text, "vco", None)
+    with pytest.raises(MeasureError):
+        vco.thin_devices(NETLIST, "vco", ["vdd", "vss"])       # wrong number of connections
+
+
+# ---- stress: waveform side ----
+def _stress_case():
+    devs = [("xdut.xa", "mos", {"d": "d", "g": "g", "s": "s", "b": "s"}),
+            ("xdut.xv", "var", {"g": "vt", "w": "w"})]
+    t = np.linspace(0, 4e-9, 2001)
+    sn = np.sin(2 * np.pi * 1e9 * t)
+    volts = {"g": 1.0 * sn, "s": np.zeros_like(t), "d": np.full_like(t, -0.5),      # gs 1.0, gd 1.5, ds 0.5
+             "vt": np.full_like(t, 1.3), "w": 0.3 - 0.6 * sn}                        # gate to well 1.6
+    return devs, volts
+
+
+def test_device_stress_known_answer():
+    devs, volts = _stress_case()
+    pm = vco.pair_max_of(volts, vco.stress_pairs(devs))
+    assert pm[("d", "g")] == pytest.approx(1.5, abs=2e-3)
+    assert pm[("g", "s")] == pytest.approx(1.0, abs=2e-3)
+    assert pm[("d", "s")] == pytest.approx(0.5, abs=1e-9)
+    v, dev, pair = vco.device_stress(devs, pm)
+    assert (dev, pair) == ("xdut.xv", "gw") and v == pytest.approx(1.6, abs=2e-3)
+    # the drain's DC from -0.5 to +0.8 V: gate-drain now peaks at 1.8 V when the gate is at -1 V
+    volts["d"] = np.full_like(volts["d"], +0.8)                                       # gd 1.8 now
+    v, dev, pair = vco.device_stress(devs, vco.pair_max_of(volts, vco.stress_pairs(devs)))
+    assert (dev, pair) == ("xdut.xa", "gd") and v == pytest.approx(1.8, abs=2e-3)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_device_stress_worst_in_both_orders(order):
+    devs, volts = _stress_case()
+    pm = vco.pair_max_of(volts, vco.stress_pairs(devs))
+    pm[("d", "s")] = 1.7                                                              # now the MOSFET's ds is worst
+    v, dev, pair = vco.device_stress(devs[::order], pm)
+    assert (dev, pair, v) == ("xdut.xa", "ds", 1.7)
+
+
+def test_device_stress_missing_or_garbled_fail():
+    devs, volts = _stress_case()
+    pairs = vco.stress_pairs(devs)
+    del volts["w"]
+    with pytest.raises(MeasureError):
+        vco.pair_max_of(volts, pairs)
+    devs, volts = _stress_case()
+    pm = vco.pair_max_of(volts, pairs)
+    for bad in (float("nan"), -0.1):
+        broken = dict(pm)
+        broken[("g", "s")] = bad
+        with pytest.raises(MeasureError):
+            vco.device_stress(devs, broken)
+    broken = dict(pm)
+    del broken[("vt", "w")]
+    with pytest.raises(MeasureError):
+        vco.device_stress(devs, broken)
+    with pytest.raises(MeasureError):
+        vco.device_stress([], pm)
+
+
+def test_stress_log_round_trip_and_garbled():
+    pairs = [("a", "b"), ("a", "c"), ("b", "c")]
+    ctl = vco.stress_control(pairs)
+    assert "vecmax(abs(v(a) - v(c)))" in ctl and ctl.count("echo stress_pair") == 3
+    log = "note\nstress_pair 0 1.250000e+00\nstress_pair 1 = 0.5\nstress_pair 2 1.9e+00\n"
+    assert vco.read_stress_log(log, pairs) == {("a", "b"): 1.25, ("a", "c"): 0.5, ("b", "c"): 1.9}
+    for bad in (log.replace("stress_pair 2 1.9e+00\n", ""),                 # one missing
+                log + "stress_pair 2 1.9\n",                                # repeated
+                log.replace("1.9e+00", "x1.9"),                             # garbled value
+                log.replace("stress_pair 1 = 0.5", "stress_pair one 0.5"),  # garbled index
+                log + "stress_pair 7 1.0\n", ""):                           # unknown pair, empty log
+        with pytest.raises(MeasureError):
+            vco.read_stress_log(bad, pairs)
+
+
+# ---- power-up: settling time ----
+def _chirp(f_final=2.5e9, df0=20e6, tau=50e-9, span=400e-9, h=2e-12):
+    """A tank whose frequency approaches f_final as df0 exp(-t / tau) (phase integrated exactly)."""
+    t = np.arange(0.0, span, h)
+    phase = 2 * np.pi * (f_final * t + df0 * tau * (1 - np.exp(-t / tau)))
+    return t, np.sin(phase)
+
+
+def test_settle_time_known_answer():
+    # |df| = 20 MHz exp(-t / 50 ns) falls below 1.25 MHz at 50 ns ln 16 = 138.6 ns; a 16-cycle reading
+    # ends about 6.4 ns after the cycles it averages, so the answer lies within one window of it
+    t, vd = _chirp()
+    t_up, f_end = vco.settle_time(t, vd, 2.5e9, 1.25e6)
+    assert 138.6e-9 <= t_up <= 138.6e-9 + 8e-9
+    assert f_end == pytest.approx(2.5e9, abs=0.1e6)
+    # a tolerance twice as wide settles one time constant x ln 2 = 34.7 ns earlier
+    t_up2, _ = vco.settle_time(t, vd, 2.5e9, 2.5e6)
+    assert t_up - t_up2 == pytest.approx(34.7e-9, abs=7e-9)
+    # approaching from below (negative df0) gives the same time
+    t, vd = _chirp(df0=-20e6)
+    assert vco.settle_time(t, vd, 2.5e9, 1.25e6)[0] == pytest.approx(t_up, abs=2e-9)
+
+
+def test_settle_time_unsettled_or_dead_fails():
+    t, vd = _chirp(tau=400e-9)                      # still 7 MHz off at the end
+    with pytest.raises(MeasureError):
+        vco.settle_time(t, vd, 2.5e9, 1.25e6)
+    t, vd = _chirp()
+    with pytest.raises(MeasureError):
+        vco.settle_time(t, vd, 2.4e9, 1.25e6)       # wrong final frequency: never within 1.25 MHz
+    with pytest.raises(MeasureError):
+        vco.settle_time(t, np.full_like(t, 1e-3), 2.5e9, 1.25e6)   # no oscillation
+    with pytest.raises(MeasureError):
+        vco.settle_time(t, vd, 2.5e9, 0.0)
+
+
+def test_band_ties_and_port_order():
+    assert vco.PORTS.split() == ["vdd", "vss", "vtune", "band4", "band3", "band2", "band1", "band0", "fast",
+                                 "ib", "lp", "ln", "outp", "outn"]
+
+
+def test_decks_of_the_cell(tmp_path):
+    """Decks written for the project's own cell: ports in order, fast low in a point and high then low
+    in the power-up run, every stress pair printed once in the power-up run (no simulation)."""
+    netlist = pathlib.Path(vco.ROOT) / "ip" / "vco.sp"
+    header = tmp_path / "header.spice"
+    header.write_text("* no models: the deck is only written here\n")
+    deck, _, _, _, devices, pairs = vco.write_deck(5, 0.4, header, netlist, tmp_path)
+    text = deck.read_text()
+    assert "Xdut vdd vss vtune vss vss vdd vss vdd fast ib lp ln outp outn vco" in text
+    assert "Vfast fast 0 0\n" in text and "Iref vbb nref 100u" in text
+    assert any(kind == "mos" and term["g"] == "xdut.vgp" for _, kind, term in devices)   # the varactor is covered
+    deck, _, _, _, _, pairs = vco.write_deck(5, 0.4, header, netlist, tmp_path, "powerup")
+    text = deck.read_text()
+    assert f"pwl(0 {{vdd}} {vco.T_FAST:g} {{vdd}}" in text and "Iref vbb nref pwl(0 0 10n 100u)" in text
+    assert text.count("echo stress_pair") == len(pairs) > 20
+    with pytest.raises(ValueError):
+        vco.write_deck(5, 0.4, header, netlist, tmp_path, "other")
