@@ -37,7 +37,7 @@ loop-tt: cosim
 	-signoff sim signoff/hushlane.toml model --corner tt
 	$(PYTHON) tools/plots.py --from $(SIM)/hushlane.sim.loop --out doc/plots
 	$(PYTHON) tools/plot_tuning.py $(SIM)/hushlane.sim.vco/spec/vco/tt --out doc/plots/tuning.png
-	$(PYTHON) tools/plot_phase_noise.py $(SIM)/hushlane.sim.model/spec/model/tt --out doc/plots/phase_noise.png
+	$(PYTHON) tools/plot_phase_noise.py $(SIM)/hushlane.sim.model/spec/model/tt/noise/phase_noise.csv --out doc/plots/phase_noise.png
 
 # The whole-IP transistor run for about 40 reference cycles at tt (outside CI, about 95 minutes);
 # its figures are recorded in the datasheet with this run.
