@@ -9,10 +9,21 @@ import sys
 ROOT = pathlib.Path(__file__).resolve().parents[2]
 BENCH = pathlib.Path(__file__).resolve().parent
 # cocotb's runner gives the simulator's Python this process's sys.path (it sets PYTHONPATH from it),
-# so the cases find hl_env, model.plant and model.params through these two entries
-for _p in (str(ROOT), str(BENCH)):
-    if _p not in sys.path:
-        sys.path.insert(0, _p)
+# so the cases find hl_env, model.plant and model.params through these two entries. Both go first,
+# the project's root ahead of all: where benches/ stood earlier on the path (a test suite that imports
+# the benches), `model` would be benches/model.py and the simulator's Python would stop at import.
+
+
+def _path_first():
+    """The project's root, then benches/logic, ahead of everything on sys.path (at each run: a caller
+    may have put benches/ first after this module was imported)."""
+    for p in (str(BENCH), str(ROOT)):
+        while p in sys.path:
+            sys.path.remove(p)
+        sys.path.insert(0, p)
+
+
+_path_first()
 RTL = sorted((ROOT / "rtl").glob("hl_*.sv"))
 TOP = "hl_logic"
 
@@ -33,6 +44,7 @@ def run_cases(runner, build_dir, results, module="hl_cases", testcase=None, extr
     results = pathlib.Path(results)
     if results.exists():
         results.unlink()
+    _path_first()
     env = {"HL_RESULTS": str(results)}
     env.update(extra_env or {})
     try:
