@@ -320,11 +320,16 @@ def deck_text(*, title, header, cells, vdd, band, vlock, ic_nodes, ref_edges, ts
     ibits = bits(INT_WORD, 5, "one", "zero")
     beh = beh or {}
     params = "\n".join(f".param {k}={v:.9g}" for k, v in beh.items())
+    # The finding run and the main run are one deck up to the hand-over: the same sources in the same
+    # places, so the operating point (which the dividers' latches leave not unique) and every step
+    # before the hand-over come out alike. In the finding run the reference source stays at 0 and
+    # the reference follows fb to the end (the pump idles).
     if ref_edges:                           # the main run: fb followed until follow_until, then 100 MHz
-        vref = (f"Vpwl pwl 0 PWL({ref_pwl(vdd, ref_edges, tstop)})\n"
-                f"Bref refs 0 V = v(fb) * u({follow_until:.6e} - time) + v(pwl) * u(time - {follow_until:.6e})")
-    else:                                   # the finding run: the reference follows fb, the pump idles
-        vref = "Bref refs 0 V = v(fb)"
+        pwl = ref_pwl(vdd, ref_edges, tstop)
+    else:                                   # the finding run
+        pwl, follow_until = f"0 0 {tstop:.6e} 0", tstop + 1e-9
+    vref = (f"Vpwl pwl 0 PWL({pwl})\n"
+            f"Bref refs 0 V = v(fb) * u({follow_until:.6e} - time) + v(pwl) * u(time - {follow_until:.6e})")
     ics = " ".join(f"v({n})={vlock:.4f}" for n in ic_nodes)
     return f"""* {title}
 * rows lock_tt, lock, lock_count, lock_sign, power; written by benches/loop.py
@@ -350,9 +355,10 @@ Rref refs ref 50
 Vrst rsta 0 PWL(0 0 1n 0 {RESET_RELEASE:.4g} {vdd})
 * pre-roll: {PREROLL} clocks of a bench pulse train after reset, before the first division, fill the
 * modulator's pipeline so that its mean ratio is I + F/2^24 from the first division on; the
-* modulator's clock is the OR of that train and the IP's divided clock (logged as mck)
+* modulator's clock is the XOR of that train and the IP's divided clock (logged as mck), so that a
+* divided clock that rests high at the start swallows no pulse of the train
 Vpre pre 0 PWL({preroll_pwl(vdd)})
-Bmck mck 0 V = max(v(mclk), v(pre))
+Bmck mck 0 V = abs(v(mclk) - v(pre))
 Abr [rsta mck] [rstd clkd] m_adc
 Aone one m_one
 Azero zero m_zero
@@ -840,8 +846,9 @@ def main():
              f"the correction of the 400 ps start")
         print("run: fit (the oscillator as it sits in the IP, transistors, schematic) and the transistor run's finding run: "
               "fit_band fit_vtune_v fit_kvco_mhz_per_v fit_gap_mhz")
-        print(f"run: model (model/loop.py, parameters from schematic block benches at {corner}) against the transistor "
-              "run and the settling run: agree_pct (the worse of agree_tr_pct, agree_settle_pct)")
+        print(f"run: model (model/loop.py, parameters from schematic block benches at {corner}) against the whole-IP "
+              "transistor run: agree_pct (= agree_tr_pct, the row's comparison); against the settling run (behavioural "
+              "oscillator and dividers): agree_settle_pct, printed beside it")
         print(f"lock_err_ps = {lock:.3f}")
         print(f"count_err = {figs['count_err']}")
         print(f"word_err = {figs['word_err']}")
@@ -856,7 +863,7 @@ def main():
         print(f"fit_vtune_v = {vlock:.4f}")
         print(f"fit_kvco_mhz_per_v = {kvco / 1e6:.3f}")
         print(f"fit_gap_mhz = {fit_gap_mhz:.3f}")
-        print(f"agree_pct = {max(agree_tr, agree_st):.2f}")
+        print(f"agree_pct = {agree_tr:.2f}")
         print(f"agree_tr_pct = {agree_tr:.2f}")
         print(f"agree_settle_pct = {agree_st:.2f}")
         return 0

@@ -1,42 +1,82 @@
-# hush-lane datasheet (first cut)
+# hush-lane datasheet
 
 Every figure below is a **schematic** simulation (ngspice 45, the kit's models, junction areas and
-estimated wire loads; nothing extracted) unless it says **model**. Each names the run that made it.
-The sign-off figures (rows of the specification) are in the README's results table; this page adds
-the blocks' own figures. Nothing here is trimmed, noise-analysed or run with mismatch unless said.
+estimated wire loads; nothing extracted) unless it says **model** or **RTL**. Each names the run that
+made it. The sign-off rows of the specification are in the README's results table; this page adds
+the blocks' own figures, the model's and the logic's. Nothing here is trimmed or run with mismatch
+unless said. Jitter and phase noise are **estimates** from simulated sensitivities and device noise
+(ngspice has no periodic noise analysis, and its devices are silent in transient).
+
+## Ports, modes and registers
+Ports of the whole IP and their levels: the block interfaces page and `ip/hushlane.sp`. The logic's
+top module is `rtl/hl_logic.sv`: reference clock, reset, fb, cg[1:0], lo, hi, dec and a synchronous
+register port (write enable, 4-bit address, 24-bit data) in; en, fast, hold, search, the modulator's
+reset, integer and fractional words, band, icp, the four phases' dly and dty codes, the monitor's
+sel, chop and clock, lock, cal_done and cal_fail out.
+
+| address | register | bits | reset | notes |
+|---|---|---|---|---|
+| 0 | ctrl | enable, start calibration, manual band, manual trim | 0 | manual modes hand the codes to the registers |
+| 1 | int_word | 5 | 24 | 24 or 25; other values refused |
+| 2 | frac_word | 24 | 0x800000 | step 100 MHz / 2^24 = 5.96 Hz |
+| 3 | band | 5 | 16 | reads the chosen band; written in manual band only |
+| 4 | icp | 2 | 2 | bandwidth trim: 0.756 / 0.878 / 1 / 1.118 of Icp at tt (cp_match) |
+| 5..8 | dly_i, dly_ib, dly_q, dly_qb | 6 each | 32 | reads the engine's choice; written in manual trim only |
+| 9..12 | dty_i, dty_ib, dty_q, dty_qb | 6 each | 32 | reads the engine's choice; written in manual trim only |
+| 13 | mon | sel[2:0], chop (bit 4 reads dec) | 0 | manual monitor access |
+| 14 | status | lock, loss of lock (sticky), cal_done, cal_fail, reg_err (sticky) | 0 | sticky bits clear on a written 1 |
+
+A write out of range (integer word other than 24 or 25, unknown address, band or trim code without
+its manual bit) is refused, leaves every register as it was and sets reg_err (logic bench, RTL).
+Modes: power-up and calibration (sequencer: en, fast for the oscillator's start, hold parks vctrl,
+band search with P = 6 and S = 0, release, vwin steps, lock on two exact windows, then trim); manual
+band; manual trim. The divider's trim codes of the present first cut are quad[5:0] and dty_*[4:0];
+the per-phase six-bit codes of the registers belong to the divider's re-cut (listed).
 
 ## Oscillator (vco, coil)
-Run: the `vco` bench of the sign-off run (`benches/vco.py`, every band at vtune 0.4 and 1.3 V, each
-tank node loaded with the dividers' measured inputs, 6.7 fF and 16.2 fF), at each corner.
+Run: `signoff sim signoff/hushlane.toml vco --corner C` (`benches/vco.py`: every band at vtune 0.4
+and 1.3 V, each tank node loaded with the dividers' measured inputs, and a power-up run).
 
 | | tt | ss | ff |
 |---|---|---|---|
-| lowest / highest frequency (GHz) | 2.346 / 2.694 | 2.285 / 2.679 | 2.401 / 2.703 |
-| worst adjacent overlap (% of spacing) | 103.3 | 78.6 | 123.5 |
-| Kvco over bands and window (MHz/V) | −24.9 .. −28.3 | −23.5 .. −28.7 | −23.9 .. −26.4 |
-| tuning over spacing, per band | 2.04 .. 2.51 | 1.79 .. 2.12 | 2.24 .. 2.73 |
-| smallest differential swing (V) | 1.18 | 1.00 | 1.29 |
-| power (mW) | 6.98 | 6.67 | 7.38 |
+| lowest / highest frequency (GHz) | 2.3314 / 2.6808 | 2.2741 / 2.6704 | 2.3805 / 2.6821 |
+| worst adjacent overlap (% of spacing) | 111.1 | 72.5 | 150.9 |
+| Kvco over bands and window (MHz/V, every band negative) | −23.5 .. −29.6 | −21.3 .. −28.4 | −24.2 .. −29.5 |
+| tuning over spacing, per band | 2.12 .. 2.39 | 1.73 .. 1.94 | 2.52 .. 2.82 |
+| swing a side, min .. max (V) | 0.587 .. 0.851 | 0.519 .. 0.802 | 0.637 .. 0.865 |
+| largest thin-oxide stress, stress_v (V; row vco_stress ≤ 1.95) | 1.820 | 1.774 | 1.900 |
+| power-up to within ⅛ band, fast high (µs) | 0.246 | 0.286 | 0.227 |
+| power, highest (mW) | 7.61 | 7.24 | 8.03 |
 
-Coil: 3.6 nH differential (two 1.2 nH halves, k = 0.5), Q = 10 at 2.5 GHz, 80 fF a side (pi model,
-outside every drawn cell). Tank: PMOS cross-coupled pair, 3.8 mA PMOS tail (1:37 mirror of the
-bias's 100 µA), 5-bit binary MIM bank (22.6 fF units on 7.5 µm switches), PMOS inversion varactors
-(Kvco < 0).
+Tank: PMOS cross-coupled pair, 4.1 mA PMOS tail whose bias is filtered at 14.5 / 11.9 / 18.2 kHz
+(tt / ss / ff, scratch AC runs) and bypassed by `fast` at start-up; 5-bit MIM bank (24.8 fF units)
+whose off switches' bottom plates sit at vdd/2; fixed capacitance a thick-oxide pfet; PMOS
+inversion varactor AC-coupled with its own gate bias (Kvco < 0). Coil: 3.6 nH differential,
+Q = 10 at 2.5 GHz, pi model outside every drawn cell. The worst stress left is an on switch's
+gate-drain at ff (1.900 V, 50 mV of margin).
+
+Phase noise (model bench, `model/noise.py`, **estimate**): open-loop L(1 MHz) −122.5 / −122.1 /
+−122.3 dBc/Hz at tt / ss / ff, flicker corner 194 / 131 / 291 kHz, pushing −10.4 / −9.3 / −11.9
+MHz/mA (noise runs of the blocks as they stood at 15:27 of the day of this cut, with a stand-in
+linear loop; the sign-off run's own figures are in the README).
 
 ## Feedback divider (presc, counters, retime)
-Run: `python3 benches/divider.py all --corner C` (tank-like sine, 0.5 V peak a side through 50 Ω;
-P and S through kit buffers; 2.5 GHz at tt, 2.9 GHz at ss and ff; the prescaler alone at 3.19 GHz at
-ss and ff).
+Run: `python3 benches/divider.py all --corner C` and `... op --corner C` (tank-like sine through
+50 Ω, 2.5 GHz at tt, 2.9 GHz at ss and ff; the prescaler alone at 3.19 GHz at ss and ff; P and S
+through kit buffers, all 12 (P, S) pairs changed every division).
 
 | | tt | ss | ff |
 |---|---|---|---|
-| ÷4 / ÷5, misses | 0 | 0 | 0 |
-| wrong divisions over all 12 (P, S) pairs, changed every division | 0 | 0 | 0 |
-| mc at S = 0, highest (mV) | 5 | 6 | 4 |
-| oscillator edge → fb (ps) | 502 | 612 | 407 |
-| load on each tank node (fF) | 6.7 | 6.7 | 6.2 |
+| wrong divisions at 0.4 / 0.5 V a side | 0 / 0 | 0 / 0 | 0 / 0 |
+| mc at S = 0, highest, 0.4 / 0.5 V (mV) | 1.85 / 2.15 | 2.89 / 3.26 | 1.45 / 1.69 |
+| oscillator → pck / pck → fb, 0.5 V (ps) | 405 / 152 | 484 / 200 | 342 / 117 |
+| oscillator → fb spread over the (P, S) pairs (ps) | 7.1 | 9.8 | 5.7 |
+| cg[1:0] Johnson count: steps, misses; pck → cg (ps) | 77, 0; 193 | 77, 0; 257 | 77, 0; 150 |
+| pck at the still-tank operating point | 0.30 µV | 7.8 µV | 0.04 µV |
+| power presc / counters (mW) | 3.94 / 0.19 | 3.62 / 0.21 | 4.26 / 0.24 |
 
-Power at tt: prescaler 3.69 mW, counters 0.15 mW, retiming 0.015 mW.
+With the tank still, pck rests low (the converter is AC-coupled with an 80 mV offset; the clock buffer
+latches), so the TSPC counters never float with pck high and the prescaler does not run by itself.
 
 ## Quadrature divider (qdiv)
 Run: `benches/qdiv.sp` at each corner (tank-like sine through 125 Ω a side, 40 fF + 5 fF on each
@@ -55,20 +95,27 @@ phase, 2.5 GHz).
 Also divides at 2.9 GHz (tt, ff) and to 3.5 GHz at ss.
 
 ## Phase detector, pump and filter (pfd, cp, lf)
-Runs: `benches/pfd_pulse.sp`, `benches/cp_match.sp`, `benches/cp_hold.sp` at each corner;
-`python3 tools/loop_design.py` (**model**, linear type-II third-order loop).
+Runs: `signoff sim signoff/hushlane.toml cp_hold | cp_match | cp_step --corner C`, `benches/pfd_pulse.sp`
+at each corner; `python3 tools/loop_design.py` (**model**, linear loop with the detector's delay).
 
 | | tt | ss | ff |
 |---|---|---|---|
-| PFD reset pulse, up / dn (ps) | 302 / 307 | 366 / 374 | 245 / 250 |
-| Icp at vctrl 0.85 V (µA) | 290.5 | 230.4 | 363.5 |
-| Icp · R1 (V) | 4.02 | 3.78 | 4.24 |
-| worst up/dn mismatch over 0.4 .. 1.3 V (%) | 0.32 | 0.87 | 0.15 |
-| hold: time to within 20 mV of vmid (µs) | 7.1 | 7.9 | 6.2 |
+| PFD reset pulse, up / dn (ps) | 301 / 307 | 366 / 373 | 245 / 250 |
+| Icp at vctrl 0.85 V (µA) | 290.4 | 230.0 | 363.9 |
+| Icp · R1 (V) | 3.506 | 3.296 | 3.704 |
+| worst up/dn mismatch over 0.4 .. 1.3 V (%) | 0.394 | 0.771 | 0.277 |
+| hold parks vctrl from 0 V to within 20 mV of vmid (µs; row cp_park ≤ 2) | 0.554 | 0.665 | 0.508 |
+| both currents within 3 % after hold falls (µs; row cp_release ≤ 0.5) | 0.063 | 0.068 | 0.028 |
+| replica loop: overshoot, settling to 2 % (row cp_replica ≤ 500 ns) | 17.0 %, 119 ns | 17.2 %, 172 ns | 15.9 %, 88 ns |
+| icp trim, codes 00 / 01 / 11 over 10 | 0.756 / 0.878 / 1.118 | 0.759 / 0.881 / 1.114 | 0.754 / 0.878 / 1.115 |
+| charge per cycle, aligned inputs (fC) | 7.1 | 5.0 | 10.1 |
 
-Filter: R1 13.84 kΩ, C1 109.1 pF, C2 2.18 pF, R3 9.61 kΩ, C3 2.18 pF. Loop design (model, N 24.5,
-|Kvco| 25 MHz/V, Icp 300 µA): crossover 0.633 MHz, phase margin 63.0°, bandwidth 1.00 MHz, peaking
-1.14 dB; at the gain and RC extremes bandwidth 0.64 .. 1.40 MHz, peaking ≤ 1.86 dB.
+Filter: R1 12.07 kΩ, C1 122.2 pF, C2 2.04 pF, R3 6.04 kΩ, C3 2.04 pF (kit poly resistors and MIM).
+Loop design (model, with the pins' 0.30 pF on vctrl and 0.15 pF on vtune and e^(−sT/2)): at tt's
+lock (29.7 MHz/V, 290 µA, N 24.5) bandwidth 1.000 MHz, phase margin 64.35°, peaking 1.12 dB; at the
+highest gain 63.12 / 64.44 / 60.54° with nominal / ff / ss passives; over every extreme peaking
+≤ 1.89 dB and bandwidth 0.628 .. 1.215 MHz. The aligned-input charge (about 24 ps of static phase
+offset) comes from the detector and pump switching; it belongs to the pump-at-lock bench (listed).
 
 ## Modulator (mash)
 Run: `python3 -m pytest tests/test_mash.py` (Icarus, 2^16 divided cycles a case): mean ratio within
@@ -115,6 +162,37 @@ mean settles within ±100 ps after about 150 cycles. Over the first divisions th
 pipeline is still filling from reset (ratio 24 instead of 24.5), so the phase drifts about −200 ps
 a cycle there (listed). At ss and ff the whole IP's DC operating point does not converge, so the
 bench gives no loop figure there (listed). Plot: `doc/plots/lock_tt.png`.
+
+## Loop model (model/)
+Run: `signoff sim signoff/hushlane.toml model --corner C` (**model**, every parameter measured on
+the schematic blocks at the corner by `benches/model.py`; runs of the day of this cut, before the
+sign-off run).
+
+| | tt | ss | ff |
+|---|---|---|---|
+| bandwidth over every band and lock voltage (MHz) | 0.697 .. 1.070 (92 points) | 0.675 .. 0.989 (84) | 0.752 .. 1.102 (126) |
+| peaking (dB) | 1.08 .. 1.41 | 0.95 .. 1.19 | 1.28 .. 1.64 |
+| smallest phase margin, with e^(−sT/2) | 63.8° | 62.5° | 64.2° |
+| power-up to lock, band search included (µs; logic RTL around the model) | 13.690 | 13.690 | 13.690 |
+| jitter 10 kHz .. 20 MHz, F near ½ (ps, estimate) | 1.007 | 1.011 | 1.062 |
+| R1 / C1 measured (kΩ / pF) | 12.07 / 122.3 | 14.33 / 137.2 | 10.18 / 108.1 |
+| hold park time, measured (µs) | 0.31 | 0.39 | 0.26 |
+| vwin thresholds (V) | 0.499 / 1.200 | 0.474 / 1.140 | 0.525 / 1.260 |
+
+Lock time reads the same at every corner; the sequence's fixed counts (oscillator start, five search
+steps of 144 reference cycles, two lock windows of 32) appear to set it, which was not examined
+further. Jitter shares at tt (noise runs as above, estimate): pump 0.88, MASH 0.46,
+oscillator 0.25, R1/R3 0.04/0.03, edges 0.015 ps (the edges' share a hand estimate, listed).
+
+## Logic (rtl/)
+Run: `signoff sim signoff/hushlane.toml logic` (**RTL**, Icarus with cocotb around `model/plant.py`
+with the plan's figures, `Params.nominal()`): 14 cases, 93 checks, failures 0; the Icarus reset test
+with fb and cg dead: 0 unknown output bits. Lock 13.71 µs from the start write; the search takes 761
+reference cycles and picks the ideal band at words 24 and 25; trim on the bench's stand-in of divider
+and monitor: duty-first order 2.40° → 0.20° and 2.0 % → 0.12 %, Ib 5° late 5.0° → 0.4°, a 0.8° offset
+1.58° → 0.22°; 1000 windows in lock at F near ½ with no loss; a forced slip drops lock in 32 cycles;
+a dead oscillator ends in cal_fail after 1339 cycles. Yosys (generic cells): 2741 cells, 488 flops.
+The logic's power through the kit's flow is not run yet (listed).
 
 ## Design notes
 The sizing notes of each block: the equations its devices were sized from, the kit-table figures
