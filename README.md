@@ -60,35 +60,39 @@ the design review's findings and their status in `docs/review.md`, the second re
 
 ## Set-up and the two commands
 
-On a fresh machine of this kind (Debian 13 with ngspice 45, Verilator, Icarus and the `signoff`
-command on PATH), as root:
+On a fresh machine of this kind (Debian 13 with ngspice 45, Verilator, Icarus, yosys and the
+`signoff` command on PATH), as root:
 
 ```
-bash tools/setup.sh && make loop-tt     # the main job: the typical-corner loop, docs/plots/lock_tt.png and tuning.png
+bash tools/setup.sh && make loop-tt     # the main job: the typical-corner loop, the oscillator's bands and the model, with their plots
 bash tools/setup.sh && make test        # the tests, then the whole sign-off (what CI runs, through .ci/run)
 ```
 
 `tools/setup.sh` installs the Debian and Python packages the project uses (pinned in
-`requirements.txt`). `make test` runs the unit tests (`pytest`), then `signoff run
-signoff/hushlane.toml`.
+`requirements.txt`, cocotb among them). `make loop-tt` runs the loop, vco and model benches at tt
+(`signoff sim`), which print every row with its status, met or not, and writes `doc/plots/lock_tt.png`,
+`tuning.png` and `phase_noise.png`; it fails only when a run left no data to plot. `make test` runs
+the unit tests (`pytest`), then `signoff run signoff/hushlane.toml`. `make loop-long` runs the
+whole-IP transistor run for 40 reference cycles at tt (about 95 minutes, outside CI).
 
 ## Sign-off
 
 The project needs `signoff`, the machine's tested sign-off command: it runs the project's benches at
 the typical, slow and fast corners and holds each figure to the specification's locked rows
-(`signoff/hushlane.limits.toml`, a byte-equal copy of the locked limits). Its last line is the
-verdict, and only **SIGNOFF PASS** is signed off. **SIGNOFF OPEN** means that everything that failed
-stands in `signoff/pending`, the one list of figures not yet met and of parts not built yet, which CI
-prints.
+(`signoff/hushlane.limits.toml`, a byte-equal copy of the locked limits) and to the project's own
+rows in `signoff/hushlane.toml`. Its last line is the verdict, and only **SIGNOFF PASS** is signed
+off. **SIGNOFF OPEN** means that everything that failed stands in `signoff/pending`, the one list of
+figures not yet met and of parts not built yet, which CI prints.
 
 ## Layout of the repository
 
 | folder | what |
 |---|---|
 | `ip/` | one leaf subcircuit a file (hand-written SPICE), `hushlane.sp` the top level, `coil.sp` the coil's pi model |
-| `rtl/` | the MASH 1-1-1 (`mash.sv`) and its d_cosim wrapper |
-| `benches/` | sign-off benches (`vco.py`, `loop.py`), the blocks' short benches, the measurements (`measure.py`), bench-only behavioural stand-ins (`behavioural/`) |
+| `rtl/` | the MASH 1-1-1 (`mash.sv`), the logic (`hl_*.sv`: sequencer, band search, lock detect, registers, trim engine) and the d_cosim wrapper |
+| `model/` | the edge-by-edge loop model, the linear loop, the plant the logic bench closes around, the jitter estimate, the modulator's Python reference |
+| `benches/` | sign-off benches (`vco.py`, `loop.py`, `model.py`, `logic.py`, the pump's decks), the blocks' short benches, the measurements (`measure.py`), the logic's cocotb bench (`logic/`), noise decks (`noise/`), bench-only behavioural stand-ins (`behavioural/`) |
 | `tools/` | kit tables (gm/ID, ft, delay), loop design, cosim build, plots, set-up |
 | `tests/` | unit tests; `cases/` own inputs, `faults/` planted-bug patches for `[[fault]]` entries |
 | `signoff/` | configuration, locked limits, pending list |
-| `docs/` | block interfaces, review table, design failures, datasheet, plots |
+| `doc/` | datasheet, block interfaces, design review table, design failures, plots |

@@ -197,3 +197,52 @@ Each entry: what happened, why, what changed. Figures are schematic simulations 
   FAILED"): the oscillator had been rewritten with one-finger devices after the patch was made. The
   patch is now made against the current file; on a patched copy the vco bench at tt reads
   overlap_pct −100 (band 16 folds below band 15) with fmin 2.431 and fmax 2.698 GHz (schematic).
+
+## Oscillator, second cut (ip/vco.sp)
+- **A MIM fixed capacitor moved the band plan with the cap corners** (−5 % at ss, +6 % at ff; fmin at ff
+  2.467 GHz, over the 2.44 GHz row). The fixed capacitance is now a thick-oxide pfet capacitor: the plan
+  moves under 1 %.
+- **Swing at ss, band 0, was 0.446..0.462 V a side**: 6 µm switch fingers and a 4.1 mA tail give 0.519 V.
+- **A 1 MΩ varactor gate bias took 0.7 µs to settle**, so point runs sat 0.07..0.1 V off the bias
+  (2..3 MHz). Now 10 kΩ and a stiffer bias string.
+- **A 2 MΩ tail filter dropped 2.8 mV of the tail gates' oxide leakage** (1.4 nA at ff): after `fast`
+  fell the frequency was 1.7..1.9 MHz from its settled value, more than ⅛ band. Now 500 kΩ with MIM.
+- **Start-up not done when `fast` fell** at ss (29 pF of filter, narrow bypass): 14.5 pF, bypass five
+  times wider, `fast` high for 0.5 µs.
+- **The power-up run wrote every node at every step** (about 400 MB): its stress is now reduced to one
+  maximum per device pair inside ngspice.
+
+## Dividers, second cut (ip/presc.sp, ip/counters.sp)
+- **A still tank let the prescaler run by itself** at ss and ff (pck period 0.76 ns at ss) once its
+  converter rested low: input offsets of 58..180 mV only slowed it, and cross-coupled pairs of 100 or
+  150 µA were too weak. A 250 µA pair latches the clock buffer at rest.
+- **The converter's coupling kept a latch's rest state for about 100 ns** (500 kΩ, 28 ns): pck's delay
+  drifted 283 → 405 ps. Now 70 kΩ (4 ns).
+- **Decks started from `uic` read a ÷4 ratio of 3.983** at ss: the coupling caps started uncharged and
+  kicked the converter's gates 1.4 V high. The decks start from the still-tank operating point.
+- **mc at S = 0 reached 6.40 mV at ss** after the prescaler's change: the counters' mc pull-down went
+  from W = 1 to 2 (3.26 mV).
+
+## Loop model and jitter estimate (model/, benches/model.py)
+- **The oscillator table read low at its first point** (14 MHz at tt): the first vtune level was counted
+  while the amplitude still settled; the first level is now 10 ns long.
+- **vwin's thresholds by DC sweep gave three crossings within 10 mV** (positive feedback): slow ramps up
+  and down, the threshold the mean of the two.
+- **Kvco was read too coarsely at the window's low end** (points 0.25 V apart: bandwidth 0.35 MHz at tt,
+  0.50 MHz with 0.15 V): 11 points, 0.05 V apart over 0.45..0.6 V.
+- **A fast step of vtune was mis-integrated** (a known-answer test read 364.6 ps for 360): each step
+  uses the exact mean vtune from the filter's integral.
+- **`benches/model.py` shadowed the `model` package** when run as a script, and later inside the logic
+  bench's simulator when a test suite had put `benches/` first on the path: the package's root is put
+  first at each run.
+- **With the 1.3 MHz tail filter the oscillator estimated −97 dBc/Hz at 1 MHz and 2.8 ps** of jitter
+  (noise runs of the first oscillator, estimate): the bias core's noise, mirrored 37 times into the tail,
+  through −12 MHz/mA of pushing. The 15 kHz filter brought −122 dBc/Hz.
+- **The noise decks wrote the integrated noise instead of the spectra** (`wrdata` after `noise`):
+  `setplot noise1` after each analysis.
+- **A probe kick was 20 aC, not 10 fC**: the peak current is now 2q/width, and the kicks alternate in
+  sign so that a scatter check catches a kick that is not linear.
+- **The loop bench's main run started from another operating point than its finding run** at tt with the
+  new dividers (start error 2029 ps, not 400: the first feedback edge 4 oscillator cycles later). The
+  dividers' latches leave the operating point not unique, and the two decks differed in the reference's
+  source. Both runs are now one deck up to the hand-over.
