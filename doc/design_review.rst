@@ -1,50 +1,272 @@
-Second review of the plan
-=========================
+Design review table
+===================
 
-Cases found by reading the plan and the specification in a second review. Each case below held
-for the plan as written; the entry says what was changed, what was run, and what stays open.
-Figures are schematic simulations unless said.
+Every finding of the design reviews ("Design review of the plan" R1 to R13, "Second review of the
+plan" S1 to S3, "Review of the first transistor loop" R14 to R27, "Review of the revised plan" R28
+to R35) with its failing case in a line, its severity, the fix (or the reason for none), the run or
+test that covers it, and its status. Severity: **high**, a binding row would be missed or the IP
+would not work; **medium**, a check is blind or a margin is gone; **minor**, a budget or a document.
+Status: **shown**, the named run or test was made and answers it; **built**, the part exists and
+its run is not yet in CI or not yet at every corner; **open**, the part it waits for is named (and
+listed in ``signoff/pending``). Figures are schematic unless said.
 
-1. Ib's own timing is neither monitored nor trimmed
----------------------------------------------------
+.. list-table::
+   :header-rows: 1
+   :widths: 6 24 7 24 20 19
 
-The monitor's XOR pair, XOR(I,Q) against XOR(I,Qb), holds no Ib, and each phase's duty is judged
-only against its own complement. Ib 5° late against I with every duty at 50 % nulls every reading,
-yet the serializer sees one quarter-period 5° long and the next 5° short. Q late with Qb early by the
-same amount also nulls, since the pair reads only their mean. An I→Q measurement of the quadrature
-error would pass it.
+   * - finding
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - status
+   * - R1
+     - Tank at 0 V DC: an n-well varactor sits far from its C-V step (Kvco ≈ 0); a PMOS inversion varactor gives Kvco < 0, which reverses a loop wired for Kvco > 0.
+     - high
+     - PMOS inversion varactor with its step inside the window; the top level crosses pfd up/dn into the pump so that a late feedback edge raises the frequency.
+     - vco bench (kvco_mhz_per_v_bNN, signed); loop bench correction_ok (row lock_sign)
+     - @R1
+   * - R2
+     - XOR pin-to-pin delays put the monitor's null about 2.5° off at tt; chopping only the comparator leaves it.
+     - high
+     - Chop at the XOR inputs too (pins and Q/Qb swapped with the comparator's sense).
+     - qmon bench (row monitor_sign)
+     - open: qmon not built (listed)
+   * - R3
+     - Comparing avg(I) with avg(Ib) nulls their difference, never their common duty error.
+     - high
+     - Each phase against its own complement made in the monitor; a duty code per phase.
+     - qtrim bench, +2 % common duty on I and Ib (row duty_err)
+     - open: qtrim not built (listed); monitor first cut compares each phase with its complement
+   * - R4
+     - Duty error moves the quadrature null (1 % reads 1.8°): trimming quadrature first can end 10° off.
+     - high
+     - Duty first, then the delays, then duty again.
+     - logic bench case trim_order; qtrim with a 2 % I/Q duty difference
+     - shown on the logic's stand-in: duty first, the four delays in one pass, duty again; 2.40° → 0.20°, 2.0 % → 0.12 % (logic bench, RTL); qtrim not built (listed)
+   * - R5
+     - Counting the divided clock for 160 cycles resolves only 1.4 band spacings; finer takes 45 µs.
+     - high
+     - Count pck (÷4, S = 0) for 144 reference cycles a step, round to the nearest band.
+     - logic bench cases lock_int24, lock_int25, band_edge; model bench lock_time
+     - shown with the plan's figures: the search picks the ideal band at words 24 and 25, 0.20 and 0.06 spacings from the target (logic bench, RTL, Params.nominal); at the corners the model bench's lock time runs the same search (listed: logic-band-corners)
+   * - R6
+     - A band off by a step rails vtune, a ±1-count detector calls it locked, and a re-search loops forever.
+     - high
+     - vwin on vtune; step one band while vtune is out; three tries or an end code raise cal_fail.
+     - logic bench cases railed_false_lock, unreachable, three_tries, band_edge
+     - shown: railed-vtune false lock stepped from band 11 to 13 and locked; unreachable target cal_fail after 1339 cycles; three failed tries cal_fail (logic bench, RTL)
+   * - R7
+     - At cap high the MIM grows 12..16 % while the varactor does not: overlap 25..32 % against 30 %.
+     - high
+     - Bands tune ≥ 2.0 × spacing at tt, ≥ 1.6 × at ss.
+     - vco bench tune_over_spacing_bNN (row vco_overlap)
+     - shown: tuning over spacing 1.73 .. 1.94 at ss, worst overlap 72.5 % at ss (vco bench, schematic); the fault vco_bank_msb drives the row to −100 %
+   * - R8
+     - Phase margin 55° gives 2.66 dB of peaking at ff (RC × 0.71, low gain).
+     - high
+     - Phase margin ≥ 60°, peaking budgeted at the gain and RC extremes.
+     - model bench peaking_db at every corner (row peaking); tools/loop_design.py
+     - shown: peaking at most 1.64 dB at ff over every band and lock voltage (model bench, model)
+   * - R9
+     - 80 cycles from 400 ps end near −90 ps; a healthy loop fails lock.
+     - high
+     - Settling run ≥ 300 cycles from the corner's own fit.
+     - loop bench settling run (rows lock_tt, lock)
+     - @R9
+   * - R10
+     - count_err blind to a divider that counts N + 1.
+     - medium
+     - Count oscillator cycles between div edges against the commanded N_k.
+     - tests/test_measure.py, tests/test_loop.py (one N + 1 division reads ≥ 1); row lock_count
+     - shown: tests; count_err 0 in the transistor runs
+   * - R11
+     - With no divided clock the handshakes wait forever and the MASH cannot reset.
+     - high
+     - MASH reset asynchronous; every count read in the reference domain, a dead clock reads zero and ends in cal_fail.
+     - logic bench case dead_oscillator; Icarus reset test (row logic_reset)
+     - shown: cal_fail after 1339 reference cycles; 0 unknown output bits (logic bench, RTL)
+   * - R12
+     - Averages ≪ 1 MHz make the 13-decision search hours a sample.
+     - medium
+     - Averages near 5 MHz; one decision a short transient.
+     - qtrim bench time a sample
+     - open: qtrim not built (listed)
+   * - R13
+     - −110 dBc/Hz at 1 MHz integrates to 0.59..0.68 ps, over its 0.5 ps line.
+     - medium
+     - −113 dBc/Hz, 0.45 ps.
+     - model bench jitter by source (model/noise.py, estimate)
+     - shown (estimate): open-loop L(1 MHz) −122.1 .. −122.5 dBc/Hz, oscillator share 0.24 .. 0.29 ps (model bench, model/noise.py)
+   * - S1
+     - Ib 5° late against I with every duty at 50 % nulls every reading of the XOR pair.
+     - high
+     - Quadrature is the worst of the four adjacent spacings; a delay code per phase; the monitor reads each phase against the other pair (sel 0..3).
+     - logic bench case trim_ib_late; qtrim with Ib alone late (row quad_err)
+     - built in the logic: each phase's delay code trimmed, Ib 5° late → spacings within 0.4° (logic bench, RTL, stand-in divider and monitor); the divider's per-phase codes, sel 0..3 and qtrim are not built (listed: quad-four-edges)
+   * - S2
+     - Nothing held mc during the search: at word 25 the count is 864, not 900, nine bands high.
+     - high
+     - S = 0 and P = 6 from before the first count to the search's end (rtl/hl_psmux.sv); the model derives pck from the P and S driven.
+     - divider chain bench (mc at S = 0); logic bench lock_int25; loop decks carry the mux
+     - shown: mc at S = 0 at most 3.26 mV (divider chain, ss, schematic); the search holds P = 6, S = 0 through rtl/hl_psmux.sv on all 761 counting cycles and picks the ideal band at word 25 (logic bench, RTL); the model derives pck from the P and S driven (tests/test_model.py)
+   * - S3
+     - A drift after lock crosses vwin's threshold and a lock rule needing vtune in window restarts a healthy loop.
+     - high
+     - vwin acts before lock only; loss of lock on the count alone.
+     - logic bench case drift_keeps_lock
+     - shown: vtune 1.006 → 0.458 V past lo, lock held (logic bench, RTL)
+   * - R14
+     - Pump capacitors 100 times their stated size: the up current absent for about 8 µs after hold falls.
+     - high
+     - Capacitors from the kit's MIM formula; the pump runs through hold with its idle branch joined to vctrl.
+     - cp_hold release case (row cp_release), cp_step (row cp_replica)
+     - shown: both currents within 3 % 0.063 / 0.068 / 0.028 µs after hold falls, replica settling 119 / 172 / 88 ns at tt / ss / ff (cp_hold, cp_step, schematic); rows cp_release, cp_replica
+   * - R15
+     - Parking vctrl from 0 V takes 10.4 µs against 3 µs of start-up.
+     - high
+     - A follower that acts in hold only.
+     - cp_hold from 0 V (row cp_park)
+     - shown: park from 0 V 0.554 / 0.665 / 0.508 µs (cp_hold, schematic; row cp_park); the model uses the measured park time
+   * - R16
+     - The filter, centred on 25 MHz/V without the detector's delay, left 58.4° at ss.
+     - minor
+     - Designed at the measured gain spread with e^(−sT/2).
+     - tools/loop_design.py --check; model bench bandwidth and peaking
+     - shown: smallest phase margin with e^(−sT/2) over every band and lock voltage 63.8° / 62.5° / 64.2° (model bench, model); 60.54° at the highest gain with ss passives (tools/loop_design.py, model)
+   * - R17
+     - At ff, band 31, a pfet capacitor sees 2.67 V across its oxide, an off switch 2.55 V, the varactor 2.05 V.
+     - high
+     - Bottom plates near mid-rail, fixed capacitance MIM or thick oxide, varactor within 1.95 V.
+     - vco bench stress_v (the project's row vco_stress)
+     - shown: stress_v 1.820 / 1.774 / 1.900 V at tt / ss / ff (vco bench, schematic; row vco_stress)
+   * - R18
+     - Tail noise behind a 1.3 MHz pole: about −106 dBc/Hz at 1 MHz (estimate).
+     - high
+     - Tail filter pole below 20 kHz, longer tail.
+     - model bench phase noise by source, the tail's share (estimate)
+     - shown (estimate): tail filter pole 11.9 .. 18.2 kHz; tail pushing share −132 .. −134 dBc/Hz at 1 MHz (noise runs of the model's code, schematic blocks)
+   * - R19
+     - Smallest swing at ss 0.50 V a side, the dividers' benched minimum; the tail moves −31 % at a crossing.
+     - medium
+     - Dividers benched from 0.4 V a side.
+     - divider bench at 0.4 V; crossing runs
+     - shown for the feedback dividers: 0 wrong divisions at 0.4 V a side at tt, ss, ff (divider bench, schematic); qdiv at 0.4 V and the crossing runs open (listed)
+   * - R20
+     - The TSPC counters float with pck high at DC: the whole IP's operating point failed at ss and ff.
+     - high
+     - pck rests low with a still tank (prescaler's converter AC-coupled with an offset, latching clock buffer); the decks also hold pck low through the operating point.
+     - divider bench op mode; loop bench at ss and ff (rows lock, lock_count, lock_sign)
+     - @R20
+   * - R21
+     - The settling run's oscillator fitted away from the IP's: 4.1 / 6.0 MHz below the fit at ss / ff.
+     - high
+     - Fit the oscillator as it sits in the IP (bias block, dividers, tank wires, the filter on vtune).
+     - loop bench fit_gap_mhz
+     - @R21
+   * - R22
+     - A crossed bit between modulator and counters reads count_err 0; the loop locks 12.5 MHz off.
+     - high
+     - The commanded N_k checked against the modulator's Python reference; the frequency error in ppm.
+     - tests/test_loop.py, tests/test_measure.py (crossed bit reads ≥ 1); loop bench word_err, freq_err_ppm
+     - @R22
+   * - R23
+     - A modulator with its dither tied to zero passes every MASH test.
+     - medium
+     - A bit-exact Python reference of mash.sv (dither and LFSR) that the RTL is held to.
+     - tests/test_mash.py with the no-dither and crossed-bit mutants
+     - shown: both mutants fail the bit-exact check (Icarus)
+   * - R24
+     - The division windows, correction sign, power window and delay extraction had no test.
+     - medium
+     - Tests with known answers, both orders, garbled input.
+     - tests/test_loop.py, tests/test_measure.py
+     - shown
+   * - R25
+     - The chopped offset is +0.68° at ss and the comparator's offset ~5 mV: the chop states disagree.
+     - high
+     - Equal routes, an offset-cancelled comparator, both chop states.
+     - qmon bench (row monitor_sign)
+     - open: qmon not built (listed)
+   * - R26
+     - Duty trim reaches only 51.7 % from 47.7 % at ff.
+     - high
+     - Per-phase six-bit delay and duty codes with the budget's ranges; a mismatch run.
+     - qdiv bench over every code; qtrim (row duty_err)
+     - open: the divider's re-cut is the next step (listed)
+   * - R27
+     - The modulator starts from reset: about −200 ps a cycle of drift while its pipeline fills.
+     - high
+     - 24 pre-roll clocks before the first division.
+     - tests/test_loop.py (pre-roll); loop bench word_err and agree_pct
+     - @R27
+   * - R28
+     - Windows bounded by rising edges read M ± 1 in about half the windows in lock.
+     - high
+     - Windows end on the reference's falling edges.
+     - logic bench cases lock_1000_windows, slip_drops_lock; fault logic_window_rising
+     - shown: 1000 windows with no loss; a slip drops lock in 32 cycles; the fault gives 20 failures (logic bench, RTL)
+   * - R29
+     - A 20 kHz tail pole leaves the tail off through the search.
+     - high
+     - A start-up bypass `fast` across the filter's resistor; a power-up run prints the time to ⅛ band.
+     - vco bench powerup_us; model bench lock_time
+     - shown: powerup_us 0.246 / 0.286 / 0.227 (vco bench, schematic); the model's sequence uses it (model bench lock_time)
+   * - R30
+     - A rule that stops where the chop states disagree keeps the offset.
+     - high
+     - One search in each chop state, the code set to their mean.
+     - logic bench case trim_offset
+     - shown on the logic's stand-in of divider and monitor: 1.58° → 0.22° (RTL); qmon not built
+   * - R31
+     - 0.4 % and 0.35° steps with 0.3° of offset reach about 1.85°.
+     - high
+     - 0.2 % and 0.2° steps (six bits), 0.15° of combined offset.
+     - qdiv bench steps; qtrim (row quad_err)
+     - open: the divider's re-cut is the next step (listed)
+   * - R32
+     - The varactor sees vtune + peak: 0.5 V at the −31 % bias crossing needs 0.72 V at tt, over 1.95 V.
+     - high
+     - Swing held between bounds at every corner, or the varactor AC-coupled with its own bias.
+     - vco bench stress_v, swing a side; crossing runs
+     - shown at the corners: the varactor is AC-coupled with its own bias; swing a side 0.587 / 0.519 / 0.637 V at least (vco bench, schematic); the bias crossings are not run (listed: crossings)
+   * - R33
+     - About 140 decisions of 150 ns each on the extracted divider: hours a sample.
+     - medium
+     - Steps and offsets measured on transistors, the engine searches on that fit, the chosen codes run on transistors.
+     - qtrim bench time a sample
+     - open: qtrim not built (listed)
+   * - R34
+     - The search's counter cannot run at pck 725 MHz.
+     - high
+     - A 2-bit TSPC Johnson count cg[1:0] in the counters; the logic counts cg1.
+     - divider bench at 2.9 GHz (ss); logic count tests
+     - shown: 77 steps, 0 misses at 2.9 GHz, ss (divider bench, schematic); 1044/1045 counts at 725 MHz (Icarus); flow rows open
+   * - R35
+     - No read strobe: a held address cleared a loss of lock unseen; band and trim writes after lock unruled.
+     - medium
+     - Sticky bits clear on a written 1; band and trim writes refused unless their manual bit is set.
+     - logic bench case register_rules
+     - shown: 11 refused writes change nothing and set reg_err (logic bench, RTL)
 
+The second review's cases in detail
+-----------------------------------
+
+**S1 Ib's own timing.** The monitor's XOR pair, XOR(I,Q) against XOR(I,Qb), holds no Ib, and each
+phase's duty is judged only against its own complement. Ib 5° late against I with every duty at
+50 % nulls every reading, yet the serializer sees one quarter-period 5° long and the next 5° short.
 Rule now in the plan: the quadrature error is the worst of the four adjacent rising-edge spacings
-(I→Q, Q→Ib, Ib→Qb, Qb→I) against 90°; the monitor and trim to come must observe and correct each
-phase's own timing. Stated in the block interfaces ("Quadrature and duty") and in the quadrature
-divider's header. Status: not built yet (monitor selections, per-phase delay trim and the qtrim
-bench); listed as ``quad-four-edges``.
+(I→Q, Q→Ib, Ib→Qb, Qb→I) against 90°; each phase has its own delay code and the monitor reads each
+phase against the other pair (sel 0..3).
 
-2. Nothing holds mc during the band search
-------------------------------------------
+**S2 Nothing held mc during the band search.** At integer word 25 (P = 6, S = 1) and 2.5 GHz, 144
+reference cycles give 864 pck counts, not 900: the search would settle about nine bands high, and a
+model that supplies fvco/4 hides it. Rule: S = 0 and a fixed P from before the first count to the
+search's end; the model derives pck from the P and S driven. The divider chain's bench
+(``python3 benches/divider.py all --corner C``, schematic) showed mc at most 5 mV (tt), 6 mV (ss),
+4 mV (ff) in the S = 0 divisions, and no pck period other than 4 oscillator cycles.
 
-The search counts pck as the oscillator divided by 4, but mc comes only from the counters, and the
-modulator runs before the search. At integer word 25 (P = 6, S = 1) and 2.5 GHz, 144 reference
-cycles give 864 counts, not 900: the search would settle about nine bands high, and a model that
-supplies fvco/4 hides it.
-
-Rule now in the plan: from before the first count until the search ends, the logic drives S = 0 and
-a fixed P (the modulator held); with S = 0 the counters keep mc low for the whole division, so pck is
-exactly the oscillator divided by 4; the loop model derives pck from the P and S actually driven.
-The divider chain's bench (``python3 benches/divider.py all --corner C``, schematic) shows it:
-in the S = 0 divisions mc never rose above 5 mV (tt), 6 mV (ss), 4 mV (ff), and no pck period
-differed from 4 oscillator cycles. Status: the counters' part is built and shown; the logic and the
-model are not built yet; listed as ``search-mc-hold``.
-
-3. A small drift after lock trips vwin and restarts a healthy loop
--------------------------------------------------------------------
-
-At tt a band spans two spacings over 0.9 V, 0.45 V a spacing. Rounding to the nearest band with a
-quarter-spacing count error can leave the target 0.75 spacing from the band's centre, so the loop
-locks near 0.85 − 0.34 = 0.51 V, 10 mV inside vwin's 0.5 V threshold. A drift of about 0.3 MHz from
-temperature or supply then takes vtune out of the window; a lock rule that needs vtune in window
-would park vctrl and search again, breaking the transmitter's clock while the loop was still locked.
-
-Rule now in the plan: vwin chooses the band before lock only; after lock, loss of lock is declared on
-phase error alone, and band and vctrl are left untouched while the phase holds; the logic bench gets
-a drift case. Status: not built yet (logic); listed as ``lock-after-drift``.
+**S3 A small drift after lock trips vwin.** Locked near 0.51 V, a drift of about 0.3 MHz takes vtune
+out of the window; a lock rule that needs vtune in window would park vctrl and search again on a
+healthy loop. Rule: vwin chooses the band before lock only; after lock, loss of lock is declared on
+the count alone.

@@ -45,7 +45,7 @@ def run_cases(runner, build_dir, results, module="hl_cases", testcase=None, extr
     if results.exists():
         results.unlink()
     _path_first()
-    env = {"HL_RESULTS": str(results)}
+    env = {"HL_RESULTS": str(results), "COCOTB_RANDOM_SEED": "1"}   # a fixed seed for cocotb's random module
     env.update(extra_env or {})
     try:
         return runner.test(test_module=module, hdl_toplevel=TOP, build_dir=str(build_dir),
