@@ -25,7 +25,7 @@ listed in ``signoff/pending``). Figures are schematic unless said.
      - high
      - PMOS inversion varactor with its step inside the window; the top level crosses pfd up/dn into the pump so that a late feedback edge raises the frequency.
      - vco bench (kvco_mhz_per_v_bNN, signed); loop bench correction_ok (row lock_sign)
-     - @R1
+     - shown: Kvco negative in every band at every corner (vco bench, schematic); correction_ok 1 at tt, ss, ff: from +398.9 ps the first cycle moves vtune −15.1 / −10.0 / −21.7 mV, raising the frequency (CI rehearsal, loop bench, whole-IP transistor run, schematic)
    * - R2
      - XOR pin-to-pin delays put the monitor's null about 2.5° off at tt; chopping only the comparator leaves it.
      - high
@@ -73,7 +73,7 @@ listed in ``signoff/pending``). Figures are schematic unless said.
      - high
      - Settling run ≥ 300 cycles from the corner's own fit.
      - loop bench settling run (rows lock_tt, lock)
-     - @R9
+     - shown: 321-cycle settling run from each corner's own fit, lock_err 61.5 / 74.0 / 67.3 ps at tt / ss / ff (CI rehearsal, loop bench, behavioural oscillator and dividers fitted at the corner, schematic); rows lock_tt and lock met
    * - R10
      - count_err blind to a divider that counts N + 1.
      - medium
@@ -157,19 +157,19 @@ listed in ``signoff/pending``). Figures are schematic unless said.
      - high
      - pck rests low with a still tank (prescaler's converter AC-coupled with an offset, latching clock buffer); the decks also hold pck low through the operating point.
      - divider bench op mode; loop bench at ss and ff (rows lock, lock_count, lock_sign)
-     - @R20
+     - shown: the dividers' still-tank operating point converges with pck 0.30 / 7.8 / 0.04 µV and no pck edge (divider bench op, schematic); the whole IP's operating point converges at ss and ff, rows lock, lock_count, lock_sign met at every corner (CI rehearsal, loop bench, schematic)
    * - R21
      - The settling run's oscillator fitted away from the IP's: 4.1 / 6.0 MHz below the fit at ss / ff.
      - high
      - Fit the oscillator as it sits in the IP (bias block, dividers, tank wires, the filter on vtune).
      - loop bench fit_gap_mhz
-     - @R21
+     - shown: fit_gap_mhz −0.057 / −0.128 / −0.047 at tt / ss / ff (CI rehearsal, loop bench, schematic; the project's row fit_gap)
    * - R22
      - A crossed bit between modulator and counters reads count_err 0; the loop locks 12.5 MHz off.
      - high
      - The commanded N_k checked against the modulator's Python reference; the frequency error in ppm.
      - tests/test_loop.py, tests/test_measure.py (crossed bit reads ≥ 1); loop bench word_err, freq_err_ppm
-     - @R22
+     - shown: tests (a crossed bit reads every division with S = 1 or 2); word_err 0 at every corner in the transistor runs, freq_err_ppm −64 / −71 / −66 over the 10 cycles of the transistor run (CI rehearsal, loop bench, schematic); the settling run's word check at ff reads 319, an alignment fault of that run (listed: settle-preroll-ff)
    * - R23
      - A modulator with its dither tied to zero passes every MASH test.
      - medium
@@ -199,7 +199,7 @@ listed in ``signoff/pending``). Figures are schematic unless said.
      - high
      - 24 pre-roll clocks before the first division.
      - tests/test_loop.py (pre-roll); loop bench word_err and agree_pct
-     - @R27
+     - shown: 24 pre-roll clocks; the model, stepped to the same modulator state, agrees with the whole-IP transistor run within 1.34 / 3.01 / 1.52 % at tt / ss / ff (CI rehearsal, loop bench, row model_agree); the settling run agrees within 39.5 / 48.5 % at tt / ss (listed: model-settle-agree)
    * - R28
      - Windows bounded by rising edges read M ± 1 in about half the windows in lock.
      - high

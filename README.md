@@ -5,7 +5,8 @@ SKY130. From a 100 MHz reference it locks a 2.44 to 2.56 GHz PMOS LC oscillator 
 pulse-swallow divider (CML 4/5 prescaler, TSPC counters, retiming flop) driven by a pipelined 24-bit
 MASH 1-1-1 modulator with first-stage dither, and divides the oscillator by two in CML to deliver
 four quadrature phases at 1.22 to 1.28 GHz into the serializer, with trim loads for quadrature and
-duty. Supply 1.8 V ± 5 %, −40 to 125 °C.
+duty. A logic block (sequencer, band search, lock detect, registers, trim engine) powers it up,
+calibrates it and watches its lock. Supply 1.8 V ± 5 %, −40 to 125 °C.
 
 ## Block diagram
 
@@ -17,7 +18,7 @@ duty. Supply 1.8 V ± 5 %, −40 to 125 °C.
         ┌───┴────┐  pck  ┌──────────┐  mc  ┌───────┤ vwin  │lo,hi                    │      │                   ▼
         │ retime │◄──────┤ counters │─────►│ presc │───────┴──────► logic           │   ┌──┴───────────────────────┐
         └────────┘ div   └────▲─────┘      └───┬───┘ ckp/ckn ◄─────────────────────┘   │ logic: sequencer, band   │
-                               │ P,S (N=4P+S)     └─ pck (÷4, mc held) ─► band count    │ search, lock detect,     │
+                               │ P,S (N=4P+S)     └─ cg, Gray count of pck ─► search     │ search, lock detect,     │
                           ┌────┴───┐  clocked by the divided clock                      │ registers, trim engine   │
                           │  mash  │◄── int word 24/25, 24-bit fraction ◄───────────────┤ (SystemVerilog)          │
                           └────────┘                                                     └──────────────────────────┘
@@ -29,34 +30,49 @@ phase detector's up and down into the pump so that a late feedback edge raises t
 
 ## Results
 
-Figures of the sign-off run (`signoff run signoff/hushlane.toml`, CI) unless a row says otherwise.
-Every figure is **schematic** (transistor-level SPICE of the hand-written blocks with junction areas
-and estimated wire loads; nothing is drawn or extracted yet) or **model**; none is extracted. The
-verdict is **SIGNOFF OPEN**: what is unmet or not built stands in `signoff/pending`.
+Figures of the project's benches at the three corners of the locked limits (tt 1.8 V 27 °C; ss
+1.71 V 125 °C, resistors and capacitors high; ff 1.89 V −40 °C, low). Runs: **CI rehearsal** is
+`bash .ci/run` on a clean clone of this project (commit d02fd21, the sign-off's benches as they
+stand here but for the loop bench's order in the configuration and the model bench's time limit);
+**model sim** is `signoff sim signoff/hushlane.toml model --corner C` of the same benches (the
+rehearsal's model runs hit their old 15-minute limit under full load). Every figure is **schematic**
+(transistor-level SPICE of the hand-written blocks with junction areas and estimated wire loads;
+nothing drawn or extracted yet), **model** or **RTL**. Jitter is an **estimate**. What is unmet or not
+built stands in `signoff/pending`.
 
 | row (limit) | tt | ss | ff | run | status |
 |---|---|---|---|---|---|
-| vco_fmin (≤ 2.44 GHz) | 2.346 | 2.285 | 2.401 | `vco` bench, schematic | met |
-| vco_fmax (≥ 2.56 GHz) | 2.694 | 2.679 | 2.703 | `vco` bench, schematic | met |
-| vco_overlap (≥ 30 %) | 103.3 | 78.6 | 123.5 | `vco` bench, schematic | met |
-| lock_tt (≤ 100 ps) | 32.8 ps | | | `loop` bench, settling run (320 cycles; behavioural oscillator and dividers fitted at tt), schematic | met |
-| lock (≤ 100 ps) | 32.8 ps | no figure | no figure | `loop` bench | unmet at ss, ff: the whole IP's DC operating point does not converge there |
-| lock_count (= 0) | 0 | no figure | no figure | `loop` bench, whole-IP transistor run (10 reference cycles), schematic | unmet at ss, ff (same) |
-| lock_sign (= 1) | 1 (start +398.8 ps, vtune −13.3 mV) | no figure | no figure | `loop` bench, whole-IP transistor run, schematic | unmet at ss, ff (same) |
-| power (≤ 50 mW, tt) | 17.7 mW | | | `loop` bench, whole-IP transistor run, schematic | met |
-| model_agree (≤ 20 %) | — | — | — | needs the loop model | not built |
-| lock_time, bandwidth, peaking, jitter | — | — | — | model bench | not built (filter design alone, model: bandwidth 1.00 MHz, peaking 1.14 dB at tt; `tools/loop_design.py`) |
-| quad_err, duty_err, monitor_sign | — | — | — | qtrim and qmon benches | not built |
-| logic_bench, logic_reset, flow rows | — | — | — | logic bench and flow | not built |
+| vco_fmin (≤ 2.44 GHz) | 2.331 | 2.274 | 2.380 | CI rehearsal, `vco`, schematic | met |
+| vco_fmax (≥ 2.56 GHz) | 2.681 | 2.670 | 2.682 | CI rehearsal, `vco`, schematic | met |
+| vco_overlap (≥ 30 %) | 111.1 | 72.5 | 150.9 | CI rehearsal, `vco`, schematic | met |
+| vco_stress (own, ≤ 1.95 V) | 1.820 | 1.774 | 1.900 | CI rehearsal, `vco`, schematic | met |
+| lock_tt (≤ 100 ps) | 61.5 ps | | | CI rehearsal, `loop`, settling run (321 cycles, behavioural oscillator and dividers fitted at the corner), schematic | met |
+| lock (≤ 100 ps) | 61.5 ps | 74.0 ps | 67.3 ps | same | met |
+| lock_count (= 0) | 0 | 0 | 0 | CI rehearsal, `loop`, whole-IP transistor run (10 reference cycles; commanded N against the modulator's reference too) | met |
+| lock_sign (= 1) | 1 (+398.9 ps, vtune −15.1 mV) | 1 (+398.9 ps, −10.0 mV) | 1 (+398.9 ps, −21.7 mV) | CI rehearsal, `loop`, whole-IP transistor run | met |
+| model_agree (≤ 20 %) | 1.34 % | 3.01 % | 1.52 % | CI rehearsal, `loop`: model against the whole-IP transistor run (against the settling run 39.5 / 48.5 / 127 (an alignment fault of the settling run at ff, listed) %, printed beside) | met |
+| power (≤ 50 mW, tt) | 18.7 mW | | | CI rehearsal, `loop`, whole-IP transistor run | met |
+| fit_gap (own, ±1 MHz) | −0.057 | −0.128 | −0.047 | CI rehearsal, `loop`: the IP's oscillator against the fit | met |
+| lock_time (≤ 40 µs) | 13.69 µs | 13.69 µs | 13.69 µs | model sim: logic RTL in cocotb around the model | met |
+| bandwidth (0.6 .. 1.7 MHz) | 0.697 .. 1.070 | 0.675 .. 0.989 | 0.752 .. 1.102 | model sim, every band and lock voltage, model | met |
+| peaking (≤ 2.5 dB) | 1.08 .. 1.41 | 0.95 .. 1.19 | 1.28 .. 1.64 | model sim, model | met |
+| jitter (≤ 2.0 ps; stretch 1.5) | 1.008 ps | 1.011 ps | 1.062 ps | model sim, model estimate from the oscillator's ISF and .noise | met |
+| cp_park / cp_release / cp_replica / cp_match (own) | 0.554 µs / 0.063 µs / 119 ns / 0.39 % | 0.665 / 0.068 / 172 / 0.77 | 0.508 / 0.028 / 88 / 0.28 | CI rehearsal, `cp_hold`, `cp_step`, `cp_match`, schematic | met |
+| logic_bench, logic_reset (= 0) | 0 failures, 0 unknown bits | | | CI rehearsal, `logic`, RTL (14 cases, 93 checks) | met |
+| quad_err, duty_err, monitor_sign | — | — | — | qtrim and qmon benches | not built (listed) |
+| flow_violations, setup_slack, hold_slack | — | — | — | flow script | not built (listed) |
+| ref_spur (stretch) | — | — | — | pump bench | not built (listed) |
 
-Planted fault: `vco_bank_msb` (the bank's MSB drawn at bit 3's weight) turns row vco_overlap to
-−100 % (a band folds back); the sign-off's faults check reruns it at every corner.
-Blocks' own figures (schematic, with their benches) are in the datasheet, `docs/datasheet.md`;
-the design review's findings and their status in `docs/review.md`, the second review's cases in
-`doc/design_review.rst`, and every design failure with its cause and fix in `docs/failures.md`.
+Planted faults, each rerun by the sign-off at every corner: `vco_bank_msb` (the bank's MSB at bit 3's
+weight; row vco_overlap), `cp_r0_long` (the pump's current resistor drawn twice as long; row
+bandwidth), `logic_window_rising` (lock windows ending on the reference's rising edges; row
+logic_bench). The blocks' own figures are in the datasheet (`doc/datasheet.md`), every review
+finding with its status in `doc/design_review.rst`, and every design failure with its cause and fix
+in `doc/failures.md`.
 
-![lock at tt](docs/plots/lock_tt.png)
-![tuning curves at tt](docs/plots/tuning.png)
+![lock at tt](doc/plots/lock_tt.png)
+![tuning curves at tt](doc/plots/tuning.png)
+![phase noise by source at tt, estimate](doc/plots/phase_noise.png)
 
 ## Set-up and the two commands
 

@@ -55,10 +55,13 @@ inversion varactor AC-coupled with its own gate bias (Kvco < 0). Coil: 3.6 nH di
 Q = 10 at 2.5 GHz, pi model outside every drawn cell. The worst stress left is an on switch's
 gate-drain at ff (1.900 V, 50 mV of margin).
 
-Phase noise (model bench, `model/noise.py`, **estimate**): open-loop L(1 MHz) −122.5 / −122.1 /
-−122.3 dBc/Hz at tt / ss / ff, flicker corner 194 / 131 / 291 kHz, pushing −10.4 / −9.3 / −11.9
-MHz/mA (noise runs of the blocks as they stood at 15:27 of the day of this cut, with a stand-in
-linear loop; the sign-off run's own figures are in the README).
+Phase noise (**estimate**, `signoff sim signoff/hushlane.toml model --corner tt`, `model/noise.py`,
+schematic blocks): open-loop L(1 MHz) −122.6 dBc/Hz, flicker corner 190 kHz, pushing −9.77 MHz/mA at
+tt. Noise runs of the blocks by hand at ss and ff (the model's code, with a stand-in linear loop):
+L(1 MHz) −122.1 / −122.3 dBc/Hz, flicker corner 131 / 291 kHz, pushing −9.3 / −11.9 MHz/mA.
+Plot of the phase noise by source at tt: `doc/plots/phase_noise.png` (same run).
+
+![phase noise by source, tt, estimate](plots/phase_noise.png)
 
 ## Feedback divider (presc, counters, retime)
 Run: `python3 benches/divider.py all --corner C` and `... op --corner C` (tank-like sine through
@@ -145,23 +148,29 @@ Decisions right at tt, ss, ff; chopped readings +2.14°/−1.36° (tt), +2.45°/
 (ff), an offset of +0.39°, +0.68°, +0.36°. Input load 2.7 to 2.8 fF a phase; power 0.67 to 0.81 mW.
 
 ## Closed loop (whole IP)
-Run: the `loop` bench of the sign-off run at tt (`benches/loop.py`): the fit on transistor
-oscillator points, the whole-IP transistor run (10 reference cycles from 400 ps late) and the
-settling run (320 reference cycles, oscillator and dividers behavioural, fitted at tt).
+Run: the `loop` bench in the CI rehearsal (`bash .ci/run` on a clean clone, commit d02fd21) at each
+corner: the fit on the oscillator as it sits in the IP, the whole-IP transistor run (10 reference
+cycles from 400 ps late, the modulator pre-rolled 24 clocks, pck held low through the operating
+point), the settling run (321 reference cycles, oscillator and dividers behavioural, fitted at the
+corner; pfd, cp, lf, bias and the MASH as they are), and the model from the same start.
 
-| figure | tt | run |
-|---|---|---|
-| band, lock vtune, Kvco of the fit | 10, 0.896 V, −29.7 MHz/V | fit, schematic |
-| lock_err (mean phase error, last 16 cycles) | 32.8 ps | settling run, schematic |
-| count_err | 0 | transistor run, schematic |
-| first correction | vtune −13.3 mV from +398.8 ps: raises the frequency | transistor run, schematic |
-| supply power | 17.7 mW | transistor run, schematic |
+| figure | tt | ss | ff | run |
+|---|---|---|---|---|
+| band, lock vtune, Kvco of the fit | 12, 0.854 V, −28.2 MHz/V | 16, 0.928 V, −25.3 MHz/V | 8, 0.813 V, −27.6 MHz/V | fit, schematic |
+| fit_gap: the IP's oscillator against the fit (MHz) | −0.057 | −0.128 | −0.047 | finding run, schematic |
+| lock_err, mean phase error of the last 16 cycles (ps) | 61.5 | 74.0 | 67.3 | settling run |
+| count_err (wrong divisions, N against the modulator's reference, fb − ref edges) | 0 | 0 | 0 | transistor run |
+| first correction from +398.9 ps: vtune change over a cycle (mV) | −15.1 | −10.0 | −21.7 | transistor run (raises the frequency) |
+| supply power (mW) | 18.7 | 17.9 | 20.4 | transistor run |
+| model against the transistor run, agree_pct (% of 400 ps) | 1.34 | 3.01 | 1.52 | model and transistor run |
+| model against the settling run (% of 400 ps) | 39.5 | 48.5 | 127 (listed) | model and settling run |
+| frequency error over the settling run's last 256 divisions (ppm) | 0.6 | 1.9 | −3.9 | settling run |
 
-The raw phase error per cycle swings about ±600 ps with the modulator's quantisation; the 16-cycle
-mean settles within ±100 ps after about 150 cycles. Over the first divisions the modulator's
-pipeline is still filling from reset (ratio 24 instead of 24.5), so the phase drifts about −200 ps
-a cycle there (listed). At ss and ff the whole IP's DC operating point does not converge, so the
-bench gives no loop figure there (listed). Plot: `doc/plots/lock_tt.png`.
+The raw phase error per cycle swings by about ±600 ps with the modulator's quantisation (the
+transistor run's cycles read 398.9, 1007.7, 389.0, 580.2 ps at ff, and the model's 400.0, 1011.2,
+395.1, 591.8 ps from the same modulator state, development run with the plan's figures); the 4-cycle
+means carry the comparison. The 40-cycle transistor run (`make loop-long`) was not run (listed).
+Plot: `doc/plots/lock_tt.png` (from the CI rehearsal's tt run).
 
 ## Loop model (model/)
 Run: `signoff sim signoff/hushlane.toml model --corner C` (**model**, every parameter measured on
@@ -179,10 +188,12 @@ sign-off run).
 | hold park time, measured (µs) | 0.31 | 0.39 | 0.26 |
 | vwin thresholds (V) | 0.499 / 1.200 | 0.474 / 1.140 | 0.525 / 1.260 |
 
-Lock time reads the same at every corner; the sequence's fixed counts (oscillator start, five search
+Jitter shares at tt, from the same signoff sim run of the model bench (estimate, ps): pump 0.887,
+MASH 0.410, oscillator bias through pushing 0.212, tail 0.075, pair 0.065, coil 0.048, tail through
+pushing 0.042, R1 0.043, R3 0.032, dividers/retiming/pfd 0.015 (a hand estimate, listed); total
+1.008 ps. Lock time reads the same at every corner; the sequence's fixed counts (oscillator start, five search
 steps of 144 reference cycles, two lock windows of 32) appear to set it, which was not examined
-further. Jitter shares at tt (noise runs as above, estimate): pump 0.88, MASH 0.46,
-oscillator 0.25, R1/R3 0.04/0.03, edges 0.015 ps (the edges' share a hand estimate, listed).
+further.
 
 ## Logic (rtl/)
 Run: `signoff sim signoff/hushlane.toml logic` (**RTL**, Icarus with cocotb around `model/plant.py`
