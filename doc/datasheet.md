@@ -195,6 +195,12 @@ pushing 0.042, R1 0.043, R3 0.032, dividers/retiming/pfd 0.015 (a hand estimate,
 steps of 144 reference cycles, two lock windows of 32) appear to set it, which was not examined
 further.
 
+The planted pump slip `cp_r0_long` (R0 drawn twice as long), applied to a copy and run with
+`signoff sim signoff/hushlane.toml model --corner ff`, reads bandwidth 0.420 .. 0.574 MHz (row
+bandwidth missed at every lock point) and peaking up to 2.55 dB, with lock time and jitter still
+printed (model, schematic blocks): the fault is caught without a crash at the corner of the highest
+bandwidth. The sign-off's own fault run is part of CI.
+
 ## Logic (rtl/)
 Run: `signoff sim signoff/hushlane.toml logic` (**RTL**, Icarus with cocotb around `model/plant.py`
 with the plan's figures, `Params.nominal()`): 14 cases, 93 checks, failures 0; the Icarus reset test
