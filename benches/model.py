@@ -111,31 +111,16 @@ def note(msg):
 
 # ============================================================================ netlists
 
-def join_continuations(text):
-    out = []
-    for line in text.splitlines():
-        if line.startswith("+") and out:
-            out[-1] += " " + line[1:]
-        else:
-            out.append(line)
-    return out
+def _netlist():
+    """benches/netlist.py, the SPICE parser the loop bench uses too (this folder is off sys.path)."""
+    spec = importlib.util.spec_from_file_location("hl_netlist", HERE / "netlist.py")
+    mod = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(mod)
+    return mod
 
 
-def subckts(text):
-    """{name: (ports, body lines)} of every .subckt (names lower-case)."""
-    found, name, ports, body = {}, None, None, None
-    for line in join_continuations(text):
-        w = line.split()
-        if w and w[0].lower() == ".subckt" and name is None:
-            name = w[1].lower()
-            ports = [p for p in w[2:] if "=" not in p and p.lower() != "params:"]
-            body = []
-        elif name is not None and w and w[0].lower() == ".ends":
-            found[name] = (ports, body)
-            name = None
-        elif name is not None:
-            body.append(line)
-    return found
+join_continuations = _netlist().join_continuations
+subckts = _netlist().subckts
 
 
 def instance(cells, name, inst, nets, tie_rest=None):
