@@ -5,9 +5,9 @@ BUILD  := build
 CORNER ?= tt
 SIM    := $(BUILD)/signoff
 
-.PHONY: all tables cosim unit test signoff loop-tt loop-long clean
+.PHONY: all tables cosim gds unit test signoff loop-tt loop-long cp-charge qdiv-codes qdiv-noise qdiv-mc qdiv-mc-one clean
 
-all: tables cosim
+all: tables cosim gds
 
 # gm/ID, ft and delay tables swept from the kit (generated, never committed).
 tables:
@@ -17,15 +17,25 @@ tables:
 cosim:
 	bash tools/build_cosim.sh $(BUILD)/cosim
 
+# The drawn divider's GDS from its gdstk script (built, never committed); signoff/qdiv.toml reads it.
+gds:
+	$(PYTHON) layout/qdiv.py $(BUILD)/gds/qdiv.gds
+
 # Short tests of the measurements, the modulator, the model and the benches' own code.
 unit: cosim
 	$(PYTHON) -m pytest -q tests
 
-# The README's test command: every test, then the whole sign-off.
-test: unit signoff
+# The README's test command: the tests and the whole sign-off of every configuration in signoff/
+# (the IP, signoff/hushlane.toml, and the drawn divider, signoff/qdiv.toml), side by side; each
+# one's output is printed whole when it ends, and the target fails if any of them fails.
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+test:
+	$(MAKE) -j3 --output-sync=target unit $(CONFIGS:signoff/%.toml=signoff-%)
 
-signoff: cosim
-	signoff run signoff/hushlane.toml
+signoff: $(CONFIGS:signoff/%.toml=signoff-%)
+
+signoff-%: cosim gds
+	signoff run signoff/$*.toml
 
 # Main job: the typical-corner loop (fit, whole-IP transistor run, settling run, model run), the
 # oscillator's bands and the model's phase noise, and their plots. `signoff sim` prints every row
@@ -43,6 +53,26 @@ loop-tt: cosim
 # its figures are recorded in the datasheet with this run.
 loop-long: cosim
 	HUSHLANE_TR_CYCLES=40 signoff sim signoff/hushlane.toml loop --corner tt
+
+# The drawn divider's own benches, run by hand outside CI at CORNER (tt, ss, ff): every code of phase
+# I's two trims (about 19 min a corner), the noise of one slice (1.5 min), and the untrimmed divider
+# with the kit's mismatch in five fixed seeds (80 s a seed). Each deck is the corner's kit lines, the
+# divider and the bench, written to build/qdiv/ and run there; its figures are printed.
+SEED ?= 1
+# $(1): "" or _mm (the kit's mismatch section), $(2): the deck under benches/
+QDIV_RUN = mkdir -p $(BUILD)/qdiv && { echo "* $(2) at $(CORNER)$(1), seed $(SEED)"; \
+  $(PYTHON) -c "import sys; sys.path.insert(0, 'tools'); import kit_tables as k; c = k.corner_of('$(CORNER)'); c['process'] += '$(1)'; print(k.model_lines(c, '$(PDK_ROOT)')); print('.option seed=$(SEED)'); print('.temp', c['temp']); print('.param vdd=%g' % c['vdd'])"; \
+  cat ip/qdiv.sp; sed 1d benches/$(2).sp; } > $(BUILD)/qdiv/$(2)_$(CORNER)$(1)_$(SEED).sp && \
+  ngspice -b $(BUILD)/qdiv/$(2)_$(CORNER)$(1)_$(SEED).sp > $(BUILD)/qdiv/$(2)_$(CORNER)$(1)_$(SEED).log 2>&1 && \
+  grep -E '^[a-z_0-9]+ = ' $(BUILD)/qdiv/$(2)_$(CORNER)$(1)_$(SEED).log
+qdiv-codes: ; $(call QDIV_RUN,,qdiv)
+qdiv-noise: ; $(call QDIV_RUN,,qdiv_noise)
+qdiv-mc-one: ; $(call QDIV_RUN,_mm,quad)
+qdiv-mc: ; for s in 1 2 3 4 5; do $(MAKE) --no-print-directory qdiv-mc-one SEED=$$s || exit 1; done
+
+# The pump's charge per reference cycle against the feedback edge's offset (tt, schematic, outside CI).
+cp-charge:
+	cd benches && ngspice -b cp_charge.sp 2>&1 | grep '^cp_charge:'
 
 clean:
 	rm -rf $(BUILD)

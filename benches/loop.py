@@ -91,8 +91,7 @@ PREROLL_PERIOD = 100e-12          # s: the train ends at 3.7 ns, before the osci
 PREROLL_END = PREROLL_T0 + PREROLL * PREROLL_PERIOD + 1e-9   # s: divisions that start before this may
                                   # have taken P, S while the pre-roll moved them: not judged
 ICP_CODE = (1, 0)                 # icp1 icp0: code 2, 300 uA
-QUAD_MID = 32                     # trims at mid-code
-DTY_MID = 16
+TRIM_MID = 32                     # every delay and duty code at mid-code
 
 # ---- run lengths and steps
 HELD_STOP = 28e-9                 # s: the finding run (pump idle) that finds the feedback edges
@@ -249,13 +248,11 @@ def ip_nets(band, ref="ref", mash=("mp2", "mp1", "mp0", "ms1", "ms0")):
             "sel2": "lo", "sel1": "lo", "sel0": "lo", "chop": "lo", "mclk": "lo",
             "mash_clk": "mclk", "fb": "fb", "pck": "pck", "lo": "vlo", "hi": "vhi", "dec": "dec",
             "i": "pi", "ib": "pib", "q": "pq", "qb": "pqb", "cg1": "cg1", "cg0": "cg0"}
-    for name, value, width in (("band", band, 5), ("icp", ICP_CODE[0] * 2 + ICP_CODE[1], 2),
-                               ("quad", QUAD_MID, 6)):
+    codes = [("band", band, 5), ("icp", ICP_CODE[0] * 2 + ICP_CODE[1], 2)]
+    codes += [(f"{trim}_{ph}", TRIM_MID, 6) for trim in ("dly", "dty") for ph in ("i", "ib", "q", "qb")]
+    for name, value, width in codes:
         for k, net in zip(range(width - 1, -1, -1), bits(value, width).split()):
             nets[f"{name}{k}"] = net
-    for ph in ("i", "ib", "q", "qb"):
-        for k, net in zip(range(4, -1, -1), bits(DTY_MID, 5).split()):
-            nets[f"dty_{ph}{k}"] = net
     for port, net in zip(("mash_p2", "mash_p1", "mash_p0", "mash_s1", "mash_s0"), mash):
         nets[port] = net
     return nets
@@ -755,6 +752,7 @@ def main():
             beh.update({f"beh_f{k}": f for k, f in enumerate(table[1])})
             beh["beh_pre_delay"] = max(5e-12, found["d_pre"] - 20e-12)   # the stand-in's bridges add ~20 ps
             beh["beh_ret_delay"] = max(5e-12, found["d_ret"] - 40e-12)   # and ~40 ps here
+            beh["beh_start"] = PREROLL_END    # the stand-in tank starts after the pre-roll train
             tmax_st = SETTLE_TMAX
             top_st = settle_top(workdir / "hushlane_settle.sp")
             settle_kind = ("behavioural oscillator (fitted f(vtune) at this corner) and feedback dividers "

@@ -419,6 +419,8 @@ def run_loads(hd, cells, wd):
     """Dividers' input load on each tank node: presc + qdiv at the bias block's vb_cml."""
     q_nets = {"vdd": "vdd", "vss": "vss", "ckp": "outp", "ckn": "outn", "vb": "vb_cml",
               "i": "qi", "ib": "qib", "q": "qq", "qb": "qqb"}
+    # every trim at mid-code, 32 (bit 5 high), as in the IP at lock; the other code bits low
+    q_nets.update({f"{trim}_{ph}5": "hi" for trim in ("dly", "dty") for ph in ("i", "ib", "q", "qb")})
     text = hd("dividers' load on the tank nodes") + f"""{bias_line(cells)}
 {instance(cells, "presc", "Xpresc", {"vdd": "vdd", "vss": "vss", "ckp": "outp", "ckn": "outn", "vb": "vb_cml", "mc": "lo", "pck": "pck"})}
 {instance(cells, "qdiv", "Xqdiv", q_nets, tie_rest="lo")}

@@ -103,7 +103,7 @@ listed in ``signoff/pending``). Figures are schematic unless said.
      - high
      - Quadrature is the worst of the four adjacent spacings; a delay code per phase; the monitor reads each phase against the other pair (sel 0..3).
      - logic bench case trim_ib_late; qtrim with Ib alone late (row quad_err)
-     - built in the logic: each phase's delay code trimmed, Ib 5° late → spacings within 0.4° (logic bench, RTL, stand-in divider and monitor); the divider's per-phase codes, sel 0..3 and qtrim are not built (listed: quad-four-edges)
+     - built in the logic: each phase's delay code trimmed, Ib 5° late → spacings within 0.4° (logic bench, RTL, stand-in divider and monitor); built in the divider: each phase's six-bit delay code moves that phase alone, I against Q by −8.63/+7.90° at tt (qdiv-codes, schematic); sel 0..3 and qtrim are not built (listed: quad-four-edges)
    * - S2
      - Nothing held mc during the search: at word 25 the count is 864, not 900, nine bands high.
      - high
@@ -151,7 +151,7 @@ listed in ``signoff/pending``). Figures are schematic unless said.
      - medium
      - Dividers benched from 0.4 V a side.
      - divider bench at 0.4 V; crossing runs
-     - shown for the feedback dividers: 0 wrong divisions at 0.4 V a side at tt, ss, ff (divider bench, schematic); qdiv at 0.4 V and the crossing runs open (listed)
+     - shown for the feedback dividers: 0 wrong divisions at 0.4 V a side at tt, ss, ff (divider bench, schematic); qdiv divides by 2 from 0.4 V a side at 2.5 GHz (tt, ss, ff) and 2.9 GHz (ss, ff), every duty code at 0 and 63 too at ss (quad deck by hand, schematic); the crossing runs open (listed)
    * - R20
      - The TSPC counters float with pck high at DC: the whole IP's operating point failed at ss and ff.
      - high
@@ -169,7 +169,7 @@ listed in ``signoff/pending``). Figures are schematic unless said.
      - high
      - The commanded N_k checked against the modulator's Python reference; the frequency error in ppm.
      - tests/test_loop.py, tests/test_measure.py (crossed bit reads ≥ 1); loop bench word_err, freq_err_ppm
-     - shown: tests (a crossed bit reads every division with S = 1 or 2); word_err 0 at every corner in the transistor runs, freq_err_ppm −64 / −71 / −66 over the 10 cycles of the transistor run (CI rehearsal, loop bench, schematic); the settling run's word check at ff reads 319, an alignment fault of that run (listed: settle-preroll-ff)
+     - shown: tests (a crossed bit reads every division with S = 1 or 2); word_err 0 at every corner in the transistor runs, freq_err_ppm −64 / −71 / −66 over the 10 cycles of the transistor run (CI rehearsal, loop bench, schematic); the settling run's word check at ff read 319, an alignment fault of that run, mended (the stand-in tank starts after the pre-roll): 0 at ss and ff (loop bench, schematic, with the re-cut divider)
    * - R23
      - A modulator with its dither tied to zero passes every MASH test.
      - medium
@@ -193,13 +193,13 @@ listed in ``signoff/pending``). Figures are schematic unless said.
      - high
      - Per-phase six-bit delay and duty codes with the budget's ranges; a mismatch run.
      - qdiv bench over every code; qtrim (row duty_err)
-     - open: the divider's re-cut is the next step (listed)
+     - shown on the schematic: per-phase six-bit codes, duty −6.50/+8.55 % at ff (−10.94/+13.01 % tt, −20.08/+18.76 % ss), monotonic over every code (qdiv-codes); five-seed mismatch run: untrimmed duty errors up to 2.81 %, inside the range (qdiv-mc); qtrim open (listed)
    * - R27
      - The modulator starts from reset: about −200 ps a cycle of drift while its pipeline fills.
      - high
      - 24 pre-roll clocks before the first division.
      - tests/test_loop.py (pre-roll); loop bench word_err and agree_pct
-     - shown: 24 pre-roll clocks; the model, stepped to the same modulator state, agrees with the whole-IP transistor run within 1.34 / 3.01 / 1.52 % at tt / ss / ff (CI rehearsal, loop bench, row model_agree); the settling run agrees within 39.5 / 48.5 % at tt / ss (listed: model-settle-agree)
+     - shown: 24 pre-roll clocks; the model, stepped to the same modulator state, agrees with the whole-IP transistor run within 1.34 / 3.01 / 1.52 % at tt / ss / ff (CI rehearsal, loop bench, row model_agree); the settling run agreed within 39.5 / 48.5 % at tt / ss, 24.0 / 13.4 % at ss / ff once its stand-in counters swallow as the transistor ones do; the rest is the pump's charge curve, not the model's I × t (cp_charge; listed: model-settle-agree)
    * - R28
      - Windows bounded by rising edges read M ± 1 in about half the windows in lock.
      - high
@@ -223,7 +223,7 @@ listed in ``signoff/pending``). Figures are schematic unless said.
      - high
      - 0.2 % and 0.2° steps (six bits), 0.15° of combined offset.
      - qdiv bench steps; qtrim (row quad_err)
-     - open: the divider's re-cut is the next step (listed)
+     - partly: six-bit codes, monotonic; steps about code 32 of 0.200 / 0.259 / 0.343° and 0.131 / 0.215 / 0.340 % at ff / tt / ss, growing to 1.49 % at the duty code's ends (qdiv-codes, schematic; listed: qdiv-trim-steps); the monitor's offset and qtrim open
    * - R32
      - The varactor sees vtune + peak: 0.5 V at the −31 % bias crossing needs 0.72 V at tt, over 1.95 V.
      - high

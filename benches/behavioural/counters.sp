@@ -1,14 +1,16 @@
 * counters (behavioural stand-in, bench-only): pulse-swallow P and S counters of XSPICE gates.
 * Ports as the leaf: vdd vss pck p2 p1 p0 s1 s0 mc div cg1 cg0.
-* A division is P cycles of pck, the first S with mc high (the prescaler divides by 5), the other
-* P - S with mc low (by 4): 4P + S oscillator cycles. P and S are sampled at the pck rising edge
-* that starts the division (the div rising edge) and set that division.
+* A division is P cycles of pck: the first by 4, then S with mc high (the prescaler divides by 5),
+* then the rest by 4: 4P + S oscillator cycles. P and S are sampled at the pck rising edge that
+* starts the division (the div rising edge) and set that division. The swallow starts one pck cycle
+* after that edge, as in the transistor counters (their loop run: segments 4, 5 x S, 4 ...), so that
+* fb, div retimed on the next pck edge, follows the division's end by four oscillator cycles whatever S.
 * State, all clocked by pck: pc (cycles left after this one), sc (swallow cycles left, this one
 * included), mc, div. Equations:
 *   load  = (pc == 0)
 *   pc'   = load ? P - 1 : pc - 1
 *   sc'   = load ? S : (sc == 0 ? 0 : sc - 1)        (sc - 1 saturating: bit1 = sc1 & sc0, bit0 = sc1 & !sc0)
-*   mc'   = (sc' != 0)
+*   mc'   = (sc != 0)                               (from the present count: one pck cycle after the load)
 *   div'  = load                                     (div high for the first pck cycle of a division)
 *   cg0'  = not cg1, cg1' = cg0                      (Johnson count of pck: cg[1:0] 00 -> 01 -> 11 -> 10 -> 00)
 * (One co-simulated model per deck: the modulator holds d_cosim, so this stand-in is gates.)
@@ -56,8 +58,8 @@ As0 [s0a s0b] nsc0 cnt_or
 As1a [load ps1] s1a cnt_and
 As1b [loadb sd1] s1b cnt_and
 As1 [s1a s1b] nsc1 cnt_or
-* mc' = (sc' != 0)
-Amc [nsc1 nsc0] nmc cnt_or
+* mc' = (sc != 0)
+Amc [sc1 sc0] nmc cnt_or
 Aout [mcq dvq j1 j0] [mc div cg1 cg0] cnt_dac
 Cin_pck pck vss 4f                        $ loads like TSPC inputs
 Cin_p2 p2 vss 2f

@@ -1,10 +1,13 @@
 * qdiv (behavioural stand-in, bench-only): divide-by-2 in quadrature, no trim.
-* Ports as the leaf: vdd vss ckp ckn vb quad5..0 dty_i4..0 dty_ib4..0 dty_q4..0 dty_qb4..0 i ib q qb.
+* Ports as the leaf: vdd vss ckp ckn vb dly_i5..0 dly_ib5..0 dly_q5..0 dly_qb5..0 dty_i5..0 dty_ib5..0 dty_q5..0 dty_qb5..0 i ib q qb.
 * I toggles on each ckp rising edge, Q follows I on the falling edge; rail-to-rail outputs with
 * 30 ps edges into the top level's 40 fF loads. Trim pins are loads only.
-.subckt qdiv vdd vss ckp ckn vb quad5 quad4 quad3 quad2 quad1 quad0
-+ dty_i4 dty_i3 dty_i2 dty_i1 dty_i0 dty_ib4 dty_ib3 dty_ib2 dty_ib1 dty_ib0
-+ dty_q4 dty_q3 dty_q2 dty_q1 dty_q0 dty_qb4 dty_qb3 dty_qb2 dty_qb1 dty_qb0 i ib q qb
+.subckt qdiv vdd vss ckp ckn vb
++ dly_i5 dly_i4 dly_i3 dly_i2 dly_i1 dly_i0 dly_ib5 dly_ib4 dly_ib3 dly_ib2 dly_ib1 dly_ib0
++ dly_q5 dly_q4 dly_q3 dly_q2 dly_q1 dly_q0 dly_qb5 dly_qb4 dly_qb3 dly_qb2 dly_qb1 dly_qb0
++ dty_i5 dty_i4 dty_i3 dty_i2 dty_i1 dty_i0 dty_ib5 dty_ib4 dty_ib3 dty_ib2 dty_ib1 dty_ib0
++ dty_q5 dty_q4 dty_q3 dty_q2 dty_q1 dty_q0 dty_qb5 dty_qb4 dty_qb3 dty_qb2 dty_qb1 dty_qb0
++ i ib q qb
 Ack [ckp] [ck] qd_tank
 Ainv ck ckb qd_inv
 Affi ibd ck null null id ibd qd_ff

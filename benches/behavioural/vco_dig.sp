@@ -5,8 +5,14 @@
 * removed from its copy of the top level (that load belongs to the oscillator, whose f(vtune) table
 * is fitted from the transistor oscillator). Without analog edges at the oscillator's rate the run
 * takes about a quarter of the time steps. f(vtune): the deck's beh_v0..beh_v4, beh_f0..beh_f4.
+* The tank stays still (outp low) until the deck's beh_start: the transistor tank starts from a kick
+* and needs some nanoseconds, and a stand-in that toggles from time 0 would launch divisions inside
+* the modulator's pre-roll train, whose clock is the XOR of that train and the divided clock.
 .subckt vco vdd vss vtune band4 band3 band2 band1 band0 fast ib lp ln outp outn
-Aosc vtune outp vco_osc
+Vrun run_a vss PWL(0 0 {beh_start} 0 {beh_start + 10e-12} 1)
+Arun [run_a] [run] vco_run
+Aosc vtune osc vco_osc
+Agate [osc run] outp vco_and
 Ainv outp outn vco_inv
 Rib vdd ib 11k                            $ 100 uA at 1.1 V below vdd, like the tail's pfet diode (L = 0.5)
 Rlp lp vss 1meg                           $ the coil's ends: DC path only
@@ -22,4 +28,6 @@ Cfast fast vss 5f                         $ the bypass switches' gates and the f
 + freq_array=[{beh_f0} {beh_f1} {beh_f2} {beh_f3} {beh_f4}]
 + duty_cycle=0.5 init_phase=0 rise_delay=20e-12 fall_delay=20e-12)
 .model vco_inv d_inverter(rise_delay=1e-12 fall_delay=1e-12 input_load=1e-15)
+.model vco_and d_and(rise_delay=1e-12 fall_delay=1e-12 input_load=1e-15)
+.model vco_run adc_bridge(in_low=0.4 in_high=0.6 rise_delay=1e-12 fall_delay=1e-12)
 .ends vco

@@ -56,6 +56,19 @@ async def power_up(dut, regs, int_word, frac_word, ctrl_extra=0):
     return get_sim_time("ps")
 
 
+async def run_to_lock(dut, rec, int_word, frac_word, on_cycle=None):
+    """Reset, the plant and its loop started, power-up with the word; waits for lock and records it.
+    Returns the register port, the loop and the cycles to lock (None when it did not lock)."""
+    await start(dut)
+    regs = Regs(dut)
+    loop = Loop(dut, Plant(Params.nominal(), int_word, frac_word), on_cycle)
+    cocotb.start_soon(loop.run())
+    await power_up(dut, regs, int_word, frac_word)
+    n = await wait_for(dut, lambda: int(dut.lock_o.value) == 1, LOCK_LIMIT_CYCLES)
+    rec.check("lock", n is not None, n)
+    return regs, loop, n
+
+
 def watch_s2(dut, flags):
     """S2: whenever the band search is counting (its busy flag, probed inside the logic), the
     divider is held (search: P = 6, S = 0, MASH in reset) and vtune parked (hold)."""
@@ -270,16 +283,7 @@ async def lock_1000_windows(dut):
     """R28: lock at a fractional word near 1/2 (0x800001), then 1000 lock windows with no loss of
     lock: the windows end on the reference's falling edges, where no fb edge falls."""
     rec = Recorder("lock_1000_windows")
-    p = Params.nominal()
-    int_word, frac = 24, 0x800001
-    await start(dut)
-    regs = Regs(dut)
-    plant = Plant(p, int_word, frac)
-    loop = Loop(dut, plant)
-    cocotb.start_soon(loop.run())
-    await power_up(dut, regs, int_word, frac)
-    n = await wait_for(dut, lambda: int(dut.lock_o.value) == 1, LOCK_LIMIT_CYCLES)
-    rec.check("lock", n is not None, n)
+    regs, loop, n = await run_to_lock(dut, rec, 24, 0x800001)
     drops = 0
     if n is not None:
         for _ in range(1000 * LOCK_WINDOW):
@@ -301,10 +305,6 @@ async def drift_keeps_lock(dut):
     is left alone."""
     rec = Recorder("drift_keeps_lock")
     p = Params.nominal()
-    int_word, frac = 24, 0x800000
-    await start(dut)
-    regs = Regs(dut)
-    plant = Plant(p, int_word, frac)
     st8 = {"start": None, "steps": 0, "crossed": False, "dropped": False}
     dstep = 5e3            # Hz a reference cycle: 0.5 MHz/us
 
@@ -317,11 +317,7 @@ async def drift_keeps_lock(dut):
             if not int(dut.lock_o.value):
                 st8["dropped"] = True
 
-    loop = Loop(dut, plant, on_cycle)
-    cocotb.start_soon(loop.run())
-    await power_up(dut, regs, int_word, frac)
-    n = await wait_for(dut, lambda: int(dut.lock_o.value) == 1, LOCK_LIMIT_CYCLES)
-    rec.check("lock", n is not None, n)
+    regs, loop, n = await run_to_lock(dut, rec, 24, 0x800000, on_cycle)
     if n is not None:
         band0 = int(dut.band_o.value)
         v0 = loop.ev["vtune"]
@@ -347,16 +343,7 @@ async def slip_drops_lock(dut):
     lock (kept while the status address is held: no clear on read, R35), restarts the search and
     locks again; a 1 written to the bit clears it."""
     rec = Recorder("slip_drops_lock")
-    p = Params.nominal()
-    int_word, frac = 24, 0x800000
-    await start(dut)
-    regs = Regs(dut)
-    plant = Plant(p, int_word, frac)
-    loop = Loop(dut, plant)
-    cocotb.start_soon(loop.run())
-    await power_up(dut, regs, int_word, frac)
-    n = await wait_for(dut, lambda: int(dut.lock_o.value) == 1, LOCK_LIMIT_CYCLES)
-    rec.check("lock", n is not None, n)
+    regs, loop, n = await run_to_lock(dut, rec, 24, 0x800000)
     await cycles(dut, 10 * LOCK_WINDOW)
     rec.check("still_locked_before_slip", int(dut.lock_o.value) == 1, None)
     loop.slip_next = True

@@ -1,0 +1,83 @@
+* qdiv noise bench: one converter slice's jitter share, 10 kHz..20 MHz (estimate, for the loop model)
+*
+* Cells: qdiv and qslice (ip/qdiv.sp). Run by hand: a header of the corner's kit sections, .param vdd
+* and .temp, then ip/qdiv.sp, then this deck. No row reads it; its figure is the model's qdiv share
+* (architecture, budgets: qdiv <= 0.3 ps of the 10 kHz..20 MHz jitter).
+* Method (an estimate): an edge moves by the noise at a node over that node's slope at the crossing.
+* The slice's first stage sits at its own trip point (its feedback resistor), so a .noise run of a
+* slice at its operating point is a run at its switching point. The node is the first stage's output
+* b: its noise holds the first stage's, the feedback resistor's and the coupling's (slow noise that
+* the self-bias tracks is not there); the later stages switch on edges as steep or steeper and are
+* left out. Two parts:
+*   in band   b's noise from 10 kHz to 20 MHz over b's slope: flicker and in-band white noise move
+*             the edges directly;
+*   folded    b's whole noise, 10 kHz..10 GHz, over b's slope is a per-edge jitter; sampled once an
+*             output period it spreads white over 0..fout/2, of which 10 kHz..20 MHz takes the share
+*             2 x 20 MHz / 1.25 GHz.
+* The slope comes from a transient of the whole divider (2.5 GHz, 0.5 V peak a side through 125 ohm,
+* every code 32, 40 fF a phase), read on phase I's slice (b rising, which makes I rise).
+* Prints: slope_b_v_per_ns vn_b_band_uv vn_b_total_uv jit_in_band_ps jit_folded_ps jitter_ps (the
+*   root sum of the two parts, one slice; an estimate)
+
+.param fin=2.5e9 amp=0.5
+.options method=trap
+.ic v(xdut.sp)=1.6 v(xdut.sn)=1.2                                 $ a start state: the symmetric op point would not break by itself
+
+Vsup vdd 0 {vdd}
+Vbsup vddb 0 {vdd}
+Ibias vddb vb 100u                                                  $ what bias sinks through its vb_cml diode
+XMb vb vb 0 0 sky130_fd_pr__nfet_01v8 W=5 L=0.5 nf=1 m=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+Cw_vb vb 0 10f
+
+Vsp srcp 0 SIN(0 {amp} {fin} 0 0 0)
+Vsn srcn 0 SIN(0 {amp} {fin} 0 0 180)
+Rsp srcp ckp 125
+Rsn srcn ckn 125
+
+Vhi hi 0 {vdd}                                                      $ code 32: bit 5 at vdd
+Xdut vdd 0 ckp ckn vb hi 0 0 0 0 0 hi 0 0 0 0 0 hi 0 0 0 0 0 hi 0 0 0 0 0
++ hi 0 0 0 0 0 hi 0 0 0 0 0 hi 0 0 0 0 0 hi 0 0 0 0 0 i ib q qb qdiv
+XCli i 0 sky130_fd_pr__cap_mim_m3_1 W=4.3 L=4.3                     $ 40 fF serializer load
+XClib ib 0 sky130_fd_pr__cap_mim_m3_1 W=4.3 L=4.3
+XClq q 0 sky130_fd_pr__cap_mim_m3_1 W=4.3 L=4.3
+XClqb qb 0 sky130_fd_pr__cap_mim_m3_1 W=4.3 L=4.3
+
+* the slice for .noise: its input held at the CML node's mean level (the source's own noise is
+* not the slice's), its codes at 32, its output loaded as phase I's
+Vn nin 0 DC {vdd-0.3} AC 1
+Xn vdd 0 nin hi 0 0 0 0 0 hi 0 0 0 0 0 nout qslice
+XCln nout 0 sky130_fd_pr__cap_mim_m3_1 W=4.3 L=4.3
+
+.control
+set num_threads=1
+* default sparse solver: KLU breaks .noise
+noise v(xn.b) Vn dec 50 10k 20meg
+setplot noise2
+let vb_band = onoise_total
+noise v(xn.b) Vn dec 50 10k 10g
+setplot noise4
+let vb_all = onoise_total
+tran 1p 25.5n 0 1p
+meas tran bmax max v(xdut.xsi.b) from=21n to=24n
+meas tran bmin min v(xdut.xsi.b) from=21n to=24n
+* b's slope: 0.2 V about the middle of its swing over the time it takes to cross it
+let blo = (bmax + bmin)/2 - 0.1
+let bhi = (bmax + bmin)/2 + 0.1
+meas tran dtb trig v(xdut.xsi.b) val=$&blo rise=1 td=21n targ v(xdut.xsi.b) val=$&bhi rise=1 td=21n
+let slb = 0.2/dtb
+let slope_b = slb*1e-9
+let vband = noise2.vb_band
+let vall = noise4.vb_all
+let jin = vband/slb*1e12
+let jfold = vall/slb*sqrt(2*20e6/1.25e9)*1e12
+let jtot = sqrt(jin^2 + jfold^2)
+let vbanduv = vband*1e6
+let valluv = vall*1e6
+echo "slope_b_v_per_ns = $&slope_b"
+echo "vn_b_band_uv = $&vbanduv"
+echo "vn_b_total_uv = $&valluv"
+echo "jit_in_band_ps = $&jin"
+echo "jit_folded_ps = $&jfold"
+echo "jitter_ps = $&jtot"
+.endc
+.end

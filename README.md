@@ -88,15 +88,18 @@ bash tools/setup.sh && make test        # the tests, then the whole sign-off (wh
 `requirements.txt`, cocotb among them). `make loop-tt` runs the loop, vco and model benches at tt
 (`signoff sim`), which print every row with its status, met or not, and writes `doc/plots/lock_tt.png`,
 `tuning.png` and `phase_noise.png`; it fails only when a run left no data to plot. `make test` runs
-the unit tests (`pytest`), then `signoff run signoff/hushlane.toml`. `make loop-long` runs the
+the unit tests (`pytest`) and `signoff run` on each configuration in `signoff/` (the IP,
+`signoff/hushlane.toml`, and the drawn quadrature divider, `signoff/qdiv.toml`) side by side, each
+one's output printed whole when it ends; it fails if any of them fails. `make loop-long` runs the
 whole-IP transistor run for 40 reference cycles at tt (about 95 minutes, outside CI).
 
 ## Sign-off
 
 The project needs `signoff`, the machine's tested sign-off command: it runs the project's benches at
 the typical, slow and fast corners and holds each figure to the specification's locked rows
-(`signoff/hushlane.limits.toml`, a byte-equal copy of the locked limits) and to the project's own
-rows in `signoff/hushlane.toml`. Its last line is the verdict, and only **SIGNOFF PASS** is signed
+(`signoff/hushlane.limits.toml` and `signoff/qdiv.limits.toml`, byte-equal copies of the locked
+limits) and to the project's own rows in `signoff/hushlane.toml`; for the drawn divider it also runs
+the kit's DRC (KLayout deck and Magic's full rules), LVS (Magic and netgen) and extraction. Its last line is the verdict, and only **SIGNOFF PASS** is signed
 off. **SIGNOFF OPEN** means that everything that failed stands in `signoff/pending`, the one list of
 figures not yet met and of parts not built yet, which CI prints.
 

@@ -30,8 +30,8 @@ A write out of range (integer word other than 24 or 25, unknown address, band or
 its manual bit) is refused, leaves every register as it was and sets reg_err (logic bench, RTL).
 Modes: power-up and calibration (sequencer: en, fast for the oscillator's start, hold parks vctrl,
 band search with P = 6 and S = 0, release, vwin steps, lock on two exact windows, then trim); manual
-band; manual trim. The divider's trim codes of the present first cut are quad[5:0] and dty_*[4:0];
-the per-phase six-bit codes of the registers belong to the divider's re-cut (listed).
+band; manual trim. The divider takes each phase's six-bit delay and duty codes of the registers
+(dly_i, dly_ib, dly_q, dly_qb, dty_i, dty_ib, dty_q, dty_qb; 32 = mid-code).
 
 ## Oscillator (vco, coil)
 Run: `signoff sim signoff/hushlane.toml vco --corner C` (`benches/vco.py`: every band at vtune 0.4
@@ -82,20 +82,41 @@ With the tank still, pck rests low (the converter is AC-coupled with an 80 mV of
 latches), so the TSPC counters never float with pck high and the prescaler does not run by itself.
 
 ## Quadrature divider (qdiv)
-Run: `benches/qdiv.sp` at each corner (tank-like sine through 125 Ω a side, 40 fF + 5 fF on each
-phase, 2.5 GHz).
+Runs (schematic, the re-cut with one identical slice a phase): `make qdiv-codes` (benches/qdiv.sp,
+every code of phase I's two trims at 2.5 GHz, 0.5 V a side through 125 Ω, 40 fF + 5 fF a phase),
+the `quad` bench of `signoff/qdiv.toml` (every code at 32, 2.5 GHz, 40 fF a phase), `make qdiv-mc`
+(the quad deck with the kit's mismatch, seeds 1..5, tt) and `make qdiv-noise`.
 
-| | tt | ss | ff |
-|---|---|---|---|
-| worst adjacent spacing error at mid-code (°) | 0.005 | 0.018 | 0.005 |
-| duty at mid-code (%) | 49.2 | 51.1 | 47.7 |
-| rise / fall 20–80 % (ps) | 49 / 38 | 64 / 57 | 38 / 28 |
-| quad step, range (°) | ±0.31, −10.0/+9.6 | ±0.40, −12.6/+12.0 | ±0.27, −8.6/+8.2 |
-| duty step, range (%) | ±0.22, −6.0/+7.3 | ±0.39, −10.9/+13.5 | ±0.13, −3.6/+4.0 |
-| power (mW) | 4.4 | 4.1 | 4.7 |
-| load on each tank node (fF) | 16.2 | 17.4 | 15.6 |
+| | tt | ss | ff | run |
+|---|---|---|---|---|
+| worst adjacent spacing error at mid-code, skew_deg (°) | 0.000 | 0.028 | 0.000 | quad, schematic |
+| worst duty error at mid-code, duty_pct (%) | 0.80 | 1.43 | 0.58 | quad, schematic |
+| delay step about code 32, min..max over the codes (° a code) | 0.259, 0.251..0.285 | 0.343, 0.329..0.390 | 0.200, 0.195..0.217 | qdiv-codes |
+| delay range, codes 0 / 63 (°) | −8.63 / +7.90 | −11.48 / +10.40 | −6.61 / +6.12 | qdiv-codes |
+| duty step about code 32, min..max (% a code) | 0.215, 0.203..1.020 | 0.340, 0.330..1.494 | 0.131, 0.127..0.717 | qdiv-codes |
+| duty range, codes 0 / 63 (%) | −10.94 / +13.01 | −20.08 / +18.76 | −6.50 / +8.55 | qdiv-codes |
+| rising-edge shift of the duty code, codes 0 / 63 (°) | +25.3 / −15.1 | +47.6 / −24.4 | +14.6 / −7.4 | qdiv-codes |
+| monotonic over every code (delay, duty) | yes, yes | yes, yes | yes, yes | qdiv-codes |
+| power (mW) | 6.27 | 5.76 | 6.90 | quad, schematic |
+| divides by 2 from 0.4 V a side | 2.5 GHz | 2.5 and 2.9 GHz | 2.5 and 2.9 GHz | quad deck by hand |
+| jitter of one slice's first stage, 10 kHz..20 MHz (ps, estimate) | 0.038 | 0.048 | 0.028 | qdiv-noise |
 
-Also divides at 2.9 GHz (tt, ff) and to 3.5 GHz at ss.
+Untrimmed with mismatch (tt, seeds 1..5, schematic): worst spacing error 1.97 / 1.36 / 5.31 / 2.53 /
+6.49°, worst duty error 0.78 / 0.36 / 1.92 / 0.48 / 2.81 %; nulling the spacings asks about ±3.3° of
+one phase's delay (seeds 3 and 5). The duty ranges cover these duties at every corner; the steps
+are not the budget's 0.2° and 0.2 % at every corner, and the duty code moves the rising edge
+(both listed).
+
+**Layout** (`layout/qdiv.py`, gdstk; `make gds` writes build/gds/qdiv.gds): 155 × 236 µm, area
+36,658 µm² (signoff, qdiv.area_um2). The master and slave latches are mirror images above a met3
+strap band on the midline, the clock coupling caps and bias above them; the four slices are one cell
+placed as mirror images about both axes (I and Ib left, Q and Qb right); wells and substrate tied by
+taps in every device row; every port labelled on metal in the top cell. DRC: 0 errors in the kit's
+KLayout deck and in Magic's full rules; LVS: 153 devices and 57 ports match; extraction 2,020 fF of
+wiring (`signoff run signoff/qdiv.toml`). On the extraction the quad bench reads skew 0.306° / 0.378°
+and duty error 0.97 % / 0.66 % at tt / ss, 7.17 / 6.52 mW (`signoff sim signoff/qdiv.toml quad`,
+extracted). Plot: `doc/plots/qdiv_layout.png`. The models configuration still simulates the
+schematic (listed).
 
 ## Phase detector, pump and filter (pfd, cp, lf)
 Runs: `signoff sim signoff/hushlane.toml cp_hold | cp_match | cp_step --corner C`, `benches/pfd_pulse.sp`
@@ -148,28 +169,44 @@ Decisions right at tt, ss, ff; chopped readings +2.14°/−1.36° (tt), +2.45°/
 (ff), an offset of +0.39°, +0.68°, +0.36°. Input load 2.7 to 2.8 fF a phase; power 0.67 to 0.81 mW.
 
 ## Closed loop (whole IP)
-Run: the `loop` bench in the CI rehearsal (`bash .ci/run` on a clean clone, commit d02fd21) at each
-corner: the fit on the oscillator as it sits in the IP, the whole-IP transistor run (10 reference
-cycles from 400 ps late, the modulator pre-rolled 24 clocks, pck held low through the operating
-point), the settling run (321 reference cycles, oscillator and dividers behavioural, fitted at the
-corner; pfd, cp, lf, bias and the MASH as they are), and the model from the same start.
+Runs: the `loop` bench at each corner with the re-cut divider and the settling run's mended stand-ins
+(tt: `signoff sim … loop --corner tt` before the divider's re-cut, first-cut divider; ss: the bench's
+script by hand with signoff's ss header and netlist, in its own folder; ff: `signoff sim … loop
+--corner ff`): the fit on the oscillator as it sits in the IP, the whole-IP transistor run (10
+reference cycles from 400 ps late, the modulator pre-rolled 24 clocks, pck held low through the
+operating point), the settling run (321 reference cycles, oscillator and dividers behavioural,
+fitted at the corner; pfd, cp, lf, bias and the MASH as they are), and the model from the same start.
 
 | figure | tt | ss | ff | run |
 |---|---|---|---|---|
 | band, lock vtune, Kvco of the fit | 12, 0.854 V, −28.2 MHz/V | 16, 0.928 V, −25.3 MHz/V | 8, 0.813 V, −27.6 MHz/V | fit, schematic |
-| fit_gap: the IP's oscillator against the fit (MHz) | −0.057 | −0.128 | −0.047 | finding run, schematic |
-| lock_err, mean phase error of the last 16 cycles (ps) | 61.5 | 74.0 | 67.3 | settling run |
+| fit_gap: the IP's oscillator against the fit (MHz) | −0.057 | −0.135 | −0.046 | finding run, schematic |
+| lock_err, mean phase error of the last 16 cycles (ps) | 61.5 | 50.6 | 57.1 | settling run |
 | count_err (wrong divisions, N against the modulator's reference, fb − ref edges) | 0 | 0 | 0 | transistor run |
 | first correction from +398.9 ps: vtune change over a cycle (mV) | −15.1 | −10.0 | −21.7 | transistor run (raises the frequency) |
-| supply power (mW) | 18.7 | 17.9 | 20.4 | transistor run |
-| model against the transistor run, agree_pct (% of 400 ps) | 1.34 | 3.01 | 1.52 | model and transistor run |
-| model against the settling run (% of 400 ps) | 39.5 | 48.5 | 127 (listed) | model and settling run |
-| frequency error over the settling run's last 256 divisions (ppm) | 0.6 | 1.9 | −3.9 | settling run |
+| supply power (mW) | 18.7 | 19.5 | 22.5 | transistor run |
+| model against the transistor run, agree_pct (% of 400 ps) | 1.34 | 2.57 | 1.51 | model and transistor run |
+| model against the settling run (% of 400 ps) | 39.5 | 24.0 | 13.4 | model and settling run |
+| modulator words of the settling run against the reference (wrong) | 0 | 0 | 0 | settling run |
+| frequency error over the settling run's last 256 divisions (ppm) | 0.6 | 3.7 | 5.1 | settling run |
 
-The raw phase error per cycle swings by about ±600 ps with the modulator's quantisation (the
-transistor run's cycles read 398.9, 1007.7, 389.0, 580.2 ps at ff, and the model's 400.0, 1011.2,
-395.1, 591.8 ps from the same modulator state, development run with the plan's figures); the 4-cycle
-means carry the comparison. The 40-cycle transistor run (`make loop-long`) was not run (listed).
+The tt column ran before two mendings of the settling run's stand-ins (the stand-in counters now
+swallow one pck cycle after the load edge, as the transistor counters do, and the stand-in tank
+starts after the pre-roll; design failures) and before the divider's re-cut.
+
+The raw phase error per cycle swings by several hundred ps with the modulator's quantisation (the
+transistor run's cycles read 398.9, −209.2, −11.9, −213.8 ps at tt, the model's 400.0, −213.4,
+−10.8, −215.9 ps from the same modulator state); the 4-cycle means carry the comparison.
+
+**The 40-cycle transistor run** (`make loop-long`'s run: the bench's script by hand at tt with
+HUSHLANE_TR_CYCLES=40, the first-cut divider, schematic): 40 divisions, count_err 0, word_err 0,
+correction_ok 1, power 18.7 mW, 61.0 minutes of wall time; the model agrees within 12.2 % of the
+400 ps start (1.34 % over the first 10 cycles): the transistor loop's 4-cycle mean drifts 1.3 ps a
+cycle away from the model's, 52 ps after 40 cycles. **The cause** (`make cp-charge`, tt, schematic):
+pfd and cp deliver 0.339 fC/ps of offset near zero and 0.284 fC/ps beyond ±200 ps, with −7.2 fC at
+zero offset, where the model takes I × t (0.290 fC/ps at vmid); under the modulator's offsets the
+transistor loop settles to another mean phase. The model's charge per edge from a measured charge
+curve is listed.
 Plot: `doc/plots/lock_tt.png` (from the CI rehearsal's tt run).
 
 ## Loop model (model/)
@@ -315,41 +352,28 @@ named.
   monitor's < 5 fF. i has the sense of the master's mp, q of the slave's sp.
 - ckp, ckn: coupled through kit MIM caps into the cell's own clock bias. vb: loaded with gates only
   (two tails, 6 × 10 µm each: 2 × 600 µA).
-- quad[5:0]: bit k drives source and drain of 2^k unit pfet gate caps (W 0.42, L 0.15, body vdd) on
-  the quad node of the Q and Qb converters: a bit at vdd inverts their channels (cap on), a bit at 0
-  leaves them depleted (cap off). The I and Ib converters carry the same bank tied to code 32. A
-  higher code delays Q and Qb together: I→Q and Ib→Qb grow, Q→Ib and Qb→I shrink.
-  `benches/qdiv.sp` at 2.5 GHz (schematic): ±0.31° a code about code 32 and −10.0/+9.6° at codes
-  0/63 at tt; ±0.27° and −8.6/+8.2° at ff; ±0.40° and −12.6/+12.0° at ss. The bank's caps switch on
-  with the node below about vdd − 0.5 V, so they slow Q's rising edge more than its falling edge:
-  Q's duty moves by +0.9/−0.9 % from code 32 to codes 0/63 at tt (same run).
-- dty_x[4:0]: the duty stage is a starved inverter: a set bit k adds 2^k unit nfets to its pull-down
-  rail, a clear bit k adds 2^k unit pfets to its pull-up rail (a fixed base in each rail), so a
-  higher code pulls the duty node down faster and up slower. The duty node has the sense of the
-  converter's input, the complement of its output, so a higher code raises that phase's duty: both
-  of its edges move, the rising edge earlier and the falling edge later. `benches/qdiv.sp` at
-  2.5 GHz, phase I (schematic): ±0.22 % a code about code 16 and −6.0/+7.3 % at codes 0/31 at tt;
-  ±0.39 % and −10.9/+13.5 % at ss; ±0.13 % and −3.6/+4.0 % at ff, short of ±6 % (code 31 reaches
-  51.7 % from an untrimmed 47.7 %; open item). Its rising edge moves 0.41° a code about code 16 at
-  tt (0.68° at ss). The step is not uniform (a starved rail's delay goes as 1/conductance): it grows
-  toward both ends of the code; it is monotonic over the codes run (0, 15, 16, 17, 31).
+- Four identical slices (subcircuit qslice): I from the master's mn, Ib from mp, Q from the
+  slave's sn, Qb from sp. Each: a 20 fF MIM from the CML node into a self-biased inverter (250 kΩ
+  xhigh_po feedback), the duty stage, the delay stage driving the delay bank, pre-driver, driver.
+- dly_x[5:0]: bit k drives source and drain of 2^k unit pfet gate caps (W 0.42, L 0.7, body vdd) on
+  the delay node of phase x's slice: a bit at vdd inverts their channels (cap on), a bit at 0 leaves
+  them depleted (cap off). A higher code delays both edges of phase x alone, so Ib's own timing is
+  trimmed too (design review S1). Steps and ranges: table above.
+- dty_x[5:0]: the duty stage is a starved inverter: a set bit k adds 2^k unit nfets (W 0.42, L 3.5)
+  to its pull-down rail, a clear bit k adds 2^k unit pfets (W 0.42, L 0.6) to its pull-up rail, over
+  a base of 18 units in each rail; the delay stage (9 µm) is the duty node's load. A higher code
+  raises phase x's duty: its rising edge earlier and its falling edge later. The step grows toward
+  both ends of the code (a starved rail's delay goes as 1/conductance).
 - Quadrature error (the rule for the trim work; block-interface page, "Quadrature and duty"): the
   worst of the four adjacent rising-edge spacings I→Q, Q→Ib, Ib→Qb and Qb→I against 90°, never the
-  I→Q spacing alone. One quad code moves Q and Qb together against I and Ib, so it cannot correct
-  Ib's own timing against I (nor the rising-edge shift that each phase's duty trim brings); a
-  per-phase delay trim may be needed for that (open item).
+  I→Q spacing alone. Each phase's delay code moves that phase alone; the rising-edge shift that a
+  phase's duty code brings is taken by the delay pass that follows the duty pass (listed: the qtrim
+  bench is to show it).
 - Budget (architecture, budgets): about 12 mW at tt; divide-by-2 to 2.9 GHz at ss with ≥ 10 % margin
-  over 2.56 GHz. `benches/qdiv.sp` (schematic; 0.5 V peak a side through 125 Ω, every code at
-  mid-code, 40 fF + 5 fF a phase):
-  - tt 2.5 GHz: 4.4 mW, worst spacing error 0.005°, duty 49.2 %, I rise/fall 49/38 ps (20–80 %),
-    tank-node load 16.2 fF;
-  - ss 2.9 GHz: divides by 2, worst spacing error 0.008°, duty 51.5 %, 4.4 mW; it also divides by 2
-    at 3.2 and 3.5 GHz (error 0.006°); at 2.5 GHz rise/fall 64/57 ps, load 17.4 fF;
-  - ff 2.5 GHz: 4.7 mW, duty 47.7 %, rise/fall 38/28 ps, load 15.6 fF; at 2.9 GHz divides by 2,
-    error 0.003°.
-  The untrimmed duty moves with the corner (47.7 % ff, 49.2 % tt, 51.1 % ss at 2.5 GHz, same run):
-  the trim must take it. Not run yet: mismatch, noise (jitter budget 0.3 ps), codes other than
-  those above.
+  over 2.56 GHz. The re-cut draws 6.27 mW at tt (quad bench, schematic) and divides by 2 at 2.9 GHz
+  at ss from 0.4 V a side, with every duty code at 0 and at 63 too (quad deck by hand, schematic).
+  The untrimmed duty moves with the corner (50.6 % ff, 50.8 % tt, 51.4 % ss for phase I at code 32,
+  code bench): the trim takes it.
 - Sizes cite the kit tables at tt (nfet_01v8 L = 0.15, |VDS| = 0.9 V: 41.6 µA/µm at gm/ID = 8,
   452 µA/µm at VGS = 1.8 V; pfet_01v8 L = 0.15: 150 µA/µm at 1.8 V, so pfets are drawn 2.2..2.7× their
   nfets; cgg 1.3 fF/µm; nfet_01v8 L = 0.5 at 10 µA/µm: VGS 0.8 V; nfet_01v8 L = 1 at VGS 1.8 V,

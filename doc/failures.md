@@ -153,7 +153,7 @@ Each entry: what happened, why, what changed. Figures are schematic simulations 
   at exactly the stop time, on a kit latch's floating node in the idle monitor, with every point up to
   it written. The reader now takes one repeated final row (the last), and a run whose only trouble is
   at the stop time itself is used, with a note; anywhere earlier it still fails.
-- **The transistor run timed out at ss** after 28 minutes: with every helper's bench running, a
+- **The transistor run timed out at ss** after 28 minutes: with every other bench running, a
   reference cycle took 183 s of wall time. The bench's own time-out was a limit by seconds below the
   configuration's; it is now only a guard against a hung run (80 minutes), and the configuration's
   minutes govern.
@@ -246,3 +246,48 @@ Each entry: what happened, why, what changed. Figures are schematic simulations 
   new dividers (start error 2029 ps, not 400: the first feedback edge 4 oscillator cycles later). The
   dividers' latches leave the operating point not unique, and the two decks differed in the reference's
   source. Both runs are now one deck up to the hand-over.
+- **The settling run's stand-in counters swallowed one pck cycle early** (CI rehearsal at tt: the settling
+  run and the model disagreed by 39.5 %, the model undershooting to −84 ps against −12 ps). The
+  transistor counters divide the pck cycle after the load edge by 4 and swallow in the S cycles after it
+  (loop bench, tt, transistor run: pck segments 4, 5 × S, 4 …); the stand-in raised mc on the load edge
+  itself, so the division's first segment was 5 whenever S ≠ 0 and fb, div retimed on the next pck edge,
+  came one oscillator cycle later in three divisions of four (the pattern 23, 25, 24, 26). The loop
+  answered that pattern's mean with a baseline 100 ps off. The stand-in's mc now follows the present
+  swallow count (segments 4, 5 × S, 4 … in a by-hand settling run at ff).
+- **At ff the settling run's modulator clock count was off by one** (settle_word_err 319 of 320): the
+  stand-in tank toggled from time 0, so the behavioural dividers launched a division at 2.5..2.8 ns, inside
+  the pre-roll train, and the XOR of the train and the divided clock glitched. The stand-in tank now
+  stays still until the train has ended (`beh_start`), as the transistor tank takes nanoseconds to start
+  from its kick (by-hand settling run at ff: first division at 5.3 ns, word_err 0 of 41 divisions).
+
+## Quadrature divider re-cut (ip/qdiv.sp, benches/qdiv.sp)
+- **The six-bit duty trim was too weak** with the first cut's rails (units of L 8, a base of 16):
+  0.09 % a code at tt, −3.6/+4.9 % in all (code bench, schematic): strong rails against a duty node of
+  about 20 fF. The delay stage grew to 9 µm, the duty node's load.
+- **Sweeps read false non-monotonic steps** (−2.1 %) while static runs were monotonic: rail units of
+  L 16 settled with τ ≈ 4.5 ns after a code change (the rail's resistance times the units' gate
+  capacitance goes as L²). Rails of L 3.5 (n) and L 0.6 (p) now settle within two periods at ss, and
+  the bench reads the third period after each change.
+- **The duty at code 32 read 53.6 % at ss** with pull-up units of L 0.8, over the 3 % row; L 0.6
+  gives 51.4 %.
+- **Delay steps came out quantised to 0.045°**: a measured time keeps about seven digits, 0.1 ps at
+  100 ns. High times and the I→Q time are measured as trig/targ differences.
+- **The code bench's last window wrapped** to code 0 before code 63's falling edge: each window's
+  third period is read.
+- **The noise bench's slope measure failed** (a vector named `sin` is an ngspice function), and noise
+  referred through the coupling cap meant nothing at low frequency: node b's own noise over b's slope.
+
+## Quadrature divider layout (layout/qdiv.py)
+- **Heavy wiring on the first floorplan**: signal nodes carried 40–74 fF (the delay node 74 fF, the duty
+  node 51 fF) and mn–mp coupled 12 fF (extraction of the drawn divider). Rows were drawn from one edge
+  and every met2 trunk ran the block's height 0.3 µm apart. Rows now sit against their trunks, trunks
+  span only their own rows, signal trunks at a 1.0 µm pitch, latch rows reordered, the clock network
+  above the latches: signal nodes 6–11 fF.
+- **Starved rails at 85–95 fF**: long units drawn as fingers each added about L of rail. Long units are
+  now vertical channels under one gate: vn 85 → 32 fF.
+- **1.1–1.4° of skew at tt, ss, ff** on the extraction (first-cut slice sizes), with the four node caps
+  balanced: the latch nodes coupled unequally into vb, the tails' gate (mn 2.8, mp 1.9, sn 0.45,
+  sp 2.4 fF). vb is now outermost in the strap band and in the latch's trunk order, with a supply strap
+  on each side of every node strap: 0.31° at tt.
+- **LVS refused the schematic's estimated wire loads** (47 ideal capacitors): a drawn block's schematic
+  holds none; its wiring comes from the extraction.

@@ -64,7 +64,7 @@ vwin's `ib` port is fed from `vb_cml`.
 
 ## Quadrature divider and loads
 - qdiv drives `i ib q qb` rail-to-rail into 40 fF each (kit MIM in the top level or bench) plus the
-  monitor's inputs. Trim codes at mid-code: `quad[5:0]` = 32, each `dty_*[4:0]` = 16.
+  monitor's inputs. Trim codes at mid-code: each phase's `dly_*[5:0]` and `dty_*[5:0]` = 32.
 
 ## Wire loads and junctions
 Every transistor carries ad, as, pd, ps (for a finger of width W: ad = as = 0.29·W µm²,
