@@ -7,8 +7,10 @@
 * through 125 ohm a side (the resistive part of a Q = 10 tank of about 1.6 nH at resonance).
 * Loads: 40 fF kit MIM on each phase (the serializer). vb: a diode nfet L = 0.5 um, W = 10 um fed
 * 100 uA, as the bias block makes vb_cml. Every dly and dty code at 32 (bit 5 at vdd, bits 4..0 at 0).
-* One transient of 25.5 ns in 1 ps steps; figures from the edges after 21 ns (the coupling caps and
-* the slices' self-bias settle with a time constant of about 3.5 ns at ss).
+* One transient of 25.5 ns, steps of at most 2 ps; figures from the edges after 21 ns (the coupling
+* caps and the slices' self-bias settle with a time constant of about 3.5 ns at ss). On the extracted
+* divider at tt, steps of at most 1 ps read skew 0.306 deg and duty 0.97 %, 2 ps 0.3105 deg and
+* 0.9675 % (293 s alone, by hand); 5 ps moved the known-answer tests' spacings by 0.08 deg.
 * Prints:
 *   skew_deg   worst of the four adjacent rising-edge spacings I->Q, Q->Ib, Ib->Qb, Qb->I against
 *              90 deg (set to 999 when the output is not the input divided by two)
@@ -41,7 +43,7 @@ XClqb qb 0 sky130_fd_pr__cap_mim_m3_1 W=4.3 L=4.3
 
 .control
 set num_threads=1
-tran 1p 25.5n 0 1p
+tran 2p 25.5n 0 2p
 let vh = v(vdd)[0]/2
 meas tran ti0 when v(i)=$&vh rise=1 td=21n
 meas tran tq0 when v(q)=$&vh rise=1 td=ti0
