@@ -686,15 +686,36 @@ def model_vlock(params, band):
     return float(vs[k])
 
 
-def model_response(params, band, clocks, cycles):
-    """The model's phase error at each reference edge from the same start: band, its own lock vtune,
-    the modulator after `clocks` edges, feedback 400 ps late."""
+def model_lock_point(params, band, vlock):
+    """The model's own lock point near the fit's: of the fit's band and its neighbours (two each
+    side), those whose model f(band, vtune) reaches the target inside the window, the one whose lock
+    vtune lies nearest the fit's vlock. The model's oscillator (alone, with the dividers' small-signal
+    load) runs some MHz from the oscillator in the IP (about 10 MHz at ss), so the band that locks
+    at the same vtune can be a neighbour of the fit's; Kvco and the loop's dynamics are alike there."""
+    found = []
+    for b in (band, band - 1, band + 1, band - 2, band + 2):
+        if not 0 <= b < len(params.f_table):
+            continue
+        try:
+            found.append((abs(model_vlock(params, b) - vlock), b))
+        except BenchError:
+            continue
+    if not found:
+        raise BenchError(f"model: no band of {band - 2}..{band + 2} reaches {F_TARGET / 1e9:.6f} GHz inside {V_WINDOW} V")
+    b = min(found)[1]
+    return b, model_vlock(params, b)
+
+
+def model_response(params, band, vlock, clocks, cycles):
+    """The model's phase error at each reference edge from the same start: its own lock point near the
+    fit's (band, vlock), the modulator after `clocks` edges, feedback 400 ps late."""
     from model.loop import phase_step
     from model.mash import Mash
     mash = Mash(INT_WORD, FRAC_WORD)
     for _ in range(clocks):
         mash.step()
-    return phase_step(params, band, model_vlock(params, band), mash, start_late=START_LATE, cycles=cycles)
+    band_m, vlock_m = model_lock_point(params, band, vlock)
+    return phase_step(params, band_m, vlock_m, mash, start_late=START_LATE, cycles=cycles)
 
 
 # ============================================================================ main
@@ -790,8 +811,8 @@ def main():
         # d. the model from the same start: agree_pct against the transistor run and the settling run
         clk_tr = clocks_at_start(w_tr, start_tr + START_LATE, vdd)
         clk_st = clocks_at_start(w_st, start_st + START_LATE, vdd)
-        m_tr = model_response(params, band, clk_tr, len(err))
-        m_st = model_response(params, band, clk_st, len(err_s))
+        m_tr = model_response(params, band, vlock, clk_tr, len(err))
+        m_st = model_response(params, band, vlock, clk_st, len(err_s))
         agree_tr = model_loop.agree_pct(m_tr, err, START_LATE)
         agree_st = model_loop.agree_pct(m_st, err_s, START_LATE)
         with open(workdir / "loop_model.csv", "w") as f:
@@ -799,7 +820,8 @@ def main():
             for k in range(len(err_s)):
                 a = f"{m_tr[k] * 1e12:.3f},{err[k] * 1e12:.3f}" if k < len(err) else ","
                 f.write(f"{k},{a},{m_st[k] * 1e12:.3f},{err_s[k] * 1e12:.3f}\n")
-        note(f"model: band {band}, its own lock vtune {model_vlock(params, band):.4f} V; modulator after "
+        band_m, vlock_m = model_lock_point(params, band, vlock)
+        note(f"model: its own lock point band {band_m}, vtune {vlock_m:.4f} V (fit: band {band}, {vlock:.4f} V); modulator after "
              f"{clk_tr} (transistor run) and {clk_st} (settling run) clocks; agreement {agree_tr:.1f} % and "
              f"{agree_st:.1f} % of the 400 ps start")
 

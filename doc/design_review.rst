@@ -103,7 +103,7 @@ listed in ``signoff/pending``). Figures are schematic unless said.
      - high
      - Quadrature is the worst of the four adjacent spacings; a delay code per phase; the monitor reads each phase against the other pair (sel 0..3).
      - logic bench case trim_ib_late; qtrim with Ib alone late (row quad_err)
-     - built in the logic: each phase's delay code trimmed, Ib 5° late → spacings within 0.4° (logic bench, RTL, stand-in divider and monitor); built in the divider: each phase's six-bit delay code moves that phase alone, I against Q by −8.63/+7.90° at tt (qdiv-codes, schematic); sel 0..3 and qtrim are not built (listed: quad-four-edges)
+     - built in the logic: each phase's delay code trimmed, Ib 5° late → spacings within 0.4° (logic bench, RTL, stand-in divider and monitor); built in the divider: each phase's six-bit delay code moves that phase alone, I against Q by −8.63/+7.90° at tt (qdiv-codes, schematic); drawn with the four slices alike and mirrored: the layout's own skew 0.306 .. 0.378° over tt, ss, ff (row qdiv_skew, signoff run of signoff/qdiv.toml, extracted); sel 0..3 and qtrim are not built (listed: quad-four-edges)
    * - S2
      - Nothing held mc during the search: at word 25 the count is 864, not 900, nine bands high.
      - high

@@ -435,3 +435,32 @@ def test_settle_top_refuses_a_top_level_without_them(tmp_path, monkeypatch):
 
 def test_the_real_top_level_has_the_tank_wires_once(tmp_path):
     assert loop.settle_top(tmp_path / "s.sp").is_file()
+
+
+# ---- the model's own lock point near the fit's (planned band plan: 11.29 MHz a band, -27 MHz/V)
+
+def test_model_lock_point_keeps_the_fit_band_when_it_reaches():
+    from model.params import Params
+    p = Params.nominal()
+    b, v = loop.model_lock_point(p, 11, 1.0)
+    assert b == 11
+    # band 11 runs 2.45419 GHz at 0.85 V; 4.19 MHz lower at -27 MHz/V is 0.155 V higher: 1.005 V
+    assert v == pytest.approx(0.85 + ((2.33e9 + 11 * 0.35e9 / 31) - 2.45e9) / 27e6, abs=1e-3)
+
+
+def test_model_lock_point_takes_the_neighbour_nearest_the_fit_vtune():
+    from model.params import Params
+    p = Params.nominal()
+    # bands 12 and 9 do not reach the target inside 0.4..1.3 V; band 11 locks at 1.005 V and band 10
+    # at 0.587 V: the one nearer the fit's vtune is taken, in both orders
+    assert loop.model_lock_point(p, 12, 1.0)[0] == 11
+    assert loop.model_lock_point(p, 12, 0.6)[0] == 10
+    assert loop.model_lock_point(p, 9, 0.6)[0] == 10
+    assert loop.model_lock_point(p, 9, 1.0)[0] == 11
+
+
+def test_model_lock_point_refuses_when_no_near_band_reaches():
+    from model.params import Params
+    p = Params.nominal()
+    with pytest.raises(loop.BenchError):
+        loop.model_lock_point(p, 30, 0.85)

@@ -35,10 +35,11 @@ Figures of the project's benches at the three corners of the locked limits (tt 1
 `bash .ci/run` on a clean clone of this project (commit d02fd21, the sign-off's benches as they
 stand here but for the loop bench's order in the configuration and the model bench's time limit);
 **model sim** is `signoff sim signoff/hushlane.toml model --corner C` of the same benches (the
-rehearsal's model runs hit their old 15-minute limit under full load). Every figure is **schematic**
-(transistor-level SPICE of the hand-written blocks with junction areas and estimated wire loads;
-nothing drawn or extracted yet), **model** or **RTL**. Jitter is an **estimate**. What is unmet or not
-built stands in `signoff/pending`.
+rehearsal's model runs hit their old 15-minute limit under full load); **qdiv run** is
+`signoff run signoff/qdiv.toml` at commit e5f0cbf. Every figure is **schematic** (transistor-level
+SPICE of the hand-written blocks with junction areas and estimated wire loads), **extracted** (the
+drawn divider alone, in its own configuration), **model** or **RTL**. Jitter is an **estimate**.
+What is unmet or not built stands in `signoff/pending`.
 
 | row (limit) | tt | ss | ff | run | status |
 |---|---|---|---|---|---|
@@ -59,11 +60,15 @@ built stands in `signoff/pending`.
 | jitter (≤ 2.0 ps; stretch 1.5) | 1.008 ps | 1.011 ps | 1.062 ps | model sim, model estimate from the oscillator's ISF and .noise | met |
 | cp_park / cp_release / cp_replica / cp_match (own) | 0.554 µs / 0.063 µs / 119 ns / 0.39 % | 0.665 / 0.068 / 172 / 0.77 | 0.508 / 0.028 / 88 / 0.28 | CI rehearsal, `cp_hold`, `cp_step`, `cp_match`, schematic | met |
 | logic_bench, logic_reset (= 0) | 0 failures, 0 unknown bits | | | CI rehearsal, `logic`, RTL (14 cases, 93 checks) | met |
+| qdiv_skew (≤ 2.5°) | 0.306° | 0.378° | 0.364° | qdiv run, `quad`, extracted divider alone, mid-code | met |
+| qdiv_duty (≤ 3 %) | 0.97 % | 0.66 % | 0.82 % | qdiv run, `quad`, extracted | met |
+| qdiv drc, lvs, pex; area | 0 errors (KLayout deck, Magic's full rules); 153 devices, 57 ports match; 2,020 fF of wiring; 36,658 µm² | | | qdiv run, extracted | passed |
 | quad_err, duty_err, monitor_sign | — | — | — | qtrim and qmon benches | not built (listed) |
 | flow_violations, setup_slack, hold_slack | — | — | — | flow script | not built (listed) |
 | ref_spur (stretch) | — | — | — | pump bench | not built (listed) |
 
-Planted faults, each rerun by the sign-off at every corner: `vco_bank_msb` (the bank's MSB at bit 3's
+Planted faults, each rerun by the sign-off at every corner: `qdiv_missing_via` (the drawn divider's
+via2 from each slice's coupling cap to its input trunk left out; check lvs), `vco_bank_msb` (the bank's MSB at bit 3's
 weight; row vco_overlap), `cp_r0_long` (the pump's current resistor drawn twice as long; row
 bandwidth), `logic_window_rising` (lock windows ending on the reference's rising edges; row
 logic_bench). The blocks' own figures are in the datasheet (`doc/datasheet.md`), every review
@@ -73,6 +78,7 @@ in `doc/failures.md`.
 ![lock at tt](doc/plots/lock_tt.png)
 ![tuning curves at tt](doc/plots/tuning.png)
 ![phase noise by source at tt, estimate](doc/plots/phase_noise.png)
+![the drawn quadrature divider](doc/plots/qdiv_layout.png)
 
 ## Set-up and the two commands
 

@@ -113,9 +113,9 @@ strap band on the midline, the clock coupling caps and bias above them; the four
 placed as mirror images about both axes (I and Ib left, Q and Qb right); wells and substrate tied by
 taps in every device row; every port labelled on metal in the top cell. DRC: 0 errors in the kit's
 KLayout deck and in Magic's full rules; LVS: 153 devices and 57 ports match; extraction 2,020 fF of
-wiring (`signoff run signoff/qdiv.toml`). On the extraction the quad bench reads skew 0.306° / 0.378°
-and duty error 0.97 % / 0.66 % at tt / ss, 7.17 / 6.52 mW (`signoff sim signoff/qdiv.toml quad`,
-extracted). Plot: `doc/plots/qdiv_layout.png`. The models configuration still simulates the
+wiring. On the extraction the quad bench reads skew 0.306° / 0.378° / 0.364° and duty error
+0.97 % / 0.66 % / 0.82 % at tt / ss / ff, 7.17 / 6.52 / 7.96 mW (`signoff run signoff/qdiv.toml` at
+commit e5f0cbf, extracted, steps of at most 1 ps; SIGNOFF PASS). Plot: `doc/plots/qdiv_layout.png`. The models configuration still simulates the
 schematic (listed).
 
 ## Phase detector, pump and filter (pfd, cp, lf)

@@ -291,3 +291,10 @@ Each entry: what happened, why, what changed. Figures are schematic simulations 
   on each side of every node strap: 0.31° at tt.
 - **LVS refused the schematic's estimated wire loads** (47 ideal capacitors): a drawn block's schematic
   holds none; its wiring comes from the extraction.
+- **The loop bench failed at ss in the CI rehearsal** ("model: band 16 does not reach 2.450000 GHz
+  inside (0.4, 1.3) V"): the model's oscillator, simulated alone with the dividers' small-signal load,
+  runs about 10 MHz above the oscillator as it sits in the IP at ss, so the fit's band 16 (1.020 V)
+  needs more than 1.3 V in the model (a by-hand ss run before had found its lock vtune on the window's
+  edge, 1.3000 V). The model now starts at its own lock point near the fit's: of the fit's band and two
+  neighbours each side, the one whose lock vtune lies nearest the fit's (band 15, 0.811 V at ss; the
+  comparison redone by hand on the rehearsal's ss runs: agree 1.68 %, settling run 11.2 %).
