@@ -763,37 +763,47 @@ def measure(header, netlist, workdir, params, band, vlock):
     if cp_ports != "vdd vss up upb dn dnb ib hold icp1 icp0 vctrl".split():
         raise NoiseError(f"cp ports {cp_ports}: the pump deck expects the block table's order")
 
-    # ---- oscillator transients: plain and kicked, in parallel
+    # ---- oscillator transients: plain and kicked, in parallel. The kicks are KICK_GAP_CYCLES apart
+    # at the expected frequency so that their phases spread over the cycle; where the oscillator runs
+    # far enough from that guess for the phases to bunch (a gap of over a quarter cycle), both runs
+    # are made once more at the frequency that the plain run measured.
     f_osc = getattr(params, "f_osc", None)
     f_guess = float(f_osc(band, vlock)) if callable(f_osc) else 2.5e9      # only spreads the kicks
-    gap = KICK_GAP_CYCLES / f_guess
-    kick_t = START_S + gap * np.arange(NKICK)
-    push_t = float(kick_t[-1] + gap)
-    tstop = push_t + PUSH_SETTLE_S + PUSH_SPAN_S + 0.5e-9
-    kick_q = KICK_Q * (1 - 2 * (np.arange(NKICK) % 2))          # +q, -q, +q ...: a linear ISF reads the same
-    pwl = ["0 0"] + [f"{t - KICK_W / 2:.6e} 0 {t:.6e} {q / (0.5 * KICK_W):.6e} {t + KICK_W / 2:.6e} 0"
-                     for t, q in zip(kick_t, kick_q)]
-    kick_lines = (f"Ikick ln lp pwl({' '.join(pwl)})\n"
-                  f"Ipush 0 xdut.{tail_node} pwl(0 0 {push_t:.6e} 0 {push_t + 50e-12:.6e} {PUSH_I:g})")
     wires = top_tank_wires()
-    common = dict(header=header, netlist=netlist, coil=COIL, band=band, vlock=vlock, vco_ports=ports, wires=wires,
-                  nkick=NKICK, kick_w=KICK_W, push_i=PUSH_I, push_t=push_t, tail_node=tail_node,
-                  tmax=TMAX, tstop=tstop)
-    decks = {}
-    for name, lines in (("osc_ref", "* reference run: no kicks, no tail step"), ("osc_kick", kick_lines)):
-        deck = work / f"{name}.sp"
-        deck.write_text(_fmt("osc_tran.sp", kick_lines=lines, data=work / f"{name}.txt", **common))
-        decks[name] = deck
-    with concurrent.futures.ThreadPoolExecutor(2) as pool:
-        futs = [pool.submit(run_deck, d, d.with_suffix(".log")) for d in decks.values()]
-        for fu in futs:
-            fu.result()
-    t_a, vp_a, vn_a, idd_a = read_tran(work / "osc_ref.txt")
-    t_b, vp_b, vn_b, _ = read_tran(work / "osc_kick.txt")
-    last = t_a > t_a[-1] - 5e-9
-    idd_run = -float(np.trapezoid(idd_a[last], t_a[last]) / (t_a[last][-1] - t_a[last][0]))
-    f0, isf_x, isf_k, k_push, ca = isf_from_runs(t_a, vp_a - vn_a, t_b, vp_b - vn_b, kick_t, kick_q, push_t, PUSH_I)
-    resid = isf_residual(isf_x, isf_k)                          # fails on badly spread kicks
+    for attempt in (1, 2):
+        gap = KICK_GAP_CYCLES / f_guess
+        kick_t = START_S + gap * np.arange(NKICK)
+        push_t = float(kick_t[-1] + gap)
+        tstop = push_t + PUSH_SETTLE_S + PUSH_SPAN_S + 0.5e-9
+        kick_q = KICK_Q * (1 - 2 * (np.arange(NKICK) % 2))          # +q, -q, +q ...: a linear ISF reads the same
+        pwl = ["0 0"] + [f"{t - KICK_W / 2:.6e} 0 {t:.6e} {q / (0.5 * KICK_W):.6e} {t + KICK_W / 2:.6e} 0"
+                         for t, q in zip(kick_t, kick_q)]
+        kick_lines = (f"Ikick ln lp pwl({' '.join(pwl)})\n"
+                      f"Ipush 0 xdut.{tail_node} pwl(0 0 {push_t:.6e} 0 {push_t + 50e-12:.6e} {PUSH_I:g})")
+        common = dict(header=header, netlist=netlist, coil=COIL, band=band, vlock=vlock, vco_ports=ports, wires=wires,
+                      nkick=NKICK, kick_w=KICK_W, push_i=PUSH_I, push_t=push_t, tail_node=tail_node,
+                      tmax=TMAX, tstop=tstop)
+        decks = {}
+        for name, lines in (("osc_ref", "* reference run: no kicks, no tail step"), ("osc_kick", kick_lines)):
+            deck = work / f"{name}.sp"
+            deck.write_text(_fmt("osc_tran.sp", kick_lines=lines, data=work / f"{name}.txt", **common))
+            decks[name] = deck
+        with concurrent.futures.ThreadPoolExecutor(2) as pool:
+            futs = [pool.submit(run_deck, d, d.with_suffix(".log")) for d in decks.values()]
+            for fu in futs:
+                fu.result()
+        t_a, vp_a, vn_a, idd_a = read_tran(work / "osc_ref.txt")
+        t_b, vp_b, vn_b, _ = read_tran(work / "osc_kick.txt")
+        last = t_a > t_a[-1] - 5e-9
+        idd_run = -float(np.trapezoid(idd_a[last], t_a[last]) / (t_a[last][-1] - t_a[last][0]))
+        f0, isf_x, isf_k, k_push, ca = isf_from_runs(t_a, vp_a - vn_a, t_b, vp_b - vn_b, kick_t, kick_q, push_t, PUSH_I)
+        try:
+            resid = isf_residual(isf_x, isf_k)                      # fails on badly spread kicks
+            break
+        except NoiseError as exc:
+            if attempt == 2 or "gap" not in str(exc):
+                raise
+            f_guess = f0                                            # the plain run's own frequency
     bx, blp, bln = bias_points(t_a, vp_a, vn_a, ca, NBIAS)
 
     # ---- .noise decks: oscillator at the cycle's points; pump; filter (two at a time)

@@ -298,3 +298,8 @@ Each entry: what happened, why, what changed. Figures are schematic simulations 
   edge, 1.3000 V). The model now starts at its own lock point near the fit's: of the fit's band and two
   neighbours each side, the one whose lock vtune lies nearest the fit's (band 15, 0.811 V at ss; the
   comparison redone by hand on the rehearsal's ss runs: agree 1.68 %, settling run 11.2 %).
+- **The model bench's jitter step failed at ss in the CI rehearsal** ("ISF: a gap of 0.25 cycle between
+  kicks' phases"): the kicks are 12.382 cycles apart at the frequency the model's table gives, and the
+  noise deck's oscillator ran 10 MHz (0.4 %) lower, enough for the kicks' phases to bunch. When they
+  do, both oscillator runs are now made once more at the frequency the plain run measured (by hand on
+  the rehearsal's ss parameters: f0 2.4399 GHz, scatter about the fitted ISF 0.8 %, 183 s).
