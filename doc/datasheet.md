@@ -169,30 +169,28 @@ Decisions right at tt, ss, ff; chopped readings +2.14°/−1.36° (tt), +2.45°/
 (ff), an offset of +0.39°, +0.68°, +0.36°. Input load 2.7 to 2.8 fF a phase; power 0.67 to 0.81 mW.
 
 ## Closed loop (whole IP)
-Runs: the `loop` bench at each corner with the re-cut divider and the settling run's mended stand-ins
-(tt: `signoff sim … loop --corner tt` before the divider's re-cut, first-cut divider; ss: the bench's
-script by hand with signoff's ss header and netlist, in its own folder; ff: `signoff sim … loop
---corner ff`): the fit on the oscillator as it sits in the IP, the whole-IP transistor run (10
-reference cycles from 400 ps late, the modulator pre-rolled 24 clocks, pck held low through the
-operating point), the settling run (321 reference cycles, oscillator and dividers behavioural,
-fitted at the corner; pfd, cp, lf, bias and the MASH as they are), and the model from the same start.
+Runs: the `loop` bench in the CI rehearsal (`bash .ci/run` on a clean clone at commit 3cc2b21, with
+the re-cut divider, schematic without wire loads, and the settling run's mended stand-ins) at tt and
+ff; at ss that run stopped at the model's comparison (design failures), and its figures are the same
+bench's code redone by hand on the rehearsal's own ss runs with the mended comparison. Each: the fit
+on the oscillator as it sits in the IP, the whole-IP transistor run (10 reference cycles from 400 ps
+late, the modulator pre-rolled 24 clocks, pck held low through the operating point), the settling
+run (321 reference cycles, oscillator and dividers behavioural, fitted at the corner; pfd, cp, lf,
+bias and the MASH as they are), and the model from its own lock point near the fit's.
 
 | figure | tt | ss | ff | run |
 |---|---|---|---|---|
-| band, lock vtune, Kvco of the fit | 12, 0.854 V, −28.2 MHz/V | 16, 0.928 V, −25.3 MHz/V | 8, 0.813 V, −27.6 MHz/V | fit, schematic |
-| fit_gap: the IP's oscillator against the fit (MHz) | −0.057 | −0.135 | −0.046 | finding run, schematic |
-| lock_err, mean phase error of the last 16 cycles (ps) | 61.5 | 50.6 | 57.1 | settling run |
+| band, lock vtune, Kvco of the fit | 12, 0.934 V, −27.9 MHz/V | 16, 1.020 V, −23.9 MHz/V | 8, 0.893 V, −27.5 MHz/V | fit, schematic |
+| fit_gap: the IP's oscillator against the fit (MHz) | −0.125 | −0.145 | −0.130 | finding run, schematic |
+| lock_err, mean phase error of the last 16 cycles (ps) | 54.2 | 52.5 | 60.5 | settling run |
 | count_err (wrong divisions, N against the modulator's reference, fb − ref edges) | 0 | 0 | 0 | transistor run |
-| first correction from +398.9 ps: vtune change over a cycle (mV) | −15.1 | −10.0 | −21.7 | transistor run (raises the frequency) |
-| supply power (mW) | 18.7 | 19.5 | 22.5 | transistor run |
-| model against the transistor run, agree_pct (% of 400 ps) | 1.34 | 2.57 | 1.51 | model and transistor run |
-| model against the settling run (% of 400 ps) | 39.5 | 24.0 | 13.4 | model and settling run |
+| first correction from +398.9 ps: vtune change over a cycle (mV) | −15.1 | −9.9 | −21.9 | transistor run (raises the frequency) |
+| supply power (mW) | 20.5 | 19.5 | 22.4 | transistor run |
+| model's own lock point (band, vtune) | 12, 1.073 V | 15, 0.811 V | 8, 0.967 V | model |
+| model against the transistor run, agree_pct (% of 400 ps) | 1.73 | 1.68 | 1.99 | model and transistor run |
+| model against the settling run (% of 400 ps) | 13.3 | 11.2 | 13.8 | model and settling run |
 | modulator words of the settling run against the reference (wrong) | 0 | 0 | 0 | settling run |
-| frequency error over the settling run's last 256 divisions (ppm) | 0.6 | 3.7 | 5.1 | settling run |
-
-The tt column ran before two mendings of the settling run's stand-ins (the stand-in counters now
-swallow one pck cycle after the load edge, as the transistor counters do, and the stand-in tank
-starts after the pre-roll; design failures) and before the divider's re-cut.
+| frequency error over the settling run's last 256 divisions (ppm) | 3.3 | −4.4 | 6.3 | settling run |
 
 The raw phase error per cycle swings by several hundred ps with the modulator's quantisation (the
 transistor run's cycles read 398.9, −209.2, −11.9, −213.8 ps at tt, the model's 400.0, −213.4,
@@ -210,17 +208,19 @@ curve is listed.
 Plot: `doc/plots/lock_tt.png` (from the CI rehearsal's tt run).
 
 ## Loop model (model/)
-Run: `signoff sim signoff/hushlane.toml model --corner C` (**model**, every parameter measured on
-the schematic blocks at the corner by `benches/model.py`; runs of the day of this cut, before the
-sign-off run).
+Run: the `model` bench in the CI rehearsal (commit 3cc2b21) at tt and ff, and `signoff sim
+signoff/hushlane.toml model --corner ss` at commit 8475c04 (the rehearsal's ss run stopped at the
+jitter step, mended) (**model**, every parameter measured on the schematic blocks at the corner by
+`benches/model.py`); the phase margins, R1/C1, park times and vwin thresholds below are from the
+runs of the first-cut divider, not re-read.
 
 | | tt | ss | ff |
 |---|---|---|---|
-| bandwidth over every band and lock voltage (MHz) | 0.697 .. 1.070 (92 points) | 0.675 .. 0.989 (84) | 0.752 .. 1.102 (126) |
-| peaking (dB) | 1.08 .. 1.41 | 0.95 .. 1.19 | 1.28 .. 1.64 |
+| bandwidth over every band and lock voltage (MHz) | 0.696 .. 1.078 | 0.680 .. 0.993 (83 points) | 0.755 .. 1.100 |
+| peaking (dB) | 1.08 .. 1.41 | 0.95 .. 1.18 | 1.28 .. 1.64 |
 | smallest phase margin, with e^(−sT/2) | 63.8° | 62.5° | 64.2° |
 | power-up to lock, band search included (µs; logic RTL around the model) | 13.690 | 13.690 | 13.690 |
-| jitter 10 kHz .. 20 MHz, F near ½ (ps, estimate) | 1.007 | 1.011 | 1.062 |
+| jitter 10 kHz .. 20 MHz, F near ½ (ps, estimate) | 1.022 | 1.005 | 1.054 |
 | R1 / C1 measured (kΩ / pF) | 12.07 / 122.3 | 14.33 / 137.2 | 10.18 / 108.1 |
 | hold park time, measured (µs) | 0.31 | 0.39 | 0.26 |
 | vwin thresholds (V) | 0.499 / 1.200 | 0.474 / 1.140 | 0.525 / 1.260 |
