@@ -205,7 +205,7 @@ pfd and cp deliver 0.339 fC/ps of offset near zero and 0.284 fC/ps beyond ±200 
 zero offset, where the model takes I × t (0.290 fC/ps at vmid); under the modulator's offsets the
 transistor loop settles to another mean phase. The model's charge per edge from a measured charge
 curve is listed.
-Plot: `doc/plots/lock_tt.png` (from the CI rehearsal's tt run).
+Plot: `doc/plots/lock_tt.png` (tools/plots.py from the CI rehearsal's tt run at commit 3cc2b21).
 
 ## Loop model (model/)
 Run: the `model` bench in the CI rehearsal (commit 3cc2b21) at tt and ff, and `signoff sim
