@@ -99,7 +99,10 @@ bash tools/setup.sh && make test        # the tests, then the whole sign-off (wh
 the unit tests (`pytest`) and `signoff run` on each configuration in `signoff/` (the IP,
 `signoff/hushlane.toml`, and the drawn quadrature divider, `signoff/qdiv.toml`) side by side, each
 one's output printed whole when it ends; it fails if any of them fails. `make loop-long` runs the
-whole-IP transistor run for 40 reference cycles at tt (about 95 minutes, outside CI).
+whole-IP transistor run for 40 reference cycles at tt (about 95 minutes, outside CI). Outside CI too: `make qdiv-codes CORNER=tt` (every
+code of a phase's two trims), `make qdiv-mc` (five mismatch seeds), `make qdiv-noise`, `make gds`
+(the divider's GDS from `layout/qdiv.py`) and `make cp-charge` (the pump's charge per cycle against
+the feedback edge's offset).
 
 ## Sign-off
 
