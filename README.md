@@ -37,7 +37,8 @@ Figures of the project's benches at the three corners of the locked limits (tt 1
 reach) and its model bench at the jitter step (the kicks' phases bunched), both mended after it
 (design failures; the model bench's ss rows met again in `signoff sim … model --corner ss` at
 commit 8475c04: bandwidth 0.680 .. 0.993 MHz, peaking ≤ 1.18 dB, lock time 13.69 µs): **ss by hand** is the loop bench's comparison and figures redone by hand on that
-rehearsal's own ss runs with the mended code; **qdiv run** is the rehearsal's `signoff run
+rehearsal's own ss runs with the mended code, and read again, figure for figure, by `signoff sim
+signoff/hushlane.toml loop --corner ss` at commit 8475c04 (every loop row met); **qdiv run** is the rehearsal's `signoff run
 signoff/qdiv.toml` (SIGNOFF PASS). Every figure is **schematic** (transistor-level SPICE of the
 hand-written blocks with junction areas and estimated wire loads; the drawn divider without wire
 loads in the IP's configuration), **extracted** (the drawn divider alone, in its own configuration),

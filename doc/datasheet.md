@@ -172,7 +172,8 @@ Decisions right at tt, ss, ff; chopped readings +2.14°/−1.36° (tt), +2.45°/
 Runs: the `loop` bench in the CI rehearsal (`bash .ci/run` on a clean clone at commit 3cc2b21, with
 the re-cut divider, schematic without wire loads, and the settling run's mended stand-ins) at tt and
 ff; at ss that run stopped at the model's comparison (design failures), and its figures are the same
-bench's code redone by hand on the rehearsal's own ss runs with the mended comparison. Each: the fit
+bench's code redone by hand on the rehearsal's own ss runs with the mended comparison, and the same
+figures from `signoff sim signoff/hushlane.toml loop --corner ss` at commit 8475c04. Each: the fit
 on the oscillator as it sits in the IP, the whole-IP transistor run (10 reference cycles from 400 ps
 late, the modulator pre-rolled 24 clocks, pck held low through the operating point), the settling
 run (321 reference cycles, oscillator and dividers behavioural, fitted at the corner; pfd, cp, lf,
