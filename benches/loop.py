@@ -706,15 +706,14 @@ def model_lock_point(params, band, vlock):
     return b, model_vlock(params, b)
 
 
-def model_response(params, band, vlock, clocks, cycles):
-    """The model's phase error at each reference edge from the same start: its own lock point near the
-    fit's (band, vlock), the modulator after `clocks` edges, feedback 400 ps late."""
+def model_response(params, band_m, vlock_m, clocks, cycles):
+    """The model's phase error at each reference edge from the same start: its own lock point
+    (model_lock_point), the modulator after `clocks` edges, feedback 400 ps late."""
     from model.loop import phase_step
     from model.mash import Mash
     mash = Mash(INT_WORD, FRAC_WORD)
     for _ in range(clocks):
         mash.step()
-    band_m, vlock_m = model_lock_point(params, band, vlock)
     return phase_step(params, band_m, vlock_m, mash, start_late=START_LATE, cycles=cycles)
 
 
@@ -811,8 +810,9 @@ def main():
         # d. the model from the same start: agree_pct against the transistor run and the settling run
         clk_tr = clocks_at_start(w_tr, start_tr + START_LATE, vdd)
         clk_st = clocks_at_start(w_st, start_st + START_LATE, vdd)
-        m_tr = model_response(params, band, vlock, clk_tr, len(err))
-        m_st = model_response(params, band, vlock, clk_st, len(err_s))
+        band_m, vlock_m = model_lock_point(params, band, vlock)
+        m_tr = model_response(params, band_m, vlock_m, clk_tr, len(err))
+        m_st = model_response(params, band_m, vlock_m, clk_st, len(err_s))
         agree_tr = model_loop.agree_pct(m_tr, err, START_LATE)
         agree_st = model_loop.agree_pct(m_st, err_s, START_LATE)
         with open(workdir / "loop_model.csv", "w") as f:
@@ -820,7 +820,6 @@ def main():
             for k in range(len(err_s)):
                 a = f"{m_tr[k] * 1e12:.3f},{err[k] * 1e12:.3f}" if k < len(err) else ","
                 f.write(f"{k},{a},{m_st[k] * 1e12:.3f},{err_s[k] * 1e12:.3f}\n")
-        band_m, vlock_m = model_lock_point(params, band, vlock)
         note(f"model: its own lock point band {band_m}, vtune {vlock_m:.4f} V (fit: band {band}, {vlock:.4f} V); modulator after "
              f"{clk_tr} (transistor run) and {clk_st} (settling run) clocks; agreement {agree_tr:.1f} % and "
              f"{agree_st:.1f} % of the 400 ps start")
