@@ -5,9 +5,9 @@ BUILD  := build
 CORNER ?= tt
 SIM    := $(BUILD)/signoff
 
-.PHONY: all tables cosim gds unit test signoff loop-tt loop-long cp-charge qdiv-codes qdiv-noise qdiv-mc qdiv-mc-one clean
+.PHONY: all tables cosim gds extract unit test signoff loop-tt loop-long cp-charge qdiv-codes qdiv-noise qdiv-mc qdiv-mc-one clean
 
-all: tables cosim gds
+all: tables cosim gds extract
 
 # gm/ID, ft and delay tables swept from the kit (generated, never committed).
 tables:
@@ -20,6 +20,13 @@ cosim:
 # The drawn divider's GDS from its gdstk script (built, never committed); signoff/qdiv.toml reads it.
 gds:
 	$(PYTHON) layout/qdiv.py $(BUILD)/gds/qdiv.gds
+
+# Its extraction (Magic's, through signoff extract, written to build/extracted/qdiv.spice), and the
+# same netlist with each device's fingers merged into one instance with m, which the configurations
+# simulate ($(BUILD)/extracted/qdiv_m.spice; generated, never committed).
+extract: gds
+	signoff extract signoff/qdiv.toml qdiv -D extracted=
+	$(PYTHON) tools/merge_parallel.py $(BUILD)/extracted/qdiv.spice $(BUILD)/extracted/qdiv_m.spice
 
 # Short tests of the measurements, the modulator, the model and the benches' own code.
 unit: cosim
@@ -34,14 +41,14 @@ test:
 
 signoff: $(CONFIGS:signoff/%.toml=signoff-%)
 
-signoff-%: cosim gds
+signoff-%: cosim extract
 	signoff run signoff/$*.toml
 
 # Main job: the typical-corner loop (fit, whole-IP transistor run, settling run, model run), the
 # oscillator's bands and the model's phase noise, and their plots. `signoff sim` prints every row
 # with its status and exits non-zero while any row is unmet or unmeasured; that is printed, not
 # fatal here. The job fails only when a run left no data to plot (the loop did not run).
-loop-tt: cosim
+loop-tt: cosim extract
 	-signoff sim signoff/hushlane.toml loop --corner tt
 	-signoff sim signoff/hushlane.toml vco --corner tt
 	-signoff sim signoff/hushlane.toml model --corner tt
@@ -51,23 +58,28 @@ loop-tt: cosim
 
 # The whole-IP transistor run for about 40 reference cycles at tt (outside CI, about 95 minutes);
 # its figures are recorded in the datasheet with this run.
-loop-long: cosim
+loop-long: cosim extract
 	HUSHLANE_TR_CYCLES=40 signoff sim signoff/hushlane.toml loop --corner tt
 
 # The drawn divider's own benches, run by hand outside CI at CORNER (tt, ss, ff): every code of phase
 # I's two trims (about 19 min a corner), the noise of one slice (1.5 min), and the untrimmed divider
 # with the kit's mismatch in five fixed seeds (80 s a seed). Each deck is the corner's kit lines, the
-# divider and the bench, written to build/qdiv/ and run there; its figures are printed.
+# divider and the bench, written to build/qdiv/ and run there; its figures are printed. The code and
+# mismatch runs simulate the divider's extraction (QDIV_NET=ip/qdiv.sp for its schematic); the noise
+# run probes a slice's inner nodes, so it runs on the schematic.
 SEED ?= 1
+QDIV_NET ?= $(BUILD)/extracted/qdiv_m.spice
+QDIV_TAG = $(if $(findstring extracted,$(QDIV_NET)),_ext,)
 # $(1): "" or _mm (the kit's mismatch section), $(2): the deck under benches/
-QDIV_RUN = mkdir -p $(BUILD)/qdiv && { echo "* $(2) at $(CORNER)$(1), seed $(SEED)"; \
+QDIV_RUN = mkdir -p $(BUILD)/qdiv && { echo "* $(2) at $(CORNER)$(1), seed $(SEED), $(QDIV_NET)"; \
   $(PYTHON) -c "import sys; sys.path.insert(0, 'tools'); import kit_tables as k; c = k.corner_of('$(CORNER)'); c['process'] += '$(1)'; print(k.model_lines(c, '$(PDK_ROOT)')); print('.option seed=$(SEED)'); print('.temp', c['temp']); print('.param vdd=%g' % c['vdd'])"; \
-  cat ip/qdiv.sp; sed 1d benches/$(2).sp; } > $(BUILD)/qdiv/$(2)_$(CORNER)$(1)_$(SEED).sp && \
-  ngspice -b $(BUILD)/qdiv/$(2)_$(CORNER)$(1)_$(SEED).sp > $(BUILD)/qdiv/$(2)_$(CORNER)$(1)_$(SEED).log 2>&1 && \
-  grep -E '^[a-z_0-9]+ = ' $(BUILD)/qdiv/$(2)_$(CORNER)$(1)_$(SEED).log
-qdiv-codes: ; $(call QDIV_RUN,,qdiv)
+  cat $(QDIV_NET); sed 1d benches/$(2).sp; } > $(BUILD)/qdiv/$(2)_$(CORNER)$(1)$(QDIV_TAG)_$(SEED).sp && \
+  ngspice -b $(BUILD)/qdiv/$(2)_$(CORNER)$(1)$(QDIV_TAG)_$(SEED).sp > $(BUILD)/qdiv/$(2)_$(CORNER)$(1)$(QDIV_TAG)_$(SEED).log 2>&1 && \
+  grep -E '^[a-z_0-9]+ = ' $(BUILD)/qdiv/$(2)_$(CORNER)$(1)$(QDIV_TAG)_$(SEED).log
+qdiv-codes: $(if $(QDIV_TAG),extract) ; $(call QDIV_RUN,,qdiv)
+qdiv-noise: QDIV_NET = ip/qdiv.sp
 qdiv-noise: ; $(call QDIV_RUN,,qdiv_noise)
-qdiv-mc-one: ; $(call QDIV_RUN,_mm,quad)
+qdiv-mc-one: $(if $(QDIV_TAG),extract) ; $(call QDIV_RUN,_mm,quad)
 qdiv-mc: ; for s in 1 2 3 4 5; do $(MAKE) --no-print-directory qdiv-mc-one SEED=$$s || exit 1; done
 
 # The pump's charge per reference cycle against the feedback edge's offset (tt, schematic, outside CI).

@@ -112,7 +112,7 @@ SETTLE_ON_TRANSISTORS = False     # the settling run on transistors would take a
                                   # oscillator and dividers are behavioural, fitted at the corner
 TIMEOUT_S = 80 * 60               # s: any one ngspice run; the bench's own limit in the configuration
                                   # (minutes) governs, this only stops a run that hangs
-FIT_TIMEOUT_S = 10 * 60           # s: one fit point
+FIT_TIMEOUT_S = 20 * 60           # s: one fit point that hangs (about 4 minutes on a loaded machine)
 FIT_WORKERS = 2                   # oscillator points simulated at once (two ngspice at most)
 # the settling run's stand-ins: block -> file under benches/behavioural (digital tank nodes, idle qdiv)
 STANDIN_SETTLE = {"vco": "vco_dig", "presc": "presc_dig", "counters": "counters", "retime": "retime",

@@ -22,7 +22,7 @@ Also writes vco_bands.csv (band, vtune, freq_hz, swing_v) for tools/plot_tuning.
 Each point: the vco with the coil (tap at vss), ib sunk by an nfet mirror fed from a bench 100 uA
 source, vtune from an ideal source through 1 kohm with 1.9 pF of kit MIM at the pin (the filter's
 last capacitor), band bits tied to vdd or vss, fast low, and each of outp and outn loaded by two kit
-MIM capacitors equal to the measured inputs of presc (6.7 fF) and qdiv (16.2 fF). A small kick
+MIM capacitors equal to the measured inputs of presc (6.7 fF) and the drawn qdiv (24.9 fF). A small kick
 (+-0.1 V on the tank) starts it; the transient runs 20 ns with steps of at most 2.5 ps and the last
 10 ns are measured. Exits non-zero when any simulation fails or any figure is missing.
 
@@ -48,7 +48,7 @@ VTUNES = (0.4, 1.3)
 TSTOP = 20e-9       # s: start-up settles within 10 ns (settle_max_mhz shows it)
 TSAVE = 10e-9       # s: the last 10 ns are measured
 TMAX = 2.5e-12      # s: 160 steps a cycle at 2.5 GHz; trapezoidal frequency error (w h)^2/12 < 2e-4
-TIMEOUT_S = 600     # a point that runs longer than this fails
+TIMEOUT_S = 1200    # a point that runs longer than this fails (about 80 s alone, a few minutes under load)
 # power-up run: bias on at t = 0, fast high until T_FAST, run to T_UP_END; band and vtune mid-plan
 UP_BAND, UP_VTUNE = 15, 0.85
 T_FAST = 500e-9     # s: the sequencer's bypass time assumed here (the tail settles in about 0.3 us with it)
@@ -83,12 +83,13 @@ Vfast fast 0 {fast}
 * the coil, its tap at vss
 Xcoil lp ln vss vss coil
 Xdut vdd vss vtune {bits} fast ib lp ln outp outn vco
-* dividers' inputs on each tank node, as their benches measured them at tt (schematic): presc 6.7 fF
-* (divider bench) and qdiv 16.2 fF (qdiv bench), as kit MIM caps of 1.68 and 2.70 um square
+* dividers' inputs on each tank node, measured at tt: presc 6.7 fF (divider bench, schematic) and qdiv
+* 24.9 fF (the model bench's loads .ac at 2.5 GHz on the drawn divider's extraction; 14.3 fF on its
+* schematic), as kit MIM caps of 1.68 and 3.39 um square
 XLp1 outp vss sky130_fd_pr__cap_mim_m3_1 W=1.68 L=1.68
-XLp2 outp vss sky130_fd_pr__cap_mim_m3_1 W=2.70 L=2.70
+XLp2 outp vss sky130_fd_pr__cap_mim_m3_1 W=3.39 L=3.39
 XLn1 outn vss sky130_fd_pr__cap_mim_m3_1 W=1.68 L=1.68
-XLn2 outn vss sky130_fd_pr__cap_mim_m3_1 W=2.70 L=2.70
+XLn2 outn vss sky130_fd_pr__cap_mim_m3_1 W=3.39 L=3.39
 {ic}
 .control
 set num_threads=1

@@ -43,7 +43,7 @@ tank with one sign over the cycle (sqrt in the flicker term); the white level th
 is the one at f0; the tail's and bias's low-frequency noise acts through the measured pushing
 alone (its flicker term through the ISF is the same mechanism and is not added again); the
 oscillator's ISF is that of the oscillator in lock at the corner's band and vtune, with the
-dividers' inputs of the vco bench (presc 6.7 fF, qdiv 16.2 fF a node) and the bias block as it sits.
+dividers' inputs of the vco bench (presc 6.7 fF, the drawn qdiv 24.9 fF a node) and the bias block as it sits.
 """
 import concurrent.futures
 import dataclasses

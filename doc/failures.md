@@ -303,3 +303,12 @@ Each entry: what happened, why, what changed. Figures are schematic simulations 
   noise deck's oscillator ran 10 MHz (0.4 %) lower, enough for the kicks' phases to bunch. When they
   do, both oscillator runs are now made once more at the frequency the plain run measured (by hand on
   the rehearsal's ss parameters: f0 2.4399 GHz, scatter about the fitted ISF 0.8 %, 183 s).
+- **The extraction ran the whole IP about 2.5 times slower than the schematic**: one fit point of the
+  loop bench at tt took over 600 s (its time-out) against 220 s on the schematic, both run at once on
+  a loaded machine. Magic extracts each finger of a device drawn as m fingers as an instance of its own
+  (1,072 transistor instances against the schematic's 134 with m), and ngspice evaluates each one.
+  `make extract` now merges the parallel fingers into one instance with m (tools/merge_parallel.py:
+  same gate, bulk, model, w and l between the same two nets, diffusion areas and perimeters kept as
+  their sum), and both configurations simulate that netlist, which signoff matches to the schematic:
+  the fit point took 226 s, and the quad bench at tt 2 min against 18 before, with the same figures
+  (skew 0.3105°, duty 0.9675 %, 7.17 mW).
