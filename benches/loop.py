@@ -786,7 +786,10 @@ def main():
                                  TR_TMAX, early, t_k, cycles, None, TOP, found["w"])
             # the model's parameters, measured on transistors at this corner by the model bench's code
             # (benches/model.py measure_params) in this bench's own folder: nothing shared between benches
-            job_pm = pool.submit(_model_bench().measure_params, header, netlist, workdir / "model", corner, vdd)
+            # The model starts at lock near the fit's band (model_lock_point: the band and two each side),
+            # so only those bands are simulated and no power-up is run.
+            job_pm = pool.submit(_model_bench().measure_params, header, netlist, workdir / "model", corner, vdd,
+                                 bands=range(band - 2, band + 3), powerup=False)
 
             def settle():
                 e2, tk2, h2 = finding_run("settle", header, cells_st, vdd, band, vlock, ic_st, workdir, tmax_st, beh,

@@ -771,9 +771,12 @@ quit
 
 # ============================================================================ the whole measurement
 
-def measure_params(header, netlist, workdir, corner, vdd):
+def measure_params(header, netlist, workdir, corner, vdd, bands=None, powerup=True):
     """Every parameter of the loop model at this corner, measured on transistors (see the module's
-    text). Two ngspice at a time. Raises BenchError when any run fails or gives no figure."""
+    text). Two ngspice at a time. Raises BenchError when any run fails or gives no figure.
+    bands: the oscillator bands to simulate (default every band; bands UP_BAND - 1..UP_BAND + 1 are
+    always run, for the dividers' drive); the others stay unmeasured in Params. powerup=False leaves
+    the two power-up times unmeasured (a bench that starts at lock needs neither)."""
     wd = pathlib.Path(workdir).resolve()
     wd.mkdir(parents=True, exist_ok=True)
     header, netlist = pathlib.Path(header).resolve(), pathlib.Path(netlist).resolve()
@@ -798,15 +801,19 @@ def measure_params(header, netlist, workdir, corner, vdd):
         note(f"loads: tank nodes {loads['c_p'] * 1e15:.2f} / {loads['c_n'] * 1e15:.2f} fF, "
              f"{loads['g_p'] * 1e6:.1f} / {loads['g_n'] * 1e6:.1f} uS at {F_LOAD / 1e9:.1f} GHz")
         vco_mod = load_module(HERE / "vco.py", "vco_bench")     # the oscillator bench's power-up, if it has one
-        if hasattr(vco_mod, "simulate_powerup"):
+        j_up = j_slow = None
+        if powerup and hasattr(vco_mod, "simulate_powerup"):
             note("power-up: benches/vco.py simulate_powerup (fast high)")
             j_up = pool.submit(lambda: float(vco_mod.simulate_powerup(UP_BAND, UP_VTUNE, header, netlist,
                                                                       wd / "powerup")["t_up_s"]))
-        else:
+        elif powerup:
             j_up = pool.submit(run_powerup, hd, cells, wd, True, loads, wires)
-        j_slow = pool.submit(run_powerup, hd, cells, wd, False, loads, wires)
+        if powerup:
+            j_slow = pool.submit(run_powerup, hd, cells, wd, False, loads, wires)
         j_hold = pool.submit(run_hold, hd, cells, wd, vdd)
-        j_osc = {b: pool.submit(run_osc, hd, cells, wd, b, loads, wires) for b in range(NBANDS)}
+        run_bands = range(NBANDS) if bands is None else sorted(
+            {b for b in bands if 0 <= b < NBANDS} | {UP_BAND - 1, UP_BAND, UP_BAND + 1})
+        j_osc = {b: pool.submit(run_osc, hd, cells, wd, b, loads, wires) for b in run_bands}
         table, peaks = {}, {}
         for b in (UP_BAND, UP_BAND - 1, UP_BAND + 1):
             table[b], peaks[b] = j_osc[b].result()
@@ -820,10 +827,11 @@ def measure_params(header, netlist, workdir, corner, vdd):
             table[b], peaks[b] = j.result()
         t_park, vmid = j_hold.result()
         d_pre, d_ret = j_div.result()
-        up = j_up.result()
-        t_up = up if isinstance(up, float) else settle_time(up[0], up[1], 1.05e-9, up[2], spacing / 8, H_UP)
-        slow = j_slow.result()
-        t_up_slow = None
+        t_up = t_up_slow = slow = None
+        if j_up is not None:
+            up = j_up.result()
+            t_up = up if isinstance(up, float) else settle_time(up[0], up[1], 1.05e-9, up[2], spacing / 8, H_UP)
+            slow = j_slow.result()
         if slow is not None:
             try:
                 t_up_slow = settle_time(slow[0], slow[1], 1.05e-9, slow[2], spacing / 8, H_UP)
@@ -831,7 +839,9 @@ def measure_params(header, netlist, workdir, corner, vdd):
                 note(f"power-up with fast low: not settled within {T_UP_SLOW * 1e6:.1f} us ({exc}); the model "
                      f"takes {T_UP_SLOW * 1e6:.1f} us, a lower bound")
                 t_up_slow = T_UP_SLOW
-    if t_up_slow is None:
+    if not powerup:
+        note("power-up: not run (this bench starts at lock)")
+    elif t_up_slow is None:
         note("power-up: the oscillator has no `fast` port, so its power-up is one and the same with fast low")
         t_up_slow = t_up
     r1, c1, c2, r3, c3 = parts
@@ -845,11 +855,13 @@ def measure_params(header, netlist, workdir, corner, vdd):
          f"{trim[0]:.3f} {trim[1]:.3f} {trim[3]:.3f}")
     note(f"pfd reset pulse: up {wu['wu'] * 1e12:.0f} ps, dn {wu['wd'] * 1e12:.0f} ps; hold: vmid {vmid:.3f} V "
          f"in {t_park * 1e6:.2f} us from 0 V; dividers: osc->pck {d_pre * 1e12:.0f} ps, pck->fb {d_ret * 1e12:.0f} ps")
-    note(f"oscillator: up in {t_up * 1e9:.0f} ns (fast), {t_up_slow * 1e9:.0f} ns (fast low); bands "
+    ups = f"up in {t_up * 1e9:.0f} ns (fast), {t_up_slow * 1e9:.0f} ns (fast low)" if powerup else "power-up not run"
+    note(f"oscillator: {ups}; bands {min(table)}..{max(table)} of {NBANDS} "
+         f"({'all' if len(table) == NBANDS else ', '.join(map(str, sorted(table)))}): "
          f"{min(min(r) for r in table.values()) / 1e9:.4f}..{max(max(r) for r in table.values()) / 1e9:.4f} GHz; "
          f"vwin {vw_lo:.3f} / {vw_hi:.3f} V; {time.time() - t0:.0f} s")
     return Params(corner=corner, source=f"schematic block benches at {corner} (model bench, measure_params)",
-                  vdd=vdd, fref=FREF, vt_grid=list(VT_GRID), f_table=[list(table[b]) for b in range(NBANDS)],
+                  vdd=vdd, fref=FREF, vt_grid=list(VT_GRID), f_table=[list(table[b]) if b in table else None for b in range(NBANDS)],
                   vctrl_grid=[float(x) for x in v], icp_up=[float(x) for x in iup], icp_dn=[float(x) for x in idn],
                   icp_trim=trim, pfd_to_cp=sign, r1=r1, c1=c1, c2=c2, r3=r3, c3=c3,
                   t_reset_up=wu["wu"], t_reset_dn=wu["wd"], t_park=t_park, vmid=vmid,

@@ -71,7 +71,10 @@ def pchip_eval(x, y, d, xq):
 
 @dataclasses.dataclass
 class Params:
-    """The loop's parameters at one corner (see the module's text). Every field is required."""
+    """The loop's parameters at one corner (see the module's text). Every field is required, except
+    that a bench which needs only some bands may leave the other rows of f_table unmeasured (None),
+    and one that needs no power-up may leave t_osc_up and t_osc_up_slow unmeasured (None): using an
+    unmeasured band or power-up time raises ParamsError."""
     corner: str              # corner name, as signoff names it
     source: str              # the run that measured them ("schematic block benches at tt, model bench")
     vdd: float               # V, supply of the corner
@@ -92,8 +95,8 @@ class Params:
     t_reset_dn: float        # s, width of its dn with aligned inputs
     t_park: float            # s, hold from 0 V until vctrl stays within 20 mV of vmid
     vmid: float              # V, where hold parks vctrl
-    t_osc_up: float          # s, en rising to the oscillator within 1/8 band of its final frequency (fast high)
-    t_osc_up_slow: float     # s, the same with fast low (the tail filter not bypassed)
+    t_osc_up: float          # s, en rising to the oscillator within 1/8 band of its final frequency (fast high); None: not measured
+    t_osc_up_slow: float     # s, the same with fast low (the tail filter not bypassed); None: not measured
     d_pre: float             # s, oscillator rising crossing to pck rising (presc), modulo an oscillator period
     d_ret: float             # s, pck rising to fb rising (counters' load edge and retime)
     vwin_lo: float           # V, vwin's lo threshold (lo = vtune below it)
@@ -118,8 +121,11 @@ class Params:
         if not isinstance(self.source, str) or not self.source:
             raise ParamsError(f"source: {self.source!r}")
         for name in ("vdd", "fref", "r1", "c1", "c2", "r3", "c3", "t_reset_up", "t_reset_dn", "t_park",
-                     "vmid", "t_osc_up", "t_osc_up_slow", "d_pre", "d_ret", "vwin_lo", "vwin_hi"):
+                     "vmid", "d_pre", "d_ret", "vwin_lo", "vwin_hi"):
             num(name)
+        for name in ("t_osc_up", "t_osc_up_slow"):
+            if getattr(self, name) is not None:
+                num(name)
         if self.pfd_to_cp not in (1, -1) or isinstance(self.pfd_to_cp, bool):
             raise ParamsError(f"pfd_to_cp: {self.pfd_to_cp!r} is not +1 or -1")
         if not self.vwin_lo < self.vmid < self.vwin_hi < self.vdd:
@@ -129,8 +135,10 @@ class Params:
         table = self.f_table
         if not isinstance(table, (list, tuple, np.ndarray)) or len(table) != NBANDS:
             raise ParamsError(f"f_table: {NBANDS} bands needed")
-        self.f_table = [self._vector(f"f_table[{b}]", row, n=len(self.vt_grid), positive=True)
+        self.f_table = [None if row is None else self._vector(f"f_table[{b}]", row, n=len(self.vt_grid), positive=True)
                         for b, row in enumerate(table)]
+        if all(row is None for row in self.f_table):
+            raise ParamsError("f_table: no band measured")
         self.icp_up = self._vector("icp_up", self.icp_up, n=len(self.vctrl_grid))
         self.icp_dn = self._vector("icp_dn", self.icp_dn, n=len(self.vctrl_grid))
         self.icp_trim = self._vector("icp_trim", self.icp_trim, n=4, positive=True)
@@ -139,7 +147,7 @@ class Params:
         mid = int(np.argmin(np.abs(np.asarray(self.vctrl_grid) - self.vmid)))
         if self.icp_up[mid] <= 0 or self.icp_dn[mid] <= 0:
             raise ParamsError("icp_up and icp_dn must be positive at vmid (a current sourced and a current sunk)")
-        self._slopes = [pchip_slopes(self.vt_grid, row) for row in self.f_table]
+        self._slopes = [None if row is None else pchip_slopes(self.vt_grid, row) for row in self.f_table]
 
     @staticmethod
     def _vector(name, v, n=None, rising=False, positive=False):
@@ -171,10 +179,23 @@ class Params:
     def f_and_kvco(self, band, vtune):
         if not (isinstance(band, (int, np.integer)) and 0 <= band < NBANDS):
             raise ParamsError(f"band {band!r} is not a code 0..{NBANDS - 1}")
+        if self.f_table[band] is None:
+            raise ParamsError(f"band {band} was not measured ({self.source})")
         f, k = pchip_eval(self.vt_grid, self.f_table[band], self._slopes[band], vtune)
         if np.ndim(f) == 0:
             return float(f), float(k)
         return f, k
+
+    def measured_bands(self):
+        """The bands whose f(vtune) was measured."""
+        return [b for b, row in enumerate(self.f_table) if row is not None]
+
+    def t_up(self, fast):
+        """en rising to the oscillator's start, with the tail filter bypassed (fast) or not."""
+        t = self.t_osc_up if fast else self.t_osc_up_slow
+        if t is None:
+            raise ParamsError(f"the oscillator's power-up{'' if fast else ' with fast low'} was not measured ({self.source})")
+        return t
 
     # ------------------------------------------------------------------ the pump
     def i_up(self, vctrl, code=2):

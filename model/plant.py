@@ -74,13 +74,13 @@ class Plant:
             if k == "en" and v and not old:
                 self.t_en = self.t
                 if not self.osc_dead:
-                    self.osc_up_at = self.t + (self.p.t_osc_up if self.inputs["fast"] else self.p.t_osc_up_slow)
+                    self.osc_up_at = self.t + self.p.t_up(self.inputs["fast"])
             elif k == "en" and not v:
                 self.t_en, self.osc_up_at = None, None
                 self.eng.osc_on = False
                 self.eng.pck.clear()
             elif k == "fast" and v and self.osc_up_at is not None and not self.eng.osc_on:
-                self.osc_up_at = min(self.osc_up_at, self.t + self.p.t_osc_up)
+                self.osc_up_at = min(self.osc_up_at, self.t + self.p.t_up(True))
             elif k == "search" and v != old:
                 if v:                                   # the logic drives P = 6, S = 0; MASH held in reset
                     self.eng.mash = None

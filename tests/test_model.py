@@ -507,3 +507,31 @@ def test_pump_mismatch_static_offset(weak):
     e = phase_step(p, 6, 0.85, FixedMash(), start_late=0.0, cycles=700)
     off = 225e-12 / 0.97 - 225e-12
     assert np.mean(e[-50:]) == pytest.approx(off if weak == "dn" else -off, abs=0.3e-12)
+
+
+def test_partial_params_refuse_what_was_not_measured(tmp_path):
+    """A bench that measured only some bands and no power-up (the loop bench) gets Params whose
+    unmeasured parts raise when used, and whose measured parts give the full table's answers."""
+    full = Params.nominal()
+    d = full.to_dict()
+    d["f_table"] = [row if 10 <= b <= 14 else None for b, row in enumerate(d["f_table"])]
+    d["t_osc_up"] = d["t_osc_up_slow"] = None
+    p = Params.from_dict(d)
+    assert p.measured_bands() == [10, 11, 12, 13, 14]
+    assert p.f_and_kvco(12, 0.8) == full.f_and_kvco(12, 0.8)
+    with pytest.raises(ParamsError, match="band 20 was not measured"):
+        p.f_osc(20, 0.8)
+    with pytest.raises(ParamsError, match="power-up"):
+        p.t_up(True)
+    with pytest.raises(ParamsError, match="fast low"):
+        p.t_up(False)
+    assert full.t_up(True) == full.t_osc_up and full.t_up(False) == full.t_osc_up_slow
+    p.save(tmp_path / "p.json")                    # None survives the round trip
+    assert Params.load(tmp_path / "p.json").measured_bands() == [10, 11, 12, 13, 14]
+    d["f_table"] = [None] * NBANDS
+    with pytest.raises(ParamsError, match="no band measured"):
+        Params.from_dict(d)
+    d = full.to_dict()
+    d["t_osc_up"] = float("nan")                   # a garbled time still fails; only None means unmeasured
+    with pytest.raises(ParamsError):
+        Params.from_dict(d)

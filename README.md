@@ -102,8 +102,10 @@ the unit tests (`pytest`) and `signoff run` on each configuration in `signoff/` 
 one's output printed whole when it ends; it fails if any of them fails. `make loop-long` runs the
 whole-IP transistor run for 40 reference cycles at tt (about 95 minutes, outside CI). Outside CI too: `make qdiv-codes CORNER=tt` (every
 code of a phase's two trims), `make qdiv-mc` (five mismatch seeds), `make qdiv-noise`, `make gds`
-(the divider's GDS from `layout/qdiv.py`) and `make cp-charge` (the pump's charge per cycle against
-the feedback edge's offset).
+(the divider's GDS from `layout/qdiv.py`), `make extract` (its extraction through signoff, with each
+device's parallel fingers merged into one instance with m by `tools/merge_parallel.py`: the netlist
+that both configurations simulate) and `make cp-charge` (the pump's charge per cycle against the
+feedback edge's offset).
 
 ## Sign-off
 
@@ -123,7 +125,7 @@ figures not yet met and of parts not built yet, which CI prints.
 | `rtl/` | the MASH 1-1-1 (`mash.sv`), the logic (`hl_*.sv`: sequencer, band search, lock detect, registers, trim engine) and the d_cosim wrapper |
 | `model/` | the edge-by-edge loop model, the linear loop, the plant the logic bench closes around, the jitter estimate, the modulator's Python reference |
 | `benches/` | sign-off benches (`vco.py`, `loop.py`, `model.py`, `logic.py`, the pump's decks), the blocks' short benches, the measurements (`measure.py`), the logic's cocotb bench (`logic/`), noise decks (`noise/`), bench-only behavioural stand-ins (`behavioural/`) |
-| `tools/` | kit tables (gm/ID, ft, delay), loop design, cosim build, plots, set-up |
+| `tools/` | kit tables (gm/ID, ft, delay), loop design, cosim build, the extraction's finger merge, plots, set-up, CI's summary of misses |
 | `tests/` | unit tests; `cases/` own inputs, `faults/` planted-bug patches for `[[fault]]` entries |
 | `signoff/` | configuration, locked limits, pending list |
 | `doc/` | datasheet, block interfaces, design review table, design failures, plots |

@@ -312,3 +312,11 @@ Each entry: what happened, why, what changed. Figures are schematic simulations 
   their sum), and both configurations simulate that netlist, which signoff matches to the schematic:
   the fit point took 226 s, and the quad bench at tt 2 min against 18 before, with the same figures
   (skew 0.3105°, duty 0.9675 %, 7.17 mW).
+- **The duty trim is two to three times too strong on the extraction, and not monotonic at ss**
+  (`make qdiv-codes` on the extraction, phase I, commit 7097440): duty ranges −20.7/+19.1 % at tt and
+  −12.4/+14.5 % at ff against −10.9/+13.0 and −6.5/+8.6 % on the schematic; at ss codes 0..7 all give
+  6.9 % and codes 62 and 63 stop the phase. Cause: the rails vn / vp carry 31.5 / 45.0 fF of wiring and
+  the delay node 41.3 fF on the extraction (0.5 fF estimated on the rails before), which slow the duty
+  stage's edges, so each rail unit moves them further, and at ss the weakest rail no longer completes
+  an edge within the half period. The delay trim kept its steps within 5 %. Fix: the duty rails'
+  always-on base against the code units, sized on the extraction (listed: qdiv-duty-monotonic).
