@@ -83,14 +83,14 @@ XM1p b a vdd vdd sky130_fd_pr__pfet_01v8 W=2.5 L=0.15 nf=1 m=2 ad=0.725 as=0.725
 XRf a b vss sky130_fd_pr__res_xhigh_po W=0.35 L=35                   $ 250 kohm self-bias (2 kohm/sq): high-pass corner far below 1.22 GHz
 XM2n c b vn vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58              $ duty stage signal n, 4 um: well below its rail's resistance, so the rail sets the edge
 XM2p c b vp vdd sky130_fd_pr__pfet_01v8 W=2.5 L=0.15 nf=1 m=4 ad=0.725 as=0.725 pd=5.58 ps=5.58          $ duty stage signal p, 10 um
-XMdnb vn vdd vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=3.5 nf=1 m=18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ pull-down base, 18 units: the weakest rail (code 0) still switches at ss; more units flatten the step
+XMdnb vn vdd vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=3.5 nf=1 m=30 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ pull-down base, 30 units: against the layout's 33 / 50 fF of wiring on vn / vp, 18 left the trim 2.5..3x too strong (ss: codes 0..7 stuck, 62 and 63 lost the output); 30 give 0.17 / 0.24 / 0.34 % a code at mid-code and -6.5 / -10.0 / -20.2 % at code 0 at ff / tt / ss (code bench, extracted)
 XMdn0 vn dty0 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=3.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42      $ unit W 0.42, L 3.5: rail R x unit gate C sets the settling after a code change (about 1 ns)
 XMdn1 vn dty1 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=3.5 nf=1 m=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMdn2 vn dty2 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=3.5 nf=1 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMdn3 vn dty3 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=3.5 nf=1 m=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMdn4 vn dty4 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=3.5 nf=1 m=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMdn5 vn dty5 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=3.5 nf=1 m=32 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMdpb vp vss vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.6 nf=1 m=18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ pull-up base, 18 units
+XMdpb vp vss vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.6 nf=1 m=30 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ pull-up base, 30 units, as the pull-down's: code 32 stays near 50 %
 XMdp0 vp dty0 vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.6 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42      $ unit W 0.42, L 0.6: its strength puts code 32 near 50 % at every corner
 XMdp1 vp dty1 vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.6 nf=1 m=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMdp2 vp dty2 vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.6 nf=1 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

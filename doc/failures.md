@@ -320,3 +320,20 @@ Each entry: what happened, why, what changed. Figures are schematic simulations 
   stage's edges, so each rail unit moves them further, and at ss the weakest rail no longer completes
   an edge within the half period. The delay trim kept its steps within 5 %. Fix: the duty rails'
   always-on base against the code units, sized on the extraction (listed: qdiv-duty-monotonic).
+
+## Sign-off runs on a loaded machine
+- **CI failed in spec on commit 93329aa with every row met** (CI log's tail: faults 3 of 3 caught,
+  SIGNOFF FAIL in spec). A CI rehearsal of the same commit on a clean clone showed the cause: the
+  `cp_match` deck's runs at tt, ss and ff all stopped at their 5-minute time-out. Its 91-point DC sweep
+  of six pumps takes 11 s in plain ngspice but 131 s under signoff's HSPICE-compatible reading
+  (ngbehavior=hsa), where every point falls back to gmin stepping, and over 5 minutes when signoff runs
+  eight benches at once on a shared machine. Each bench's `minutes` is now about three times its time on
+  a quiet machine (cp decks 20, vco 60, model 75, logic 30, loop 100), and the benches' own per-run
+  time-outs leave the same room (a fit point 20 minutes, an oscillator point 20). CI now prints each
+  configuration's misses last (tools/ci_summary.py, from report.json), since only the log's tail may
+  be read.
+- **CI time near its limit**: that failed CI ran 6,018 s. The loop bench measured the whole model's
+  parameters beside its transistor run, 32 oscillator bands and two power-up runs (about 22 minutes of
+  two ngspice at each corner), where its model run from lock needs five bands and no power-up. It now
+  measures only the fit's band and two each side (plus the three the dividers' drive needs), with no
+  power-up: 107 s at tt by hand (Params marks the rest unmeasured, and using them raises).
