@@ -41,8 +41,12 @@ test:
 
 signoff: $(CONFIGS:signoff/%.toml=signoff-%)
 
+# One run more than the machine's cores (signoff's -j): the locked rows list the oscillator's and the
+# model's benches first, and their six runs with the loop's first two corners fill eight slots, so the
+# loop's third corner, the longest run, would wait about 21 minutes for one (CI rehearsals).
+SIGNOFF_J := $(shell echo $$(( $$(nproc) + 1 )))
 signoff-%: cosim extract
-	signoff run signoff/$*.toml
+	signoff run -j $(SIGNOFF_J) signoff/$*.toml
 
 # Main job: the typical-corner loop (fit, whole-IP transistor run, settling run, model run), the
 # oscillator's bands and the model's phase noise, and their plots. `signoff sim` prints every row

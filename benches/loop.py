@@ -686,6 +686,13 @@ def model_vlock(params, band):
     return float(vs[k])
 
 
+def netlist_kind(text):
+    """'schematic', or 'schematic, X extracted' naming each cell that signoff gave as an extraction (its
+    netlist's comment line before the .subckt says 'extracted')."""
+    cells = re.findall(r"(?im)^\*\s*(\S+), extracted\b", text)
+    return "schematic" + (f", {' and '.join(sorted(set(cells)))} extracted" if cells else "")
+
+
 def model_lock_point(params, band, vlock):
     """The model's own lock point near the fit's: of the fit's band and its neighbours (two each
     side), those whose model f(band, vtune) reaches the target inside the window, the one whose lock
@@ -827,17 +834,18 @@ def main():
              f"{clk_tr} (transistor run) and {clk_st} (settling run) clocks; agreement {agree_tr:.1f} % and "
              f"{agree_st:.1f} % of the 400 ps start")
 
+        kind = netlist_kind(netlist.read_text())
         (workdir / "loop_runs.txt").write_text(
             f"settle: {settle_kind}; {len(err_s)} reference cycles, {corner}, schematic\n"
-            f"transistor: whole IP on transistors, MASH in d_cosim; {cycles} reference cycles, {corner}, schematic\n")
-        run_tr = f"run: transistor run (whole IP on transistors, schematic, {corner}, {cycles} reference cycles)"
+            f"transistor: whole IP on transistors, MASH in d_cosim; {cycles} reference cycles, {corner}, {kind}\n")
+        run_tr = f"run: transistor run (whole IP on transistors, {kind}, {corner}, {cycles} reference cycles)"
         run_st = f"run: settling run ({settle_kind}; schematic, {corner}, {len(err_s)} reference cycles)"
         print(f"{run_st}: lock_err_ps settle_word_err settle_freq_err_ppm")
         print(f"{run_tr}: count_err word_err correction_ok power_mw start_err_ps dvtune_mv freq_err_ppm")
         note(f"transistor run: the modulator's reference taken after {figs['mash_clocks']} clocks "
              f"({PREROLL} pre-roll) at the first logged division; freq_err_ppm over the run includes "
              f"the correction of the 400 ps start")
-        print("run: fit (the oscillator as it sits in the IP, transistors, schematic) and the transistor run's finding run: "
+        print(f"run: fit (the oscillator as it sits in the IP, transistors, {kind}) and the transistor run's finding run: "
               "fit_band fit_vtune_v fit_kvco_mhz_per_v fit_gap_mhz")
         print(f"run: model (model/loop.py, parameters from schematic block benches at {corner}) against the whole-IP "
               "transistor run: agree_pct (= agree_tr_pct, the row's comparison); against the settling run (behavioural "

@@ -151,7 +151,7 @@ listed in ``signoff/pending``). Figures are schematic unless said.
      - medium
      - Dividers benched from 0.4 V a side.
      - divider bench at 0.4 V; crossing runs
-     - shown for the feedback dividers: 0 wrong divisions at 0.4 V a side at tt, ss, ff (divider bench, schematic); qdiv divides by 2 from 0.4 V a side at 2.5 GHz (tt, ss, ff) and 2.9 GHz (ss, ff), every duty code at 0 and 63 too at ss (quad deck by hand, schematic); on the extraction duty codes 62 and 63 stop the phase at ss (qdiv-codes, extracted; listed: qdiv-duty-monotonic); the crossing runs open (listed)
+     - shown for the feedback dividers: 0 wrong divisions at 0.4 V a side at tt, ss, ff (divider bench, schematic); qdiv divides by 2 from 0.4 V a side at 2.5 GHz (tt, ss, ff) and 2.9 GHz (ss, ff), every duty code at 0 and 63 too at ss (quad deck by hand, schematic); on the extraction every duty code 0..63 divides by 2 at tt, ss, ff (qdiv-codes, extracted, duty base 30); the crossing runs open (listed)
    * - R20
      - The TSPC counters float with pck high at DC: the whole IP's operating point failed at ss and ff.
      - high
@@ -193,7 +193,7 @@ listed in ``signoff/pending``). Figures are schematic unless said.
      - high
      - Per-phase six-bit delay and duty codes with the budget's ranges; a mismatch run.
      - qdiv bench over every code; qtrim (row duty_err)
-     - partly: per-phase six-bit codes; on the schematic duty −6.50/+8.55 % at ff (−10.94/+13.01 % tt, −20.08/+18.76 % ss), monotonic over every code (qdiv-codes, schematic); five-seed mismatch run: untrimmed duty errors up to 2.81 %, inside the range (qdiv-mc, schematic). On the extraction the ranges grow to −12.4/+14.5 % at ff and −20.7/+19.1 % at tt, and at ss codes 0..7 give one duty and codes 62, 63 stop the phase (qdiv-codes, extracted; listed: qdiv-duty-monotonic); qtrim open (listed)
+     - partly: per-phase six-bit codes; on the schematic duty −6.50/+8.55 % at ff (−10.94/+13.01 % tt, −20.08/+18.76 % ss), monotonic over every code (qdiv-codes, schematic); five-seed mismatch run: untrimmed duty errors up to 2.81 %, inside the range (qdiv-mc, schematic). On the extraction (duty base 18) the ranges grew to −12.4/+14.5 % at ff and −20.7/+19.1 % at tt, and at ss codes 0..7 gave one duty and codes 62, 63 stopped the phase; with the base at 30 units: −6.54/+7.37 % at ff, −9.97/+9.88 % at tt, −20.22/+15.49 % at ss, monotonic with no missing code (qdiv-codes, extracted); qtrim open (listed)
    * - R27
      - The modulator starts from reset: about −200 ps a cycle of drift while its pipeline fills.
      - high
@@ -223,7 +223,7 @@ listed in ``signoff/pending``). Figures are schematic unless said.
      - high
      - 0.2 % and 0.2° steps (six bits), 0.15° of combined offset.
      - qdiv bench steps; qtrim (row quad_err)
-     - partly: six-bit codes; delay steps about code 32 of 0.196 / 0.252 / 0.362° at ff / tt / ss, monotonic (qdiv-codes, extracted); duty steps 0.265 / 0.376 % at ff / tt growing to 1.53 % at the code's ends, not monotonic at ss (qdiv-codes, extracted; listed: qdiv-trim-steps, qdiv-duty-monotonic); the monitor's offset and qtrim open
+     - partly: six-bit codes, monotonic over every code at tt, ss, ff; delay 0.185..0.209 / 0.235..0.261 / 0.286..0.351° a code at ff / tt / ss, top of range +5.83° at ff; duty 0.167 / 0.238 / 0.344 % a code about code 32, growing to 1.41 % at the code's ends at ss (qdiv-codes, extracted; listed: qdiv-trim-steps, qdiv-dly-range-ff); the monitor's offset and qtrim open
    * - R32
      - The varactor sees vtune + peak: 0.5 V at the −31 % bias crossing needs 0.72 V at tt, over 1.95 V.
      - high

@@ -464,3 +464,12 @@ def test_model_lock_point_refuses_when_no_near_band_reaches():
     p = Params.nominal()
     with pytest.raises(loop.BenchError):
         loop.model_lock_point(p, 30, 0.85)
+
+
+def test_netlist_kind_names_extracted_cells():
+    """The loop bench's run labels: plain schematic, or the cells signoff gave as extractions."""
+    assert loop.netlist_kind("* The cells of bench loop\n* vco\n.subckt vco a b\n.ends\n") == "schematic"
+    text = "* qdiv, extracted by the project\n.subckt qdiv a\n.ends\n* vco\n.subckt vco a\n.ends\n"
+    assert loop.netlist_kind(text) == "schematic, qdiv extracted"
+    text += "* mon, extracted by Magic\n.subckt mon a\n.ends\n"
+    assert loop.netlist_kind(text) == "schematic, mon and qdiv extracted"

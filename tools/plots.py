@@ -87,7 +87,7 @@ def lock_plot(folder, out_png, corner):
     ax2.plot(trans["cycle"], trans["vtune_v"], "o", ms=3, mfc="none", color="tab:red")
     ax2.set_ylabel("vtune at ref edge (V)")
     ax2.set_xlabel("reference cycle from the start (400 ps late)")
-    fig.suptitle(textwrap.fill(f"Lock at {corner} (schematic). Settling run: {note['settle']}", 130), fontsize=6)
+    fig.suptitle(textwrap.fill(f"Lock at {corner}. Settling run: {note['settle']}", 130), fontsize=6)
     fig.text(0.01, 0.005, textwrap.fill(f"Transistor run: {note['transistor']}", 150), fontsize=6)
     fig.tight_layout(rect=(0, 0.03, 1, 0.93))
     out_png.parent.mkdir(parents=True, exist_ok=True)

@@ -31,41 +31,37 @@ phase detector's up and down into the pump so that a late feedback edge raises t
 ## Results
 
 Figures of the project's benches at the three corners of the locked limits (tt 1.8 V 27 °C; ss
-1.71 V 125 °C, resistors and capacitors high; ff 1.89 V −40 °C, low). Runs: **CI rehearsal** is
-`bash .ci/run` on a clean clone of this project at commit 3cc2b21 (both configurations side by side,
-100 minutes); at ss its loop bench stopped at the model's comparison (the fit's band out of the model's
-reach) and its model bench at the jitter step (the kicks' phases bunched), both mended after it
-(design failures; the model bench's ss rows met again in `signoff sim … model --corner ss` at
-commit 8475c04: bandwidth 0.680 .. 0.993 MHz, peaking ≤ 1.18 dB, lock time 13.69 µs): **ss by hand** is the loop bench's comparison and figures redone by hand on that
-rehearsal's own ss runs with the mended code, and read again, figure for figure, by `signoff sim
-signoff/hushlane.toml loop --corner ss` at commit 8475c04 (every loop row met); **qdiv run** is the rehearsal's `signoff run
-signoff/qdiv.toml` (SIGNOFF PASS). Every figure is **schematic** (transistor-level SPICE of the
-hand-written blocks with junction areas and estimated wire loads; the drawn divider without wire
-loads in the IP's configuration), **extracted** (the drawn divider alone, in its own configuration),
-**model** or **RTL**. Jitter is an **estimate**. What is unmet or not built stands in `signoff/pending`.
+1.71 V 125 °C, resistors and capacitors high; ff 1.89 V −40 °C, low). Run: the **CI rehearsal**,
+`bash .ci/run` on a clean clone of this project at commit 7d2ebe4 with an empty HOME (both
+configurations side by side; `signoff/hushlane.toml` ended SIGNOFF OPEN, every miss listed in
+`signoff/pending`, and `signoff/qdiv.toml` SIGNOFF PASS). Every figure is **schematic**
+(transistor-level SPICE of the hand-written blocks with junction areas and estimated wire loads),
+with the drawn quadrature divider **extracted** wherever a bench holds it (its layout's extraction,
+fingers merged), or **model** or **RTL**. Jitter is an **estimate**. What is unmet or not built
+stands in `signoff/pending`.
 
 | row (limit) | tt | ss | ff | run | status |
 |---|---|---|---|---|---|
-| vco_fmin (≤ 2.44 GHz) | 2.331 | 2.274 | 2.380 | CI rehearsal, `vco`, schematic | met |
-| vco_fmax (≥ 2.56 GHz) | 2.681 | 2.670 | 2.682 | CI rehearsal, `vco`, schematic | met |
-| vco_overlap (≥ 30 %) | 111.1 | 72.5 | 150.9 | CI rehearsal, `vco`, schematic | met |
-| vco_stress (own, ≤ 1.95 V) | 1.820 | 1.774 | 1.900 | CI rehearsal, `vco`, schematic | met |
-| lock_tt (≤ 100 ps) | 54.2 ps | | | CI rehearsal, `loop`, settling run (321 cycles, behavioural oscillator and dividers fitted at the corner), schematic | met |
-| lock (≤ 100 ps) | 54.2 ps | 52.5 ps | 60.5 ps | same (ss by hand) | met |
-| lock_count (= 0) | 0 | 0 | 0 | CI rehearsal (ss by hand), `loop`, whole-IP transistor run (10 reference cycles; commanded N against the modulator's reference too) | met |
-| lock_sign (= 1) | 1 (+398.9 ps, vtune −15.1 mV) | 1 (+398.9 ps, −9.9 mV) | 1 (+398.9 ps, −21.9 mV) | CI rehearsal (ss by hand), `loop`, whole-IP transistor run | met |
-| model_agree (≤ 20 %) | 1.73 % | 1.68 % | 1.99 % | CI rehearsal (ss by hand), `loop`: model against the whole-IP transistor run (against the settling run 13.3 / 11.2 / 13.8 %, printed beside) | met |
-| power (≤ 50 mW, tt) | 20.5 mW | | | CI rehearsal, `loop`, whole-IP transistor run | met |
-| fit_gap (own, ±1 MHz) | −0.125 | −0.145 | −0.130 | CI rehearsal, `loop`: the IP's oscillator against the fit | met |
-| lock_time (≤ 40 µs) | 13.69 µs | 13.69 µs | 13.69 µs | CI rehearsal, `model`: logic RTL in cocotb around the model | met |
-| bandwidth (0.6 .. 1.7 MHz) | 0.696 .. 1.078 | 0.680 .. 0.993 | 0.755 .. 1.100 | CI rehearsal, `model`, every band and lock voltage, model | met |
-| peaking (≤ 2.5 dB) | 1.08 .. 1.41 | 0.95 .. 1.18 | 1.28 .. 1.64 | CI rehearsal, `model`, model | met |
-| jitter (≤ 2.0 ps; stretch 1.5) | 1.022 ps | 1.005 ps | 1.054 ps | CI rehearsal, `model`, estimate from the oscillator's ISF and .noise; ss from `signoff sim signoff/hushlane.toml model --corner ss` at commit 8475c04 (the rehearsal's ss run stopped at this step, mended) | met |
-| cp_park / cp_release / cp_replica / cp_match (own) | 0.554 µs / 0.063 µs / 119 ns / 0.39 % | 0.665 / 0.068 / 172 / 0.77 | 0.508 / 0.028 / 88 / 0.28 | CI rehearsal, `cp_hold`, `cp_step`, `cp_match`, schematic | met |
-| logic_bench, logic_reset (= 0) | 0 failures, 0 unknown bits | | | CI rehearsal, `logic`, RTL (14 cases, 93 checks) | met |
-| qdiv_skew (≤ 2.5°) | 0.311° | 0.383° | 0.369° | qdiv run, `quad`, extracted divider alone, mid-code | met |
-| qdiv_duty (≤ 3 %) | 0.97 % | 0.66 % | 0.82 % | qdiv run, `quad`, extracted (7.17 / 6.52 / 7.96 mW) | met |
-| qdiv drc, lvs, pex; area | 0 errors (KLayout deck, Magic's full rules); 153 devices, 57 ports match; 2,020 fF of wiring; 36,658 µm² | | | qdiv run, extracted | passed |
+| vco_fmin (≤ 2.44 GHz) | 2.327 | 2.270 | 2.377 | `vco`, schematic, each tank node loaded with presc's 6.7 fF and qdiv's extracted 24.9 fF | met |
+| vco_fmax (≥ 2.56 GHz) | 2.675 | 2.664 | 2.677 | `vco` | met |
+| vco_overlap (≥ 30 %) | 111.4 | 72.8 | 151.4 | `vco` | met |
+| vco_stress (own, ≤ 1.95 V) | 1.820 | 1.774 | 1.900 | `vco` | met |
+| lock_tt (≤ 100 ps) | 50.3 ps | | | `loop`, settling run (321 cycles, behavioural oscillator and dividers fitted at the corner; bias, pfd, cp, lf and the MASH as they are) | met |
+| lock (≤ 100 ps) | 50.3 ps | 49.5 ps | 61.5 ps | same | met |
+| lock_count (= 0) | 0 | 0 | 0 | `loop`, whole-IP transistor run (10 reference cycles, qdiv extracted; commanded N against the modulator's reference too) | met |
+| lock_sign (= 1) | 1 (+398.9 ps, vtune −15.2 mV) | 1 (+398.9 ps, −10.0 mV) | 1 (+398.9 ps, −22.1 mV) | `loop`, whole-IP transistor run | met |
+| model_agree (≤ 20 %) | 0.67 % | 0.64 % | 2.20 % | `loop`: model against the whole-IP transistor run (against the settling run 11.4 / 11.5 / 14.2 %, printed beside) | met |
+| power (≤ 50 mW, tt) | 21.5 mW | | | `loop`, whole-IP transistor run | met |
+| fit_gap (own, ±1 MHz) | +0.078 | +0.030 | −0.182 | `loop`: the IP's oscillator against the fit | met |
+| lock_time (≤ 40 µs) | 13.69 µs | 13.69 µs | 13.69 µs | `model`: logic RTL in cocotb around the model | met |
+| bandwidth (0.6 .. 1.7 MHz) | 0.693 .. 1.068 | 0.671 .. 0.984 | 0.759 .. 1.109 | `model`, every band and lock voltage, model | met |
+| peaking (≤ 2.5 dB) | 1.08 .. 1.41 | 0.95 .. 1.19 | 1.28 .. 1.63 | `model`, model | met |
+| jitter (≤ 2.0 ps; stretch 1.5) | 1.013 ps | 0.994 ps | 1.069 ps | `model`, estimate from the oscillator's ISF and .noise | met |
+| cp_park / cp_release / cp_replica / cp_match (own) | 0.554 µs / 0.063 µs / 119 ns / 0.39 % | 0.665 / 0.068 / 172 / 0.77 | 0.508 / 0.028 / 88 / 0.28 | `cp_hold`, `cp_step`, `cp_match`, schematic | met |
+| logic_bench, logic_reset (= 0) | 0 failures, 0 unknown bits | | | `logic`, RTL (14 cases, 93 checks) | met |
+| qdiv_skew (≤ 2.5°) | 0.315° | 0.396° | 0.374° | `quad` of `signoff/qdiv.toml`, extracted divider alone, mid-code | met |
+| qdiv_duty (≤ 3 %) | 0.69 % | 0.23 % | 0.49 % | `quad`, extracted (7.20 / 6.56 / 7.98 mW) | met |
+| qdiv drc, lvs, pex; area (stretch) | 0 errors (KLayout deck, Magic's full rules); 153 devices, 57 ports match; 37,340 µm² | | | `signoff/qdiv.toml`, extracted | passed |
 | quad_err, duty_err, monitor_sign | — | — | — | qtrim and qmon benches | not built (listed) |
 | flow_violations, setup_slack, hold_slack | — | — | — | flow script | not built (listed) |
 | ref_spur (stretch) | — | — | — | pump bench | not built (listed) |

@@ -1,7 +1,8 @@
 # hush-lane datasheet
 
 Every figure below is a **schematic** simulation (ngspice 45, the kit's models, junction areas and
-estimated wire loads; nothing extracted) unless it says **model** or **RTL**. Each names the run that
+estimated wire loads) unless it says **extracted** (the drawn quadrature divider's extraction, which
+every bench holding it simulates), **model** or **RTL**. Each names the run that
 made it. The sign-off rows of the specification are in the README's results table; this page adds
 the blocks' own figures, the model's and the logic's. Nothing here is trimmed or run with mismatch
 unless said. Jitter and phase noise are **estimates** from simulated sensitivities and device noise
@@ -35,17 +36,18 @@ band; manual trim. The divider takes each phase's six-bit delay and duty codes o
 
 ## Oscillator (vco, coil)
 Run: `signoff sim signoff/hushlane.toml vco --corner C` (`benches/vco.py`: every band at vtune 0.4
-and 1.3 V, each tank node loaded with the dividers' measured inputs, and a power-up run).
+and 1.3 V, each tank node loaded with the dividers' measured inputs: presc 6.7 fF, schematic, and the
+drawn qdiv 24.9 fF, extracted; and a power-up run), in the CI rehearsal at commit 7d2ebe4.
 
 | | tt | ss | ff |
 |---|---|---|---|
-| lowest / highest frequency (GHz) | 2.3314 / 2.6808 | 2.2741 / 2.6704 | 2.3805 / 2.6821 |
-| worst adjacent overlap (% of spacing) | 111.1 | 72.5 | 150.9 |
-| Kvco over bands and window (MHz/V, every band negative) | −23.5 .. −29.6 | −21.3 .. −28.4 | −24.2 .. −29.5 |
-| tuning over spacing, per band | 2.12 .. 2.39 | 1.73 .. 1.94 | 2.52 .. 2.82 |
-| swing a side, min .. max (V) | 0.587 .. 0.851 | 0.519 .. 0.802 | 0.637 .. 0.865 |
+| lowest / highest frequency (GHz) | 2.3274 / 2.6751 | 2.2699 / 2.6638 | 2.3769 / 2.6771 |
+| worst adjacent overlap (% of spacing) | 111.4 | 72.8 | 151.4 |
+| Kvco over bands and window (MHz/V, every band negative) | −23.4 .. −29.5 | −21.2 .. −28.2 | −24.2 .. −29.4 |
+| tuning over spacing, per band | 2.12 .. 2.40 | 1.73 .. 1.94 | 2.52 .. 2.83 |
+| swing a side, min .. max (V) | 0.585 .. 0.848 | 0.518 .. 0.799 | 0.636 .. 0.863 |
 | largest thin-oxide stress, stress_v (V; row vco_stress ≤ 1.95) | 1.820 | 1.774 | 1.900 |
-| power-up to within ⅛ band, fast high (µs) | 0.246 | 0.286 | 0.227 |
+| power-up to within ⅛ band, fast high (µs) | 0.246 | 0.285 | 0.227 |
 | power, highest (mW) | 7.61 | 7.24 | 8.03 |
 
 Tank: PMOS cross-coupled pair, 4.1 mA PMOS tail whose bias is filtered at 14.5 / 11.9 / 18.2 kHz
@@ -90,47 +92,50 @@ seeds 1..5, tt) and `make qdiv-noise` (schematic).
 
 | | tt | ss | ff | run |
 |---|---|---|---|---|
-| worst adjacent spacing error at mid-code, skew_deg (°) | 0.311 | 0.378 | 0.364 | quad, extracted |
-| worst duty error at mid-code, duty_pct (%) | 0.97 | 0.66 | 0.82 | quad, extracted |
-| power (mW) | 7.17 | 6.52 | 7.96 | quad, extracted |
-| input load on each tank node at 2.5 GHz (fF) | 24.9 | | | loads .ac of the model bench, extracted (14.3 on the schematic) |
-| delay step about code 32, min..max over the codes (° a code) | 0.252, 0.242..0.271 | 0.362, 0.290..0.374 | 0.196, 0.191..0.215 | qdiv-codes, extracted |
-| delay range, codes 0 / 63 (°) | −8.35 / +7.69 | −10.97 / +10.01 | −6.56 / +6.00 | qdiv-codes, extracted |
-| duty step about code 32, min..max (% a code) | 0.376, 0.367..1.532 | codes 0..7 flat at 6.9 %, 62 and 63 lose the output | 0.265, 0.258..1.006 | qdiv-codes, extracted |
-| duty range, codes 0 / 63 (%) | −20.72 / +19.06 | (not monotonic) | −12.40 / +14.46 | qdiv-codes, extracted |
-| rising-edge shift of the duty code, codes 0 / 63 (°) | +45.4 / −28.2 | +75.3 / +89.2 | +27.8 / −20.1 | qdiv-codes, extracted |
-| monotonic over every code (delay, duty) | yes, yes | yes, **no** | yes, yes | qdiv-codes, extracted |
-| delay step, min..max (° a code) | 0.251..0.285 | 0.329..0.390 | 0.195..0.217 | qdiv-codes, schematic |
-| duty step about code 32, min..max (% a code) | 0.215, 0.203..1.020 | 0.340, 0.330..1.494 | 0.131, 0.127..0.717 | qdiv-codes, schematic |
-| duty range, codes 0 / 63 (%) | −10.94 / +13.01 | −20.08 / +18.76 | −6.50 / +8.55 | qdiv-codes, schematic |
-| divides by 2 from 0.4 V a side | 2.5 GHz | 2.5 and 2.9 GHz | 2.5 and 2.9 GHz | quad deck by hand, schematic |
-| jitter of one slice's first stage, 10 kHz..20 MHz (ps, estimate) | 0.038 | 0.048 | 0.028 | qdiv-noise, schematic |
+| worst adjacent spacing error at mid-code, skew_deg (°) | 0.315 | 0.396 | 0.374 | quad, extracted |
+| worst duty error at mid-code, duty_pct (%) | 0.69 | 0.23 | 0.49 | quad, extracted |
+| power (mW) | 7.20 | 6.56 | 7.98 | quad, extracted (CI rehearsal, commit 7d2ebe4) |
+| input load on each tank node at 2.5 GHz (fF) | 24.9 | | | loads .ac of the model bench, extracted (duty base 18; 14.3 on the schematic) |
+| delay step, min..max over the codes (° a code) | 0.235..0.261 | 0.286..0.351 | 0.185..0.209 | qdiv-codes, extracted |
+| delay range, codes 0 / 63 (°) | −8.06 / +7.42 | −10.49 / +9.55 | −6.37 / **+5.83** | qdiv-codes, extracted |
+| duty step about code 32, min..max (% a code) | 0.238, 0.230..0.512 | 0.344, 0.344..1.406 | 0.167, 0.162..0.400 | qdiv-codes, extracted |
+| duty range, codes 0 / 63 (%) | −9.97 / +9.88 | −20.22 / +15.49 | −6.54 / +7.37 | qdiv-codes, extracted |
+| rising-edge shift of the duty code, codes 0 / 63 (°) | +21.0 / −15.1 | +41.0 / −25.2 | +13.8 / −10.3 | qdiv-codes, extracted |
+| duty moved by the delay code, codes 0 / 63 (%) | +0.60 / −0.65 | +0.70 / −0.86 | +0.59 / −0.59 | qdiv-codes, extracted |
+| monotonic over every code, no missing code (delay, duty) | yes, yes | yes, yes | yes, yes | qdiv-codes, extracted |
+| duty range on the schematic, codes 0 / 63 (%) | −5.03 / +5.90 | −8.78 / +8.90 | −3.03 / +3.74 | qdiv-codes, schematic |
+| divides by 2 from 0.4 V a side | 2.5 GHz | 2.5 and 2.9 GHz | 2.5 and 2.9 GHz | quad deck by hand, schematic (duty base 18) |
+| jitter of one slice's first stage, 10 kHz..20 MHz (ps, estimate) | 0.038 | 0.048 | 0.028 | qdiv-noise, schematic (duty base 18) |
 
-The code runs on the extraction (at commit 7097440) show the duty trim two to three times stronger
-than on the schematic: the extraction's wiring on a slice's rails (31.5 / 45.0 fF on vn / vp) and on
-its delay node (41.3 fF) slow the duty stage's edges, so each rail unit moves them further. At ss the
-weakest rails no longer switch in time: codes 0..7 give one duty, and codes 62 and 63 stop the
-phase. The delay trim holds its ranges and steps within 5 % of the schematic's. Both are listed
-(design failures; the duty trim's re-cut for its extraction is the next step).
+Figures with no other note are of the divider as committed (duty rails' always-on base of 30 units):
+`signoff sim signoff/qdiv.toml quad --corner C` and `make qdiv-codes CORNER=C` on its extraction, by
+hand before commit 7d2ebe4. With the first base of 18 units the extraction's duty trim was two to
+three times stronger than the schematic's (ranges −20.7/+19.1 % at tt and −12.4/+14.5 % at ff), and at
+ss codes 0..7 gave one duty and codes 62 and 63 stopped the phase (make qdiv-codes, extracted, commit
+7097440): the extraction's wiring on a slice's rails (31.5 / 45.0 fF on vn / vp) against 0.5 fF
+estimated. The schematic, which carries none of that wiring, now trims less than ±6 % at tt and ff;
+only the extraction, which every bench of both configurations simulates, is sized to the budget. The
+delay range at ff falls 0.17° short of +6° and the duty steps at ss are 0.34 % about mid-code (both
+listed).
 
 Untrimmed with mismatch (tt, seeds 1..5, schematic): worst spacing error 1.97 / 1.36 / 5.31 / 2.53 /
 6.49°, worst duty error 0.78 / 0.36 / 1.92 / 0.48 / 2.81 %; nulling the spacings asks about ±3.3° of
 one phase's delay (seeds 3 and 5).
 
-**Layout** (`layout/qdiv.py`, gdstk; `make gds` writes build/gds/qdiv.gds): 155 × 236 µm, area
-36,658 µm² (signoff, qdiv.area_um2). The master and slave latches are mirror images above a met3
+**Layout** (`layout/qdiv.py`, gdstk; `make gds` writes build/gds/qdiv.gds): area 37,340 µm²
+(signoff, qdiv.area_um2, `signoff run signoff/qdiv.toml --only drc,lvs,pex` at commit 7d2ebe4). The master and slave latches are mirror images above a met3
 strap band on the midline, the clock coupling caps and bias above them; the four slices are one cell
 placed as mirror images about both axes (I and Ib left, Q and Qb right); wells and substrate tied by
 taps in every device row; every port labelled on metal in the top cell. DRC: 0 errors in the kit's
-KLayout deck and in Magic's full rules; LVS: 153 devices and 57 ports match; extraction 2,020 fF of
-wiring. Plot: `doc/plots/qdiv_layout.png`.
+KLayout deck and in Magic's full rules; LVS: 153 devices and 57 ports match (same run). Plot:
+`doc/plots/qdiv_layout.png`.
 
 **Extracted netlist.** `make extract` has signoff write Magic's extraction (build/extracted/qdiv.spice)
-and merges each device's parallel fingers into one instance with m (tools/merge_parallel.py: 1,072
+and merges each device's parallel fingers into one instance with m (tools/merge_parallel.py: 1,168
 instances become 134; wiring capacitance unchanged); both configurations simulate that netlist
 (`extracted` in `signoff/qdiv.toml` and `signoff/hushlane.toml`), which signoff's LVS matches to the
-schematic. The quad bench reads the same figures on both netlists (skew 0.3105°, duty 0.9675 %,
-7.17 mW at tt) in 2 minutes against 18. Every bench of the models configuration that holds qdiv (the
+schematic. The quad bench read the same figures on both netlists (duty base 18: skew 0.3105°, duty
+0.9675 %, 7.17 mW at tt) in 2 minutes against 18. Every bench of the models configuration that holds qdiv (the
 loop's fit and transistor runs, the model's loads) simulates this extraction; the vco bench loads
 each tank node with the measured 24.9 fF.
 
@@ -185,29 +190,27 @@ Decisions right at tt, ss, ff; chopped readings +2.14°/−1.36° (tt), +2.45°/
 (ff), an offset of +0.39°, +0.68°, +0.36°. Input load 2.7 to 2.8 fF a phase; power 0.67 to 0.81 mW.
 
 ## Closed loop (whole IP)
-Runs: the `loop` bench in the CI rehearsal (`bash .ci/run` on a clean clone at commit 3cc2b21, with
-the re-cut divider, schematic without wire loads, and the settling run's mended stand-ins) at tt and
-ff; at ss that run stopped at the model's comparison (design failures), and its figures are the same
-bench's code redone by hand on the rehearsal's own ss runs with the mended comparison, and the same
-figures from `signoff sim signoff/hushlane.toml loop --corner ss` at commit 8475c04. Each: the fit
-on the oscillator as it sits in the IP, the whole-IP transistor run (10 reference cycles from 400 ps
-late, the modulator pre-rolled 24 clocks, pck held low through the operating point), the settling
-run (321 reference cycles, oscillator and dividers behavioural, fitted at the corner; pfd, cp, lf,
-bias and the MASH as they are), and the model from its own lock point near the fit's.
+Runs: the `loop` bench in the CI rehearsal (`bash .ci/run` on a clean clone at commit 7d2ebe4), at
+tt, ss and ff, with the drawn divider's extraction in every transistor run. Each: the fit on the
+oscillator as it sits in the IP, the whole-IP transistor run (10 reference cycles from 400 ps late,
+the modulator pre-rolled 24 clocks, pck held low through the operating point), the settling run (321
+reference cycles, oscillator and dividers behavioural, fitted at the corner, the quadrature divider
+idle; pfd, cp, lf, bias and the MASH as they are), and the model from its own lock point near the
+fit's, its parameters measured by the model bench's code on the fit's band and two each side.
 
 | figure | tt | ss | ff | run |
 |---|---|---|---|---|
-| band, lock vtune, Kvco of the fit | 12, 0.934 V, −27.9 MHz/V | 16, 1.020 V, −23.9 MHz/V | 8, 0.893 V, −27.5 MHz/V | fit, schematic |
-| fit_gap: the IP's oscillator against the fit (MHz) | −0.125 | −0.145 | −0.130 | finding run, schematic |
-| lock_err, mean phase error of the last 16 cycles (ps) | 54.2 | 52.5 | 60.5 | settling run |
+| band, lock vtune, Kvco of the fit | 12, 0.731 V, −28.6 MHz/V | 16, 0.787 V, −27.5 MHz/V | 9, 0.995 V, −27.4 MHz/V | fit, schematic, qdiv extracted |
+| fit_gap: the IP's oscillator against the fit (MHz) | +0.078 | +0.030 | −0.182 | finding run, schematic, qdiv extracted |
+| lock_err, mean phase error of the last 16 cycles (ps) | 50.3 | 49.5 | 61.5 | settling run |
 | count_err (wrong divisions, N against the modulator's reference, fb − ref edges) | 0 | 0 | 0 | transistor run |
-| first correction from +398.9 ps: vtune change over a cycle (mV) | −15.1 | −9.9 | −21.9 | transistor run (raises the frequency) |
-| supply power (mW) | 20.5 | 19.5 | 22.4 | transistor run |
-| model's own lock point (band, vtune) | 12, 1.073 V | 15, 0.811 V | 8, 0.967 V | model |
-| model against the transistor run, agree_pct (% of 400 ps) | 1.73 | 1.68 | 1.99 | model and transistor run |
-| model against the settling run (% of 400 ps) | 13.3 | 11.2 | 13.8 | model and settling run |
+| first correction from +398.9 ps: vtune change over a cycle (mV) | −15.2 | −10.0 | −22.1 | transistor run (raises the frequency) |
+| supply power (mW) | 21.5 | 20.4 | 23.6 | transistor run |
+| model's own lock point (band, vtune) | 12, 0.883 V | 15, 0.616 V | 9, 1.083 V | model |
+| model against the transistor run, agree_pct (% of 400 ps) | 0.67 | 0.64 | 2.20 | model and transistor run |
+| model against the settling run (% of 400 ps) | 11.4 | 11.5 | 14.2 | model and settling run |
 | modulator words of the settling run against the reference (wrong) | 0 | 0 | 0 | settling run |
-| frequency error over the settling run's last 256 divisions (ppm) | 3.3 | −4.4 | 6.3 | settling run |
+| frequency error over the settling run's last 256 divisions (ppm) | 2.9 | 2.0 | 1.7 | settling run |
 
 The raw phase error per cycle swings by several hundred ps with the modulator's quantisation (the
 transistor run's cycles read 398.9, −209.2, −11.9, −213.8 ps at tt, the model's 400.0, −213.4,
@@ -222,32 +225,33 @@ pfd and cp deliver 0.339 fC/ps of offset near zero and 0.284 fC/ps beyond ±200 
 zero offset, where the model takes I × t (0.290 fC/ps at vmid); under the modulator's offsets the
 transistor loop settles to another mean phase. The model's charge per edge from a measured charge
 curve is listed.
-Plot: `doc/plots/lock_tt.png` (tools/plots.py from the CI rehearsal's tt run at commit 3cc2b21).
+Plot: `doc/plots/lock_tt.png` (tools/plots.py from the CI rehearsal's tt run at commit 7d2ebe4; its
+run label names the extracted divider, as the loop bench now writes it).
 
 ## Loop model (model/)
-Run: the `model` bench in the CI rehearsal (commit 3cc2b21) at tt and ff, and `signoff sim
-signoff/hushlane.toml model --corner ss` at commit 8475c04 (the rehearsal's ss run stopped at the
-jitter step, mended) (**model**, every parameter measured on the schematic blocks at the corner by
-`benches/model.py`); the phase margins, R1/C1, park times and vwin thresholds below are from the
-runs of the first-cut divider, not re-read.
+Run: the `model` bench in the CI rehearsal at commit 7d2ebe4 (**model**, every parameter measured on
+the schematic blocks at the corner by `benches/model.py`, the dividers' load on the tank with the
+drawn divider extracted).
 
 | | tt | ss | ff |
 |---|---|---|---|
-| bandwidth over every band and lock voltage (MHz) | 0.696 .. 1.078 | 0.680 .. 0.993 (83 points) | 0.755 .. 1.100 |
-| peaking (dB) | 1.08 .. 1.41 | 0.95 .. 1.18 | 1.28 .. 1.64 |
-| smallest phase margin, with e^(−sT/2) | 63.8° | 62.5° | 64.2° |
+| bandwidth over every band and lock voltage (MHz) | 0.693 .. 1.068 | 0.671 .. 0.984 | 0.759 .. 1.109 |
+| peaking (dB) | 1.08 .. 1.41 | 0.95 .. 1.19 | 1.28 .. 1.63 |
+| smallest phase margin inside the window, with e^(−sT/2) | 63.8° | 62.5° | 64.2° |
 | power-up to lock, band search included (µs; logic RTL around the model) | 13.690 | 13.690 | 13.690 |
-| jitter 10 kHz .. 20 MHz, F near ½ (ps, estimate) | 1.022 | 1.005 | 1.054 |
+| jitter 10 kHz .. 20 MHz, F near ½ (ps, estimate) | 1.013 | 0.994 | 1.069 |
+| oscillator phase noise at 1 MHz (dBc/Hz, estimate) / flicker corner (kHz) | −122.5 / 193 | −121.9 / 133 | −122.2 / 293 |
 | R1 / C1 measured (kΩ / pF) | 12.07 / 122.3 | 14.33 / 137.2 | 10.18 / 108.1 |
 | hold park time, measured (µs) | 0.31 | 0.39 | 0.26 |
 | vwin thresholds (V) | 0.499 / 1.200 | 0.474 / 1.140 | 0.525 / 1.260 |
 
-Jitter shares at tt, from the same signoff sim run of the model bench (estimate, ps): pump 0.887,
-MASH 0.410, oscillator bias through pushing 0.212, tail 0.075, pair 0.065, coil 0.048, tail through
-pushing 0.042, R1 0.043, R3 0.032, dividers/retiming/pfd 0.015 (a hand estimate, listed); total
-1.008 ps. Lock time reads the same at every corner; the sequence's fixed counts (oscillator start, five search
-steps of 144 reference cycles, two lock windows of 32) appear to set it, which was not examined
-further.
+Jitter shares at tt, same run (estimate, ps): pump 0.887, MASH 0.417, oscillator bias through
+pushing 0.219, tail 0.076, pair 0.064, coil 0.047, tail through pushing 0.044, R1 0.044, R3 0.032,
+dividers/retiming/pfd 0.016 (a hand estimate, listed); total 1.013 ps. Below the window (vtune
+0.4 V, where the logic would not hold lock) the margin falls to 57.1° at ff, printed as drift
+points beside the rows. Lock time reads the same at every corner; the sequence's fixed counts
+(oscillator start, five search steps of 144 reference cycles, two lock windows of 32) appear to set
+it, which was not examined further.
 
 The planted pump slip `cp_r0_long` (R0 drawn twice as long), applied to a copy and run with
 `signoff sim signoff/hushlane.toml model --corner ff`, reads bandwidth 0.420 .. 0.574 MHz (row

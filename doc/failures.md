@@ -319,7 +319,16 @@ Each entry: what happened, why, what changed. Figures are schematic simulations 
   the delay node 41.3 fF on the extraction (0.5 fF estimated on the rails before), which slow the duty
   stage's edges, so each rail unit moves them further, and at ss the weakest rail no longer completes
   an edge within the half period. The delay trim kept its steps within 5 %. Fix: the duty rails'
-  always-on base against the code units, sized on the extraction (listed: qdiv-duty-monotonic).
+  always-on base grows from 18 to 30 units a rail, sized on the extraction (attempts, each on its own
+  extraction, reduced code bench at ff: base 48 gave −3.4/+3.7 %, too weak; base 30 with longer duty
+  units −7.3/+8.2 %; base 30 with smaller duty signal devices −6.0/+6.9 %; base 18 of shorter units left
+  ss codes 0 and 1 stuck). With base 30: −9.97/+9.88 % at tt, −20.22/+15.49 % at ss, −6.54/+7.37 % at ff,
+  monotonic with no missing code everywhere (make qdiv-codes, extracted). The schematic, with no rail
+  wiring, now trims only −3.0/+3.7 % at ff (listed: qdiv-duty-schematic).
+- **The delay range at ff shrinks as the duty base grows**: its top end is +6.00 / +5.83 / +5.66° at base
+  18 / 30 / 48 (make qdiv-codes, extracted), as the stronger rails load the delay node differently;
+  the duty part's levers won back at most 0.03°. The delay bank's unit is to grow about 3 % (listed:
+  qdiv-dly-range-ff).
 
 ## Sign-off runs on a loaded machine
 - **CI failed in spec on commit 93329aa with every row met** (CI log's tail: faults 3 of 3 caught,

@@ -70,7 +70,7 @@ vwin's `ib` port is fed from `vb_cml`.
 Every transistor carries ad, as, pd, ps (for a finger of width W: ad = as = 0.29·W µm²,
 pd = ps = 2·(W + 0.29) µm, divided among fingers as drawn). Each net that leaves a device group carries
 an estimated wire capacitance `Cw_NAME NET vss CAP` with its length in the comment, at 0.1 fF/µm for
-met1/met2 routing.
+met1/met2 routing. The drawn divider (qdiv) carries none: its wiring comes from its extraction.
 
 ## Quadrature and duty: what the figures mean
 - The quadrature error of the four phases is the worst of the four adjacent rising-edge spacings
