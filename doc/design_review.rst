@@ -73,7 +73,7 @@ listed in ``signoff/pending``). Figures are schematic unless said.
      - high
      - Settling run ≥ 300 cycles from the corner's own fit.
      - loop bench settling run (rows lock_tt, lock)
-     - shown: 321-cycle settling run from each corner's own fit, lock_err 54.2 / 52.5 / 60.5 ps at tt / ss / ff (CI rehearsal at commit 3cc2b21, loop bench, behavioural oscillator and dividers fitted at the corner, schematic; ss redone by hand on that run's data after the model comparison was mended); rows lock_tt and lock met
+     - shown: 321-cycle settling run from each corner's own fit, lock_err 50.3 / 49.5 / 61.5 ps at tt / ss / ff (CI rehearsal at commit 7d2ebe4, loop bench, behavioural oscillator and dividers fitted at the corner, schematic with the drawn divider extracted); rows lock_tt and lock met
    * - R10
      - count_err blind to a divider that counts N + 1.
      - medium
@@ -169,7 +169,7 @@ listed in ``signoff/pending``). Figures are schematic unless said.
      - high
      - The commanded N_k checked against the modulator's Python reference; the frequency error in ppm.
      - tests/test_loop.py, tests/test_measure.py (crossed bit reads ≥ 1); loop bench word_err, freq_err_ppm
-     - shown: tests (a crossed bit reads every division with S = 1 or 2); word_err 0 at every corner in the transistor runs (CI rehearsal at commit 3cc2b21, loop bench, schematic; ss by hand on its data); the settling run's word check at ff read 319 in an earlier rehearsal, an alignment fault of that run, mended (the stand-in tank starts after the pre-roll): 0 at tt, ss and ff
+     - shown: tests (a crossed bit reads every division with S = 1 or 2); word_err 0 at every corner in the transistor runs (CI rehearsal at commit 7d2ebe4, loop bench, schematic with the drawn divider extracted); the settling run's word check at ff read 319 in an earlier rehearsal, an alignment fault of that run, mended (the stand-in tank starts after the pre-roll): 0 at tt, ss and ff
    * - R23
      - A modulator with its dither tied to zero passes every MASH test.
      - medium
@@ -199,7 +199,7 @@ listed in ``signoff/pending``). Figures are schematic unless said.
      - high
      - 24 pre-roll clocks before the first division.
      - tests/test_loop.py (pre-roll); loop bench word_err and agree_pct
-     - shown: 24 pre-roll clocks; the model, stepped to the same modulator state, agrees with the whole-IP transistor run within 1.73 / 1.68 / 1.99 % at tt / ss / ff (CI rehearsal at commit 3cc2b21, loop bench, row model_agree; ss by hand on its data with the model's own lock point); the settling run agreed within 39.5 / 48.5 % at tt / ss in an earlier rehearsal, 13.3 / 11.2 / 13.8 % once its stand-in counters swallow as the transistor ones do; the rest is the pump's charge curve, not the model's I × t (cp_charge; listed: model-settle-agree)
+     - shown: 24 pre-roll clocks; the model, stepped to the same modulator state, agrees with the whole-IP transistor run within 0.67 / 0.64 / 2.20 % at tt / ss / ff (CI rehearsal at commit 7d2ebe4, loop bench, row model_agree, the drawn divider extracted); the settling run agreed within 39.5 / 48.5 % at tt / ss in an earlier rehearsal, 11.4 / 11.5 / 14.2 % once its stand-in counters swallow as the transistor ones do (7d2ebe4); the rest is the pump's charge curve, not the model's I × t (cp_charge; listed: model-settle-agree)
    * - R28
      - Windows bounded by rising edges read M ± 1 in about half the windows in lock.
      - high

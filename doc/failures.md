@@ -345,4 +345,9 @@ Each entry: what happened, why, what changed. Figures are schematic simulations 
   parameters beside its transistor run, 32 oscillator bands and two power-up runs (about 22 minutes of
   two ngspice at each corner), where its model run from lock needs five bands and no power-up. It now
   measures only the fit's band and two each side (plus the three the dividers' drive needs), with no
-  power-up: 107 s at tt by hand (Params marks the rest unmeasured, and using them raises).
+  power-up: 107 s at tt by hand (Params marks the rest unmeasured, and using them raises). The CI
+  rehearsal at commit 7d2ebe4 then ran 5,916 s (spec 4,090 s, faults 1,701 s) and ended green. In it
+  the loop's ff run started 22 minutes late: signoff runs as many benches at once as the machine has
+  cores, in the order of the locked rows, and the oscillator's and the model's six runs with the
+  loop's first two corners filled the eight slots. The Makefile now gives signoff one run more than
+  the machine's cores (`-j`), so all three loop runs start at once (not yet run whole in CI).
