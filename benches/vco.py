@@ -28,6 +28,11 @@ MIM capacitors equal to the measured inputs of presc (6.7 fF) and the drawn qdiv
 
 simulate_point() runs one point and is imported by the loop bench to fit f(vtune) at its corner;
 simulate_powerup() runs the power-up and is imported by the model bench (t_osc_up).
+
+With --msb (bench vco_msb) it runs only bands 15 and 16 at vtune 0.4 and 1.3 V (4 transients, no
+power-up): the bank's most-significant step, where every lower bit turns off as the MSB turns on,
+so a slip in the MSB's weight shows first there. It prints msb_overlap_pct (the overlap of bands
+15 and 16 as a share of their spacing, as overlap_pct), and beside it the two bands' frequencies.
 """
 import concurrent.futures
 import os
@@ -502,6 +507,60 @@ def worst_stress(points):
     return max(points, key=lambda p: float(p["stress_v"]))
 
 
+MSB_BANDS = (15, 16)   # the step where bit 4 turns on and bits 3..0 turn off
+
+
+def summarise_msb(points):
+    """Figures of the --msb run: msb_overlap_pct of bands 15 and 16, and their frequencies (GHz).
+
+    Both bands at both vtunes must be there, once each; anything else raises MeasureError."""
+    f = {}
+    for p in points:
+        key = (int(p["band"]), round(float(p["vtune"]), 6))
+        if key in f:
+            raise MeasureError(f"point {key} given twice")
+        if not np.isfinite(p["freq_hz"]) or p["freq_hz"] <= 0:
+            raise MeasureError(f"point {key}: frequency {p['freq_hz']!r}")
+        f[key] = float(p["freq_hz"])
+    lo_v, hi_v = (round(v, 6) for v in VTUNES)
+    want = [(b, v) for b in MSB_BANDS for v in (lo_v, hi_v)]
+    if sorted(f) != sorted(want):
+        raise MeasureError(f"points {sorted(f)}, expected {want}")
+    f_lo = [min(f[(b, lo_v)], f[(b, hi_v)]) for b in MSB_BANDS]
+    f_hi = [max(f[(b, lo_v)], f[(b, hi_v)]) for b in MSB_BANDS]
+    worst, _ = band_overlap(f_lo, f_hi)
+    figures = {"msb_overlap_pct": float(worst)}
+    for b, lo, hi in zip(MSB_BANDS, f_lo, f_hi):
+        figures[f"fmin_ghz_b{b:02d}"] = lo / 1e9
+        figures[f"fmax_ghz_b{b:02d}"] = hi / 1e9
+    return figures
+
+
+def main_msb(header, netlist, workdir, jobs):
+    """The --msb run: bands 15 and 16 at both vtunes."""
+    todo = [(b, v) for b in MSB_BANDS for v in VTUNES]
+    points, failures = [], []
+    with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
+        futures = {pool.submit(simulate_point, b, v, header, netlist, workdir): (b, v) for b, v in todo}
+        for fut in concurrent.futures.as_completed(futures):
+            try:
+                points.append(fut.result())
+            except (RuntimeError, MeasureError, OSError) as exc:
+                failures.append(f"band {futures[fut][0]} vtune {futures[fut][1]}: {exc}")
+    for msg in sorted(failures):
+        print(f"vco: FAILED {msg}", file=sys.stderr)
+    if failures:
+        return 1
+    try:
+        figures = summarise_msb(points)
+    except MeasureError as exc:
+        print(f"vco: {exc}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
 def write_csv(points, path):
     """vco_bands.csv: band, vtune, freq_hz, swing_v (read by tools/plot_tuning.py)."""
     rows = sorted(points, key=lambda p: (p["band"], p["vtune"]))
@@ -520,6 +579,11 @@ def main():
         print(f"vco: environment incomplete ({exc})", file=sys.stderr)
         return 2
     jobs = int(os.environ.get("VCO_JOBS", "2"))
+    if sys.argv[1:] == ["--msb"]:
+        return main_msb(header, netlist, workdir, jobs)
+    if sys.argv[1:]:
+        print(f"vco: unknown arguments {sys.argv[1:]} (only --msb)", file=sys.stderr)
+        return 2
     todo = [(b, v) for b in range(NBANDS) for v in VTUNES]
     points, failures, up = [], [], None
     with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:

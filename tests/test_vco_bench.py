@@ -337,3 +337,41 @@ def test_decks_of_the_cell(tmp_path):
     assert text.count("echo stress_pair") == len(pairs) > 20
     with pytest.raises(ValueError):
         vco.write_deck(5, 0.4, header, netlist, tmp_path, "other")
+
+
+# ---- the --msb run (bench vco_msb): bands 15 and 16 only ----
+
+def msb_points(shift16=0.0):
+    return [p for p in plan(shift={16: shift16}) if p["band"] in vco.MSB_BANDS]
+
+
+def test_msb_known():
+    s = vco.summarise_msb(msb_points())
+    tune = 25e6 * 0.9
+    assert s["msb_overlap_pct"] == pytest.approx(100 * (tune - STEP) / STEP, rel=1e-9)   # 125 %
+    assert s["fmin_ghz_b15"] == pytest.approx((F0 + 15 * STEP - tune) / 1e9, abs=1e-9)
+    assert s["fmax_ghz_b16"] == pytest.approx((F0 + 16 * STEP) / 1e9, abs=1e-9)
+
+
+def test_msb_band16_below_band15_reads_negative():
+    # the MSB at a quarter of its weight: band 16 lands below band 15 (spacing <= 0 reads -100 %)
+    s = vco.summarise_msb(msb_points(shift16=-3 * STEP))
+    assert s["msb_overlap_pct"] == pytest.approx(-100.0)
+    # a band 16 only 1.5 spacings higher reads the smaller overlap, in either order of the points
+    for order in (1, -1):
+        s = vco.summarise_msb(msb_points(shift16=0.5 * STEP)[::order])
+        assert s["msb_overlap_pct"] == pytest.approx(100 * (25e6 * 0.9 - 1.5 * STEP) / (1.5 * STEP), rel=1e-9)
+
+
+def test_msb_missing_or_garbled_fails():
+    pts = msb_points()
+    with pytest.raises(MeasureError):
+        vco.summarise_msb(pts[:-1])
+    with pytest.raises(MeasureError):
+        vco.summarise_msb(pts + [dict(pts[0])])
+    with pytest.raises(MeasureError):
+        vco.summarise_msb(pts + [p for p in plan() if p["band"] == 14])
+    bad = [dict(p) for p in pts]
+    bad[0]["freq_hz"] = float("nan")
+    with pytest.raises(MeasureError):
+        vco.summarise_msb(bad)

@@ -9,11 +9,36 @@ unless said. Jitter and phase noise are **estimates** from simulated sensitiviti
 (ngspice has no periodic noise analysis, and its devices are silent in transient).
 
 ## Ports, modes and registers
-Ports of the whole IP and their levels: the block interfaces page and `ip/hushlane.sp`. The logic's
-top module is `rtl/hl_logic.sv`: reference clock, reset, fb, cg[1:0], lo, hi, dec and a synchronous
-register port (write enable, 4-bit address, 24-bit data) in; en, fast, hold, search, the modulator's
-reset, integer and fractional words, band, icp, the four phases' dly and dty codes, the monitor's
-sel, chop and clock, lock, cal_done and cal_fail out.
+The IP is two views joined by the user: the analog top level `ip/hushlane.sp` (transistors) and the
+logic `rtl/hl_logic.sv` with the modulator `rtl/mash.sv` (SystemVerilog, through the kit's stock
+flow). Levels, currents and senses: the block interfaces page.
+
+Analog top level (`hushlane`, SPICE order):
+
+| port | dir | level | what |
+|---|---|---|---|
+| vdd, vss | supply | 1.8 V ± 5 %, 0 V | one supply for every block |
+| en | in | 1.8 V logic | bias on (every current) |
+| ref | in | 1.8 V CMOS, 100 MHz | reference; 20 fF of wire at the pin |
+| hold | in | 1.8 V logic | the pump parks vctrl at vmid (band search) |
+| fast | in | 1.8 V logic | the oscillator's tail filter bypassed (start-up) |
+| band4..band0 | in | static 0 / vdd | oscillator bank, 32 bands (16 at reset) |
+| icp1, icp0 | in | static | pump current trim, 0.756 / 0.878 / 1 / 1.118 of Icp at tt |
+| dly_x5..0, dty_x5..0 (x = i, ib, q, qb) | in | static | each phase's delay and duty codes, 32 = mid-code |
+| sel2..sel0, chop, mclk | in | 1.8 V logic | the monitor's selection, chop state and comparator clock (rising edge decides) |
+| mash_p2..p0, mash_s1, mash_s0 | in | 1.8 V logic | the modulator's division N = 4P + S, through kit buffers |
+| mash_clk | out | 1.8 V CMOS | the modulator's clock (the divided clock, buffered) |
+| fb | out | 1.8 V CMOS, about 100 MHz | retimed feedback, to the logic's lock detect |
+| pck | out | 1.8 V CMOS, the oscillator / 4 or / 5 (488..640 MHz over 2.44..2.56 GHz) | the prescaler's output |
+| cg1, cg0 | out | 1.8 V CMOS | two-bit Johnson (Gray) count of pck, for the band search |
+| lo, hi | out | 1.8 V CMOS | vtune below 0.5 V / above 1.2 V (vwin) |
+| dec | out | 1.8 V CMOS | the monitor's decision, held between mclk edges |
+| i, ib, q, qb | out | 1.8 V CMOS, 1.22..1.28 GHz | the four phases, rising in the order I, Q, Ib, Qb, each into the serializer's 40 fF (inside the top level) |
+
+Logic (`hl_logic`): reference clock, reset (active low), fb, cg[1:0], lo, hi, dec and a synchronous
+register port (write enable, 4-bit address, 24-bit write data, 24-bit read data) in; en, fast,
+hold, search, the modulator's reset, integer and fractional words, band, icp, the four phases' dly
+and dty codes, the monitor's sel, chop and clock, lock, cal_done and cal_fail out.
 
 | address | register | bits | reset | notes |
 |---|---|---|---|---|
