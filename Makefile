@@ -5,7 +5,7 @@ BUILD  := build
 CORNER ?= tt
 SIM    := $(BUILD)/signoff
 
-.PHONY: all tables cosim gds extract unit test signoff loop-tt loop-long cp-charge qdiv-codes qdiv-noise qdiv-mc qdiv-mc-one clean
+.PHONY: all tables cosim gds extract unit test signoff loop-tt loop-long cp-charge qdiv-codes qdiv-noise qdiv-mc qdiv-mc-one flow clean
 
 all: tables cosim gds extract
 
@@ -85,6 +85,12 @@ qdiv-noise: QDIV_NET = ip/qdiv.sp
 qdiv-noise: ; $(call QDIV_RUN,,qdiv_noise)
 qdiv-mc-one: $(if $(QDIV_TAG),extract) ; $(call QDIV_RUN,_mm,quad)
 qdiv-mc: ; for s in 1 2 3 4 5; do $(MAKE) --no-print-directory qdiv-mc-one SEED=$$s || exit 1; done
+
+# The logic (rtl/, joined by flow/hl_top.sv) through the kit's stock OpenROAD flow on two cores, in
+# build/flow: the same script as the sign-off's bench `flow`; prints the routing and antenna
+# violations, the worst setup and hold slack at the slow and fast corners, the cells, area and power.
+flow:
+	$(PYTHON) benches/flow.py
 
 # The pump's charge per reference cycle against the feedback edge's offset (tt, schematic, outside CI).
 cp-charge:

@@ -8,3 +8,9 @@
   S's two output bits crossed) applied by tests/test_mash.py to a copy of rtl/mash.sv; only the
   bit-exact comparison with the Python reference (model/mash.py) catches the first, and the test
   asserts that the other checks pass it.
+- `flow_timing_max_slow.rpt`, `flow_timing_min_fast.rpt`, `flow_power.rpt`, `flow_report_log.txt`,
+  `flow_route_drc.rpt`, `flow_route_log.txt`: reports of the project's own first flow run (benches/flow.py's
+  flow and flow/report.tcl, before the Johnson count's bits had scalar ports), cut to a few paths, for
+  tests/test_flow.py: setup slacks +1.8660, -3.9936 and -2.6658 ns (slow), hold +0.1411 and +0.1923 ns
+  (fast), 8.289123 mW, 3453 cells of 14642 with fill and tap cells, the router's fifth-pass DRC report
+  (14 violations) and the DRC and antenna counts of its log (lines of the log only).
