@@ -1,4 +1,5 @@
-* pfd: tri-state phase-frequency detector of kit flip-flops, AND reset through a starved delay;
+* pfd: tri-state phase-frequency detector of kit flip-flops, AND reset with a delay set by a narrow
+*   NAND stack; the outputs are gated by the reset, so the pulse does not wait for the flip-flops' reset;
 * the kit cells are sky130_fd_sc_hd subcircuits, whose netlist the deck or top level includes.
 * Ports: vdd vss | ref 100 MHz, fb from retime: 1.8 V CMOS in | up (ref leads), dn (fb leads) and
 *   their complements upb, dnb: 1.8 V CMOS out to the pump's switch gates (~14 fF + 60 um each).
@@ -17,23 +18,18 @@ Xbf2 fb_n vss vss vdd vdd fb_ck sky130_fd_sc_hd__inv_2
 Xffu ref_ck d_hi rst_b vss vss vdd vdd qu sky130_fd_sc_hd__dfrtp_1
 Xffd fb_ck d_hi rst_b vss vss vdd vdd qd sky130_fd_sc_hd__dfrtp_1
 
-* ---- reset: rst_d = NAND(qu, qd) with a starved pull-down (the current source on top of the
-*      stack, so the delay is the same whichever state comes last); its falling edge comes late by
-*      C x vdd/2 / Istarve, its rising edge (release) is fast. Two inverters sharpen it to rst_b,
-*      which clears the flip-flops and gates the outputs.
+* ---- reset: rst_d = NAND(qu, qd), a plain NAND whose narrow pull-down stack is the delay; two
+*      inverters sharpen it to rst_b, which gates the outputs at once (ending the pulse) and clears
+*      the flip-flops; rst_d rises again only when a flip-flop's Q has fallen, so the flip-flops'
+*      own reset (slowest at ss) lengthens rst_b, not the pulse on up and dn.
 XMP_r1 rst_d qu vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ reset NAND pull-ups: fast release
 XMP_r2 rst_d qd vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMN_s1 rst_d vbst nr vss sky130_fd_pr__nfet_01v8 W=6 L=0.5 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ current source on top of the stack: Istarve = 12 Iref; W from the reset-pulse sweep (1.5..8 um; the width stops falling above 6 um)
-XMN_r1 nr qu nr2 vss sky130_fd_pr__nfet_01v8 W=3 L=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ stack below the source: whichever state comes last, rst_d falls at Istarve; 3 um so the stack does not set the delay
-XMN_r2 nr2 qd vss vss sky130_fd_pr__nfet_01v8 W=3 L=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMN_r1 rst_d qu nr2 vss sky130_fd_pr__nfet_01v8 W=0.7 L=0.15 nf=1 ad=0.203 as=0.203 pd=1.98 ps=1.98  $ W = 0.7 sets the pulse: ss and ff sit about equally far inside 150..300 ps (hand sweep of 0.42..1.68 um, the pump as load)
+XMN_r2 nr2 qd vss vss sky130_fd_pr__nfet_01v8 W=0.7 L=0.15 nf=1 ad=0.203 as=0.203 pd=1.98 ps=1.98  $ same: which state comes last moves the reset by about 2 ps (lead against lag; two swapped stacks in parallel: 10 ps)
 XMN_d2 rst_dn rst_d vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ reset buffer to the flip-flops, first inverter
 XMP_d2 rst_dn rst_d vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ 2x nfet
 XMN_d3 rst_b rst_dn vss vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ drives both RESET_B pins, both output gates and 40 um
 XMP_d3 rst_b rst_dn vdd vdd sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94  $ 2x nfet
-* starve reference: Iref = (vdd - Vgs,n) / R, about 16 uA at tt (R ~ 50 kohm)
-XR_st vdd vbst vss sky130_fd_pr__res_xhigh_po W=0.69 L=16  $ R: sets Iref; xhigh_po for a short body
-XMN_st vbst vbst vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ reference diode, L = 0.5 as the source it feeds
-XC_st vbst vss sky130_fd_pr__cap_mim_m3_1 W=10 L=10  $ 0.2 pF: holds vbst while the source's gate couples to its falling source (a 0.15 V dip without it)
 
 * ---- output gates and drivers: x = NAND(q, rst_b); up = NOT(pass(x)), upb = NOT(NOT(x))
 XMP_gu1 xu qu vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ output NAND: pull-ups in parallel
@@ -66,7 +62,7 @@ Cw_ref ref_ck vss 3f      $ 30 um: clock buffer to flip-flop
 Cw_fb fb_ck vss 3f        $ 30 um
 Cw_qu qu vss 4f           $ 40 um: flip-flop to NANDs
 Cw_qd qd vss 4f           $ 40 um
-Cw_rstd rst_d vss 3f      $ 30 um: starved NAND to the reset buffer
+Cw_rstd rst_d vss 3f      $ 30 um: reset NAND to the reset buffer
 Cw_rstb rst_b vss 4f      $ 40 um: reset buffer to both flip-flops
 Cw_up up vss 6f           $ 60 um: to the pump
 Cw_upb upb vss 6f         $ 60 um
