@@ -1,0 +1,196 @@
+#!/usr/bin/env python3
+"""vco_ends: the oscillator's end bands at a crossing, its tail fed by the real bias block.
+
+    signoff sim crossings/crossings.toml vco_ends --corner CROSSING
+    python3 crossings/vco_ends.py [--bands 0,1,30,31] [--iref 69u]
+
+The vco bench (benches/vco.py) feeds the tail mirror from a bench 100 uA source, so its figures hold
+the tail current fixed; at the crossings of the specification's ranges the constant-gm bias moves it
+by -31..+57 %, and with it the swing. This run writes the vco bench's own deck for each point
+(benches/vco.py, write_deck) and changes only the tail's feed:
+  - default: the bench mirror is taken out and the bias block's ib_vco sinks the vco's ib pin
+    directly, as in the top level (its ib_cp and ib_mon tied to vdd through 0 V sources, as the vwin
+    bench ties them); the current into the pin is printed (ib_tail_ua, mean of each point's window);
+  - --iref: the bench mirror stays and its reference is the value given (69u: 31 % low).
+Points: each band given at vtune 0.4 and 1.3 V, one ngspice at a time. Figures are measured as the
+vco bench measures them (measure_point, device_stress) and printed as "name = number":
+  fmin_ghz (when band 0 is run), fmax_ghz (when band 31 is run), overlap_pct (worst of the adjacent
+  pairs run), swing_min_v (differential peak), swing_side_min_v / swing_side_max_v (one tank node's
+  smallest / largest peak), stress_v, idd_max_ma, ib_tail_min_ua / ib_tail_max_ua (bias mode),
+  kvco_mhz_per_v_bNN, f_lo_ghz_bNN / f_hi_ghz_bNN, swing_side_min_v_bNN / swing_side_max_v_bNN.
+Schematic figures (transistor-level vco and bias, the coil's pi model). Any failed simulation, a
+deck whose bench mirror is not found, a point that does not oscillate or a missing figure exits
+non-zero.
+"""
+import argparse
+import os
+import pathlib
+import re
+import sys
+
+import numpy as np
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+import vco  # noqa: E402
+from measure import MeasureError, band_overlap  # noqa: E402
+
+# the vco bench's tail feed, as its deck writes it (checked line by line)
+MIRROR = ["Vbb vbb 0 {vdd}", "Iref vbb nref 100u", "XMB1 nref nref vss vss", "XMB2 ib   nref vss vss"]
+BIAS_FEED = """\
+* tail feed (crossing run): the bias block's ib_vco sinks the pin, as in the top level; ib_cp and
+* ib_mon tied to vdd through 0 V sources (as the vwin bench ties them)
+Xbias vdd vss vdd bcp ibb bvb bmon bias
+Vbcp vdd bcp 0
+Vbmon vdd bmon 0
+Vmib ib ibb 0"""
+
+
+class EndsError(Exception):
+    """A deck that could not be changed, or figures that could not be formed."""
+
+
+def retail(text, iref=None):
+    """The vco bench's deck text with its tail feed changed: the real bias block (iref None) or the
+    bench mirror fed from iref (a SPICE value). Every line of the bench's feed must be there once."""
+    lines = text.splitlines()
+    where = []
+    for head in MIRROR:
+        hits = [k for k, ln in enumerate(lines) if ln.startswith(head)]
+        if len(hits) != 1:
+            raise EndsError(f"deck: the bench's tail feed line {head!r} found {len(hits)} times")
+        where.append(hits[0])
+    if iref is not None:
+        if not re.fullmatch(r"[0-9.]+(e-?[0-9]+)?[munp]?", iref):
+            raise EndsError(f"iref {iref!r} is not a SPICE value")
+        lines[where[1]] = f"Iref vbb nref {iref}"
+        return "\n".join(lines) + "\n"
+    for k in sorted(where, reverse=True):
+        del lines[k]
+    at = min(where)
+    if lines[at - 1].startswith("* ib: "):          # the bench's comment on its own feed
+        del lines[at - 1]
+        at -= 1
+    lines[at:at] = BIAS_FEED.splitlines()
+    out = "\n".join(lines) + "\n"
+    # the pin's current, read in the saved window (the deck's own tran line stays as it is)
+    m, s = re.search(r"^tran .*$", out, re.M), re.search(r"^save .*$", out, re.M)
+    if not m or not s:
+        raise EndsError("deck: no tran or no save line")
+    out = out[:m.end()] + "\nmeas tran ib_tail avg i(vmib)" + out[m.end():]
+    return out[:s.end()] + " vmib#branch" + out[s.end():]
+
+
+def read_ib_tail(log_text):
+    """The mean tail-pin current (A) that the deck's meas printed; a missing or garbled line raises."""
+    m = re.findall(r"^ib_tail\s*=\s*(\S+)", log_text, re.M)
+    if len(m) != 1:
+        raise EndsError(f"ib_tail printed {len(m)} times")
+    try:
+        v = float(m[0])
+    except ValueError:
+        raise EndsError(f"ib_tail {m[0]!r} is not a number") from None
+    if not np.isfinite(v) or v <= 0:
+        raise EndsError(f"ib_tail {v!r}: no current into the tail pin")
+    return v
+
+
+def run_point(band, vtune, header, netlist, workdir, iref=None):
+    deck, data, nodes, log, devices, pairs = vco.write_deck(band, vtune, header, netlist, workdir)
+    deck.write_text(retail(deck.read_text(), iref))
+    vco._run(deck, log, (data, nodes), vco.TIMEOUT_S)
+    point = vco.measure_point(*vco.read_data(data))
+    stress, dev, pair = vco.device_stress(devices, vco.pair_max_of(vco.read_nodes(nodes, vco.stress_nets(devices)), pairs))
+    point.update(band=band, vtune=vtune, stress_v=stress, stress_dev=f"{dev} {pair}")
+    if iref is None:
+        point["ib_tail_a"] = read_ib_tail(log.read_text())
+    return point
+
+
+def figures(points, vtunes=vco.VTUNES):
+    """Figures of the points run (dicts with band, vtune, freq_hz, swing_v, swing_se_v, swing_se_max_v,
+    idd_a, stress_v and, in bias mode, ib_tail_a). Every band run must have both vtunes."""
+    f = {}
+    for p in points:
+        key = (int(p["band"]), round(float(p["vtune"]), 6))
+        if key in f:
+            raise EndsError(f"point {key} given twice")
+        if not np.isfinite(p["freq_hz"]) or p["freq_hz"] <= 0:
+            raise EndsError(f"point {key}: frequency {p['freq_hz']!r}")
+        f[key] = float(p["freq_hz"])
+    lo_v, hi_v = (round(v, 6) for v in vtunes)
+    bands = sorted({b for b, _ in f})
+    if not bands:
+        raise EndsError("no points")
+    for b in bands:
+        if (b, lo_v) not in f or (b, hi_v) not in f:
+            raise EndsError(f"band {b}: both vtunes are needed")
+    lo = {b: min(f[(b, lo_v)], f[(b, hi_v)]) for b in bands}
+    hi = {b: max(f[(b, lo_v)], f[(b, hi_v)]) for b in bands}
+    out = {}
+    if 0 in bands:
+        out["fmin_ghz"] = lo[0] / 1e9
+    if vco.NBANDS - 1 in bands:
+        out["fmax_ghz"] = hi[vco.NBANDS - 1] / 1e9
+    pairs = [b for b in bands if b + 1 in bands]
+    if pairs:
+        out["overlap_pct"] = min(band_overlap([lo[b], lo[b + 1]], [hi[b], hi[b + 1]])[0] for b in pairs)
+    for b in bands:
+        out[f"f_lo_ghz_b{b:02d}"] = lo[b] / 1e9
+        out[f"f_hi_ghz_b{b:02d}"] = hi[b] / 1e9
+        out[f"kvco_mhz_per_v_b{b:02d}"] = (f[(b, hi_v)] - f[(b, lo_v)]) / (hi_v - lo_v) / 1e6
+        out[f"swing_side_min_v_b{b:02d}"] = min(float(p["swing_se_v"]) for p in points if int(p["band"]) == b)
+        out[f"swing_side_max_v_b{b:02d}"] = max(float(p["swing_se_max_v"]) for p in points if int(p["band"]) == b)
+    out["swing_min_v"] = min(float(p["swing_v"]) for p in points)
+    out["swing_side_min_v"] = min(float(p["swing_se_v"]) for p in points)
+    out["swing_side_max_v"] = max(float(p["swing_se_max_v"]) for p in points)
+    out["idd_max_ma"] = max(float(p["idd_a"]) for p in points) * 1e3
+    worst = vco.worst_stress(points)
+    out["stress_v"] = float(worst["stress_v"])
+    out["stress_band"] = float(worst["band"])
+    out["stress_vtune_v"] = float(worst["vtune"])
+    if any("ib_tail_a" in p for p in points):
+        if not all("ib_tail_a" in p for p in points):
+            raise EndsError("ib_tail missing on some points")
+        out["ib_tail_min_ua"] = min(p["ib_tail_a"] for p in points) * 1e6
+        out["ib_tail_max_ua"] = max(p["ib_tail_a"] for p in points) * 1e6
+    for k, v in out.items():
+        if not np.isfinite(v):
+            raise EndsError(f"figure {k} is {v}")
+    return out, worst
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("--bands", default="0,1,30,31", help="bands to run, comma-separated (default 0,1,30,31)")
+    ap.add_argument("--iref", help="bench mirror's reference instead of the bias block (SPICE value, e.g. 69u)")
+    a = ap.parse_args(argv)
+    try:
+        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+        workdir = pathlib.Path(os.environ["SIGNOFF_DIR"])
+    except KeyError as exc:
+        print(f"vco_ends: environment incomplete ({exc})", file=sys.stderr)
+        return 2
+    try:
+        bands = [int(x) for x in a.bands.split(",")]
+    except ValueError:
+        print(f"vco_ends: bands {a.bands!r} are not codes", file=sys.stderr)
+        return 2
+    points = []
+    try:
+        for b in bands:
+            for v in vco.VTUNES:
+                points.append(run_point(b, v, header, netlist, workdir, a.iref))
+        figs, worst = figures(points)
+    except (RuntimeError, MeasureError, EndsError, OSError, ValueError) as exc:
+        print(f"vco_ends: FAILED {exc}", file=sys.stderr)
+        return 1
+    print(f"# tail feed: {'bench mirror from ' + a.iref if a.iref else 'the bias block ib_vco'}; bands {a.bands}")
+    print(f"# stress_v: worst device {worst['stress_dev']} (band {worst['band']}, vtune {worst['vtune']})")
+    for name, value in figs.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

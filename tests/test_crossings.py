@@ -1,0 +1,199 @@
+"""Short tests of the crossings' table (tools/crossings.py) and of the oscillator's crossing runs'
+deck change and figures (crossings/vco_ends.py): known answers, both orders, garbled and missing input."""
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "tools"))
+sys.path.insert(0, str(ROOT / "crossings"))
+import crossings as cx  # noqa: E402
+import vco_ends as ve  # noqa: E402
+
+END = "crossings: exit {rc}, wall {wall} s, 2026-12-21T08:00:00Z\n"
+
+
+def put(runs, bench, corner, log, runlog=None, rc=0, wall=10):
+    (runs / bench / corner).mkdir(parents=True, exist_ok=True)
+    (runs / bench / f"{corner}.log").write_text(log + END.format(rc=rc, wall=wall))
+    if runlog is not None:
+        (runs / bench / corner / "run.log").write_text(runlog)
+
+
+BIAS = "ib_cp_ua = {cp}\nib_vco_ua = {vco}\nib_mon_ua = 20\nvb_cml_tail_ua = {vb}\nstart_diff_pct = {sd}\n" \
+       "t_up_ramp10n_us = 0.04\nt_up_en_us = 0.04\n"
+
+
+def test_bias_change_known_answer(tmp_path):
+    put(tmp_path, "bias", "tt", "bias tt: ...\n", BIAS.format(cp=20, vco=100, vb=100, sd=0))
+    put(tmp_path, "bias", "x_a", "bias x_a: ...\n", BIAS.format(cp=10, vco=69, vb=157, sd=0))
+    ref = cx.read_figures(tmp_path / "bias" / "tt" / "run.log")
+    r = cx.judge_run("bias", "x_a", tmp_path, ref)
+    assert "ib_vco_ua -31.0 % of tt" in r["figures"]          # not -62 or +31 (factor 2, sign)
+    assert "ib_cp_ua -50.0 % of tt" in r["figures"]
+    assert "vb_cml_tail_ua +57.0 % of tt" in r["figures"]
+    assert r["status"].startswith("pass") and not r["failed"]
+
+
+def test_bias_start_criterion_misses(tmp_path):
+    put(tmp_path, "bias", "x_a", "bias x_a: ...\n", BIAS.format(cp=20, vco=100, vb=100, sd=3.5))
+    r = cx.judge_run("bias", "x_a", tmp_path)
+    assert r["status"].startswith("miss") and "start_diff_pct = 3.5" in r["status"]
+
+
+ROWS = ("row pfd_reset_up, missed on the schematic: 384.7 ps (at least 150, at most 300) at x_a\n"
+        "row pfd_sign, met on the schematic: 1 (at least 1) at x_a\n"
+        "row pfd_reset_dn, met on the schematic: 250 ps (at least 150) at x_a\n")
+
+
+def test_rows_met_and_missed(tmp_path):
+    put(tmp_path, "pfd_pulse", "x_a", ROWS, "reset_up_ps = 384.7\nreset_dn_ps = 250\nsign_ok = 1\n", rc=1)
+    r = cx.judge_run("pfd_pulse", "x_a", tmp_path)
+    assert r["misses"] == ["pfd_reset_up 384.7 ps (at least 150, at most 300)"]
+    assert not r["failed"] and r["netlist"] == "schematic"
+    # the same rows in the other order: the same verdict
+    lines = ROWS.splitlines(keepends=True)
+    put(tmp_path, "pfd_pulse", "x_b", "".join(reversed(lines)), "reset_up_ps = 384.7\n", rc=1)
+    assert cx.judge_run("pfd_pulse", "x_b", tmp_path)["misses"] == ["pfd_reset_up 384.7 ps (at least 150, at most 300)"]
+
+
+def test_rows_of_configured_netlists(tmp_path):
+    # signoff names no netlist on a row of a bench that holds a configured (extracted) cell
+    put(tmp_path, "quad", "x_a", "row qdiv_skew, met: 0.5625 deg (at most 2.5) at x_a\n"
+        "row qdiv_duty, missed: 3.52375 % (at most 3) at x_a\nNot a sign-off. Configured netlists\n",
+        "skew_deg = 0.5625\nduty_pct = 3.52375\n", rc=1)
+    r = cx.judge_run("quad", "x_a", tmp_path)
+    assert r["misses"] == ["qdiv_duty 3.524 % (at most 3)"] and r["netlist"] == "extracted"
+
+
+def test_divider_own_criteria_both_orders(tmp_path):
+    a = "chain_x_a_amp0.4_2.90ghz_division_misses = 3\nchain_x_a_amp0.5_2.90ghz_division_misses = 0\n" \
+        "op_x_a_still_pck_low = 1\n"
+    b = "chain_x_a_amp0.5_2.90ghz_division_misses = 0\nchain_x_a_amp0.4_2.90ghz_division_misses = 3\n" \
+        "op_x_a_still_pck_low = 1\n"
+    for k, text in enumerate((a, b)):
+        put(tmp_path, "divider", f"x_a{k}" if k else "x_a", "divider x_a: ...\n", text.replace("x_a", f"x_a{k}" if k else "x_a"))
+    for c in ("x_a", "x_a1"):
+        r = cx.judge_run("divider", c, tmp_path)
+        assert len(r["misses"]) == 1 and "amp0.4_2.90ghz_division_misses = 3" in r["misses"][0]
+    put(tmp_path, "divider_op", "x_d", "divider_op x_d: python3 benches/divider.py op --corner ss (direct run, not "
+        "through signoff)\n", "op_ss_t-40_v1.71_reshigh_caphigh_still_pck_low = 1\n"
+        "chain_ss_t-40_v1.71_reshigh_caphigh_amp0.4_2.90ghz_division_misses = 2\n")
+    r = cx.judge_run("divider_op", "x_d", tmp_path)
+    assert "direct run" in r["netlist"] and "still_pck_low 1" in r["figures"]
+    assert r["misses"] == ["chain_amp0.4_2.90ghz_division_misses = 2 (= 0 (architecture, presc and counters rows: "
+                           "divide right from 0.4 V a side))"]
+    put(tmp_path, "divider", "x_c", "divider x_c: ...\n", "op_x_c_still_pck_low = 0\n")
+    assert "still_pck_low = 0" in cx.judge_run("divider", "x_c", tmp_path)["status"]
+
+
+def test_failed_run_and_garbled_logs(tmp_path):
+    put(tmp_path, "quad", "x_a", "quad x_a: ngspice error\n", None, rc=1)
+    r = cx.judge_run("quad", "x_a", tmp_path)
+    assert r["failed"] and r["status"].startswith("FAILED")
+    put(tmp_path, "mon_first", "x_a", "mon_first x_a: ngspice had not finished after 20 minutes\n"
+        "row mon_sign, not measured: 1 of 1 runs gave no value: at x_a, ngspice had not finished\n", None, rc=1)
+    r = cx.judge_run("mon_first", "x_a", tmp_path)
+    assert r["failed"] and "mon_sign not measured" in r["status"]
+    (tmp_path / "vwin").mkdir()
+    (tmp_path / "vwin" / "x_a.log").write_text("vwin x_a: ...\n")            # no exit line
+    with pytest.raises(cx.CrossingsError, match="exit lines"):
+        cx.judge_run("vwin", "x_a", tmp_path)
+    put(tmp_path, "vwin", "x_b", "row vwin_lo, fine at 0.47 V\n", "vth_lo_v = 0.47\n")
+    with pytest.raises(cx.CrossingsError, match="cannot read the row"):
+        cx.judge_run("vwin", "x_b", tmp_path)
+    put(tmp_path, "vwin", "x_d", "", "vth_lo_v = 0.47\n")                     # sim printed nothing
+    with pytest.raises(cx.CrossingsError, match="no printout"):
+        cx.judge_run("vwin", "x_d", tmp_path)
+    put(tmp_path, "vwin", "x_c", "vwin x_c\n", "vth_lo_v = nan\n")
+    with pytest.raises(cx.CrossingsError, match="is nan"):
+        cx.judge_run("vwin", "x_c", tmp_path)
+    with pytest.raises(cx.CrossingsError, match="missing"):
+        cx.judge_run("vwin", "x_none", tmp_path)
+
+
+def test_main_fails_on_missing_expected_and_failed(tmp_path):
+    runs = tmp_path / "runs"
+    put(runs, "vwin", "x_a", "row vwin_lo_in_window, met on the schematic: 0.47 V (at least 0.4) at x_a\n",
+        "vth_lo_v = 0.47\n")
+    out = tmp_path / "r.md"
+    assert cx.main([str(runs), "--out", str(out), "--expect", "vwin/x_a"]) == 0
+    assert "| vwin | vwin | x_a | vth_lo_v 0.47 | pass (1 checks) | schematic | 10 |" in out.read_text()
+    assert cx.main([str(runs), "--out", str(out), "--expect", "vwin/x_a", "quad/x_a"]) == 1
+    put(runs, "quad", "x_a", "quad x_a: crashed\n", None, rc=1)
+    assert cx.main([str(runs), "--out", str(out), "--expect", "vwin/x_a", "quad/x_a"]) == 1
+    assert cx.main([str(tmp_path / "empty"), "--out", str(out)]) == 1
+
+
+# ---- crossings/vco_ends.py
+
+def bench_deck(tmp_path):
+    net = tmp_path / "net.sp"
+    net.write_text((ROOT / "ip" / "bias.sp").read_text() + (ROOT / "ip" / "vco.sp").read_text())
+    hdr = tmp_path / "hdr.sp"
+    hdr.write_text("* header\n")
+    return ve.vco.write_deck(0, 0.4, hdr, net, tmp_path)[0].read_text()
+
+
+def test_retail_bias_and_iref(tmp_path):
+    text = bench_deck(tmp_path)
+    b = ve.retail(text)
+    assert "Iref" not in b and "XMB2" not in b and "Xbias vdd vss vdd bcp ibb bvb bmon bias" in b
+    assert "Vmib ib ibb 0" in b and "meas tran ib_tail avg i(vmib)" in b and " vmib#branch" in b
+    i = ve.retail(text, "69u")
+    assert "Iref vbb nref 69u" in i and "Iref vbb nref 100u" not in i and "Xbias" not in i
+    with pytest.raises(ve.EndsError):
+        ve.retail(text.replace("Iref vbb nref 100u", ""))       # the bench's feed not found
+    with pytest.raises(ve.EndsError):
+        ve.retail(text, "69 uA; rm")
+
+
+def test_read_ib_tail():
+    assert ve.read_ib_tail("x\nib_tail              =  6.862000e-05 from=  1.0e-08 to=  2.0e-08\n") == pytest.approx(68.62e-6)
+    for bad in ("no line\n", "ib_tail = -1e-6\n", "ib_tail = abc\n", "ib_tail = 1e-6\nib_tail = 2e-6\n"):
+        with pytest.raises(ve.EndsError):
+            ve.read_ib_tail(bad)
+
+
+def pt(band, vtune, f, swing=0.6, se=0.55, se_max=0.7, idd=4e-3, stress=1.7, ib=None):
+    p = {"band": band, "vtune": vtune, "freq_hz": f, "swing_v": swing, "swing_se_v": se, "swing_se_max_v": se_max,
+         "idd_a": idd, "stress_v": stress, "settle_hz": 0.0}
+    if ib is not None:
+        p["ib_tail_a"] = ib
+    return p
+
+
+def test_figures_known_answer_and_orders():
+    # bands 0 and 1: 2.30..2.33 and 2.31..2.34 GHz (Kvco negative: the higher vtune gives the lower f)
+    pts = [pt(0, 0.4, 2.33e9), pt(0, 1.3, 2.30e9, se=0.48, stress=1.8, ib=None), pt(1, 0.4, 2.34e9), pt(1, 1.3, 2.31e9)]
+    for order in (pts, list(reversed(pts))):
+        f, worst = ve.figures(order)
+        assert f["fmin_ghz"] == pytest.approx(2.30)
+        assert "fmax_ghz" not in f                                  # band 31 not run
+        # overlap of 0-1: (2.33 - 2.31) / (2.325 - 2.315) = 200 %
+        assert f["overlap_pct"] == pytest.approx(200.0)
+        assert f["kvco_mhz_per_v_b00"] == pytest.approx(-30e6 / 0.9 / 1e6)
+        assert f["swing_side_min_v"] == pytest.approx(0.48)
+        assert f["swing_side_min_v_b00"] == pytest.approx(0.48) and f["swing_side_min_v_b01"] == pytest.approx(0.55)
+        assert f["stress_v"] == pytest.approx(1.8) and worst["vtune"] == 1.3
+
+
+def test_figures_missing_and_mixed():
+    with pytest.raises(ve.EndsError):
+        ve.figures([pt(0, 0.4, 2.33e9)])                           # band 0 without vtune 1.3
+    with pytest.raises(ve.EndsError):
+        ve.figures([pt(0, 0.4, 2.33e9, ib=70e-6), pt(0, 1.3, 2.30e9)])     # ib_tail on some points only
+    with pytest.raises(ve.EndsError):
+        ve.figures([])
+    f, _ = ve.figures([pt(31, 0.4, 2.70e9, ib=70e-6), pt(31, 1.3, 2.66e9, ib=68e-6)])
+    assert f["fmax_ghz"] == pytest.approx(2.70) and f["ib_tail_min_ua"] == pytest.approx(68.0)
+
+
+def test_mon_plain_sign(tmp_path):
+    for c, ok in (("x_a", 1), ("x_b", 0)):
+        put(tmp_path, "mon_plain", c, f"mon_plain {c}: ngspice -b deck.sp (plain deck, not through signoff)\n",
+            f"read_p2_deg = 2.1\nread_m2_deg = -1.4\nsign_ok = {ok}\n")
+    a, b = cx.judge_run("mon_plain", "x_a", tmp_path), cx.judge_run("mon_plain", "x_b", tmp_path)
+    assert a["status"].startswith("pass") and "plain ngspice" in a["netlist"]
+    assert b["misses"] and b["misses"][0].startswith("sign_ok = 0")
