@@ -98,3 +98,6 @@ cp-charge:
 
 clean:
 	rm -rf $(BUILD)
+
+# The crossings of the specification's ranges, outside CI (make crossings; about 95 minutes in two lanes)
+include crossings/crossings.mk

@@ -45,11 +45,25 @@ module hl_fbcount #(
     end
   end
 
-  // Gray to binary; read by the rising-edge logic half a cycle after s2_q moves.
+  // Taken once more on the rising edge (a half cycle with no logic), so that the Gray decode and
+  // the lock detector's subtraction and compare have a whole reference cycle (across the half
+  // cycle they missed set-up by 2.1 ns at the logic flow's slow corner). The window's count is the
+  // one sampled at its falling edge, read a cycle later.
+  logic [CW-1:0] s3_q;
+
+  always_ff @(posedge clk_i or negedge rst_ni) begin
+    if (!rst_ni) begin
+      s3_q <= '0;
+    end else begin
+      s3_q <= s2_q;
+    end
+  end
+
+  // Gray to binary.
   always_comb begin
-    cnt_o[CW-1] = s2_q[CW-1];
+    cnt_o[CW-1] = s3_q[CW-1];
     for (int i = int'(CW) - 2; i >= 0; i--) begin
-      cnt_o[i] = cnt_o[i+1] ^ s2_q[i];
+      cnt_o[i] = cnt_o[i+1] ^ s3_q[i];
     end
   end
 

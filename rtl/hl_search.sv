@@ -52,7 +52,10 @@ module hl_search #(
   // ---- target count, T = round(SearchCycles x (int + frac / 2^24) / 4) ----
   localparam int unsigned TW = 40;
   logic [TW-1:0] word_n, num;
-  logic [11:0]   target;
+  // target_q: the target registered, so the multiplier has a clock cycle of its own and the Decide
+  // and Round comparisons start from a flop (the logic's flow missed set-up by 4 ns at its slow
+  // corner with the two in one cycle). The words are static during a search; a write lands a cycle later.
+  logic [11:0]   target, target_q;
 
   assign word_n = {{(TW-29){1'b0}}, int_i, frac_i};                 // N x 2^24
   assign num    = word_n * TW'(SearchCycles) + (TW'(1) << 25);      // + half an LSB of the result
@@ -104,7 +107,7 @@ module hl_search #(
       end
       Decide: begin
         // the count is read SearchCycles clocks after c0 was taken
-        if (diff <= target) begin
+        if (diff <= target_q) begin
           res_d = trial;
           clo_d = diff;
           hlo_d = 1'b1;
@@ -121,7 +124,7 @@ module hl_search #(
         end
       end
       Round: begin
-        if (hlo_q && hhi_q && ((chi_q - target) < (target - clo_q))) begin
+        if (hlo_q && hhi_q && ((chi_q - target_q) < (target_q - clo_q))) begin
           res_d = res_q + 5'd1;
         end
         state_d = Idle;
@@ -143,6 +146,7 @@ module hl_search #(
       hlo_q   <= 1'b0;
       hhi_q   <= 1'b0;
       done_q  <= 1'b0;
+      target_q <= '0;
     end else begin
       state_q <= state_d;
       res_q   <= res_d;
@@ -154,6 +158,7 @@ module hl_search #(
       hlo_q   <= hlo_d;
       hhi_q   <= hhi_d;
       done_q  <= done_d;
+      target_q <= target;
     end
   end
 

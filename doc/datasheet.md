@@ -165,12 +165,20 @@ loop's fit and transistor runs, the model's loads) simulates this extraction; th
 each tank node with the measured 24.9 fF.
 
 ## Phase detector, pump and filter (pfd, cp, lf)
-Runs: `signoff sim signoff/hushlane.toml cp_hold | cp_match | cp_step --corner C`, `benches/pfd_pulse.sp`
-at each corner; `python3 tools/loop_design.py` (**model**, linear loop with the detector's delay).
+Runs: `signoff sim signoff/hushlane.toml cp_hold | cp_match | cp_step | pump --corner C`,
+`benches/pfd_pulse.sp` at each corner; `python3 tools/loop_design.py` (**model**, linear loop with
+the detector's delay). The pfd figures are of its present reset (a plain NAND, below); the other
+rows did not change with it (the pump and filter are as they were).
 
 | | tt | ss | ff |
 |---|---|---|---|
-| PFD reset pulse, up / dn (ps) | 301 / 307 | 366 / 373 | 245 / 250 |
+| PFD reset pulse, up / dn (ps; own row pfd_reset 150 .. 300, `pump` bench, aligned inputs) | 214.7 / 205.5 | 266.4 / 254.6 | 170.8 / 163.0 |
+| reset pulse with ref leading / lagging by 400 ps (ps; pfd_pulse deck by hand) | 193.1 / 201.2 | 234.7 / 245.8 | 154.1 / 159.8 |
+| highest current in the pulse over the held-on current, up / dn (%; dead-zone check, `pump`) | 142.8 / 136.7 | 138.9 / 132.8 | 147.0 / 141.7 |
+| up/dn match at vctrl 0.85 V (%, `pump`) | −0.393 | −0.687 | −0.273 |
+| reference spur at the oscillator, from vctrl (dBc; stretch row ref_spur ≤ −45, `pump`) | −79.43 | −82.26 | −76.95 |
+| same at the quarter-rate outputs / from vtune (dBc) | −85.45 / −97.97 | −88.28 / −103.02 | −82.97 / −93.31 |
+| vctrl ripple at 0.5 / 0.85 / 1.2 V (mV, `pump`) | 0.724 / 0.664 / 0.595 | 0.547 / 0.481 / 0.398 | 0.967 / 0.897 / 0.840 |
 | Icp at vctrl 0.85 V (µA) | 290.4 | 230.0 | 363.9 |
 | Icp · R1 (V) | 3.506 | 3.296 | 3.704 |
 | worst up/dn mismatch over 0.4 .. 1.3 V (%) | 0.394 | 0.771 | 0.277 |
@@ -178,7 +186,16 @@ at each corner; `python3 tools/loop_design.py` (**model**, linear loop with the 
 | both currents within 3 % after hold falls (µs; row cp_release ≤ 0.5) | 0.063 | 0.068 | 0.028 |
 | replica loop: overshoot, settling to 2 % (row cp_replica ≤ 500 ns) | 17.0 %, 119 ns | 17.2 %, 172 ns | 15.9 %, 88 ns |
 | icp trim, codes 00 / 01 / 11 over 10 | 0.756 / 0.878 / 1.118 | 0.759 / 0.881 / 1.114 | 0.754 / 0.878 / 1.115 |
-| charge per cycle, aligned inputs (fC) | 7.1 | 5.0 | 10.1 |
+| charge per cycle, aligned inputs / ref 400 ps ahead / behind (fC; pfd_pulse deck by hand) | 5.87 / 137.1 / −119.3 | 4.94 / 115.1 / −100.0 | 8.20 / 166.1 / −143.7 |
+
+The pump bench (`benches/pump.py`): bias, pfd, cp and the filter on transistors with fb edges that
+carry the modulator's offsets at lock (word 24 + 0x800005/2^24 from the Python reference, a
+4-period pattern), at vctrl 0.5, 0.85 and 1.2 V; at each it interpolates two runs to zero net charge
+a period, as a locked loop holds it, and takes the tones at 100, 200 and 300 MHz over whole
+patterns. The spur is narrow-band FM, |Kvco| · V / (2 fref), with |Kvco| typed from the vco bench's
+recorded run (the largest over bands and window, 29.5 / 28.2 / 29.4 MHz/V; listed: pump-kvco); the
+row takes vctrl's ripple, an upper bound of what the oscillator sees after R3 C3 (printed beside).
+3.4 .. 3.7 minutes a corner (one sample, shared machine).
 
 Filter: R1 12.07 kΩ, C1 122.2 pF, C2 2.04 pF, R3 6.04 kΩ, C3 2.04 pF (kit poly resistors and MIM).
 Loop design (model, with the pins' 0.30 pF on vctrl and 0.15 pF on vtune and e^(−sT/2)): at tt's
@@ -294,6 +311,39 @@ and monitor: duty-first order 2.40° → 0.20° and 2.0 % → 0.12 %, Ib 5° lat
 a dead oscillator ends in cal_fail after 1339 cycles. Yosys (generic cells): 2741 cells, 488 flops.
 The logic's power through the kit's flow is not run yet (listed).
 
+## Crossings (outside CI)
+`make crossings` runs each block's shortest bench once at the crossings of the specification's
+ranges (`crossings/crossings.toml`, `signoff sim` of that configuration; `tools/crossings.py` writes
+the table build/crossings/results.md). One sample, no mismatch; schematic unless said. The runs below
+were made through the target's own rules in two lanes, with restarts, not as one `make crossings`
+(about 95 minutes estimated); the pfd and monitor runs are of their first cuts.
+
+| crossing | devices, supply, temperature, passives | why |
+|---|---|---|
+| x_ss_cold | ss, 1.71 V, −40 °C, high | slow and cold; high resistors give the bias its least current |
+| x_ff_hot | ff, 1.71 V, 125 °C, low | fast and hot at low supply |
+| x_ss_plow | ss, 1.89 V, 125 °C, low | passives against transistors: the largest bias current |
+| x_ff_phigh | ff, 1.71 V, −40 °C, high | passives against transistors: a low bias current |
+
+| block | bench | x_ss_cold | x_ff_hot | x_ss_plow | x_ff_phigh |
+|---|---|---|---|---|---|
+| bias | bias: ib_vco (µA, tt 100.9) | 68.6 (−32.0 %), starts | 151.0 (+49.7 %) | 163.1 (+61.7 %) | 66.7 (−33.8 %) |
+| pfd, first cut | pfd_pulse: reset up / dn (ps; 150 .. 300) | **403.6 / 410.9** | 275.0 / 281.8 | 295.6 / **302.9** | **317.2 / 322.4** |
+| cp | cp_hold park / release (µs) | 0.948 / 0.065 | 0.566 / 0.061 | 0.646 / 0.041 | 0.519 / 0.075 |
+| cp | cp_match (%) | 1.089 | 0.601 | 1.236 | 0.568 |
+| cp | cp_step settling (ns) | 135.8 | 129.2 | 113.2 | 130.8 |
+| vwin | thresholds lo / hi (V) | 0.475 / 1.140 | 0.475 / 1.140 | 0.525 / 1.260 | 0.475 / 1.140 |
+| presc, counters, retime | divider chain from 0.4 V a side at 2.9 GHz; still-tank operating point | 0 wrong divisions, pck rests low | same | same | same |
+| qdiv (extracted) | quad: skew (°) / duty (%) | **no output edges** | 0.563 / 1.195 | 0.648 / **3.524** | 0.342 / 1.208 |
+| mon, first cut | mon_first, plain deck | **sign wrong** (+2.54 / −1.27° read) | not run | not run | not run |
+| vco | bands 0, 1, 30, 31 with the real bias: swing (V a side) / stress (V) | **0.400** / 1.729 | 0.785 / **1.995** | — / **2.288** | **0.385** / — |
+
+The oscillator's end bands meet fmin, fmax and the end pairs' overlap at every crossing (fmin
+2.264 .. 2.357, fmax 2.620 .. 2.754 GHz, overlap 73 .. 113 %); Kvco −24.4 .. −33.1 (x_ss_cold),
+−15.5 .. −19.4 (x_ff_hot), −17.2 .. −20.4 (x_ss_plow), −28.1 .. −38.7 MHz/V (x_ff_phigh). At ss band 0
+with the tail 31 % low the swing is 0.366 V a side. Every miss (bold) is listed in `signoff/pending`
+(crossing-*), with its cause in the design failures; none is mended yet.
+
 ## Design notes
 The sizing notes of each block: the equations its devices were sized from, the kit-table figures
 they cite, and the figures its bench measured while it was designed. Each figure names its run as it
@@ -326,17 +376,16 @@ named.
   rising edge to the following ref rising edge (fb leads). up/upb and dn/dnb drive the gates of the
   pump's current-steering switch pairs: each pair comes from one node, through an inverter pair and
   through a pass gate and an inverter, so true and complement cross together.
-- Reset: rst_d = NAND(qu, qd) with a starved pull-down, sharpened by two inverters to rst_b, which
-  clears both flip-flops (RESET_B) and gates the outputs: up = qu AND rst_b, dn = qd AND rst_b.
-- The kit flip-flop's reset path is slow: NAND + RESET_B-to-Q 298 / 437 / 206 ps at tt / ss / ff
-  (scratch sweep; run not recorded), so the outputs are ended by the gate, not by
-  the flip-flops.
-- Plain gates move about 2.0× from ff to ss (run not recorded), as wide as the 150..300 ps window
-  itself. The one delay stage is current-starved with Iref = (vdd − Vgs,n)/R of a poly resistor
-  (equation), which moves less than the gates (it is faster, relative to them, at ss: hot, Vth low).
-- Spread with 28 fF loads (scratch sweep, schematic): 286 / 354 / 228 ps at tt / ss / ff; ss is over
-  300 ps; the fixed gates of the path, not the starved stage, set most of the width. The
-  `benches/pfd_pulse.sp` run in the table above gives 302/307, 366/374, 245/250 ps (up/dn).
+- Reset: rst_d = NAND(qu, qd), a plain NAND whose pull-down stack (two nfets of 0.7 µm, L 0.15)
+  sets the delay, sharpened by two inverters to rst_b, which clears both flip-flops (RESET_B) and
+  gates the outputs: up = qu AND rst_b, dn = qd AND rst_b. The kit flip-flop's reset is slow (rst_b
+  lasts 340 / 465 / 257 ps at tt / ss / ff), but the gate ends up and dn, so it does not lengthen
+  them.
+- The first cut's reset NAND had a current-starved pull-down; its delay (145 / 188 / 116 ps)
+  moved with the fixed gates' (×1.30 from tt to ss), and put the pulse at 307 / 374 / 250 ps, over
+  300 ps at ss (failures note). Stack widths tried by hand (up pulse, tt / ss / ff): 0.42 µm
+  274.8 / 370.3 / 210.7, 0.84 µm 210.2 / 258.0 / 168.8, 1.68 µm 125.8 / 125.1 / 113.6 ps; 0.70 µm
+  stands 19 .. 28 ps inside both ends of the window (pump bench, table above).
 - Load: the pump's switch gates (about 14 fF each) and 60 µm of wire on each output.
 
 ### vwin

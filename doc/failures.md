@@ -80,7 +80,13 @@ Each entry: what happened, why, what changed. Figures are schematic simulations 
 ## Phase detector, pump, filter (ip/pfd.sp, ip/cp.sp, ip/lf.sp)
 - **The kit flip-flops' reset path alone was too slow**: flip-flop reset plus NAND gave 298/437/206 ps
   at tt/ss/ff against the 150 to 300 ps plan. The outputs now end through a gate, with a
-  current-starved delay stage; still 302/366/245 ps (pfd_pulse bench, schematic): open.
+  current-starved delay stage; still 302/366/245 ps (pfd_pulse bench, schematic). That starved NAND
+  added 145/188/116 ps, and its delay moved with the fixed gates' (×1.30 from tt to ss, against ×1.26
+  for the rst_b buffer), so it lengthened ss as much as tt; the flip-flops' own reset was never in the
+  pulse, since rst_b gates the outputs. Fixed: a plain NAND whose 0.7 µm pull-down stack sets the
+  delay, 214.7/205.5, 266.4/254.6, 170.8/163.0 ps up/dn at tt/ss/ff (pump bench, own row pfd_reset).
+  Two swapped stacks in parallel were tried and dropped: the pulse then differed by 10 ps with the
+  input that came last (182 against 192 ps at tt).
 - **The reset width depended on which input came last**: with the starving device at the bottom of
   the stack, 315 ps when fb came last and a 61 ps runt when ref did. The current source moved to the
   top of the stack (290/282 ps).
@@ -191,6 +197,21 @@ Each entry: what happened, why, what changed. Figures are schematic simulations 
   decks' d_cosim model carries it too.
 - **lock_time.py could not find the model when run as a script**: cocotb's runner builds the
   simulator's path from the caller's; the runner now adds the project root.
+
+- **The logic missed set-up by 4.09 ns at the flow's slow corner** (flow bench, routed, kit ss
+  1.60 V 100 °C, 5 % derate): the band search's target count, a 40-bit product of the register words,
+  and the Decide comparison sat in one reference cycle (32 endpoints); the lock detector decoded the
+  fb count's Gray word and compared it in the half cycle after its falling-edge sample (−2.10 ns); the
+  modulator formed N = I + y and clamped it after its y flop, into the counters' one-division budget
+  (−0.36 ns). Fixed in the RTL: the target registered (static words; a write lands a cycle later),
+  the Gray word taken again on the rising edge before the decode (the window's count is read a cycle
+  later), and P and S from flops loaded with N of y_d (bit-exact with the Python reference, every
+  cycle from reset, tests/test_mash.py).
+- **The flow's extraction did not read back a clock net named with brackets**: with the pck count
+  arriving on a bus cg_i[1:0], the cg1 clock tree's nets were timed without parasitics (138 warnings).
+  The flow's wrapper has scalar ports and the bench fails on any such warning.
+- **Ripple adders too slow in the modulator** at the flow's slow corner (−2.67 ns on its 7.143 ns):
+  the flow now maps adders to parallel-prefix ones.
 
 ## Planted fault (tests/faults/vco_bank_msb.patch)
 - **The fault's patch no longer applied** in the clean-clone CI run (sign-off: "1 out of 1 hunk
@@ -351,3 +372,24 @@ Each entry: what happened, why, what changed. Figures are schematic simulations 
   cores, in the order of the locked rows, and the oscillator's and the model's six runs with the
   loop's first two corners filled the eight slots. The Makefile now gives signoff one run more than
   the machine's cores (`-j`), so all three loop runs start at once (not yet run whole in CI).
+- **Faults took 28 minutes of CI**: a `[[fault]]` reruns its row at every corner, and two were aimed at
+  rows of 20-minute benches (vco_bank_msb at vco_overlap, cp_r0_long at bandwidth from the model
+  bench). They now fail own rows of short benches: vco_msb_overlap (bands 15 and 16 alone, 3 minutes a
+  corner; −100 % at tt on the patched copy) and cp_icp_r1 (Icp × R1 from cp_match; 1.81 V at tt on the
+  patched copy against 3.0 .. 4.0 V).
+- **Flow bench 29 .. 38.5 minutes** on two shared cores: pin access runs twice (about 4.5 minutes each),
+  detailed routing about 21 minutes and timing repair after global routing about 7 minutes on paths
+  it could not fix (listed: flow-time).
+
+## Crossings (make crossings)
+- **The drawn divider stops at slow and cold** (ss, 1.71 V, −40 °C, passives high; quad, extracted):
+  the latches toggle (±0.60 V) but every slice's output stays at vdd: the extraction's wiring loads the
+  first, self-biased stage, and the later stages' trip points, which are not self-biased, drift there.
+  The schematic divides. Not mended (listed: crossing-qdiv-cold); the fix is to self-bias the duty
+  stage's output as the first stage is, or to widen its devices.
+- **The tank's swing and the oscillator's stress follow the bias**: the constant-gm tail current moves
+  −34 .. +62 % over the crossings, so the swing falls to 0.385 V a side (ff, −40 °C, passives high)
+  and the stress reaches 2.288 V (ss, 125 °C, 1.89 V, passives low). Amplitude regulation of the tail
+  is the fix, not built (listed: crossing-vco-swing, crossing-vco-stress).
+- **The first-cut monitor's comparator gave a wrong sign at slow and cold** (dec 1 for −2° with the
+  averages 24 mV apart, plain deck). Listed: crossing-mon.
