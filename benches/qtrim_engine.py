@@ -1,0 +1,110 @@
+"""qtrim_engine: the trim engine's own RTL (rtl/hl_trim.sv) in Icarus through cocotb, deciding on
+the sample's fitted divider and monitor (benches/qtrim_meas.py, Fitted) as calibration decides on
+the IP: each rising edge of mon_clk is answered with dec 1 ns later, from the codes the engine
+drives at that moment.
+
+run(fit_json, out_json, build_dir): builds and runs; the input JSON holds the fits, the monitor's
+thresholds and the cases [{"name", "inject"}]; the output JSON gets each case's eight codes (as the
+engine left them) and its count of decisions. Also the cocotb test module (test_trim).
+"""
+from __future__ import annotations
+
+import json
+import os
+import pathlib
+import sys
+
+HERE = pathlib.Path(__file__).resolve().parent
+ROOT = HERE.parent
+TOP = "hl_trim"
+SOURCES = [ROOT / "rtl" / "hl_sync.sv", ROOT / "rtl" / "hl_trim.sv"]
+TREF_PS = 10000          # the 100 MHz reference
+KINDS = [("dly", p) for p in ("i", "ib", "q", "qb")] + [("dty", p) for p in ("i", "ib", "q", "qb")]
+
+
+def codes_from_word(word):
+    """codes_o = {dty_qb, dty_q, dty_ib, dty_i, dly_qb, dly_q, dly_ib, dly_i}, 6 bits each."""
+    return {f"{k}_{p}": (word >> (6 * n)) & 63 for n, (k, p) in enumerate(KINDS)}
+
+
+def run(fit_json, out_json, build_dir, timeout_s=600):
+    from cocotb_tools.runner import get_runner
+    build_dir = pathlib.Path(build_dir)
+    build_dir.mkdir(parents=True, exist_ok=True)
+    for p in (str(HERE), str(ROOT)):
+        if p not in sys.path:
+            sys.path.insert(0, p)
+    runner = get_runner("icarus")
+    runner.build(sources=SOURCES, hdl_toplevel=TOP, build_dir=str(build_dir), timescale=("1ps", "1ps"),
+                 always=True, log_file=str(build_dir / "build.log"))
+    out_json = pathlib.Path(out_json)
+    if out_json.exists():
+        out_json.unlink()
+    env = {"QTRIM_IN": str(pathlib.Path(fit_json).resolve()), "QTRIM_OUT": str(out_json.resolve()),
+           "COCOTB_RANDOM_SEED": "1", "PYTHONPATH": os.pathsep.join([str(HERE), str(ROOT)])}
+    try:
+        runner.test(test_module="qtrim_engine", hdl_toplevel=TOP, build_dir=str(build_dir),
+                    test_dir=str(build_dir), extra_env=env, timescale=("1ps", "1ps"),
+                    results_xml=str(build_dir / "qtrim_engine.results.xml"),
+                    log_file=str(build_dir / "engine.log"))
+    except SystemExit as exc:
+        raise RuntimeError(f"cocotb run of the trim engine ended with exit status {exc.code}") from exc
+    if not out_json.exists():
+        raise RuntimeError(f"the trim engine's run wrote no result ({build_dir / 'engine.log'})")
+    return json.loads(out_json.read_text())
+
+
+# ---- the cocotb test (runs inside Icarus) ----
+try:
+    import cocotb
+    from cocotb.clock import Clock
+    from cocotb.triggers import ClockCycles, RisingEdge, Timer
+except ImportError:         # imported by the bench outside the simulator
+    cocotb = None
+
+if cocotb is not None:
+    @cocotb.test()
+    async def test_trim(dut):
+        from qtrim_meas import Fitted, PhaseFit
+        cfg = json.loads(pathlib.Path(os.environ["QTRIM_IN"]).read_text())
+        fits = {p: PhaseFit.from_dict(d) for p, d in cfg["fits"].items()}
+        thr = {int(s): {int(c): tuple(v) for c, v in d.items()} for s, d in cfg["thr"].items()}
+        cocotb.start_soon(Clock(dut.clk_i, TREF_PS, unit="ps").start(start_high=True))
+        results = {}
+        for case in cfg["cases"]:
+            model = Fitted(fits, thr, case.get("inject"))
+            dut.rst_ni.value = 0
+            dut.start_i.value = 0
+            dut.abort_i.value = 0
+            dut.dec_i.value = 0
+            await ClockCycles(dut.clk_i, 3)
+            dut.rst_ni.value = 1
+            await ClockCycles(dut.clk_i, 2)
+            decisions = []
+
+            async def answer():
+                while True:
+                    await RisingEdge(dut.mon_clk_o)
+                    codes = codes_from_word(int(dut.codes_o.value))
+                    sel, chop = int(dut.sel_o.value), int(dut.chop_o.value)
+                    d = model.dec(codes, sel, chop)
+                    decisions.append((sel, chop, d))
+                    await Timer(1000, "ps")
+                    dut.dec_i.value = d
+
+            task = cocotb.start_soon(answer())
+            dut.start_i.value = 1
+            await RisingEdge(dut.clk_i)
+            dut.start_i.value = 0
+            for _ in range(20000):
+                await RisingEdge(dut.clk_i)
+                if int(dut.done_o.value):
+                    break
+            else:
+                raise AssertionError(f"case {case['name']}: the engine did not finish")
+            await ClockCycles(dut.clk_i, 2)
+            task.cancel()
+            codes = codes_from_word(int(dut.codes_o.value))
+            results[case["name"]] = {"codes": codes, "physical": model.physical(codes),
+                                     "decisions": len(decisions)}
+        pathlib.Path(os.environ["QTRIM_OUT"]).write_text(json.dumps(results, indent=1))
