@@ -5,7 +5,7 @@ BUILD  := build
 CORNER ?= tt
 SIM    := $(BUILD)/signoff
 
-.PHONY: all tables cosim gds extract unit test signoff loop-tt loop-long cp-charge qdiv-codes qdiv-noise qdiv-mc qdiv-mc-one flow clean
+.PHONY: all tables cosim gds extract unit test signoff loop-tt loop-long cp-charge qdiv-codes qdiv-noise qdiv-mc qdiv-mc-one flow qmon qtrim clean
 
 all: tables cosim gds extract
 
@@ -91,6 +91,13 @@ qdiv-mc: ; for s in 1 2 3 4 5; do $(MAKE) --no-print-directory qdiv-mc-one SEED=
 # violations, the worst setup and hold slack at the slow and fast corners, the cells, area and power.
 flow:
 	$(PYTHON) benches/flow.py
+
+# The monitor's and the trim's benches with their five mismatch samples at one corner, outside CI
+# (longruns/trim.toml says why): make qmon CORNER=ss, make qtrim CORNER=ff.
+qmon: cosim extract
+	signoff sim longruns/trim.toml qmon --corner $(CORNER)
+qtrim: cosim extract
+	signoff sim longruns/trim.toml qtrim --corner $(CORNER)
 
 # The pump's charge per reference cycle against the feedback edge's offset (tt, schematic, outside CI).
 cp-charge:

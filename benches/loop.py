@@ -299,6 +299,11 @@ def deck_text(*, title, header, cells, vdd, band, vlock, ic_nodes, ref_edges, ts
     vref = (f"Vpwl pwl 0 PWL({pwl})\n"
             f"Bref refs 0 V = v(fb) * u({follow_until:.6e} - time) + v(pwl) * u(time - {follow_until:.6e})")
     ics = " ".join(f"v({n})={vlock:.4f}" for n in ic_nodes)
+    # The transistor monitor's averages seeded at mid-rail for the operating point: with the phases
+    # static there its XOR outputs leave them nearly undetermined (a singular matrix at xmon.a1 before
+    # gmin stepping at tt; an out-of-range resistor expression under signoff's reading in the qtrim
+    # bench, which the same seeds cured). A nodeset seeds only; the settling run's monitor is a stand-in.
+    mon_seed = "" if beh else ".nodeset " + " ".join(f"v(xip.xmon.{n})={vdd / 2:.3f}" for n in ("a1", "a2", "b1", "b2"))
     return f"""* {title}
 * rows lock_tt, lock, lock_count, lock_sign, power; written by benches/loop.py
 .include {header}
@@ -345,6 +350,7 @@ Rs0 ms0a ms0 1k
 * preset: vtune on every filter node; a small kick starts the tank;
 * pck held low through the operating point: the TSPC counters float with pck high at DC
 .ic {ics} v(xip.lp)=0.1 v(xip.ln)=-0.1 v(pck)=0
+{mon_seed}
 .control
 set num_threads=1
 set numdgt=12

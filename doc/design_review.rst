@@ -30,20 +30,20 @@ listed in ``signoff/pending``). Figures are schematic unless said.
      - XOR pin-to-pin delays put the monitor's null about 2.5° off at tt; chopping only the comparator leaves it.
      - high
      - Chop at the XOR inputs too (pins and Q/Qb swapped with the comparator's sense).
-     - qmon bench (row monitor_sign)
-     - open: qmon not built (listed)
+     - qmon bench (row monitor_sign; make qmon, outside CI)
+     - built, not met with mismatch: the second-cut monitor chops at the XOR inputs (X moves from the A pins to the B pins and the other pair swaps XORs) and at the comparator; without mismatch each chop state reads ±0.06° and their mean 0.003° at tt, +1 and −1° both right (qmon, schematic); with mismatch sign_ok is 0 in all 14 finished samples at tt, ss, ff: the offsets sit in each phase's own path before the chop point (about 3 ps σ), which chopping at the XOR inputs does not reach (listed: monitor_sign, mon-offset)
    * - R3
      - Comparing avg(I) with avg(Ib) nulls their difference, never their common duty error.
      - high
      - Each phase against its own complement made in the monitor; a duty code per phase.
-     - qtrim bench, +2 % common duty on I and Ib (row duty_err)
-     - open: qtrim not built (listed); monitor first cut compares each phase with its complement
+     - qtrim bench, +2 % common duty on I and Ib (own row trim_r3; make qtrim, outside CI)
+     - built, not met: the second cut compares each phase with its own complement made by the same XORs with one pin held; a duty code per phase; qtrim's common +2 % case on I and Ib ends at 2.257 % (tt nominal, extracted) because the monitor's duty null reads 2.2 % low in both chop states (listed: duty_err, mon-duty, qtrim-cases)
    * - R4
      - Duty error moves the quadrature null (1 % reads 1.8°): trimming quadrature first can end 10° off.
      - high
      - Duty first, then the delays, then duty again.
      - logic bench case trim_order; qtrim with a 2 % I/Q duty difference
-     - shown on the logic's stand-in: duty first, the four delays in one pass, duty again; 2.40° → 0.20°, 2.0 % → 0.12 % (logic bench, RTL); qtrim not built (listed)
+     - shown on the logic's stand-in: duty first, the four delays in one pass, duty again; 2.40° → 0.20°, 2.0 % → 0.12 % (logic bench, RTL); on transistors the 2 % I/Q duty case ends at 0.238° (tt nominal) and 0.489° (tt seed 2) (qtrim, extracted divider, transistor monitor), not yet at 5 samples × 3 corners (listed: qtrim-cases)
    * - R5
      - Counting the divided clock for 160 cycles resolves only 1.4 band spacings; finer takes 45 µs.
      - high
@@ -91,7 +91,7 @@ listed in ``signoff/pending``). Figures are schematic unless said.
      - medium
      - Averages near 5 MHz; one decision a short transient.
      - qtrim bench time a sample
-     - open: qtrim not built (listed)
+     - built, not met: averages near 5 MHz; qtrim takes each sample's steps and thresholds from short transistor runs and lets the RTL decide on that fit (144 decisions in about 2 s), but a sample takes 617..773 s at tt on a shared machine, and qmon about 6.3 minutes, against 3 and 1; both stand outside CI (longruns/trim.toml; listed: qtrim-time, qmon-time)
    * - R13
      - −110 dBc/Hz at 1 MHz integrates to 0.59..0.68 ps, over its 0.5 ps line.
      - medium
@@ -103,7 +103,7 @@ listed in ``signoff/pending``). Figures are schematic unless said.
      - high
      - Quadrature is the worst of the four adjacent spacings; a delay code per phase; the monitor reads each phase against the other pair (sel 0..3).
      - logic bench case trim_ib_late; qtrim with Ib alone late (row quad_err)
-     - built in the logic: each phase's delay code trimmed, Ib 5° late → spacings within 0.4° (logic bench, RTL, stand-in divider and monitor); built in the divider: each phase's six-bit delay code moves that phase alone, I against Q by −8.63/+7.90° at tt (qdiv-codes, schematic); drawn with the four slices alike and mirrored: the layout's own skew 0.306 .. 0.378° over tt, ss, ff (row qdiv_skew, signoff run of signoff/qdiv.toml, extracted); sel 0..3 and qtrim are not built (listed: quad-four-edges)
+     - built in the logic, the divider, the monitor and qtrim: each phase's delay code; the monitor's sel 0..3 read each phase against the other pair; Ib 5° late (a hidden code offset of +21) ends at 0.215° at tt nominal and 0.952° at tt seed 2 (qtrim, extracted divider, transistor monitor); with mismatch Ib's delay code can reach 0 (listed: qtrim-cases); not yet at 5 samples × 3 corners
    * - S2
      - Nothing held mc during the search: at word 25 the count is 864, not 900, nine bands high.
      - high
@@ -151,7 +151,7 @@ listed in ``signoff/pending``). Figures are schematic unless said.
      - medium
      - Dividers benched from 0.4 V a side.
      - divider bench at 0.4 V; crossing runs
-     - shown for the feedback dividers: 0 wrong divisions at 0.4 V a side at tt, ss, ff (divider bench, schematic); qdiv divides by 2 from 0.4 V a side at 2.5 GHz (tt, ss, ff) and 2.9 GHz (ss, ff), every duty code at 0 and 63 too at ss (quad deck by hand, schematic); on the extraction every duty code 0..63 divides by 2 at tt, ss, ff (qdiv-codes, extracted, duty base 30); the crossing runs open (listed)
+     - shown for the feedback dividers at the corners and the crossings: 0 wrong divisions at 0.4 V a side at tt, ss, ff and at the four crossings (divider bench, schematic; make crossings); not met at the crossings for the oscillator and qdiv: the tank swings 0.400 / 0.385 V a side at ss −40 °C / ff −40 °C with passives high (the tail follows the constant-gm bias, −34 %), and the drawn qdiv gives no output edge at ss 1.71 V −40 °C passives high (quad, extracted; the schematic divides) (listed: crossing-vco-swing, crossing-qdiv-cold)
    * - R20
      - The TSPC counters float with pck high at DC: the whole IP's operating point failed at ss and ff.
      - high
@@ -186,8 +186,8 @@ listed in ``signoff/pending``). Figures are schematic unless said.
      - The chopped offset is +0.68° at ss and the comparator's offset ~5 mV: the chop states disagree.
      - high
      - Equal routes, an offset-cancelled comparator, both chop states.
-     - qmon bench (row monitor_sign)
-     - open: qmon not built (listed)
+     - qmon bench (row monitor_sign; make qmon, outside CI)
+     - built, not met: sixteen routes of two inverters and one switch each; an auto-zeroed comparator (preamplifier with offset storage, crossed inputs while clk is low) at ±2.3 mV with mismatch at tt; a decision in each chop state; at ss without mismatch the comparator's offset exceeds the bench's 8 mV span and one decision of 16 is wrong; with mismatch each state's offset reaches 4.9° at tt and 7.2° at ss (qmon, schematic; listed: monitor_sign, mon-ss-comparator)
    * - R26
      - Duty trim reaches only 51.7 % from 47.7 % at ff.
      - high
@@ -217,7 +217,7 @@ listed in ``signoff/pending``). Figures are schematic unless said.
      - high
      - One search in each chop state, the code set to their mean.
      - logic bench case trim_offset
-     - shown on the logic's stand-in of divider and monitor: 1.58° → 0.22° (RTL); qmon not built
+     - shown on the logic's stand-in of divider and monitor: 1.58° → 0.22° (RTL); qmon prints each chop state's offset (off_sS_cC_deg) and their mean (own row mon_offset): 3.78 / 5.95 / 2.77° worst at tt / ss / ff with mismatch, 0.003° at tt without (listed: mon-offset)
    * - R31
      - 0.4 % and 0.35° steps with 0.3° of offset reach about 1.85°.
      - high
@@ -229,19 +229,19 @@ listed in ``signoff/pending``). Figures are schematic unless said.
      - high
      - Swing held between bounds at every corner, or the varactor AC-coupled with its own bias.
      - vco bench stress_v, swing a side; crossing runs
-     - shown at the corners: the varactor is AC-coupled with its own bias; swing a side 0.587 / 0.519 / 0.637 V at least (vco bench, schematic); the bias crossings are not run (listed: crossings)
+     - shown at the corners: the varactor is AC-coupled with its own bias; swing a side 0.587 / 0.519 / 0.637 V at least (vco bench, schematic); not met at the crossings: stress 1.995 V at ff 125 °C 1.71 V and 2.288 V at ss 125 °C 1.89 V, passives low (the cross-coupled pfet's gate-source, band 31; make crossings, schematic), with the bias current +50 .. +62 %; amplitude regulation is the fix (listed: crossing-vco-stress)
    * - R33
      - About 140 decisions of 150 ns each on the extracted divider: hours a sample.
      - medium
      - Steps and offsets measured on transistors, the engine searches on that fit, the chosen codes run on transistors.
-     - qtrim bench time a sample
-     - open: qtrim not built (listed)
+     - qtrim bench time a sample (sample_s; make qtrim)
+     - built: qtrim measures each sample's code steps (duty codes 0, 8, .. 63 and delay codes 0, 16, 32, 48, 63 in one transient of the extracted divider) and the monitor's thresholds on transistors, runs rtl/hl_trim.sv in Icarus deciding on that fit, then the chosen codes, every code ±1 (the decisions straddle the null: 8 of 8 at tt) and the three cases on transistors; 617..773 s a sample at tt on a shared machine against 3 minutes (listed: qtrim-time); outside CI
    * - R34
      - The search's counter cannot run at pck 725 MHz.
      - high
      - A 2-bit TSPC Johnson count cg[1:0] in the counters; the logic counts cg1.
      - divider bench at 2.9 GHz (ss); logic count tests
-     - shown: 77 steps, 0 misses at 2.9 GHz, ss (divider bench, schematic); 1044/1045 counts at 725 MHz (Icarus); flow rows open
+     - shown: 77 steps, 0 misses at 2.9 GHz, ss (divider bench, schematic); 1044/1045 counts at 725 MHz (Icarus); in the logic's flow the cg1 counter at 200 MHz has +0.80 ns of set-up slack and the cg words into the reference domain +0.066 ns against their 2 ns bound (flow bench, routed, slow view)
    * - R35
      - No read strobe: a held address cleared a loss of lock unseen; band and trim writes after lock unruled.
      - medium

@@ -41,8 +41,7 @@
 // p_o = N[4:2], s_o = N[1:0]. With int_i 24 or 25, N is 21..29: P 5..7, S 0..3, S < P, as the
 // pulse-swallow counters need. An int_i outside 24..25 is outside the specification; N is then
 // held to 21..29 so that the counters never see S >= P, and the mean ratio is not I + F.
-// p_o/s_o come from flops loaded with N of y_d (the value y_q takes at the same edge), and from
-// int_i alone until the first edge after reset's release.
+// p_o/s_o are combinational from int_i (a static word) and y_q.
 //
 // Reset (design review R11). rst_ni is asynchronous, low until the oscillator runs. A two-flop
 // synchroniser passes it on as rst_run_n: asserted at once, released on a rising edge of
@@ -155,13 +154,7 @@ module mash #(
   //   y = z^-2 c1 + z^-1 (1 - z^-1) c2 + (1 - z^-1)^2 c3, all on registered carries.
   // ---------------------------------------------------------------------------------------
   logic [2:0] c1_q, c2_q, c3_q;  // [0]: carry one clock late, [1]: two, [2]: three
-  logic signed [3:0] y_d;        // -3..+4
-  // y_q: y as the output flops take it (N = int_i + y_q whenever v_q is high). Nothing in the
-  // block reads it since N is formed from y_d; the modulator's bench reads it beside P and S
-  // (4P + S = I + y), and synthesis removes it.
-  /* verilator lint_off UNUSEDSIGNAL */
-  logic signed [3:0] y_q;
-  /* verilator lint_on UNUSEDSIGNAL */
+  logic signed [3:0] y_d, y_q;   // -3..+4
 
   always_ff @(posedge clk_i or negedge rst_run_n) begin
     if (!rst_run_n) begin
@@ -194,37 +187,13 @@ module mash #(
   localparam logic signed [6:0] NMin = 7'sd21;
   localparam logic signed [6:0] NMax = 7'sd29;
 
-  function automatic logic [4:0] held(input logic signed [6:0] n);
-    return (n < NMin) ? 5'(NMin) : (n > NMax) ? 5'(NMax) : n[4:0];
-  endfunction
+  logic signed [6:0] n_sum;
+  logic        [4:0] n_out;
 
-  // N is formed from y_d and registered beside y_q, so P and S leave flops: the counters take them
-  // about one division after the clock edge, and the add and clamp no longer sit in that path (the
-  // logic's flow missed it by 0.36 ns at its slow corner when N was formed from y_q). v_q says that
-  // the flops hold N: until the first rising edge after reset's release the outputs are int_i held
-  // to 21..29 (y = 0), so P and S equal, at every instant, what N formed from y_q gave; only a
-  // rewritten int_i now reaches P and S at the next edge instead of at once.
-  logic        [4:0] n_next, n_int;
-  logic        [2:0] p_q;
-  logic        [1:0] s_q;
-  logic              v_q;
-
-  assign n_next = held($signed({2'b00, int_i}) + 7'(y_d));
-  assign n_int  = held($signed({2'b00, int_i}));
-
-  always_ff @(posedge clk_i or negedge rst_run_n) begin
-    if (!rst_run_n) begin
-      v_q <= 1'b0;
-      p_q <= '0;
-      s_q <= '0;
-    end else begin
-      v_q <= 1'b1;
-      p_q <= n_next[4:2];
-      s_q <= n_next[1:0];
-    end
-  end
-
-  assign p_o = v_q ? p_q : n_int[4:2];
-  assign s_o = v_q ? s_q : n_int[1:0];
+  assign n_sum = $signed({2'b00, int_i}) + 7'(y_q);
+  assign n_out = (n_sum < NMin) ? 5'(NMin) :
+                 (n_sum > NMax) ? 5'(NMax) : n_sum[4:0];
+  assign p_o   = n_out[4:2];
+  assign s_o   = n_out[1:0];
 
 endmodule

@@ -13,6 +13,8 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 import qtrim_decks as decks  # noqa: E402
 import qtrim_meas as meas    # noqa: E402
+import qtrim                  # noqa: E402  (imported here, at collection, while benches/ is on the path)
+import qtrim_engine           # noqa: E402
 
 FIN = 2.5e9
 TN = 2 / FIN

@@ -226,10 +226,57 @@ Run: `benches/vwin.sp` (slow vtune ramps, real bias). Thresholds 0.500/1.200 V a
 ss, 0.525/1.260 V at ff (5/18 and 12/18 of vdd); hysteresis 14 to 16 mV (lo) and 9 to 10.5 mV (hi).
 Draws under 0.1 nA from vtune.
 
-## Monitor, first cut (mon)
-Run: `benches/mon_first.sp` (four ideal phases with 30 ps edges at 1.25 GHz, ±2°, both chop states).
-Decisions right at tt, ss, ff; chopped readings +2.14°/−1.36° (tt), +2.45°/−1.08° (ss), +2.22°/−1.50°
-(ff), an offset of +0.39°, +0.68°, +0.36°. Input load 2.7 to 2.8 fF a phase; power 0.67 to 0.81 mW.
+## Monitor, second cut (mon)
+Run: `signoff sim longruns/trim.toml qmon --corner C` (`benches/qmon.py`: the transistor monitor fed
++1 and −1° through kit inverters on sel 0..3, both chop states; the XOR front end measured over
+whole periods with the averages held, then 16 short decision runs on those means and a 7-step search
+for the comparator's offset), schematic, outside CI (about 6.3 minutes a sample on a shared
+machine; listed: qmon-time).
+
+| | tt | ss | ff |
+|---|---|---|---|
+| no mismatch: sign_ok; combined offset (°) | 1; 0.001 .. 0.003 | 0 (the comparator's offset beyond the bench's +8 mV span; 1 decision of 16 wrong) | not run |
+| with mismatch (samples done): sign_ok | 0 (5 of 5) | 0 (3 of 5) | 0 (4 of 5) |
+| wrong decisions of 16 | 5 .. 8 | 8 | 4 .. 8 |
+| combined offset mean / worst (°; own row mon_offset ≤ 0.15) | 1.47 / 3.78 | 2.42 / 5.95 | 0.96 / 2.77 |
+| chop 0 / chop 1 offset, worst (°) | 4.58 / 4.86 | 6.55 / 7.17 | 3.15 / 3.36 |
+| comparator offset (mV) | −1.69 .. +2.31 | −4.44 .. +1.31 | −1.19 .. +1.94 |
+| gain (mV a degree) | 19.35 .. 19.71 | 24.5 .. 25.3 | 19.96 .. 20.10 |
+| input load a phase (fF) / power (mW) | 4.40 / 1.50 | 4.27 / 1.40 | 4.46 / 1.62 |
+
+Without mismatch at tt each chop state reads ±0.06° (the comparator's 1.19 mV at 19.45 mV a degree)
+and their mean 0.003°, with +1 and −1° read right in both states. With mismatch the combined offsets
+fit a delay in each phase's own path (tt sample 1: sel 0 + sel 1 = +1.00°, sel 2 + sel 3 = −1.01°),
+about 3 ps σ in the input inverter and routes, which chopping at the XOR inputs does not reach; on
+top, each chop state has a part common to all selections (pin buffers and XORs, up to about ±3.4°)
+that the mean of the two states cancels but that breaks the per-state decisions at ±1°. The
+monitor therefore misses rows monitor_sign and mon_offset (listed); the next cut chops at the
+monitor's inputs (rotating which input buffer serves which phase). The duty selections (sel 4..7)
+are not simulated on their own; the qtrim runs read their null 2.2 % low at tt (listed: mon-duty).
+
+The first cut (`benches/mon_first.sp`, ideal phases ±2°) read offsets of +0.39 / +0.68 / +0.36° at
+tt / ss / ff without mismatch, and compared I with Q on every quadrature selection; the trim engine,
+which reads each phase against the other pair, diverged with it (6 to 17° after trim, qtrim).
+
+## Trim on the extracted divider (qtrim)
+Run: `signoff sim longruns/trim.toml qtrim --corner C` (`benches/qtrim.py`), outside CI. In each
+mismatch sample: the extracted divider's code steps of every phase on transistors (duty codes 0, 8,
+.., 63 and delay codes 0, 16, 32, 48, 63, one transient with the codes switched by PWL sources), the
+second-cut monitor's thresholds on transistors (each selection and chop state), `rtl/hl_trim.sv` in
+Icarus deciding on that fit (144 decisions in about 2 s), then the chosen codes, every code ±1 (the
+decisions straddle the null) and three cases on transistors: Ib alone 5° late (S1), +2 % duty on I
+and Ib (R3), a 2 % I/Q duty difference (R4), each a code offset the engine does not see.
+
+| run (extracted divider, transistor monitor) | raw quad / duty | trimmed quad (row ≤ 1.5°) / duty (row ≤ 1.0 %) | straddle | S1 / R3 / R4 after trim | time |
+|---|---|---|---|---|---|
+| tt, nominal sample | 0.304° / 0.660 % | 0.240° / **2.259 %** | 8 of 8 | 0.215° / 2.257 % / 0.238° | 617 s |
+| tt, seed 2 (read by hand from a run voided by an ngspice error since fixed) | 5.65° / 3.10 % | 0.495° / **4.282 %** | 8 of 8 | 0.952° / 4.281 % / 0.489° | 773 s |
+
+Chosen codes at tt nominal: dly 30 / 32 / 31 / 32, dty 20 on all four phases; duties after trim
+47.75 .. 47.81 %, because the monitor's duty null reads 2.2 % low: the quadrature meets its row, the
+duty does not (listed: duty_err). Steps near mid-code: delay 0.243 .. 0.250° a code, duty 0.234 ..
+0.264 % a code at tt, a duty code moving the rising edge −0.42 .. −0.47° (0.192° / 0.168 % / −0.28° at
+ff). The five samples at tt, ss and ff were not run whole (listed: quad_err, qtrim-cases).
 
 ## Closed loop (whole IP)
 Runs: the `loop` bench in the CI rehearsal (`bash .ci/run` on a clean clone at commit 7d2ebe4), at
@@ -309,7 +356,25 @@ reference cycles and picks the ideal band at words 24 and 25; trim on the bench'
 and monitor: duty-first order 2.40° → 0.20° and 2.0 % → 0.12 %, Ib 5° late 5.0° → 0.4°, a 0.8° offset
 1.58° → 0.22°; 1000 windows in lock at F near ½ with no loss; a forced slip drops lock in 32 cycles;
 a dead oscillator ends in cal_fail after 1339 cycles. Yosys (generic cells): 2741 cells, 488 flops.
-The logic's power through the kit's flow is not run yet (listed).
+
+Flow: `signoff sim signoff/hushlane.toml flow` (`benches/flow.py`: `flow/hl_top.sv` joins hl_logic, the
+modulator and the P/S mux; the kit's stock OpenROAD flow on sky130hd with CORNERS = slow fast, the
+kit's ss 1.60 V 100 °C and ff 1.95 V −40 °C views, a 5 % derate, propagated clocks, the flow's own
+extraction; clocks: the reference 100 MHz, the modulator's clock and fb at 140 MHz, cg1 at 200 MHz;
+asynchronous crossings bounded in `flow/constraint.sdc` with their reasons). Routed:
+
+| run | violations | setup slack slow / fast (ns) | hold slack slow / fast (ns) | cells / area | power (vectorless) |
+|---|---|---|---|---|---|
+| first RTL (flow bench, routed) | 0 | **−4.0876** / +0.6811 | +0.4006 / +0.1447 | 4,315 / 47,822 µm² | 12.05 mW |
+| search target registered, Gray word taken on the rising edge, P and S from flops (flow bench, routed) | 0 | **−1.014** / +0.7585 | +0.3833 / +0.1576 | 3,999 / 45,381 µm² | 10.75 mW |
+
+The worst paths of the first RTL: the search's target product into its comparison (32 endpoints,
+to −4.09 ns), the lock detector's Gray decode across a half cycle (−2.10 ns), the modulator's P and
+S after its y flop into the counters' budget (−0.36 ns). With the first two registered, P and S from
+flops moved the miss inside the modulator (c2_q → s_q, −1.014 ns) and were taken back out; the
+set-up row stays open (listed). Power is vectorless (each input toggling in 10 % of clock periods),
+at the typical view: about 11 to 12 mW of logic beside the IP's 21.5 mW (listed:
+flow-power-vectorless). A flow run took 25 to 38.5 minutes on two shared cores (listed: flow-time).
 
 ## Crossings (outside CI)
 `make crossings` runs each block's shortest bench once at the crossings of the specification's
@@ -409,35 +474,19 @@ named.
   about 60 µA, the 40 µA total is the bench's).
 
 ### mon
-- Ports: the architecture's block table names the bias input `ibias`; it takes the bias block's
-  ib_mon, 20 µA sunk from a diode-connected pfet_01v8 here. The first cut has no preamplifier; the
-  diode terminates the sink as the block-interface page asks. Each phase input is one inverter
-  (nfet 0.42, pfet 1.0 µm) and 10 µm of wire, about 3 fF (limit 5 fF; equation, from the kit tables'
-  cgg).
-- chop is static during a decision: it exchanges the inputs of the two XOR paths (on XOR_a it swaps
-  Q for Qb and pins A/B) together with the comparator's sense (dec = raw decision XOR chop), so that
-  the paths' offsets cancel between the two chop states while dec keeps its meaning.
-- dec in quadrature mode is 1 when XOR(I, Q) is wider than XOR(Qb, I).
-- Reading (architecture, "monitor"; equation): avg_a − avg_b = vdd·4φ/360 for a quadrature error φ
-  (20 mV per degree at 1.8 V; sign flipped in chop 1), and ±(2d − 1)·vdd for a duty d.
-- Averages: two RC poles on each side, R 30 kΩ then 60 kΩ (res_xhigh_po), C about 1 pF then about
-  0.5 pF (MIM): τ ≈ 30 ns each, poles near 5 MHz; ripple of the 2.5 GHz XOR output < 0.01 mV
-  (run not recorded).
-- XOR inputs (the pins carry the inverted phases; XOR(not a, not b) = XOR(a, b)):
-  chop 0, quadrature: XOR_a(A = I, B = Q), XOR_b(A = Qb, B = I);
-  chop 1, quadrature: XOR_a(A = Qb, B = I), XOR_b(A = I, B = Q).
-  In both XORs the leading phase is on pin A, so the xor2's pin-to-pin delay difference is common to
-  both averages in each chop state; exchanging the paths cancels XOR, RC and comparator offsets.
-  chop 0, duty of X: XOR_a = X, XOR_b = not X (pins Ba held at 1, Bb held at 0);
-  chop 1, duty of X: XOR_a = not X, XOR_b = X (pins Aa held at 0, Ab held at 1).
-- Path of each XOR pin: input inverter (one a phase) → route inverter (one per phase and pin) →
-  transmission gate → pin node m_* → pin inverter → XOR. A phase always drives its four route
-  inverters; a pin node always carries four gates and two force devices.
-- Not cancelled by chop (first cut): the route delay difference between I (two gates on in
-  quadrature) and Q, Qb (one each); in duty mode, the duty distortion of the path from the phase
-  input to the pin node (it moves X and not X alike, so it reads as duty).
-- Decoder and latch: kit sky130_fd_sc_hd cells (transistor level); data path: own transistors.
-- Power at tt: the monitor bench's power_uw (table "Monitor, first cut" above); budget 1 mW.
+- Second cut (`ip/mon.sp`'s header gives the pins of each selection and chop state). Each phase input
+  is one inverter (nfet 0.84, pfet 2.0 µm: twice the first cut's area, since this stage's mismatch
+  is a true offset), 4.4 fF a phase with its wire (qmon). Each phase drives four routes, one per XOR
+  pin; a route is two inverters and one switch, the first inverter small and always lightly loaded,
+  so that the selected phase (two routes on) is not read early (0.65 .. 1.1 ps with one inverter).
+- The XOR pair is the monitor's own, symmetric in A and B (the kit's xor2_1 is not, R2); chop moves
+  the selected phase from the A pins to the B pins and swaps the other pair between the XORs, with
+  dec's sense, so every offset after the pins changes sign with chop.
+- Averages as the first cut: two RC poles a side, τ ≈ 30 ns each (R12).
+- Comparator: a preamplifier (nfet pair, poly loads) whose inputs are crossed while clk is low, with
+  its output offset stored on coupling caps, then a StrongARM latch, an SR latch and dec = qn xor
+  chop; dec is valid about 5 ns after clk rises (qmon reads it at 9.5 ns).
+- Power 1.50 mW at tt against the plan's 1 mW (listed: mon-power).
 
 ### qdiv
 - The tank's 2.44..2.56 GHz is AC-coupled into a CML divide-by-2 of two CML D-latches in a loop

@@ -204,9 +204,12 @@ Each entry: what happened, why, what changed. Figures are schematic simulations 
   fb count's Gray word and compared it in the half cycle after its falling-edge sample (−2.10 ns); the
   modulator formed N = I + y and clamped it after its y flop, into the counters' one-division budget
   (−0.36 ns). Fixed in the RTL: the target registered (static words; a write lands a cycle later),
-  the Gray word taken again on the rising edge before the decode (the window's count is read a cycle
-  later), and P and S from flops loaded with N of y_d (bit-exact with the Python reference, every
-  cycle from reset, tests/test_mash.py).
+  and the Gray word taken again on the rising edge before the decode (the window's count is read a
+  cycle later); the logic bench passes (93 checks) and still catches the planted rising-edge window
+  (20 failures on a patched copy). P and S from flops loaded with N of y_d (bit-exact with the Python
+  reference, tests/test_mash.py) moved the miss inside the modulator, −1.014 ns from c2_q to s_q at
+  the slow corner (flow bench, routed), and were taken back out; a pipeline stage in N, with the
+  Python reference's latency moved with it, is the fix left (listed).
 - **The flow's extraction did not read back a clock net named with brackets**: with the pck count
   arriving on a bus cg_i[1:0], the cg1 clock tree's nets were timed without parasitics (138 warnings).
   The flow's wrapper has scalar ports and the bench fails on any such warning.
