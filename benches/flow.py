@@ -172,6 +172,9 @@ def _read(path: pathlib.Path) -> str:
     return path.read_text(errors="replace")
 
 
+MAKE_VARS = ("MAKEFLAGS", "MFLAGS", "MAKELEVEL", "MAKEOVERRIDES")   # a calling make's, kept from the flow
+
+
 def run_flow(work: pathlib.Path) -> None:
     flow_home = os.environ.get("FLOW_HOME")
     if not flow_home or not pathlib.Path(flow_home, "Makefile").is_file():
@@ -180,8 +183,11 @@ def run_flow(work: pathlib.Path) -> None:
         shutil.rmtree(work / sub, ignore_errors=True)
     cmd = ["make", "-C", flow_home, f"DESIGN_CONFIG={FLOW / 'config.mk'}", f"WORK_HOME={work}",
            f"NUM_CORES={CORES}", "finish"]
+    # The flow's make must not inherit a calling make's flags: under `make test` (-j3 with a job
+    # server) its steps ran side by side and it stopped at once, with no rule for 2_1_floorplan.sdc.
+    env = {k: v for k, v in os.environ.items() if k not in MAKE_VARS}
     with open(work / "flow.log", "w") as log:
-        r = subprocess.run(cmd, stdout=log, stderr=subprocess.STDOUT)
+        r = subprocess.run(cmd, stdout=log, stderr=subprocess.STDOUT, env=env)
     if r.returncode != 0:
         tail = (work / "flow.log").read_text(errors="replace").splitlines()[-30:]
         raise FlowReportError("the flow failed:\n" + "\n".join(tail))

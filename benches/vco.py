@@ -452,10 +452,9 @@ def simulate_powerup(band, vtune, header, netlist, workdir):
             "stress_v": stress, "stress_dev": f"{dev} {pair}", "band": band, "vtune": vtune}
 
 
-def summarise(points):
-    """Figures of the bench from a list of points (dicts with band, vtune, freq_hz, ...).
-
-    Every band 0..31 must have both vtunes; anything missing raises MeasureError."""
+def point_freqs(points):
+    """{(band, vtune): frequency} of a list of points; a point given twice or a frequency that is not
+    finite and positive raises MeasureError."""
     f = {}
     for p in points:
         key = (int(p["band"]), round(float(p["vtune"]), 6))
@@ -464,6 +463,14 @@ def summarise(points):
         if not np.isfinite(p["freq_hz"]) or p["freq_hz"] <= 0:
             raise MeasureError(f"point {key}: frequency {p['freq_hz']!r}")
         f[key] = float(p["freq_hz"])
+    return f
+
+
+def summarise(points):
+    """Figures of the bench from a list of points (dicts with band, vtune, freq_hz, ...).
+
+    Every band 0..31 must have both vtunes; anything missing raises MeasureError."""
+    f = point_freqs(points)
     lo_v, hi_v = (round(v, 6) for v in VTUNES)
     missing = [(b, v) for b in range(NBANDS) for v in (lo_v, hi_v) if (b, v) not in f]
     if missing:
@@ -514,14 +521,7 @@ def summarise_msb(points):
     """Figures of the --msb run: msb_overlap_pct of bands 15 and 16, and their frequencies (GHz).
 
     Both bands at both vtunes must be there, once each; anything else raises MeasureError."""
-    f = {}
-    for p in points:
-        key = (int(p["band"]), round(float(p["vtune"]), 6))
-        if key in f:
-            raise MeasureError(f"point {key} given twice")
-        if not np.isfinite(p["freq_hz"]) or p["freq_hz"] <= 0:
-            raise MeasureError(f"point {key}: frequency {p['freq_hz']!r}")
-        f[key] = float(p["freq_hz"])
+    f = point_freqs(points)
     lo_v, hi_v = (round(v, 6) for v in VTUNES)
     want = [(b, v) for b in MSB_BANDS for v in (lo_v, hi_v)]
     if sorted(f) != sorted(want):

@@ -201,3 +201,33 @@ def test_bench_without_the_flow_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("FLOW_HOME", str(tmp_path / "noflow"))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert flow.main() == 2
+
+
+# ---- the flow's make is started clean of a calling make's flags ----
+
+def test_run_flow_drops_calling_make_flags(tmp_path, monkeypatch):
+    # a stand-in flow whose `finish` fails when it sees a calling make's -j or job server
+    home = tmp_path / "orfs"
+    home.mkdir()
+    (home / "Makefile").write_text(
+        "finish:\n"
+        "\t@case '$(MAKEFLAGS)' in *j*|*jobserver*) echo 'inherited: $(MAKEFLAGS)'; exit 3;; esac\n"
+        "\t@echo clean\n")
+    work = tmp_path / "work"
+    work.mkdir()
+    monkeypatch.setenv("FLOW_HOME", str(home))
+    monkeypatch.setenv("MAKEFLAGS", "-j3 --output-sync=target")
+    monkeypatch.setenv("MAKELEVEL", "1")
+    flow.run_flow(work)                                   # raises if the stand-in failed
+    assert "clean" in (work / "flow.log").read_text()
+
+
+def test_run_flow_failure_raises(tmp_path, monkeypatch):
+    home = tmp_path / "orfs"
+    home.mkdir()
+    (home / "Makefile").write_text("finish:\n\t@echo broken; exit 2\n")
+    work = tmp_path / "work"
+    work.mkdir()
+    monkeypatch.setenv("FLOW_HOME", str(home))
+    with pytest.raises(FlowReportError):
+        flow.run_flow(work)

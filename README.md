@@ -32,13 +32,15 @@ phase detector's up and down into the pump so that a late feedback edge raises t
 
 Figures of the project's benches at the three corners of the locked limits (tt 1.8 V 27 °C; ss
 1.71 V 125 °C, resistors and capacitors high; ff 1.89 V −40 °C, low). Run: the **CI rehearsal**,
-`bash .ci/run` on a clean clone of this project at commit 7d2ebe4 with an empty HOME (both
-configurations side by side; `signoff/hushlane.toml` ended SIGNOFF OPEN, every miss listed in
-`signoff/pending`, and `signoff/qdiv.toml` SIGNOFF PASS). Every figure is **schematic**
-(transistor-level SPICE of the hand-written blocks with junction areas and estimated wire loads),
-with the drawn quadrature divider **extracted** wherever a bench holds it (its layout's extraction,
-fingers merged), or **model** or **RTL**. Jitter is an **estimate**. What is unmet or not built
-stands in `signoff/pending`.
+`bash .ci/run` on a clean clone of this project at commit 4f98cf1 with an empty HOME (both
+configurations side by side, 4,315 s). In it `signoff/hushlane.toml` ended SIGNOFF FAIL on one cause:
+the flow bench's make inherited `make test`'s job flags and stopped at once. That is mended since
+(the bench starts the flow clean of them, tested), and the flow's figures below come from the bench
+run by hand with those flags set. Every other miss is listed in `signoff/pending`; `signoff/qdiv.toml`
+ended SIGNOFF PASS. Every figure is **schematic** (transistor-level SPICE of the hand-written
+blocks with junction areas and estimated wire loads), with the drawn quadrature divider
+**extracted** wherever a bench holds it (its layout's extraction, fingers merged), or **model**,
+**RTL** or **routed** (the logic through the kit's flow). Jitter and the spur are **estimates**.
 
 | row (limit) | tt | ss | ff | run | status |
 |---|---|---|---|---|---|
@@ -46,31 +48,43 @@ stands in `signoff/pending`.
 | vco_fmax (≥ 2.56 GHz) | 2.675 | 2.664 | 2.677 | `vco` | met |
 | vco_overlap (≥ 30 %) | 111.4 | 72.8 | 151.4 | `vco` | met |
 | vco_stress (own, ≤ 1.95 V) | 1.820 | 1.774 | 1.900 | `vco` | met |
-| lock_tt (≤ 100 ps) | 50.3 ps | | | `loop`, settling run (321 cycles, behavioural oscillator and dividers fitted at the corner; bias, pfd, cp, lf and the MASH as they are) | met |
-| lock (≤ 100 ps) | 50.3 ps | 49.5 ps | 61.5 ps | same | met |
+| vco_msb_overlap (own, ≥ 30 %) | 131.9 | 86.0 | 182.3 | `vco_msb`: bands 15 and 16 alone | met |
+| lock_tt (≤ 100 ps) | 52.7 ps | | | `loop`, settling run (321 cycles, behavioural oscillator and dividers fitted at the corner; bias, pfd, cp, lf and the MASH as they are) | met |
+| lock (≤ 100 ps) | 52.7 ps | 55.6 ps | 64.9 ps | same | met |
 | lock_count (= 0) | 0 | 0 | 0 | `loop`, whole-IP transistor run (10 reference cycles, qdiv extracted; commanded N against the modulator's reference too) | met |
-| lock_sign (= 1) | 1 (+398.9 ps, vtune −15.2 mV) | 1 (+398.9 ps, −10.0 mV) | 1 (+398.9 ps, −22.1 mV) | `loop`, whole-IP transistor run | met |
-| model_agree (≤ 20 %) | 0.67 % | 0.64 % | 2.20 % | `loop`: model against the whole-IP transistor run (against the settling run 11.4 / 11.5 / 14.2 %, printed beside) | met |
-| power (≤ 50 mW, tt) | 21.5 mW | | | `loop`, whole-IP transistor run | met |
-| fit_gap (own, ±1 MHz) | +0.078 | +0.030 | −0.182 | `loop`: the IP's oscillator against the fit | met |
+| lock_sign (= 1) | 1 (+398.9 ps, vtune −16.3 mV) | 1 (+398.9 ps, −11.0 mV) | 1 (+398.9 ps, −23.3 mV) | `loop`, whole-IP transistor run | met |
+| model_agree (≤ 20 %) | 0.99 % | 0.69 % | 2.67 % | `loop`: model against the whole-IP transistor run (against the settling run 15.8 / 17.5 / 17.7 %, printed beside) | met |
+| power (≤ 50 mW, tt) | 22.2 mW | | | `loop`, whole-IP transistor run (the logic's, from its flow, is beside: about 11 mW, vectorless) | met |
+| fit_gap (own, ±1 MHz) | +0.059 | +0.014 | −0.183 | `loop`: the IP's oscillator against the fit | met |
 | lock_time (≤ 40 µs) | 13.69 µs | 13.69 µs | 13.69 µs | `model`: logic RTL in cocotb around the model | met |
 | bandwidth (0.6 .. 1.7 MHz) | 0.693 .. 1.068 | 0.671 .. 0.984 | 0.759 .. 1.109 | `model`, every band and lock voltage, model | met |
 | peaking (≤ 2.5 dB) | 1.08 .. 1.41 | 0.95 .. 1.19 | 1.28 .. 1.63 | `model`, model | met |
-| jitter (≤ 2.0 ps; stretch 1.5) | 1.013 ps | 0.994 ps | 1.069 ps | `model`, estimate from the oscillator's ISF and .noise | met |
+| jitter (≤ 2.0 ps; stretch 1.5) | 0.928 ps | 0.901 ps | 0.998 ps | `model`, estimate from the oscillator's ISF and .noise | met |
+| ref_spur (stretch, ≤ −45 dBc) | −79.4 | −82.3 | −77.0 | `pump`: pfd, cp and lf at lock with the modulator's offsets, through \|Kvco\| (estimate) | met |
+| pfd_reset (own, 150 .. 300 ps) | 214.7 / 205.5 | 266.4 / 254.6 | 170.8 / 163.0 | `pump`, up / dn | met |
 | cp_park / cp_release / cp_replica / cp_match (own) | 0.554 µs / 0.063 µs / 119 ns / 0.39 % | 0.665 / 0.068 / 172 / 0.77 | 0.508 / 0.028 / 88 / 0.28 | `cp_hold`, `cp_step`, `cp_match`, schematic | met |
+| cp_icp_r1 (own, 3.0 .. 4.0 V) | 3.506 | 3.296 | 3.704 | `cp_match` | met |
 | logic_bench, logic_reset (= 0) | 0 failures, 0 unknown bits | | | `logic`, RTL (14 cases, 93 checks) | met |
+| flow_violations (= 0), hold_slack (≥ 0) | 0; +0.1309 ns (fast) | | | `flow`, routed, kit's slow and fast views, 5 % derate (by hand, as under `make test`) | met |
+| setup_slack (≥ 0) | −0.7708 ns (slow: the modulator's y flop to P at its port) | | | `flow`, same run | **missed** (listed) |
 | qdiv_skew (≤ 2.5°) | 0.315° | 0.396° | 0.374° | `quad` of `signoff/qdiv.toml`, extracted divider alone, mid-code | met |
 | qdiv_duty (≤ 3 %) | 0.69 % | 0.23 % | 0.49 % | `quad`, extracted (7.20 / 6.56 / 7.98 mW) | met |
 | qdiv drc, lvs, pex; area (stretch) | 0 errors (KLayout deck, Magic's full rules); 153 devices, 57 ports match; 37,340 µm² | | | `signoff/qdiv.toml`, extracted | passed |
-| quad_err, duty_err, monitor_sign | — | — | — | qtrim and qmon benches | not built (listed) |
-| flow_violations, setup_slack, hold_slack | — | — | — | flow script | not built (listed) |
-| ref_spur (stretch) | — | — | — | pump bench | not built (listed) |
+| monitor_sign (= 1, 5 samples) | 0 (5 of 5 samples); 1 without mismatch | 0 (3 of 5) | 0 (4 of 5) | `qmon` (`make qmon`, outside CI), schematic, mismatch | **missed** (listed) |
+| quad_err (≤ 1.5°, 5 samples) | 0.240° nominal; 0.495° seed 2 | not run | not run | `qtrim` (`make qtrim`, outside CI), extracted divider, transistor monitor | built, not run whole (listed) |
+| duty_err (≤ 1.0 %, 5 samples) | **2.259 %** nominal; **4.28 %** seed 2 | not run | not run | `qtrim`: the monitor's duty null reads 2.2 % low | **missed** (listed) |
 
-Planted faults, each rerun by the sign-off at every corner: `qdiv_missing_via` (the drawn divider's
-via2 from each slice's coupling cap to its input trunk left out; check lvs), `vco_bank_msb` (the bank's MSB at bit 3's
-weight; row vco_overlap), `cp_r0_long` (the pump's current resistor drawn twice as long; row
-bandwidth), `logic_window_rising` (lock windows ending on the reference's rising edges; row
-logic_bench). The blocks' own figures are in the datasheet (`doc/datasheet.md`), every review
+The crossings of the specification's ranges (`make crossings`, outside CI) are in the datasheet: the
+feedback dividers, pump and window comparator work at all four; the drawn divider stops at slow and
+cold, the tank's swing and the oscillator's stress leave their bounds where the bias current moves
+−34 / +62 %, and the first-cut pfd and monitor miss there (each listed, none mended yet).
+
+Planted faults, each rerun by the sign-off at every corner (all caught in the rehearsal, 204 s):
+`qdiv_missing_via` (the drawn divider's via2 from each slice's coupling cap to its input trunk left
+out; check lvs), `vco_bank_msb` (the bank's MSB at bit 3's weight; row vco_msb_overlap, −100 %),
+`cp_r0_long` (the pump's current resistor drawn twice as long; row cp_icp_r1, 1.71 .. 1.91 V),
+`logic_window_rising` (lock windows ending on the reference's rising edges; row logic_bench, 20
+failures). The blocks' own figures are in the datasheet (`doc/datasheet.md`), every review
 finding with its status in `doc/design_review.rst`, and every design failure with its cause and fix
 in `doc/failures.md`.
 
@@ -100,8 +114,11 @@ whole-IP transistor run for 40 reference cycles at tt (about 95 minutes, outside
 code of a phase's two trims), `make qdiv-mc` (five mismatch seeds), `make qdiv-noise`, `make gds`
 (the divider's GDS from `layout/qdiv.py`), `make extract` (its extraction through signoff, with each
 device's parallel fingers merged into one instance with m by `tools/merge_parallel.py`: the netlist
-that both configurations simulate) and `make cp-charge` (the pump's charge per cycle against the
-feedback edge's offset).
+that both configurations simulate), `make cp-charge` (the pump's charge per cycle against the
+feedback edge's offset), `make flow` (the logic through the kit's stock OpenROAD flow, as the sign-off's
+`flow` bench), `make qmon CORNER=tt` and `make qtrim CORNER=tt` (the monitor's and the trim's benches
+with their five mismatch samples, `longruns/trim.toml`: too slow for CI yet) and `make crossings`
+(each block's shortest bench at the crossings of the specification's ranges, about 95 minutes).
 
 ## Sign-off
 
@@ -124,4 +141,8 @@ figures not yet met and of parts not built yet, which CI prints.
 | `tools/` | kit tables (gm/ID, ft, delay), loop design, cosim build, the extraction's finger merge, plots, set-up, CI's summary of misses |
 | `tests/` | unit tests; `cases/` own inputs, `faults/` planted-bug patches for `[[fault]]` entries |
 | `signoff/` | configuration, locked limits, pending list |
+| `longruns/` | the configuration of the benches run outside CI (qmon, qtrim), which takes `signoff/hushlane.toml` whole |
+| `crossings/` | the crossings' configuration and make target, and the oscillator's end-band bench with the real bias |
+| `flow/` | the logic's wrapper, flow configuration and constraints for the kit's stock OpenROAD flow |
+| `layout/` | `qdiv.py`, the gdstk script of the drawn quadrature divider |
 | `doc/` | datasheet, block interfaces, design review table, design failures, plots |

@@ -279,8 +279,8 @@ duty does not (listed: duty_err). Steps near mid-code: delay 0.243 .. 0.250° a 
 ff). The five samples at tt, ss and ff were not run whole (listed: quad_err, qtrim-cases).
 
 ## Closed loop (whole IP)
-Runs: the `loop` bench in the CI rehearsal (`bash .ci/run` on a clean clone at commit 7d2ebe4), at
-tt, ss and ff, with the drawn divider's extraction in every transistor run. Each: the fit on the
+Runs: the `loop` bench in the CI rehearsal (`bash .ci/run` on a clean clone at commit 4f98cf1: the pfd
+with its plain reset NAND, the second-cut monitor), at tt, ss and ff, with the drawn divider's extraction in every transistor run. Each: the fit on the
 oscillator as it sits in the IP, the whole-IP transistor run (10 reference cycles from 400 ps late,
 the modulator pre-rolled 24 clocks, pck held low through the operating point), the settling run (321
 reference cycles, oscillator and dividers behavioural, fitted at the corner, the quadrature divider
@@ -290,19 +290,19 @@ fit's, its parameters measured by the model bench's code on the fit's band and t
 | figure | tt | ss | ff | run |
 |---|---|---|---|---|
 | band, lock vtune, Kvco of the fit | 12, 0.731 V, −28.6 MHz/V | 16, 0.787 V, −27.5 MHz/V | 9, 0.995 V, −27.4 MHz/V | fit, schematic, qdiv extracted |
-| fit_gap: the IP's oscillator against the fit (MHz) | +0.078 | +0.030 | −0.182 | finding run, schematic, qdiv extracted |
-| lock_err, mean phase error of the last 16 cycles (ps) | 50.3 | 49.5 | 61.5 | settling run |
+| fit_gap: the IP's oscillator against the fit (MHz) | +0.059 | +0.014 | −0.183 | finding run, schematic, qdiv extracted |
+| lock_err, mean phase error of the last 16 cycles (ps) | 52.7 | 55.6 | 64.9 | settling run |
 | count_err (wrong divisions, N against the modulator's reference, fb − ref edges) | 0 | 0 | 0 | transistor run |
-| first correction from +398.9 ps: vtune change over a cycle (mV) | −15.2 | −10.0 | −22.1 | transistor run (raises the frequency) |
-| supply power (mW) | 21.5 | 20.4 | 23.6 | transistor run |
+| first correction from +398.9 ps: vtune change over a cycle (mV) | −16.3 | −11.0 | −23.3 | transistor run (raises the frequency) |
+| supply power (mW) | 22.2 | 21.0 | 24.3 | transistor run |
 | model's own lock point (band, vtune) | 12, 0.883 V | 15, 0.616 V | 9, 1.083 V | model |
-| model against the transistor run, agree_pct (% of 400 ps) | 0.67 | 0.64 | 2.20 | model and transistor run |
-| model against the settling run (% of 400 ps) | 11.4 | 11.5 | 14.2 | model and settling run |
+| model against the transistor run, agree_pct (% of 400 ps) | 0.99 | 0.69 | 2.67 | model and transistor run |
+| model against the settling run (% of 400 ps) | 15.8 | 17.5 | 17.7 | model and settling run |
 | modulator words of the settling run against the reference (wrong) | 0 | 0 | 0 | settling run |
-| frequency error over the settling run's last 256 divisions (ppm) | 2.9 | 2.0 | 1.7 | settling run |
+| frequency error over the settling run's last 256 divisions (ppm) | 13.4 | 12.9 | 10.9 | settling run |
 
-The raw phase error per cycle swings by several hundred ps with the modulator's quantisation (the
-transistor run's cycles read 398.9, −209.2, −11.9, −213.8 ps at tt, the model's 400.0, −213.4,
+The raw phase error per cycle swings by several hundred ps with the modulator's quantisation (in the
+rehearsal at commit 7d2ebe4, with the first-cut pfd and monitor, the transistor run's cycles read 398.9, −209.2, −11.9, −213.8 ps at tt, the model's 400.0, −213.4,
 −10.8, −215.9 ps from the same modulator state); the 4-cycle means carry the comparison.
 
 **The 40-cycle transistor run** (`make loop-long`'s run: the bench's script by hand at tt with
@@ -318,7 +318,7 @@ Plot: `doc/plots/lock_tt.png` (tools/plots.py from the CI rehearsal's tt run at 
 run label names the extracted divider, as the loop bench now writes it).
 
 ## Loop model (model/)
-Run: the `model` bench in the CI rehearsal at commit 7d2ebe4 (**model**, every parameter measured on
+Run: the `model` bench in the CI rehearsal at commit 4f98cf1 (**model**, every parameter measured on
 the schematic blocks at the corner by `benches/model.py`, the dividers' load on the tank with the
 drawn divider extracted).
 
@@ -328,15 +328,16 @@ drawn divider extracted).
 | peaking (dB) | 1.08 .. 1.41 | 0.95 .. 1.19 | 1.28 .. 1.63 |
 | smallest phase margin inside the window, with e^(−sT/2) | 63.8° | 62.5° | 64.2° |
 | power-up to lock, band search included (µs; logic RTL around the model) | 13.690 | 13.690 | 13.690 |
-| jitter 10 kHz .. 20 MHz, F near ½ (ps, estimate) | 1.013 | 0.994 | 1.069 |
+| jitter 10 kHz .. 20 MHz, F near ½ (ps, estimate) | 0.928 | 0.901 | 0.998 |
 | oscillator phase noise at 1 MHz (dBc/Hz, estimate) / flicker corner (kHz) | −122.5 / 193 | −121.9 / 133 | −122.2 / 293 |
 | R1 / C1 measured (kΩ / pF) | 12.07 / 122.3 | 14.33 / 137.2 | 10.18 / 108.1 |
 | hold park time, measured (µs) | 0.31 | 0.39 | 0.26 |
 | vwin thresholds (V) | 0.499 / 1.200 | 0.474 / 1.140 | 0.525 / 1.260 |
 
-Jitter shares at tt, same run (estimate, ps): pump 0.887, MASH 0.417, oscillator bias through
+Jitter shares at tt, same run (estimate, ps): pump 0.789, MASH 0.417, oscillator bias through
 pushing 0.219, tail 0.076, pair 0.064, coil 0.047, tail through pushing 0.044, R1 0.044, R3 0.032,
-dividers/retiming/pfd 0.016 (a hand estimate, listed); total 1.013 ps. Below the window (vtune
+dividers/retiming/pfd 0.016 (a hand estimate, listed); total 0.928 ps. The pump's share fell from
+0.887 ps with the first cut's 307 ps reset pulse (rehearsal at commit 7d2ebe4). Below the window (vtune
 0.4 V, where the logic would not hold lock) the margin falls to 57.1° at ff, printed as drift
 points beside the rows. Lock time reads the same at every corner; the sequence's fixed counts
 (oscillator start, five search steps of 144 reference cycles, two lock windows of 32) appear to set
@@ -367,12 +368,14 @@ asynchronous crossings bounded in `flow/constraint.sdc` with their reasons). Rou
 |---|---|---|---|---|---|
 | first RTL (flow bench, routed) | 0 | **−4.0876** / +0.6811 | +0.4006 / +0.1447 | 4,315 / 47,822 µm² | 12.05 mW |
 | search target registered, Gray word taken on the rising edge, P and S from flops (flow bench, routed) | 0 | **−1.014** / +0.7585 | +0.3833 / +0.1576 | 3,999 / 45,381 µm² | 10.75 mW |
+| the same with P and S back after the y flop: the present RTL (flow bench by hand at commit 4f98cf1 with a calling make's flags, as under `make test`) | 0 | **−0.7708** / +0.7719 | +0.3161 / +0.1309 | 3,997 / 45,295 µm² | 10.98 mW |
 
 The worst paths of the first RTL: the search's target product into its comparison (32 endpoints,
 to −4.09 ns), the lock detector's Gray decode across a half cycle (−2.10 ns), the modulator's P and
 S after its y flop into the counters' budget (−0.36 ns). With the first two registered, P and S from
 flops moved the miss inside the modulator (c2_q → s_q, −1.014 ns) and were taken back out; the
-set-up row stays open (listed). Power is vectorless (each input toggling in 10 % of clock periods),
+present RTL misses by 0.77 ns from the modulator's y flop to P at its port, against the counters'
+one-division budget less an estimated 1.0 ns outside; the set-up row stays open (listed). Power is vectorless (each input toggling in 10 % of clock periods),
 at the typical view: about 11 to 12 mW of logic beside the IP's 21.5 mW (listed:
 flow-power-vectorless). A flow run took 25 to 38.5 minutes on two shared cores (listed: flow-time).
 

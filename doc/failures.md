@@ -380,9 +380,47 @@ Each entry: what happened, why, what changed. Figures are schematic simulations 
   bench). They now fail own rows of short benches: vco_msb_overlap (bands 15 and 16 alone, 3 minutes a
   corner; −100 % at tt on the patched copy) and cp_icp_r1 (Icp × R1 from cp_match; 1.81 V at tt on the
   patched copy against 3.0 .. 4.0 V).
+- **The flow stopped at once in the CI rehearsal** (at commit 4f98cf1) while it ran whole by hand: under
+  `make test` (-j3 with a job server) the flow's own make inherited MAKEFLAGS, ran its steps side by
+  side and stopped with no rule for 2_1_floorplan.sdc. The bench now starts the flow's make without a
+  calling make's flags (tests/test_flow.py holds it with a stand-in flow that fails on them).
 - **Flow bench 29 .. 38.5 minutes** on two shared cores: pin access runs twice (about 4.5 minutes each),
   detailed routing about 21 minutes and timing repair after global routing about 7 minutes on paths
   it could not fix (listed: flow-time).
+
+## Monitor, second cut (ip/mon.sp, benches/qmon.py)
+- **The selected phase was read early**: with one route inverter, loaded by its pin node only while its
+  route was on, the selected phase (two routes on) ran 0.65 .. 1.1 ps ahead of its lead and lag
+  phases: +0.38° in both chop states at tt. Fixed: two inverters a route, the first small and always
+  lightly loaded (0.003°, qmon, tt, no mismatch).
+- **Slow pin nodes**: 0.84 µm pfets in the switches and small route inverters made a pin node rise in
+  about 300 ps. Route inverters 0.84 / 2.0 µm and switch pfets 2.0 µm.
+- **The strobe was upside down**: an extra inverter before the strobe's RC made the latch evaluate
+  during auto-zero. Removed.
+- **vref too low** (0.68 .. 0.79 V): the latch did not resolve within 1 ns. A stronger pfet, about 1.17 V.
+- **A one-sided input switch** put 5.6 mV of charge on b2 alone: both inputs now switch, crossed during
+  auto-zero (1.19 mV).
+- **Mismatch defeats the sign** (open): with mismatch sign_ok is 0 in every finished sample at tt, ss
+  and ff, the combined offset up to 3.78 / 5.95 / 2.77°. The offsets fit a delay in each phase's own
+  path (about 3 ps σ), before the chop point, which chopping at the XOR inputs cannot reach; larger
+  devices would need far more area than the input load allows. Next: chop at the monitor's inputs,
+  rotating which input buffer serves which phase (listed: monitor_sign, mon-offset).
+- **The comparator's offset at ss without mismatch** lies beyond the bench's 8 mV span (open; listed).
+
+## Trim bench (benches/qtrim.py)
+- **The first-cut monitor made the trim diverge** (6 to 17° after trim): it read I against Q on every
+  quadrature selection and compared duty with a constant, against the engine's meaning. The second cut.
+- **Steps not settled at ss**: after an 8-code duty step the edges still moved about 1° a period after
+  1.6 ns; six periods a duty step (4.8 ns), and 3.2 ns for the one-code steps.
+- **A threshold ramp does not fit the auto-zeroed comparator** (about 5 ns a decision): a polarity run
+  instead; the comparator's own offset is left to chop (qmon holds it).
+- **Monitor states too short**: 0.4 ns after a selection change the state means were off by up to 1 V;
+  2.0 ns of settling.
+- **An ngspice error under signoff's reading at the operating point** ("out of range" in an idle
+  monitor's poly resistor): a .nodeset of the monitor's averages cured it; the loop bench's transistor
+  run seeds them alike.
+- **The duty trim lands 2.2 % low** (open): the monitor's duty null reads low in both chop states, from
+  each phase's own path before the chop point (listed: duty_err).
 
 ## Crossings (make crossings)
 - **The drawn divider stops at slow and cold** (ss, 1.71 V, −40 °C, passives high; quad, extracted):
