@@ -536,17 +536,25 @@ def summarise_msb(points):
     return figures
 
 
+def run_points(pool, todo, header, netlist, workdir, failures):
+    """simulate_point for each (band, vtune) of todo, in the pool; returns the points that ran and
+    appends a line to failures for each one that failed."""
+    points = []
+    futures = {pool.submit(simulate_point, b, v, header, netlist, workdir): (b, v) for b, v in todo}
+    for fut in concurrent.futures.as_completed(futures):
+        try:
+            points.append(fut.result())
+        except (RuntimeError, MeasureError, OSError) as exc:
+            failures.append(f"band {futures[fut][0]} vtune {futures[fut][1]}: {exc}")
+    return points
+
+
 def main_msb(header, netlist, workdir, jobs):
     """The --msb run: bands 15 and 16 at both vtunes."""
     todo = [(b, v) for b in MSB_BANDS for v in VTUNES]
-    points, failures = [], []
+    failures = []
     with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
-        futures = {pool.submit(simulate_point, b, v, header, netlist, workdir): (b, v) for b, v in todo}
-        for fut in concurrent.futures.as_completed(futures):
-            try:
-                points.append(fut.result())
-            except (RuntimeError, MeasureError, OSError) as exc:
-                failures.append(f"band {futures[fut][0]} vtune {futures[fut][1]}: {exc}")
+        points = run_points(pool, todo, header, netlist, workdir, failures)
     for msg in sorted(failures):
         print(f"vco: FAILED {msg}", file=sys.stderr)
     if failures:
@@ -585,15 +593,10 @@ def main():
         print(f"vco: unknown arguments {sys.argv[1:]} (only --msb)", file=sys.stderr)
         return 2
     todo = [(b, v) for b in range(NBANDS) for v in VTUNES]
-    points, failures, up = [], [], None
+    failures, up = [], None
     with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
         up_future = pool.submit(simulate_powerup, UP_BAND, UP_VTUNE, header, netlist, workdir / "powerup")
-        futures = {pool.submit(simulate_point, b, v, header, netlist, workdir): (b, v) for b, v in todo}
-        for fut in concurrent.futures.as_completed(futures):
-            try:
-                points.append(fut.result())
-            except (RuntimeError, MeasureError, OSError) as exc:
-                failures.append(f"band {futures[fut][0]} vtune {futures[fut][1]}: {exc}")
+        points = run_points(pool, todo, header, netlist, workdir, failures)
         try:
             up = up_future.result()
         except (RuntimeError, MeasureError, OSError) as exc:

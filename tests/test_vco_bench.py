@@ -375,3 +375,41 @@ def test_msb_missing_or_garbled_fails():
     bad[0]["freq_hz"] = float("nan")
     with pytest.raises(MeasureError):
         vco.summarise_msb(bad)
+
+
+# ---- the bench's two entry points, with the simulations replaced by the synthetic plan ----
+
+def _fake_runs(monkeypatch, tmp_path, argv):
+    table = {(p["band"], p["vtune"]): p for p in plan()}
+    monkeypatch.setattr(vco, "simulate_point", lambda b, v, *a: dict(table[(b, v)]))
+    monkeypatch.setattr(vco, "simulate_powerup", lambda *a: {
+        "t_up_s": 0.2e-6, "freq_hz": 2.5e9, "spacing_hz": STEP, "f_end_hz": 2.5e9,
+        "stress_v": 1.2, "stress_dev": "xdut.xa gs", "band": 15, "vtune": 0.85})
+    for k, v in {"SIGNOFF_HEADER": "h", "SIGNOFF_NETLIST": "n", "SIGNOFF_DIR": str(tmp_path),
+                 "SIGNOFF_VDD": "1.8"}.items():
+        monkeypatch.setenv(k, v)
+    monkeypatch.setattr(sys, "argv", ["vco.py"] + argv)
+
+
+def test_main_whole_plan(monkeypatch, tmp_path, capsys):
+    _fake_runs(monkeypatch, tmp_path, [])
+    assert vco.main() == 0
+    out = capsys.readouterr().out
+    assert "overlap_pct = 125" in out and "powerup_us = 0.2" in out
+    assert (tmp_path / "vco_bands.csv").read_text().count("\n") == 1 + 2 * vco.NBANDS
+
+
+def test_main_msb(monkeypatch, tmp_path, capsys):
+    _fake_runs(monkeypatch, tmp_path, ["--msb"])
+    assert vco.main() == 0
+    assert "msb_overlap_pct = 125" in capsys.readouterr().out
+
+
+def test_main_failed_point_fails(monkeypatch, tmp_path):
+    _fake_runs(monkeypatch, tmp_path, ["--msb"])
+    def broken(b, v, *a):
+        raise RuntimeError("ngspice failed")
+    monkeypatch.setattr(vco, "simulate_point", broken)
+    assert vco.main() == 1
+    monkeypatch.setattr(sys, "argv", ["vco.py", "--bands"])
+    assert vco.main() == 2
