@@ -45,10 +45,10 @@ XD_QIB quad h_ib vss vss vdd vdd hq_ib sky130_fd_sc_hd__and2_1
 XD_QQ quad h_q vss vss vdd vdd hq_q sky130_fd_sc_hd__and2_1
 XD_QQB quad h_qb vss vss vdd vdd hq_qb sky130_fd_sc_hd__and2_1
 * route enables: e_PIN_P puts phase P on the pin; one a22o each, so every enable has the same delay
-XE_AA_I c0 h_i chop hq_q vss vss vdd vdd e_aa_i sky130_fd_sc_hd__a22o_1 $ I -> Aa: X in chop 0; the lead of Q in chop 1
-XE_AA_IB c0 h_ib chop hq_qb vss vss vdd vdd e_aa_ib sky130_fd_sc_hd__a22o_1 $ Ib -> Aa: X in chop 0; the lead of Qb in chop 1
-XE_AA_Q c0 h_q chop hq_ib vss vss vdd vdd e_aa_q sky130_fd_sc_hd__a22o_1 $ Q -> Aa: X in chop 0; the lead of Ib in chop 1
-XE_AA_QB c0 h_qb chop hq_i vss vss vdd vdd e_aa_qb sky130_fd_sc_hd__a22o_1 $ Qb -> Aa: X in chop 0; the lead of I in chop 1
+XE_AA_I c0 h_i chop hq_q vss vss vdd vdd e_aa_i sky130_fd_sc_hd__a22o_1 $ I -> Aa: X in chop 0; the phase ahead of Q in chop 1
+XE_AA_IB c0 h_ib chop hq_qb vss vss vdd vdd e_aa_ib sky130_fd_sc_hd__a22o_1 $ Ib -> Aa: X in chop 0; the phase ahead of Qb in chop 1
+XE_AA_Q c0 h_q chop hq_ib vss vss vdd vdd e_aa_q sky130_fd_sc_hd__a22o_1 $ Q -> Aa: X in chop 0; the phase ahead of Ib in chop 1
+XE_AA_QB c0 h_qb chop hq_i vss vss vdd vdd e_aa_qb sky130_fd_sc_hd__a22o_1 $ Qb -> Aa: X in chop 0; the phase ahead of I in chop 1
 XE_BA_I c0 hq_qb chop h_i vss vss vdd vdd e_ba_i sky130_fd_sc_hd__a22o_1 $ I -> Ba: the lag of Qb in chop 0; X in chop 1
 XE_BA_IB c0 hq_q chop h_ib vss vss vdd vdd e_ba_ib sky130_fd_sc_hd__a22o_1 $ Ib -> Ba: the lag of Q in chop 0; X in chop 1
 XE_BA_Q c0 hq_i chop h_q vss vss vdd vdd e_ba_q sky130_fd_sc_hd__a22o_1 $ Q -> Ba: the lag of I in chop 0; X in chop 1
@@ -57,10 +57,10 @@ XE_AB_I c0 h_i chop hq_qb vss vss vdd vdd e_ab_i sky130_fd_sc_hd__a22o_1 $ I -> 
 XE_AB_IB c0 h_ib chop hq_q vss vss vdd vdd e_ab_ib sky130_fd_sc_hd__a22o_1 $ Ib -> Ab: X in chop 0; the lag of Q in chop 1
 XE_AB_Q c0 h_q chop hq_i vss vss vdd vdd e_ab_q sky130_fd_sc_hd__a22o_1 $ Q -> Ab: X in chop 0; the lag of I in chop 1
 XE_AB_QB c0 h_qb chop hq_ib vss vss vdd vdd e_ab_qb sky130_fd_sc_hd__a22o_1 $ Qb -> Ab: X in chop 0; the lag of Ib in chop 1
-XE_BB_I c0 hq_q chop h_i vss vss vdd vdd e_bb_i sky130_fd_sc_hd__a22o_1 $ I -> Bb: the lead of Q in chop 0; X in chop 1
-XE_BB_IB c0 hq_qb chop h_ib vss vss vdd vdd e_bb_ib sky130_fd_sc_hd__a22o_1 $ Ib -> Bb: the lead of Qb in chop 0; X in chop 1
-XE_BB_Q c0 hq_ib chop h_q vss vss vdd vdd e_bb_q sky130_fd_sc_hd__a22o_1 $ Q -> Bb: the lead of Ib in chop 0; X in chop 1
-XE_BB_QB c0 hq_i chop h_qb vss vss vdd vdd e_bb_qb sky130_fd_sc_hd__a22o_1 $ Qb -> Bb: the lead of I in chop 0; X in chop 1
+XE_BB_I c0 hq_q chop h_i vss vss vdd vdd e_bb_i sky130_fd_sc_hd__a22o_1 $ I -> Bb: the phase ahead of Q in chop 0; X in chop 1
+XE_BB_IB c0 hq_qb chop h_ib vss vss vdd vdd e_bb_ib sky130_fd_sc_hd__a22o_1 $ Ib -> Bb: the phase ahead of Qb in chop 0; X in chop 1
+XE_BB_Q c0 hq_ib chop h_q vss vss vdd vdd e_bb_q sky130_fd_sc_hd__a22o_1 $ Q -> Bb: the phase ahead of Ib in chop 0; X in chop 1
+XE_BB_QB c0 hq_i chop h_qb vss vss vdd vdd e_bb_qb sky130_fd_sc_hd__a22o_1 $ Qb -> Bb: the phase ahead of I in chop 0; X in chop 1
 * complements for the transmission gates
 XEN_AA_I e_aa_i vss vss vdd vdd e_aa_i_n sky130_fd_sc_hd__inv_1
 XEN_AA_IB e_aa_ib vss vss vdd vdd e_aa_ib_n sky130_fd_sc_hd__inv_1
