@@ -43,7 +43,7 @@ listed in ``signoff/pending``). Figures are schematic unless said.
      - high
      - Duty first, then the delays, then duty again.
      - logic bench case trim_order; qtrim with a 2 % I/Q duty difference
-     - shown on the logic's stand-in: duty first, the four delays in one pass, duty again; 2.40° → 0.20°, 2.0 % → 0.12 % (logic bench, RTL); on transistors the 2 % I/Q duty case ends at 0.238° (tt nominal) and 0.489° (tt seed 2) (qtrim, extracted divider, transistor monitor), not yet at 5 samples × 3 corners (listed: qtrim-cases)
+     - shown on the logic's stand-in: duty first, the four delays in one pass, duty again; 2.40° → 0.20°, 2.0 % → 0.12 % (logic bench, RTL); on transistors the 2 % I/Q duty case ends at 0.238° (tt nominal) and 0.70 .. 4.29° over five mismatch samples at tt (qtrim, extracted divider, transistor monitor: the monitor's offsets; listed: qtrim-cases)
    * - R5
      - Counting the divided clock for 160 cycles resolves only 1.4 band spacings; finer takes 45 µs.
      - high
@@ -103,7 +103,7 @@ listed in ``signoff/pending``). Figures are schematic unless said.
      - high
      - Quadrature is the worst of the four adjacent spacings; a delay code per phase; the monitor reads each phase against the other pair (sel 0..3).
      - logic bench case trim_ib_late; qtrim with Ib alone late (row quad_err)
-     - built in the logic, the divider, the monitor and qtrim: each phase's delay code; the monitor's sel 0..3 read each phase against the other pair; Ib 5° late (a hidden code offset of +21) ends at 0.215° at tt nominal and 0.952° at tt seed 2 (qtrim, extracted divider, transistor monitor); with mismatch Ib's delay code can reach 0 (listed: qtrim-cases); not yet at 5 samples × 3 corners
+     - built in the logic, the divider, the monitor and qtrim: each phase's delay code; the monitor's sel 0..3 read each phase against the other pair; Ib 5° late (a hidden code offset of +21) ends at 0.215° at tt nominal, and at 1.15 .. 4.29° over five mismatch samples at tt, where the monitor's own offsets (up to 3.78°) land in the spacings (qtrim, extracted divider, transistor monitor; listed: qtrim-cases, monitor_sign); ss and ff not run
    * - S2
      - Nothing held mc during the search: at word 25 the count is 864, not 900, nine bands high.
      - high

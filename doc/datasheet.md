@@ -271,12 +271,15 @@ and Ib (R3), a 2 % I/Q duty difference (R4), each a code offset the engine does 
 |---|---|---|---|---|---|
 | tt, nominal sample | 0.304° / 0.660 % | 0.240° / **2.259 %** | 8 of 8 | 0.215° / 2.257 % / 0.238° | 617 s |
 | tt, seed 2 (read by hand from a run voided by an ngspice error since fixed) | 5.65° / 3.10 % | 0.495° / **4.282 %** | 8 of 8 | 0.952° / 4.281 % / 0.489° | 773 s |
+| tt, five mismatch samples (`make qtrim CORNER=tt` at commit c3ff16c) | 6.68 / 5.50 / 7.54 / 2.22 / 1.89° raw; 0.69 .. 3.09 % | **3.17 / 0.70 / 2.86 / 3.68 / 4.29°**; **4.33 / 4.31 / 2.14 / 3.14 / 3.61 %** | 2 of 5 samples | S1 1.15 .. 4.29°, R3 2.15 .. 4.33 %, R4 0.70 .. 4.29° | 557 .. 572 s |
 
+With mismatch the monitor's own offsets (up to 3.78° at tt, qmon) land in the trimmed spacings,
+and its low duty null in every phase's duty: the rows quad_err and duty_err are missed (listed).
 Chosen codes at tt nominal: dly 30 / 32 / 31 / 32, dty 20 on all four phases; duties after trim
-47.75 .. 47.81 %, because the monitor's duty null reads 2.2 % low: the quadrature meets its row, the
-duty does not (listed: duty_err). Steps near mid-code: delay 0.243 .. 0.250° a code, duty 0.234 ..
+47.75 .. 47.81 %, because the monitor's duty null reads 2.2 % low: at the nominal sample the quadrature
+meets its row, the duty does not (listed: duty_err). Steps near mid-code: delay 0.243 .. 0.250° a code, duty 0.234 ..
 0.264 % a code at tt, a duty code moving the rising edge −0.42 .. −0.47° (0.192° / 0.168 % / −0.28° at
-ff). The five samples at tt, ss and ff were not run whole (listed: quad_err, qtrim-cases).
+ff). ss and ff were not run with their five samples (listed: quad_err, qtrim-cases).
 
 ## Closed loop (whole IP)
 Runs: the `loop` bench in the CI rehearsal (`bash .ci/run` on a clean clone at commit 4f98cf1: the pfd
