@@ -236,7 +236,7 @@ machine; listed: qmon-time).
 | | tt | ss | ff |
 |---|---|---|---|
 | no mismatch: sign_ok; combined offset (°) | 1; 0.001 .. 0.003 | 0 (the comparator's offset beyond the bench's +8 mV span; 1 decision of 16 wrong) | not run |
-| with mismatch (samples done): sign_ok | 0 (5 of 5) | 0 (3 of 5) | 0 (4 of 5) |
+| with mismatch (samples done): sign_ok | 0 (5 of 5) | 0 (5 of 5, `make qmon CORNER=ss` at commit f85bc53: combined offset 2.06 .. 5.95°) | 0 (4 of 5) |
 | wrong decisions of 16 | 5 .. 8 | 8 | 4 .. 8 |
 | combined offset mean / worst (°; own row mon_offset ≤ 0.15) | 1.47 / 3.78 | 2.42 / 5.95 | 0.96 / 2.77 |
 | chop 0 / chop 1 offset, worst (°) | 4.58 / 4.86 | 6.55 / 7.17 | 3.15 / 3.36 |
