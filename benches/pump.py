@@ -47,7 +47,6 @@ import math
 import os
 import pathlib
 import re
-import subprocess
 import sys
 import time
 
@@ -84,8 +83,18 @@ TIMEOUT_S = 600                    # s: any one ngspice run (about 30 s each at 
 KVCO_MHZ_PER_V = {"tt": 29.5, "ss": 28.2, "ff": 29.4}
 
 
-class BenchError(Exception):
-    """A simulation that failed or a figure that could not be made."""
+def _model_bench():
+    """benches/model.py (the model bench), loaded under its own name: the package model/ holds the
+    name `model`. Its run_deck and BenchError serve this bench too."""
+    spec = importlib.util.spec_from_file_location("model_bench", HERE / "model.py")
+    mod = importlib.util.module_from_spec(spec)
+    sys.modules["model_bench"] = mod
+    spec.loader.exec_module(mod)
+    return mod
+
+
+_MB = _model_bench()
+BenchError = _MB.BenchError      # a simulation that failed or a figure that could not be made
 
 
 def note(msg):
@@ -279,23 +288,9 @@ Vlo lo 0 0
 
 
 def run_deck(deck, text, timeout=TIMEOUT_S):
-    """Write and run one deck; its stdout. Any ngspice error, a time-out or a failed measure raises."""
-    deck = pathlib.Path(deck)
-    deck.write_text(text)
-    log = deck.with_suffix(".log")
-    try:
-        run = subprocess.run(["ngspice", "-b", str(deck)], cwd=str(deck.parent), capture_output=True,
-                             text=True, timeout=timeout)
-    except subprocess.TimeoutExpired as exc:
-        raise BenchError(f"{deck.name}: ngspice ran past {timeout} s") from exc
-    out = run.stdout + run.stderr
-    log.write_text(out)
-    errors = [ln for ln in out.splitlines() if re.match(r"\s*(error|fatal)", ln, re.IGNORECASE)
-              or "aborted" in ln.lower() or "simulation interrupted" in ln.lower()
-              or ("failed" in ln.lower() and "measure" in ln.lower())]
-    if run.returncode != 0 or errors:
-        raise BenchError(f"{deck.name}: ngspice failed (exit {run.returncode}); {errors[:3]}; see {log}")
-    return out
+    """Write and run one deck; its stdout. Any ngspice error, a time-out or a failed measure raises
+    BenchError (the model bench's runner)."""
+    return _MB.run_deck(deck, text, timeout)
 
 
 def read_columns(path, names):
