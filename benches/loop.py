@@ -85,8 +85,8 @@ NBANDS = 32
 BAND_PLAN = (2.33e9, 2.68e9)      # Hz at tt (architecture, budgets): the first guess of a band only
 RESET_RELEASE = 1.1e-9            # s: the modulator's reset rises (Vrst)
 LOCK_DIVISIONS = 256              # divisions of the settling run's locked frequency error (MASH: < 4 cycles in 256 x 24.5, 640 ppm)
-PREROLL = 24                      # modulator clocks before the first division (pipeline 5 + reset 3, with margin)
-PREROLL_T0 = 1.3e-9               # s: first pre-roll edge, after reset is released at 1.1 ns
+PREROLL = 25                      # modulator clocks before the first division (pipeline 6 + reset 3, with margin)
+PREROLL_T0 = 1.2e-9               # s: first pre-roll edge, 100 ps after reset is released at 1.1 ns
 PREROLL_PERIOD = 100e-12          # s: the train ends at 3.7 ns, before the oscillator's first division
 PREROLL_END = PREROLL_T0 + PREROLL * PREROLL_PERIOD + 1e-9   # s: divisions that start before this may
                                   # have taken P, S while the pre-roll moved them: not judged

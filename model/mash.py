@@ -13,7 +13,11 @@ always_ff blocks give it on that edge, from the state before the edge.
   stage 3             lo3 + lo2      ;  hi3 + hi2 + cl3
   carries             c_k = carry out of stage k's high half, delayed by 1, 2, 3 clocks in c_k_q
   network             y = z^-2 c1 + z^-1 (1 - z^-1) c2 + (1 - z^-1)^2 c3,  registered in y_q
-  output              N = min(max(I + y_q, 21), 29);  P = N >> 2, S = N & 3
+  output              N = min(max(I + y_q, 21), 29);  P = N >> 2, S = N & 3, registered in p_q, s_q;
+                      the ports show min(max(I, 21), 29) until p_q, s_q first load (out_run_q)
+
+LATENCY: clocks from the first accumulator's low-half input (F's low half and the dither bit) to
+P and S at the ports: 5 to y_q, one more to p_q, s_q.
 
 Mean ratio: I + (F + mean d) / 2^24 with mean d = 1/2 (2^-25 of offset), noise shaped by (1 - z^-1)^3.
 """
@@ -23,6 +27,7 @@ HALF = 12                   # each accumulator is two 12-bit halves
 HALF_MASK = (1 << HALF) - 1
 LFSR_MASK = (1 << 23) - 1   # 23-bit dither register
 N_MIN, N_MAX = 21, 29       # the counters' range: P 5..7, S 0..3, S < P
+LATENCY = 6                 # clocks from stage 1's low-half input to P and S (5 to y_q, 1 to p_q, s_q)
 
 
 def lfsr_next(q):
@@ -54,10 +59,14 @@ class Mash:
         self.frac_hi = 0                               # frac_hi_q
         self.cq = [[0, 0, 0], [0, 0, 0], [0, 0, 0]]    # c1_q c2_q c3_q: [0] one clock late, [1] two, [2] three
         self.y = 0                                     # y_q, -3..+4
+        self.p, self.s = 0, 0                          # p_q s_q
+        self.out_run = 0                               # out_run_q: the ports show p_q, s_q
 
     def out(self):
-        """(P, S) as the outputs stand now (combinational from int_i and y_q)."""
-        n = min(max(self.int_word + self.y, N_MIN), N_MAX)    # N = I + y, held to 21..29
+        """(P, S) as the outputs stand now: p_q, s_q once loaded, else the integer word held to 21..29."""
+        if self.out_run:
+            return self.p, self.s
+        n = min(max(self.int_word, N_MIN), N_MAX)              # n_rst: y = 0
         return n >> 2, n & 3                                   # N = 4P + S
 
     def step(self):
@@ -85,6 +94,9 @@ class Mash:
         self.hi = [s & HALF_MASK for s in shi]                 # high halves
         self.frac_hi = f_hi                                    # frac_hi_q <- frac_i[23:12]
         self.cq = [[c[k], cq[k][0], cq[k][1]] for k in range(3)]  # c_k_q <- {c_k_q[1:0], c_k}
+        n = min(max(self.int_word + self.y, N_MIN), N_MAX)    # N = I + y_q, held to 21..29
+        self.p, self.s = n >> 2, n & 3                         # p_q <- N[4:2], s_q <- N[1:0]
+        self.out_run = 1                                       # out_run_q <- 1
         self.y = y                                             # y_q <- y_d
         return self.out()
 
@@ -95,7 +107,8 @@ class Mash:
 
 
 def sequence(int_word, frac_word, n, seed=0):
-    """N_k = 4P + S after each of the first n rising edges after reset release (the first two: I, held to 21..29)."""
+    """N_k = 4P + S after each of the first n rising edges after reset release (the first 8 at least: I,
+    held to 21..29; what stage 1 takes on the third edge reaches the ports LATENCY edges later)."""
     if not (isinstance(n, int) and n >= 0):
         raise ValueError(f"n {n!r}: a whole count")
     mash = Mash(int_word, frac_word, seed)

@@ -24,9 +24,10 @@
 // fractional word's too, frac_hi_q) runs one clock behind its low half. Each high half then
 // holds, one clock late, exactly what a 24-bit accumulator would, and all three stage carries
 // come one clock late together, so the equations above hold unchanged with one more delay.
-// The carries are registered (c*_q) before the network and y is registered (y_q) after it. The
-// longest path is one 12-bit add with carry-in and carry-out, and y_q appears 5 clocks after
-// the low half of the fractional word and the dither bit that made it.
+// The carries are registered (c*_q) before the network and y is registered (y_q) after it; N is
+// formed from y_q and registered as P and S (p_q, s_q), so the ports see a flop. The longest path
+// is one 12-bit add with carry-in and carry-out; y_q appears 5 clocks after the low half of the
+// fractional word and the dither bit that made it, and P and S 6 clocks after.
 //
 // Dither. A 23-bit maximal-length LFSR (x^23 + x^18 + 1, XNOR feedback, fixed seed LfsrSeed)
 // gives one bit a clock, added at the first accumulator's LSB (its carry-in). It enters the
@@ -41,14 +42,18 @@
 // p_o = N[4:2], s_o = N[1:0]. With int_i 24 or 25, N is 21..29: P 5..7, S 0..3, S < P, as the
 // pulse-swallow counters need. An int_i outside 24..25 is outside the specification; N is then
 // held to 21..29 so that the counters never see S >= P, and the mean ratio is not I + F.
-// p_o/s_o are combinational from int_i (a static word) and y_q.
+// N is formed from y_q and int_i (a static word) and registered as P and S (p_q, s_q): the
+// counters take P and S one division after the modulator's clock edge, less about 1 ns outside
+// the block, and the add and the hold to 21..29 after y_q did not fit that on the kit's slow
+// cells. The stage delays only the signal path; the output is y one clock late.
 //
 // Reset (design review R11). rst_ni is asynchronous, low until the oscillator runs. A two-flop
 // synchroniser passes it on as rst_run_n: asserted at once, released on a rising edge of
 // clk_i. Every flop resets asynchronously, so with no divided clock at all the outputs are
-// defined: y = 0, N = int_i (the integer ratio with zero offset). The modulator leaves reset in
-// step with its clock: the accumulators first move on the third rising edge of clk_i after
-// rst_ni rises.
+// defined: until the output flops first load (out_run_q), p_o and s_o show N = int_i held to
+// 21..29 (the integer ratio with zero offset). The modulator leaves reset in step with its clock:
+// the accumulators, p_q, s_q and out_run_q first move on the third rising edge of clk_i after
+// rst_ni rises, when y_q still holds 0, so N = int_i on every edge until y moves.
 //
 // Clock: clk_i is the divided clock, up to 122 MHz; budget 140 MHz at ss.
 
@@ -182,18 +187,40 @@ module mash #(
   end
 
   // ---------------------------------------------------------------------------------------
-  // N = int_i + y, held to 21..29, split as N = 4P + S.
+  // N = int_i + y_q, held to 21..29, split as N = 4P + S and registered. Until the first load,
+  // the ports show the integer word alone, held the same way.
   // ---------------------------------------------------------------------------------------
   localparam logic signed [6:0] NMin = 7'sd21;
   localparam logic signed [6:0] NMax = 7'sd29;
 
-  logic signed [6:0] n_sum;
-  logic        [4:0] n_out;
+  logic signed [6:0] n_sum, n_int;
+  logic        [4:0] n_out, n_rst, n_show;
+  logic        [2:0] p_q;         // P of N = int_i + y_q, one clock after y_q
+  logic        [1:0] s_q;         // S of the same N
+  logic              out_run_q;   // p_q and s_q have loaded: the ports show them
 
   assign n_sum = $signed({2'b00, int_i}) + 7'(y_q);
   assign n_out = (n_sum < NMin) ? 5'(NMin) :
                  (n_sum > NMax) ? 5'(NMax) : n_sum[4:0];
-  assign p_o   = n_out[4:2];
-  assign s_o   = n_out[1:0];
+  assign n_int = $signed({2'b00, int_i});                      // y = 0 in reset
+  assign n_rst = (n_int < NMin) ? 5'(NMin) :
+                 (n_int > NMax) ? 5'(NMax) : n_int[4:0];
+
+  always_ff @(posedge clk_i or negedge rst_run_n) begin
+    if (!rst_run_n) begin
+      p_q       <= '0;
+      s_q       <= '0;
+      out_run_q <= 1'b0;
+    end else begin
+      p_q       <= n_out[4:2];
+      s_q       <= n_out[1:0];
+      out_run_q <= 1'b1;
+    end
+  end
+
+  // A flop and one select to the ports; n_rst is static while the modulator runs.
+  assign n_show = out_run_q ? {p_q, s_q} : n_rst;
+  assign p_o    = n_show[4:2];
+  assign s_o    = n_show[1:0];
 
 endmodule

@@ -138,7 +138,7 @@ D_MCK = 60e-12                    # div -> the modulator's clock (kit buffer)
 RISE = 10e-12
 T_RELEASE = 0.2e-9                # the modulator's reset released
 T_OSC0 = 3.0e-9                   # the oscillator's first rising edge, after the pre-roll train
-N_PREROLL = 24                    # pre-roll clocks, 100 ps apart from 0.3 ns
+N_PREROLL = 25                    # pre-roll clocks, 100 ps apart from 0.3 ns
 
 
 def steps_wave(t, steps, v0=0.0):
@@ -294,16 +294,16 @@ def preroll_deviation(m, k_max=40):
 
 
 def test_preroll_fills_the_modulator_pipeline():
-    # R27. With the pipeline full, N = I + z^-5 (F + d) / 2^24 - (1 - z^-1)^3 r / 2^24 (0 <= r < 2^24),
+    # R27. With the pipeline full, N = I + z^-6 (F + d) / 2^24 - (1 - z^-1)^3 r / 2^24 (0 <= r < 2^24),
     # so over any K divisions sum N - K (I + F/2^24) = -(1 - z^-1)^2 r / 2^24 at both ends (+ the
-    # dither): always within +-4. From reset the pipeline's first clocks carry no F: 8 clocks of I
-    # alone, 4 cycles behind (the phase drift the review found).
+    # dither): always within +-4. From reset the pipeline's first clocks carry no F: 9 clocks of I
+    # alone, 4.5 cycles behind (the phase drift the review found).
     assert preroll_deviation(loop.PREROLL) < 4.0
     assert all(preroll_deviation(m) < 4.0 for m in range(loop.PREROLL, loop.PREROLL + 60))
     ratio = loop.INT_WORD + loop.FRAC_WORD / 2 ** 24
-    assert sequence(loop.INT_WORD, loop.FRAC_WORD, 7) == [loop.INT_WORD] * 7
-    # from reset: 8 N of I, then the sequence: 4 cycles short for good (plus K x 3e-7 of the word's offset)
-    assert preroll_deviation(0) == pytest.approx(8 * (ratio - loop.INT_WORD) + 32 * (ratio - 24.5), abs=1e-9)
+    assert sequence(loop.INT_WORD, loop.FRAC_WORD, 8) == [loop.INT_WORD] * 8
+    # from reset: 9 N of I, then the sequence: 4.5 cycles short at K = 39 (plus K x 3e-7 of the word's offset)
+    assert preroll_deviation(0) == pytest.approx(9 * (ratio - loop.INT_WORD) + 30 * (ratio - 24.5), abs=1e-9)
     assert preroll_deviation(0) >= 4.0
 
 

@@ -5,10 +5,11 @@ divided-clock cycles after the pipeline has filled. Checks:
   - bit-exact: P and S after every rising edge from reset release on equal those of the Python
     reference (model/mash.py: pipeline, LFSR dither, reset synchroniser), every cycle of every case;
   - mean ratio: mean(4P + S) = I + F/2^24 within 1e-4;
-  - range: the modulator's y stays in -3..+4, and 4P + S = I + y with P 5..7, S < P;
-  - noise shaping: the third running sum of (2^24 y[n] - x[n-5]) stays in (-2^24, 0], where
+  - range: the modulator's y stays in -3..+4, and 4P + S = I + y with P 5..7, S < P, where y is
+    the y register one clock late (what P and S were formed from);
+  - noise shaping: the third running sum of (2^24 y[n] - x[n-6]) stays in (-2^24, 0], where
     x = frac + dither is what entered the first accumulator: the noise transfer function is
-    (1 - z^-1)^3 and the signal path is a pure 5-clock delay;
+    (1 - z^-1)^3 and the signal path to P and S is a pure 6-clock delay (LATENCY);
   - reset: outputs defined (no X or Z) and equal to the integer word, with no divided clock at
     all and when reset is asserted while the clock runs.
 Four deliberate test bugs kept in tests/cases/ are applied to copies of mash.sv; the same checks
@@ -28,13 +29,12 @@ import pytest
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from model.mash import Mash, sequence  # noqa: E402
+from model.mash import LATENCY, Mash, sequence  # noqa: E402
 
 RTL = ROOT / "rtl" / "mash.sv"
 CASES = ROOT / "tests" / "cases"
 
 M = 1 << 24            # fractional word modulus
-LATENCY = 5            # clocks from the first accumulator's low-half input to y_q (mash.sv header)
 RUN_CYCLES = 1 << 16   # measured divided cycles
 WARMUP = 16            # cycles after reset release before the measured window
 MEAN_TOL = 1e-4
@@ -64,6 +64,7 @@ module mash_tb #(
   logic [1:0] s;
   int         cycles;
   int         i;
+  logic signed [3:0] y_prev;  // dut.y_q before the rising edge: the y that P and S take on it
 
   // Unknown bits are found by reduction XOR (x for any X or Z bit): Icarus 13 reads
   // $isunknown of a concatenation of port nets as 1 even when every bit is known.
@@ -81,11 +82,13 @@ module mash_tb #(
     // Release in step with the clock: rst_n rises after a falling edge, clock 122 MHz.
     #1 rst_n = 1'b1;
     for (i = 0; i < cycles; i++) begin
+      y_prev = dut.y_q;
       #4.1 clk = 1'b1;
       #4.1 clk = 1'b0;
-      // Mid-cycle: outputs, the y register, the dither bit and the internal reset that the next
-      // rising edge will use.
-      $display("S %0d %0d %0d %0d %0d %0d", (^{p, s, dut.y_q}) === 1'bx, p, s, dut.y_q,
+      // Mid-cycle: outputs, the y register as it stood before the last rising edge (P and S are
+      // formed from it and registered on that edge), the dither bit and the internal reset that
+      // the next rising edge will use.
+      $display("S %0d %0d %0d %0d %0d %0d", (^{p, s, y_prev}) === 1'bx, p, s, y_prev,
                dut.dither, dut.rst_run_n);
     end
     // Reset asserted while the clock runs, 1 ns after a rising edge: outputs must return at once.
@@ -650,8 +653,10 @@ def test_reference_reset_release_on_the_third_edge():
     for _ in range(2):                                            # edges 1, 2: the synchroniser fills
         assert m.step() == (6, 1)
         assert m.lo == [0, 0, 0] and m.lfsr == 0 and m.frac_hi == 0
+    assert m.out_run == 0 and (m.p, m.s) == (0, 0)                # the output flops not loaded yet
     m.step()                                                      # edge 3: the first accumulator moves
     assert m.lo == [0x123, 0, 0] and m.frac_hi == 0xABC and m.hi == [0, 0, 0] and m.lfsr == 1
+    assert m.out_run == 1 and (m.p, m.s) == (6, 1)                # p_q, s_q take I + y_q (0) on it
     m.reset()
     assert m.sync == 0 and m.step() == (6, 1) and m.lo == [0, 0, 0]
 
@@ -661,17 +666,20 @@ def test_reference_mean_range_and_shaping(int_word, frac):
     m = Mash(int_word, frac)
     ys, xs, ns = [], [], []
     for _ in range(WARMUP + RUN_CYCLES):
+        y_prev = m.y                                              # as the bench reads y: before the edge
         p, s = m.step()
         ns.append(4 * p + s)
-        ys.append(m.y)
+        ys.append(y_prev)
         # as the bench reads x after each edge: the dither bit and the run state the next edge uses
         xs.append(frac + m.dither if m.sync >> 1 else 0)
     mean = sum(ns[WARMUP:]) / RUN_CYCLES
     assert abs(mean - (int_word + frac / M)) < MEAN_TOL
     assert min(ys) >= Y_MIN and max(ys) <= Y_MAX
     assert all(n == int_word + y for n, y in zip(ns, ys))
+    assert LATENCY == 6                                           # 5 clocks to y_q, 1 to p_q, s_q (mash.sv)
     assert shaping_worst(ys, xs, LATENCY) == 0
-    assert shaping_worst(ys, xs, LATENCY + 1) > 0                 # the latency is 5, not 6
+    assert shaping_worst(ys, xs, LATENCY + 1) > 0                 # the latency is 6, not 7
+    assert shaping_worst(ys, xs, LATENCY - 1) > 0                 # nor 5
 
 
 def test_reference_dither_moves_the_sequence():

@@ -462,9 +462,18 @@ def test_freq_err_ppm_of_feedback_edges_with_their_counts():
     assert freq_err_ppm(fb, 24, 0x800000, cycles=[25] * 40) == pytest.approx(1e6 * (25 / 24.5 - 1), rel=1e-9)
     assert freq_err_ppm(fb, 24, 0x800000, cycles=[24] * 40) == pytest.approx(1e6 * (24 / 24.5 - 1), rel=1e-9)
     assert freq_err_ppm(fb, 24, 0x800000, cycles=[24, 25] * 20) == pytest.approx(0.0, abs=1e-6)
-    # R22: locked with S's bits crossed, the oscillator runs at the crossed word's mean ratio
-    at_pins = [crossed_s(n_after(200 + k)) for k in range(40)]
-    assert abs(freq_err_ppm(fb, I_W, F_W, cycles=at_pins)) > 1000
+    # R22: locked with S's bits crossed, the oscillator runs at the crossed word's mean ratio. The
+    # crossing swaps N = 25 and 26 (S = 1 and 2), so over whole 4-division patterns (23, 25, 24, 26)
+    # it moves nothing; the 40 divisions after 201 clocks hold a step of the pattern (25, 25), with
+    # 11 N of 25 and 10 of 26, so the crossed words count one cycle more (model/mash.py).
+    right = [n_after(201 + k) for k in range(40)]
+    at_pins = [crossed_s(n) for n in right]
+    assert sum(at_pins) == sum(right) + 1
+    ratio = I_W + F_W / 2 ** 24
+    ppm_right = freq_err_ppm(fb, I_W, F_W, cycles=right)
+    ppm_crossed = freq_err_ppm(fb, I_W, F_W, cycles=at_pins)
+    assert ppm_crossed == pytest.approx(1e6 * (sum(at_pins) / (40 * ratio) - 1), abs=1e-6)
+    assert ppm_crossed - ppm_right == pytest.approx(1e6 / (40 * ratio), rel=1e-6)    # 1020 ppm
 
 
 @pytest.mark.parametrize("case", ["one_edge", "unsorted", "nan", "counts_short", "count_zero",
