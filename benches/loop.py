@@ -245,7 +245,7 @@ def ip_nets(band, ref="ref", mash=("mp2", "mp1", "mp0", "ms1", "ms0")):
     """{port of ip/hushlane.sp: the deck's net}: en high, hold and fast low, band tied, icp code 2,
     trims at mid-code, monitor idle; the modulator's word on `mash` (nets or tie nets)."""
     nets = {"vdd": "vdd", "vss": "vss", "en": "hi", "ref": ref, "hold": "lo", "fast": "lo",
-            "sel2": "lo", "sel1": "lo", "sel0": "lo", "chop": "lo", "mclk": "lo",
+            "sel2": "lo", "sel1": "lo", "sel0": "lo", "chop": "lo", "rot": "lo", "mclk": "lo",
             "mash_clk": "mclk", "fb": "fb", "pck": "pck", "lo": "vlo", "hi": "vhi", "dec": "dec",
             "i": "pi", "ib": "pib", "q": "pq", "qb": "pqb", "cg1": "cg1", "cg0": "cg0"}
     codes = [("band", band, 5), ("icp", ICP_CODE[0] * 2 + ICP_CODE[1], 2)]

@@ -1,7 +1,15 @@
 """qtrim_engine: the trim engine's own RTL (rtl/hl_trim.sv) in Icarus through cocotb, deciding on
-the sample's fitted divider and monitor (benches/qtrim_meas.py, Fitted) as calibration decides on
-the IP: each rising edge of mon_clk is answered with dec 1 ns later, from the codes the engine
-drives at that moment.
+the sample's fitted divider and monitor (benches/qtrim_meas.py, Fitted, for the reading) as
+calibration decides on the IP: each rising edge of mon_clk is answered with dec 1 ns later, from the
+codes, sel, chop and rot the engine drives at that moment.
+
+The engine runs each code's search in the monitor's four states (chop, rot) = (0,0), (0,1), (1,0),
+(1,1), so the fit holds a threshold for each selection and each of the four states:
+  "thr": {sel: {"chop,rot": [threshold, sense]}}, sel "0".."7", states "0,0", "0,1", "1,0", "1,1";
+dec = 1 when sense (reading - threshold) > 0 (Fitted's rule, one threshold a state). A selection or a
+state missing, an extra or unreadable key, or a threshold given a chop state alone (the two-state
+form {sel: {chop: ...}}) fails at once (EngineInputError) before anything is built: a state is never
+stood in for by another.
 
 run(fit_json, out_json, build_dir): builds and runs; the input JSON holds the fits, the monitor's
 thresholds and the cases [{"name", "inject"}]; the output JSON gets each case's eight codes (as the
@@ -20,6 +28,60 @@ TOP = "hl_trim"
 SOURCES = [ROOT / "rtl" / "hl_sync.sv", ROOT / "rtl" / "hl_trim.sv"]
 TREF_PS = 10000          # the 100 MHz reference
 KINDS = [("dly", p) for p in ("i", "ib", "q", "qb")] + [("dty", p) for p in ("i", "ib", "q", "qb")]
+STATES = ((0, 0), (0, 1), (1, 0), (1, 1))   # the monitor's (chop, rot) states, in the engine's order
+SELS = range(8)
+
+
+class EngineInputError(ValueError):
+    """The engine's input (the fit's thresholds) is missing a state or garbled."""
+
+
+def state_key(chop, rot):
+    return f"{chop},{rot}"
+
+
+def thresholds_of(thr):
+    """{sel: {(chop, rot): (threshold, sense)}} from the input JSON's "thr" (see the module's text).
+    Every selection 0..7 and every state of the four must be there, with a finite threshold and a
+    sense of +1 or -1; anything else raises EngineInputError."""
+    if not isinstance(thr, dict):
+        raise EngineInputError("thr: not a mapping of selections")
+    keys = {str(k) for k in thr}
+    want = {str(s) for s in SELS}
+    if keys != want:
+        raise EngineInputError(f"thr: selections {sorted(keys)}, expected {sorted(want)}")
+    out = {}
+    for sel in SELS:
+        per = thr.get(str(sel), thr.get(sel))
+        if not isinstance(per, dict):
+            raise EngineInputError(f"thr[{sel}]: not a mapping of states")
+        got = {str(k) for k in per}
+        want_st = {state_key(c, r) for c, r in STATES}
+        if got <= {"0", "1"} and got:
+            raise EngineInputError(
+                f"thr[{sel}]: thresholds for chop states {sorted(got)} alone; the engine runs the four "
+                f"(chop, rot) states {sorted(want_st)} and takes no state in place of another")
+        if got != want_st:
+            raise EngineInputError(f"thr[{sel}]: states {sorted(got)}, expected {sorted(want_st)}")
+        out[sel] = {}
+        for c, r in STATES:
+            v = per[state_key(c, r)]
+            if (not isinstance(v, (list, tuple)) or len(v) != 2
+                    or not isinstance(v[0], (int, float)) or isinstance(v[0], bool)
+                    or v[0] != v[0] or abs(v[0]) == float("inf") or v[1] not in (1, -1)
+                    or isinstance(v[1], bool)):
+                raise EngineInputError(f"thr[{sel}][{state_key(c, r)}] = {v!r}: not [threshold, +1 or -1]")
+            out[sel][(c, r)] = (float(v[0]), int(v[1]))
+    return out
+
+
+def decide(model, thr, codes, sel, chop, rot):
+    """The monitor's decision in state (chop, rot): dec = 1 when sense (reading - threshold) > 0."""
+    try:
+        t, sense = thr[sel][(chop, rot)]
+    except KeyError as exc:
+        raise EngineInputError(f"no threshold for sel {sel} in state (chop, rot) = ({chop}, {rot})") from exc
+    return int(sense * (model.reading(codes, sel) - t) > 0)
 
 
 def codes_from_word(word):
@@ -28,6 +90,10 @@ def codes_from_word(word):
 
 
 def run(fit_json, out_json, build_dir, timeout_s=600):
+    cfg = json.loads(pathlib.Path(fit_json).read_text())
+    if not isinstance(cfg, dict):
+        raise EngineInputError(f"{fit_json}: not a mapping")
+    thresholds_of(cfg.get("thr"))           # a missing or garbled state fails here, before the build
     from cocotb_tools.runner import get_runner
     build_dir = pathlib.Path(build_dir)
     build_dir.mkdir(parents=True, exist_ok=True)
@@ -68,7 +134,7 @@ if cocotb is not None:
         from qtrim_meas import Fitted, PhaseFit
         cfg = json.loads(pathlib.Path(os.environ["QTRIM_IN"]).read_text())
         fits = {p: PhaseFit.from_dict(d) for p, d in cfg["fits"].items()}
-        thr = {int(s): {int(c): tuple(v) for c, v in d.items()} for s, d in cfg["thr"].items()}
+        thr = thresholds_of(cfg["thr"])
         cocotb.start_soon(Clock(dut.clk_i, TREF_PS, unit="ps").start(start_high=True))
         results = {}
         for case in cfg["cases"]:
@@ -86,9 +152,9 @@ if cocotb is not None:
                 while True:
                     await RisingEdge(dut.mon_clk_o)
                     codes = codes_from_word(int(dut.codes_o.value))
-                    sel, chop = int(dut.sel_o.value), int(dut.chop_o.value)
-                    d = model.dec(codes, sel, chop)
-                    decisions.append((sel, chop, d))
+                    sel, chop, rot = int(dut.sel_o.value), int(dut.chop_o.value), int(dut.rot_o.value)
+                    d = decide(model, thr, codes, sel, chop, rot)
+                    decisions.append((sel, chop, rot, d))
                     await Timer(1000, "ps")
                     dut.dec_i.value = d
 
@@ -106,5 +172,8 @@ if cocotb is not None:
             task.cancel()
             codes = codes_from_word(int(dut.codes_o.value))
             results[case["name"]] = {"codes": codes, "physical": model.physical(codes),
-                                     "decisions": len(decisions)}
+                                     "decisions": len(decisions),
+                                     "states": {state_key(c, r): sum(1 for _, c2, r2, _ in decisions
+                                                                     if (c2, r2) == (c, r))
+                                                for c, r in STATES}}
         pathlib.Path(os.environ["QTRIM_OUT"]).write_text(json.dumps(results, indent=1))

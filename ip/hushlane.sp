@@ -1,7 +1,7 @@
 * hushlane: the whole IP, a fractional-N clock with four quadrature phases at 1.22..1.28 GHz; the leaves
 * are instantiated by name, never included here. Ports (levels: block-interface page): vdd 1.8 V +-5 %, vss |
 *   en, hold, fast 1.8 V logic, high = on / park / tail filter bypassed (start-up) | ref 100 MHz CMOS | band*, icp*, dly_*, dty_* static codes (each phase's delay and duty, 32 = mid-code) |
-*   sel*, chop, mclk from the trim engine | mash_p*, mash_s* the modulator's N = 4P + S, unbuffered |
+*   sel*, chop, rot, mclk from the trim engine (rot: the monitor's lane rotation, its second chop bit) | mash_p*, mash_s* the modulator's N = 4P + S, unbuffered |
 *   out: mash_clk, fb, pck, cg1 cg0 (Gray count of pck), lo, hi, dec (1.8 V CMOS) and i ib q qb (each loaded here by the serializer's 40 fF).
 
 .subckt hushlane vdd vss en ref hold fast
@@ -10,7 +10,7 @@
 + dly_q5 dly_q4 dly_q3 dly_q2 dly_q1 dly_q0 dly_qb5 dly_qb4 dly_qb3 dly_qb2 dly_qb1 dly_qb0
 + dty_i5 dty_i4 dty_i3 dty_i2 dty_i1 dty_i0 dty_ib5 dty_ib4 dty_ib3 dty_ib2 dty_ib1 dty_ib0
 + dty_q5 dty_q4 dty_q3 dty_q2 dty_q1 dty_q0 dty_qb5 dty_qb4 dty_qb3 dty_qb2 dty_qb1 dty_qb0
-+ sel2 sel1 sel0 chop mclk
++ sel2 sel1 sel0 chop rot mclk
 + mash_p2 mash_p1 mash_p0 mash_s1 mash_s0 mash_clk
 + fb pck cg1 cg0 lo hi dec i ib q qb
 
@@ -59,7 +59,7 @@ Cw_q q vss 10f
 Cw_qb qb vss 10f
 
 * ---- monitor ----
-Xmon vdd vss i ib q qb sel2 sel1 sel0 chop mclk ib_mon dec mon
+Xmon vdd vss i ib q qb sel2 sel1 sel0 chop rot mclk ib_mon dec mon
 
 * ---- feedback: prescaler, counters, retiming ----
 Xpresc vdd vss outp outn vb_cml mc pck presc               $ /4 (mc low) or /5 (mc high)

@@ -9,7 +9,8 @@
 // asynchronously: with no divided clock at all every output is defined.
 //
 // Times at 100 MHz with the default parameters: start-up 3 us, search 7.6 us, acquisition at
-// least 8 + 2 windows of 0.32 us; trim 12 codes x 12 decisions x 23 cycles, 33 us after lock.
+// least 8 + 2 windows of 0.32 us; trim 12 codes x 24 decisions (six in each of the monitor's four
+// states) x 23 cycles, 66 us after lock.
 
 module hl_logic #(
   parameter int unsigned StartupCycles   = 300,  // hl_seq
@@ -47,6 +48,7 @@ module hl_logic #(
   output logic [5:0]  dty_i_o, dty_ib_o, dty_q_o, dty_qb_o,   // duty codes
   output logic [2:0]  mon_sel_o,    // monitor selection
   output logic        mon_chop_o,   // monitor chop state
+  output logic        mon_rot_o,    // monitor lane rotation (second chop bit)
   output logic        mon_clk_o,    // monitor comparator clock
   // flags (also in the status register)
   output logic        lock_o,
@@ -59,7 +61,7 @@ module hl_logic #(
   logic [4:0]  band_reg;
   logic [47:0] codes_reg, codes_eng, codes;
   logic [2:0]  sel_reg, sel_eng;
-  logic        chop_reg, chop_eng, mclk_eng;
+  logic        chop_reg, chop_eng, rot_reg, rot_eng, mclk_eng;
   logic        dec_s;
   logic        cal_done_q;
 
@@ -81,6 +83,7 @@ module hl_logic #(
     .codes_o    (codes_reg),
     .mon_sel_o  (sel_reg),
     .mon_chop_o (chop_reg),
+    .mon_rot_o  (rot_reg),
     .band_rd_i  (band_o),
     .codes_rd_i (codes),
     .dec_i      (dec_s),
@@ -195,6 +198,7 @@ module hl_logic #(
     .codes_o   (codes_eng),
     .sel_o     (sel_eng),
     .chop_o    (chop_eng),
+    .rot_o     (rot_eng),
     .mon_clk_o (mclk_eng),
     .busy_o    (trim_busy),
     .done_o    (trim_done)
@@ -203,7 +207,7 @@ module hl_logic #(
   // cal_done: the engine has set all twelve codes (or, in manual trim, lock is reached with the
   // register's codes); cleared by a start.
   // Manual monitor access: a free-running comparator clock, two cycles high in sixteen, so that
-  // mon.dec follows the register's sel and chop.
+  // mon.dec follows the register's sel, chop and rot.
   logic [3:0] mdiv_q;
   logic       mclk_man_q;
 
@@ -241,6 +245,7 @@ module hl_logic #(
   assign dty_qb_o   = codes[47:42];
   assign mon_sel_o  = man_trim ? sel_reg  : sel_eng;
   assign mon_chop_o = man_trim ? chop_reg : chop_eng;
+  assign mon_rot_o  = man_trim ? rot_reg  : rot_eng;
   assign mon_clk_o  = man_trim ? mclk_man_q : mclk_eng;
   assign cal_done_o = cal_done_q;
 

@@ -13,8 +13,8 @@
 //   5..8  dly_i, dly_ib, dly_q, dly_qb [5:0]; read: the code driven; written in      32
 //                    manual trim only
 //   9..12 dty_i, dty_ib, dty_q, dty_qb [5:0]; the same                              32
-//   13    mon        [2:0] sel [3] chop (manual monitor access, manual trim);        0
-//                    [4] dec (read only)
+//   13    mon        [2:0] sel [3] chop [4] rot (manual monitor access, manual       0
+//                    trim); [5] dec (read only)
 //   14    status     [0] lock [1] loss of lock (sticky) [2] cal_done [3] cal_fail     0
 //                    [4] reg_err (sticky); a 1 written to a sticky bit clears it
 //
@@ -44,6 +44,7 @@ module hl_regs (
   output logic [47:0] codes_o,       // manual trim codes, as hl_trim's codes_o
   output logic [2:0]  mon_sel_o,     // manual monitor selection
   output logic        mon_chop_o,    // manual chop
+  output logic        mon_rot_o,     // manual lane rotation
   // status and read-back
   input  logic [4:0]  band_rd_i,     // band driven
   input  logic [47:0] codes_rd_i,    // codes driven
@@ -72,7 +73,7 @@ module hl_regs (
   logic [4:0]  band_q;
   logic [1:0]  icp_q;
   logic [47:0] codes_q;
-  logic [3:0]  mon_q;
+  logic [4:0]  mon_q;                // {rot, chop, sel[2:0]}
   logic        lol_q, err_q;
   logic [23:0] rdata_q, rdata_d;
   logic        refuse;
@@ -90,7 +91,7 @@ module hl_regs (
       AddrFrac:   refuse = 1'b0;
       AddrBand:   refuse = !man_band_q || (wdata_i[23:5] != '0);
       AddrIcp:    refuse = (wdata_i[23:2] != '0);
-      AddrMon:    refuse = (wdata_i[23:4] != '0);
+      AddrMon:    refuse = (wdata_i[23:5] != '0);
       AddrStatus: refuse = (wdata_i[23:5] != '0);
       default:    refuse = is_code ? (!man_trim_q || (wdata_i[23:6] != '0)) : 1'b1;
     endcase
@@ -126,7 +127,7 @@ module hl_regs (
           AddrFrac: frac_q <= wdata_i;
           AddrBand: band_q <= wdata_i[4:0];
           AddrIcp:  icp_q  <= wdata_i[1:0];
-          AddrMon:  mon_q  <= wdata_i[3:0];
+          AddrMon:  mon_q  <= wdata_i[4:0];
           AddrStatus: begin
             if (wdata_i[1]) lol_q <= 1'b0;
             if (wdata_i[4]) err_q <= 1'b0;
@@ -148,7 +149,7 @@ module hl_regs (
       AddrFrac:   rdata_d = frac_q;
       AddrBand:   rdata_d = {19'd0, band_rd_i};
       AddrIcp:    rdata_d = {22'd0, icp_q};
-      AddrMon:    rdata_d = {19'd0, dec_i, mon_q};
+      AddrMon:    rdata_d = {18'd0, dec_i, mon_q};
       AddrStatus: rdata_d = {19'd0, err_q, cal_fail_i, cal_done_i, lol_q, lock_i};
       default:    rdata_d = is_code ? {18'd0, codes_rd_i[6*code_idx +: 6]} : 24'd0;
     endcase
@@ -174,6 +175,7 @@ module hl_regs (
   assign codes_o    = codes_q;
   assign mon_sel_o  = mon_q[2:0];
   assign mon_chop_o = mon_q[3];
+  assign mon_rot_o  = mon_q[4];
   assign lol_o      = lol_q;
   assign reg_err_o  = err_q;
 

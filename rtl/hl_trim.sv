@@ -5,19 +5,24 @@
 //   duty   sel 4..7 -> dty_i, dty_ib, dty_q, dty_qb
 //   delay  sel 0..3 -> dly_i, dly_ib, dly_q, dly_qb   (each phase against the other pair, S1)
 //   duty   sel 4..7 again
-// Each code is found by two binary searches over its six bits on the monitor's decision, one in
-// each chop state, and set to the mean of the two results (rounded up), so the comparator's and
-// the paths' offsets, which change sign with chop, cancel (R30: a rule that stopped where the two
-// chop states disagree would leave anything inside the offset untrimmed).
+// Each code is found by four binary searches over its six bits on the monitor's decision, one in
+// each of the monitor's four states (chop, rot) = (0,0), (0,1), (1,0), (1,1), in that order: the
+// rotations 0, 2, 1, 3 of the phases over the monitor's input lanes (r = chop + 2 rot). The code is
+// set to the mean of the four results, (sum + 2) >> 2 (half rounded up), so the monitor's offsets
+// that change sign with chop and those that change sign with rot (the lanes' part) cancel (R30 with
+// four states: a rule that stopped where the states disagree would leave anything inside the offset
+// untrimmed, and one that ignored rot would leave the lanes' part).
 // Senses (block interfaces): a higher dly code delays the phase's rising edge, a higher dty code
 // lengthens its high time; dec = 1 says that the selected quantity is above its null (the phase
-// late against the other pair, or high for more than half its period) in either chop state (the
-// monitor applies chop to its own decision). A binary search keeps a bit while dec = 0, so it ends
-// on the highest code that still reads below the null.
-// A decision: code, sel and chop set; MonSettleCycles for the averages (two poles near 5 MHz,
+// late against the other pair, or high for more than half its period) in every state (the
+// monitor applies chop to its own decision; rot does not turn it). A binary search keeps a bit
+// while dec = 0, so it ends on the highest code that still reads below the null.
+// A decision: code, sel, chop and rot set; MonSettleCycles for the averages (two poles near 5 MHz,
 // about 150 ns); mon_clk high for two cycles (rising edge decides); dec read through two flops
-// three cycles after the rising edge. 12 codes x 2 x 6 decisions x (MonSettleCycles + 7) cycles,
-// 33 us at 100 MHz.
+// three cycles after the rising edge. 12 codes x 4 x 6 decisions x (MonSettleCycles + 7) cycles,
+// 6624 cycles, about 66 us at 100 MHz with the default 16.
+// Abort: the code under search goes back to what it was before its first search; the codes set
+// before it stay.
 // codes_o: {dty_qb, dty_q, dty_ib, dty_i, dly_qb, dly_q, dly_ib, dly_i}, 6 bits each.
 
 module hl_trim #(
@@ -31,6 +36,7 @@ module hl_trim #(
   output logic [47:0] codes_o,   // the eight codes
   output logic [2:0]  sel_o,     // monitor selection
   output logic        chop_o,    // monitor chop state
+  output logic        rot_o,     // monitor lane rotation (second chop bit)
   output logic        mon_clk_o, // comparator clock
   output logic        busy_o,    // trimming
   output logic        done_o     // one cycle: all twelve codes set
@@ -48,10 +54,10 @@ module hl_trim #(
   state_e      state_q, state_d;
   logic [47:0] codes_q, codes_d;
   logic [3:0]  step_q, step_d;       // 0..11: which code
-  logic        chop_q, chop_d;
+  logic [1:0]  st_q, st_d;           // monitor state 0..3: {chop, rot}
   logic [2:0]  bit_q, bit_d;         // bit under test, 5..0
-  logic [5:0]  res_q, res_d;         // bits kept so far in this chop state
-  logic [5:0]  res0_q, res0_d;       // chop 0's result
+  logic [5:0]  res_q, res_d;         // bits kept so far in this state
+  logic [7:0]  sum_q, sum_d;         // the earlier states' results added up (at most 3 x 63)
   logic [5:0]  orig_q, orig_d;       // the code as it stood before its search (kept on abort)
   logic        mclk_q;
   logic [2:0]  sel_q;
@@ -60,7 +66,7 @@ module hl_trim #(
   logic        dec_s;
   logic [2:0]  sel;
   logic [5:0]  trial;
-  logic [6:0]  msum;
+  logic [7:0]  msum;
   logic [5:0]  mean;
 
   hl_sync #(.Width(1)) u_sync (
@@ -79,20 +85,21 @@ module hl_trim #(
   assign sel = sel_of(step_q);
 
   assign trial = res_q | (6'd1 << bit_q);
-  assign msum  = {1'b0, res0_q} + {1'b0, res_q} + 7'd1;   // mean, rounded up: msum / 2
-  assign mean  = msum[6:1];
+  // mean of the four, half rounded up: (sum + 2) >> 2; at most 4 x 63 + 2 = 254, no overflow
+  assign msum  = sum_q + {2'b00, res_q} + 8'd2;
+  assign mean  = msum[7:2];
 
-  logic unused_msum;                 // the half dropped by the division
-  assign unused_msum = msum[0];
+  logic [1:0] unused_msum;           // the quarters dropped by the division
+  assign unused_msum = msum[1:0];
 
   always_comb begin
     state_d = state_q;
     codes_d = codes_q;
     step_d  = step_q;
-    chop_d  = chop_q;
+    st_d    = st_q;
     bit_d   = bit_q;
     res_d   = res_q;
-    res0_d  = res0_q;
+    sum_d   = sum_q;
     orig_d  = orig_q;
     timer_d = timer_q;
     done_d  = 1'b0;
@@ -101,9 +108,10 @@ module hl_trim #(
         if (start_i) begin
           state_d = Settle;
           step_d  = '0;
-          chop_d  = 1'b0;
+          st_d    = 2'd0;
           bit_d   = 3'd5;
           res_d   = '0;
+          sum_d   = '0;
           orig_d  = codes_q[6*sel_of(4'd0) +: 6];
           timer_d = 8'(MonSettleCycles - 1);
         end
@@ -143,17 +151,18 @@ module hl_trim #(
         if (bit_q != 3'd0) begin
           bit_d   = bit_q - 3'd1;
           state_d = Settle;
-        end else if (!chop_q) begin
-          res0_d  = res_q;               // chop 0 done: the same code in chop 1
+        end else if (st_q != 2'd3) begin
+          sum_d   = sum_q + {2'b00, res_q};  // this state done: the same code in the next state
           res_d   = '0;
           bit_d   = 3'd5;
-          chop_d  = 1'b1;
+          st_d    = st_q + 2'd1;
           state_d = Settle;
         end else begin
-          codes_d[6*sel +: 6] = mean;   // mean of the two chop states (R30)
-          chop_d = 1'b0;
+          codes_d[6*sel +: 6] = mean;   // mean of the four states (R30)
+          st_d   = 2'd0;
           bit_d  = 3'd5;
           res_d  = '0;
+          sum_d  = '0;
           if (step_q == 4'd11) begin
             state_d = Idle;
             done_d  = 1'b1;
@@ -179,10 +188,10 @@ module hl_trim #(
       state_q <= Idle;
       codes_q <= {8{6'd32}};
       step_q  <= '0;
-      chop_q  <= 1'b0;
+      st_q    <= 2'd0;
       bit_q   <= 3'd5;
       res_q   <= '0;
-      res0_q  <= '0;
+      sum_q   <= '0;
       orig_q  <= 6'd32;
       mclk_q  <= 1'b0;
       sel_q   <= 3'd4;
@@ -192,10 +201,10 @@ module hl_trim #(
       state_q <= state_d;
       codes_q <= codes_d;
       step_q  <= step_d;
-      chop_q  <= chop_d;
+      st_q    <= st_d;
       bit_q   <= bit_d;
       res_q   <= res_d;
-      res0_q  <= res0_d;
+      sum_q   <= sum_d;
       orig_q  <= orig_d;
       mclk_q  <= (state_d == Clock);     // a flop drives the comparator's clock
       sel_q   <= sel_of(step_d);
@@ -206,7 +215,8 @@ module hl_trim #(
 
   assign codes_o   = codes_q;
   assign sel_o     = sel_q;
-  assign chop_o    = chop_q;
+  assign chop_o    = st_q[1];         // states in order (0,0), (0,1), (1,0), (1,1)
+  assign rot_o     = st_q[0];
   assign mon_clk_o = mclk_q;
   assign busy_o    = (state_q != Idle);
   assign done_o    = done_q;

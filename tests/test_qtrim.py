@@ -304,21 +304,92 @@ def test_divider_deck_holds_every_bit_and_the_loads():
     assert "set num_threads=1" in txt
 
 
+def four_state_thr(deg, pct):
+    """Thresholds in the engine's four-state form: t = a s_chop + b s_rot (s = +1 in state 0, -1 in
+    state 1), (a, b) = deg for sel 0..3 and pct for 4..7; the mean of the four states is 0."""
+    out = {}
+    for s in range(8):
+        a, b = deg if s < 4 else pct
+        out[str(s)] = {f"{c},{r}": [a * (1 - 2 * c) + b * (1 - 2 * r), 1] for c in (0, 1) for r in (0, 1)}
+    return out
+
+
+def test_engine_thresholds_four_states_known_answer():
+    thr = qtrim_engine.thresholds_of(four_state_thr((0.9, 0.6), (0.6, 0.45)))
+    assert thr[0][(0, 0)] == (pytest.approx(1.5), 1) and thr[0][(1, 1)] == (pytest.approx(-1.5), 1)
+    assert thr[2][(0, 1)] == (pytest.approx(0.3), 1) and thr[2][(1, 0)] == (pytest.approx(-0.3), 1)
+    assert thr[5][(0, 1)] == (pytest.approx(0.15), 1) and thr[5][(1, 0)] == (pytest.approx(-0.15), 1)
+    fits = fits_with({"ib": 1.0}, {})                       # sel 1 reads +1 deg
+    m = meas.Fitted(fits, thr)
+    codes = {f"{k}_{p}": 32 for k in ("dly", "dty") for p in meas.PHASES}
+    # 1 deg against 1.5 / 0.3 / -0.3 / -1.5: only (0,0) reads below its threshold; chop and rot
+    # swapped would move the 0 to (0,1) or (1,0)
+    got = [qtrim_engine.decide(m, thr, codes, 1, c, r) for c, r in qtrim_engine.STATES]
+    assert got == [0, 1, 1, 1]
+    thr[1][(0, 1)] = (0.3, -1)                              # a state read with the wrong sign
+    assert qtrim_engine.decide(m, thr, codes, 1, 0, 1) == 0
+
+
+def test_engine_thresholds_missing_or_garbled_fail():
+    good = four_state_thr((0.9, 0.6), (0.6, 0.45))
+    two = {str(s): {str(c): [0.0, 1] for c in (0, 1)} for s in range(8)}     # chop states alone
+    with pytest.raises(qtrim_engine.EngineInputError, match="chop states"):
+        qtrim_engine.thresholds_of(two)
+    missing = json.loads(json.dumps(good))
+    del missing["3"]["1,0"]
+    with pytest.raises(qtrim_engine.EngineInputError):
+        qtrim_engine.thresholds_of(missing)
+    no_sel = json.loads(json.dumps(good))
+    del no_sel["7"]
+    with pytest.raises(qtrim_engine.EngineInputError):
+        qtrim_engine.thresholds_of(no_sel)
+    for bad in ([0.1], [0.1, 0], ["x", 1], [float("nan"), 1], [0.1, True]):
+        g = json.loads(json.dumps(good))
+        g["4"]["0,1"] = bad
+        with pytest.raises(qtrim_engine.EngineInputError):
+            qtrim_engine.thresholds_of(g)
+    extra = json.loads(json.dumps(good))
+    extra["0"]["2,0"] = [0.0, 1]
+    with pytest.raises(qtrim_engine.EngineInputError):
+        qtrim_engine.thresholds_of(extra)
+    with pytest.raises(qtrim_engine.EngineInputError):
+        qtrim_engine.thresholds_of(None)
+    thr = qtrim_engine.thresholds_of(good)
+    del thr[0][(1, 1)]
+    with pytest.raises(qtrim_engine.EngineInputError):
+        qtrim_engine.decide(meas.Fitted(fits_with({}, {}), thr), thr,
+                            {f"{k}_{p}": 32 for k in ("dly", "dty") for p in meas.PHASES}, 0, 1, 1)
+
+
+def test_engine_run_refuses_two_state_fit(tmp_path):
+    """run() fails on a fit with chop states alone before it builds anything."""
+    fits = fits_with({}, {})
+    cfg = {"fits": {p: f.as_dict() for p, f in fits.items()},
+           "thr": {s: {c: [0.0, 1] for c in (0, 1)} for s in range(8)}, "cases": [{"name": "sample"}]}
+    (tmp_path / "in.json").write_text(json.dumps(cfg))
+    with pytest.raises(qtrim_engine.EngineInputError):
+        qtrim_engine.run(tmp_path / "in.json", tmp_path / "out.json", tmp_path / "b")
+    assert not (tmp_path / "b").exists()
+
+
 def test_engine_nulls_known_errors(tmp_path):
-    """The RTL engine on a linear stand-in: I's duty 1 % high, Q 1 deg late, Ib 5 deg late (hidden)."""
+    """The RTL engine on a linear stand-in: I's duty 1 % high, Q 1 deg late, Ib 5 deg late (hidden).
+    The monitor's thresholds differ in its four states (0.9 deg with chop, 0.6 deg with rot; 0.6 %
+    and 0.45 % in duty) and cancel only in their mean."""
     pytest.importorskip("cocotb_tools")
     import qtrim_engine
     fits = fits_with({"q": 1.0}, {"i": 1.0})
-    cfg = {"fits": {p: f.as_dict() for p, f in fits.items()},
-           "thr": {s: {c: [0.0, 1] for c in (0, 1)} for s in range(8)},
+    thr_in = four_state_thr((0.9, 0.6), (0.6, 0.45))
+    cfg = {"fits": {p: f.as_dict() for p, f in fits.items()}, "thr": thr_in,
            "cases": [{"name": "sample"}, {"name": "s1", "inject": {"dly_ib": 20}}]}
     (tmp_path / "in.json").write_text(json.dumps(cfg))
     r = qtrim_engine.run(tmp_path / "in.json", tmp_path / "out.json", tmp_path / "b")
-    m = meas.Fitted(fits, {s: {c: (0.0, 1) for c in (0, 1)} for s in range(8)})
+    m = meas.Fitted(fits, qtrim_engine.thresholds_of(thr_in))
     for name, inj in (("sample", {}), ("s1", {"dly_ib": 20})):
         m.inject = inj
         e, d = m.state(r[name]["codes"])
-        assert r[name]["decisions"] == 144
+        assert r[name]["decisions"] == 288
+        assert r[name]["states"] == {"0,0": 72, "0,1": 72, "1,0": 72, "1,1": 72}
         assert max(abs(x) for x in d.values()) <= 0.3 + 1e-9          # one duty step
         sp = meas.spacings({p: e[p] + NOM[p] for p in meas.PHASES})
         assert meas.worst_spacing(sp) <= 1.0

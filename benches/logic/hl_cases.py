@@ -16,13 +16,16 @@ from model.plant import Plant
 
 from hl_env import (BAND, C_ENABLE, C_MAN_BAND, C_MAN_TRIM, C_START, CTRL, DLY_I, DLY_IB, DTY_Q,
                     FRAC_WORD, ICP, INT_WORD, LOCK_WINDOW, MON, PHASES, S_DONE, S_FAIL, S_LOCK, S_LOL,
-                    S_REG_ERR, STATUS, Loop, QuadStandin, Recorder, Regs, codes_of, cycles,
+                    S_REG_ERR, STATUS, Loop, QuadStandin, Recorder, Regs, code_name, codes_of, cycles,
                     run_monitor, start, wait_for)
 
 LOCK_LIMIT_US = 40.0          # specification: power-up to lock within 40 us
 LOCK_LIMIT_CYCLES = 4000      # the bench's wait for lock: 40 us
 FAIL_LIMIT_CYCLES = 20000     # the bench's wait for cal_fail: 200 us (three tries)
-TRIM_LIMIT_CYCLES = 6000      # the bench's wait for cal_done after lock: 60 us
+TRIM_LIMIT_CYCLES = 8000      # the bench's wait for cal_done after lock: 80 us (the engine's 6624
+                              # cycles, 12 codes x 24 decisions x 23, and the lock flag's margin)
+STATES = [(0, 0), (0, 1), (1, 0), (1, 1)]   # the monitor's (chop, rot) states in the engine's order
+DECISIONS_A_CODE = 6 * len(STATES)
 
 
 def target_hz(p, int_word, frac_word):
@@ -374,7 +377,7 @@ async def register_rules(dut):
            (INT_WORD, 24 + 32, "int_word 24 with a bit above the field"),
            (15, 1, "unknown address 15"), (BAND, 3, "band without manual band"),
            (DLY_I, 10, "dly_i without manual trim"), (DTY_Q, 40, "dty_q without manual trim"),
-           (ICP, 4, "icp 4"), (CTRL, 0x10, "ctrl bit 4"), (MON, 0x10, "mon bit 4")]
+           (ICP, 4, "icp 4"), (CTRL, 0x10, "ctrl bit 4"), (MON, 0x20, "mon bit 5 (dec, read only)")]
     for addr, data, what in bad:
         before = await regs.dump()
         await regs.write(addr, data)
@@ -407,8 +410,13 @@ async def register_rules(dut):
     rec.check("dly_ib taken in manual trim", await regs.read(DLY_IB) == 45
               and int(dut.dly_ib_o.value) == 45, None)
     await regs.write(MON, 0xD)
-    rec.check("mon taken in manual trim", int(dut.mon_sel_o.value) == 5 and int(dut.mon_chop_o.value) == 1,
-              None)
+    rec.check("mon taken in manual trim", int(dut.mon_sel_o.value) == 5 and int(dut.mon_chop_o.value) == 1
+              and int(dut.mon_rot_o.value) == 0, None)
+    await regs.write(MON, 0x16)
+    mon = await regs.read(MON)
+    rec.check("mon rot (bit 4) taken in manual trim", int(dut.mon_sel_o.value) == 6
+              and int(dut.mon_chop_o.value) == 0 and int(dut.mon_rot_o.value) == 1
+              and mon & 0x1F == 0x16 and not (await regs.read(STATUS)) & S_REG_ERR, mon)
     await regs.write(DLY_IB, 64)
     st = await regs.read(STATUS)
     rec.check("dly_ib 64 refused in manual trim", bool(st & S_REG_ERR) and await regs.read(DLY_IB) == 45,
@@ -447,9 +455,10 @@ async def trim_case(dut, name, quad, quad_limit, duty_limit):
 
 
 def order_of(sels):
-    """The selections in the order the engine visited them, one entry a code (12 decisions)."""
-    seq = [s for s, _ in sels]
-    blocks = [seq[i:i + 12] for i in range(0, len(seq), 12)]
+    """The selections in the order the engine visited them, one entry a code (24 decisions)."""
+    seq = [s for s, *_ in sels]
+    n = DECISIONS_A_CODE
+    blocks = [seq[i:i + n] for i in range(0, len(seq), n)]
     return [b[0] if len(set(b)) == 1 else None for b in blocks]
 
 
@@ -457,16 +466,18 @@ def order_of(sels):
 async def trim_order(dut):
     """R4: I's duty 2 % high and Q's 1 % low, with rising-edge errors of a degree or two: the engine
     trims duty first (sel 4..7), then the delays in one pass (sel 0..3), then duty again, each code
-    from six decisions in each chop state; quadrature then within 1 deg (budget) and duty 0.3 %."""
+    from six decisions in each of the monitor's four states (chop, rot) in the order (0,0), (0,1),
+    (1,0), (1,1); quadrature then within 1 deg (budget) and duty 0.3 %."""
     quad = QuadStandin(e0={"i": 1.0, "ib": -0.6, "q": -1.4, "qb": 0.8},
                        d0={"i": 2.0, "ib": 0.4, "q": -1.0, "qb": -0.3})
     rec, codes = await trim_case(dut, "trim_order", quad, 1.0, 0.3)
     order = order_of(quad.sels)
     want = [4, 5, 6, 7, 0, 1, 2, 3, 4, 5, 6, 7]
     rec.check("order_duty_delay_duty", order == want, order, f"expected {want}")
-    chops = [c for _, c in quad.sels]
-    want_chop = ([0] * 6 + [1] * 6) * 12
-    rec.check("both_chop_states", chops == want_chop, sum(chops), "six decisions in each, every code")
+    states = [(c, r) for _, c, r in quad.sels]
+    want_states = [st for st in STATES for _ in range(6)] * 12
+    rec.check("four_states", states == want_states, len(states),
+              "decisions; six in each (chop, rot) state in order (0,0), (0,1), (1,0), (1,1), every code")
     rec.completed()
 
 
@@ -480,19 +491,96 @@ async def trim_ib_late(dut):
     rec.completed()
 
 
+def replay_rule(quad, states):
+    """The engine's rule replayed in Python on the stand-in, for a case's own check of its stimulus:
+    the twelve codes in the engine's order from 32, six-bit binary searches (a bit kept where
+    dec = 0) in each of `states`, each code set to the mean of the results, half rounded up."""
+    codes = {f"{k}_{p_}": 32 for k in ("dly", "dty") for p_ in PHASES}
+    for step in range(12):
+        sel = step % 4 if 4 <= step < 8 else 4 + step % 4
+        name = code_name(sel)
+        results = []
+        for chop, rot in states:
+            res = 0
+            for bit in range(5, -1, -1):
+                codes[name] = res | (1 << bit)
+                if not quad.dec(codes, sel, chop, rot):
+                    res = codes[name]
+            results.append(res)
+        codes[name] = (sum(results) + len(results) // 2) // len(results)
+    return codes
+
+
 @cocotb.test()
 async def trim_offset(dut):
     """R30: a monitor offset of 0.8 deg (and 0.2 % in duty), sign changing with chop, with I's and
     Q's edges 0.79 deg off: every reading lies inside the offset, so a rule that stopped where the
-    chop states disagree would stop at mid-code and leave 1.58 deg; the mean of the two searches
-    leaves at most 0.5 deg (0.35 deg in the design review's worked case)."""
+    chop states disagree would stop at mid-code and leave 1.58 deg. A second offset, the input
+    lanes' part, of 0.7 deg (and 0.3 % in duty) changes sign with rot: a rule that ignored rot (the
+    mean of the two chop states with rot held at 0) would leave it; the case checks that, replaying
+    that rule on the stand-in (replay_rule), so that the offsets keep their point. The mean of the
+    four searches leaves at most 0.5 deg (0.35 deg in the design review's worked case) and 0.3 %."""
     quad = QuadStandin(e0={"i": 0.79, "q": -0.79, "ib": 0.79, "qb": -0.79},
-                       offset_deg=0.8, offset_pct=0.2)
+                       offset_deg=0.8, offset_pct=0.2, rot_deg=0.7, rot_pct=0.3)
     rec, codes = await trim_case(dut, "trim_offset", quad, 0.5, 0.3)
+    q2, d2, _ = quad.figures(replay_rule(quad, [(0, 0), (1, 0)]))
+    rec.check("rule_ignoring_rot_misses", q2 > 0.5 or d2 > 0.3, [round(q2, 3), round(d2, 3)],
+              "deg, % left by the mean of the two chop states with rot at 0 (replayed on the stand-in)")
+    rec.completed()
+
+
+def searches_of(decisions):
+    """The engine's searches, rebuilt from the stand-in's record: for each code in the order visited,
+    (sel, [result in each state, in the order run], the code the engine set). A search keeps the
+    trial code where dec = 0, so its result is its last trial with dec = 0 (0 when there is none).
+    The code set is read at the next code's first decision (the last code: from the pins at the
+    end, given as None here)."""
+    n = DECISIONS_A_CODE
+    out = []
+    for i in range(0, len(decisions), n):
+        block = decisions[i:i + n]
+        sel = block[0][0]
+        results = []
+        for j in range(0, len(block), 6):
+            kept = [codes[code_name(sel)] for _, _, _, codes, d in block[j:j + 6] if d == 0]
+            results.append(kept[-1] if kept else 0)
+        after = decisions[i + n][3][code_name(sel)] if i + n < len(decisions) else None
+        out.append((sel, results, after))
+    return out
+
+
+@cocotb.test()
+async def trim_mean_of_four(dut):
+    """R30 with four states: offsets of 1.1 deg (0.45 %) changing sign with chop and 0.5 deg (0.25 %)
+    changing sign with rot put each code's four searches on four different codes. Every code the
+    engine sets is the mean of its four searches' results, (sum + 2) >> 2, each result rebuilt from
+    the stand-in's own record of the decisions. The case's errors make the sums' remainders mod 4
+    take every value 0..3, so a floor (0 and 1 pass, 2 and 3 fail), a ceiling (1 fails) or the mean
+    of two states would be caught. Quadrature within 0.5 deg and duty 0.3 %."""
+    quad = QuadStandin(e0={"i": 1.3, "ib": -0.5, "q": 0.4, "qb": -0.9},
+                       d0={"i": -1.1, "ib": 0.7, "q": 0.3, "qb": -0.5},
+                       offset_deg=1.1, offset_pct=0.45, rot_deg=0.5, rot_pct=0.25)
+    rec, codes = await trim_case(dut, "trim_mean_of_four", quad, 0.5, 0.3)
+    found = searches_of(quad.decisions)
+    rec.check("codes_searched", len(found) == 12 and len(quad.decisions) == 12 * DECISIONS_A_CODE,
+              [len(found), len(quad.decisions)], "codes, decisions")
+    bad, rems, spread = [], set(), 0
+    for k, (sel, results, after) in enumerate(found):
+        set_code = after if after is not None else codes[code_name(sel)]
+        want = (sum(results) + 2) >> 2
+        rems.add(sum(results) % 4)
+        spread += len(set(results)) == len(STATES)
+        if len(results) != len(STATES) or set_code != want:
+            bad.append((k, sel, results, set_code, want))
+    rec.check("code_is_mean_of_four", not bad and len(found) == 12, bad,
+              "(step, sel, results by state, code set, (sum + 2) >> 2) where they differ")
+    rec.check("four_results_differ", spread >= 8, spread,
+              "codes whose four states' results all differ (the case's offsets reach the engine)")
+    rec.check("remainders_exercised", rems == {0, 1, 2, 3}, sorted(rems), "sum of the four mod 4")
     rec.completed()
 
 
 CASES = ["lock_int24", "lock_int25", "band_edge", "railed_false_lock", "unreachable", "three_tries",
          "dead_oscillator",
          "lock_1000_windows", "drift_keeps_lock", "slip_drops_lock", "register_rules", "trim_order",
-         "trim_ib_late", "trim_offset"]
+         "trim_ib_late", "trim_offset", "trim_mean_of_four"]

@@ -14,7 +14,8 @@ regular ones (within a nanosecond of the rising edges in lock).
 Also here: the register port, and the stand-in of the quadrature divider and the monitor for the
 trim cases (QuadStandin): four phases with their own rising-edge errors and duties, the codes'
 steps of the plan (0.2 deg and 0.2 % a code about mid-code 32), and the monitor's reading of the
-architecture (budgets, "monitor") with an offset that changes sign with chop.
+architecture (budgets, "monitor") with an offset that changes sign with chop and a second one (the
+input lanes' part) that changes sign with rot.
 """
 from __future__ import annotations
 
@@ -268,20 +269,26 @@ class QuadStandin:
     Monitor (architecture, budgets, "monitor"), in degrees, D in degrees (3.6 deg a percent):
       sel 0..3, X against its other pair (Y, Yb): r = e_X - (e_Y + e_Yb)/2 + D_X/2 - (D_Y + D_Yb)/4
       sel 4..7, duty of X:                        r = D_X (percent)
-    dec = 1 when r + s offset > 0, s = +1 in chop 0 and -1 in chop 1 (the monitor applies chop to
-    its decision, so the offset changes sign and dec keeps its meaning)."""
+    dec = 1 when r + s offset + u offset_rot > 0, s = +1 in chop 0 and -1 in chop 1, u = +1 in rot 0
+    and -1 in rot 1: the monitor applies chop to its decision, so that offset changes sign and dec
+    keeps its meaning; rot moves the phases over the monitor's input lanes (rotation chop + 2 rot),
+    so the lanes' part changes sign with rot and dec's meaning stays. Only the mean of the four
+    states (chop, rot) cancels both; a rule that ignored rot would leave offset_rot.
+    Each decision is recorded in `decisions` as (sel, chop, rot, codes driven, dec)."""
 
     DLY_STEP = 0.2      # deg a code
     DTY_STEP = 0.2      # % a code
     COUPLE = -0.01      # % of duty a delay code
 
-    def __init__(self, e0=None, d0=None, offset_deg=0.0, offset_pct=0.0):
+    def __init__(self, e0=None, d0=None, offset_deg=0.0, offset_pct=0.0, rot_deg=0.0, rot_pct=0.0):
         self.e0 = {p: 0.0 for p in PHASES}
         self.d0 = {p: 0.0 for p in PHASES}
         self.e0.update(e0 or {})
         self.d0.update(d0 or {})
-        self.offset_deg, self.offset_pct = offset_deg, offset_pct
-        self.sels = []     # selection at each decision, in order
+        self.offset_deg, self.offset_pct = offset_deg, offset_pct     # changes sign with chop
+        self.rot_deg, self.rot_pct = rot_deg, rot_pct                 # changes sign with rot
+        self.sels = []       # (sel, chop, rot) at each decision, in order
+        self.decisions = []  # (sel, chop, rot, codes driven, dec) at each decision, in order
 
     def state(self, codes):
         e = {p: self.e0[p] + self.DLY_STEP * (codes["dly_" + p] - 32) for p in PHASES}
@@ -298,10 +305,12 @@ class QuadStandin:
         dd = {p: 3.6 * d[p] for p in PHASES}
         return e[x] - (e[y] + e[yb]) / 2 + dd[x] / 2 - (dd[y] + dd[yb]) / 4
 
-    def dec(self, codes, sel, chop):
+    def dec(self, codes, sel, chop, rot):
         s = -1.0 if chop else 1.0
+        u = -1.0 if rot else 1.0
         off = self.offset_pct if sel >= 4 else self.offset_deg
-        return int(self.reading(codes, sel) + s * off > 0)
+        off_rot = self.rot_pct if sel >= 4 else self.rot_deg
+        return int(self.reading(codes, sel) + s * off + u * off_rot > 0)
 
     def figures(self, codes):
         """quad_err (deg): worst of the four adjacent rising-edge spacings against 90 deg;
@@ -321,13 +330,21 @@ def codes_of(dut):
             for kind in ("dly", "dty") for p in PHASES}
 
 
+def code_name(sel):
+    """The code that selection sel trims: sel 0..3 dly_X, sel 4..7 dty_X."""
+    return ("dly_" if sel < 4 else "dty_") + PHASES[sel % 4]
+
+
 async def run_monitor(dut, quad):
     """Answers each rising edge of mon_clk with dec, 1 ns later, from the stand-in."""
     while True:
         await RisingEdge(dut.mon_clk_o)
         sel = int(dut.mon_sel_o.value)
         chop = int(dut.mon_chop_o.value)
-        quad.sels.append((sel, chop))
-        d = quad.dec(codes_of(dut), sel, chop)
+        rot = int(dut.mon_rot_o.value)
+        codes = codes_of(dut)
+        quad.sels.append((sel, chop, rot))
+        d = quad.dec(codes, sel, chop, rot)
+        quad.decisions.append((sel, chop, rot, codes, d))
         await Timer(1000, "ps")
         dut.dec_i.value = d

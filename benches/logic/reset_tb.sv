@@ -23,7 +23,8 @@ module reset_tb;
   logic        we;
   logic [3:0]  addr;
   logic [23:0] wdata, rdata;
-  logic        en, fast, hold, search, mash_rst_n, mon_chop, mon_clk, lock, cal_done, cal_fail;
+  logic        en, fast, hold, search, mash_rst_n, mon_chop, mon_rot, mon_clk, lock, cal_done,
+               cal_fail;
   logic [4:0]  int_w, band;
   logic [23:0] frac_w;
   logic [1:0]  icp;
@@ -62,6 +63,7 @@ module reset_tb;
     .dty_qb_o    (dty_qb),
     .mon_sel_o   (mon_sel),
     .mon_chop_o  (mon_chop),
+    .mon_rot_o   (mon_rot),
     .mon_clk_o   (mon_clk),
     .lock_o      (lock),
     .cal_done_o  (cal_done),
@@ -87,12 +89,12 @@ module reset_tb;
 
   // every output bit, in one word
   localparam int unsigned NOut = 24 + 1 + 1 + 1 + 1 + 1 + 5 + 24 + 5 + 2 + 8 * 6 + 3 + 1 + 1 + 1 + 1
-                                 + 1 + 3 + 2 + 3 + 2;
+                                 + 1 + 1 + 3 + 2 + 3 + 2;
   logic [NOut-1:0] outs, seen;
 
   assign outs = {rdata, en, fast, hold, search, mash_rst_n, int_w, frac_w, band, icp,
                  dly_i, dly_ib, dly_q, dly_qb, dty_i, dty_ib, dty_q, dty_qb,
-                 mon_sel, mon_chop, mon_clk, lock, cal_done, cal_fail, p, s, p_cnt, s_cnt};
+                 mon_sel, mon_chop, mon_rot, mon_clk, lock, cal_done, cal_fail, p, s, p_cnt, s_cnt};
 
   initial clk_ref = 1'b1;
   always #(TrefPs / 2) clk_ref = ~clk_ref;
