@@ -5,7 +5,7 @@ codes, sel, chop and rot the engine drives at that moment.
 
 The engine runs each code's search in the monitor's four states (chop, rot) = (0,0), (0,1), (1,0),
 (1,1), so the fit holds a threshold for each selection and each of the four states:
-  "thr": {sel: {"chop,rot": [threshold, sense]}}, sel "0".."7", states "0,0", "0,1", "1,0", "1,1";
+  "thr": {sel: {"chop rot": [threshold, sense]}}, sel "0".."7", states "00", "01", "10", "11" (chop then rot);
 dec = 1 when sense (reading - threshold) > 0 (Fitted's rule, one threshold a state). A selection or a
 state missing, an extra or unreadable key, or a threshold given a chop state alone (the two-state
 form {sel: {chop: ...}}) fails at once (EngineInputError) before anything is built: a state is never
@@ -37,7 +37,7 @@ class EngineInputError(ValueError):
 
 
 def state_key(chop, rot):
-    return f"{chop},{rot}"
+    return f"{chop}{rot}"
 
 
 def thresholds_of(thr):

@@ -310,7 +310,7 @@ def four_state_thr(deg, pct):
     out = {}
     for s in range(8):
         a, b = deg if s < 4 else pct
-        out[str(s)] = {f"{c},{r}": [a * (1 - 2 * c) + b * (1 - 2 * r), 1] for c in (0, 1) for r in (0, 1)}
+        out[str(s)] = {f"{c}{r}": [a * (1 - 2 * c) + b * (1 - 2 * r), 1] for c in (0, 1) for r in (0, 1)}
     return out
 
 
@@ -336,7 +336,7 @@ def test_engine_thresholds_missing_or_garbled_fail():
     with pytest.raises(qtrim_engine.EngineInputError, match="chop states"):
         qtrim_engine.thresholds_of(two)
     missing = json.loads(json.dumps(good))
-    del missing["3"]["1,0"]
+    del missing["3"]["10"]
     with pytest.raises(qtrim_engine.EngineInputError):
         qtrim_engine.thresholds_of(missing)
     no_sel = json.loads(json.dumps(good))
@@ -345,7 +345,7 @@ def test_engine_thresholds_missing_or_garbled_fail():
         qtrim_engine.thresholds_of(no_sel)
     for bad in ([0.1], [0.1, 0], ["x", 1], [float("nan"), 1], [0.1, True]):
         g = json.loads(json.dumps(good))
-        g["4"]["0,1"] = bad
+        g["4"]["01"] = bad
         with pytest.raises(qtrim_engine.EngineInputError):
             qtrim_engine.thresholds_of(g)
     extra = json.loads(json.dumps(good))
@@ -389,7 +389,7 @@ def test_engine_nulls_known_errors(tmp_path):
         m.inject = inj
         e, d = m.state(r[name]["codes"])
         assert r[name]["decisions"] == 288
-        assert r[name]["states"] == {"0,0": 72, "0,1": 72, "1,0": 72, "1,1": 72}
+        assert r[name]["states"] == {"00": 72, "01": 72, "10": 72, "11": 72}
         assert max(abs(x) for x in d.values()) <= 0.3 + 1e-9          # one duty step
         sp = meas.spacings({p: e[p] + NOM[p] for p in meas.PHASES})
         assert meas.worst_spacing(sp) <= 1.0
