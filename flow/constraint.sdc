@@ -34,7 +34,7 @@ set_input_delay -min 0.0 -clock clk_ref $ref_inputs
 
 # Codes, controls and flags to the analog blocks and the host: 2 ns of the 10 ns outside.
 set ref_outputs [get_ports {reg_rdata_o[*] en_o fast_o hold_o band_o[*] icp_o[*] dly_* dty_*
-                            mon_sel_o[*] mon_chop_o mon_clk_o lock_o cal_done_o cal_fail_o}]
+                            mon_sel_o[*] mon_chop_o mon_rot_o mon_clk_o lock_o cal_done_o cal_fail_o}]
 set_output_delay -max 2.0 -clock clk_ref $ref_outputs
 set_output_delay -min 0.0 -clock clk_ref $ref_outputs
 
