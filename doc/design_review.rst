@@ -197,9 +197,9 @@ listed in ``signoff/pending``). Figures are schematic unless said.
    * - R27
      - The modulator starts from reset: about −200 ps a cycle of drift while its pipeline fills.
      - high
-     - 24 pre-roll clocks before the first division.
+     - Pre-roll clocks before the first division: 24, and 25 since the modulator's P and S gained their own register (latency 6 modulator clocks; tests/test_loop.py and tests/test_mash.py follow it).
      - tests/test_loop.py (pre-roll); loop bench word_err and agree_pct
-     - shown: 24 pre-roll clocks; the model, stepped to the same modulator state, agrees with the whole-IP transistor run within 0.67 / 0.64 / 2.20 % at tt / ss / ff (CI rehearsal at commit 7d2ebe4, loop bench, row model_agree, the drawn divider extracted); the settling run agreed within 39.5 / 48.5 % at tt / ss in an earlier rehearsal, 11.4 / 11.5 / 14.2 % once its stand-in counters swallow as the transistor ones do (7d2ebe4); the rest is the pump's charge curve, not the model's I × t (cp_charge; listed: model-settle-agree)
+     - shown with 24 pre-roll clocks and the modulator's latency of 5: the model, stepped to the same modulator state, agrees with the whole-IP transistor run within 0.67 / 0.64 / 2.20 % at tt / ss / ff (CI rehearsal at commit 7d2ebe4, loop bench, row model_agree, the drawn divider extracted); the settling run agreed within 39.5 / 48.5 % at tt / ss in an earlier rehearsal, 11.4 / 11.5 / 14.2 % once its stand-in counters swallow as the transistor ones do (7d2ebe4); the rest is the pump's charge curve, not the model's I × t (cp_charge; listed: model-settle-agree)
    * - R28
      - Windows bounded by rising edges read M ± 1 in about half the windows in lock.
      - high

@@ -64,9 +64,9 @@ blocks with junction areas and estimated wire loads), with the drawn quadrature 
 | pfd_reset (own, 150 .. 300 ps) | 214.7 / 205.5 | 266.4 / 254.6 | 170.8 / 163.0 | `pump`, up / dn | met |
 | cp_park / cp_release / cp_replica / cp_match (own) | 0.554 µs / 0.063 µs / 119 ns / 0.39 % | 0.665 / 0.068 / 172 / 0.77 | 0.508 / 0.028 / 88 / 0.28 | `cp_hold`, `cp_step`, `cp_match`, schematic | met |
 | cp_icp_r1 (own, 3.0 .. 4.0 V) | 3.506 | 3.296 | 3.704 | `cp_match` | met |
-| logic_bench, logic_reset (= 0) | 0 failures, 0 unknown bits | | | `logic`, RTL (14 cases, 93 checks) | met |
+| logic_bench, logic_reset (= 0) | 0 failures, 0 unknown bits | | | `logic`, RTL (15 cases, 104 checks; by hand at commit cad9b2f) | met |
 | flow_violations (= 0), hold_slack (≥ 0) | 0; +0.1309 ns (fast) | | | `flow`, routed, kit's slow and fast views, 5 % derate (by hand, as under `make test`) | met |
-| setup_slack (≥ 0) | −0.7708 ns (slow: the modulator's y flop to P at its port) | | | `flow`, same run | **missed** (listed) |
+| setup_slack (≥ 0) | +0.0653 ns (slow view; the search's cg1 bit through the clock tree to its synchroniser) | | | `make flow` by hand at commit e4a3593 (routed) | met |
 | qdiv_skew (≤ 2.5°) | 0.315° | 0.396° | 0.374° | `quad` of `signoff/qdiv.toml`, extracted divider alone, mid-code | met |
 | qdiv_duty (≤ 3 %) | 0.69 % | 0.23 % | 0.49 % | `quad`, extracted (7.20 / 6.56 / 7.98 mW) | met |
 | qdiv drc, lvs, pex; area (stretch) | 0 errors (KLayout deck, Magic's full rules); 153 devices, 57 ports match; 37,340 µm² | | | `signoff/qdiv.toml`, extracted | passed |

@@ -25,7 +25,7 @@ Analog top level (`hushlane`, SPICE order):
 | band4..band0 | in | static 0 / vdd | oscillator bank, 32 bands (16 at reset) |
 | icp1, icp0 | in | static | pump current trim, 0.756 / 0.878 / 1 / 1.118 of Icp at tt |
 | dly_x5..0, dty_x5..0 (x = i, ib, q, qb) | in | static | each phase's delay and duty codes, 32 = mid-code |
-| sel2..sel0, chop, mclk | in | 1.8 V logic | the monitor's selection, chop state and comparator clock (rising edge decides) |
+| sel2..sel0, chop, rot, mclk | in | 1.8 V logic | the monitor's selection, chop state, input rotation and comparator clock (rising edge decides) |
 | mash_p2..p0, mash_s1, mash_s0 | in | 1.8 V logic | the modulator's division N = 4P + S, through kit buffers |
 | mash_clk | out | 1.8 V CMOS | the modulator's clock (the divided clock, buffered) |
 | fb | out | 1.8 V CMOS, about 100 MHz | retimed feedback, to the logic's lock detect |
@@ -38,7 +38,7 @@ Analog top level (`hushlane`, SPICE order):
 Logic (`hl_logic`): reference clock, reset (active low), fb, cg[1:0], lo, hi, dec and a synchronous
 register port (write enable, 4-bit address, 24-bit write data, 24-bit read data) in; en, fast,
 hold, search, the modulator's reset, integer and fractional words, band, icp, the four phases' dly
-and dty codes, the monitor's sel, chop and clock, lock, cal_done and cal_fail out.
+and dty codes, the monitor's sel, chop, rot and clock, lock, cal_done and cal_fail out.
 
 | address | register | bits | reset | notes |
 |---|---|---|---|---|
@@ -49,7 +49,7 @@ and dty codes, the monitor's sel, chop and clock, lock, cal_done and cal_fail ou
 | 4 | icp | 2 | 2 | bandwidth trim: 0.756 / 0.878 / 1 / 1.118 of Icp at tt (cp_match) |
 | 5..8 | dly_i, dly_ib, dly_q, dly_qb | 6 each | 32 | reads the engine's choice; written in manual trim only |
 | 9..12 | dty_i, dty_ib, dty_q, dty_qb | 6 each | 32 | reads the engine's choice; written in manual trim only |
-| 13 | mon | sel[2:0], chop (bit 4 reads dec) | 0 | manual monitor access |
+| 13 | mon | sel[2:0], chop [3], rot [4] (bit 5 reads dec) | 0 | manual monitor access |
 | 14 | status | lock, loss of lock (sticky), cal_done, cal_fail, reg_err (sticky) | 0 | sticky bits clear on a written 1 |
 
 A write out of range (integer word other than 24 or 25, unknown address, band or trim code without
@@ -263,7 +263,7 @@ Run: `signoff sim longruns/trim.toml qtrim --corner C` (`benches/qtrim.py`), out
 mismatch sample: the extracted divider's code steps of every phase on transistors (duty codes 0, 8,
 .., 63 and delay codes 0, 16, 32, 48, 63, one transient with the codes switched by PWL sources), the
 second-cut monitor's thresholds on transistors (each selection and chop state), `rtl/hl_trim.sv` in
-Icarus deciding on that fit (144 decisions in about 2 s), then the chosen codes, every code ±1 (the
+Icarus deciding on that fit (144 decisions in about 2 s with the two-state engine; 288 with the present four), then the chosen codes, every code ±1 (the
 decisions straddle the null) and three cases on transistors: Ib alone 5° late (S1), +2 % duty on I
 and Ib (R3), a 2 % I/Q duty difference (R4), each a code offset the engine does not see.
 
@@ -371,14 +371,19 @@ asynchronous crossings bounded in `flow/constraint.sdc` with their reasons). Rou
 |---|---|---|---|---|---|
 | first RTL (flow bench, routed) | 0 | **−4.0876** / +0.6811 | +0.4006 / +0.1447 | 4,315 / 47,822 µm² | 12.05 mW |
 | search target registered, Gray word taken on the rising edge, P and S from flops (flow bench, routed) | 0 | **−1.014** / +0.7585 | +0.3833 / +0.1576 | 3,999 / 45,381 µm² | 10.75 mW |
-| the same with P and S back after the y flop: the present RTL (flow bench by hand at commit 4f98cf1 with a calling make's flags, as under `make test`) | 0 | **−0.7708** / +0.7719 | +0.3161 / +0.1309 | 3,997 / 45,295 µm² | 10.98 mW |
+| the same with P and S back after the y flop: (flow bench by hand at commit 4f98cf1 with a calling make's flags, as under `make test`) | 0 | **−0.7708** / +0.7719 | +0.3161 / +0.1309 | 3,997 / 45,295 µm² | 10.98 mW |
+| a pipeline stage after N: P and S registered from the y flop, one more modulator clock of latency (6); the trim engine's four monitor states (`make flow` by hand at commit e4a3593) | 0 | +0.0653 / +0.6808 | +0.4139 / +0.1625 | 3,980 / 45,260 µm² | 9.90 mW |
 
 The worst paths of the first RTL: the search's target product into its comparison (32 endpoints,
 to −4.09 ns), the lock detector's Gray decode across a half cycle (−2.10 ns), the modulator's P and
 S after its y flop into the counters' budget (−0.36 ns). With the first two registered, P and S from
 flops moved the miss inside the modulator (c2_q → s_q, −1.014 ns) and were taken back out; the
-present RTL misses by 0.77 ns from the modulator's y flop to P at its port, against the counters'
-one-division budget less an estimated 1.0 ns outside; the set-up row stays open (listed). Power is vectorless (each input toggling in 10 % of clock periods),
+RTL before this one missed by 0.77 ns from the modulator's y flop to P at its port, against the
+counters' one-division budget less an estimated 1.0 ns outside. A whole stage after N (P and S
+registered from y's flop) met it; the present RTL's worst set-up path (+0.0653 ns, slow view) is the
+search's raw cg1 bit through the clock tree's two clkbuf_16 to its synchroniser, under the 1.0 ns
+maximum delay from the pins (`flow/constraint.sdc` says why); the flow bench prints the worst slack of
+each corner as one figure (setup at slow, hold at fast). Power is vectorless (each input toggling in 10 % of clock periods),
 at the typical view: about 11 to 12 mW of logic beside the IP's 21.5 mW (listed:
 flow-power-vectorless). A flow run took 25 to 38.5 minutes on two shared cores (listed: flow-time).
 

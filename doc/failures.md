@@ -208,8 +208,11 @@ Each entry: what happened, why, what changed. Figures are schematic simulations 
   cycle later); the logic bench passes (93 checks) and still catches the planted rising-edge window
   (20 failures on a patched copy). P and S from flops loaded with N of y_d (bit-exact with the Python
   reference, tests/test_mash.py) moved the miss inside the modulator, −1.014 ns from c2_q to s_q at
-  the slow corner (flow bench, routed), and were taken back out; a pipeline stage in N, with the
-  Python reference's latency moved with it, is the fix left (listed).
+  the slow corner (flow bench, routed), and were taken back out. Mended by a whole stage: N formed
+  and split from y's flop, then P and S registered (latency 5 to 6 modulator clocks, the Python
+  reference, its tests, the planted bugs' context and the benches' pre-roll of 25 moved with it):
+  setup +0.0653 ns at the slow view (`make flow` by hand at commit e4a3593, routed); the worst path is
+  now the search's raw cg1 bit through the clock tree to its synchroniser.
 - **The flow's extraction did not read back a clock net named with brackets**: with the pck count
   arriving on a bus cg_i[1:0], the cg1 clock tree's nets were timed without parasitics (138 warnings).
   The flow's wrapper has scalar ports and the bench fails on any such warning.
@@ -420,7 +423,15 @@ Each entry: what happened, why, what changed. Figures are schematic simulations 
   monitor's poly resistor): a .nodeset of the monitor's averages cured it; the loop bench's transistor
   run seeds them alike.
 - **The duty trim lands 2.2 % low** (open): the monitor's duty null reads low in both chop states, from
-  each phase's own path before the chop point (listed: duty_err).
+  each phase's own path before the chop point (listed: duty_err). A plain deck of the second cut (tt,
+  no mismatch, sel 4, the qmon bench's kit-inverter drivers into 50 fF; by hand, schematic) found the
+  cause: the driver's edges are unequal (20..80 % rise 150 ps, fall 65 ps), and the monitor's input
+  inverter answers the slow rise 16 ps later than the fall (80 against 64 ps), so the phase it passes on
+  is 2.05 % shorter than at vdd/2 (46.46 % at the pin, 44.26 % at the pin node), and the combined
+  reading said 45.05 %. Its switching point is not the cause (0.882 V at tt); a lightly loaded first
+  stage centred at 0.90 V moved the reading the wrong way (−1.58 %): any gate's delay follows the
+  input's slope. The bench's thresholds, taken with ideal 30 ps edges, do not see it (listed:
+  qtrim-mon-edges).
 
 ## Crossings (make crossings)
 - **The drawn divider stops at slow and cold** (ss, 1.71 V, −40 °C, passives high; quad, extracted):
