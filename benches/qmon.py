@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
-"""qmon bench: the monitor's decisions at +1 and -1 deg of quadrature error on sel 0..3, both chop
-states, through real drivers; rows monitor_sign (qmon.sign_ok) and mon_offset (qmon.offset_deg).
+"""qmon bench: the monitor's decisions at +1 and -1 deg of quadrature error on sel 0..3, in each of
+its four states (chop, rot), through real drivers; rows monitor_sign (qmon.sign_ok) and mon_offset
+(qmon.offset_deg).
 
 Run by signoff once per corner and mismatch sample (SIGNOFF_CORNER, SIGNOFF_VDD, SIGNOFF_DIR,
 SIGNOFF_HEADER, SIGNOFF_NETLIST); by hand, `python3 benches/qmon.py --corner tt` writes its decks
@@ -9,32 +10,57 @@ into build/qmon with the corner's models and no mismatch.
 Drive: each phase an ideal square wave (30 ps edges, 1.25 GHz, 50 % duty) shaped by two kit
 inverters (inv_2, inv_4) that drive the serializer's 40 fF and 10 fF of wire, as the divider's
 outputs do; ibias from the real bias block. In each case the selected phase X moves +1 deg (late:
-dec must read 1) or -1 deg (early: dec 0); the other three sit at 0, 90, 180, 270 deg.
+dec must read 1) or -1 deg (early: dec 0); the other three sit at 0, 90, 180, 270 deg at the
+monitor's pins. The drivers carry mismatch: with the sources alone on time, the error at the pins
+ranged from -0.06 to 2.21 deg in the +1 deg cases and from -2.02 to 0.25 deg in the -1 deg cases
+(qmon, tt, five samples, third-cut monitor), so a first short run (the drivers' run: three
+periods of the nominal phases) measures each phase's rising and falling edges at the pins, and the
+sources' edges are moved by those skews less their common mean (each phase's load is the same in
+every state). The pins then carry 50 % duty and the error fed; the front run still measures what
+each case was fed (fed_spread_deg: the largest departure from +-1 deg).
 
-Why two runs, not one long transient a case: the averages (two poles, tau ~30 ns) need ~300 ns to
-settle from a wrong start, and this netlist runs at several seconds a nanosecond, so 16 settled cases
-would take about an hour a sample (R12 and the CI time budget give qmon about a minute). The
-averages only low-pass the XOR outputs, so what they settle to is the XOR outputs' mean over whole
-periods. Hence:
-  front run  one transient of 8 blocks of five periods, one a sel and chop: two periods to settle
-             (the decoder and routes take over a period after a change), +1 deg measured in the
-             third, the error switched to -1 deg for the fourth and measured in the fifth; the
-             averages held at vdd/2 by bench switches. Over each measured period: the XOR outputs'
-             means (the analog reading, mV) and each phase's mean edge time at the monitor's pins
-             (the error it was really fed: the drivers carry mismatch);
+Why a front run and short decision runs, not one long transient a case: the averages (two poles,
+tau ~30 ns) need ~300 ns to settle from a wrong start, and this netlist runs at several seconds a
+nanosecond, so 32 settled cases would take hours a sample (R12 and the CI time budget give qmon
+about a minute). The averages only low-pass the XOR outputs, so what they settle to is the XOR
+outputs' mean over whole periods. Hence:
+  front run  one transient of 16 blocks of seven periods, one a sel and state: three periods to
+             settle (at ss the third period after a change still read 4 to 20 mV away from the
+             fourth, no mismatch), +1 deg measured in the fourth, the error switched to -1 deg at
+             the fifth's start and measured in the seventh (a source edge reaches the XOR outputs
+             1.16 periods later at tt, so a window one period after the switch still held an edge
+             sent at +1 deg); the averages held at
+             vdd/2 by bench switches. Over each measured period: the
+             XOR outputs' means (the analog reading, mV) and each phase's mean edge time at the
+             monitor's pins (the error it was really fed: the drivers carry mismatch);
   decisions  one short transient a case with the phases static, a1 and b1 held at that case's
              XOR means and a2, b2 started there and let go at 0.5 ns; the comparator auto-zeroes
              from the operating point (clk low), clk rises at 1 ns, dec is read at 9.5 ns (at 6.5 ns
              a search step near the threshold at ss was still resolving, 1.28 V).
 So the comparator decides on the averages' settled values; the ripple on them (two poles at
 ~5 MHz against 1.25 GHz: microvolts) is left out. Then the comparator's own offset, referred to
-a2 - b2, is found by a 7-step search with the averages held apart.
+a2 - b2, is found by a 7-step search with the averages held apart (sel 0, chop 0, rot 0); it is the
+same in every state and sits in each state's decision threshold.
 
-Figures: sign_ok (1 when every one of the 16 decisions and every analog reading has the sign of the
-error fed), offset_deg (the front end's null, worst over sel 0..3 of the mean of the two chop
-states' nulls, in degrees; the comparator's offset is the same in both chop states and cancels
-there), beside them each chop state's offset with the comparator's included (off_s0_c0_deg ...),
-gain_mv_deg (the reading per degree, mean magnitude), comp_offset_mv, cin_ff (I's load), power_uw.
+Figures (figures() gives the formulas):
+  offset_deg   the engine's mean code: for each sel, the mean of the four states' nulls (each null
+               with the comparator's offset in its threshold), offset_sS_deg; the worst magnitude
+               over sel 0..3. Each state's null beside it (off_sS_cC_rR_deg) and each state's worst
+               over the sels (null_cC_rR_worst_deg).
+  sign_ok      the monitor reads a 1 deg error as the engine reads it, through the mean of its four
+               states: for each sel, the four states' readings at +1 deg, each referred to its own
+               decision threshold in degrees, averaged (read_sS_p_deg), must be positive, and at -1
+               deg (read_sS_m_deg) negative; every state's gain must have its chop's sense and the
+               drivers must have fed each error with its sign. Why the chopped reading and not every
+               single state: chopping exists because a single state carries offsets above 1 deg with
+               the kit's mismatch (each chop state's null up to 4.9 deg at tt and 7.2 at ss in the
+               second cut's qmon samples); the monitor's reading is the chopped one.
+  states_ok    1 when all 32 single-state decisions and analog readings have the fed error's sign;
+               beside it each decision (dec_sS_cC_rR_p, ..._m) and fed error (fed_..._deg), and each
+               state's reading (read_sS_cC_rR_p_mv, ..._m_mv): the analog reading and each chop
+               state's decision, as the architecture's qmon row asks.
+  gain_mv_deg (the reading per degree, mean magnitude), comp_offset_mv, cin_ff (I's load),
+  power_uw.
 """
 import argparse
 import math
@@ -54,19 +80,25 @@ TP = 0.8e-9            # s: the phases' period, 1.25 GHz
 TR = 30e-12            # s: the ideal sources' edges, before the kit inverters
 TD0 = 0.3e-9           # s: I's first rising edge
 T_START = 1.2e-9       # s: the front run's first block
-BLOCK = 5 * TP         # s: a block of one sel and chop: two periods to settle, +1 deg measured in
-                       # the third, the error switched to -1 deg at the fourth's start (one period
-                       # covers the ~0.4 ns from a source edge to its XOR edge), -1 deg measured in the fifth
+BLOCK = 7 * TP         # s: a block of one sel and state (chop, rot): three periods to settle, +1 deg measured
+                       # in the fourth, the error switched to -1 deg at the fifth's start (SWITCH), -1 deg
+                       # measured in the seventh: a source edge reaches the XOR outputs ~0.93 ns (1.16
+                       # periods) later at tt, no mismatch (driver 0.19 ns, monitor 0.74 ns); with -1 deg
+                       # measured one period after the switch, sel 0 read 0.14 deg of the +1 deg edge sent
+                       # last (qmon, tt), and with two periods to settle, ss read up to 20 mV off
+SWITCH = 4 * TP        # s: the error's switch from +1 to -1 deg, from the block's start
 ERR_DEG = 1.0          # deg fed
 PHASES = ("i", "ib", "q", "qb")
 NOMINAL = {"i": 0.0, "q": 0.25, "ib": 0.5, "qb": 0.75}      # rising edge, fraction of a period
 LEAD = {"i": "qb", "ib": "q", "q": "i", "qb": "ib"}          # the phase 90 deg before X
 LAG = {"i": "q", "ib": "qb", "q": "ib", "qb": "i"}           # the phase 90 deg after X
-CASES = [(s, c, e) for s in range(4) for c in (0, 1) for e in (1, -1)]
+STATES = ((0, 0), (0, 1), (1, 0), (1, 1))                   # (chop, rot): rotations r = chop + 2 rot = 0, 2, 1, 3
+CASES = [(s, c, rt, e) for s in range(4) for c, rt in STATES for e in (1, -1)]
 FRONT_VECS = ["v(i)", "v(ib)", "v(q)", "v(qb)", "v(xmon.x_a)", "v(xmon.x_b)", "i(vci)", "i(vmon)"]
 SEARCH_STEPS = 7
 SEARCH_SPAN = 0.016    # V: the comparator search covers a2 - b2 within +-8 mV
 TIMEOUT_S = 1800
+DRV_PERIODS = 3        # the drivers' run: its third period measured (the drivers settle within one)
 STEP_PS = 5            # ps: the front run's largest step (2 ps moved no offset by 0.001 deg, tt, and took twice as long)
 
 
@@ -84,7 +116,7 @@ def seg_start(b):
 def window(k):
     """The measured period of case k: cases come in pairs (+1, -1 deg) a block."""
     b, minus = divmod(k, 2)
-    return seg_start(b) + (4 if minus else 2) * TP, seg_start(b) + (5 if minus else 3) * TP
+    return seg_start(b) + (6 if minus else 3) * TP, seg_start(b) + (7 if minus else 4) * TP
 
 
 def case_at(t, cases):
@@ -94,12 +126,13 @@ def case_at(t, cases):
     b = int((t - T_START) // BLOCK)
     if 2 * b + 1 >= len(cases):
         return None
-    return cases[2 * b + (1 if t - seg_start(b) >= 3 * TP else 0)]
+    return cases[2 * b + (1 if t - seg_start(b) >= SWITCH else 0)]
 
 
-def edges(phase, cases, t_end):
+def edges(phase, cases, t_end, skew=None):
     """[(time, level after)] of one phase: nominal edges, those of the selected phase moved by the
-    error of the case in force at that edge (positive = late)."""
+    error of the case in force at that edge (positive = late); skew ({phase: (rising, falling)} in s,
+    from the drivers' run) is taken off each edge, so that the monitor's pins see the error fed."""
     out = []
     n = -1
     while True:
@@ -111,7 +144,9 @@ def edges(phase, cases, t_end):
                 continue
             case = case_at(t, cases)
             if case is not None and PHASES[case[0]] == phase:
-                t += case[2] * ERR_DEG / 360.0 * TP
+                t += case[-1] * ERR_DEG / 360.0 * TP
+            if skew is not None:
+                t -= skew[phase][0 if lvl else 1]
             out.append((t, lvl))
         n += 1
     return sorted(out)
@@ -146,13 +181,15 @@ def logic_pwl(levels, vdd):
 
 
 def blocks(cases):
-    """(sel, chop) of each block; the cases must come in pairs, +1 then -1 deg, of one sel and chop."""
+    """(sel, chop, rot) of each block; the cases must come in pairs, +1 then -1 deg, of one sel and state."""
+    if len(cases) % 2:
+        raise QmonError(f"{len(cases)} cases: not whole +1/-1 pairs")
     out = []
     for b in range(0, len(cases), 2):
-        (s1, c1, e1), (s2, c2, e2) = cases[b], cases[b + 1]
-        if (s1, c1) != (s2, c2) or (e1, e2) != (1, -1):
-            raise QmonError(f"cases {b}, {b + 1} are not a +1/-1 pair of one sel and chop")
-        out.append((s1, c1))
+        (s1, c1, r1, e1), (s2, c2, r2, e2) = cases[b], cases[b + 1]
+        if (s1, c1, r1) != (s2, c2, r2) or (e1, e2) != (1, -1):
+            raise QmonError(f"cases {b}, {b + 1} are not a +1/-1 pair of one sel and state")
+        out.append((s1, c1, r1))
     return out
 
 
@@ -184,25 +221,69 @@ Cser_ib ib 0 50f
 Cser_q q 0 50f
 Cser_qb qb 0 50f
 Vci i im 0
-Xmon vddm 0 im ib q qb s2 s1 s0 ch clk ibmon dec mon
+Xmon vddm 0 im ib q qb s2 s1 s0 ch rt clk ibmon dec mon
 Cdec dec 0 5f
 Vs2 s2 0 0
 .model swh sw vt={{vdd/2}} vh=0.1 ron=10 roff=1e12
 """
 
 
-def front_deck(header, netlist, vdd):
-    """The front run: 8 blocks, averages held at vdd/2, clk low."""
+def drivers_deck(header, netlist, vdd):
+    """The drivers' run: the nominal phases for DRV_PERIODS periods (sel 0, chop 0, rot 0; each phase's
+    load is the same in every state), the averages held, clk low: each phase's edges at the
+    monitor's pins against their nominal times."""
+    t_end = T_START + DRV_PERIODS * TP
+    src = {"i": "si", "ib": "sib", "q": "sq", "qb": "sqb"}
+    lines = ["qmon drivers' run: the phases' edges at the monitor's pins",
+             COMMON.format(header=header, netlist=netlist, stdcells=STDCELLS)]
+    for p in PHASES:
+        lines.append(f"V{src[p]} {src[p]} 0 {pwl(edges(p, [], t_end + TP), vdd, level_at0(p))}")
+    lines += ["Vs1 s1 0 0", "Vs0 s0 0 0", "Vch ch 0 0", "Vrt rt 0 0", "Vclk clk 0 0",
+              f"Vh h 0 {vdd / 2:.4f}", f"Vhc hc 0 {vdd:.4f}"]
+    for n in ("a1", "a2", "b1", "b2"):
+        lines.append(f"SH{n} h xmon.{n} hc 0 swh")
+    lines += [".control", "set num_threads=1",
+              f"tran {STEP_PS}p {(t_end + TP / 4) * 1e9:.4f}n",
+              "wrdata drivers.txt v(i) v(ib) v(q) v(qb)",
+              "echo qmon_drivers_done",
+              ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def driver_skew(t, w, vdd):
+    """{phase: (rising, falling)} deviations (s) of each phase's edges at the pins from nominal in the
+    drivers' run's last whole period, less their mean over the eight edges (a delay common to all
+    phases needs no correction). Exactly one rising and one falling edge of each phase."""
+    t1 = T_START + DRV_PERIODS * TP
+    t0 = t1 - TP
+    devs = {}
+    for p in PHASES:
+        r = crossings(t, w[p], vdd / 2, t0, t1, True)
+        f = crossings(t, w[p], vdd / 2, t0, t1, False)
+        if len(r) != 1 or len(f) != 1:
+            raise QmonError(f"drivers' run, {p}: {len(r)} rising and {len(f)} falling edges")
+        pair = []
+        for tc, extra in ((r[0], 0.0), (f[0], 0.5)):
+            d = (tc - TD0 - (NOMINAL[p] + extra) * TP) % TP
+            pair.append(d - TP if d > TP / 2 else d)
+        devs[p] = pair
+    common = float(np.mean([d for pair in devs.values() for d in pair]))
+    return {p: (pair[0] - common, pair[1] - common) for p, pair in devs.items()}
+
+
+def front_deck(header, netlist, vdd, skew=None):
+    """The front run: 16 blocks, averages held at vdd/2, clk low; sources corrected by skew."""
     blk = blocks(CASES)
     t_end = seg_start(len(blk))
     src = {"i": "si", "ib": "sib", "q": "sq", "qb": "sqb"}
-    lines = ["qmon front run: XOR outputs' means and the phases at the monitor's pins, 8 blocks",
+    lines = ["qmon front run: XOR outputs' means and the phases at the monitor's pins, 16 blocks",
              COMMON.format(header=header, netlist=netlist, stdcells=STDCELLS)]
     for p in PHASES:
-        lines.append(f"V{src[p]} {src[p]} 0 {pwl(edges(p, CASES, t_end + TP), vdd, level_at0(p))}")
-    lines.append(f"Vs1 s1 0 {logic_pwl([s // 2 for s, _ in blk], vdd)}")
-    lines.append(f"Vs0 s0 0 {logic_pwl([s % 2 for s, _ in blk], vdd)}")
-    lines.append(f"Vch ch 0 {logic_pwl([c for _, c in blk], vdd)}")
+        lines.append(f"V{src[p]} {src[p]} 0 {pwl(edges(p, CASES, t_end + TP, skew), vdd, level_at0(p))}")
+    lines.append(f"Vs1 s1 0 {logic_pwl([s // 2 for s, _, _ in blk], vdd)}")
+    lines.append(f"Vs0 s0 0 {logic_pwl([s % 2 for s, _, _ in blk], vdd)}")
+    lines.append(f"Vch ch 0 {logic_pwl([c for _, c, _ in blk], vdd)}")
+    lines.append(f"Vrt rt 0 {logic_pwl([r for _, _, r in blk], vdd)}")
     lines.append("Vclk clk 0 0")
     lines.append(f"Vh h 0 {vdd / 2:.4f}")
     lines.append(f"Vhc hc 0 {vdd:.4f}")
@@ -222,7 +303,7 @@ def decision_deck(header, netlist, vdd, means):
     lines = ["qmon decisions: the comparator on the averages' settled values, then its offset",
              COMMON.format(header=header, netlist=netlist, stdcells=STDCELLS),
              f"Vsi si 0 {vdd:.4f}", "Vsib sib 0 0", f"Vsq sq 0 {vdd:.4f}", "Vsqb sqb 0 0",
-             "Vs1 s1 0 0", "Vs0 s0 0 0", "Vch ch 0 0",
+             "Vs1 s1 0 0", "Vs0 s0 0 0", "Vch ch 0 0", "Vrt rt 0 0",
              f"Vclk clk 0 pulse(0 {vdd:.4f} 1n 100p 100p 20n 40n)",
              f"Vha ha 0 {vdd / 2:.4f}", f"Vhb hb 0 {vdd / 2:.4f}",
              f"Vh1 h1 0 {vdd:.4f}", f"Vh2 h2 0 pwl(0 {vdd:.4f} 0.5n {vdd:.4f} 0.51n 0)",
@@ -232,15 +313,15 @@ def decision_deck(header, netlist, vdd, means):
     meas = ["meas tran vdec find v(dec) at=9.5n", "meas tran vst find v(xmon.st) at=9.5n",
             "meas tran vo1 find v(xmon.o1) at=9.5n", "meas tran vo2 find v(xmon.o2) at=9.5n",
             "let dd = v(xmon.a2) - v(xmon.b2)", "meas tran dab avg dd from=0.6n to=3n"]
-    for k, ((s, c, e), (xa, xb)) in enumerate(zip(CASES, means)):
+    for k, ((s, c, rt, e), (xa, xb)) in enumerate(zip(CASES, means)):
         lines += [f"alter vs1 dc = {vdd * (s // 2):.4f}", f"alter vs0 dc = {vdd * (s % 2):.4f}",
-                  f"alter vch dc = {vdd * c:.4f}",
+                  f"alter vch dc = {vdd * c:.4f}", f"alter vrt dc = {vdd * rt:.4f}",
                   f"alter vha dc = {xa:.6f}", f"alter vhb dc = {xb:.6f}",
                   "tran 20p 9.7n"] + meas + [
                   f'echo "qmon_dec k={k} dec_v=$&vdec st_v=$&vst o1_v=$&vo1 o2_v=$&vo2 dab_v=$&dab"']
-    # the comparator's offset: sel 0, chop 0 (dec = 1 when b2 > a2 + offset), a2 - b2 = mid
+    # the comparator's offset: sel 0, chop 0, rot 0 (dec = 1 when b2 > a2 + offset), a2 - b2 = mid
     vm = vdd / 2
-    lines += ["alter vs1 dc = 0", "alter vs0 dc = 0", "alter vch dc = 0",
+    lines += ["alter vs1 dc = 0", "alter vs0 dc = 0", "alter vch dc = 0", "alter vrt dc = 0",
               f"set lo = {-SEARCH_SPAN / 2}", f"set hi = {SEARCH_SPAN / 2}",               "repeat " + str(SEARCH_STEPS),
               "  let mid = ($lo + $hi) / 2",
               '  set midv = "$&mid"',
@@ -322,12 +403,12 @@ def fed_error_deg(devs, x):
 def front_figures(t, w, vdd):
     """Per case: xa, xb (V), the fed error (deg); from the front run's waveforms."""
     out = []
-    for k, (s, c, e) in enumerate(CASES):
+    for k, (s, c, rt, e) in enumerate(CASES):
         t0, t1 = window(k)
         xa = mean_over(t, w["xa"], t0, t1)
         xb = mean_over(t, w["xb"], t0, t1)
         devs = {p: edge_dev(t, w[p], vdd, p, t0, t1) for p in PHASES}
-        out.append({"sel": s, "chop": c, "err": e, "xa": xa, "xb": xb,
+        out.append({"sel": s, "chop": c, "rot": rt, "err": e, "xa": xa, "xb": xb,
                     "fed_deg": fed_error_deg(devs, PHASES[s])})
     return out
 
@@ -412,47 +493,86 @@ def parse_search(log, vdd):
 
 
 def figures(front, decisions, comp_offset_v):
-    """The bench's figures from the per-case front-end means, fed errors and decisions.
-    Reading d = xa - xb; chop 0 reads -2 r, chop 1 +2 r (r: X late), so each chop state's null in
-    degrees is where its line through the +1 and -1 deg points crosses zero; the comparator, whose
-    qr flips at a2 - b2 = offset, moves that state's null by offset / gain. dec must be 1 exactly where the fed error is positive."""
+    """The bench's figures from the per-case front-end means, fed errors and decisions, and the
+    comparator's offset (V on a2 - b2; qr flips at a2 - b2 = offset, dec = not qr in chop 0, qr in chop 1).
+
+    Each state (chop, rot) of each sel: reading d = xa - xb, -2 r in chop 0 and +2 r in chop 1 (r: X
+    late); gain g (V/deg, signed) and null from the line through its +1 and -1 deg points; the state's
+    threshold holds the comparator's offset, so its null as the engine's search finds it is
+    null + offset / g (off_sS_cC_rR_deg). The engine takes the mean code of its four searches:
+    offset_sS_deg is the mean of the four states' nulls, offset_deg its worst magnitude over sel 0..3.
+    The monitor's reading of an error is its four states' readings, each referred to its own
+    threshold in degrees, (d - offset) / g, averaged (read_sS_p_deg, read_sS_m_deg); sign_ok is 1 when
+    that combined reading has the sign of the error fed at +1 and at -1 deg on every sel, every
+    state's gain has its chop's sense, and the drivers fed each case's error with its sign.
+    states_ok is 1 when all 32 single-state decisions and analog readings have the fed error's sign."""
+    if len(front) != len(decisions):
+        raise QmonError(f"{len(front)} front cases against {len(decisions)} decisions")
+    if comp_offset_v is None or not math.isfinite(comp_offset_v):
+        raise QmonError(f"comparator offset {comp_offset_v!r}: not a number")
     out = {}
-    ok = 1
+    states_ok = 1
+    fed_ok = 1
     for f, (dec, _) in zip(front, decisions):
         d = f["xa"] - f["xb"]
         want = 1 if f["fed_deg"] > 0 else 0
         sense = -1 if f["chop"] == 0 else 1
-        if dec != want or (d * sense > 0) != (want == 1) or f["err"] * f["fed_deg"] <= 0:
-            ok = 0
-    out["sign_ok"] = ok
+        if f["err"] * f["fed_deg"] <= 0:
+            fed_ok = 0
+        if dec != want or (d * sense > 0) != (want == 1):
+            states_ok = 0
+
+    def case(s, c, rt, e):
+        hit = [f for f in front if (f["sel"], f["chop"], f["rot"], f["err"]) == (s, c, rt, e)]
+        if len(hit) != 1:
+            raise QmonError(f"sel {s} chop {c} rot {rt} err {e:+d}: {len(hit)} front cases, expected 1")
+        return hit[0]
+
+    sign_ok = fed_ok
     worst = 0.0
+    state_worst = {st: 0.0 for st in STATES}
     gains = []
     for s in range(4):
-        nulls = []
-        for c in (0, 1):
-            p = next(f for f in front if (f["sel"], f["chop"], f["err"]) == (s, c, 1))
-            m = next(f for f in front if (f["sel"], f["chop"], f["err"]) == (s, c, -1))
+        nulls, reads = [], {1: [], -1: []}
+        for c, rt in STATES:
+            p, m = case(s, c, rt, 1), case(s, c, rt, -1)
             dp, dm = p["xa"] - p["xb"], m["xa"] - m["xb"]
             if p["fed_deg"] == m["fed_deg"]:
-                raise QmonError(f"sel {s} chop {c}: the same error fed at +1 and -1 deg")
+                raise QmonError(f"sel {s} chop {c} rot {rt}: the same error fed at +1 and -1 deg")
             g = (dp - dm) / (p["fed_deg"] - m["fed_deg"])          # V per deg, signed
             if g == 0:
-                raise QmonError(f"sel {s} chop {c}: no gain")
-            null = p["fed_deg"] - dp / g                             # the front end's null
+                raise QmonError(f"sel {s} chop {c} rot {rt}: no gain")
+            if g * (-1 if c == 0 else 1) <= 0:
+                sign_ok = 0                                          # this state reads inverted
+            null = p["fed_deg"] - dp / g + comp_offset_v / g        # the state's null, its threshold in
             nulls.append(null)
             gains.append(abs(g))
-            out[f"read_s{s}_c{c}_p_mv"] = dp * 1e3
-            out[f"read_s{s}_c{c}_m_mv"] = dm * 1e3
-            out[f"off_s{s}_c{c}_deg"] = null + comp_offset_v / g if comp_offset_v is not None else null
-        comb = (nulls[0] + nulls[1]) / 2
+            reads[1].append((dp - comp_offset_v) / g)
+            reads[-1].append((dm - comp_offset_v) / g)
+            tag = f"s{s}_c{c}_r{rt}"
+            out[f"read_{tag}_p_mv"] = dp * 1e3
+            out[f"read_{tag}_m_mv"] = dm * 1e3
+            out[f"off_{tag}_deg"] = null
+            if abs(null) >= abs(state_worst[(c, rt)]):
+                state_worst[(c, rt)] = null
+        comb = float(np.mean(nulls))
         out[f"offset_s{s}_deg"] = comb
+        for e, key in ((1, "p"), (-1, "m")):
+            r = float(np.mean(reads[e]))
+            out[f"read_s{s}_{key}_deg"] = r
+            if r * e <= 0:
+                sign_ok = 0
         if abs(comb) >= abs(worst):
             worst = comb
+    out["sign_ok"] = sign_ok
+    out["states_ok"] = states_ok
     out["offset_deg"] = abs(worst)
     out["offset_signed_deg"] = worst
+    for (c, rt), v in state_worst.items():
+        out[f"null_c{c}_r{rt}_worst_deg"] = v
     out["gain_mv_deg"] = float(np.mean(gains)) * 1e3
-    for k, (f, (dec, dab)) in enumerate(zip(front, decisions)):
-        tag = f"s{f['sel']}_c{f['chop']}_{'p' if f['err'] > 0 else 'm'}"
+    for f, (dec, dab) in zip(front, decisions):
+        tag = f"s{f['sel']}_c{f['chop']}_r{f['rot']}_{'p' if f['err'] > 0 else 'm'}"
         out[f"dec_{tag}"] = dec
         out[f"fed_{tag}_deg"] = f["fed_deg"]
     return out
@@ -508,7 +628,12 @@ def main(argv=None):
             else hand_netlist()
         workdir = pathlib.Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "qmon" / args.corner).resolve()
         workdir.mkdir(parents=True, exist_ok=True)
-        log = ngspice(front_deck(header, netlist, vdd), "front", workdir)
+        log0 = ngspice(drivers_deck(header, netlist, vdd), "drivers", workdir)
+        if "qmon_drivers_done" not in log0:
+            raise QmonError("drivers' run did not finish")
+        t0_, w0_ = read_wrdata(workdir / "drivers.txt", ["i", "ib", "q", "qb"])
+        skew = driver_skew(t0_, w0_, vdd)
+        log = ngspice(front_deck(header, netlist, vdd, skew), "front", workdir)
         if "qmon_front_done" not in log:
             raise QmonError("front run did not finish")
         t, w = read_wrdata(workdir / "front.txt", ["i", "ib", "q", "qb", "xa", "xb", "ii", "idd"])
@@ -521,6 +646,8 @@ def main(argv=None):
         fig["comp_offset_mv"] = comp * 1e3
         fig["cin_ff"] = input_load_ff(t, w, vdd)
         fig["power_uw"] = power_uw(t, w, vdd)
+        fig["drv_skew_ps"] = max(abs(v) for pair in skew.values() for v in pair) * 1e12
+        fig["fed_spread_deg"] = max(abs(f["fed_deg"] - f["err"] * ERR_DEG) for f in front)
     except QmonError as err:
         print(f"qmon: {err}", file=sys.stderr)
         return 1

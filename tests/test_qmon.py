@@ -30,7 +30,7 @@ def dev_of(t, lvl, phase):
 
 
 def test_edges_move_only_the_selected_phase_in_its_block():
-    cases = [(2, 0, 1), (2, 0, -1), (0, 1, 1), (0, 1, -1)]   # Q, then I
+    cases = [(2, 0, 1, 1), (2, 0, 1, -1), (0, 1, 0, 1), (0, 1, 0, -1)]   # Q, then I
     t_end = qmon.seg_start(2)
     shift = TP / 360
     b0, b1 = qmon.seg_start(0), qmon.seg_start(1)
@@ -40,9 +40,9 @@ def test_edges_move_only_the_selected_phase_in_its_block():
             dev = dev_of(t, lvl, phase)
             t0 = t - dev
             if phase == "q" and b0 <= t0 < b1:
-                want = shift if t0 - b0 < 3 * TP else -shift
+                want = shift if t0 - b0 < qmon.SWITCH else -shift
             elif phase == "i" and b1 <= t0 < qmon.seg_start(2):
-                want = shift if t0 - b1 < 3 * TP else -shift
+                want = shift if t0 - b1 < qmon.SWITCH else -shift
             else:
                 want = 0.0
             assert dev == pytest.approx(want, abs=1e-16), (phase, t)
@@ -52,13 +52,35 @@ def test_edges_move_only_the_selected_phase_in_its_block():
 
 
 def test_windows_and_blocks():
-    assert qmon.window(0) == pytest.approx((qmon.T_START + 2 * TP, qmon.T_START + 3 * TP))
-    assert qmon.window(3) == pytest.approx((qmon.seg_start(1) + 4 * TP, qmon.seg_start(1) + 5 * TP))
-    assert qmon.blocks(qmon.CASES) == [(s, c) for s in range(4) for c in (0, 1)]
+    assert qmon.window(0) == pytest.approx((qmon.T_START + 3 * TP, qmon.T_START + 4 * TP))
+    assert qmon.window(3) == pytest.approx((qmon.seg_start(1) + 6 * TP, qmon.seg_start(1) + 7 * TP))
+    # three periods to settle before the +1 deg window, which ends at the error's switch
+    assert qmon.window(0)[0] - qmon.seg_start(0) == pytest.approx(3 * TP)
+    assert qmon.window(0)[1] - qmon.seg_start(0) == pytest.approx(qmon.SWITCH)
+    # two whole periods between the error's switch and the -1 deg window
+    assert qmon.window(1)[0] - qmon.seg_start(0) - qmon.SWITCH == pytest.approx(2 * TP)
+    assert qmon.window(1)[1] == pytest.approx(qmon.seg_start(1))
+    assert len(qmon.CASES) == 32
+    assert qmon.blocks(qmon.CASES) == [(s, c, r) for s in range(4) for c, r in ((0, 0), (0, 1), (1, 0), (1, 1))]
+    # the four states give the four rotations r = chop + 2 rot once each
+    assert sorted(c + 2 * r for c, r in qmon.STATES) == [0, 1, 2, 3]
     with pytest.raises(qmon.QmonError):
-        qmon.blocks([(0, 0, -1), (0, 0, 1)])          # -1 before +1
+        qmon.blocks([(0, 0, 0, -1), (0, 0, 0, 1)])          # -1 before +1
     with pytest.raises(qmon.QmonError):
-        qmon.blocks([(0, 0, 1), (1, 0, -1)])          # two selections in one block
+        qmon.blocks([(0, 0, 0, 1), (1, 0, 0, -1)])          # two selections in one block
+    with pytest.raises(qmon.QmonError):
+        qmon.blocks([(0, 0, 0, 1), (0, 0, 1, -1)])          # two rotations in one block
+    with pytest.raises(qmon.QmonError):
+        qmon.blocks([(0, 0, 0, 1)])                         # half a pair
+
+
+def test_front_deck_steps_rot_and_chop_per_block():
+    deck = qmon.front_deck("h.sp", "n.sp", VDD)
+    line = next(l for l in deck.splitlines() if l.startswith("Vrt rt 0 "))
+    # rot is 0, 1, 0, 1 over each sel's four blocks: a step at every block from the second
+    steps = line.count("p ")
+    assert steps == 2 * 15, line
+    assert "Xmon vddm 0 im ib q qb s2 s1 s0 ch rt clk ibmon dec mon" in deck
 
 
 def test_levels_at_zero_are_the_square_waves():
@@ -103,71 +125,140 @@ def test_fed_error_signs():
     assert qmon.fed_error_deg(devs, "ib") == pytest.approx(0.0)
 
 
-def synthetic_front(offsets, gain=0.02, comp=0.0):
-    """Front cases whose readings follow d = sense 2 g (r - off_c) with sense -1 in chop 0, and
-    decisions from d plus a comparator offset (V, on a2 - b2). offsets: {(sel, chop): deg}."""
+def synthetic_front(offsets, gain=0.02, comp=0.0, gains=None):
+    """Front cases whose readings follow d = sense 2 g (r - off) with sense -1 in chop 0, and
+    decisions from d against a comparator offset (V, on a2 - b2). offsets: {(sel, chop, rot): deg},
+    the front end's null of each state; gains: {(sel, chop, rot): g} where they differ."""
     front, dec = [], []
-    for s, c, e in qmon.CASES:
+    for s, c, rt, e in qmon.CASES:
         r = e * 1.0
         sense = -1 if c == 0 else 1
-        d = sense * gain * (r - offsets[(s, c)])
+        g = (gains or {}).get((s, c, rt), gain)
+        d = sense * g * (r - offsets[(s, c, rt)])
         xa, xb = 0.9 + d / 2, 0.9 - d / 2
-        front.append({"sel": s, "chop": c, "err": e, "xa": xa, "xb": xb, "fed_deg": r})
+        front.append({"sel": s, "chop": c, "rot": rt, "err": e, "xa": xa, "xb": xb, "fed_deg": r})
         # comparator: qr = (a2 - b2 > comp); dec = not qr in chop 0, qr in chop 1
         qr = 1 if d > comp else 0
         dec.append((1 - qr if c == 0 else qr, d))
     return front, dec
 
 
-def test_figures_known_offsets():
-    offs = {(s, c): 0.0 for s in range(4) for c in (0, 1)}
-    offs[(1, 0)], offs[(1, 1)] = 0.3, -0.1          # sel 1: +0.1 combined
-    offs[(3, 0)], offs[(3, 1)] = -0.2, -0.2         # sel 3: -0.2 combined, the worst
-    front, dec = synthetic_front(offs)
-    f = qmon.figures(front, dec, 0.0)
+def zero_offsets():
+    return {(s, c, r): 0.0 for s in range(4) for c, r in qmon.STATES}
+
+
+def test_states_that_cancel():
+    """Single states 2 deg and 1.5 deg off, cancelling in the mean: the monitor's reading is right
+    though half its single decisions are not."""
+    offs = zero_offsets()
+    for s in range(4):
+        offs[(s, 0, 0)], offs[(s, 0, 1)], offs[(s, 1, 0)], offs[(s, 1, 1)] = 2.0, -2.0, 1.5, -1.5
+    f = qmon.figures(*synthetic_front(offs), 0.0)
+    assert f["offset_deg"] == pytest.approx(0.0, abs=1e-12)
+    assert f["sign_ok"] == 1
+    assert f["states_ok"] == 0
+    assert f["read_s2_p_deg"] == pytest.approx(1.0)
+    assert f["read_s2_m_deg"] == pytest.approx(-1.0)
+    assert f["off_s1_c0_r1_deg"] == pytest.approx(-2.0)
+    assert f["dec_s1_c0_r0_p"] == 0 and f["dec_s1_c0_r1_m"] == 1          # +2 deg reads +1 as early, -2 reads -1 as late
+
+
+def test_states_that_do_not_cancel():
+    """All four states 1.2 deg off on sel 3: the mean code is 1.2 deg off and -1 deg reads late."""
+    offs = zero_offsets()
+    for c, r in qmon.STATES:
+        offs[(3, c, r)] = 1.2
+    f = qmon.figures(*synthetic_front(offs), 0.0)
+    assert f["offset_s3_deg"] == pytest.approx(1.2)
+    assert f["offset_deg"] == pytest.approx(1.2)
+    assert f["read_s3_m_deg"] == pytest.approx(-2.2)
+    assert f["read_s3_p_deg"] == pytest.approx(-0.2)
+    assert f["sign_ok"] == 0 and f["states_ok"] == 0
+    # 0.3 deg in every state: not cancelled either (0.3), but the sign holds
+    for c, r in qmon.STATES:
+        offs[(3, c, r)] = 0.3
+    f = qmon.figures(*synthetic_front(offs), 0.0)
+    assert f["offset_deg"] == pytest.approx(0.3)
+    assert f["sign_ok"] == 1 and f["states_ok"] == 1
+
+
+def test_figures_known_offsets_and_the_worst_in_both_orders():
+    offs = zero_offsets()
+    offs[(1, 0, 0)], offs[(1, 0, 1)], offs[(1, 1, 0)], offs[(1, 1, 1)] = 0.3, -0.1, 0.2, 0.0   # +0.1
+    offs[(3, 0, 0)], offs[(3, 0, 1)], offs[(3, 1, 0)], offs[(3, 1, 1)] = -0.2, -0.2, -0.3, -0.1  # -0.2
+    f = qmon.figures(*synthetic_front(offs), 0.0)
     assert f["sign_ok"] == 1
     assert f["offset_s1_deg"] == pytest.approx(0.1)
     assert f["offset_s3_deg"] == pytest.approx(-0.2)
     assert f["offset_deg"] == pytest.approx(0.2)
     assert f["offset_signed_deg"] == pytest.approx(-0.2)
     assert f["gain_mv_deg"] == pytest.approx(20.0)
-    assert f["off_s1_c0_deg"] == pytest.approx(0.3)
-    # the worst found in the other order too
-    offs[(0, 0)], offs[(0, 1)] = 0.5, 0.3           # sel 0: +0.4, now the worst
+    assert f["off_s1_c0_r0_deg"] == pytest.approx(0.3)
+    assert f["null_c0_r0_worst_deg"] == pytest.approx(0.3)       # sel 1 against sel 3's -0.2
+    assert f["null_c1_r0_worst_deg"] == pytest.approx(-0.3)      # sel 3 against sel 1's 0.2
+    # the worst found in the other order too: sel 0 (the first) now the largest
+    offs[(0, 0, 0)], offs[(0, 0, 1)], offs[(0, 1, 0)], offs[(0, 1, 1)] = 0.5, 0.3, 0.4, 0.4    # +0.4
     f = qmon.figures(*synthetic_front(offs), 0.0)
     assert f["offset_deg"] == pytest.approx(0.4)
     assert f["offset_signed_deg"] == pytest.approx(0.4)
+    assert f["null_c0_r0_worst_deg"] == pytest.approx(0.5)
 
 
-def test_comparator_offset_cancels_in_the_combination():
-    offs = {(s, c): 0.0 for s in range(4) for c in (0, 1)}
-    front, dec = synthetic_front(offs, comp=0.004)
+def test_comparator_offset_in_each_threshold():
+    front, dec = synthetic_front(zero_offsets(), comp=0.004)
     f = qmon.figures(front, dec, 0.004)
-    assert f["offset_deg"] == pytest.approx(0.0, abs=1e-12)
     # 4 mV at 20 mV/deg on a2 - b2: 0.2 deg, opposite in the two chop states; chop 0 reads
     # -20 mV/deg, so its decision (a2 - b2 < 4 mV) flips 0.2 deg early
-    assert f["off_s0_c0_deg"] == pytest.approx(-0.2)
-    assert f["off_s0_c1_deg"] == pytest.approx(0.2)
+    assert f["off_s0_c0_r0_deg"] == pytest.approx(-0.2)
+    assert f["off_s0_c0_r1_deg"] == pytest.approx(-0.2)
+    assert f["off_s0_c1_r0_deg"] == pytest.approx(0.2)
+    assert f["offset_deg"] == pytest.approx(0.0, abs=1e-12)
+    # with unequal gains the comparator's share does not cancel: chop 0 at 10 mV/deg, chop 1 at 20
+    gains = {(s, c, r): (0.01 if c == 0 else 0.02) for s in range(4) for c, r in qmon.STATES}
+    front, dec = synthetic_front(zero_offsets(), comp=0.004, gains=gains)
+    f = qmon.figures(front, dec, 0.004)
+    assert f["off_s2_c0_r1_deg"] == pytest.approx(-0.4)
+    assert f["offset_deg"] == pytest.approx(0.1)                 # (-0.4 - 0.4 + 0.2 + 0.2) / 4
+    assert f["offset_signed_deg"] == pytest.approx(-0.1)
 
 
-def test_sign_ok_catches_a_wrong_decision_and_a_wrong_reading():
-    offs = {(s, c): 0.0 for s in range(4) for c in (0, 1)}
-    front, dec = synthetic_front(offs)
-    dec[5] = (1 - dec[5][0], dec[5][1])
+def test_sign_and_states_catch_wrong_decisions_readings_and_feeds():
+    front, dec = synthetic_front(zero_offsets())
+    f = qmon.figures(front, dec, 0.0)
+    assert f["sign_ok"] == 1 and f["states_ok"] == 1
+    dec[5] = (1 - dec[5][0], dec[5][1])                          # one single decision wrong
+    f = qmon.figures(front, dec, 0.0)
+    assert f["states_ok"] == 0 and f["sign_ok"] == 1
+    front, dec = synthetic_front(zero_offsets())
+    d = front[2]["xa"] - front[2]["xb"]                          # one state's gain inverted
+    front[2]["xa"], front[2]["xb"] = 0.9 - 2 * d, 0.9 + 2 * d
+    f = qmon.figures(front, dec, 0.0)
+    assert f["sign_ok"] == 0 and f["states_ok"] == 0
+    front, dec = synthetic_front(zero_offsets())
+    front[0]["fed_deg"] = -0.2                                   # the drivers fed the wrong sign
     assert qmon.figures(front, dec, 0.0)["sign_ok"] == 0
-    front, dec = synthetic_front(offs)
-    d = front[2]["xa"] - front[2]["xb"]                                   # reading's sign swapped
-    front[2]["xa"], front[2]["xb"] = 0.9 - d / 4, 0.9 + d / 4
-    assert qmon.figures(front, dec, 0.0)["sign_ok"] == 0
-    # an offset over 1 deg in one chop state: that state reads -1 deg as late
-    offs[(2, 1)] = 1.5
-    front, dec = synthetic_front(offs)
-    assert qmon.figures(front, dec, 0.0)["sign_ok"] == 0
-    # the drivers fed the wrong sign: not ok even if the monitor followed it
-    offs[(2, 1)] = 0.0
-    front, dec = synthetic_front(offs)
-    front[0]["fed_deg"] = -0.2
-    assert qmon.figures(front, dec, 0.0)["sign_ok"] == 0
+
+
+def test_figures_refuse_missing_and_garbled_inputs():
+    front, dec = synthetic_front(zero_offsets())
+    with pytest.raises(qmon.QmonError):                          # a case missing
+        qmon.figures(front[:-1], dec[:-1], 0.0)
+    with pytest.raises(qmon.QmonError):                          # decisions and cases unequal
+        qmon.figures(front, dec[:-1], 0.0)
+    twice = [dict(f) for f in front]
+    twice[3]["rot"] = 0                                          # a state given twice, another not at all
+    with pytest.raises(qmon.QmonError):
+        qmon.figures(twice, dec, 0.0)
+    same = [dict(f) for f in front]
+    same[1]["fed_deg"] = same[0]["fed_deg"]                      # +1 and -1 deg fed alike
+    with pytest.raises(qmon.QmonError):
+        qmon.figures(same, dec, 0.0)
+    flat = [dict(f) for f in front]
+    flat[1]["xa"], flat[1]["xb"] = flat[0]["xa"], flat[0]["xb"]  # no gain
+    with pytest.raises(qmon.QmonError):
+        qmon.figures(flat, dec, 0.0)
+    with pytest.raises(qmon.QmonError):                          # no comparator offset
+        qmon.figures(front, dec, float("nan"))
 
 
 def dec_line(k, dec=1.8, st=1.8, o1=0.0, o2=1.8, dab=0.01):
@@ -175,20 +266,20 @@ def dec_line(k, dec=1.8, st=1.8, o1=0.0, o2=1.8, dab=0.01):
 
 
 def test_parse_decisions():
-    log = "\n".join(dec_line(k, dec=1.8 if k % 2 else 0.0) for k in range(16))
-    rows = qmon.parse_decisions(log, VDD, 16)
-    assert [r[0] for r in rows] == [k % 2 for k in range(16)]
+    log = "\n".join(dec_line(k, dec=1.8 if k % 2 else 0.0) for k in range(32))
+    rows = qmon.parse_decisions(log, VDD, 32)
+    assert [r[0] for r in rows] == [k % 2 for k in range(32)]
     assert rows[0][1] == pytest.approx(0.01)
     with pytest.raises(qmon.QmonError):              # a case missing
-        qmon.parse_decisions("\n".join(dec_line(k) for k in range(15)), VDD, 16)
+        qmon.parse_decisions("\n".join(dec_line(k) for k in range(31)), VDD, 32)
     with pytest.raises(qmon.QmonError):              # garbled
-        qmon.parse_decisions(log + "\nqmon_dec k=3 dec_v=x", VDD, 16)
+        qmon.parse_decisions(log + "\nqmon_dec k=3 dec_v=x", VDD, 32)
     with pytest.raises(qmon.QmonError):              # dec between levels
-        qmon.parse_decisions(log.replace(dec_line(3, dec=1.8), dec_line(3, dec=0.9)), VDD, 16)
+        qmon.parse_decisions(log.replace(dec_line(3, dec=1.8), dec_line(3, dec=0.9)), VDD, 32)
     with pytest.raises(qmon.QmonError):              # the latch never fired
-        qmon.parse_decisions(log.replace(dec_line(4, dec=0.0), dec_line(4, dec=0.0, o1=1.8)), VDD, 16)
+        qmon.parse_decisions(log.replace(dec_line(4, dec=0.0), dec_line(4, dec=0.0, o1=1.8)), VDD, 32)
     with pytest.raises(qmon.QmonError):              # strobe low
-        qmon.parse_decisions(log.replace(dec_line(4, dec=0.0), dec_line(4, dec=0.0, st=0.1)), VDD, 16)
+        qmon.parse_decisions(log.replace(dec_line(4, dec=0.0), dec_line(4, dec=0.0, st=0.1)), VDD, 32)
 
 
 def search_log(offset):
@@ -241,3 +332,48 @@ def test_power_sign_and_value():
     assert qmon.power_uw(t, {"idd": np.full_like(t, 500e-6)}, VDD) == pytest.approx(900.0)
     with pytest.raises(qmon.QmonError):
         qmon.power_uw(t, {"idd": np.full_like(t, -500e-6)}, VDD)
+
+
+def test_edges_take_off_the_drivers_skew():
+    cases = [(0, 0, 0, 1), (0, 0, 0, -1)]
+    skew = {"i": (3e-12, -1e-12), "ib": (0.0, 2e-12), "q": (0.0, 0.0), "qb": (-4e-12, 0.0)}
+    t_end = qmon.seg_start(1)
+    for phase in qmon.PHASES:
+        plain = qmon.edges(phase, cases, t_end)
+        moved = qmon.edges(phase, cases, t_end, skew)
+        assert len(plain) == len(moved)
+        for (t0, l0), (t1, l1) in zip(plain, moved):
+            assert l0 == l1
+            assert t1 - t0 == pytest.approx(-skew[phase][0 if l0 else 1], abs=1e-18)
+
+
+def drivers_wave(shifts):
+    """Pins whose rising and falling edges sit at their nominal times plus shifts[p] = (rise, fall)."""
+    t = np.linspace(0, qmon.T_START + (qmon.DRV_PERIODS + 0.25) * TP, 120001)
+    w = {}
+    for p in qmon.PHASES:
+        r, f = shifts[p]
+        rise = qmon.TD0 + qmon.NOMINAL[p] * TP + r
+        w[p] = square(t, rise, TP / 2 + f - r)
+    return t, w
+
+
+def test_driver_skew_known_answer_and_refusals():
+    shifts = {"i": (4e-12, 2e-12), "ib": (0.0, 0.0), "q": (-2e-12, 6e-12), "qb": (0.0, -2e-12)}
+    t, w = drivers_wave(shifts)
+    sk = qmon.driver_skew(t, w, VDD)
+    common = np.mean([v for pair in shifts.values() for v in pair])      # 1 ps
+    for p in qmon.PHASES:
+        assert sk[p][0] == pytest.approx(shifts[p][0] - common, abs=2e-14), p
+        assert sk[p][1] == pytest.approx(shifts[p][1] - common, abs=2e-14), p
+    assert sk["q"][1] > sk["i"][1] > sk["q"][0]                         # the order of unequal values kept
+    # a pin held (no edges in the measured period) is refused
+    w["qb"] = np.zeros_like(t)
+    with pytest.raises(qmon.QmonError):
+        qmon.driver_skew(t, w, VDD)
+
+
+def test_drivers_deck_runs_the_nominal_phases():
+    deck = qmon.drivers_deck("h.sp", "n.sp", VDD)
+    assert "wrdata drivers.txt v(i) v(ib) v(q) v(qb)" in deck
+    assert "Vrt rt 0 0" in deck and "Xmon vddm 0 im ib q qb s2 s1 s0 ch rt clk ibmon dec mon" in deck
