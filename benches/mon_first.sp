@@ -67,11 +67,11 @@ R4qb sqbm qb4 100
 Vclk sclk 0 pulse(0 {vdd} 130n 100p 100p 50n 1u)
 Rclk sclk clk 50
 
-* ---- the four monitors: sel = 000; chop tied low (X1, X3) or high (X2, X4) ----
-X1 vdd1 0 i1 ib1p q1 qb1 0 0 0 0 clk ib1 dec1 mon
-X2 vdd2 0 i2 ib2p q2 qb2 0 0 0 vdd2 clk ib2 dec2 mon
-X3 vdd3 0 i3 ib3p q3 qb3 0 0 0 0 clk ib3 dec3 mon
-X4 vdd4 0 i4 ib4p q4 qb4 0 0 0 vdd4 clk ib4 dec4 mon
+* ---- the four monitors: sel = 000; chop tied low (X1, X3) or high (X2, X4); rot tied low ----
+X1 vdd1 0 i1 ib1p q1 qb1 0 0 0 0 0 clk ib1 dec1 mon
+X2 vdd2 0 i2 ib2p q2 qb2 0 0 0 vdd2 0 clk ib2 dec2 mon
+X3 vdd3 0 i3 ib3p q3 qb3 0 0 0 0 0 clk ib3 dec3 mon
+X4 vdd4 0 i4 ib4p q4 qb4 0 0 0 vdd4 0 clk ib4 dec4 mon
 Cwd1 dec1 0 5f
 Cwd2 dec2 0 5f
 Cwd3 dec3 0 5f
