@@ -31,7 +31,7 @@ listed in ``signoff/pending``). Figures are schematic unless said.
      - high
      - Chop at the XOR inputs too (pins and Q/Qb swapped with the comparator's sense).
      - qmon bench (row monitor_sign; make qmon, outside CI)
-     - built, not met with mismatch: the second-cut monitor chops at the XOR inputs (X moves from the A pins to the B pins and the other pair swaps XORs) and at the comparator; without mismatch each chop state reads ±0.06° and their mean 0.003° at tt, +1 and −1° both right (qmon, schematic); with mismatch sign_ok is 0 in all 14 finished samples at tt, ss, ff: the offsets sit in each phase's own path before the chop point (about 3 ps σ), which chopping at the XOR inputs does not reach (listed: monitor_sign, mon-offset)
+     - shown outside CI: the monitor chops at the XOR inputs (X moves from the A pins to the B pins and the other pair swaps XORs) and at the comparator; the second cut (chop alone) left each phase's own input path (about 3 ps σ) and read sign_ok 0 in 14 of 14 samples; the third cut also rotates the phases over four input lanes (a second bit, rot; the engine takes the mean of four states), and reads sign_ok 1 in 5 of 5 samples at tt, ss and ff, combined offset 0.035 .. 0.546° against the own row's 0.15° (qmon, schematic; listed: monitor_sign for its bench outside CI, mon-offset)
    * - R3
      - Comparing avg(I) with avg(Ib) nulls their difference, never their common duty error.
      - high
@@ -187,7 +187,7 @@ listed in ``signoff/pending``). Figures are schematic unless said.
      - high
      - Equal routes, an offset-cancelled comparator, both chop states.
      - qmon bench (row monitor_sign; make qmon, outside CI)
-     - built, not met: sixteen routes of two inverters and one switch each; an auto-zeroed comparator (preamplifier with offset storage, crossed inputs while clk is low) at ±2.3 mV with mismatch at tt; a decision in each chop state; at ss without mismatch the comparator's offset exceeds the bench's 8 mV span and one decision of 16 is wrong; with mismatch each state's offset reaches 4.9° at tt and 7.2° at ss (qmon, schematic; listed: monitor_sign, mon-ss-comparator)
+     - shown outside CI: sixteen routes of two inverters and one switch each; an auto-zeroed comparator (preamplifier with offset storage, crossed inputs while clk is low) at −1.94 .. +1.94 mV with mismatch at ss; a decision in each of four states (chop, rot); at ss without mismatch offset 0.030° with all 32 decisions right once the bench settles three periods a block; with mismatch single states sit 2 to 10° off (states_ok 0) while the mean of the four reads the sign in 15 of 15 samples (qmon, schematic; listed: monitor_sign, mon-states)
    * - R26
      - Duty trim reaches only 51.7 % from 47.7 % at ff.
      - high
@@ -215,9 +215,9 @@ listed in ``signoff/pending``). Figures are schematic unless said.
    * - R30
      - A rule that stops where the chop states disagree keeps the offset.
      - high
-     - One search in each chop state, the code set to their mean.
-     - logic bench case trim_offset
-     - shown on the logic's stand-in of divider and monitor: 1.58° → 0.22° (RTL); qmon prints each chop state's offset (off_sS_cC_deg) and their mean (own row mon_offset): 3.78 / 5.95 / 2.77° worst at tt / ss / ff with mismatch, 0.003° at tt without (listed: mon-offset)
+     - One search in each monitor state, the code set to their mean: two chop states, and four (chop, rot) since the monitor rotates its inputs.
+     - logic bench cases trim_offset, trim_mean_of_four
+     - shown on the logic's stand-in of divider and monitor: 1.58° → 0.22° with two states; with an offset in chop and another in rot, 0.02° and 0.09 %, where a rule ignoring rot leaves 0.58° and 0.47 % (logic bench at commit cad9b2f, RTL); qmon prints each state's null (off_sS_cC_rR_deg) and their mean (own row mon_offset): 0.523 / 0.546 / 0.321° worst at tt / ss / ff with mismatch (listed: mon-offset)
    * - R31
      - 0.4 % and 0.35° steps with 0.3° of offset reach about 1.85°.
      - high

@@ -226,33 +226,36 @@ Run: `benches/vwin.sp` (slow vtune ramps, real bias). Thresholds 0.500/1.200 V a
 ss, 0.525/1.260 V at ff (5/18 and 12/18 of vdd); hysteresis 14 to 16 mV (lo) and 9 to 10.5 mV (hi).
 Draws under 0.1 nA from vtune.
 
-## Monitor, second cut (mon)
+## Monitor, third cut (mon)
 Run: `signoff sim longruns/trim.toml qmon --corner C` (`benches/qmon.py`: the transistor monitor fed
-+1 and −1° through kit inverters on sel 0..3, both chop states; the XOR front end measured over
-whole periods with the averages held, then 16 short decision runs on those means and a 7-step search
-for the comparator's offset), schematic, outside CI (about 6.3 minutes a sample on a shared
-machine; listed: qmon-time).
++1 and −1° through kit inverters on sel 0..3 in its four states (chop, rot); a drivers' run first
+measures each driver's rising and falling skew and the sources are corrected for it; the XOR front
+end measured over whole periods with the averages held, then 32 short decision runs on those means
+and a 7-step search for the comparator's offset), schematic, outside CI (about 12 to 13 minutes a
+sample, five at once; listed: qmon-time). `sign_ok` is the monitor's reading as the engine takes it:
+the mean over the four states of each state's reading referred to its own threshold must have the
+error's sign at +1 and at −1°; `states_ok` (every one of the 32 single-state decisions right) is
+printed beside it.
 
 | | tt | ss | ff |
 |---|---|---|---|
-| no mismatch: sign_ok; combined offset (°) | 1; 0.001 .. 0.003 | 0 (the comparator's offset beyond the bench's +8 mV span; 1 decision of 16 wrong) | not run |
-| with mismatch (samples done): sign_ok | 0 (5 of 5) | 0 (5 of 5, `make qmon CORNER=ss` at commit f85bc53: combined offset 2.06 .. 5.95°) | 0 (4 of 5) |
-| wrong decisions of 16 | 5 .. 8 | 8 | 4 .. 8 |
-| combined offset mean / worst (°; own row mon_offset ≤ 0.15) | 1.47 / 3.78 | 2.42 / 5.95 | 0.96 / 2.77 |
-| chop 0 / chop 1 offset, worst (°) | 4.58 / 4.86 | 6.55 / 7.17 | 3.15 / 3.36 |
-| comparator offset (mV) | −1.69 .. +2.31 | −4.44 .. +1.31 | −1.19 .. +1.94 |
-| gain (mV a degree) | 19.35 .. 19.71 | 24.5 .. 25.3 | 19.96 .. 20.10 |
-| input load a phase (fF) / power (mW) | 4.40 / 1.50 | 4.27 / 1.40 | 4.46 / 1.62 |
+| no mismatch: sign_ok / states_ok; combined offset (°) | 1 / 1; 0.0019 | 1 / 1; 0.030 | not run |
+| with mismatch, 5 samples: sign_ok | 1 in 5 of 5 | 1 in 5 of 5 | 1 in 5 of 5 |
+| combined offset, samples 1..5 (°; own row mon_offset ≤ 0.15) | 0.424 / 0.169 / 0.523 / 0.061 / 0.111 | 0.523 / 0.187 / 0.546 / 0.166 / 0.297 | 0.282 / 0.116 / 0.321 / 0.035 / 0.059 |
+| single states' nulls, worst (°) | ±5.65 | −7.4 .. +6.6 (sel 0, 1) | ±4.25 |
+| input load a phase (fF) / power (mW) | 31.1 .. 31.4 / 1.48 | 28.0 .. 28.7 / 1.36 | 31.5 .. 31.8 / 1.61 |
+| gain (mV a degree, no mismatch) | 18.9 | 23.9 | not run |
 
-Without mismatch at tt each chop state reads ±0.06° (the comparator's 1.19 mV at 19.45 mV a degree)
-and their mean 0.003°, with +1 and −1° read right in both states. With mismatch the combined offsets
-fit a delay in each phase's own path (tt sample 1: sel 0 + sel 1 = +1.00°, sel 2 + sel 3 = −1.01°),
-about 3 ps σ in the input inverter and routes, which chopping at the XOR inputs does not reach; on
-top, each chop state has a part common to all selections (pin buffers and XORs, up to about ±3.4°)
-that the mean of the two states cancels but that breaks the per-state decisions at ±1°. The
-monitor therefore misses rows monitor_sign and mon_offset (listed); the next cut chops at the
-monitor's inputs (rotating which input buffer serves which phase). The duty selections (sel 4..7)
-are not simulated on their own; the qtrim runs read their null 2.2 % low at tt (listed: mon-duty).
+Runs: tt and ff with `signoff sim longruns/trim.toml qmon --corner C` on the bench as it stood
+with two settling periods a block (without mismatch at tt the offset moved 0.004° between that
+bench and the present one with three); ss with the present bench (`signoff sim longruns/trim.toml qmon --corner ss` at commit 715999b; comparator offset −1.94 .. +1.94 mV, gain 22.1 .. 23.7 mV a degree). What is left is one delay a phase:
+the four selections' offsets sum to within ±0.02° in every tt sample (tt sample 3: I against Ib
+0.59°), about 1.35 times what a sweep of the input switches alone predicts (24 pairs, tt mismatch
+models: 0.53 ps σ a switch, 0.14° σ predicted; scratch decks, not committed): the switches that
+put a phase on a lane are the only part of its path that the four states do not share. The second
+cut (one input inverter a phase, chopped at the XOR inputs only) read combined offsets up to 3.78 /
+5.95 / 2.77° at tt / ss / ff with mismatch and sign_ok 0 in 14 of 14 finished samples. The duty
+selections (sel 4..7) are not simulated on their own (listed: mon-duty).
 
 The first cut (`benches/mon_first.sp`, ideal phases ±2°) read offsets of +0.39 / +0.68 / +0.36° at
 tt / ss / ff without mismatch, and compared I with Q on every quadrature selection; the trim engine,
@@ -485,19 +488,24 @@ named.
   about 60 µA, the 40 µA total is the bench's).
 
 ### mon
-- Second cut (`ip/mon.sp`'s header gives the pins of each selection and chop state). Each phase input
-  is one inverter (nfet 0.84, pfet 2.0 µm: twice the first cut's area, since this stage's mismatch
-  is a true offset), 4.4 fF a phase with its wire (qmon). Each phase drives four routes, one per XOR
-  pin; a route is two inverters and one switch, the first inverter small and always lightly loaded,
-  so that the selected phase (two routes on) is not read early (0.65 .. 1.1 ps with one inverter).
+- Third cut (`ip/mon.sp`'s header gives the pins of each selection and state). The phases enter
+  through a crossbar of 16 transmission gates (nfet_01v8_lvt 1.68 / 0.15 with pfet_01v8_lvt
+  4.0 / 0.35 µm) that puts phase c (I 0, Q 1, Ib 2, Qb 3) on lane (c + r) mod 4, r = chop + 2 rot;
+  each phase has one gate on in every state, so its load does not change (about 31 fF at tt). Over
+  the four states every lane and every route carries the selected phase, its lead and its lag once
+  each, so their delays cancel in the mean; the decoder takes the rotated selection (u0 = sel1 xor
+  chop, u1 = sel0 xor rot xor (sel1 and chop)) and is otherwise the second cut's.
+- Each lane: one inverter (0.84 / 2.0 µm; 0.42 / 1.0 did not swing at ss) and four routes, one per
+  XOR pin, each two inverters and one switch, the first inverter small and always lightly loaded.
 - The XOR pair is the monitor's own, symmetric in A and B (the kit's xor2_1 is not, R2); chop moves
   the selected phase from the A pins to the B pins and swaps the other pair between the XORs, with
   dec's sense, so every offset after the pins changes sign with chop.
-- Averages as the first cut: two RC poles a side, τ ≈ 30 ns each (R12).
+- Averages: two RC poles a side, τ ≈ 30 ns each (R12).
 - Comparator: a preamplifier (nfet pair, poly loads) whose inputs are crossed while clk is low, with
   its output offset stored on coupling caps, then a StrongARM latch, an SR latch and dec = qn xor
   chop; dec is valid about 5 ns after clk rises (qmon reads it at 9.5 ns).
-- Power 1.50 mW at tt against the plan's 1 mW (listed: mon-power).
+- Power 1.48 mW at tt against the plan's 1 mW (listed: mon-power); input load about 31 fF a phase
+  beside the serializer's 40 fF (listed: mon-load).
 
 ### qdiv
 - The tank's 2.44..2.56 GHz is AC-coupled into a CML divide-by-2 of two CML D-latches in a loop

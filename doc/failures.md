@@ -408,7 +408,29 @@ Each entry: what happened, why, what changed. Figures are schematic simulations 
   path (about 3 ps σ), before the chop point, which chopping at the XOR inputs cannot reach; larger
   devices would need far more area than the input load allows. Next: chop at the monitor's inputs,
   rotating which input buffer serves which phase (listed: monitor_sign, mon-offset).
-- **The comparator's offset at ss without mismatch** lies beyond the bench's 8 mV span (open; listed).
+- **The comparator's offset at ss without mismatch** lay beyond the bench's 8 mV span on the second cut
+  (cause not found); on the third cut, with three settling periods a block, it reads 1.44 mV there (qmon).
+
+## Monitor, third cut (ip/mon.sp, benches/qmon.py)
+- **Chopping at the XOR inputs left each phase's own path**: summed over the two chop states the
+  pins, XORs, averages and comparator cancel, but each phase's input inverter and the eight routes
+  used stay (2.06 .. 5.95° combined with mismatch). Fix: the phases rotated over four input lanes by a
+  second chop bit (rot, r = chop + 2 rot), which shares every lane and route between the selected
+  phase, its lead and its lag; left: the crossbar's own switches (0.035 .. 0.546°, listed).
+- **nfet-only pass switches** (lvt, 3.36 µm): a high lane reached 1.17 V only, the lane inverter's
+  output fell to 0.45 V and no edge reached the XORs (gain 0.34 mV a degree; qmon tt, no mismatch);
+  with a restorer the pair sweep still gave 1.4 to 3.2 ps σ on rising edges. Transmission gates.
+- **A lane inverter of 0.42 / 1.0 µm did not swing at ss**: the phases reach 1.44 V of 1.71 at the
+  pins under the crossbar's load and the inverter's output swung 0.6 to 1.73 V; the first ss run
+  read 5 to 403°. 0.84 / 2.0 µm.
+- **The bench's −1° window held the last +1° edge**: a source edge takes 1.16 periods to reach the
+  XORs at tt; the −1° window now comes two periods after the switch.
+- **The drivers' mismatch fed the wrong errors** (the "+1°" cases got −0.06 .. +2.21° at the pins in
+  one tt sample): a short drivers' run measures each driver's rising and falling skew and the
+  sources are corrected for it; 0.14 .. 0.43° of spread is left (fed_spread_deg).
+- **Two settling periods a block were not enough at ss** (gains 2.7 to 40.6 mV a degree without
+  mismatch, sel 1's null 2.47°): three; ss then reads 0.030° with all 32 decisions right. The tt and
+  ff mismatch runs were made with two (0.004° apart at tt without mismatch).
 
 ## Trim bench (benches/qtrim.py)
 - **The first-cut monitor made the trim diverge** (6 to 17° after trim): it read I against Q on every
