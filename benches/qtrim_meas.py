@@ -3,12 +3,17 @@
 Edges: a waveform's crossings of vdd/2, linearly interpolated between the simulator's points.
 Quadrature: the four adjacent rising-edge spacings I->Q, Q->Ib, Ib->Qb, Qb->I in degrees of the
 output period; the error is the worst |spacing - 90|. Duty: high time over the period, in %; the
-error is the worst |duty - 50| of the four phases. Every function raises ValueError on input that
+error is the worst |duty - 50| of the four phases. Edge times: 20-80 % rise and 80-20 % fall.
+Monitor: each selection's threshold in each of the four states (chop, rot), from the XOR pair's
+mean and the reading of the phases it was fed, at two sets of codes (monitor_thresholds); the
+engine's mean code of the four searches lands at the mean of the four (combined_null).
+Every function raises ValueError on input that
 does not carry what it needs (too few edges, a period that is not the input's two, garbled text),
 so a check that cannot run never reads as a pass.
 """
 from __future__ import annotations
 
+import bisect
 import math
 
 PHASES = ("i", "ib", "q", "qb")
@@ -187,6 +192,61 @@ def clamp(code):
     return max(0, min(63, int(code)))
 
 
+CHOP_STATES = ((0, 0), (0, 1), (1, 0), (1, 1))     # (chop, rot): the monitor's four states of a selection
+
+
+def state_key(chop, rot):
+    """The engine's input JSON names a chop state by the two characters f"{chop}{rot}"."""
+    return f"{chop}{rot}"
+
+
+def normalise_thr(thr, complete=True):
+    """The monitor's thresholds as {sel: {(chop, rot): (thr, sense)}}, from keys (chop, rot) or
+    "01"-style strings and sel as int or str. An unknown key, a sense other than +1 or -1 or a
+    threshold that is not a finite number raises; so does a missing selection (of 0..7) or state
+    when complete. No state stands in for another."""
+    out = {}
+    for s, d in thr.items():
+        sel = int(s)
+        row = {}
+        for k, v in d.items():
+            if isinstance(k, str):
+                if len(k) != 2 or k[0] not in "01" or k[1] not in "01":
+                    raise ValueError(f"thresholds: sel {sel}: state {k!r} is not chop and rot")
+                key = (int(k[0]), int(k[1]))
+            else:
+                key = tuple(int(x) for x in k)
+            if key not in CHOP_STATES:
+                raise ValueError(f"thresholds: sel {sel}: state {k!r} is not chop and rot")
+            t, sense = v
+            t = float(t)
+            if not math.isfinite(t) or sense not in (1, -1):
+                raise ValueError(f"thresholds: sel {sel} state {key}: {v!r}")
+            row[key] = (t, int(sense))
+        out[sel] = row
+    if not set(out) <= set(range(8)):
+        raise ValueError(f"thresholds: selections {sorted(out)}, 0..7 expected")
+    if complete:
+        for sel in range(8):
+            for st in CHOP_STATES:
+                if st not in out.get(sel, {}):
+                    raise ValueError(f"thresholds: no state (chop, rot) = {st} for sel {sel}")
+    return out
+
+
+def thr_json(thr):
+    """The thresholds as the engine's input JSON holds them: {"sel": {"cr": [thr, sense]}}."""
+    thr = normalise_thr(thr)
+    return {str(s): {state_key(*st): [t, sense] for st, (t, sense) in d.items()} for s, d in thr.items()}
+
+
+def combined_null(thr, sel):
+    """Where the engine's mean code of the four states' searches lands in the reading's unit: the
+    mean of the four states' thresholds (the reading linear in the code)."""
+    row = thr[sel]
+    return sum(row[st][0] for st in CHOP_STATES) / len(CHOP_STATES)
+
+
 class Fitted:
     """The divider (one PhaseFit a phase) and the monitor (a threshold for each selection and chop
     state) as the engine sees them. inject: fixed code offsets {"dly_ib": 20, ...} the engine
@@ -194,11 +254,13 @@ class Fitted:
 
     Monitor (architecture, budgets, "monitor"): sel 0..3, phase X against its other pair (Y, Yb),
       r = e_X - (e_Y + e_Yb)/2 + D_X/2 - (D_Y + D_Yb)/4   (deg; e: rising edge, D: duty error in deg)
-    sel 4..7, duty of X: r = duty_X - 50 (%). thr[sel][chop] = (threshold, sense): dec = 1 when
-    sense (r - threshold) > 0 (sense -1 where the monitor reads that state with the wrong sign)."""
+    sel 4..7, duty of X: r = duty_X - 50 (%). thr[sel][(chop, rot)] = (threshold, sense): dec = 1
+    when sense (r - threshold) > 0 (sense -1 where the monitor reads that state with the wrong
+    sign). A state the thresholds lack raises when dec is asked for it (normalise_thr checks them
+    whole)."""
 
     def __init__(self, fits, thr, inject=None):
-        self.fits, self.thr, self.inject = fits, thr, dict(inject or {})
+        self.fits, self.thr, self.inject = fits, normalise_thr(thr, complete=False), dict(inject or {})
         self.base = fits["i"].rise_mid          # a common origin: the reading holds no common term
 
     def physical(self, codes):
@@ -213,8 +275,11 @@ class Fitted:
     def reading(self, codes, sel):
         return reading_of(*self.state(codes), sel)
 
-    def dec(self, codes, sel, chop):
-        t, sense = self.thr[sel][chop]
+    def dec(self, codes, sel, chop, rot):
+        key = (int(chop), int(rot))
+        if key not in self.thr.get(sel, {}):
+            raise ValueError(f"dec: no threshold for sel {sel} in state (chop, rot) = ({chop}, {rot})")
+        t, sense = self.thr[sel][key]
         return int(sense * (self.reading(codes, sel) - t) > 0)
 
 
@@ -261,43 +326,60 @@ def window_mean(t, v, t0, t1):
         raise ValueError(f"window_mean: {t0:.4g}..{t1:.4g} s outside the data {t[0]:.4g}..{t[-1]:.4g} s")
 
     def at(x):
-        k = next(j for j in range(1, len(t)) if t[j] >= x)
+        k = max(1, bisect.bisect_left(t, x))
         return v[k - 1] + (v[k] - v[k - 1]) * (x - t[k - 1]) / (t[k] - t[k - 1])
 
-    pts = [(t0, at(t0))] + [(a, b) for a, b in zip(t, v) if t0 < a < t1] + [(t1, at(t1))]
+    k0, k1 = bisect.bisect_right(t, t0), bisect.bisect_left(t, t1)
+    pts = [(t0, at(t0))] + list(zip(t[k0:k1], v[k0:k1])) + [(t1, at(t1))]
     area = sum((b[0] - a[0]) * (a[1] + b[1]) / 2 for a, b in zip(pts, pts[1:]))
     return area / (t1 - t0)
 
 
-def state_means(data, states, t_state, t_settle, t_avg):
-    """{(sel, chop): mean(xa - xb)} over [k t_state + t_settle, + t_avg] of each state k."""
+def window_means(data, windows):
+    """{key: mean(xa - xb)} over each window {key: (t0, t1)} (s)."""
     t, d = data["t"], [a - b for a, b in zip(data["xa"], data["xb"])]
-    out = {}
-    for k, st in enumerate(states):
-        t0 = k * t_state + t_settle
-        out[st] = window_mean(t, d, t0, t0 + t_avg)
-    return out
+    return {k: window_mean(t, d, t0, t1) for k, (t0, t1) in windows.items()}
 
 
-def monitor_thresholds(mean_a, mean_b, expect_b, pol):
-    """Each state's threshold in the reading's unit (deg for sel 0..3, % for 4..7).
+def monitor_thresholds(m_a, m_b, r_a, r_b, pol, min_step=0.5):
+    """Each state's threshold in the reading's unit (deg for sel 0..3, % for 4..7), from the
+    monitor fed the divider's own phases at two sets of codes, a and b.
 
-    mean_a, mean_b: {(sel, chop): mean xa - xb} at zero input and at the known input expect_b[sel];
-    pol: +1 when the comparator's decision with a2 > b2 reads dec = 1 in chop 0 (and 0 in chop 1),
-    -1 the other way round. dec = 1 when pol (-1)^chop (mean_a + g r) > 0, g = (mean_b - mean_a) /
-    expect_b, the comparator's own threshold left out (it changes sign with chop and cancels in the
-    mean of the two chop states' searches). Returns {sel: {chop: (thr, sense)}}: dec = 1 when
-    sense (r - thr) > 0; sense = +1 where the monitor reads that state with the right sign."""
+    m_a, m_b: {(sel, chop, rot): mean xa - xb (V)}; r_a, r_b: {(sel, chop, rot): the reading of
+    that state's phases as measured at the monitor's input (reading_of)}. The XOR pair's mean is
+    linear in the reading, m = g (r - thr), so g = (m_b - m_a) / (r_b - r_a) and
+    thr = r_a - m_a / g: where that state reads zero. pol: +1 when the comparator's decision with
+    a2 > b2 reads dec = 1 in chop 0 (and 0 in chop 1), -1 the other way round; dec = 1 when
+    pol (-1)^chop g (r - thr) > 0, the comparator's own threshold left out (it changes sign with chop
+    and cancels in the mean of the chop states' searches). Returns ({sel: {(chop, rot): (thr,
+    sense)}}, {(sel, chop, rot): g}); sense = +1 where the monitor reads that state with the right
+    sign. Raises on a missing state (in any input, or any of the four of a selection), a step
+    |r_b - r_a| under min_step (the two code sets do not move that reading) or a zero gain."""
     if pol not in (1, -1):
         raise ValueError("monitor_thresholds: polarity must be +1 or -1")
-    out = {}
-    for (sel, chop), a in mean_a.items():
-        g = (mean_b[(sel, chop)] - a) / expect_b[sel]
-        if g == 0:
-            raise ValueError(f"monitor_thresholds: no gain in sel {sel} chop {chop}")
+    keys = set(m_a)
+    for name, d in (("m_b", m_b), ("r_a", r_a), ("r_b", r_b)):
+        if set(d) != keys:
+            raise ValueError(f"monitor_thresholds: {name} holds other states than m_a: "
+                             f"{sorted(keys ^ set(d))}")
+    out, gain = {}, {}
+    for (sel, chop, rot) in sorted(keys):
+        k = (sel, chop, rot)
+        dr = r_b[k] - r_a[k]
+        if not abs(dr) >= min_step:
+            raise ValueError(f"monitor_thresholds: sel {sel} chop {chop} rot {rot}: the code step moved "
+                             f"its reading by {dr:.4g} only")
+        g = (m_b[k] - m_a[k]) / dr
+        if g == 0 or not math.isfinite(g):
+            raise ValueError(f"monitor_thresholds: no gain in sel {sel} chop {chop} rot {rot}")
         sense = 1 if pol * (1 if chop == 0 else -1) * g > 0 else -1
-        out.setdefault(sel, {})[chop] = (-a / g, sense)
-    return out
+        out.setdefault(sel, {})[(chop, rot)] = (r_a[k] - m_a[k] / g, sense)
+        gain[k] = g
+    for sel, row in out.items():
+        for st in CHOP_STATES:
+            if st not in row:
+                raise ValueError(f"monitor_thresholds: sel {sel} has no state (chop, rot) = {st}")
+    return out, gain
 
 
 def polarity(dec_c0, dec_c1):
@@ -308,3 +390,26 @@ def polarity(dec_c0, dec_c1):
     if (dec_c0, dec_c1) == (0, 1):
         return -1
     raise ValueError(f"polarity: with a2 > b2 dec read {dec_c0} in chop 0 and {dec_c1} in chop 1")
+
+
+def transition_times(t, v, vdd, t0, t1):
+    """Mean 20-80 % rise time and 80-20 % fall time (s) of the whole edges of v inside [t0, t1]:
+    each from a 20 % (80 %) crossing to the next 80 % (20 %) crossing. Raises with no whole edge of
+    either kind."""
+    lo, hi = 0.2 * vdd, 0.8 * vdd
+    rl = [x for x in crossings(t, v, lo, True) if t0 <= x <= t1]
+    rh = [x for x in crossings(t, v, hi, True) if t0 <= x <= t1]
+    fh = [x for x in crossings(t, v, hi, False) if t0 <= x <= t1]
+    fl = [x for x in crossings(t, v, lo, False) if t0 <= x <= t1]
+
+    def spans(starts, ends):
+        out = []
+        for a in starts:
+            nxt = [b for b in ends if b > a]
+            if nxt:
+                out.append(nxt[0] - a)
+        return out
+    rise, fall = spans(rl, rh), spans(fh, fl)
+    if not rise or not fall:
+        raise ValueError(f"transition_times: no whole rising and falling edge in {t0:.4g}..{t1:.4g} s")
+    return sum(rise) / len(rise), sum(fall) / len(fall)

@@ -3,6 +3,7 @@ known answers tight enough to catch a factor of two, a swapped edge or a sign; u
 both orders where a worst is picked; garbled or missing input fails."""
 import json
 import math
+import re
 import pathlib
 import sys
 
@@ -193,7 +194,12 @@ def fits_with(e0, d0):
     return {p: linear_fit(e0=e0.get(p, 0.0), d0=d0.get(p, 0.0), nominal=NOM[p]) for p in meas.PHASES}
 
 
-THR0 = {s: {0: (0.0, 1), 1: (0.0, 1)} for s in range(8)}
+STATES = ((0, 0), (0, 1), (1, 0), (1, 1))
+THR0 = {s: {st: (0.0, 1) for st in STATES} for s in range(8)}
+
+
+def four_states(t00, t01, t10, t11, sense=1):
+    return {(0, 0): (t00, sense), (0, 1): (t01, sense), (1, 0): (t10, sense), (1, 1): (t11, sense)}
 
 
 def test_reading_of_s1_case():
@@ -208,32 +214,132 @@ def test_reading_of_s1_case():
 
 
 def test_fitted_dec_threshold_and_sense():
-    m = meas.Fitted(fits_with({"ib": 1.0}, {}), {**THR0, 1: {0: (0.5, 1), 1: (1.5, 1)}})
+    # Ib 1 deg late reads 1.0 on sel 1; each state its own threshold, rot included
+    m = meas.Fitted(fits_with({"ib": 1.0}, {}), {**THR0, 1: four_states(0.5, 1.5, 0.7, 1.2)})
     codes = {f"{k}_{p}": 32 for k in ("dly", "dty") for p in meas.PHASES}
-    assert m.dec(codes, 1, 0) == 1 and m.dec(codes, 1, 1) == 0
-    m.thr[1] = {0: (0.5, -1), 1: (1.5, -1)}
-    assert m.dec(codes, 1, 0) == 0 and m.dec(codes, 1, 1) == 1
-    m2 = meas.Fitted(fits_with({}, {}), THR0, {"dly_ib": 8})      # hidden: 8 codes = 2 deg late
-    e, _ = m2.state(codes)
+    assert m.reading(codes, 1) == pytest.approx(1.0)
+    assert [m.dec(codes, 1, c, r) for c, r in STATES] == [1, 0, 1, 0]
+    m2 = meas.Fitted(fits_with({"ib": 1.0}, {}), {**THR0, 1: four_states(0.5, 1.5, 0.7, 1.2, sense=-1)})
+    assert [m2.dec(codes, 1, c, r) for c, r in STATES] == [0, 1, 0, 1]
+    m3 = meas.Fitted(fits_with({}, {}), THR0, {"dly_ib": 8})      # hidden: 8 codes = 2 deg late
+    e, _ = m3.state(codes)
     assert e["ib"] == pytest.approx(2.0) and e["i"] == pytest.approx(0.0)
-    assert m2.physical({"dly_ib": 60})["dly_ib"] == 63
+    assert m3.physical({"dly_ib": 60})["dly_ib"] == 63
+    with pytest.raises(ValueError):
+        m.dec(codes, 1, 0, 2)
+    with pytest.raises(ValueError):
+        m.dec(codes, 8, 0, 0)
+
+
+def test_fitted_takes_the_engine_json_keys():
+    thr = {s: four_states(0.1 * s, 0.2, -0.3, 0.4) for s in range(8)}
+    js = json.loads(json.dumps(meas.thr_json(thr)))
+    assert js["3"]["01"] == [0.2, 1] and js["3"]["10"] == [-0.3, 1] and js["5"]["00"] == [pytest.approx(0.5), 1]
+    back = meas.normalise_thr(js)
+    assert back[3][(1, 0)] == (-0.3, 1) and back[3][(0, 1)] == (0.2, 1)
+    fits = fits_with({"q": 0.25}, {})
+    codes = {f"{k}_{p}": 32 for k in ("dly", "dty") for p in meas.PHASES}
+    a, b = meas.Fitted(fits, thr), meas.Fitted(fits, js)
+    for s in range(8):
+        for c, r in STATES:
+            assert a.dec(codes, s, c, r) == b.dec(codes, s, c, r)
+    # sel 2 reads +0.25 deg: above 0.2 in state 01, below 0.4 in 11
+    assert b.dec(codes, 2, 0, 1) == 1 and b.dec(codes, 2, 1, 1) == 0
+
+
+def test_missing_or_garbled_state_raises():
+    for bad in ({**THR0, 2: {k: v for k, v in THR0[2].items() if k != (1, 1)}},     # state 11 missing
+                {k: v for k, v in THR0.items() if k != 7},                           # sel 7 missing
+                {**THR0, 0: {**THR0[0], (0, 2): (0.0, 1)}},                          # no such state
+                {**THR0, 0: {**THR0[0], (0, 1): (0.0, 0)}},                          # sense 0
+                {**THR0, 0: {**THR0[0], (0, 1): (float("nan"), 1)}}):
+        with pytest.raises(ValueError):
+            meas.normalise_thr(bad)
+    codes = {f"{k}_{p}": 32 for k in ("dly", "dty") for p in meas.PHASES}
+    m = meas.Fitted(fits_with({}, {}), {**THR0, 2: {k: v for k, v in THR0[2].items() if k != (1, 1)}})
+    assert m.dec(codes, 2, 1, 0) == 0
+    with pytest.raises(ValueError):                        # the missing state: never another in its place
+        m.dec(codes, 2, 1, 1)
+    with pytest.raises(ValueError):
+        meas.Fitted(fits_with({}, {}), {k: v for k, v in THR0.items() if k != 7}).dec(codes, 7, 0, 0)
+    for bad in ({**THR0, 0: {**THR0[0], (0, 2): (0.0, 1)}}, {**THR0, 0: {**THR0[0], (0, 1): (0.0, 0)}}):
+        with pytest.raises(ValueError):
+            meas.Fitted(fits_with({}, {}), bad)
+    js = meas.thr_json(THR0)
+    for key in ("0x", "2", "001"):
+        g = json.loads(json.dumps(js))
+        g["4"][key] = g["4"].pop("10")
+        with pytest.raises(ValueError):
+            meas.normalise_thr(g)
+
+
+def test_combined_null_is_the_mean_of_four():
+    thr = {**THR0, 3: four_states(1.0, 2.0, 3.0, 6.0)}
+    assert meas.combined_null(thr, 3) == pytest.approx(3.0)
+    thr = {**THR0, 3: four_states(6.0, 3.0, 2.0, 1.0)}
+    assert meas.combined_null(thr, 3) == pytest.approx(3.0)
+    with pytest.raises(KeyError):
+        meas.combined_null({3: {(0, 0): (1.0, 1)}}, 3)
 
 
 def test_monitor_thresholds_known_answer():
-    # chop 0 reads +20 mV/deg, chop 1 -20 mV/deg (the routes swap); path offsets +4 and -2 mV
-    mean_a = {(0, 0): 0.004, (0, 1): -0.002}
-    mean_b = {(0, 0): 0.024, (0, 1): -0.022}
-    th = meas.monitor_thresholds(mean_a, mean_b, {0: 1.0}, 1)
-    assert th[0][0] == (pytest.approx(-0.2), 1)
-    assert th[0][1] == (pytest.approx(-0.1), 1)
-    th = meas.monitor_thresholds(mean_a, mean_b, {0: 1.0}, -1)      # the comparator the other way round
-    assert th[0][0][1] == -1 and th[0][1][1] == -1
-    wrong = meas.monitor_thresholds({(0, 0): 0.0}, {(0, 0): -0.02}, {0: 1.0}, 1)
-    assert wrong[0][0][1] == -1
+    # sel 0, four states: +20 mV/deg in chop 0, -20 mV/deg in chop 1 (the routes swap); each its
+    # own null; the two passes read at different places in each state
+    g = {(0, 0): 0.020, (0, 1): 0.025, (1, 0): -0.020, (1, 1): -0.015}
+    null = {(0, 0): -0.2, (0, 1): 0.3, (1, 0): -0.1, (1, 1): 0.6}
+    ra = {(0, c, r): 0.1 + 0.05 * k for k, (c, r) in enumerate(STATES)}
+    rb = {(0, c, r): 2.1 - 0.05 * k for k, (c, r) in enumerate(STATES)}
+    ma = {k: g[k[1:]] * (ra[k] - null[k[1:]]) for k in ra}
+    mb = {k: g[k[1:]] * (rb[k] - null[k[1:]]) for k in rb}
+    th, gain = meas.monitor_thresholds(ma, mb, ra, rb, 1)
+    for st in STATES:
+        assert th[0][st] == (pytest.approx(null[st]), 1)
+        assert gain[(0, *st)] == pytest.approx(g[st])
+    th, _ = meas.monitor_thresholds(mb, ma, rb, ra, 1)                  # the passes the other way round
+    assert th[0][(1, 1)] == (pytest.approx(0.6), 1)
+    th, _ = meas.monitor_thresholds(ma, mb, ra, rb, -1)                 # the comparator the other way round
+    assert all(th[0][st][1] == -1 for st in STATES)
+    wrong = {**mb, (0, 0, 1): -mb[(0, 0, 1)]}                     # state 01 reads the wrong way
+    th, _ = meas.monitor_thresholds(ma, wrong, ra, rb, 1)
+    assert th[0][(0, 1)][1] == -1 and th[0][(0, 0)][1] == 1
+    with pytest.raises(ValueError):                                      # a state missing in one input
+        meas.monitor_thresholds(ma, {k: v for k, v in mb.items() if k != (0, 1, 1)}, ra, rb, 1)
+    part = {k: v for k, v in ma.items() if k != (0, 1, 0)}
+    with pytest.raises(ValueError):                                      # a state missing in all
+        meas.monitor_thresholds(part, {k: mb[k] for k in part}, {k: ra[k] for k in part},
+                                {k: rb[k] for k in part}, 1)
+    with pytest.raises(ValueError):                                      # the step did not move the reading
+        meas.monitor_thresholds(ma, mb, ra, {k: ra[k] + 0.1 for k in ra}, 1)
+    with pytest.raises(ValueError):                                      # no gain
+        meas.monitor_thresholds(ma, dict(ma), ra, rb, 1)
     with pytest.raises(ValueError):
-        meas.monitor_thresholds({(0, 0): 0.0}, {(0, 0): 0.0}, {0: 1.0}, 1)
+        meas.monitor_thresholds(ma, mb, ra, rb, 0)
+
+
+def test_transition_times_known_and_swapped():
+    def trap(rise, fall, tp=0.8e-9, dt=1e-12, n=4):
+        t, v = [], []
+        for k in range(int(n * tp / dt) + 1):
+            x = (k * dt) % tp
+            if x < rise:
+                y = x / rise
+            elif x < tp / 2:
+                y = 1.0
+            elif x < tp / 2 + fall:
+                y = 1.0 - (x - tp / 2) / fall
+            else:
+                y = 0.0
+            t.append(k * dt)
+            v.append(1.8 * y)
+        return t, v
+    t, v = trap(150e-12, 65e-12)
+    r, f = meas.transition_times(t, v, 1.8, 0.1e-9, 3.1e-9)
+    assert r == pytest.approx(90e-12, abs=1e-12) and f == pytest.approx(39e-12, abs=1e-12)
+    t, v = trap(65e-12, 150e-12)
+    r, f = meas.transition_times(t, v, 1.8, 0.1e-9, 3.1e-9)
+    assert r == pytest.approx(39e-12, abs=1e-12) and f == pytest.approx(90e-12, abs=1e-12)
     with pytest.raises(ValueError):
-        meas.monitor_thresholds(mean_a, mean_b, {0: 1.0}, 0)
+        meas.transition_times(t, [0.0] * len(t), 1.8, 0.0, 3e-9)
 
 
 def test_polarity():
@@ -244,13 +350,15 @@ def test_polarity():
             meas.polarity(*bad)
 
 
-def test_window_and_state_means():
+def test_window_mean_and_means():
     t = [k * 1e-12 for k in range(4001)]
     v = [1.8 if (k % 800) < 200 else 0.0 for k in range(4001)]          # 25 % high
     assert meas.window_mean(t, v, 0.0, 8e-10) == pytest.approx(0.45, abs=0.01)
+    assert meas.window_mean(t, v, 0.05e-9, 0.15e-9) == pytest.approx(1.8)
+    assert meas.window_mean(t, v, 0.3e-9, 0.8e-9) == pytest.approx(0.0, abs=0.01)
     data = {"t": t, "xa": v, "xb": [0.9] * len(t)}
-    m = meas.state_means(data, [(0, 0), (0, 1)], 1.6e-9, 0.4e-9, 0.8e-9)
-    assert m[(0, 0)] == pytest.approx(-0.45, abs=0.01)
+    m = meas.window_means(data, {"x": (0.4e-9, 1.2e-9), "y": (0.0, 0.2e-9)})
+    assert m["x"] == pytest.approx(-0.45, abs=0.01) and m["y"] == pytest.approx(0.9, abs=0.01)
     with pytest.raises(ValueError):
         meas.window_mean(t, v, 3.9e-9, 4.5e-9)
 
@@ -285,9 +393,18 @@ def test_straddle_counts():
     assert res["dly_i"] == (pytest.approx(-0.25), pytest.approx(0.25))
     res, n = qtrim.straddle(base, minus, plus, THR0, 0.0)       # swapped: nothing straddles
     assert n == 0
-    off = {**THR0, 0: {0: (0.5, 1), 1: (0.5, 1)}}              # sel 0's null 0.5 deg up: I's delay code misses
+    off = {**THR0, 0: four_states(0.5, 0.5, 0.5, 0.5)}         # sel 0's null 0.5 deg up: I's delay code misses
     res, n = qtrim.straddle(base, plus, minus, off, 0.0)
+    assert n == 7 and res["dly_i"][0] == pytest.approx(-0.75)
+    spread = {**THR0, 0: four_states(1.0, -1.0, 0.6, -0.6)}    # the states apart, their mean at 0: straddles
+    assert qtrim.straddle(base, plus, minus, spread, 0.0)[1] == 8
+    one = {**THR0, 0: four_states(2.0, 0.0, 0.0, 0.0)}         # one state alone moves the mean 0.5 deg
+    assert qtrim.straddle(base, plus, minus, one, 0.0)[1] == 7
+    bad = {**THR0, 5: {**THR0[5], (1, 1): (0.0, -1)}}          # one state of sel 5 read the wrong way
+    res, n = qtrim.straddle(base, plus, minus, bad, 0.0)
     assert n == 7
+    with pytest.raises(ValueError):
+        qtrim.straddle(base, plus, minus, {**THR0, 5: {(0, 0): (0.0, 1), (1, 0): (0.0, 1)}}, 0.0)
 
 
 def test_code_pwl_bits():
@@ -300,25 +417,70 @@ def test_divider_deck_holds_every_bit_and_the_loads():
     sch = [(0.0, {f"{k}_{p}": 32 for k in ("dly", "dty") for p in meas.PHASES})]
     txt = decks.divider_deck("h.spice", "c.spice", sch, 1e-9, 5e-12, "o.txt")
     assert txt.count("PWL(") == 48
-    assert "Xmon vdd 0 i ib q qb" in txt and txt.count("cap_mim_m3_1 W=4.3 L=4.3") == 4
+    assert txt.count("cap_mim_m3_1 W=4.3 L=4.3") == 4
     assert "set num_threads=1" in txt
+    xmon = [ln for ln in txt.splitlines() if ln.startswith("Xmon ")]
+    assert len(xmon) == 1 and xmon[0].split("$")[0].split()[1:] == \
+        ["vdd", "0", "i", "ib", "q", "qb", "0", "0", "0", "0", "0", "0", "ibias", "dec", "mon"]
+    assert len(xmon[0].split("$")[0].split()) - 2 == len(decks.MON_PORTS)
+    for n in ("a1", "a2", "b1", "b2"):
+        assert re.search(rf"^SH{n} hold xmon\.{n} holdc 0 swhold", txt, re.M)
+    assert "wrdata o.txt v(i) v(ib) v(q) v(qb) v(xmon.x_a) v(xmon.x_b)" in txt
+
+
+def test_divider_deck_with_the_monitor_stepping():
+    sch = [(0.0, {f"{k}_{p}": 32 for k in ("dly", "dty") for p in meas.PHASES})]
+    mon = [(0.0, (0, 0, 0)), (2.8e-9, (0, 0, 1)), (5.6e-9, (5, 1, 0))]
+    idle = decks.divider_deck("h.spice", "c.spice", sch, 1e-9, 5e-12, "o.txt")
+    txt = decks.divider_deck("h.spice", "c.spice", sch, 1e-9, 5e-12, "o.txt", mon=mon)
+    assert txt.count("PWL(") == 48 + 5
+    xmon = [ln for ln in txt.splitlines() if ln.startswith("Xmon ")][0].split("$")[0].split()
+    assert xmon[1:] == ["vdd", "0", "i", "ib", "q", "qb", "sel2", "sel1", "sel0", "chop", "rot", "0",
+                        "ibias", "dec", "mon"]
+    assert "Vrot rot 0 PWL(0.0000e+00 0 2.8000e-09 0 2.8200e-09 {vdd} 5.6000e-09 {vdd} 5.6200e-09 0)" in txt
+    assert "Vsel2 sel2 0 PWL(0.0000e+00 0 5.6000e-09 0 5.6200e-09 {vdd})" in txt
+    assert "Vchop chop 0 PWL(0.0000e+00 0 5.6000e-09 0 5.6200e-09 {vdd})" in txt
+    assert "Vsel1 sel1 0 PWL(0.0000e+00 0)" in txt
+    # the kit devices in the same order as in the idle deck: the same mismatch draws
+    devs = lambda d: [ln.split()[0] for ln in d.splitlines() if ln.startswith("X")]   # noqa: E731
+    assert devs(txt) == devs(idle)
+
+
+def test_mon_pwl_and_bits():
+    assert decks.mon_bit((6, 1, 0), "sel2") == 1 and decks.mon_bit((6, 1, 0), "sel0") == 0
+    assert decks.mon_bit((6, 1, 0), "chop") == 1 and decks.mon_bit((6, 1, 0), "rot") == 0
+    assert decks.mon_bit((1, 0, 1), "sel0") == 1 and decks.mon_bit((1, 0, 1), "rot") == 1
+    assert decks.MON_STATES[:4] == [(0, 0, 0), (0, 0, 1), (0, 1, 0), (0, 1, 1)] and len(decks.MON_STATES) == 32
+    with pytest.raises(ValueError):
+        decks.mon_pwl([(1e-9, (0, 0, 0))], "rot")
+
+
+def test_polarity_deck():
+    txt = decks.polarity_deck("h", "n")
+    assert txt.count("\ntran ") == 1 and "set num_threads=1" in txt
+    xmon = [ln for ln in txt.splitlines() if ln.startswith("Xmon ")][0].split()
+    assert xmon[1:] == ["vdd", "0", "i", "ib", "q", "qb", "0", "0", "0", "chop", "0", "clk", "ibias", "dec", "mon"]
+    assert "v(xmon.a2)={vdd/2+0.01}" in txt and "v(xmon.b2)={vdd/2-0.01}" in txt
+    assert 'echo "pol_c0 = $&pol_c0"' in txt and "echo qtrim_monitor_done = 1" in txt
 
 
 def test_engine_nulls_known_errors(tmp_path):
-    """The RTL engine on a linear stand-in: I's duty 1 % high, Q 1 deg late, Ib 5 deg late (hidden)."""
+    """The RTL engine on a linear stand-in: I's duty 1 % high, Q 1 deg late, Ib 5 deg late (hidden);
+    each monitor state with its own offset, the four of a selection cancelling in their mean."""
     pytest.importorskip("cocotb_tools")
     import qtrim_engine
     fits = fits_with({"q": 1.0}, {"i": 1.0})
-    cfg = {"fits": {p: f.as_dict() for p, f in fits.items()},
-           "thr": {s: {c: [0.0, 1] for c in (0, 1)} for s in range(8)},
+    thr = {s: four_states(0.5, -0.5, 0.25, -0.25) if s < 4 else four_states(0.3, -0.3, 0.15, -0.15)
+           for s in range(8)}
+    cfg = {"fits": {p: f.as_dict() for p, f in fits.items()}, "thr": meas.thr_json(thr),
            "cases": [{"name": "sample"}, {"name": "s1", "inject": {"dly_ib": 20}}]}
     (tmp_path / "in.json").write_text(json.dumps(cfg))
     r = qtrim_engine.run(tmp_path / "in.json", tmp_path / "out.json", tmp_path / "b")
-    m = meas.Fitted(fits, {s: {c: (0.0, 1) for c in (0, 1)} for s in range(8)})
+    m = meas.Fitted(fits, thr)
     for name, inj in (("sample", {}), ("s1", {"dly_ib": 20})):
         m.inject = inj
         e, d = m.state(r[name]["codes"])
-        assert r[name]["decisions"] == 144
+        assert r[name]["decisions"] == 288                             # 12 codes, 4 states, 6 each
         assert max(abs(x) for x in d.values()) <= 0.3 + 1e-9          # one duty step
         sp = meas.spacings({p: e[p] + NOM[p] for p in meas.PHASES})
         assert meas.worst_spacing(sp) <= 1.0
@@ -337,23 +499,17 @@ def test_schedule_windows_end_each_segment():
     assert labels[0] == "dty0" and "dty32" in labels and "dly32" in labels and len(labels) == 14
 
 
-def _job(tmp_path, text, rc=0):
-    import subprocess
+def test_check_log_needs_the_marker_and_no_error(tmp_path):
     import qtrim
     log = tmp_path / "x.log"
-    fh = open(log, "w")
-    proc = subprocess.Popen(["sh", "-c", f"printf '{text}'; exit {rc}"], stdout=fh)
-    return proc, fh, log, "qtrim_divider_done"
-
-
-def test_wait_ngspice_needs_the_marker_and_no_error(tmp_path):
-    import qtrim
-    assert "done" in qtrim.wait_ngspice(_job(tmp_path, "ok\\nqtrim_divider_done = 1\\n"))
-    for text, rc in (("ok\\n", 0), ("Error: bad\\nqtrim_divider_done = 1\\n", 0),
-                     ("doAnalyses: TRAN:  Timestep too small\\nqtrim_divider_done = 1\\n", 0),
-                     ("qtrim_divider_done = 1\\n", 1)):
+    log.write_text("ok\nqtrim_divider_done = 1\n")
+    assert "done" in qtrim.check_log(log, 0, "qtrim_divider_done")
+    for text, rc in (("ok\n", 0), ("Error: bad\nqtrim_divider_done = 1\n", 0),
+                     ("doAnalyses: TRAN:  Timestep too small\nqtrim_divider_done = 1\n", 0),
+                     ("qtrim_divider_done = 1\n", 1), ("qtrim_divider_done = 0\n", 0)):
+        log.write_text(text)
         with pytest.raises(qtrim.BenchError):
-            qtrim.wait_ngspice(_job(tmp_path, text, rc))
+            qtrim.check_log(log, rc, "qtrim_divider_done")
 
 
 def test_build_fits_from_states():
@@ -372,10 +528,115 @@ def test_build_fits_from_states():
     assert f.duty(32, 24) == pytest.approx(48.0)
 
 
-def test_monitor_deck_runs_past_the_last_window():
-    import re
-    txt = decks.monitor_deck("h", "n", {k: k for k in ("xa", "xb", "a1", "a2", "b1", "b2")}, "o")
-    stops = [float(x) for x in re.findall(r"^tran 2p (\S+) 0 5p", txt, re.M)]
-    last = len(decks.MON_STATES) * decks.MON_STATE
-    assert len(stops) == 3 and all(s > last for s in stops[:2])
-    assert txt.count("alterparam pol=1") == 1 and "set num_threads=1" in txt
+def test_mon_pass_and_schedule():
+    import qtrim
+    seg = qtrim.mon_pass("a", qtrim.all_codes(), 14e-9)
+    assert len(seg) == 33 and seg[0][0] == "a_settle" and seg[1][0] == "a_s0_00" and seg[-1][0] == "a_s7_11"
+    mon = qtrim.mon_schedule(seg)
+    assert mon[0] == (0.0, (0, 0, 0)) and mon[1] == (pytest.approx(14e-9), (0, 0, 0))
+    assert mon[2] == (pytest.approx(14e-9 + decks.MON_STATE), (0, 0, 1))
+    assert mon[5] == (pytest.approx(14e-9 + 4 * decks.MON_STATE), (1, 0, 0))
+    assert mon[9] == (pytest.approx(14e-9 + 8 * decks.MON_STATE + decks.MON_SEL_EXTRA), (2, 0, 0))
+    assert seg[5][2] == pytest.approx(decks.MON_STATE + decks.MON_SEL_EXTRA)       # sel 0 to 1: more settling
+    assert seg[1][2] == seg[2][2] == pytest.approx(decks.MON_STATE)                # after a_settle, then chop or rot
+    assert qtrim.mon_schedule(qtrim.steps_segments()) is None
+    both = qtrim.steps_segments() + qtrim.mon_pass("b", qtrim.codes_b(), 4.8e-9)
+    mb = qtrim.mon_schedule(both)
+    assert mb[0] == (0.0, (0, 0, 0)) and mb[-1][1] == (7, 1, 1)
+    b = qtrim.codes_b()
+    assert (b["dly_i"], b["dly_ib"], b["dly_q"], b["dly_qb"]) == (40, 24, 40, 24)
+    assert all(b[f"dty_{p}"] == 40 for p in meas.PHASES)
+
+
+def test_pass_figures_known_answer():
+    """A pass of 32 states: Q 1 deg late throughout, the XOR pair's mean difference 10 mV times the
+    state's index in its last period and 0 before it."""
+    import qtrim
+    seg = qtrim.mon_pass("a", qtrim.all_codes(), 1.6e-9)
+    _, win, tstop = qtrim.schedule(seg)
+    rise = {p: NOM[p] + 10.0 + (1.0 if p == "q" else 0.0) for p in meas.PHASES}
+    dt = DT
+    w = {}
+    for p in meas.PHASES:
+        w["t"], w[p] = square(rise[p], 50.0, t_end=tstop)
+    n = len(w["t"])
+    w["xb"] = [0.9] * n
+    xa = [0.9] * n
+    end = 0.0
+    for seg_ in seg:
+        end += seg_[2]
+        if seg_[0] == "a_settle":
+            continue
+        k = decks.MON_STATES.index(seg_[3])
+        lo = end - decks.MON_TP
+        for j in range(int(lo / dt) + 1, min(n, int(end / dt) + 1)):
+            xa[j] = 0.9 + 0.01 * k
+    w["xa"] = xa
+    qtrim.VDD = 1.8
+    st = qtrim.states_of(w, win)
+    # the monitor's load in state (2, 1, 1): Q 0.3 deg later and its duty 0.2 % up there
+    st["a_s2_11"]["rise"]["q"] += 0.3
+    st["a_s2_11"]["duty"]["q"] += 0.2
+    mean, reading, settle, load = qtrim.pass_figures("a", w, seg, st)
+    assert mean[(0, 0, 0)] == pytest.approx(0.0, abs=2e-4)
+    assert mean[(2, 1, 0)] == pytest.approx(0.10, abs=2e-4)           # state 10: sel 2, chop 1, rot 0
+    assert settle[(2, 1, 0)] == pytest.approx(0.05, abs=2e-4)          # half of the last period only
+    assert reading[(0, 0, 0)] == pytest.approx(-0.5, abs=0.02)        # I against Q, Qb: -(1 + 0)/2
+    assert reading[(2, 1, 1)] == pytest.approx(1.0, abs=0.02)         # Q against I, Ib: from state (2, 0, 0)
+    assert load[(2, 1, 1)] == (pytest.approx(0.3, abs=1e-9), pytest.approx(0.2, abs=1e-9))
+    assert load[(2, 0, 1)] == (pytest.approx(0.0, abs=1e-6), pytest.approx(0.0, abs=1e-6))
+    assert reading[(1, 0, 0)] == pytest.approx(-0.5, abs=0.02)
+    assert reading[(6, 0, 0)] == pytest.approx(0.0, abs=0.02)         # Q's duty
+    with pytest.raises(qtrim.BenchError):
+        qtrim.pass_figures("b", w, seg, st)
+
+
+NET_OK = """.subckt qdiv vdd vss a b
+.ends qdiv
+.subckt mon vdd vss i ib q qb sel2 sel1 sel0 chop rot clk ibias dec
+X1 x_a n vss vss n1
+X2 x_b n vss vss n1
+R1 x_a a1 1k
+R2 a1 a2 1k
+R3 x_b b1 1k
+R4 b1 b2 1k
+.ends mon
+"""
+
+
+def test_check_netlist():
+    import qtrim
+    qtrim.check_netlist(NET_OK)
+    for bad in (NET_OK.replace("chop rot clk", "chop clk"),                  # the present monitor's ports
+                NET_OK.replace("chop rot clk", "rot chop clk"),
+                NET_OK.replace("x_b", "xb"),
+                NET_OK.replace(".subckt qdiv", ".subckt qdiv2"),
+                NET_OK.replace(".subckt mon ", ".subckt mon2 ")):
+        with pytest.raises(qtrim.BenchError):
+            qtrim.check_netlist(bad)
+    qtrim.check_netlist(NET_OK.replace("sel0 chop rot clk ibias dec", "sel0 chop\n+ rot clk ibias dec"))
+
+
+def test_run_decks_waits_for_all_and_fails_on_any(tmp_path, monkeypatch):
+    import subprocess
+    import qtrim
+    started = []
+
+    def fake(deck, log, marker):
+        started.append(deck.name)
+        fh = open(log, "w")
+        text = deck.read_text()
+        return subprocess.Popen(["sh", "-c", text], stdout=fh, stderr=subprocess.STDOUT), fh, log, marker
+    monkeypatch.setattr(qtrim, "run_ngspice", fake)
+    runs = []
+    for k, body in enumerate(["sleep 0.3; echo 'm = 1'", "echo 'm = 1'", "echo 'm = 1'"]):
+        d = tmp_path / f"d{k}.sp"
+        d.write_text(body)
+        runs.append((d, tmp_path / f"d{k}.log", "m"))
+    out = qtrim.run_decks(runs, parallel=2)
+    assert sorted(out) == ["d0.sp", "d1.sp", "d2.sp"] and started == ["d0.sp", "d1.sp", "d2.sp"]
+    runs[1][0].write_text("echo 'Error: no such thing'; echo 'm = 1'")
+    runs[2][0].write_text("exit 3")
+    with pytest.raises(qtrim.BenchError) as exc:
+        qtrim.run_decks(runs, parallel=2)
+    assert "d1.log" in str(exc.value) and "d2.log" in str(exc.value)
