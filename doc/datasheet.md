@@ -264,25 +264,32 @@ which reads each phase against the other pair, diverged with it (6 to 17° after
 ## Trim on the extracted divider (qtrim)
 Run: `signoff sim longruns/trim.toml qtrim --corner C` (`benches/qtrim.py`), outside CI. In each
 mismatch sample: the extracted divider's code steps of every phase on transistors (duty codes 0, 8,
-.., 63 and delay codes 0, 16, 32, 48, 63, one transient with the codes switched by PWL sources), the
-second-cut monitor's thresholds on transistors (each selection and chop state), `rtl/hl_trim.sv` in
-Icarus deciding on that fit (144 decisions in about 2 s with the two-state engine; 288 with the present four), then the chosen codes, every code ±1 (the
-decisions straddle the null) and three cases on transistors: Ib alone 5° late (S1), +2 % duty on I
-and Ib (R3), a 2 % I/Q duty difference (R4), each a code offset the engine does not see.
+.., 63 and delay codes 0, 16, 32, 48, 63, one transient with the codes switched by PWL sources); the
+monitor's threshold and gain in each selection and each of its four states (chop, rot), measured on
+transistors in the divider run itself, on the divider's own phases at two sets of codes (all at 32;
+delay ±8 and duty +8), each state read from its selection's idle rotation; `rtl/hl_trim.sv` in
+Icarus deciding on that fit (288 decisions: four searches a code, their mean), then the chosen
+codes, every code ±1 (the decisions straddle the null) and three cases on transistors: Ib alone 5°
+late (S1), +2 % duty on I and Ib (R3), a 2 % I/Q duty difference (R4), each a code offset the engine
+does not see.
 
 | run (extracted divider, transistor monitor) | raw quad / duty | trimmed quad (row ≤ 1.5°) / duty (row ≤ 1.0 %) | straddle | S1 / R3 / R4 after trim | time |
 |---|---|---|---|---|---|
-| tt, nominal sample | 0.304° / 0.660 % | 0.240° / **2.259 %** | 8 of 8 | 0.215° / 2.257 % / 0.238° | 617 s |
-| tt, seed 2 (read by hand from a run voided by an ngspice error since fixed) | 5.65° / 3.10 % | 0.495° / **4.282 %** | 8 of 8 | 0.952° / 4.281 % / 0.489° | 773 s |
-| tt, five mismatch samples (`make qtrim CORNER=tt` at commit c3ff16c) | 6.68 / 5.50 / 7.54 / 2.22 / 1.89° raw; 0.69 .. 3.09 % | **3.17 / 0.70 / 2.86 / 3.68 / 4.29°**; **4.33 / 4.31 / 2.14 / 3.14 / 3.61 %** | 2 of 5 samples | S1 1.15 .. 4.29°, R3 2.15 .. 4.33 %, R4 0.70 .. 4.29° | 557 .. 572 s |
+| third-cut monitor, thresholds on the divider's phases: tt nominal (`--samples 0`) | 0.308° / 0.730 % | 0.235° / 0.499 % | 8 of 8 | 0.235° / 0.500 % / 0.232° | 1412 s |
+| the same, tt samples 1 / 2 (`signoff sim longruns/trim.toml qtrim --corner tt --samples 2`) and 3 / 4 (by hand with signoff's header, seeds and variables); sample 5 not finished | 7.051 / 5.432 / 7.825 / 2.160°; 1.638 / 3.197 / 3.041 / 1.686 % | **2.555** / **1.568** / 1.302 / 1.096°; **1.099** / 0.959 / 0.513 / **1.618 %** | 7 / 5 / 5 / 4 of 8 | S1 4.064 / 2.641 / 3.034 / 0.955°; R3 1.090 / 0.959 / 0.503 / 1.620 %; R4 1.097 / 1.565 / 1.307 / 1.099° | 1131 .. 1607 s |
+| second-cut monitor, thresholds from ideal 30 ps edges: tt nominal | 0.304° / 0.660 % | 0.240° / **2.259 %** | 8 of 8 | 0.215° / 2.257 % / 0.238° | 617 s |
+| the same, tt, five mismatch samples (`make qtrim CORNER=tt` at commit c3ff16c) | 6.68 / 5.50 / 7.54 / 2.22 / 1.89° raw; 0.69 .. 3.09 % | **3.17 / 0.70 / 2.86 / 3.68 / 4.29°**; **4.33 / 4.31 / 2.14 / 3.14 / 3.61 %** | 2 of 5 samples | S1 1.15 .. 4.29°, R3 2.15 .. 4.33 %, R4 0.70 .. 4.29° | 557 .. 572 s |
 
-With mismatch the monitor's own offsets (up to 3.78° at tt, qmon) land in the trimmed spacings,
-and its low duty null in every phase's duty: the rows quad_err and duty_err are missed (listed).
-Chosen codes at tt nominal: dly 30 / 32 / 31 / 32, dty 20 on all four phases; duties after trim
-47.75 .. 47.81 %, because the monitor's duty null reads 2.2 % low: at the nominal sample the quadrature
-meets its row, the duty does not (listed: duty_err). Steps near mid-code: delay 0.243 .. 0.250° a code, duty 0.234 ..
-0.264 % a code at tt, a duty code moving the rising edge −0.42 .. −0.47° (0.192° / 0.168 % / −0.28° at
-ff). ss and ff were not run with their five samples (listed: quad_err, qtrim-cases).
+The third-cut runs were made from the bench as committed at 15b4062 (the nominal just before its last
+change to how a state's reading is taken, which moves its thresholds by at most 0.03) with the third-cut
+monitor and the four-state engine, at tt only, extracted divider. The fit's prediction agrees with
+the transistor result within 0.3° and 0.15 %; what is left is the monitor's combined four-state null
+with mismatch, up to 1.28° in quadrature (own row mon_offset: 0.15°) and −0.23 .. +1.73 % in duty.
+Without mismatch its quadrature nulls lie within ±0.01° and its duty null at +0.685 % in all four
+states, so the nominal trim lands the duty about 0.5 % high. The monitor's own load moves the phases
+between its rotations by up to 0.145° at nominal (0.243° in sample 2). The divider's edges at the
+monitor: about 74 ps rising and 60 ps falling (20..80 %) at nominal. ss and ff were not run (listed:
+quad_err, duty_err, qtrim-cases, qtrim-straddle).
 
 ## Closed loop (whole IP)
 Runs: the `loop` bench in the CI rehearsal (`bash .ci/run` on a clean clone at commit 4f98cf1: the pfd

@@ -444,16 +444,25 @@ Each entry: what happened, why, what changed. Figures are schematic simulations 
 - **An ngspice error under signoff's reading at the operating point** ("out of range" in an idle
   monitor's poly resistor): a .nodeset of the monitor's averages cured it; the loop bench's transistor
   run seeds them alike.
-- **The duty trim lands 2.2 % low** (open): the monitor's duty null reads low in both chop states, from
-  each phase's own path before the chop point (listed: duty_err). A plain deck of the second cut (tt,
+- **The duty trim landed 2.2 % low** (second cut, thresholds from ideal edges): the monitor's duty null read
+  low in both chop states, from each phase's own path before the chop point. A plain deck of the second cut (tt,
   no mismatch, sel 4, the qmon bench's kit-inverter drivers into 50 fF; by hand, schematic) found the
   cause: the driver's edges are unequal (20..80 % rise 150 ps, fall 65 ps), and the monitor's input
   inverter answers the slow rise 16 ps later than the fall (80 against 64 ps), so the phase it passes on
   is 2.05 % shorter than at vdd/2 (46.46 % at the pin, 44.26 % at the pin node), and the combined
   reading said 45.05 %. Its switching point is not the cause (0.882 V at tt); a lightly loaded first
   stage centred at 0.90 V moved the reading the wrong way (−1.58 %): any gate's delay follows the
-  input's slope. The bench's thresholds, taken with ideal 30 ps edges, do not see it (listed:
-  qtrim-mon-edges).
+  input's slope. The bench's thresholds, then taken with ideal 30 ps edges, did not see it (the next
+  note).
+- **Thresholds from ideal edges put the trimmed duty 2.26 % off** (tt nominal): the monitor's reading
+  depends on the edges it is fed. The thresholds are now measured in the divider run on its own phases
+  (two passes of the 32 states at two sets of codes): 0.499 % at tt nominal (third-cut monitor).
+- **A sample overran the bench's 20-minute limit** with two monitor passes and four states (1412 s at
+  nominal, one ngspice at a time): 60 minutes (listed: qtrim-time).
+- **States after a change of sel settle slowly**: 0.8 ns more for them; two one-period means half a
+  period apart then agree within 0.016° and 0.04 %.
+- **The monitor's load moves the phases between its rotations** (up to 0.145° at nominal, 0.243° in
+  one sample): each state is read from its selection's idle rotation, as the fit holds it.
 
 ## Crossings (make crossings)
 - **The drawn divider stops at slow and cold** (ss, 1.71 V, −40 °C, passives high; quad, extracted):
