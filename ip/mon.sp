@@ -131,11 +131,11 @@ XD_Q2 quad h_l2 vss vss vdd vdd hq_l2 sky130_fd_sc_hd__and2_1
 XD_Q1 quad h_l1 vss vss vdd vdd hq_l1 sky130_fd_sc_hd__and2_1
 XD_Q3 quad h_l3 vss vss vdd vdd hq_l3 sky130_fd_sc_hd__and2_1
 * route enables: e_PIN_lK puts lane K on the pin; one a22o each, so every enable has the same delay.
-* Lane K carries the lead of X when X is on lane K + 1, its lag when X is on lane K - 1 (mod 4)
-XE_AA_L0 c0 h_l0 chop hq_l1 vss vss vdd vdd e_aa_l0 sky130_fd_sc_hd__a22o_1 $ lane 0 -> Aa: X in chop 0; the lead of X in chop 1, X on lane 1
-XE_AA_L2 c0 h_l2 chop hq_l3 vss vss vdd vdd e_aa_l2 sky130_fd_sc_hd__a22o_1 $ lane 2 -> Aa: X in chop 0; the lead of X in chop 1, X on lane 3
-XE_AA_L1 c0 h_l1 chop hq_l2 vss vss vdd vdd e_aa_l1 sky130_fd_sc_hd__a22o_1 $ lane 1 -> Aa: X in chop 0; the lead of X in chop 1, X on lane 2
-XE_AA_L3 c0 h_l3 chop hq_l0 vss vss vdd vdd e_aa_l3 sky130_fd_sc_hd__a22o_1 $ lane 3 -> Aa: X in chop 0; the lead of X in chop 1, X on lane 0
+* Lane K carries the phase ahead of X when X is on lane K + 1, its lag when X is on lane K - 1 (mod 4)
+XE_AA_L0 c0 h_l0 chop hq_l1 vss vss vdd vdd e_aa_l0 sky130_fd_sc_hd__a22o_1 $ lane 0 -> Aa: X in chop 0; the phase ahead of X in chop 1, X on lane 1
+XE_AA_L2 c0 h_l2 chop hq_l3 vss vss vdd vdd e_aa_l2 sky130_fd_sc_hd__a22o_1 $ lane 2 -> Aa: X in chop 0; the phase ahead of X in chop 1, X on lane 3
+XE_AA_L1 c0 h_l1 chop hq_l2 vss vss vdd vdd e_aa_l1 sky130_fd_sc_hd__a22o_1 $ lane 1 -> Aa: X in chop 0; the phase ahead of X in chop 1, X on lane 2
+XE_AA_L3 c0 h_l3 chop hq_l0 vss vss vdd vdd e_aa_l3 sky130_fd_sc_hd__a22o_1 $ lane 3 -> Aa: X in chop 0; the phase ahead of X in chop 1, X on lane 0
 XE_BA_L0 c0 hq_l3 chop h_l0 vss vss vdd vdd e_ba_l0 sky130_fd_sc_hd__a22o_1 $ lane 0 -> Ba: the lag of X in chop 0, X on lane 3; X in chop 1
 XE_BA_L2 c0 hq_l1 chop h_l2 vss vss vdd vdd e_ba_l2 sky130_fd_sc_hd__a22o_1 $ lane 2 -> Ba: the lag of X in chop 0, X on lane 1; X in chop 1
 XE_BA_L1 c0 hq_l0 chop h_l1 vss vss vdd vdd e_ba_l1 sky130_fd_sc_hd__a22o_1 $ lane 1 -> Ba: the lag of X in chop 0, X on lane 0; X in chop 1
@@ -144,10 +144,10 @@ XE_AB_L0 c0 h_l0 chop hq_l3 vss vss vdd vdd e_ab_l0 sky130_fd_sc_hd__a22o_1 $ la
 XE_AB_L2 c0 h_l2 chop hq_l1 vss vss vdd vdd e_ab_l2 sky130_fd_sc_hd__a22o_1 $ lane 2 -> Ab: X in chop 0; the lag of X in chop 1, X on lane 1
 XE_AB_L1 c0 h_l1 chop hq_l0 vss vss vdd vdd e_ab_l1 sky130_fd_sc_hd__a22o_1 $ lane 1 -> Ab: X in chop 0; the lag of X in chop 1, X on lane 0
 XE_AB_L3 c0 h_l3 chop hq_l2 vss vss vdd vdd e_ab_l3 sky130_fd_sc_hd__a22o_1 $ lane 3 -> Ab: X in chop 0; the lag of X in chop 1, X on lane 2
-XE_BB_L0 c0 hq_l1 chop h_l0 vss vss vdd vdd e_bb_l0 sky130_fd_sc_hd__a22o_1 $ lane 0 -> Bb: the lead of X in chop 0, X on lane 1; X in chop 1
-XE_BB_L2 c0 hq_l3 chop h_l2 vss vss vdd vdd e_bb_l2 sky130_fd_sc_hd__a22o_1 $ lane 2 -> Bb: the lead of X in chop 0, X on lane 3; X in chop 1
-XE_BB_L1 c0 hq_l2 chop h_l1 vss vss vdd vdd e_bb_l1 sky130_fd_sc_hd__a22o_1 $ lane 1 -> Bb: the lead of X in chop 0, X on lane 2; X in chop 1
-XE_BB_L3 c0 hq_l0 chop h_l3 vss vss vdd vdd e_bb_l3 sky130_fd_sc_hd__a22o_1 $ lane 3 -> Bb: the lead of X in chop 0, X on lane 0; X in chop 1
+XE_BB_L0 c0 hq_l1 chop h_l0 vss vss vdd vdd e_bb_l0 sky130_fd_sc_hd__a22o_1 $ lane 0 -> Bb: the phase ahead of X in chop 0, X on lane 1; X in chop 1
+XE_BB_L2 c0 hq_l3 chop h_l2 vss vss vdd vdd e_bb_l2 sky130_fd_sc_hd__a22o_1 $ lane 2 -> Bb: the phase ahead of X in chop 0, X on lane 3; X in chop 1
+XE_BB_L1 c0 hq_l2 chop h_l1 vss vss vdd vdd e_bb_l1 sky130_fd_sc_hd__a22o_1 $ lane 1 -> Bb: the phase ahead of X in chop 0, X on lane 2; X in chop 1
+XE_BB_L3 c0 hq_l0 chop h_l3 vss vss vdd vdd e_bb_l3 sky130_fd_sc_hd__a22o_1 $ lane 3 -> Bb: the phase ahead of X in chop 0, X on lane 0; X in chop 1
 * complements for the transmission gates
 XEN_AA_L0 e_aa_l0 vss vss vdd vdd e_aa_l0_n sky130_fd_sc_hd__inv_1
 XEN_AA_L2 e_aa_l2 vss vss vdd vdd e_aa_l2_n sky130_fd_sc_hd__inv_1
