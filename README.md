@@ -32,11 +32,10 @@ phase detector's up and down into the pump so that a late feedback edge raises t
 
 Figures of the project's benches at the three corners of the locked limits (tt 1.8 V 27 °C; ss
 1.71 V 125 °C, resistors and capacitors high; ff 1.89 V −40 °C, low). Run: the **CI rehearsal**,
-`bash .ci/run` on a clean clone of this project at commit 4f98cf1 with an empty HOME (both
-configurations side by side, 4,315 s). In it `signoff/hushlane.toml` ended SIGNOFF FAIL on one cause:
-the flow bench's make inherited `make test`'s job flags and stopped at once. That is mended since
-(the bench starts the flow clean of them, tested), and the flow's figures below come from the bench
-run by hand with those flags set. Every other miss is listed in `signoff/pending`; `signoff/qdiv.toml`
+`bash .ci/run` on a clean clone of this project at commit 79f0fb0 with an empty HOME (both
+configurations side by side, 3,862 s). In it `signoff/hushlane.toml` ended SIGNOFF OPEN: every row
+run was met, and the three rows whose benches stand outside CI for their time (monitor_sign,
+quad_err, duty_err) are listed in `signoff/pending` with the figures of their own runs; `signoff/qdiv.toml`
 ended SIGNOFF PASS. Every figure is **schematic** (transistor-level SPICE of the hand-written
 blocks with junction areas and estimated wire loads), with the drawn quadrature divider
 **extracted** wherever a bench holds it (its layout's extraction, fingers merged), or **model**,
@@ -49,13 +48,13 @@ blocks with junction areas and estimated wire loads), with the drawn quadrature 
 | vco_overlap (≥ 30 %) | 111.4 | 72.8 | 151.4 | `vco` | met |
 | vco_stress (own, ≤ 1.95 V) | 1.820 | 1.774 | 1.900 | `vco` | met |
 | vco_msb_overlap (own, ≥ 30 %) | 131.9 | 86.0 | 182.3 | `vco_msb`: bands 15 and 16 alone | met |
-| lock_tt (≤ 100 ps) | 52.7 ps | | | `loop`, settling run (321 cycles, behavioural oscillator and dividers fitted at the corner; bias, pfd, cp, lf and the MASH as they are) | met |
-| lock (≤ 100 ps) | 52.7 ps | 55.6 ps | 64.9 ps | same | met |
+| lock_tt (≤ 100 ps) | 55.1 ps | | | `loop`, settling run (321 cycles, behavioural oscillator and dividers fitted at the corner; bias, pfd, cp, lf and the MASH as they are) | met |
+| lock (≤ 100 ps) | 55.1 ps | 57.5 ps | 64.2 ps | same | met |
 | lock_count (= 0) | 0 | 0 | 0 | `loop`, whole-IP transistor run (10 reference cycles, qdiv extracted; commanded N against the modulator's reference too) | met |
 | lock_sign (= 1) | 1 (+398.9 ps, vtune −16.3 mV) | 1 (+398.9 ps, −11.0 mV) | 1 (+398.9 ps, −23.3 mV) | `loop`, whole-IP transistor run | met |
-| model_agree (≤ 20 %) | 0.99 % | 0.69 % | 2.67 % | `loop`: model against the whole-IP transistor run (against the settling run 15.8 / 17.5 / 17.7 %, printed beside) | met |
-| power (≤ 50 mW, tt) | 22.2 mW | | | `loop`, whole-IP transistor run (the logic's, from its flow, is beside: about 11 mW, vectorless) | met |
-| fit_gap (own, ±1 MHz) | +0.059 | +0.014 | −0.183 | `loop`: the IP's oscillator against the fit | met |
+| model_agree (≤ 20 %) | 1.12 % | 1.04 % | 2.67 % | `loop`: model against the whole-IP transistor run (against the settling run 16.4 / 17.8 / 18.3 %, printed beside) | met |
+| power (≤ 50 mW, tt) | 22.7 mW | | | `loop`, whole-IP transistor run (the logic's, from its flow, is beside: 9.9 mW, vectorless) | met |
+| fit_gap (own, ±1 MHz) | +0.066 | +0.024 | −0.184 | `loop`: the IP's oscillator against the fit | met |
 | lock_time (≤ 40 µs) | 13.69 µs | 13.69 µs | 13.69 µs | `model`: logic RTL in cocotb around the model | met |
 | bandwidth (0.6 .. 1.7 MHz) | 0.693 .. 1.068 | 0.671 .. 0.984 | 0.759 .. 1.109 | `model`, every band and lock voltage, model | met |
 | peaking (≤ 2.5 dB) | 1.08 .. 1.41 | 0.95 .. 1.19 | 1.28 .. 1.63 | `model`, model | met |
@@ -64,9 +63,9 @@ blocks with junction areas and estimated wire loads), with the drawn quadrature 
 | pfd_reset (own, 150 .. 300 ps) | 214.7 / 205.5 | 266.4 / 254.6 | 170.8 / 163.0 | `pump`, up / dn | met |
 | cp_park / cp_release / cp_replica / cp_match (own) | 0.554 µs / 0.063 µs / 119 ns / 0.39 % | 0.665 / 0.068 / 172 / 0.77 | 0.508 / 0.028 / 88 / 0.28 | `cp_hold`, `cp_step`, `cp_match`, schematic | met |
 | cp_icp_r1 (own, 3.0 .. 4.0 V) | 3.506 | 3.296 | 3.704 | `cp_match` | met |
-| logic_bench, logic_reset (= 0) | 0 failures, 0 unknown bits | | | `logic`, RTL (15 cases, 104 checks; by hand at commit cad9b2f) | met |
-| flow_violations (= 0), hold_slack (≥ 0) | 0; +0.1309 ns (fast) | | | `flow`, routed, kit's slow and fast views, 5 % derate (by hand, as under `make test`) | met |
-| setup_slack (≥ 0) | +0.0653 ns (slow view; the search's cg1 bit through the clock tree to its synchroniser) | | | `make flow` by hand at commit e4a3593 (routed) | met |
+| logic_bench, logic_reset (= 0) | 0 failures, 0 unknown bits | | | `logic`, RTL (15 cases, 104 checks) | met |
+| flow_violations (= 0), hold_slack (≥ 0) | 0; +0.1625 ns (fast) | | | `flow`, routed, kit's slow and fast views, 5 % derate | met |
+| setup_slack (≥ 0) | +0.0653 ns (slow view; the search's cg1 bit through the clock tree to its synchroniser) | | | `flow`, routed (the same figure by hand at commit e4a3593) | met |
 | qdiv_skew (≤ 2.5°) | 0.315° | 0.396° | 0.374° | `quad` of `signoff/qdiv.toml`, extracted divider alone, mid-code | met |
 | qdiv_duty (≤ 3 %) | 0.69 % | 0.23 % | 0.49 % | `quad`, extracted (7.20 / 6.56 / 7.98 mW) | met |
 | qdiv drc, lvs, pex; area (stretch) | 0 errors (KLayout deck, Magic's full rules); 153 devices, 57 ports match; 37,340 µm² | | | `signoff/qdiv.toml`, extracted | passed |

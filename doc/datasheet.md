@@ -292,10 +292,10 @@ monitor: about 74 ps rising and 60 ps falling (20..80 %) at nominal. ss and ff w
 quad_err, duty_err, qtrim-cases, qtrim-straddle).
 
 ## Closed loop (whole IP)
-Runs: the `loop` bench in the CI rehearsal (`bash .ci/run` on a clean clone at commit 4f98cf1: the pfd
-with its plain reset NAND, the second-cut monitor), at tt, ss and ff, with the drawn divider's extraction in every transistor run. Each: the fit on the
+Runs: the `loop` bench in the CI rehearsal (`bash .ci/run` on a clean clone at commit 79f0fb0: the pfd
+with its plain reset NAND, the third-cut monitor, the modulator with its output stage), at tt, ss and ff, with the drawn divider's extraction in every transistor run. Each: the fit on the
 oscillator as it sits in the IP, the whole-IP transistor run (10 reference cycles from 400 ps late,
-the modulator pre-rolled 24 clocks, pck held low through the operating point), the settling run (321
+the modulator pre-rolled 25 clocks, pck held low through the operating point), the settling run (321
 reference cycles, oscillator and dividers behavioural, fitted at the corner, the quadrature divider
 idle; pfd, cp, lf, bias and the MASH as they are), and the model from its own lock point near the
 fit's, its parameters measured by the model bench's code on the fit's band and two each side.
@@ -303,16 +303,16 @@ fit's, its parameters measured by the model bench's code on the fit's band and t
 | figure | tt | ss | ff | run |
 |---|---|---|---|---|
 | band, lock vtune, Kvco of the fit | 12, 0.731 V, −28.6 MHz/V | 16, 0.787 V, −27.5 MHz/V | 9, 0.995 V, −27.4 MHz/V | fit, schematic, qdiv extracted |
-| fit_gap: the IP's oscillator against the fit (MHz) | +0.059 | +0.014 | −0.183 | finding run, schematic, qdiv extracted |
-| lock_err, mean phase error of the last 16 cycles (ps) | 52.7 | 55.6 | 64.9 | settling run |
+| fit_gap: the IP's oscillator against the fit (MHz) | +0.066 | +0.024 | −0.184 | finding run, schematic, qdiv extracted |
+| lock_err, mean phase error of the last 16 cycles (ps) | 55.1 | 57.5 | 64.2 | settling run |
 | count_err (wrong divisions, N against the modulator's reference, fb − ref edges) | 0 | 0 | 0 | transistor run |
 | first correction from +398.9 ps: vtune change over a cycle (mV) | −16.3 | −11.0 | −23.3 | transistor run (raises the frequency) |
-| supply power (mW) | 22.2 | 21.0 | 24.3 | transistor run |
+| supply power (mW) | 22.7 | 21.5 | 24.9 | transistor run |
 | model's own lock point (band, vtune) | 12, 0.883 V | 15, 0.616 V | 9, 1.083 V | model |
-| model against the transistor run, agree_pct (% of 400 ps) | 0.99 | 0.69 | 2.67 | model and transistor run |
-| model against the settling run (% of 400 ps) | 15.8 | 17.5 | 17.7 | model and settling run |
+| model against the transistor run, agree_pct (% of 400 ps) | 1.12 | 1.04 | 2.67 | model and transistor run |
+| model against the settling run (% of 400 ps) | 16.4 | 17.8 | 18.3 | model and settling run |
 | modulator words of the settling run against the reference (wrong) | 0 | 0 | 0 | settling run |
-| frequency error over the settling run's last 256 divisions (ppm) | 13.4 | 12.9 | 10.9 | settling run |
+| frequency error over the settling run's last 256 divisions (ppm) | 9.5 | 11.5 | 9.9 | settling run |
 
 The raw phase error per cycle swings by several hundred ps with the modulator's quantisation (in the
 rehearsal at commit 7d2ebe4, with the first-cut pfd and monitor, the transistor run's cycles read 398.9, −209.2, −11.9, −213.8 ps at tt, the model's 400.0, −213.4,
@@ -394,8 +394,9 @@ registered from y's flop) met it; the present RTL's worst set-up path (+0.0653 n
 search's raw cg1 bit through the clock tree's two clkbuf_16 to its synchroniser, under the 1.0 ns
 maximum delay from the pins (`flow/constraint.sdc` says why); the flow bench prints the worst slack of
 each corner as one figure (setup at slow, hold at fast). Power is vectorless (each input toggling in 10 % of clock periods),
-at the typical view: about 11 to 12 mW of logic beside the IP's 21.5 mW (listed:
-flow-power-vectorless). A flow run took 25 to 38.5 minutes on two shared cores (listed: flow-time).
+at the typical view: 9.9 mW of logic with the present RTL beside the IP's 22.7 mW at tt (listed:
+flow-power-vectorless). A flow run took 14.5 minutes by hand and 19.0 minutes in the CI rehearsal at
+commit 79f0fb0, on two cores (25 to 38.5 minutes for earlier RTL on a shared machine; listed: flow-time).
 
 ## Crossings (outside CI)
 `make crossings` runs each block's shortest bench once at the crossings of the specification's
