@@ -37,13 +37,13 @@ listed in ``signoff/pending``). Figures are schematic unless said.
      - high
      - Each phase against its own complement made in the monitor; a duty code per phase.
      - qtrim bench, +2 % common duty on I and Ib (own row trim_r3; make qtrim, outside CI)
-     - built, not met: the monitor compares each phase with its own complement made by the same XORs with one pin held; a duty code per phase; qtrim's common +2 % case on I and Ib ends at 0.500 % at tt nominal and 0.503 .. 1.620 % over four mismatch samples (third-cut monitor, thresholds on the divider's phases, extracted divider; 2.257 % nominal with the second cut's thresholds from ideal edges); the monitor's combined duty null lies −0.23 .. +1.73 % with mismatch (listed: duty_err, mon-duty, qtrim-cases)
+     - built, not met: the monitor compares each phase with its own complement made by the same XORs with one pin held; a duty code per phase; qtrim's common +2 % case on I and Ib ends at 0.500 % at tt nominal and 0.832 .. 1.266 % over five mismatch samples, 3 of 5 within 1 % (make qtrim at tt, commit b8078aa; third-cut monitor, thresholds on the divider's phases, extracted divider; 2.257 % nominal with the second cut's thresholds from ideal edges); the monitor's combined duty null lies −0.23 .. +1.73 % with mismatch (listed: duty_err, mon-duty, qtrim-cases)
    * - R4
      - Duty error moves the quadrature null (1 % reads 1.8°): trimming quadrature first can end 10° off.
      - high
      - Duty first, then the delays, then duty again.
      - logic bench case trim_order; qtrim with a 2 % I/Q duty difference
-     - shown on the logic's stand-in: duty first, the four delays in one pass, duty again; 2.40° → 0.20°, 2.0 % → 0.12 % (logic bench, RTL); on transistors the 2 % I/Q duty case ends at 0.232° (tt nominal) and 1.097 .. 1.565° over four mismatch samples at tt (qtrim, extracted divider, third-cut monitor: the monitor's combined offsets; listed: qtrim-cases)
+     - shown on the logic's stand-in: duty first, the four delays in one pass, duty again; 2.40° → 0.20°, 2.0 % → 0.12 % (logic bench, RTL); on transistors the 2 % I/Q duty case ends at 0.232° (tt nominal) and 0.703 .. 2.019° over five mismatch samples at tt, 3 of 5 within 1.5° (make qtrim at commit b8078aa, extracted divider, third-cut monitor: the monitor's combined offsets; listed: qtrim-cases)
    * - R5
      - Counting the divided clock for 160 cycles resolves only 1.4 band spacings; finer takes 45 µs.
      - high
@@ -91,7 +91,7 @@ listed in ``signoff/pending``). Figures are schematic unless said.
      - medium
      - Averages near 5 MHz; one decision a short transient.
      - qtrim bench time a sample
-     - built, not met: averages near 5 MHz; qtrim takes each sample's steps and the monitor's thresholds from transistor runs and lets the RTL decide on that fit (288 decisions), but a sample takes 1131 .. 1607 s at tt on a shared machine, and qmon about 12 to 13 minutes, against 3 and 1; both stand outside CI (longruns/trim.toml; listed: qtrim-time, qmon-time)
+     - built, not met: averages near 5 MHz; qtrim takes each sample's steps and the monitor's thresholds from transistor runs and lets the RTL decide on that fit (288 decisions), but a sample takes 1432 .. 1451 s at tt (five at once), and qmon about 12 to 13 minutes, against 3 and 1; both stand outside CI (longruns/trim.toml; listed: qtrim-time, qmon-time)
    * - R13
      - −110 dBc/Hz at 1 MHz integrates to 0.59..0.68 ps, over its 0.5 ps line.
      - medium
@@ -103,7 +103,7 @@ listed in ``signoff/pending``). Figures are schematic unless said.
      - high
      - Quadrature is the worst of the four adjacent spacings; a delay code per phase; the monitor reads each phase against the other pair (sel 0..3).
      - logic bench case trim_ib_late; qtrim with Ib alone late (row quad_err)
-     - built in the logic, the divider, the monitor and qtrim: each phase's delay code; the monitor's sel 0..3 read each phase against the other pair; Ib 5° late (a hidden code offset of +21) ends at 0.235° at tt nominal, and at 0.955 .. 4.064° over four mismatch samples at tt (third-cut monitor; in sample 1 the engine moved Q and Qb rather than Ib), where the monitor's combined offsets land in the spacings (qtrim, extracted divider, transistor monitor; listed: qtrim-cases, mon-offset); ss and ff not run
+     - built in the logic, the divider, the monitor and qtrim: each phase's delay code; the monitor's sel 0..3 read each phase against the other pair; Ib 5° late (a hidden code offset of +21) ends at 0.235° at tt nominal, and at 0.940 .. 3.096° over five mismatch samples at tt, 1 of 5 within 1.5° (make qtrim at commit b8078aa, third-cut monitor), where the monitor's combined offsets land in the spacings (qtrim, extracted divider, transistor monitor; listed: qtrim-cases, mon-offset); ss and ff not run
    * - S2
      - Nothing held mc during the search: at word 25 the count is 864, not 900, nine bands high.
      - high
@@ -235,7 +235,7 @@ listed in ``signoff/pending``). Figures are schematic unless said.
      - medium
      - Steps and offsets measured on transistors, the engine searches on that fit, the chosen codes run on transistors.
      - qtrim bench time a sample (sample_s; make qtrim)
-     - built: qtrim measures each sample's code steps (duty codes 0, 8, .. 63 and delay codes 0, 16, 32, 48, 63 in one transient of the extracted divider) and the monitor's thresholds on transistors, runs rtl/hl_trim.sv in Icarus deciding on that fit, then the chosen codes, every code ±1 (the decisions straddle the null: 8 of 8 at tt nominal, 4 to 7 of 8 with mismatch) and the three cases on transistors; the monitor's thresholds are taken on the divider's own phases in the divider run; 1131 .. 1607 s a sample at tt on a shared machine against 3 minutes (listed: qtrim-time, qtrim-straddle); outside CI
+     - built: qtrim measures each sample's code steps (duty codes 0, 8, .. 63 and delay codes 0, 16, 32, 48, 63 in one transient of the extracted divider) and the monitor's thresholds on transistors, runs rtl/hl_trim.sv in Icarus deciding on that fit, then the chosen codes, every code ±1 (the decisions straddle the null: 8 of 8 at tt nominal, 5 to 8 of 8 with mismatch) and the three cases on transistors; the monitor's thresholds are taken on the divider's own phases in the divider run; 1432 .. 1451 s a sample at tt, five at once, against 3 minutes (listed: qtrim-time, qtrim-straddle); outside CI
    * - R34
      - The search's counter cannot run at pck 725 MHz.
      - high

@@ -70,8 +70,8 @@ blocks with junction areas and estimated wire loads), with the drawn quadrature 
 | qdiv_duty (≤ 3 %) | 0.69 % | 0.23 % | 0.49 % | `quad`, extracted (7.20 / 6.56 / 7.98 mW) | met |
 | qdiv drc, lvs, pex; area (stretch) | 0 errors (KLayout deck, Magic's full rules); 153 devices, 57 ports match; 37,340 µm² | | | `signoff/qdiv.toml`, extracted | passed |
 | monitor_sign (= 1, 5 samples) | 1 (5 of 5); offset 0.061 .. 0.523° | 1 (5 of 5); 0.166 .. 0.546° (commit 715999b) | 1 (5 of 5); 0.035 .. 0.321° | `qmon` (`make qmon`, outside CI for its 12 to 13 minutes a sample), schematic, mismatch, third-cut monitor (four states); own row mon_offset ≤ 0.15° missed | met outside CI (listed) |
-| quad_err (≤ 1.5°, 5 samples) | **1.096 .. 2.555°** in 4 samples, 2 met (raw 2.16 .. 7.83°); 0.235° nominal | not run | not run | `qtrim` (`signoff sim longruns/trim.toml qtrim`, outside CI; sample 5 not finished), extracted divider, third-cut monitor, thresholds on the divider's phases, mismatch | **missed** (listed) |
-| duty_err (≤ 1.0 %, 5 samples) | **0.513 .. 1.618 %** in 4 samples, 2 met (raw 1.64 .. 3.20 %); 0.499 % nominal | not run | not run | `qtrim`, same runs: the monitor's combined duty null −0.23 .. +1.73 % with mismatch | **missed** (listed) |
+| quad_err (≤ 1.5°, 5 samples) | **2.017** / 1.406 / 1.129 / 0.703 / **1.513°**, 3 of 5 met (raw 1.69 .. 7.80°); 0.235° nominal | not run | not run | `qtrim` (`make qtrim CORNER=tt`, outside CI, at commit b8078aa), extracted divider, third-cut monitor, thresholds on the divider's phases, mismatch | **missed** (listed) |
+| duty_err (≤ 1.0 %, 5 samples) | 0.841 / 0.925 / 0.967 / **1.266** / **1.181 %**, 3 of 5 met (raw 0.71 .. 3.14 %); 0.499 % nominal | not run | not run | `qtrim`, same run | **missed** (listed) |
 
 The crossings of the specification's ranges (`make crossings`, outside CI) are in the datasheet: the
 feedback dividers, pump and window comparator work at all four; the drawn divider stops at slow and

@@ -276,7 +276,8 @@ does not see.
 | run (extracted divider, transistor monitor) | raw quad / duty | trimmed quad (row ≤ 1.5°) / duty (row ≤ 1.0 %) | straddle | S1 / R3 / R4 after trim | time |
 |---|---|---|---|---|---|
 | third-cut monitor, thresholds on the divider's phases: tt nominal (`--samples 0`) | 0.308° / 0.730 % | 0.235° / 0.499 % | 8 of 8 | 0.235° / 0.500 % / 0.232° | 1412 s |
-| the same, tt samples 1 / 2 (`signoff sim longruns/trim.toml qtrim --corner tt --samples 2`) and 3 / 4 (by hand with signoff's header, seeds and variables); sample 5 not finished | 7.051 / 5.432 / 7.825 / 2.160°; 1.638 / 3.197 / 3.041 / 1.686 % | **2.555** / **1.568** / 1.302 / 1.096°; **1.099** / 0.959 / 0.513 / **1.618 %** | 7 / 5 / 5 / 4 of 8 | S1 4.064 / 2.641 / 3.034 / 0.955°; R3 1.090 / 0.959 / 0.503 / 1.620 %; R4 1.097 / 1.565 / 1.307 / 1.099° | 1131 .. 1607 s |
+| the same, the bench before its last change to the reading: tt samples 1 / 2 (`signoff sim longruns/trim.toml qtrim --corner tt --samples 2`) and 3 / 4 (by hand with signoff's header, seeds and variables) | 7.051 / 5.432 / 7.825 / 2.160°; 1.638 / 3.197 / 3.041 / 1.686 % | **2.555** / **1.568** / 1.302 / 1.096°; **1.099** / 0.959 / 0.513 / **1.618 %** | 7 / 5 / 5 / 4 of 8 | S1 4.064 / 2.641 / 3.034 / 0.955°; R3 1.090 / 0.959 / 0.503 / 1.620 %; R4 1.097 / 1.565 / 1.307 / 1.099° | 1131 .. 1607 s |
+| the same, tt, five mismatch samples through signoff (`make qtrim CORNER=tt` at commit b8078aa, five at once) | 7.053 / 5.424 / 7.803 / 2.159 / 1.686°; 1.582 / 3.142 / 2.986 / 1.741 / 0.708 % | **2.017** / 1.406 / 1.129 / 0.703 / **1.513°**; 0.841 / 0.925 / 0.967 / **1.266** / **1.181 %** | 7 / 8 / 5 / 7 / 8 of 8 | S1 3.096 / 1.575 / 2.772 / 0.940 / 1.513°; R3 0.832 .. 1.266 %; R4 0.703 .. 2.019° | 1432 .. 1451 s |
 | second-cut monitor, thresholds from ideal 30 ps edges: tt nominal | 0.304° / 0.660 % | 0.240° / **2.259 %** | 8 of 8 | 0.215° / 2.257 % / 0.238° | 617 s |
 | the same, tt, five mismatch samples (`make qtrim CORNER=tt` at commit c3ff16c) | 6.68 / 5.50 / 7.54 / 2.22 / 1.89° raw; 0.69 .. 3.09 % | **3.17 / 0.70 / 2.86 / 3.68 / 4.29°**; **4.33 / 4.31 / 2.14 / 3.14 / 3.61 %** | 2 of 5 samples | S1 1.15 .. 4.29°, R3 2.15 .. 4.33 %, R4 0.70 .. 4.29° | 557 .. 572 s |
 
