@@ -31,13 +31,12 @@ KINDS = [("dly", p) for p in ("i", "ib", "q", "qb")] + [("dty", p) for p in ("i"
 STATES = ((0, 0), (0, 1), (1, 0), (1, 1))   # the monitor's (chop, rot) states, in the engine's order
 SELS = range(8)
 
+sys.path.insert(0, str(HERE))
+from qtrim_meas import state_key   # noqa: E402  (one spelling of a state's key for the bench and the engine)
+
 
 class EngineInputError(ValueError):
     """The engine's input (the fit's thresholds) is missing a state or garbled."""
-
-
-def state_key(chop, rot):
-    return f"{chop}{rot}"
 
 
 def thresholds_of(thr):

@@ -239,7 +239,7 @@ printed beside it.
 
 | | tt | ss | ff |
 |---|---|---|---|
-| no mismatch: sign_ok / states_ok; combined offset (°) | 1 / 1; 0.0019 | 1 / 1; 0.030 | not run |
+| no mismatch (`python3 benches/qmon.py --corner C` by hand, the present bench): sign_ok / states_ok; combined offset (°) | 1 / 1; 0.0019 | 1 / 1; 0.030 | not run |
 | with mismatch, 5 samples: sign_ok | 1 in 5 of 5 | 1 in 5 of 5 | 1 in 5 of 5 |
 | combined offset, samples 1..5 (°; own row mon_offset ≤ 0.15) | 0.424 / 0.169 / 0.523 / 0.061 / 0.111 | 0.523 / 0.187 / 0.546 / 0.166 / 0.297 | 0.282 / 0.116 / 0.321 / 0.035 / 0.059 |
 | single states' nulls, worst (°) | ±5.65 | −7.4 .. +6.6 (sel 0, 1) | ±4.25 |
