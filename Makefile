@@ -5,7 +5,7 @@ BUILD  := build
 CORNER ?= tt
 SIM    := $(BUILD)/signoff
 
-.PHONY: all tables cosim gds extract unit test signoff loop-tt loop-long cp-charge qdiv-codes qdiv-noise qdiv-mc qdiv-mc-one flow qmon qtrim clean
+.PHONY: all tables cosim gds extract unit test signoff loop-tt doc-plots loop-long cp-charge qdiv-codes qdiv-noise qdiv-mc qdiv-mc-one flow qmon qtrim clean
 
 all: tables cosim gds extract
 
@@ -51,14 +51,27 @@ signoff-%: cosim extract
 # Main job: the typical-corner loop (fit, whole-IP transistor run, settling run, model run), the
 # oscillator's bands and the model's phase noise, and their plots. `signoff sim` prints every row
 # with its status and exits non-zero while any row is unmet or unmeasured; that is printed, not
-# fatal here. The job fails only when a run left no data to plot (the loop did not run).
+# fatal here. Each run prints a line as it starts and as it ends (bench, corner, elapsed time); the
+# loop's run alone takes about 30 minutes at tt. The plots go to build/plots/ (`make doc-plots`
+# copies them into doc/plots/, the committed ones). The job fails only when a run left no data to
+# plot (the loop did not run).
+PLOTS := $(BUILD)/plots
+SIM_TIMED = t0=$$(date +%s); echo "loop-tt: $(1) at $(CORNER) started $$(date -u +%H:%M:%S)"; \
+  signoff sim signoff/hushlane.toml $(1) --corner $(CORNER); rc=$$?; \
+  echo "loop-tt: $(1) at $(CORNER) ended after $$(( $$(date +%s) - t0 )) s (signoff sim exit $$rc)"
+loop-tt: CORNER = tt
 loop-tt: cosim extract
-	-signoff sim signoff/hushlane.toml loop --corner tt
-	-signoff sim signoff/hushlane.toml vco --corner tt
-	-signoff sim signoff/hushlane.toml model --corner tt
-	$(PYTHON) tools/plots.py --from $(SIM)/hushlane.sim.loop --out doc/plots
-	$(PYTHON) tools/plot_tuning.py $(SIM)/hushlane.sim.vco/spec/vco/tt --out doc/plots/tuning.png
-	$(PYTHON) tools/plot_phase_noise.py $(SIM)/hushlane.sim.model/spec/model/tt/noise/phase_noise.csv --out doc/plots/phase_noise.png
+	@$(call SIM_TIMED,loop)
+	@$(call SIM_TIMED,vco)
+	@$(call SIM_TIMED,model)
+	mkdir -p $(PLOTS)
+	$(PYTHON) tools/plots.py --from $(SIM)/hushlane.sim.loop --out $(PLOTS)
+	$(PYTHON) tools/plot_tuning.py $(SIM)/hushlane.sim.vco/spec/vco/tt --out $(PLOTS)/tuning.png
+	$(PYTHON) tools/plot_phase_noise.py $(SIM)/hushlane.sim.model/spec/model/tt/noise/phase_noise.csv --out $(PLOTS)/phase_noise.png
+
+# The committed plots (doc/plots/) refreshed from the main job's (build/plots/), and the layout's.
+doc-plots:
+	cp $(PLOTS)/lock_tt.png $(PLOTS)/tuning.png $(PLOTS)/phase_noise.png doc/plots/
 
 # The whole-IP transistor run for about 40 reference cycles at tt (outside CI, about 95 minutes);
 # its figures are recorded in the datasheet with this run.

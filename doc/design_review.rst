@@ -3,7 +3,7 @@ Design review table
 
 Every finding of the design reviews ("Design review of the plan" R1 to R13, "Second review of the
 plan" S1 to S3, "Review of the first transistor loop" R14 to R27, "Review of the revised plan" R28
-to R35) with its failing case in a line, its severity, the fix (or the reason for none), the run or
+to R35, "Review of the trim, the crossings and the loop's figures" R36 to R58) with its failing case in a line, its severity, the fix (or the reason for none), the run or
 test that covers it, and its status. Severity: **high**, a binding row would be missed or the IP
 would not work; **medium**, a check is blind or a margin is gone; **minor**, a budget or a document.
 Status: **shown**, the named run or test was made and answers it; **built**, the part exists and
@@ -248,6 +248,144 @@ listed in ``signoff/pending``). Figures are schematic unless said.
      - Sticky bits clear on a written 1; band and trim writes refused unless their manual bit is set.
      - logic bench case register_rules
      - shown: 11 refused writes change nothing and set reg_err (logic bench, RTL)
+   * - R36
+     - The signed-off extremes (slow-hot with resistors high, fast-cold with resistors low) cancelled the constant-gm bias (106.5 and 102.6 µA against 101.0 at tt); benches fed a fixed 100 µA and 0.5 V drive, so no bench saw the bias's −34 .. +62 % spread.
+     - high
+     - The corners become slow-cold (1.71 V, −40 °C, passives high) and fast-hot (1.89 V, 125 °C, passives low); every bench takes its currents from the bias block at the corner and drives a block from its real previous stage; the old extremes join the crossings.
+     - every row at the new corners (CI)
+     - @R36
+   * - R37
+     - The drawn divider's first CML-to-CMOS stage (a self-biased inverter) idles at 5.4 µA at slow-cold, where its thresholds add up to 1.734 V against 1.71 V: no slice switches.
+     - high
+     - Re-cut the converter for slow-cold (low-Vt devices or a differential stage), gm/2πC ≥ 2× the output frequency on the extraction.
+     - quad at ss, extracted, bias-fed; the 0.4 V run at ss
+     - @R37
+   * - R38
+     - The tail current, not the amplitude, set the swing: 1.09 V a side and 2.277 V of stress at slow-hot 1.89 V with resistors low; 0.385 .. 0.400 V at slow-cold.
+     - high
+     - An amplitude loop holding 0.60 .. 0.65 V a side, tail range to about 1.4×.
+     - vco bench swing and stress at every corner, bias-fed; power-up run with the bias's start-up
+     - open: the amplitude loop is not built; the bias-fed vco bench's swing and stress at the new corners are listed (vco_stress, vco-swing)
+   * - R39
+     - The bandwidth at the hot crossings is about 0.44 MHz against 0.6 (estimate).
+     - high
+     - R38's amplitude loop; the model run at the crossings.
+     - model bench at the crossings
+     - open: waits for R38; the model is not run at the crossings (listed: crossings-rest)
+   * - R40
+     - The jitter estimate passes the modulator's noise through the linear loop only; pfd + cp fold it through their charge curve's knee (about 2.5 .. 3 ps).
+     - high
+     - Lock at an offset beyond the modulator's excursion; Q(Δt) measured at each corner; the MASH's share from a long edge-by-edge run through it.
+     - model bench jitter with the folded part; pump bench spur at the new lock point
+     - open: the charge curve, the offset current and the folded jitter are not built (listed: loop-figures)
+   * - R41
+     - The loop bench's +400 ps start fell on an edge whose own modulator offset is +400 ps: the first 4-cycle mean was −8.5 ps, no step.
+     - high
+     - Remove the modulator's known offsets; set the step on the cleaned mean phase; compare cleaned means.
+     - loop bench, first cleaned mean within 10 % of 400 ps
+     - open: the cleaned step is not built (listed: loop-figures)
+   * - R42
+     - Ten cycles cannot tell a model with its pump at half or twice its current (5.4 / 10.5 %).
+     - medium
+     - agree_pct is the larger of the settling run's whole response and the transistor run's cycles.
+     - loop bench; a planted model-parameter slip
+     - open: not built (listed: loop-figures)
+   * - R43
+     - The lock flag was a frequency test: with the pump at a tenth of its current it rose at 13.69 µs with the phase 1592 ps off.
+     - high
+     - A phase condition for the flag; lock time from the model's phase trajectory, worst over release phases.
+     - logic and model benches; weak-pump case; early-flag count
+     - open: the phase condition for the lock flag is not built (listed: loop-figures)
+   * - R44
+     - The model charges I × t: −2.4 fC at zero offset where the transistors source +5.8 fC, 0.65× the slope near zero.
+     - medium
+     - The measured Q(Δt) with reset widths that follow the offset.
+     - loop bench agreement
+     - open: not built (listed: loop-figures, model-settle-agree)
+   * - R45
+     - The pump's on-state noise, band-limited by the replica loop, was weighted by the duty d as if white.
+     - medium
+     - Weight each source by its bandwidth (d² below 1/t_on, d above); size the replica from the corrected share.
+     - model bench jitter shares
+     - open: not built (listed: loop-figures)
+   * - R46
+     - The trim engine starts a second full pass the cycle after its done (6,623 cycles, 292 code changes).
+     - high
+     - Start on lock's rising edge.
+     - logic bench: no code change for 7,000 cycles after cal-done
+     - open: not built (listed: trim-review)
+   * - R47
+     - Dropping manual trim mid-calibration leaves cal-done high over half-trimmed codes.
+     - medium
+     - Dropping manual trim clears cal-done and re-arms the engine.
+     - logic bench mode-change case
+     - open: not built (listed: trim-review)
+   * - R48
+     - The logic bench read the band before its rounding: it failed the right answer at 25 + 0xFFFFFF and passed with the rounding removed.
+     - medium
+     - Read the band once search has fallen; add the cases; a planted rounding slip.
+     - logic bench
+     - open: not built (listed: trim-review)
+   * - R49
+     - The flow bench read neither check_setup nor the electrical report: a misspelt clock port left 29 pins unclocked with the same slack.
+     - medium
+     - An unclocked pin, an electrical violation or a missing path group counts as a violation.
+     - flow bench
+     - open: not built (listed: trim-review)
+   * - R50
+     - The monitor's duty null sat +0.685 % off by construction (X passed with one polarity in all four states).
+     - high
+     - A polarity flip at each lane's input switched with the state; duty over all sixteen routes.
+     - qmon's duty selections
+     - open: not built (listed: trim-review, mon-duty)
+   * - R51
+     - The crossbar's own switches leave σ ≈ 0.2° a selection against the 0.15° own row.
+     - medium
+     - A front end with no series switch in a phase's path, or the trim's budget carrying 0.5° of offset.
+     - qmon offset_deg (own row mon_offset)
+     - open: not built (listed: mon-offset)
+   * - R52
+     - The mean of four searches breaks where one clamps at a code end: S1 met in 1 of 5.
+     - high
+     - One search on a reading with the states averaged; a flag on a clamped search; a delay range that covers the null.
+     - qtrim's S1 case at every corner
+     - open: not built (listed: trim-review, qtrim-cases)
+   * - R53
+     - qmon's sign_ok came from front-run averages; qtrim's straddle compared readings with the fit's own thresholds.
+     - medium
+     - The comparator decides in every state; the straddle is the comparator's decision at ±1 code.
+     - qmon and qtrim
+     - open: not built (listed: trim-review)
+   * - R54
+     - qmon took 12 .. 13 minutes a sample and qtrim about 24, so both stood outside CI.
+     - medium
+     - Drop unread runs, .ic on the coupling nodes, 1.6 ns a state; ≤ 2 and ≤ 5 minutes a sample, in CI.
+     - CI's own time
+     - open: qmon and qtrim stay outside CI (listed: qmon-time, qtrim-time)
+   * - R55
+     - The loop bench never looked at the four phases: at slow-cold it read count_err 0 and lock 67.6 ps with the divider dead.
+     - high
+     - The transistor run counts each phase's edges (fvco/2, order I, Q, Ib, Qb); a dead or misordered phase counts in count_err.
+     - loop bench at every corner
+     - @R55
+   * - R56
+     - At slow-cold the varactor's step left the window: Kvco +4 to +7 MHz/V at vtune 0.35 .. 0.55 V, −35 to −50 over 0.8 .. 1.25 V.
+     - high
+     - A varactor bias that tracks its threshold (replica), or segments with spread biases.
+     - vco bench Kvco over the window at every corner; model bench at ss
+     - open: the varactor's bias is not built; Kvco at the new corners is listed (vco-kvco)
+   * - R57
+     - The bandwidth falls to 0.39 MHz at fast-hot (Kvco −5 to −9 MHz/V over 1.1 .. 1.4 V).
+     - high
+     - R38's amplitude loop and R56's bias; an icp trim per band if the spread remains.
+     - model bench bandwidth at ff
+     - open: waits for R38 and R56 (listed: bandwidth at ff)
+   * - R58
+     - The reset pulse at slow-cold is 313.7 / 303.1 ps against 150 .. 300 ps; 159.5 / 149.2 ps at fast-hot.
+     - medium
+     - A reset delay sized for slow-cold with fast-hot kept inside.
+     - pump bench at ss and ff (own row pfd_reset)
+     - @R58
 
 The second review's cases in detail
 -----------------------------------

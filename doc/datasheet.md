@@ -8,6 +8,19 @@ the blocks' own figures, the model's and the logic's. Nothing here is trimmed or
 unless said. Jitter and phase noise are **estimates** from simulated sensitivities and device noise
 (ngspice has no periodic noise analysis, and its devices are silent in transient).
 
+## Corners
+
+The sign-off runs every bench at three corners: **tt** (1.8 V, 27 °C, typical resistors and
+capacitors), **ss** slow-cold (slow devices, 1.71 V, −40 °C, resistors and capacitors high) and
+**ff** fast-hot (fast devices, 1.89 V, 125 °C, resistors and capacitors low). They bracket the bias:
+the constant-gm current goes as 1/(µR²), so slow-cold with resistors high gives the least current
+(ib_vco 68.6 µA against 100.9 at tt, crossings run below), the smallest tank swing and the slowest
+CML and TSPC stages, and fast-hot with resistors low gives more current, the largest swing and the
+largest device stress. The extremes signed off before (slow at 125 °C with passives high, fast at
+−40 °C with passives low) cancelled the bias to within 6 % (106.5 and 102.6 µA against 101.0 at tt),
+so no bench in CI saw its spread; they are now crossings, run outside CI. Every bench takes its
+currents from the bias block at its corner and drives each block from its real previous stage.
+
 ## Ports, modes and registers
 The IP is two views joined by the user: the analog top level `ip/hushlane.sp` (transistors) and the
 logic `rtl/hl_logic.sv` with the modulator `rtl/mash.sv` (SystemVerilog, through the kit's stock

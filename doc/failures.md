@@ -476,3 +476,16 @@ Each entry: what happened, why, what changed. Figures are schematic simulations 
   is the fix, not built (listed: crossing-vco-swing, crossing-vco-stress).
 - **The first-cut monitor's comparator gave a wrong sign at slow and cold** (dec 1 for −2° with the
   averages 24 mV apart, plain deck). Listed: crossing-mon.
+
+## Corners that cancelled the bias (signoff/hushlane.limits.toml, every bench)
+- **The signed-off extremes hid the bias's spread.** The corners were slow at 125 °C with resistors
+  high and fast at −40 °C with resistors low. The constant-gm current goes as 1/(µR²): slow devices
+  and high resistors lower it, heat lowers the mobility and raises it again, so those two extremes
+  gave 106.5 and 102.6 µA against 101.0 at tt, while slow and cold with resistors high gives 68.6 and
+  slow at 1.89 V 125 °C with resistors low 163.1 (bias bench at the crossings, datasheet,
+  "Crossings"). On top of that the benches fed ideal currents (100 µA into the vco's tail and the
+  dividers' vb, 20 µA into the pumps) and a fixed 0.5 V drive, so no bench in CI ever saw the
+  spread, and the drawn divider, dead at slow and cold, signed off. Fix: the corners are now
+  slow-cold and fast-hot with the passives that bracket the bias; every bench takes its currents
+  from the bias block at its corner and drives a block from its real previous stage; the old
+  extremes are crossings.
