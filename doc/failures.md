@@ -87,6 +87,18 @@ Each entry: what happened, why, what changed. Figures are schematic simulations 
   delay, 214.7/205.5, 266.4/254.6, 170.8/163.0 ps up/dn at tt/ss/ff (pump bench, own row pfd_reset).
   Two swapped stacks in parallel were tried and dropped: the pulse then differed by 10 ps with the
   input that came last (182 against 192 ps at tt).
+- **The reset pulse at the slow-cold and fast-hot corners**: the plain-NAND delay gave 313.7 / 303.1 ps
+  (up / dn) at ss (1.71 V, −40 °C) and 159.5 / 149.2 ps at ff (1.89 V, 125 °C), against 150 to
+  300 ps (pump bench, schematic). Cause: a delay of plain gates, pfet edges above all, spreads about
+  2x between those corners (an inverter's rising edge 73.9 / 48.5 ps, kit delay tables), as much as
+  the window. Sizing the stack alone could not fit both. Fixed: the delay is an n-diffusion
+  resistor in the reset NAND's pull-down into a MOS capacitor (both move against the gates in the
+  kit's models), read by an inverter with a low-Vt pfet, and the output gates' reset pull-ups 3x:
+  205.4 / 199.0, 230.2 / 221.3, 204.3 / 198.4 ps at tt / ss / ff (pump bench, schematic).
+  In an intermediate cut (L = 12 µm, output pull-ups 1.68 µm; own pfd_reset deck, schematic) the
+  RC read by a std inverter of 1.68 / 0.84 µm gave 306.1 / 225.5 ps up at ss / ff: on the slow ramp
+  at ss its pfet turned on late (116 ps from rst_d at vdd/2 to its output, 53 at ff); a low-Vt pfet
+  of 2.5 µm brought it to 264.8 / 228.5 ps.
 - **The reset width depended on which input came last**: with the starving device at the bottom of
   the stack, 315 ps when fb came last and a 61 ps runt when ref did. The current source moved to the
   top of the stack (290/282 ps).

@@ -14,3 +14,5 @@
   tests/test_flow.py: setup slacks +1.8660, -3.9936 and -2.6658 ns (slow), hold +0.1411 and +0.1923 ns
   (fast), 8.289123 mW, 3453 cells of 14642 with fill and tap cells, the router's fifth-pass DRC report
   (14 violations) and the DRC and antenna counts of its log (lines of the log only).
+- `pfd_stub.sp`: a stand-in for the pfd whose up and dn pulses are 200 and 150 ps wide at vdd/2 (known
+  answers), for tests/test_pfd_reset.py's run of benches/pfd_reset.sp.
