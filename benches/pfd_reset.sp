@@ -12,7 +12,8 @@
 *   reset_up_ps, reset_dn_ps   width of up / dn at vdd/2, ref and fb aligned
 *   up_peak_v, dn_peak_v       the highest up / dn reach in that pulse (full swing: vdd)
 *   near_up_ps, near_dn_ps     ref 20 ps ahead of fb (second instance): up ~ reset + 20 ps, dn ~ reset
-*   near_diff_ps               near_up_ps - near_dn_ps: about +20 ps with no dead zone
+*   near_diff_ps               near_up_ps - near_dn_ps: the 20 ps offset plus the aligned pair's own
+*                              difference (up - dn); a dead zone would bring it towards that difference
 Vdd vdd 0 {vdd}
 Vss vss 0 0
 Vhi hi 0 {vdd}
