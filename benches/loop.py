@@ -25,7 +25,11 @@ shared with another bench or another corner; nothing is cached.
               finding run (detector state included) and the pump at rest. It lasts 10
               reference cycles, fixed (the floor; 40 would take about 92 minutes a corner). Figures:
               count_err, correction_ok, power_mw; a CSV of phase error per reference cycle
-              (loop_transistor.csv).
+              (loop_transistor.csv). The quadrature divider's four outputs are logged too (design
+              review R55: the feedback runs through the prescaler, so a dead divider leaves the loop
+              locked): from the start edge to the end, each phase's full-swing rising edges against
+              half the oscillator's, and their order I, Q, Ib, Qb at 90 +- 45 degrees apart
+              (measure.quad_phases); a dead, wrong-rate or misordered phase counts in count_err.
   c. settling run
               >= 300 reference cycles. On transistors it would take about 12 hours a corner, so the oscillator (benches/behavioural/vco_dig.sp, the table
               of step a) and the feedback dividers (presc_dig.sp, counters.sp, retime.sp, with the
@@ -36,7 +40,9 @@ shared with another bench or another corner; nothing is cached.
               they are. The transistor run goes on at the same time (two ngspice). Figure lock_err_ps
               = |mean phase error| over the last 16 reference cycles; loop_settle.csv, and
               loop_runs.txt naming both runs (for tools/plots.py).
-  d. figures  `name = number`: lock_err_ps, count_err, correction_ok, power_mw, and fit_band,
+  d. figures  `name = number`: lock_err_ps, count_err, correction_ok, power_mw, the phases' figures
+              (phase_count_err, phase_order_err, phase_edges_i/q/ib/qb, phase_edges_expected,
+              phase_skew_deg where two phases rose in turn), and fit_band,
               fit_vtune_v, fit_kvco_mhz_per_v, start_err_ps, dvtune_mv; with a `run:` line naming the run
               that gave each figure.
 
@@ -125,10 +131,27 @@ TOP = ROOT / "ip" / "hushlane.sp"
 BEHAVIOURAL = ROOT / "benches" / "behavioural"
 COSIM = ROOT / "build" / "cosim" / "mash_cosim.so"
 
-# vectors logged by the runs (wrdata, one time column a vector)
-LOG_NAMES = ["ref", "fb", "div", "pck", "vosc", "vtune", "p2", "p1", "p0", "s1", "s0", "idd", "mck"]
+# vectors logged by the runs (wrdata with one shared time column, wr_singlescale)
+LOG_NAMES = ["ref", "fb", "div", "pck", "vosc", "vtune", "p2", "p1", "p0", "s1", "s0", "idd", "mck",
+             "i", "q", "ib", "qb"]
 LOG_VECS = ["v(ref)", "v(fb)", "v(xip.div)", "v(pck)", "vosc", "v(xip.vtune)",
-            "v(xip.p2)", "v(xip.p1)", "v(xip.p0)", "v(xip.s1)", "v(xip.s0)", "idd", "v(mck)"]
+            "v(xip.p2)", "v(xip.p1)", "v(xip.p0)", "v(xip.s1)", "v(xip.s0)", "idd", "v(mck)",
+            "v(pi)", "v(pq)", "v(pib)", "v(pqb)"]
+# the quadrature divider's four outputs (ip_nets: i -> pi, q -> pq, ib -> pib, qb -> pqb), in the
+# order in which they rise; logged on the transistor runs only (the settling run's divider is idle).
+# Each phase's rising edge is the mid crossing of a swing from below 20 % to above 80 % of vdd (the
+# serializer's CMOS inputs take nothing less); a divided period holds two oscillator periods.
+PHASES = ("i", "q", "ib", "qb")
+PHASE_SWING = (0.2, 0.8)                # x vdd
+PHASE_TOL_DEG = 45.0                    # an edge further than this from its 90 degree place sits
+                                        # nearer a neighbour's place than its own: out of order
+TANK_ONLY = ("vosc",) + PHASES          # not logged with a digital tank (settling run)
+
+
+def log_names(top):
+    """The vectors a run logs: all of LOG_NAMES on the transistor top level, without the tank's and
+    the quadrature divider's on the settling run's copy (digital tank, idle divider)."""
+    return [n for n in LOG_NAMES if not (n in TANK_ONLY and top != TOP)]
 
 
 class BenchError(Exception):
@@ -280,10 +303,10 @@ def preroll_pwl(vdd):
 
 def deck_text(*, title, header, cells, vdd, band, vlock, ic_nodes, ref_edges, tstop, tmax,
               data, beh=None, top=TOP, follow_until=None):
-    # a digital tank (settling run) has no analog oscillator voltage to log
-    names = [n for n in LOG_NAMES if not (n == "vosc" and top != TOP)]
-    vecs = [v for n, v in zip(LOG_NAMES, LOG_VECS) if n in names]
     """One loop deck: the IP (ip/hushlane.sp) with the MASH in d_cosim and the static codes tied."""
+    # a digital tank and an idle divider (settling run) have no oscillator voltage or phases to log
+    names = log_names(top)
+    vecs = [v for n, v in zip(LOG_NAMES, LOG_VECS) if n in names]
     fbits = bits(FRAC_WORD, 24, "one", "zero")
     ibits = bits(INT_WORD, 5, "one", "zero")
     beh = beh or {}
@@ -354,6 +377,7 @@ Rs0 ms0a ms0 1k
 .control
 set num_threads=1
 set numdgt=12
+set wr_singlescale
 tran {tmax:.3g} {tstop:.6g} 0 {tmax:.3g}
 {"let vosc = v(xip.outp) - v(xip.outn)" if "vosc" in names else "* tank nodes digital: no vosc"}
 let idd = -i(vdd)
@@ -544,7 +568,7 @@ def fit(header, cells, vdd, workdir):
 
 def logged(path, top=TOP):
     """The logged vectors of a run, as a dict of arrays (no vosc with a digital tank)."""
-    return measure.read_wrdata(path, [n for n in LOG_NAMES if not (n == "vosc" and top != TOP)])
+    return measure.read_wrdata(path, log_names(top))
 
 
 def finding_run(name, header, cells, vdd, band, vlock, ic_nodes, workdir, tmax, beh=None, top=TOP):
@@ -625,10 +649,22 @@ def word_check(w, div, n_cmd, vdd):
     return measure.n_cmd_err(n_cmd, INT_WORD, FRAC_WORD, clocks), clocks
 
 
+def phase_figures(w, osc, t0, t1, vdd):
+    """The quadrature divider's four phases over the run's window (t0, t1] against the oscillator's
+    rising edges osc (design review R55): measure.quad_phases on each phase's full-swing rising edges.
+    Its err (each phase whose count of rising edges is off n_osc / 2 by more than 1 adds the
+    difference, rounded up; each of the steps I->Q, Q->Ib, Ib->Qb, Qb->I broken at least once adds 1)
+    goes into count_err."""
+    lo, hi = PHASE_SWING[0] * vdd, PHASE_SWING[1] * vdd
+    phases = [measure.swing_edges(w["t"], w[name], lo, hi) for name in PHASES]
+    return measure.quad_phases(osc, phases, t0, t1, PHASE_TOL_DEG)
+
+
 def transistor_figures(w, start, tstop, vdd, kvco, ref, fb, err):
     """count_err (wrong divisions against the commanded N, commanded N against the modulator's
-    reference, and |fb - ref| edges), correction_ok (with the start error and dvtune), power_mw and
-    the oscillator's mean frequency error in ppm over the run."""
+    reference, |fb - ref| edges, and the four phases' counts and order: phase_figures),
+    correction_ok (with the start error and dvtune), power_mw and the oscillator's mean frequency
+    error in ppm over the run."""
     t = w["t"]
     div = measure.edges(t, w["div"], vdd / 2)
     osc = measure.edges(t, w["vosc"], 0.0)
@@ -640,7 +676,8 @@ def transistor_figures(w, start, tstop, vdd, kvco, ref, fb, err):
     n_ref = int(np.sum((ref > lo) & (ref <= hi)))
     n_fb = int(np.sum((fb > lo) & (fb <= hi)))
     word_err, clocks = word_check(w, div, n_cmd, vdd)
-    count = measure.count_err(osc, div, n_cmd, n_ref=n_ref, n_fb=n_fb) + word_err
+    quad = phase_figures(w, osc, start, min(tstop, t[-1]), vdd)
+    count = measure.count_err(osc, div, n_cmd, n_ref=n_ref, n_fb=n_fb) + word_err + quad["err"]
     # first corrections: vtune over the first reference cycle, from just before the first edge
     v0 = float(np.interp(ref[0] - 0.1e-9, t, w["vtune"]))
     v1 = float(np.interp(ref[0] + TREF - 0.1e-9, t, w["vtune"]))
@@ -649,7 +686,10 @@ def transistor_figures(w, start, tstop, vdd, kvco, ref, fb, err):
     ppm = measure.freq_err_ppm(osc[(osc >= start) & (osc <= hi)], INT_WORD, FRAC_WORD)
     return {"count_err": count, "word_err": word_err, "mash_clocks": clocks, "correction_ok": ok,
             "power_mw": power * 1e3, "start_err_ps": err[0] * 1e12, "dvtune_mv": (v1 - v0) * 1e3,
-            "freq_err_ppm": ppm, "divisions": len(div) - 1, "n_ref": n_ref, "n_fb": n_fb}
+            "freq_err_ppm": ppm, "divisions": len(div) - 1, "n_ref": n_ref, "n_fb": n_fb,
+            "phase_counts": quad["counts"], "phase_expected": quad["expected"], "phase_osc_edges": quad["n_osc"],
+            "phase_count_err": quad["count_err"], "phase_order_err": quad["order_err"],
+            "phase_skew_deg": quad["skew_deg"]}
 
 
 def settle_figures(w, vdd, fb, last=LOCK_DIVISIONS):
@@ -847,7 +887,14 @@ def main():
         run_tr = f"run: transistor run (whole IP on transistors, {kind}, {corner}, {cycles} reference cycles)"
         run_st = f"run: settling run ({settle_kind}; schematic, {corner}, {len(err_s)} reference cycles)"
         print(f"{run_st}: lock_err_ps settle_word_err settle_freq_err_ppm")
-        print(f"{run_tr}: count_err word_err correction_ok power_mw start_err_ps dvtune_mv freq_err_ppm")
+        print(f"{run_tr}: count_err word_err phase_count_err phase_order_err phase_edges_i phase_edges_q "
+              "phase_edges_ib phase_edges_qb phase_edges_expected phase_skew_deg correction_ok power_mw "
+              "start_err_ps dvtune_mv freq_err_ppm")
+        note(f"transistor run: count_err = divisions against the commanded N + word_err + phase_count_err + "
+             f"phase_order_err; the four phases' full-swing ({PHASE_SWING[0]:.0%}..{PHASE_SWING[1]:.0%} of vdd) "
+             f"rising edges over the run from the start edge ({figs['phase_osc_edges']} oscillator edges, "
+             f"{figs['phase_expected']:g} a phase expected, within 1), in the order I, Q, Ib, Qb, each "
+             f"90 +- {PHASE_TOL_DEG:.0f} degrees of the divided period after the one before")
         note(f"transistor run: the modulator's reference taken after {figs['mash_clocks']} clocks "
              f"({PREROLL} pre-roll) at the first logged division; freq_err_ppm over the run includes "
              f"the correction of the 400 ps start")
@@ -859,6 +906,16 @@ def main():
         print(f"lock_err_ps = {lock:.3f}")
         print(f"count_err = {figs['count_err']}")
         print(f"word_err = {figs['word_err']}")
+        print(f"phase_count_err = {figs['phase_count_err']}")
+        print(f"phase_order_err = {figs['phase_order_err']}")
+        for name, n in zip(PHASES, figs["phase_counts"]):
+            print(f"phase_edges_{name} = {n}")
+        print(f"phase_edges_expected = {figs['phase_expected']:g}")
+        if figs["phase_skew_deg"] is None:
+            note("phase_skew_deg: no two successive phases rose in turn (no spacing to measure); "
+                 "count_err holds the dead or misordered phases")
+        else:
+            print(f"phase_skew_deg = {figs['phase_skew_deg']:.2f}")
         print(f"freq_err_ppm = {figs['freq_err_ppm']:.1f}")
         print(f"settle_word_err = {sfig['word_err']}")
         print(f"settle_freq_err_ppm = {sfig['freq_err_ppm']:.1f}")

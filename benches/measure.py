@@ -294,6 +294,98 @@ def sampled_n(w, div_edges, vdd, setup=20e-12, margin=0.25):
     return n
 
 
+def swing_edges(t, v, lo, hi):
+    """Rising edges of a logic signal that swings fully: the crossing of the mid level (lo + hi) / 2
+    on each way from below lo to above hi. A signal that stays between lo and hi, or wobbles across
+    the mid level without reaching both, has no edge here (a half-swing output drives no logic)."""
+    t, v = _waveform(t, v)
+    lo, hi = _scalar(lo, "lo"), _scalar(hi, "hi")
+    if not lo < hi:
+        raise MeasureError(f"swing_edges: lo {lo} is not below hi {hi}")
+    mid = 0.5 * (lo + hi)
+    state = np.where(v < lo, -1, np.where(v > hi, 1, 0))
+    k = np.nonzero(state)[0]                          # samples outside the band, in order
+    s = state[k]
+    up = np.nonzero((s[:-1] == -1) & (s[1:] == 1))[0]  # last low sample k[j], first high sample k[j + 1]
+    a, b = v[:-1], v[1:]
+    cross = np.nonzero((a < mid) & (b >= mid))[0]     # rising mid crossings between samples c and c + 1
+    out = []
+    for j in up:
+        j_lo, j_hi = k[j], k[j + 1]
+        c = cross[(cross >= j_lo) & (cross < j_hi)]
+        c = c[-1]                                     # the last mid crossing on the way up
+        # t_x = t_c + (mid - v_c) (t_c+1 - t_c) / (v_c+1 - v_c)
+        out.append(t[c] + (mid - v[c]) * (t[c + 1] - t[c]) / (v[c + 1] - v[c]))
+    return np.asarray(out, dtype=float)
+
+
+QUAD_NAMES = ("i", "q", "ib", "qb")      # the order in which the four phases rise, 90 degrees apart
+
+
+def quad_phases(osc_edges, phase_edges, t0, t1, tol_deg=45.0):
+    """The four output phases against the oscillator over the window (t0, t1].
+
+    phase_edges: the rising edges of I, Q, Ib and Qb, in that order. Each phase must rise once every
+    two oscillator cycles: its count n_x of rising edges in the window against n_osc / 2, where a
+    whole-rate divide-by-2 always reads within 1 (the window cuts at most one edge of each). Merged
+    in time, the phases must rise I, Q, Ib, Qb, I, ... each 90 degrees of the divided period
+    (2 / f_osc, f_osc over the window's oscillator edges) after the one before, within tol_deg:
+    45 degrees puts an edge nearer its neighbour's place than its own, where the order can no longer
+    be told. Returns a dict:
+      counts       n_x of I, Q, Ib, Qb
+      expected     n_osc / 2
+      count_err    sum over phases with |n_x - n_osc / 2| > 1 of ceil(|n_x - n_osc / 2|)
+      order_err    how many of the four steps I->Q, Q->Ib, Ib->Qb, Qb->I were broken at least once
+                   (the next rising edge after an edge of x is not x's successor, or lies more than
+                   tol_deg from 90 degrees after it)
+      skew_deg     worst |spacing - 90| in degrees over the steps in order (None where none is)
+      err          count_err + order_err
+    A missing, garbled or unsorted input, fewer than four phases or fewer than two oscillator edges
+    in the window raises MeasureError."""
+    osc = _increasing(_vector(osc_edges, "osc_edges", 2), "osc_edges")
+    if phase_edges is None or isinstance(phase_edges, (str, bytes, dict)):
+        raise MeasureError("quad_phases: phase_edges must be four edge lists, I, Q, Ib, Qb")
+    phases = list(phase_edges)
+    if len(phases) != len(QUAD_NAMES):
+        raise MeasureError(f"quad_phases: {len(phases)} phases, four needed (I, Q, Ib, Qb)")
+    ph = []
+    for name, e in zip(QUAD_NAMES, phases):
+        a = _vector(e, f"phase_edges[{name}]", 0)
+        ph.append(_increasing(a, f"phase_edges[{name}]"))
+    t0, t1 = _scalar(t0, "t0"), _scalar(t1, "t1")
+    tol = _scalar(tol_deg, "tol_deg")
+    if not 0.0 < tol < 90.0:
+        raise MeasureError(f"quad_phases: tol_deg {tol} is outside (0, 90)")
+    if not t0 < t1:
+        raise MeasureError(f"quad_phases: window ({t0:.6g}, {t1:.6g}] is empty")
+    if osc[0] > t0 or osc[-1] < t1 - (osc[-1] - osc[0]) / max(osc.size - 1, 1):
+        raise MeasureError("quad_phases: the oscillator's edge list does not span the window")
+    w_osc = osc[(osc > t0) & (osc <= t1)]
+    if w_osc.size < 2:
+        raise MeasureError(f"quad_phases: {w_osc.size} oscillator edges in the window, at least 2 needed")
+    n_osc = int(w_osc.size)
+    t_div = 2.0 * (w_osc[-1] - w_osc[0]) / (w_osc.size - 1)   # the divided period, 2 / f_osc
+    inside = [e[(e > t0) & (e <= t1)] for e in ph]
+    counts = [int(e.size) for e in inside]
+    expected = n_osc / 2.0
+    # count_err = sum_x [|n_x - n_osc/2| > 1] ceil(|n_x - n_osc/2|)
+    dev = [abs(n - expected) for n in counts]
+    c_err = int(sum(int(np.ceil(d)) for d in dev if d > 1.0))
+    # merged rising edges, labelled 0..3 (I, Q, Ib, Qb); the successor of x is (x + 1) mod 4
+    times = np.concatenate(inside)
+    labels = np.concatenate([np.full(e.size, k) for k, e in enumerate(inside)]).astype(int)
+    order = np.argsort(times, kind="stable")
+    times, labels = times[order], labels[order]
+    spacing = 360.0 * np.diff(times) / t_div          # degrees of the divided period
+    in_turn = labels[1:] == (labels[:-1] + 1) % 4
+    off = np.abs(spacing - 90.0)
+    broken = ~in_turn | (off > tol)
+    order_err = int(np.unique(labels[:-1][broken]).size)
+    skew = float(np.max(off[in_turn])) if np.any(in_turn) else None
+    return {"counts": counts, "expected": expected, "count_err": c_err, "order_err": order_err,
+            "skew_deg": skew, "err": c_err + order_err, "n_osc": n_osc}
+
+
 def correction_ok(start_err_s, dvtune_v, kvco_hz_per_v):
     """1 when the pump's first correction moves the frequency the way that removes the start error."""
     err = _scalar(start_err_s, "start_err_s")

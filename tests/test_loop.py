@@ -153,7 +153,31 @@ def steps_wave(t, steps, v0=0.0):
     return np.interp(t, pt, pv)
 
 
-def synthetic_run(n_cmd, counted=None, bits_of=None, cycles=10, dv=-13e-3, i_run=10e-3, i_before=50e-3):
+D_QD = 40e-12                     # osc -> the quadrature divider's phases
+
+
+def quad_waves(t, osc, fault=None):
+    """I, Q, Ib, Qb of a divide-by-2 on the oscillator edges osc: I rises on even edges, Ib on odd
+    ones, Q and Qb half an oscillator period (90 degrees of theirs) after them, each high for one
+    oscillator period. fault: 'dead_q' (Q rests low), 'fast_ib' (Ib at the oscillator's rate),
+    'swap' (Q and Qb exchanged), 'half_q' (Q swings 0.6 to 1.2 V only)."""
+    rises = {"i": osc[0::2] + D_QD, "q": osc[0::2] + D_QD + T_OSC / 2,
+             "ib": osc[1::2] + D_QD, "qb": osc[1::2] + D_QD + T_OSC / 2}
+    high = {k: T_OSC for k in rises}
+    if fault == "fast_ib":
+        rises["ib"], high["ib"] = osc + D_QD, T_OSC / 2
+    if fault == "swap":
+        rises["q"], rises["qb"] = rises["qb"], rises["q"]
+    out = {k: steps_wave(t, [x for r in rises[k] for x in ((r, 1), (r + high[k], 0))]) for k in rises}
+    if fault == "dead_q":
+        out["q"] = np.zeros_like(t)
+    if fault == "half_q":
+        out["q"] = 0.6 + out["q"] / VDD * 0.6
+    return out
+
+
+def synthetic_run(n_cmd, counted=None, bits_of=None, cycles=10, dv=-13e-3, i_run=10e-3, i_before=50e-3,
+                  quad_fault=None):
     """A transistor run's logged vectors with known answers.
 
     n_cmd[k] is what the pins show for division k; counted[k] the oscillator cycles the counters
@@ -161,7 +185,7 @@ def synthetic_run(n_cmd, counted=None, bits_of=None, cycles=10, dv=-13e-3, i_run
     The reference starts 400 ps before fb edge 2; vtune moves by dv over the first reference cycle;
     the supply draws i_before until 2 ns before the start and i_run from there. The modulator's
     clock mck: N_PREROLL pre-roll pulses after T_RELEASE, then div through a buffer, so division k
-    takes the N of the modulator after N_PREROLL + k clocks."""
+    takes the N of the modulator after N_PREROLL + k clocks. The four phases: quad_waves with quad_fault."""
     counted = list(n_cmd) if counted is None else counted
     bits_of = bits_of or (lambda n: [(n >> 4) & 1, (n >> 3) & 1, (n >> 2) & 1, (n >> 1) & 1, n & 1])
     o = np.concatenate([[3], 3 + np.cumsum(counted)])            # oscillator index of each division's start
@@ -189,6 +213,7 @@ def synthetic_run(n_cmd, counted=None, bits_of=None, cycles=10, dv=-13e-3, i_run
                            + [x for d in div for x in ((d + D_MCK, 1), (d + D_MCK + 0.8e-9, 0))]),
          "vtune": 0.85 + dv * np.clip((t - ref[0]) / 5e-9, 0.0, 1.0),
          "idd": np.where(t < start - 2e-9, i_before, i_run)}
+    w.update(quad_waves(t, osc[osc < tstop + 1e-9], quad_fault))
     levels = [bits_of(n) for n in n_cmd]
     for b, name in enumerate(("p2", "p1", "p0", "s1", "s0")):
         w[name] = steps_wave(t, [(div[k] + D_PS, levels[k + 1][b]) for k in range(len(n_cmd) - 1)],
@@ -250,6 +275,38 @@ def test_transistor_figures_known_answers():
     assert f["n_ref"] == f["n_fb"] in (10, 11)     # the last edge's window ends on tstop itself
     # div edges logged from one reference period before the start: 15.1 ns .. 124.5 ns, 12 edges
     assert f["divisions"] == 11
+
+
+def test_transistor_figures_phases_known_answer():
+    f = figures(synthetic_run(N_REF[:14]))
+    # the window from the start to tstop holds 10.5 reference cycles of 2.45 GHz: 257 oscillator edges
+    assert f["phase_osc_edges"] == 257 and f["phase_expected"] == 128.5
+    assert all(abs(n - 128.5) <= 1 for n in f["phase_counts"])
+    assert (f["phase_count_err"], f["phase_order_err"]) == (0, 0)
+    assert f["phase_skew_deg"] == pytest.approx(0.0, abs=0.5)     # 2 ps samples: 0.35 degrees at most
+
+
+@pytest.mark.parametrize("fault, count, order", [
+    ("dead_q", 129, 1),        # |0 - 128.5| rounded up; I->Q broken
+    ("half_q", 129, 1),        # a swing that reaches neither 20 % nor 80 % of vdd drives no logic
+    ("fast_ib", 129, 2),       # 257 against 128.5 (rounded up); its extra edges fall on I's: I->Ib, Ib->Q break
+    ("swap", 0, 4),            # every step out of turn
+])
+def test_transistor_figures_count_a_dead_fast_or_misordered_phase(fault, count, order):
+    f = figures(synthetic_run(N_REF[:14], quad_fault=fault))
+    assert (f["phase_count_err"], f["phase_order_err"]) == (count, order)
+    assert f["count_err"] == count + order                         # the divisions themselves are right
+
+
+def test_transistor_figures_refuse_a_missing_phase():
+    run = synthetic_run(N_REF[:14])
+    del run["w"]["qb"]
+    with pytest.raises(KeyError):
+        figures(run)
+    run = synthetic_run(N_REF[:14])
+    run["w"]["ib"] = run["w"]["ib"][:-5]
+    with pytest.raises(measure.MeasureError):
+        figures(run)
 
 
 def test_transistor_figures_count_an_n_plus_1_division_and_a_lost_fb_edge():

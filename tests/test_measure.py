@@ -12,7 +12,7 @@ import pytest
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "benches"))
 from measure import (MeasureError, band_overlap, correction_ok, count_err, divider_delays, edges,  # noqa: E402
                      freq_err_ppm, frequency, lock_err, mean_power, modulator_clocks, n_cmd_err, phase_errors,
-                     read_wrdata)
+                     quad_phases, read_wrdata, swing_edges)
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
 from model.mash import sequence  # noqa: E402
@@ -565,6 +565,186 @@ def test_divider_delays_refuses_garbled(case):
         pck = pck[7:8]
     with pytest.raises(MeasureError):
         divider_delays(osc, pck, fb)
+
+
+# ----------------------------------------------------------------------------- swing_edges, quad_phases (R55)
+
+def square(t, rises, period, vdd=1.8, rise=40e-12):
+    """A 0/vdd square wave sampled at t: high for half a period from each rising edge's start,
+    linear edges `rise` long (its mid crossing rise/2 after each start)."""
+    pt, pv = [t[0]], [0.0]
+    for r in rises:
+        pt += [r, r + rise, r + period / 2, r + period / 2 + rise]
+        pv += [0.0, vdd, vdd, 0.0]
+    pt.append(t[-1] + 1e-9)
+    pv.append(0.0)
+    return np.interp(t, pt, pv)
+
+
+def test_swing_edges_read_the_mid_crossing_of_full_swings_only():
+    t = np.arange(0.0, 10e-9, 1e-12)
+    v = square(t, [1e-9, 3e-9, 5e-9], 2e-9)
+    assert swing_edges(t, v, 0.36, 1.44) == pytest.approx([1.02e-9, 3.02e-9, 5.02e-9], abs=1e-15)
+    # a ripple across the mid level that never reaches both bounds has no edge
+    ripple = 0.9 + 0.3 * np.sin(2 * np.pi * 1e9 * t)
+    assert swing_edges(t, ripple, 0.36, 1.44).size == 0
+    assert edges(t, ripple, 0.9).size == 9            # where a bare mid-level crossing would count nine
+
+
+def test_swing_edges_take_the_last_mid_crossing_on_the_way_up():
+    # up to 1.0 V, back under the mid level, then up to 1.8 V: one edge, at the second crossing
+    t = np.array([0.0, 1.0, 2.0, 3.0, 4.0, 5.0]) * 1e-9
+    v = np.array([0.0, 1.0, 0.5, 1.0, 1.8, 1.8])
+    assert swing_edges(t, v, 0.36, 1.44) == pytest.approx([2.8e-9], abs=1e-18)
+
+
+@pytest.mark.parametrize("args", [(None, [0, 1], 0.3, 1.5), ([0.0, 1.0], [0.0, np.nan], 0.3, 1.5),
+                                  ([0.0, 1.0], [0.0, 1.8], 1.5, 0.3), ([0.0, 1.0], [0.0, 1.8], "lo", 1.5),
+                                  ([1.0, 0.0], [0.0, 1.8], 0.3, 1.5)])
+def test_swing_edges_refuse_garbled(args):
+    with pytest.raises(MeasureError):
+        swing_edges(*args)
+
+
+T_Q = 1 / 2.45e9                 # oscillator period
+D_Q = 35e-12                     # the divider's delay after its oscillator edge
+
+
+def quad(n_osc=60, shift=None, drop=None, fast=None, swap=False):
+    """Oscillator rising edges and the four phases' rising edges of a divide-by-2 with known faults:
+    I on even oscillator edges, Ib on odd ones, Q and Qb half an oscillator period (90 degrees)
+    after them. shift {phase index: s} moves a phase by s; drop: a phase with no edge; fast: a
+    phase at the oscillator's rate; swap: Q and Qb exchanged."""
+    osc = 1e-9 + np.arange(n_osc) * T_Q
+    ph = [osc[0::2] + D_Q, osc[0::2] + D_Q + T_Q / 2, osc[1::2] + D_Q, osc[1::2] + D_Q + T_Q / 2]
+    for k, s in (shift or {}).items():
+        ph[k] = ph[k] + s
+    if drop is not None:
+        ph[drop] = np.array([])
+    if fast is not None:
+        ph[fast] = osc + D_Q + (fast % 2 and T_Q / 2)
+    if swap:
+        ph[1], ph[3] = ph[3], ph[1]
+    return osc, ph
+
+
+WIN = (1e-9 + 0.7 * T_Q, 1e-9 + 54.7 * T_Q)   # oscillator edges 1..54: 27 a phase expected
+
+
+def test_quad_phases_in_order_at_half_rate_read_zero():
+    osc, ph = quad()
+    r = quad_phases(osc, ph, *WIN)
+    assert r["n_osc"] == 54 and r["expected"] == 27.0
+    assert r["counts"] == [27, 27, 27, 27]
+    assert (r["count_err"], r["order_err"], r["err"]) == (0, 0, 0)
+    assert r["skew_deg"] == pytest.approx(0.0, abs=1e-6)
+
+
+def test_quad_phases_a_window_cut_anywhere_reads_zero_on_a_healthy_divider():
+    osc, ph = quad(n_osc=80)
+    for t0 in np.linspace(1.05e-9, 1.05e-9 + 2 * T_Q, 13):
+        assert quad_phases(osc, ph, t0, t0 + 61.3 * T_Q)["err"] == 0
+
+
+@pytest.mark.parametrize("k", range(4))
+def test_quad_phases_a_dead_phase_counts_its_missing_edges(k):
+    osc, ph = quad(drop=k)
+    r = quad_phases(osc, ph, *WIN)
+    assert r["counts"][k] == 0
+    assert r["count_err"] == 27                       # |0 - 27|
+    assert r["order_err"] == 1                        # the step into the dead phase: its predecessor's
+    assert r["err"] == 28
+
+
+def test_quad_phases_all_four_dead_count_each():
+    osc, _ = quad()
+    r = quad_phases(osc, [[], [], [], []], *WIN)
+    assert r["counts"] == [0, 0, 0, 0] and r["count_err"] == 108 and r["skew_deg"] is None
+
+
+@pytest.mark.parametrize("k", range(4))
+def test_quad_phases_a_phase_at_the_oscillator_rate_counts(k):
+    osc, ph = quad(fast=k)
+    r = quad_phases(osc, ph, *WIN)
+    assert r["counts"][k] == 54
+    assert r["count_err"] == 27                       # |54 - 27|
+    assert r["order_err"] >= 1
+
+
+def test_quad_phases_q_and_qb_swapped_break_every_step():
+    osc, ph = quad(swap=True)
+    r = quad_phases(osc, ph, *WIN)
+    assert r["counts"] == [27, 27, 27, 27] and r["count_err"] == 0
+    assert r["order_err"] == 4                        # I->Qb, Qb->Ib, Ib->Q, Q->I
+    assert r["err"] == 4
+
+
+def test_quad_phases_i_and_ib_swapped_break_every_step():
+    osc, ph = quad()
+    ph[0], ph[2] = ph[2], ph[0]
+    assert quad_phases(osc, ph, *WIN)["order_err"] == 4
+
+
+@pytest.mark.parametrize("first, second", [(10.0, 30.0), (30.0, 10.0)])
+def test_quad_phases_skew_is_the_worst_step_in_both_orders(first, second):
+    # Q late by `first` degrees, Qb late by `second`: steps I->Q +first, Q->Ib -first, Ib->Qb
+    # +second, Qb->I -second; the worst is 30 whichever phase carries it
+    deg = T_Q * 2 / 360
+    osc, ph = quad(shift={1: first * deg, 3: second * deg})
+    r = quad_phases(osc, ph, *WIN)
+    assert r["skew_deg"] == pytest.approx(30.0, abs=1e-6)
+    assert r["err"] == 0
+
+
+def test_quad_phases_a_phase_past_the_tolerance_breaks_two_steps():
+    deg = T_Q * 2 / 360
+    osc, ph = quad(shift={2: 50 * deg})               # Ib 50 degrees late: Q->Ib 140, Ib->Qb 40
+    r = quad_phases(osc, ph, *WIN)
+    assert r["skew_deg"] == pytest.approx(50.0, abs=1e-6)
+    assert r["order_err"] == 2 and r["count_err"] == 0
+    osc, ph = quad(shift={2: 40 * deg})               # 40 degrees: inside 45, counted in the skew only
+    r = quad_phases(osc, ph, *WIN)
+    assert r["order_err"] == 0 and r["skew_deg"] == pytest.approx(40.0, abs=1e-6)
+
+
+def test_quad_phases_one_lost_edge_breaks_the_order():
+    osc, ph = quad()
+    ph[0] = np.delete(ph[0], 10)                      # one I edge lost: the count stays within 1
+    r = quad_phases(osc, ph, *WIN)
+    assert r["count_err"] == 0 and r["order_err"] == 1 and r["err"] == 1
+
+
+@pytest.mark.parametrize("case", ["osc_none", "osc_short", "osc_nan", "three", "phase_none", "phase_unsorted",
+                                  "phase_text", "dict", "window_empty", "window_outside", "tol_nan", "tol_90"])
+def test_quad_phases_refuses_missing_or_garbled(case):
+    osc, ph = quad()
+    t0, t1, tol = WIN[0], WIN[1], 45.0
+    if case == "osc_none":
+        osc = None
+    elif case == "osc_short":
+        osc = osc[:1]
+    elif case == "osc_nan":
+        osc = np.where(np.arange(osc.size) == 5, np.nan, osc)
+    elif case == "three":
+        ph = ph[:3]
+    elif case == "phase_none":
+        ph[2] = None
+    elif case == "phase_unsorted":
+        ph[1] = ph[1][::-1]
+    elif case == "phase_text":
+        ph[3] = ["a", "b"]
+    elif case == "dict":
+        ph = dict(zip("abcd", ph))
+    elif case == "window_empty":
+        t1 = t0
+    elif case == "window_outside":
+        t0, t1 = WIN[1] + 1e-9, WIN[1] + 5e-9
+    elif case == "tol_nan":
+        tol = float("nan")
+    elif case == "tol_90":
+        tol = 90.0
+    with pytest.raises(MeasureError):
+        quad_phases(osc, ph, t0, t1, tol)
 
 
 # ----------------------------------------------------------------------------- correction_ok
