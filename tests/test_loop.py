@@ -530,3 +530,17 @@ def test_netlist_kind_names_extracted_cells():
     assert loop.netlist_kind(text) == "schematic, qdiv extracted"
     text += "* mon, extracted by Magic\n.subckt mon a\n.ends\n"
     assert loop.netlist_kind(text) == "schematic, mon and qdiv extracted"
+
+
+def test_the_transistor_runs_log_the_four_phases_and_the_settling_run_does_not(tmp_path):
+    names = loop.log_names(loop.TOP)
+    assert [n for n in names if n in loop.PHASES] == ["i", "q", "ib", "qb"]
+    assert not set(loop.TANK_ONLY) & set(loop.log_names(tmp_path / "hushlane_settle.sp"))
+    # each phase is the net that ip_nets gives the IP's port of that name
+    nets = loop.ip_nets(12)
+    vec = dict(zip(loop.LOG_NAMES, loop.LOG_VECS))
+    assert [vec[p] for p in loop.PHASES] == [f"v({nets[p]})" for p in loop.PHASES]
+    text = loop.deck_text(title="t", header="h", cells="c", vdd=VDD, band=12, vlock=0.8, ic_nodes=["xip.vtune"],
+                          ref_edges=None, tstop=28e-9, tmax=5e-12, data=tmp_path / "d.txt")
+    wr = [ln for ln in text.splitlines() if ln.startswith("wrdata")][0].split()[2:]
+    assert wr == loop.LOG_VECS and "set wr_singlescale" in text
