@@ -167,6 +167,16 @@ Each entry: what happened, why, what changed. Figures are schematic simulations 
   at 2.65 ns, inside the pre-roll's pulse train, whose P and S were taken while the train moved them:
   the word check then failed on its window. Divisions that start before the train's end plus 1 ns are
   not judged.
+- **The loop locked at slow-cold with the quadrature divider dead** (ss: 1.71 V, −40 °C, passives
+  high; loop bench, whole-IP transistor run, schematic with the drawn divider extracted): count_err 0,
+  correction_ok 1 and power 11.1 mW against 22.7 mW at tt, with no edge on i, q, ib or qb. The
+  feedback runs through the prescaler, and the run logged no output phase. Fix in the bench: the
+  transistor run logs the four phases and counts each one's full-swing rising edges (20 % to 80 % of
+  vdd) from the start edge to the end against half the oscillator's, and their order I, Q, Ib, Qb at
+  90 ± 45° apart; a dead, wrong-rate or misordered phase counts in count_err. `signoff sim
+  signoff/hushlane.toml loop` at commit 98f4ec0: ss now reads count_err 516 (0 edges on each phase
+  against 129), tt reads 0 (129, 128, 128, 129 edges against 128.5; worst spacing 0.63° from 90°).
+  The divider's own failure at slow-cold is the crossings note below; it is not mended here.
 
 ## Pump and filter, second cut (ip/cp.sp, ip/lf.sp)
 - **Pump capacitors 100 times too large**: the sides were not sized from the kit's MIM formula
