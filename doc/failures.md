@@ -174,7 +174,7 @@ Each entry: what happened, why, what changed. Figures are schematic simulations 
   transistor run logs the four phases and counts each one's full-swing rising edges (20 % to 80 % of
   vdd) from the start edge to the end against half the oscillator's, and their order I, Q, Ib, Qb at
   90 ± 45° apart; a dead, wrong-rate or misordered phase counts in count_err. `signoff sim
-  signoff/hushlane.toml loop` at commit 98f4ec0: ss now reads count_err 516 (0 edges on each phase
+  signoff/hushlane.toml loop` at commit 3816da8: ss now reads count_err 516 (0 edges on each phase
   against 129), tt reads 0 (129, 128, 128, 129 edges against 128.5; worst spacing 0.63° from 90°).
   The divider's own failure at slow-cold is the crossings note below; it is not mended here.
 
