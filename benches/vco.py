@@ -12,16 +12,22 @@ SIGNOFF_DIR, each including the corner's header, the cells' netlist and the coil
   stress_v (the largest voltage across gate-source, gate-drain or drain-source of any thin-oxide
   MOSFET of the vco, or gate to well of a thin-oxide varactor, over every run, measured from the
   simulated node voltages) with stress_band, stress_vtune_v and the device in a comment line,
-  powerup_us (bias on at 0, fast high until 0.5 us then low: the time until the oscillator's
-  frequency stays within 1/8 band spacing of its settled frequency, band 15 at vtune 0.85 V; the
-  settled frequency is that of the same band and vtune from the operating point with fast low, where
-  the filter has settled; once fast is low the tail's gate approaches that point as a first-order
-  lag, so a reading inside the tolerance at the run's end stays inside).
+  ib_vco_min_ua and ib_vco_max_ua (the tail reference the bias block sank, mean over each point's
+  window, smallest and largest over the points run),
+  powerup_us (en of the bias block rising at 1 ns, its own start-up bringing up the tail's reference,
+  fast high until 0.5 us then low: the time from t = 0 until the oscillator's frequency stays
+  within 1/8 band spacing of its settled frequency, band 15 at vtune 0.85 V; the settled frequency
+  is that of the same band and vtune from the operating point with fast low, where the filter has
+  settled; once fast is low the tail's gate approaches that point as a first-order lag, so a
+  reading inside the tolerance at the run's end stays inside), powerup_ib_vco_ua (the reference at
+  the power-up run's end).
 Also writes vco_bands.csv (band, vtune, freq_hz, swing_v) for tools/plot_tuning.py.
 
-Each point: the vco with the coil (tap at vss), ib sunk by an nfet mirror fed from a bench 100 uA
-source, vtune from an ideal source through 1 kohm with 1.9 pF of kit MIM at the pin (the filter's
-last capacitor), band bits tied to vdd or vss, fast low, and each of outp and outn loaded by two kit
+Each point: the vco with the coil (tap at vss), ib sunk by the bias block (ip/bias.sp, its ib_vco: 100 uA
+at tt, its constant-gm current at the corner) on its own supply at the corner's vdd, through a 0 V
+ammeter, so that the bias spread reaches every figure (the tail is 40.9 x that reference); vtune
+from an ideal source through 1 kohm with 1.9 pF of kit MIM at the pin (the filter's last
+capacitor), band bits tied to vdd or vss, fast low, and each of outp and outn loaded by two kit
 MIM capacitors equal to the measured inputs of presc (6.7 fF) and the drawn qdiv (24.9 fF). A small kick
 (+-0.1 V on the tank) starts it; the transient runs 20 ns with steps of at most 2.5 ps and the last
 10 ns are measured. Exits non-zero when any simulation fails or any figure is missing.
@@ -32,7 +38,8 @@ simulate_powerup() runs the power-up and is imported by the model bench (t_osc_u
 With --msb (bench vco_msb) it runs only bands 15 and 16 at vtune 0.4 and 1.3 V (4 transients, no
 power-up): the bank's most-significant step, where every lower bit turns off as the MSB turns on,
 so a slip in the MSB's weight shows first there. It prints msb_overlap_pct (the overlap of bands
-15 and 16 as a share of their spacing, as overlap_pct), and beside it the two bands' frequencies.
+15 and 16 as a share of their spacing, as overlap_pct), and beside it the two bands' frequencies,
+the smallest and largest swing a side and the tail reference the bias block sank.
 """
 import concurrent.futures
 import os
@@ -54,7 +61,7 @@ TSTOP = 20e-9       # s: start-up settles within 10 ns (settle_max_mhz shows it)
 TSAVE = 10e-9       # s: the last 10 ns are measured
 TMAX = 2.5e-12      # s: 160 steps a cycle at 2.5 GHz; trapezoidal frequency error (w h)^2/12 < 2e-4
 TIMEOUT_S = 1200    # a point that runs longer than this fails (about 80 s alone, a few minutes under load)
-# power-up run: bias on at t = 0, fast high until T_FAST, run to T_UP_END; band and vtune mid-plan
+# power-up run: the bias block's en rising at 1 ns, fast high until T_FAST, run to T_UP_END; band and vtune mid-plan
 UP_BAND, UP_VTUNE = 15, 0.85
 T_FAST = 500e-9     # s: the sequencer's bypass time assumed here (the tail settles in about 0.3 us with it)
 T_UP_END = 700e-9   # s: 200 ns after the bypass opens, to show the frequency stays put
@@ -74,11 +81,13 @@ DECK = """\
 .options method=trap
 Vdd vdd 0 {{vdd}}
 Vss vss 0 0
-* ib: the bias block sinks 100 uA from the pin through an nfet mirror; a bench source feeds the mirror
+* ib: the bias block's ib_vco (its constant-gm current at this corner, 100 uA at tt) sinks from the pin
+* through the ammeter Vib; the block has its own supply at the corner's vdd, so i(Vdd) is the vco's
+* own; its ib_cp and ib_mon sink from that supply, vb_cml stays on its own diode
 Vbb vbb 0 {{vdd}}
-Iref vbb nref {iref}
-XMB1 nref nref vss vss sky130_fd_pr__nfet_01v8 W=5 L=1 nf=1 m=2 ad=0.725 as=1.45 pd=5.29 ps=10.58
-XMB2 ib   nref vss vss sky130_fd_pr__nfet_01v8 W=5 L=1 nf=1 m=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+Ven en 0 {en}
+Xbias vbb vss en vbb ibs vb_cml vbb bias
+Vib ib ibs 0
 * vtune: ideal source through 1 kohm, with the filter's last capacitor (1.9 pF kit MIM) at the pin
 Vtn vts 0 {vtune}
 Rtn vts vtune 1k
@@ -100,7 +109,7 @@ XLn2 outn vss sky130_fd_pr__cap_mim_m3_1 W=3.39 L=3.39
 set num_threads=1
 save {saves}
 tran {tstep:g} {tstop:g} {tsave:g} {tmax:g}
-wrdata {data} v(outp) v(outn) i(Vdd) v(ib)
+wrdata {data} v(outp) v(outn) i(Vdd) v(ib) i(Vib)
 {stress}
 quit
 .endc
@@ -320,11 +329,12 @@ def write_deck(band, vtune, header, netlist, workdir, what="point"):
     nets = stress_nets(devices)
     if what == "point":
         # every node a thin-oxide device touches, at every step of the saved window
-        extra = dict(iref="100u", fast="0", ic=".ic v(lp)=0.1 v(ln)=-0.1", tstop=TSTOP, tsave=TSAVE,
+        extra = dict(en="{vdd}", fast="0", ic=".ic v(lp)=0.1 v(ln)=-0.1", tstop=TSTOP, tsave=TSAVE,
                      stress=f"wrdata {nodes} " + " ".join(f"v({n})" for n in nets))
     elif what == "powerup":
-        # bias off in the operating point, on at t = 0 (10 ns edge); fast high until T_FAST (1 ns edge)
-        extra = dict(iref="pwl(0 0 10n 100u)", fast=f"pwl(0 {{vdd}} {T_FAST:g} {{vdd}} {T_FAST + 1e-9:g} 0)",
+        # the bias block off in the operating point (en low), en rising at 1 ns (0.1 ns edge): the block's
+        # own start-up brings its current up; fast high until T_FAST (1 ns edge)
+        extra = dict(en="pwl(0 0 1n 0 1.1n {vdd})", fast=f"pwl(0 {{vdd}} {T_FAST:g} {{vdd}} {T_FAST + 1e-9:g} 0)",
                      ic="* noise-sized kicks across the tank (0.06 fC, about 60 uV, every 20 ns) stand for the noise that "
                         "starts it\nIkick lp ln pulse(0 2u 1n 10p 10p 30p 20n)", tstop=T_UP_END, tsave=0,
                      stress=stress_control(pairs))
@@ -333,7 +343,7 @@ def write_deck(band, vtune, header, netlist, workdir, what="point"):
     deck.write_text(DECK.format(what=what, band=band, code=format(band, "05b"), vtune=vtune,
                                 header=pathlib.Path(header).resolve(), netlist=netlist, coil=COIL,
                                 bits=bits_of(band), tstep=TMAX, tmax=TMAX, data=data,
-                                saves=" ".join(dict.fromkeys(["outp", "outn", "vdd#branch", "ib"] + nets)), **extra))
+                                saves=" ".join(dict.fromkeys(["outp", "outn", "vdd#branch", "ib", "vib#branch"] + nets)), **extra))
     return deck, data, nodes, log, devices, pairs
 
 
@@ -355,20 +365,21 @@ def _run(deck, log, data, timeout):
 
 
 def read_data(path):
-    """Columns of a wrdata file: t, v(outp), v(outn), i(vdd), v(ib). Raises MeasureError if garbled."""
+    """Columns of a wrdata file: t, v(outp), v(outn), i(vdd), v(ib), i(vib) (the current the bias block
+    sinks from ib). Raises MeasureError if garbled."""
     try:
         raw = np.loadtxt(path, ndmin=2)
     except (OSError, ValueError) as exc:
         raise MeasureError(f"{path}: unreadable ({exc})") from exc
-    if raw.shape[0] < 100 or raw.shape[1] != 8:
-        raise MeasureError(f"{path}: expected 4 wrdata pairs and >= 100 rows, got {raw.shape}")
+    if raw.shape[0] < 100 or raw.shape[1] != 10:
+        raise MeasureError(f"{path}: expected 5 wrdata pairs and >= 100 rows, got {raw.shape}")
     t = raw[:, 0]
-    for k in (2, 4, 6):
+    for k in (2, 4, 6, 8):
         if not np.array_equal(raw[:, k], t):
             raise MeasureError(f"{path}: time columns disagree")
     if not np.all(np.isfinite(raw)) or np.any(np.diff(t) <= 0):
         raise MeasureError(f"{path}: non-finite values or time not increasing")
-    return t, raw[:, 1], raw[:, 3], raw[:, 5], raw[:, 7]
+    return t, raw[:, 1], raw[:, 3], raw[:, 5], raw[:, 7], raw[:, 9]
 
 
 def mean_over_time(t, y):
@@ -378,8 +389,9 @@ def mean_over_time(t, y):
     return float(np.sum(0.5 * (y[1:] + y[:-1]) * np.diff(t)) / (t[-1] - t[0]))
 
 
-def measure_point(t, vp, vn, idd, vib):
-    """Figures of one point from its waveforms (all over the saved window)."""
+def measure_point(t, vp, vn, idd, vib, iib):
+    """Figures of one point from its waveforms (all over the saved window); iib is the current the bias
+    block sinks from the vco's ib pin."""
     vd = vp - vn
     f = frequency(t, vd, level=0.0, skip=0.0)
     mid = 0.5 * (t[0] + t[-1])
@@ -396,6 +408,7 @@ def measure_point(t, vp, vn, idd, vib):
                               float(np.max(vn)), -float(np.min(vn))),    # largest peak of one side
         "idd_a": -mean_over_time(t, idd),                               # current drawn from vdd
         "vib_v": mean_over_time(t, vib),
+        "ib_a": mean_over_time(t, iib),
     }
 
 
@@ -432,7 +445,7 @@ def settle_time(t, vd, f_final, tol_hz, window=UP_WINDOW):
 
 
 def simulate_powerup(band, vtune, header, netlist, workdir):
-    """Power-up run: bias on at t = 0, fast high until T_FAST, then low; returns a dict with
+    """Power-up run: the bias block's en rising at 1 ns, fast high until T_FAST, then low; returns a dict with
     t_up_s (time until the frequency stays within 1/8 band spacing of the settled frequency),
     freq_hz (settled frequency: the operating-point run of the same band and vtune), spacing_hz
     (to the next band, or the one below for band 31), f_end_hz (last reading of the run) and stress_v.
@@ -445,10 +458,11 @@ def simulate_powerup(band, vtune, header, netlist, workdir):
         raise MeasureError(f"powerup: band spacing {spacing} Hz")
     deck, data, nodes, log, devices, pairs = write_deck(band, vtune, header, netlist, workdir, "powerup")
     _run(deck, log, (data,), UP_TIMEOUT_S)
-    t, vp, vn, _, _ = read_data(data)
+    t, vp, vn, _, _, iib = read_data(data)
     t_up, f_end = settle_time(t, vp - vn, final["freq_hz"], spacing / 8)
     stress, dev, pair = device_stress(devices, read_stress_log(log.read_text(), pairs))
     return {"t_up_s": t_up, "freq_hz": final["freq_hz"], "spacing_hz": spacing, "f_end_hz": f_end,
+            "ib_end_a": float(np.mean(iib[t >= t[-1] - 20e-9])),
             "stress_v": stress, "stress_dev": f"{dev} {pair}", "band": band, "vtune": vtune}
 
 
@@ -496,11 +510,27 @@ def summarise(points):
     figures["idd_max_ma"] = max(float(p["idd_a"]) for p in points) * 1e3
     figures["settle_max_mhz"] = max(float(p["settle_hz"]) for p in points) / 1e6
     figures["vib_min_v"] = min(float(p["vib_v"]) for p in points)
+    figures.update(ib_figures(points))
     worst = worst_stress(points)
     figures["stress_v"] = float(worst["stress_v"])
     figures["stress_band"] = float(worst["band"])
     figures["stress_vtune_v"] = float(worst["vtune"])
     return figures
+
+
+def ib_figures(points):
+    """ib_vco_min_ua and ib_vco_max_ua: the smallest and largest tail reference (uA) that the bias block
+    sank over the points; a missing, non-finite or non-positive current raises MeasureError (a bias
+    block that never started, or an ammeter the wrong way round)."""
+    if not points:
+        raise MeasureError("ib: no points")
+    vals = []
+    for p in points:
+        v = p.get("ib_a")
+        if v is None or not np.isfinite(float(v)) or float(v) <= 0:
+            raise MeasureError(f"ib {v!r} at band {p.get('band')} vtune {p.get('vtune')}")
+        vals.append(float(v) * 1e6)
+    return {"ib_vco_min_ua": min(vals), "ib_vco_max_ua": max(vals)}
 
 
 def worst_stress(points):
@@ -533,6 +563,11 @@ def summarise_msb(points):
     for b, lo, hi in zip(MSB_BANDS, f_lo, f_hi):
         figures[f"fmin_ghz_b{b:02d}"] = lo / 1e9
         figures[f"fmax_ghz_b{b:02d}"] = hi / 1e9
+    if all("swing_se_v" in p for p in points):
+        figures["swing_side_min_v"] = min(float(p["swing_se_v"]) for p in points)
+        figures["swing_side_max_v"] = max(float(p["swing_se_max_v"]) for p in points)
+    if all("ib_a" in p for p in points):
+        figures.update(ib_figures(points))
     return figures
 
 
@@ -616,10 +651,16 @@ def main():
     figures["powerup_us"] = up["t_up_s"] * 1e6
     figures["powerup_stress_v"] = up["stress_v"]
     figures["powerup_spacing_mhz"] = up["spacing_hz"] / 1e6
+    figures["powerup_ib_vco_ua"] = up["ib_end_a"] * 1e6
     if up["stress_v"] > figures["stress_v"]:
         figures["stress_v"], stress_dev = up["stress_v"], f"{up['stress_dev']} (power-up run)"
         figures["stress_band"], figures["stress_vtune_v"] = float(UP_BAND), UP_VTUNE
     print(f"# stress_v: worst device {stress_dev}")
+    print(f"# tail reference from the bias block (ip/bias.sp ib_vco): {figures['ib_vco_min_ua']:.2f} .. "
+          f"{figures['ib_vco_max_ua']:.2f} uA over the points, {figures['powerup_ib_vco_ua']:.2f} uA at the power-up "
+          f"run's end; the tail mirrors 40.9 x it (about {figures['ib_vco_min_ua'] * 40.9e-3:.2f} .. "
+          f"{figures['ib_vco_max_ua'] * 40.9e-3:.2f} mA by the mirror's ratio, not measured)")
+    print(f"# swing a side over the bands run: {figures['swing_side_min_v']:.3f} .. {figures['swing_side_max_v']:.3f} V")
     print(f"# powerup: band {UP_BAND}, vtune {UP_VTUNE} V, fast high until {T_FAST * 1e6:g} us, "
           f"settled {up['freq_hz'] / 1e9:.6f} GHz, last reading {up['f_end_hz'] / 1e9:.6f} GHz")
     for name, value in figures.items():

@@ -24,7 +24,7 @@ def plan(step=STEP, kvco=KVCO, shift=None):
             f = F0 + b * step + kvco * (v - 0.4) + shift.get(b, 0.0)
             pts.append({"band": b, "vtune": v, "freq_hz": f, "swing_v": 1.2 + 0.01 * b,
                         "swing_se_v": 0.6, "swing_se_max_v": 0.7, "idd_a": 3.8e-3, "settle_hz": 1e4,
-                        "vib_v": 0.7, "stress_v": 1.5, "stress_dev": "xdut.xa gd"})
+                        "vib_v": 0.7, "ib_a": 100e-6, "stress_v": 1.5, "stress_dev": "xdut.xa gd"})
     return pts
 
 
@@ -42,6 +42,7 @@ def test_known_plan():
     assert s["swing_side_max_v"] == pytest.approx(0.7)
     assert s["idd_max_ma"] == pytest.approx(3.8)
     assert s["stress_v"] == pytest.approx(1.5)
+    assert s["ib_vco_min_ua"] == pytest.approx(100.0) and s["ib_vco_max_ua"] == pytest.approx(100.0)
 
 
 def test_positive_kvco_keeps_its_sign():
@@ -106,25 +107,45 @@ def _sine(f=2.5e9, amp=0.3, n=4000, span=10e-9):
     t = np.sort(rng.uniform(0, span, n))          # uneven steps, as a simulator leaves them
     t[0], t[-1] = 0.0, span
     vp = amp * np.sin(2 * np.pi * f * t)
-    return t, vp, -vp, np.full_like(t, -3.8e-3), np.full_like(t, 0.7)
+    return t, vp, -vp, np.full_like(t, -3.8e-3), np.full_like(t, 0.7), np.full_like(t, 68.7e-6)
 
 
 def test_measure_point_known_sine():
-    t, vp, vn, idd, vib = _sine()
-    m = vco.measure_point(t, vp, vn, idd, vib)
+    t, vp, vn, idd, vib, iib = _sine()
+    m = vco.measure_point(t, vp, vn, idd, vib, iib)
     assert m["freq_hz"] == pytest.approx(2.5e9, rel=2e-4)
     assert m["swing_v"] == pytest.approx(0.6, rel=2e-3)       # differential peak of 2 x 0.3 V
     assert m["swing_se_v"] == pytest.approx(0.3, rel=2e-3)
     assert m["swing_se_max_v"] == pytest.approx(0.3, rel=2e-3)
     assert m["idd_a"] == pytest.approx(3.8e-3, rel=1e-9)      # drawn from vdd, positive
+    assert m["ib_a"] == pytest.approx(68.7e-6, rel=1e-9)      # the bias block's tail reference, as sunk
     assert m["settle_hz"] < 1e6
 
 
+@pytest.mark.parametrize("order", [1, -1])
+def test_ib_figures_in_both_orders_and_bad_input(order):
+    pts = plan()
+    pts[7]["ib_a"] = 68.7e-6           # slow-cold: least current
+    pts[50]["ib_a"] = 163.3e-6         # the most
+    s = vco.ib_figures(pts[::order])
+    assert s["ib_vco_min_ua"] == pytest.approx(68.7) and s["ib_vco_max_ua"] == pytest.approx(163.3)
+    for bad in (None, float("nan"), -100e-6, 0.0):    # missing, garbled, an ammeter the wrong way, no bias
+        pts = plan()
+        if bad is None:
+            del pts[3]["ib_a"]
+        else:
+            pts[3]["ib_a"] = bad
+        with pytest.raises(MeasureError):
+            vco.ib_figures(pts)
+    with pytest.raises(MeasureError):
+        vco.ib_figures([])
+
+
 def test_measure_point_no_oscillation_fails():
-    t, _, _, idd, vib = _sine()
+    t, _, _, idd, vib, iib = _sine()
     flat = np.full_like(t, 1e-3)
     with pytest.raises(MeasureError):
-        vco.measure_point(t, flat, -flat, idd, vib)
+        vco.measure_point(t, flat, -flat, idd, vib, iib)
 
 
 def test_mean_over_time_uneven_steps():
@@ -136,16 +157,18 @@ def test_mean_over_time_uneven_steps():
 
 
 def test_read_data(tmp_path):
-    t, vp, vn, idd, vib = _sine(n=200)
+    t, vp, vn, idd, vib, iib = _sine(n=200)
     good = tmp_path / "good.txt"
-    np.savetxt(good, np.column_stack([t, vp, t, vn, t, idd, t, vib]))
+    np.savetxt(good, np.column_stack([t, vp, t, vn, t, idd, t, vib, t, iib]))
     cols = vco.read_data(good)
-    assert np.allclose(cols[1], vp) and np.allclose(cols[3], idd)
+    assert np.allclose(cols[1], vp) and np.allclose(cols[3], idd) and np.allclose(cols[5], iib)
+    old = tmp_path / "old.txt"                      # the four pairs of a deck with no ammeter on ib
+    np.savetxt(old, np.column_stack([t, vp, t, vn, t, idd, t, vib]))
     garbled = tmp_path / "garbled.txt"
     garbled.write_text("1 2 3\n4 five 6\n")
     short = tmp_path / "short.txt"
     np.savetxt(short, np.column_stack([t, vp, t, vn])[:150])
-    for path in (garbled, short, tmp_path / "absent.txt"):
+    for path in (garbled, short, old, tmp_path / "absent.txt"):
         with pytest.raises(MeasureError):
             vco.read_data(path)
 
@@ -160,8 +183,8 @@ def test_band_ties():
 
 def test_side_peaks_of_an_offset_tank():
     # lp peaks +0.5 / -0.3 (0.1 V offset), ln the mirror: smallest side peak 0.3, largest 0.5
-    t, vp, vn, idd, vib = _sine(amp=0.4)
-    m = vco.measure_point(t, vp + 0.1, vn - 0.1, idd, vib)
+    t, vp, vn, idd, vib, iib = _sine(amp=0.4)
+    m = vco.measure_point(t, vp + 0.1, vn - 0.1, idd, vib, iib)
     assert m["swing_se_v"] == pytest.approx(0.3, rel=5e-3)
     assert m["swing_se_max_v"] == pytest.approx(0.5, rel=5e-3)
     assert m["swing_v"] == pytest.approx(0.8, rel=5e-3)       # differential peak: the offset cancels in (max - min) / 2
@@ -329,11 +352,12 @@ def test_decks_of_the_cell(tmp_path):
     deck, _, _, _, devices, pairs = vco.write_deck(5, 0.4, header, netlist, tmp_path)
     text = deck.read_text()
     assert "Xdut vdd vss vtune vss vss vdd vss vdd fast ib lp ln outp outn vco" in text
-    assert "Vfast fast 0 0\n" in text and "Iref vbb nref 100u" in text
+    assert "Vfast fast 0 0\n" in text and "Ven en 0 {vdd}\n" in text
+    assert "Xbias vbb vss en vbb ibs vb_cml vbb bias" in text and "Vib ib ibs 0" in text   # the bias block feeds ib
     assert any(kind == "mos" and term["g"] == "xdut.vgp" for _, kind, term in devices)   # the varactor is covered
     deck, _, _, _, _, pairs = vco.write_deck(5, 0.4, header, netlist, tmp_path, "powerup")
     text = deck.read_text()
-    assert f"pwl(0 {{vdd}} {vco.T_FAST:g} {{vdd}}" in text and "Iref vbb nref pwl(0 0 10n 100u)" in text
+    assert f"pwl(0 {{vdd}} {vco.T_FAST:g} {{vdd}}" in text and "Ven en 0 pwl(0 0 1n 0 1.1n {vdd})" in text
     assert text.count("echo stress_pair") == len(pairs) > 20
     with pytest.raises(ValueError):
         vco.write_deck(5, 0.4, header, netlist, tmp_path, "other")
@@ -383,7 +407,7 @@ def _fake_runs(monkeypatch, tmp_path, argv):
     table = {(p["band"], p["vtune"]): p for p in plan()}
     monkeypatch.setattr(vco, "simulate_point", lambda b, v, *a: dict(table[(b, v)]))
     monkeypatch.setattr(vco, "simulate_powerup", lambda *a: {
-        "t_up_s": 0.2e-6, "freq_hz": 2.5e9, "spacing_hz": STEP, "f_end_hz": 2.5e9,
+        "t_up_s": 0.2e-6, "freq_hz": 2.5e9, "spacing_hz": STEP, "f_end_hz": 2.5e9, "ib_end_a": 99e-6,
         "stress_v": 1.2, "stress_dev": "xdut.xa gs", "band": 15, "vtune": 0.85})
     for k, v in {"SIGNOFF_HEADER": "h", "SIGNOFF_NETLIST": "n", "SIGNOFF_DIR": str(tmp_path),
                  "SIGNOFF_VDD": "1.8"}.items():
@@ -395,14 +419,16 @@ def test_main_whole_plan(monkeypatch, tmp_path, capsys):
     _fake_runs(monkeypatch, tmp_path, [])
     assert vco.main() == 0
     out = capsys.readouterr().out
-    assert "overlap_pct = 125" in out and "powerup_us = 0.2" in out
+    assert "overlap_pct = 125" in out and "powerup_us = 0.2" in out and "powerup_ib_vco_ua = 99" in out
+    assert "ib_vco_min_ua = 100" in out and "swing_side_min_v = 0.6" in out
     assert (tmp_path / "vco_bands.csv").read_text().count("\n") == 1 + 2 * vco.NBANDS
 
 
 def test_main_msb(monkeypatch, tmp_path, capsys):
     _fake_runs(monkeypatch, tmp_path, ["--msb"])
     assert vco.main() == 0
-    assert "msb_overlap_pct = 125" in capsys.readouterr().out
+    out = capsys.readouterr().out
+    assert "msb_overlap_pct = 125" in out and "ib_vco_max_ua = 100" in out and "swing_side_max_v = 0.7" in out
 
 
 def test_main_failed_point_fails(monkeypatch, tmp_path):
