@@ -4,7 +4,9 @@
 *    with hold high from t = 0; hold falls at 6 us.
 * U, D: up (dn) held on, vctrl held at vmid (68/144 vdd) by a bench source whose current is the pump's
 *    output; hold falls at 3 us (100 ps edges, as a kit buffer of the logic gives).
-* Each ib is a bench sink of 20 uA.
+* Each pump's ib is sunk by its own bias block (ip/bias.sp, ib_cp: 20 uA at tt, its constant-gm
+* current at the corner), supplied from the corner's vdd, through a 0 V ammeter; the block's ib_vco and
+* ib_mon sink from vdd. ib_cp_ua: what pump P's block sank at the end of the run.
 * Figures:
 *   park_us          last time before 6 us that vctrl is more than 20 mV from the pump's vmid
 *   park_v           vctrl over 5.8..5.9 us (mean); park_vtune_v, vtune then
@@ -16,6 +18,7 @@
 * lines below load tt at 1.8 V (ngspice's default temperature is 27 C).
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .param vdd=1.8
+.include ../ip/bias.sp
 .include ../ip/cp.sp
 .include ../ip/lf.sp
 
@@ -26,7 +29,8 @@ Vlo lo 0 0
 * P: park from 0 V into the filter
 Vhp holdp 0 pwl(0 {vdd} 6u {vdd} 6.0001u 0)
 XP vdd 0 lo hi lo hi ibP holdp hi lo vctrl cp
-IbP ibP 0 20u
+XbP vdd 0 hi ibPs vdd vbP vdd bias
+VibP ibP ibPs 0
 XF vctrl vtune 0 lf
 Evmid vmidp 0 xp.vmid 0 1
 .ic v(vctrl)=0 v(vtune)=0 v(xf.n1)=0
@@ -36,10 +40,12 @@ Vhr holdr 0 pwl(0 {vdd} 3u {vdd} 3.0001u 0)
 Vm vmr 0 {vdd*68/144}
 XU vdd 0 hi lo lo hi ibU holdr hi lo cu cp
 VmU vmr cu 0
-IbU ibU 0 20u
+XbU vdd 0 hi ibUs vdd vbU vdd bias
+VibU ibU ibUs 0
 XD vdd 0 lo hi hi lo ibD holdr hi lo cd cp
 VmD vmr cd 0
-IbD ibD 0 20u
+XbD vdd 0 hi ibDs vdd vbD vdd bias
+VibD ibD ibDs 0
 
 .options method=trap
 .control
@@ -91,5 +97,8 @@ echo "up_ua = $&up_ua"
 echo "dn_ua = $&dn_ua"
 echo "release_dv_mv = $&release_dv_mv"
 * ---- end measure
+* the current the bias block sinks (not a measure of the tests' waveforms)
+let ib_cp_ua = 1e6*i(vibp)[n-1]
+echo "ib_cp_ua = $&ib_cp_ua"
 .endc
 .end

@@ -6,8 +6,10 @@
 * @..@ fields and measures.
 *
 * Source: the tank as a differential sine, DC 0 V, amp = 0.5 V peak each side unless the run sets
-* another, 50 ohm each side.
-* Bias: vb_cml from a diode-connected nfet L = 0.5 um, W = 10 um fed by 100 uA.
+* another, 125 ohm each side (the resistive part of a Q = 10 tank of about 1.6 nH at 2.5 GHz).
+* Bias: vb_cml from the bias block (ip/bias.sp) at the corner, on the corner's vdd (its constant-gm
+* current into its own vb_cml diode: 100 uA at tt, less at slow-cold); its ib_cp, ib_vco and ib_mon
+* sink from vdd.
 * P and S: each bit from a kit buf_2, as the modulator's word reaches the counters in the top
 * level; the buffer inputs stand for the modulator's outputs and change 0.3 ns after a div rising
 * edge (the modulator changes P and S 0.1..0.5 ns after it), with 100 ps edges.
@@ -17,6 +19,7 @@
 .title divider_chain
 .include @HEADER@
 .include @CELLS@
+.include @IP@/bias.sp
 .include @IP@/presc.sp
 .include @IP@/counters.sp
 .include @IP@/retime.sp
@@ -26,10 +29,10 @@
 Vdd vdd 0 {vdd}
 Vtp tp 0 sin(0 {amp} {fin} 0 0 0)
 Vtn tn 0 sin(0 {-amp} {fin} 0 0 0)
-Rtp tp ckp 50
-Rtn tn ckn 50
-Ivb vdd vb 100u
-XMvb vb vb 0 0 sky130_fd_pr__nfet_01v8 W=10 L=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+Rtp tp ckp 125
+Rtn tn ckn 125
+* vb_cml from the bias block at the corner
+Xbias vdd 0 vdd vdd vdd vb vdd bias
 
 * the modulator's word (bench side), then the kit buffers of the top level
 Vmp2 mp2 0 @PWL_P2@

@@ -7,15 +7,18 @@
 * the analysis) and measures the written waveforms.
 *
 * Source: the tank as a differential sine, DC 0 V, amp = 0.5 V peak each side (the least swing the
-* oscillator guarantees) unless the run sets another, through 50 ohm each side, into the
-* prescaler's own AC coupling.
-* Bias: vb_cml from a diode-connected nfet L = 0.5 um, W = 10 um fed by 100 uA.
+* oscillator guarantees) unless the run sets another, through 125 ohm each side (the resistive part
+* of a Q = 10 tank of about 1.6 nH at 2.5 GHz, the tank's impedance), into the prescaler's own AC coupling.
+* Bias: vb_cml from the bias block (ip/bias.sp) at the corner, on the corner's vdd (its constant-gm
+* current into its own vb_cml diode: 100 uA at tt, less at slow-cold); its ib_cp, ib_vco and ib_mon
+* sink from vdd.
 * mc: from a kit buf_2 whose input is tied to vdd or vss as a tie cell would tie it.
 * Load: pck drives the counters and retime (P = 6, S = 0 tied) and the logic's pin (a kit flop's
 * clock) as in the top level; fb drives the pfd's input inverters.
 .title divider_presc
 .include @HEADER@
 .include @CELLS@
+.include @IP@/bias.sp
 .include @IP@/presc.sp
 .include @IP@/counters.sp
 .include @IP@/retime.sp
@@ -23,14 +26,13 @@
 .param amp=@AMP@
 
 Vdd vdd 0 {vdd}
-* the tank: two sines in antiphase, 50 ohm each side
+* the tank: two sines in antiphase, 125 ohm each side
 Vtp tp 0 sin(0 {amp} {fin} 0 0 0)
 Vtn tn 0 sin(0 {-amp} {fin} 0 0 0)
-Rtp tp ckp 50
-Rtn tn ckn 50
-* bench vb_cml: diode-connected nfet, L = 0.5 um, W = 10 um, 100 uA
-Ivb vdd vb 100u
-XMvb vb vb 0 0 sky130_fd_pr__nfet_01v8 W=10 L=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+Rtp tp ckp 125
+Rtn tn ckn 125
+* vb_cml from the bias block at the corner
+Xbias vdd 0 vdd vdd vdd vb vdd bias
 * mc tied through a kit buffer
 Xmcbuf @MC@ 0 0 vdd vdd mc sky130_fd_sc_hd__buf_2
 Cw_mc mc 0 2f                                      $ 20 um counters -> presc (top level)

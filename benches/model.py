@@ -26,8 +26,11 @@ measure_params(header, netlist, workdir, corner, vdd) -> Params runs, two ngspic
            100 ps edges): widths of up and dn at vdd/2 (the reset pulse)
   hold     bias + pump + filter, hold high, every filter node from 0 V: vmid (vctrl at the end) and
            t_park, the last time vctrl is more than 20 mV from vmid
-  divider  presc + counters + retime at P = 6, S = 0, driven by the tank's measured swing at band
-           16: d_pre (oscillator rising crossing to pck rising) and d_ret (pck rising to fb rising)
+  divider  presc + counters + retime at P = 6, S = 0, driven at band 16's frequency by the tank's
+           swing as the osc runs measured it at this corner: the smallest peak a side over every band
+           run and every vtune level inside the pump's window 0.4..1.3 V (printed: div_drive_v), from a
+           sine source through 125 ohm a side (the resistive part of a Q = 10 tank of about 1.6 nH);
+           d_pre (oscillator rising crossing to pck rising) and d_ret (pck rising to fb rising)
   powerup  bias + oscillator from en rising: the time until the frequency stays within 1/8 of the
            band spacing of its steady value (a second short run of the same point and step);
            fast high, and fast low where the oscillator has that port; benches/vco.py's
@@ -286,6 +289,38 @@ def unwarp(f_sim, h):
     return math.tan(math.pi * f_sim * h) / (math.pi * h)
 
 
+def side_peak(vp, vn):
+    """The smallest peak of one tank node about 0 V: min(max vp, -min vp, max vn, -min vn)."""
+    vp, vn = np.asarray(vp, float), np.asarray(vn, float)
+    if vp.size < 4 or vp.shape != vn.shape or not (np.all(np.isfinite(vp)) and np.all(np.isfinite(vn))):
+        raise BenchError("side_peak: the two tank nodes need equal finite samples")
+    peak = min(float(np.max(vp)), -float(np.min(vp)), float(np.max(vn)), -float(np.min(vn)))
+    if peak <= 0:
+        raise BenchError(f"side_peak: a tank node does not swing about 0 V (peak {peak:.4f} V)")
+    return peak
+
+
+def drive_swing(side_peaks, vt_grid, window):
+    """(volts, band, vtune): the smallest peak a side over {band: [peak at each vt_grid level]}, at the
+    levels inside window (lo, hi); the dividers are driven at it. Missing, short or non-finite rows raise."""
+    if not side_peaks:
+        raise BenchError("drive_swing: no band")
+    levels = [k for k, v in enumerate(vt_grid) if window[0] <= v <= window[1]]
+    if not levels:
+        raise BenchError(f"drive_swing: no vtune level inside {window}")
+    worst = None
+    for band, row in side_peaks.items():
+        if len(row) != len(vt_grid):
+            raise BenchError(f"drive_swing: band {band} has {len(row)} levels, not {len(vt_grid)}")
+        for k in levels:
+            x = float(row[k])
+            if not (math.isfinite(x) and x > 0):
+                raise BenchError(f"drive_swing: band {band} at {vt_grid[k]} V: peak {row[k]!r}")
+            if worst is None or x < worst[0]:
+                worst = (x, band, vt_grid[k])
+    return worst
+
+
 def level_frequencies(t, vd, windows, h):
     """Frequency in each (t0, t1) window from whole cycles of the rising crossings, unwarped."""
     e = rising_crossings(t, vd)
@@ -453,7 +488,8 @@ quit
 
 
 def run_osc(hd, cells, wd, band, loads, tank_wires):
-    """f(band, vtune) at every VT_GRID point, one transient."""
+    """f(band, vtune) at every VT_GRID point, one transient; returns the frequencies and the smallest
+    peak a side of the tank (outp, outn) over each level's counted window."""
     pts, t = [], 0.0
     windows = []
     for j, v in enumerate(VT_GRID):
@@ -477,7 +513,7 @@ Xcoil lp ln vss vss coil
 .control
 set num_threads=1
 tran {H_OSC:g} {t:g} 0 {H_OSC:g}
-wrdata {data} v(outp)-v(outn)
+wrdata {data} v(outp) v(outn)
 quit
 .endc
 .end
@@ -485,8 +521,9 @@ quit
     if data.exists():
         data.unlink()
     run_deck(wd / f"osc_b{band:02d}.sp", text)
-    tt, vd = read_columns(data, 1)
-    return level_frequencies(tt, vd, windows, H_OSC), float(np.max(np.abs(vd[tt > T_FIRST - T_MEAS])))
+    tt, vp, vn = read_columns(data, 2)
+    peaks = [side_peak(vp[(tt >= t0) & (tt <= t1)], vn[(tt >= t0) & (tt <= t1)]) for t0, t1 in windows]
+    return level_frequencies(tt, vp - vn, windows, H_OSC), peaks
 
 
 def run_pump(hd, cells, wd, vdd):
@@ -659,10 +696,10 @@ quit
     return park_time(t, v)
 
 
-def run_divider(hd, cells, wd, vdd, f_osc, peak):
-    """presc + counters + retime at P = 6, S = 0 driven by the tank's swing (each side through 125 ohm)."""
+def run_divider(hd, cells, wd, vdd, f_osc, a):
+    """presc + counters + retime at P = 6, S = 0 driven by the tank's swing, a volts peak a side, from a
+    sine source through 125 ohm a side (the resistive part of a Q = 10 tank of about 1.6 nH)."""
     data = wd / "divider.txt"
-    a = peak / 2
     text = hd("dividers' delays at P = 6, S = 0") + f"""{bias_line(cells)}
 Vsp sp 0 sin(0 {a:.4f} {f_osc:.6g} 0 0 0)
 Vsn sn 0 sin(0 {a:.4f} {f_osc:.6g} 0 0 180)
@@ -821,10 +858,12 @@ def measure_params(header, netlist, workdir, corner, vdd, bands=None, powerup=Tr
         spacing = float(np.interp(UP_VTUNE, VT_GRID, table[UP_BAND + 1]) - np.interp(UP_VTUNE, VT_GRID, table[UP_BAND - 1])) / 2
         if spacing <= 0:
             raise BenchError(f"bands {UP_BAND - 1}..{UP_BAND + 1}: frequency does not rise with the code")
-        j_div = pool.submit(run_divider, hd, cells, wd, vdd, f16, peaks[UP_BAND])
         (v, iup, idn, ratios), parts, (cvc, cvt), (vw_lo, vw_hi), wu = j_small.result()
         for b, j in j_osc.items():
             table[b], peaks[b] = j.result()
+        # the dividers at the smallest swing a side that the oscillator gave at this corner
+        drive, drive_band, drive_vt = drive_swing(peaks, VT_GRID, linear.V_WINDOW)
+        j_div = pool.submit(run_divider, hd, cells, wd, vdd, f16, drive)
         t_park, vmid = j_hold.result()
         d_pre, d_ret = j_div.result()
         t_up = t_up_slow = slow = None
@@ -855,6 +894,12 @@ def measure_params(header, netlist, workdir, corner, vdd, bands=None, powerup=Tr
          f"{trim[0]:.3f} {trim[1]:.3f} {trim[3]:.3f}")
     note(f"pfd reset pulse: up {wu['wu'] * 1e12:.0f} ps, dn {wu['wd'] * 1e12:.0f} ps; hold: vmid {vmid:.3f} V "
          f"in {t_park * 1e6:.2f} us from 0 V; dividers: osc->pck {d_pre * 1e12:.0f} ps, pck->fb {d_ret * 1e12:.0f} ps")
+    big, big_band, big_vt = max((p, b, VT_GRID[k]) for b, row in peaks.items() for k, p in enumerate(row)
+                                if linear.V_WINDOW[0] <= VT_GRID[k] <= linear.V_WINDOW[1])
+    note(f"tank swing a side (osc runs, bias block's tail reference, in the window): {drive:.3f} V smallest "
+         f"(band {drive_band}, vtune {drive_vt} V) .. {big:.3f} V largest (band {big_band}, vtune {big_vt} V); "
+         f"the dividers were driven at {drive:.3f} V a side through 125 ohm, {f16 / 1e9:.4f} GHz")
+    print(f"div_drive_v = {drive:.4f}")
     ups = f"up in {t_up * 1e9:.0f} ns (fast), {t_up_slow * 1e9:.0f} ns (fast low)" if powerup else "power-up not run"
     note(f"oscillator: {ups}; bands {min(table)}..{max(table)} of {NBANDS} "
          f"({'all' if len(table) == NBANDS else ', '.join(map(str, sorted(table)))}): "

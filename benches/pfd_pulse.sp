@@ -1,7 +1,8 @@
 * pfd_pulse: PFD reset pulse and the sign of its outputs, with the pump as its load (schematic).
 * Three PFD + pump pairs share the supply: A with ref and fb aligned (reset pulse), B with ref leading
 * fb by 400 ps, C with ref lagging fb by 400 ps. ref and fb: 100 MHz through 50 ohm, 100 ps edges.
-* Each pump's vctrl is held at 0.85 V by a bench source; its ib is a bench sink of 20 uA; icp = 10.
+* Each pump's vctrl is held at 0.85 V by a bench source; its ib is sunk by its own bias block
+* (ip/bias.sp, ib_cp, its constant-gm current at the corner) supplied from vdd; icp = 10.
 * Figures (the third cycle, 20..30 ns; charge over 30..40 ns, positive = into vctrl):
 *   reset_up_ps, reset_dn_ps   width of up / dn at vdd/2 with aligned inputs (150..300 ps by the
 *                              architecture's pfd row); reset_up_peak_v, the highest up reaches then
@@ -14,6 +15,7 @@
 .param vdd=1.8
 .temp 27
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include ../ip/bias.sp
 .include ../ip/pfd.sp
 .include ../ip/cp.sp
 
@@ -38,17 +40,17 @@ Rf2 f2s f2 50
 XpA vdd 0 r0 f0 upA upbA dnA dnbA pfd
 XcA vdd 0 upA upbA dnA dnbA ibA lo hi lo vcA cp
 VmA vc vcA 0
-IbA ibA 0 20u
+XbA vdd 0 hi ibA vdd vbA vdd bias
 * B: ref leads
 XpB vdd 0 r1 f1 upB upbB dnB dnbB pfd
 XcB vdd 0 upB upbB dnB dnbB ibB lo hi lo vcB cp
 VmB vc vcB 0
-IbB ibB 0 20u
+XbB vdd 0 hi ibB vdd vbB vdd bias
 * C: ref lags
 XpC vdd 0 r2 f2 upC upbC dnC dnbC pfd
 XcC vdd 0 upC upbC dnC dnbC ibC lo hi lo vcC cp
 VmC vc vcC 0
-IbC ibC 0 20u
+XbC vdd 0 hi ibC vdd vbC vdd bias
 
 .options method=trap
 .tran 2p 40n

@@ -261,9 +261,13 @@ def cp_line(cells, inst, up, upb, dn, dnb, ib, vctrl):
                                          "ib": ib, "hold": "lo", "icp1": "hi", "icp0": "lo", "vctrl": vctrl})
 
 
-def bias_line(cells):
-    return instance(cells, "bias", "Xbias", {"vdd": "vdd", "vss": "vss", "en": "hi", "ib_cp": "ib_cp",
-                                              "ib_vco": "ib_vco", "vb_cml": "vb_cml", "ib_mon": "ib_mon"})
+def bias_line(cells, suffix=""):
+    """A bias block on the corner's vdd, its ib_cp reaching the pump's pin `ib_cp<suffix>` through a 0 V
+    ammeter Vib<suffix> (i(Vib<suffix>) is the current it sinks); ib_vco and ib_mon sink from vdd, as
+    their consumers would hold them up; vb_cml stays on its own diode."""
+    return instance(cells, "bias", f"Xbias{suffix}", {"vdd": "vdd", "vss": "vss", "en": "hi", "ib_cp": f"ibs{suffix}",
+                                                       "ib_vco": "vdd", "vb_cml": f"vb_cml{suffix}", "ib_mon": "vdd"}) + \
+        f"\nVib{suffix} ib_cp{suffix} ibs{suffix} 0"
 
 
 def top_wire(net):
@@ -332,14 +336,14 @@ Rf fs fb 50
 * pump U: its up switches from the pfd's dn (the top level's crossing); its dn switches held off
 {cp_line(cells, "Xcpu", "dn", "dnb", "lo", "hi", "ib_cp", "vcu")}
 * pump D: its dn switches from the pfd's up; its up switches held off
-{cp_line(cells, "Xcpd", "lo", "hi", "up", "upb", "ib_d", "vcd")}
+{cp_line(cells, "Xcpd", "lo", "hi", "up", "upb", "ib_cp_d", "vcd")}
 * held on: up alone, dn alone (the currents the pulses must reach)
-{cp_line(cells, "Xcsu", "hi", "lo", "lo", "hi", "ib_su", "vcsu")}
-{cp_line(cells, "Xcsd", "lo", "hi", "hi", "lo", "ib_sd", "vcsd")}
-* the three other pumps' ib: mirrors of the bias block's are not there, so bench sinks of its 20 uA
-Ibd ib_d 0 20u
-Ibsu ib_su 0 20u
-Ibsd ib_sd 0 20u
+{cp_line(cells, "Xcsu", "hi", "lo", "lo", "hi", "ib_cp_su", "vcsu")}
+{cp_line(cells, "Xcsd", "lo", "hi", "hi", "lo", "ib_cp_sd", "vcsd")}
+* the three other pumps' ib: each from a bias block of its own at the corner, as the IP's one pump has
+{bias_line(cells, "_d")}
+{bias_line(cells, "_su")}
+{bias_line(cells, "_sd")}
 Vl vl 0 {V_LOCK}
 Vmu vl vcu 0
 Vmd vl vcd 0
@@ -352,13 +356,13 @@ Cw_dnb dnb 0 {top_wire("dnb")}
 .control
 set num_threads=1
 tran 1p {t_end:.4e} 0 {H_MAX / 2:.1e}
-wrdata aligned.txt v(up) v(dn) i(vmu) i(vmd) i(vmsu) i(vmsd)
+wrdata aligned.txt v(up) v(dn) i(vmu) i(vmd) i(vmsu) i(vmsd) i(vib)
 quit
 .endc
 .end
 """
     run_deck(wd / "aligned.sp", text)
-    w = read_columns(wd / "aligned.txt", ["up", "dn", "iu", "id", "isu", "isd"])
+    w = read_columns(wd / "aligned.txt", ["up", "dn", "iu", "id", "isu", "isd", "ib"])
     lo, hi = edges[1] - 0.5e-9, edges[1] + 2e-9                  # the second cycle
     wu = pulse_width(w["t"], w["up"], vdd / 2, lo, hi)
     wdn = pulse_width(w["t"], w["dn"], vdd / 2, lo, hi)
@@ -374,7 +378,10 @@ quit
     q_up = float(np.trapezoid(-w["iu"][sel], w["t"][sel]))
     q_dn = float(np.trapezoid(w["id"][sel], w["t"][sel]))
     match = (i_up_dc - i_dn_dc) / ((i_up_dc + i_dn_dc) / 2)
-    return {"reset_up": wu, "reset_dn": wdn, "reach_up": reach_up, "reach_dn": reach_dn, "match": match,
+    i_bias = float(np.median(w["ib"][sel]))
+    if not i_bias > 1e-6:
+        raise BenchError(f"aligned: the bias block sinks {i_bias * 1e6:.2f} uA from the pump's ib")
+    return {"i_bias": i_bias, "reset_up": wu, "reset_dn": wdn, "reach_up": reach_up, "reach_dn": reach_dn, "match": match,
             "i_up": i_up_dc, "i_dn": i_dn_dc, "qfill_up": q_up / (i_up_dc * wdn), "qfill_dn": q_dn / (i_dn_dc * wu)}
 
 
@@ -444,6 +451,8 @@ def main():
         a = run_aligned(header, netlist, cells, wd, vdd)
         note(f"run: aligned, schematic at {corner}, pumps held at {V_LOCK} V; {time.time() - t_start:.0f} s")
         note(f"held-on pumps: up {a['i_up'] * 1e6:.1f} uA, dn {a['i_dn'] * 1e6:.1f} uA")
+        print(f"ib_cp_ua = {a['i_bias'] * 1e6:.3f}")
+        note("ib_cp_ua: what the bias block (ip/bias.sp, ib_cp) sinks from pump U's ib at this corner")
         print(f"reset_ps = {a['reset_up'] * 1e12:.2f}")
         print(f"reset_ps = {a['reset_dn'] * 1e12:.2f}")
         note("reset_ps: up, then dn")

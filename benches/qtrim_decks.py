@@ -1,17 +1,18 @@
 """qtrim_decks: the plain ngspice decks of the qtrim bench (benches/qtrim.py), written per run.
 
 Divider deck: the extracted quadrature divider driven as the quad bench drives it (a differential
-2.5 GHz sine, 0.5 V peak a side, through 125 ohm a side; vb from a diode nfet fed 100 uA), each
-phase loaded with 40 fF of kit MIM (the serializer) and with the monitor's input (the monitor
-itself, clk low, 20 uA into ibias). Every trim bit is a PWL source that steps the codes segment by
+2.5 GHz sine, 0.5 V peak a side, through 125 ohm a side), each phase loaded with 40 fF of kit MIM
+(the serializer) and with the monitor's input (the monitor itself, clk low). vb (vb_cml) and the
+monitor's ibias (ib_mon) come from the bias block (ip/bias.sp) at the corner, on its own supply at
+the corner's vdd, so the bias spread reaches the divider and the monitor as in the IP. Every trim bit is a PWL source that steps the codes segment by
 segment in one transient, so one run holds the sample's mismatch for every code it visits. The
 monitor is idle (sel 000, chop 0, rot 0) or steps through its selection states by PWL sources on
 sel2..sel0, chop and rot; its averages are held at vdd/2 by bench switches in every divider deck
 (as the qmon bench's front run holds them), so the XOR outputs' means in a state do not hang on
 the averages' history. Writes the four phases and the XOR pair's outputs with wrdata.
 
-Polarity deck: the monitor alone, fed by ideal phases (30 ps edges through 100 ohm, 1.25 GHz),
-its averages preset apart; see polarity_deck.
+Polarity deck: the monitor alone (its ibias from the bias block's ib_mon), fed by ideal phases
+(30 ps edges through 100 ohm, 1.25 GHz), its averages preset apart; see polarity_deck.
 """
 from __future__ import annotations
 
@@ -59,9 +60,9 @@ def divider_deck(header, netlist, schedule, tstop, tmax, out, title="qtrim divid
         "   $ the monitor's averages: without it the op point's first iterations drive a"
         " poly resistor's model out of range (an ngspice error) under signoff's hsa reading",
         "Vsup vdd 0 {vdd}                                          $ the divider's and the monitor's supply",
-        "Vbsup vddb 0 {vdd}                                        $ the bench's bias supply",
-        "Ibias vddb vb 100u                                        $ what bias sinks through its vb_cml diode",
-        "XMb vb vb 0 0 sky130_fd_pr__nfet_01v8 W=5 L=0.5 nf=1 m=2 ad=1.45 as=1.45 pd=10.58 ps=10.58",
+        "Vbsup vddb 0 {vdd}                                        $ the bias block's supply, the corner's vdd",
+        "Xbias vddb 0 vddb vddb vddb vb ibias bias                 $ vb_cml to the divider, ib_mon to the monitor;"
+        " ib_cp and ib_vco sink from its supply",
         "Cw_vb vb 0 10f                                            $ 100 um from bias",
         "Vsp srcp 0 SIN(0 {amp} {fin} 0 0 0)",
         "Vsn srcn 0 SIN(0 {amp} {fin} 0 0 180)",
@@ -81,7 +82,6 @@ def divider_deck(header, netlist, schedule, tstop, tmax, out, title="qtrim divid
         "XClib ib 0 sky130_fd_pr__cap_mim_m3_1 W=4.3 L=4.3",
         "XClq q 0 sky130_fd_pr__cap_mim_m3_1 W=4.3 L=4.3",
         "XClqb qb 0 sky130_fd_pr__cap_mim_m3_1 W=4.3 L=4.3",
-        "Imon ibias 0 20u                                          $ the monitor's bias, as bias sinks it",
     ]
     if mon is None:
         lines.append("Xmon vdd 0 i ib q qb 0 0 0 0 0 0 ibias dec mon    $ the monitor's input on every phase, idle")
@@ -159,7 +159,7 @@ def polarity_deck(header, netlist, title="qtrim polarity run"):
         lines.append(f"R{p} s{p} {p} 100                                        $ a driver's output resistance")
     lines += [
         "Vsup vdd 0 {vdd}",
-        "Imon ibias 0 20u                                          $ the monitor's bias, as bias sinks it",
+        "Xbias vdd 0 vdd vdd vdd vb ibias bias                     $ ib_mon to the monitor, from the bias block at the corner",
         "Vchop chop 0 PWL(0 0 10n 0 10.02n {vdd})",
         "Vclk sclk 0 PWL(0 0 4n 0 4.05n {vdd} 10n {vdd} 10.05n 0 16n 0 16.05n {vdd})",
         "Rclk sclk clk 50",

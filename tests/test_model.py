@@ -346,6 +346,37 @@ def test_level_frequencies_known_and_garbled():
         mb.level_frequencies(t, np.zeros_like(t), [(3e-9, 6e-9)], 1e-15)
 
 
+def test_side_peak_known_offset_and_garbled():
+    mb = bench()
+    t = np.linspace(0, 4e-9, 4001)
+    vp = 0.4 * np.sin(2 * np.pi * 2.5e9 * t)
+    # one node offset +0.05 V: its negative peak 0.35 V is the smallest of the four (not 0.4, not 0.8 differential)
+    assert mb.side_peak(vp + 0.05, -vp) == pytest.approx(0.35, abs=1e-4)
+    assert mb.side_peak(-vp, vp + 0.05) == pytest.approx(0.35, abs=1e-4)      # either node
+    for bad in ((vp[:2], vp[:2]), (vp, vp[:-1]), (vp + np.nan, -vp), (vp + 1.0, -vp)):
+        with pytest.raises(mb.BenchError):
+            mb.side_peak(*bad)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_drive_swing_smallest_inside_the_window_in_both_orders(order):
+    mb = bench()
+    grid = (0.35, 0.45, 0.8, 1.25, 1.4)
+    rows = {3: [0.10, 0.50, 0.52, 0.55, 0.20],     # smallest values lie outside the window: not taken
+            9: [0.60, 0.48, 0.47, 0.46, 0.60],
+            20: [0.70, 0.66, 0.42, 0.61, 0.70]}    # band 20 at 0.8 V: the smallest inside 0.4..1.3 V
+    rows = dict(list(rows.items())[::order])
+    assert mb.drive_swing(rows, grid, (0.4, 1.3)) == (pytest.approx(0.42), 20, 0.8)
+    with pytest.raises(mb.BenchError):
+        mb.drive_swing({}, grid, (0.4, 1.3))
+    with pytest.raises(mb.BenchError):
+        mb.drive_swing({3: [0.5, 0.5]}, grid, (0.4, 1.3))                     # a band short of levels
+    with pytest.raises(mb.BenchError):
+        mb.drive_swing({3: [0.5, float("nan"), 0.5, 0.5, 0.5]}, grid, (0.4, 1.3))
+    with pytest.raises(mb.BenchError):
+        mb.drive_swing({3: [0.5] * 5}, grid, (1.5, 1.7))                       # no level in the window
+
+
 def test_settle_time_known_answer():
     mb = bench()
     dt = 2e-12
