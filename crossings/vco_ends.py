@@ -4,14 +4,14 @@
     signoff sim crossings/crossings.toml vco_ends --corner CROSSING
     python3 crossings/vco_ends.py [--bands 0,1,30,31] [--iref 69u]
 
-The vco bench (benches/vco.py) feeds the tail mirror from a bench 100 uA source, so its figures hold
-the tail current fixed; at the crossings of the specification's ranges the constant-gm bias moves it
-by -31..+57 %, and with it the swing. This run writes the vco bench's own deck for each point
-(benches/vco.py, write_deck) and changes only the tail's feed:
-  - default: the bench mirror is taken out and the bias block's ib_vco sinks the vco's ib pin
-    directly, as in the top level (its ib_cp and ib_mon tied to vdd through 0 V sources, as the vwin
-    bench ties them); the current into the pin is printed (ib_tail_ua, mean of each point's window);
-  - --iref: the bench mirror stays and its reference is the value given (69u: 31 % low).
+The vco bench (benches/vco.py) feeds the vco's ib pin from the bias block's ib_vco at the corner,
+through a 0 V ammeter (Vib); at the crossings of the specification's ranges the constant-gm bias
+moves that current by -31..+57 %, and with it the swing. This run writes the vco bench's own deck
+for each point (benches/vco.py, write_deck) and reads the pin's current (ib_tail_ua, mean of each
+point's window, from Vib):
+  - default: the deck as the bench writes it (the bias block at the crossing);
+  - --iref: the bias block is replaced by a bench nfet mirror fed from the value given (69u: 31 %
+    low), the same ammeter in place.
 Points: each band given at vtune 0.4 and 1.3 V, one ngspice at a time. Figures are measured as the
 vco bench measures them (measure_point, device_stress) and printed as "name = number":
   fmin_ghz (when band 0 is run), fmax_ghz (when band 31 is run), overlap_pct (worst of the adjacent
@@ -36,14 +36,12 @@ import vco  # noqa: E402
 from measure import MeasureError, band_overlap  # noqa: E402
 
 # the vco bench's tail feed, as its deck writes it (checked line by line)
-MIRROR = ["Vbb vbb 0 {vdd}", "Iref vbb nref 100u", "XMB1 nref nref vss vss", "XMB2 ib   nref vss vss"]
-BIAS_FEED = """\
-* tail feed (crossing run): the bias block's ib_vco sinks the pin, as in the top level; ib_cp and
-* ib_mon tied to vdd through 0 V sources (as the vwin bench ties them)
-Xbias vdd vss vdd bcp ibb bvb bmon bias
-Vbcp vdd bcp 0
-Vbmon vdd bmon 0
-Vmib ib ibb 0"""
+FEED = ["Vbb vbb 0 {vdd}", "Xbias vbb vss en vbb ibs vb_cml vbb bias", "Vib ib ibs 0"]
+MIRROR = """\
+* tail feed (crossing run): a bench nfet mirror in place of the bias block, fed from {iref}
+Iref vbb nref {iref}
+XMB1 nref nref vss vss sky130_fd_pr__nfet_01v8 W=5 L=1 nf=1 m=2 ad=0.725 as=1.45 pd=5.29 ps=10.58
+XMB2 ibs  nref vss vss sky130_fd_pr__nfet_01v8 W=5 L=1 nf=1 m=2 ad=1.45 as=1.45 pd=10.58 ps=10.58"""
 
 
 class EndsError(Exception):
@@ -51,11 +49,12 @@ class EndsError(Exception):
 
 
 def retail(text, iref=None):
-    """The vco bench's deck text with its tail feed changed: the real bias block (iref None) or the
-    bench mirror fed from iref (a SPICE value). Every line of the bench's feed must be there once."""
+    """The vco bench's deck text with the pin's current read (meas ib_tail on Vib) and, with iref (a
+    SPICE value), the bias block replaced by a bench mirror fed from it. Every line of the bench's
+    feed must be there once."""
     lines = text.splitlines()
     where = []
-    for head in MIRROR:
+    for head in FEED:
         hits = [k for k, ln in enumerate(lines) if ln.startswith(head)]
         if len(hits) != 1:
             raise EndsError(f"deck: the bench's tail feed line {head!r} found {len(hits)} times")
@@ -63,22 +62,15 @@ def retail(text, iref=None):
     if iref is not None:
         if not re.fullmatch(r"[0-9.]+(e-?[0-9]+)?[munp]?", iref):
             raise EndsError(f"iref {iref!r} is not a SPICE value")
-        lines[where[1]] = f"Iref vbb nref {iref}"
-        return "\n".join(lines) + "\n"
-    for k in sorted(where, reverse=True):
-        del lines[k]
-    at = min(where)
-    if lines[at - 1].startswith("* ib: "):          # the bench's comment on its own feed
-        del lines[at - 1]
-        at -= 1
-    lines[at:at] = BIAS_FEED.splitlines()
+        lines[where[1]:where[1] + 1] = MIRROR.format(iref=iref).splitlines()
     out = "\n".join(lines) + "\n"
     # the pin's current, read in the saved window (the deck's own tran line stays as it is)
     m, s = re.search(r"^tran .*$", out, re.M), re.search(r"^save .*$", out, re.M)
     if not m or not s:
         raise EndsError("deck: no tran or no save line")
-    out = out[:m.end()] + "\nmeas tran ib_tail avg i(vmib)" + out[m.end():]
-    return out[:s.end()] + " vmib#branch" + out[s.end():]
+    if "vib#branch" not in s.group(0):
+        raise EndsError("deck: the ammeter Vib is not saved")
+    return out[:m.end()] + "\nmeas tran ib_tail avg i(vib)" + out[m.end():]
 
 
 def read_ib_tail(log_text):

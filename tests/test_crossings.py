@@ -139,12 +139,13 @@ def bench_deck(tmp_path):
 def test_retail_bias_and_iref(tmp_path):
     text = bench_deck(tmp_path)
     b = ve.retail(text)
-    assert "Iref" not in b and "XMB2" not in b and "Xbias vdd vss vdd bcp ibb bvb bmon bias" in b
-    assert "Vmib ib ibb 0" in b and "meas tran ib_tail avg i(vmib)" in b and " vmib#branch" in b
+    assert "Iref" not in b and "XMB2" not in b and "Xbias vbb vss en vbb ibs vb_cml vbb bias" in b
+    assert "Vib ib ibs 0" in b and "meas tran ib_tail avg i(vib)" in b and " vib#branch" in b
     i = ve.retail(text, "69u")
-    assert "Iref vbb nref 69u" in i and "Iref vbb nref 100u" not in i and "Xbias" not in i
+    assert "Iref vbb nref 69u" in i and "XMB2 ibs  nref vss vss" in i and "Xbias" not in i
+    assert "Vib ib ibs 0" in i and "meas tran ib_tail avg i(vib)" in i
     with pytest.raises(ve.EndsError):
-        ve.retail(text.replace("Iref vbb nref 100u", ""))       # the bench's feed not found
+        ve.retail(text.replace("Xbias vbb vss en vbb ibs vb_cml vbb bias", ""))   # the bench's feed not found
     with pytest.raises(ve.EndsError):
         ve.retail(text, "69 uA; rm")
 
