@@ -543,7 +543,9 @@ def main(argv=None):
     try:
         if a.what in ("op", "all"):
             figs.update(bench_op(a.corner, cross))
-        # 'all': the least swing the dividers must take (0.4 V a side) and the oscillator's least (0.5 V)
+        # 'all': the least swing the dividers must take (0.4 V a side) and 0.5 V; the swing the oscillator
+        # gives at the corner drives them in the model bench (at ss on the bias block's tail, schematic:
+        # 0.400 V a side least in `signoff sim ... vco --corner ss`, 0.381 V with the IP's loads in model)
         amps = [cross["amp"]] if "amp" in cross else [0.4, 0.5]
         if a.what in ("presc", "all"):
             fin = a.fin or (F_USE["tt"] if a.corner == "tt" else F_MARGIN)

@@ -6,9 +6,10 @@
 * benches/divider.py fills the @..@ fields (kit header of the corner, paths, frequency, mc level,
 * the analysis) and measures the written waveforms.
 *
-* Source: the tank as a differential sine, DC 0 V, amp = 0.5 V peak each side (the least swing the
-* oscillator guarantees) unless the run sets another, through 125 ohm each side (the resistive part
-* of a Q = 10 tank of about 1.6 nH at 2.5 GHz, the tank's impedance), into the prescaler's own AC coupling.
+* Source: the tank as a differential sine, DC 0 V, amp = 0.5 V peak each side unless the run sets
+* another (benches/divider.py runs 0.4 V, the least the dividers must take), through 125 ohm each side
+* (the resistive part of a Q = 10 tank of about 1.6 nH at 2.5 GHz, the tank's impedance), into the
+* prescaler's own AC coupling. The swing the oscillator gives at the corner drives them in the model bench.
 * Bias: vb_cml from the bias block (ip/bias.sp) at the corner, on the corner's vdd (its constant-gm
 * current into its own vb_cml diode: 100 uA at tt, less at slow-cold); its ib_cp, ib_vco and ib_mon
 * sink from vdd.
