@@ -78,25 +78,25 @@ Xsqb vdd vss sp dly_qb5 dly_qb4 dly_qb3 dly_qb2 dly_qb1 dly_qb0 dty_qb5 dty_qb4 
 * e: pre-driver; out: driver.
 .subckt qslice vdd vss in dly5 dly4 dly3 dly2 dly1 dly0 dty5 dty4 dty3 dty2 dty1 dty0 out
 XCc in a sky130_fd_pr__cap_mim_m3_1 W=3 L=3                          $ 20 fF coupling (2 fF/um2, +0.15 um edge)
-XM1n b a vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58             $ stage 1, 2 um: drives the duty stage's 14 um; about 10 fF of input keeps 0.67 of the CML swing
-XM1p b a vdd vdd sky130_fd_pr__pfet_01v8 W=2.5 L=0.15 nf=1 m=2 ad=0.725 as=0.725 pd=5.58 ps=5.58         $ p = 2.5 x n: trip point near vdd/2
+XM1n b a vss vss sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 nf=1 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58     $ stage 1, low-Vt: the regular pair's thresholds add up to 1.73 V at ss (above vdd, 5.7 uA, gm 0.21 mS); lvt 2 um with the p below: 62 / 151 / 252 uA and gm 1.05 / 1.34 / 1.37 mS at ss / tt / ff (self-biased pair, kit sweep)
+XM1p b a vdd vdd sky130_fd_pr__pfet_01v8_lvt W=2.5 L=0.35 nf=1 m=2 ad=0.725 as=0.725 pd=5.58 ps=5.58     $ lvt p, L = 0.35 (the kit's shortest lvt p bin), p = 2.5 x n: trip 0.84 / 0.87 / 0.91 V at ss / tt / ff
 XRf a b vss sky130_fd_pr__res_xhigh_po W=0.35 L=35                   $ 250 kohm self-bias (2 kohm/sq): high-pass corner far below 1.22 GHz
-XM2n c b vn vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58              $ duty stage signal n, 4 um: well below its rail's resistance, so the rail sets the edge
-XM2p c b vp vdd sky130_fd_pr__pfet_01v8 W=2.5 L=0.15 nf=1 m=4 ad=0.725 as=0.725 pd=5.58 ps=5.58          $ duty stage signal p, 10 um
-XMdnb vn vdd vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=3.5 nf=1 m=30 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ pull-down base, 30 units: against the layout's 33 / 50 fF of wiring on vn / vp, 18 left the trim 2.5..3x too strong (ss: codes 0..7 stuck, 62 and 63 lost the output); 30 give 0.17 / 0.24 / 0.34 % a code at mid-code and -6.5 / -10.0 / -20.2 % at code 0 at ff / tt / ss (code bench, extracted)
+XM2n c b vn vss sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 nf=1 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58          $ duty stage signal n, lvt 4 um: switches about stage 1's trip point at ss; W/L 27 against the pull-down rail's 7.4 at mid-code, so the rail sets the edge
+XM2p c b vp vdd sky130_fd_pr__pfet_01v8_lvt W=2.5 L=0.35 nf=1 m=4 ad=0.725 as=0.725 pd=5.58 ps=5.58      $ duty stage signal p, lvt 10 um, the n : p of stage 1, so both stages trip at one point
+XMdnb vn vdd vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=3.5 nf=1 m=50 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ pull-down base, 50 units: with the pull-up units below and the lvt pre-driver, code 32 sits within 1 % of 50 % at ss and ff on the extraction (30 left ss -0.5 %, ff -2.5 %: quad, extracted, by hand)
 XMdn0 vn dty0 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=3.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42      $ unit W 0.42, L 3.5: rail R x unit gate C sets the settling after a code change (about 1 ns)
 XMdn1 vn dty1 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=3.5 nf=1 m=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMdn2 vn dty2 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=3.5 nf=1 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMdn3 vn dty3 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=3.5 nf=1 m=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMdn4 vn dty4 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=3.5 nf=1 m=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMdn5 vn dty5 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=3.5 nf=1 m=32 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMdpb vp vss vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.6 nf=1 m=30 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ pull-up base, 30 units, as the pull-down's: code 32 stays near 50 %
-XMdp0 vp dty0 vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.6 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42      $ unit W 0.42, L 0.6: its strength puts code 32 near 50 % at every corner
-XMdp1 vp dty1 vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.6 nf=1 m=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMdp2 vp dty2 vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.6 nf=1 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMdp3 vp dty3 vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.6 nf=1 m=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMdp4 vp dty4 vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.6 nf=1 m=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMdp5 vp dty5 vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.6 nf=1 m=32 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMdpb vp vss vdd vdd sky130_fd_pr__pfet_01v8 W=1.05 L=1.5 nf=1 m=30 ad=0.3045 as=0.3045 pd=2.68 ps=2.68  $ pull-up base, 30 units
+XMdp0 vp dty0 vdd vdd sky130_fd_pr__pfet_01v8 W=1.05 L=1.5 nf=1 ad=0.3045 as=0.3045 pd=2.68 ps=2.68      $ unit W 1.05, L 1.5 (W/L 0.7, as the first cut's 0.42 / 0.6): a long channel, as the pull-down's, so both rails lose alike from cold to hot (the short unit kept its drive at 125 C while the 3.5 um pull-down lost its: code 32 at +3.6 % at ss, -5.5 % at ff, extracted); L 3 settled 0.18 % late after a code change at ss, L 1.5 0.08 %
+XMdp1 vp dty1 vdd vdd sky130_fd_pr__pfet_01v8 W=1.05 L=1.5 nf=1 m=2 ad=0.3045 as=0.3045 pd=2.68 ps=2.68
+XMdp2 vp dty2 vdd vdd sky130_fd_pr__pfet_01v8 W=1.05 L=1.5 nf=1 m=4 ad=0.3045 as=0.3045 pd=2.68 ps=2.68
+XMdp3 vp dty3 vdd vdd sky130_fd_pr__pfet_01v8 W=1.05 L=1.5 nf=1 m=8 ad=0.3045 as=0.3045 pd=2.68 ps=2.68
+XMdp4 vp dty4 vdd vdd sky130_fd_pr__pfet_01v8 W=1.05 L=1.5 nf=1 m=16 ad=0.3045 as=0.3045 pd=2.68 ps=2.68
+XMdp5 vp dty5 vdd vdd sky130_fd_pr__pfet_01v8 W=1.05 L=1.5 nf=1 m=32 ad=0.3045 as=0.3045 pd=2.68 ps=2.68
 XM3n d c vss vss sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 nf=1 m=6 ad=0.435 as=0.435 pd=3.58 ps=3.58         $ delay stage, 9 um: its gate is the duty node's load, its drive sets the bank's step
 XM3p d c vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 m=6 ad=1.16 as=1.16 pd=8.58 ps=8.58             $ p = 2.7 x n
 XMq0 dly0 d dly0 vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.7 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42       $ unit W 0.42, L 0.7: about 2.5 fF on, 0.2 deg a code at ff
@@ -105,8 +105,8 @@ XMq2 dly2 d dly2 vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.7 nf=1 m=4 ad=0.1218 as=
 XMq3 dly3 d dly3 vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.7 nf=1 m=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMq4 dly4 d dly4 vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.7 nf=1 m=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMq5 dly5 d dly5 vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.7 nf=1 m=32 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XM4n e d vss vss sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58             $ pre-driver
-XM4p e d vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58             $ p = 2.7 x n
+XM4n e d vss vss sky130_fd_pr__nfet_01v8_lvt W=1.5 L=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58         $ pre-driver, low-Vt: with p = 3 x n at L 0.35 it trips at 50.8 / 50.5 / 50.2 % of vdd at ss / tt / ff (kit sweep), where the regular one tripped at 45 % at ss and 52 % at ff on d's slow edges
+XM4p e d vdd vdd sky130_fd_pr__pfet_01v8_lvt W=2.25 L=0.35 nf=1 m=2 ad=0.6525 as=0.6525 pd=5.08 ps=5.08  $ p = 3 x n, L = 0.35 (the lvt p's shortest bin)
 XM5n out e vss vss sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 nf=1 m=3 ad=0.435 as=0.435 pd=3.58 ps=3.58       $ driver, 4.5 um: 40 + 5 + 3 fF
 XM5p out e vdd vdd sky130_fd_pr__pfet_01v8 W=2.5 L=0.15 nf=1 m=4 ad=0.725 as=0.725 pd=5.58 ps=5.58       $ p = 2.2 x n
 .ends qslice

@@ -11,7 +11,7 @@ Floorplan (top cell `qdiv`, about 155 x 236 um):
 The four slices are one cell `qslice`, placed as mirror images about both axes, so that each
 phase's met4 input wire from its latch node is the mirror image of the others'; the slave latch is
 the master's mirror image. Each block is a stack of device rows (one device group a row, its
-units as fingers in diffusion islands between body taps; long units as vertical channels under
+units as fingers between two body taps; long units as vertical channels under
 one gate), with met1 rails that run to one vertical met2 trunk a net on the block's side toward
 the centre; a trunk spans only the rows it serves. Straps between the blocks are met3, each
 latch-node strap between two supply straps. Every port is labelled on metal in the top cell.
@@ -44,28 +44,30 @@ RCK1_L: float = 7.9         # vck divider top, res_xhigh_po W 0.69
 RCK2_L: float = 23.6        # vck divider bottom
 RB_L: float = 7.0           # 20 kohm clock gate feeds
 RCK_W: float = 0.69
-# Slice (qslice: one CML-to-CMOS converter with its trims), as ip/qdiv.sp installed at 20:32
+# Slice (qslice: one CML-to-CMOS converter with its trims), as ip/qdiv.sp
 CA_W: float = 3.0           # input coupling MIM, 20 fF
 RF_W: float = 0.35          # self-bias res_xhigh_po, 250 kohm
 RF_L: float = 35.0
-S1N_W: float = 1.0          # stage 1 (self-biased inverter), units of n 1 / p 2.5 um
+S1N_W: float = 1.0          # stage 1 (self-biased inverter), low-Vt: units of n 1 / p 2.5 um
 S1P_W: float = 2.5
 S1_M: int = 2
-S2N_W: float = 1.0          # duty stage signal devices, units of n 1 / p 2.5 um
+S2N_W: float = 1.0          # duty stage signal devices, low-Vt: units of n 1 / p 2.5 um
 S2P_W: float = 2.5
 S2_M: int = 4
+LVT_PL: float = 0.35        # the low-Vt pfets' L (the kit's shortest bin); the low-Vt nfets' is 0.15
 DN_W: float = 0.42          # duty pull-down unit (long, narrow: the rail sets the edge)
 DN_L: float = 3.5
-DP_W: float = 0.42          # duty pull-up unit
-DP_L: float = 0.6
-D_BASE: int = 30            # always-on units of each duty rail: 30 against the rails' wiring (ip/qdiv.sp)
+DP_W: float = 1.05          # duty pull-up unit (long, as the pull-down's: both rails follow temperature alike)
+DP_L: float = 1.5
+DN_BASE: int = 50           # always-on units of the pull-down rail (ip/qdiv.sp)
+DP_BASE: int = 30           # always-on units of the pull-up rail
 S3N_W: float = 1.5          # delay stage, units of n 1.5 / p 4 um
 S3P_W: float = 4.0
 S3_M: int = 6
 Q_W: float = 0.42           # delay cap bank unit (pfet gate cap)
 Q_L: float = 0.7
-S4N_W: float = 1.5          # pre-driver
-S4P_W: float = 2.0
+S4N_W: float = 1.5          # pre-driver, low-Vt: n 1.5, p 2 x 2.25 um at L 0.35
+S4P_W: float = 2.25
 S4P_M: int = 2
 S5N_W: float = 1.5          # driver: 40 fF + wire
 S5N_M: int = 3
@@ -74,7 +76,6 @@ S5P_M: int = 4
 BITS: int = 6               # dly[5:0], dty[5:0]: binary groups of 1..32 units
 
 ROW_MAX: float = 26.0       # row width (um): the slice's rows and trunks stay near their core
-ISLAND_MAX: float = 26.0    # diffusion between two taps (um): every point within 13 um of a tap
 
 # ---------------------------------------------------------------------------------------------
 # Kit layers (GDS layer, datatype) and the rule values used (sky130 periphery rules)
@@ -82,7 +83,7 @@ ISLAND_MAX: float = 26.0    # diffusion between two taps (um): every point withi
 NWELL, DIFF, TAP, POLY, LICON, NPC = (64, 20), (65, 20), (65, 44), (66, 20), (66, 44), (95, 20)
 NSDM, PSDM, LI, MCON, M1, VIA1 = (93, 44), (94, 20), (67, 20), (67, 44), (68, 20), (68, 44)
 M2, VIA2, M3, VIA3, M4, CAPM = (69, 20), (69, 44), (70, 20), (70, 44), (71, 20), (89, 44)
-RPM, URPM, POLYRES = (86, 20), (79, 20), (66, 13)
+RPM, URPM, POLYRES, LVTN = (86, 20), (79, 20), (66, 13), (125, 44)
 LABEL = {M1: (68, 5), M2: (69, 5), M3: (70, 5), M4: (71, 5)}
 
 SD = 0.29                   # source/drain strip: licon 0.17 + 0.06 to the gate on each side
@@ -160,22 +161,17 @@ class Block:
                 self.r(M2, x - TRUNK_W / 2, a - 0.3, x + TRUNK_W / 2, b + 0.3)
 
     # --- a row of fingers of one unit device --------------------------------------------------
-    def mos_row(self, y, pol, w, l, nf, gate, net_a, net_b, x_right, seg):
-        """nf fingers (W w, L l) in islands of at most seg fingers, a body tap before, between
-        and after the islands (p-tap to vss, n-tap to vdd), so that no diffusion lies 15 um from
-        a tap; the last tap ends at x_right. Each island's contacts alternate net_a, net_b.
+    def mos_row(self, y, pol, w, l, nf, gate, net_a, net_b, x_right, lvt=False):
+        """nf fingers (W w, L l) in one island between two body taps (p-tap to vss, n-tap to
+        vdd); the right tap ends at x_right. The contacts alternate net_a, net_b.
         Rails above the diffusion (wider pitch for long units: less coupling between them), gate
-        contacts on a poly bar below. Returns the row's height."""
+        contacts on a poly bar below; lvt: the row's diffusion under the low-Vt implant (lvtn,
+        0.18 past every gate; the pfet well 0.40 past the lvtn). Returns the row's height."""
         body = "vss" if pol == "n" else "vdd"
         pitch = l + SD
         rail_p = RAIL_P if l < 1.0 else 2 * RAIL_P
-        isl = []
-        left = nf
-        while left > 0:
-            isl.append(min(left, seg))
-            left -= isl[-1]
-        widths = [k * pitch + SD for k in isl]
-        total = 0.71 + sum(wd + 0.71 for wd in widths)    # tap 0.41 and 0.30 to each island
+        wd = nf * pitch + SD
+        total = 0.71 + wd + 0.71                          # taps 0.41 and 0.30 to the island
         xo = x_right - total
 
         def rr(layer, x0, y0, x1, y1):
@@ -208,19 +204,14 @@ class Block:
             rr(imp_t, x0 - 0.15, yd - 0.125, x0 + 0.56, yd + w + 0.125)
             contact(x0 + 0.205, body)
 
-        gx = []
-        x = 0.0
-        tap(x)
-        x += 0.71
-        for k, wd in zip(isl, widths):
-            rr(DIFF, x, yd, x + wd, yd + w)
-            rr(imp_d, x - 0.15, yd - 0.125, x + wd + 0.15, yd + w + 0.125)
-            for i in range(k + 1):
-                contact(x + 0.145 + i * pitch, net_a if i % 2 == 0 else net_b)
-            gx += [x + SD + i * pitch for i in range(k)]
-            x += wd + 0.30
-            tap(x)
-            x += 0.71
+        tap(0.0)
+        x = 0.71
+        rr(DIFF, x, yd, x + wd, yd + w)
+        rr(imp_d, x - 0.15, yd - 0.125, x + wd + 0.15, yd + w + 0.125)
+        for i in range(nf + 1):
+            contact(x + 0.145 + i * pitch, net_a if i % 2 == 0 else net_b)
+        gx = [x + SD + i * pitch for i in range(nf)]
+        tap(x + wd + 0.30)
         for gxx in gx:                                   # gates and the poly bar below
             rr(POLY, gxx, y - 0.05, gxx + l, yd + w + 0.13)
         pc = [gxx + l / 2 for gxx in gx]
@@ -236,9 +227,12 @@ class Block:
         self.rail_to_trunk(gate, y + 0.115, xo + min(pc[0] - 0.085 - 0.06, bx0))
         for n in rails:
             self.rail_to_trunk(n, ry[n], xo + min(xs[n]) - 0.085 - 0.06)
+        ew = 0.40
+        if lvt:
+            rr(LVTN, 0.71 - 0.18, yd - 0.18, total - 0.71 + 0.18, yd + w + 0.18)
+            ew = 0.60
         if pol == "p":                                  # one well over all pfet rows (drawn at the end)
-            self.nwell.append((xo - 0.40, yd - 0.40, xo + total + 0.40, yd + w + 0.40))
-        self.left = min(getattr(self, "left", 0.0), xo - 0.6)
+            self.nwell.append((xo - ew, yd - ew, xo + total + ew, yd + w + ew))
         return YD + w + 0.25 + (len(rails) - 1) * rail_p + RAIL_H + 0.40
 
     def long_row(self, y, pol, w, l, n, gate, net_a, net_b, x_right):
@@ -298,12 +292,11 @@ class Block:
         self.rail_to_trunk(net_b, yt_c, xo + width)
         if pol == "p":
             self.nwell.append((xo - 0.60, yt - 0.40, xo + width + 0.60, yd + ht + 0.40))
-        self.left = min(getattr(self, "left", 0.0), xo - 0.6)
         return 0.15 + 0.41 + 0.30 + ht + 0.45
 
-    def group(self, y, pol, w, l, m, gate, net_a, net_b, x_right):
-        """m units as rows of at most ROW_MAX um, in islands of at most ISLAND_MAX um between
-        taps; returns the new y."""
+    def group(self, y, pol, w, l, m, gate, net_a, net_b, x_right, lvt=False):
+        """m units as rows of at most ROW_MAX um (about 13 um from the farthest finger to a tap);
+        returns the new y."""
         if l >= 1.0:                                     # long units: vertical channels
             per_row = max(1, int((ROW_MAX + 0.27) / (w + 0.27)))
             left = m
@@ -313,12 +306,11 @@ class Block:
                 left -= nf
             return y
         pitch = l + SD
-        seg = max(1, int((ISLAND_MAX - SD) / pitch))
-        per_row = max(1, int(ROW_MAX / (pitch + 0.71 / seg)))
+        per_row = max(1, int(ROW_MAX / (pitch + 0.71 / int((ROW_MAX - SD) / pitch))))   # taps' share too
         left = m
         while left > 0:
             nf = min(left, per_row)
-            y += self.mos_row(y, pol, w, l, nf, gate, net_a, net_b, x_right, seg)
+            y += self.mos_row(y, pol, w, l, nf, gate, net_a, net_b, x_right, lvt)
             left -= nf
         return y
 
@@ -401,26 +393,26 @@ def build_slice():
     b.rail_to_trunk("b", ya - 1.0, xa)
     y = 3.0
     # signal nfets, then signal pfets
-    y = b.group(y, "n", S1N_W, 0.15, S1_M, "a", "vss", "b", xr)
-    y = b.group(y, "n", S2N_W, 0.15, S2_M, "b", "vn", "c", xr)
+    y = b.group(y, "n", S1N_W, 0.15, S1_M, "a", "vss", "b", xr, lvt=True)
+    y = b.group(y, "n", S2N_W, 0.15, S2_M, "b", "vn", "c", xr, lvt=True)
     y = b.group(y, "n", S3N_W, 0.15, S3_M, "c", "vss", "d", xr)
-    y = b.group(y, "n", S4N_W, 0.15, 1, "d", "vss", "e", xr)
+    y = b.group(y, "n", S4N_W, 0.15, 1, "d", "vss", "e", xr, lvt=True)
     y = b.group(y, "n", S5N_W, 0.15, S5N_M, "e", "vss", "out", xr)
     y += 1.0                                        # nfet diffusion to the well >= 0.34
     y_well0 = y
-    y = b.group(y, "p", S1P_W, 0.15, S1_M, "a", "vdd", "b", xr)
-    y = b.group(y, "p", S2P_W, 0.15, S2_M, "b", "vp", "c", xr)
+    y = b.group(y, "p", S1P_W, LVT_PL, S1_M, "a", "vdd", "b", xr, lvt=True)
+    y = b.group(y, "p", S2P_W, LVT_PL, S2_M, "b", "vp", "c", xr, lvt=True)
     y = b.group(y, "p", S3P_W, 0.15, S3_M, "c", "vdd", "d", xr)
-    y = b.group(y, "p", S4P_W, 0.15, S4P_M, "d", "vdd", "e", xr)
+    y = b.group(y, "p", S4P_W, LVT_PL, S4P_M, "d", "vdd", "e", xr, lvt=True)
     y = b.group(y, "p", S5P_W, 0.15, S5P_M, "e", "vdd", "out", xr)
     for k in range(BITS):                           # delay bank: bit at vdd = cap on
         y = b.group(y, "p", Q_W, Q_L, 2 ** k, "d", f"dly{k}", f"dly{k}", xr)
-    y = b.group(y, "p", DP_W, DP_L, D_BASE, "vss", "vdd", "vp", xr)
+    y = b.group(y, "p", DP_W, DP_L, DP_BASE, "vss", "vdd", "vp", xr)
     for k in range(BITS):                           # pull-up rail: units on when dty low
         y = b.group(y, "p", DP_W, DP_L, 2 ** k, f"dty{k}", "vdd", "vp", xr)
     b.draw_nwell()
     y += 1.0
-    y = b.group(y, "n", DN_W, DN_L, D_BASE, "vdd", "vss", "vn", xr)
+    y = b.group(y, "n", DN_W, DN_L, DN_BASE, "vdd", "vss", "vn", xr)
     for k in range(BITS):                           # pull-down rail: units on when dty high
         y = b.group(y, "n", DN_W, DN_L, 2 ** k, f"dty{k}", "vss", "vn", xr)
     top = y + 0.5
