@@ -5,7 +5,7 @@ BUILD  := build
 CORNER ?= tt
 SIM    := $(BUILD)/signoff
 
-.PHONY: all tables cosim gds extract unit test signoff loop-tt loop-long cp-charge qdiv-codes qdiv-noise qdiv-mc qdiv-mc-one flow qmon qtrim clean
+.PHONY: all tables cosim gds extract unit test signoff loop-tt loop-long cp-charge qdiv-codes qdiv-noise qdiv-gm qdiv-mc qdiv-mc-one flow qmon qtrim clean
 
 all: tables cosim gds extract
 
@@ -66,8 +66,9 @@ loop-long: cosim extract
 	HUSHLANE_TR_CYCLES=40 signoff sim signoff/hushlane.toml loop --corner tt
 
 # The drawn divider's own benches, run by hand outside CI at CORNER (tt, ss, ff): every code of phase
-# I's two trims (about 19 min a corner), the noise of one slice (1.5 min), and the untrimmed divider
-# with the kit's mismatch in five fixed seeds (80 s a seed). Each deck is the corner's kit lines, the
+# I's two trims (about 19 min a corner), the noise of one slice (1.5 min), the first stage's
+# gm/(2 pi C) against the output frequency at 0.4 V a side (make qdiv-gm CORNER=ss, under a minute),
+# and the untrimmed divider with the kit's mismatch in five fixed seeds (80 s a seed). Each deck is the corner's kit lines, the
 # divider and the bench, written to build/qdiv/ and run there; its figures are printed. The code and
 # mismatch runs simulate the divider's extraction (QDIV_NET=ip/qdiv.sp for its schematic); the noise
 # run probes a slice's inner nodes, so it runs on the schematic.
@@ -83,6 +84,7 @@ QDIV_RUN = mkdir -p $(BUILD)/qdiv && { echo "* $(2) at $(CORNER)$(1), seed $(SEE
 qdiv-codes: $(if $(QDIV_TAG),extract) ; $(call QDIV_RUN,,qdiv)
 qdiv-noise: QDIV_NET = ip/qdiv.sp
 qdiv-noise: ; $(call QDIV_RUN,,qdiv_noise)
+qdiv-gm: $(if $(QDIV_TAG),extract) ; $(call QDIV_RUN,,qdiv_gm)
 qdiv-mc-one: $(if $(QDIV_TAG),extract) ; $(call QDIV_RUN,_mm,quad)
 qdiv-mc: ; for s in 1 2 3 4 5; do $(MAKE) --no-print-directory qdiv-mc-one SEED=$$s || exit 1; done
 

@@ -3,14 +3,17 @@
 * Cell: qdiv (ip/qdiv.sp). Run by hand or by the make target: a header of the corner's kit sections,
 * .param vdd and .temp, then ip/qdiv.sp, then this deck (no locked row reads it; its figures go to the
 * datasheet and to the trim benches' expectations).
-* Source: a differential 2.5 GHz sine, 0.5 V peak a side at DC 0 V, through 125 ohm a side (the
-* resistive part of a Q = 10 tank of about 1.6 nH). Loads: 40 fF kit MIM on each phase. vb: a diode
-* nfet L = 0.5 um, W = 10 um fed 100 uA, as the bias block makes vb_cml. The other phases' codes at 32.
-* Two transients of 227 ns in 1 ps steps: the swept trim's six bits are a binary counter of pulse
-* sources that steps the code 0, 1, .. 63 every 3.2 ns (four output periods) from 21 ns on; the other
-* trim of phase I stays at 32. Each code is read in the third period of its window: a duty code's
-* change settles to 0.01 % within two periods (a slice alone, code 32 to 33, ss), the coupling caps
-* and the self-bias by 21 ns. Code 32 is the reference of each sweep.
+* Fed as in the IP, as the quad bench: vb is the bias block's vb_cml at the corner; the drive is the
+* oscillator (its tail from the same bias block's ib_vco, band 18 at vtune 1.3 V, fast low, tank
+* started by .ic) with the coil, the top level's tank wire and the prescaler's input. Loads: 40 fF
+* kit MIM on each phase. The other phases' codes at 32. The output period (tper) is twice the
+* tank's, measured over 40 tank periods from 20 ns on.
+* Two transients of 281 ns in 1 ps steps: the swept trim's six bits are a binary counter of pulse
+* sources that steps the code 0, 1, .. 63 every 4 ns (five output periods) from 21 ns on; the other
+* trim of phase I stays at 32. Each code is read in the fourth period of its window: after a step of
+* 16 duty codes the duty is within 0.1 % of its final value after three periods and drifts 0.08 %
+* more over the next five (ss, extracted, by hand); the coupling caps and the self-bias settle by
+* 21 ns. Code 32 is the reference of each sweep.
 * Prints (schematic figures), TRIM = dly or dty:
 *   dly_c<k>       phase I's rising edge at dly code k against code 32, degrees, + = later (read
 *                  against Q's next rising edge, whose codes stay at 32)
@@ -21,24 +24,35 @@
 *   dly_duty_lo dly_duty_hi   phase I's duty at dly codes 0 and 63 against 32 (%): the delay trim's
 *                  side effect on duty
 *   dty_edge_lo dty_edge_hi   phase I's rising edge at dty codes 0 and 63 against 32 (deg, + = later)
-*   TRIM_ratio      input over output frequency over three periods of window 32 (2 when dividing)
+*   TRIM_ratio      tank over output frequency over three periods of window 32 (2 when dividing)
 *   TRIM_missing    windows whose edges were not found; when not 0 the step and range figures
 *                   print 999 and TRIM_mono 0
 
-.param fin=2.5e9 amp=0.5 sd=1 t0=21n tw=3.2n
+.param sd=1 t0=21n tw=4n
+.param band4=1 band3=0 band2=0 band1=1 band0=0 vtune=1.3
 .options method=trap
-.ic v(xdut.sp)=1.6 v(xdut.sn)=1.2                                 $ a start state: the symmetric op point would not break by itself
+.include ip/bias.sp
+.include ip/vco.sp
+.include ip/coil.sp
+.ic v(xdut.sp)=1.6 v(xdut.sn)=1.2 v(lp)=0.1 v(ln)=-0.1           $ a start state for latches and tank
 
 Vsup vdd 0 {vdd}                                                    $ the divider's supply alone
-Vbsup vddb 0 {vdd}                                                  $ the bench's bias supply
-Ibias vddb vb 100u                                                  $ what bias sinks through its vb_cml diode
-XMb vb vb 0 0 sky130_fd_pr__nfet_01v8 W=5 L=0.5 nf=1 m=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+Vosc vddo 0 {vdd}                                                   $ the bias block's and the oscillator's supply
+Xbias vddo 0 vddo ib_cp ib_vco_m vb ib_mon bias                     $ en high; ib_cp and ib_mon sink from vddo
+Vmib ib_vco_m ib_vco 0                                              $ ammeter: the oscillator's reference current
 Cw_vb vb 0 10f                                                      $ 100 um from bias
-
-Vsp srcp 0 SIN(0 {amp} {fin} 0 0 0)
-Vsn srcn 0 SIN(0 {amp} {fin} 0 0 180)
-Rsp srcp ckp 125
-Rsn srcn ckn 125
+Vtun vtune 0 {vtune}
+Vb4 b4 0 {vdd*band4}
+Vb3 b3 0 {vdd*band3}
+Vb2 b2 0 {vdd*band2}
+Vb1 b1 0 {vdd*band1}
+Vb0 b0 0 {vdd*band0}
+Xvco vddo 0 vtune b4 b3 b2 b1 b0 0 ib_vco lp ln ckp ckn vco         $ fast low
+Xcoil lp ln 0 0 coil                                                $ centre tap at vss
+Cw_ckp ckp 0 5f                                                     $ top level: 50 um tank -> presc and qdiv
+Cw_ckn ckn 0 5f
+XCpp ckp 0 sky130_fd_pr__cap_mim_m3_1 W=1.68 L=1.68                 $ the prescaler's input, 6.7 fF
+XCpn ckn 0 sky130_fd_pr__cap_mim_m3_1 W=1.68 L=1.68
 
 * phase I's codes: bit k of the swept trim is high in windows where the counter's bit k is 1
 * (sd = 1 sweeps dly_i, sd = 0 sweeps dty_i); the trim not swept sits at 32 (bit 5 high)
@@ -78,19 +92,22 @@ while $k < 2
   set sdv = $sds[$k]
   alterparam sd = $sdv
   reset
-  tran 1p 227n 0 1p
-* the counter and its windows as on the .param line: t0 = 21 ns, tw = 3.2 ns, output period 0.8 ns
+  tran 1p 281n 0 1p
+* the counter and its windows as on the .param line: t0 = 21 ns, tw = 4 ns; the output period
+* twice the tank's, over 40 tank periods
   let tzero = 21e-9
-  let twin = 3.2e-9
-  let tper = 0.8e-9
+  let twin = 4e-9
+  meas tran tk0 when v(ckp)=v(ckn) rise=1 td=20n
+  meas tran tk40 when v(ckp)=v(ckn) rise=41 td=20n
+  let tper = (tk40 - tk0)/20
   let vh = v(vdd)[0]/2
   let edge = vector(64)*0
   let duty = vector(64)*0
   let nbad = 0
   let c = 0
   while c < 64
-* window c holds code c; read its third period (rising edge, the next fall, Q's next rise)
-    let ts = tzero + c*twin + 1.9*tper
+* window c holds code c; read its fourth period (rising edge, the next fall, Q's next rise)
+    let ts = tzero + c*twin + 2.9*tper
 * a failed measure keeps its old value: preset each below its window and count those not found
     let tr = 0
     let thigh = 0
@@ -109,7 +126,7 @@ while $k < 2
   let tlast = tzero + 32*twin + 0.05*tper
   meas tran tp0 when v(i)=$&vh rise=1 td=$&tlast
   meas tran tp3 when v(i)=$&vh rise=4 td=$&tlast
-  let ratio = 2.5e9*(tp3 - tp0)/3
+  let ratio = (tp3 - tp0)/3/(tper/2)
   if $k = 1
     let val = edge - edge[32]
   else

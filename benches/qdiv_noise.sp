@@ -14,25 +14,37 @@
 *   folded    b's whole noise, 10 kHz..10 GHz, over b's slope is a per-edge jitter; sampled once an
 *             output period it spreads white over 0..fout/2, of which 10 kHz..20 MHz takes the share
 *             2 x 20 MHz / 1.25 GHz.
-* The slope comes from a transient of the whole divider (2.5 GHz, 0.5 V peak a side through 125 ohm,
-* every code 32, 40 fF a phase), read on phase I's slice (b rising, which makes I rise).
+* The slope comes from a transient of the whole divider fed as in the IP, as the quad bench (vb the
+* bias block's vb_cml; the oscillator, its tail from the same bias block, band 18 at vtune 1.3 V,
+* with the coil, tank wire and the prescaler's input; every code 32, 40 fF a phase), read on phase
+* I's slice (b rising, which makes I rise).
 * Prints: slope_b_v_per_ns vn_b_band_uv vn_b_total_uv jit_in_band_ps jit_folded_ps jitter_ps (the
 *   root sum of the two parts, one slice; an estimate)
 
-.param fin=2.5e9 amp=0.5
+.param band4=1 band3=0 band2=0 band1=1 band0=0 vtune=1.3
 .options method=trap
-.ic v(xdut.sp)=1.6 v(xdut.sn)=1.2                                 $ a start state: the symmetric op point would not break by itself
+.include ip/bias.sp
+.include ip/vco.sp
+.include ip/coil.sp
+.ic v(xdut.sp)=1.6 v(xdut.sn)=1.2 v(lp)=0.1 v(ln)=-0.1           $ a start state for latches and tank
 
 Vsup vdd 0 {vdd}
-Vbsup vddb 0 {vdd}
-Ibias vddb vb 100u                                                  $ what bias sinks through its vb_cml diode
-XMb vb vb 0 0 sky130_fd_pr__nfet_01v8 W=5 L=0.5 nf=1 m=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+Vosc vddo 0 {vdd}                                                   $ the bias block's and the oscillator's supply
+Xbias vddo 0 vddo ib_cp ib_vco_m vb ib_mon bias                     $ en high
+Vmib ib_vco_m ib_vco 0
 Cw_vb vb 0 10f
-
-Vsp srcp 0 SIN(0 {amp} {fin} 0 0 0)
-Vsn srcn 0 SIN(0 {amp} {fin} 0 0 180)
-Rsp srcp ckp 125
-Rsn srcn ckn 125
+Vtun vtune 0 {vtune}
+Vb4 b4 0 {vdd*band4}
+Vb3 b3 0 {vdd*band3}
+Vb2 b2 0 {vdd*band2}
+Vb1 b1 0 {vdd*band1}
+Vb0 b0 0 {vdd*band0}
+Xvco vddo 0 vtune b4 b3 b2 b1 b0 0 ib_vco lp ln ckp ckn vco         $ fast low
+Xcoil lp ln 0 0 coil
+Cw_ckp ckp 0 5f
+Cw_ckn ckn 0 5f
+XCpp ckp 0 sky130_fd_pr__cap_mim_m3_1 W=1.68 L=1.68                 $ the prescaler's input, 6.7 fF
+XCpn ckn 0 sky130_fd_pr__cap_mim_m3_1 W=1.68 L=1.68
 
 Vhi hi 0 {vdd}                                                      $ code 32: bit 5 at vdd
 Xdut vdd 0 ckp ckn vb hi 0 0 0 0 0 hi 0 0 0 0 0 hi 0 0 0 0 0 hi 0 0 0 0 0

@@ -29,33 +29,57 @@ def square(name, rise_deg, duty_pct, f=FOUT):
     return f"B{name} {name} 0 V = 0.9*(1 + tanh(20*(sin(2*pi*{f:.6g}*time - {ph:.9g}) + {dd:.9g})))"
 
 
-def stand_in(bench, sources):
-    """The bench's deck with the divider, the kit devices and the start state replaced: sources
-    stand in for the divider's outputs; everything else (measurement and counter) is kept."""
+# The benches feed the divider from the bias block and the oscillator, included by path; the
+# stand-ins drop them with the divider and put in their place a tank of known swing and frequency
+# and a known reference current through the bench's ammeter.
+DROP = ("XCl", "XMb", ".ic", ".include", "Xbias", "Xvco", "Xcoil", "XCp")
+TANK_V = 0.45                        # the stand-in tank's peak a side (V)
+IREF = 80e-6                         # the stand-in bias block's ib_vco (A)
+
+
+def tank(f=2 * FOUT, amp=TANK_V):
+    """The stand-in tank on ckp/ckn and the reference current through the ammeter Vmib."""
+    return [f"Vtkp ckp 0 SIN(0 {amp} {f:.6g} 0 0 0)", f"Vtkn ckn 0 SIN(0 {amp} {f:.6g} 0 0 180)",
+            f"Iib ib_vco ib_vco_m {IREF:g}", "Rib ib_vco 0 1k", "Rb vb 0 5k"]
+
+
+def kept(bench, dut=False):
+    """The bench's lines without the bias block, the oscillator, their includes and (unless dut)
+    the divider."""
     out, skip = [], False
     for line in bench.read_text().splitlines():
         word = line.split()[0] if line.split() else ""
-        if word.lower() == "xdut":
+        if word.lower() == "xdut" and not dut:
             skip = True
             continue
         if skip and line.startswith("+"):
             continue
         skip = False
-        if word.startswith(("XCl", "XMb", ".ic")):
+        if word.startswith(DROP):
             continue
-        if word == ".control":
-            out += ["Rb vb 0 5k", *sources]
+        out.append(line)
+    return out
+
+
+def stand_in(bench, sources, tank_lines=None):
+    """The bench's deck with the divider, the kit devices, the bias block, the oscillator and the
+    start state replaced: sources stand in for the divider's outputs and the tank; everything else
+    (measurement and counter) is kept."""
+    out = []
+    for line in kept(bench):
+        if line.split()[:1] == [".control"]:
+            out += [*(tank() if tank_lines is None else tank_lines), *sources]
         out.append(line)
     out.insert(1, ".param vdd=1.8")
     return "\n".join(out) + "\n"
 
 
-def run(tmp_path, bench, sources, name="deck"):
+def run(tmp_path, bench, sources, name="deck", tank_lines=None):
     """Runs the stand-in deck; returns (figures, log). Every 'name = number' line is a figure."""
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is not on the path: the bench measurements cannot be tested")
     deck = tmp_path / f"{name}.sp"
-    deck.write_text(stand_in(bench, sources))
+    deck.write_text(stand_in(bench, sources, tank_lines))
     res = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, timeout=600,
                          cwd=tmp_path)
     log = res.stdout + res.stderr
@@ -76,6 +100,9 @@ def quad_sources(rises, duties, f=FOUT):
 def test_quad_ideal_phases(tmp_path):
     fig, log = run(tmp_path, QUAD, quad_sources((0, 90, 180, 270), (50, 50, 50, 50)))
     assert fig["ratio"] == pytest.approx(2.0, abs=1e-3)
+    assert fig["ftank_ghz"] == pytest.approx(2.5, abs=1e-3)
+    assert fig["swing_v"] == pytest.approx(TANK_V, abs=2e-3)
+    assert fig["ibias_ua"] == pytest.approx(IREF * 1e6, abs=0.01)
     assert fig["skew_deg"] == pytest.approx(0.0, abs=0.02)
     assert fig["duty_pct"] == pytest.approx(0.0, abs=0.02)
     for k in ("iq", "qib", "ibqb", "qbi"):
@@ -109,11 +136,28 @@ def test_quad_missing_phase_does_not_pass(tmp_path):
     src = quad_sources((0, 90, 180, 270), (50, 50, 50, 50))
     src[1] = "Vq q 0 0"                                     # Q stuck low
     fig, log = run(tmp_path, QUAD, src)
-    assert "skew_deg" not in fig, "a missing phase printed a skew figure"
+    assert fig.get("skew_deg", 999) == 999, "a missing phase printed a passing skew figure"
+
+
+@pytest.mark.parametrize("amp, iref", [(0.3, 60e-6), (0.6, 150e-6)])
+def test_quad_swing_and_bias_known(tmp_path, amp, iref):
+    """The tank's peak a side and the bias current as fed: half or twice either would show."""
+    lines = tank(amp=amp)
+    lines[2] = f"Iib ib_vco ib_vco_m {iref:g}"
+    fig, _ = run(tmp_path, QUAD, quad_sources((0, 90, 180, 270), (50, 50, 50, 50)), tank_lines=lines)
+    assert fig["swing_v"] == pytest.approx(amp, abs=2e-3)
+    assert fig["ibias_ua"] == pytest.approx(iref * 1e6, abs=0.01)
+
+
+def test_quad_still_tank_does_not_pass(tmp_path):
+    """A tank that does not oscillate: no tank frequency, so no figure may pass."""
+    lines = ["Vtkp ckp 0 0", "Vtkn ckn 0 0", f"Iib ib_vco ib_vco_m {IREF:g}", "Rib ib_vco 0 1k", "Rb vb 0 5k"]
+    fig, _ = run(tmp_path, QUAD, quad_sources((0, 90, 180, 270), (50, 50, 50, 50)), tank_lines=lines)
+    assert fig.get("skew_deg", 999) == 999
 
 
 def test_quad_wrong_division_fails(tmp_path):
-    """Outputs at 2.5 GHz / 2.2, spaced right: the skew figure is forced to 999."""
+    """Outputs at the 2.5 GHz tank / 2.2, spaced right: the skew figure is forced to 999."""
     fig, _ = run(tmp_path, QUAD, quad_sources((0, 90, 180, 270), (50, 50, 50, 50), f=2.5e9 / 2.2))
     assert fig["ratio"] == pytest.approx(2.2, abs=1e-2)
     assert fig["skew_deg"] == 999
@@ -238,7 +282,9 @@ Rqb qb vss 1meg
 def run_noise(tmp_path, r_b, amp_b):
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is not on the path: the noise bench cannot be tested")
-    lines = [l for l in NOISE.read_text().splitlines() if not l.split() or not l.split()[0].startswith(("XMb", "XCl", ".ic"))]
+    lines = kept(NOISE, dut=True)
+    k = next(i for i, l in enumerate(lines) if l.split()[:1] == [".control"])
+    lines[k:k] = tank()
     deck = tmp_path / "noise.sp"
     deck.write_text("\n".join([lines[0], ".param vdd=1.8", noise_cells(r_b, amp_b), *lines[1:]]) + "\n")
     res = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, timeout=600, cwd=tmp_path)
@@ -270,3 +316,70 @@ def test_noise_flat_node_does_not_pass(tmp_path):
     """A node b that never switches has no slope: no jitter figure may be printed."""
     fig = run_noise(tmp_path, 1e3, 0.0)
     assert "jitter_ps" not in fig
+
+
+# -------------------------------------------------------------------------- converter speed deck
+
+GM = ROOT / "benches" / "qdiv_gm.sp"
+
+
+def gm_cells(gm, c_b, toggles=True):
+    """A stand-in divider for the speed deck: node a follows ckp; node b is a transconductance gm
+    from a into c_b (so |v(b)/v(a)| falls through 1 at gm / (2 pi c_b)); phase I a 1.28 GHz square
+    wave of 50 % when toggles, else still."""
+    code = " ".join(f"c{k}" for k in range(48))
+    i_src = (f"Bi i 0 V = 0.9*(1 + tanh(20*sin(2*pi*1.28e9*time)))" if toggles else "Vi i 0 0")
+    return f"""
+.subckt qdiv vdd vss ckp ckn vb {code} i ib q qb
+Ea xsi_a vss ckp vss 1
+Gb vss xsi_b xsi_a vss {gm}
+Cb xsi_b vss {c_b}
+Rb xsi_b vss 100meg
+Rvb vb vss 1meg
+{i_src}
+Rib ib vss 1meg
+Rq q vss 1meg
+Rqb qb vss 1meg
+.ends qdiv
+"""
+
+
+def run_gm(tmp_path, gm, c_b, toggles=True):
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not on the path: the speed deck cannot be tested")
+    lines = kept(GM, dut=True)
+    k = next(i for i, l in enumerate(lines) if l.split()[:1] == [".control"])
+    lines[k:k] = ["Rb0 vb 0 5k"]
+    deck = tmp_path / "gm.sp"
+    deck.write_text("\n".join([lines[0], ".param vdd=1.8", gm_cells(gm, c_b, toggles), *lines[1:]]) + "\n")
+    res = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, timeout=600, cwd=tmp_path)
+    fig = {}
+    for line in (res.stdout + res.stderr).splitlines():
+        m = NUMBER.match(line.strip())
+        if m:
+            fig[m[1]] = float(m[2])
+    return fig
+
+
+@pytest.mark.parametrize("gm, c_b", [(1e-3, 50e-15), (1e-3, 100e-15), (2e-3, 50e-15)])
+def test_gm_known_answer(tmp_path, gm, c_b):
+    """gm / (2 pi C) read where |v(b)/v(a)| falls through 1: twice C halves it, twice gm doubles it."""
+    fig = run_gm(tmp_path, gm, c_b)
+    fu = gm / (2 * math.pi * c_b) / 1e9
+    assert fig["gm_2pic_ghz"] == pytest.approx(fu, rel=0.01)
+    assert fig["speed_x"] == pytest.approx(fu / 1.28, rel=0.01)
+    assert fig["fout_ghz"] == pytest.approx(1.28, rel=1e-3)
+    assert fig["ratio"] == pytest.approx(2.0, abs=2e-3)
+    assert fig["duty_i"] == pytest.approx(50.0, abs=0.05)
+
+
+def test_gm_still_output_does_not_pass(tmp_path):
+    """A divider whose phase I never toggles reads no output frequency."""
+    fig = run_gm(tmp_path, 1e-3, 50e-15, toggles=False)
+    assert fig.get("fout_ghz", 0) == 0 and fig.get("ratio", 0) == 0
+
+
+def test_gm_no_gain_gives_no_figure(tmp_path):
+    """A stage without gain (|v(b)/v(a)| below 1 everywhere) has no crossing: no speed figure."""
+    fig = run_gm(tmp_path, 1e-9, 50e-15)
+    assert "gm_2pic_ghz" not in fig and "speed_x" not in fig
