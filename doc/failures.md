@@ -357,6 +357,30 @@ Each entry: what happened, why, what changed. Figures are schematic simulations 
   the duty part's levers won back at most 0.03°. The delay bank's unit is to grow about 3 % (listed:
   qdiv-dly-range-ff).
 
+## Quadrature divider at slow and cold (ip/qdiv.sp, layout/qdiv.py)
+- **No slice switched at ss (1.71 V, −40 °C, passives high)**: the first stage was a self-biased
+  inverter of regular-Vt devices whose thresholds add up to about vdd there; self-biased, the pair
+  sat at 5.7 µA with gm 0.21 mS (kit sweep of the pair, ss; 62 µA and 1.05 mS with the low-Vt pair
+  drawn now). Fix: low-Vt first stage and duty-stage signal pair (nfet_01v8_lvt, pfet_01v8_lvt at
+  L 0.35, the lvt p's shortest bin, n : p as before), drawn under lvtn. First stage's gm/(2πC) at
+  ss, 0.4 V a side: 3.98 GHz, 3.1 × the 1.28 GHz output (make qdiv-gm CORNER=ss, extracted).
+- **With the low-Vt stages alone the duty at code 32 spread from +3.55 % at ss to −5.53 % at ff**
+  (quad, extracted, fed by the bias block and the oscillator; the schematic was 1.22 / 1.35 / 1.93 %
+  off at ss / tt / ff, ss in band 18, tt and ff in band 20). Read stage by stage (each node's duty at its own mid-level), the duty stage gave
+  +4.2 % at ss and −1.3 % at ff, and the regular pre-driver, which trips at 45 % of vdd at ss and
+  52 % at ff, +3.7 % at ss on the delay node's slow edges. Cause: the pull-up rail's short units
+  (L 0.6) kept their drive at 125 °C while the pull-down's L 3.5 units lost theirs. Attempts, each a
+  by-hand quad run at ss / ff on the extraction with its netlist edited: regular-Vt duty nfet
+  −9.04 / −13.15 %; that and 60 pull-down base units −2.79 / −8.89 %; a 1 µm low-Vt duty nfet, no
+  output edge; low-Vt pull-up units −0.32 / −7.36 %; regular duty nfet with 10 pull-up base units
+  −1.15 / −9.96 %; the rails' wiring capacitance removed +3.34 / −5.42 % (not the cause); pull-down
+  units of L 1.0 +9.04 / +1.07 %; a low-Vt pre-driver (p = 3 × n, trips at 50.2..50.8 % of vdd at
+  every corner) +2.32 / −4.28 %; that with pull-up units W 2.1 L 3 (W/L kept) −2.15 / −4.14 %, and
+  with 42 pull-down base units −0.53 / −2.51 %. Fix, drawn and extracted: low-Vt pre-driver, pull-up
+  units W 1.05 L 1.5 (after a 16-code step at ss the duty still drifted 0.18 % over the 5 ns after
+  the third period with L 3, 0.08 % with L 1.5), 50 pull-down base units: 51.54 / 48.99 / 48.74 % at ss / tt / ff (quad deck by hand on the
+  extraction, as signoff runs it). The code bench now reads each code in the fourth of five periods.
+
 ## Sign-off runs on a loaded machine
 - **CI failed in spec on commit 93329aa with every row met** (CI log's tail: faults 3 of 3 caught,
   SIGNOFF FAIL in spec). A CI rehearsal of the same commit on a clean clone showed the cause: the
