@@ -71,19 +71,21 @@ Xsqb vdd vss sp dly_qb5 dly_qb4 dly_qb3 dly_qb2 dly_qb1 dly_qb0 dty_qb5 dty_qb4 
 * a: MIM from the CML node, stage 1 self-biased at its trip point through its feedback resistor, so
 *    b is centred on that trip point and matched stages slice at 50 %.
 * c: duty node: stage 2 starved by a pull-down rail vn (base + 2^k nfet units on dty[k]) and a
-*    pull-up rail vp (base + 2^k pfet units on when dty[k] is low). Long narrow units make the rail,
-*    not the signal device, set each edge; a higher code pulls c down faster and up slower.
+*    pull-up rail vp (base + 2^k pfet units on when dty[k] is low). Long units make the rail, not
+*    the signal device, set each edge, and long on both rails so that both lose drive alike from
+*    cold to hot; a higher code pulls c down faster and up slower.
+* Low-Vt: stage 1, the duty stage's signal pair and the pre-driver (slow-cold, design review R37).
 * d: delay node: stage 3 into a binary bank of unit pfet gate caps, S/D on dly[k] (bit at vdd:
 *    channel inverts while d is low, cap on; bit at 0: depleted, cap off).
-* e: pre-driver; out: driver.
+* e: pre-driver (low-Vt, trips near vdd/2 at every corner); out: driver.
 .subckt qslice vdd vss in dly5 dly4 dly3 dly2 dly1 dly0 dty5 dty4 dty3 dty2 dty1 dty0 out
 XCc in a sky130_fd_pr__cap_mim_m3_1 W=3 L=3                          $ 20 fF coupling (2 fF/um2, +0.15 um edge)
 XM1n b a vss vss sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 nf=1 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58     $ stage 1, low-Vt: the regular pair's thresholds add up to 1.73 V at ss (above vdd, 5.7 uA, gm 0.21 mS); lvt 2 um with the p below: 62 / 151 / 252 uA and gm 1.05 / 1.34 / 1.37 mS at ss / tt / ff (self-biased pair, kit sweep)
 XM1p b a vdd vdd sky130_fd_pr__pfet_01v8_lvt W=2.5 L=0.35 nf=1 m=2 ad=0.725 as=0.725 pd=5.58 ps=5.58     $ lvt p, L = 0.35 (the kit's shortest lvt p bin), p = 2.5 x n: trip 0.84 / 0.87 / 0.91 V at ss / tt / ff
 XRf a b vss sky130_fd_pr__res_xhigh_po W=0.35 L=35                   $ 250 kohm self-bias (2 kohm/sq): high-pass corner far below 1.22 GHz
-XM2n c b vn vss sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 nf=1 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58          $ duty stage signal n, lvt 4 um: switches about stage 1's trip point at ss; W/L 27 against the pull-down rail's 7.4 at mid-code, so the rail sets the edge
+XM2n c b vn vss sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 nf=1 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58          $ duty stage signal n, lvt 4 um: switches about stage 1's trip point at ss; W/L 27 against the pull-down rail's 9.8 at mid-code (a 1 um lvt n gave no edge at ss or ff)
 XM2p c b vp vdd sky130_fd_pr__pfet_01v8_lvt W=2.5 L=0.35 nf=1 m=4 ad=0.725 as=0.725 pd=5.58 ps=5.58      $ duty stage signal p, lvt 10 um, the n : p of stage 1, so both stages trip at one point
-XMdnb vn vdd vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=3.5 nf=1 m=50 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ pull-down base, 50 units: with the pull-up units below and the lvt pre-driver, code 32 sits within 1 % of 50 % at ss and ff on the extraction (30 left ss -0.5 %, ff -2.5 %: quad, extracted, by hand)
+XMdnb vn vdd vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=3.5 nf=1 m=50 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ pull-down base, 50 units: with the long pull-up units and the lvt pre-driver, code 32 reads 51.5 / 49.0 / 48.7 % at ss / tt / ff (quad, extracted); 30 left -2.2 % at ss and -4.1 % at ff, 42 -0.5 / -2.5 % (pull-up units of L 3, by hand)
 XMdn0 vn dty0 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=3.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42      $ unit W 0.42, L 3.5: rail R x unit gate C sets the settling after a code change (about 1 ns)
 XMdn1 vn dty1 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=3.5 nf=1 m=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMdn2 vn dty2 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=3.5 nf=1 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
