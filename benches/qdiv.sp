@@ -92,6 +92,9 @@ while $k < 2
   set sdv = $sds[$k]
   alterparam sd = $sdv
   reset
+* only what the figures read: every node of the divider and the oscillator over 281 ns in 1 ps steps
+* (about 1 GB) aborted the run
+  save v(i) v(q) v(ckp) v(ckn) v(vdd)
   tran 1p 281n 0 1p
 * the counter and its windows as on the .param line: t0 = 21 ns, tw = 4 ns; the output period
 * twice the tank's, over 40 tank periods
