@@ -3,7 +3,7 @@
 .subckt cp vdd vss up upb dn dnb ib hold icp1 icp0 vctrl
 
 * ---- bias from ib (20 uA sunk by the bias block's nfet mirror)
-XMPB0 ib ib vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=1 nf=1 m=4 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ diode at the ib pin, 40 um: 0.5 uA/um; at ss (13.7 uA, 1.71 V, -40 C) |Vgs| ~ 1.20 V leaves the bias block's sinking mirror 0.51 V (20 um left it 0.47 V)
+XMPB0 ib ib vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=1 nf=1 m=4 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ diode at the ib pin, 40 um: 0.5 uA/um, |Vgs| ~ 1.20 V at ss (13.7 uA, 1.71 V, -40 C), so the ib pin stays >= 0.5 V for the bias block's sinking mirror (20 um left it 0.47 V)
 XMPT0 t0 ib vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ A0 tail 5 uA (1/4 of the diode)
 XMPT1 t1p ib vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=1 nf=1 m=4 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ A1 pfet-pair tail 20 uA (1:1)
 XMPT2 t2p ib vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ A2 pfet-pair tail 5 uA (1/4)
@@ -51,7 +51,7 @@ XMN1 vbn vbn vss vss sky130_fd_pr__nfet_01v8 W=11 L=1 nf=1 ad=3.19 as=3.19 pd=22
 
 * ---- pump: sources and current-steering switches (up high sources Icp into vctrl, dn high sinks it; never off, hold included)
 XMNS nn vbn vss vss sky130_fd_pr__nfet_01v8 W=11 L=1 nf=1 m=10 ad=3.19 as=3.19 pd=22.58 ps=22.58  $ dn sink 300 uA = 10 x MN1; L = 1 for output resistance; saturated at vctrl 0.4 V
-XMPS np vbp vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=1 nf=1 m=60 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ up source 300 uA, 0.5 uA/um: |Vgs| ~ 1.21 V at ss, so vbp (0.50 V) stays above A2's nfet tail node (0.44 V) at vctrl 1.25 V (at 1 uA/um vbp needed 0.45 V, below A2's reach); 10 um fingers as MPR; ~5 pF of gate on vbp
+XMPS np vbp vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=1 nf=1 m=60 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ up source 300 uA, 0.5 uA/um, gm/ID ~ 13: |Vgs| 1.21 V at ss (tables; 1.26 V at 1 uA/um), so at vctrl 1.25 V vbp sits at 0.50 V, above A2's nfet tail node (0.44 V), which 1 uA/um's 0.45 V was not; 10 um fingers as MPR; 2.9 pF of gate on vbp (4.9 fF/um)
 XMSN1 vctrl dn nn vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ dn switch to vctrl: ~40 mV at 300 uA
 XMSN2 vbuf dnb nn vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ idle switch to vbuf, same size
 XMSP1 vctrl upb np np sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ up switch to vctrl: 2x the nfet switch; own n-well tied to its source (no body effect at 0.4 V headroom)

@@ -205,6 +205,20 @@ Each entry: what happened, why, what changed. Figures are schematic simulations 
   the highest gain with ss passives fell to 57.3°. The pins are now in the design.
 - **The release measurement passed a dead pump**: a current ending at 0 read as "within 3 % of its
   final value". Its own test caught it; a final current below 10 µA now counts the whole window.
+- **The replica loop lost vctrl 1.25 V at slow and cold on the bias block's current** (cp_step, ss,
+  schematic: nrep stayed at 1.226 V and did not follow the step, settle_ns 1e6; 13.7 µA into ib). The
+  up source ran at 1 µA/µm and needed |Vgs| ≈ 1.26 V at 1.71 V and −40 °C, so vbp had to reach 0.45 V,
+  while A2's nfet pair, its tail node at vctrl − Vgs ≈ 0.42 V, cannot pull its output that low; the ib
+  diode (20 µm) also left the ib pin at 0.466 V, below the 0.5 V the bias block's sinking mirror needs.
+  Fix: the up source and its replica twice as wide (0.5 µA/µm: vbp 0.50 V at ss, hand op), and the ib
+  diode and its copies twice as wide (ib pin 0.509 V at ss, cp_match). Tried and not kept (ss, vctrl
+  1.25 V, hand op or hand cp_step deck, schematic): the source three times as wide (212 ns, slower
+  than twice's 187 ns: more gate on vbp); A2's nfet pair four times as wide or of the low-threshold
+  nfet (a lower Vgs raises the tail node: 18 mV and 13 mV left under vbp, nrep 5 and 15 mV short); the
+  up switches twice as wide (np 0.1 V lower, vbp unchanged: the source was already saturated); the
+  source and replica of the low-threshold pfet (the hand op at vctrl 1.30 V put nrep 94 mV above
+  vctrl, a state not understood and not pursued). After the fix cp_step settles in 132 / 188 / 108 ns
+  at tt / ss / ff (signoff sim, schematic).
 
 ## Logic (rtl/)
 - **The search's count window was one reference cycle long** (145 for 144), found by reading the
