@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """plots: the loop's figures for the datasheet, from the CSVs that the loop bench leaves in its run folder.
 
-    python3 tools/plots.py --from build/signoff/hushlane.sim.loop --out doc/plots
+    python3 tools/plots.py --from build/signoff/hushlane.sim.loop --out build/plots
 
 Writes lock_tt.png: the phase error of each reference cycle and vtune over the typical-corner
 settling run, with the whole-IP transistor run's cycles laid over its start. Reads
@@ -100,7 +100,7 @@ def lock_plot(folder, out_png, corner):
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--from", dest="src", required=True, help="signoff's build folder (build/signoff)")
-    ap.add_argument("--out", required=True, help="folder of the committed plots (doc/plots)")
+    ap.add_argument("--out", required=True, help="folder to write the plot in (build/plots; make doc-plots copies it to doc/plots)")
     ap.add_argument("--corner", default="tt")
     args = ap.parse_args(argv)
     try:

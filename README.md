@@ -104,8 +104,10 @@ bash tools/setup.sh && make test        # the tests, then the whole sign-off (wh
 
 `tools/setup.sh` installs the Debian and Python packages the project uses (pinned in
 `requirements.txt`, cocotb among them). `make loop-tt` runs the loop, vco and model benches at tt
-(`signoff sim`), which print every row with its status, met or not, and writes `doc/plots/lock_tt.png`,
-`tuning.png` and `phase_noise.png`; it fails only when a run left no data to plot. `make test` runs
+(`signoff sim`), printing a line as each run starts and ends (bench, corner, elapsed time; the loop
+alone takes about 25 minutes), then every row with its status, met or not, and writes its plots to
+`build/plots/` (`lock_tt.png`, `tuning.png`, `phase_noise.png`); it fails only when a run left no data
+to plot. `make doc-plots` copies those plots over the committed ones in `doc/plots/`. `make test` runs
 the unit tests (`pytest`) and `signoff run` on each configuration in `signoff/` (the IP,
 `signoff/hushlane.toml`, and the drawn quadrature divider, `signoff/qdiv.toml`) side by side, each
 one's output printed whole when it ends; it fails if any of them fails. `make loop-long` runs the
