@@ -178,28 +178,35 @@ loop's fit and transistor runs, the model's loads) simulates this extraction; th
 each tank node with the measured 24.9 fF.
 
 ## Phase detector, pump and filter (pfd, cp, lf)
-Runs: `signoff sim signoff/hushlane.toml cp_hold | cp_match | cp_step | pump --corner C`,
-`benches/pfd_pulse.sp` at each corner; `python3 tools/loop_design.py` (**model**, linear loop with
-the detector's delay). The pfd figures are of its present reset (a plain NAND, below); the other
-rows did not change with it (the pump and filter are as they were).
+Runs: `signoff sim signoff/hushlane.toml cp_hold | cp_match | cp_step | pump --corner C` at the
+present corners (ss slow-cold, ff fast-hot), every pump fed by the bias block at its corner (ib_cp
+20.1 / 13.7 / 31.1 µA at tt / ss / ff), with the present pfd (reset delay from an n-diffusion
+resistor into a MOS capacitor, read by a low-Vt pfet; design notes) and the present pump (up source
+600 µm; design notes); `python3 tools/pfd_reset.py C` and `benches/pfd_pulse.sp` by hand (the latter
+with the previous pump and ideal 20 µA sources); `python3 tools/loop_design.py` (**model**, linear
+loop with the detector's delay). Schematic.
 
 | | tt | ss | ff |
 |---|---|---|---|
-| PFD reset pulse, up / dn (ps; own row pfd_reset 150 .. 300, `pump` bench, aligned inputs) | 214.7 / 205.5 | 266.4 / 254.6 | 170.8 / 163.0 |
-| reset pulse with ref leading / lagging by 400 ps (ps; pfd_pulse deck by hand) | 193.1 / 201.2 | 234.7 / 245.8 | 154.1 / 159.8 |
-| highest current in the pulse over the held-on current, up / dn (%; dead-zone check, `pump`) | 142.8 / 136.7 | 138.9 / 132.8 | 147.0 / 141.7 |
-| up/dn match at vctrl 0.85 V (%, `pump`) | −0.393 | −0.687 | −0.273 |
-| reference spur at the oscillator, from vctrl (dBc; stretch row ref_spur ≤ −45, `pump`) | −79.43 | −82.26 | −76.95 |
-| same at the quarter-rate outputs / from vtune (dBc) | −85.45 / −97.97 | −88.28 / −103.02 | −82.97 / −93.31 |
-| vctrl ripple at 0.5 / 0.85 / 1.2 V (mV, `pump`) | 0.724 / 0.664 / 0.595 | 0.547 / 0.481 / 0.398 | 0.967 / 0.897 / 0.840 |
-| Icp at vctrl 0.85 V (µA) | 290.4 | 230.0 | 363.9 |
-| Icp · R1 (V) | 3.506 | 3.296 | 3.704 |
-| worst up/dn mismatch over 0.4 .. 1.3 V (%) | 0.394 | 0.771 | 0.277 |
-| hold parks vctrl from 0 V to within 20 mV of vmid (µs; row cp_park ≤ 2) | 0.554 | 0.665 | 0.508 |
-| both currents within 3 % after hold falls (µs; row cp_release ≤ 0.5) | 0.063 | 0.068 | 0.028 |
-| replica loop: overshoot, settling to 2 % (row cp_replica ≤ 500 ns) | 17.0 %, 119 ns | 17.2 %, 172 ns | 15.9 %, 88 ns |
-| icp trim, codes 00 / 01 / 11 over 10 | 0.756 / 0.878 / 1.118 | 0.759 / 0.881 / 1.114 | 0.754 / 0.878 / 1.115 |
-| charge per cycle, aligned inputs / ref 400 ps ahead / behind (fC; pfd_pulse deck by hand) | 5.87 / 137.1 / −119.3 | 4.94 / 115.1 / −100.0 | 8.20 / 166.1 / −143.7 |
+| PFD reset pulse, up / dn (ps; own row pfd_reset 150 .. 300, `pump` bench, aligned inputs) | 205.4 / 198.5 | 230.2 / 220.8 | 204.3 / 197.8 |
+| reset pulse, up / dn, with ref 400 ps ahead (ps; pfd_pulse by hand: up 603.7 / 633.3 / 598.3 with the lead) | 196.7 | 221.1 | 193.3 |
+| highest current in the pulse over the held-on current, up / dn (%; dead-zone check, pfd_reset deck) | 143.7 / 155.0 | 153.4 / 155.4 | 138.8 / 146.8 |
+| up/dn match at vctrl 0.85 V (%, `pump`) | −0.388 | −0.899 | +0.291 |
+| reference spur at the oscillator, from vctrl (dBc; stretch row ref_spur ≤ −45, `pump`) | −79.34 | −81.89 | −77.73 |
+| Icp at vctrl 0.85 V (µA, `cp_match`) | 290.4 | 232.9 | 335.0 |
+| Icp · R1 (V; own row cp_icp_r1 3.0 .. 4.0) | 3.506 | 3.063 | 3.714 |
+| worst up/dn mismatch over 0.4 .. 1.3 V (%; row cp_match ≤ 3) | 0.389 | 0.900 | 0.754 |
+| hold parks vctrl from 0 V to within 20 mV of vmid (µs; row cp_park ≤ 2) | 0.558 | 1.444 | 0.100 |
+| both currents within 3 % after hold falls (µs; row cp_release ≤ 0.5) | 0.067 | 0.077 | 0.065 |
+| replica loop: overshoot, settling to 2 % (row cp_replica ≤ 500 ns) | 20.2 %, 132 ns | 19.2 %, 188 ns | 20.8 %, 108 ns |
+| the pump's ib pin (V; the bias block's sinking mirror wants ≥ 0.5) | 0.690 | 0.509 | 0.899 |
+
+At the crossings (pfd_reset deck, schematic, up / dn ps): slow-hot 1.71 V passives high 246.4 / 237.2,
+fast-cold 1.89 V passives low 172.1 / 167.4, slow 1.89 V 125 °C passives low 209.4 / 200.7, fast
+1.71 V 125 °C passives low 217.0 / 210.2: inside 150 .. 300 at every one. Not rerun at the present
+corners: the spur at the quarter-rate outputs and from vtune, vctrl's ripple, the icp trim's codes
+and the charge per cycle (the earlier corners' figures were −85.5 / −98.0 dBc, 0.6 .. 0.7 mV,
+0.756 / 0.878 / 1.118 and 5.87 fC at tt).
 
 The pump bench (`benches/pump.py`): bias, pfd, cp and the filter on transistors with fb edges that
 carry the modulator's offsets at lock (word 24 + 0x800005/2^24 from the Python reference, a
@@ -477,16 +484,20 @@ named.
   rising edge to the following ref rising edge (fb leads). up/upb and dn/dnb drive the gates of the
   pump's current-steering switch pairs: each pair comes from one node, through an inverter pair and
   through a pass gate and an inverter, so true and complement cross together.
-- Reset: rst_d = NAND(qu, qd), a plain NAND whose pull-down stack (two nfets of 0.7 µm, L 0.15)
-  sets the delay, sharpened by two inverters to rst_b, which clears both flip-flops (RESET_B) and
-  gates the outputs: up = qu AND rst_b, dn = qd AND rst_b. The kit flip-flop's reset is slow (rst_b
-  lasts 340 / 465 / 257 ps at tt / ss / ff), but the gate ends up and dn, so it does not lengthen
-  them.
-- The first cut's reset NAND had a current-starved pull-down; its delay (145 / 188 / 116 ps)
-  moved with the fixed gates' (×1.30 from tt to ss), and put the pulse at 307 / 374 / 250 ps, over
-  300 ps at ss (failures note). Stack widths tried by hand (up pulse, tt / ss / ff): 0.42 µm
-  274.8 / 370.3 / 210.7, 0.84 µm 210.2 / 258.0 / 168.8, 1.68 µm 125.8 / 125.1 / 113.6 ps; 0.70 µm
-  stands 19 .. 28 ps inside both ends of the window (pump bench, table above).
+- Reset: rst_d = NAND(qu, qd) with an n-diffusion resistor (W 0.3, L 14, about 5.3 kΩ at tt) in its
+  pull-down and a MOS capacitor (about 17 fF of nfet oxide) on its output; an inverter with a low-Vt
+  pfet (W 4, L 0.35) reads the ramp and a second sharpens it to rst_b, which clears both flip-flops
+  (RESET_B) and gates the outputs: up = qu AND rst_b, dn = qd AND rst_b. The kit flip-flop's reset is
+  slow (rst_b stays low 666 ps at ss and 378 at ff), but the gate ends up and dn, so it lengthens only
+  the reset, not the pulse.
+- Why this delay: a delay of plain gates spreads 2× over slow-cold and fast-hot (the previous cut,
+  a narrow NAND stack: 313.7 / 159.5 ps up at ss / ff against the window's 150 .. 300, a ratio of 2).
+  The diffusion resistor runs against the gates (4.6 kΩ at ss, 6.4 at ff in the kit's models: its
+  width moves with the fet corner the other way), the oxide capacitor is 7 % smaller at ss, and the
+  low-Vt read-out pfet carries 14.9 / 41.0 µA/µm at |VGS| 0.9 V at ss / ff where a standard one
+  carries 0.50 / 34.2 (kit tables), so the ramp is read alike at both ends. Attempts (pfd_reset deck,
+  up at ss / ff): wide stack alone 137 / < 52 ps with runts; resistor with a standard read-out
+  306.1 / 225.5; a MIM in place of the MOS capacitor 263.8 / 202.2; the present cut 230.2 / 204.2.
 - Load: the pump's switch gates (about 14 fF each) and 60 µm of wire on each output.
 
 ### vwin
