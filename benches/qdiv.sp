@@ -8,7 +8,7 @@
 * started by .ic) with the coil, the top level's tank wire and the prescaler's input. Loads: 40 fF
 * kit MIM on each phase. The other phases' codes at 32. The output period (tper) is twice the
 * tank's, measured over 40 tank periods from 20 ns on.
-* Two transients of 281 ns in 1 ps steps: the swept trim's six bits are a binary counter of pulse
+* Two transients of 281 ns in steps of at most 2 ps: the swept trim's six bits are a binary counter of pulse
 * sources that steps the code 0, 1, .. 63 every 4 ns (five output periods) from 21 ns on; the other
 * trim of phase I stays at 32. Each code is read in the fourth period of its window: after a step of
 * 16 duty codes the duty is within 0.1 % of its final value after three periods and drifts 0.08 %
@@ -92,7 +92,9 @@ while $k < 2
   set sdv = $sds[$k]
   alterparam sd = $sdv
   reset
-  tran 1p 281n 0 1p
+* only what the figures read
+  save v(i) v(q) v(ckp) v(ckn) v(vdd)
+  tran 2p 281n 0 2p
 * the counter and its windows as on the .param line: t0 = 21 ns, tw = 4 ns; the output period
 * twice the tank's, over 40 tank periods
   let tzero = 21e-9
