@@ -66,7 +66,7 @@ loop-long: cosim extract
 	HUSHLANE_TR_CYCLES=40 signoff sim signoff/hushlane.toml loop --corner tt
 
 # The drawn divider's own benches, run by hand outside CI at CORNER (tt, ss, ff): every code of phase
-# I's two trims (about 19 min a corner), the noise of one slice (1.5 min), the first stage's
+# I's two trims (about 14 min a corner), the noise of one slice (1 min), the first stage's
 # gm/(2 pi C) against the output frequency at 0.4 V a side (make qdiv-gm CORNER=ss, under a minute),
 # and the untrimmed divider with the kit's mismatch in five fixed seeds (80 s a seed). Each deck is the corner's kit lines, the
 # divider and the bench, written to build/qdiv/ and run there; its figures are printed. The code and

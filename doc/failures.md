@@ -380,6 +380,14 @@ Each entry: what happened, why, what changed. Figures are schematic simulations 
   units W 1.05 L 1.5 (after a 16-code step at ss the duty still drifted 0.18 % over the 5 ns after
   the third period with L 3, 0.08 % with L 1.5), 50 pull-down base units: 51.54 / 48.99 / 48.74 % at ss / tt / ff (quad deck by hand on the
   extraction, as signoff runs it). The code bench now reads each code in the fourth of five periods.
+- **The code bench's transients stopped at the 245,351st row** (ngspice: "tran simulation(s)
+  aborted", at ss and at tt alike, with every node saved and with five): windows of five periods
+  (281 ns) in 1 ps steps. In steps of at most 2 ps both sweeps run whole (make qdiv-codes, ss and tt).
+- **At 0.4 V a side the latches do not divide at ff** (1.89 V, 125 °C, passives low; make qdiv-gm
+  CORNER=ff, extracted, an ideal 2.56 GHz sine): the latch nodes swing ±0.09 V and no phase toggles;
+  0.5 V fails too, 0.6 V divides (2.44 GHz at 0.4 V fails as well). The bias block gives 156 µA there,
+  so each tail carries about 940 µA. ss and tt divide at 0.4 V. In the quad bench the oscillator
+  gives 0.90 V a side at ff and the rows are met. Open.
 
 ## Sign-off runs on a loaded machine
 - **CI failed in spec on commit 93329aa with every row met** (CI log's tail: faults 3 of 3 caught,
