@@ -386,8 +386,8 @@ Each entry: what happened, why, what changed. Figures are schematic simulations 
 - **At 0.4 V a side the latches do not divide at ff** (1.89 V, 125 °C, passives low; make qdiv-gm
   CORNER=ff, extracted, an ideal 2.56 GHz sine): the latch nodes swing ±0.09 V and no phase toggles;
   0.5 V fails too, 0.6 V divides (2.44 GHz at 0.4 V fails as well). The bias block gives 156 µA there,
-  so each tail carries about 940 µA by the mirror ratio. ss and tt divide at 0.4 V. In the quad bench the oscillator
-  gives 0.90 V a side at ff and the rows are met. Open.
+  so each tail carries about 940 µA by the mirror ratio. ss and tt divide at 0.4 V. In the quad bench
+  the oscillator gives 0.90 V a side at ff and the rows are met. Open.
 
 ## Sign-off runs on a loaded machine
 - **CI failed in spec on commit 93329aa with every row met** (CI log's tail: faults 3 of 3 caught,
