@@ -122,50 +122,55 @@ With the tank still, pck rests low (the converter is AC-coupled with an 80 mV of
 latches), so the TSPC counters never float with pck high and the prescaler does not run by itself.
 
 ## Quadrature divider (qdiv)
-Runs (the re-cut with one identical slice a phase): `make qdiv-codes` (benches/qdiv.sp, every code of
-phase I's two trims at 2.5 GHz, 0.5 V a side through 125 Ω, 40 fF + 5 fF a phase; on the extraction,
-`make qdiv-codes QDIV_NET=ip/qdiv.sp` on the schematic), the `quad` bench of `signoff/qdiv.toml`
-(every code at 32, 2.5 GHz, 40 fF a phase), `make qdiv-mc` (the quad deck with the kit's mismatch,
-seeds 1..5, tt) and `make qdiv-noise` (schematic).
+Runs (the present cut: low-Vt CML-to-CMOS stages, design notes): the `quad` bench of
+`signoff/qdiv.toml` (every code at 32, 40 fF a phase, vb from the bias block at the corner, driven by
+the oscillator itself with its coil and its tail from the same bias block, band 18 at vtune 1.3 V,
+about 2.5 GHz; the CI rehearsal below and `signoff sim` by hand), `make qdiv-codes CORNER=C`
+(benches/qdiv.sp, every code of phase I's two trims, fed the same way, on the extraction),
+`make qdiv-gm CORNER=C` (benches/qdiv_gm.sp: the first stage's gm/(2πC) at 0.4 V a side and
+2.56 GHz), `make qdiv-mc` (the quad deck with the kit's mismatch, seeds 1..5, tt) and
+`make qdiv-noise` (schematic).
 
 | | tt | ss | ff | run |
 |---|---|---|---|---|
-| worst adjacent spacing error at mid-code, skew_deg (°) | 0.315 | 0.396 | 0.374 | quad, extracted |
-| worst duty error at mid-code, duty_pct (%) | 0.69 | 0.23 | 0.49 | quad, extracted |
-| power (mW) | 7.20 | 6.56 | 7.98 | quad, extracted (CI rehearsal, commit 7d2ebe4) |
-| input load on each tank node at 2.5 GHz (fF) | 24.9 | | | loads .ac of the model bench, extracted (duty base 18; 14.3 on the schematic) |
-| delay step, min..max over the codes (° a code) | 0.235..0.261 | 0.286..0.351 | 0.185..0.209 | qdiv-codes, extracted |
-| delay range, codes 0 / 63 (°) | −8.06 / +7.42 | −10.49 / +9.55 | −6.37 / **+5.83** | qdiv-codes, extracted |
-| duty step about code 32, min..max (% a code) | 0.238, 0.230..0.512 | 0.344, 0.344..1.406 | 0.167, 0.162..0.400 | qdiv-codes, extracted |
-| duty range, codes 0 / 63 (%) | −9.97 / +9.88 | −20.22 / +15.49 | −6.54 / +7.37 | qdiv-codes, extracted |
-| rising-edge shift of the duty code, codes 0 / 63 (°) | +21.0 / −15.1 | +41.0 / −25.2 | +13.8 / −10.3 | qdiv-codes, extracted |
-| duty moved by the delay code, codes 0 / 63 (%) | +0.60 / −0.65 | +0.70 / −0.86 | +0.59 / −0.59 | qdiv-codes, extracted |
+| worst adjacent spacing error at mid-code, skew_deg (°; row qdiv_skew ≤ 2.5) | 0.214 .. 0.290 | 0.214 | 0.415 | quad, extracted (CI rehearsal, worst at ff) |
+| worst duty error at mid-code, duty_pct (%; row qdiv_duty ≤ 3) | 1.050 | 1.522 | 1.269 | quad, extracted |
+| tank swing a side that the divider saw (V) / tank frequency (GHz) | 0.720 / 2.497 | 0.563 / 2.521 | 0.903 / 2.468 | quad, extracted |
+| the bias block's ib_vco (µA) | 101.0 | 68.7 | 156.1 | quad, extracted |
+| power (mW) | 8.11 | 6.11 | 11.32 | quad, extracted |
+| first stage gm/(2πC) at 0.4 V a side (GHz; ≥ 2× the 1.28 GHz output) | 4.86 (3.80×) | 3.98 (3.11×) | 4.95 (3.87×) | qdiv-gm, extracted |
+| divides by 2 from 0.4 V a side at 2.56 GHz | yes | yes (duty 51.8 %) | **no** (0.6 V divides) | qdiv-gm, extracted |
+| delay step, min..max over the codes (° a code) | 0.228..0.248 | 0.260..0.272 | 0.218..0.246 | qdiv-codes, extracted |
+| delay range, codes 0 / 63 (°) | −7.69 / +7.15 | −8.55 / +8.15 | −7.54 / +6.91 | qdiv-codes, extracted |
+| duty step about code 32, min..max (% a code) | 0.175, 0.168..0.384 | 0.209, 0.205..0.503 | 0.198, 0.197..0.423 | qdiv-codes, extracted |
+| duty range, codes 0 / 63 (%) | −6.00 / +7.42 | −7.51 / +9.15 | −7.27 / +8.30 | qdiv-codes, extracted |
+| rising-edge shift of the duty code, codes 0 / 63 (°) | +12.6 / −12.7 | +14.8 / −13.7 | +14.9 / −14.1 | qdiv-codes, extracted |
+| duty moved by the delay code, codes 0 / 63 (%) | +0.73 / −0.78 | +1.26 / −1.37 | +0.44 / −0.49 | qdiv-codes, extracted |
 | monotonic over every code, no missing code (delay, duty) | yes, yes | yes, yes | yes, yes | qdiv-codes, extracted |
-| duty range on the schematic, codes 0 / 63 (%) | −5.03 / +5.90 | −8.78 / +8.90 | −3.03 / +3.74 | qdiv-codes, schematic |
-| divides by 2 from 0.4 V a side | 2.5 GHz | 2.5 and 2.9 GHz | 2.5 and 2.9 GHz | quad deck by hand, schematic (duty base 18) |
-| jitter of one slice's first stage, 10 kHz..20 MHz (ps, estimate) | 0.038 | 0.048 | 0.028 | qdiv-noise, schematic (duty base 18) |
+| jitter of one slice's first stage, 10 kHz..20 MHz (ps, estimate) | 0.0375 | | | qdiv-noise, schematic |
 
-Figures with no other note are of the divider as committed (duty rails' always-on base of 30 units):
-`signoff sim signoff/qdiv.toml quad --corner C` and `make qdiv-codes CORNER=C` on its extraction, by
-hand before commit 7d2ebe4. With the first base of 18 units the extraction's duty trim was two to
-three times stronger than the schematic's (ranges −20.7/+19.1 % at tt and −12.4/+14.5 % at ff), and at
-ss codes 0..7 gave one duty and codes 62 and 63 stopped the phase (make qdiv-codes, extracted, commit
-7097440): the extraction's wiring on a slice's rails (31.5 / 45.0 fF on vn / vp) against 0.5 fF
-estimated. The schematic, which carries none of that wiring, now trims less than ±6 % at tt and ff;
-only the extraction, which every bench of both configurations simulates, is sized to the budget. The
-delay range at ff falls 0.17° short of +6° and the duty steps at ss are 0.34 % about mid-code (both
-listed).
+The previous cut (a self-biased inverter of standard devices in the first stage) gave no output edge
+at ss on the extraction: its two thresholds add up to 1.734 V against vdd 1.71 V at −40 °C, so it
+idled at 5.7 µA with gm 0.21 mS. The present first stage (low-Vt, nfet 2 µm at L 0.15 and pfet 5 µm at
+L 0.35) runs at 62 / 151 / 252 µA with gm 1.05 / 1.34 / 1.37 mS at ss / tt / ff; the duty stage's
+signal pair and the pre-driver are low-Vt too, and the pull-up rail's units long-channel like the
+pull-down's, so both rails lose drive alike from cold to hot (design failures: the duty error was
++3.55 % at ss and −5.53 % at ff with the first stage alone changed). At ff the latches do not divide at
+0.4 V a side (each tail about 940 µA from the bias's 156 µA by the mirror ratio; latch nodes ±0.09 V;
+listed): at the oscillator's own swing there (0.90 V a side) they do. The delay step is 0.22 .. 0.27°
+a code against the plan's 0.2° (listed).
 
 Untrimmed with mismatch (tt, seeds 1..5, schematic): worst spacing error 1.97 / 1.36 / 5.31 / 2.53 /
 6.49°, worst duty error 0.78 / 0.36 / 1.92 / 0.48 / 2.81 %; nulling the spacings asks about ±3.3° of
 one phase's delay (seeds 3 and 5).
 
-**Layout** (`layout/qdiv.py`, gdstk; `make gds` writes build/gds/qdiv.gds): area 37,340 µm²
-(signoff, qdiv.area_um2, `signoff run signoff/qdiv.toml --only drc,lvs,pex` at commit 7d2ebe4). The master and slave latches are mirror images above a met3
+**Layout** (`layout/qdiv.py`, gdstk; `make gds` writes build/gds/qdiv.gds): area 42,382 µm²
+(155 × 273 µm; signoff, qdiv.area_um2, the CI rehearsal below; 37,340 µm² before the low-Vt stages).
+The low-Vt devices sit under the kit's low-Vt implant. The master and slave latches are mirror images above a met3
 strap band on the midline, the clock coupling caps and bias above them; the four slices are one cell
 placed as mirror images about both axes (I and Ib left, Q and Qb right); wells and substrate tied by
 taps in every device row; every port labelled on metal in the top cell. DRC: 0 errors in the kit's
-KLayout deck and in Magic's full rules; LVS: 153 devices and 57 ports match (same run). Plot:
+KLayout deck and in Magic's full rules; LVS: 153 devices and 57 ports match; 2,221 fF of wiring extracted (same run). Plot:
 `doc/plots/qdiv_layout.png`.
 
 **Extracted netlist.** `make extract` has signoff write Magic's extraction (build/extracted/qdiv.spice)
