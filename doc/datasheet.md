@@ -133,7 +133,7 @@ about 2.5 GHz; the CI rehearsal below and `signoff sim` by hand), `make qdiv-cod
 
 | | tt | ss | ff | run |
 |---|---|---|---|---|
-| worst adjacent spacing error at mid-code, skew_deg (°; row qdiv_skew ≤ 2.5) | 0.214 .. 0.290 | 0.214 | 0.415 | quad, extracted (CI rehearsal, worst at ff) |
+| worst adjacent spacing error at mid-code, skew_deg (°; row qdiv_skew ≤ 2.5) | 0.290 | 0.214 | 0.415 | quad, extracted (CI rehearsal) |
 | worst duty error at mid-code, duty_pct (%; row qdiv_duty ≤ 3) | 1.050 | 1.522 | 1.269 | quad, extracted |
 | tank swing a side that the divider saw (V) / tank frequency (GHz) | 0.720 / 2.497 | 0.563 / 2.521 | 0.903 / 2.468 | quad, extracted |
 | the bias block's ib_vco (µA) | 101.0 | 68.7 | 156.1 | quad, extracted |
