@@ -253,13 +253,13 @@ listed in ``signoff/pending``). Figures are schematic unless said.
      - high
      - The corners become slow-cold (1.71 V, −40 °C, passives high) and fast-hot (1.89 V, 125 °C, passives low); every bench takes its currents from the bias block at the corner and drives a block from its real previous stage; the old extremes join the crossings.
      - every row at the new corners (CI)
-     - @R36
+     - shown for the corners and the benches: the locked corners are slow-cold and fast-hot; the vco, cp, pump, divider, quad, qtrim and model benches take their currents from the bias block at the corner (ib_vco 101.0 / 68.7 / 156.1 µA and ib_cp 20.1 / 13.7 / 31.1 µA at tt / ss / ff), the model bench drives the dividers at the smallest swing its oscillator gave (0.381 V a side at ss) through 125 Ω, and the quad bench drives the divider from the oscillator itself; what the new corners miss is listed (vco_stress 2.08 V at ff, the model at ss, bandwidth and peaking at ff; CI rehearsal, schematic)
    * - R37
      - The drawn divider's first CML-to-CMOS stage (a self-biased inverter) idles at 5.4 µA at slow-cold, where its thresholds add up to 1.734 V against 1.71 V: no slice switches.
      - high
      - Re-cut the converter for slow-cold (low-Vt devices or a differential stage), gm/2πC ≥ 2× the output frequency on the extraction.
      - quad at ss, extracted, bias-fed; the 0.4 V run at ss
-     - @R37
+     - shown: low-Vt first stage, duty signal pair and pre-driver, long pull-up units; on the extraction, bias-fed and driven by the oscillator, skew 0.290 / 0.214 / 0.415° and duty 1.050 / 1.522 / 1.269 % at tt / ss / ff (rows qdiv_skew, qdiv_duty met; CI rehearsal); at 0.4 V a side the first stage's gm/2πC is 3.98 GHz at ss, 3.11× the 1.28 GHz output (make qdiv-gm, extracted); the latches do not divide at 0.4 V at ff (listed: qdiv-04v-ff)
    * - R38
      - The tail current, not the amplitude, set the swing: 1.09 V a side and 2.277 V of stress at slow-hot 1.89 V with resistors low; 0.385 .. 0.400 V at slow-cold.
      - high
@@ -367,7 +367,7 @@ listed in ``signoff/pending``). Figures are schematic unless said.
      - high
      - The transistor run counts each phase's edges (fvco/2, order I, Q, Ib, Qb); a dead or misordered phase counts in count_err.
      - loop bench at every corner
-     - @R55
+     - shown: the transistor run logs i, q, ib, qb and counts each phase's full-swing rising edges against half the oscillator's, and their order I, Q, Ib, Qb within 45° of each quarter; a dead, wrong-rate or misordered phase adds to count_err (tests on synthetic phases: dead, half swing, at fvco, Q and Qb swapped). With the previous divider at ss it read count_err 516 (all four phases dead); with the present one 128 / 129 / 129 / 128 edges against 129 and skew 0.56° at ss, count_err 0 at every corner (loop bench, schematic with qdiv extracted)
    * - R56
      - At slow-cold the varactor's step left the window: Kvco +4 to +7 MHz/V at vtune 0.35 .. 0.55 V, −35 to −50 over 0.8 .. 1.25 V.
      - high
@@ -385,7 +385,7 @@ listed in ``signoff/pending``). Figures are schematic unless said.
      - medium
      - A reset delay sized for slow-cold with fast-hot kept inside.
      - pump bench at ss and ff (own row pfd_reset)
-     - @R58
+     - shown: the reset delay is an n-diffusion resistor into a MOS capacitor read by a low-Vt pfet, which spread less than plain gates over slow-cold and fast-hot; reset pulse 205.4 / 230.2 / 204.3 ps up (tt / ss / ff, pump bench, own row pfd_reset met) and 167.4 .. 246.4 ps over the four crossings (pfd_reset deck, schematic)
 
 The second review's cases in detail
 -----------------------------------
