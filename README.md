@@ -30,62 +30,65 @@ phase detector's up and down into the pump so that a late feedback edge raises t
 
 ## Results
 
-Figures of the project's benches at the three corners of the locked limits (tt 1.8 V 27 °C; ss
-1.71 V 125 °C, resistors and capacitors high; ff 1.89 V −40 °C, low). Run: the **CI rehearsal**,
-`bash .ci/run` on a clean clone of this project at commit 79f0fb0 with an empty HOME (both
-configurations side by side, 3,862 s). In it `signoff/hushlane.toml` ended SIGNOFF OPEN: every row
-run was met, and the three rows whose benches stand outside CI for their time (monitor_sign,
-quad_err, duty_err) are listed in `signoff/pending` with the figures of their own runs; `signoff/qdiv.toml`
-ended SIGNOFF PASS. Every figure is **schematic** (transistor-level SPICE of the hand-written
-blocks with junction areas and estimated wire loads), with the drawn quadrature divider
-**extracted** wherever a bench holds it (its layout's extraction, fingers merged), or **model**,
-**RTL** or **routed** (the logic through the kit's flow). Jitter and the spur are **estimates**.
+Figures of the project's benches at the three corners of the locked limits: tt (1.8 V, 27 °C), ss
+slow-cold (1.71 V, −40 °C, resistors and capacitors high) and ff fast-hot (1.89 V, 125 °C, low). The
+extremes bracket the constant-gm bias, so every bench, fed by the bias block at its corner, sees its
+spread (ib_vco 101.0 / 68.7 / 156.1 µA). Run: the **CI rehearsal**, `bash .ci/run` on a clean clone of
+this project at commit b47e7ed with an empty HOME (both configurations side by side, 2,153 s). In it
+`signoff/hushlane.toml` ended SIGNOFF OPEN (22 of 30 spec items passed, the other eight listed in
+`signoff/pending`; faults 3 of 3 caught) and `signoff/qdiv.toml` SIGNOFF PASS. Later commits change
+the layout script's code with its geometry unchanged (XOR of the two layouts empty on every layer),
+the divider's code bench outside CI, and docs. Every figure is **schematic** (transistor-level SPICE of
+the hand-written blocks with junction areas and estimated wire loads), with the drawn quadrature
+divider **extracted** wherever a bench holds it, or **model**, **RTL** or **routed** (the logic through
+the kit's flow). Jitter and the spur are **estimates**.
 
 | row (limit) | tt | ss | ff | run | status |
 |---|---|---|---|---|---|
-| vco_fmin (≤ 2.44 GHz) | 2.327 | 2.270 | 2.377 | `vco`, schematic, each tank node loaded with presc's 6.7 fF and qdiv's extracted 24.9 fF | met |
-| vco_fmax (≥ 2.56 GHz) | 2.675 | 2.664 | 2.677 | `vco` | met |
-| vco_overlap (≥ 30 %) | 111.4 | 72.8 | 151.4 | `vco` | met |
-| vco_stress (own, ≤ 1.95 V) | 1.820 | 1.774 | 1.900 | `vco` | met |
-| vco_msb_overlap (own, ≥ 30 %) | 131.9 | 86.0 | 182.3 | `vco_msb`: bands 15 and 16 alone | met |
-| lock_tt (≤ 100 ps) | 55.1 ps | | | `loop`, settling run (321 cycles, behavioural oscillator and dividers fitted at the corner; bias, pfd, cp, lf and the MASH as they are) | met |
-| lock (≤ 100 ps) | 55.1 ps | 57.5 ps | 64.2 ps | same | met |
-| lock_count (= 0) | 0 | 0 | 0 | `loop`, whole-IP transistor run (10 reference cycles, qdiv extracted; commanded N against the modulator's reference too) | met |
-| lock_sign (= 1) | 1 (+398.9 ps, vtune −16.3 mV) | 1 (+398.9 ps, −11.0 mV) | 1 (+398.9 ps, −23.3 mV) | `loop`, whole-IP transistor run | met |
-| model_agree (≤ 20 %) | 1.12 % | 1.04 % | 2.67 % | `loop`: model against the whole-IP transistor run (against the settling run 16.4 / 17.8 / 18.3 %, printed beside) | met |
-| power (≤ 50 mW, tt) | 22.7 mW | | | `loop`, whole-IP transistor run (the logic's, from its flow, is beside: 9.9 mW, vectorless) | met |
-| fit_gap (own, ±1 MHz) | +0.066 | +0.024 | −0.184 | `loop`: the IP's oscillator against the fit | met |
-| lock_time (≤ 40 µs) | 13.69 µs | 13.69 µs | 13.69 µs | `model`: logic RTL in cocotb around the model | met |
-| bandwidth (0.6 .. 1.7 MHz) | 0.693 .. 1.068 | 0.671 .. 0.984 | 0.759 .. 1.109 | `model`, every band and lock voltage, model | met |
-| peaking (≤ 2.5 dB) | 1.08 .. 1.41 | 0.95 .. 1.19 | 1.28 .. 1.63 | `model`, model | met |
-| jitter (≤ 2.0 ps; stretch 1.5) | 0.928 ps | 0.901 ps | 0.998 ps | `model`, estimate from the oscillator's ISF and .noise | met |
-| ref_spur (stretch, ≤ −45 dBc) | −79.4 | −82.3 | −77.0 | `pump`: pfd, cp and lf at lock with the modulator's offsets, through \|Kvco\| (estimate) | met |
-| pfd_reset (own, 150 .. 300 ps) | 214.7 / 205.5 | 266.4 / 254.6 | 170.8 / 163.0 | `pump`, up / dn | met |
-| cp_park / cp_release / cp_replica / cp_match (own) | 0.554 µs / 0.063 µs / 119 ns / 0.39 % | 0.665 / 0.068 / 172 / 0.77 | 0.508 / 0.028 / 88 / 0.28 | `cp_hold`, `cp_step`, `cp_match`, schematic | met |
-| cp_icp_r1 (own, 3.0 .. 4.0 V) | 3.506 | 3.296 | 3.704 | `cp_match` | met |
-| logic_bench, logic_reset (= 0) | 0 failures, 0 unknown bits | | | `logic`, RTL (15 cases, 104 checks) | met |
+| vco_fmin (≤ 2.44 GHz) | 2.327 | 2.297 | 2.331 | `vco`, schematic, tail from the bias block, each tank node loaded with the dividers' inputs | met |
+| vco_fmax (≥ 2.56 GHz) | 2.674 | 2.754 | 2.607 | `vco` | met |
+| vco_overlap (≥ 30 %) | 109.5 | 72.9 | 73.1 | `vco` | met |
+| vco_stress (own, ≤ 1.95 V) | 1.820 | 1.729 | **2.077** | `vco`: swing 0.595 .. 0.859 / 0.400 .. 0.783 / 0.813 .. 1.018 V a side; the tail follows the bias | **missed at ff** (listed) |
+| vco_msb_overlap (own, ≥ 30 %) | 130.0 | 77.6 | 90.6 | `vco_msb`: bands 15 and 16 alone | met |
+| lock_tt (≤ 100 ps) | 27.3 ps | | | `loop`, settling run (321 cycles, behavioural oscillator and dividers fitted at the corner; bias, pfd, cp, lf and the MASH as they are) | met |
+| lock (≤ 100 ps) | 27.3 ps | 46.6 ps | 23.5 ps | same | met |
+| lock_count (= 0) | 0 | 0 | 0 | `loop`, whole-IP transistor run (10 reference cycles, qdiv extracted): divisions against the commanded N and the modulator's reference, and each of the four phases' edges (128 / 129 a phase against 128.5 / 129 expected, order I, Q, Ib, Qb, worst spacing 0.63 / 0.56 / 0.62° off 90°) | met |
+| lock_sign (= 1) | 1 (vtune −16.7 mV) | 1 (−12.4 mV) | 1 (−20.7 mV) | `loop`, whole-IP transistor run | met |
+| model_agree (≤ 20 %) | 0.05 % | 0.26 % | 0.28 % | `loop`: model against the whole-IP transistor run (against the settling run 5.44 / 27.28 / 4.80 %, printed beside; listed: loop-figures) | met |
+| power (≤ 50 mW, tt) | 23.6 mW | (16.6) | (34.9) | `loop`, whole-IP transistor run (the logic's, from its flow, is beside: 9.9 mW, vectorless) | met |
+| fit_gap (own, ±1 MHz) | +0.108 | +0.099 | +0.061 | `loop`: the IP's oscillator against the fit | met |
+| lock_time (≤ 40 µs) | 13.69 µs | **not measured** | 13.69 µs | `model`: logic RTL in cocotb around the model; at ss the model bench stops on the oscillator's positive gain below vtune 0.5 V | **open at ss** (listed) |
+| bandwidth (0.6 .. 1.7 MHz) | 0.693 .. 1.068 | **not measured** | **0.393** .. 1.039 | `model`, every band and lock voltage, model (34 of 122 points under 0.6 at ff) | **missed** (listed) |
+| peaking (≤ 2.5 dB) | 1.08 .. 1.41 | **not measured** | 1.26 .. **2.51** | `model`, model | **missed** (listed) |
+| jitter (≤ 2.0 ps; stretch 1.5) | 0.920 ps | **not measured** | 0.792 ps | `model`, estimate from the oscillator's ISF and .noise through the linear transfer | **open at ss** (listed) |
+| ref_spur (stretch, ≤ −45 dBc) | −79.3 | −81.9 | −77.7 | `pump`: pfd, cp and lf at lock with the modulator's offsets, through \|Kvco\| (estimate; typed Kvco, listed) | met |
+| pfd_reset (own, 150 .. 300 ps) | 205.4 / 198.5 | 230.2 / 220.8 | 204.3 / 197.8 | `pump`, up / dn | met |
+| cp_park / cp_release / cp_replica / cp_match (own) | 0.558 µs / 0.067 µs / 132 ns / 0.39 % | 1.444 / 0.077 / 188 / 0.90 | 0.100 / 0.065 / 108 / 0.75 | `cp_hold`, `cp_step`, `cp_match`, schematic, bias-fed | met |
+| cp_icp_r1 (own, 3.0 .. 4.0 V) | 3.506 | 3.063 | 3.714 | `cp_match` | met |
+| logic_bench, logic_reset (= 0) | 0 failures, 0 unknown bits | | | `logic`, RTL | met |
 | flow_violations (= 0), hold_slack (≥ 0) | 0; +0.1625 ns (fast) | | | `flow`, routed, kit's slow and fast views, 5 % derate | met |
-| setup_slack (≥ 0) | +0.0653 ns (slow view; the search's cg1 bit through the clock tree to its synchroniser) | | | `flow`, routed (the same figure by hand at commit e4a3593) | met |
-| qdiv_skew (≤ 2.5°) | 0.315° | 0.396° | 0.374° | `quad` of `signoff/qdiv.toml`, extracted divider alone, mid-code | met |
-| qdiv_duty (≤ 3 %) | 0.69 % | 0.23 % | 0.49 % | `quad`, extracted (7.20 / 6.56 / 7.98 mW) | met |
-| qdiv drc, lvs, pex; area (stretch) | 0 errors (KLayout deck, Magic's full rules); 153 devices, 57 ports match; 37,340 µm² | | | `signoff/qdiv.toml`, extracted | passed |
-| monitor_sign (= 1, 5 samples) | 1 (5 of 5); offset 0.061 .. 0.523° | 1 (5 of 5); 0.166 .. 0.546° (commit 715999b) | 1 (5 of 5); 0.035 .. 0.321° | `qmon` (`make qmon`, outside CI for its 12 to 13 minutes a sample), schematic, mismatch, third-cut monitor (four states); own row mon_offset ≤ 0.15° missed | met outside CI (listed) |
-| quad_err (≤ 1.5°, 5 samples) | **2.017** / 1.406 / 1.129 / 0.703 / **1.513°**, 3 of 5 met (raw 1.69 .. 7.80°); 0.235° nominal | not run | not run | `qtrim` (`make qtrim CORNER=tt`, outside CI, at commit b8078aa), extracted divider, third-cut monitor, thresholds on the divider's phases, mismatch | **missed** (listed) |
-| duty_err (≤ 1.0 %, 5 samples) | 0.841 / 0.925 / 0.967 / **1.266** / **1.181 %**, 3 of 5 met (raw 0.71 .. 3.14 %); 0.499 % nominal | not run | not run | `qtrim`, same run | **missed** (listed) |
+| setup_slack (≥ 0) | +0.0653 ns (slow view) | | | `flow`, routed | met |
+| qdiv_skew (≤ 2.5°) | 0.290° | 0.214° | 0.415° | `quad` of `signoff/qdiv.toml`, extracted divider alone, mid-code, bias-fed, driven by the oscillator (0.720 / 0.563 / 0.903 V a side) | met |
+| qdiv_duty (≤ 3 %) | 1.05 % | 1.52 % | 1.27 % | `quad`, extracted (8.11 / 6.11 / 11.32 mW) | met |
+| qdiv drc, lvs, pex; area (stretch) | 0 errors (KLayout deck, Magic's full rules); 153 devices, 57 ports match; 42,382 µm² | | | `signoff/qdiv.toml`, extracted | passed |
+| monitor_sign (= 1, 5 samples) | 1 (5 of 5); offset 0.061 .. 0.523° | 1 (5 of 5) | 1 (5 of 5) | `qmon` (`make qmon`, outside CI), schematic, mismatch, at the earlier corners (ss 1.71 V 125 °C, ff 1.89 V −40 °C); not run at the present ss and ff | met outside CI at the earlier corners (listed) |
+| quad_err (≤ 1.5°, 5 samples) | **2.017** / 1.406 / 1.129 / 0.703 / **1.513°**, 3 of 5 met | not run | not run | `qtrim` (`make qtrim CORNER=tt`, outside CI, at commit b8078aa, before the divider's present cut) | **missed** (listed) |
+| duty_err (≤ 1.0 %, 5 samples) | 0.841 / 0.925 / 0.967 / **1.266** / **1.181 %**, 3 of 5 met | not run | not run | `qtrim`, same run | **missed** (listed) |
 
-The crossings of the specification's ranges (`make crossings`, outside CI) are in the datasheet: the
-feedback dividers, pump and window comparator work at all four; the drawn divider stops at slow and
-cold, the tank's swing and the oscillator's stress leave their bounds where the bias current moves
-−34 / +62 %, and the first-cut pfd and monitor miss there (each listed, none mended yet).
+The crossings (`make crossings`, outside CI, recorded in the datasheet) were run before the corners
+changed: what they found at slow and cold (the divider dead, the tank's swing 0.400 V a side) is now
+the locked ss corner, where the divider is mended and the swing is listed; the pfd's present cut
+stays inside its window at the four crossings (pfd_reset deck). The crossings of the present corners
+(the former extremes, and slow and fast at 125 °C with passives low) are not yet rerun (listed).
 
-Planted faults, each rerun by the sign-off at every corner (all caught in the rehearsal, 204 s):
-`qdiv_missing_via` (the drawn divider's via2 from each slice's coupling cap to its input trunk left
-out; check lvs), `vco_bank_msb` (the bank's MSB at bit 3's weight; row vco_msb_overlap, −100 %),
-`cp_r0_long` (the pump's current resistor drawn twice as long; row cp_icp_r1, 1.71 .. 1.91 V),
-`logic_window_rising` (lock windows ending on the reference's rising edges; row logic_bench, 20
-failures). The blocks' own figures are in the datasheet (`doc/datasheet.md`), every review
-finding with its status in `doc/design_review.rst`, and every design failure with its cause and fix
-in `doc/failures.md`.
+Planted faults, each rerun by the sign-off at every corner (all caught in the rehearsal, 99 s for
+the IP's three, 7 s for the divider's): `qdiv_missing_via` (the drawn divider's via2 from each
+slice's coupling cap to its input trunk left out; check lvs), `vco_bank_msb` (the bank's MSB at bit
+3's weight; row vco_msb_overlap, −100 %), `cp_r0_long` (the pump's current resistor drawn twice as
+long; row cp_icp_r1, 1.68 .. 1.92 V), `logic_window_rising` (lock windows ending on the reference's
+rising edges; row logic_bench, 28 failures). The blocks' own figures are in the datasheet
+(`doc/datasheet.md`), every review finding with its status in `doc/design_review.rst`, and every
+design failure with its cause and fix in `doc/failures.md`.
 
 ![lock at tt](doc/plots/lock_tt.png)
 ![tuning curves at tt](doc/plots/tuning.png)
