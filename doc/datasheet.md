@@ -75,18 +75,26 @@ band; manual trim. The divider takes each phase's six-bit delay and duty codes o
 ## Oscillator (vco, coil)
 Run: `signoff sim signoff/hushlane.toml vco --corner C` (`benches/vco.py`: every band at vtune 0.4
 and 1.3 V, each tank node loaded with the dividers' measured inputs: presc 6.7 fF, schematic, and the
-drawn qdiv 24.9 fF, extracted; and a power-up run), in the CI rehearsal at commit 7d2ebe4.
+drawn qdiv 24.9 fF, extracted; the tail's reference from the bias block at the corner; and a
+power-up run from the bias block's enable), in the CI rehearsal at commit b47e7ed.
 
 | | tt | ss | ff |
 |---|---|---|---|
-| lowest / highest frequency (GHz) | 2.3274 / 2.6751 | 2.2699 / 2.6638 | 2.3769 / 2.6771 |
-| worst adjacent overlap (% of spacing) | 111.4 | 72.8 | 151.4 |
-| Kvco over bands and window (MHz/V, every band negative) | −23.4 .. −29.5 | −21.2 .. −28.2 | −24.2 .. −29.4 |
-| tuning over spacing, per band | 2.12 .. 2.40 | 1.73 .. 1.94 | 2.52 .. 2.83 |
-| swing a side, min .. max (V) | 0.585 .. 0.848 | 0.518 .. 0.799 | 0.636 .. 0.863 |
-| largest thin-oxide stress, stress_v (V; row vco_stress ≤ 1.95) | 1.820 | 1.774 | 1.900 |
-| power-up to within ⅛ band, fast high (µs) | 0.246 | 0.285 | 0.227 |
-| power, highest (mW) | 7.61 | 7.24 | 8.03 |
+| the bias block's reference ib_vco (µA; the tail is 40.9 × it by the mirror's ratio) | 101.0 | 68.7 | 156.1 |
+| lowest / highest frequency (GHz) | 2.3269 / 2.6737 | 2.2968 / 2.7542 | 2.3305 / 2.6070 |
+| worst adjacent overlap (% of spacing) | 109.5 | 72.9 | 73.1 |
+| Kvco over bands, chord 0.4 .. 1.3 V (MHz/V, every band negative) | −23.2 .. −29.2 | −24.4 .. −33.1 | −15.5 .. −19.0 |
+| tuning over spacing, per band | 2.10 .. 2.38 | 1.73 .. 2.01 | 1.74 .. 1.92 |
+| swing a side, min .. max (V) | 0.595 .. 0.859 | 0.400 .. 0.783 | 0.813 .. 1.018 |
+| largest thin-oxide stress, stress_v (V; row vco_stress ≤ 1.95) | 1.820 | 1.729 | **2.077** (xmp1 gate-source, band 31, vtune 0.4 V) |
+| power-up to within ⅛ band, fast high (µs) | 0.249 | 0.320 | 0.173 |
+| power, highest (mW) | 7.75 | 5.03 | 12.51 |
+
+The chord Kvco hides the slope's sign inside the window: at ss it is +4 .. +7 MHz/V below vtune 0.5 V
+in every band (the varactor's C-V step has moved with the low-Vt pfet's threshold at slow-cold), so
+the model bench stops there on a positive gain (listed); at ff the slope flattens to −5 .. −9 MHz/V
+over 1.1 .. 1.4 V under the large swing. The tail follows the constant-gm bias: at ff the swing and
+the pair's gate-source stress exceed their bounds (listed; the amplitude loop is the fix).
 
 Tank: PMOS cross-coupled pair, 4.1 mA PMOS tail whose bias is filtered at 14.5 / 11.9 / 18.2 kHz
 (tt / ss / ff, scratch AC runs) and bypassed by `fast` at start-up; 5-bit MIM bank (24.8 fF units)
@@ -318,27 +326,38 @@ monitor: about 74 ps rising and 60 ps falling (20..80 %) at nominal. ss and ff w
 quad_err, duty_err, qtrim-cases, qtrim-straddle).
 
 ## Closed loop (whole IP)
-Runs: the `loop` bench in the CI rehearsal (`bash .ci/run` on a clean clone at commit 79f0fb0: the pfd
-with its plain reset NAND, the third-cut monitor, the modulator with its output stage), at tt, ss and ff, with the drawn divider's extraction in every transistor run. Each: the fit on the
-oscillator as it sits in the IP, the whole-IP transistor run (10 reference cycles from 400 ps late,
-the modulator pre-rolled 25 clocks, pck held low through the operating point), the settling run (321
-reference cycles, oscillator and dividers behavioural, fitted at the corner, the quadrature divider
-idle; pfd, cp, lf, bias and the MASH as they are), and the model from its own lock point near the
-fit's, its parameters measured by the model bench's code on the fit's band and two each side.
+Runs: the `loop` bench in the CI rehearsal (`bash .ci/run` on a clean clone at commit b47e7ed: the
+present corners, the pfd with its resistor-and-MOS-capacitor reset, the pump with its 600 µm up
+source, the divider's low-Vt converter, the third-cut monitor), at tt, ss and ff, with the drawn
+divider's extraction in every transistor run. Each: the fit on the oscillator as it sits in the IP,
+the whole-IP transistor run (10 reference cycles from 400 ps late, the modulator pre-rolled 25
+clocks, pck held low through the operating point), the settling run (321 reference cycles,
+oscillator and dividers behavioural, fitted at the corner, the quadrature divider idle; pfd, cp, lf,
+bias and the MASH as they are), and the model from its own lock point near the fit's, its
+parameters measured by the model bench's code on the fit's band and two each side.
 
 | figure | tt | ss | ff | run |
 |---|---|---|---|---|
-| band, lock vtune, Kvco of the fit | 12, 0.731 V, −28.6 MHz/V | 16, 0.787 V, −27.5 MHz/V | 9, 0.995 V, −27.4 MHz/V | fit, schematic, qdiv extracted |
-| fit_gap: the IP's oscillator against the fit (MHz) | +0.066 | +0.024 | −0.184 | finding run, schematic, qdiv extracted |
-| lock_err, mean phase error of the last 16 cycles (ps) | 55.1 | 57.5 | 64.2 | settling run |
-| count_err (wrong divisions, N against the modulator's reference, fb − ref edges) | 0 | 0 | 0 | transistor run |
-| first correction from +398.9 ps: vtune change over a cycle (mV) | −16.3 | −11.0 | −23.3 | transistor run (raises the frequency) |
-| supply power (mW) | 22.7 | 21.5 | 24.9 | transistor run |
-| model's own lock point (band, vtune) | 12, 0.883 V | 15, 0.616 V | 9, 1.083 V | model |
-| model against the transistor run, agree_pct (% of 400 ps) | 1.12 | 1.04 | 2.67 | model and transistor run |
-| model against the settling run (% of 400 ps) | 16.4 | 17.8 | 18.3 | model and settling run |
+| band, lock vtune, Kvco of the fit | 12, 0.731 V, −28.6 MHz/V | 11, 0.611 V, −19.8 MHz/V | 15, 0.722 V, −20.9 MHz/V | fit, schematic, qdiv extracted |
+| fit_gap: the IP's oscillator against the fit (MHz) | +0.108 | +0.099 | +0.061 | finding run, schematic, qdiv extracted |
+| the dividers' drive in the model bench (V a side, the smallest swing of its oscillator) | 0.618 | 0.421 | 0.857 | loop bench's model part |
+| lock_err, mean phase error of the last 16 cycles (ps) | 27.3 | 46.6 | 23.5 | settling run |
+| count_err (wrong divisions, N against the modulator's reference, fb − ref edges, the four phases) | 0 | 0 | 0 | transistor run |
+| the four phases' rising edges I / Q / Ib / Qb (expected) | 129 / 128 / 128 / 129 (128.5) | 128 / 129 / 129 / 128 (129) | 129 / 128 / 128 / 129 (128.5) | transistor run |
+| worst adjacent spacing of the phases against 90° | 0.63° | 0.56° | 0.62° | transistor run |
+| first correction from +398.9 ps: vtune change over a cycle (mV) | −16.7 | −12.4 | −20.7 | transistor run (raises the frequency) |
+| supply power (mW) | 23.6 | 16.6 | 34.9 | transistor run |
+| model's own lock point (band, vtune) | 12, 0.884 V | 11, 0.743 V | 15, 0.868 V | model |
+| model against the transistor run, agree_pct (% of 400 ps) | 0.05 | 0.26 | 0.28 | model and transistor run |
+| model against the settling run (% of 400 ps) | 5.44 | 27.28 | 4.80 | model and settling run |
 | modulator words of the settling run against the reference (wrong) | 0 | 0 | 0 | settling run |
-| frequency error over the settling run's last 256 divisions (ppm) | 9.5 | 11.5 | 9.9 | settling run |
+| frequency error over the settling run's last 256 divisions (ppm) | 0.3 | 29.7 | −4.7 | settling run |
+
+With the previous divider the ss transistor run read count_err 516 (no edge on any phase) once the
+bench counted the phases, and 0 before it did, with 11.1 mW of supply power (design failures). The
+agreement against the settling run at ss (27.3 %) is over the row's 20 %; the row reads the
+transistor run's ten cycles alone, and the step itself is not set on the cleaned phase (listed:
+loop-figures).
 
 The raw phase error per cycle swings by several hundred ps with the modulator's quantisation (in the
 rehearsal at commit 7d2ebe4, with the first-cut pfd and monitor, the transistor run's cycles read 398.9, −209.2, −11.9, −213.8 ps at tt, the model's 400.0, −213.4,
