@@ -91,8 +91,9 @@ power-up run from the bias block's enable), in the CI rehearsal at commit b47e7e
 | power, highest (mW) | 7.75 | 5.03 | 12.51 |
 
 The chord Kvco hides the slope's sign inside the window: at ss it is +4 .. +7 MHz/V below vtune 0.5 V
-in every band (the varactor's C-V step has moved with the low-Vt pfet's threshold at slow-cold), so
-the model bench stops there on a positive gain (listed); at ff the slope flattens to −5 .. −9 MHz/V
+in every band (the varactor's C-V step has moved with the low-Vt pfet's threshold at slow-cold; the
+review of the trim, the crossings and the loop's figures, R56), so the model bench stops there on a
+positive gain (+0.79 MHz/V at its lowest lock point; listed); at ff the slope flattens to −5 .. −9 MHz/V
 over 1.1 .. 1.4 V under the large swing. The tail follows the constant-gm bias: at ff the swing and
 the pair's gate-source stress exceed their bounds (listed; the amplitude loop is the fix).
 
