@@ -61,13 +61,13 @@ listed in ``signoff/pending``). Figures are schematic unless said.
      - high
      - Bands tune ≥ 2.0 × spacing at tt, ≥ 1.6 × at ss.
      - vco bench tune_over_spacing_bNN (row vco_overlap)
-     - shown: tuning over spacing 1.73 .. 1.94 at ss, worst overlap 72.5 % at ss (vco bench, schematic); the fault vco_bank_msb drives the row to −100 %
+     - shown: tuning over spacing 1.73 .. 1.94 at ss, worst overlap 72.5 % at ss (vco bench, schematic); the fault vco_bank_msb drives the row to −100 %; at the present corners 1.73 .. 2.01 at ss and 1.74 .. 1.92 at ff, worst overlap 72.9 % (CI rehearsal at b47e7ed)
    * - R8
      - Phase margin 55° gives 2.66 dB of peaking at ff (RC × 0.71, low gain).
      - high
      - Phase margin ≥ 60°, peaking budgeted at the gain and RC extremes.
      - model bench peaking_db at every corner (row peaking); tools/loop_design.py
-     - shown: peaking at most 1.64 dB at ff over every band and lock voltage (model bench, model)
+     - shown: peaking at most 1.64 dB at ff over every band and lock voltage (model bench, model); at the present corners (fast-hot) 2.51 dB at one lock point of band 27 and the bandwidth 0.393 MHz (model bench, CI rehearsal at b47e7ed; listed: peaking, bandwidth; R57)
    * - R9
      - 80 cycles from 400 ps end near −90 ps; a healthy loop fails lock.
      - high
@@ -139,7 +139,7 @@ listed in ``signoff/pending``). Figures are schematic unless said.
      - high
      - Bottom plates near mid-rail, fixed capacitance MIM or thick oxide, varactor within 1.95 V.
      - vco bench stress_v (the project's row vco_stress)
-     - shown: stress_v 1.820 / 1.774 / 1.900 V at tt / ss / ff (vco bench, schematic; row vco_stress)
+     - shown: stress_v 1.820 / 1.774 / 1.900 V at tt / ss / ff (vco bench, schematic; row vco_stress); at the present fast-hot corner on the bias-fed tail 2.077 V (xmp1 gate-source, band 31, vtune 0.4 V; CI rehearsal at b47e7ed; listed: vco_stress; R38)
    * - R18
      - Tail noise behind a 1.3 MHz pole: about −106 dBc/Hz at 1 MHz (estimate).
      - high
@@ -151,7 +151,7 @@ listed in ``signoff/pending``). Figures are schematic unless said.
      - medium
      - Dividers benched from 0.4 V a side.
      - divider bench at 0.4 V; crossing runs
-     - shown for the feedback dividers at the corners and the crossings: 0 wrong divisions at 0.4 V a side at tt, ss, ff and at the four crossings (divider bench, schematic; make crossings); not met at the crossings for the oscillator and qdiv: the tank swings 0.400 / 0.385 V a side at ss −40 °C / ff −40 °C with passives high (the tail follows the constant-gm bias, −34 %), and the drawn qdiv gives no output edge at ss 1.71 V −40 °C passives high (quad, extracted; the schematic divides) (listed: crossing-vco-swing, crossing-qdiv-cold)
+     - shown for the feedback dividers at the corners and the crossings: 0 wrong divisions at 0.4 V a side at tt, ss, ff and at the four crossings (divider bench, schematic; make crossings); not met at the crossings for the oscillator and qdiv: the tank swings 0.400 / 0.385 V a side at ss −40 °C / ff −40 °C with passives high (the tail follows the constant-gm bias, −34 %), and the drawn qdiv gives no output edge at ss 1.71 V −40 °C passives high (quad, extracted; the schematic divides) (listed: crossing-vco-swing, crossing-qdiv-cold); at the present corners the drawn divider divides at ss from 0.4 V a side (make qdiv-gm, extracted) but not at ff (listed: qdiv-04v-ff), and the oscillator's smallest swing at ss is 0.400 V a side (vco bench, bias-fed; listed: vco-swing)
    * - R20
      - The TSPC counters float with pck high at DC: the whole IP's operating point failed at ss and ff.
      - high
