@@ -557,3 +557,21 @@ Each entry: what happened, why, what changed. Figures are schematic simulations 
   slow-cold and fast-hot with the passives that bracket the bias; every bench takes its currents
   from the bias block at its corner and drives a block from its real previous stage; the old
   extremes are crossings.
+
+## Amplitude loop, first attempt (not landed; ip/vco.sp unchanged)
+- **A loop through the tail filter that the vco bench cannot see.** A prototype (scratch decks, not
+  committed): two low-Vt pfet followers AC-coupled to the tank read its valleys, a replica of them at
+  a DC level sets the reference (0.45 of a pfet diode's |VGS| plus about 0.21 V over a resistor, so
+  the detector's error with temperature cancels), and a low-Vt pfet pair fed by a copy of ib steers
+  current into the tail's diode behind the existing filter and `fast` bypass. In 150 ns runs with
+  fast high it held 0.62 .. 0.76 V (tt), 0.55 .. 0.84 V (ss) and 0.60 .. 0.67 V (ff) a side over bands
+  0, 15 and 31, pair |VGS| at most 1.53 V, no ringing. But each vco bench point starts from the DC
+  operating point with fast low and runs 20 ns: the tail filter (pole below 20 kHz) cannot move, the
+  detector reads no swing, and the tail sits at full current (ff band 31: 1.54 .. 1.74 V a side,
+  stress 3.41 V). Preset from a settled run the same point gave 0.641 .. 0.664 V and 1.892 V. Fix: a
+  bench that settles each point with fast high before it measures (about 36 s a point), then the
+  loop. Attempts before it: an nfet pair under the tail's diode (no start at ss: the bias mirror lost
+  its headroom), a plain resistor reference (ss held 0.1 V lower than ff), the whole diode |VGS| as
+  reference (overcorrected: ff 0.47 V, ss at full current). At ss the tank's waveform is lopsided
+  (0.784 / 0.560 V peaks in band 31 on the present netlist), so a 0.55 .. 0.70 V window on both peaks
+  may be out of reach by amplitude control alone.
