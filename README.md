@@ -36,9 +36,10 @@ extremes bracket the constant-gm bias, so every bench, fed by the bias block at 
 spread (ib_vco 101.0 / 68.7 / 156.1 µA). Run: the **CI rehearsal**, `bash .ci/run` on a clean clone of
 this project at commit b47e7ed with an empty HOME (both configurations side by side, 2,153 s). In it
 `signoff/hushlane.toml` ended SIGNOFF OPEN (22 of 30 spec items passed, the other eight listed in
-`signoff/pending`; faults 3 of 3 caught) and `signoff/qdiv.toml` SIGNOFF PASS. Later commits change
-the layout script's code with its geometry unchanged (XOR of the two layouts empty on every layer),
-the divider's code bench outside CI, and docs. Every figure is **schematic** (transistor-level SPICE of
+`signoff/pending`; faults 3 of 3 caught) and `signoff/qdiv.toml` SIGNOFF PASS. A second rehearsal at
+commit 5cf511c (the layout script's code shortened with its geometry unchanged, the divider's code
+bench outside CI, docs) gave the same verdicts and every figure the same, in 2,744 s on a machine
+shared with other runs. Every figure is **schematic** (transistor-level SPICE of
 the hand-written blocks with junction areas and estimated wire loads), with the drawn quadrature
 divider **extracted** wherever a bench holds it, or **model**, **RTL** or **routed** (the logic through
 the kit's flow). Jitter and the spur are **estimates**.
