@@ -1,11 +1,17 @@
 #!/usr/bin/env python3
-"""vco: the oscillator on transistors, every band at vtune 0.4 and 1.3 V (64 transients), and a power-up run.
+"""vco: the oscillator on transistors, every band at vtune 0.4, 0.85 and 1.3 V (96 transients), and a power-up run.
 
-Feeds rows vco_fmin, vco_fmax, vco_overlap and vco_stress. Run by signoff once per corner with
+Feeds rows vco_fmin, vco_fmax, vco_overlap, vco_stress and vco_kvco_ratio. Run by signoff once per corner with
 SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR set; writes one plain ngspice deck a run into
 SIGNOFF_DIR, each including the corner's header, the cells' netlist and the coil (ip/coil.sp), and prints:
   fmin_ghz, fmax_ghz, overlap_pct (worst adjacent pair),
   kvco_mhz_per_v_bNN (signed), tune_over_spacing_bNN for each band,
+  kvco_least_mhz_per_v_bNN and kvco_most_mhz_per_v_bNN (each band's chords over vtune 0.4..0.85 and
+  0.85..1.3 V, signed, the one of smaller and of larger magnitude), kvco_ratio (largest over the bands
+  of most / least when both chords of every band are negative; 99 when any chord is zero or positive,
+  so the loop's sign is lost somewhere in the window) with kvco_ratio_band, kvco_max_mhz_per_v (the
+  largest signed chord of any band: all negative when it is below 0), kvco_abs_min_mhz_per_v,
+  kvco_abs_max_mhz_per_v and kvco_spread (largest over smallest magnitude over every band and chord),
   swing_min_v (smallest differential peak), swing_side_min_v and swing_side_max_v (smallest and
   largest peak of one tank node about 0 V), idd_max_ma and power_max_mw (supply of the vco),
   settle_max_mhz (largest change of frequency between the two halves of a measured window),
@@ -21,6 +27,7 @@ SIGNOFF_DIR, each including the corner's header, the cells' netlist and the coil
   settled; once fast is low the tail's gate approaches that point as a first-order lag, so a
   reading inside the tolerance at the run's end stays inside), powerup_ib_vco_ua (the reference at
   the power-up run's end).
+Every band runs at vtune 0.4, 0.85 and 1.3 V (96 transients); the band plan's figures use 0.4 and 1.3 V.
 Also writes vco_bands.csv (band, vtune, freq_hz, swing_v) for tools/plot_tuning.py.
 
 Each point: the vco with the coil (tap at vss), ib sunk by the bias block (ip/bias.sp, its ib_vco: 100 uA
@@ -57,6 +64,9 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 COIL = ROOT / "ip" / "coil.sp"
 NBANDS = 32
 VTUNES = (0.4, 1.3)
+KVCO_MID = 0.85     # V: a third point per band, so that Kvco is seen on each half of the window (R56)
+KVCO_VTUNES = (VTUNES[0], KVCO_MID, VTUNES[1])
+KVCO_SIGN_BROKEN = 99.0   # kvco_ratio when a band's chords are not all negative (the loop's sign is lost)
 TSTOP = 20e-9       # s: start-up settles within 10 ns (settle_max_mhz shows it)
 TSAVE = 10e-9       # s: the last 10 ns are measured
 TMAX = 2.5e-12      # s: 160 steps a cycle at 2.5 GHz; trapezoidal frequency error (w h)^2/12 < 2e-4
@@ -483,7 +493,7 @@ def point_freqs(points):
 def summarise(points):
     """Figures of the bench from a list of points (dicts with band, vtune, freq_hz, ...).
 
-    Every band 0..31 must have both vtunes; anything missing raises MeasureError."""
+    Every band 0..31 must have vtune 0.4, 0.85 and 1.3 V (KVCO_VTUNES); anything missing raises MeasureError."""
     f = point_freqs(points)
     lo_v, hi_v = (round(v, 6) for v in VTUNES)
     missing = [(b, v) for b in range(NBANDS) for v in (lo_v, hi_v) if (b, v) not in f]
@@ -504,6 +514,7 @@ def summarise(points):
         figures[f"kvco_mhz_per_v_b{b:02d}"] = kvco / 1e6
         # a plan whose centres do not rise here has no usable spacing: 0 reads as a miss
         figures[f"tune_over_spacing_b{b:02d}"] = (f_hi[b] - f_lo[b]) / spacing if spacing > 0 else 0.0
+    figures.update(kvco_figures(f))
     figures["swing_min_v"] = min(float(p["swing_v"]) for p in points)
     figures["swing_side_min_v"] = min(float(p["swing_se_v"]) for p in points)
     figures["swing_side_max_v"] = max(float(p["swing_se_max_v"]) for p in points)
@@ -516,6 +527,42 @@ def summarise(points):
     figures["stress_band"] = float(worst["band"])
     figures["stress_vtune_v"] = float(worst["vtune"])
     return figures
+
+
+def kvco_figures(f):
+    """Kvco on each half of the window from {(band, vtune): Hz} with every band at KVCO_VTUNES.
+
+    Per band: kvco_least_mhz_per_v_bNN and kvco_most_mhz_per_v_bNN, the chords over 0.4..0.85 and
+    0.85..1.3 V of smaller and larger magnitude, signed. Over the bands: kvco_ratio, the largest
+    most / least when every chord of every band is negative, else KVCO_SIGN_BROKEN (a zero or positive
+    chord: the loop's sign flips inside the window), with kvco_ratio_band; kvco_max_mhz_per_v, the largest
+    signed chord (every chord negative when it is below 0); kvco_abs_min_mhz_per_v, kvco_abs_max_mhz_per_v
+    and kvco_spread (their ratio, bands and halves together). A missing point raises MeasureError."""
+    vs = [round(v, 6) for v in KVCO_VTUNES]
+    missing = [(b, v) for b in range(NBANDS) for v in vs if (b, v) not in f]
+    if missing:
+        raise MeasureError(f"kvco: missing points: {missing[:6]}{' ...' if len(missing) > 6 else ''}")
+    out, worst, worst_band, chords = {}, -1.0, -1, []
+    for b in range(NBANDS):
+        k = [(f[(b, vs[i + 1])] - f[(b, vs[i])]) / (vs[i + 1] - vs[i]) / 1e6 for i in range(len(vs) - 1)]
+        if not all(np.isfinite(k)):
+            raise MeasureError(f"kvco: band {b} chords {k!r}")
+        least, most = min(k, key=abs), max(k, key=abs)
+        out[f"kvco_least_mhz_per_v_b{b:02d}"] = least
+        out[f"kvco_most_mhz_per_v_b{b:02d}"] = most
+        ratio = abs(most) / abs(least) if max(k) < 0 else KVCO_SIGN_BROKEN
+        if ratio > worst:
+            worst, worst_band = ratio, b
+        chords += k
+    mags = [abs(k) for k in chords]
+    out["kvco_ratio"] = worst
+    out["kvco_ratio_band"] = float(worst_band)
+    out["kvco_max_mhz_per_v"] = max(chords)
+    out["kvco_min_mhz_per_v"] = min(chords)
+    out["kvco_abs_min_mhz_per_v"] = min(mags)
+    out["kvco_abs_max_mhz_per_v"] = max(mags)
+    out["kvco_spread"] = max(mags) / min(mags) if min(mags) > 0 else KVCO_SIGN_BROKEN
+    return out
 
 
 def ib_figures(points):
@@ -627,7 +674,7 @@ def main():
     if sys.argv[1:]:
         print(f"vco: unknown arguments {sys.argv[1:]} (only --msb)", file=sys.stderr)
         return 2
-    todo = [(b, v) for b in range(NBANDS) for v in VTUNES]
+    todo = [(b, v) for b in range(NBANDS) for v in KVCO_VTUNES]
     failures, up = [], None
     with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
         up_future = pool.submit(simulate_powerup, UP_BAND, UP_VTUNE, header, netlist, workdir / "powerup")
@@ -660,6 +707,11 @@ def main():
           f"{figures['ib_vco_max_ua']:.2f} uA over the points, {figures['powerup_ib_vco_ua']:.2f} uA at the power-up "
           f"run's end; the tail mirrors 40.9 x it (about {figures['ib_vco_min_ua'] * 40.9e-3:.2f} .. "
           f"{figures['ib_vco_max_ua'] * 40.9e-3:.2f} mA by the mirror's ratio, not measured)")
+    print(f"# kvco: chords over vtune {KVCO_VTUNES[0]:g}..{KVCO_MID:g} and {KVCO_MID:g}..{KVCO_VTUNES[-1]:g} V, "
+          f"{figures['kvco_min_mhz_per_v']:.2f} .. {figures['kvco_max_mhz_per_v']:.2f} MHz/V over the bands "
+          f"(magnitude {figures['kvco_abs_min_mhz_per_v']:.2f} .. {figures['kvco_abs_max_mhz_per_v']:.2f}); "
+          f"worst ratio {figures['kvco_ratio']:.3f} in band {int(figures['kvco_ratio_band'])}"
+          + (" (a chord is not negative: the loop's sign is lost)" if figures['kvco_ratio'] >= KVCO_SIGN_BROKEN else ""))
     print(f"# swing a side over the bands run: {figures['swing_side_min_v']:.3f} .. {figures['swing_side_max_v']:.3f} V")
     print(f"# powerup: band {UP_BAND}, vtune {UP_VTUNE} V, fast high until {T_FAST * 1e6:g} us, "
           f"settled {up['freq_hz'] / 1e9:.6f} GHz, last reading {up['f_end_hz'] / 1e9:.6f} GHz")

@@ -22,24 +22,34 @@ Cw_fst fast vss 5f    $ wire: 50 um of met1 from the pin
 XMP1  lp  ln  vs  vs  sky130_fd_pr__pfet_01v8 W=5 L=0.15 nf=1 m=24 ad=0.725 as=0.7854 pd=5.29 ps=5.731  $ 2.05 mA at 17 uA/um: gm/ID 5.8 (pfet_01v8 L=0.15 table), gm = 12 mS, 3 x the start-up need 2/Rp (4 mS)
 XMP2  ln  lp  vs  vs  sky130_fd_pr__pfet_01v8 W=5 L=0.15 nf=1 m=24 ad=0.725 as=0.7854 pd=5.29 ps=5.731  $ same as XMP1
 
-* ---- bias string: vm for the off bank plates, vvb for the varactors' gates ----
-XRB1  vdd vm  vss sky130_fd_pr__res_high_po W=0.35 L=11.1      $ 12 kohm (res_high_po W = 0.35: 0.9 kohm + 1.0 kohm/um, scratch op): vm = vdd / 2 over XRB2 + XRB3; 24 kohm in all, 75 uA
-XRB2  vm  vvb vss sky130_fd_pr__res_high_po W=0.35 L=7.1       $ 8 kohm
-XRB3  vvb vss vss sky130_fd_pr__res_high_po W=0.35 L=3.1       $ 4 kohm: vvb = vdd / 6, 0.30 V at tt, from 3.3 kohm: it takes back the varactors' gate charge as the swing builds (below)
+* ---- bias string: vm for the off bank plates, vr for the varactors' replica; vvb from the replica ----
+* The varactors' C-V step moves with the low-Vt pfet's threshold: its middle (C halfway between
+* 28 and 102 fF) lies at VGS -0.55 V at tt, -0.78 V at ss (-40 C) and -0.25 V at ff (125 C) (scratch
+* C-V sweep of XMVP alone, 2.5 GHz). With the gate at vdd/6 it left the window at ss (R56). A low-Vt
+* pfet diode of the varactor's own finger, source and well at vr, sets vvb = vr - |VGS|, so vvb falls
+* where the threshold rises: 0.341 / 0.137 / 0.575 V at tt / ss / ff (scratch DC run of this string),
+* against about 0.35 / 0.10 / 0.65 V that centre the step in 0.4..1.3 V (band-15 transients at fixed vvb).
+XRB1  vdd vm  vss sky130_fd_pr__res_high_po W=0.35 L=11.1      $ 12 kohm (res_high_po W = 0.35: 0.9 kohm + 1.0 kohm/um, scratch op): vm about vdd / 2 over XRB2 + XRB3 (0.90 V at tt); 24 kohm in all, 75 uA
+XRB2  vm  vr  vss sky130_fd_pr__res_high_po W=0.35 L=2.4       $ 3.3 kohm: vr 0.657 / 0.632 / 0.680 V (tt / ss / ff), 0.37 vdd, which moves with vdd as the replica's target should
+XRB3  vr  vss vss sky130_fd_pr__res_high_po W=0.35 L=8.2       $ 9.1 kohm: vr's source impedance about 5 kohm, so the replica's 2.3 uA moves it by about 12 mV
+XMVR  vvb vvb vr vr sky130_fd_pr__pfet_01v8_lvt W=1.95 L=0.5 nf=1 m=16 ad=0.2828 as=0.3263 pd=2.24 ps=2.585  $ replica diode, 16 of the varactor's fingers at 0.14 uA a finger (weak inversion): |VGS| 0.32 / 0.50 / 0.11 V at tt / ss / ff (m = 32: no further gain); a lower density tracks more of the threshold's shift (m = 1 at 1.2 uA a finger: -0.19 / +0.22 V against -0.21 / +0.24 V here)
+XRB4  vvb vss vss sky130_fd_pr__res_xhigh_po W=0.35 L=20       $ about 150 kohm: the replica's current, 2.3 uA at tt, 0.8 at ss and 4.6 at ff (it follows vvb, so it tracks a little less than a fixed current would)
 XCBM  vm  vss sky130_fd_pr__cap_mim_m3_1 W=20 L=20              $ 0.85 pF: holds vm when a band changes and the plates recharge
-XCBV  vvb vss sky130_fd_pr__cap_mim_m3_1 W=44 L=44              $ 3.9 pF, 3 x the two gate nodes: their charge moves vvb by < 30 mV as the swing builds, back within tens of ns
+XCBV  vvb vss sky130_fd_pr__cap_mim_m3_1 W=44 L=44              $ 3.9 pF, 3 x the two gate nodes: with the replica's 15 kohm (nVt / I at tt) a 60 ns pole, which also filters the diode's noise (about 13 nV/rtHz, -132 dBc/Hz at 1 MHz through 25 MHz/V, estimate)
+XCBR  vr  vss sky130_fd_pr__cap_mim_m3_1 W=10 L=10              $ 0.2 pF: vr's own filter against the string's noise (5 kohm: pole near 150 MHz; the replica's 60 ns pole follows)
 Cw_vm  vm  vss 10f    $ wire: 100 um of met1 along the bank
 Cw_vvb vvb vss 5f     $ wire: 50 um of met1 to the varactors
+Cw_vr  vr  vss 3f     $ wire: 30 um of met1 from the string to the replica
 
 * ---- varactors: low-Vth PMOS in inversion, gate AC-coupled to the tank and biased at vvb, S/D/B at vtune ----
 * Higher vtune inverts more (more C, lower f): Kvco < 0. The gate sits at vvb, so the oxide sees
-* vtune - vvb plus the coupled peak (about 1.0 + 0.75 V at vtune 1.3 V, ff), not vtune plus the tank's peak.
+* vtune - vvb plus the coupled peak (about 1.16 + 0.48 V at vtune 1.3 V, ss; 0.73 + 0.86 V at ff), not vtune plus the tank's peak.
 XCVP  lp  vgp sky130_fd_pr__cap_mim_m3_1 W=17.7 L=17.7         $ 0.64 pF coupling, 6 x the varactor's largest C: the gate sees 0.86..0.96 of the tank's swing
 XCVN  ln  vgn sky130_fd_pr__cap_mim_m3_1 W=17.7 L=17.7         $ same as XCVP
-XMVP  vtune vgp vtune vtune sky130_fd_pr__pfet_01v8_lvt W=1.95 L=0.5 nf=1 m=13 ad=0.2828 as=0.3263 pd=2.24 ps=2.585  $ 25 um: 1.1..4.0 fF/um over its step, VGS -0.3..-0.9 V (scratch C-V sweep, tt), so the step lies near vtune = vvb + 0.55 V; about 2.2 bank steps over 0.4..1.3 V
+XMVP  vtune vgp vtune vtune sky130_fd_pr__pfet_01v8_lvt W=1.95 L=0.5 nf=1 m=13 ad=0.2828 as=0.3263 pd=2.24 ps=2.585  $ 25 um: 1.1..4.0 fF/um over its step, VGS -0.3..-0.9 V (scratch C-V sweep, tt), so the step lies near vtune = vvb + 0.55 V, at ss and ff too with vvb from the replica (XMVR); about 2.2 bank steps over 0.4..1.3 V
 XMVN  vtune vgn vtune vtune sky130_fd_pr__pfet_01v8_lvt W=1.95 L=0.5 nf=1 m=13 ad=0.2828 as=0.3263 pd=2.24 ps=2.585  $ same as XMVP
-XRVP  vgp vvb vss sky130_fd_pr__res_high_po W=0.35 L=9.1       $ 10 kohm gate bias: the gate node's mean returns to vvb in 7 ns (0.7 pF; 1 Mohm took 0.7 us); the branch's Q is 9, about 2 % of the tank's loss
-XRVN  vgn vvb vss sky130_fd_pr__res_high_po W=0.35 L=9.1       $ same as XRVP
+XRVP  vgp vvb vss sky130_fd_pr__res_high_po W=0.35 L=6.4       $ 7.3 kohm gate bias: the gate node's mean returns to vvb in 5 ns (0.7 pF; 1 Mohm took 0.7 us); its loss (about 3 % of the tank's) keeps ff's largest swing at its stress before the replica lifted vvb (scratch: 10 kohm 2.084 V, 6.5 kohm 2.067 V against 2.077 V)
+XRVN  vgn vvb vss sky130_fd_pr__res_high_po W=0.35 L=6.4       $ same as XRVP
 Cw_vtune vtune vss 5f   $ wire: 50 um of met2 from the filter
 Cw_vgp vgp vss 2f       $ wire: 20 um of met1 from the coupling cap to the varactor
 Cw_vgn vgn vss 2f

@@ -15,16 +15,24 @@ STEP = 10e6        # band spacing
 KVCO = -25e6       # Hz/V
 
 
-def plan(step=STEP, kvco=KVCO, shift=None):
-    """Synthetic points: f = F0 + b * step + kvco * (vtune - 0.4), optional {band: Hz} shifts."""
-    shift = shift or {}
+def _pt(b, v, f):
+    return {"band": b, "vtune": v, "freq_hz": f, "swing_v": 1.2 + 0.01 * b,
+            "swing_se_v": 0.6, "swing_se_max_v": 0.7, "idd_a": 3.8e-3, "settle_hz": 1e4,
+            "vib_v": 0.7, "ib_a": 100e-6, "stress_v": 1.5, "stress_dev": "xdut.xa gd"}
+
+
+def plan(step=STEP, kvco=KVCO, shift=None, mid=None):
+    """Synthetic points: f = F0 + b * step + kvco * (vtune - 0.4), optional {band: Hz} shifts; every
+    band at vtune 0.4 and 1.3 V (indices 2b and 2b + 1), then every band at the middle point KVCO_MID
+    (indices 64 + b), moved by mid {band: Hz} if given."""
+    shift, mid = shift or {}, mid or {}
     pts = []
     for b in range(vco.NBANDS):
         for v in vco.VTUNES:
-            f = F0 + b * step + kvco * (v - 0.4) + shift.get(b, 0.0)
-            pts.append({"band": b, "vtune": v, "freq_hz": f, "swing_v": 1.2 + 0.01 * b,
-                        "swing_se_v": 0.6, "swing_se_max_v": 0.7, "idd_a": 3.8e-3, "settle_hz": 1e4,
-                        "vib_v": 0.7, "ib_a": 100e-6, "stress_v": 1.5, "stress_dev": "xdut.xa gd"})
+            pts.append(_pt(b, v, F0 + b * step + kvco * (v - 0.4) + shift.get(b, 0.0)))
+    for b in range(vco.NBANDS):
+        v = vco.KVCO_MID
+        pts.append(_pt(b, v, F0 + b * step + kvco * (v - 0.4) + shift.get(b, 0.0) + mid.get(b, 0.0)))
     return pts
 
 
@@ -43,6 +51,65 @@ def test_known_plan():
     assert s["idd_max_ma"] == pytest.approx(3.8)
     assert s["stress_v"] == pytest.approx(1.5)
     assert s["ib_vco_min_ua"] == pytest.approx(100.0) and s["ib_vco_max_ua"] == pytest.approx(100.0)
+    for b in (0, 17, 31):                              # a straight line: both halves at -25 MHz/V
+        assert s[f"kvco_least_mhz_per_v_b{b:02d}"] == pytest.approx(-25.0, rel=1e-9)
+        assert s[f"kvco_most_mhz_per_v_b{b:02d}"] == pytest.approx(-25.0, rel=1e-9)
+    assert s["kvco_ratio"] == pytest.approx(1.0, rel=1e-9)
+    assert s["kvco_max_mhz_per_v"] == pytest.approx(-25.0, rel=1e-9)
+    assert s["kvco_spread"] == pytest.approx(1.0, rel=1e-9)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_kvco_halves_known_answer_in_both_orders(order):
+    # band 7's middle point 4.5 MHz low: 0.4..0.85 V at -35, 0.85..1.3 V at -15 MHz/V, ratio 7/3;
+    # band 20's 0.9 MHz high: -23 and -27 MHz/V, ratio 27/23
+    pts = plan(mid={7: -4.5e6, 20: 0.9e6})
+    s = vco.summarise(pts[::order])
+    assert s["kvco_least_mhz_per_v_b07"] == pytest.approx(-15.0, rel=1e-9)
+    assert s["kvco_most_mhz_per_v_b07"] == pytest.approx(-35.0, rel=1e-9)
+    assert s["kvco_least_mhz_per_v_b20"] == pytest.approx(-23.0, rel=1e-9)
+    assert s["kvco_most_mhz_per_v_b20"] == pytest.approx(-27.0, rel=1e-9)
+    assert s["kvco_mhz_per_v_b07"] == pytest.approx(-25.0, rel=1e-9)        # the whole chord as before
+    assert s["kvco_ratio"] == pytest.approx(35.0 / 15.0, rel=1e-9)
+    assert s["kvco_ratio_band"] == 7
+    assert s["kvco_max_mhz_per_v"] == pytest.approx(-15.0, rel=1e-9)
+    assert s["kvco_min_mhz_per_v"] == pytest.approx(-35.0, rel=1e-9)
+    assert s["kvco_abs_min_mhz_per_v"] == pytest.approx(15.0, rel=1e-9)
+    assert s["kvco_spread"] == pytest.approx(35.0 / 15.0, rel=1e-9)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_kvco_sign_flip_inside_the_window_is_caught(order):
+    # R56's slow-cold shape: band 3 flat-to-positive on the lower half (+2 MHz/V), steep on the upper
+    # half; the whole chord stays negative, the halves show the flip
+    pts = plan(mid={3: 12.15e6})                     # f(0.85) = f(0.4) + 0.9 MHz
+    s = vco.summarise(pts[::order])
+    assert s["kvco_mhz_per_v_b03"] < 0
+    assert s["kvco_least_mhz_per_v_b03"] == pytest.approx(2.0, rel=1e-9)
+    assert s["kvco_ratio"] == vco.KVCO_SIGN_BROKEN and s["kvco_ratio_band"] == 3
+    assert s["kvco_max_mhz_per_v"] == pytest.approx(2.0, rel=1e-9)
+    # a flat half (zero gain) loses the sign as well
+    s = vco.summarise(plan(mid={9: 11.25e6}))       # f(0.85) = f(0.4)
+    assert s["kvco_ratio"] == vco.KVCO_SIGN_BROKEN and s["kvco_ratio_band"] == 9
+    # every chord positive: one sign, but not the loop's
+    s = vco.summarise(plan(kvco=+25e6))
+    assert s["kvco_ratio"] == vco.KVCO_SIGN_BROKEN
+
+
+def test_kvco_missing_or_garbled_middle_fails():
+    pts = plan()
+    with pytest.raises(MeasureError):
+        vco.summarise([p for p in pts if not (p["band"] == 12 and p["vtune"] == vco.KVCO_MID)])
+    with pytest.raises(MeasureError):
+        vco.kvco_figures({})
+    f = {(p["band"], round(p["vtune"], 6)): p["freq_hz"] for p in pts}
+    f[(5, round(vco.KVCO_MID, 6))] = float("inf")
+    with pytest.raises(MeasureError):
+        vco.kvco_figures(f)
+    bad = [dict(p) for p in pts]
+    bad[70]["freq_hz"] = -1.0                      # band 6's middle point
+    with pytest.raises(MeasureError):
+        vco.summarise(bad)
 
 
 def test_positive_kvco_keeps_its_sign():
@@ -366,7 +433,7 @@ def test_decks_of_the_cell(tmp_path):
 # ---- the --msb run (bench vco_msb): bands 15 and 16 only ----
 
 def msb_points(shift16=0.0):
-    return [p for p in plan(shift={16: shift16}) if p["band"] in vco.MSB_BANDS]
+    return [p for p in plan(shift={16: shift16}) if p["band"] in vco.MSB_BANDS and p["vtune"] in vco.VTUNES]
 
 
 def test_msb_known():
@@ -421,7 +488,7 @@ def test_main_whole_plan(monkeypatch, tmp_path, capsys):
     out = capsys.readouterr().out
     assert "overlap_pct = 125" in out and "powerup_us = 0.2" in out and "powerup_ib_vco_ua = 99" in out
     assert "ib_vco_min_ua = 100" in out and "swing_side_min_v = 0.6" in out
-    assert (tmp_path / "vco_bands.csv").read_text().count("\n") == 1 + 2 * vco.NBANDS
+    assert (tmp_path / "vco_bands.csv").read_text().count("\n") == 1 + 3 * vco.NBANDS
 
 
 def test_main_msb(monkeypatch, tmp_path, capsys):
