@@ -26,17 +26,19 @@ XMP2  ln  lp  vs  vs  sky130_fd_pr__pfet_01v8 W=5 L=0.15 nf=1 m=24 ad=0.725 as=0
 * The varactors' C-V step moves with the low-Vt pfet's threshold: its middle (C halfway between
 * 28 and 102 fF) lies at VGS -0.55 V at tt, -0.78 V at ss (-40 C) and -0.25 V at ff (125 C) (scratch
 * C-V sweep of XMVP alone, 2.5 GHz). With the gate at vdd/6 it left the window at ss (R56). A low-Vt
-* pfet diode of the varactor's own finger, source and well at vr, sets vvb = vr - |VGS|, so vvb falls
-* where the threshold rises: 0.341 / 0.137 / 0.575 V at tt / ss / ff (scratch DC run of this string),
+* pfet of the varactor's own finger, source and well at vr, sets vvb = vr - 1.5 |VGS|, so vvb falls
+* where the threshold rises: 0.302 / 0.076 / 0.623 V at tt / ss / ff (scratch DC run of this string),
 * against about 0.35 / 0.10 / 0.65 V that centre the step in 0.4..1.3 V (band-15 transients at fixed vvb).
 XRB1  vdd vm  vss sky130_fd_pr__res_high_po W=0.35 L=11.1      $ 12 kohm (res_high_po W = 0.35: 0.9 kohm + 1.0 kohm/um, scratch op): vm about vdd / 2 over XRB2 + XRB3 (0.90 V at tt); 24 kohm in all, 75 uA
-XRB2  vm  vr  vss sky130_fd_pr__res_high_po W=0.35 L=2.4       $ 3.3 kohm: vr 0.657 / 0.632 / 0.680 V (tt / ss / ff), 0.37 vdd, which moves with vdd as the replica's target should
-XRB3  vr  vss vss sky130_fd_pr__res_high_po W=0.35 L=8.2       $ 9.1 kohm: vr's source impedance about 5 kohm, so the replica's 2.3 uA moves it by about 12 mV
-XMVR  vvb vvb vr vr sky130_fd_pr__pfet_01v8_lvt W=1.95 L=0.5 nf=1 m=16 ad=0.2828 as=0.3263 pd=2.24 ps=2.585  $ replica diode, 16 of the varactor's fingers at 0.14 uA a finger (weak inversion): |VGS| 0.32 / 0.50 / 0.11 V at tt / ss / ff (m = 32: no further gain); a lower density tracks more of the threshold's shift (m = 1 at 1.2 uA a finger: -0.19 / +0.22 V against -0.21 / +0.24 V here)
-XRB4  vvb vss vss sky130_fd_pr__res_xhigh_po W=0.35 L=20       $ about 150 kohm: the replica's current, 2.3 uA at tt, 0.8 at ss and 4.6 at ff (it follows vvb, so it tracks a little less than a fixed current would)
+XRB2  vm  vr  vss sky130_fd_pr__res_high_po W=0.35 L=1.2       $ 2.1 kohm: vr 0.746 / 0.717 / 0.769 V (tt / ss / ff), 0.41 vdd, which moves with vdd as the replica's target should
+XRB3  vr  vss vss sky130_fd_pr__res_high_po W=0.35 L=9.4       $ 10.3 kohm: vr's source impedance about 5 kohm, so the replica's 2 uA move it by about 10 mV
+XMVR  vvb vgr vr vr sky130_fd_pr__pfet_01v8_lvt W=1.95 L=0.5 nf=1 m=16 ad=0.2828 as=0.3263 pd=2.24 ps=2.585  $ replica, 16 of the varactor's fingers in weak inversion, its |VGS| multiplied by 1.5 over XRGA / XRGB: vvb = vr - 1.5 |VGS|, since the diode alone (vvb = vr - |VGS|) tracked -0.20 / +0.23 V of the -0.25 / +0.30 V the step moves (ss / ff against tt)
+XRGA  vr  vgr vss sky130_fd_pr__res_xhigh_po W=0.35 L=200      $ about 1.4 Mohm: with XRGB sets |VDS| = 1.5 |VGS| (|VGS| 0.30 / 0.43 / 0.10 V at tt / ss / ff); 0.2..0.3 uA, of 2.1 uA at tt but most of ss's 0.45
+XRGB  vgr vvb vss sky130_fd_pr__res_xhigh_po W=0.35 L=100      $ about 0.7 Mohm: 1 + XRGB / XRGA = 1.5
+XRB4  vvb vss vss sky130_fd_pr__res_xhigh_po W=0.35 L=20       $ about 150 kohm: the replica's current, 2.1 uA at tt, 0.45 at ss and 5.0 at ff (it follows vvb, so it tracks a little less than a fixed current would)
 XCBM  vm  vss sky130_fd_pr__cap_mim_m3_1 W=20 L=20              $ 0.85 pF: holds vm when a band changes and the plates recharge
-XCBV  vvb vss sky130_fd_pr__cap_mim_m3_1 W=44 L=44              $ 3.9 pF, 3 x the two gate nodes: with the replica's 15 kohm (nVt / I at tt) a 60 ns pole, which also filters the diode's noise (about 13 nV/rtHz, -132 dBc/Hz at 1 MHz through 25 MHz/V, estimate)
-XCBR  vr  vss sky130_fd_pr__cap_mim_m3_1 W=10 L=10              $ 0.2 pF: vr's own filter against the string's noise (5 kohm: pole near 150 MHz; the replica's 60 ns pole follows)
+XCBV  vvb vss sky130_fd_pr__cap_mim_m3_1 W=44 L=44              $ 3.9 pF, 3 x the two gate nodes: with the replica's 20 kohm or so (1.5 nVt / I at tt) an 80 ns pole, which also filters the diode's noise (about 13 nV/rtHz, -132 dBc/Hz at 1 MHz through 25 MHz/V, estimate)
+XCBR  vr  vss sky130_fd_pr__cap_mim_m3_1 W=10 L=10              $ 0.2 pF: vr's own filter against the string's noise (5 kohm: pole near 150 MHz; the replica's 80 ns pole follows)
 Cw_vm  vm  vss 10f    $ wire: 100 um of met1 along the bank
 Cw_vvb vvb vss 5f     $ wire: 50 um of met1 to the varactors
 Cw_vr  vr  vss 3f     $ wire: 30 um of met1 from the string to the replica
