@@ -575,3 +575,18 @@ Each entry: what happened, why, what changed. Figures are schematic simulations 
   reference (overcorrected: ff 0.47 V, ss at full current). At ss the tank's waveform is lopsided
   (0.784 / 0.560 V peaks in band 31 on the present netlist), so a 0.55 .. 0.70 V window on both peaks
   may be out of reach by amplitude control alone.
+
+## Varactor bias at slow-cold (ip/vco.sp)
+- **The varactor's C-V step left the window at slow-cold.** With the gates at a fixed vdd/6 the
+  low-Vt pfet's step sits at VGS −0.55 V at tt, −0.78 V at ss (−40 °C) and −0.25 V at ff (125 °C)
+  (C-V sweep of one varactor, 2.5 GHz, scratch deck): at ss Kvco turned positive below vtune 0.5 V,
+  the loop's sign flipped inside the window and the model bench stopped; at ff it flattened to
+  −5 .. −9 MHz/V at the top of the window. Fix: the gates' bias from a replica, a low-Vt pfet of the
+  varactor's own finger in weak inversion whose |VGS| sets vvb = vr − 1.5 |VGS| (vr = 0.41 vdd), so
+  vvb falls where the threshold rises (0.302 / 0.076 / 0.623 V at tt / ss / ff).
+- **A replica diode alone tracked too little.** It followed −0.20 / +0.23 V of the step's −0.25 / +0.30 V
+  move (ss / ff against tt): Kvco kept its sign (half-window chords within 1.012 / 1.245 / 1.088 of
+  each other) but at ss the slope at the lowest lock point was −9.9 MHz/V and the model's bandwidth
+  0.370 MHz there (model bench by hand at ss). Fix: the ×1.5 resistor multiplier on |VGS| (−18.0 MHz/V
+  there; bandwidth 0.674 .. 1.380 MHz at ss in the same bench). Lifting vvb at ff raised the worst
+  stress from 2.077 to 2.084 V; gate-bias resistors of 7.3 kΩ (from 10) bring it to 2.073 V.
