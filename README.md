@@ -46,11 +46,12 @@ the kit's flow). Jitter and the spur are **estimates**.
 
 | row (limit) | tt | ss | ff | run | status |
 |---|---|---|---|---|---|
-| vco_fmin (≤ 2.44 GHz) | 2.327 | 2.297 | 2.331 | `vco`, schematic, tail from the bias block, each tank node loaded with the dividers' inputs | met |
-| vco_fmax (≥ 2.56 GHz) | 2.674 | 2.754 | 2.607 | `vco` | met |
-| vco_overlap (≥ 30 %) | 109.5 | 72.9 | 73.1 | `vco` | met |
-| vco_stress (own, ≤ 1.95 V) | 1.820 | 1.729 | **2.077** | `vco`: swing 0.595 .. 0.859 / 0.400 .. 0.783 / 0.813 .. 1.018 V a side; the tail follows the bias | **missed at ff** (listed) |
-| vco_msb_overlap (own, ≥ 30 %) | 130.0 | 77.6 | 90.6 | `vco_msb`: bands 15 and 16 alone | met |
+| vco_fmin (≤ 2.44 GHz) | 2.327 | 2.292 | 2.334 | `vco`, schematic, tail from the bias block, each tank node loaded with the dividers' inputs | met |
+| vco_fmax (≥ 2.56 GHz) | 2.674 | 2.753 | 2.614 | `vco` | met |
+| vco_overlap (≥ 30 %) | 111.0 | 109.0 | 98.4 | `vco` | met |
+| vco_stress (own, ≤ 1.95 V) | 1.820 | 1.729 | **2.073** | `vco`: swing 0.589 .. 0.854 / 0.397 .. 0.778 / 0.812 .. 1.015 V a side over every band at vtune 0.4, 0.85 and 1.3 V; the tail follows the bias | **missed at ff** (listed) |
+| vco_msb_overlap (own, ≥ 30 %) | 131.3 | 113.8 | 122.5 | `vco_msb`: bands 15 and 16 alone | met |
+| vco_kvco_ratio (own, ≤ 1.5, every chord negative) | 1.089 | 1.087 | 1.010 | `vco`: each band's larger over smaller \|Kvco\| of the chords 0.4 .. 0.85 and 0.85 .. 1.3 V; \|Kvco\| 22.3 .. 30.2 / 27.8 .. 40.2 / 18.4 .. 22.0 MHz/V (the varactors' gates biased from a low-Vt replica) | met |
 | lock_tt (≤ 100 ps) | 27.3 ps | | | `loop`, settling run (321 cycles, behavioural oscillator and dividers fitted at the corner; bias, pfd, cp, lf and the MASH as they are) | met |
 | lock (≤ 100 ps) | 27.3 ps | 46.6 ps | 23.5 ps | same | met |
 | lock_count (= 0) | 0 | 0 | 0 | `loop`, whole-IP transistor run (10 reference cycles, qdiv extracted): divisions against the commanded N and the modulator's reference, and each of the four phases' edges (128 / 129 a phase against 128.5 / 129 expected, order I, Q, Ib, Qb, worst spacing 0.63 / 0.56 / 0.62° off 90°) | met |
@@ -58,10 +59,10 @@ the kit's flow). Jitter and the spur are **estimates**.
 | model_agree (≤ 20 %) | 0.05 % | 0.26 % | 0.28 % | `loop`: model against the whole-IP transistor run (against the settling run 5.44 / 27.28 / 4.80 %, printed beside; listed: loop-figures) | met |
 | power (≤ 50 mW, tt) | 23.6 mW | (16.6) | (34.9) | `loop`, whole-IP transistor run (the logic's, from its flow, is beside: 9.9 mW, vectorless) | met |
 | fit_gap (own, ±1 MHz) | +0.108 | +0.099 | +0.061 | `loop`: the IP's oscillator against the fit | met |
-| lock_time (≤ 40 µs) | 13.69 µs | **not measured** | 13.69 µs | `model`: logic RTL in cocotb around the model; at ss the model bench stops on the oscillator's positive gain below vtune 0.5 V | **open at ss** (listed) |
-| bandwidth (0.6 .. 1.7 MHz) | 0.693 .. 1.068 | **not measured** | **0.393** .. 1.039 | `model`, every band and lock voltage, model (34 of 122 points under 0.6 at ff) | **missed** (listed) |
-| peaking (≤ 2.5 dB) | 1.08 .. 1.41 | **not measured** | 1.26 .. **2.51** | `model`, model | **missed** (listed) |
-| jitter (≤ 2.0 ps; stretch 1.5) | 0.920 ps | **not measured** | 0.792 ps | `model`, estimate from the oscillator's ISF and .noise through the linear transfer | **open at ss** (listed) |
+| lock_time (≤ 40 µs) | 13.69 µs | 13.69 µs | 13.69 µs | `model`: logic RTL in cocotb around the model (the flag is a frequency test; listed: loop-figures) | met |
+| bandwidth (0.6 .. 1.7 MHz) | 0.769 .. 1.065 | 0.674 .. 1.380 | 0.649 .. 0.935 | `model`, every band and lock voltage, model | met |
+| peaking (≤ 2.5 dB) | ≤ 1.32 | ≤ 1.25 | ≤ 1.71 | `model`, model | met |
+| jitter (≤ 2.0 ps; stretch 1.5) | 0.916 ps | 1.123 ps | 0.819 ps | `model`, estimate from the oscillator's ISF and .noise through the linear transfer (the modulator's noise folded by the pump is left out; listed: loop-figures) | met |
 | ref_spur (stretch, ≤ −45 dBc) | −79.3 | −81.9 | −77.7 | `pump`: pfd, cp and lf at lock with the modulator's offsets, through \|Kvco\| (estimate; typed Kvco, listed) | met |
 | pfd_reset (own, 150 .. 300 ps) | 205.4 / 198.5 | 230.2 / 220.8 | 204.3 / 197.8 | `pump`, up / dn | met |
 | cp_park / cp_release / cp_replica / cp_match (own) | 0.558 µs / 0.067 µs / 132 ns / 0.39 % | 1.444 / 0.077 / 188 / 0.90 | 0.100 / 0.065 / 108 / 0.75 | `cp_hold`, `cp_step`, `cp_match`, schematic, bias-fed | met |

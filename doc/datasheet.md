@@ -73,29 +73,32 @@ band; manual trim. The divider takes each phase's six-bit delay and duty codes o
 (dly_i, dly_ib, dly_q, dly_qb, dty_i, dty_ib, dty_q, dty_qb; 32 = mid-code).
 
 ## Oscillator (vco, coil)
-Run: `signoff sim signoff/hushlane.toml vco --corner C` (`benches/vco.py`: every band at vtune 0.4
-and 1.3 V, each tank node loaded with the dividers' measured inputs: presc 6.7 fF, schematic, and the
-drawn qdiv 24.9 fF, extracted; the tail's reference from the bias block at the corner; and a
-power-up run from the bias block's enable), in the CI rehearsal at commit b47e7ed.
+Run: `signoff sim signoff/hushlane.toml vco --corner C` (`benches/vco.py`: every band at vtune 0.4,
+0.85 and 1.3 V, each tank node loaded with the dividers' measured inputs: presc 6.7 fF, schematic,
+and the drawn qdiv 24.9 fF, extracted; the tail's reference from the bias block at the corner; and a
+power-up run from the bias block's enable), in the CI rehearsal at commit 5d0707b.
 
 | | tt | ss | ff |
 |---|---|---|---|
 | the bias block's reference ib_vco (µA; the tail is 40.9 × it by the mirror's ratio) | 101.0 | 68.7 | 156.1 |
-| lowest / highest frequency (GHz) | 2.3269 / 2.6737 | 2.2968 / 2.7542 | 2.3305 / 2.6070 |
-| worst adjacent overlap (% of spacing) | 109.5 | 72.9 | 73.1 |
-| Kvco over bands, chord 0.4 .. 1.3 V (MHz/V, every band negative) | −23.2 .. −29.2 | −24.4 .. −33.1 | −15.5 .. −19.0 |
-| tuning over spacing, per band | 2.10 .. 2.38 | 1.73 .. 2.01 | 1.74 .. 1.92 |
-| swing a side, min .. max (V) | 0.595 .. 0.859 | 0.400 .. 0.783 | 0.813 .. 1.018 |
-| largest thin-oxide stress, stress_v (V; row vco_stress ≤ 1.95) | 1.820 | 1.729 | **2.077** (xmp1 gate-source, band 31, vtune 0.4 V) |
-| power-up to within ⅛ band, fast high (µs) | 0.249 | 0.320 | 0.173 |
-| power, highest (mW) | 7.75 | 5.03 | 12.51 |
+| lowest / highest frequency (GHz) | 2.3271 / 2.6745 | 2.2924 / 2.7532 | 2.3337 / 2.6139 |
+| worst adjacent overlap (% of spacing) | 111.0 | 109.0 | 98.4 |
+| Kvco, half-window chords 0.4 .. 0.85 and 0.85 .. 1.3 V over every band (MHz/V, all negative) | −22.3 .. −30.2 | −27.8 .. −40.2 | −18.4 .. −22.0 |
+| largest ratio of a band's two chords (own row vco_kvco_ratio ≤ 1.5); spread over the bands | 1.089; 1.35 | 1.087; 1.45 | 1.010; 1.20 |
+| the varactors' gate bias vvb from the replica (V; scratch DC run of the string) | 0.302 | 0.076 | 0.623 |
+| swing a side, min .. max (V) | 0.589 .. 0.854 | 0.397 .. 0.778 | 0.812 .. 1.015 |
+| largest thin-oxide stress, stress_v (V; row vco_stress ≤ 1.95) | 1.820 | 1.729 | **2.073** (xmp1 gate-source, band 31, vtune 0.4 V) |
+| power-up to within ⅛ band, fast high (µs) | 0.251 | 0.327 | 0.175 |
+| power, highest (mW) | 7.75 | 5.00 | 12.52 |
 
-The chord Kvco hides the slope's sign inside the window: at ss it is +4 .. +7 MHz/V below vtune 0.5 V
-in every band (the varactor's C-V step has moved with the low-Vt pfet's threshold at slow-cold; the
-review of the trim, the crossings and the loop's figures, R56), so the model bench stops there on a
-positive gain (+0.79 MHz/V at its lowest lock point; listed); at ff the slope flattens to −5 .. −9 MHz/V
-over 1.1 .. 1.4 V under the large swing. The tail follows the constant-gm bias: at ff the swing and
-the pair's gate-source stress exceed their bounds (listed; the amplitude loop is the fix).
+The varactors' C-V step moves with the low-Vt pfet's threshold (its middle at VGS −0.55 / −0.78 /
+−0.25 V at tt / ss / ff, scratch C-V sweep); with the gates at a fixed vdd/6 (the previous cut) Kvco
+turned positive below vtune 0.5 V at ss and the model bench stopped there, and flattened to −5 .. −9
+MHz/V at the top of the window at ff, where the bandwidth fell to 0.393 MHz (CI rehearsal at commit
+b47e7ed). A low-Vt replica of the varactor's finger now sets vvb = vr − 1.5 |VGS|, so the step stays
+in the window (design notes; design failures). The tail still follows the constant-gm bias: at ff
+the swing and the pair's gate-source stress exceed their bounds (listed; the amplitude loop is the
+fix, a first attempt is in the design failures).
 
 Tank: PMOS cross-coupled pair, 4.1 mA PMOS tail whose bias is filtered at 14.5 / 11.9 / 18.2 kHz
 (tt / ss / ff, scratch AC runs) and bypassed by `fast` at start-up; 5-bit MIM bank (24.8 fF units)
