@@ -67,7 +67,7 @@ listed in ``signoff/pending``). Figures are schematic unless said.
      - high
      - Phase margin ≥ 60°, peaking budgeted at the gain and RC extremes.
      - model bench peaking_db at every corner (row peaking); tools/loop_design.py
-     - shown: peaking at most 1.64 dB at ff over every band and lock voltage (model bench, model); at the present corners (fast-hot) 2.51 dB at one lock point of band 27 and the bandwidth 0.393 MHz (model bench, CI rehearsal at b47e7ed; listed: peaking, bandwidth; R57)
+     - shown: peaking at most 1.64 dB at ff over every band and lock voltage (model bench, model); at the present fast-hot corner 2.51 dB at one lock point and the bandwidth 0.393 MHz with the varactor's previous bias (CI rehearsal at b47e7ed), and with its replica bias peaking ≤ 1.71 dB, bandwidth ≥ 0.649 MHz (CI rehearsal at 5d0707b, model; R56, R57)
    * - R9
      - 80 cycles from 400 ps end near −90 ps; a healthy loop fails lock.
      - high
@@ -139,7 +139,7 @@ listed in ``signoff/pending``). Figures are schematic unless said.
      - high
      - Bottom plates near mid-rail, fixed capacitance MIM or thick oxide, varactor within 1.95 V.
      - vco bench stress_v (the project's row vco_stress)
-     - shown: stress_v 1.820 / 1.774 / 1.900 V at tt / ss / ff (vco bench, schematic; row vco_stress); at the present fast-hot corner on the bias-fed tail 2.077 V (xmp1 gate-source, band 31, vtune 0.4 V; CI rehearsal at b47e7ed; listed: vco_stress; R38)
+     - shown: stress_v 1.820 / 1.774 / 1.900 V at tt / ss / ff (vco bench, schematic; row vco_stress); at the present fast-hot corner on the bias-fed tail 2.073 V (xmp1 gate-source, band 31, vtune 0.4 V; CI rehearsal at 5d0707b; listed: vco_stress; R38)
    * - R18
      - Tail noise behind a 1.3 MHz pole: about −106 dBc/Hz at 1 MHz (estimate).
      - high
@@ -373,13 +373,13 @@ listed in ``signoff/pending``). Figures are schematic unless said.
      - high
      - A varactor bias that tracks its threshold (replica), or segments with spread biases.
      - vco bench Kvco over the window at every corner; model bench at ss
-     - open: the varactor's bias is not built; Kvco at the new corners is listed (vco-kvco)
+     - shown for the sign: the varactors' gates are biased from a low-Vt replica of their finger (vvb = vr − 1.5 |VGS|: 0.302 / 0.076 / 0.623 V at tt / ss / ff); every band's half-window chords are negative at every corner, within 1.089 / 1.087 / 1.010 of each other (own row vco_kvco_ratio ≤ 1.5), and the model bench gives its figures at ss again: bandwidth 0.674 .. 1.380 MHz, peaking ≤ 1.25 dB, lock time 13.69 µs, jitter 1.123 ps (CI rehearsal at 5d0707b, vco and model benches); not met: |Kvco| 18.4 .. 40.2 MHz/V over bands and corners against 25 ± 20 % (listed: vco-kvco)
    * - R57
      - The bandwidth falls to 0.39 MHz at fast-hot (Kvco −5 to −9 MHz/V over 1.1 .. 1.4 V).
      - high
      - R38's amplitude loop and R56's bias; an icp trim per band if the spread remains.
      - model bench bandwidth at ff
-     - open: waits for R38 and R56 (listed: bandwidth at ff)
+     - shown with R56's bias: bandwidth 0.649 .. 0.935 MHz and peaking ≤ 1.71 dB at ff over every band and lock voltage (model bench, CI rehearsal at 5d0707b, model); the swing at ff still follows the bias (R38, listed)
    * - R58
      - The reset pulse at slow-cold is 313.7 / 303.1 ps against 150 .. 300 ps; 159.5 / 149.2 ps at fast-hot.
      - medium

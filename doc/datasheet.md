@@ -96,7 +96,7 @@ The varactors' C-V step moves with the low-Vt pfet's threshold (its middle at VG
 turned positive below vtune 0.5 V at ss and the model bench stopped there, and flattened to −5 .. −9
 MHz/V at the top of the window at ff, where the bandwidth fell to 0.393 MHz (CI rehearsal at commit
 b47e7ed). A low-Vt replica of the varactor's finger now sets vvb = vr − 1.5 |VGS|, so the step stays
-in the window (design notes; design failures). The tail still follows the constant-gm bias: at ff
+in the window (design failures, "Varactor bias at slow-cold"). The tail still follows the constant-gm bias: at ff
 the swing and the pair's gate-source stress exceed their bounds (listed; the amplitude loop is the
 fix, a first attempt is in the design failures).
 
