@@ -253,7 +253,7 @@ listed in ``signoff/pending``). Figures are schematic unless said.
      - high
      - The corners become slow-cold (1.71 V, −40 °C, passives high) and fast-hot (1.89 V, 125 °C, passives low); every bench takes its currents from the bias block at the corner and drives a block from its real previous stage; the old extremes join the crossings.
      - every row at the new corners (CI)
-     - shown for the corners and the benches: the locked corners are slow-cold and fast-hot; the vco, cp, pump, divider, quad, qtrim and model benches take their currents from the bias block at the corner (ib_vco 101.0 / 68.7 / 156.1 µA and ib_cp 20.1 / 13.7 / 31.1 µA at tt / ss / ff), the model bench drives the dividers at the smallest swing its oscillator gave (0.381 V a side at ss) through 125 Ω, and the quad bench drives the divider from the oscillator itself; what the new corners miss is listed (vco_stress 2.08 V at ff, the model at ss, bandwidth and peaking at ff; CI rehearsal, schematic)
+     - shown for the corners and the benches: the locked corners are slow-cold and fast-hot; the vco, cp, pump, divider, quad, qtrim and model benches take their currents from the bias block at the corner (ib_vco 101.0 / 68.7 / 156.1 µA and ib_cp 20.1 / 13.7 / 31.1 µA at tt / ss / ff), the model bench drives the dividers at the smallest swing its oscillator gave (0.381 V a side at ss) through 125 Ω, and the quad bench drives the divider from the oscillator itself; what the new corners missed is listed or mended (vco_stress 2.07 V at ff listed; the model at ss and the bandwidth and peaking at ff mended by the varactor's replica bias, R56, R57; the pump's replica loop at ss by a wider up source; CI rehearsals, schematic)
    * - R37
      - The drawn divider's first CML-to-CMOS stage (a self-biased inverter) idles at 5.4 µA at slow-cold, where its thresholds add up to 1.734 V against 1.71 V: no slice switches.
      - high
