@@ -34,15 +34,16 @@ Figures of the project's benches at the three corners of the locked limits: tt (
 slow-cold (1.71 V, −40 °C, resistors and capacitors high) and ff fast-hot (1.89 V, 125 °C, low). The
 extremes bracket the constant-gm bias, so every bench, fed by the bias block at its corner, sees its
 spread (ib_vco 101.0 / 68.7 / 156.1 µA). Run: the **CI rehearsal**, `bash .ci/run` on a clean clone of
-this project at commit b47e7ed with an empty HOME (both configurations side by side, 2,153 s). In it
-`signoff/hushlane.toml` ended SIGNOFF OPEN (22 of 30 spec items passed, the other eight listed in
-`signoff/pending`; faults 3 of 3 caught) and `signoff/qdiv.toml` SIGNOFF PASS. A second rehearsal at
-commit 5cf511c (the layout script's code shortened with its geometry unchanged, the divider's code
-bench outside CI, docs) gave the same verdicts and every figure the same, in 2,744 s on a machine
-shared with other runs. Every figure is **schematic** (transistor-level SPICE of
-the hand-written blocks with junction areas and estimated wire loads), with the drawn quadrature
-divider **extracted** wherever a bench holds it, or **model**, **RTL** or **routed** (the logic through
-the kit's flow). Jitter and the spur are **estimates**.
+this project at commit 5d0707b with an empty HOME (both configurations side by side, 2,192 s).
+`signoff/qdiv.toml` ended SIGNOFF PASS. `signoff/hushlane.toml` (35 spec items) ended SIGNOFF FAIL on
+one cause only: the pending rows of lock_time, bandwidth, peaking and jitter, under which nothing
+failed any more once the varactor's replica bias let the model bench run at ss; the next commit
+removes them (a change of `signoff/pending` alone), which leaves four rows listed (vco_stress and the
+three trim rows) and faults 3 of 3 caught. The rehearsals before it (commits b47e7ed and 5cf511c,
+2,153 and 2,744 s, before that bias) ended OPEN and PASS. Every figure is **schematic**
+(transistor-level SPICE of the hand-written blocks with junction areas and estimated wire loads),
+with the drawn quadrature divider **extracted** wherever a bench holds it, or **model**, **RTL** or
+**routed** (the logic through the kit's flow). Jitter and the spur are **estimates**.
 
 | row (limit) | tt | ss | ff | run | status |
 |---|---|---|---|---|---|
@@ -52,13 +53,13 @@ the kit's flow). Jitter and the spur are **estimates**.
 | vco_stress (own, ≤ 1.95 V) | 1.820 | 1.729 | **2.073** | `vco`: swing 0.589 .. 0.854 / 0.397 .. 0.778 / 0.812 .. 1.015 V a side over every band at vtune 0.4, 0.85 and 1.3 V; the tail follows the bias | **missed at ff** (listed) |
 | vco_msb_overlap (own, ≥ 30 %) | 131.3 | 113.8 | 122.5 | `vco_msb`: bands 15 and 16 alone | met |
 | vco_kvco_ratio (own, ≤ 1.5, every chord negative) | 1.089 | 1.087 | 1.010 | `vco`: each band's larger over smaller \|Kvco\| of the chords 0.4 .. 0.85 and 0.85 .. 1.3 V; \|Kvco\| 22.3 .. 30.2 / 27.8 .. 40.2 / 18.4 .. 22.0 MHz/V (the varactors' gates biased from a low-Vt replica) | met |
-| lock_tt (≤ 100 ps) | 27.3 ps | | | `loop`, settling run (321 cycles, behavioural oscillator and dividers fitted at the corner; bias, pfd, cp, lf and the MASH as they are) | met |
-| lock (≤ 100 ps) | 27.3 ps | 46.6 ps | 23.5 ps | same | met |
-| lock_count (= 0) | 0 | 0 | 0 | `loop`, whole-IP transistor run (10 reference cycles, qdiv extracted): divisions against the commanded N and the modulator's reference, and each of the four phases' edges (128 / 129 a phase against 128.5 / 129 expected, order I, Q, Ib, Qb, worst spacing 0.63 / 0.56 / 0.62° off 90°) | met |
-| lock_sign (= 1) | 1 (vtune −16.7 mV) | 1 (−12.4 mV) | 1 (−20.7 mV) | `loop`, whole-IP transistor run | met |
-| model_agree (≤ 20 %) | 0.05 % | 0.26 % | 0.28 % | `loop`: model against the whole-IP transistor run (against the settling run 5.44 / 27.28 / 4.80 %, printed beside; listed: loop-figures) | met |
+| lock_tt (≤ 100 ps) | 27.4 ps | | | `loop`, settling run (321 cycles, behavioural oscillator and dividers fitted at the corner; bias, pfd, cp, lf and the MASH as they are) | met |
+| lock (≤ 100 ps) | 27.4 ps | 34.5 ps | 24.8 ps | same | met |
+| lock_count (= 0) | 0 | 0 | 0 | `loop`, whole-IP transistor run (10 reference cycles, qdiv extracted): divisions against the commanded N and the modulator's reference, and each of the four phases' edges (128 / 129 a phase against 128.5 / 129 expected, order I, Q, Ib, Qb, worst spacing 0.62 / 0.57 / 0.62° off 90°) | met |
+| lock_sign (= 1) | 1 (vtune −16.6 mV) | 1 (−11.9 mV) | 1 (−20.8 mV) | `loop`, whole-IP transistor run | met |
+| model_agree (≤ 20 %) | 0.33 % | 0.27 % | 0.07 % | `loop`: model against the whole-IP transistor run (against the settling run 5.55 / 10.13 / 4.83 %, printed beside; the step is not set on the cleaned phase, listed: loop-figures) | met |
 | power (≤ 50 mW, tt) | 23.6 mW | (16.6) | (34.9) | `loop`, whole-IP transistor run (the logic's, from its flow, is beside: 9.9 mW, vectorless) | met |
-| fit_gap (own, ±1 MHz) | +0.108 | +0.099 | +0.061 | `loop`: the IP's oscillator against the fit | met |
+| fit_gap (own, ±1 MHz) | +0.136 | +0.169 | +0.072 | `loop`: the IP's oscillator against the fit | met |
 | lock_time (≤ 40 µs) | 13.69 µs | 13.69 µs | 13.69 µs | `model`: logic RTL in cocotb around the model (the flag is a frequency test; listed: loop-figures) | met |
 | bandwidth (0.6 .. 1.7 MHz) | 0.769 .. 1.065 | 0.674 .. 1.380 | 0.649 .. 0.935 | `model`, every band and lock voltage, model | met |
 | peaking (≤ 2.5 dB) | ≤ 1.32 | ≤ 1.25 | ≤ 1.71 | `model`, model | met |
@@ -70,8 +71,8 @@ the kit's flow). Jitter and the spur are **estimates**.
 | logic_bench, logic_reset (= 0) | 0 failures, 0 unknown bits | | | `logic`, RTL | met |
 | flow_violations (= 0), hold_slack (≥ 0) | 0; +0.1625 ns (fast) | | | `flow`, routed, kit's slow and fast views, 5 % derate | met |
 | setup_slack (≥ 0) | +0.0653 ns (slow view) | | | `flow`, routed | met |
-| qdiv_skew (≤ 2.5°) | 0.290° | 0.214° | 0.415° | `quad` of `signoff/qdiv.toml`, extracted divider alone, mid-code, bias-fed, driven by the oscillator (0.720 / 0.563 / 0.903 V a side) | met |
-| qdiv_duty (≤ 3 %) | 1.05 % | 1.52 % | 1.27 % | `quad`, extracted (8.11 / 6.11 / 11.32 mW) | met |
+| qdiv_skew (≤ 2.5°) | 0.289° | 0.221° | 0.410° | `quad` of `signoff/qdiv.toml`, extracted divider alone, mid-code, bias-fed, driven by the oscillator (0.716 / 0.559 / 0.899 V a side) | met |
+| qdiv_duty (≤ 3 %) | 1.05 % | 1.49 % | 1.28 % | `quad`, extracted | met |
 | qdiv drc, lvs, pex; area (stretch) | 0 errors (KLayout deck, Magic's full rules); 153 devices, 57 ports match; 42,382 µm² | | | `signoff/qdiv.toml`, extracted | passed |
 | monitor_sign (= 1, 5 samples) | 1 (5 of 5); offset 0.061 .. 0.523° | 1 (5 of 5) | 1 (5 of 5) | `qmon` (`make qmon`, outside CI), schematic, mismatch, at the earlier corners (ss 1.71 V 125 °C, ff 1.89 V −40 °C); not run at the present ss and ff | met outside CI at the earlier corners (listed) |
 | quad_err (≤ 1.5°, 5 samples) | **2.017** / 1.406 / 1.129 / 0.703 / **1.513°**, 3 of 5 met | not run | not run | `qtrim` (`make qtrim CORNER=tt`, outside CI, at commit b8078aa, before the divider's present cut) | **missed** (listed) |
@@ -83,8 +84,8 @@ the locked ss corner, where the divider is mended and the swing is listed; the p
 stays inside its window at the four crossings (pfd_reset deck). The crossings of the present corners
 (the former extremes, and slow and fast at 125 °C with passives low) are not yet rerun (listed).
 
-Planted faults, each rerun by the sign-off at every corner (all caught in the rehearsal, 99 s for
-the IP's three, 7 s for the divider's): `qdiv_missing_via` (the drawn divider's via2 from each
+Planted faults, each rerun by the sign-off at every corner (all caught in the rehearsal, 111 s for
+the IP's three, 5 s for the divider's): `qdiv_missing_via` (the drawn divider's via2 from each
 slice's coupling cap to its input trunk left out; check lvs), `vco_bank_msb` (the bank's MSB at bit
 3's weight; row vco_msb_overlap, −100 %), `cp_r0_long` (the pump's current resistor drawn twice as
 long; row cp_icp_r1, 1.68 .. 1.92 V), `logic_window_rising` (lock windows ending on the reference's

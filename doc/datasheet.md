@@ -145,11 +145,11 @@ about 2.5 GHz; the CI rehearsal below and `signoff sim` by hand), `make qdiv-cod
 
 | | tt | ss | ff | run |
 |---|---|---|---|---|
-| worst adjacent spacing error at mid-code, skew_deg (°; row qdiv_skew ≤ 2.5) | 0.290 | 0.214 | 0.415 | quad, extracted (CI rehearsal) |
-| worst duty error at mid-code, duty_pct (%; row qdiv_duty ≤ 3) | 1.050 | 1.522 | 1.269 | quad, extracted |
-| tank swing a side that the divider saw (V) / tank frequency (GHz) | 0.720 / 2.497 | 0.563 / 2.521 | 0.903 / 2.468 | quad, extracted |
+| worst adjacent spacing error at mid-code, skew_deg (°; row qdiv_skew ≤ 2.5) | 0.289 | 0.221 | 0.410 | quad, extracted (CI rehearsal at 5d0707b) |
+| worst duty error at mid-code, duty_pct (%; row qdiv_duty ≤ 3) | 1.050 | 1.495 | 1.276 | quad, extracted (same run) |
+| tank swing a side that the divider saw (V) | 0.716 | 0.559 | 0.899 | quad, extracted (same run) |
 | the bias block's ib_vco (µA) | 101.0 | 68.7 | 156.1 | quad, extracted |
-| power (mW) | 8.11 | 6.11 | 11.32 | quad, extracted |
+| power (mW) | 8.11 | 6.10 | 11.32 | quad, extracted (same run) |
 | first stage gm/(2πC) at 0.4 V a side (GHz; ≥ 2× the 1.28 GHz output) | 4.86 (3.80×) | 3.98 (3.11×) | 4.95 (3.87×) | qdiv-gm, extracted |
 | divides by 2 from 0.4 V a side at 2.56 GHz | yes | yes (duty 51.8 %) | **no** (0.6 V divides) | qdiv-gm, extracted |
 | delay step, min..max over the codes (° a code) | 0.228..0.248 | 0.260..0.272 | 0.218..0.246 | qdiv-codes, extracted |
@@ -330,38 +330,37 @@ monitor: about 74 ps rising and 60 ps falling (20..80 %) at nominal. ss and ff w
 quad_err, duty_err, qtrim-cases, qtrim-straddle).
 
 ## Closed loop (whole IP)
-Runs: the `loop` bench in the CI rehearsal (`bash .ci/run` on a clean clone at commit b47e7ed: the
+Runs: the `loop` bench in the CI rehearsal (`bash .ci/run` on a clean clone at commit 5d0707b: the
 present corners, the pfd with its resistor-and-MOS-capacitor reset, the pump with its 600 µm up
-source, the divider's low-Vt converter, the third-cut monitor), at tt, ss and ff, with the drawn
-divider's extraction in every transistor run. Each: the fit on the oscillator as it sits in the IP,
-the whole-IP transistor run (10 reference cycles from 400 ps late, the modulator pre-rolled 25
-clocks, pck held low through the operating point), the settling run (321 reference cycles,
-oscillator and dividers behavioural, fitted at the corner, the quadrature divider idle; pfd, cp, lf,
-bias and the MASH as they are), and the model from its own lock point near the fit's, its
-parameters measured by the model bench's code on the fit's band and two each side.
+source, the divider's low-Vt converter, the varactors' replica bias, the third-cut monitor), at tt,
+ss and ff, with the drawn divider's extraction in every transistor run. Each: the fit on the
+oscillator as it sits in the IP, the whole-IP transistor run (10 reference cycles from 400 ps late,
+the modulator pre-rolled 25 clocks, pck held low through the operating point), the settling run (321
+reference cycles, oscillator and dividers behavioural, fitted at the corner, the quadrature divider
+idle; pfd, cp, lf, bias and the MASH as they are), and the model from its own lock point near the
+fit's, its parameters measured by the model bench's code on the fit's band and two each side.
 
 | figure | tt | ss | ff | run |
 |---|---|---|---|---|
-| band, lock vtune, Kvco of the fit | 12, 0.731 V, −28.6 MHz/V | 11, 0.611 V, −19.8 MHz/V | 15, 0.722 V, −20.9 MHz/V | fit, schematic, qdiv extracted |
-| fit_gap: the IP's oscillator against the fit (MHz) | +0.108 | +0.099 | +0.061 | finding run, schematic, qdiv extracted |
-| the dividers' drive in the model bench (V a side, the smallest swing of its oscillator) | 0.618 | 0.421 | 0.857 | loop bench's model part |
-| lock_err, mean phase error of the last 16 cycles (ps) | 27.3 | 46.6 | 23.5 | settling run |
+| band, lock vtune, Kvco of the fit | 12, 0.745 V, −28.8 MHz/V | 12, 0.792 V, −40.4 MHz/V | 14, 0.663 V, −21.5 MHz/V | fit, schematic, qdiv extracted |
+| fit_gap: the IP's oscillator against the fit (MHz) | +0.136 | +0.169 | +0.072 | finding run, schematic, qdiv extracted |
+| the dividers' drive in the model bench (V a side, the smallest swing of its oscillator) | 0.614 | 0.423 | 0.855 | loop bench's model part |
+| lock_err, mean phase error of the last 16 cycles (ps) | 27.4 | 34.5 | 24.8 | settling run |
 | count_err (wrong divisions, N against the modulator's reference, fb − ref edges, the four phases) | 0 | 0 | 0 | transistor run |
-| the four phases' rising edges I / Q / Ib / Qb (expected) | 129 / 128 / 128 / 129 (128.5) | 128 / 129 / 129 / 128 (129) | 129 / 128 / 128 / 129 (128.5) | transistor run |
-| worst adjacent spacing of the phases against 90° | 0.63° | 0.56° | 0.62° | transistor run |
-| first correction from +398.9 ps: vtune change over a cycle (mV) | −16.7 | −12.4 | −20.7 | transistor run (raises the frequency) |
+| the four phases' rising edges I / Q / Ib / Qb (expected) | 128 / 129 / 129 / 128 (128.5) | 128 / 129 / 129 / 128 (129) | 129 / 128 / 128 / 129 (128.5) | transistor run |
+| worst adjacent spacing of the phases against 90° | 0.62° | 0.57° | 0.62° | transistor run |
+| first correction from +398.9 ps: vtune change over a cycle (mV) | −16.6 | −11.9 | −20.8 | transistor run (raises the frequency) |
 | supply power (mW) | 23.6 | 16.6 | 34.9 | transistor run |
-| model's own lock point (band, vtune) | 12, 0.884 V | 11, 0.743 V | 15, 0.868 V | model |
-| model against the transistor run, agree_pct (% of 400 ps) | 0.05 | 0.26 | 0.28 | model and transistor run |
-| model against the settling run (% of 400 ps) | 5.44 | 27.28 | 4.80 | model and settling run |
-| modulator words of the settling run against the reference (wrong) | 0 | 0 | 0 | settling run |
-| frequency error over the settling run's last 256 divisions (ppm) | 0.3 | 29.7 | −4.7 | settling run |
+| model's own lock point (band, vtune) | 12, 0.863 V | 12, 0.839 V | 14, 0.783 V | model |
+| model against the transistor run, agree_pct (% of 400 ps) | 0.33 | 0.27 | 0.07 | model and transistor run |
+| model against the settling run (% of 400 ps) | 5.55 | 10.13 | 4.83 | model and settling run |
+| frequency error over the settling run's last 256 divisions (ppm) | 5.2 | 8.6 | 4.5 | settling run |
 
 With the previous divider the ss transistor run read count_err 516 (no edge on any phase) once the
-bench counted the phases, and 0 before it did, with 11.1 mW of supply power (design failures). The
-agreement against the settling run at ss (27.3 %) is over the row's 20 %; the row reads the
-transistor run's ten cycles alone, and the step itself is not set on the cleaned phase (listed:
-loop-figures).
+bench counted the phases, and 0 before it did, with 11.1 mW of supply power (design failures). With the
+varactors' previous bias the agreement against the settling run at ss was 27.3 % (CI rehearsal at
+commit b47e7ed), over the row's 20 %; the row reads the transistor run's ten cycles alone, and the
+step itself is not set on the cleaned phase (listed: loop-figures).
 
 The raw phase error per cycle swings by several hundred ps with the modulator's quantisation (in the
 rehearsal at commit 7d2ebe4, with the first-cut pfd and monitor, the transistor run's cycles read 398.9, −209.2, −11.9, −213.8 ps at tt, the model's 400.0, −213.4,
