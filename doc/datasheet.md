@@ -206,7 +206,7 @@ loop with the detector's delay). Schematic.
 | | tt | ss | ff |
 |---|---|---|---|
 | PFD reset pulse, up / dn (ps; own row pfd_reset 150 .. 300, `pump` bench, aligned inputs) | 205.4 / 198.5 | 230.2 / 220.8 | 204.3 / 197.8 |
-| reset pulse, up / dn, with ref 400 ps ahead (ps; pfd_pulse by hand: up 603.7 / 633.3 / 598.3 with the lead) | 196.7 | 221.1 | 193.3 |
+| dn pulse with ref 400 ps ahead (ps; up 603.7 / 633.3 / 598.3 ps in the same runs; pfd_pulse by hand, previous pump, ideal 20 µA) | 196.7 | 221.1 | 193.3 |
 | highest current in the pulse over the held-on current, up / dn (%; dead-zone check, pfd_reset deck) | 143.7 / 155.0 | 153.4 / 155.4 | 138.8 / 146.8 |
 | up/dn match at vctrl 0.85 V (%, `pump`) | −0.388 | −0.899 | +0.291 |
 | reference spur at the oscillator, from vctrl (dBc; stretch row ref_spur ≤ −45, `pump`) | −79.34 | −81.89 | −77.73 |
