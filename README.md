@@ -118,7 +118,7 @@ the unit tests (`pytest`) and `signoff run` on each configuration in `signoff/` 
 `signoff/hushlane.toml`, and the drawn quadrature divider, `signoff/qdiv.toml`) side by side, each
 one's output printed whole when it ends; it fails if any of them fails. `make loop-long` runs the
 whole-IP transistor run for 40 reference cycles at tt (about 95 minutes, outside CI). Outside CI too: `make qdiv-codes CORNER=tt` (every
-code of a phase's two trims), `make qdiv-mc` (five mismatch seeds), `make qdiv-noise`, `make gds`
+code of a phase's two trims), `make qdiv-mc` (five mismatch seeds), `make qdiv-noise`, `make qdiv-gm CORNER=ss` (the converter's gm/2πC at 0.4 V a side), `make gds`
 (the divider's GDS from `layout/qdiv.py`), `make extract` (its extraction through signoff, with each
 device's parallel fingers merged into one instance with m by `tools/merge_parallel.py`: the netlist
 that both configurations simulate), `make cp-charge` (the pump's charge per cycle against the
