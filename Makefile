@@ -5,7 +5,7 @@ BUILD  := build
 CORNER ?= tt
 SIM    := $(BUILD)/signoff
 
-.PHONY: all tables cosim gds extract unit test signoff loop-tt doc-plots loop-long cp-charge qdiv-codes qdiv-noise qdiv-gm qdiv-mc qdiv-mc-one flow qmon qtrim clean
+.PHONY: all tables cosim gds extract unit test signoff loop-tt tuning-corners doc-plots loop-long cp-charge qdiv-codes qdiv-noise qdiv-gm qdiv-mc qdiv-mc-one flow qmon qtrim clean
 
 all: tables cosim gds extract
 
@@ -69,9 +69,18 @@ loop-tt: cosim extract
 	$(PYTHON) tools/plot_tuning.py $(SIM)/hushlane.sim.vco/spec/vco/tt --out $(PLOTS)/tuning.png
 	$(PYTHON) tools/plot_phase_noise.py $(SIM)/hushlane.sim.model/spec/model/tt/noise/phase_noise.csv --out $(PLOTS)/phase_noise.png
 
-# The committed plots (doc/plots/) refreshed from the main job's (build/plots/), and the layout's.
+# The tuning curves at tt, ss and ff, side by side, from the whole sign-off's vco runs (`make signoff`
+# or CI first; it reads $(BUILD)/signoff/hushlane/spec/vco/CORNER/vco_bands.csv).
+tuning-corners:
+	mkdir -p $(PLOTS)
+	$(PYTHON) tools/plot_tuning.py $(foreach c,tt ss ff,$(BUILD)/signoff/hushlane/spec/vco/$(c)) \
+	  --label "signoff run signoff/hushlane.toml, vco bench, bias-fed" --out $(PLOTS)/tuning_corners.png
+
+# The committed plots (doc/plots/) refreshed from the main job's (build/plots/), and the layout's;
+# the three corners' tuning curves too when `make tuning-corners` has made them.
 doc-plots:
 	cp $(PLOTS)/lock_tt.png $(PLOTS)/tuning.png $(PLOTS)/phase_noise.png doc/plots/
+	if [ -f $(PLOTS)/tuning_corners.png ]; then cp $(PLOTS)/tuning_corners.png doc/plots/; fi
 
 # The whole-IP transistor run for about 40 reference cycles at tt (outside CI, about 95 minutes);
 # its figures are recorded in the datasheet with this run.
