@@ -590,3 +590,32 @@ Each entry: what happened, why, what changed. Figures are schematic simulations 
   0.370 MHz there (model bench by hand at ss). Fix: the ×1.5 resistor multiplier on |VGS| (−18.0 MHz/V
   there; bandwidth 0.674 .. 1.380 MHz at ss in the same bench). Lifting vvb at ff raised the worst
   stress from 2.077 to 2.084 V; gate-bias resistors of 7.3 kΩ (from 10) bring it to 2.073 V.
+
+## Amplitude loop, second attempt, and benches that settle the oscillator (not landed; commit ac4b59d)
+- **Built, but the sign-off's time ran past its bound.** An amplitude loop in ip/vco.sp (peak and valley
+  followers on a coupled gate against replicas at 8 × their density, the reference from a low-Vt
+  nfet's VGS plus a resistor share, a two-stage nfet error amplifier steering ib away from the tail's
+  diode behind the existing filter; diode m = 16 → 10, tail 65.4 × the diode) held each tank node's
+  amplitude at 0.619 .. 0.644 V at ff and 0.624 .. 0.647 V at ss over every band at vtune 0.4, 0.85 and
+  1.3 V (vco bench, schematic, settled points; signoff sim at commits 772ce59 and ec8bf21), with
+  kvco_ratio 1.089 / 1.031 and the overlap 162 / 109 %. The other benches that hold the oscillator
+  started it settled too (the loop bench at tt met every row: lock 25.4 ps, agree 0.18 %, power 23.2
+  mW; quad 0.302 / 0.233 / 0.412° and 1.077 / 1.423 / 1.468 % at tt / ss / ff, extracted). But each
+  vco point became two runs (a 120 ns settle run with fast high at 10 ps steps, then the 20 ns measure
+  run preset by .ic from its quiet nodes), and the bench gained a 10 µs supply-ramp power-up and a
+  run with the dividers on the tank: 46 minutes a corner alone (ff, two workers: points 2670 s of
+  worker time, ramp 1596 s, power-up 521 s). In the CI rehearsal of commit bfb05be (clean clone, empty
+  HOME) the vco bench had 33 of its 96 points a corner after 45 minutes of the whole sign-off (load
+  average 20 .. 28 on 8 cores): the sign-off was heading past 100 minutes, against the 120-minute
+  bound with no margin, and was stopped. A 20 ps settle step cuts a point from 44 to 35 s (ss and ff,
+  band 31, vtune 0.4 V, amplitude within 0.8 / 4.6 mV of the 10 ps run's, scratch runs of the bench's
+  functions), too little alone. Next: a settle run preset from the neighbouring band's settled state
+  (a shorter run), the ramp's quiet first microseconds at a coarse step, fewer settle runs in the
+  model bench, then the loop lands with its benches.
+- **Still open in that attempt** (its design failures above it, "Amplitude loop, second attempt"):
+  vco_stress 2.048 V at ff on the error amplifier's tail node in the power-up run at commit 772ce59
+  (1.907 V in a scratch copy after its fix), the power-up at ss stuck at 0.28 V a side at commit
+  ec8bf21 (0.625 V by 435 ns in a scratch copy after its fix), neither rerun through the bench; the
+  drawn qdiv's output drivers at 1.974 V gate-source at ff (the bench's run with the dividers on the
+  tank, extracted); the model's frozen noise points at the full tail current until they held the
+  tail's gate at its settled value.
