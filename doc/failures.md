@@ -612,7 +612,7 @@ Each entry: what happened, why, what changed. Figures are schematic simulations 
   functions), too little alone. Next: a settle run preset from the neighbouring band's settled state
   (a shorter run), the ramp's quiet first microseconds at a coarse step, fewer settle runs in the
   model bench, then the loop lands with its benches.
-- **Still open in that attempt** (its design failures above it, "Amplitude loop, second attempt"):
+- **Still open in that attempt** (each step's failure is written in that commit's design failures):
   vco_stress 2.048 V at ff on the error amplifier's tail node in the power-up run at commit 772ce59
   (1.907 V in a scratch copy after its fix), the power-up at ss stuck at 0.28 V a side at commit
   ec8bf21 (0.625 V by 435 ns in a scratch copy after its fix), neither rerun through the bench; the
