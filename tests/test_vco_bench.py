@@ -18,7 +18,9 @@ KVCO = -25e6       # Hz/V
 def _pt(b, v, f):
     return {"band": b, "vtune": v, "freq_hz": f, "swing_v": 1.2 + 0.01 * b,
             "swing_se_v": 0.6, "swing_se_max_v": 0.7, "idd_a": 3.8e-3, "settle_hz": 1e4,
-            "vib_v": 0.7, "ib_a": 100e-6, "stress_v": 1.5, "stress_dev": "xdut.xa gd"}
+            "vib_v": 0.7, "ib_a": 100e-6, "stress_v": 1.5, "stress_dev": "xdut.xa gd",
+            "amp_side_v": 0.65, "settle_amp_v": 0.6495, "settle_amp_change_v": 0.5e-3, "n_ic": 8, "n_loud": 22,
+            "ic": {"vbt": 0.7}}
 
 
 def plan(step=STEP, kvco=KVCO, shift=None, mid=None):
@@ -411,21 +413,40 @@ def test_band_ties_and_port_order():
 
 
 def test_decks_of_the_cell(tmp_path):
-    """Decks written for the project's own cell: ports in order, fast low in a point and high then low
-    in the power-up run, every stress pair printed once in the power-up run (no simulation)."""
+    """Decks written for the project's own cell: ports in order, fast high in the settle run, low in a
+    point, high then low in the power-up and ramp runs, the settle run's presets in the point, every
+    stress pair printed once in the power-up and ramp runs (no simulation)."""
     netlist = pathlib.Path(vco.ROOT) / "ip" / "vco.sp"
     header = tmp_path / "header.spice"
     header.write_text("* no models: the deck is only written here\n")
-    deck, _, _, _, devices, pairs = vco.write_deck(5, 0.4, header, netlist, tmp_path)
+    with pytest.raises(MeasureError):                     # a point is never run from the operating point
+        vco.write_deck(5, 0.4, header, netlist, tmp_path)
+    deck, _, _, _, devices, pairs = vco.write_deck(5, 0.4, header, netlist, tmp_path, "point", {"vbt": 0.7, "xsub.n1": 0.25})
     text = deck.read_text()
     assert "Xdut vdd vss vtune vss vss vdd vss vdd fast ib lp ln outp outn vco" in text
     assert "Vfast fast 0 0\n" in text and "Ven en 0 {vdd}\n" in text
     assert "Xbias vbb vss en vbb ibs vb_cml vbb bias" in text and "Vib ib ibs 0" in text   # the bias block feeds ib
+    assert ".ic v(lp)=0.1 v(ln)=-0.1\n.ic v(xdut.vbt)=0.700000\n.ic v(xdut.xsub.n1)=0.250000\n" in text
+    assert f"tran {vco.TMAX:g} 1.4e-08 8e-09 {vco.TMAX:g}" in text and "XLp1 outp vss" in text
     assert any(kind == "mos" and term["g"] == "xdut.vgp" for _, kind, term in devices)   # the varactor is covered
+    deck, _, nodes, _, _, _ = vco.write_deck(5, 0.4, header, netlist, tmp_path, "settle")
+    text = deck.read_text()
+    assert "Vfast fast 0 {vdd}\n" in text and "tran 2e-11 9e-08 7.9e-08 2e-11" in text
+    assert ".ic v(lp)=0.1 v(ln)=-0.1\n" in text and ".ic v(xdut" not in text
+    written = [ln for ln in text.splitlines() if ln.startswith(f"wrdata {nodes}")][0]
+    assert "v(xdut.vbt)" in written and "v(xdut.vvb)" in written and "v(outp)" in written and "v(vss)" not in written
+    assert written.count("v(xdut.") == len(vco.inner_nets(netlist.read_text()))
     deck, _, _, _, _, pairs = vco.write_deck(5, 0.4, header, netlist, tmp_path, "powerup")
     text = deck.read_text()
     assert f"pwl(0 {{vdd}} {vco.T_FAST:g} {{vdd}}" in text and "Ven en 0 pwl(0 0 1n 0 1.1n {vdd})" in text
     assert text.count("echo stress_pair") == len(pairs) > 20
+    deck, data, _, _, _, pairs = vco.write_deck(31, 0.4, header, netlist, tmp_path, "ramp")
+    text = deck.read_text()
+    assert "Vdd vdd 0 pwl(0 0 1e-05 {vdd})" in text and "Vbb vbb 0 pwl(0 0 1e-05 {vdd})" in text
+    assert "Ven en vbb 0" in text and "Vfast fast 0 pwl(0 0 1e-05 {vdd} 1.05e-05 {vdd} 1.0501e-05 0)" in text
+    assert "tran 2e-11 1.1e-05 0 2e-11" in text and text.count("echo stress_pair") == len(pairs)
+    assert "mean(time ge 1.099e-05)" in text and f"wrdata {data} wv1 wv2 wv3 wv4 wv5" in text
+    assert text.index("echo stress_pair") < text.index("setscale wt")     # the stress before the scale changes
     with pytest.raises(ValueError):
         vco.write_deck(5, 0.4, header, netlist, tmp_path, "other")
 
@@ -470,12 +491,22 @@ def test_msb_missing_or_garbled_fails():
 
 # ---- the bench's two entry points, with the simulations replaced by the synthetic plan ----
 
-def _fake_runs(monkeypatch, tmp_path, argv):
+def _fake_runs(monkeypatch, tmp_path, argv, ramp_stress=1.3, div_stress=1.4):
     table = {(p["band"], p["vtune"]): p for p in plan()}
+    table[(20, vco.KVCO_MID)]["stress_v"] = 1.55          # the points' worst: band 20 at 0.85 V
     monkeypatch.setattr(vco, "simulate_point", lambda b, v, *a: dict(table[(b, v)]))
-    monkeypatch.setattr(vco, "simulate_powerup", lambda *a: {
-        "t_up_s": 0.2e-6, "freq_hz": 2.5e9, "spacing_hz": STEP, "f_end_hz": 2.5e9, "ib_end_a": 99e-6,
-        "stress_v": 1.2, "stress_dev": "xdut.xa gs", "band": 15, "vtune": 0.85})
+    # a power-up run whose frequency settles at band 15's 0.85 V point (F0 + 15 STEP + KVCO 0.45) by 0.2 us
+    f_up = F0 + 15 * STEP + KVCO * 0.45
+    t, vd = _chirp(f_final=f_up, df0=20e6, tau=30e-9, span=300e-9, h=10e-12)
+    monkeypatch.setattr(vco, "run_powerup", lambda *a: (t, vd, {"ib_end_a": 99e-6, "stress_v": 1.2,
+                                                             "stress_dev": "xdut.xa gs"}))
+    monkeypatch.setattr(vco, "simulate_ramp", lambda *a: {
+        "stress_v": ramp_stress, "stress_dev": "xdut.xmp1 gs", "amp_v": 0.64, "f_end_hz": 2.6e9, "ib_end_a": 98e-6,
+        "band": vco.RAMP_BAND, "vtune": vco.RAMP_VTUNE})
+    monkeypatch.setattr(vco, "simulate_dividers", lambda h, n, w, ic: {
+        "band": 31, "vtune": 0.4, "amp_v": 0.63, "freq_hz": 2.6e9, "stress_div_v": div_stress,
+        "stress_div_dev": "xqdiv.x401 gs", "stress_div_all_v": 1.91, "stress_div_all_dev": "xqdiv.x298 gs",
+        "stress_vco_v": 1.45, "stress_vco_dev": "xdut.xmp2 gs", "ic": ic})
     for k, v in {"SIGNOFF_HEADER": "h", "SIGNOFF_NETLIST": "n", "SIGNOFF_DIR": str(tmp_path),
                  "SIGNOFF_VDD": "1.8"}.items():
         monkeypatch.setenv(k, v)
@@ -486,9 +517,31 @@ def test_main_whole_plan(monkeypatch, tmp_path, capsys):
     _fake_runs(monkeypatch, tmp_path, [])
     assert vco.main() == 0
     out = capsys.readouterr().out
-    assert "overlap_pct = 125" in out and "powerup_us = 0.2" in out and "powerup_ib_vco_ua = 99" in out
+    assert "overlap_pct = 125" in out and "powerup_ib_vco_ua = 99" in out
+    # |df| = 20 MHz exp(-t / 30 ns) falls below 1/8 of the 10 MHz spacing at 30 ns ln 16 = 83.2 ns
+    up = float(out.split("powerup_us = ")[1].split()[0])
+    assert 0.0832 <= up <= 0.0832 + 0.008
     assert "ib_vco_min_ua = 100" in out and "swing_side_min_v = 0.6" in out
+    assert "ramp_stress_v = 1.3\n" in out and "ramp_amp_v = 0.64\n" in out and "ramp_band = 31\n" in out
+    assert "ramp_vtune_v = 0.4\n" in out and "stress_div_v = 1.4\n" in out and "stress_div_all_v = 1.91\n" in out
+    # the dividers' worst device over all (1.91 V) is not counted: stress_v is the points' worst
+    assert "\nstress_v = 1.55\n" in out and "points_stress_v = 1.55\n" in out and "stress_band = 20\n" in out
+    assert "settle_amp_max_mv = 0.5\n" in out
     assert (tmp_path / "vco_bands.csv").read_text().count("\n") == 1 + 3 * vco.NBANDS
+
+
+def test_main_stress_over_runs(monkeypatch, tmp_path, capsys):
+    """stress_v is the largest of the points', the power-up's, the ramp's and the dividers' tank devices."""
+    _fake_runs(monkeypatch, tmp_path, [], ramp_stress=1.92, div_stress=1.4)
+    assert vco.main() == 0
+    out = capsys.readouterr().out
+    assert "\nstress_v = 1.92\n" in out and "points_stress_v = 1.55\n" in out and "(ramp run)" in out
+    assert "stress_band = 31\n" in out and "stress_vtune_v = 0.4\n" in out
+    assert "ramp_at_worst = 0\n" in out and "# ramp_at_worst 0: the points' worst stress is at band 20 vtune 0.85" in out
+    _fake_runs(monkeypatch, tmp_path, [], ramp_stress=1.2, div_stress=1.93)
+    assert vco.main() == 0
+    out = capsys.readouterr().out
+    assert "\nstress_v = 1.93\n" in out and "(dividers run)" in out and "xqdiv.x401 gs" in out
 
 
 def test_main_msb(monkeypatch, tmp_path, capsys):
@@ -506,3 +559,307 @@ def test_main_failed_point_fails(monkeypatch, tmp_path):
     assert vco.main() == 1
     monkeypatch.setattr(sys, "argv", ["vco.py", "--bands"])
     assert vco.main() == 2
+
+
+# ---- settled points: the quiet nets, their presets and the settle run's reading ----
+
+def _settle_wave(t):
+    """Settle-run waveforms over 79..90 ns: a still net at 0.7 V with 2 mV peak-to-peak of ripple, one
+    with 20 mV, one drifting 0.8 mV/ns (8 mV over the last 10 ns: quiet) and one 1.2 mV/ns (12 mV: not)."""
+    ripple = np.sin(2 * np.pi * 5e9 * t)
+    return {"quiet": 0.7 + 1e-3 * ripple, "loud": 0.9 + 10e-3 * ripple,
+            "slow": 0.3 + 0.8e6 * (t - 90e-9), "fast": 0.3 + 1.2e6 * (t - 90e-9)}
+
+
+def test_quiet_nets_known_answer():
+    t = np.linspace(79e-9, 90e-9, 2201)
+    ic, loud = vco.quiet_ic(t, _settle_wave(t))
+    assert sorted(ic) == ["quiet", "slow"] and loud == ["fast", "loud"]
+    assert ic["quiet"] == pytest.approx(0.7, abs=0.05e-3)
+    # the mean over the last 5 ns: 2.5 ns before the end (0.3 - 2 mV); over 10 ns it would read 0.3 - 4 mV
+    assert ic["slow"] == pytest.approx(0.3 - 0.8e6 * 2.5e-9, abs=0.05e-3)
+
+
+def test_quiet_nets_short_run_or_garbled_fail():
+    t = np.linspace(85e-9, 90e-9, 1001)                 # only 5 ns written: the 10 ns test cannot run
+    with pytest.raises(MeasureError):
+        vco.quiet_ic(t, _settle_wave(t))
+    t = np.linspace(79e-9, 90e-9, 2201)
+    w = _settle_wave(t)
+    w["quiet"][-3] = np.nan
+    with pytest.raises(MeasureError):
+        vco.quiet_ic(t, w)
+    with pytest.raises(MeasureError):
+        vco.quiet_ic(t, {"short": np.zeros(10)})
+    with pytest.raises(MeasureError):
+        vco.quiet_ic(t, {})
+
+
+def _write_pairs(path, t, columns):
+    np.savetxt(path, np.column_stack([x for c in columns for x in (t, c)]))
+
+
+def test_settle_file_round_trip_and_bad_files(tmp_path):
+    t = np.linspace(79e-9, 90e-9, 551)
+    w = _settle_wave(t)
+    names = ["xdut.quiet", "xdut.loud", "xdut.slow"]
+    good = tmp_path / "good.txt"
+    _write_pairs(good, t, [w["quiet"], w["loud"], w["slow"]])
+    tt, volts = vco.read_nodes(good, names)
+    ic, loud = vco.quiet_ic(tt, volts)
+    assert sorted(ic) == ["xdut.quiet", "xdut.slow"] and loud == ["xdut.loud"]
+    garbled = tmp_path / "garbled.txt"
+    garbled.write_text(good.read_text().replace("e-08", "e-O8", 1))
+    missing_col = tmp_path / "missing.txt"
+    _write_pairs(missing_col, t, [w["quiet"], w["loud"]])
+    skewed = tmp_path / "skewed.txt"                    # one vector on another time base
+    np.savetxt(skewed, np.column_stack([t, w["quiet"], t, w["loud"], t + 1e-12, w["slow"]]))
+    short = tmp_path / "short.txt"
+    _write_pairs(short, t[:50], [w["quiet"][:50], w["loud"][:50], w["slow"][:50]])
+    for path in (garbled, missing_col, skewed, short, tmp_path / "absent.txt"):
+        with pytest.raises(MeasureError):
+            vco.read_nodes(path, names)
+
+
+def test_ic_lines():
+    text = vco.ic_lines({"vbt": 0.7042414, "xsub.n1": -0.25, "vvb": 0.3}, "xvco")
+    assert text.splitlines() == [".ic v(xvco.vbt)=0.704241", ".ic v(xvco.vvb)=0.300000",
+                                 ".ic v(xvco.xsub.n1)=-0.250000"]
+    assert vco.ic_lines({"vbt": np.float64(1.1)}, "xtop.xvco") == ".ic v(xtop.xvco.vbt)=1.100000"
+    for ic, prefix in (({"vbt": float("nan")}, "xvco"), ({"vbt": None}, "xvco"), ({"vbt": "0.7"}, "xvco"),
+                       ({"": 0.7}, "xvco"), ({"v bt": 0.7}, "xvco"), ({"vbt": 0.7}, ""), ({"vbt": 0.7}, "x(1)")):
+        with pytest.raises(ValueError):
+            vco.ic_lines(ic, prefix)
+    assert vco.ic_lines({}, "xvco") == ""
+
+
+def test_settle_point_reads_its_run(monkeypatch, tmp_path):
+    """settle_point on the project's cell with ngspice replaced by a file of known waveforms: the quiet
+    inner nets preset at their means, the tank's amplitude read, a run with no quiet net fails."""
+    netlist = pathlib.Path(vco.ROOT) / "ip" / "vco.sp"
+    header = tmp_path / "header.spice"
+    header.write_text("* no models\n")
+    names = vco.settle_nets(netlist.read_text(), 31)
+    t = np.arange(79e-9, 90e-9 + 1e-15, 20e-12)
+    tank = 0.65 * np.sin(2 * np.pi * 2.6e9 * t)
+
+    def fake_run(loud_everywhere):
+        def run(deck, log, data, timeout):
+            cols = []
+            for n in names:
+                if n in ("outp", "lp"):
+                    cols.append(tank)
+                elif n in ("outn", "ln"):
+                    cols.append(-tank)
+                elif n == "xdut.vbt" or not loud_everywhere:
+                    cols.append(np.full_like(t, 0.7042) + (0.05 * tank if n == "xdut.vgp" else 0.0))
+                else:
+                    cols.append(0.5 + 0.1 * tank)
+            _write_pairs(data[0], t, cols)
+            log.write_text("")
+        return run
+
+    monkeypatch.setattr(vco, "_run", fake_run(False))
+    s = vco.settle_point(31, 0.4, header, netlist, tmp_path)
+    assert s["ic"]["vbt"] == pytest.approx(0.7042) and "vgp" in s["loud"] and "vgp" not in s["ic"]
+    assert len(s["ic"]) + len(s["loud"]) == len(vco.inner_nets(netlist.read_text()))
+    assert s["amp_side_v"] == pytest.approx(0.65, rel=2e-3) and s["freq_hz"] == pytest.approx(2.6e9, rel=1e-3)
+    monkeypatch.setattr(vco, "_run", fake_run(True))
+    assert list(vco.settle_point(31, 0.4, header, netlist, tmp_path)["ic"]) == ["vbt"]
+    names = [n for n in names if n != "xdut.vbt"] + ["xdut.vbt"]     # the file's columns in another order
+    monkeypatch.setattr(vco, "_run", fake_run(True))
+    s = vco.settle_point(31, 0.4, header, netlist, tmp_path)         # read by position: vbt's column is loud now
+    assert "vbt" not in s["ic"]
+
+
+def test_amplitude_known_sine():
+    # 2.6 GHz sampled every 20 ps (about 19 samples a cycle): peaks refined between samples
+    t = np.arange(0, 5e-9, 20e-12)
+    v = 0.1 + 0.65 * np.sin(2 * np.pi * 2.6e9 * t + 0.3)
+    assert vco.side_amplitude(t, v) == pytest.approx(0.65, rel=5e-4)
+    assert vco.tank_amplitude(t, v, 0.2 - 0.5 * (v - 0.1)) == pytest.approx((0.65 + 0.325) / 2, rel=5e-4)
+    for bad in (np.full(4, 0.1), np.array([0.0, 1.0, np.nan, 1.0, 0.0, 1.0])):
+        with pytest.raises(MeasureError):
+            vco.side_amplitude(np.arange(bad.size) * 1e-12, bad)
+
+
+# ---- the swing rows' picks, the ramp's and the dividers' readers ----
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_swing_band_and_vtune_in_both_orders(order):
+    pts = plan()
+    pts[11]["swing_se_v"] = 0.45       # band 5 at vtune 1.3 V: smallest peak of one side
+    pts[70]["swing_se_v"] = 0.47       # band 6 at 0.85 V: next smallest
+    pts[12]["swing_se_max_v"] = 0.95   # band 6 at vtune 0.4 V: largest
+    pts[95]["swing_se_max_v"] = 0.93   # band 31 at 0.85 V: next largest
+    s = vco.swing_figures(pts[::order])
+    assert (s["swing_side_min_v"], s["swing_side_min_band"], s["swing_side_min_vtune_v"]) == (0.45, 5, 1.3)
+    assert (s["swing_side_max_v"], s["swing_side_max_band"], s["swing_side_max_vtune_v"]) == (0.95, 6, 0.4)
+    s = vco.summarise(pts[::order])
+    assert s["swing_side_min_band"] == 5 and s["swing_side_max_vtune_v"] == pytest.approx(0.4)
+
+
+def test_swing_and_settle_missing_or_garbled_fail():
+    for key in ("swing_se_v", "swing_se_max_v", "settle_amp_change_v", "n_ic"):
+        for bad in (None, float("nan"), "x"):
+            pts = plan()
+            pts[3][key] = bad
+            with pytest.raises(MeasureError):
+                vco.summarise(pts)
+        pts = plan()
+        del pts[3][key]
+        with pytest.raises(MeasureError):
+            vco.summarise(pts)
+    with pytest.raises(MeasureError):
+        vco.swing_figures([])
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_settle_amp_largest_change_in_both_orders(order):
+    pts = plan()
+    pts[20]["settle_amp_change_v"] = -3.2e-3      # band 10 at 0.4 V: the largest change, downward
+    pts[21]["settle_amp_change_v"] = 2.9e-3
+    pts[5]["n_ic"] = 6
+    s = vco.summarise(pts[::order])
+    assert s["settle_amp_max_mv"] == pytest.approx(3.2) and s["settle_amp_band"] == 10
+    assert s["settle_amp_vtune_v"] == pytest.approx(0.4) and (s["n_ic_min"], s["n_ic_max"]) == (6, 8)
+
+
+def _ramp_case(tmp_path, t0=vco.T_RAMP_END - vco.RAMP_WINDOW, t1=vco.T_RAMP_END):
+    devs = [("xdut.xa", "mos", {"d": "d", "g": "g", "s": "s", "b": "s"}),
+            ("xdut.xv", "var", {"g": "vt", "w": "w"})]
+    pairs = vco.stress_pairs(devs)                    # (d, g) (d, s) (g, s) (vt, w)
+    log = "".join(f"stress_pair {k} {v}\n" for k, v in enumerate((1.61, 0.4, 1.2, 1.72)))
+    t = np.arange(t0, t1 + 1e-15, 5e-12)
+    vp = 0.62 * np.sin(2 * np.pi * 2.6e9 * t)
+    data = tmp_path / "ramp.txt"
+    np.savetxt(data, np.column_stack([t, vp, t, -vp, t, np.full_like(t, -4e-3), t, np.full_like(t, 0.7),
+                                      t, np.full_like(t, 98e-6)]))
+    return log, data, devs, pairs
+
+
+def test_ramp_figures_known_answer(tmp_path):
+    log, data, devs, pairs = _ramp_case(tmp_path)
+    r = vco.ramp_figures(log, data, devs, pairs, 31, 0.4)
+    assert r["stress_v"] == pytest.approx(1.72) and r["stress_dev"] == "xdut.xv gw"
+    assert r["amp_v"] == pytest.approx(0.62, rel=1e-3) and r["f_end_hz"] == pytest.approx(2.6e9, rel=1e-4)
+    assert r["ib_end_a"] == pytest.approx(98e-6) and (r["band"], r["vtune"]) == (31, 0.4)
+    # the varactor's figure lower: the MOSFET's gate-drain is worst
+    r = vco.ramp_figures(log.replace("stress_pair 3 1.72", "stress_pair 3 1.5"), data, devs, pairs, 31, 0.4)
+    assert (r["stress_v"], r["stress_dev"]) == (1.61, "xdut.xa gd")
+
+
+def test_ramp_figures_missing_or_garbled_fail(tmp_path):
+    log, data, devs, pairs = _ramp_case(tmp_path)
+    for bad in (log.replace("stress_pair 2 1.2\n", ""), log.replace("1.72", "1,72"), ""):
+        with pytest.raises(MeasureError):
+            vco.ramp_figures(bad, data, devs, pairs, 31, 0.4)
+    # a tail that is not the run's last 10 ns: too short, or written from the start of the run
+    _, early, _, _ = _ramp_case(tmp_path, t0=vco.T_RAMP_END - 5e-9)
+    with pytest.raises(MeasureError):
+        vco.ramp_figures(log, early, devs, pairs, 31, 0.4)
+    _, whole, _, _ = _ramp_case(tmp_path, t0=vco.T_RAMP_END - 40e-9)
+    with pytest.raises(MeasureError):
+        vco.ramp_figures(log, whole, devs, pairs, 31, 0.4)
+    data.write_text("1 2 3\n")
+    with pytest.raises(MeasureError):
+        vco.ramp_figures(log, data, devs, pairs, 31, 0.4)
+
+
+DIV_NETLIST = """* made-up dividers for the tests: each AC-couples the tank through a kit MIM
+.subckt presc vdd vss ckp ckn vb mc pck
+XCCP ckp ckpa sky130_fd_pr__cap_mim_m3_1 W=5 L=5
+XCCN ckn ckna sky130_fd_pr__cap_mim_m3_1 W=5 L=5
+XMB1 bon ckpa bcs vss sky130_fd_pr__nfet_01v8 W=5 L=0.15
+XMB2 bop ckna bcs vss sky130_fd_pr__nfet_01v8 W=5 L=0.15
+XCX bon bx sky130_fd_pr__cap_mim_m3_1 W=5 L=5
+XMX bx bx vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15
+XMO pck bon vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15
+.ends presc
+.subckt qdiv vdd vss ckp ckn vb """ + " ".join(f"c{k}" for k in range(48)) + """ i ib q qb
+X1 ckp ckpi sky130_fd_pr__cap_mim_m3_1 l=6 w=6
+Cw1 ckn mt 1.3e-16
+X2 msn ckpi mt vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 m=2
+X3 mhd mt mt vss sky130_fd_pr__nfet_01v8 w=3 l=0.15
+X4 i mn vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15
+.ends qdiv
+"""
+
+
+def test_tank_devices_of_the_dividers():
+    devs = vco.divider_devices(DIV_NETLIST)
+    assert {d[0] for d in devs} == {"xpresc.xmb1", "xpresc.xmb2", "xpresc.xmx", "xpresc.xmo",
+                                    "xqdiv.x2", "xqdiv.x3", "xqdiv.x4"}
+    on = vco.tank_devices(DIV_NETLIST, devs)
+    # gates on the MIM-coupled copies of the tank only: not through another MIM (xmx), nor a wire's C (x3)
+    assert sorted(d[0] for d in on) == ["xpresc.xmb1", "xpresc.xmb2", "xqdiv.x2"]
+    assert {p: term for p, _, term in devs}["xqdiv.x4"]["d"] == "ph_i"          # qdiv's i as the run names it, apart from the vco's ib
+    with pytest.raises(MeasureError):
+        vco.divider_devices(DIV_NETLIST.replace(".subckt qdiv", ".subckt qdix"))
+    with pytest.raises(MeasureError):
+        vco.tank_devices(DIV_NETLIST, [d for d in devs if d[0] in ("xpresc.xmo", "xqdiv.x4")])
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_dividers_figures_known_answer_in_both_orders(order):
+    devs = vco.divider_devices(DIV_NETLIST) + [("xdut.xmp1", "mos", {"d": "lp", "g": "ln", "s": "xdut.vs", "b": "xdut.vs"})]
+    on = vco.tank_devices(DIV_NETLIST, devs)
+    pm = {p: 0.5 for p in vco.stress_pairs(devs)}
+    pm[("xpresc.bcs", "xpresc.ckpa")] = 1.61          # xmb1 gate-source: a tank device
+    pm[("xqdiv.ckpi", "xqdiv.msn")] = 1.63            # x2 gate-drain: the tank devices' worst
+    pm[("vdv", "xpresc.bon")] = 1.9                   # xmo gate-source: off the tank, only in the _all figure
+    pm[("ln", "lp")] = 1.7                            # the oscillator's own pair
+    t = np.arange(0, 6e-9, 2.5e-12)
+    vp = 0.63 * np.sin(2 * np.pi * 2.6e9 * t)
+    d = vco.dividers_figures(devs[::order], on[::order], pm, t, vp, -vp, 31, 0.4)
+    assert (d["stress_div_v"], d["stress_div_dev"]) == (1.63, "xqdiv.x2 gd")
+    assert (d["stress_div_all_v"], d["stress_div_all_dev"]) == (1.9, "xpresc.xmo gs")
+    assert (d["stress_vco_v"], d["stress_vco_dev"]) == (1.7, "xdut.xmp1 gd")
+    assert d["amp_v"] == pytest.approx(0.63, rel=1e-3) and d["freq_hz"] == pytest.approx(2.6e9, rel=1e-3)
+    del pm[("xqdiv.ckpi", "xqdiv.msn")]
+    with pytest.raises(MeasureError):
+        vco.dividers_figures(devs, on, pm, t, vp, -vp, 31, 0.4)
+
+
+def test_ramp_at_worst_and_worst_of_runs_in_both_orders():
+    pts = plan()
+    pts[62]["stress_v"] = 1.9                          # band 31 at 0.4 V
+    pts[63]["stress_v"] = 1.8
+    for order in (1, -1):
+        assert vco.ramp_at_worst(pts[::order])[0] == 1.0
+    pts[63]["stress_v"] = 1.95                         # band 31 at 1.3 V now
+    at, p = vco.ramp_at_worst(pts)
+    assert at == 0.0 and (p["band"], p["vtune"]) == (31, 1.3)
+    up = {"stress_v": 1.2, "band": 15, "vtune": 0.85, "stress_dev": "xdut.xa gs"}
+    ramp = {"stress_v": 1.97, "band": 31, "vtune": 0.4, "stress_dev": "xdut.xmp1 gs"}
+    div = {"stress_div_v": 1.96, "band": 31, "vtune": 0.4, "stress_div_dev": "xqdiv.x2 gd",
+           "stress_vco_v": 1.5, "stress_vco_dev": "xdut.xmp2 gs"}
+    assert vco.worst_of_runs(pts, up, ramp, div)[3:] == ("xdut.xmp1 gs", "ramp run")
+    assert vco.worst_of_runs(pts[::-1], up, dict(ramp, stress_v=1.0), div)[3:] == ("xqdiv.x2 gd", "dividers run")
+    assert vco.worst_of_runs(pts, up, dict(ramp, stress_v=1.0), dict(div, stress_div_v=1.0))[:3] == (1.95, 31, 1.3)
+    with pytest.raises(MeasureError):
+        vco.worst_of_runs(pts, up, dict(ramp, stress_v=float("nan")), div)
+
+
+NESTED = """* a made-up cell with a nested inner net
+.subckt buf a y vdd vss
+XN1 n1 a vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15
+XP1 n1 a vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15
+XN2 y n1 vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15
+.ends buf
+.subckt vco vdd vss lp ln
+XB lp mid vdd vss buf
+Cw mid 0 2f
+R1 mid ln 1k
+.ends vco
+"""
+
+
+def test_inner_nets_nested_and_bad():
+    assert vco.inner_nets(NESTED) == ["mid", "xb.n1"]
+    devs = vco.thin_devices(NESTED, "vco", ["vdd", "vss", "tp", "tn"])
+    assert dict((p, term) for p, _, term in devs)["xdut.xb.xn1"]["d"] == "xdut.xb.n1"
+    with pytest.raises(MeasureError):
+        vco.inner_nets(NESTED.replace("R1 mid ln 1k", "Q1 mid ln vss npn"))    # a kind not read here
+    with pytest.raises(MeasureError):
+        vco.inner_nets(NESTED.replace(".subckt vco", ".subckt vcx"))
