@@ -106,9 +106,10 @@ QUIET_PP = 10e-3          # V: ... stays below 10 mV
 IC_SPAN = 5e-9            # s: a quiet net is preset to its mean over the settle run's last 5 ns
 AMP_SPAN = 5e-9           # s: the settle run's end amplitude is read over its last 5 ns
 KICK = ".ic v(lp)=0.1 v(ln)=-0.1"   # the tank's kick (+-0.1 V) that starts every settle and measure run
-TSTOP = 14e-9       # s: the measure run: 8 ns for the nets not preset (varactor gates, bank plates) ...
-#                     (against 20 / 10 ns: within 7 kHz and 0.1 mV in the second attempt's scratch runs)
-TSAVE = 8e-9        # s: ... then the last 6 ns measured
+# the measure run: 8 ns for the nets not preset (varactor gates, bank plates), then 6 ns measured; against
+# 20 / 10 ns within 7 kHz and 0.1 mV (the amplitude loop's second attempt, scratch runs)
+TSTOP = 14e-9       # s
+TSAVE = 8e-9        # s
 TMAX = 2.5e-12      # s: 160 steps a cycle at 2.5 GHz; trapezoidal frequency error (w h)^2/12 < 2e-4
 TIMEOUT_S = 1200    # a run that takes longer than this fails (about 10 s alone, a few minutes under load)
 # power-up run: the bias block's en rising at 1 ns, fast high until T_FAST, run to T_UP_END; band and vtune mid-plan
@@ -578,8 +579,9 @@ def write_deck(band, vtune, header, netlist, workdir, what="point", ic=None):
 
     what = "settle": fast high throughout, the kick, SETTLE_TSTOP at SETTLE_TMAX, every net of the vco
     written (nodes file); "point": fast low, the kick and `ic` (a settle run's quiet nets), TSTOP,
-    the last 6 ns written; "dividers": as "point" with presc and qdiv on the tank instead of their
-    input capacitors; "powerup": bias and the tank from rest at t = 0 with fast high until T_FAST;
+    the last 6 ns written (without ic the run starts from the operating point of a still tank, as
+    crossings/vco_ends.py writes it; simulate_point always presets); "dividers": as "point" with presc
+    and qdiv on the tank instead of their input capacitors, never without ic; "powerup": bias and the tank from rest at t = 0 with fast high until T_FAST;
     "ramp": the supplies rising from 0 over T_RAMP, fast high until T_RAMP_FAST.
     devices and pairs are the vco's thin-oxide devices (with the dividers' too for "dividers")."""
     workdir = pathlib.Path(workdir).resolve()
@@ -588,6 +590,8 @@ def write_deck(band, vtune, header, netlist, workdir, what="point", ic=None):
     tag = {"point": "", "settle": "_settle", "powerup": "_up", "ramp": "_ramp", "dividers": "_div"}
     if what not in tag:
         raise ValueError(f"what = {what!r}")
+    if what == "dividers" and not ic:
+        raise MeasureError("dividers run: no preset from a settle run")
     stem = f"vco_b{band:02d}_v{int(round(vtune * 1000)):04d}" + tag[what]
     deck, data, nodes, log = (workdir / f"{stem}.sp", workdir / f"{stem}.txt", workdir / f"{stem}.nodes.txt",
                               workdir / f"{stem}.log")
@@ -599,9 +603,7 @@ def write_deck(band, vtune, header, netlist, workdir, what="point", ic=None):
         devices = devices + divider_devices(text)
     pairs = stress_pairs(devices)
     nets = stress_nets(devices)
-    if what in ("point", "dividers") and not ic:
-        raise MeasureError(f"{what} run: no preset from a settle run")
-    fields = dict(supplies=SUPPLIES.replace("EN", "{vdd}"), vb_note="", loads=CAP_LOADS, en=None,
+    fields = dict(supplies=SUPPLIES.replace("EN", "{vdd}"), vb_note="", loads=CAP_LOADS,
                   saves=" ".join(dict.fromkeys(["outp", "outn", "vdd#branch", "ib", "vib#branch"] + nets)))
     if what == "settle":
         every = settle_nets(text, band)
@@ -611,7 +613,7 @@ def write_deck(band, vtune, header, netlist, workdir, what="point", ic=None):
         nets = every
     elif what in ("point", "dividers"):
         # every node a thin-oxide device touches, at every step of the saved window
-        fields.update(fast="0", ic=KICK + "\n" + ic_lines(ic, "xdut"), tstep=TMAX, tstop=TSTOP, tsave=TSAVE,
+        fields.update(fast="0", ic=KICK + ("\n" + ic_lines(ic, "xdut") if ic else ""), tstep=TMAX, tstop=TSTOP, tsave=TSAVE,
                       tmax=TMAX, write=f"wrdata {data} {OUT_VECTORS}\nwrdata {nodes} " + " ".join(f"v({n})" for n in nets))
         if what == "dividers":
             fields.update(loads=DIV_LOADS, vb_note="; here vb_cml feeds the dividers' tails as well")
@@ -629,7 +631,6 @@ def write_deck(band, vtune, header, netlist, workdir, what="point", ic=None):
                       fast=f"pwl(0 0 {T_RAMP:g} {{vdd}} {T_RAMP_FAST:g} {{vdd}} {T_RAMP_FAST + 1e-9:g} 0)",
                       ic=NOISE_KICKS, tstep=RAMP_TMAX, tstop=T_RAMP_END, tsave=0, tmax=RAMP_TMAX,
                       write=stress_control(pairs) + "\n" + tail_control(T_RAMP_END - RAMP_WINDOW, data))
-    fields.pop("en")
     deck.write_text(DECK.format(what=what, band=band, code=format(band, "05b"), vtune=vtune,
                                 header=pathlib.Path(header).resolve(), netlist=netlist, coil=COIL,
                                 bits=bits_of(band), data=data, **fields))
@@ -750,7 +751,7 @@ def settle_point(band, vtune, header, netlist, workdir):
     """Settle run of one band at one vtune: fast high for SETTLE_TSTOP from the kick, every net of the vco
     written; returns {"ic": {net inside the vco ("vbt", "xsub.net"): volts} of the quiet inner nets,
     "loud": [inner nets not quiet], "amp_side_v": amplitude a side over the run's last AMP_SPAN,
-    "freq_hz", "band", "vtune"}. Other benches preset their oscillator with ic_lines(result["ic"], name).
+    "band", "vtune"}. Other benches preset their oscillator with ic_lines(result["ic"], name).
 
     Raises RuntimeError when ngspice fails, MeasureError when the data are garbled, the tank does not
     oscillate or no inner net is quiet."""
@@ -762,9 +763,10 @@ def settle_point(band, vtune, header, netlist, workdir):
     if not ic:
         raise MeasureError(f"settle band {band} vtune {vtune}: no inner net of the vco is quiet")
     end = window(t, t[-1] - AMP_SPAN)
-    f = frequency(t[end], volts["outp"][end] - volts["outn"][end], level=0.0, skip=0.0)
+    # the tank must oscillate (its frequency at these 20 ps steps reads about 1 % low: no figure)
+    frequency(t[end], volts["outp"][end] - volts["outn"][end], level=0.0, skip=0.0)
     return {"ic": ic, "loud": loud, "amp_side_v": tank_amplitude(t[end], volts["outp"][end], volts["outn"][end]),
-            "freq_hz": f, "band": band, "vtune": vtune}
+            "band": band, "vtune": vtune}
 
 
 def simulate_point(band, vtune, header, netlist, workdir):

@@ -419,8 +419,8 @@ def test_decks_of_the_cell(tmp_path):
     netlist = pathlib.Path(vco.ROOT) / "ip" / "vco.sp"
     header = tmp_path / "header.spice"
     header.write_text("* no models: the deck is only written here\n")
-    with pytest.raises(MeasureError):                     # a point is never run from the operating point
-        vco.write_deck(5, 0.4, header, netlist, tmp_path)
+    deck = vco.write_deck(5, 0.4, header, netlist, tmp_path)[0]     # no preset: the operating point (vco_ends)
+    assert ".ic v(lp)=0.1 v(ln)=-0.1\n" in deck.read_text() and ".ic v(xdut" not in deck.read_text()
     deck, _, _, _, devices, pairs = vco.write_deck(5, 0.4, header, netlist, tmp_path, "point", {"vbt": 0.7, "xsub.n1": 0.25})
     text = deck.read_text()
     assert "Xdut vdd vss vtune vss vss vdd vss vdd fast ib lp ln outp outn vco" in text
@@ -449,6 +449,28 @@ def test_decks_of_the_cell(tmp_path):
     assert text.index("echo stress_pair") < text.index("setscale wt")     # the stress before the scale changes
     with pytest.raises(ValueError):
         vco.write_deck(5, 0.4, header, netlist, tmp_path, "other")
+
+
+def test_dividers_deck(tmp_path):
+    """The dividers run's deck on the project's cells (schematics of vco, presc and qdiv): the dividers in
+    place of the load capacitors, qdiv's 57 nets with every trim at code 32, the settle run's presets."""
+    netlist = tmp_path / "cells.sp"
+    netlist.write_text("".join((pathlib.Path(vco.ROOT) / "ip" / f"{c}.sp").read_text() for c in ("vco", "presc", "qdiv")))
+    header = tmp_path / "header.spice"
+    header.write_text("* no models\n")
+    deck, _, nodes, _, devices, pairs = vco.write_deck(31, 0.4, header, netlist, tmp_path, "dividers", {"vbt": 0.7})
+    text = deck.read_text()
+    assert "XLp1" not in text and "Xpresc vdv vss outp outn vb_cml vss pck presc" in text
+    q = [ln for ln in text.splitlines() if ln.startswith("Xqdiv ")][0].split()
+    assert len(q) == 1 + 57 + 1 and q[1:6] == ["vdv", "vss", "outp", "outn", "vb_cml"] and q[-5:] == ["ph_i", "ph_ib", "ph_q", "ph_qb", "qdiv"]
+    assert q[6:12] == ["hi", "vss", "vss", "vss", "vss", "vss"] and q.count("hi") == 8
+    assert ".ic v(xdut.vbt)=0.700000" in text and "Vfast fast 0 0\n" in text
+    assert any(d[0].startswith("xqdiv.") for d in devices) and any(d[0].startswith("xpresc.") for d in devices)
+    assert f"wrdata {nodes} " in text and "v(xqdiv.ckpi)" in text
+    on = vco.tank_devices(netlist.read_text(), devices)
+    assert {d[0] for d in on} >= {"xpresc.xmb1", "xpresc.xmb2", "xqdiv.xmmck1", "xqdiv.xmsck2"}
+    with pytest.raises(MeasureError):                     # never from the operating point
+        vco.write_deck(31, 0.4, header, netlist, tmp_path, "dividers")
 
 
 # ---- the --msb run (bench vco_msb): bands 15 and 16 only ----
@@ -663,13 +685,18 @@ def test_settle_point_reads_its_run(monkeypatch, tmp_path):
     s = vco.settle_point(31, 0.4, header, netlist, tmp_path)
     assert s["ic"]["vbt"] == pytest.approx(0.7042) and "vgp" in s["loud"] and "vgp" not in s["ic"]
     assert len(s["ic"]) + len(s["loud"]) == len(vco.inner_nets(netlist.read_text()))
-    assert s["amp_side_v"] == pytest.approx(0.65, rel=2e-3) and s["freq_hz"] == pytest.approx(2.6e9, rel=1e-3)
+    assert s["amp_side_v"] == pytest.approx(0.65, rel=2e-3)
     monkeypatch.setattr(vco, "_run", fake_run(True))
     assert list(vco.settle_point(31, 0.4, header, netlist, tmp_path)["ic"]) == ["vbt"]
     names = [n for n in names if n != "xdut.vbt"] + ["xdut.vbt"]     # the file's columns in another order
     monkeypatch.setattr(vco, "_run", fake_run(True))
     s = vco.settle_point(31, 0.4, header, netlist, tmp_path)         # read by position: vbt's column is loud now
-    assert "vbt" not in s["ic"]
+    assert "vbt" not in s["ic"] and len(s["ic"]) == 1
+    # a still tank (no oscillation in the settle run) fails
+    tank = np.zeros_like(t)
+    monkeypatch.setattr(vco, "_run", fake_run(False))
+    with pytest.raises(MeasureError):
+        vco.settle_point(31, 0.4, header, netlist, tmp_path)
 
 
 def test_amplitude_known_sine():

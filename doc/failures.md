@@ -619,3 +619,12 @@ Each entry: what happened, why, what changed. Figures are schematic simulations 
   drawn qdiv's output drivers at 1.974 V gate-source at ff (the bench's run with the dividers on the
   tank, extracted); the model's frozen noise points at the full tail current until they held the
   tail's gate at its settled value.
+- **The settled bench, ahead of the loop** (commit ea9b3a5): the vco bench's points settled as above
+  but with a 90 ns settle run at 20 ps steps and a 14 ns measure run, the supply ramp at 20 ps, and
+  the run with the dividers on the tank, all on the present oscillator (no loop): 15.3 / 14.0 / 16.1
+  minutes a corner at tt / ss / ff on two workers (signoff sim, load average 4 to 6 from other runs;
+  the ramp 7 to 9.5 minutes, the power-up 4 to 5.5, a point about 10 s). Its figures match the
+  unsettled bench's on this oscillator (stress 1.820 / 1.729 V at tt / ss, swing 0.588 .. 0.853 V a
+  side at tt), as they should with no loop behind the tail's filter; at ff the ramp run gives the
+  worst stress, 2.078 V (xmp1 drain-source, band 31, vtune 0.4 V). The loop (range-amp) is still to
+  land on it.
