@@ -2,21 +2,90 @@
 * Ports: vdd vss vtune band4 band3 band2 band1 band0 fast ib lp ln outp outn (block-interface page; figures: datasheet).
 .subckt vco vdd vss vtune band4 band3 band2 band1 band0 fast ib lp ln outp outn
 
-* ---- tail: the 100 uA reference mirrored 1:40.9; its gate filtered below 20 kHz, bypassed while fast is high ----
-XMD   ib  ib  vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=0.5 nf=1 m=16 ad=0.58 as=0.6525 pd=4.29 ps=4.826      $ diode, 64 um at 1.56 uA/um: gm/ID 11.4, |VGS| 1.10 V (pfet_01v8 L=0.5 table, tt); L = 0.5 for flicker, as the tail
-XRF1  ib  vbm vss sky130_fd_pr__res_xhigh_po W=0.35 L=34                                              $ about 250 kohm; with XRF2 500 kohm into XCF and the tail gates (22 pF) a pole near 15 kHz, -37 dB at 1 MHz on the diode's and reference's noise
-XRF2  vbm vbt vss sky130_fd_pr__res_xhigh_po W=0.35 L=34                                              $ second half; the tail gates' oxide leakage (1.4 nA, ff) drops 0.7 mV here, 0.5 MHz once fast falls (2 Mohm: 2.8 mV, 1.9 MHz)
-XCF   vdd vbt sky130_fd_pr__cap_mim_m3_1 W=30 L=30 m=8                                              $ 14.5 pF to vdd, the tail's source, so vdd's ripple reaches gate and source alike; more slows the start-up, which charges it from the 100 uA
-XSFN  ib  fast vbt vss sky130_fd_pr__nfet_01v8 W=5 L=0.15 nf=1 m=2 ad=0.725 as=1.45 pd=5.29 ps=10.58    $ start-up bypass of XRF1 + XRF2 while fast is high: with XSFP about 1 kohm, so the 22 pF follow the diode within tens of ns (W = 2 and 4 left 0.2 us at ss)
-XSFP  ib  fastb vbt vdd sky130_fd_pr__pfet_01v8 W=5 L=0.15 nf=1 m=4 ad=0.725 as=1.087 pd=5.29 ps=7.935  $ pfet half of the bypass: ib sits near 0.7 V, where the nfet alone is weak at ss; charge injection at release about 0.3 mV
+* ---- tail: the bias block's reference mirrored 1:65.4, less what the amplitude loop steers away ----
+* The tail's diode carries ib less XMS's current, so the tail is 65.4 x (ib - i(XMS)). With XMS off the
+* tail is 1.6 x the 40.9 that gave 0.385..0.40 V a side at slow-cold (design review R38): the loop
+* only ever takes current away. Its gate is filtered below 20 kHz, bypassed through XRFS while fast is high.
+XMD   ib  ib  vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=0.5 nf=1 m=10 ad=0.58 as=0.6525 pd=4.29 ps=4.826      $ diode, 40 um: 1:65.4 to the tail (654 fingers); L = 0.5 for flicker, as the tail
+XRF1  ib  vbm vss sky130_fd_pr__res_xhigh_po W=0.35 L=34                                              $ about 250 kohm; with XRF2 500 kohm into XCF and the tail gates (22 pF) a pole near 15 kHz, -37 dB at 1 MHz on the diode's, the reference's and the loop's noise
+XRF2  vbm vbt vss sky130_fd_pr__res_xhigh_po W=0.35 L=34                                              $ second half; the tail gates' oxide leakage (1.4 nA, ff) drops 0.7 mV here
+XCF   vdd vbt sky130_fd_pr__cap_mim_m3_1 W=30 L=30 m=8                                              $ 14.5 pF to vdd, the tail's source, so vdd's ripple reaches gate and source alike
+XRFS  ib  ibf vss sky130_fd_pr__res_high_po W=0.35 L=14.1                                             $ 15 kohm in series with the bypass: with 22 pF the amplitude loop's pole sits near 0.45 MHz while fast is high, so its crossover (loop gain 60..110) stays under the tank's envelope pole (about 100 MHz); the tail's gate settles in about 1 us of the sequencer's 3
+XSFN  ibf fast vbt vss sky130_fd_pr__nfet_01v8 W=5 L=0.15 nf=1 m=2 ad=0.725 as=1.45 pd=5.29 ps=10.58   $ start-up bypass of XRF1 + XRF2 while fast is high: about 1 kohm with XSFP, small beside XRFS
+XSFP  ibf fastb vbt vdd sky130_fd_pr__pfet_01v8 W=5 L=0.15 nf=1 m=4 ad=0.725 as=1.087 pd=5.29 ps=7.935  $ pfet half of the bypass: ib sits near 0.7 V, where the nfet alone is weak at ss; charge injection at release about 0.3 mV
 XIF   fast fastb vdd vss inv_vco                                                                      $ fastb = not fast
-XMT1  vs  vbt vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=0.5 nf=1 m=218 ad=0.58 as=0.5853 pd=4.29 ps=4.329  $ tail, a third: 3 x 872 um = 40.9 x the diode, 4.1 mA, 0.5 V a side at ss in band 0; L = 0.5 for flicker (pushed into the tank)
+XMT1  vs  vbt vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=0.5 nf=1 m=218 ad=0.58 as=0.5853 pd=4.29 ps=4.329  $ tail, a third: 3 x 872 um = 65.4 x the diode; L = 0.5 for flicker (pushed into the tank)
 XMT2  vs  vbt vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=0.5 nf=1 m=218 ad=0.58 as=0.5853 pd=4.29 ps=4.329  $ tail, second third (the kit's bins end at W = 1000 um a device)
 XMT3  vs  vbt vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=0.5 nf=1 m=218 ad=0.58 as=0.5853 pd=4.29 ps=4.329  $ tail, last third
 Cw_ib  ib   vss 5f    $ wire: 50 um of met2 from the pin to the diode
 Cw_vbt vbt  vss 8f    $ wire: 80 um of met1 from the filter along the tail gates
 Cw_vs  vs   vss 8f    $ wire: 80 um of met2 from the tail to the pair's sources
 Cw_fst fast vss 5f    $ wire: 50 um of met1 from the pin
+
+* ---- amplitude loop: peak and valley detectors on the tank against replicas, steering ib away from XMD ----
+* Each tank node is coupled onto a gate biased at vbg. Two pfet followers, body on their shared source
+* sv, pull sv down to one |VGS| over the lower valley; two low-Vt nfet followers pull sp up to one VGS
+* under the higher peak. Replica followers sit at vrg = vbg - s and vrp = vbg + s (s = 0.294 vdd from one
+* string), their sources sr and srp one VGS away at 4 x the followers' mean density, as a follower
+* carries its current in short pulses at the valley or peak. ve falls with (sr - sv) + (sp - srp): the
+* valley's and the peak's excess together, which holds half the peak-to-peak a side (the fixed tank capacitance makes the peaks unequal at slow-cold: 0.83 / 0.58 V
+* with the valley held alone). When ve falls, XMS takes part of ib and the diode and the tail carry less.
+XCDP  lp  gdp sky130_fd_pr__cap_mim_m3_1 W=4.3 L=4.3                $ 40 fF coupling, 5 x the followers' gates: the gates see about 0.9 of the tank's swing
+XCDN  ln  gdn sky130_fd_pr__cap_mim_m3_1 W=4.3 L=4.3                $ same as XCDP
+XRDP  gdp vbg vss sky130_fd_pr__res_xhigh_po W=0.35 L=27            $ about 200 kohm gate bias: 10 ns with 50 fF, so the gate's mean returns to vbg well inside a settle and the carrier passes whole
+XRDN  gdn vbg vss sky130_fd_pr__res_xhigh_po W=0.35 L=27            $ same as XRDP
+XMDP  vss gdp sv sv sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58    $ valley follower on lp, 4 um: conducts in short pulses, so its peak current is some 5..10 x the mean
+XMDN  vss gdn sv sv sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58    $ valley follower on ln, sharing sv (and its well): sv ripples at twice the carrier
+XRSV  vdd sv  vss sky130_fd_pr__res_xhigh_po W=0.35 L=13.6          $ about 100 kohm: 5..7 uA into sv
+XCSV  sv  vss sky130_fd_pr__cap_mim_m3_1 W=16 L=16                  $ 0.55 pF hold: 7 uA lifts it 3 mV between valleys (0.2 ns)
+XMDR  vss vrg sr sr sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 m=1 ad=0.29 as=0.29 pd=2.58 ps=2.58    $ valley replica, 1 um at the followers' mean current: 4 x their density
+XRSR  vdd sr  vss sky130_fd_pr__res_xhigh_po W=0.35 L=13.6          $ about 100 kohm, as XRSV
+XCSR  sr  vss sky130_fd_pr__cap_mim_m3_1 W=16 L=16                  $ 0.55 pF, as XCSV, so both inputs of the pair see the same filtering
+XMPP  vdd gdp sp vss sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 nf=1 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ peak follower on lp, 4 um; low Vt keeps sp (body effect at 1 V) over 0.9 V for the pair below
+XMPN  vdd gdn sp vss sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 nf=1 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ peak follower on ln, sharing sp
+XRSP  sp  vss vss sky130_fd_pr__res_xhigh_po W=0.35 L=13.6          $ about 100 kohm: 8..10 uA out of sp
+XCSP  sp  vss sky130_fd_pr__cap_mim_m3_1 W=16 L=16                  $ 0.55 pF hold
+XMPR  vdd vrp srp vss sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 nf=1 m=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ peak replica, 4 x the followers' density
+XRSQ  srp vss vss sky130_fd_pr__res_xhigh_po W=0.35 L=13.6          $ about 100 kohm, as XRSP
+XCSQ  srp vss sky130_fd_pr__cap_mim_m3_1 W=16 L=16                  $ 0.55 pF, as XCSP
+XRS0  vdd vrp vss sky130_fd_pr__res_high_po W=0.35 L=21.8           $ string, about 23 kohm: vrp 0.87 vdd; 10 uA in all
+XRS1  vrp vbg vss sky130_fd_pr__res_high_po W=0.35 L=52             $ about 53 kohm: vrp - vbg = s = 0.294 vdd (0.53 V at 1.8 V), which with the followers' offsets holds about 0.625 V a side
+XRS2  vbg vrg vss sky130_fd_pr__res_high_po W=0.35 L=52             $ about 58 kohm: vbg - vrg = s, the coupled valley; vbg 0.58 vdd keeps a gate within 1.95 V of either rail
+XRS3  vrg vss vss sky130_fd_pr__res_high_po W=0.35 L=50.6           $ about 52 kohm: vrg 0.29 vdd
+XCRP  vrp vss sky130_fd_pr__cap_mim_m3_1 W=22 L=22                  $ 1 pF each: the string's noise filtered near 5 MHz
+XCRG  vrg vss sky130_fd_pr__cap_mim_m3_1 W=22 L=22
+XCBG  vbg vss sky130_fd_pr__cap_mim_m3_1 W=22 L=22
+* The pair compares va = (sv + srp) / 2 with vb = (sr + sp) / 2: vb - va is half the valley's and the
+* peak's excess together, and both inputs sit near 1.05 V at every corner. Each divider is a resistor
+* pair (1.7 uA, against the followers' 5..10 uA, the same on the replica side) with a capacitor across
+* each half, so it stays flat to the loop's crossover.
+XRVA  sv  va  vss sky130_fd_pr__res_xhigh_po W=0.35 L=27            $ about 200 kohm
+XRPA  srp va  vss sky130_fd_pr__res_xhigh_po W=0.35 L=27            $ about 200 kohm
+XRRB  sr  vb  vss sky130_fd_pr__res_xhigh_po W=0.35 L=27            $ about 200 kohm
+XRPB  sp  vb  vss sky130_fd_pr__res_xhigh_po W=0.35 L=27            $ about 200 kohm
+XCVA  sv  va  sky130_fd_pr__cap_mim_m3_1 W=4.8 L=4.8                $ 50 fF across each half: with the pair's gate (about 40 fF) the divider is flat past 100 MHz
+XCPA  srp va  sky130_fd_pr__cap_mim_m3_1 W=4.8 L=4.8
+XCRB  sr  vb  sky130_fd_pr__cap_mim_m3_1 W=4.8 L=4.8
+XCPB  sp  vb  sky130_fd_pr__cap_mim_m3_1 W=4.8 L=4.8
+XMEA  vea va  ce  vss sky130_fd_pr__nfet_01v8 W=5 L=0.5 nf=1 m=4 ad=0.725 as=0.725 pd=5.29 ps=5.29  $ error pair: about 15 uA a side near gm/ID 20; L = 0.5 for matching
+XMEB  ve  vb  ce  vss sky130_fd_pr__nfet_01v8 W=5 L=0.5 nf=1 m=4 ad=0.725 as=0.725 pd=5.29 ps=5.29  $ same as XMEA
+XRET  ce  vss vss sky130_fd_pr__res_high_po W=0.35 L=14             $ about 15 kohm tail: 30 uA with ce near 0.45 V
+XRLA  vdd vea vss sky130_fd_pr__res_high_po W=0.35 L=39             $ about 40 kohm loads: about 0.6 V down at balance, gain about 12, the pole near 150 MHz on XMS's gate
+XRLB  vdd ve  vss sky130_fd_pr__res_high_po W=0.35 L=39             $ same as XRLA
+* Second stage: the first's two outputs (near vdd - 0.6 V) into a pair whose output ve2 drives XMS, so
+* the loop's gain is about 60..110 and half the peak-to-peak holds within some 15 mV over corners and bands.
+XMEE  ve2 vea ce2 vss sky130_fd_pr__nfet_01v8 W=5 L=0.5 nf=1 m=2 ad=0.725 as=0.725 pd=5.29 ps=5.29  $ second pair, 15 uA a side
+XMEF  vef ve  ce2 vss sky130_fd_pr__nfet_01v8 W=5 L=0.5 nf=1 m=2 ad=0.725 as=0.725 pd=5.29 ps=5.29  $ same as XMEE
+XRET2 ce2 vss vss sky130_fd_pr__res_high_po W=0.35 L=20             $ about 21 kohm tail: 30 uA with ce2 near 0.6 V
+XRLC  vdd ve2 vss sky130_fd_pr__res_high_po W=0.35 L=26             $ about 27 kohm: 0.4 V down at balance, 0.8 V at most, gain about 6
+XRLD  vdd vef vss sky130_fd_pr__res_high_po W=0.35 L=26             $ same as XRLC
+XMS   ib  ve2 cs  vdd sky130_fd_pr__pfet_01v8_lvt W=5 L=0.35 nf=1 m=4 ad=0.725 as=0.725 pd=5.29 ps=5.29  $ steering device, low Vt: 0..120 uA of ib past the diode within ve's range
+XRSS  vdd cs  vss sky130_fd_pr__res_high_po W=0.35 L=2.6 m=2        $ about 1.75 kohm: degeneration, so XMS's transconductance holds over its range and the loop gain over the corners
+Cw_sv  sv  vss 2f     $ wire: 20 um of met1
+Cw_sp  sp  vss 2f     $ wire: 20 um of met1
+Cw_gd1 gdp vss 2f     $ wire: 20 um of met1 from the coupling cap
+Cw_gd2 gdn vss 2f
+Cw_ve  ve2 vss 3f     $ wire: 30 um of met1 to XMS
 
 * ---- cross-coupled pair (body tied to the common source: no body effect on |Vth|) ----
 XMP1  lp  ln  vs  vs  sky130_fd_pr__pfet_01v8 W=5 L=0.15 nf=1 m=24 ad=0.725 as=0.7854 pd=5.29 ps=5.731  $ 2.05 mA at 17 uA/um: gm/ID 5.8 (pfet_01v8 L=0.15 table), gm = 12 mS, 3 x the start-up need 2/Rp (4 mS)
