@@ -619,3 +619,37 @@ Each entry: what happened, why, what changed. Figures are schematic simulations 
   drawn qdiv's output drivers at 1.974 V gate-source at ff (the bench's run with the dividers on the
   tank, extracted); the model's frozen noise points at the full tail current until they held the
   tail's gate at its settled value.
+
+## Amplitude loop, third attempt (ip/vco.sp)
+The second attempt's commits are not in this repository; the loop was drawn anew. Each step below is
+a scratch run of the oscillator with the bias block (schematic, band 0 and 31, vtune 0.85 V, `fast`
+high, 300 ns at 20 ps steps, amplitude over the last 50 ns), unless it says otherwise.
+- **Nfet peak followers against an nfet replica, one resistor-loaded pair.** With their bodies at vss
+  and their sources near 0.8 V, the followers' VGS was 0.8 V at the peak; the replica's source sat at
+  0.46 V, so the error pair's common source was 0.07 V and the pair was off: no steering, 0.974 V a
+  side at tt band 15 (full tail). Fix: pfet followers with their well on their source (no body
+  effect), detecting the valley; the pair's inputs rose to 1.1 .. 1.4 V.
+- **The steering pfet at regular Vt.** Its |Vt| (0.67 V at tt, from its operating point) left it at
+  30 .. 77 µA at the bottom of the error amplifier's swing: 0.74 .. 0.80 V a side at ff. Fix: a low-Vt
+  pfet (W 20 µm, L 0.35 µm) with 1.75 kΩ of degeneration, so its transconductance holds over its range.
+- **The valley alone.** It held the valley at 0.56 .. 0.62 V a side over tt, ss and ff, but the peaks
+  were unequal at slow-cold: 0.83 V up and 0.58 V down at band 31 (0.77 / 0.55 V with the loop's
+  predecessor, the fixed-tail oscillator, so not the loop's doing). The fixed tank capacitance is a
+  thick-oxide pfet with its gate on the tank and its well at vdd; at −40 °C and 1.71 V its
+  gate-source at the positive peak (−0.83 V) nears its threshold, its capacitance falls there and the
+  waveform sharpens at the top. Fix: nfet peak followers as well, and the loop holds half the
+  peak-to-peak a side; the rows take that figure, and the peaks count in vco_stress.
+- **Two pairs sharing one pair of loads** (valley pair and peak pair): the peak pair's inputs sat at
+  0.8 V at ss, so its tail (a resistor) carried a third of the valley pair's and the loop weighed the
+  valley three times the peak there. Fix: one pair fed by resistor-capacitor averages
+  (sv + srp) / 2 and (sr + sp) / 2, both near 1.05 V at every corner.
+- **One gain stage** (gain about 5 on half the error): half the peak-to-peak 0.661 .. 0.706 V over
+  tt, ss and ff. Fix: a second resistor-loaded pair, and the string's share from 0.32 to 0.294 vdd:
+  0.600 .. 0.643 V over bands 0 and 31 at vtune 0.4, 0.85 and 1.3 V at tt, ss and ff.
+- **The bypass's speed against the loop's.** The loop's gain is about 60 .. 110; with the 1 kΩ
+  bypass of the first cut its pole while `fast` is high would sit near 4 MHz and the crossover beyond
+  the tank's envelope pole. 15 kΩ in series with the bypass puts that pole near 0.45 MHz; the scratch
+  runs settle from the full-tail operating point in about 200 ns with one overshoot of about 15 mV.
+  The price is the start-up: from the bias block's enable the swing settles by 0.7 µs at ff (band 31,
+  vtune 0.4 V) and 1.7 µs at ss (band 0, vtune 1.3 V, scratch power-up runs), inside the sequencer's
+  3 µs of `fast`.
