@@ -662,3 +662,27 @@ high, 300 ns at 20 ps steps, amplitude over the last 50 ns), unless it says othe
   The price is the start-up: from the bias block's enable the swing settles by 0.7 µs at ff (band 31,
   vtune 0.4 V) and 1.7 µs at ss (band 0, vtune 1.3 V, scratch power-up runs), inside the sequencer's
   3 µs of `fast`.
+
+## The settled vco bench with the amplitude loop (third attempt, merged at 5aa36a8)
+- **The power-up run does not settle in its 0.7 µs.** The bench's power-up run (band 15, vtune
+  0.85 V, fast high until 0.5 µs) ends 15.3 MHz off its settled frequency at ff and 46.7 MHz off at
+  ss (vco bench, signoff sim at ff and ss, schematic with the drawn qdiv extracted), so the bench
+  exits with no figures at either corner. At ss the tank has not started by 0.69 µs (under 0.1 mV,
+  scratch run of the bench's run_powerup); at ff it starts near 0.5 µs and stands at 0.36 V a side
+  when fast falls. Cause: the loop's bypass (15 kΩ into the 22 pF) gives a start-up of 0.7 µs at ff
+  and 1.7 µs at ss (above), longer than the run's 0.5 µs of fast; the sequencer itself keeps fast
+  high for 3 µs (StartupCycles). Not fixed here: a run with the sequencer's 3 µs at 2.5 ps steps is
+  about 1.3 million steps, or a faster start of the loop.
+- **90 ns of settle leaves the points short of their amplitude.** From the operating point (the full
+  tail) the loop needs about 400 ns with fast high: band 31 at vtune 0.4 V reads 0.567 / 0.638 / 0.641
+  / 0.641 V a side (half the peak-to-peak, measure window) after 90 / 200 / 400 / 1500 ns of settle at
+  ff, 0.613 / 0.616 / 0.616 V after 200 / 400 / 1000 ns at ss (scratch runs of the bench's functions,
+  schematic). Over the bench's own points (read from its files after the power-up failed) the
+  amplitude is 0.564 .. 0.577 V at ff and 0.606 .. 0.631 V at ss, settle_amp_max_mv 12.9 / 3.9: the
+  figure under-reads the shortfall, since the measure run carries on from the unsettled state. The
+  supply-ramp run, settled by its 10 µs, ends at 0.645 / 0.618 V. A 90 ns settle preset from the
+  neighbouring band's settled state does not close the gap: at ss band 30, vtune 0.4 V, 0.605 / 0.606
+  / 0.608 V with the quiet nets preset, with every net's mean, or with fast held low for the first
+  20 ns while the tank grows, against 0.616 V after 1 µs alone. 400 ns for every point takes a point
+  to about 45 s (two at once) and a corner near 45 minutes; with 90 ns the bench took 24.7 minutes a
+  corner at ff and ss. Not fixed here.
