@@ -6,8 +6,16 @@ power (power_mw). Run by signoff once per corner with SIGNOFF_CORNER, SIGNOFF_VD
 SIGNOFF_HEADER and SIGNOFF_NETLIST set; every deck it writes lives in SIGNOFF_DIR and includes the
 corner's header, the cells' netlist (or a copy of it with the behavioural blocks swapped in), the
 coil (ip/coil.sp), the kit's standard cells and the top level (ip/hushlane.sp). No result is
-shared with another bench or another corner; nothing is cached.
+shared with another bench or another corner; nothing is cached on disk.
 
+  settled points
+              Every oscillator on transistors that the bench starts (the fit's points, the transistor
+              run, the model's oscillator runs) starts settled: the tail's amplitude loop leaves the
+              tail at its full current in the operating point (a still tank), and with `fast` low its
+              filter takes microseconds to bring it down. Each takes its quiet nets (the tail's gate
+              among them) from the oscillator bench's settle run at this corner, its band and vtune
+              (benches/vco.py settle_point, through benches/settled.py), preset by `.ic` on its path
+              xip.xvco; one settle run a (band, vtune), kept in memory for this run only.
   a. fit      The oscillator on transistors at this corner (benches/vco.py, simulate_point) for the
               bands around the target f = (24 + F / 2^24) x 100 MHz, F = 0x800005: the band whose
               f(vtune) crosses the target closest to the window's centre (0.85 V) is chosen, and
@@ -62,6 +70,7 @@ HERE = pathlib.Path(__file__).resolve().parent
 ROOT = HERE.parent
 sys.path.insert(0, str(HERE))
 import measure  # noqa: E402
+import settled as settled_mod  # noqa: E402
 from measure import MeasureError  # noqa: E402
 sys.path.insert(0, str(ROOT))                     # the model package (model/) before benches/model.py
 import model.loop as model_loop  # noqa: E402
@@ -233,6 +242,11 @@ def lf_nodes(cells_text):
 
 # ============================================================================ decks
 
+def vco_in_ip():
+    """The oscillator's path in the decks that hold the IP as Xip: xip.<its instance in ip/hushlane.sp>."""
+    return settled_mod.vco_path(TOP.read_text(), "hushlane", "xip")
+
+
 def settle_top(out_path):
     """A copy of the top level without the tank nets' wire capacitors, for digital tank stand-ins."""
     lines = TOP.read_text().splitlines()
@@ -302,8 +316,11 @@ def preroll_pwl(vdd):
 
 
 def deck_text(*, title, header, cells, vdd, band, vlock, ic_nodes, ref_edges, tstop, tmax,
-              data, beh=None, top=TOP, follow_until=None):
-    """One loop deck: the IP (ip/hushlane.sp) with the MASH in d_cosim and the static codes tied."""
+              data, beh=None, top=TOP, follow_until=None, osc_ic=""):
+    """One loop deck: the IP (ip/hushlane.sp) with the MASH in d_cosim and the static codes tied.
+    osc_ic: the `.ic` lines of the oscillator's settled quiet nets on its path in the IP (xip.xvco), from
+    the oscillator bench's settle run at this band and vtune (benches/settled.py); empty for a
+    behavioural oscillator, which has none."""
     # a digital tank and an idle divider (settling run) have no oscillator voltage or phases to log
     names = log_names(top)
     vecs = [v for n, v in zip(LOG_NAMES, LOG_VECS) if n in names]
@@ -373,6 +390,7 @@ Rs0 ms0a ms0 1k
 * preset: vtune on every filter node; a small kick starts the tank;
 * pck held low through the operating point: the TSPC counters float with pck high at DC
 .ic {ics} v(xip.lp)=0.1 v(xip.ln)=-0.1 v(pck)=0
+{osc_ic_block(osc_ic)}
 {mon_seed}
 .control
 set num_threads=1
@@ -386,6 +404,16 @@ quit
 .endc
 .end
 """
+
+
+def osc_ic_block(osc_ic):
+    """The oscillator's settled quiet nets with the reason for them, or a line saying there are none."""
+    if not osc_ic:
+        return "* behavioural oscillator: no quiet nets to preset"
+    return ("* the oscillator's quiet nets (its tail's gate and filter, the amplitude loop's nodes) at the\n"
+            "* oscillator bench's settle run of this band and vtune (fast high, 90 ns): with fast low the\n"
+            "* tail's gate would take microseconds to come down from the full current of the still tank\n"
+            + osc_ic.rstrip("\n"))
 
 
 STEP_TOO_SMALL = re.compile(r"Timestep too small; time = ([0-9.eE+-]+)")
@@ -476,15 +504,12 @@ def fit_top(out_path):
     return out_path, fit_ports
 
 
-def fit_point(band, vtune, header, cells, top_fit, vdd, workdir):
-    """One fit point: the oscillator in its IP surroundings at band, vtune: vctrl from an ideal
-    source, the filter between it and vtune as in the IP (its C3 holds vtune against the varactor's
-    ripple); the divider held at P = 6, S = 0. Same time step as the transistor run, so the fit and
-    that run share the integration's frequency error.
-    Returns the frequency (Hz) over the last FIT_TSAVE."""
-    tag = f"fit_b{band:02d}_v{vtune:.4f}".replace(".", "p")
-    deck, data, log = workdir / f"{tag}.sp", workdir / f"{tag}.txt", workdir / f"{tag}.log"
-    deck.write_text(f"""* loop fit point: band {band}, vtune {vtune:.4f} V, the oscillator as it sits in the IP
+def fit_deck(band, vtune, header, cells, top_fit, vdd, data, osc_ic):
+    """The deck of one fit point (fit_point); osc_ic: the oscillator's settled `.ic` lines on its path
+    in the cut top level (xip.xvco)."""
+    if not osc_ic:
+        raise BenchError(f"fit point band {band}, vtune {vtune:.4f} V: no settled point of the oscillator")
+    return f"""* loop fit point: band {band}, vtune {vtune:.4f} V, the oscillator as it sits in the IP
 * feeds the loop bench's fit (band, lock vtune, Kvco, the settling run's table); written by benches/loop.py
 .include {header}
 .include {STDCELLS}
@@ -499,6 +524,7 @@ Vctrl vctrl 0 {vtune:.5f}
 * en high, ref, hold and fast low, band {band}, icp code 2, trims at mid-code, P = 6 and S = 0
 {ip_line(dict(ip_nets(band, ref="lo", mash=("hi", "hi", "lo", "lo", "lo")), vctrl="vctrl"), top_fit[1], "hushlane_fit")}
 .ic v(xip.lp)=0.1 v(xip.ln)=-0.1 v(pck)=0
+{osc_ic_block(osc_ic)}
 .control
 set num_threads=1
 set numdgt=12
@@ -508,21 +534,36 @@ wrdata {data} vosc
 quit
 .endc
 .end
-""")
+"""
+
+
+def fit_point(band, vtune, header, cells, top_fit, vdd, workdir, settled=None):
+    """One fit point: the oscillator in its IP surroundings at band, vtune: vctrl from an ideal
+    source, the filter between it and vtune as in the IP (its C3 holds vtune against the varactor's
+    ripple); the divider held at P = 6, S = 0; the oscillator's quiet nets preset from its settle run
+    at this band and vtune (settled, a benches/settled.py Settled). Same time step as the transistor
+    run, so the fit and that run share the integration's frequency error.
+    Returns the frequency (Hz) over the last FIT_TSAVE."""
+    if settled is None:
+        raise BenchError("fit point: no settled points of the oscillator (benches/settled.py)")
+    tag = f"fit_b{band:02d}_v{vtune:.4f}".replace(".", "p")
+    deck, data, log = workdir / f"{tag}.sp", workdir / f"{tag}.txt", workdir / f"{tag}.log"
+    osc_ic = settled.ic_lines(band, vtune, settled_mod.vco_path(pathlib.Path(top_fit[0]).read_text(), "hushlane_fit", "xip"))
+    deck.write_text(fit_deck(band, vtune, header, cells, top_fit, vdd, data, osc_ic))
     run_ngspice(deck, log, timeout=FIT_TIMEOUT_S, tstop=FIT_TSTOP)
     w = measure.read_wrdata(data, ["vosc"])
     return measure.frequency(w["t"], w["vosc"], 0.0, 0.0)
 
 
-def fit(header, cells, vdd, workdir):
+def fit(header, cells, vdd, workdir, settled=None):
     """Band and f(vtune) of this corner, on the oscillator as it sits in the IP: returns band, vlock,
-    kvco (Hz/V, signed), table (v, f)."""
+    kvco (Hz/V, signed), table (v, f). settled: the oscillator's settled points (fit_point)."""
     workdir.mkdir(parents=True, exist_ok=True)
     top_fit = fit_top(workdir / "hushlane_fit.sp")
     cache = {}
 
     def simulate_point(b, v, header, netlist, wd):
-        return {"freq_hz": fit_point(b, v, header, cells, top_fit, vdd, wd)}
+        return {"freq_hz": fit_point(b, v, header, cells, top_fit, vdd, wd, settled)}
 
     def freq(points):
         todo = [p for p in points if p not in cache]
@@ -571,12 +612,12 @@ def logged(path, top=TOP):
     return measure.read_wrdata(path, log_names(top))
 
 
-def finding_run(name, header, cells, vdd, band, vlock, ic_nodes, workdir, tmax, beh=None, top=TOP):
+def finding_run(name, header, cells, vdd, band, vlock, ic_nodes, workdir, tmax, beh=None, top=TOP, osc_ic=""):
     """The finding run (reference follows fb, pump idle): feedback edges, settling and the dividers' delays."""
     deck, data, log = (workdir / f"{name}_find.sp", workdir / f"{name}_find.txt", workdir / f"{name}_find.log")
     deck.write_text(deck_text(title=f"loop {name}: reference follows fb (pump idle), feedback edges", header=header, cells=cells,
                               vdd=vdd, band=band, vlock=vlock, ic_nodes=ic_nodes, ref_edges=None,
-                              tstop=HELD_STOP, tmax=tmax, data=data, beh=beh, top=top))
+                              tstop=HELD_STOP, tmax=tmax, data=data, beh=beh, top=top, osc_ic=osc_ic))
     wall = run_ngspice(deck, log, tstop=HELD_STOP)
     w = logged(data, top)
     fb = measure.edges(w["t"], w["fb"], vdd / 2)
@@ -604,7 +645,7 @@ def finding_run(name, header, cells, vdd, band, vlock, ic_nodes, workdir, tmax, 
 
 
 def main_run(name, header, cells, vdd, band, vlock, ic_nodes, workdir, tmax, early, t_k, cycles, beh=None,
-             top=TOP, found_w=None):
+             top=TOP, found_w=None, osc_ic=""):
     """The reference starts START_LATE before the feedback edge t_k. Until 1 ns before that it follows fb,
     as in the finding run, so both runs start from the same operating point (the detector's flip-flops
     included) and meet the earlier feedback edges in step; fb and ref are both low at the hand-over."""
@@ -620,7 +661,7 @@ def main_run(name, header, cells, vdd, band, vlock, ic_nodes, workdir, tmax, ear
     deck.write_text(deck_text(title=f"loop {name}: {cycles} reference cycles from 400 ps late", header=header,
                               cells=cells, vdd=vdd, band=band, vlock=vlock, ic_nodes=ic_nodes,
                               ref_edges=edges_50, tstop=tstop, tmax=tmax, data=data, beh=beh, top=top,
-                              follow_until=t_sw))
+                              follow_until=t_sw, osc_ic=osc_ic))
     wall = run_ngspice(deck, log, tstop=tstop)
     return logged(data, top), start, tstop, wall
 
@@ -795,15 +836,22 @@ def main():
         header, netlist = pathlib.Path(env["SIGNOFF_HEADER"]).resolve(), pathlib.Path(env["SIGNOFF_NETLIST"]).resolve()
         note(f"loop bench at {corner}, vdd {vdd} V; target {F_TARGET / 1e9:.7f} GHz (fractional word 0x{FRAC_WORD:06x})")
 
+        # the oscillator's settled points: every oscillator on transistors that this bench starts (fit
+        # points, the transistor run, the model's oscillator runs) presets its quiet nets from the
+        # oscillator bench's settle run at its band and vtune, one run a point (benches/settled.py)
+        settled = settled_mod.Settled(header, netlist, workdir / "settle")
+
         # a. fit
         t0 = time.time()
         cells_tr = cells_file(netlist, (), workdir / "cells_transistor.spice")
-        band, vlock, kvco, table = fit(header, cells_tr, vdd, workdir / "fit")
+        band, vlock, kvco, table = fit(header, cells_tr, vdd, workdir / "fit", settled)
         note(f"fit: band {band}, lock vtune {vlock:.4f} V, Kvco {kvco / 1e6:+.2f} MHz/V ({time.time() - t0:.0f} s)")
 
-        # b. transistor run
+        # b. transistor run, its oscillator preset at its settled point of the fitted band and lock vtune
         ic_tr = lf_nodes(pathlib.Path(cells_tr).read_text())
-        early, t_k, found = finding_run("transistor", header, cells_tr, vdd, band, vlock, ic_tr, workdir, TR_TMAX)
+        osc_ic_tr = settled.ic_lines(band, vlock, vco_in_ip())
+        early, t_k, found = finding_run("transistor", header, cells_tr, vdd, band, vlock, ic_tr, workdir, TR_TMAX,
+                                        osc_ic=osc_ic_tr)
         speed = found["wall"] / HELD_STOP                 # wall s per simulated s
         # R21: the transistor run's oscillator (pump idle, vtune preset at vlock) against the fit
         fit_gap_mhz = (found["f_before"] - F_TARGET) / 1e6
@@ -817,6 +865,7 @@ def main():
         settle_tr = SETTLE_ON_TRANSISTORS
         if settle_tr:
             cells_st, beh, ic_st, tmax_st, top_st = cells_tr, None, ic_tr, TR_TMAX, TOP
+            osc_ic_st = osc_ic_tr
             settle_kind = "transistors (every analog block)"
         else:
             cells_st = cells_file(netlist, STANDIN_SETTLE, workdir / "cells_settle.spice")
@@ -827,6 +876,7 @@ def main():
             beh["beh_ret_delay"] = max(5e-12, found["d_ret"] - 40e-12)   # and ~40 ps here
             beh["beh_start"] = PREROLL_END    # the stand-in tank starts after the pre-roll train
             tmax_st = SETTLE_TMAX
+            osc_ic_st = ""                    # the behavioural oscillator has no tail to preset
             top_st = settle_top(workdir / "hushlane_settle.sp")
             settle_kind = ("behavioural oscillator (fitted f(vtune) at this corner) and feedback dividers "
                            "(stand-ins, delays from the finding run), quadrature divider idle, monitor and "
@@ -836,19 +886,19 @@ def main():
 
         with concurrent.futures.ThreadPoolExecutor(max_workers=3) as pool:
             job_tr = pool.submit(main_run, "transistor", header, cells_tr, vdd, band, vlock, ic_tr, workdir,
-                                 TR_TMAX, early, t_k, cycles, None, TOP, found["w"])
+                                 TR_TMAX, early, t_k, cycles, None, TOP, found["w"], osc_ic_tr)
             # the model's parameters, measured on transistors at this corner by the model bench's code
             # (benches/model.py measure_params) in this bench's own folder: nothing shared between benches
             # The model starts at lock near the fit's band (model_lock_point: the band and two each side),
             # so only those bands are simulated and no power-up is run.
             job_pm = pool.submit(_model_bench().measure_params, header, netlist, workdir / "model", corner, vdd,
-                                 bands=range(band - 2, band + 3), powerup=False)
+                                 bands=range(band - 2, band + 3), powerup=False, settled=settled)
 
             def settle():
                 e2, tk2, h2 = finding_run("settle", header, cells_st, vdd, band, vlock, ic_st, workdir, tmax_st, beh,
-                                          top_st)
+                                          top_st, osc_ic=osc_ic_st)
                 return main_run("settle", header, cells_st, vdd, band, vlock, ic_st, workdir, tmax_st, e2, tk2,
-                                SETTLE_CYCLES, beh, top_st, h2["w"])
+                                SETTLE_CYCLES, beh, top_st, h2["w"], osc_ic_st)
             job_st = pool.submit(settle)
             w_tr, start_tr, stop_tr, wall_tr = job_tr.result()
             w_st, start_st, stop_st, wall_st = job_st.result()
@@ -862,6 +912,7 @@ def main():
         lock = measure.lock_err(err_s * 1e12, 16)
         sfig = settle_figures(w_st, vdd, fb_s)
         note(f"settling run: {len(err_s)} cycles in {wall_st / 60:.1f} min")
+        note(f"settled points: {settled.summary()}")
 
         # d. the model from the same start: agree_pct against the transistor run and the settling run
         clk_tr = clocks_at_start(w_tr, start_tr + START_LATE, vdd)

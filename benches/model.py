@@ -11,17 +11,25 @@ bench or corner. The blocks are instantiated by their port names as the netlist 
 measure_params(header, netlist, workdir, corner, vdd) -> Params runs, two ngspice at a time:
   loads    .ac of presc + qdiv on the tank nodes (vb_cml from the bias block): each node's load
            C = Im(Y)/w and G = Re(Y) at 2.5 GHz, driven differentially
+  settle   the oscillator's settled points (benches/settled.py): its tail's amplitude loop leaves the
+           tail at its full current in the operating point (a still tank), and with `fast` low the
+           tail's filter takes microseconds to bring it down; so every oscillator run below starts
+           with its quiet nets (the tail's gate among them) from the oscillator bench's settle run at
+           this corner, its band and vtune (benches/vco.py settle_point, fast high), one settle run a
+           band and vtune, kept in memory for this run only
   osc_bNN  for each of the 32 bands, one transient of the oscillator as it sits in the IP: its tail
            reference from the bias block, `fast` low (the tail filter in, as in lock), the coil, the
-           tank wires of the top level and the loads above (as R and C); vtune held in turn at each
-           point of VT_GRID, the frequency counted over the last T_MEAS of each level; trapezoidal
-           warping undone (f = tan(pi f_sim h)/(pi h))
+           tank wires of the top level and the loads above (as R and C); its quiet nets at the band's
+           settled point at OSC_SETTLE_V (0.85 V), where the tail's gate stays over the run; vtune held
+           in turn at each point of VT_GRID, the frequency counted over the last T_MEAS of each level;
+           trapezoidal warping undone (f = tan(pi f_sim h)/(pi h))
   pump     DC sweep of vctrl 0..vdd: the up current (up alone on) and the dn current (dn alone on),
            ib from the bias block; the up current at codes 0, 1, 3 over code 2 at vmid
   filter   each resistor and capacitor of lf measured alone by .ac at 100 kHz, grouped by the
            filter's topology into R1 C1 C2 R3 C3; the pins' own loads (the pump on vctrl; the
            oscillator and vwin on vtune) measured by .ac and the top level's wires on those nets
-           added to C2 and C3
+           added to C2 and C3; the oscillator's quiet nets held at its settled point (band 16, 0.85 V)
+           for the .ac's operating point
   pfd      the detector with the pump as its load, reference and feedback aligned (100 MHz, 50 ohm,
            100 ps edges): widths of up and dn at vdd/2 (the reset pulse)
   hold     bias + pump + filter, hold high, every filter node from 0 V: vmid (vctrl at the end) and
@@ -32,7 +40,8 @@ measure_params(header, netlist, workdir, corner, vdd) -> Params runs, two ngspic
            sine source through 125 ohm a side (the resistive part of a Q = 10 tank of about 1.6 nH);
            d_pre (oscillator rising crossing to pck rising) and d_ret (pck rising to fb rising)
   powerup  bias + oscillator from en rising: the time until the frequency stays within 1/8 of the
-           band spacing of its steady value (a second short run of the same point and step);
+           band spacing of its steady value (a second short run of the same point and step, from its
+           settled point);
            fast high, and fast low where the oscillator has that port; benches/vco.py's
            simulate_powerup in its place once the oscillator bench has it
   vwin     slow ramps of vtune up and down: the lo and hi thresholds (mean of the two directions)
@@ -97,6 +106,8 @@ T_UP_SLOW = 0.6e-6                  # s: power-up with fast low; the 20 kHz tail
                                     # this run gives a lower bound only (the model takes it as such)
 UP_BAND = 16
 UP_VTUNE = 0.8                      # V: a point of VT_GRID (hold parks vtune near mid-window)
+OSC_SETTLE_V = 0.85                 # V: the settled point of each band's oscillator run (the window's centre): one
+                                    # settle run a band; the tail's gate stays at it over the run's vtune levels
 PARK_TOL = 0.020                    # V: the hold bench's criterion
 T_VWIN = 10e-6                      # s: each vwin ramp, 0.115 V/us
 H_VWIN = 5e-9
@@ -487,9 +498,12 @@ quit
     return v
 
 
-def run_osc(hd, cells, wd, band, loads, tank_wires):
+def run_osc(hd, cells, wd, band, loads, tank_wires, settled):
     """f(band, vtune) at every VT_GRID point, one transient; returns the frequencies and the smallest
-    peak a side of the tank (outp, outn) over each level's counted window."""
+    peak a side of the tank (outp, outn) over each level's counted window. The oscillator's quiet nets
+    start at its settled point of this band at OSC_SETTLE_V (settled, benches/settled.py); with `fast`
+    low its tail's gate stays there over the run (the tail filter's 15 kHz pole), so every level reads
+    the oscillator at that tail current, as the loop sees it through its bandwidth."""
     pts, t = [], 0.0
     windows = []
     for j, v in enumerate(VT_GRID):
@@ -510,6 +524,9 @@ Xcoil lp ln vss vss coil
 {vco_line(cells, band)}
 {load_lines(loads, tank_wires)}
 .ic v(lp)=0.7 v(ln)=-0.7
+* the oscillator's quiet nets at its settled point, band {band}, vtune {OSC_SETTLE_V} V (the oscillator bench's
+* settle run, fast high): its tail's gate at the regulated current, not the still tank's full current
+{settled.ic_lines(band, OSC_SETTLE_V, "xvco")}
 .control
 set num_threads=1
 tran {H_OSC:g} {t:g} 0 {H_OSC:g}
@@ -613,16 +630,19 @@ quit
     return group_filter(meas, ports)
 
 
-def pin_loads(hd, cells, wd):
-    """Capacitance that the pump adds on vctrl and the oscillator and vwin add on vtune (.ac, 1 MHz)."""
+def pin_loads(hd, cells, wd, settled):
+    """Capacitance that the pump adds on vctrl and the oscillator and vwin add on vtune (.ac, 1 MHz); the
+    oscillator's quiet nets held at its settled point of band UP_BAND at OSC_SETTLE_V for the operating point
+    (settled, benches/settled.py hold_lines)."""
     text = hd("pin loads on vctrl and vtune", f".include {COIL}\n") + f"""{bias_line(cells)}
 {instance(cells, "cp", "Xcp", {"vdd": "vdd", "vss": "vss", "up": "lo", "upb": "hi", "dn": "lo", "dnb": "hi",
                                 "ib": "ib_cp", "hold": "lo", "icp1": "hi", "icp0": "lo", "vctrl": "vc"})}
 Vc vc 0 dc 0.85 ac 1
 Xcoil lp ln vss vss coil
 {vco_line(cells, UP_BAND, vtune="vt")}
+{settled.hold_lines(UP_BAND, OSC_SETTLE_V, "xvco")}
 {instance(cells, "vwin", "Xvwin", {"vdd": "vdd", "vss": "vss", "vtune": "vt", "ib": "vb_cml", "lo": "wlo", "hi": "whi"})}
-Vt vt 0 dc 0.85 ac 1
+Vt vt 0 dc {OSC_SETTLE_V} ac 1
 .control
 set num_threads=1
 ac lin 1 1e6 1e6
@@ -726,7 +746,7 @@ quit
     return delays(t, vd, pck, fb, vdd, t_from=12e-9)
 
 
-def run_powerup(hd, cells, wd, fast, loads, wires):
+def run_powerup(hd, cells, wd, fast, loads, wires, settled):
     """Bias and oscillator (loaded as in the osc runs) from en rising at 1 ns, and its steady frequency
     from a second short run of the same point with the bias already up (the same fixed step, so the
     trapezoidal warping is the same in both). Returns (t, vd, f_steady); settle_time reads them."""
@@ -754,6 +774,9 @@ quit
 """
     steady = hd(f"oscillator steady, the power-up's point and step", f".include {COIL}\n") + f"""{bias_line(cells)}
 {common}.ic v(lp)=0.7 v(ln)=-0.7
+* the oscillator's quiet nets at its settled point of this band and vtune (the oscillator bench's settle run),
+* so that the steady frequency is the settled one and not the still tank's full tail current's
+{settled.ic_lines(UP_BAND, UP_VTUNE, "xvco")}
 .control
 set num_threads=1
 tran {H_UP:g} {T_FIRST + T_LEVEL:g} 0 {H_UP:g}
@@ -808,12 +831,14 @@ quit
 
 # ============================================================================ the whole measurement
 
-def measure_params(header, netlist, workdir, corner, vdd, bands=None, powerup=True):
+def measure_params(header, netlist, workdir, corner, vdd, bands=None, powerup=True, settled=None):
     """Every parameter of the loop model at this corner, measured on transistors (see the module's
     text). Two ngspice at a time. Raises BenchError when any run fails or gives no figure.
     bands: the oscillator bands to simulate (default every band; bands UP_BAND - 1..UP_BAND + 1 are
     always run, for the dividers' drive); the others stay unmeasured in Params. powerup=False leaves
-    the two power-up times unmeasured (a bench that starts at lock needs neither)."""
+    the two power-up times unmeasured (a bench that starts at lock needs neither). settled: the
+    oscillator's settled points of the caller's run (benches/settled.py Settled; a new one in
+    workdir/settle when None), one settle run a band and vtune."""
     wd = pathlib.Path(workdir).resolve()
     wd.mkdir(parents=True, exist_ok=True)
     header, netlist = pathlib.Path(header).resolve(), pathlib.Path(netlist).resolve()
@@ -822,6 +847,8 @@ def measure_params(header, netlist, workdir, corner, vdd, bands=None, powerup=Tr
         if c not in cells:
             raise BenchError(f"{netlist}: no cell {c}")
     vdd = float(vdd)
+    if settled is None:
+        settled = _settled().Settled(header, netlist, wd / "settle")
 
     def hd(title, extra=""):
         return head(header, netlist, title, extra).replace("{vdd}", f"{vdd:.4f}")
@@ -832,7 +859,7 @@ def measure_params(header, netlist, workdir, corner, vdd, bands=None, powerup=Tr
     with concurrent.futures.ThreadPoolExecutor(max_workers=JOBS) as pool:
         j_loads = pool.submit(run_loads, hd, cells, wd)
         j_small = pool.submit(lambda: (run_pump(hd, cells, wd, vdd), lf_parts(hd, cells, wd),
-                                       pin_loads(hd, cells, wd), run_vwin(hd, cells, wd, vdd),
+                                       pin_loads(hd, cells, wd, settled), run_vwin(hd, cells, wd, vdd),
                                        run_pfd(hd, cells, wd, vdd)))
         loads = j_loads.result()
         note(f"loads: tank nodes {loads['c_p'] * 1e15:.2f} / {loads['c_n'] * 1e15:.2f} fF, "
@@ -844,13 +871,13 @@ def measure_params(header, netlist, workdir, corner, vdd, bands=None, powerup=Tr
             j_up = pool.submit(lambda: float(vco_mod.simulate_powerup(UP_BAND, UP_VTUNE, header, netlist,
                                                                       wd / "powerup")["t_up_s"]))
         elif powerup:
-            j_up = pool.submit(run_powerup, hd, cells, wd, True, loads, wires)
+            j_up = pool.submit(run_powerup, hd, cells, wd, True, loads, wires, settled)
         if powerup:
-            j_slow = pool.submit(run_powerup, hd, cells, wd, False, loads, wires)
+            j_slow = pool.submit(run_powerup, hd, cells, wd, False, loads, wires, settled)
         j_hold = pool.submit(run_hold, hd, cells, wd, vdd)
         run_bands = range(NBANDS) if bands is None else sorted(
             {b for b in bands if 0 <= b < NBANDS} | {UP_BAND - 1, UP_BAND, UP_BAND + 1})
-        j_osc = {b: pool.submit(run_osc, hd, cells, wd, b, loads, wires) for b in run_bands}
+        j_osc = {b: pool.submit(run_osc, hd, cells, wd, b, loads, wires, settled) for b in run_bands}
         table, peaks = {}, {}
         for b in (UP_BAND, UP_BAND - 1, UP_BAND + 1):
             table[b], peaks[b] = j_osc[b].result()
@@ -905,6 +932,8 @@ def measure_params(header, netlist, workdir, corner, vdd, bands=None, powerup=Tr
          f"({'all' if len(table) == NBANDS else ', '.join(map(str, sorted(table)))}): "
          f"{min(min(r) for r in table.values()) / 1e9:.4f}..{max(max(r) for r in table.values()) / 1e9:.4f} GHz; "
          f"vwin {vw_lo:.3f} / {vw_hi:.3f} V; {time.time() - t0:.0f} s")
+    note(f"settled points (every oscillator run here, its tail at its settled point of vtune {OSC_SETTLE_V} V "
+         f"for the tuning table): {settled.summary()}")
     return Params(corner=corner, source=f"schematic block benches at {corner} (model bench, measure_params)",
                   vdd=vdd, fref=FREF, vt_grid=list(VT_GRID), f_table=[list(table[b]) if b in table else None for b in range(NBANDS)],
                   vctrl_grid=[float(x) for x in v], icp_up=[float(x) for x in iup], icp_dn=[float(x) for x in idn],
@@ -936,6 +965,11 @@ def lock_point(params, int_word, frac_word):
     return band, float(vs[k])
 
 
+def _settled():
+    """benches/settled.py (the oscillator's settled points), loaded under its own name."""
+    return load_module(HERE / "settled.py", "hl_settled")
+
+
 def load_module(path, name):
     spec = importlib.util.spec_from_file_location(name, path)
     mod = importlib.util.module_from_spec(spec)
@@ -953,7 +987,11 @@ def main():
     run = f"model, parameters from schematic block benches at {corner}"
     try:
         vdd = float(os.environ["SIGNOFF_VDD"])
-        params = measure_params(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], wd / "blocks", corner, vdd)
+        # the oscillator's settled points, shared by every oscillator run of this bench's run (one settle
+        # run a band and vtune, in memory only) and the jitter's noise decks
+        settled = _settled().Settled(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], wd / "settle")
+        params = measure_params(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], wd / "blocks", corner, vdd,
+                                settled=settled)
         pj = wd / "params.json"
         params.save(pj)
         figs = loop_figures(params)
@@ -980,7 +1018,8 @@ def main():
         from model import noise
         band, vlock = lock_point(params, JITTER_INT, JITTER_FRAC)
         data = noise.measure(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], wd / "noise",
-                             params, band, vlock)
+                             params, band, vlock, settled=settled.point(band, vlock))
+        note(f"settled points, jitter's included: {settled.summary()}")
         lp = linear.loop_at(params, band, vlock)
         figs = noise.figures(data, lp, wd / "noise")          # also writes noise/phase_noise.csv for the plot
         for line in noise.describe(data, lp):

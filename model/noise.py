@@ -729,7 +729,7 @@ def header_temp(header):
     return float(vals[-1])
 
 
-def measure(header, netlist, workdir, params, band, vlock):
+def measure(header, netlist, workdir, params, band, vlock, settled=None):
     """Run the noise decks at the header's corner and return NoiseData. Raises NoiseError when a
     simulation fails or writes garbled data. At most two ngspice processes at once.
 
@@ -737,7 +737,12 @@ def measure(header, netlist, workdir, params, band, vlock):
     netlist holding at least bias, vco, cp and lf; ip/coil.sp and the top level's tank wires are
     read from the project. params (model.params.Params or a dict): corner, fref, t_reset_up,
     t_reset_dn (the detector's reset pulse), and f_osc(band, vtune) if it has one (it only spreads
-    the kicks over the cycle). band, vlock: the lock point (a fractional word near one half)."""
+    the kicks over the cycle). band, vlock: the lock point (a fractional word near one half).
+    settled: the oscillator's settled point at that band and vlock (benches/settled.py Point: its quiet
+    nets from the oscillator bench's settle run), with ic_lines(prefix) and hold_lines(prefix). The
+    tail's amplitude loop leaves the tail at its full current while the tank is still, so the
+    transients start from the settled nets (.ic) and every frozen point holds them (an ideal source
+    through a very large inductor each: the settled operating point, the circuit's own small signal)."""
     header, netlist = pathlib.Path(header).resolve(), pathlib.Path(netlist).resolve()
     work = pathlib.Path(workdir).resolve()
     work.mkdir(parents=True, exist_ok=True)
@@ -762,6 +767,13 @@ def measure(header, netlist, workdir, params, band, vlock):
     cp_ports, _ = subckt(text, "cp")
     if cp_ports != "vdd vss up upb dn dnb ib hold icp1 icp0 vctrl".split():
         raise NoiseError(f"cp ports {cp_ports}: the pump deck expects the block table's order")
+    if not (callable(getattr(settled, "ic_lines", None)) and callable(getattr(settled, "hold_lines", None))):
+        raise NoiseError("no settled point of the oscillator: its transients and frozen points would sit at the "
+                         "still tank's full tail current")
+    if (getattr(settled, "band", band), round(float(getattr(settled, "vtune", vlock)), 4)) != (band, round(float(vlock), 4)):
+        raise NoiseError(f"the settled point (band {settled.band}, {settled.vtune} V) is not the lock point "
+                         f"(band {band}, {vlock} V)")
+    osc_ic, osc_hold = settled.ic_lines("xdut"), settled.hold_lines("xdut")
 
     # ---- oscillator transients: plain and kicked, in parallel. The kicks are KICK_GAP_CYCLES apart
     # at the expected frequency so that their phases spread over the cycle; where the oscillator runs
@@ -782,7 +794,7 @@ def measure(header, netlist, workdir, params, band, vlock):
                       f"Ipush 0 xdut.{tail_node} pwl(0 0 {push_t:.6e} 0 {push_t + 50e-12:.6e} {PUSH_I:g})")
         common = dict(header=header, netlist=netlist, coil=COIL, band=band, vlock=vlock, vco_ports=ports, wires=wires,
                       nkick=NKICK, kick_w=KICK_W, push_i=PUSH_I, push_t=push_t, tail_node=tail_node,
-                      tmax=TMAX, tstop=tstop)
+                      tmax=TMAX, tstop=tstop, osc_ic=osc_ic)
         decks = {}
         for name, lines in (("osc_ref", "* reference run: no kicks, no tail step"), ("osc_kick", kick_lines)):
             deck = work / f"{name}.sp"
@@ -819,7 +831,7 @@ def measure(header, netlist, workdir, params, band, vlock):
                 "destroy all"]
     nz = dict(header=header, netlist=netlist, coil=COIL, band=band, vlock=vlock, vco_ports=ports, wires=wires,
               npts=NBIAS, f0=f0, fmin=FMIN, fmax=FMAX, ppd=PPD, vdd=vdd)
-    (work / "osc_noise.sp").write_text(_fmt("osc_noise.sp", points="\n".join(pts), **nz))
+    (work / "osc_noise.sp").write_text(_fmt("osc_noise.sp", points="\n".join(pts), osc_hold=osc_hold, **nz))
     (work / "cp_noise.sp").write_text(_fmt("cp_noise.sp", data_on=work / "cp_on.txt",
                                            data_off=work / "cp_off.txt", **nz))
     (work / "lf_noise.sp").write_text(_fmt("lf_noise.sp", data=work / "lf.txt", **nz))
@@ -868,8 +880,10 @@ def measure(header, netlist, workdir, params, band, vlock):
     stages = edge_path(vdd)
     runs = {
         "oscillator ISF": (f"osc_tran.sp, plain and with {NKICK} kicks of +-{KICK_Q:g} C, band {band}, vtune {vlock:.3f} V, "
-                           f"{corner}, schematic; scatter about the fit {100 * resid:.1f} %"),
-        "oscillator sources": f"osc_noise.sp, {NBIAS} points of the cycle, od at f0 and {FMIN:g}..{FMAX:g} Hz, cm, {corner}, schematic",
+                           f"{corner}, schematic, quiet nets from the settle run; scatter about the fit {100 * resid:.1f} %"),
+        "oscillator sources": (f"osc_noise.sp, {NBIAS} points of the cycle, od at f0 and {FMIN:g}..{FMAX:g} Hz, cm, {corner}, "
+                               f"schematic, quiet nets held at the settle run's values (the tail's gate at its "
+                               f"regulated current; the amplitude loop open, as the tank is held)"),
         "pump": f"cp_noise.sp, switches on and off, vctrl {vlock:.3f} V, duty {duty:.4f}, {corner}, schematic",
         "filter": f"lf_noise.sp, vtune, loop open, {corner}, schematic",
         "mash": "analytic: (1 - z^-1)^3, uniform error",

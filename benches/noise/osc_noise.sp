@@ -9,6 +9,13 @@
 *        over {fmin:g}..{fmax:g} Hz.
 * The circuit is osc_tran.sp's (bias as it sits, band {band}, vtune {vlock:.4f} V, dividers' loads);
 * the ideal CCVS Hp, Hn and the sources are noiseless. The default sparse solver (KLU breaks .noise).
+* The oscillator's quiet nets (its tail's gate among them) are held at its settled point of this band
+* and vtune (the oscillator bench's settle run), each by an ideal source through a very large inductor:
+* with the tank held still the amplitude loop's detector sees no swing and would put the tail at its
+* full current; held, the operating point is the running oscillator's, and the inductors are open
+* at every frequency of the .noise runs, so each net's own noise and impedance stay as they are. The
+* amplitude loop is open in these frozen points (the tank is held), so the tail's low-frequency noise
+* is the open loop's.
 .include {header}
 .include {netlist}
 .include {coil}
@@ -32,6 +39,7 @@ Vln ln 0 0
 Hp1 hp 0 Vlp 1
 Hd od hp Vln -1
 Hc cm hp Vln 1
+{osc_hold}
 .control
 set num_threads=1
 set wr_vecnames

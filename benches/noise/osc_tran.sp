@@ -6,7 +6,11 @@
 * fed by the bias block (ip/bias.sp) as in the top level: en high, ib_vco into the oscillator's ib
 * pin; ib_cp and ib_mon sink from vdd through 0 V sources (their consumers' diodes are not here).
 * Band {band} (static bits), vtune held at the lock voltage {vlock:.4f} V by a source (the filter's
-* own noise is counted by lf_noise.sp), `fast` low (tail filter in, as in lock).
+* own noise is counted by lf_noise.sp), `fast` low (tail filter in, as in lock). The oscillator's quiet
+* nets (its tail's gate among them) start at its settled point of this band and vtune, from the
+* oscillator bench's settle run (benches/settled.py): the tail's amplitude loop leaves the tail at its
+* full current while the tank is still, and with fast low the tail's gate would take microseconds to
+* come down.
 * Dividers' inputs on each tank node as the vco bench loads them: presc 6.7 fF and qdiv 16.2 fF,
 * kit MIM caps of 1.68 and 2.70 um square; and the top level's wires on outp and outn.
 * Kicks: Ikick pumps charge from ln into lp, +q on lp and -q on ln (a differential kick), as
@@ -35,6 +39,7 @@ XLn2 outn vss sky130_fd_pr__cap_mim_m3_1 W=2.70 L=2.70
 {wires}
 {kick_lines}
 .ic v(lp)=0.1 v(ln)=-0.1
+{osc_ic}
 .control
 set num_threads=1
 tran {tmax:g} {tstop:g} 0 {tmax:g}
