@@ -5,14 +5,14 @@
 * datasheet and to the trim benches' expectations).
 * Fed as in the IP, as the quad bench: vb is the bias block's vb_cml at the corner; the drive is the
 * oscillator (its tail from the same bias block's ib_vco, band 18 at vtune 1.3 V, tank started by
-* .ic, fast high until 100 ns and low from 100.1 ns: the tail's amplitude loop starts from the still
-* tank's full tail current and settles with its filter bypassed, then the filter is put in as in
-* lock) with the coil, the top level's tank wire and the prescaler's input. Loads: 40 fF
+* .ic, fast high until 300 ns and low from 300.1 ns: the tail's amplitude loop starts from the still
+* tank's full tail current and settles with its filter bypassed, within 1 mV of its swing from 275 ns
+* at every corner, then the filter is put in as in lock, as in the quad bench) with the coil, the top level's tank wire and the prescaler's input. Loads: 40 fF
 * kit MIM on each phase. The other phases' codes at 32. The output period (tper) is twice the
-* tank's, measured over 40 tank periods from 130 ns on.
-* Two transients of 391 ns in steps of at most 2 ps: the swept trim's six bits are a binary counter of pulse
-* sources that steps the code 0, 1, .. 63 every 4 ns (five output periods) from 131 ns on (30 ns after
-* fast falls; the same windows as before the amplitude loop, 110 ns later); the other
+* tank's, measured over 40 tank periods from 330 ns on.
+* Two transients of 591 ns in steps of at most 2 ps: the swept trim's six bits are a binary counter of pulse
+* sources that steps the code 0, 1, .. 63 every 4 ns (five output periods) from 331 ns on (30 ns after
+* fast falls; the same windows as before the amplitude loop, 310 ns later); the other
 * trim of phase I stays at 32. Each code is read in the fourth period of its window: after a step of
 * 16 duty codes the duty is within 0.1 % of its final value after three periods and drifts 0.08 %
 * more over the next five (ss, extracted, by hand); the coupling caps and the self-bias follow the
@@ -31,7 +31,7 @@
 *   TRIM_missing    windows whose edges were not found; when not 0 the step and range figures
 *                   print 999 and TRIM_mono 0
 
-.param sd=1 t0=131n tw=4n
+.param sd=1 t0=331n tw=4n
 .param band4=1 band3=0 band2=0 band1=1 band0=0 vtune=1.3
 .options method=trap
 .include ip/bias.sp
@@ -50,8 +50,8 @@ Vb3 b3 0 {vdd*band3}
 Vb2 b2 0 {vdd*band2}
 Vb1 b1 0 {vdd*band1}
 Vb0 b0 0 {vdd*band0}
-Vfast fast 0 PWL(0 {vdd} 100n {vdd} 100.1n 0)                      $ the sequencer's start-up bypass: settle, then as in lock
-Xvco vddo 0 vtune b4 b3 b2 b1 b0 fast ib_vco lp ln ckp ckn vco      $ fast high until 100 ns
+Vfast fast 0 PWL(0 {vdd} 300n {vdd} 300.1n 0)                      $ the sequencer's start-up bypass: settle, then as in lock
+Xvco vddo 0 vtune b4 b3 b2 b1 b0 fast ib_vco lp ln ckp ckn vco      $ fast high until 300 ns
 Xcoil lp ln 0 0 coil                                                $ centre tap at vss
 Cw_ckp ckp 0 5f                                                     $ top level: 50 um tank -> presc and qdiv
 Cw_ckn ckn 0 5f
@@ -98,13 +98,13 @@ while $k < 2
   reset
 * only what the figures read
   save v(i) v(q) v(ckp) v(ckn) v(vdd)
-  tran 2p 391n 0 2p
-* the counter and its windows as on the .param line: t0 = 131 ns, tw = 4 ns; the output period
+  tran 2p 591n 0 2p
+* the counter and its windows as on the .param line: t0 = 331 ns, tw = 4 ns; the output period
 * twice the tank's, over 40 tank periods
-  let tzero = 131e-9
+  let tzero = 331e-9
   let twin = 4e-9
-  meas tran tk0 when v(ckp)=v(ckn) rise=1 td=130n
-  meas tran tk40 when v(ckp)=v(ckn) rise=41 td=130n
+  meas tran tk0 when v(ckp)=v(ckn) rise=1 td=330n
+  meas tran tk40 when v(ckp)=v(ckn) rise=41 td=330n
   let tper = (tk40 - tk0)/20
   let vh = v(vdd)[0]/2
   let edge = vector(64)*0

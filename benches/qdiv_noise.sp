@@ -17,9 +17,9 @@
 * The slope comes from a transient of the whole divider fed as in the IP, as the quad bench (vb the
 * bias block's vb_cml; the oscillator, its tail from the same bias block, band 18 at vtune 1.3 V,
 * with the coil, tank wire and the prescaler's input; every code 32, 40 fF a phase), read on phase
-* I's slice (b rising, which makes I rise). As in the quad bench, fast is high until 100 ns and low
-* from 100.1 ns, so the tail's amplitude loop settles from the still tank's full tail current with
-* its filter bypassed, and the slope is read from 131 ns on, over the same 3 ns as before.
+* I's slice (b rising, which makes I rise). As in the quad bench, fast is high until 300 ns and low
+* from 300.1 ns, so the tail's amplitude loop settles from the still tank's full tail current with
+* its filter bypassed, and the slope is read from 331 ns on, over the same 3 ns as before.
 * The two .noise runs need no settled oscillator: their slice Xn is fed by the ideal source Vn and
 * supplied by the ideal vdd, so nothing of the oscillator reaches xn.b, and their operating point
 * (the deck's DC point, fast high) sets only the oscillator's own devices, which are not in the output.
@@ -44,8 +44,8 @@ Vb3 b3 0 {vdd*band3}
 Vb2 b2 0 {vdd*band2}
 Vb1 b1 0 {vdd*band1}
 Vb0 b0 0 {vdd*band0}
-Vfast fast 0 PWL(0 {vdd} 100n {vdd} 100.1n 0)                      $ the sequencer's start-up bypass: settle, then as in lock
-Xvco vddo 0 vtune b4 b3 b2 b1 b0 fast ib_vco lp ln ckp ckn vco      $ fast high until 100 ns
+Vfast fast 0 PWL(0 {vdd} 300n {vdd} 300.1n 0)                      $ the sequencer's start-up bypass: settle, then as in lock
+Xvco vddo 0 vtune b4 b3 b2 b1 b0 fast ib_vco lp ln ckp ckn vco      $ fast high until 300 ns
 Xcoil lp ln 0 0 coil
 Cw_ckp ckp 0 5f
 Cw_ckn ckn 0 5f
@@ -76,13 +76,13 @@ noise v(xn.b) Vn dec 50 10k 10g
 setplot noise4
 let vb_all = onoise_total
 save v(xdut.xsi.b)
-tran 1p 135.5n 0 1p
-meas tran bmax max v(xdut.xsi.b) from=131n to=134n
-meas tran bmin min v(xdut.xsi.b) from=131n to=134n
+tran 1p 335.5n 0 1p
+meas tran bmax max v(xdut.xsi.b) from=331n to=334n
+meas tran bmin min v(xdut.xsi.b) from=331n to=334n
 * b's slope: 0.2 V about the middle of its swing over the time it takes to cross it
 let blo = (bmax + bmin)/2 - 0.1
 let bhi = (bmax + bmin)/2 + 0.1
-meas tran dtb trig v(xdut.xsi.b) val=$&blo rise=1 td=131n targ v(xdut.xsi.b) val=$&bhi rise=1 td=131n
+meas tran dtb trig v(xdut.xsi.b) val=$&blo rise=1 td=331n targ v(xdut.xsi.b) val=$&bhi rise=1 td=331n
 let slb = 0.2/dtb
 let slope_b = slb*1e-9
 let vband = noise2.vb_band

@@ -7,16 +7,19 @@
 * them (top level: Xbias, Xvco, Xcoil, the tank wire to presc and qdiv):
 * vb: the bias block's vb_cml at the corner (its constant-gm current, never a fixed one).
 * Drive: the oscillator itself, its tail from the same bias block's ib_vco, its tank started by .ic,
-*   fast high until 100 ns and low from 100.1 ns: the tail's amplitude loop starts from the still
-*   tank's full tail current and settles with its filter bypassed (90 ns, the oscillator bench's
-*   settle run), then the filter is put in as in lock; band 18 at vtune 1.3 V: near 2.5 GHz at every corner (2.53 GHz at ss, this deck on the
+*   fast high until 300 ns and low from 300.1 ns: the tail's amplitude loop starts from the still
+*   tank's full tail current and settles with its filter bypassed, then the filter is put in as in
+*   lock (the loop at band 18, vtune 1.3 V, from that start: half the peak-to-peak a side 0.587 /
+*   0.608 / 0.592 V at 100 ns against 0.634 / 0.607 / 0.642 V settled, and within 1 mV of it from
+*   275 ns, at tt / ss / ff; scratch runs of the oscillator bench's settle deck over 600 ns,
+*   schematic); band 18 at vtune 1.3 V: near 2.5 GHz at every corner (2.53 GHz at ss, this deck on the
 *   schematic) and the least swing there (the swing grows with the band, and falls a little with
 *   vtune: 0.55 / 0.56 / 0.59 V a side in bands 16 / 18 / 20 at ss, oscillator scan by hand with
 *   25 fF for the divider); qdiv on outp/outn with the top level's 5 fF tank wire, and the
 *   prescaler's input (6.7 fF each side, divider bench, schematic) as a kit MIM.
 * Loads: 40 fF kit MIM on each phase (the serializer). Every dly and dty code at 32 (bit 5 at vdd,
 * bits 4..0 at 0).
-* One transient of 135 ns, steps of at most 2 ps; figures from the edges after 130 ns, 30 ns after fast
+* One transient of 335 ns, steps of at most 2 ps; figures from the edges after 330 ns, 30 ns after fast
 * falls (the release's charge injection is about 0.3 mV on the tail's gate; the coupling caps and the
 * slices' self-bias settle with a time constant of a few ns), over the same 5 ns as before the
 * amplitude loop. Only the vectors the figures read are kept.
@@ -47,8 +50,8 @@ Vb3 b3 0 {vdd*band3}
 Vb2 b2 0 {vdd*band2}
 Vb1 b1 0 {vdd*band1}
 Vb0 b0 0 {vdd*band0}
-Vfast fast 0 PWL(0 {vdd} 100n {vdd} 100.1n 0)                      $ the sequencer's start-up bypass: settle, then as in lock
-Xvco vddo 0 vtune b4 b3 b2 b1 b0 fast ib_vco lp ln ckp ckn vco      $ fast high until 100 ns
+Vfast fast 0 PWL(0 {vdd} 300n {vdd} 300.1n 0)                      $ the sequencer's start-up bypass: settle, then as in lock
+Xvco vddo 0 vtune b4 b3 b2 b1 b0 fast ib_vco lp ln ckp ckn vco      $ fast high until 300 ns
 Xcoil lp ln 0 0 coil                                                $ centre tap at vss
 Cw_ckp ckp 0 5f                                                     $ top level: 50 um tank -> presc and qdiv
 Cw_ckn ckn 0 5f
@@ -67,9 +70,9 @@ XClqb qb 0 sky130_fd_pr__cap_mim_m3_1 W=4.3 L=4.3
 .control
 set num_threads=1
 save v(i) v(q) v(ib) v(qb) v(ckp) v(ckn) v(vdd) i(vsup) i(vmib)
-tran 2p 135n 0 2p
+tran 2p 335n 0 2p
 let vh = v(vdd)[0]/2
-meas tran ti0 when v(i)=$&vh rise=1 td=130n
+meas tran ti0 when v(i)=$&vh rise=1 td=330n
 meas tran tq0 when v(q)=$&vh rise=1 td=ti0
 meas tran tib0 when v(ib)=$&vh rise=1 td=tq0
 meas tran tqb0 when v(qb)=$&vh rise=1 td=tib0

@@ -409,8 +409,10 @@ def test_noise_measure_refuses_no_settled_point_or_another_one(tmp_path, monkeyp
 
 # ---------------------------------------------------------------- the plain decks: fast against the windows
 
-FAST_HIGH_MIN = 90e-9        # s: the oscillator bench's settle run holds fast high this long
-AFTER_FALL = 29.9e-9         # s: every window starts at least this long after fast has fallen (about 130 ns)
+FAST_HIGH_MIN = 275e-9       # s: from the full-tail operating point, the amplitude loop with fast high holds half
+                             # the peak-to-peak within 1 mV of its final value from 275 ns at tt, ss and ff (band 18,
+                             # vtune 1.3 V, the plain decks' point; scratch runs of the settle deck over 600 ns)
+AFTER_FALL = 29.9e-9         # s: every window starts at least this long after fast begins to fall
 # each deck's span from its first window's start to its stop, as before the amplitude loop (kept)
 SPANS = {"quad.sp": 5e-9, "qdiv.sp": 261e-9, "qdiv_noise.sp": 4.5e-9}
 UNITS = {"": 1.0, "n": 1e-9, "p": 1e-12, "u": 1e-6}
@@ -460,7 +462,7 @@ def test_plain_decks_settle_with_fast_high_then_measure_after_it_falls(name):
     t_high, t_low, starts, t_stop = fast_and_windows((ROOT / "benches" / name).read_text())
     assert t_high >= FAST_HIGH_MIN
     assert t_low - t_high <= 1e-9                       # one edge
-    assert min(starts) >= t_low + AFTER_FALL
+    assert min(starts) >= t_high + AFTER_FALL
     assert t_stop - min(starts) == pytest.approx(SPANS[name], abs=1e-12)
 
 
@@ -469,11 +471,11 @@ def test_the_fast_check_refuses_a_tied_port_an_early_window_and_a_short_settle()
     tied = good.replace("b2 b1 b0 fast ib_vco", "b2 b1 b0 0 ib_vco")
     with pytest.raises(AssertionError):
         fast_and_windows(tied)
-    early = good.replace("td=130n", "td=40n")
+    early = good.replace("td=330n", "td=40n")
     t_high, t_low, starts, _ = fast_and_windows(early)
-    assert min(starts) < t_low + AFTER_FALL
-    short = good.replace("PWL(0 {vdd} 100n {vdd} 100.1n 0)", "PWL(0 {vdd} 20n {vdd} 20.1n 0)")
+    assert min(starts) < t_high + AFTER_FALL
+    short = good.replace("PWL(0 {vdd} 300n {vdd} 300.1n 0)", "PWL(0 {vdd} 20n {vdd} 20.1n 0)")
     assert fast_and_windows(short)[0] < FAST_HIGH_MIN
-    low_first = good.replace("PWL(0 {vdd} 100n {vdd} 100.1n 0)", "PWL(0 0 100n 0 100.1n {vdd})")
+    low_first = good.replace("PWL(0 {vdd} 300n {vdd} 300.1n 0)", "PWL(0 0 300n 0 300.1n {vdd})")
     with pytest.raises(AssertionError):
         fast_and_windows(low_first)
