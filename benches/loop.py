@@ -54,7 +54,9 @@ shared with another bench or another corner; nothing is cached on disk.
               fit_vtune_v, fit_kvco_mhz_per_v, start_err_ps, dvtune_mv; with a `run:` line naming the run
               that gave each figure.
 
-Exits non-zero when any simulation fails or any figure is missing.
+Exits non-zero when any simulation fails or any figure is missing. HUSHLANE_NGSPICE=N (2 or more)
+caps the ngspice processes it runs at once on a shared machine: the model's parameters and the
+settling run then follow one another beside the transistor run (unset: up to four at once).
 """
 import concurrent.futures
 import os
@@ -129,6 +131,8 @@ TIMEOUT_S = 80 * 60               # s: any one ngspice run; the bench's own limi
                                   # (minutes) governs, this only stops a run that hangs
 FIT_TIMEOUT_S = 20 * 60           # s: one fit point that hangs (about 4 minutes on a loaded machine)
 FIT_WORKERS = 2                   # oscillator points simulated at once (two ngspice at most)
+NGSPICE_ENV = "HUSHLANE_NGSPICE"  # when set (2 or more), the most ngspice processes the bench runs at once (a shared
+                                  # machine); unset, its own plan: up to four beside the transistor run's end
 # the settling run's stand-ins: block -> file under benches/behavioural (digital tank nodes, idle qdiv)
 STANDIN_SETTLE = {"vco": "vco_dig", "presc": "presc_dig", "counters": "counters", "retime": "retime",
                   "qdiv": "qdiv_idle", "mon": "mon", "vwin": "vwin"}
@@ -813,6 +817,21 @@ def model_response(params, band_m, vlock_m, clocks, cycles):
 
 # ============================================================================ main
 
+def ngspice_limit():
+    """The most ngspice processes at once from HUSHLANE_NGSPICE (None when unset); below 2, or not a
+    number, raises BenchError (the transistor run and one other need two)."""
+    raw = os.environ.get(NGSPICE_ENV)
+    if raw is None or raw == "":
+        return None
+    try:
+        n = int(raw)
+    except ValueError as exc:
+        raise BenchError(f"{NGSPICE_ENV}={raw!r} is not a number") from exc
+    if n < 2:
+        raise BenchError(f"{NGSPICE_ENV}={n}: the transistor run and one other need at least 2")
+    return n
+
+
 def environment():
     need = ["SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"]
     missing = [k for k in need if not os.environ.get(k)]
@@ -884,22 +903,33 @@ def main():
         note(f"settling run: {SETTLE_CYCLES} cycles on {settle_kind}; a transistor settling run would take "
              f"about {speed * TREF * SETTLE_CYCLES / 60:.0f} min at this corner")
 
+        limit = ngspice_limit()
         with concurrent.futures.ThreadPoolExecutor(max_workers=3) as pool:
             job_tr = pool.submit(main_run, "transistor", header, cells_tr, vdd, band, vlock, ic_tr, workdir,
                                  TR_TMAX, early, t_k, cycles, None, TOP, found["w"], osc_ic_tr)
+
             # the model's parameters, measured on transistors at this corner by the model bench's code
             # (benches/model.py measure_params) in this bench's own folder: nothing shared between benches
             # The model starts at lock near the fit's band (model_lock_point: the band and two each side),
             # so only those bands are simulated and no power-up is run.
-            job_pm = pool.submit(_model_bench().measure_params, header, netlist, workdir / "model", corner, vdd,
-                                 bands=range(band - 2, band + 3), powerup=False, settled=settled)
+            def model_params(jobs):
+                return _model_bench().measure_params(header, netlist, workdir / "model", corner, vdd,
+                                                     bands=range(band - 2, band + 3), powerup=False,
+                                                     settled=settled, jobs=jobs)
 
             def settle():
                 e2, tk2, h2 = finding_run("settle", header, cells_st, vdd, band, vlock, ic_st, workdir, tmax_st, beh,
                                           top_st, osc_ic=osc_ic_st)
                 return main_run("settle", header, cells_st, vdd, band, vlock, ic_st, workdir, tmax_st, e2, tk2,
                                 SETTLE_CYCLES, beh, top_st, h2["w"], osc_ic_st)
-            job_st = pool.submit(settle)
+            if limit is None:
+                job_pm, job_st = pool.submit(model_params, 2), pool.submit(settle)
+            else:
+                # beside the transistor run, limit - 1 ngspice: the model's parameters, then the settling run
+                note(f"{NGSPICE_ENV}={limit}: the model's parameters and the settling run one after the other "
+                     "beside the transistor run")
+                job_pm = pool.submit(model_params, limit - 1)
+                job_st = pool.submit(lambda: (job_pm.exception(), settle())[1])
             w_tr, start_tr, stop_tr, wall_tr = job_tr.result()
             w_st, start_st, stop_st, wall_st = job_st.result()
             params = job_pm.result()

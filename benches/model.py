@@ -831,14 +831,14 @@ quit
 
 # ============================================================================ the whole measurement
 
-def measure_params(header, netlist, workdir, corner, vdd, bands=None, powerup=True, settled=None):
+def measure_params(header, netlist, workdir, corner, vdd, bands=None, powerup=True, settled=None, jobs=JOBS):
     """Every parameter of the loop model at this corner, measured on transistors (see the module's
     text). Two ngspice at a time. Raises BenchError when any run fails or gives no figure.
     bands: the oscillator bands to simulate (default every band; bands UP_BAND - 1..UP_BAND + 1 are
     always run, for the dividers' drive); the others stay unmeasured in Params. powerup=False leaves
     the two power-up times unmeasured (a bench that starts at lock needs neither). settled: the
     oscillator's settled points of the caller's run (benches/settled.py Settled; a new one in
-    workdir/settle when None), one settle run a band and vtune."""
+    workdir/settle when None), one settle run a band and vtune. jobs: ngspice processes at once."""
     wd = pathlib.Path(workdir).resolve()
     wd.mkdir(parents=True, exist_ok=True)
     header, netlist = pathlib.Path(header).resolve(), pathlib.Path(netlist).resolve()
@@ -856,7 +856,7 @@ def measure_params(header, netlist, workdir, corner, vdd, bands=None, powerup=Tr
     t0 = time.time()
     wires = top_tank_wire()
     sign = pfd_to_cp_sign(TOP.read_text())
-    with concurrent.futures.ThreadPoolExecutor(max_workers=JOBS) as pool:
+    with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, int(jobs))) as pool:
         j_loads = pool.submit(run_loads, hd, cells, wd)
         j_small = pool.submit(lambda: (run_pump(hd, cells, wd, vdd), lf_parts(hd, cells, wd),
                                        pin_loads(hd, cells, wd, settled), run_vwin(hd, cells, wd, vdd),

@@ -12,6 +12,10 @@ point's window, from Vib):
   - default: the deck as the bench writes it (the bias block at the crossing);
   - --iref: the bias block is replaced by a bench nfet mirror fed from the value given (69u: 31 %
     low), the same ammeter in place.
+Each point starts settled, as the vco bench's own points do: the tail's amplitude loop leaves the tail at
+its full current while the tank is still, so a settle run (fast high) gives the quiet nets that the
+point's run (fast low) presets: benches/vco.py settle_point with the bias block; with --iref the
+bench's settle deck with the same mirror in place of the block (the settled tail follows the feed).
 Points: each band given at vtune 0.4 and 1.3 V, one ngspice at a time. Figures are measured as the
 vco bench measures them (measure_point, device_stress) and printed as "name = number":
   fmin_ghz (when band 0 is run), fmax_ghz (when band 31 is run), overlap_pct (worst of the adjacent
@@ -48,10 +52,10 @@ class EndsError(Exception):
     """A deck that could not be changed, or figures that could not be formed."""
 
 
-def retail(text, iref=None):
-    """The vco bench's deck text with the pin's current read (meas ib_tail on Vib) and, with iref (a
-    SPICE value), the bias block replaced by a bench mirror fed from it. Every line of the bench's
-    feed must be there once."""
+def retail(text, iref=None, meas=True):
+    """The vco bench's deck text with the pin's current read (meas ib_tail on Vib; not with meas=False,
+    for a settle deck) and, with iref (a SPICE value), the bias block replaced by a bench mirror fed
+    from it. Every line of the bench's feed must be there once."""
     lines = text.splitlines()
     where = []
     for head in FEED:
@@ -64,6 +68,8 @@ def retail(text, iref=None):
             raise EndsError(f"iref {iref!r} is not a SPICE value")
         lines[where[1]:where[1] + 1] = MIRROR.format(iref=iref).splitlines()
     out = "\n".join(lines) + "\n"
+    if not meas:
+        return out
     # the pin's current, read in the saved window (the deck's own tran line stays as it is)
     m, s = re.search(r"^tran .*$", out, re.M), re.search(r"^save .*$", out, re.M)
     if not m or not s:
@@ -87,8 +93,24 @@ def read_ib_tail(log_text):
     return v
 
 
+def settle_ic(band, vtune, header, netlist, workdir, iref=None):
+    """The quiet nets of the point's settle run: benches/vco.py settle_point with the bias block, or its
+    settle deck with the bench mirror from iref in the block's place, read as settle_point reads it."""
+    if iref is None:
+        return vco.settle_point(band, vtune, header, netlist, workdir)["ic"]
+    deck, _, nodes, log, _, _ = vco.write_deck(band, vtune, header, netlist, workdir, "settle")
+    deck.write_text(retail(deck.read_text(), iref, meas=False))
+    vco._run(deck, log, (nodes,), vco.TIMEOUT_S)
+    t, volts = vco.read_nodes(nodes, vco.settle_nets(pathlib.Path(netlist).read_text(), band))
+    ic, _ = vco.quiet_ic(t, {n[len("xdut."):]: v for n, v in volts.items() if n.startswith("xdut.")})
+    if not ic:
+        raise EndsError(f"settle band {band} vtune {vtune}: no inner net of the vco is quiet")
+    return ic
+
+
 def run_point(band, vtune, header, netlist, workdir, iref=None):
-    deck, data, nodes, log, devices, pairs = vco.write_deck(band, vtune, header, netlist, workdir)
+    ic = settle_ic(band, vtune, header, netlist, workdir, iref)
+    deck, data, nodes, log, devices, pairs = vco.write_deck(band, vtune, header, netlist, workdir, "point", ic)
     deck.write_text(retail(deck.read_text(), iref))
     vco._run(deck, log, (data, nodes), vco.TIMEOUT_S)
     point = vco.measure_point(*vco.read_data(data))

@@ -133,7 +133,7 @@ def bench_deck(tmp_path):
     net.write_text((ROOT / "ip" / "bias.sp").read_text() + (ROOT / "ip" / "vco.sp").read_text())
     hdr = tmp_path / "hdr.sp"
     hdr.write_text("* header\n")
-    return ve.vco.write_deck(0, 0.4, hdr, net, tmp_path)[0].read_text()
+    return ve.vco.write_deck(0, 0.4, hdr, net, tmp_path, "point", {"vbt": 0.7})[0].read_text()
 
 
 def test_retail_bias_and_iref(tmp_path):
@@ -148,6 +148,11 @@ def test_retail_bias_and_iref(tmp_path):
         ve.retail(text.replace("Xbias vbb vss en vbb ibs vb_cml vbb bias", ""))   # the bench's feed not found
     with pytest.raises(ve.EndsError):
         ve.retail(text, "69 uA; rm")
+    # the settle deck (fast high, every vco net written) takes the same mirror and no meas
+    net = tmp_path / "net.sp"
+    settle = ve.vco.write_deck(0, 0.4, tmp_path / "hdr.sp", net, tmp_path, "settle")[0].read_text()
+    s = ve.retail(settle, "69u", meas=False)
+    assert "Iref vbb nref 69u" in s and "Xbias" not in s and "ib_tail" not in s
 
 
 def test_read_ib_tail():

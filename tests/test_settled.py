@@ -479,3 +479,16 @@ def test_the_fast_check_refuses_a_tied_port_an_early_window_and_a_short_settle()
     low_first = good.replace("PWL(0 {vdd} 300n {vdd} 300.1n 0)", "PWL(0 0 300n 0 300.1n {vdd})")
     with pytest.raises(AssertionError):
         fast_and_windows(low_first)
+
+
+# ---------------------------------------------------------------- the loop bench's cap on ngspice processes
+
+def test_ngspice_limit_from_the_environment(monkeypatch):
+    monkeypatch.delenv(loop.NGSPICE_ENV, raising=False)
+    assert loop.ngspice_limit() is None
+    monkeypatch.setenv(loop.NGSPICE_ENV, "2")
+    assert loop.ngspice_limit() == 2
+    for bad in ("1", "0", "two"):
+        monkeypatch.setenv(loop.NGSPICE_ENV, bad)
+        with pytest.raises(loop.BenchError):
+            loop.ngspice_limit()
