@@ -503,7 +503,8 @@ def run_osc(hd, cells, wd, band, loads, tank_wires, settled):
     peak a side of the tank (outp, outn) over each level's counted window. The oscillator's quiet nets
     start at its settled point of this band at OSC_SETTLE_V (settled, benches/settled.py); with `fast`
     low its tail's gate stays there over the run (the tail filter's 15 kHz pole), so every level reads
-    the oscillator at that tail current, as the loop sees it through its bandwidth."""
+    the oscillator at that tail current: the gain that the loop sees above that pole, near 0.85 V; away
+    from it the static curve differs by the pushing times the settled tail's change with vtune."""
     pts, t = [], 0.0
     windows = []
     for j, v in enumerate(VT_GRID):
