@@ -98,8 +98,9 @@ KVCO_MID = 0.85     # V: a third point per band, so that Kvco is seen on each ha
 KVCO_VTUNES = (VTUNES[0], KVCO_MID, VTUNES[1])
 KVCO_SIGN_BROKEN = 99.0   # kvco_ratio when a band's chords are not all negative (the loop's sign is lost)
 # settled points: a settle run with the tail filter bypassed, then a measure run preset from it
-SETTLE_TSTOP = 90e-9      # s: fast high throughout; the tail's gate follows the diode within tens of ns
-SETTLE_TSAVE = 79e-9      # s: the last 11 ns are written (the quiet test reads the last 10 ns)
+SETTLE_TSTOP = 300e-9     # s: fast high throughout; from the full-tail operating point the amplitude loop
+                          # settles within 1 mV by about 275 ns at tt, ss and ff (90 ns left it 60 mV short)
+SETTLE_TSAVE = 289e-9     # s: the last 11 ns are written (the quiet test reads the last 10 ns)
 SETTLE_TMAX = 20e-12      # s: 20 steps a cycle: enough for the slow nets it presets
 QUIET_SPAN = 10e-9        # s: a net is quiet when its peak-to-peak over the settle run's last 10 ns ...
 QUIET_PP = 10e-3          # V: ... stays below 10 mV
@@ -114,8 +115,11 @@ TMAX = 2.5e-12      # s: 160 steps a cycle at 2.5 GHz; trapezoidal frequency err
 TIMEOUT_S = 1200    # a run that takes longer than this fails (about 10 s alone, a few minutes under load)
 # power-up run: the bias block's en rising at 1 ns, fast high until T_FAST, run to T_UP_END; band and vtune mid-plan
 UP_BAND, UP_VTUNE = 15, 0.85
-T_FAST = 500e-9     # s: the sequencer's bypass time assumed here (the tail settles in about 0.3 us with it)
-T_UP_END = 700e-9   # s: 200 ns after the bypass opens, to show the frequency stays put
+T_FAST = 2.0e-6     # s: fast high this long (the sequencer holds it 3 us): through the bypass's 15 kohm the
+                    # tail's gate comes down in about 0.7 us at ff and 1.7 us at ss (scratch power-up runs)
+T_UP_END = 2.2e-6   # s: 200 ns after the bypass opens, to show the frequency stays put
+UP_TMAX = 4e-12     # s: the power-up run's step: 2.2 us at 2.5 ps took too long; at 4 ps a frequency
+                    # reads about 0.46 MHz low (scratch runs), against a tolerance of 1/8 band (over 1.1 MHz)
 UP_WINDOW = 16      # cycles averaged for each frequency reading of the power-up run (about 6.4 ns)
 UP_TIMEOUT_S = 3600
 # supply-ramp run: vdd of the vco and the bias block 0 -> corner vdd over T_RAMP, the block's en on its
@@ -622,7 +626,7 @@ def write_deck(band, vtune, header, netlist, workdir, what="point", ic=None):
         # own start-up brings its current up; fast high until T_FAST (1 ns edge)
         fields.update(supplies=SUPPLIES.replace("EN", "pwl(0 0 1n 0 1.1n {vdd})"),
                       fast=f"pwl(0 {{vdd}} {T_FAST:g} {{vdd}} {T_FAST + 1e-9:g} 0)", ic=NOISE_KICKS,
-                      tstep=TMAX, tstop=T_UP_END, tsave=0, tmax=TMAX,
+                      tstep=UP_TMAX, tstop=T_UP_END, tsave=0, tmax=UP_TMAX,
                       write=f"wrdata {data} {OUT_VECTORS}\n" + stress_control(pairs))
     else:
         # the supplies from 0 V (the operating point is all zeros), fast on vdd's ramp until T_RAMP_FAST;
@@ -747,6 +751,23 @@ def measure_point(t, vp, vn, idd, vib, iib):
     }
 
 
+def fast_driven(text, top="vco"):
+    """Nets of `top` driven from its fast port through a project subcircuit (XIF fast fastb ... gives
+    fastb): every other connection of such an instance, supplies left out."""
+    subs = parse_subckts(text)
+    if top not in subs:
+        raise MeasureError(f"netlist: no .subckt {top}")
+    out = set()
+    for line in subs[top][1]:
+        words = line.split()
+        if not words[0].startswith("x"):
+            continue
+        pos = [w for w in words[1:] if "=" not in w]
+        if pos[-1] in subs and "fast" in pos[:-1]:
+            out.update(n for n in pos[:-1] if n not in ("fast", "vdd", "vss", "0"))
+    return out
+
+
 def settle_point(band, vtune, header, netlist, workdir):
     """Settle run of one band at one vtune: fast high for SETTLE_TSTOP from the kick, every net of the vco
     written; returns {"ic": {net inside the vco ("vbt", "xsub.net"): volts} of the quiet inner nets,
@@ -758,7 +779,10 @@ def settle_point(band, vtune, header, netlist, workdir):
     deck, _, nodes, log, _, _ = write_deck(band, vtune, header, netlist, workdir, "settle")
     _run(deck, log, (nodes,), TIMEOUT_S)
     t, volts = read_nodes(nodes, settle_nets(pathlib.Path(netlist).read_text(), band))
-    inner = {n[len("xdut."):]: v for n, v in volts.items() if n.startswith("xdut.")}
+    # nets that the vco's own logic drives from fast (fastb) hold the settle run's state (fast high), not
+    # the measure run's: left out of the preset
+    driven = fast_driven(pathlib.Path(netlist).read_text())
+    inner = {n[len("xdut."):]: v for n, v in volts.items() if n.startswith("xdut.") and n[len("xdut."):] not in driven}
     ic, loud = quiet_ic(t, inner)
     if not ic:
         raise MeasureError(f"settle band {band} vtune {vtune}: no inner net of the vco is quiet")

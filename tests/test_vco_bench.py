@@ -431,7 +431,7 @@ def test_decks_of_the_cell(tmp_path):
     assert any(kind == "mos" and term["g"] == "xdut.vgp" for _, kind, term in devices)   # the varactor is covered
     deck, _, nodes, _, _, _ = vco.write_deck(5, 0.4, header, netlist, tmp_path, "settle")
     text = deck.read_text()
-    assert "Vfast fast 0 {vdd}\n" in text and "tran 2e-11 9e-08 7.9e-08 2e-11" in text
+    assert "Vfast fast 0 {vdd}\n" in text and "tran 2e-11 3e-07 2.89e-07 2e-11" in text
     assert ".ic v(lp)=0.1 v(ln)=-0.1\n" in text and ".ic v(xdut" not in text
     written = [ln for ln in text.splitlines() if ln.startswith(f"wrdata {nodes}")][0]
     assert "v(xdut.vbt)" in written and "v(xdut.vvb)" in written and "v(outp)" in written and "v(vss)" not in written
@@ -684,7 +684,8 @@ def test_settle_point_reads_its_run(monkeypatch, tmp_path):
     monkeypatch.setattr(vco, "_run", fake_run(False))
     s = vco.settle_point(31, 0.4, header, netlist, tmp_path)
     assert s["ic"]["vbt"] == pytest.approx(0.7042) and "vgp" in s["loud"] and "vgp" not in s["ic"]
-    assert len(s["ic"]) + len(s["loud"]) == len(vco.inner_nets(netlist.read_text()))
+    assert len(s["ic"]) + len(s["loud"]) == len(vco.inner_nets(netlist.read_text())) - len(vco.fast_driven(netlist.read_text()))
+    assert "fastb" not in s["ic"] and "fastb" not in s["loud"]   # driven from fast: never preset
     assert s["amp_side_v"] == pytest.approx(0.65, rel=2e-3)
     monkeypatch.setattr(vco, "_run", fake_run(True))
     assert list(vco.settle_point(31, 0.4, header, netlist, tmp_path)["ic"]) == ["vbt"]
