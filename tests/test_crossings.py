@@ -191,10 +191,92 @@ def test_figures_missing_and_mixed():
     assert f["fmax_ghz"] == pytest.approx(2.70) and f["ib_tail_min_ua"] == pytest.approx(68.0)
 
 
-def test_mon_plain_sign(tmp_path):
-    for c, ok in (("x_a", 1), ("x_b", 0)):
-        put(tmp_path, "mon_plain", c, f"mon_plain {c}: ngspice -b deck.sp (plain deck, not through signoff)\n",
-            f"read_p2_deg = 2.1\nread_m2_deg = -1.4\nsign_ok = {ok}\n")
-    a, b = cx.judge_run("mon_plain", "x_a", tmp_path), cx.judge_run("mon_plain", "x_b", tmp_path)
-    assert a["status"].startswith("pass") and "plain ngspice" in a["netlist"]
-    assert b["misses"] and b["misses"][0].startswith("sign_ok = 0")
+def test_qmon_rows(tmp_path):
+    put(tmp_path, "qmon", "x_a", "row mon_sign, met on the schematic: 1 (at least 1) at x_a\n"
+        "row mon_offset, missed on the schematic: 0.21 deg (at most 0.15) at x_a\n",
+        None, rc=1)
+    (tmp_path / "qmon" / "x_a" / "command.log").write_text("sign_ok = 1\noffset_deg = 0.21\npower_uw = 1480\n")
+    r = cx.judge_run("qmon", "x_a", tmp_path)
+    assert r["block"] == "mon" and "sign_ok 1, offset_deg 0.21" in r["figures"]
+    assert r["misses"] == ["mon_offset 0.21 deg (at most 0.15)"] and not r["failed"]
+
+
+# ---- the model bench at a crossing: its figures as signoff sim and the bench print them
+
+MODEL_SIM = ("model x_a: bw_mhz=0.512..0.934, peaking_db=0.61..1.42, lock_time_us=13.69, jitter_ps=1.62\n"
+             "row lock_time, met on the schematic: 13.69 us (at most 40) at x_a\n"
+             "row bandwidth, missed on the schematic: 0.512 MHz (at least 0.6, at most 1.7) at x_a; "
+             "3 values from 0.512 to 0.934, 1 outside\n"
+             "row peaking, met on the schematic: 1.42 dB (at most 2.5) at x_a; 3 values from 0.61 to 1.42\n"
+             "row jitter, met on the schematic: 1.62 ps (at most 2) at x_a\n"
+             "row jitter_stretch, missed on the schematic: 1.62 ps (at most 1.5) at x_a\n"
+             "Not a sign-off. Schematic of bias, cp; runs in build/signoff/crossings.sim.model/spec\n")
+MODEL_OUT = ("# run: model, parameters from schematic block benches at x_a\n"
+             "bw_mhz = 0.9340\npeaking_db = 0.6100\nbw_mhz = 0.5120\npeaking_db = 1.4200\n"
+             "bw_mhz = 0.7000\npeaking_db = 1.0000\ndiv_drive_v = 0.6100\n"
+             "lock_time_us = 13.690\njitter_ps = 1.6200\nosc_l1m_dbc = -117.2\n")
+STRETCH = {"jitter_stretch"}
+
+
+def put_model(runs, corner, sim=MODEL_SIM, out=MODEL_OUT, rc=1):
+    put(runs, "model", corner, sim.replace("x_a", corner), None, rc=rc)
+    if out is not None:
+        (runs / "model" / corner / "command.log").write_text(out)
+
+
+def test_model_known_log(tmp_path):
+    put_model(tmp_path, "x_a")
+    r = cx.judge_run("model", "x_a", tmp_path, stretch=STRETCH)
+    # the range over every band and lock voltage, not the last value printed (0.7) nor the first
+    assert r["figures"] == ("bw_mhz 0.512..0.934 (3 values), peaking_db 0.61..1.42 (3 values), "
+                            "lock_time_us 13.69, jitter_ps 1.62")
+    assert r["misses"] == ["bandwidth 0.512 MHz (at least 0.6, at most 1.7), 1 of 3 values outside"]
+    assert r["stretch_misses"] == ["jitter_stretch 1.62 ps (at most 1.5)"]
+    assert r["status"].startswith("miss: bandwidth") and "stretch goal missed" in r["status"]
+    assert not r["failed"] and r["netlist"] == "schematic" and r["block"].startswith("loop model")
+    # the same figures in the other order give the same range
+    lines = MODEL_OUT.splitlines(keepends=True)
+    put_model(tmp_path, "x_b", out="".join(reversed(lines)))
+    assert cx.judge_run("model", "x_b", tmp_path, stretch=STRETCH)["figures"] == r["figures"]
+    # all within the limits: a pass, the stretch row listed apart
+    ok = MODEL_SIM.replace("row bandwidth, missed", "row bandwidth, met").replace(", 1 outside", "")
+    put_model(tmp_path, "x_c", sim=ok)
+    r = cx.judge_run("model", "x_c", tmp_path, stretch=STRETCH)
+    assert r["misses"] == [] and r["status"].startswith("pass (5 checks); stretch goal missed")
+
+
+def test_model_table_line(tmp_path):
+    runs = tmp_path / "runs"
+    put_model(runs, "x_a")
+    out = tmp_path / "r.md"
+    assert cx.main([str(runs), "--out", str(out), "--expect", "model/x_a"]) == 0
+    text = out.read_text()
+    assert ("| loop model (all blocks) | model | x_a | bw_mhz 0.512..0.934 (3 values), peaking_db 0.61..1.42 (3 values), "
+            "lock_time_us 13.69, jitter_ps 1.62 | miss: bandwidth 0.512 MHz (at least 0.6, at most 1.7), 1 of 3 values "
+            "outside; stretch goal missed (gates nothing): jitter_stretch 1.62 ps (at most 1.5) | schematic | 10 |") in text
+
+
+def test_model_garbled_or_missing(tmp_path):
+    # a figure of the model that is not a number
+    put_model(tmp_path, "x_a", out=MODEL_OUT.replace("jitter_ps = 1.6200", "jitter_ps = n/a"))
+    with pytest.raises(cx.CrossingsError, match="jitter_ps"):
+        cx.judge_run("model", "x_a", tmp_path, stretch=STRETCH)
+    # a row line cut short (no limit)
+    put_model(tmp_path, "x_b", sim=MODEL_SIM.replace(" (at least 0.6, at most 1.7)", ""))
+    with pytest.raises(cx.CrossingsError, match="cannot read the row"):
+        cx.judge_run("model", "x_b", tmp_path, stretch=STRETCH)
+    # a range that is not a number
+    put_model(tmp_path, "x_c", sim=MODEL_SIM.replace("from 0.512 to", "from low to"))
+    with pytest.raises(cx.CrossingsError):
+        cx.judge_run("model", "x_c", tmp_path, stretch=STRETCH)
+    # the bench stopped before the jitter: the run failed, though every row it printed is there
+    put_model(tmp_path, "x_d", out=MODEL_OUT.replace("jitter_ps = 1.6200\n", ""))
+    r = cx.judge_run("model", "x_d", tmp_path, stretch=STRETCH)
+    assert r["failed"] and "no jitter_ps" in r["status"]
+    # no printout of the bench at all, signoff's rows not measured
+    put_model(tmp_path, "x_e", sim="model x_e: FAILED\nrow bandwidth, not measured: 1 of 1 runs gave no value: at "
+              "x_e, the command exited 1\n", out=None)
+    r = cx.judge_run("model", "x_e", tmp_path, stretch=STRETCH)
+    assert r["failed"] and r["status"].startswith("FAILED")
+    # and main fails on each of them
+    assert cx.main([str(tmp_path), "--out", str(tmp_path / "r.md")]) == 1

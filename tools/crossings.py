@@ -15,8 +15,11 @@ Each run's status:
     that no row holds, against the criteria of OWN below (each names where its limit comes from);
   - FAILED when the run left no figure (ngspice or the bench stopped) or signoff measured no value
     for one of its rows (a time-out, or measures that found no edge).
-Runs made outside signoff (the divider's direct runs, the monitor's plain decks) say so in the run
-column; their figures are judged against OWN.
+Runs made outside signoff (the divider's direct runs) say so in the run column; their figures are
+judged against OWN. A figure printed more than once (the model's bw_mhz and peaking_db, one for each
+band and lock voltage) is shown as its range and count; signoff's row line then names the range and
+how many values fall outside the limit. Stretch rows (stretch = true in the configuration) that miss
+are listed apart: they gate nothing. The model's four figures (REQUIRED) must be printed, as numbers.
 Also the bias's change of each current against its tt run (bias/tt), when that run is there.
 Writes the table as markdown and exits 1 when an expected run is missing, a log is garbled (no exit
 line, a row line it cannot read, a figure that is not a number) or a run failed: never a silent pass.
@@ -32,7 +35,8 @@ ROOT = Path(__file__).resolve().parent.parent
 
 EXIT_RE = re.compile(r"^crossings: exit (\d+), wall (\d+) s\b")
 ROW_RE = re.compile(r"^row (\S+), (met|missed)(?: on the (schematic|extracted)[^:]*)?: "
-                    r"(\S+) ?(\S*) \(((?:at least|at most) [^,()]+(?:, at most [^,()]+)?)\) at (\S+)$")
+                    r"(\S+) ?(\S*) \(((?:at least|at most) [^,()]+(?:, at most [^,()]+)?)\) at (\S+?)"
+                    r"(?:; (\d+) values from (\S+) to (\S+?)(?:, (\d+) outside)?)?$")
 UNMEASURED_RE = re.compile(r"^row (\S+), not measured: (.*)$")
 BOUND_RE = re.compile(r"(at least|at most) ([^,\s]+)")
 FIG_RE = re.compile(r"^([a-z][a-z0-9_.\-]*)\s*=\s*(\S+)")
@@ -40,9 +44,9 @@ FIG_RE = re.compile(r"^([a-z][a-z0-9_.\-]*)\s*=\s*(\S+)")
 DIRECT_LABEL_RE = re.compile(r"_(?:tt|ss|ff)_t-?[0-9.]+_v[0-9.]+_res(?:high|low|typ)_cap(?:high|low|typ)")
 
 BLOCK = {"bias": "bias", "pfd_pulse": "pfd", "cp_hold": "cp", "cp_match": "cp", "cp_step": "cp",
-         "vwin": "vwin", "divider": "presc, counters, retime", "quad": "qdiv", "mon_first": "mon (first cut)",
+         "vwin": "vwin", "divider": "presc, counters, retime", "quad": "qdiv",
          "divider_op": "presc, counters, retime", "divider_chain": "presc, counters, retime",
-         "mon_plain": "mon (first cut)", "mon2_plain": "mon (second cut)", "vco_ends": "vco", "vco_tail_low": "vco"}
+         "qmon": "mon", "vco_ends": "vco", "model": "loop model (all blocks)"}
 
 # Figures shown in the table, by bench (a trailing * matches any middle part of a divider figure).
 SHOW = {
@@ -53,15 +57,18 @@ SHOW = {
     "cp_step": ["settle_ns", "overshoot_pct"],
     "vwin": ["vth_lo_v", "vth_hi_v", "hyst_lo_mv", "hyst_hi_mv"],
     "quad": ["skew_deg", "duty_pct", "ratio", "pwr_mw"],
-    "mon_first": ["read_p2_deg", "read_m2_deg", "sign_ok"],
+    "qmon": ["sign_ok", "offset_deg", "gain_mv_deg", "comp_offset_mv", "power_uw"],
     "vco_ends": ["fmin_ghz", "fmax_ghz", "overlap_pct", "swing_side_min_v", "swing_side_max_v", "stress_v",
-                 "ib_tail_min_ua", "idd_max_ma"],
-    "vco_tail_low": ["f_lo_ghz_b00", "swing_side_min_v", "swing_min_v", "idd_max_ma"],
+                 "ib_tail_min_ua", "idd_max_ma", "settle_amp_max_mv"],
+    # the model prints bw_mhz and peaking_db once for every band and lock voltage: shown as their range
+    "model": ["bw_mhz", "peaking_db", "lock_time_us", "jitter_ps"],
     "divider": ["*_division_misses", "*_ratio_misses", "*_fb_misses", "*_still_pck_low", "*_osc_to_fb_ps"],
 }
 SHOW["divider_op"] = SHOW["divider_chain"] = SHOW["divider"]
-SHOW["mon_plain"] = SHOW["mon2_plain"] = SHOW["mon_first"] + ["path_offset_mv", "settle_pct", "dec_p2_c0", "dec_p2_c1",
-                                                                 "dec_m2_c0", "dec_m2_c1"]
+
+# Figures a bench must print: a run without one of them failed, and a line of one of them whose value
+# is not a number is a garbled log (other 'name = text' lines are ngspice's own and are passed over).
+REQUIRED = {"model": ["bw_mhz", "peaking_db", "lock_time_us", "jitter_ps"]}
 
 # Own criteria for figures that no row holds: (pattern, 'eq' | 'max' | 'min', limit, where the limit comes from).
 OWN = {
@@ -82,8 +89,6 @@ OWN = {
 
 
 OWN["divider_op"] = OWN["divider_chain"] = OWN["divider"]
-OWN["mon_plain"] = OWN["mon2_plain"] = [(r"^sign_ok$", "eq", 1, "row mon_sign of the crossings' configuration: +2 deg reads 1 and -2 deg "
-                                            "reads 0 in both chop states")]
 
 
 class CrossingsError(Exception):
@@ -126,21 +131,26 @@ def read_log(path):
         m = ROW_RE.match(ln)
         if not m:
             raise CrossingsError(f"{path}: cannot read the row line {ln!r}")
-        name, verdict, net, value, unit, bounds = m.groups()[:6]
+        name, verdict, net, value, unit, bounds, _, count, lo, hi, outside = m.groups()
         for _, lim in BOUND_RE.findall(bounds):
             parse_number(lim, f"{path}: row {name} limit")
-        rows.append({"name": name, "met": verdict == "met", "netlist": net or "",
-                     "value": parse_number(value, f"{path}: row {name}"), "unit": unit, "bounds": bounds})
+        row = {"name": name, "met": verdict == "met", "netlist": net or "",
+               "value": parse_number(value, f"{path}: row {name}"), "unit": unit, "bounds": bounds}
+        if count:                          # a figure printed more than once: signoff names its range
+            row.update(count=int(count), lo=parse_number(lo, f"{path}: row {name} range"),
+                       hi=parse_number(hi, f"{path}: row {name} range"), outside=int(outside or 0))
+        rows.append(row)
     return int(ends[0][1]), int(ends[0][2]), rows, text
 
 
-def read_figures(path):
-    """{name: value} of the 'name = number' lines of a bench's printout (the first number of each line;
-    a name printed twice keeps its last value, as signoff judges every value printed under it)."""
+def read_series(path, required=()):
+    """{name: [values in printed order]} of the 'name = number' lines of a bench's printout (the first
+    word after '='). A line of a name in `required` whose value is not a number raises; other
+    'name = text' lines are ngspice's own (options, paths) and are passed over."""
     path = Path(path)
     if not path.is_file():
         return {}
-    figs = {}
+    series = {}
     for ln in path.read_text().splitlines():
         m = FIG_RE.match(ln.strip())
         if not m:
@@ -148,11 +158,19 @@ def read_figures(path):
         try:
             v = float(m[2])
         except ValueError:
-            continue                      # ngspice's own 'name = text' lines (options, paths)
+            if m[1] in required:
+                raise CrossingsError(f"{path}: figure {m[1]} = {m[2]!r} is not a number") from None
+            continue
         if not math.isfinite(v):
             raise CrossingsError(f"{path}: figure {m[1]} is {m[2]}")
-        figs[m[1]] = v
-    return figs
+        series.setdefault(m[1], []).append(v)
+    return series
+
+
+def read_figures(path, required=()):
+    """{name: value} of the 'name = number' lines of a bench's printout; a name printed more than once
+    keeps its last value here (read_series has them all, as signoff judges every value printed)."""
+    return {k: v[-1] for k, v in read_series(path, required).items()}
 
 
 def own_checks(bench, figs):
@@ -175,7 +193,7 @@ def change_pct(value, reference):
 
 
 def shown(bench, figs):
-    """The figures the table shows for a bench, in SHOW's order (divider patterns expanded)."""
+    """The names of the figures the table shows for a bench, in SHOW's order (divider patterns expanded)."""
     names = []
     for key in SHOW.get(bench, []):
         if key.startswith("*"):
@@ -194,57 +212,92 @@ def fmt(v):
     return f"{v:.4g}"
 
 
-def judge_run(bench, corner, runs_dir, reference=None):
-    """One run: dict with block, bench, corner, figures text, status, misses, netlist, wall, failed."""
+def fmt_series(values):
+    """One value as it is; several as 'least..greatest (n values)'."""
+    if len(values) == 1:
+        return fmt(values[0])
+    return f"{fmt(min(values))}..{fmt(max(values))} ({len(values)} values)"
+
+
+def judge_run(bench, corner, runs_dir, reference=None, stretch=()):
+    """One run: dict with block, bench, corner, figures text, status, misses, stretch misses, netlist,
+    wall, failed. `stretch`: names of the rows that are stretch goals (printed, gating nothing): their
+    misses are listed apart."""
     log = Path(runs_dir) / bench / f"{corner}.log"
     rc, wall, rows, text = read_log(log)
-    figs = {}
+    series = {}
     for name in ("run.log", "command.log"):       # a deck's printout, a command bench's printout
-        figs.update(read_figures(Path(runs_dir) / bench / corner / name))
+        for k, v in read_series(Path(runs_dir) / bench / corner / name, REQUIRED.get(bench, ())).items():
+            series[k] = series.get(k, []) + v
+    figs = {k: v[-1] for k, v in series.items()}
     for r in rows:                       # a row's figure counts even where the bench's printout is short
         if r["value"] is not None:
             figs.setdefault(r["name"], r["value"])
     unmeasured = [r for r in rows if r["value"] is None]
-    failed = not figs or bool(unmeasured) or (rc != 0 and not rows and bench not in OWN)
+    lacking = [n for n in REQUIRED.get(bench, []) if n not in series]
+    failed = not figs or bool(unmeasured) or bool(lacking) or (rc != 0 and not rows and bench not in OWN)
     nets = sorted({r["netlist"] for r in rows if r["netlist"]}) or (["extracted"] if bench == "quad" else ["schematic"])
-    misses = [f"{r['name']} {fmt(r['value'])} {r['unit']} ({r['bounds']})".replace("  ", " ")
-              for r in rows if not r["met"] and r["value"] is not None]
+    def missed(r):
+        text = f"{r['name']} {fmt(r['value'])} {r['unit']} ({r['bounds']})".replace("  ", " ")
+        if r.get("count"):
+            text += f", {r['outside']} of {r['count']} values outside"
+        return text
+    misses = [missed(r) for r in rows if not r["met"] and r["value"] is not None and r["name"] not in stretch]
+    stretch_misses = [missed(r) for r in rows if not r["met"] and r["value"] is not None and r["name"] in stretch]
     misses += [f"{r['name']} not measured: {r['why']}" for r in unmeasured]
     misses += [f"{short(n, corner)} = {fmt(v)} ({t})" for n, v, ok, t in own_checks(bench, figs) if not ok]
     judged = len(rows) + len(own_checks(bench, figs))
-    parts = [f"{short(n, corner)} {fmt(figs[n])}" for n in shown(bench, figs)]
+    parts = [f"{short(n, corner)} {fmt_series(series[n]) if n in series else fmt(figs[n])}" for n in shown(bench, figs)]
     if bench == "bias" and reference and corner != "tt":
         for n in ("ib_vco_ua", "ib_cp_ua", "vb_cml_tail_ua"):
             if n in figs and n in reference:
                 parts.append(f"{n} {change_pct(figs[n], reference[n]):+.1f} % of tt")
     if failed:
-        status = f"FAILED (exit {rc}" + (f"; {'; '.join(misses)})" if unmeasured else ", no figures)")
+        if unmeasured:
+            status = f"FAILED (exit {rc}; {'; '.join(misses)})"
+        elif lacking:
+            status = f"FAILED (exit {rc}, no {', '.join(lacking)})"
+        else:
+            status = f"FAILED (exit {rc}, no figures)"
     elif misses:
         status = "miss: " + "; ".join(misses)
     elif judged:
         status = f"pass ({judged} checks)"
     else:
         status = "printed (no limit)"
+    if stretch_misses and not failed:
+        status += "; stretch goal missed (gates nothing): " + "; ".join(stretch_misses)
     run = "/".join(nets)
     if "never read $SIGNOFF_NETLIST" in text:
         run += " (through signoff sim, which did not judge it: the bench includes ip/ itself)"
-    elif "plain deck, not through signoff" in text:
-        run += " (plain ngspice deck at the crossing)"
     elif "direct run, not through signoff" in text:
         run += " (direct run of the bench with its crossing options)"
     return {"block": BLOCK.get(bench, bench), "bench": bench, "corner": corner, "figures": ", ".join(parts),
-            "status": status, "misses": misses, "netlist": run, "wall": wall, "failed": failed, "rc": rc}
+            "status": status, "misses": misses, "stretch_misses": stretch_misses, "netlist": run, "wall": wall,
+            "failed": failed, "rc": rc}
+
+
+def config_tables(config):
+    """The configuration with its include: (its corners, its rows)."""
+    config = Path(config)
+    data = tomllib.loads(config.read_text())
+    corners, rows = list(data.get("corner", [])), list(data.get("spec", []))
+    if "include" in data:
+        inc = tomllib.loads((ROOT / data["include"]).read_text())
+        corners += inc.get("corner", [])
+        rows += inc.get("spec", [])
+    return corners, rows
 
 
 def corners_of(config):
     """{name: 'process, vdd V, temp C, res/cap'} of the configuration's corners (its include too)."""
-    config = Path(config)
-    data = tomllib.loads(config.read_text())
-    corners = list(data.get("corner", []))
-    if "include" in data:
-        corners += tomllib.loads((ROOT / data["include"]).read_text()).get("corner", [])
     return {c["name"]: f"{c['process']}, {c['vdd']} V, {c['temp']} °C, res {c.get('res', 'typ')} / "
-                       f"cap {c.get('cap', 'typ')}" for c in corners}
+                       f"cap {c.get('cap', 'typ')}" for c in config_tables(config)[0]}
+
+
+def stretch_rows(config):
+    """Names of the configuration's stretch rows (its include too)."""
+    return {r["name"] for r in config_tables(config)[1] if r.get("stretch")}
 
 
 def table(results, corners):
@@ -291,18 +344,18 @@ def main(argv=None):
             reference = read_figures(Path(a.runs) / "bias" / "tt" / "run.log") or None
         except CrossingsError as exc:
             errors.append(str(exc))
+    try:
+        corners, stretch = corners_of(a.config), stretch_rows(a.config)
+    except (OSError, tomllib.TOMLDecodeError, KeyError) as exc:
+        errors.append(f"{a.config}: {exc}")
+        corners, stretch = {}, set()
     results = []
     for n in names:
         bench, corner = n.split("/")
         try:
-            results.append(judge_run(bench, corner, a.runs, reference))
+            results.append(judge_run(bench, corner, a.runs, reference, stretch))
         except CrossingsError as exc:
             errors.append(str(exc))
-    try:
-        corners = corners_of(a.config)
-    except (OSError, tomllib.TOMLDecodeError, KeyError) as exc:
-        errors.append(f"{a.config}: {exc}")
-        corners = {}
     Path(a.out).parent.mkdir(parents=True, exist_ok=True)
     Path(a.out).write_text(table(results, corners))
     errors += [f"{r['bench']}/{r['corner']}: {r['status']}" for r in results if r["failed"]]
