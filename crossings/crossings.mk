@@ -10,11 +10,11 @@
 # crossings-clean` first, or remove that log).
 #
 # Order: the bias runs (the crossings and tt, its reference), then two lanes of one run at a time:
-#   crossings-osc then crossings-mon       the oscillator's end bands and the drawn divider (both hold
-#                                          the oscillator), then the monitor
-#   crossings-rest then crossings-divider  pfd, pump and window comparator, then the feedback divider
+#   crossings-vco then crossings-mon       the oscillator's end bands, then the monitor
+#   crossings-rest then crossings-divider  pfd, pump, window comparator and the drawn divider (quad),
+#                                          then the feedback divider
 # then the model alone (crossings-model): it runs two ngspice at once itself. So at most two ngspice
-# run at once. The parts without the oscillator alone: `make crossings-bare`.
+# run at once. The parts that do not hold the oscillator alone: `make crossings-bare`.
 
 BUILD         ?= build
 PYTHON        ?= python3
@@ -40,12 +40,12 @@ CROSS_LOG  = $(foreach b,$(1),$(foreach c,$(CROSS_CORNERS),$(CROSS_DIR)/runs/$(b
 CROSS_BIAS = $(call CROSS_LOG,bias) $(CROSS_DIR)/runs/bias/tt.log
 CROSS_LOGS := $(call CROSS_LOG,$(CROSS_BENCHES)) $(foreach r,$(CROSS_EXTRA) $(CROSS_DIV),$(CROSS_DIR)/runs/$(r).log)
 
-.PHONY: crossings crossings-table crossings-runs crossings-decks crossings-clean crossings-bias crossings-osc \
-  crossings-mon crossings-rest crossings-divider crossings-model crossings-bare
+.PHONY: crossings crossings-table crossings-runs crossings-decks crossings-clean crossings-bias crossings-vco \
+  crossings-mon crossings-rest crossings-deck crossings-quad crossings-divider crossings-model crossings-bare
 
 crossings:
 	@start=$$(date +%s); $(CROSS_MAKE) crossings-bias && \
-	{ { $(CROSS_MAKE) crossings-osc; $(CROSS_MAKE) crossings-mon; } & { $(CROSS_MAKE) crossings-rest; $(CROSS_MAKE) crossings-divider; }; wait; } && \
+	{ { $(CROSS_MAKE) crossings-vco; $(CROSS_MAKE) crossings-mon; } & { $(CROSS_MAKE) crossings-rest; $(CROSS_MAKE) crossings-divider; }; wait; } && \
 	$(CROSS_MAKE) crossings-model; \
 	echo "crossings: runs took $$(( $$(date +%s) - start )) s"
 	$(CROSS_MAKE) crossings-table
@@ -112,14 +112,16 @@ $(foreach c,$(CROSS_CORNERS),\
 
 # the lanes; each make runs one job, so each lane keeps one run going
 crossings-bias: $(CROSS_BIAS)
-crossings-osc: $(call CROSS_LOG,$(CROSS_OSC))
+crossings-vco: $(call CROSS_LOG,vco_ends)
 crossings-mon: $(call CROSS_LOG,qmon)
-crossings-rest: $(call CROSS_LOG,$(CROSS_BARE))
+crossings-deck: $(call CROSS_LOG,$(CROSS_BARE))
+crossings-quad: $(call CROSS_LOG,quad)
+crossings-rest: crossings-deck crossings-quad
 crossings-divider: $(foreach r,$(CROSS_DIV),$(CROSS_DIR)/runs/$(r).log)
 crossings-model: $(call CROSS_LOG,model)
 # the parts that do not hold the oscillator, in the same two lanes
 crossings-bare:
-	$(CROSS_MAKE) crossings-bias && { $(CROSS_MAKE) crossings-mon & { $(CROSS_MAKE) crossings-rest; $(CROSS_MAKE) crossings-divider; }; wait; }
+	$(CROSS_MAKE) crossings-bias && { $(CROSS_MAKE) crossings-mon & { $(CROSS_MAKE) crossings-deck; $(CROSS_MAKE) crossings-divider; }; wait; }
 
 crossings-clean:
 	rm -rf $(CROSS_DIR) build/signoff/crossings.sim.*
