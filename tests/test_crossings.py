@@ -92,9 +92,9 @@ def test_failed_run_and_garbled_logs(tmp_path):
     put(tmp_path, "quad", "x_a", "quad x_a: ngspice error\n", None, rc=1)
     r = cx.judge_run("quad", "x_a", tmp_path)
     assert r["failed"] and r["status"].startswith("FAILED")
-    put(tmp_path, "mon_first", "x_a", "mon_first x_a: ngspice had not finished after 20 minutes\n"
-        "row mon_sign, not measured: 1 of 1 runs gave no value: at x_a, ngspice had not finished\n", None, rc=1)
-    r = cx.judge_run("mon_first", "x_a", tmp_path)
+    put(tmp_path, "qmon", "x_a", "qmon x_a: the command had not finished after 40 minutes\n"
+        "row mon_sign, not measured: 1 of 1 runs gave no value: at x_a, the command had not finished\n", None, rc=1)
+    r = cx.judge_run("qmon", "x_a", tmp_path)
     assert r["failed"] and "mon_sign not measured" in r["status"]
     (tmp_path / "vwin").mkdir()
     (tmp_path / "vwin" / "x_a.log").write_text("vwin x_a: ...\n")            # no exit line
@@ -119,7 +119,7 @@ def test_main_fails_on_missing_expected_and_failed(tmp_path):
         "vth_lo_v = 0.47\n")
     out = tmp_path / "r.md"
     assert cx.main([str(runs), "--out", str(out), "--expect", "vwin/x_a"]) == 0
-    assert "| vwin | vwin | x_a | vth_lo_v 0.47 | pass (1 checks) | schematic | 10 |" in out.read_text()
+    assert "| vwin | vwin | x_a | vth_lo_v 0.47 | pass (1 check) | schematic | 10 |" in out.read_text()
     assert cx.main([str(runs), "--out", str(out), "--expect", "vwin/x_a", "quad/x_a"]) == 1
     put(runs, "quad", "x_a", "quad x_a: crashed\n", None, rc=1)
     assert cx.main([str(runs), "--out", str(out), "--expect", "vwin/x_a", "quad/x_a"]) == 1
