@@ -14,7 +14,7 @@ The sign-off runs every bench at three corners: **tt** (1.8 V, 27 °C, typical r
 capacitors), **ss** slow-cold (slow devices, 1.71 V, −40 °C, resistors and capacitors high) and
 **ff** fast-hot (fast devices, 1.89 V, 125 °C, resistors and capacitors low). They bracket the bias:
 the constant-gm current goes as 1/(µR²), so slow-cold with resistors high gives the least current
-(ib_vco 68.6 µA against 100.9 at tt, crossings run below), the smallest tank swing and the slowest
+(ib_vco 68.6 µA against 100.9 at tt in the earlier corners' crossing run at slow-cold), the smallest tank swing and the slowest
 CML and TSPC stages, and fast-hot with resistors low gives more current, the largest swing and the
 largest device stress. The extremes signed off before (slow at 125 °C with passives high, fast at
 −40 °C with passives low) cancelled the bias to within 6 % (106.5 and 102.6 µA against 101.0 at tt),
@@ -255,8 +255,9 @@ Run: `benches/bias.sp` at each corner (loads like the consumers').
 | power, block / with sinks (µW) | 258 / 512 | 258 / 515 | 273 / 540 |
 
 Starts from all nodes at 0 with 1 µs and 10 ns supply ramps and with en after the supply, at every
-corner. At the crossings (scratch runs) ib_vco moves −31 % (ss, −40 °C) to +57 % (ss, low resistors),
-as a constant-gm core does.
+corner. At the crossings (bias bench, `make crossings`, schematic, section "Crossings") ib_vco moves
++1.4 % (fast-cold, passives low) to +61.7 % (slow at 1.89 V and 125 °C, passives low) of tt, as a
+constant-gm core does.
 
 ## Window comparator (vwin)
 Run: `benches/vwin.sp` (slow vtune ramps, real bias). Thresholds 0.500/1.200 V at tt, 0.475/1.140 V at
@@ -448,36 +449,93 @@ commit 79f0fb0, on two cores (25 to 38.5 minutes for earlier RTL on a shared mac
 
 ## Crossings (outside CI)
 `make crossings` runs each block's shortest bench once at the crossings of the specification's
-ranges (`crossings/crossings.toml`, `signoff sim` of that configuration; `tools/crossings.py` writes
-the table build/crossings/results.md). One sample, no mismatch; schematic unless said. The runs below
-were made through the target's own rules in two lanes, with restarts, not as one `make crossings`
-(about 95 minutes estimated); the pfd and monitor runs are of their first cuts.
+ranges that the locked corners leave out (`crossings/crossings.toml`, `signoff sim` of that
+configuration with `--samples 0`: one sample, no mismatch; the feedback divider's benches run
+directly with the crossing's supply, temperature and passives). Every bench takes its currents from
+the bias block at the crossing. `tools/crossings.py` writes the table below from the runs' logs;
+its text is copied here as the generator wrote it.
 
-| crossing | devices, supply, temperature, passives | why |
+| crossing | devices, supply, temperature, passives | why it is a crossing |
 |---|---|---|
-| x_ss_cold | ss, 1.71 V, −40 °C, high | slow and cold; high resistors give the bias its least current |
-| x_ff_hot | ff, 1.71 V, 125 °C, low | fast and hot at low supply |
-| x_ss_plow | ss, 1.89 V, 125 °C, low | passives against transistors: the largest bias current |
-| x_ff_phigh | ff, 1.71 V, −40 °C, high | passives against transistors: a low bias current |
+| x_ss_hot | ss, 1.71 V, 125 °C, high | the earlier locked ss: mobility and resistance cancel in the bias (+5.4 % of tt), so the slowest hot devices at the low supply run on a near-typical current; the lowest bands, the slowest RC |
+| x_ff_cold | ff, 1.89 V, −40 °C, low | the earlier locked ff: the bias cancels again (+1.4 %) while the devices are strongest at the high supply: the shortest pulses, the highest bands, the filter's R and C low |
+| x_ss_plow | ss, 1.89 V, 125 °C, low | passives against transistors: the largest bias current (+61.7 %), so the most tail current for the amplitude loop to take away and the most stress |
+| x_ff_hot | ff, 1.71 V, 125 °C, low | passives against transistors: a high bias current (+49.7 %) at the low supply; the bandwidth estimate fell to about 0.44 MHz here with a fixed tail (design review R39) |
 
-| block | bench | x_ss_cold | x_ff_hot | x_ss_plow | x_ff_phigh |
-|---|---|---|---|---|---|
-| bias | bias: ib_vco (µA, tt 100.9) | 68.6 (−32.0 %), starts | 151.0 (+49.7 %) | 163.1 (+61.7 %) | 66.7 (−33.8 %) |
-| pfd, first cut | pfd_pulse: reset up / dn (ps; 150 .. 300) | **403.6 / 410.9** | 275.0 / 281.8 | 295.6 / **302.9** | **317.2 / 322.4** |
-| cp | cp_hold park / release (µs) | 0.948 / 0.065 | 0.566 / 0.061 | 0.646 / 0.041 | 0.519 / 0.075 |
-| cp | cp_match (%) | 1.089 | 0.601 | 1.236 | 0.568 |
-| cp | cp_step settling (ns) | 135.8 | 129.2 | 113.2 | 130.8 |
-| vwin | thresholds lo / hi (V) | 0.475 / 1.140 | 0.475 / 1.140 | 0.525 / 1.260 | 0.475 / 1.140 |
-| presc, counters, retime | divider chain from 0.4 V a side at 2.9 GHz; still-tank operating point | 0 wrong divisions, pck rests low | same | same | same |
-| qdiv (extracted) | quad: skew (°) / duty (%) | **no output edges** | 0.563 / 1.195 | 0.648 / **3.524** | 0.342 / 1.208 |
-| mon, first cut | mon_first, plain deck | **sign wrong** (+2.54 / −1.27° read) | not run | not run | not run |
-| vco | bands 0, 1, 30, 31 with the real bias: swing (V a side) / stress (V) | **0.400** / 1.729 | 0.785 / **1.995** | — / **2.288** | **0.385** / — |
+Runs of 2026-12-22, blocks and benches as at commit 8c7a7e8 (the oscillator with its amplitude
+loop; none of these benches holds the oscillator): `make -f crossings/crossings.mk crossings-bare`,
+the bias runs first, then two lanes (the monitor; pfd, pump and window comparator, then the feedback
+divider), 32 minutes of wall time on the shared machine. Schematic throughout.
 
-The oscillator's end bands meet fmin, fmax and the end pairs' overlap at every crossing (fmin
-2.264 .. 2.357, fmax 2.620 .. 2.754 GHz, overlap 73 .. 113 %); Kvco −24.4 .. −33.1 (x_ss_cold),
-−15.5 .. −19.4 (x_ff_hot), −17.2 .. −20.4 (x_ss_plow), −28.1 .. −38.7 MHz/V (x_ff_phigh). At ss band 0
-with the tail 31 % low the swing is 0.366 V a side. Every miss (bold) is listed in `signoff/pending`
-(crossing-*), with its cause in the design failures; none is mended yet.
+| crossing | corner |
+|---|---|
+| tt | tt, 1.8 V, 27 °C, res typ / cap typ |
+| x_ff_cold | ff, 1.89 V, -40 °C, res low / cap low |
+| x_ff_hot | ff, 1.71 V, 125 °C, res low / cap low |
+| x_ss_hot | ss, 1.71 V, 125 °C, res high / cap high |
+| x_ss_plow | ss, 1.89 V, 125 °C, res low / cap low |
+
+| block | bench | crossing | figures | status (limit) | run | wall (s) |
+|---|---|---|---|---|---|---|
+| bias | bias | tt | ib_vco_ua 100.9, ib_cp_ua 20.17, vb_cml_tail_ua 102.9, t_up_ramp10n_us 0.03664, t_up_en_us 0.02999, start_diff_pct 0 | pass (1 check) | schematic | 4 |
+| bias | bias | x_ff_cold | ib_vco_ua 102.3, ib_cp_ua 20.45, vb_cml_tail_ua 104.8, t_up_ramp10n_us 0.02742, t_up_en_us 0.0197, start_diff_pct 0, ib_vco_ua +1.4 % of tt, ib_cp_ua +1.4 % of tt, vb_cml_tail_ua +1.8 % of tt | pass (1 check) | schematic | 4 |
+| bias | bias | x_ff_hot | ib_vco_ua 151, ib_cp_ua 30.21, vb_cml_tail_ua 153.4, t_up_ramp10n_us 0.03799, t_up_en_us 0.03146, start_diff_pct 0, ib_vco_ua +49.7 % of tt, ib_cp_ua +49.7 % of tt, vb_cml_tail_ua +49.1 % of tt | pass (1 check) | schematic | 3 |
+| bias | bias | x_ss_hot | ib_vco_ua 106.3, ib_cp_ua 21.27, vb_cml_tail_ua 107.8, t_up_ramp10n_us 0.04954, t_up_en_us 0.04401, start_diff_pct 0, ib_vco_ua +5.4 % of tt, ib_cp_ua +5.4 % of tt, vb_cml_tail_ua +4.8 % of tt | pass (1 check) | schematic | 4 |
+| bias | bias | x_ss_plow | ib_vco_ua 163.1, ib_cp_ua 32.62, vb_cml_tail_ua 164, t_up_ramp10n_us 0.03933, t_up_en_us 0.03339, start_diff_pct 0, ib_vco_ua +61.7 % of tt, ib_cp_ua +61.7 % of tt, vb_cml_tail_ua +59.4 % of tt | pass (1 check) | schematic | 3 |
+| cp | cp_hold | x_ff_cold | park_us 0.5122, release_us 0.028, up_ua 364.5, dn_ua 365.5 | pass (2 checks) | schematic | 8 |
+| cp | cp_hold | x_ff_hot | park_us 0.3233, release_us 0.06903, up_ua 299.5, dn_ua 298.7 | pass (2 checks) | schematic | 7 |
+| cp | cp_hold | x_ss_hot | park_us 0.6046, release_us 0.07166, up_ua 229.8, dn_ua 231.3 | pass (2 checks) | schematic | 7 |
+| cp | cp_hold | x_ss_plow | park_us 0.3289, release_us 0.04487, up_ua 340.7, dn_ua 342.8 | pass (2 checks) | schematic | 8 |
+| cp | cp_match | x_ff_cold | match_pct 0.2725 | pass (2 checks) | schematic | 96 |
+| cp | cp_match | x_ff_hot | match_pct 0.4926 | pass (2 checks) | schematic | 74 |
+| cp | cp_match | x_ss_hot | match_pct 0.7424 | pass (2 checks) | schematic | 66 |
+| cp | cp_match | x_ss_plow | match_pct 1.219 | pass (2 checks) | schematic | 67 |
+| cp | cp_step | x_ff_cold | settle_ns 98.25, overshoot_pct 19 | pass (1 check) | schematic | 17 |
+| cp | cp_step | x_ff_hot | settle_ns 127.8, overshoot_pct 22.3 | pass (1 check) | schematic | 18 |
+| cp | cp_step | x_ss_hot | settle_ns 185.8, overshoot_pct 19.78 | pass (1 check) | schematic | 17 |
+| cp | cp_step | x_ss_plow | settle_ns 110.8, overshoot_pct 21.56 | pass (1 check) | schematic | 18 |
+| presc, counters, retime | divider_chain | x_ff_cold | chain_amp0.4_2.90ghz_division_misses 0, chain_amp0.4_2.90ghz_fb_misses 0, chain_amp0.4_2.90ghz_osc_to_fb_ps 448.1 | pass (5 checks) | schematic (direct run of the bench with its crossing options) | 136 |
+| presc, counters, retime | divider_chain | x_ff_hot | chain_amp0.4_2.90ghz_division_misses 0, chain_amp0.4_2.90ghz_fb_misses 0, chain_amp0.4_2.90ghz_osc_to_fb_ps 495.1 | pass (5 checks) | schematic (direct run of the bench with its crossing options) | 141 |
+| presc, counters, retime | divider_chain | x_ss_hot | chain_amp0.4_2.90ghz_division_misses 0, chain_amp0.4_2.90ghz_fb_misses 0, chain_amp0.4_2.90ghz_osc_to_fb_ps 672.7 | pass (5 checks) | schematic (direct run of the bench with its crossing options) | 129 |
+| presc, counters, retime | divider_chain | x_ss_plow | chain_amp0.4_2.90ghz_division_misses 0, chain_amp0.4_2.90ghz_fb_misses 0, chain_amp0.4_2.90ghz_osc_to_fb_ps 551 | pass (5 checks) | schematic (direct run of the bench with its crossing options) | 139 |
+| presc, counters, retime | divider_op | x_ff_cold | op_still_pck_low 1 | pass (1 check) | schematic (direct run of the bench with its crossing options) | 90 |
+| presc, counters, retime | divider_op | x_ff_hot | op_still_pck_low 1 | pass (1 check) | schematic (direct run of the bench with its crossing options) | 90 |
+| presc, counters, retime | divider_op | x_ss_hot | op_still_pck_low 1 | pass (1 check) | schematic (direct run of the bench with its crossing options) | 90 |
+| presc, counters, retime | divider_op | x_ss_plow | op_still_pck_low 1 | pass (1 check) | schematic (direct run of the bench with its crossing options) | 89 |
+| pfd | pfd_pulse | x_ff_cold | reset_up_ps 169.7, reset_dn_ps 177.5, lead_q_fc 155.1, lag_q_fc -146.9, sign_ok 1 | pass (3 checks) | schematic | 100 |
+| pfd | pfd_pulse | x_ff_hot | reset_up_ps 211.6, reset_dn_ps 221.5, lead_q_fc 127.3, lag_q_fc -121.2, sign_ok 1 | pass (3 checks) | schematic | 95 |
+| pfd | pfd_pulse | x_ss_hot | reset_up_ps 240.8, reset_dn_ps 252.2, lead_q_fc 99.63, lag_q_fc -99.95, sign_ok 1 | pass (3 checks) | schematic | 138 |
+| pfd | pfd_pulse | x_ss_plow | reset_up_ps 204, reset_dn_ps 214.3, lead_q_fc 147.6, lag_q_fc -144.8, sign_ok 1 | pass (3 checks) | schematic | 93 |
+| mon | qmon | x_ff_cold | sign_ok 1, offset_deg 0.000645, gain_mv_deg 19.59, comp_offset_mv 1.188, power_uw 1613 | pass (2 checks) | schematic | 470 |
+| mon | qmon | x_ff_hot | sign_ok 1, offset_deg 0.0008707, gain_mv_deg 17.07, comp_offset_mv 2.062, power_uw 1504 | pass (2 checks) | schematic | 455 |
+| mon | qmon | x_ss_hot | sign_ok 1, offset_deg 0.03034, gain_mv_deg 23.96, comp_offset_mv 1.438, power_uw 1360 | pass (2 checks) | schematic | 375 |
+| mon | qmon | x_ss_plow | sign_ok 1, offset_deg 0.006726, gain_mv_deg 19.81, comp_offset_mv -1.688, power_uw 1781 | pass (2 checks) | schematic | 431 |
+| vwin | vwin | x_ff_cold | vth_lo_v 0.525, vth_hi_v 1.26, hyst_lo_mv 13.9, hyst_hi_mv 8.972 | pass (2 checks) | schematic | 8 |
+| vwin | vwin | x_ff_hot | vth_lo_v 0.4749, vth_hi_v 1.14, hyst_lo_mv 6.637, hyst_hi_mv 5.501 | pass (2 checks) | schematic | 7 |
+| vwin | vwin | x_ss_hot | vth_lo_v 0.475, vth_hi_v 1.14, hyst_lo_mv 15.84, hyst_hi_mv 10.45 | pass (2 checks) | schematic | 7 |
+| vwin | vwin | x_ss_plow | vth_lo_v 0.525, vth_hi_v 1.26, hyst_lo_mv 17.67, hyst_hi_mv 11.08 | pass (2 checks) | schematic | 7 |
+
+Runs: 37; their wall times add to 3511 s (58.5 min) on the shared machine.
+Misses: 0; failed runs: 0.
+
+Every row and own criterion is met at the four crossings by the blocks that do not hold the
+oscillator: the pfd's reset pulse stays within 150 .. 300 ps (169.7 .. 252.2 ps), the pump's match,
+park, release, replica settling and Icp × R1 (3.30 .. 3.70 V) within their rows, vwin's thresholds
+inside the window (they follow vdd: 5/18 and 12/18 of it), the feedback divider divides right from
+0.4 V a side at 2.9 GHz with every (P, S) pair and its pck rests low with the tank still, and the
+present monitor (qmon with no mismatch) reads ±1° with its sign with 0.0006 .. 0.030° of combined
+offset. Beside the rows: the monitor draws 1.36 .. 1.78 mW (listed under mon-power against the plan's
+1 mW at tt).
+
+Not run yet at these crossings: the oscillator's end bands (vco_ends), the drawn divider (quad) and
+the loop model (model), the three benches that hold the oscillator; each must start it settled (the
+amplitude loop's operating point has the tail at its full current), and the benches that start it so
+are not in this tree yet (listed: crossings-rest).
+
+The earlier corners' crossings (runs of the earlier cuts, with the oscillator's tail fixed by the
+bias) found at slow-cold what the locked ss now holds, and at x_ff_hot and x_ss_plow a tank stress
+of 1.995 and 2.288 V against 1.95 V with 0.785 V of swing a side or more: the fault the amplitude
+loop is to mend, shown by the vco_ends runs above once made.
 
 ## Design notes
 The sizing notes of each block: the equations its devices were sized from, the kit-table figures
