@@ -128,51 +128,16 @@ def test_main_fails_on_missing_expected_and_failed(tmp_path):
 
 # ---- crossings/vco_ends.py
 
-def bench_deck(tmp_path):
-    net = tmp_path / "net.sp"
-    net.write_text((ROOT / "ip" / "bias.sp").read_text() + (ROOT / "ip" / "vco.sp").read_text())
-    hdr = tmp_path / "hdr.sp"
-    hdr.write_text("* header\n")
-    return ve.vco.write_deck(0, 0.4, hdr, net, tmp_path, "point", {"vbt": 0.7})[0].read_text()
-
-
-def test_retail_bias_and_iref(tmp_path):
-    text = bench_deck(tmp_path)
-    b = ve.retail(text)
-    assert "Iref" not in b and "XMB2" not in b and "Xbias vbb vss en vbb ibs vb_cml vbb bias" in b
-    assert "Vib ib ibs 0" in b and "meas tran ib_tail avg i(vib)" in b and " vib#branch" in b
-    i = ve.retail(text, "69u")
-    assert "Iref vbb nref 69u" in i and "XMB2 ibs  nref vss vss" in i and "Xbias" not in i
-    assert "Vib ib ibs 0" in i and "meas tran ib_tail avg i(vib)" in i
-    with pytest.raises(ve.EndsError):
-        ve.retail(text.replace("Xbias vbb vss en vbb ibs vb_cml vbb bias", ""))   # the bench's feed not found
-    with pytest.raises(ve.EndsError):
-        ve.retail(text, "69 uA; rm")
-    # the settle deck (fast high, every vco net written) takes the same mirror and no meas
-    net = tmp_path / "net.sp"
-    settle = ve.vco.write_deck(0, 0.4, tmp_path / "hdr.sp", net, tmp_path, "settle")[0].read_text()
-    s = ve.retail(settle, "69u", meas=False)
-    assert "Iref vbb nref 69u" in s and "Xbias" not in s and "ib_tail" not in s
-
-
-def test_read_ib_tail():
-    assert ve.read_ib_tail("x\nib_tail              =  6.862000e-05 from=  1.0e-08 to=  2.0e-08\n") == pytest.approx(68.62e-6)
-    for bad in ("no line\n", "ib_tail = -1e-6\n", "ib_tail = abc\n", "ib_tail = 1e-6\nib_tail = 2e-6\n"):
-        with pytest.raises(ve.EndsError):
-            ve.read_ib_tail(bad)
-
-
-def pt(band, vtune, f, swing=0.6, se=0.55, se_max=0.7, idd=4e-3, stress=1.7, ib=None):
-    p = {"band": band, "vtune": vtune, "freq_hz": f, "swing_v": swing, "swing_se_v": se, "swing_se_max_v": se_max,
-         "idd_a": idd, "stress_v": stress, "settle_hz": 0.0}
-    if ib is not None:
-        p["ib_tail_a"] = ib
-    return p
+def pt(band, vtune, f, swing=0.6, se=0.55, se_max=0.7, amp=0.62, idd=4e-3, stress=1.7, ib=100e-6, change=0.001):
+    return {"band": band, "vtune": vtune, "freq_hz": f, "swing_v": swing, "swing_se_v": se, "swing_se_max_v": se_max,
+            "amp_side_v": amp, "idd_a": idd, "stress_v": stress, "settle_hz": 0.0, "ib_a": ib,
+            "settle_amp_change_v": change, "n_ic": 40, "stress_dev": "xdut.xmp1 gs"}
 
 
 def test_figures_known_answer_and_orders():
     # bands 0 and 1: 2.30..2.33 and 2.31..2.34 GHz (Kvco negative: the higher vtune gives the lower f)
-    pts = [pt(0, 0.4, 2.33e9), pt(0, 1.3, 2.30e9, se=0.48, stress=1.8, ib=None), pt(1, 0.4, 2.34e9), pt(1, 1.3, 2.31e9)]
+    pts = [pt(0, 0.4, 2.33e9, amp=0.63), pt(0, 1.3, 2.30e9, se=0.48, stress=1.8, ib=98e-6, change=-0.004),
+           pt(1, 0.4, 2.34e9, amp=0.61), pt(1, 1.3, 2.31e9, se_max=0.74)]
     for order in (pts, list(reversed(pts))):
         f, worst = ve.figures(order)
         assert f["fmin_ghz"] == pytest.approx(2.30)
@@ -180,20 +145,26 @@ def test_figures_known_answer_and_orders():
         # overlap of 0-1: (2.33 - 2.31) / (2.325 - 2.315) = 200 %
         assert f["overlap_pct"] == pytest.approx(200.0)
         assert f["kvco_mhz_per_v_b00"] == pytest.approx(-30e6 / 0.9 / 1e6)
-        assert f["swing_side_min_v"] == pytest.approx(0.48)
+        assert f["swing_side_min_v"] == pytest.approx(0.48) and f["swing_side_min_band"] == 0
+        assert f["swing_side_max_v"] == pytest.approx(0.74) and f["swing_side_max_vtune_v"] == pytest.approx(1.3)
         assert f["swing_side_min_v_b00"] == pytest.approx(0.48) and f["swing_side_min_v_b01"] == pytest.approx(0.55)
+        assert f["amp_side_min_v"] == pytest.approx(0.61) and f["amp_side_max_v"] == pytest.approx(0.63)
+        assert f["settle_amp_max_mv"] == pytest.approx(4.0)            # the magnitude of the larger change
+        assert f["ib_vco_min_ua"] == pytest.approx(98.0) and f["ib_vco_max_ua"] == pytest.approx(100.0)
         assert f["stress_v"] == pytest.approx(1.8) and worst["vtune"] == 1.3
 
 
-def test_figures_missing_and_mixed():
+def test_figures_missing_and_garbled():
     with pytest.raises(ve.EndsError):
         ve.figures([pt(0, 0.4, 2.33e9)])                           # band 0 without vtune 1.3
     with pytest.raises(ve.EndsError):
-        ve.figures([pt(0, 0.4, 2.33e9, ib=70e-6), pt(0, 1.3, 2.30e9)])     # ib_tail on some points only
-    with pytest.raises(ve.EndsError):
         ve.figures([])
+    with pytest.raises(ve.MeasureError):                           # no tail current: the bias block did not start
+        ve.figures([pt(31, 0.4, 2.70e9, ib=0.0), pt(31, 1.3, 2.66e9)])
+    with pytest.raises(ve.MeasureError):
+        ve.figures([pt(31, 0.4, 2.70e9, change=float("nan")), pt(31, 1.3, 2.66e9)])
     f, _ = ve.figures([pt(31, 0.4, 2.70e9, ib=70e-6), pt(31, 1.3, 2.66e9, ib=68e-6)])
-    assert f["fmax_ghz"] == pytest.approx(2.70) and f["ib_tail_min_ua"] == pytest.approx(68.0)
+    assert f["fmax_ghz"] == pytest.approx(2.70) and f["ib_vco_min_ua"] == pytest.approx(68.0)
 
 
 def test_qmon_rows(tmp_path):
