@@ -4,14 +4,18 @@
     signoff sim crossings/crossings.toml vco_ends --corner CROSSING --samples 0
     python3 crossings/vco_ends.py [--bands 0,1,30,31]
 
-Each point is the vco bench's own settled point (benches/vco.py, simulate_point): a settle run with
-the tail filter bypassed (fast high), whose quiet inner nets (settle_point, written by ic_lines) then
-preset the measure run with fast low. The amplitude loop's operating point has the tail at its full
-current, and behind the filter the tail's gate takes microseconds to come down, so a point started
-from the operating point would measure the wrong swing, stress and frequency. The vco's ib pin is
-fed by the bias block at the crossing through the bench's 0 V ammeter, whose mean current each point
-reports (ib_a). Points: each band given at vtune 0.4 and 1.3 V, one ngspice at a time (the
-crossings' lanes keep two runs going in all). Figures, printed as "name = number":
+Each point starts settled as every bench that holds the oscillator does (benches/settled.py): the
+vco bench's settle run (benches/vco.py settle_point: the tail filter bypassed, fast high), whose quiet
+inner nets are checked (the tail's gate must be among them; the nets that follow `fast` are left
+out) and preset the vco bench's own measure run (write_deck "point", ic_lines at xdut) with fast low,
+measured as the vco bench measures it (measure_point, device_stress). The amplitude loop's operating
+point has the tail at its full current, and behind the filter the tail's gate takes microseconds to
+come down, so a point started from the operating point would measure the wrong swing, stress and
+frequency; a point whose tail gate was still moving at the settle run's end therefore fails, and is
+never measured from the operating point. The vco's ib pin is fed by the bias block at the crossing
+through the bench's 0 V ammeter, whose mean current each point reports (ib_a). Points: each band given
+at vtune 0.4 and 1.3 V, one ngspice at a time (the crossings' lanes keep two runs going in all).
+Figures, printed as "name = number":
   fmin_ghz (when band 0 is run), fmax_ghz (when band 31 is run), overlap_pct (worst of the adjacent
   pairs run), f_lo_ghz_bNN / f_hi_ghz_bNN and kvco_mhz_per_v_bNN (the chord over 0.4..1.3 V, signed)
   of each band, swing_min_v (differential peak), swing_side_min_v / swing_side_max_v (one tank node's
@@ -22,8 +26,9 @@ crossings' lanes keep two runs going in all). Figures, printed as "name = number
   n_ic_min / n_ic_max, ib_vco_min_ua / ib_vco_max_ua (the tail reference the bias block sank),
   stress_v (largest thin-oxide stress over the points) with stress_band and stress_vtune_v,
   idd_max_ma.
-Schematic figures (transistor-level vco and bias, the coil's pi model). Any failed simulation, a
-point that does not oscillate or a missing figure exits non-zero.
+Schematic figures (transistor-level vco and bias, the coil's pi model). Any failed simulation, a point
+that did not settle or does not oscillate, or a missing figure exits non-zero; the points that did run
+are printed as '#' lines first.
 """
 import argparse
 import os
@@ -35,11 +40,40 @@ import numpy as np
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 import vco  # noqa: E402
+import settled  # noqa: E402
 from measure import MeasureError, band_overlap  # noqa: E402
 
 
 class EndsError(Exception):
     """Figures that could not be formed."""
+
+
+def settled_points(header, netlist, workdir, settle_point=None):
+    """benches/settled.py's Settled on vco.settle_point (or the settle_point given), keeping each settle
+    run's end amplitude a side (for settle_amp_change_v); returns (Settled, {(band, vtune): amp_side_v})."""
+    amps = {}
+    settle_point = settle_point or vco.settle_point
+
+    def settle(band, vtune, hdr, net, wd):
+        res = settle_point(band, vtune, hdr, net, wd)
+        amps[(band, round(float(vtune), settled.VTUNE_DIGITS))] = float(res["amp_side_v"])
+        return res
+
+    return settled.Settled(header, netlist, pathlib.Path(workdir) / "settle", settle=settle, lines=vco.ic_lines), amps
+
+
+def run_point(band, vtune, header, netlist, workdir, points, amps):
+    """One settled point, as benches/vco.py simulate_point measures it, preset from `points` (Settled)."""
+    pt = points.point(band, vtune)
+    deck, data, nodes, log, devices, pairs = vco.write_deck(band, vtune, header, netlist, workdir, "point", pt.ic)
+    vco._run(deck, log, (data, nodes), vco.TIMEOUT_S)
+    point = vco.measure_point(*vco.read_data(data))
+    _, volts = vco.read_nodes(nodes, vco.stress_nets(devices))
+    stress, dev, pair = vco.device_stress(devices, vco.pair_max_of(volts, pairs))
+    amp0 = amps[(band, round(float(vtune), settled.VTUNE_DIGITS))]
+    point.update(band=band, vtune=vtune, stress_v=stress, stress_dev=f"{dev} {pair}", settle_amp_v=amp0,
+                 settle_amp_change_v=point["amp_side_v"] - amp0, n_ic=len(pt.ic))
+    return point
 
 
 def figures(points, vtunes=vco.VTUNES):
@@ -110,16 +144,34 @@ def main(argv=None):
     except ValueError:
         print(f"vco_ends: bands {a.bands!r} are not codes", file=sys.stderr)
         return 2
-    points = []
+    points, failures = [], []
     try:
-        for b in bands:
-            for v in vco.VTUNES:
-                points.append(vco.simulate_point(b, v, header, netlist, workdir))
-        figs, worst = figures(points)
-    except (RuntimeError, MeasureError, EndsError, OSError, ValueError) as exc:
+        pts, amps = settled_points(header, netlist, workdir)
+    except (settled.SettleError, OSError) as exc:
         print(f"vco_ends: FAILED {exc}", file=sys.stderr)
         return 1
-    print(f"# settled points (benches/vco.py simulate_point), tail reference from the bias block; bands {a.bands}")
+    for b in bands:
+        for v in vco.VTUNES:
+            try:
+                points.append(run_point(b, v, header, netlist, workdir, pts, amps))
+            except (RuntimeError, MeasureError, OSError, ValueError, KeyError) as exc:
+                failures.append(f"band {b} vtune {v}: {exc}")
+    for p in points:
+        print(f"# band {p['band']:2d} vtune {p['vtune']:.2f} V: {p['freq_hz'] / 1e9:.5f} GHz, swing a side "
+              f"{p['swing_se_v']:.3f} .. {p['swing_se_max_v']:.3f} V, amplitude a side {p['amp_side_v']:.3f} V "
+              f"(settle run's end {p['settle_amp_v']:.3f} V), stress {p['stress_v']:.3f} V, ib {p['ib_a'] * 1e6:.1f} uA")
+    print(f"# {pts.summary()}")
+    if failures:
+        for f in failures:
+            print(f"vco_ends: FAILED {f}", file=sys.stderr)
+        return 1
+    try:
+        figs, worst = figures(points)
+    except (MeasureError, EndsError, ValueError) as exc:
+        print(f"vco_ends: FAILED {exc}", file=sys.stderr)
+        return 1
+    print(f"# settled points (benches/settled.py on benches/vco.py's settle run), tail reference from the bias block; "
+          f"bands {a.bands}")
     print(f"# stress_v: worst device {worst['stress_dev']} (band {worst['band']}, vtune {worst['vtune']})")
     for name, value in figs.items():
         print(f"{name} = {value:.6g}")

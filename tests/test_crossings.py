@@ -167,6 +167,31 @@ def test_figures_missing_and_garbled():
     assert f["fmax_ghz"] == pytest.approx(2.70) and f["ib_vco_min_ua"] == pytest.approx(68.0)
 
 
+def test_settled_points_check_the_tail(tmp_path):
+    net = tmp_path / "net.sp"
+    net.write_text((ROOT / "ip" / "bias.sp").read_text() + (ROOT / "ip" / "vco.sp").read_text())
+    gates = ve.settled.tail_gates(net.read_text())
+    assert gates == {"vbt"}
+    calls = []
+
+    def stub(band, vtune, hdr, netlist, wd):
+        calls.append((band, vtune))
+        ic = {"vbm": 0.80, "fastb": 0.0}
+        if band != 31:                                   # band 31: the tail's gate still moving, not quiet
+            ic["vbt"] = 0.81
+        return {"ic": ic, "amp_side_v": 0.6 + band / 1000}
+
+    pts, amps = ve.settled_points(tmp_path / "hdr.sp", net, tmp_path, settle_point=stub)
+    p = pts.point(30, 0.4)
+    assert p.ic == {"vbm": 0.80, "vbt": 0.81}           # fastb follows fast: left out
+    assert amps[(30, 0.4)] == pytest.approx(0.63)
+    assert ".ic v(xdut.vbt)=0.810000" in p.ic_lines("xdut")
+    with pytest.raises(ve.settled.SettleError, match="tail's gate"):
+        pts.point(31, 1.3)
+    pts.point(30, 0.4)
+    assert calls == [(30, 0.4), (31, 1.3)]               # one settle run a point
+
+
 def test_qmon_rows(tmp_path):
     put(tmp_path, "qmon", "x_a", "row mon_sign, met on the schematic: 1 (at least 1) at x_a\n"
         "row mon_offset, missed on the schematic: 0.21 deg (at most 0.15) at x_a\n",
