@@ -92,9 +92,9 @@ def test_failed_run_and_garbled_logs(tmp_path):
     put(tmp_path, "quad", "x_a", "quad x_a: ngspice error\n", None, rc=1)
     r = cx.judge_run("quad", "x_a", tmp_path)
     assert r["failed"] and r["status"].startswith("FAILED")
-    put(tmp_path, "mon_first", "x_a", "mon_first x_a: ngspice had not finished after 20 minutes\n"
-        "row mon_sign, not measured: 1 of 1 runs gave no value: at x_a, ngspice had not finished\n", None, rc=1)
-    r = cx.judge_run("mon_first", "x_a", tmp_path)
+    put(tmp_path, "qmon", "x_a", "qmon x_a: the command had not finished after 40 minutes\n"
+        "row mon_sign, not measured: 1 of 1 runs gave no value: at x_a, the command had not finished\n", None, rc=1)
+    r = cx.judge_run("qmon", "x_a", tmp_path)
     assert r["failed"] and "mon_sign not measured" in r["status"]
     (tmp_path / "vwin").mkdir()
     (tmp_path / "vwin" / "x_a.log").write_text("vwin x_a: ...\n")            # no exit line
@@ -119,7 +119,7 @@ def test_main_fails_on_missing_expected_and_failed(tmp_path):
         "vth_lo_v = 0.47\n")
     out = tmp_path / "r.md"
     assert cx.main([str(runs), "--out", str(out), "--expect", "vwin/x_a"]) == 0
-    assert "| vwin | vwin | x_a | vth_lo_v 0.47 | pass (1 checks) | schematic | 10 |" in out.read_text()
+    assert "| vwin | vwin | x_a | vth_lo_v 0.47 | pass (1 check) | schematic | 10 |" in out.read_text()
     assert cx.main([str(runs), "--out", str(out), "--expect", "vwin/x_a", "quad/x_a"]) == 1
     put(runs, "quad", "x_a", "quad x_a: crashed\n", None, rc=1)
     assert cx.main([str(runs), "--out", str(out), "--expect", "vwin/x_a", "quad/x_a"]) == 1
@@ -128,46 +128,16 @@ def test_main_fails_on_missing_expected_and_failed(tmp_path):
 
 # ---- crossings/vco_ends.py
 
-def bench_deck(tmp_path):
-    net = tmp_path / "net.sp"
-    net.write_text((ROOT / "ip" / "bias.sp").read_text() + (ROOT / "ip" / "vco.sp").read_text())
-    hdr = tmp_path / "hdr.sp"
-    hdr.write_text("* header\n")
-    return ve.vco.write_deck(0, 0.4, hdr, net, tmp_path)[0].read_text()
-
-
-def test_retail_bias_and_iref(tmp_path):
-    text = bench_deck(tmp_path)
-    b = ve.retail(text)
-    assert "Iref" not in b and "XMB2" not in b and "Xbias vbb vss en vbb ibs vb_cml vbb bias" in b
-    assert "Vib ib ibs 0" in b and "meas tran ib_tail avg i(vib)" in b and " vib#branch" in b
-    i = ve.retail(text, "69u")
-    assert "Iref vbb nref 69u" in i and "XMB2 ibs  nref vss vss" in i and "Xbias" not in i
-    assert "Vib ib ibs 0" in i and "meas tran ib_tail avg i(vib)" in i
-    with pytest.raises(ve.EndsError):
-        ve.retail(text.replace("Xbias vbb vss en vbb ibs vb_cml vbb bias", ""))   # the bench's feed not found
-    with pytest.raises(ve.EndsError):
-        ve.retail(text, "69 uA; rm")
-
-
-def test_read_ib_tail():
-    assert ve.read_ib_tail("x\nib_tail              =  6.862000e-05 from=  1.0e-08 to=  2.0e-08\n") == pytest.approx(68.62e-6)
-    for bad in ("no line\n", "ib_tail = -1e-6\n", "ib_tail = abc\n", "ib_tail = 1e-6\nib_tail = 2e-6\n"):
-        with pytest.raises(ve.EndsError):
-            ve.read_ib_tail(bad)
-
-
-def pt(band, vtune, f, swing=0.6, se=0.55, se_max=0.7, idd=4e-3, stress=1.7, ib=None):
-    p = {"band": band, "vtune": vtune, "freq_hz": f, "swing_v": swing, "swing_se_v": se, "swing_se_max_v": se_max,
-         "idd_a": idd, "stress_v": stress, "settle_hz": 0.0}
-    if ib is not None:
-        p["ib_tail_a"] = ib
-    return p
+def pt(band, vtune, f, swing=0.6, se=0.55, se_max=0.7, amp=0.62, idd=4e-3, stress=1.7, ib=100e-6, change=0.001):
+    return {"band": band, "vtune": vtune, "freq_hz": f, "swing_v": swing, "swing_se_v": se, "swing_se_max_v": se_max,
+            "amp_side_v": amp, "idd_a": idd, "stress_v": stress, "settle_hz": 0.0, "ib_a": ib,
+            "settle_amp_change_v": change, "n_ic": 40, "stress_dev": "xdut.xmp1 gs"}
 
 
 def test_figures_known_answer_and_orders():
     # bands 0 and 1: 2.30..2.33 and 2.31..2.34 GHz (Kvco negative: the higher vtune gives the lower f)
-    pts = [pt(0, 0.4, 2.33e9), pt(0, 1.3, 2.30e9, se=0.48, stress=1.8, ib=None), pt(1, 0.4, 2.34e9), pt(1, 1.3, 2.31e9)]
+    pts = [pt(0, 0.4, 2.33e9, amp=0.63), pt(0, 1.3, 2.30e9, se=0.48, stress=1.8, ib=98e-6, change=-0.004),
+           pt(1, 0.4, 2.34e9, amp=0.61), pt(1, 1.3, 2.31e9, se_max=0.74)]
     for order in (pts, list(reversed(pts))):
         f, worst = ve.figures(order)
         assert f["fmin_ghz"] == pytest.approx(2.30)
@@ -175,26 +145,139 @@ def test_figures_known_answer_and_orders():
         # overlap of 0-1: (2.33 - 2.31) / (2.325 - 2.315) = 200 %
         assert f["overlap_pct"] == pytest.approx(200.0)
         assert f["kvco_mhz_per_v_b00"] == pytest.approx(-30e6 / 0.9 / 1e6)
-        assert f["swing_side_min_v"] == pytest.approx(0.48)
+        assert f["swing_side_min_v"] == pytest.approx(0.48) and f["swing_side_min_band"] == 0
+        assert f["swing_side_max_v"] == pytest.approx(0.74) and f["swing_side_max_vtune_v"] == pytest.approx(1.3)
         assert f["swing_side_min_v_b00"] == pytest.approx(0.48) and f["swing_side_min_v_b01"] == pytest.approx(0.55)
+        assert f["amp_side_min_v"] == pytest.approx(0.61) and f["amp_side_max_v"] == pytest.approx(0.63)
+        assert f["settle_amp_max_mv"] == pytest.approx(4.0)            # the magnitude of the larger change
+        assert f["ib_vco_min_ua"] == pytest.approx(98.0) and f["ib_vco_max_ua"] == pytest.approx(100.0)
         assert f["stress_v"] == pytest.approx(1.8) and worst["vtune"] == 1.3
 
 
-def test_figures_missing_and_mixed():
+def test_figures_missing_and_garbled():
     with pytest.raises(ve.EndsError):
         ve.figures([pt(0, 0.4, 2.33e9)])                           # band 0 without vtune 1.3
     with pytest.raises(ve.EndsError):
-        ve.figures([pt(0, 0.4, 2.33e9, ib=70e-6), pt(0, 1.3, 2.30e9)])     # ib_tail on some points only
-    with pytest.raises(ve.EndsError):
         ve.figures([])
+    with pytest.raises(ve.MeasureError):                           # no tail current: the bias block did not start
+        ve.figures([pt(31, 0.4, 2.70e9, ib=0.0), pt(31, 1.3, 2.66e9)])
+    with pytest.raises(ve.MeasureError):
+        ve.figures([pt(31, 0.4, 2.70e9, change=float("nan")), pt(31, 1.3, 2.66e9)])
     f, _ = ve.figures([pt(31, 0.4, 2.70e9, ib=70e-6), pt(31, 1.3, 2.66e9, ib=68e-6)])
-    assert f["fmax_ghz"] == pytest.approx(2.70) and f["ib_tail_min_ua"] == pytest.approx(68.0)
+    assert f["fmax_ghz"] == pytest.approx(2.70) and f["ib_vco_min_ua"] == pytest.approx(68.0)
 
 
-def test_mon_plain_sign(tmp_path):
-    for c, ok in (("x_a", 1), ("x_b", 0)):
-        put(tmp_path, "mon_plain", c, f"mon_plain {c}: ngspice -b deck.sp (plain deck, not through signoff)\n",
-            f"read_p2_deg = 2.1\nread_m2_deg = -1.4\nsign_ok = {ok}\n")
-    a, b = cx.judge_run("mon_plain", "x_a", tmp_path), cx.judge_run("mon_plain", "x_b", tmp_path)
-    assert a["status"].startswith("pass") and "plain ngspice" in a["netlist"]
-    assert b["misses"] and b["misses"][0].startswith("sign_ok = 0")
+def test_settled_points_check_the_tail(tmp_path):
+    net = tmp_path / "net.sp"
+    net.write_text((ROOT / "ip" / "bias.sp").read_text() + (ROOT / "ip" / "vco.sp").read_text())
+    gates = ve.settled.tail_gates(net.read_text())
+    assert gates == {"vbt"}
+    calls = []
+
+    def stub(band, vtune, hdr, netlist, wd):
+        calls.append((band, vtune))
+        ic = {"vbm": 0.80, "fastb": 0.0}
+        if band != 31:                                   # band 31: the tail's gate still moving, not quiet
+            ic["vbt"] = 0.81
+        return {"ic": ic, "amp_side_v": 0.6 + band / 1000}
+
+    pts, amps = ve.settled_points(tmp_path / "hdr.sp", net, tmp_path, settle_point=stub)
+    p = pts.point(30, 0.4)
+    assert p.ic == {"vbm": 0.80, "vbt": 0.81}           # fastb follows fast: left out
+    assert amps[(30, 0.4)] == pytest.approx(0.63)
+    assert ".ic v(xdut.vbt)=0.810000" in p.ic_lines("xdut")
+    with pytest.raises(ve.settled.SettleError, match="tail's gate"):
+        pts.point(31, 1.3)
+    pts.point(30, 0.4)
+    assert calls == [(30, 0.4), (31, 1.3)]               # one settle run a point
+
+
+def test_qmon_rows(tmp_path):
+    put(tmp_path, "qmon", "x_a", "row mon_sign, met on the schematic: 1 (at least 1) at x_a\n"
+        "row mon_offset, missed on the schematic: 0.21 deg (at most 0.15) at x_a\n",
+        None, rc=1)
+    (tmp_path / "qmon" / "x_a" / "command.log").write_text("sign_ok = 1\noffset_deg = 0.21\npower_uw = 1480\n")
+    r = cx.judge_run("qmon", "x_a", tmp_path)
+    assert r["block"] == "mon" and "sign_ok 1, offset_deg 0.21" in r["figures"]
+    assert r["misses"] == ["mon_offset 0.21 deg (at most 0.15)"] and not r["failed"]
+
+
+# ---- the model bench at a crossing: its figures as signoff sim and the bench print them
+
+MODEL_SIM = ("model x_a: bw_mhz=0.512..0.934, peaking_db=0.61..1.42, lock_time_us=13.69, jitter_ps=1.62\n"
+             "row lock_time, met on the schematic: 13.69 us (at most 40) at x_a\n"
+             "row bandwidth, missed on the schematic: 0.512 MHz (at least 0.6, at most 1.7) at x_a; "
+             "3 values from 0.512 to 0.934, 1 outside\n"
+             "row peaking, met on the schematic: 1.42 dB (at most 2.5) at x_a; 3 values from 0.61 to 1.42\n"
+             "row jitter, met on the schematic: 1.62 ps (at most 2) at x_a\n"
+             "row jitter_stretch, missed on the schematic: 1.62 ps (at most 1.5) at x_a\n"
+             "Not a sign-off. Schematic of bias, cp; runs in build/signoff/crossings.sim.model/spec\n")
+MODEL_OUT = ("# run: model, parameters from schematic block benches at x_a\n"
+             "bw_mhz = 0.9340\npeaking_db = 0.6100\nbw_mhz = 0.5120\npeaking_db = 1.4200\n"
+             "bw_mhz = 0.7000\npeaking_db = 1.0000\ndiv_drive_v = 0.6100\n"
+             "lock_time_us = 13.690\njitter_ps = 1.6200\nosc_l1m_dbc = -117.2\n")
+STRETCH = {"jitter_stretch"}
+
+
+def put_model(runs, corner, sim=MODEL_SIM, out=MODEL_OUT, rc=1):
+    put(runs, "model", corner, sim.replace("x_a", corner), None, rc=rc)
+    if out is not None:
+        (runs / "model" / corner / "command.log").write_text(out)
+
+
+def test_model_known_log(tmp_path):
+    put_model(tmp_path, "x_a")
+    r = cx.judge_run("model", "x_a", tmp_path, stretch=STRETCH)
+    # the range over every band and lock voltage, not the last value printed (0.7) nor the first
+    assert r["figures"] == ("bw_mhz 0.512..0.934 (3 values), peaking_db 0.61..1.42 (3 values), "
+                            "lock_time_us 13.69, jitter_ps 1.62")
+    assert r["misses"] == ["bandwidth 0.512 MHz (at least 0.6, at most 1.7), 1 of 3 values outside"]
+    assert r["stretch_misses"] == ["jitter_stretch 1.62 ps (at most 1.5)"]
+    assert r["status"].startswith("miss: bandwidth") and "stretch goal missed" in r["status"]
+    assert not r["failed"] and r["netlist"] == "schematic" and r["block"].startswith("loop model")
+    # the same figures in the other order give the same range
+    lines = MODEL_OUT.splitlines(keepends=True)
+    put_model(tmp_path, "x_b", out="".join(reversed(lines)))
+    assert cx.judge_run("model", "x_b", tmp_path, stretch=STRETCH)["figures"] == r["figures"]
+    # all within the limits: a pass, the stretch row listed apart
+    ok = MODEL_SIM.replace("row bandwidth, missed", "row bandwidth, met").replace(", 1 outside", "")
+    put_model(tmp_path, "x_c", sim=ok)
+    r = cx.judge_run("model", "x_c", tmp_path, stretch=STRETCH)
+    assert r["misses"] == [] and r["status"].startswith("pass (5 checks); stretch goal missed")
+
+
+def test_model_table_line(tmp_path):
+    runs = tmp_path / "runs"
+    put_model(runs, "x_a")
+    out = tmp_path / "r.md"
+    assert cx.main([str(runs), "--out", str(out), "--expect", "model/x_a"]) == 0
+    text = out.read_text()
+    assert ("| loop model (all blocks) | model | x_a | bw_mhz 0.512..0.934 (3 values), peaking_db 0.61..1.42 (3 values), "
+            "lock_time_us 13.69, jitter_ps 1.62 | miss: bandwidth 0.512 MHz (at least 0.6, at most 1.7), 1 of 3 values "
+            "outside; stretch goal missed (gates nothing): jitter_stretch 1.62 ps (at most 1.5) | schematic | 10 |") in text
+
+
+def test_model_garbled_or_missing(tmp_path):
+    # a figure of the model that is not a number
+    put_model(tmp_path, "x_a", out=MODEL_OUT.replace("jitter_ps = 1.6200", "jitter_ps = n/a"))
+    with pytest.raises(cx.CrossingsError, match="jitter_ps"):
+        cx.judge_run("model", "x_a", tmp_path, stretch=STRETCH)
+    # a row line cut short (no limit)
+    put_model(tmp_path, "x_b", sim=MODEL_SIM.replace(" (at least 0.6, at most 1.7)", ""))
+    with pytest.raises(cx.CrossingsError, match="cannot read the row"):
+        cx.judge_run("model", "x_b", tmp_path, stretch=STRETCH)
+    # a range that is not a number
+    put_model(tmp_path, "x_c", sim=MODEL_SIM.replace("from 0.512 to", "from low to"))
+    with pytest.raises(cx.CrossingsError):
+        cx.judge_run("model", "x_c", tmp_path, stretch=STRETCH)
+    # the bench stopped before the jitter: the run failed, though every row it printed is there
+    put_model(tmp_path, "x_d", out=MODEL_OUT.replace("jitter_ps = 1.6200\n", ""))
+    r = cx.judge_run("model", "x_d", tmp_path, stretch=STRETCH)
+    assert r["failed"] and "no jitter_ps" in r["status"]
+    # no printout of the bench at all, signoff's rows not measured
+    put_model(tmp_path, "x_e", sim="model x_e: FAILED\nrow bandwidth, not measured: 1 of 1 runs gave no value: at "
+              "x_e, the command exited 1\n", out=None)
+    r = cx.judge_run("model", "x_e", tmp_path, stretch=STRETCH)
+    assert r["failed"] and r["status"].startswith("FAILED")
+    # and main fails on each of them
+    assert cx.main([str(tmp_path), "--out", str(tmp_path / "r.md")]) == 1

@@ -663,6 +663,33 @@ high, 300 ns at 20 ps steps, amplitude over the last 50 ns), unless it says othe
   vtune 0.4 V) and 1.7 µs at ss (band 0, vtune 1.3 V, scratch power-up runs), inside the sequencer's
   3 µs of `fast`.
 
+## Benches that start the oscillator settled (benches/settled.py; quad, qdiv and qdiv_noise decks)
+With the amplitude loop in the tail, the oscillator's operating point (a still tank) has its tail at
+full current, and with `fast` low the tail's gate takes microseconds to come down. Every bench that
+holds the oscillator now starts it settled: the Python benches preset its quiet nets from the vco
+bench's settle run (benches/vco.py settle_point) by `.ic`, and hold them through 1 GH inductors in the
+noise model's frozen points and the model bench's pin .ac; the plain divider decks hold `fast` high
+first, then low, and measure after it.
+- **100 ns of `fast` high did not settle the loop.** From the full-tail operating point the loop
+  undershoots: at band 18, vtune 1.3 V (the divider decks' point) half the peak-to-peak a side read
+  0.587 / 0.608 / 0.592 V at 100 ns against 0.634 / 0.607 / 0.642 V settled at tt / ss / ff, with the
+  error amplifier's output at the rail from 75 to 125 ns at tt (scratch runs of the vco bench's settle
+  deck over 600 ns, schematic). The quad bench with fast falling at 100 ns read a swing of 0.584 V at
+  tt (signoff sim at commit 0b3eb85). Fix: fast high until 300 ns (within 1 mV of the settled
+  amplitude from 275 ns at all three corners), windows from 330 ns: the quad bench reads 0.635 V at tt.
+- **fastb from the settle run kept the tail filter's bypass on.** The settle run holds `fast` high, so
+  its quiet nets include fastb at 0 V; held in a frozen noise point while `fast` is low, it turned the
+  bypass pfet on (scratch noise run at tt on the fixed-tail oscillator: that pfet's noise into the
+  tank 2.4e-27 against 2.5e-29 A²/Hz, the tail current's noise 1.7 % up). Fix: the nets that the
+  oscillator's own logic drives from `fast` are left out of every preset and hold.
+- **The vco bench's settle run ends before the loop has settled at tt and ff** (not fixed here: the
+  oscillator bench's own code; listed in pending as settle-short). Its 90 ns give 0.570 / 0.565 V a
+  side at tt / ff (band 18, vtune 1.3 V) with the tail's gate 12 / 16 mV above its settled value, and
+  the loop's nets ve, ve2 not yet quiet. Preset from it, the model bench's oscillator run at tt,
+  band 12 read 2.5 .. 4.2 MHz high and −31.5 MHz/V over 0.45 .. 1.25 V against −29.1 MHz/V from a
+  300 ns settle run of the same deck (scratch runs), and the loop bench's transistor run at tt held
+  0.570 V a side, creeping up 0.35 mV every 10 ns (signoff sim at commit a7f0431).
+
 ## The settled vco bench with the amplitude loop (third attempt, merged at 5aa36a8)
 - **The power-up run does not settle in its 0.7 µs.** The bench's power-up run (band 15, vtune
   0.85 V, fast high until 0.5 µs) ends 15.3 MHz off its settled frequency at ff and 46.7 MHz off at
@@ -671,8 +698,8 @@ high, 300 ns at 20 ps steps, amplitude over the last 50 ns), unless it says othe
   scratch run of the bench's run_powerup); at ff it starts near 0.5 µs and stands at 0.36 V a side
   when fast falls. Cause: the loop's bypass (15 kΩ into the 22 pF) gives a start-up of 0.7 µs at ff
   and 1.7 µs at ss (above), longer than the run's 0.5 µs of fast; the sequencer itself keeps fast
-  high for 3 µs (StartupCycles). Not fixed here: a run with the sequencer's 3 µs at 2.5 ps steps is
-  about 1.3 million steps, or a faster start of the loop.
+  high for 3 µs (StartupCycles). Fix: fast high for 2 µs, the run to 2.2 µs at 4 ps steps (commit
+  8541250).
 - **90 ns of settle leaves the points short of their amplitude.** From the operating point (the full
   tail) the loop needs about 400 ns with fast high: band 31 at vtune 0.4 V reads 0.567 / 0.638 / 0.641
   / 0.641 V a side (half the peak-to-peak, measure window) after 90 / 200 / 400 / 1500 ns of settle at
@@ -685,4 +712,4 @@ high, 300 ns at 20 ps steps, amplitude over the last 50 ns), unless it says othe
   / 0.608 V with the quiet nets preset, with every net's mean, or with fast held low for the first
   20 ns while the tank grows, against 0.616 V after 1 µs alone. 400 ns for every point takes a point
   to about 45 s (two at once) and a corner near 45 minutes; with 90 ns the bench took 24.7 minutes a
-  corner at ff and ss. Not fixed here.
+  corner at ff and ss. Fix: 300 ns for every settle run (commit 8541250), and the time that costs.
