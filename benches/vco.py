@@ -31,7 +31,8 @@ ngspice deck a run into SIGNOFF_DIR, each including the corner's header, the cel
   ib_vco_min_ua and ib_vco_max_ua (the tail reference the bias block sank, mean over each point's
   window, smallest and largest over the points run),
   powerup_us (en of the bias block rising at 1 ns, its own start-up bringing up the tail's reference,
-  fast high until 0.5 us then low: the time from t = 0 until the oscillator's frequency stays
+  fast high until 2 us then low, steps of at most 4 ps: the time from t = 0 until the oscillator's
+  frequency stays
   within 1/8 band spacing of its settled frequency, band 15 at vtune 0.85 V; the settled frequency
   is that band's and vtune's settled point; once fast is low the tail's gate approaches that point as
   a first-order lag, so a reading inside the tolerance at the run's end stays inside),
@@ -57,10 +58,10 @@ corner's vdd, through a 0 V ammeter, so that the bias spread reaches every figur
 source through 1 kohm with 1.9 pF of kit MIM at the pin (the filter's last capacitor), band bits tied
 to vdd or vss, each of outp and outn loaded by two kit MIM capacitors equal to the measured inputs of
 presc (6.7 fF) and the drawn qdiv (24.9 fF); fast high (the tail filter bypassed) for the whole
-90 ns, steps of at most 20 ps, a small kick (+-0.1 V on the tank) to start it; every net of the vco
+300 ns, steps of at most 20 ps, a small kick (+-0.1 V on the tank) to start it; every net of the vco
 subcircuit (found by parsing the netlist, nested instances too) is written over its last 11 ns. An
 inner net whose peak-to-peak over the last 10 ns stays below 10 mV is quiet, and its mean over the
-last 5 ns presets it. The measure run: the same deck with fast low, `.ic` on every quiet inner net and
+last 5 ns presets it (nets that the vco's own logic drives from fast, fastb, are left out). The measure run: the same deck with fast low, `.ic` on every quiet inner net and
 the kick, 14 ns at steps of at most 2.5 ps, the last 6 ns measured. The tail's gate (behind a 15 kHz
 filter once fast is low) and the other slow nets thus start where the oscillator holds them, not at
 the operating point of a still tank. Exits non-zero when any simulation fails or any figure is missing.
