@@ -118,8 +118,10 @@ UP_BAND, UP_VTUNE = 15, 0.85
 T_FAST = 2.0e-6     # s: fast high this long (the sequencer holds it 3 us): through the bypass's 15 kohm the
                     # tail's gate comes down in about 0.7 us at ff and 1.7 us at ss (scratch power-up runs)
 T_UP_END = 2.2e-6   # s: 200 ns after the bypass opens, to show the frequency stays put
-UP_TMAX = 4e-12     # s: the power-up run's step: 2.2 us at 2.5 ps took too long; at 4 ps a frequency
-                    # reads about 0.46 MHz low (scratch runs), against a tolerance of 1/8 band (over 1.1 MHz)
+UP_TMAX = 20e-12    # s: the power-up run's step (2.2 us at 2.5 ps took over 20 minutes under load); the
+                    # settled frequency it is read against comes from a steady run at the same step
+STEADY_TSTOP = 40e-9   # s: the steady run: the settled point preset, fast low, ...
+STEADY_TSAVE = 24e-9   # s: ... its last 16 ns read
 UP_WINDOW = 16      # cycles averaged for each frequency reading of the power-up run (about 6.4 ns)
 UP_TIMEOUT_S = 3600
 # supply-ramp run: vdd of the vco and the bias block 0 -> corner vdd over T_RAMP, the block's en on its
@@ -591,10 +593,10 @@ def write_deck(band, vtune, header, netlist, workdir, what="point", ic=None):
     workdir = pathlib.Path(workdir).resolve()
     workdir.mkdir(parents=True, exist_ok=True)
     netlist = pathlib.Path(netlist).resolve()
-    tag = {"point": "", "settle": "_settle", "powerup": "_up", "ramp": "_ramp", "dividers": "_div"}
+    tag = {"point": "", "settle": "_settle", "powerup": "_up", "ramp": "_ramp", "dividers": "_div", "steady": "_steady"}
     if what not in tag:
         raise ValueError(f"what = {what!r}")
-    if what == "dividers" and not ic:
+    if what in ("dividers", "steady") and not ic:
         raise MeasureError("dividers run: no preset from a settle run")
     stem = f"vco_b{band:02d}_v{int(round(vtune * 1000)):04d}" + tag[what]
     deck, data, nodes, log = (workdir / f"{stem}.sp", workdir / f"{stem}.txt", workdir / f"{stem}.nodes.txt",
@@ -621,6 +623,11 @@ def write_deck(band, vtune, header, netlist, workdir, what="point", ic=None):
                       tmax=TMAX, write=f"wrdata {data} {OUT_VECTORS}\nwrdata {nodes} " + " ".join(f"v({n})" for n in nets))
         if what == "dividers":
             fields.update(loads=DIV_LOADS, vb_note="; here vb_cml feeds the dividers' tails as well")
+    elif what == "steady":
+        # the settled point at the power-up run's own step, so that both frequencies carry the same
+        # trapezoidal warping (about -1 % at 20 ps)
+        fields.update(fast="0", ic=KICK + "\n" + ic_lines(ic, "xdut"), tstep=UP_TMAX, tstop=STEADY_TSTOP,
+                      tsave=STEADY_TSAVE, tmax=UP_TMAX, write=f"wrdata {data} {OUT_VECTORS}")
     elif what == "powerup":
         # the bias block off in the operating point (en low), en rising at 1 ns (0.1 ns edge): the block's
         # own start-up brings its current up; fast high until T_FAST (1 ns edge)
@@ -843,15 +850,19 @@ def run_powerup(band, vtune, header, netlist, workdir):
                         "stress_dev": f"{dev} {pair}"}
 
 
-def powerup_figures(band, vtune, run, final, other):
+def powerup_figures(band, vtune, run, final, other, f_ref=None):
     """Figures of the power-up run (run: run_powerup's result) against its settled point `final` and the
     neighbouring band's `other` (same vtune): t_up_s (time until the frequency stays within 1/8 band
-    spacing of the settled frequency), freq_hz, spacing_hz, f_end_hz (last reading), ib_end_a, stress_v."""
+    spacing of the settled frequency), freq_hz, spacing_hz, f_end_hz (last reading), ib_end_a, stress_v.
+    f_ref, when given, is the settled frequency at the run's own step (simulate_steady), which the
+    readings are held against; freq_hz and the spacing stay the measure runs'."""
     t, vd, rest = run
     spacing = abs(other["freq_hz"] - final["freq_hz"])
     if spacing <= 0:
         raise MeasureError(f"powerup: band spacing {spacing} Hz")
-    t_up, f_end = settle_time(t, vd, final["freq_hz"], spacing / 8)
+    if f_ref is not None and not (np.isfinite(f_ref) and abs(f_ref - final["freq_hz"]) < 0.05 * final["freq_hz"]):
+        raise MeasureError(f"powerup: steady frequency {f_ref!r} against the point's {final['freq_hz']!r}")
+    t_up, f_end = settle_time(t, vd, final["freq_hz"] if f_ref is None else f_ref, spacing / 8)
     return dict(rest, t_up_s=t_up, freq_hz=final["freq_hz"], spacing_hz=spacing, f_end_hz=f_end, band=band,
                 vtune=vtune)
 
@@ -870,7 +881,17 @@ def simulate_powerup(band, vtune, header, netlist, workdir):
     Raises RuntimeError when ngspice fails, MeasureError when the run never settles."""
     final = simulate_point(band, vtune, header, netlist, workdir)
     other = simulate_point(powerup_neighbour(band), vtune, header, netlist, workdir)
-    return powerup_figures(band, vtune, run_powerup(band, vtune, header, netlist, workdir), final, other)
+    f_ref = simulate_steady(band, vtune, header, netlist, workdir, final["ic"])
+    return powerup_figures(band, vtune, run_powerup(band, vtune, header, netlist, workdir), final, other, f_ref)
+
+
+def simulate_steady(band, vtune, header, netlist, workdir, ic):
+    """The settled point's frequency at the power-up run's step (UP_TMAX): the deck of the point preset
+    from `ic`, fast low, STEADY_TSTOP long; its written window's frequency."""
+    deck, data, _, log, _, _ = write_deck(band, vtune, header, netlist, workdir, "steady", ic)
+    _run(deck, log, (data,), TIMEOUT_S)
+    t, vp, vn, _, _, _ = read_data(data)
+    return frequency(t, vp - vn, level=0.0, skip=0.0)
 
 
 def simulate_ramp(header, netlist, workdir, band=RAMP_BAND, vtune=RAMP_VTUNE):

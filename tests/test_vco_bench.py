@@ -407,6 +407,23 @@ def test_settle_time_unsettled_or_dead_fails():
         vco.settle_time(t, vd, 2.5e9, 0.0)
 
 
+def test_powerup_figures_against_the_steady_frequency():
+    # the run settles to 2.475 GHz (its own step's warping, 1 % under the measure run's 2.5 GHz): held
+    # against the measure run's frequency it never settles; against the steady run's it does, at the
+    # chirp's known 138.6 ns; the spacing stays the measure runs' (20 MHz, tolerance 2.5 MHz)
+    t, vd = _chirp(f_final=2.475e9)
+    run = (t, vd, {"stress_v": 1.0, "ib_end_a": 1e-4})
+    final, other = {"freq_hz": 2.5e9}, {"freq_hz": 2.52e9}
+    with pytest.raises(MeasureError):
+        vco.powerup_figures(15, 0.85, run, final, other)
+    up = vco.powerup_figures(15, 0.85, run, final, other, f_ref=2.475e9)
+    assert up["spacing_hz"] == pytest.approx(20e6) and up["freq_hz"] == 2.5e9
+    assert 138.6e-9 - 34.7e-9 - 8e-9 <= up["t_up_s"] <= 138.6e-9 + 8e-9     # tolerance 2.5 MHz here
+    # a steady frequency far from the point's (a garbled steady run) fails
+    with pytest.raises(MeasureError):
+        vco.powerup_figures(15, 0.85, run, final, other, f_ref=1.2e9)
+
+
 def test_band_ties_and_port_order():
     assert vco.PORTS.split() == ["vdd", "vss", "vtune", "band4", "band3", "band2", "band1", "band0", "fast",
                                  "ib", "lp", "ln", "outp", "outn"]
