@@ -682,8 +682,8 @@ first, then low, and measure after it.
   bypass pfet on (scratch noise run at tt on the fixed-tail oscillator: that pfet's noise into the
   tank 2.4e-27 against 2.5e-29 A²/Hz, the tail current's noise 1.7 % up). Fix: the nets that the
   oscillator's own logic drives from `fast` are left out of every preset and hold.
-- **The vco bench's settle run ends before the loop has settled at tt and ff** (not fixed here: the
-  oscillator bench's own code; listed in pending as settle-short). Its 90 ns give 0.570 / 0.565 V a
+- **The vco bench's settle run ended before the loop had settled at tt and ff** (fixed in the
+  oscillator bench: 300 ns settle runs, fastb left out of its own presets, commit 8541250). Its 90 ns gave 0.570 / 0.565 V a
   side at tt / ff (band 18, vtune 1.3 V) with the tail's gate 12 / 16 mV above its settled value, and
   the loop's nets ve, ve2 not yet quiet. Preset from it, the model bench's oscillator run at tt,
   band 12 read 2.5 .. 4.2 MHz high and −31.5 MHz/V over 0.45 .. 1.25 V against −29.1 MHz/V from a
