@@ -31,10 +31,10 @@ ngspice deck a run into SIGNOFF_DIR, each including the corner's header, the cel
   ib_vco_min_ua and ib_vco_max_ua (the tail reference the bias block sank, mean over each point's
   window, smallest and largest over the points run),
   powerup_us (en of the bias block rising at 1 ns, its own start-up bringing up the tail's reference,
-  fast high until 2 us then low, steps of at most 4 ps: the time from t = 0 until the oscillator's
-  frequency stays
-  within 1/8 band spacing of its settled frequency, band 15 at vtune 0.85 V; the settled frequency
-  is that band's and vtune's settled point; once fast is low the tail's gate approaches that point as
+  fast high until 2 us then low, steps of at most 20 ps: the time from t = 0 until the oscillator's
+  frequency stays within 1/8 band spacing of its settled frequency, band 15 at vtune 0.85 V; the
+  settled frequency is a steady run of that band's and vtune's settled point at the same 20 ps step,
+  so that both carry the same trapezoidal shift (about -1 %); once fast is low the tail's gate approaches that point as
   a first-order lag, so a reading inside the tolerance at the run's end stays inside),
   powerup_stress_v, powerup_ib_vco_ua (the reference at the power-up run's end),
   ramp_stress_v (the supply-ramp run: vdd of the vco and of the bias block rising 0 -> corner vdd
