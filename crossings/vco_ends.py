@@ -2,7 +2,7 @@
 """vco_ends: the oscillator's end bands at a crossing, settled, its tail fed by the real bias block.
 
     signoff sim crossings/crossings.toml vco_ends --corner CROSSING --samples 0
-    python3 crossings/vco_ends.py [--bands 0,1,30,31]
+    python3 crossings/vco_ends.py [--bands 0,1,30,31] [--settle-ns 300]
 
 Each point starts settled as every bench that holds the oscillator does (benches/settled.py): the
 vco bench's settle run (benches/vco.py settle_point: the tail filter bypassed, fast high), whose quiet
@@ -13,7 +13,13 @@ point has the tail at its full current, and behind the filter the tail's gate ta
 come down, so a point started from the operating point would measure the wrong swing, stress and
 frequency; a point whose tail gate was still moving at the settle run's end therefore fails, and is
 never measured from the operating point. The vco's ib pin is fed by the bias block at the crossing
-through the bench's 0 V ammeter, whose mean current each point reports (ib_a). Points: each band given
+through the bench's 0 V ammeter, whose mean current each point reports (ib_a). --settle-ns lengthens
+the settle run (the vco bench's own is 90 ns, its last 11 ns written): in the last 10 ns of 90 the
+tail's gate moved more than the quiet test's 10 mV at every end band at x_ss_plow and at bands 30 and
+31 at x_ff_hot (12.2 mV at x_ff_hot, band 31, vtune 0.4 V; 12.8 mV at x_ss_plow, band 31, vtune 1.3 V),
+where the amplitude loop comes down from the bias's largest currents; a 600 ns settle run by hand at
+the latter came down from 1.47 to 0.68 V a side and settled within about 175 ns, so the crossings run
+300 ns. Points: each band given
 at vtune 0.4 and 1.3 V, one ngspice at a time (the crossings' lanes keep two runs going in all).
 Figures, printed as "name = number":
   fmin_ghz (when band 0 is run), fmax_ghz (when band 31 is run), overlap_pct (worst of the adjacent
@@ -46,6 +52,15 @@ from measure import MeasureError, band_overlap  # noqa: E402
 
 class EndsError(Exception):
     """Figures that could not be formed."""
+
+
+def settle_length(ns):
+    """Set the vco bench's settle run to `ns` nanoseconds, its written window (the last 11 ns) kept."""
+    keep = vco.SETTLE_TSTOP - vco.SETTLE_TSAVE
+    if not (ns * 1e-9 > 2 * keep):
+        raise EndsError(f"settle run of {ns} ns: shorter than twice its written window ({keep * 1e9:g} ns)")
+    vco.SETTLE_TSTOP = ns * 1e-9
+    vco.SETTLE_TSAVE = vco.SETTLE_TSTOP - keep
 
 
 def settled_points(header, netlist, workdir, settle_point=None):
@@ -132,6 +147,8 @@ def figures(points, vtunes=vco.VTUNES):
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--bands", default="0,1,30,31", help="bands to run, comma-separated (default 0,1,30,31)")
+    ap.add_argument("--settle-ns", type=float, dest="settle_ns",
+                    help="settle run's length in ns (default: the vco bench's own, 90)")
     a = ap.parse_args(argv)
     try:
         header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
@@ -146,8 +163,10 @@ def main(argv=None):
         return 2
     points, failures = [], []
     try:
+        if a.settle_ns is not None:
+            settle_length(a.settle_ns)
         pts, amps = settled_points(header, netlist, workdir)
-    except (settled.SettleError, OSError) as exc:
+    except (settled.SettleError, OSError, EndsError) as exc:
         print(f"vco_ends: FAILED {exc}", file=sys.stderr)
         return 1
     for b in bands:
@@ -170,8 +189,8 @@ def main(argv=None):
     except (MeasureError, EndsError, ValueError) as exc:
         print(f"vco_ends: FAILED {exc}", file=sys.stderr)
         return 1
-    print(f"# settled points (benches/settled.py on benches/vco.py's settle run), tail reference from the bias block; "
-          f"bands {a.bands}")
+    print(f"# settled points (benches/settled.py on benches/vco.py's settle run of {vco.SETTLE_TSTOP * 1e9:g} ns), "
+          f"tail reference from the bias block; bands {a.bands}")
     print(f"# stress_v: worst device {worst['stress_dev']} (band {worst['band']}, vtune {worst['vtune']})")
     for name, value in figs.items():
         print(f"{name} = {value:.6g}")

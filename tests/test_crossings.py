@@ -192,6 +192,18 @@ def test_settled_points_check_the_tail(tmp_path):
     assert calls == [(30, 0.4), (31, 1.3)]               # one settle run a point
 
 
+def test_settle_length():
+    tstop, tsave = ve.vco.SETTLE_TSTOP, ve.vco.SETTLE_TSAVE
+    try:
+        ve.settle_length(300)
+        assert ve.vco.SETTLE_TSTOP == pytest.approx(300e-9)
+        assert ve.vco.SETTLE_TSTOP - ve.vco.SETTLE_TSAVE == pytest.approx(tstop - tsave)   # the written window kept
+        with pytest.raises(ve.EndsError):
+            ve.settle_length(15)                         # shorter than twice the written window
+    finally:
+        ve.vco.SETTLE_TSTOP, ve.vco.SETTLE_TSAVE = tstop, tsave
+
+
 def test_qmon_rows(tmp_path):
     put(tmp_path, "qmon", "x_a", "row mon_sign, met on the schematic: 1 (at least 1) at x_a\n"
         "row mon_offset, missed on the schematic: 0.21 deg (at most 0.15) at x_a\n",
