@@ -65,6 +65,11 @@ def test_rows_of_configured_netlists(tmp_path):
         "skew_deg = 0.5625\nduty_pct = 3.52375\n", rc=1)
     r = cx.judge_run("quad", "x_a", tmp_path)
     assert r["misses"] == ["qdiv_duty 3.524 % (at most 3)"] and r["netlist"] == "extracted"
+    # the same rows where signoff names the schematic of the other cells (bias, vco) of the deck
+    put(tmp_path, "quad", "x_b", "row qdiv_skew, met on the schematic: 0.5625 deg (at most 2.5) at x_b\n"
+        "Not a sign-off. Schematic of bias, vco; runs in build/signoff/crossings.sim.quad/spec\n",
+        "skew_deg = 0.5625\nduty_pct = 2.1\n")
+    assert cx.judge_run("quad", "x_b", tmp_path)["netlist"] == "schematic (qdiv extracted)"
 
 
 def test_divider_own_criteria_both_orders(tmp_path):
@@ -246,7 +251,7 @@ def test_model_known_log(tmp_path):
     assert r["misses"] == ["bandwidth 0.512 MHz (at least 0.6, at most 1.7), 1 of 3 values outside"]
     assert r["stretch_misses"] == ["jitter_stretch 1.62 ps (at most 1.5)"]
     assert r["status"].startswith("miss: bandwidth") and "stretch goal missed" in r["status"]
-    assert not r["failed"] and r["netlist"] == "schematic" and r["block"].startswith("loop model")
+    assert not r["failed"] and r["netlist"] == "schematic (qdiv extracted)" and r["block"].startswith("loop model")
     # the same figures in the other order give the same range
     lines = MODEL_OUT.splitlines(keepends=True)
     put_model(tmp_path, "x_b", out="".join(reversed(lines)))
@@ -266,7 +271,7 @@ def test_model_table_line(tmp_path):
     text = out.read_text()
     assert ("| loop model (all blocks) | model | x_a | bw_mhz 0.512..0.934 (3 values), peaking_db 0.61..1.42 (3 values), "
             "lock_time_us 13.69, jitter_ps 1.62 | miss: bandwidth 0.512 MHz (at least 0.6, at most 1.7), 1 of 3 values "
-            "outside; stretch goal missed (gates nothing): jitter_stretch 1.62 ps (at most 1.5) | schematic | 10 |") in text
+            "outside; stretch goal missed (gates nothing): jitter_stretch 1.62 ps (at most 1.5) | schematic (qdiv extracted) | 10 |") in text
 
 
 def test_model_garbled_or_missing(tmp_path):

@@ -67,6 +67,10 @@ SHOW = {
 }
 SHOW["divider_op"] = SHOW["divider_chain"] = SHOW["divider"]
 
+# Benches that hold the drawn divider, whose extraction the configuration simulates ([[cell]] qdiv):
+# signoff's row lines name the schematic of the other cells, so the run column adds it.
+EXTRACTED = {"quad": "qdiv", "model": "qdiv"}
+
 # Figures a bench must print: a run without one of them failed, and a line of one of them whose value
 # is not a number is a garbled log (other 'name = text' lines are ngspice's own and are passed over).
 REQUIRED = {"model": ["bw_mhz", "peaking_db", "lock_time_us", "jitter_ps"]}
@@ -269,6 +273,8 @@ def judge_run(bench, corner, runs_dir, reference=None, stretch=()):
     if stretch_misses and not failed:
         status += "; stretch goal missed (gates nothing): " + "; ".join(stretch_misses)
     run = "/".join(nets)
+    if bench in EXTRACTED and "extracted" not in run:
+        run += f" ({EXTRACTED[bench]} extracted)"
     if "never read $SIGNOFF_NETLIST" in text:
         run += " (through signoff sim, which did not judge it: the bench includes ip/ itself)"
     elif "direct run, not through signoff" in text:
