@@ -10,6 +10,7 @@ sys.path.insert(0, str(ROOT / "tools"))
 sys.path.insert(0, str(ROOT / "crossings"))
 import crossings as cx  # noqa: E402
 import vco_ends as ve  # noqa: E402
+import model_settle as ms  # noqa: E402
 
 END = "crossings: exit {rc}, wall {wall} s, 2026-12-21T08:00:00Z\n"
 
@@ -207,6 +208,19 @@ def test_settle_length():
             ve.settle_length(15)                         # shorter than twice the written window
     finally:
         ve.vco.SETTLE_TSTOP, ve.vco.SETTLE_TSAVE = tstop, tsave
+
+
+def test_model_settle_length(tmp_path):
+    net = tmp_path / "net.sp"
+    net.write_text((ROOT / "ip" / "bias.sp").read_text() + (ROOT / "ip" / "vco.sp").read_text())
+    st = ms.settled_with(300)
+    pts = st.Settled(tmp_path / "hdr.sp", net, tmp_path)
+    g = pts._settle.__globals__
+    assert g["SETTLE_TSTOP"] == pytest.approx(300e-9) and g["SETTLE_TSTOP"] - g["SETTLE_TSAVE"] == pytest.approx(11e-9)
+    assert pts.gates == {"vbt"}                          # the tail's gate is still checked
+    assert ve.vco.SETTLE_TSTOP == pytest.approx(90e-9)   # the bench's own module is untouched
+    with pytest.raises(ValueError):
+        ms.settled_with(15)
 
 
 def test_qmon_rows(tmp_path):

@@ -1,0 +1,68 @@
+#!/usr/bin/env python3
+"""model_settle: the model bench (benches/model.py, whole) at a crossing, its oscillator's settle runs longer.
+
+    signoff sim crossings/crossings.toml model --corner CROSSING --samples 0
+    python3 crossings/model_settle.py [--settle-ns 300]
+
+benches/model.py starts every oscillator it runs from the oscillator bench's settle run (benches/
+settled.py on benches/vco.py settle_point: fast high, 90 ns), and a point whose tail's gate still
+moves more than 10 mV over that run's last 10 ns fails. At x_ss_plow and x_ff_hot, where the amplitude
+loop comes down from the bias's largest currents, the end bands' tail gates did (crossings/vco_ends.py),
+so the model bench would stop at its first such band. This runs the same bench, unchanged, with
+benches/settled.py's settle runs of --settle-ns (default 300 ns, as the crossings' vco_ends), the
+written window and the quiet test as they are. Everything else, its figures and its exit status are
+benches/model.py's.
+"""
+import argparse
+import importlib.util
+import pathlib
+import sys
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+BENCHES = ROOT / "benches"
+
+
+def load(path, name):
+    spec = importlib.util.spec_from_file_location(name, path)
+    mod = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(mod)
+    return mod
+
+
+def settled_with(settle_ns):
+    """benches/settled.py, loaded, whose Settled takes its settle runs from a benches/vco.py loaded with a
+    settle run of settle_ns (its written window, the last SETTLE_TSTOP - SETTLE_TSAVE, kept)."""
+    vco = load(BENCHES / "vco.py", "vco_bench_long_settle")
+    keep = vco.SETTLE_TSTOP - vco.SETTLE_TSAVE
+    if not settle_ns * 1e-9 > 2 * keep:
+        raise ValueError(f"settle run of {settle_ns} ns: shorter than twice its written window ({keep * 1e9:g} ns)")
+    vco.SETTLE_TSTOP = settle_ns * 1e-9
+    vco.SETTLE_TSAVE = vco.SETTLE_TSTOP - keep
+    st = load(BENCHES / "settled.py", "settled_long_settle")
+    base = st.Settled
+
+    class Settled(base):
+        def __init__(self, header, netlist, workdir, settle=None, lines=None):
+            super().__init__(header, netlist, workdir, settle or vco.settle_point, lines or vco.ic_lines)
+
+    st.Settled = Settled
+    return st
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("--settle-ns", type=float, dest="settle_ns", default=300.0)
+    a = ap.parse_args(argv)
+    try:
+        st = settled_with(a.settle_ns)
+    except ValueError as exc:
+        print(f"model_settle: {exc}", file=sys.stderr)
+        return 2
+    model = load(BENCHES / "model.py", "model_bench_long_settle")
+    model._settled = lambda: st
+    print(f"# model bench (benches/model.py) with the oscillator's settle runs of {a.settle_ns:g} ns", flush=True)
+    return model.main()
+
+
+if __name__ == "__main__":
+    sys.exit(main())
