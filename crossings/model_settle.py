@@ -8,10 +8,14 @@ benches/model.py starts every oscillator it runs from the oscillator bench's set
 settled.py on benches/vco.py settle_point: fast high, 90 ns), and a point whose tail's gate still
 moves more than 10 mV over that run's last 10 ns fails. At x_ss_plow and x_ff_hot, where the amplitude
 loop comes down from the bias's largest currents, the end bands' tail gates did (crossings/vco_ends.py),
-so the model bench would stop at its first such band. This runs the same bench, unchanged, with
-benches/settled.py's settle runs of --settle-ns (default 300 ns, as the crossings' vco_ends), the
-written window and the quiet test as they are. Everything else, its figures and its exit status are
-benches/model.py's.
+so the model bench would stop at its first such band; and at x_ss_hot, where every point passed the
+quiet test, the 90 ns points still read band 30 10 MHz low (0.665 against 0.579 V a side after 300 ns,
+vco_ends), so the power-up run, which benches/vco.py simulate_powerup judges against its own settled
+point, ended 6.4 MHz off that point against a tolerance of 1.54 MHz and the bench failed (signoff sim
+of this configuration at x_ss_hot). This runs the same bench, unchanged, with every settle run of
+benches/vco.py at --settle-ns (default 300 ns, as the crossings' vco_ends): those of benches/settled.py
+and those of the vco bench's own power-up that the model bench calls; the written window and the
+quiet test as they are. Everything else, its figures and its exit status are benches/model.py's.
 """
 import argparse
 import importlib.util
@@ -29,15 +33,22 @@ def load(path, name):
     return mod
 
 
-def settled_with(settle_ns):
-    """benches/settled.py, loaded, whose Settled takes its settle runs from a benches/vco.py loaded with a
-    settle run of settle_ns (its written window, the last SETTLE_TSTOP - SETTLE_TSAVE, kept)."""
+def vco_with(settle_ns):
+    """benches/vco.py, loaded, with a settle run of settle_ns (its written window, the last
+    SETTLE_TSTOP - SETTLE_TSAVE, kept)."""
     vco = load(BENCHES / "vco.py", "vco_bench_long_settle")
     keep = vco.SETTLE_TSTOP - vco.SETTLE_TSAVE
     if not settle_ns * 1e-9 > 2 * keep:
         raise ValueError(f"settle run of {settle_ns} ns: shorter than twice its written window ({keep * 1e9:g} ns)")
     vco.SETTLE_TSTOP = settle_ns * 1e-9
     vco.SETTLE_TSAVE = vco.SETTLE_TSTOP - keep
+    return vco
+
+
+def settled_with(settle_ns, vco=None):
+    """benches/settled.py, loaded, whose Settled takes its settle runs from `vco` (vco_with(settle_ns)
+    when None)."""
+    vco = vco or vco_with(settle_ns)
     st = load(BENCHES / "settled.py", "settled_long_settle")
     base = st.Settled
 
@@ -49,17 +60,35 @@ def settled_with(settle_ns):
     return st
 
 
+def patched_model(settle_ns):
+    """benches/model.py, loaded, whose settled points (benches/settled.py) and whose load of benches/vco.py
+    (the power-up) both take a benches/vco.py with settle runs of settle_ns; raises ValueError on a
+    settle run shorter than twice its written window."""
+    vco = vco_with(settle_ns)
+    st = settled_with(settle_ns, vco)
+    model = load(BENCHES / "model.py", "model_bench_long_settle")
+    model._settled = lambda: st
+    load_module = model.load_module
+
+    def load_long(path, name):
+        """benches/vco.py as the settle runs above have it; any other module as the bench loads it."""
+        if pathlib.Path(path).resolve() == (BENCHES / "vco.py").resolve():
+            return vco
+        return load_module(path, name)
+
+    model.load_module = load_long
+    return model
+
+
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--settle-ns", type=float, dest="settle_ns", default=300.0)
     a = ap.parse_args(argv)
     try:
-        st = settled_with(a.settle_ns)
+        model = patched_model(a.settle_ns)
     except ValueError as exc:
         print(f"model_settle: {exc}", file=sys.stderr)
         return 2
-    model = load(BENCHES / "model.py", "model_bench_long_settle")
-    model._settled = lambda: st
     print(f"# model bench (benches/model.py) with the oscillator's settle runs of {a.settle_ns:g} ns", flush=True)
     return model.main()
 

@@ -221,6 +221,13 @@ def test_model_settle_length(tmp_path):
     assert ve.vco.SETTLE_TSTOP == pytest.approx(90e-9)   # the bench's own module is untouched
     with pytest.raises(ValueError):
         ms.settled_with(15)
+    m = ms.patched_model(300)
+    v = m.load_module(ROOT / "benches" / "vco.py", "vco_bench")        # the power-up's vco bench
+    assert v.SETTLE_TSTOP == pytest.approx(300e-9)
+    assert m._settled().Settled(tmp_path / "hdr.sp", net, tmp_path)._settle.__globals__ is v.__dict__
+    assert not hasattr(m.load_module(ROOT / "benches" / "settled.py", "other"), "SETTLE_TSTOP")   # others as they are
+    with pytest.raises(ValueError):
+        ms.patched_model(15)
 
 
 def test_qmon_rows(tmp_path):
