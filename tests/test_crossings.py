@@ -10,6 +10,7 @@ sys.path.insert(0, str(ROOT / "tools"))
 sys.path.insert(0, str(ROOT / "crossings"))
 import crossings as cx  # noqa: E402
 import vco_ends as ve  # noqa: E402
+import model_settle as ms  # noqa: E402
 
 END = "crossings: exit {rc}, wall {wall} s, 2026-12-21T08:00:00Z\n"
 
@@ -65,6 +66,11 @@ def test_rows_of_configured_netlists(tmp_path):
         "skew_deg = 0.5625\nduty_pct = 3.52375\n", rc=1)
     r = cx.judge_run("quad", "x_a", tmp_path)
     assert r["misses"] == ["qdiv_duty 3.524 % (at most 3)"] and r["netlist"] == "extracted"
+    # the same rows where signoff names the schematic of the other cells (bias, vco) of the deck
+    put(tmp_path, "quad", "x_b", "row qdiv_skew, met on the schematic: 0.5625 deg (at most 2.5) at x_b\n"
+        "Not a sign-off. Schematic of bias, vco; runs in build/signoff/crossings.sim.quad/spec\n",
+        "skew_deg = 0.5625\nduty_pct = 2.1\n")
+    assert cx.judge_run("quad", "x_b", tmp_path)["netlist"] == "schematic (qdiv extracted)"
 
 
 def test_divider_own_criteria_both_orders(tmp_path):
@@ -192,6 +198,38 @@ def test_settled_points_check_the_tail(tmp_path):
     assert calls == [(30, 0.4), (31, 1.3)]               # one settle run a point
 
 
+def test_settle_length():
+    tstop, tsave = ve.vco.SETTLE_TSTOP, ve.vco.SETTLE_TSAVE
+    try:
+        ve.settle_length(300)
+        assert ve.vco.SETTLE_TSTOP == pytest.approx(300e-9)
+        assert ve.vco.SETTLE_TSTOP - ve.vco.SETTLE_TSAVE == pytest.approx(tstop - tsave)   # the written window kept
+        with pytest.raises(ve.EndsError):
+            ve.settle_length(15)                         # shorter than twice the written window
+    finally:
+        ve.vco.SETTLE_TSTOP, ve.vco.SETTLE_TSAVE = tstop, tsave
+
+
+def test_model_settle_length(tmp_path):
+    net = tmp_path / "net.sp"
+    net.write_text((ROOT / "ip" / "bias.sp").read_text() + (ROOT / "ip" / "vco.sp").read_text())
+    st = ms.settled_with(300)
+    pts = st.Settled(tmp_path / "hdr.sp", net, tmp_path)
+    g = pts._settle.__globals__
+    assert g["SETTLE_TSTOP"] == pytest.approx(300e-9) and g["SETTLE_TSTOP"] - g["SETTLE_TSAVE"] == pytest.approx(11e-9)
+    assert pts.gates == {"vbt"}                          # the tail's gate is still checked
+    assert ve.vco.SETTLE_TSTOP == pytest.approx(90e-9)   # the bench's own module is untouched
+    with pytest.raises(ValueError):
+        ms.settled_with(15)
+    m = ms.patched_model(300)
+    v = m.load_module(ROOT / "benches" / "vco.py", "vco_bench")        # the power-up's vco bench
+    assert v.SETTLE_TSTOP == pytest.approx(300e-9)
+    assert m._settled().Settled(tmp_path / "hdr.sp", net, tmp_path)._settle.__globals__ is v.__dict__
+    assert not hasattr(m.load_module(ROOT / "benches" / "settled.py", "other"), "SETTLE_TSTOP")   # others as they are
+    with pytest.raises(ValueError):
+        ms.patched_model(15)
+
+
 def test_qmon_rows(tmp_path):
     put(tmp_path, "qmon", "x_a", "row mon_sign, met on the schematic: 1 (at least 1) at x_a\n"
         "row mon_offset, missed on the schematic: 0.21 deg (at most 0.15) at x_a\n",
@@ -234,7 +272,7 @@ def test_model_known_log(tmp_path):
     assert r["misses"] == ["bandwidth 0.512 MHz (at least 0.6, at most 1.7), 1 of 3 values outside"]
     assert r["stretch_misses"] == ["jitter_stretch 1.62 ps (at most 1.5)"]
     assert r["status"].startswith("miss: bandwidth") and "stretch goal missed" in r["status"]
-    assert not r["failed"] and r["netlist"] == "schematic" and r["block"].startswith("loop model")
+    assert not r["failed"] and r["netlist"] == "schematic (qdiv extracted)" and r["block"].startswith("loop model")
     # the same figures in the other order give the same range
     lines = MODEL_OUT.splitlines(keepends=True)
     put_model(tmp_path, "x_b", out="".join(reversed(lines)))
@@ -254,7 +292,7 @@ def test_model_table_line(tmp_path):
     text = out.read_text()
     assert ("| loop model (all blocks) | model | x_a | bw_mhz 0.512..0.934 (3 values), peaking_db 0.61..1.42 (3 values), "
             "lock_time_us 13.69, jitter_ps 1.62 | miss: bandwidth 0.512 MHz (at least 0.6, at most 1.7), 1 of 3 values "
-            "outside; stretch goal missed (gates nothing): jitter_stretch 1.62 ps (at most 1.5) | schematic | 10 |") in text
+            "outside; stretch goal missed (gates nothing): jitter_stretch 1.62 ps (at most 1.5) | schematic (qdiv extracted) | 10 |") in text
 
 
 def test_model_garbled_or_missing(tmp_path):
