@@ -265,13 +265,13 @@ listed in ``signoff/pending``). Figures are schematic unless said.
      - high
      - An amplitude loop holding 0.60 .. 0.65 V a side, tail range to about 1.4×.
      - vco bench swing and stress at every corner, bias-fed; power-up run with the bias's start-up
-     - open: the amplitude loop is not built; the bias-fed vco bench's swing and stress at the new corners are listed (vco_stress, vco-swing)
+     - built: an amplitude loop (peak and valley followers against replicas, a two-stage error amplifier, a low-Vt pfet steering ib past the tail's diode upstream of the filter; tail 65.4 × the diode) holds half the peak-to-peak 0.632 .. 0.636 / 0.600 .. 0.617 / 0.639 .. 0.643 V a side at tt / ss / ff (bands 0 and 31, vtune 0.4, 0.85, 1.3 V; scratch runs, schematic); shown at ff through the bias-fed vco bench: swing 0.629 .. 0.657 V (own rows vco_swing_min / vco_swing_max, 0.55 .. 0.70 V), stress 1.946 V with the power-up run (tail drain-source), 1.892 V in the 10 µs supply ramp, 1.647 V on the dividers' devices driven by the tank (signoff sim at 6fcf165, schematic, qdiv extracted); tt and ss through the bench wait for the whole sign-off
    * - R39
      - The bandwidth at the hot crossings is about 0.44 MHz against 0.6 (estimate).
      - high
      - R38's amplitude loop; the model run at the crossings.
      - model bench at the crossings
-     - open: waits for R38; the model is not run at the crossings (listed: crossings-rest)
+     - open: R38's loop is built; the model bench at the crossings is being run (make crossings; listed with the crossings)
    * - R40
      - The jitter estimate passes the modulator's noise through the linear loop only; pfd + cp fold it through their charge curve's knee (about 2.5 .. 3 ps).
      - high
@@ -379,7 +379,7 @@ listed in ``signoff/pending``). Figures are schematic unless said.
      - high
      - R38's amplitude loop and R56's bias; an icp trim per band if the spread remains.
      - model bench bandwidth at ff
-     - shown with R56's bias: bandwidth 0.649 .. 0.935 MHz and peaking ≤ 1.71 dB at ff over every band and lock voltage (model bench, CI rehearsal at 5d0707b, model); the swing at ff still follows the bias (R38, listed)
+     - shown with R56's bias: bandwidth 0.649 .. 0.935 MHz and peaking ≤ 1.71 dB at ff over every band and lock voltage (model bench, CI rehearsal at 5d0707b, model); with R38's loop the swing at ff is 0.629 .. 0.657 V a side (vco bench at 6fcf165); the model bench's bandwidth with the loop at tt 0.82 .. 1.07 MHz (signoff sim of the model bench on the settled oscillator, schematic), at ss and ff waiting for the whole sign-off
    * - R58
      - The reset pulse at slow-cold is 313.7 / 303.1 ps against 150 .. 300 ps; 159.5 / 149.2 ps at fast-hot.
      - medium

@@ -74,33 +74,38 @@ band; manual trim. The divider takes each phase's six-bit delay and duty codes o
 
 ## Oscillator (vco, coil)
 Run: `signoff sim signoff/hushlane.toml vco --corner C` (`benches/vco.py`: every band at vtune 0.4,
-0.85 and 1.3 V, each tank node loaded with the dividers' measured inputs: presc 6.7 fF, schematic,
-and the drawn qdiv 24.9 fF, extracted; the tail's reference from the bias block at the corner; and a
-power-up run from the bias block's enable), in the CI rehearsal at commit 5d0707b.
+0.85 and 1.3 V, each point settled (a 300 ns run with the tail filter bypassed, then a 14 ns measure
+run preset from its quiet nets), each tank node loaded with the dividers' measured inputs (presc
+6.7 fF, schematic; the drawn qdiv 24.9 fF, extracted); the tail's reference from the bias block at
+the corner; a power-up run from the block's enable, a 10 µs supply-ramp run and a run with presc and
+the drawn qdiv on the tank).
+
+The tail is set by an amplitude loop (design review R38): peak and valley followers on coupled gates
+against replicas from one resistor string, a two-stage error amplifier and a low-Vt pfet that
+steers part of the bias block's reference past the tail's diode, upstream of the tail's 15 kHz
+filter. The tail is 65.4 × what the diode carries, so with nothing steered it gives about 1.6 × the
+swing a fixed 40.9 × tail gave. The loop holds half the peak-to-peak of each tank node; the peaks
+themselves are unequal at slow-cold (the fixed thick-oxide capacitance's C-V near its threshold at
+the positive peak: about 0.71 V up and 0.52 V down at band 31, scratch runs) and count in the stress.
 
 | | tt | ss | ff |
 |---|---|---|---|
-| the bias block's reference ib_vco (µA; the tail is 40.9 × it by the mirror's ratio) | 101.0 | 68.7 | 156.1 |
-| lowest / highest frequency (GHz) | 2.3271 / 2.6745 | 2.2924 / 2.7532 | 2.3337 / 2.6139 |
-| worst adjacent overlap (% of spacing) | 111.0 | 109.0 | 98.4 |
-| Kvco, half-window chords 0.4 .. 0.85 and 0.85 .. 1.3 V over every band (MHz/V, all negative) | −22.3 .. −30.2 | −27.8 .. −40.2 | −18.4 .. −22.0 |
-| largest ratio of a band's two chords (own row vco_kvco_ratio ≤ 1.5); spread over the bands | 1.089; 1.35 | 1.087; 1.45 | 1.010; 1.20 |
-| the varactors' gate bias vvb from the replica (V; scratch DC run of the string) | 0.302 | 0.076 | 0.623 |
-| swing a side, min .. max (V) | 0.589 .. 0.854 | 0.397 .. 0.778 | 0.812 .. 1.015 |
-| largest thin-oxide stress, stress_v (V; row vco_stress ≤ 1.95) | 1.820 | 1.729 | **2.073** (xmp1 gate-source, band 31, vtune 0.4 V) |
-| power-up to within ⅛ band, fast high (µs) | 0.251 | 0.327 | 0.175 |
-| power, highest (mW) | 7.75 | 5.00 | 12.52 |
+| half the peak-to-peak a side, band 0 and 31 at vtune 0.4, 0.85 and 1.3 V (V; scratch runs of the oscillator with the bias block, settled with fast high, schematic) | 0.632 .. 0.636 | 0.600 .. 0.617 | 0.639 .. 0.643 |
+| swing a side over every band and vtune, rows vco_swing_min / vco_swing_max (0.55 .. 0.70 V; vco bench, ff: `signoff sim` at commit 6fcf165, schematic) | | | 0.629 .. 0.657 |
+| largest thin-oxide stress, stress_v (V; row vco_stress ≤ 1.95), same run | | | 1.946 (the tail's drain-source in the power-up run; points 1.909, ramp 1.892, dividers run 1.891, dividers' devices driven by the tank 1.647) |
+| Kvco, half-window chords over every band (MHz/V), same run; row vco_kvco_ratio | | | −21.5 .. −32.1; 1.099 |
+| power-up to within ⅛ band, fast high 2 µs (µs), same run | | | 0.684 |
+| power, highest (mW), same run | | | 9.75 |
 
-The varactors' C-V step moves with the low-Vt pfet's threshold (its middle at VGS −0.55 / −0.78 /
-−0.25 V at tt / ss / ff, scratch C-V sweep); with the gates at a fixed vdd/6 (the previous cut) Kvco
-turned positive below vtune 0.5 V at ss and the model bench stopped there, and flattened to −5 .. −9
-MHz/V at the top of the window at ff, where the bandwidth fell to 0.393 MHz (CI rehearsal at commit
-b47e7ed). A low-Vt replica of the varactor's finger now sets vvb = vr − 1.5 |VGS|, so the step stays
-in the window (design failures, "Varactor bias at slow-cold"). The tail still follows the constant-gm bias: at ff
-the swing and the pair's gate-source stress exceed their bounds (listed; the amplitude loop is the
-fix, a first attempt is in the design failures).
+The figures at tt and ss through the bench come from the whole sign-off, not finished when this
+was written (tt and ss above: scratch runs). Before the loop (fixed 40.9 × tail, CI rehearsal at
+commit 5d0707b) the swing a side was 0.589 .. 0.854 / 0.397 .. 0.778 / 0.812 .. 1.015 V and the
+stress 2.073 V at ff. Start-up: through the bypass's 15 kΩ (which keeps the loop stable while `fast`
+is high) the swing settles 0.7 µs (ff, band 31, vtune 0.4 V) to 1.7 µs (ss, band 0, vtune 1.3 V)
+after the bias block's enable (scratch power-up runs), inside the sequencer's 3 µs of `fast`. The
+loop's own devices add to the tail's current noise (design failures; listed as noise-amp-loop).
 
-Tank: PMOS cross-coupled pair, 4.1 mA PMOS tail whose bias is filtered at 14.5 / 11.9 / 18.2 kHz
+Tank: PMOS cross-coupled pair, a PMOS tail (about 3.3 .. 5.2 mA with the loop, scratch runs) whose bias is filtered at 14.5 / 11.9 / 18.2 kHz
 (tt / ss / ff, scratch AC runs) and bypassed by `fast` at start-up; 5-bit MIM bank (24.8 fF units)
 whose off switches' bottom plates sit at vdd/2; fixed capacitance a thick-oxide pfet; PMOS
 inversion varactor AC-coupled with its own gate bias (Kvco < 0). Coil: 3.6 nH differential,
