@@ -50,7 +50,8 @@ with the drawn quadrature divider **extracted** wherever a bench holds it, or **
 | vco_fmin (≤ 2.44 GHz) | 2.327 | 2.292 | 2.334 | `vco`, schematic, tail from the bias block, each tank node loaded with the dividers' inputs | met |
 | vco_fmax (≥ 2.56 GHz) | 2.674 | 2.753 | 2.614 | `vco` | met |
 | vco_overlap (≥ 30 %) | 111.0 | 109.0 | 98.4 | `vco` | met |
-| vco_stress (own, ≤ 1.95 V) | 1.820 | 1.729 | **2.073** | `vco`: swing 0.589 .. 0.854 / 0.397 .. 0.778 / 0.812 .. 1.015 V a side over every band at vtune 0.4, 0.85 and 1.3 V; the tail follows the bias | **missed at ff** (listed) |
+| vco_stress (own, ≤ 1.95 V) | (1.820) | (1.729) | 1.946 | `vco` with the amplitude loop at ff (signoff sim at commit 6fcf165: the tail's drain-source in the power-up run; points 1.909, ramp 1.892); tt and ss in brackets are the fixed-tail oscillator's (CI rehearsal at 5d0707b), not rerun through the bench with the loop | met at ff; tt, ss to be shown |
+| vco_swing_min / vco_swing_max (own, 0.55 .. 0.70 V) | 0.632 .. 0.636 | 0.600 .. 0.617 | 0.629 .. 0.657 | ff: `vco`, same run; tt, ss: scratch runs of bands 0 and 31 (half the peak-to-peak a side, schematic) | met at ff; tt, ss to be shown |
 | vco_msb_overlap (own, ≥ 30 %) | 131.3 | 113.8 | 122.5 | `vco_msb`: bands 15 and 16 alone | met |
 | vco_kvco_ratio (own, ≤ 1.5, every chord negative) | 1.089 | 1.087 | 1.010 | `vco`: each band's larger over smaller \|Kvco\| of the chords 0.4 .. 0.85 and 0.85 .. 1.3 V; \|Kvco\| 22.3 .. 30.2 / 27.8 .. 40.2 / 18.4 .. 22.0 MHz/V (the varactors' gates biased from a low-Vt replica) | met |
 | lock_tt (≤ 100 ps) | 27.4 ps | | | `loop`, settling run (321 cycles, behavioural oscillator and dividers fitted at the corner; bias, pfd, cp, lf and the MASH as they are) | met |
