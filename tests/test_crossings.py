@@ -228,6 +228,12 @@ def test_model_settle_length(tmp_path):
     assert not hasattr(m.load_module(ROOT / "benches" / "settled.py", "other"), "SETTLE_TSTOP")   # others as they are
     with pytest.raises(ValueError):
         ms.patched_model(15)
+    m = ms.patched_model(300, 3.0)
+    v = m.load_module(ROOT / "benches" / "vco.py", "vco_bench")
+    assert v.T_FAST == pytest.approx(3e-6) and v.T_UP_END - v.T_FAST == pytest.approx(200e-9)
+    assert v.SETTLE_TSTOP == pytest.approx(300e-9)
+    with pytest.raises(ValueError):
+        ms.patched_model(300, 0.1)                       # fast shorter than the run after it
 
 
 def test_qmon_rows(tmp_path):
