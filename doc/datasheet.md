@@ -452,8 +452,9 @@ commit 79f0fb0, on two cores (25 to 38.5 minutes for earlier RTL on a shared mac
 ranges that the locked corners leave out (`crossings/crossings.toml`, `signoff sim` of that
 configuration with `--samples 0`: one sample, no mismatch; the feedback divider's benches run
 directly with the crossing's supply, temperature and passives). Every bench takes its currents from
-the bias block at the crossing. `tools/crossings.py` writes the table below from the runs' logs;
-its text is copied here as the generator wrote it.
+the bias block at the crossing, and every bench that holds the oscillator starts it settled.
+`tools/crossings.py` writes the table below from the runs' logs; its text is copied here as the
+generator wrote it.
 
 | crossing | devices, supply, temperature, passives | why it is a crossing |
 |---|---|---|
@@ -462,10 +463,17 @@ its text is copied here as the generator wrote it.
 | x_ss_plow | ss, 1.89 V, 125 °C, low | passives against transistors: the largest bias current (+61.7 %), so the most tail current for the amplitude loop to take away and the most stress |
 | x_ff_hot | ff, 1.71 V, 125 °C, low | passives against transistors: a high bias current (+49.7 %) at the low supply; the bandwidth estimate fell to about 0.44 MHz here with a fixed tail (design review R39) |
 
-Runs of 2026-12-22, blocks and benches as at commit 8c7a7e8 (the oscillator with its amplitude
-loop; none of these benches holds the oscillator): `make -f crossings/crossings.mk crossings-bare`,
-the bias runs first, then two lanes (the monitor; pfd, pump and window comparator, then the feedback
-divider), 32 minutes of wall time on the shared machine. Schematic throughout.
+Runs of 2026-12-22 on the shared machine (load average 3 to 25 from other work), schematic unless the
+run column says otherwise:
+- the blocks that do not hold the oscillator (bias, pfd_pulse, cp_hold, cp_match, cp_step, vwin,
+  qmon, divider_op, divider_chain): `make -f crossings/crossings.mk crossings-bare`, blocks and
+  benches as at commit 8c7a7e8 (none of them changed since), 32 minutes of wall time in two lanes;
+- the drawn divider (quad: the extraction, driven by the oscillator held with `fast` high for its
+  first 300 ns): `make -f crossings/crossings.mk crossings-quad` at commit dde50f0;
+- the oscillator's end bands (vco_ends): `make -f crossings/crossings.mk crossings-vco` at commit
+  c119411, each point settled for 300 ns through benches/settled.py (the vco bench's own settle
+  run is 90 ns: see the design failures, "Crossings");
+- the loop model (model): not recorded yet (listed: crossings-rest).
 
 | crossing | corner |
 |---|---|
@@ -510,32 +518,42 @@ divider), 32 minutes of wall time on the shared machine. Schematic throughout.
 | mon | qmon | x_ff_hot | sign_ok 1, offset_deg 0.0008707, gain_mv_deg 17.07, comp_offset_mv 2.062, power_uw 1504 | pass (2 checks) | schematic | 455 |
 | mon | qmon | x_ss_hot | sign_ok 1, offset_deg 0.03034, gain_mv_deg 23.96, comp_offset_mv 1.438, power_uw 1360 | pass (2 checks) | schematic | 375 |
 | mon | qmon | x_ss_plow | sign_ok 1, offset_deg 0.006726, gain_mv_deg 19.81, comp_offset_mv -1.688, power_uw 1781 | pass (2 checks) | schematic | 431 |
+| qdiv | quad | x_ff_cold | skew_deg 0.367, duty_pct 3.609, ratio 2, pwr_mw 9.654 | miss: qdiv_duty 3.609 % (at most 3) | schematic (qdiv extracted) | 748 |
+| qdiv | quad | x_ff_hot | skew_deg 0.4646, duty_pct 0.179, ratio 2, pwr_mw 8.826 | pass (2 checks) | schematic (qdiv extracted) | 610 |
+| qdiv | quad | x_ss_hot | skew_deg 0.3628, duty_pct 2.188, ratio 2, pwr_mw 7.098 | pass (2 checks) | schematic (qdiv extracted) | 632 |
+| qdiv | quad | x_ss_plow | skew_deg 0.5172, duty_pct 0.4174, ratio 2, pwr_mw 9.885 | pass (2 checks) | schematic (qdiv extracted) | 521 |
+| vco | vco_ends | x_ff_cold | fmin_ghz 2.373, fmax_ghz 2.689, overlap_pct 182.3, swing_side_min_v 0.6351, swing_side_max_v 0.7434, stress_v 1.899, amp_side_min_v 0.6881, amp_side_max_v 0.6894, ib_vco_min_ua 105.1, ib_vco_max_ua 106.9, idd_max_ma 4.409, settle_amp_max_mv 3.063 | miss: vco_ends_swing_max 0.7434 V (at least 0.55, at most 0.7) | schematic | 296 |
+| vco | vco_ends | x_ff_hot | fmin_ghz 2.353, fmax_ghz 2.658, overlap_pct 170.5, swing_side_min_v 0.5642, swing_side_max_v 0.604, stress_v 1.728, amp_side_min_v 0.5802, amp_side_max_v 0.5861, ib_vco_min_ua 152, ib_vco_max_ua 152.9, idd_max_ma 4.621, settle_amp_max_mv 0.8447 | pass (6 checks) | schematic | 269 |
+| vco | vco_ends | x_ss_hot | fmin_ghz 2.267, fmax_ghz 2.683, overlap_pct 97.59, swing_side_min_v 0.5365, swing_side_max_v 0.6221, stress_v 1.736, amp_side_min_v 0.5699, amp_side_max_v 0.5792, ib_vco_min_ua 107.2, ib_vco_max_ua 107.7, idd_max_ma 4.5, settle_amp_max_mv 1.447 | miss: vco_ends_swing_min 0.5365 V (at least 0.55, at most 0.7) | schematic | 249 |
+| vco | vco_ends | x_ss_plow | fmin_ghz 2.372, fmax_ghz 2.675, overlap_pct 164.6, swing_side_min_v 0.6475, swing_side_max_v 0.7123, stress_v 1.91, amp_side_min_v 0.6743, amp_side_max_v 0.6808, ib_vco_min_ua 164, ib_vco_max_ua 164.2, idd_max_ma 4.895, settle_amp_max_mv 2.246 | miss: vco_ends_swing_max 0.7123 V (at least 0.55, at most 0.7) | schematic | 273 |
 | vwin | vwin | x_ff_cold | vth_lo_v 0.525, vth_hi_v 1.26, hyst_lo_mv 13.9, hyst_hi_mv 8.972 | pass (2 checks) | schematic | 8 |
 | vwin | vwin | x_ff_hot | vth_lo_v 0.4749, vth_hi_v 1.14, hyst_lo_mv 6.637, hyst_hi_mv 5.501 | pass (2 checks) | schematic | 7 |
 | vwin | vwin | x_ss_hot | vth_lo_v 0.475, vth_hi_v 1.14, hyst_lo_mv 15.84, hyst_hi_mv 10.45 | pass (2 checks) | schematic | 7 |
 | vwin | vwin | x_ss_plow | vth_lo_v 0.525, vth_hi_v 1.26, hyst_lo_mv 17.67, hyst_hi_mv 11.08 | pass (2 checks) | schematic | 7 |
 
-Runs: 37; their wall times add to 3511 s (58.5 min) on the shared machine.
-Misses: 0; failed runs: 0.
+Runs: 45; their wall times add to 7109 s (118.5 min) on the shared machine.
+Misses: 4; failed runs: 0.
 
-Every row and own criterion is met at the four crossings by the blocks that do not hold the
-oscillator: the pfd's reset pulse stays within 150 .. 300 ps (169.7 .. 252.2 ps), the pump's match,
-park, release, replica settling and Icp × R1 (3.30 .. 3.70 V) within their rows, vwin's thresholds
-inside the window (they follow vdd: 5/18 and 12/18 of it), the feedback divider divides right from
-0.4 V a side at 2.9 GHz with every (P, S) pair and its pck rests low with the tank still, and the
-present monitor (qmon with no mismatch) reads ±1° with its sign with 0.0006 .. 0.030° of combined
-offset. Beside the rows: the monitor draws 1.36 .. 1.78 mW (listed under mon-power against the plan's
-1 mW at tt).
-
-Not run yet at these crossings: the oscillator's end bands (vco_ends), the drawn divider (quad) and
-the loop model (model), the three benches that hold the oscillator; each must start it settled (the
-amplitude loop's operating point has the tail at its full current), and the benches that start it so
-are not in this tree yet (listed: crossings-rest).
-
-The earlier corners' crossings (runs of the earlier cuts, with the oscillator's tail fixed by the
-bias) found at slow-cold what the locked ss now holds, and at x_ff_hot and x_ss_plow a tank stress
-of 1.995 and 2.288 V against 1.95 V with 0.785 V of swing a side or more: the fault the amplitude
-loop is to mend, shown by the vco_ends runs above once made.
+What the runs show:
+- **Met at all four crossings** by the blocks that do not hold the oscillator: the pfd's reset pulse
+  (169.7 .. 252.2 ps against 150 .. 300), the pump's match, park, release, replica settling and
+  Icp × R1 (3.30 .. 3.70 V), vwin's thresholds inside the window (they follow vdd, 5/18 and 12/18 of
+  it), the feedback divider from 0.4 V a side at 2.9 GHz with every (P, S) pair and pck resting low
+  with the tank still, and the present monitor (qmon, no mismatch: ±1° read with its sign, 0.0006 ..
+  0.030° of combined offset). Beside the rows the monitor draws 1.36 .. 1.78 mW (listed: mon-power).
+- **The oscillator's end bands** meet fmin, fmax, the end pairs' overlap and the stress everywhere:
+  1.736 / 1.899 / 1.910 / 1.728 V at x_ss_hot / x_ff_cold / x_ss_plow / x_ff_hot against 1.95 V,
+  where the tail fixed by the bias gave 2.288 V at x_ss_plow and 1.995 V at x_ff_hot before the
+  amplitude loop. The loop holds half the peak-to-peak a side at 0.570 .. 0.579 / 0.688 .. 0.689 /
+  0.674 .. 0.681 / 0.580 .. 0.586 V there (the architecture's budget 0.60 .. 0.65 V), so the peak of
+  one node about 0 V misses the rows vco_swing_min / vco_swing_max (0.55 .. 0.70 V) at three of
+  them: 0.537 V at x_ss_hot, 0.743 V at x_ff_cold, 0.712 V at x_ss_plow (listed: crossing-vco-swing).
+  Kvco over 0.4 .. 1.3 V runs −22.0 .. −25.0 MHz/V in bands 0 and 1 and −30.6 .. −34.8 MHz/V in
+  bands 30 and 31 (listed: crossing-vco-kvco, against the plan's 25 ± 20 %).
+- **The drawn divider's duty at x_ff_cold**: 3.61 % against 3 % (every phase at 46.4 %, a common
+  shift, with the tank at +0.738 / −0.637 V; quad, qdiv extracted), 2.19 % at x_ss_hot (52.2 %),
+  0.42 / 0.18 % at x_ss_plow / x_ff_hot; the skew 0.36 .. 0.52° everywhere (listed:
+  crossing-qdiv-duty).
 
 ## Design notes
 The sizing notes of each block: the equations its devices were sized from, the kit-table figures

@@ -533,17 +533,45 @@ Each entry: what happened, why, what changed. Figures are schematic simulations 
   one sample): each state is read from its selection's idle rotation, as the fit holds it.
 
 ## Crossings (make crossings)
+Earlier corners' crossings (the first cuts, the oscillator's tail fixed by the bias):
 - **The drawn divider stops at slow and cold** (ss, 1.71 V, −40 °C, passives high; quad, extracted):
   the latches toggle (±0.60 V) but every slice's output stays at vdd: the extraction's wiring loads the
   first, self-biased stage, and the later stages' trip points, which are not self-biased, drift there.
-  The schematic divides. Not mended (listed: crossing-qdiv-cold); the fix is to self-bias the duty
-  stage's output as the first stage is, or to widen its devices.
-- **The tank's swing and the oscillator's stress follow the bias**: the constant-gm tail current moves
-  −34 .. +62 % over the crossings, so the swing falls to 0.385 V a side (ff, −40 °C, passives high)
-  and the stress reaches 2.288 V (ss, 125 °C, 1.89 V, passives low). Amplitude regulation of the tail
-  is the fix, not built (listed: crossing-vco-swing, crossing-vco-stress).
+  The schematic divides. That crossing is now the locked ss, where the divider's converter was re-cut
+  (design review R37).
+- **The tank's swing and the oscillator's stress followed the bias**: the constant-gm tail current moves
+  −34 .. +62 % over the crossings, so the swing fell to 0.385 V a side (ff, −40 °C, passives high)
+  and the stress reached 2.288 V (ss, 125 °C, 1.89 V, passives low). The amplitude loop is the fix: at
+  the present crossings the end bands' stress is 1.728 .. 1.910 V (vco_ends, datasheet "Crossings").
 - **The first-cut monitor's comparator gave a wrong sign at slow and cold** (dec 1 for −2° with the
-  averages 24 mV apart, plain deck). Listed: crossing-mon.
+  averages 24 mV apart, plain deck). The third cut reads the sign at the four present crossings
+  (qmon, no mismatch).
+
+Present corners' crossings (the oscillator with its amplitude loop):
+- **The end bands were first measured from the still tank.** crossings/vco_ends.py took each point
+  from the vco bench's simulate_point, which presets the measure run with whatever nets of its
+  90 ns settle run are quiet (under 10 mV over the last 10 ns). At x_ss_plow and x_ff_hot the
+  tail's gate still moved 12 to 13 mV there, so it was left to the measure run's operating point, the
+  still tank's full tail current: band 31 at vtune 0.4 V read 1.26 V a side and 2.62 V of stress at
+  x_ff_hot, and bands 30 and 31 at x_ss_plow fell to 1 mV a side, where the settle runs had ended near
+  0.63 V. Fix: the settle runs through benches/settled.py, which fails a point whose tail gate is not
+  preset (every end band at x_ss_plow, bands 30 and 31 at x_ff_hot then failed), and a settle run of
+  300 ns at the crossings (a 600 ns run by hand at x_ss_plow, band 31, vtune 1.3 V came down from
+  1.47 V a side and settled by about 175 ns). Even where 90 ns passed the quiet test it was short: at
+  x_ss_hot band 30 read 0.665 V a side and 10 MHz low against 0.579 V after 300 ns. The vco bench's own
+  90 ns stand in pending (settle-short), for the oscillator bench.
+- **The model bench stopped at its power-up at x_ss_hot.** benches/vco.py's power-up holds `fast`
+  high for 500 ns, then judges the frequency 200 ns later against the settled point: at x_ss_hot it
+  ended 6.4 MHz off (5.1 MHz with points settled for 300 ns) against 1/8 band spacing, 1.57 MHz, and
+  the bench failed before its loop figures. The sequencer holds `fast` for 300 reference cycles
+  (3 µs). Fix for the crossings: crossings/model_settle.py runs the model bench with the power-up's
+  fast at 3 µs and the settle runs at 300 ns; the vco bench's 500 ns stands in pending
+  (crossings-powerup-fast).
+- **The amplitude loop's level moves with the crossing**: half the peak-to-peak a side 0.570 V at
+  x_ss_hot to 0.689 V at x_ff_cold (vco_ends, settled), against 0.60 .. 0.65 V; the swing rows miss at
+  three crossings. Not mended (listed: crossing-vco-swing).
+- **The drawn divider's duty at fast and cold** is 3.61 % (all four phases at 46.4 %) against 3 %,
+  with the tank's larger swing there. Not mended (listed: crossing-qdiv-duty).
 
 ## Corners that cancelled the bias (signoff/hushlane.limits.toml, every bench)
 - **The signed-off extremes hid the bias's spread.** The corners were slow at 125 °C with resistors
