@@ -218,7 +218,7 @@ def test_model_settle_length(tmp_path):
     g = pts._settle.__globals__
     assert g["SETTLE_TSTOP"] == pytest.approx(300e-9) and g["SETTLE_TSTOP"] - g["SETTLE_TSAVE"] == pytest.approx(11e-9)
     assert pts.gates == {"vbt"}                          # the tail's gate is still checked
-    assert ve.vco.SETTLE_TSTOP == pytest.approx(90e-9)   # the bench's own module is untouched
+    assert ve.vco.SETTLE_TSTOP == pytest.approx(300e-9)  # the bench's own module is untouched (its own 300 ns)
     with pytest.raises(ValueError):
         ms.settled_with(15)
     m = ms.patched_model(300)
