@@ -139,6 +139,11 @@ STANDIN_SETTLE = {"vco": "vco_dig", "presc": "presc_dig", "counters": "counters"
 TANK_WIRES = ("Cw_outp", "Cw_outn")  # dropped from the settling run's copy of the top level (digital tank)
 
 STDCELLS = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+# the quadrature divider's start state, as the divider's own benches give it: its two CML latches
+# sit at their symmetric equilibrium in the operating point, which the simulation (no noise, a
+# symmetric layout) never leaves: the whole-IP run at ff had no phase edge in 10 cycles without it;
+# with 10 mV there it divides within 0.5 ns (scratch run), so the state is unstable, as noise would show
+QDIV_START = "v(xip.xqdiv.sp)=1.6 v(xip.xqdiv.sn)=1.2"
 COIL = ROOT / "ip" / "coil.sp"
 TOP = ROOT / "ip" / "hushlane.sp"
 BEHAVIOURAL = ROOT / "benches" / "behavioural"
@@ -391,9 +396,10 @@ Rs0 ms0a ms0 1k
 .model m_zero d_pulldown(load=1e-15)
 .model m_mash d_cosim(simulation="{COSIM}" delay=100e-12)
 .model m_dac dac_bridge(out_low=0 out_high={vdd} out_undef={vdd / 2:.4f} input_load=1e-15 t_rise=100e-12 t_fall=100e-12)
-* preset: vtune on every filter node; a small kick starts the tank;
+* preset: vtune on every filter node; a small kick starts the tank and a start state the quadrature
+* divider's latches (its symmetric state is an equilibrium the simulation never leaves by itself);
 * pck held low through the operating point: the TSPC counters float with pck high at DC
-.ic {ics} v(xip.lp)=0.1 v(xip.ln)=-0.1 v(pck)=0
+.ic {ics} v(xip.lp)=0.1 v(xip.ln)=-0.1 v(pck)=0 {QDIV_START}
 {osc_ic_block(osc_ic)}
 {mon_seed}
 .control
@@ -527,7 +533,7 @@ Xtie vss vss vdd vdd hi lo sky130_fd_sc_hd__conb_1
 Vctrl vctrl 0 {vtune:.5f}
 * en high, ref, hold and fast low, band {band}, icp code 2, trims at mid-code, P = 6 and S = 0
 {ip_line(dict(ip_nets(band, ref="lo", mash=("hi", "hi", "lo", "lo", "lo")), vctrl="vctrl"), top_fit[1], "hushlane_fit")}
-.ic v(xip.lp)=0.1 v(xip.ln)=-0.1 v(pck)=0
+.ic v(xip.lp)=0.1 v(xip.ln)=-0.1 v(pck)=0 {QDIV_START}
 {osc_ic_block(osc_ic)}
 .control
 set num_threads=1

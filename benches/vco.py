@@ -32,10 +32,11 @@ ngspice deck a run into SIGNOFF_DIR, each including the corner's header, the cel
   window, smallest and largest over the points run),
   powerup_us (en of the bias block rising at 1 ns, its own start-up bringing up the tail's reference,
   fast high until 2 us then low, steps of at most 20 ps: the time from t = 0 until the oscillator's
-  frequency stays within 1/8 band spacing of its settled frequency, band 15 at vtune 0.85 V; the
-  settled frequency is a steady run of that band's and vtune's settled point at the same 20 ps step,
-  so that both carry the same trapezoidal shift (about -1 %); once fast is low the tail's gate approaches that point as
-  a first-order lag, so a reading inside the tolerance at the run's end stays inside),
+  frequency stays within 1/8 band spacing of the run's own last reading, band 15 at vtune 0.85 V; the
+  20 ps step warps the frequency by about -0.8 %, more than the tolerance, and a second run at that
+  step need not take the same steps, so the end is shown to be the settled state step-insensitively:
+  the readings hold for the run's last 150 ns, the end amplitude a side is within 10 mV of the
+  settled point's and the end frequency within 1.5 % of it),
   powerup_stress_v, powerup_ib_vco_ua (the reference at the power-up run's end),
   ramp_stress_v (the supply-ramp run: vdd of the vco and of the bias block rising 0 -> corner vdd
   linearly over 10 us, the block's en tied to its supply, so its own start-up brings the reference up,
@@ -119,10 +120,14 @@ UP_BAND, UP_VTUNE = 15, 0.85
 T_FAST = 2.0e-6     # s: fast high this long (the sequencer holds it 3 us): through the bypass's 15 kohm the
                     # tail's gate comes down in about 0.7 us at ff and 1.7 us at ss (scratch power-up runs)
 T_UP_END = 2.2e-6   # s: 200 ns after the bypass opens, to show the frequency stays put
-UP_TMAX = 20e-12    # s: the power-up run's step (2.2 us at 2.5 ps took over 20 minutes under load); the
-                    # settled frequency it is read against comes from a steady run at the same step
-STEADY_TSTOP = 40e-9   # s: the steady run: the settled point preset, fast low, ...
-STEADY_TSAVE = 24e-9   # s: ... its last 16 ns read
+UP_TMAX = 20e-12    # s: the power-up run's step (2.2 us at 2.5 ps took over 20 minutes under load); its
+                    # trapezoidal warping (about -0.8 % at 2.5 GHz) is why the run is read against its own end
+UP_HOLD = 150e-9    # s: the run's readings stay within the tolerance of its last one over at least this long
+UP_FREQ_TOL = 0.015  # the run's end against the settled point's frequency: within 1.5 % (the step's warping,
+                     # about -0.8 %, not a wrong state; a band is 0.4 to 0.8 % apart)
+UP_AMP_TOL = 10e-3   # V: the run's end amplitude a side against the settled point's (1.5 mV apart at tt,
+                     # scratch run; step-insensitive, so it shows the loop ends where the settle run did)
+UP_AMP_SPAN = 20e-9  # s: the end amplitude is read over the run's last 20 ns
 UP_WINDOW = 16      # cycles averaged for each frequency reading of the power-up run (about 6.4 ns)
 UP_TIMEOUT_S = 3600
 # supply-ramp run: vdd of the vco and the bias block 0 -> corner vdd over T_RAMP, the block's en on its
@@ -594,10 +599,10 @@ def write_deck(band, vtune, header, netlist, workdir, what="point", ic=None):
     workdir = pathlib.Path(workdir).resolve()
     workdir.mkdir(parents=True, exist_ok=True)
     netlist = pathlib.Path(netlist).resolve()
-    tag = {"point": "", "settle": "_settle", "powerup": "_up", "ramp": "_ramp", "dividers": "_div", "steady": "_steady"}
+    tag = {"point": "", "settle": "_settle", "powerup": "_up", "ramp": "_ramp", "dividers": "_div"}
     if what not in tag:
         raise ValueError(f"what = {what!r}")
-    if what in ("dividers", "steady") and not ic:
+    if what == "dividers" and not ic:
         raise MeasureError("dividers run: no preset from a settle run")
     stem = f"vco_b{band:02d}_v{int(round(vtune * 1000)):04d}" + tag[what]
     deck, data, nodes, log = (workdir / f"{stem}.sp", workdir / f"{stem}.txt", workdir / f"{stem}.nodes.txt",
@@ -623,12 +628,10 @@ def write_deck(band, vtune, header, netlist, workdir, what="point", ic=None):
         fields.update(fast="0", ic=KICK + ("\n" + ic_lines(ic, "xdut") if ic else ""), tstep=TMAX, tstop=TSTOP, tsave=TSAVE,
                       tmax=TMAX, write=f"wrdata {data} {OUT_VECTORS}\nwrdata {nodes} " + " ".join(f"v({n})" for n in nets))
         if what == "dividers":
-            fields.update(loads=DIV_LOADS, vb_note="; here vb_cml feeds the dividers' tails as well")
-    elif what == "steady":
-        # the settled point at the power-up run's own step, so that both frequencies carry the same
-        # trapezoidal warping (about -1 % at 20 ps)
-        fields.update(fast="0", ic=KICK + "\n" + ic_lines(ic, "xdut"), tstep=UP_TMAX, tstop=STEADY_TSTOP,
-                      tsave=STEADY_TSAVE, tmax=UP_TMAX, write=f"wrdata {data} {OUT_VECTORS}")
+            # with the quadrature divider's latches given a start state, as its own benches do: their
+            # symmetric equilibrium is never left in a noiseless run, and a still divider is no stress case
+            fields.update(loads=DIV_LOADS, vb_note="; here vb_cml feeds the dividers' tails as well",
+                          ic=fields["ic"] + "\n.ic v(xqdiv.sp)=1.6 v(xqdiv.sn)=1.2")
     elif what == "powerup":
         # the bias block off in the operating point (en low), en rising at 1 ns (0.1 ns edge): the block's
         # own start-up brings its current up; fast high until T_FAST (1 ns edge)
@@ -842,28 +845,46 @@ def settle_time(t, vd, f_final, tol_hz, window=UP_WINDOW):
 
 def run_powerup(band, vtune, header, netlist, workdir):
     """The power-up transient alone: the bias block's en rising at 1 ns, fast high until T_FAST, then low;
-    returns (t, vd, {"ib_end_a", "stress_v", "stress_dev"})."""
+    returns (t, vd, {"ib_end_a", "amp_end_v", "stress_v", "stress_dev"})."""
     deck, data, nodes, log, devices, pairs = write_deck(band, vtune, header, netlist, workdir, "powerup")
     _run(deck, log, (data,), UP_TIMEOUT_S)
     t, vp, vn, _, _, iib = read_data(data)
     stress, dev, pair = device_stress(devices, read_stress_log(log.read_text(), pairs))
+    end = t >= t[-1] - UP_AMP_SPAN
     return t, vp - vn, {"ib_end_a": float(np.mean(iib[t >= t[-1] - 20e-9])), "stress_v": stress,
-                        "stress_dev": f"{dev} {pair}"}
+                        "stress_dev": f"{dev} {pair}", "amp_end_v": tank_amplitude(t[end], vp[end], vn[end])}
 
 
-def powerup_figures(band, vtune, run, final, other, f_ref=None):
+def powerup_figures(band, vtune, run, final, other):
     """Figures of the power-up run (run: run_powerup's result) against its settled point `final` and the
     neighbouring band's `other` (same vtune): t_up_s (time until the frequency stays within 1/8 band
-    spacing of the settled frequency), freq_hz, spacing_hz, f_end_hz (last reading), ib_end_a, stress_v.
-    f_ref, when given, is the settled frequency at the run's own step (simulate_steady), which the
-    readings are held against; freq_hz and the spacing stay the measure runs'."""
+    spacing of the run's own last reading), freq_hz (the settled point's), spacing_hz, f_end_hz (the
+    run's last reading), amp_end_v, ib_end_a, stress_v.
+
+    The run is read against its own end because its step (UP_TMAX) warps the frequency by about -0.8 %,
+    more than the tolerance, and a second run at the same step need not take the same steps. That the
+    end is the settled state is shown step-insensitively: the readings hold within the tolerance for
+    the last UP_HOLD of the run, the end amplitude a side is within UP_AMP_TOL of the settled point's,
+    and the end frequency within UP_FREQ_TOL of it. Raises MeasureError otherwise."""
     t, vd, rest = run
     spacing = abs(other["freq_hz"] - final["freq_hz"])
     if spacing <= 0:
         raise MeasureError(f"powerup: band spacing {spacing} Hz")
-    if f_ref is not None and not (np.isfinite(f_ref) and abs(f_ref - final["freq_hz"]) < 0.05 * final["freq_hz"]):
-        raise MeasureError(f"powerup: steady frequency {f_ref!r} against the point's {final['freq_hz']!r}")
-    t_up, f_end = settle_time(t, vd, final["freq_hz"] if f_ref is None else f_ref, spacing / 8)
+    e = edges(t, vd, 0.0, rising=True)
+    if e.size < UP_WINDOW + 2:
+        raise MeasureError(f"powerup: {e.size} rising crossings, at least {UP_WINDOW + 2} needed")
+    f_end = UP_WINDOW / (e[-1] - e[-1 - UP_WINDOW])
+    if not abs(f_end / final["freq_hz"] - 1) < UP_FREQ_TOL:
+        raise MeasureError(f"powerup: the run ends at {f_end / 1e9:.6f} GHz against the settled point's "
+                           f"{final['freq_hz'] / 1e9:.6f} GHz (more than {UP_FREQ_TOL:.1%} apart)")
+    amp = rest.get("amp_end_v")
+    if amp is None or not np.isfinite(amp) or not abs(amp - final["amp_side_v"]) < UP_AMP_TOL:
+        raise MeasureError(f"powerup: end amplitude {amp!r} V a side against the settled point's "
+                           f"{final['amp_side_v']!r} (tolerance {UP_AMP_TOL * 1e3:g} mV)")
+    t_up, _ = settle_time(t, vd, f_end, spacing / 8)
+    if t_up > t[-1] - UP_HOLD:
+        raise MeasureError(f"powerup: still moving: within {spacing / 8e6:.3f} MHz of the end only from "
+                           f"{t_up * 1e6:.3f} us of a run to {t[-1] * 1e6:.3f} us (at least {UP_HOLD * 1e9:g} ns held)")
     return dict(rest, t_up_s=t_up, freq_hz=final["freq_hz"], spacing_hz=spacing, f_end_hz=f_end, band=band,
                 vtune=vtune)
 
@@ -874,25 +895,14 @@ def powerup_neighbour(band):
 
 
 def simulate_powerup(band, vtune, header, netlist, workdir):
-    """Power-up run: the bias block's en rising at 1 ns, fast high until T_FAST, then low; returns a dict with
-    t_up_s (time until the frequency stays within 1/8 band spacing of the settled frequency),
-    freq_hz (settled frequency: the settled point of the same band and vtune), spacing_hz
-    (to the next band, or the one below for band 31), f_end_hz (last reading of the run) and stress_v.
+    """Power-up run: the bias block's en rising at 1 ns, fast high until T_FAST, then low; returns
+    powerup_figures() of it against the settled point of the same band and vtune and the neighbouring
+    band's (for the spacing).
 
     Raises RuntimeError when ngspice fails, MeasureError when the run never settles."""
     final = simulate_point(band, vtune, header, netlist, workdir)
     other = simulate_point(powerup_neighbour(band), vtune, header, netlist, workdir)
-    f_ref = simulate_steady(band, vtune, header, netlist, workdir, final["ic"])
-    return powerup_figures(band, vtune, run_powerup(band, vtune, header, netlist, workdir), final, other, f_ref)
-
-
-def simulate_steady(band, vtune, header, netlist, workdir, ic):
-    """The settled point's frequency at the power-up run's step (UP_TMAX): the deck of the point preset
-    from `ic`, fast low, STEADY_TSTOP long; its written window's frequency."""
-    deck, data, _, log, _, _ = write_deck(band, vtune, header, netlist, workdir, "steady", ic)
-    _run(deck, log, (data,), TIMEOUT_S)
-    t, vp, vn, _, _, _ = read_data(data)
-    return frequency(t, vp - vn, level=0.0, skip=0.0)
+    return powerup_figures(band, vtune, run_powerup(band, vtune, header, netlist, workdir), final, other)
 
 
 def simulate_ramp(header, netlist, workdir, band=RAMP_BAND, vtune=RAMP_VTUNE):
@@ -1289,7 +1299,8 @@ def main():
           f"{figures['swing_side_max_v']:.3f} V (band {int(figures['swing_side_max_band'])}, vtune "
           f"{figures['swing_side_max_vtune_v']:g} V)")
     print(f"# powerup: band {UP_BAND}, vtune {UP_VTUNE} V, fast high until {T_FAST * 1e6:g} us, "
-          f"settled {up['freq_hz'] / 1e9:.6f} GHz, last reading {up['f_end_hz'] / 1e9:.6f} GHz")
+          f"steps of at most {UP_TMAX * 1e12:g} ps; settled {up['freq_hz'] / 1e9:.6f} GHz (measure run), "
+          f"last reading {up['f_end_hz'] / 1e9:.6f} GHz, end amplitude {up['amp_end_v']:.4f} V a side")
     for name, value in figures.items():
         if not np.isfinite(value):
             print(f"vco: figure {name} is {value}", file=sys.stderr)

@@ -125,17 +125,21 @@ Cw_vtune vtune vss 5f   $ wire: 50 um of met2 from the filter
 Cw_vgp vgp vss 2f       $ wire: 20 um of met1 from the coupling cap to the varactor
 Cw_vgn vgn vss 2f
 
-* ---- fixed tank capacitance: thick-oxide (5 V) pfet in inversion, gate on the tank, S/D/B at vdd ----
-* Thick oxide: vdd plus the tank's peak (2.8 V at ff) is inside its rating. Not MIM: a tank of mostly MIM
-* moved the plan by -5 % (ss, cap high) and +6 % (ff, cap low) in a scratch run and lost 2.44..2.56 GHz.
-XCFP  vdd lp  vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=5 L=0.5 nf=1 m=184 ad=0.725 as=0.7289 pd=5.29 ps=5.319  $ 920 um x 0.5 um, 7.8 fF a finger at VGS -1.8 V (scratch C-V sweep, tt): about 1.4 pF, so band 31 sits near 2.68 GHz at tt; L = 0.5, the kit's shortest, for Q
-XCFN  vdd ln  vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=5 L=0.5 nf=1 m=184 ad=0.725 as=0.7289 pd=5.29 ps=5.319  $ same as XCFP
+* ---- fixed tank capacitance: MIM, top plate on the tank, bottom plate on vdd (AC ground) ----
+* Linear, so the two peaks of a node stay equal. The thick-oxide pfet this replaces lost its inversion
+* near the positive peak at slow-cold (its gate 0.7 V over the tank's DC, 1.0 V under vdd, against a
+* cold threshold of about 1 V): C fell there and the peaks split 0.73 / 0.50 V at band 31 (vco bench,
+* ss). MIM spreads +-12 % with the passives corner against the fet's smaller spread, so the bank is wider
+* (below) to keep 2.44..2.56 GHz at ss (passives high) and ff (passives low).
+XCFP  lp  vdd sky130_fd_pr__cap_mim_m3_1 W=25.5 L=25.5          $ 1.32 pF: band 0 at vtune 1.3 V about 2.38 GHz at ff and band 31 at 0.4 V about 2.63 GHz at ss (scratch runs), 2.4 % beyond the plan at each end
+XCFN  ln  vdd sky130_fd_pr__cap_mim_m3_1 W=25.5 L=25.5          $ same as XCFP
 
 * ---- 5-bit binary bank: MIM top plate on the tank, nfet switch on the bottom plate ----
-* Unit: 24.8 fF MIM (3.37 um square) over two 6 um fingers: on, about 68 ohm (Q 38 at 2.5 GHz);
-* off, about 5 fF of junction and overlap in series, so a unit steps the tank by about 20.6 fF. A switch is on
-* while its bit is low (g = not band). Off, its plate is held at vm through about 60 kohm by an inverter
-* fed from vm, so the plate swings about vm (0.9 V) and its gate-drain stays near vm + 0.85 x the tank's
+* Unit: 32.3 fF MIM (3.87 um square) over two 8 um fingers: on, about 51 ohm (Q 38 at 2.5 GHz);
+* off, about 6.5 fF of junction and overlap in series, so a unit steps the tank by about 26 fF (the
+* 24.8 fF unit's range, 2.33..2.67 GHz at tt, lost 2.44 GHz at ff once the fixed capacitance was MIM).
+* A switch is on while its bit is low (g = not band). Off, its plate is held at vm through about 60 kohm
+* by an inverter fed from vm, so the plate swings about vm (0.9 V) and its gate-drain stays near vm + 0.85 x the tank's
 * peak; on, that inverter gives 0 V and the resistor carries no current.
 XIG4  band4 g4 vdd vss inv_vco
 XIM4  g4    m4 vm  vss inv_mid
@@ -147,11 +151,11 @@ XIG1  band1 g1 vdd vss inv_vco
 XIM1  g1    m1 vm  vss inv_mid
 XIG0  band0 g0 vdd vss inv_vco
 XIM0  g0    m0 vm  vss inv_mid
-XCG4  g4 vss sky130_fd_pr__cap_mim_m3_1 W=9.8 L=9.8     $ 0.2 pF (12 fF a unit switch): holds the switch gates against their Cgd, so an off gate stays near 0 V
-XCG3  g3 vss sky130_fd_pr__cap_mim_m3_1 W=6.9 L=6.9     $ 0.1 pF
-XCG2  g2 vss sky130_fd_pr__cap_mim_m3_1 W=4.8 L=4.8     $ 50 fF
-XCG1  g1 vss sky130_fd_pr__cap_mim_m3_1 W=3.4 L=3.4     $ 25 fF
-XCG0  g0 vss sky130_fd_pr__cap_mim_m3_1 W=2.3 L=2.3     $ 12 fF
+XCG4  g4 vss sky130_fd_pr__cap_mim_m3_1 W=11.3 L=11.3   $ 0.27 pF (16 fF a unit switch): holds the switch gates against their Cgd, so an off gate stays near 0 V
+XCG3  g3 vss sky130_fd_pr__cap_mim_m3_1 W=8 L=8         $ 0.13 pF
+XCG2  g2 vss sky130_fd_pr__cap_mim_m3_1 W=5.6 L=5.6     $ 66 fF
+XCG1  g1 vss sky130_fd_pr__cap_mim_m3_1 W=3.9 L=3.9     $ 33 fF
+XCG0  g0 vss sky130_fd_pr__cap_mim_m3_1 W=2.7 L=2.7     $ 16 fF
 Cw_g4 g4 vss 6f    $ wire: 60 um of met1 along the bit-4 switches (static net)
 Cw_m4 m4 vss 6f    $ wire: 60 um of met1 to the bit-4 plate resistors (static net)
 Cw_g3 g3 vss 4f    $ wire: 40 um of met1 (static net)
@@ -163,38 +167,38 @@ Cw_m1 m1 vss 2f
 Cw_g0 g0 vss 2f    $ wire: 20 um of met1 (static net)
 Cw_m0 m0 vss 2f
 
-XCP4  lp  bp4 sky130_fd_pr__cap_mim_m3_1 W=3.37 L=3.37 m=16       $ bit 4: 16 units, 397 fF
-XCN4  ln  bn4 sky130_fd_pr__cap_mim_m3_1 W=3.37 L=3.37 m=16
-XSP4  bp4 g4 vss vss sky130_fd_pr__nfet_01v8 W=6 L=0.15 nf=1 m=32 ad=0.87 as=0.9244 pd=6.29 ps=6.683  $ 16 unit switches
-XSN4  bn4 g4 vss vss sky130_fd_pr__nfet_01v8 W=6 L=0.15 nf=1 m=32 ad=0.87 as=0.9244 pd=6.29 ps=6.683
+XCP4  lp  bp4 sky130_fd_pr__cap_mim_m3_1 W=3.87 L=3.87 m=16       $ bit 4: 16 units, 517 fF
+XCN4  ln  bn4 sky130_fd_pr__cap_mim_m3_1 W=3.87 L=3.87 m=16
+XSP4  bp4 g4 vss vss sky130_fd_pr__nfet_01v8 W=8 L=0.15 nf=1 m=32 ad=1.16 as=1.233 pd=8.29 ps=8.814  $ 16 unit switches
+XSN4  bn4 g4 vss vss sky130_fd_pr__nfet_01v8 W=8 L=0.15 nf=1 m=32 ad=1.16 as=1.233 pd=8.29 ps=8.814
 XRP4  bp4 m4 vss sky130_fd_pr__res_xhigh_po W=0.35 L=9    $ about 60 kohm while off (>> 1/(w Coff))
 XRN4  bn4 m4 vss sky130_fd_pr__res_xhigh_po W=0.35 L=9
 
-XCP3  lp  bp3 sky130_fd_pr__cap_mim_m3_1 W=3.37 L=3.37 m=8        $ bit 3: 8 units, 198 fF
-XCN3  ln  bn3 sky130_fd_pr__cap_mim_m3_1 W=3.37 L=3.37 m=8
-XSP3  bp3 g3 vss vss sky130_fd_pr__nfet_01v8 W=6 L=0.15 nf=1 m=16 ad=0.87 as=0.9788 pd=6.29 ps=7.076
-XSN3  bn3 g3 vss vss sky130_fd_pr__nfet_01v8 W=6 L=0.15 nf=1 m=16 ad=0.87 as=0.9788 pd=6.29 ps=7.076
+XCP3  lp  bp3 sky130_fd_pr__cap_mim_m3_1 W=3.87 L=3.87 m=8        $ bit 3: 8 units, 258 fF
+XCN3  ln  bn3 sky130_fd_pr__cap_mim_m3_1 W=3.87 L=3.87 m=8
+XSP3  bp3 g3 vss vss sky130_fd_pr__nfet_01v8 W=8 L=0.15 nf=1 m=16 ad=1.16 as=1.305 pd=8.29 ps=9.338
+XSN3  bn3 g3 vss vss sky130_fd_pr__nfet_01v8 W=8 L=0.15 nf=1 m=16 ad=1.16 as=1.305 pd=8.29 ps=9.338
 XRP3  bp3 m3 vss sky130_fd_pr__res_xhigh_po W=0.35 L=9
 XRN3  bn3 m3 vss sky130_fd_pr__res_xhigh_po W=0.35 L=9
 
-XCP2  lp  bp2 sky130_fd_pr__cap_mim_m3_1 W=3.37 L=3.37 m=4        $ bit 2: 4 units, 99 fF
-XCN2  ln  bn2 sky130_fd_pr__cap_mim_m3_1 W=3.37 L=3.37 m=4
-XSP2  bp2 g2 vss vss sky130_fd_pr__nfet_01v8 W=6 L=0.15 nf=1 m=8 ad=0.87 as=1.088 pd=6.29 ps=7.863
-XSN2  bn2 g2 vss vss sky130_fd_pr__nfet_01v8 W=6 L=0.15 nf=1 m=8 ad=0.87 as=1.088 pd=6.29 ps=7.863
+XCP2  lp  bp2 sky130_fd_pr__cap_mim_m3_1 W=3.87 L=3.87 m=4        $ bit 2: 4 units, 129 fF
+XCN2  ln  bn2 sky130_fd_pr__cap_mim_m3_1 W=3.87 L=3.87 m=4
+XSP2  bp2 g2 vss vss sky130_fd_pr__nfet_01v8 W=8 L=0.15 nf=1 m=8 ad=1.16 as=1.451 pd=8.29 ps=10.39
+XSN2  bn2 g2 vss vss sky130_fd_pr__nfet_01v8 W=8 L=0.15 nf=1 m=8 ad=1.16 as=1.451 pd=8.29 ps=10.39
 XRP2  bp2 m2 vss sky130_fd_pr__res_xhigh_po W=0.35 L=9
 XRN2  bn2 m2 vss sky130_fd_pr__res_xhigh_po W=0.35 L=9
 
-XCP1  lp  bp1 sky130_fd_pr__cap_mim_m3_1 W=3.37 L=3.37 m=2        $ bit 1: 2 units, 50 fF
-XCN1  ln  bn1 sky130_fd_pr__cap_mim_m3_1 W=3.37 L=3.37 m=2
-XSP1  bp1 g1 vss vss sky130_fd_pr__nfet_01v8 W=6 L=0.15 nf=1 m=4 ad=0.87 as=1.305 pd=6.29 ps=9.435
-XSN1  bn1 g1 vss vss sky130_fd_pr__nfet_01v8 W=6 L=0.15 nf=1 m=4 ad=0.87 as=1.305 pd=6.29 ps=9.435
+XCP1  lp  bp1 sky130_fd_pr__cap_mim_m3_1 W=3.87 L=3.87 m=2        $ bit 1: 2 units, 65 fF
+XCN1  ln  bn1 sky130_fd_pr__cap_mim_m3_1 W=3.87 L=3.87 m=2
+XSP1  bp1 g1 vss vss sky130_fd_pr__nfet_01v8 W=8 L=0.15 nf=1 m=4 ad=1.16 as=1.74 pd=8.29 ps=12.48
+XSN1  bn1 g1 vss vss sky130_fd_pr__nfet_01v8 W=8 L=0.15 nf=1 m=4 ad=1.16 as=1.74 pd=8.29 ps=12.48
 XRP1  bp1 m1 vss sky130_fd_pr__res_xhigh_po W=0.35 L=9
 XRN1  bn1 m1 vss sky130_fd_pr__res_xhigh_po W=0.35 L=9
 
-XCP0  lp  bp0 sky130_fd_pr__cap_mim_m3_1 W=3.37 L=3.37 m=1        $ bit 0: 1 unit, 24.8 fF
-XCN0  ln  bn0 sky130_fd_pr__cap_mim_m3_1 W=3.37 L=3.37 m=1
-XSP0  bp0 g0 vss vss sky130_fd_pr__nfet_01v8 W=6 L=0.15 nf=1 m=2 ad=0.87 as=1.74 pd=6.29 ps=12.58
-XSN0  bn0 g0 vss vss sky130_fd_pr__nfet_01v8 W=6 L=0.15 nf=1 m=2 ad=0.87 as=1.74 pd=6.29 ps=12.58
+XCP0  lp  bp0 sky130_fd_pr__cap_mim_m3_1 W=3.87 L=3.87 m=1        $ bit 0: 1 unit, 32.3 fF
+XCN0  ln  bn0 sky130_fd_pr__cap_mim_m3_1 W=3.87 L=3.87 m=1
+XSP0  bp0 g0 vss vss sky130_fd_pr__nfet_01v8 W=8 L=0.15 nf=1 m=2 ad=1.16 as=2.32 pd=8.29 ps=16.68
+XSN0  bn0 g0 vss vss sky130_fd_pr__nfet_01v8 W=8 L=0.15 nf=1 m=2 ad=1.16 as=2.32 pd=8.29 ps=16.68
 XRP0  bp0 m0 vss sky130_fd_pr__res_xhigh_po W=0.35 L=9
 XRN0  bn0 m0 vss sky130_fd_pr__res_xhigh_po W=0.35 L=9
 

@@ -407,21 +407,44 @@ def test_settle_time_unsettled_or_dead_fails():
         vco.settle_time(t, vd, 2.5e9, 0.0)
 
 
-def test_powerup_figures_against_the_steady_frequency():
-    # the run settles to 2.475 GHz (its own step's warping, 1 % under the measure run's 2.5 GHz): held
-    # against the measure run's frequency it never settles; against the steady run's it does, at the
-    # chirp's known 138.6 ns; the spacing stays the measure runs' (20 MHz, tolerance 2.5 MHz)
-    t, vd = _chirp(f_final=2.475e9)
-    run = (t, vd, {"stress_v": 1.0, "ib_end_a": 1e-4})
-    final, other = {"freq_hz": 2.5e9}, {"freq_hz": 2.52e9}
-    with pytest.raises(MeasureError):
-        vco.powerup_figures(15, 0.85, run, final, other)
-    up = vco.powerup_figures(15, 0.85, run, final, other, f_ref=2.475e9)
+def _up_run(f_final=2.475e9, df0=20e6, tau=50e-9, span=400e-9, amp=0.63):
+    t, vd = _chirp(f_final=f_final, df0=df0, tau=tau, span=span)
+    return (t, vd, {"stress_v": 1.0, "ib_end_a": 1e-4, "amp_end_v": amp})
+
+
+def test_powerup_figures_against_the_runs_own_end():
+    # the run settles to 2.475 GHz (its own step's warping, 1 % under the measure run's 2.5 GHz): read
+    # against its own end it settles at the chirp's known 138.6 ns (tolerance 1/8 of the 20 MHz spacing,
+    # 2.5 MHz: one time constant x ln 2 earlier than at 1.25 MHz); the spacing stays the measure runs'
+    final, other = {"freq_hz": 2.5e9, "amp_side_v": 0.635}, {"freq_hz": 2.52e9}
+    up = vco.powerup_figures(15, 0.85, _up_run(), final, other)
     assert up["spacing_hz"] == pytest.approx(20e6) and up["freq_hz"] == 2.5e9
-    assert 138.6e-9 - 34.7e-9 - 8e-9 <= up["t_up_s"] <= 138.6e-9 + 8e-9     # tolerance 2.5 MHz here
-    # a steady frequency far from the point's (a garbled steady run) fails
-    with pytest.raises(MeasureError):
-        vco.powerup_figures(15, 0.85, run, final, other, f_ref=1.2e9)
+    assert up["f_end_hz"] == pytest.approx(2.475e9, abs=0.2e6)
+    assert 138.6e-9 - 34.7e-9 - 8e-9 <= up["t_up_s"] <= 138.6e-9 - 34.7e-9 + 8e-9
+    # the spacing from the other band's side gives the same
+    assert vco.powerup_figures(15, 0.85, _up_run(), final, {"freq_hz": 2.48e9})["t_up_s"] == up["t_up_s"]
+
+
+def test_powerup_figures_wrong_end_or_still_moving_fails():
+    final, other = {"freq_hz": 2.5e9, "amp_side_v": 0.635}, {"freq_hz": 2.52e9}
+    with pytest.raises(MeasureError):       # ends 2.4 % under the settled point: another state
+        vco.powerup_figures(15, 0.85, _up_run(f_final=2.44e9), final, other)
+    with pytest.raises(MeasureError):       # ends 2 % over it (the sign of the bound)
+        vco.powerup_figures(15, 0.85, _up_run(f_final=2.55e9), final, other)
+    with pytest.raises(MeasureError):       # the loop ends 20 mV under the settled amplitude
+        vco.powerup_figures(15, 0.85, _up_run(amp=0.615), final, other)
+    with pytest.raises(MeasureError):       # ... or 20 mV over it
+        vco.powerup_figures(15, 0.85, _up_run(amp=0.655), final, other)
+    with pytest.raises(MeasureError):       # no end amplitude
+        run = _up_run(); del run[2]["amp_end_v"]
+        vco.powerup_figures(15, 0.85, run, final, other)
+    with pytest.raises(MeasureError):       # still drifting: tau 400 ns, 7 MHz off at 400 ns
+        vco.powerup_figures(15, 0.85, _up_run(tau=400e-9), final, other)
+    with pytest.raises(MeasureError):       # settled only 100 ns before the end (tau 50 ns, 250 ns run)
+        vco.powerup_figures(15, 0.85, _up_run(span=250e-9), final, other)
+    with pytest.raises(MeasureError):       # no oscillation
+        t, vd, rest = _up_run()
+        vco.powerup_figures(15, 0.85, (t, np.full_like(t, 1e-3), rest), final, other)
 
 
 def test_band_ties_and_port_order():
@@ -537,7 +560,7 @@ def _fake_runs(monkeypatch, tmp_path, argv, ramp_stress=1.3, div_stress=1.4):
     # a power-up run whose frequency settles at band 15's 0.85 V point (F0 + 15 STEP + KVCO 0.45) by 0.2 us
     f_up = F0 + 15 * STEP + KVCO * 0.45
     t, vd = _chirp(f_final=f_up, df0=20e6, tau=30e-9, span=300e-9, h=10e-12)
-    monkeypatch.setattr(vco, "run_powerup", lambda *a: (t, vd, {"ib_end_a": 99e-6, "stress_v": 1.2,
+    monkeypatch.setattr(vco, "run_powerup", lambda *a: (t, vd, {"ib_end_a": 99e-6, "stress_v": 1.2, "amp_end_v": 0.648,
                                                              "stress_dev": "xdut.xa gs"}))
     monkeypatch.setattr(vco, "simulate_ramp", lambda *a: {
         "stress_v": ramp_stress, "stress_dev": "xdut.xmp1 gs", "amp_v": 0.64, "f_end_hz": 2.6e9, "ib_end_a": 98e-6,

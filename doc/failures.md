@@ -741,3 +741,35 @@ first, then low, and measure after it.
   20 ns while the tank grows, against 0.616 V after 1 µs alone. 400 ns for every point takes a point
   to about 45 s (two at once) and a corner near 45 minutes; with 90 ns the bench took 24.7 minutes a
   corner at ff and ss. Fix: 300 ns for every settle run (commit 8541250), and the time that costs.
+
+## The tank's fixed capacitance and the first CI run with the amplitude loop (ip/vco.sp, benches)
+- **The peaks of a node split at slow-cold.** With the loop holding half the peak-to-peak a side,
+  the vco bench at ss read each node's positive peak 0.681 .. 0.728 V and its negative peak 0.502 ..
+  0.531 V (band 0 to band 31; signoff sim of the bench at commit 3c23e09, schematic, qdiv extracted),
+  against the own rows' 0.55 .. 0.70 V; the crossings read 0.537 V at x_ss_hot and 0.743 V at
+  x_ff_cold. Cause: the fixed tank capacitance was a thick-oxide pfet in inversion with its gate on
+  the tank and its channel at vdd; at −40 °C its threshold (about 1 V) is near vdd less the positive
+  peak, so its C falls at that peak and the node runs further there. Half of it as MIM gave 0.700 /
+  0.539 V at ss band 31, vtune 0.85 V; all of it MIM 0.675 / 0.569 V (scratch runs of the bench's
+  simulate_point). MIM spreads ±12 % with the passives corner, which moved the ends to 2.445 GHz
+  (band 0, ff) and 2.60 GHz (band 31, ss) with the old bank: 2.44 GHz was lost at ff. Fix: the fixed
+  capacitance all MIM (1.32 pF a side) and the bank's unit 24.8 → 32.3 fF with its switches 6 → 8 µm
+  a finger: band 0 at vtune 1.3 V 2.381 GHz at ff, band 31 at 0.4 V 2.625 GHz at ss, peaks 0.643 /
+  0.559 V (band 0, ss) and 0.671 / 0.576 V (band 31, ss), 0.640 / 0.640 V at ff (scratch runs).
+- **The power-up check failed the bench at tt in CI.** The CI run at commit b1b444a stopped the
+  vco bench at tt with the power-up "still −18.777 MHz off at the end of the run" (tolerance 1.378
+  MHz): the run (steps of at most 20 ps) was read against a second, short run of the settled point
+  at the same largest step, and the two did not carry the same trapezoidal warping (−0.8 % at 20 ps,
+  about 19 MHz): a short run need not take the same steps. A scratch run of the same functions here
+  agreed to 0.03 MHz, so the check passed or failed on the step control. Fix: the run is read
+  against its own last reading; that its end is the settled state is shown by step-insensitive
+  figures: its readings hold for the last 150 ns, its end amplitude a side is within 10 mV of the
+  settled point's (1.5 mV apart at tt), its end frequency within 1.5 % of it.
+- **The quadrature divider never started in the loop bench at ff.** The CI run at commit b1b444a
+  read lock_count 516 at ff: the whole-IP transistor run had no phase edge at all (i, ib, q, qb at
+  0 V throughout; signoff sim of the loop bench at ff here gave the same). The divider's two CML
+  latches sat at their symmetric equilibrium (every latch node 1.497 V), which a noiseless run with
+  a symmetric layout never leaves; the divider's own benches give their latches a start state, the
+  loop bench did not. With 10 mV there it divides within 0.5 ns (scratch run), so the state is
+  unstable and noise would leave it. Fix: the loop bench's transistor, finding and fit runs and the
+  vco bench's dividers run give the latches the start state the divider's benches use.
