@@ -758,13 +758,14 @@ first, then low, and measure after it.
   0.559 V (band 0, ss) and 0.671 / 0.576 V (band 31, ss), 0.640 / 0.640 V at ff (scratch runs).
 - **The power-up check failed the bench at tt in CI.** The CI run at commit b1b444a stopped the
   vco bench at tt with the power-up "still −18.777 MHz off at the end of the run" (tolerance 1.378
-  MHz): the run (steps of at most 20 ps) was read against a second, short run of the settled point
-  at the same largest step, and the two did not carry the same trapezoidal warping (−0.8 % at 20 ps,
-  about 19 MHz): a short run need not take the same steps. A scratch run of the same functions here
-  agreed to 0.03 MHz, so the check passed or failed on the step control. Fix: the run is read
-  against its own last reading; that its end is the settled state is shown by step-insensitive
-  figures: its readings hold for the last 150 ns, its end amplitude a side is within 10 mV of the
-  settled point's (1.5 mV apart at tt), its end frequency within 1.5 % of it.
+  MHz): the bench's main read the run (steps of at most 20 ps) against the measure run's frequency
+  (2.5 ps steps); the trapezoidal warping at 20 ps is about −0.8 %, 19 MHz. The steady run at the
+  power-up's own step was wired into simulate_powerup alone (its wiring into the main was on an
+  unmerged branch). Even at the same largest step two runs need not take the same steps. Fix: the run
+  is read against its own last reading, and that its end is the settled state is shown by
+  step-insensitive figures: its readings hold for the last 150 ns, its end amplitude a side is within
+  10 mV of the settled point's (1.5 mV apart at tt, scratch run), its end frequency within 1.5 % of
+  it. The steady run is gone.
 - **The quadrature divider never started in the loop bench at ff.** The CI run at commit b1b444a
   read lock_count 516 at ff: the whole-IP transistor run had no phase edge at all (i, ib, q, qb at
   0 V throughout; signoff sim of the loop bench at ff here gave the same). The divider's two CML
