@@ -1287,8 +1287,8 @@ def main():
           f"measure window (band {int(figures['settle_amp_band'])}, vtune {figures['settle_amp_vtune_v']:g} V)")
     print(f"# tail reference from the bias block (ip/bias.sp ib_vco): {figures['ib_vco_min_ua']:.2f} .. "
           f"{figures['ib_vco_max_ua']:.2f} uA over the points, {figures['powerup_ib_vco_ua']:.2f} uA at the power-up "
-          f"run's end; the tail mirrors 40.9 x it (about {figures['ib_vco_min_ua'] * 40.9e-3:.2f} .. "
-          f"{figures['ib_vco_max_ua'] * 40.9e-3:.2f} mA by the mirror's ratio, not measured)")
+          f"run's end; the tail is 65.4 x what the diode keeps of it after the amplitude loop "
+          f"steers part away (at most {figures['ib_vco_max_ua'] * 65.4e-3:.2f} mA with nothing steered; not measured)")
     print(f"# kvco: chords over vtune {KVCO_VTUNES[0]:g}..{KVCO_MID:g} and {KVCO_MID:g}..{KVCO_VTUNES[-1]:g} V, "
           f"{figures['kvco_min_mhz_per_v']:.2f} .. {figures['kvco_max_mhz_per_v']:.2f} MHz/V over the bands "
           f"(magnitude {figures['kvco_abs_min_mhz_per_v']:.2f} .. {figures['kvco_abs_max_mhz_per_v']:.2f}); "
