@@ -457,3 +457,89 @@ def test_top_tank_wires(tmp_path):
         noise.top_tank_wires(top)
     with pytest.raises(NoiseError):
         noise.top_tank_wires(tmp_path / "none.sp")
+
+
+# ---------------------------------------------------------------- the amplitude loop's response
+
+def test_amp_loop_suppression_known_answer():
+    f = np.array([1.0, 15e3, 1.2e6, 1e8])
+    s = noise.amp_loop_suppression(f, 80.0, 15e3)
+    assert s[0] == pytest.approx(1 / 81 ** 2, rel=1e-6)                    # DC: 1 / (1 + T0)^2
+    assert s[1] == pytest.approx(abs(1 / (1 + 80 / (1 + 1j))) ** 2, rel=1e-9)
+    assert s[-1] == pytest.approx(1.0, abs=1e-3)                          # far above the crossover: open
+    assert np.all(noise.amp_loop_suppression(f, None, None) == 1.0)       # the loop taken open
+    for t0, fp in ((-80.0, 15e3), (80.0, 0.0), (float("nan"), 15e3)):
+        with pytest.raises(NoiseError):
+            noise.amp_loop_suppression(f, t0, fp)
+
+
+def _enveloped(amp_of_t, f0=2.5e9, span=1.52e-6, h=20e-12):
+    t = np.arange(0.0, span, h)
+    return t, 2 * amp_of_t(t) * np.sin(2 * np.pi * f0 * t)
+
+
+def test_envelope_reads_the_amplitude_a_side():
+    t, vd = _enveloped(lambda t: np.full_like(t, 0.63), span=200e-9)
+    tm, a = noise.envelope(t, vd)
+    assert np.allclose(a, 0.63, rtol=2e-3)                  # half of vd's peak, not vd's peak or rms
+    assert np.all(np.diff(tm) == pytest.approx(10 / 2.5e9, rel=1e-3))
+    with pytest.raises(NoiseError):
+        noise.envelope(t[:100], vd[:100])                   # under two readings
+
+
+def test_fit_decay_known_answer():
+    t = np.linspace(40e-9, 1.5e-6, 300)
+    y = 1e-3 + 0.06 * np.exp(-(t - 20e-9) / 150e-9)
+    tau, b, c = noise.fit_decay(t, y, 20e-9)
+    assert tau == pytest.approx(150e-9, rel=1e-3) and b == pytest.approx(0.06, rel=1e-3)
+    assert c == pytest.approx(1e-3, rel=1e-2)
+    with pytest.raises(NoiseError):
+        noise.fit_decay(t[:5], y[:5], 20e-9)
+    with pytest.raises(NoiseError):
+        noise.fit_decay(t, np.where(t > 1e-6, np.nan, y), 20e-9)
+
+
+def _loop_runs(b=0.06, c=0.75e-3, tau=150e-9, ts=20e-9):
+    ref = _enveloped(lambda t: np.full_like(t, 0.63))
+    step = _enveloped(lambda t: 0.63 + (t > ts) * (c + b * np.exp(-(t - ts) / tau)))
+    return ref, step
+
+
+def test_loop_response_known_answer():
+    # T0 = b / c = 80; fp = 1 / (2 pi tau (1 + T0)) = 13.10 kHz
+    (tr, vr), (tst, vs) = _loop_runs()
+    t0, fp, tau, b, c = noise.loop_response(tr, vr, tst, vs, 20e-9, 1.5e-6)
+    assert t0 == pytest.approx(80, rel=0.05)                # a factor 2 in the gain is caught
+    assert tau == pytest.approx(150e-9, rel=0.02)
+    assert fp == pytest.approx(1 / (2 * np.pi * 150e-9 * 81), rel=0.05)
+    # a loop of twice the gain reads twice the gain, not the same
+    (tr, vr), (tst, vs) = _loop_runs(c=0.375e-3, tau=75e-9)
+    assert noise.loop_response(tr, vr, tst, vs, 20e-9, 1.5e-6)[0] == pytest.approx(160, rel=0.06)
+
+
+def test_loop_response_wrong_or_unresolved_fails():
+    (tr, vr), (tst, vs) = _loop_runs()
+    with pytest.raises(NoiseError):                         # the runs swapped: the step lowers the envelope
+        noise.loop_response(tst, vs, tr, vr, 20e-9, 1.5e-6)
+    (tr, vr), (tst, vs) = _loop_runs(c=-0.2e-3)
+    with pytest.raises(NoiseError):                         # the loop overshoots: no gain to read
+        noise.loop_response(tr, vr, tst, vs, 20e-9, 1.5e-6)
+    (tr, vr), (tst, vs) = _loop_runs(tau=1e-6)
+    with pytest.raises(NoiseError):                         # the decay does not end inside the run
+        noise.loop_response(tr, vr, tst, vs, 20e-9, 1.5e-6)
+    with pytest.raises(NoiseError):                         # nothing after the step
+        noise.loop_response(tr[:2000], vr[:2000], tst[:2000], vs[:2000], 20e-9, 1.5e-6)
+
+
+def test_pushing_through_the_amplitude_loop():
+    flf = np.logspace(3, 8, 26)
+    base = dict(groups={"xdut.xmt1": "tail"}, osc_white={"xdut.xmt1": [0.0] * 16},
+                osc_cm={"xdut.xmt1": list(1e-18 * (1 + 1e5 / flf))}, osc_cm_fl={"xdut.xmt1": list(1e-18 * 1e5 / flf)},
+                k_push=-1.2e10)
+    s_open = noise.oscillator_open(synthetic(**base), F)["osc tail pushing"]
+    s_closed = noise.oscillator_open(synthetic(loop_t0=80.0, loop_fp=15e3, **base), F)["osc tail pushing"]
+    assert np.allclose(s_closed, s_open * noise.amp_loop_suppression(F, 80.0, 15e3), rtol=1e-12)
+    assert s_closed[0] < s_open[0] / 1000                  # at 1 kHz about 1 / 81^2
+    # the coil's own noise does not pass through the amplitude loop
+    d = synthetic(loop_t0=80.0, loop_fp=15e3)
+    assert np.allclose(noise.oscillator_open(d, F)["osc coil"], noise.oscillator_open(synthetic(), F)["osc coil"])

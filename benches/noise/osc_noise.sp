@@ -15,7 +15,8 @@
 * full current; held, the operating point is the running oscillator's, and the inductors are open
 * at every frequency of the .noise runs, so each net's own noise and impedance stay as they are. The
 * amplitude loop is open in these frozen points (the tank is held), so the tail's low-frequency noise
-* is the open loop's.
+* is the open loop's; model/noise.py takes it through the loop's response measured in two long
+* osc_tran.sp runs (loop_response).
 .include {header}
 .include {netlist}
 .include {coil}
