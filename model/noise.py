@@ -29,8 +29,9 @@ The equations (single-sided spectra; S_phi in rad^2/Hz at the oscillator, L(f) =
       S_phi(f) = ( mean_x[ k(x) sqrt(S_d,1/f(x, f)) ] )^2 / (2 pi f)^2
   tail through the pushing:   S_phi(f) = K_push^2 mean_x[ S_cm(x, f) ] / f^2 |1 / (1 + T_a(f))|^2
                (S_cm is the open amplitude loop's, as the frozen points hold the tank; the amplitude
-               loop, T_a(f) = T_a0 / (1 + j f / f_a), takes the tail's current back towards the
-               amplitude it holds, whatever the source: T_a0 and f_a from loop_response())
+               loop takes the tail's current back towards the amplitude it holds, whatever the source;
+               1 / (1 + T_a) is its error response, from its measured step response: loop_response(),
+               response_suppression())
   closed loop: oscillator sources times |1 / (1 + G)|^2;
   pump:        S_phi(f) = S_icp(f) (2 pi / Icp)^2 |N G / (1 + G)|^2
   filter:      S_phi(f) = S_vtune(f) (Kvco / f)^2 |1 / (1 + G)|^2
@@ -80,9 +81,10 @@ TMAX = 2.5e-12               # s: largest time step (about 160 a cycle)
 NBIAS = 16                   # points of one cycle for .noise
 # the amplitude loop's response: a tail step in a long run against a plain one, both from the settled point
 LOOP_STEP_I = 0.4e-3         # A: into the pair's common source (about 10 % of the tail): an envelope step
-                             # of some 60 mV that the loop takes back to about 1 mV
+                             # of about 48 mV that the loop takes back to about 2 mV (ff)
 LOOP_STEP_T = 20e-9          # s: the step's time in the run
-LOOP_SPAN_S = 1.5e-6         # s: run after the step: about 10 closed-loop time constants at tt (150 ns, scratch)
+LOOP_SPAN_S = 1.5e-6         # s: run after the step: the error falls 48 -> 1.8 mV in it at ff, most of
+                             # it in the first 170 ns, then slower (signoff sim of the model bench)
 LOOP_TMAX = 20e-12           # s: both runs at this largest step; their difference is read, so the step's
                              # warping of the amplitude (the same in both) drops out
 LOOP_SKIP_S = 15e-9          # s: the tank's envelope (Q 10 at 2.5 GHz: 1.3 ns) settles before the fit starts
@@ -262,8 +264,8 @@ class NoiseData:
     lf_vtune: dict                  # resistor -> [S_vtune(f) over f_lf] (V^2/Hz), loop open
     edge_sigma: float               # s rms a reference edge: dividers, retime, detector
     runs: dict                      # what was run, in words
-    loop_t0: float = None           # the amplitude loop's gain at DC (None: the pushing taken open-loop)
-    loop_fp: float = None           # Hz: its dominant pole (the tail's filter)
+    loop_t: list = None             # s: the amplitude loop's step response, times after the step (None: open loop)
+    loop_r: list = None             # its error response r(t), 1 just after the step (loop_response)
 
     def save(self, path):
         pathlib.Path(path).write_text(json.dumps(dataclasses.asdict(self)))
@@ -317,20 +319,11 @@ def _osc_parts(data, f):
             sfl = loglog(f, data.f_lf, _finite(data.osc_cm_fl.get(dev, [0.0] * len(data.f_lf)),
                                                f"cm flicker density of {dev}"))
             sfl = np.minimum(sfl, scm)
-            push = data.k_push ** 2 / f ** 2 * amp_loop_suppression(f, data.loop_t0, data.loop_fp)
+            loop = (np.ones_like(f) if data.loop_t is None
+                    else response_suppression(f, data.loop_t, data.loop_r))
+            push = data.k_push ** 2 / f ** 2 * loop
             add(f"osc {grp} pushing", push * (scm - sfl), push * sfl)
     return out
-
-
-def amp_loop_suppression(f, t0, fp):
-    """|1 / (1 + T_a(f))|^2 for the amplitude loop T_a(f) = t0 / (1 + j f / fp); 1 where t0 is None
-    (the loop taken open). Raises NoiseError on a gain or pole that is not positive and finite."""
-    f = _freq(f)
-    if t0 is None:
-        return np.ones_like(f)
-    if not (np.isfinite(t0) and np.isfinite(fp) and t0 > 0 and fp > 0):
-        raise NoiseError(f"amplitude loop: gain {t0!r}, pole {fp!r} Hz")
-    return np.abs(1 / (1 + t0 / (1 + 1j * f / fp))) ** 2
 
 
 def envelope(t, vd, ncyc=LOOP_CYCLES):
@@ -350,57 +343,54 @@ def envelope(t, vd, ncyc=LOOP_CYCLES):
     return np.array(tm), np.array(amp)
 
 
-def fit_decay(t, y, t_s):
-    """Least-squares fit of y(t) = c + b exp(-(t - t_s) / tau): (tau, b, c). tau searched on a log grid
-    from 1 ns to 100 us and refined; b and c solved for each tau. Raises NoiseError on too few or
-    non-finite points."""
-    t, y = np.asarray(t, float), np.asarray(y, float)
-    if t.size < 8 or t.shape != y.shape or not (np.all(np.isfinite(t)) and np.all(np.isfinite(y))):
-        raise NoiseError(f"fit_decay: {t.size} points, or not finite")
-
-    def solve(tau):
-        a = np.column_stack([np.ones_like(t), np.exp(-(t - t_s) / tau)])
-        coef, *_ = np.linalg.lstsq(a, y, rcond=None)
-        return float(np.sum((a @ coef - y) ** 2)), coef
-
-    grid = np.geomspace(1e-9, 1e-4, 401)
-    sse = [solve(x)[0] for x in grid]
-    k = int(np.argmin(sse))
-    lo, hi = grid[max(k - 1, 0)], grid[min(k + 1, len(grid) - 1)]
-    for _ in range(60):                                 # golden section in log tau
-        m1, m2 = lo * (hi / lo) ** 0.382, lo * (hi / lo) ** 0.618
-        if solve(m1)[0] < solve(m2)[0]:
-            hi = m2
-        else:
-            lo = m1
-    tau = math.sqrt(lo * hi)
-    _, (c, b) = solve(tau)
-    return tau, float(b), float(c)
-
-
 def loop_response(t_ref, vd_ref, t_step, vd_step, t_s, span):
-    """The amplitude loop from a tail step at t_s (run to t_s + span) against a plain run from the same
-    preset: the difference of their envelopes, fitted from t_s + LOOP_SKIP_S as c + b exp(-(t - t_s) /
-    tau). b + c is the step's immediate change of amplitude, c what the loop leaves of it, so the loop's
-    gain at DC is T0 = b / c, and for a loop of one dominant pole the error decays with tau = 1 / (2 pi
-    fp (1 + T0)): fp = 1 / (2 pi tau (1 + T0)). Returns (t0, fp, tau, b, c). Raises NoiseError where the
-    step gives no rise (b <= 0), the loop leaves none of it or overshoots (c <= 0), or the decay does
-    not end well inside the run (tau > span / 4)."""
+    """The amplitude loop's error response from a tail step at t_s (run to t_s + span) against a plain
+    run from the same preset: r(t) = (the difference of their envelopes) / (its immediate value), for
+    t >= t_s + LOOP_SKIP_S; the immediate value is the parabola through the first 40 ns of readings
+    extrapolated back to t_s. r falls from 1 towards 1 / (1 + T0) as the loop takes the step back.
+    Returns (tr, r): the readings' times after t_s and r there. Raises NoiseError where the step gives
+    no rise, the loop takes none of it back or overshoots past zero, or the response still moves by
+    more than a tenth of what is left over the run's last fifth."""
     tr, ar = envelope(t_ref, vd_ref)
     ts_, as_ = envelope(t_step, vd_step)
     sel = (ts_ > t_s + LOOP_SKIP_S) & (ts_ < min(tr[-1], ts_[-1]))
-    if np.count_nonzero(sel) < 8:
+    if np.count_nonzero(sel) < 16:
         raise NoiseError("loop_response: too few readings after the step")
+    t = ts_[sel] - t_s
     d = as_[sel] - np.interp(ts_[sel], tr, ar)
-    tau, b, c = fit_decay(ts_[sel], d, t_s)
-    if not b > 0:
-        raise NoiseError(f"loop_response: the step raised the amplitude by {b + c:+.3e} V (b {b:+.3e})")
-    if not c > 0:
-        raise NoiseError(f"loop_response: the loop leaves {c:+.3e} V of a {b + c:.3e} V step: not resolved")
-    if not tau < span / 4:
-        raise NoiseError(f"loop_response: time constant {tau:.3e} s in a run of {span:.3e} s after the step")
-    t0 = b / c
-    return t0, 1 / (2 * np.pi * tau * (1 + t0)), tau, b, c
+    if not np.all(np.isfinite(d)):
+        raise NoiseError("loop_response: readings not finite")
+    first = t < t[0] + 40e-9
+    if np.count_nonzero(first) < 5:
+        raise NoiseError("loop_response: too few readings in the first 40 ns")
+    d0 = np.polyfit(t[first], d[first], 2)[-1]
+    if not d0 > 0:
+        raise NoiseError(f"loop_response: the step raised the envelope by {d0:+.3e} V")
+    r = d / d0
+    if not (r[-1] > 0 and r[-1] < 0.5):
+        raise NoiseError(f"loop_response: the loop leaves {r[-1]:+.3f} of the step at the run's end")
+    last = t > t[-1] - span / 5
+    if np.ptp(r[last]) > 0.1 * r[-1] + 2e-3:
+        raise NoiseError(f"loop_response: still moving at the run's end ({r[last][0]:.4f} .. {r[-1]:.4f})")
+    return t, r
+
+
+def response_suppression(f, tr, r):
+    """|H(j 2 pi f)|^2 of the loop's error response H from its measured step response r(t) (r = 1 just
+    after the step, readings at times tr after it): H(jw) = 1 + sum of (r_k+1 - r_k) e^(-jw t_mid),
+    r taken linear from 1 at t = 0 to the first reading and constant after the last (the run's end is
+    settled within loop_response's test). Raises NoiseError on a garbled response."""
+    f = _freq(f)
+    tr, r = np.asarray(tr, float), np.asarray(r, float)
+    if tr.size < 2 or tr.shape != r.shape or not (np.all(np.isfinite(tr)) and np.all(np.isfinite(r))) \
+            or np.any(np.diff(tr) <= 0) or tr[0] <= 0:
+        raise NoiseError("amplitude loop: no usable step response")
+    tt = np.concatenate(([0.0], tr))
+    rr = np.concatenate(([1.0], r))
+    dr = np.diff(rr)
+    tm = 0.5 * (tt[1:] + tt[:-1])
+    h = 1 + np.exp(-2j * np.pi * f[:, None] * tm[None, :]) @ dr
+    return np.abs(h) ** 2
 
 
 def oscillator_open(data, f):
@@ -485,8 +475,10 @@ def figures(data, loop, workdir=None, f=F_GRID):
     corner = flicker_corner(data, f)
     out = {"jitter_ps": total * 1e12, "osc_l1m_dbc": float(l_dbc(osc[-1])),
            "flicker_corner_khz": (corner or 0.0) / 1e3, "kpush_mhz_per_ma": data.k_push / 1e9}
-    if data.loop_t0 is not None:
-        out.update(amp_loop_gain=float(data.loop_t0), amp_loop_pole_khz=float(data.loop_fp) / 1e3)
+    if data.loop_t is not None:
+        sup = response_suppression(np.array([1e4, 1e5, 1e6]), data.loop_t, data.loop_r)
+        out.update(amp_loop_left=float(data.loop_r[-1]), amp_loop_db_10k=float(10 * np.log10(sup[0])),
+                   amp_loop_db_100k=float(10 * np.log10(sup[1])), amp_loop_db_1m=float(10 * np.log10(sup[2])))
     for name, v in share.items():
         out["jitter_" + re.sub(r"[^a-z0-9]+", "_", name.lower()).strip("_") + "_ps"] = v * 1e12
     if workdir is not None:
@@ -947,8 +939,8 @@ def measure(header, netlist, workdir, params, band, vlock, settled=None):
             fu.result()
     t_r, vp_r, vn_r, _ = read_tran(work / "loop_ref.txt")
     t_s, vp_s, vn_s, _ = read_tran(work / "loop_step.txt")
-    loop_t0, loop_fp, loop_tau, loop_b, loop_c = loop_response(t_r, vp_r - vn_r, t_s, vp_s - vn_s,
-                                                               LOOP_STEP_T, LOOP_SPAN_S)
+    loop_t, loop_r = loop_response(t_r, vp_r - vn_r, t_s, vp_s - vn_s, LOOP_STEP_T, LOOP_SPAN_S)
+    loop_sup = response_suppression(np.array([1e4, 1e5, 1e6]), loop_t, loop_r)
 
     osc_white, osc_flicker, cm_sum, cm_fl, groups = {}, {}, {}, {}, {}
     f_lf = None
@@ -996,9 +988,10 @@ def measure(header, netlist, workdir, params, band, vlock, settled=None):
                                f"regulated current; the amplitude loop open, as the tank is held)"),
         "amplitude loop": (f"osc_tran.sp twice, {loop_stop * 1e6:.2f} us at steps of at most {LOOP_TMAX * 1e12:g} ps "
                            f"from the settled point, one with {LOOP_STEP_I * 1e3:g} mA into the tail at "
-                           f"{LOOP_STEP_T * 1e9:g} ns: the envelope rose {1e3 * (loop_b + loop_c):.2f} mV, the loop left "
-                           f"{1e3 * loop_c:.3f} mV, time constant {loop_tau * 1e9:.1f} ns: gain {loop_t0:.1f} at DC, "
-                           f"pole {loop_fp / 1e3:.2f} kHz (one dominant pole assumed); the tail's and bias's "
+                           f"{LOOP_STEP_T * 1e9:g} ns: the loop leaves {loop_r[-1]:.4f} of the envelope's step "
+                           f"at the run's end; its error response, from the step response, "
+                           f"{10 * np.log10(loop_sup[0]):.1f} / {10 * np.log10(loop_sup[1]):.1f} / "
+                           f"{10 * np.log10(loop_sup[2]):.1f} dB at 10 kHz / 100 kHz / 1 MHz; the tail's and bias's "
                            f"pushing taken through it, {corner}, schematic"),
         "pump": f"cp_noise.sp, switches on and off, vctrl {vlock:.3f} V, duty {duty:.4f}, {corner}, schematic",
         "filter": f"lf_noise.sp, vtune, loop open, {corner}, schematic",
@@ -1016,4 +1009,5 @@ def measure(header, netlist, workdir, params, band, vlock, settled=None):
         cp_on={d: list(map(float, v)) for d, v in on.items()},
         cp_off={d: list(map(float, v)) for d, v in off.items()}, cp_duty=float(duty),
         lf_vtune={k: list(map(float, v)) for k, v in lf_res.items()},
-        edge_sigma=edge_sigma(stages, temp + 273.15), runs=runs, loop_t0=float(loop_t0), loop_fp=float(loop_fp))
+        edge_sigma=edge_sigma(stages, temp + 273.15), runs=runs,
+        loop_t=[float(x) for x in loop_t], loop_r=[float(x) for x in loop_r])

@@ -461,16 +461,9 @@ def test_top_tank_wires(tmp_path):
 
 # ---------------------------------------------------------------- the amplitude loop's response
 
-def test_amp_loop_suppression_known_answer():
-    f = np.array([1.0, 15e3, 1.2e6, 1e8])
-    s = noise.amp_loop_suppression(f, 80.0, 15e3)
-    assert s[0] == pytest.approx(1 / 81 ** 2, rel=1e-6)                    # DC: 1 / (1 + T0)^2
-    assert s[1] == pytest.approx(abs(1 / (1 + 80 / (1 + 1j))) ** 2, rel=1e-9)
-    assert s[-1] == pytest.approx(1.0, abs=1e-3)                          # far above the crossover: open
-    assert np.all(noise.amp_loop_suppression(f, None, None) == 1.0)       # the loop taken open
-    for t0, fp in ((-80.0, 15e3), (80.0, 0.0), (float("nan"), 15e3)):
-        with pytest.raises(NoiseError):
-            noise.amp_loop_suppression(f, t0, fp)
+def _single_pole(f, t0, fp):
+    """|1 / (1 + T(f))|^2 for T = t0 / (1 + j f / fp): the analytic answer for a loop of one pole."""
+    return np.abs(1 / (1 + t0 / (1 + 1j * np.asarray(f) / fp))) ** 2
 
 
 def _enveloped(amp_of_t, f0=2.5e9, span=1.52e-6, h=20e-12):
@@ -487,16 +480,20 @@ def test_envelope_reads_the_amplitude_a_side():
         noise.envelope(t[:100], vd[:100])                   # under two readings
 
 
-def test_fit_decay_known_answer():
-    t = np.linspace(40e-9, 1.5e-6, 300)
-    y = 1e-3 + 0.06 * np.exp(-(t - 20e-9) / 150e-9)
-    tau, b, c = noise.fit_decay(t, y, 20e-9)
-    assert tau == pytest.approx(150e-9, rel=1e-3) and b == pytest.approx(0.06, rel=1e-3)
-    assert c == pytest.approx(1e-3, rel=1e-2)
-    with pytest.raises(NoiseError):
-        noise.fit_decay(t[:5], y[:5], 20e-9)
-    with pytest.raises(NoiseError):
-        noise.fit_decay(t, np.where(t > 1e-6, np.nan, y), 20e-9)
+def test_response_suppression_of_a_single_pole_loop():
+    # r(t) = 1/(1+T0) + T0/(1+T0) exp(-t/tau_c), tau_c = 1/(2 pi fp (1+T0)): |H|^2 is the single pole's
+    t0, fp = 80.0, 15e3
+    tau = 1 / (2 * np.pi * fp * (1 + t0))
+    tr = np.arange(1, 4000) * 4e-9
+    r = 1 / (1 + t0) + t0 / (1 + t0) * np.exp(-tr / tau)
+    f = np.array([1e3, 1e4, 1e5, 1e6, 1e7])
+    got = noise.response_suppression(f, tr, r)
+    assert np.allclose(got, _single_pole(f, t0, fp), rtol=0.03)
+    assert got[0] == pytest.approx(1 / 81 ** 2, rel=0.03)          # a factor 2 in the gain is 4 here
+    assert got[-1] == pytest.approx(1.0, abs=0.02)
+    for bad in ((tr[:1], r[:1]), (tr, r[:-1]), (tr[::-1], r), (tr, np.where(tr > 1e-6, np.nan, r))):
+        with pytest.raises(NoiseError):
+            noise.response_suppression(f, *bad)
 
 
 def _loop_runs(b=0.06, c=0.75e-3, tau=150e-9, ts=20e-9):
@@ -506,26 +503,32 @@ def _loop_runs(b=0.06, c=0.75e-3, tau=150e-9, ts=20e-9):
 
 
 def test_loop_response_known_answer():
-    # T0 = b / c = 80; fp = 1 / (2 pi tau (1 + T0)) = 13.10 kHz
+    # envelope step b + c = 60.75 mV, the loop leaves c = 0.75 mV: r(end) = 0.0123 (T0 = 80)
     (tr, vr), (tst, vs) = _loop_runs()
-    t0, fp, tau, b, c = noise.loop_response(tr, vr, tst, vs, 20e-9, 1.5e-6)
-    assert t0 == pytest.approx(80, rel=0.05)                # a factor 2 in the gain is caught
-    assert tau == pytest.approx(150e-9, rel=0.02)
-    assert fp == pytest.approx(1 / (2 * np.pi * 150e-9 * 81), rel=0.05)
-    # a loop of twice the gain reads twice the gain, not the same
+    t, r = noise.loop_response(tr, vr, tst, vs, 20e-9, 1.5e-6)
+    assert r[-1] == pytest.approx(0.75 / 60.75, rel=0.05)
+    want = (0.75e-3 + 0.06 * np.exp(-t / 150e-9)) / 60.75e-3
+    assert np.allclose(r, want, atol=0.01)
+    f = np.array([1e4, 1e5, 1e6])
+    fp = 1 / (2 * np.pi * 150e-9 * 81)
+    assert np.allclose(noise.response_suppression(f, t, r), _single_pole(f, 80, fp), rtol=0.1)
+    # a loop of twice the gain leaves half as much
     (tr, vr), (tst, vs) = _loop_runs(c=0.375e-3, tau=75e-9)
-    assert noise.loop_response(tr, vr, tst, vs, 20e-9, 1.5e-6)[0] == pytest.approx(160, rel=0.06)
+    assert noise.loop_response(tr, vr, tst, vs, 20e-9, 1.5e-6)[1][-1] == pytest.approx(0.375 / 60.375, rel=0.06)
 
 
 def test_loop_response_wrong_or_unresolved_fails():
     (tr, vr), (tst, vs) = _loop_runs()
     with pytest.raises(NoiseError):                         # the runs swapped: the step lowers the envelope
         noise.loop_response(tst, vs, tr, vr, 20e-9, 1.5e-6)
-    (tr, vr), (tst, vs) = _loop_runs(c=-0.2e-3)
-    with pytest.raises(NoiseError):                         # the loop overshoots: no gain to read
+    (tr, vr), (tst, vs) = _loop_runs(c=-2e-3)
+    with pytest.raises(NoiseError):                         # the loop overshoots past zero
         noise.loop_response(tr, vr, tst, vs, 20e-9, 1.5e-6)
-    (tr, vr), (tst, vs) = _loop_runs(tau=1e-6)
-    with pytest.raises(NoiseError):                         # the decay does not end inside the run
+    (tr, vr), (tst, vs) = _loop_runs(c=0.0, b=0.06, tau=1e-6)
+    with pytest.raises(NoiseError):                         # the response still moves at the run's end
+        noise.loop_response(tr, vr, tst, vs, 20e-9, 1.5e-6)
+    (tr, vr), (tst, vs) = _loop_runs(c=0.04, b=0.02)
+    with pytest.raises(NoiseError):                         # the loop takes back less than half
         noise.loop_response(tr, vr, tst, vs, 20e-9, 1.5e-6)
     with pytest.raises(NoiseError):                         # nothing after the step
         noise.loop_response(tr[:2000], vr[:2000], tst[:2000], vs[:2000], 20e-9, 1.5e-6)
@@ -536,10 +539,13 @@ def test_pushing_through_the_amplitude_loop():
     base = dict(groups={"xdut.xmt1": "tail"}, osc_white={"xdut.xmt1": [0.0] * 16},
                 osc_cm={"xdut.xmt1": list(1e-18 * (1 + 1e5 / flf))}, osc_cm_fl={"xdut.xmt1": list(1e-18 * 1e5 / flf)},
                 k_push=-1.2e10)
+    tr = list(np.arange(1, 4000) * 4e-9)
+    tau = 1 / (2 * np.pi * 15e3 * 81)
+    r = list(1 / 81 + 80 / 81 * np.exp(-np.array(tr) / tau))
     s_open = noise.oscillator_open(synthetic(**base), F)["osc tail pushing"]
-    s_closed = noise.oscillator_open(synthetic(loop_t0=80.0, loop_fp=15e3, **base), F)["osc tail pushing"]
-    assert np.allclose(s_closed, s_open * noise.amp_loop_suppression(F, 80.0, 15e3), rtol=1e-12)
+    s_closed = noise.oscillator_open(synthetic(loop_t=tr, loop_r=r, **base), F)["osc tail pushing"]
+    assert np.allclose(s_closed, s_open * noise.response_suppression(F, tr, r), rtol=1e-12)
     assert s_closed[0] < s_open[0] / 1000                  # at 1 kHz about 1 / 81^2
     # the coil's own noise does not pass through the amplitude loop
-    d = synthetic(loop_t0=80.0, loop_fp=15e3)
+    d = synthetic(loop_t=tr, loop_r=r)
     assert np.allclose(noise.oscillator_open(d, F)["osc coil"], noise.oscillator_open(synthetic(), F)["osc coil"])
