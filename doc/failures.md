@@ -774,3 +774,16 @@ first, then low, and measure after it.
   loop bench did not. With 10 mV there it divides within 0.5 ns (scratch run), so the state is
   unstable and noise would leave it. Fix: the loop bench's transistor, finding and fit runs and the
   vco bench's dividers run give the latches the start state the divider's benches use.
+- **The jitter estimate missed at ff once the tank was linear.** The CI rehearsal at commit 1bb7caa
+  (the MIM tank) read the jitter row 1.891 / 1.085 / 2.139 ps at tt / ss / ff (model bench,
+  estimate) against 2.0 ps: the tail's current noise through the pushing gave 1.60 / 0.28 / 1.89 ps
+  of it, the pushing −13.1 / −7.4 / −10.6 MHz/mA (the thick-oxide capacitance's C-V had offset part
+  of the varactors' amplitude-to-frequency conversion). The estimate took that noise with the
+  amplitude loop open, as its frozen points hold the tank, so every source of the tail's current,
+  the loop's own devices first, reached the pushing at the open loop's gain. Fix: the loop's error
+  response measured: two runs of 1.52 µs from the settled point, one with 0.4 mA stepped into the
+  pair's common source; the envelope's difference over its immediate step is the step response r(t),
+  and |1 / (1 + T)|² at each offset comes from it (no fitted pole: a one-pole fit left a residual of
+  0.7 mV rms, as the error falls 48 → 1.8 mV with a fast and a slower part at ff). At ff the loop
+  leaves 0.037 of the step and the pushing's share is cut by 28 / 18 / 3 dB at 10 kHz / 100 kHz /
+  1 MHz (signoff sim of the model bench, schematic, estimate).
