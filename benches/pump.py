@@ -79,8 +79,9 @@ STEP_MAX = 150e-12                 # s: the largest first step of t0 (a larger o
 HARMONICS = (1, 2, 3)
 TIMEOUT_S = 600                    # s: any one ngspice run (about 30 s each at tt here)
 # |Kvco| in MHz/V: the largest over every band and vtune 0.4..1.3 V (oscillator bench, `signoff sim
-# signoff/hushlane.toml vco`, schematic with qdiv extracted, CI rehearsal at commit 7d2ebe4)
-KVCO_MHZ_PER_V = {"tt": 29.5, "ss": 28.2, "ff": 29.4}
+# signoff/hushlane.toml vco`, schematic with qdiv extracted, CI rehearsal at commit 1bb7caa: the
+# MIM tank and the wider bank; 29.5 / 28.2 / 29.4 before them)
+KVCO_MHZ_PER_V = {"tt": 39.2, "ss": 36.2, "ff": 39.4}
 
 
 def _model_bench():

@@ -84,33 +84,42 @@ The tail is set by an amplitude loop (design review R38): peak and valley follow
 against replicas from one resistor string, a two-stage error amplifier and a low-Vt pfet that
 steers part of the bias block's reference past the tail's diode, upstream of the tail's 15 kHz
 filter. The tail is 65.4 × what the diode carries, so with nothing steered it gives about 1.6 × the
-swing a fixed 40.9 × tail gave. The loop holds half the peak-to-peak of each tank node; the peaks
-themselves are unequal at slow-cold (the fixed thick-oxide capacitance's C-V near its threshold at
-the positive peak: about 0.71 V up and 0.52 V down at band 31, scratch runs) and count in the stress.
+swing a fixed 40.9 × tail gave. The loop holds half the peak-to-peak of each tank node; with the
+fixed tank capacitance a MIM capacitor (linear) the two peaks of a node stay within about 0.1 V of
+each other at slow-cold, where the thick-oxide fet it replaced split them 0.73 / 0.50 V (design
+failures).
+
+Run: the CI rehearsal at commit 1bb7caa (`bash .ci/run` on a clean clone, the whole sign-off;
+schematic, the drawn qdiv extracted, tail from the bias block at the corner):
 
 | | tt | ss | ff |
 |---|---|---|---|
-| half the peak-to-peak a side, band 0 and 31 at vtune 0.4, 0.85 and 1.3 V (V; scratch runs of the oscillator with the bias block, settled with fast high, schematic) | 0.632 .. 0.636 | 0.600 .. 0.617 | 0.639 .. 0.643 |
-| swing a side over every band and vtune, rows vco_swing_min / vco_swing_max (0.55 .. 0.70 V; vco bench, ff: `signoff sim` at commit 6fcf165, schematic) | | | 0.629 .. 0.657 |
-| largest thin-oxide stress, stress_v (V; row vco_stress ≤ 1.95), same run | | | 1.946 (the tail's drain-source in the power-up run; points 1.909, ramp 1.892, dividers run 1.891, dividers' devices driven by the tank 1.647) |
-| Kvco, half-window chords over every band (MHz/V), same run; row vco_kvco_ratio | | | −21.5 .. −32.1; 1.099 |
-| power-up to within ⅛ band, fast high 2 µs (µs), same run | | | 0.684 |
-| power, highest (mW), same run | | | 9.75 |
+| fmin / fmax (GHz; rows vco_fmin ≤ 2.44, vco_fmax ≥ 2.56) | 2.267 / 2.726 | 2.153 / 2.625 | 2.381 / 2.817 |
+| worst overlap of adjacent bands (%; row vco_overlap ≥ 30; the worst pair is bands 15 and 16, row vco_msb_overlap) | 79.95 | 65.40 | 96.80 |
+| peak of one tank node about 0 V, smallest .. largest over every band at vtune 0.4, 0.85 and 1.3 V (V; rows vco_swing_min / vco_swing_max, 0.55 .. 0.70) | 0.602 .. 0.677 | 0.555 .. 0.677 | 0.638 .. 0.655 |
+| largest thin-oxide stress, stress_v (V; row vco_stress ≤ 1.95) | 1.860 (the tail's drain-source, power-up run) | 1.750 (a varactor's gate-source, band 31, vtune 1.3 V) | 1.946 (the tail's drain-source, power-up run) |
+| the same in the points / the power-up / the 10 µs supply ramp / the dividers' devices driven by the tank (V) | 1.818 / 1.860 / 1.805 / 1.588 | 1.750 / 1.725 / 1.717 / 1.547 | 1.910 / 1.946 / 1.892 / 1.630 |
+| \|Kvco\|, half-window chords over every band (MHz/V); row vco_kvco_ratio (≤ 1.5, every chord negative) | 20.6 .. 39.2; 1.161 | 19.8 .. 36.2; 1.093 | 22.3 .. 39.4; 1.155 |
+| power-up to within ⅛ band of the run's end, fast high 2 µs (µs) | 0.973 | 1.189 | 0.619 |
+| largest supply current (mA) | 4.57 | 4.42 | 5.03 |
 
-The figures at tt and ss through the bench come from the whole sign-off, not finished when this
-was written (tt and ss above: scratch runs). Before the loop (fixed 40.9 × tail, CI rehearsal at
-commit 5d0707b) the swing a side was 0.589 .. 0.854 / 0.397 .. 0.778 / 0.812 .. 1.015 V and the
-stress 2.073 V at ff. Start-up: through the bypass's 15 kΩ (which keeps the loop stable while `fast`
-is high) the swing settles 0.7 µs (ff, band 31, vtune 0.4 V) to 1.7 µs (ss, band 0, vtune 1.3 V)
-after the bias block's enable (scratch power-up runs), inside the sequencer's 3 µs of `fast`. The
-loop's own devices add to the tail's current noise (design failures; listed as noise-amp-loop).
+The band spacing grew with the bank (unit 24.8 → 32.3 fF, to hold 2.44 .. 2.56 GHz against the MIM's
+±12 % spread): the overlap fell from 98 .. 111 % to 65 .. 97 %. \|Kvco\| runs 19.8 .. 39.4 MHz/V over
+bands and corners against the plan's 25 ± 20 % (listed: vco-kvco). The margin on the stress is
+4.5 mV at ff (the tail's drain-source while the power-up run's tank grows), and on the smallest
+peak 5.4 mV at ss (band 0, vtune 0.85 V). Start-up: through the bypass's 15 kΩ (which keeps the loop
+stable while `fast` is high) the oscillator is within ⅛ band of its end 0.62 .. 1.19 µs after the
+bias block's enable, inside the sequencer's 3 µs of `fast`.
 
 Tank: PMOS cross-coupled pair, a PMOS tail (about 3.3 .. 5.2 mA with the loop, scratch runs) whose bias is filtered at 14.5 / 11.9 / 18.2 kHz
-(tt / ss / ff, scratch AC runs) and bypassed by `fast` at start-up; 5-bit MIM bank (24.8 fF units)
-whose off switches' bottom plates sit at vdd/2; fixed capacitance a thick-oxide pfet; PMOS
-inversion varactor AC-coupled with its own gate bias (Kvco < 0). Coil: 3.6 nH differential,
-Q = 10 at 2.5 GHz, pi model outside every drawn cell. The worst stress left is an on switch's
-gate-drain at ff (1.900 V, 50 mV of margin).
+(tt / ss / ff, scratch AC runs) and bypassed by `fast` at start-up; 5-bit MIM bank (32.3 fF units on
+two 8 µm switch fingers) whose off switches' bottom plates sit at vdd/2; fixed capacitance MIM
+(1.32 pF a side, bottom plate on vdd); PMOS inversion varactor AC-coupled with its own gate bias
+(Kvco < 0). Coil: 3.6 nH differential, Q = 10 at 2.5 GHz, pi model outside every drawn cell.
+
+Tuning curves at the three corners (same run; `make tuning-corners`): `doc/plots/tuning_corners.png`.
+
+![tuning curves at tt, ss and ff](plots/tuning_corners.png)
 
 Phase noise (**estimate**, `signoff sim signoff/hushlane.toml model --corner tt`, `model/noise.py`,
 schematic blocks): open-loop L(1 MHz) −122.6 dBc/Hz, flicker corner 190 kHz, pushing −9.77 MHz/mA at
