@@ -61,13 +61,13 @@ listed in ``signoff/pending``). Figures are schematic unless said.
      - high
      - Bands tune ≥ 2.0 × spacing at tt, ≥ 1.6 × at ss.
      - vco bench tune_over_spacing_bNN (row vco_overlap)
-     - shown: tuning over spacing 1.73 .. 1.94 at ss, worst overlap 72.5 % at ss (vco bench, schematic); the fault vco_bank_msb drives the row to −100 %; at the present corners 1.73 .. 2.01 at ss and 1.74 .. 1.92 at ff, worst overlap 72.9 % (CI rehearsal at b47e7ed)
+     - shown: tuning over spacing 1.73 .. 1.94 at ss, worst overlap 72.5 % at ss (vco bench, schematic); the fault vco_bank_msb drives the row to −100 %; at the present corners 1.73 .. 2.01 at ss and 1.74 .. 1.92 at ff, worst overlap 72.9 % (CI rehearsal at b47e7ed); with the MIM tank and the wider bank (32.3 fF units) tuning over spacing 1.66 .. 1.84 at ss, worst overlap 65.4 / 80.0 / 96.8 % at ss / tt / ff (CI rehearsal at 1bb7caa)
    * - R8
      - Phase margin 55° gives 2.66 dB of peaking at ff (RC × 0.71, low gain).
      - high
      - Phase margin ≥ 60°, peaking budgeted at the gain and RC extremes.
      - model bench peaking_db at every corner (row peaking); tools/loop_design.py
-     - shown: peaking at most 1.64 dB at ff over every band and lock voltage (model bench, model); at the present fast-hot corner 2.51 dB at one lock point and the bandwidth 0.393 MHz with the varactor's previous bias (CI rehearsal at b47e7ed), and with its replica bias peaking ≤ 1.71 dB, bandwidth ≥ 0.649 MHz (CI rehearsal at 5d0707b, model; R56, R57)
+     - shown: peaking at most 1.64 dB at ff over every band and lock voltage (model bench, model); at the present fast-hot corner 2.51 dB at one lock point and the bandwidth 0.393 MHz with the varactor's previous bias (CI rehearsal at b47e7ed), and with its replica bias peaking ≤ 1.71 dB, bandwidth ≥ 0.649 MHz (CI rehearsal at 5d0707b, model; R56, R57); with the amplitude loop and the MIM tank peaking ≤ 1.32 / 1.12 / 1.77 dB at tt / ss / ff (CI rehearsal at 1bb7caa, model)
    * - R9
      - 80 cycles from 400 ps end near −90 ps; a healthy loop fails lock.
      - high
@@ -139,7 +139,7 @@ listed in ``signoff/pending``). Figures are schematic unless said.
      - high
      - Bottom plates near mid-rail, fixed capacitance MIM or thick oxide, varactor within 1.95 V.
      - vco bench stress_v (the project's row vco_stress)
-     - shown: stress_v 1.820 / 1.774 / 1.900 V at tt / ss / ff (vco bench, schematic; row vco_stress); at the present fast-hot corner on the bias-fed tail 2.073 V (xmp1 gate-source, band 31, vtune 0.4 V; CI rehearsal at 5d0707b; listed: vco_stress; R38)
+     - shown: stress_v 1.860 / 1.750 / 1.946 V at tt / ss / ff with the amplitude loop, over the points, the power-up run, the 10 µs supply ramp and the dividers' devices driven by the tank (vco bench, bias-fed, schematic, CI rehearsal at 1bb7caa; row vco_stress); the fixed capacitance is MIM (bottom plate on vdd); before the loop 2.073 V at ff (CI rehearsal at 5d0707b; R38)
    * - R18
      - Tail noise behind a 1.3 MHz pole: about −106 dBc/Hz at 1 MHz (estimate).
      - high
@@ -265,13 +265,13 @@ listed in ``signoff/pending``). Figures are schematic unless said.
      - high
      - An amplitude loop holding 0.60 .. 0.65 V a side, tail range to about 1.4×.
      - vco bench swing and stress at every corner, bias-fed; power-up run with the bias's start-up
-     - built: an amplitude loop (peak and valley followers against replicas, a two-stage error amplifier, a low-Vt pfet steering ib past the tail's diode upstream of the filter; tail 65.4 × the diode) holds half the peak-to-peak 0.632 .. 0.636 / 0.600 .. 0.617 / 0.639 .. 0.643 V a side at tt / ss / ff (bands 0 and 31, vtune 0.4, 0.85, 1.3 V; scratch runs, schematic); shown at ff through the bias-fed vco bench: swing 0.629 .. 0.657 V (own rows vco_swing_min / vco_swing_max, 0.55 .. 0.70 V), stress 1.946 V with the power-up run (tail drain-source), 1.892 V in the 10 µs supply ramp, 1.647 V on the dividers' devices driven by the tank (signoff sim at 6fcf165, schematic, qdiv extracted); tt and ss through the bench wait for the whole sign-off
+     - shown: an amplitude loop (peak and valley followers against replicas, a two-stage error amplifier, a low-Vt pfet steering ib past the tail's diode upstream of the filter; tail 65.4 × the diode) and a linear (MIM) fixed tank capacitance, with which the two peaks of a node stay within 0.12 V at slow-cold (the thick-oxide fet split them 0.73 / 0.50 V; design failures): each node's peak about 0 V 0.602 .. 0.677 / 0.555 .. 0.677 / 0.638 .. 0.655 V at tt / ss / ff over every band at vtune 0.4, 0.85 and 1.3 V (own rows vco_swing_min / vco_swing_max, 0.55 .. 0.70 V), stress 1.860 / 1.750 / 1.946 V with the power-up run from the bias block's enable and a 10 µs supply ramp, the dividers' devices driven by the tank 1.588 / 1.547 / 1.630 V, power-up within ⅛ band in 0.97 / 1.19 / 0.62 µs (vco bench, bias-fed, schematic, qdiv extracted, CI rehearsal at 1bb7caa)
    * - R39
      - The bandwidth at the hot crossings is about 0.44 MHz against 0.6 (estimate).
      - high
      - R38's amplitude loop; the model run at the crossings.
      - model bench at the crossings
-     - open: R38's loop is built; the model bench at the crossings is being run (make crossings; listed with the crossings)
+     - shown at three of the four crossings: bandwidth 0.841 .. 1.174 MHz at x_ss_hot, 0.607 .. 1.082 at x_ss_plow, 0.668 .. 1.083 at x_ff_hot, peaking ≤ 1.04 / 1.84 / 1.68 dB (model bench at the crossings, `make crossings`, on the MIM tank, model); x_ff_cold: see the crossings in the datasheet
    * - R40
      - The jitter estimate passes the modulator's noise through the linear loop only; pfd + cp fold it through their charge curve's knee (about 2.5 .. 3 ps).
      - high
@@ -367,19 +367,19 @@ listed in ``signoff/pending``). Figures are schematic unless said.
      - high
      - The transistor run counts each phase's edges (fvco/2, order I, Q, Ib, Qb); a dead or misordered phase counts in count_err.
      - loop bench at every corner
-     - shown: the transistor run logs i, q, ib, qb and counts each phase's full-swing rising edges against half the oscillator's, and their order I, Q, Ib, Qb within 45° of each quarter; a dead, wrong-rate or misordered phase adds to count_err (tests on synthetic phases: dead, half swing, at fvco, Q and Qb swapped). With the previous divider at ss it read count_err 516 (all four phases dead); with the present one 128 / 129 / 129 / 128 edges against 129 and skew 0.56° at ss, count_err 0 at every corner (loop bench, schematic with qdiv extracted)
+     - shown: the transistor run logs i, q, ib, qb and counts each phase's full-swing rising edges against half the oscillator's, and their order I, Q, Ib, Qb within 45° of each quarter; a dead, wrong-rate or misordered phase adds to count_err (tests on synthetic phases: dead, half swing, at fvco, Q and Qb swapped). With the previous divider at ss it read count_err 516 (all four phases dead); with the present one 128 / 129 / 129 / 128 edges against 129 and skew 0.56° at ss, count_err 0 at every corner (loop bench, schematic with qdiv extracted). With the settled oscillator the run at ff read count_err 516 (CI at b1b444a): the divider's latches sat at their symmetric equilibrium, which a noiseless run never leaves; with the start state its own benches give them, 128 / 129 edges a phase and count_err 0 at every corner (CI rehearsal at 1bb7caa)
    * - R56
      - At slow-cold the varactor's step left the window: Kvco +4 to +7 MHz/V at vtune 0.35 .. 0.55 V, −35 to −50 over 0.8 .. 1.25 V.
      - high
      - A varactor bias that tracks its threshold (replica), or segments with spread biases.
      - vco bench Kvco over the window at every corner; model bench at ss
-     - shown for the sign: the varactors' gates are biased from a low-Vt replica of their finger (vvb = vr − 1.5 |VGS|: 0.302 / 0.076 / 0.623 V at tt / ss / ff); every band's half-window chords are negative at every corner, within 1.089 / 1.087 / 1.010 of each other (own row vco_kvco_ratio ≤ 1.5), and the model bench gives its figures at ss again: bandwidth 0.674 .. 1.380 MHz, peaking ≤ 1.25 dB, lock time 13.69 µs, jitter 1.123 ps (CI rehearsal at 5d0707b, vco and model benches); not met: |Kvco| 18.4 .. 40.2 MHz/V over bands and corners against 25 ± 20 % (listed: vco-kvco)
+     - shown for the sign: the varactors' gates are biased from a low-Vt replica of their finger (vvb = vr − 1.5 |VGS|: 0.302 / 0.076 / 0.623 V at tt / ss / ff); every band's half-window chords are negative at every corner, within 1.089 / 1.087 / 1.010 of each other (own row vco_kvco_ratio ≤ 1.5), and the model bench gives its figures at ss again: bandwidth 0.674 .. 1.380 MHz, peaking ≤ 1.25 dB, lock time 13.69 µs, jitter 1.123 ps (CI rehearsal at 5d0707b, vco and model benches); with the amplitude loop and the MIM tank the chords stay within 1.161 / 1.093 / 1.155 at tt / ss / ff and the model at ss gives bandwidth 0.814 .. 1.207 MHz, peaking ≤ 1.12 dB (CI rehearsal at 1bb7caa); not met: |Kvco| 19.8 .. 39.4 MHz/V over bands and corners against 25 ± 20 % (listed: vco-kvco)
    * - R57
      - The bandwidth falls to 0.39 MHz at fast-hot (Kvco −5 to −9 MHz/V over 1.1 .. 1.4 V).
      - high
      - R38's amplitude loop and R56's bias; an icp trim per band if the spread remains.
      - model bench bandwidth at ff
-     - shown with R56's bias: bandwidth 0.649 .. 0.935 MHz and peaking ≤ 1.71 dB at ff over every band and lock voltage (model bench, CI rehearsal at 5d0707b, model); with R38's loop the swing at ff is 0.629 .. 0.657 V a side (vco bench at 6fcf165); the model bench's bandwidth with the loop at tt 0.82 .. 1.07 MHz (signoff sim of the model bench on the settled oscillator, schematic), at ss and ff waiting for the whole sign-off
+     - shown: with R56's bias and R38's loop (MIM tank) bandwidth 0.621 .. 1.078 MHz and peaking ≤ 1.77 dB at ff over every band and lock voltage (model bench, CI rehearsal at 1bb7caa, model), the swing a side 0.638 .. 0.655 V there (vco bench, same run); at the hot crossings see R39
    * - R58
      - The reset pulse at slow-cold is 313.7 / 303.1 ps against 150 .. 300 ps; 159.5 / 149.2 ps at fast-hot.
      - medium

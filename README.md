@@ -33,37 +33,36 @@ phase detector's up and down into the pump so that a late feedback edge raises t
 Figures of the project's benches at the three corners of the locked limits: tt (1.8 V, 27 °C), ss
 slow-cold (1.71 V, −40 °C, resistors and capacitors high) and ff fast-hot (1.89 V, 125 °C, low). The
 extremes bracket the constant-gm bias, so every bench, fed by the bias block at its corner, sees its
-spread (ib_vco 101.0 / 68.7 / 156.1 µA). Run: the **CI rehearsal**, `bash .ci/run` on a clean clone of
-this project at commit 5d0707b with an empty HOME (both configurations side by side, 2,192 s).
-`signoff/qdiv.toml` ended SIGNOFF PASS. `signoff/hushlane.toml` (35 spec items) ended SIGNOFF FAIL on
-one cause only: the pending rows of lock_time, bandwidth, peaking and jitter, under which nothing
-failed any more once the varactor's replica bias let the model bench run at ss; the next commit
-removes them (a change of `signoff/pending` alone), which leaves four rows listed (vco_stress and the
-three trim rows) and faults 3 of 3 caught. The rehearsals before it (commits b47e7ed and 5cf511c,
-2,153 and 2,744 s, before that bias) ended OPEN and PASS. Every figure is **schematic**
-(transistor-level SPICE of the hand-written blocks with junction areas and estimated wire loads),
-with the drawn quadrature divider **extracted** wherever a bench holds it, or **model**, **RTL** or
-**routed** (the logic through the kit's flow). Jitter and the spur are **estimates**.
+spread (ib_vco 101.7 / 68.9 / 156.5 µA). Run: the **CI rehearsal**, `bash .ci/run` on a clean clone of
+this project at commit 1bb7caa with an empty HOME (both configurations side by side, 6,209 s on a
+machine shared with other runs). `signoff/qdiv.toml` ended SIGNOFF PASS. `signoff/hushlane.toml` ended
+SIGNOFF FAIL on two causes, both mended in the commits after it: the jitter row at ff (2.139 ps, the
+estimate then taking the tail's noise with the amplitude loop open; the model bench with the loop's
+measured response below) and the planted fault vco_bank_msb, whose patch no longer applied to the
+wider bank (rebased; the three trim rows stay listed). Every figure is **schematic** (transistor-level
+SPICE of the hand-written blocks with junction areas and estimated wire loads), with the drawn
+quadrature divider **extracted** wherever a bench holds it, or **model**, **RTL** or **routed** (the
+logic through the kit's flow). Jitter and the spur are **estimates**.
 
 | row (limit) | tt | ss | ff | run | status |
 |---|---|---|---|---|---|
-| vco_fmin (≤ 2.44 GHz) | 2.327 | 2.292 | 2.334 | `vco`, schematic, tail from the bias block, each tank node loaded with the dividers' inputs | met |
-| vco_fmax (≥ 2.56 GHz) | 2.674 | 2.753 | 2.614 | `vco` | met |
-| vco_overlap (≥ 30 %) | 111.0 | 109.0 | 98.4 | `vco` | met |
-| vco_stress (own, ≤ 1.95 V) | (1.820) | (1.729) | 1.946 | `vco` with the amplitude loop at ff (signoff sim at commit 6fcf165: the tail's drain-source in the power-up run; points 1.909, ramp 1.892); tt and ss in brackets are the fixed-tail oscillator's (CI rehearsal at 5d0707b), not rerun through the bench with the loop | met at ff; tt, ss to be shown |
-| vco_swing_min / vco_swing_max (own, 0.55 .. 0.70 V) | 0.632 .. 0.636 | 0.600 .. 0.617 | 0.629 .. 0.657 | ff: `vco`, same run; tt, ss: scratch runs of bands 0 and 31 (half the peak-to-peak a side, schematic) | met at ff; tt, ss to be shown |
-| vco_msb_overlap (own, ≥ 30 %) | 131.3 | 113.8 | 122.5 | `vco_msb`: bands 15 and 16 alone | met |
-| vco_kvco_ratio (own, ≤ 1.5, every chord negative) | 1.089 | 1.087 | 1.010 | `vco`: each band's larger over smaller \|Kvco\| of the chords 0.4 .. 0.85 and 0.85 .. 1.3 V; \|Kvco\| 22.3 .. 30.2 / 27.8 .. 40.2 / 18.4 .. 22.0 MHz/V (the varactors' gates biased from a low-Vt replica) | met |
-| lock_tt (≤ 100 ps) | 27.4 ps | | | `loop`, settling run (321 cycles, behavioural oscillator and dividers fitted at the corner; bias, pfd, cp, lf and the MASH as they are) | met |
-| lock (≤ 100 ps) | 27.4 ps | 34.5 ps | 24.8 ps | same | met |
-| lock_count (= 0) | 0 | 0 | 0 | `loop`, whole-IP transistor run (10 reference cycles, qdiv extracted): divisions against the commanded N and the modulator's reference, and each of the four phases' edges (128 / 129 a phase against 128.5 / 129 expected, order I, Q, Ib, Qb, worst spacing 0.62 / 0.57 / 0.62° off 90°) | met |
-| lock_sign (= 1) | 1 (vtune −16.6 mV) | 1 (−11.9 mV) | 1 (−20.8 mV) | `loop`, whole-IP transistor run | met |
-| model_agree (≤ 20 %) | 0.33 % | 0.27 % | 0.07 % | `loop`: model against the whole-IP transistor run (against the settling run 5.55 / 10.13 / 4.83 %, printed beside; the step is not set on the cleaned phase, listed: loop-figures) | met |
-| power (≤ 50 mW, tt) | 23.6 mW | (16.6) | (34.9) | `loop`, whole-IP transistor run (the logic's, from its flow, is beside: 9.9 mW, vectorless) | met |
-| fit_gap (own, ±1 MHz) | +0.136 | +0.169 | +0.072 | `loop`: the IP's oscillator against the fit | met |
+| vco_fmin (≤ 2.44 GHz) | 2.267 | 2.153 | 2.381 | `vco`, schematic, tail from the bias block (amplitude loop), each tank node loaded with the dividers' inputs | met |
+| vco_fmax (≥ 2.56 GHz) | 2.726 | 2.625 | 2.817 | `vco` | met |
+| vco_overlap (≥ 30 %) | 79.95 | 65.40 | 96.80 | `vco` | met |
+| vco_stress (own, ≤ 1.95 V) | 1.860 | 1.750 | 1.946 | `vco`: points, power-up run (bias block's own start-up), 10 µs supply ramp and the dividers' devices driven by the tank; ff: the tail's drain-source in the power-up run | met |
+| vco_swing_min / vco_swing_max (own, 0.55 .. 0.70 V) | 0.602 .. 0.677 | 0.555 .. 0.677 | 0.638 .. 0.655 | `vco`: each tank node's peak about 0 V over every band at vtune 0.4, 0.85 and 1.3 V | met |
+| vco_msb_overlap (own, ≥ 30 %) | 79.95 | 65.40 | 96.80 | `vco_msb`: bands 15 and 16 alone | met |
+| vco_kvco_ratio (own, ≤ 1.5, every chord negative) | 1.161 | 1.093 | 1.155 | `vco`: each band's larger over smaller \|Kvco\| of the chords 0.4 .. 0.85 and 0.85 .. 1.3 V; \|Kvco\| 20.6 .. 39.2 / 19.8 .. 36.2 / 22.3 .. 39.4 MHz/V (listed: vco-kvco) | met |
+| lock_tt (≤ 100 ps) | 31.5 ps | | | `loop`, settling run (321 cycles, behavioural oscillator and dividers fitted at the corner; bias, pfd, cp, lf and the MASH as they are) | met |
+| lock (≤ 100 ps) | 31.5 ps | 36.0 ps | 30.4 ps | same | met |
+| lock_count (= 0) | 0 | 0 | 0 | `loop`, whole-IP transistor run (10 reference cycles, qdiv extracted, its latches given a start state as its own benches do): divisions against the commanded N and the modulator's reference, and each of the four phases' edges (128 / 129 a phase against 128.5 expected, order I, Q, Ib, Qb, worst spacing 0.70 / 0.55 / 0.69° off 90°) | met |
+| lock_sign (= 1) | 1 (vtune −16.5 mV) | 1 (−11.6 mV) | 1 (−20.8 mV) | `loop`, whole-IP transistor run | met |
+| model_agree (≤ 20 %) | 2.37 % | 1.41 % | 0.74 % | `loop`: model against the whole-IP transistor run (against the settling run 6.50 / 10.11 / 7.40 %, printed beside; the step is not set on the cleaned phase, listed: loop-figures) | met |
+| power (≤ 50 mW, tt) | 22.8 mW | (17.4) | (31.3) | `loop`, whole-IP transistor run (the logic's, from its flow, is beside: 9.9 mW, vectorless) | met |
+| fit_gap (own, ±1 MHz) | −0.074 | −0.150 | −0.031 | `loop`: the IP's oscillator against the fit | met |
 | lock_time (≤ 40 µs) | 13.69 µs | 13.69 µs | 13.69 µs | `model`: logic RTL in cocotb around the model (the flag is a frequency test; listed: loop-figures) | met |
-| bandwidth (0.6 .. 1.7 MHz) | 0.769 .. 1.065 | 0.674 .. 1.380 | 0.649 .. 0.935 | `model`, every band and lock voltage, model | met |
-| peaking (≤ 2.5 dB) | ≤ 1.32 | ≤ 1.25 | ≤ 1.71 | `model`, model | met |
+| bandwidth (0.6 .. 1.7 MHz) | 0.771 .. 1.171 | 0.814 .. 1.207 | 0.621 .. 1.078 | `model`, every band and lock voltage, model | met |
+| peaking (≤ 2.5 dB) | ≤ 1.32 | ≤ 1.12 | ≤ 1.77 | `model`, model | met |
 | jitter (≤ 2.0 ps; stretch 1.5) | 0.916 ps (1.487 ps with the amplitude loop: `model` at tt, signoff sim at commit 838ab47, estimate; ss and ff not yet rerun) | 1.123 ps | 0.819 ps | `model`, estimate from the oscillator's ISF and .noise through the linear transfer (the modulator's noise folded by the pump is left out; listed: loop-figures) | met |
 | ref_spur (stretch, ≤ −45 dBc) | −79.3 | −81.9 | −77.7 | `pump`: pfd, cp and lf at lock with the modulator's offsets, through \|Kvco\| (estimate; typed Kvco, listed) | met |
 | pfd_reset (own, 150 .. 300 ps) | 205.4 / 198.5 | 230.2 / 220.8 | 204.3 / 197.8 | `pump`, up / dn | met |
