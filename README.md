@@ -64,7 +64,7 @@ logic through the kit's flow). Jitter and the spur are **estimates**.
 | bandwidth (0.6 .. 1.7 MHz) | 0.771 .. 1.171 | 0.814 .. 1.207 | 0.621 .. 1.078 | `model`, every band and lock voltage, model | met |
 | peaking (≤ 2.5 dB) | ≤ 1.32 | ≤ 1.12 | ≤ 1.77 | `model`, model | met |
 | jitter (≤ 2.0 ps; stretch 1.5) | 0.916 ps (1.487 ps with the amplitude loop: `model` at tt, signoff sim at commit 838ab47, estimate; ss and ff not yet rerun) | 1.123 ps | 0.819 ps | `model`, estimate from the oscillator's ISF and .noise through the linear transfer (the modulator's noise folded by the pump is left out; listed: loop-figures) | met |
-| ref_spur (stretch, ≤ −45 dBc) | −79.3 | −81.9 | −77.7 | `pump`: pfd, cp and lf at lock with the modulator's offsets, through \|Kvco\| (estimate; typed Kvco, listed) | met |
+| ref_spur (stretch, ≤ −45 dBc) | −76.9 | −79.7 | −75.2 | `pump`: pfd, cp and lf at lock with the modulator's offsets, through \|Kvco\| typed from the oscillator bench's largest (39.2 / 36.2 / 39.4 MHz/V; estimate; signoff sim of the bench at commit b395b1b, listed: pump-kvco) | met |
 | pfd_reset (own, 150 .. 300 ps) | 205.4 / 198.5 | 230.2 / 220.8 | 204.3 / 197.8 | `pump`, up / dn | met |
 | cp_park / cp_release / cp_replica / cp_match (own) | 0.558 µs / 0.067 µs / 132 ns / 0.39 % | 1.444 / 0.077 / 188 / 0.90 | 0.100 / 0.065 / 108 / 0.75 | `cp_hold`, `cp_step`, `cp_match`, schematic, bias-fed | met |
 | cp_icp_r1 (own, 3.0 .. 4.0 V) | 3.506 | 3.063 | 3.714 | `cp_match` | met |
