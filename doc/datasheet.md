@@ -223,7 +223,7 @@ loop with the detector's delay). Schematic.
 | dn pulse with ref 400 ps ahead (ps; up 603.7 / 633.3 / 598.3 ps in the same runs; pfd_pulse by hand, previous pump, ideal 20 µA) | 196.7 | 221.1 | 193.3 |
 | highest current in the pulse over the held-on current, up / dn (%; dead-zone check, pfd_reset deck) | 143.7 / 155.0 | 153.4 / 155.4 | 138.8 / 146.8 |
 | up/dn match at vctrl 0.85 V (%, `pump`) | −0.388 | −0.899 | +0.291 |
-| reference spur at the oscillator, from vctrl (dBc; stretch row ref_spur ≤ −45, `pump`) | −79.34 | −81.89 | −77.73 |
+| reference spur at the oscillator, from vctrl (dBc; stretch row ref_spur ≤ −45, `pump` at commit b395b1b, \|Kvco\| 39.2 / 36.2 / 39.4 MHz/V) | −76.87 | −79.72 | −75.19 |
 | Icp at vctrl 0.85 V (µA, `cp_match`) | 290.4 | 232.9 | 335.0 |
 | Icp · R1 (V; own row cp_icp_r1 3.0 .. 4.0) | 3.506 | 3.063 | 3.714 |
 | worst up/dn mismatch over 0.4 .. 1.3 V (%; row cp_match ≤ 3) | 0.389 | 0.900 | 0.754 |
@@ -244,7 +244,8 @@ carry the modulator's offsets at lock (word 24 + 0x800005/2^24 from the Python r
 4-period pattern), at vctrl 0.5, 0.85 and 1.2 V; at each it interpolates two runs to zero net charge
 a period, as a locked loop holds it, and takes the tones at 100, 200 and 300 MHz over whole
 patterns. The spur is narrow-band FM, |Kvco| · V / (2 fref), with |Kvco| typed from the vco bench's
-recorded run (the largest over bands and window, 29.5 / 28.2 / 29.4 MHz/V; listed: pump-kvco); the
+recorded run (the largest over bands and window, 39.2 / 36.2 / 39.4 MHz/V with the MIM tank, CI rehearsal
+at commit 1bb7caa; listed: pump-kvco); the
 row takes vctrl's ripple, an upper bound of what the oscillator sees after R3 C3 (printed beside).
 3.4 .. 3.7 minutes a corner (one sample, shared machine).
 
