@@ -30,8 +30,8 @@ The equations (single-sided spectra; S_phi in rad^2/Hz at the oscillator, L(f) =
   tail through the pushing:   S_phi(f) = K_push^2 mean_x[ S_cm(x, f) ] / f^2 |1 / (1 + T_a(f))|^2
                (S_cm is the open amplitude loop's, as the frozen points hold the tank; the amplitude
                loop takes the tail's current back towards the amplitude it holds, whatever the source;
-               1 / (1 + T_a) is its error response, from its measured step response: loop_response(),
-               response_suppression())
+               1 / (1 + T_a) is its error response, bounded from above from its measured step
+               response: loop_response(), response_suppression())
   closed loop: oscillator sources times |1 / (1 + G)|^2;
   pump:        S_phi(f) = S_icp(f) (2 pi / Icp)^2 |N G / (1 + G)|^2
   filter:      S_phi(f) = S_vtune(f) (Kvco / f)^2 |1 / (1 + G)|^2
@@ -266,6 +266,7 @@ class NoiseData:
     runs: dict                      # what was run, in words
     loop_t: list = None             # s: the amplitude loop's step response, times after the step (None: open loop)
     loop_r: list = None             # its error response r(t), 1 just after the step (loop_response)
+    loop_slope: float = None        # 1/s: |dr/dt| at the run's end
 
     def save(self, path):
         pathlib.Path(path).write_text(json.dumps(dataclasses.asdict(self)))
@@ -320,7 +321,7 @@ def _osc_parts(data, f):
                                                f"cm flicker density of {dev}"))
             sfl = np.minimum(sfl, scm)
             loop = (np.ones_like(f) if data.loop_t is None
-                    else response_suppression(f, data.loop_t, data.loop_r))
+                    else response_suppression(f, data.loop_t, data.loop_r, data.loop_slope))
             push = data.k_push ** 2 / f ** 2 * loop
             add(f"osc {grp} pushing", push * (scm - sfl), push * sfl)
     return out
@@ -348,13 +349,15 @@ def loop_response(t_ref, vd_ref, t_step, vd_step, t_s, span):
     run from the same preset: r(t) = (the difference of their envelopes) / (its immediate value), for
     t >= t_s + LOOP_SKIP_S; the immediate value is the parabola through the first 40 ns of readings
     extrapolated back to t_s. r falls from 1 towards 1 / (1 + T0) as the loop takes the step back.
-    Returns (tr, r): the readings' times after t_s and r there. Raises NoiseError where the step gives
-    no rise, the loop takes none of it back or overshoots past zero, or the response still moves by
-    more than a tenth of what is left over the run's last fifth."""
+    Returns (tr, r, slope_end): the readings' times after t_s, r there, and |dr/dt| at the run's end
+    (a line through its last tenth). Raises NoiseError where the step gives no rise, the loop
+    overshoots past zero, or r does not fall ever more slowly towards the end (its last tenth falling
+    faster than the tenth before, or rising): the bound that response_suppression() puts on the part
+    of the decay after the run needs a tail that is falling and convex."""
     tr, ar = envelope(t_ref, vd_ref)
     ts_, as_ = envelope(t_step, vd_step)
     sel = (ts_ > t_s + LOOP_SKIP_S) & (ts_ < min(tr[-1], ts_[-1]))
-    if np.count_nonzero(sel) < 16:
+    if np.count_nonzero(sel) < 20:
         raise NoiseError("loop_response: too few readings after the step")
     t = ts_[sel] - t_s
     d = as_[sel] - np.interp(ts_[sel], tr, ar)
@@ -367,30 +370,38 @@ def loop_response(t_ref, vd_ref, t_step, vd_step, t_s, span):
     if not d0 > 0:
         raise NoiseError(f"loop_response: the step raised the envelope by {d0:+.3e} V")
     r = d / d0
-    if not (r[-1] > 0 and r[-1] < 0.5):
+    if not (0 < r[-1] < 1):
         raise NoiseError(f"loop_response: the loop leaves {r[-1]:+.3f} of the step at the run's end")
-    last = t > t[-1] - span / 5
-    if np.ptp(r[last]) > 0.1 * r[-1] + 2e-3:
-        raise NoiseError(f"loop_response: still moving at the run's end ({r[last][0]:.4f} .. {r[-1]:.4f})")
-    return t, r
+    n = len(t) // 10
+    last, before = slice(len(t) - n, len(t)), slice(len(t) - 2 * n, len(t) - n)
+    s_last = -np.polyfit(t[last], r[last], 1)[0]
+    s_before = -np.polyfit(t[before], r[before], 1)[0]
+    if not (s_last >= 0 and s_last <= 1.2 * s_before + 1e3):
+        raise NoiseError(f"loop_response: the tail is not falling ever more slowly (slopes {s_before:.3e}, "
+                         f"then {s_last:.3e} /s over the run's last two tenths)")
+    return t, r, float(s_last)
 
 
-def response_suppression(f, tr, r):
-    """|H(j 2 pi f)|^2 of the loop's error response H from its measured step response r(t) (r = 1 just
-    after the step, readings at times tr after it): H(jw) = 1 + sum of (r_k+1 - r_k) e^(-jw t_mid),
-    r taken linear from 1 at t = 0 to the first reading and constant after the last (the run's end is
-    settled within loop_response's test). Raises NoiseError on a garbled response."""
+def response_suppression(f, tr, r, slope_end):
+    """An upper bound of |H(j 2 pi f)|^2, H the amplitude loop's error response, from its measured
+    step response r (r = 1 just after the step, readings at times tr after it, |dr/dt| = slope_end at
+    the last). Over the run: H_run(jw) = 1 + sum of (r_k+1 - r_k) e^(-jw t_mid), r linear from 1 at
+    t = 0 to the first reading. After the run r falls on from r_end towards its final value, which is
+    not below 0 (no overshoot), ever more slowly (convex): that part adds at most r_end, and at most
+    2 sqrt(2) slope_end / w (second mean value theorem), so |H| <= |H_run| + min(r_end, 2 sqrt(2)
+    slope_end / w). Raises NoiseError on a garbled response."""
     f = _freq(f)
     tr, r = np.asarray(tr, float), np.asarray(r, float)
     if tr.size < 2 or tr.shape != r.shape or not (np.all(np.isfinite(tr)) and np.all(np.isfinite(r))) \
-            or np.any(np.diff(tr) <= 0) or tr[0] <= 0:
+            or np.any(np.diff(tr) <= 0) or tr[0] <= 0 or not (np.isfinite(slope_end) and slope_end >= 0):
         raise NoiseError("amplitude loop: no usable step response")
     tt = np.concatenate(([0.0], tr))
     rr = np.concatenate(([1.0], r))
     dr = np.diff(rr)
     tm = 0.5 * (tt[1:] + tt[:-1])
-    h = 1 + np.exp(-2j * np.pi * f[:, None] * tm[None, :]) @ dr
-    return np.abs(h) ** 2
+    h = np.abs(1 + np.exp(-2j * np.pi * f[:, None] * tm[None, :]) @ dr)
+    tail = np.minimum(max(float(r[-1]), 0.0), 2 * np.sqrt(2) * slope_end / (2 * np.pi * f))
+    return (h + tail) ** 2
 
 
 def oscillator_open(data, f):
@@ -476,7 +487,7 @@ def figures(data, loop, workdir=None, f=F_GRID):
     out = {"jitter_ps": total * 1e12, "osc_l1m_dbc": float(l_dbc(osc[-1])),
            "flicker_corner_khz": (corner or 0.0) / 1e3, "kpush_mhz_per_ma": data.k_push / 1e9}
     if data.loop_t is not None:
-        sup = response_suppression(np.array([1e4, 1e5, 1e6]), data.loop_t, data.loop_r)
+        sup = response_suppression(np.array([1e4, 1e5, 1e6]), data.loop_t, data.loop_r, data.loop_slope)
         out.update(amp_loop_left=float(data.loop_r[-1]), amp_loop_db_10k=float(10 * np.log10(sup[0])),
                    amp_loop_db_100k=float(10 * np.log10(sup[1])), amp_loop_db_1m=float(10 * np.log10(sup[2])))
     for name, v in share.items():
@@ -939,8 +950,8 @@ def measure(header, netlist, workdir, params, band, vlock, settled=None):
             fu.result()
     t_r, vp_r, vn_r, _ = read_tran(work / "loop_ref.txt")
     t_s, vp_s, vn_s, _ = read_tran(work / "loop_step.txt")
-    loop_t, loop_r = loop_response(t_r, vp_r - vn_r, t_s, vp_s - vn_s, LOOP_STEP_T, LOOP_SPAN_S)
-    loop_sup = response_suppression(np.array([1e4, 1e5, 1e6]), loop_t, loop_r)
+    loop_t, loop_r, loop_slope = loop_response(t_r, vp_r - vn_r, t_s, vp_s - vn_s, LOOP_STEP_T, LOOP_SPAN_S)
+    loop_sup = response_suppression(np.array([1e4, 1e5, 1e6]), loop_t, loop_r, loop_slope)
 
     osc_white, osc_flicker, cm_sum, cm_fl, groups = {}, {}, {}, {}, {}
     f_lf = None
@@ -989,7 +1000,8 @@ def measure(header, netlist, workdir, params, band, vlock, settled=None):
         "amplitude loop": (f"osc_tran.sp twice, {loop_stop * 1e6:.2f} us at steps of at most {LOOP_TMAX * 1e12:g} ps "
                            f"from the settled point, one with {LOOP_STEP_I * 1e3:g} mA into the tail at "
                            f"{LOOP_STEP_T * 1e9:g} ns: the loop leaves {loop_r[-1]:.4f} of the envelope's step "
-                           f"at the run's end; its error response, from the step response, "
+                           f"at the run's end, falling {loop_slope * 1e-6:.3f} /us; the bound of its error response "
+                           f"from the step response (response_suppression), "
                            f"{10 * np.log10(loop_sup[0]):.1f} / {10 * np.log10(loop_sup[1]):.1f} / "
                            f"{10 * np.log10(loop_sup[2]):.1f} dB at 10 kHz / 100 kHz / 1 MHz; the tail's and bias's "
                            f"pushing taken through it, {corner}, schematic"),
@@ -1010,4 +1022,4 @@ def measure(header, netlist, workdir, params, band, vlock, settled=None):
         cp_off={d: list(map(float, v)) for d, v in off.items()}, cp_duty=float(duty),
         lf_vtune={k: list(map(float, v)) for k, v in lf_res.items()},
         edge_sigma=edge_sigma(stages, temp + 273.15), runs=runs,
-        loop_t=[float(x) for x in loop_t], loop_r=[float(x) for x in loop_r])
+        loop_t=[float(x) for x in loop_t], loop_r=[float(x) for x in loop_r], loop_slope=loop_slope)

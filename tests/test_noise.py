@@ -481,19 +481,39 @@ def test_envelope_reads_the_amplitude_a_side():
 
 
 def test_response_suppression_of_a_single_pole_loop():
-    # r(t) = 1/(1+T0) + T0/(1+T0) exp(-t/tau_c), tau_c = 1/(2 pi fp (1+T0)): |H|^2 is the single pole's
+    # r(t) = 1/(1+T0) + T0/(1+T0) exp(-t/tau_c), tau_c = 1/(2 pi fp (1+T0)), settled within the record:
+    # the bound is the single pole's |H|^2
     t0, fp = 80.0, 15e3
     tau = 1 / (2 * np.pi * fp * (1 + t0))
     tr = np.arange(1, 4000) * 4e-9
     r = 1 / (1 + t0) + t0 / (1 + t0) * np.exp(-tr / tau)
     f = np.array([1e3, 1e4, 1e5, 1e6, 1e7])
-    got = noise.response_suppression(f, tr, r)
+    got = noise.response_suppression(f, tr, r, 0.0)
     assert np.allclose(got, _single_pole(f, t0, fp), rtol=0.03)
     assert got[0] == pytest.approx(1 / 81 ** 2, rel=0.03)          # a factor 2 in the gain is 4 here
     assert got[-1] == pytest.approx(1.0, abs=0.02)
-    for bad in ((tr[:1], r[:1]), (tr, r[:-1]), (tr[::-1], r), (tr, np.where(tr > 1e-6, np.nan, r))):
+    for bad in ((tr[:1], r[:1], 0.0), (tr, r[:-1], 0.0), (tr[::-1], r, 0.0),
+                (tr, np.where(tr > 1e-6, np.nan, r), 0.0), (tr, r, -1.0)):
         with pytest.raises(NoiseError):
             noise.response_suppression(f, *bad)
+
+
+def test_response_suppression_bounds_a_record_cut_short():
+    # a slow loop (T0 = 20, fp = 5 kHz: tau_c 1.5 us) recorded for 1.5 us only: the bound stays above
+    # the true |H|^2 at every offset, and within (2 r_end / r_inf)^2 of it at the lowest
+    t0, fp = 20.0, 5e3
+    tau = 1 / (2 * np.pi * fp * (1 + t0))
+    tr = np.arange(1, 376) * 4e-9
+    r = 1 / (1 + t0) + t0 / (1 + t0) * np.exp(-tr / tau)
+    slope = t0 / (1 + t0) / tau * np.exp(-tr[-1] / tau)
+    f = np.logspace(3, 8, 51)
+    got = noise.response_suppression(f, tr, r, slope)
+    want = _single_pole(f, t0, fp)
+    assert np.all(got >= want * 0.999)
+    assert got[0] <= want[0] * (2 * r[-1] * (1 + t0)) ** 2 * 1.01
+    # without the tail's bound (slope 0, r_end counted nowhere) the low offsets would read too good
+    h_run = np.sqrt(noise.response_suppression(f, tr, r, 0.0))
+    assert np.all(np.abs(h_run - np.sqrt(got)) <= r[-1] + 1e-12)
 
 
 def _loop_runs(b=0.06, c=0.75e-3, tau=150e-9, ts=20e-9):
@@ -505,13 +525,17 @@ def _loop_runs(b=0.06, c=0.75e-3, tau=150e-9, ts=20e-9):
 def test_loop_response_known_answer():
     # envelope step b + c = 60.75 mV, the loop leaves c = 0.75 mV: r(end) = 0.0123 (T0 = 80)
     (tr, vr), (tst, vs) = _loop_runs()
-    t, r = noise.loop_response(tr, vr, tst, vs, 20e-9, 1.5e-6)
+    t, r, slope = noise.loop_response(tr, vr, tst, vs, 20e-9, 1.5e-6)
     assert r[-1] == pytest.approx(0.75 / 60.75, rel=0.05)
     want = (0.75e-3 + 0.06 * np.exp(-t / 150e-9)) / 60.75e-3
     assert np.allclose(r, want, atol=0.01)
+    assert slope == pytest.approx(0.06 / 60.75e-3 / 150e-9 * np.exp(-t[-1] / 150e-9), abs=2e3)
     f = np.array([1e4, 1e5, 1e6])
     fp = 1 / (2 * np.pi * 150e-9 * 81)
-    assert np.allclose(noise.response_suppression(f, t, r), _single_pole(f, 80, fp), rtol=0.1)
+    got, want = noise.response_suppression(f, t, r, slope), _single_pole(f, 80, fp)
+    assert np.all(got >= 0.97 * want)                      # a bound: never below the loop's own
+    assert got[0] <= 4.2 * want[0]                         # at most r_end again at the lowest offsets
+    assert got[-1] == pytest.approx(want[-1], rel=0.1)     # near the crossover the record decides
     # a loop of twice the gain leaves half as much
     (tr, vr), (tst, vs) = _loop_runs(c=0.375e-3, tau=75e-9)
     assert noise.loop_response(tr, vr, tst, vs, 20e-9, 1.5e-6)[1][-1] == pytest.approx(0.375 / 60.375, rel=0.06)
@@ -524,14 +548,13 @@ def test_loop_response_wrong_or_unresolved_fails():
     (tr, vr), (tst, vs) = _loop_runs(c=-2e-3)
     with pytest.raises(NoiseError):                         # the loop overshoots past zero
         noise.loop_response(tr, vr, tst, vs, 20e-9, 1.5e-6)
-    (tr, vr), (tst, vs) = _loop_runs(c=0.0, b=0.06, tau=1e-6)
-    with pytest.raises(NoiseError):                         # the response still moves at the run's end
-        noise.loop_response(tr, vr, tst, vs, 20e-9, 1.5e-6)
-    (tr, vr), (tst, vs) = _loop_runs(c=0.04, b=0.02)
-    with pytest.raises(NoiseError):                         # the loop takes back less than half
-        noise.loop_response(tr, vr, tst, vs, 20e-9, 1.5e-6)
+    ref = _enveloped(lambda t: np.full_like(t, 0.63))
+    rising = _enveloped(lambda t: 0.63 + (t > 20e-9) * (0.03 + 0.03 * np.exp(-(t - 20e-9) / 150e-9)
+                                                         + 2e4 * np.maximum(t - 1.2e-6, 0.0)))
+    with pytest.raises(NoiseError):                         # the tail turns up at the end: no bound holds
+        noise.loop_response(*ref, *rising, 20e-9, 1.5e-6)
     with pytest.raises(NoiseError):                         # nothing after the step
-        noise.loop_response(tr[:2000], vr[:2000], tst[:2000], vs[:2000], 20e-9, 1.5e-6)
+        noise.loop_response(ref[0][:2000], ref[1][:2000], rising[0][:2000], rising[1][:2000], 20e-9, 1.5e-6)
 
 
 def test_pushing_through_the_amplitude_loop():
@@ -543,9 +566,9 @@ def test_pushing_through_the_amplitude_loop():
     tau = 1 / (2 * np.pi * 15e3 * 81)
     r = list(1 / 81 + 80 / 81 * np.exp(-np.array(tr) / tau))
     s_open = noise.oscillator_open(synthetic(**base), F)["osc tail pushing"]
-    s_closed = noise.oscillator_open(synthetic(loop_t=tr, loop_r=r, **base), F)["osc tail pushing"]
-    assert np.allclose(s_closed, s_open * noise.response_suppression(F, tr, r), rtol=1e-12)
+    s_closed = noise.oscillator_open(synthetic(loop_t=tr, loop_r=r, loop_slope=0.0, **base), F)["osc tail pushing"]
+    assert np.allclose(s_closed, s_open * noise.response_suppression(F, tr, r, 0.0), rtol=1e-12)
     assert s_closed[0] < s_open[0] / 1000                  # at 1 kHz about 1 / 81^2
     # the coil's own noise does not pass through the amplitude loop
-    d = synthetic(loop_t=tr, loop_r=r)
+    d = synthetic(loop_t=tr, loop_r=r, loop_slope=0.0)
     assert np.allclose(noise.oscillator_open(d, F)["osc coil"], noise.oscillator_open(synthetic(), F)["osc coil"])

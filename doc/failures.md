@@ -782,8 +782,12 @@ first, then low, and measure after it.
   amplitude loop open, as its frozen points hold the tank, so every source of the tail's current,
   the loop's own devices first, reached the pushing at the open loop's gain. Fix: the loop's error
   response measured: two runs of 1.52 µs from the settled point, one with 0.4 mA stepped into the
-  pair's common source; the envelope's difference over its immediate step is the step response r(t),
-  and |1 / (1 + T)|² at each offset comes from it (no fitted pole: a one-pole fit left a residual of
-  0.7 mV rms, as the error falls 48 → 1.8 mV with a fast and a slower part at ff). At ff the loop
-  leaves 0.037 of the step and the pushing's share is cut by 28 / 18 / 3 dB at 10 kHz / 100 kHz /
-  1 MHz (signoff sim of the model bench, schematic, estimate).
+  pair's common source; the envelope's difference over its immediate step is the step response r(t).
+  A one-pole fit did not serve (0.7 mV rms residual at ff: the error falls 48 → 1.8 mV with a fast and
+  a slower part), nor a transform of the record alone: the response had not ended at tt (r 0.055 →
+  0.044 over the last 0.3 µs) and at ss the loop had taken back only half the step (r 0.45). So the
+  estimate takes an upper bound of |1 / (1 + T)|: the record's own transform plus what a falling,
+  convex tail after it can add (at most r at the record's end, and at most 2√2 |dr/dt| / ω there).
+  From the same runs the bound is −20.8 / −0.9 / −22.4 dB at 10 kHz and −2.8 / +0.8 / −3.1 dB at
+  1 MHz at tt / ss / ff (model bench's files, schematic, estimate): at ss it gives the open loop's
+  figure back, where the open loop was 1.085 ps.
