@@ -559,14 +559,33 @@ Present corners' crossings (the oscillator with its amplitude loop):
   300 ns at the crossings (a 600 ns run by hand at x_ss_plow, band 31, vtune 1.3 V came down from
   1.47 V a side and settled by about 175 ns). Even where 90 ns passed the quiet test it was short: at
   x_ss_hot band 30 read 0.665 V a side and 10 MHz low against 0.579 V after 300 ns. The vco bench's own
-  90 ns stand in pending (settle-short), for the oscillator bench.
+  settle run has been 300 ns since (the settled vco bench, below).
 - **The model bench stopped at its power-up at x_ss_hot.** benches/vco.py's power-up holds `fast`
   high for 500 ns, then judges the frequency 200 ns later against the settled point: at x_ss_hot it
   ended 6.4 MHz off (5.1 MHz with points settled for 300 ns) against 1/8 band spacing, 1.57 MHz, and
   the bench failed before its loop figures. The sequencer holds `fast` for 300 reference cycles
   (3 µs). Fix for the crossings: crossings/model_settle.py runs the model bench with the power-up's
-  fast at 3 µs and the settle runs at 300 ns; the vco bench's 500 ns stands in pending
-  (crossings-powerup-fast).
+  fast at 3 µs and the settle runs at 300 ns (the vco bench's own fast is 2 µs since, below).
+- **The power-up run then aborted at x_ss_hot** ("tran simulation(s) aborted" in the vco bench's
+  power-up deck, band 16, vtune 0.8 V, fast 3 µs, steps of at most 20 ps; model bench through
+  crossings/model_settle.py, on the oscillator before its fixed capacitance was MIM). Its ngspice log
+  was overwritten by the next crossing's run before it was read, so the cause was not found. On the
+  present oscillator the same run at x_ss_hot ran to its end and settled within 1/8 band spacing in
+  1.12 µs (model bench at x_ss_hot, the crossings' run of the present oscillator), so nothing was
+  changed for it.
+- **The model bench fails its jitter at x_ff_cold.** With the present oscillator the bench printed
+  bw_mhz, peaking_db and lock_time_us, then stopped in its oscillator noise: `.noise` at the frozen
+  points of band 2 gives the channel thermal source (`.id`) of the eight bank switches that are on
+  (XSN0/XSP0, XSN2..4/XSP2..4) as NaN. Cause: the kit's thermal noise model (BSIM4 tnoimod = 1) gives
+  a fully-on nfet_01v8 at ff, −40 °C, gate at 1.89 V and no drain-source voltage (the bank's switches
+  carry no DC current) a negative density; ngspice prints its square root as NaN. The device totals
+  that ngspice prints imply −12 % of each switch's other sources (first frozen point; scratch run of
+  that point's deck). Not the held plate bias: with each plate-bias net held at the settle run's
+  1e-8 V instead of its rounded 0.000000 V, or at 1 mV, the sources stay NaN (scratch runs). The
+  bench rightly stops, since a source left out would make the jitter a lower bound; those eight
+  switches' other sources are 0.03 % of the output density at f0 there. Not mended: the channel's
+  equilibrium noise (4kT·gds at no drain-source voltage) through its own transfer to the tank is the
+  way (listed: crossing-model-jitter).
 - **The amplitude loop's level moves with the crossing**: half the peak-to-peak a side 0.570 V at
   x_ss_hot to 0.689 V at x_ff_cold (vco_ends, settled), against 0.60 .. 0.65 V; the swing rows miss at
   three crossings. Not mended (listed: crossing-vco-swing).
