@@ -468,17 +468,22 @@ generator wrote it.
 | x_ss_plow | ss, 1.89 V, 125 °C, low | passives against transistors: the largest bias current (+61.7 %), so the most tail current for the amplitude loop to take away and the most stress |
 | x_ff_hot | ff, 1.71 V, 125 °C, low | passives against transistors: a high bias current (+49.7 %) at the low supply; the bandwidth estimate fell to about 0.44 MHz here with a fixed tail (design review R39) |
 
-Runs of 2026-12-22 on the shared machine (load average 3 to 25 from other work), schematic unless the
-run column says otherwise:
+Runs of 2026-12-22 and 2026-12-23 on the shared machine (load average 3 to 25 from other work),
+schematic unless the run column says otherwise. The oscillator in every run that holds it (vco_ends,
+quad, model) is the present one, of commit 1bb7caa (the fixed tank capacitance MIM, the wider bank);
+the runs of those benches on the earlier oscillator were removed and made again on it:
 - the blocks that do not hold the oscillator (bias, pfd_pulse, cp_hold, cp_match, cp_step, vwin,
   qmon, divider_op, divider_chain): `make -f crossings/crossings.mk crossings-bare`, blocks and
   benches as at commit 8c7a7e8 (none of them changed since), 32 minutes of wall time in two lanes;
-- the drawn divider (quad: the extraction, driven by the oscillator held with `fast` high for its
-  first 300 ns): `make -f crossings/crossings.mk crossings-quad` at commit dde50f0;
-- the oscillator's end bands (vco_ends): `make -f crossings/crossings.mk crossings-vco` at commit
-  c119411, each point settled for 300 ns through benches/settled.py (the vco bench's own settle
-  run is 90 ns: see the design failures, "Crossings");
-- the loop model (model): not recorded yet (listed: crossings-rest).
+- the loop model (model): `nice -n 10 make -f crossings/crossings.mk build/crossings/runs/model/CROSSING.log`,
+  one crossing at a time, at commit f1ca4dd; the bench runs through crossings/model_settle.py (each
+  oscillator settle run 300 ns, as the vco bench's own; the power-up's fast high for the sequencer's
+  3 µs); its parameters from the schematic block benches at the crossing with the drawn qdiv
+  extracted, its figures from the model (linear loop for bandwidth and peaking, the edge-by-edge
+  loop with the logic RTL for the lock time; the jitter an estimate);
+- the oscillator's end bands (vco_ends) and the drawn divider (quad: the extraction, driven by the
+  oscillator held with `fast` high for its first 300 ns): `nice -n 10 make -f crossings/crossings.mk
+  crossings-vco` and `crossings-quad`, in two lanes, at commit f1ca4dd.
 
 | crossing | corner |
 |---|---|
@@ -515,6 +520,10 @@ run column says otherwise:
 | presc, counters, retime | divider_op | x_ff_hot | op_still_pck_low 1 | pass (1 check) | schematic (direct run of the bench with its crossing options) | 90 |
 | presc, counters, retime | divider_op | x_ss_hot | op_still_pck_low 1 | pass (1 check) | schematic (direct run of the bench with its crossing options) | 90 |
 | presc, counters, retime | divider_op | x_ss_plow | op_still_pck_low 1 | pass (1 check) | schematic (direct run of the bench with its crossing options) | 89 |
+| loop model (all blocks) | model | x_ff_cold | bw_mhz 0.5744..1.129 (94 values), peaking_db 1.265..1.998 (94 values), lock_time_us 13.69 | FAILED (exit 1; lock_time not measured: 1 of 1 runs gave no value: at x_ff_cold, the command of bench model exited with 1: model: FAILED: /work/wt-cross/build/signoff/crossings.sim.model/spec/model/x_ff_cold/noise/od_f0_00.txt: (1, 1324) values for 1324 names, or not finite; see build/signoff/crossings.sim.model/spec/model/x_ff_cold/command.log; bandwidth not measured: 1 of 1 runs gave no value: at x_ff_cold, the command of bench model exited with 1: model: FAILED: /work/wt-cross/build/signoff/crossings.sim.model/spec/model/x_ff_cold/noise/od_f0_00.txt: (1, 1324) values for 1324 names, or not finite; see build/signoff/crossings.sim.model/spec/model/x_ff_cold/command.log; peaking not measured: 1 of 1 runs gave no value: at x_ff_cold, the command of bench model exited with 1: model: FAILED: /work/wt-cross/build/signoff/crossings.sim.model/spec/model/x_ff_cold/noise/od_f0_00.txt: (1, 1324) values for 1324 names, or not finite; see build/signoff/crossings.sim.model/spec/model/x_ff_cold/command.log; jitter not measured: 1 of 1 runs gave no value: at x_ff_cold, the command of bench model exited with 1: model: FAILED: /work/wt-cross/build/signoff/crossings.sim.model/spec/model/x_ff_cold/noise/od_f0_00.txt: (1, 1324) values for 1324 names, or not finite; see build/signoff/crossings.sim.model/spec/model/x_ff_cold/command.log; jitter_stretch not measured: 1 of 1 runs gave no value: at x_ff_cold, the command of bench model exited with 1: model: FAILED: /work/wt-cross/build/signoff/crossings.sim.model/spec/model/x_ff_cold/noise/od_f0_00.txt: (1, 1324) values for 1324 names, or not finite; see build/signoff/crossings.sim.model/spec/model/x_ff_cold/command.log) | schematic (qdiv extracted) | 1072 |
+| loop model (all blocks) | model | x_ff_hot | bw_mhz 0.6681..1.083 (90 values), peaking_db 1.228..1.682 (90 values), lock_time_us 13.69, jitter_ps 1.903 | pass (5 checks); stretch goal missed (gates nothing): jitter_stretch 1.903 ps (at most 1.5) | schematic (qdiv extracted) | 1043 |
+| loop model (all blocks) | model | x_ss_hot | bw_mhz 0.8407..1.174 (63 values), peaking_db 0.8687..1.04 (63 values), lock_time_us 13.69, jitter_ps 1.383 | pass (5 checks) | schematic (qdiv extracted) | 997 |
+| loop model (all blocks) | model | x_ss_plow | bw_mhz 0.6072..1.081 (92 values), peaking_db 1.254..1.842 (92 values), lock_time_us 13.69, jitter_ps 1.748 | pass (5 checks); stretch goal missed (gates nothing): jitter_stretch 1.748 ps (at most 1.5) | schematic (qdiv extracted) | 1023 |
 | pfd | pfd_pulse | x_ff_cold | reset_up_ps 169.7, reset_dn_ps 177.5, lead_q_fc 155.1, lag_q_fc -146.9, sign_ok 1 | pass (3 checks) | schematic | 100 |
 | pfd | pfd_pulse | x_ff_hot | reset_up_ps 211.6, reset_dn_ps 221.5, lead_q_fc 127.3, lag_q_fc -121.2, sign_ok 1 | pass (3 checks) | schematic | 95 |
 | pfd | pfd_pulse | x_ss_hot | reset_up_ps 240.8, reset_dn_ps 252.2, lead_q_fc 99.63, lag_q_fc -99.95, sign_ok 1 | pass (3 checks) | schematic | 138 |
@@ -523,42 +532,55 @@ run column says otherwise:
 | mon | qmon | x_ff_hot | sign_ok 1, offset_deg 0.0008707, gain_mv_deg 17.07, comp_offset_mv 2.062, power_uw 1504 | pass (2 checks) | schematic | 455 |
 | mon | qmon | x_ss_hot | sign_ok 1, offset_deg 0.03034, gain_mv_deg 23.96, comp_offset_mv 1.438, power_uw 1360 | pass (2 checks) | schematic | 375 |
 | mon | qmon | x_ss_plow | sign_ok 1, offset_deg 0.006726, gain_mv_deg 19.81, comp_offset_mv -1.688, power_uw 1781 | pass (2 checks) | schematic | 431 |
-| qdiv | quad | x_ff_cold | skew_deg 0.367, duty_pct 3.609, ratio 2, pwr_mw 9.654 | miss: qdiv_duty 3.609 % (at most 3) | schematic (qdiv extracted) | 748 |
-| qdiv | quad | x_ff_hot | skew_deg 0.4646, duty_pct 0.179, ratio 2, pwr_mw 8.826 | pass (2 checks) | schematic (qdiv extracted) | 610 |
-| qdiv | quad | x_ss_hot | skew_deg 0.3628, duty_pct 2.188, ratio 2, pwr_mw 7.098 | pass (2 checks) | schematic (qdiv extracted) | 632 |
-| qdiv | quad | x_ss_plow | skew_deg 0.5172, duty_pct 0.4174, ratio 2, pwr_mw 9.885 | pass (2 checks) | schematic (qdiv extracted) | 521 |
-| vco | vco_ends | x_ff_cold | fmin_ghz 2.373, fmax_ghz 2.689, overlap_pct 182.3, swing_side_min_v 0.6351, swing_side_max_v 0.7434, stress_v 1.899, amp_side_min_v 0.6881, amp_side_max_v 0.6894, ib_vco_min_ua 105.1, ib_vco_max_ua 106.9, idd_max_ma 4.409, settle_amp_max_mv 3.063 | miss: vco_ends_swing_max 0.7434 V (at least 0.55, at most 0.7) | schematic | 296 |
-| vco | vco_ends | x_ff_hot | fmin_ghz 2.353, fmax_ghz 2.658, overlap_pct 170.5, swing_side_min_v 0.5642, swing_side_max_v 0.604, stress_v 1.728, amp_side_min_v 0.5802, amp_side_max_v 0.5861, ib_vco_min_ua 152, ib_vco_max_ua 152.9, idd_max_ma 4.621, settle_amp_max_mv 0.8447 | pass (6 checks) | schematic | 269 |
-| vco | vco_ends | x_ss_hot | fmin_ghz 2.267, fmax_ghz 2.683, overlap_pct 97.59, swing_side_min_v 0.5365, swing_side_max_v 0.6221, stress_v 1.736, amp_side_min_v 0.5699, amp_side_max_v 0.5792, ib_vco_min_ua 107.2, ib_vco_max_ua 107.7, idd_max_ma 4.5, settle_amp_max_mv 1.447 | miss: vco_ends_swing_min 0.5365 V (at least 0.55, at most 0.7) | schematic | 249 |
-| vco | vco_ends | x_ss_plow | fmin_ghz 2.372, fmax_ghz 2.675, overlap_pct 164.6, swing_side_min_v 0.6475, swing_side_max_v 0.7123, stress_v 1.91, amp_side_min_v 0.6743, amp_side_max_v 0.6808, ib_vco_min_ua 164, ib_vco_max_ua 164.2, idd_max_ma 4.895, settle_amp_max_mv 2.246 | miss: vco_ends_swing_max 0.7123 V (at least 0.55, at most 0.7) | schematic | 273 |
+| qdiv | quad | x_ff_cold | skew_deg 0.367, duty_pct 3.637, ratio 2, pwr_mw 9.882 | miss: qdiv_duty 3.637 % (at most 3) | schematic (qdiv extracted) | 640 |
+| qdiv | quad | x_ff_hot | skew_deg 0.4898, duty_pct 0.1425, ratio 2, pwr_mw 8.993 | pass (2 checks) | schematic (qdiv extracted) | 693 |
+| qdiv | quad | x_ss_hot | skew_deg 0.3629, duty_pct 2.057, ratio 2, pwr_mw 6.91 | pass (2 checks) | schematic (qdiv extracted) | 1291 |
+| qdiv | quad | x_ss_plow | skew_deg 0.5174, duty_pct 0.4258, ratio 2, pwr_mw 10.04 | pass (2 checks) | schematic (qdiv extracted) | 627 |
+| vco | vco_ends | x_ff_cold | fmin_ghz 2.415, fmax_ghz 2.874, overlap_pct 113.7, swing_side_min_v 0.6573, swing_side_max_v 0.7249, stress_v 1.899, amp_side_min_v 0.6892, amp_side_max_v 0.6912, ib_vco_min_ua 105.6, ib_vco_max_ua 107.7, idd_max_ma 4.258, settle_amp_max_mv 2.877 | miss: vco_ends_swing_max 0.7249 V (at least 0.55, at most 0.7) | schematic | 923 |
+| vco | vco_ends | x_ff_hot | fmin_ghz 2.385, fmax_ghz 2.822, overlap_pct 104.3, swing_side_min_v 0.5761, swing_side_max_v 0.5915, stress_v 1.729, amp_side_min_v 0.5813, amp_side_max_v 0.5896, ib_vco_min_ua 152, ib_vco_max_ua 153.4, idd_max_ma 4.514, settle_amp_max_mv 0.5864 | pass (6 checks) | schematic | 286 |
+| vco | vco_ends | x_ss_hot | fmin_ghz 2.129, fmax_ghz 2.586, overlap_pct 52.31, swing_side_min_v 0.5455, swing_side_max_v 0.6031, stress_v 1.735, amp_side_min_v 0.5668, amp_side_max_v 0.5797, ib_vco_min_ua 107.1, ib_vco_max_ua 107.6, idd_max_ma 5.005, settle_amp_max_mv 1.412 | miss: vco_ends_swing_min 0.5455 V (at least 0.55, at most 0.7) | schematic | 307 |
+| vco | vco_ends | x_ss_plow | fmin_ghz 2.392, fmax_ghz 2.816, overlap_pct 100.8, swing_side_min_v 0.6608, swing_side_max_v 0.6979, stress_v 1.912, amp_side_min_v 0.6748, amp_side_max_v 0.6843, ib_vco_min_ua 164, ib_vco_max_ua 164.2, idd_max_ma 4.862, settle_amp_max_mv 2.542 | pass (6 checks) | schematic | 285 |
 | vwin | vwin | x_ff_cold | vth_lo_v 0.525, vth_hi_v 1.26, hyst_lo_mv 13.9, hyst_hi_mv 8.972 | pass (2 checks) | schematic | 8 |
 | vwin | vwin | x_ff_hot | vth_lo_v 0.4749, vth_hi_v 1.14, hyst_lo_mv 6.637, hyst_hi_mv 5.501 | pass (2 checks) | schematic | 7 |
 | vwin | vwin | x_ss_hot | vth_lo_v 0.475, vth_hi_v 1.14, hyst_lo_mv 15.84, hyst_hi_mv 10.45 | pass (2 checks) | schematic | 7 |
 | vwin | vwin | x_ss_plow | vth_lo_v 0.525, vth_hi_v 1.26, hyst_lo_mv 17.67, hyst_hi_mv 11.08 | pass (2 checks) | schematic | 7 |
 
-Runs: 45; their wall times add to 7109 s (118.5 min) on the shared machine.
-Misses: 4; failed runs: 0.
+Runs: 49; their wall times add to 12698 s (211.6 min) on the shared machine.
+Misses: 4; failed runs: 1.
 
 What the runs show:
-- **Met at all four crossings** by the blocks that do not hold the oscillator: the pfd's reset pulse
-  (169.7 .. 252.2 ps against 150 .. 300), the pump's match, park, release, replica settling and
-  Icp × R1 (3.30 .. 3.70 V), vwin's thresholds inside the window (they follow vdd, 5/18 and 12/18 of
-  it), the feedback divider from 0.4 V a side at 2.9 GHz with every (P, S) pair and pck resting low
-  with the tank still, and the present monitor (qmon, no mismatch: ±1° read with its sign, 0.0006 ..
-  0.030° of combined offset). Beside the rows the monitor draws 1.36 .. 1.78 mW (listed: mon-power).
+- **Met at all four crossings** by the blocks that do not hold the oscillator (runs unchanged): the
+  pfd's reset pulse (169.7 .. 252.2 ps against 150 .. 300), the pump's match, park, release, replica
+  settling and Icp × R1 (3.30 .. 3.70 V), vwin's thresholds inside the window (they follow vdd, 5/18
+  and 12/18 of it), the feedback divider from 0.4 V a side at 2.9 GHz with every (P, S) pair and pck
+  resting low with the tank still, and the present monitor (qmon, no mismatch: ±1° read with its
+  sign, 0.0006 .. 0.030° of combined offset). Beside the rows the monitor draws 1.36 .. 1.78 mW
+  (listed: mon-power).
+- **The loop model** (model, the present oscillator): at x_ss_hot, x_ss_plow and x_ff_hot every row is
+  met: bandwidth 0.841 .. 1.174 / 0.607 .. 1.081 / 0.668 .. 1.083 MHz over every band and lock
+  voltage inside vwin's window (against 0.6 .. 1.7), peaking at most 1.04 / 1.84 / 1.68 dB (against
+  2.5), lock time 13.69 µs (against 40; the sequence's fixed counts, listed: loop-figures) and jitter
+  1.383 / 1.748 / 1.903 ps (estimate, against 2.0); the stretch 1.5 ps is missed at x_ss_plow and
+  x_ff_hot (listed: crossing-jitter-stretch). The bandwidth at fast-hot, 0.44 MHz in the design
+  review's estimate with a fixed tail (R39), is 0.668 MHz at its least. At x_ff_cold the bench
+  stops at its jitter (the kit's thermal noise of the on bank switches reads NaN there; design
+  failures, "Crossings"), so signoff judges none of its rows; before it stopped it printed bandwidth
+  0.574 .. 1.129 MHz over 94 lock points, 4 of them under 0.6 MHz (bands 3 and 4 at vlock 1.25 and
+  1.26 V), peaking 1.265 .. 1.998 dB and the lock time 13.69 µs (listed: crossing-model-jitter,
+  crossing-model-bw).
 - **The oscillator's end bands** meet fmin, fmax, the end pairs' overlap and the stress everywhere:
-  1.736 / 1.899 / 1.910 / 1.728 V at x_ss_hot / x_ff_cold / x_ss_plow / x_ff_hot against 1.95 V,
-  where the tail fixed by the bias gave 2.288 V at x_ss_plow and 1.995 V at x_ff_hot before the
-  amplitude loop. The loop holds half the peak-to-peak a side at 0.570 .. 0.579 / 0.688 .. 0.689 /
-  0.674 .. 0.681 / 0.580 .. 0.586 V there (the architecture's budget 0.60 .. 0.65 V), so the peak of
-  one node about 0 V misses the rows vco_swing_min / vco_swing_max (0.55 .. 0.70 V) at three of
-  them: 0.537 V at x_ss_hot, 0.743 V at x_ff_cold, 0.712 V at x_ss_plow (listed: crossing-vco-swing).
-  Kvco over 0.4 .. 1.3 V runs −22.0 .. −25.0 MHz/V in bands 0 and 1 and −30.6 .. −34.8 MHz/V in
-  bands 30 and 31 (listed: crossing-vco-kvco, against the plan's 25 ± 20 %).
-- **The drawn divider's duty at x_ff_cold**: 3.61 % against 3 % (every phase at 46.4 %, a common
-  shift, with the tank at +0.738 / −0.637 V; quad, qdiv extracted), 2.19 % at x_ss_hot (52.2 %),
-  0.42 / 0.18 % at x_ss_plow / x_ff_hot; the skew 0.36 .. 0.52° everywhere (listed:
-  crossing-qdiv-duty).
+  1.735 / 1.899 / 1.912 / 1.729 V at x_ss_hot / x_ff_cold / x_ss_plow / x_ff_hot against 1.95 V. The
+  loop holds half the peak-to-peak a side at 0.567 .. 0.580 / 0.689 .. 0.691 / 0.675 .. 0.684 /
+  0.581 .. 0.590 V there (the architecture's budget 0.60 .. 0.65 V). With the MIM fixed capacitance
+  the peaks of a node split less than on the earlier oscillator (0.537 / 0.743 / 0.712 V at x_ss_hot / x_ff_cold / x_ss_plow then), but
+  the peak of one node about 0 V still misses the rows vco_swing_min / vco_swing_max (0.55 .. 0.70 V)
+  at two crossings: 0.545 V at x_ss_hot (band 0, vtune 1.3 V) and 0.725 V at x_ff_cold (band 31,
+  vtune 1.3 V); 0.661 .. 0.698 V at x_ss_plow and 0.576 .. 0.591 V at x_ff_hot (listed:
+  crossing-vco-swing). Kvco over 0.4 .. 1.3 V runs −18.3 .. −26.3 MHz/V in bands 0 and 1 and
+  −30.4 .. −41.7 MHz/V in bands 30 and 31 (listed: crossing-vco-kvco, against the plan's 25 ± 20 %).
+- **The drawn divider's duty at x_ff_cold**: 3.64 % against 3 % (every phase at 46.4 %, a common
+  shift, with the tank at +0.722 / −0.657 V; quad, qdiv extracted), 2.06 % at x_ss_hot, 0.43 / 0.14 %
+  at x_ss_plow / x_ff_hot; the skew 0.36 .. 0.52° everywhere (listed: crossing-qdiv-duty).
 
 ## Design notes
 The sizing notes of each block: the equations its devices were sized from, the kit-table figures

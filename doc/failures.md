@@ -588,9 +588,13 @@ Present corners' crossings (the oscillator with its amplitude loop):
   way (listed: crossing-model-jitter).
 - **The amplitude loop's level moves with the crossing**: half the peak-to-peak a side 0.570 V at
   x_ss_hot to 0.689 V at x_ff_cold (vco_ends, settled), against 0.60 .. 0.65 V; the swing rows miss at
-  three crossings. Not mended (listed: crossing-vco-swing).
+  three crossings. On the present oscillator (fixed capacitance MIM) the level is the same (0.567 ..
+  0.691 V) and the peaks split less: the rows miss at two crossings, 0.545 V at x_ss_hot and 0.725 V
+  at x_ff_cold (vco_ends, the present oscillator's crossing runs). Not mended (listed:
+  crossing-vco-swing).
 - **The drawn divider's duty at fast and cold** is 3.61 % (all four phases at 46.4 %) against 3 %,
-  with the tank's larger swing there. Not mended (listed: crossing-qdiv-duty).
+  with the tank's larger swing there; 3.64 % on the present oscillator (quad at x_ff_cold). Not
+  mended (listed: crossing-qdiv-duty).
 
 ## Corners that cancelled the bias (signoff/hushlane.limits.toml, every bench)
 - **The signed-off extremes hid the bias's spread.** The corners were slow at 125 °C with resistors
