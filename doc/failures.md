@@ -567,12 +567,13 @@ Present corners' crossings (the oscillator with its amplitude loop):
   (3 µs). Fix for the crossings: crossings/model_settle.py runs the model bench with the power-up's
   fast at 3 µs and the settle runs at 300 ns (the vco bench's own fast is 2 µs since, below).
 - **The power-up run then aborted at x_ss_hot** ("tran simulation(s) aborted" in the vco bench's
-  power-up deck, band 16, vtune 0.8 V, fast 3 µs, steps of at most 20 ps; model bench through
-  crossings/model_settle.py, on the oscillator before its fixed capacitance was MIM). Its ngspice log
-  was overwritten by the next crossing's run before it was read, so the cause was not found. On the
-  present oscillator the same run at x_ss_hot ran to its end and settled within 1/8 band spacing in
-  1.12 µs (model bench at x_ss_hot, the crossings' run of the present oscillator), so nothing was
-  changed for it.
+  power-up deck, band 16, vtune 0.8 V, fast 3 µs, steps of at most 2.5 ps as the vco bench then
+  wrote it; model bench through crossings/model_settle.py, on the oscillator before its fixed
+  capacitance was MIM). Its ngspice log was overwritten by the next crossing's run before it was
+  read, so the cause was not found. With the present oscillator and the present vco bench (its
+  power-up at steps of at most 20 ps) the run at x_ss_hot ran to its end and settled within 1/8 band
+  spacing in 1.12 µs (model bench at x_ss_hot, the crossings' run of the present oscillator), so
+  nothing was changed for it.
 - **The model bench fails its jitter at x_ff_cold.** With the present oscillator the bench printed
   bw_mhz, peaking_db and lock_time_us, then stopped in its oscillator noise: `.noise` at the frozen
   points of band 2 gives the channel thermal source (`.id`) of the eight bank switches that are on
@@ -581,9 +582,10 @@ Present corners' crossings (the oscillator with its amplitude loop):
   carry no DC current) a negative density; ngspice prints its square root as NaN. The device totals
   that ngspice prints imply −12 % of each switch's other sources (first frozen point; scratch run of
   that point's deck). Not the held plate bias: with each plate-bias net held at the settle run's
-  1e-8 V instead of its rounded 0.000000 V, or at 1 mV, the sources stay NaN (scratch runs). The
+  1e-8 V instead of its rounded 0.000000 V, and with one of them at 1 mV, the sources stay NaN
+  (scratch runs). The
   bench rightly stops, since a source left out would make the jitter a lower bound; those eight
-  switches' other sources are 0.03 % of the output density at f0 there. Not mended: the channel's
+  switches' other sources add up to 0.12 % of the output density at f0 there. Not mended: the channel's
   equilibrium noise (4kT·gds at no drain-source voltage) through its own transfer to the tank is the
   way (listed: crossing-model-jitter).
 - **The amplitude loop's level moves with the crossing**: half the peak-to-peak a side 0.570 V at
