@@ -83,7 +83,9 @@ The crossings (`make crossings`, outside CI, recorded in the datasheet) were run
 changed: what they found at slow and cold (the divider dead, the tank's swing 0.400 V a side) is now
 the locked ss corner, where the divider is mended and the swing is listed; the pfd's present cut
 stays inside its window at the four crossings (pfd_reset deck). The crossings of the present corners
-(the former extremes, and slow and fast at 125 °C with passives low) are not yet rerun (listed).
+(the former extremes, and slow and fast at 125 °C with passives low) are run on the present blocks
+and oscillator and recorded in the datasheet ("Crossings"); what they miss, and the model bench's
+failed jitter at fast and cold, is listed.
 
 Planted faults, each rerun by the sign-off at every corner (all caught in the rehearsal, 111 s for
 the IP's three, 5 s for the divider's): `qdiv_missing_via` (the drawn divider's via2 from each
