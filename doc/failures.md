@@ -570,10 +570,14 @@ Present corners' crossings (the oscillator with its amplitude loop):
   power-up deck, band 16, vtune 0.8 V, fast 3 µs, steps of at most 2.5 ps as the vco bench then
   wrote it; model bench through crossings/model_settle.py, on the oscillator before its fixed
   capacitance was MIM). Its ngspice log was overwritten by the next crossing's run before it was
-  read, so the cause was not found. With the present oscillator and the present vco bench (its
-  power-up at steps of at most 20 ps) the run at x_ss_hot ran to its end and settled within 1/8 band
-  spacing in 1.12 µs (model bench at x_ss_hot, the crossings' run of the present oscillator), so
-  nothing was changed for it.
+  read; the deck written again by that commit's bench (fc9ab3f) on that oscillator, with x_ss_hot's
+  header and the other cells of the present run, gave "Timestep too small; time = 3.001e-06 ...
+  trouble with node vfast#branch" (scratch run): the run stopped at the corner where `fast`'s ideal
+  1 ns falling edge ends, at the 2.5 ps step. With the present oscillator and the present vco bench
+  (its power-up at steps of at most 20 ps) the run at x_ss_hot ran through that edge to its end and
+  settled within 1/8 band spacing in 1.12 µs (model bench at x_ss_hot, the crossings' run of the
+  present oscillator), as did the power-up at the other three crossings, so nothing was changed for
+  it; a smoother `fast` edge in the power-up deck is the mend should it recur.
 - **The model bench fails its jitter at x_ff_cold.** With the present oscillator the bench printed
   bw_mhz, peaking_db and lock_time_us, then stopped in its oscillator noise: `.noise` at the frozen
   points of band 2 gives the channel thermal source (`.id`) of the eight bank switches that are on
