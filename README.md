@@ -63,7 +63,7 @@ logic through the kit's flow). Jitter and the spur are **estimates**.
 | lock_time (≤ 40 µs) | 13.69 µs | 13.69 µs | 13.69 µs | `model`: logic RTL in cocotb around the model (the flag is a frequency test; listed: loop-figures) | met |
 | bandwidth (0.6 .. 1.7 MHz) | 0.771 .. 1.171 | 0.814 .. 1.207 | 0.621 .. 1.078 | `model`, every band and lock voltage, model | met |
 | peaking (≤ 2.5 dB) | ≤ 1.32 | ≤ 1.12 | ≤ 1.77 | `model`, model | met |
-| jitter (≤ 2.0 ps; stretch 1.5) | 0.916 ps (1.487 ps with the amplitude loop: `model` at tt, signoff sim at commit 838ab47, estimate; ss and ff not yet rerun) | 1.123 ps | 0.819 ps | `model`, estimate from the oscillator's ISF and .noise through the linear transfer (the modulator's noise folded by the pump is left out; listed: loop-figures) | met |
+| jitter (≤ 2.0 ps; stretch 1.5) | 0.986 ps | 1.083 ps | 0.941 ps | `model` (signoff sim of the bench at commit e5ad416, estimate): the oscillator's ISF and .noise through the linear transfer, the tail's and bias's pushing through an upper bound of the amplitude loop's error response from a measured tail step (in the rehearsal, with that loop taken open, 1.891 / 1.085 / 2.139 ps); the modulator's noise folded by the pump is left out (listed: loop-figures) | met |
 | ref_spur (stretch, ≤ −45 dBc) | −76.9 | −79.7 | −75.2 | `pump`: pfd, cp and lf at lock with the modulator's offsets, through \|Kvco\| typed from the oscillator bench's largest (39.2 / 36.2 / 39.4 MHz/V; estimate; signoff sim of the bench at commit b395b1b, listed: pump-kvco) | met |
 | pfd_reset (own, 150 .. 300 ps) | 205.4 / 198.5 | 230.2 / 220.8 | 204.3 / 197.8 | `pump`, up / dn | met |
 | cp_park / cp_release / cp_replica / cp_match (own) | 0.558 µs / 0.067 µs / 132 ns / 0.39 % | 1.444 / 0.077 / 188 / 0.90 | 0.100 / 0.065 / 108 / 0.75 | `cp_hold`, `cp_step`, `cp_match`, schematic, bias-fed | met |
@@ -78,18 +78,19 @@ logic through the kit's flow). Jitter and the spur are **estimates**.
 | quad_err (≤ 1.5°, 5 samples) | **2.017** / 1.406 / 1.129 / 0.703 / **1.513°**, 3 of 5 met | not run | not run | `qtrim` (`make qtrim CORNER=tt`, outside CI, at commit b8078aa, before the divider's present cut) | **missed** (listed) |
 | duty_err (≤ 1.0 %, 5 samples) | 0.841 / 0.925 / 0.967 / **1.266** / **1.181 %**, 3 of 5 met | not run | not run | `qtrim`, same run | **missed** (listed) |
 
-The crossings (`make crossings`, outside CI, recorded in the datasheet) were run before the corners
-changed: what they found at slow and cold (the divider dead, the tank's swing 0.400 V a side) is now
-the locked ss corner, where the divider is mended and the swing is listed; the pfd's present cut
-stays inside its window at the four crossings (pfd_reset deck). The crossings of the present corners
-(the former extremes, and slow and fast at 125 °C with passives low) are run on the present blocks
-and oscillator and recorded in the datasheet ("Crossings"); what they miss, and the model bench's
-failed jitter at fast and cold, is listed.
+The crossings (`make crossings`, outside CI): the former extremes (slow at 1.71 V 125 °C passives
+high, fast at 1.89 V −40 °C passives low) and slow and fast at 125 °C with passives low, each block's
+shortest bench on the present blocks and oscillator (MIM tank), recorded in the datasheet
+("Crossings"). The model bench's bandwidth there is 0.841 .. 1.174 / 0.607 .. 1.081 / 0.668 .. 1.083 MHz
+at x_ss_hot / x_ss_plow / x_ff_hot (model); at x_ff_cold it printed 0.574 MHz at 4 of 94 lock points
+and stopped on the kit's negative channel noise of the on bank switches (listed), and the end
+bands' swing reads 0.545 V at x_ss_hot and 0.725 V at x_ff_cold against 0.55 .. 0.70 (listed).
 
-Planted faults, each rerun by the sign-off at every corner (all caught in the rehearsal, 111 s for
-the IP's three, 5 s for the divider's): `qdiv_missing_via` (the drawn divider's via2 from each
+Planted faults, each rerun by the sign-off at every corner (caught in the rehearsal at 5d0707b, 111 s
+for the IP's three, 5 s for the divider's; in the rehearsal at 1bb7caa `vco_bank_msb`'s patch no
+longer applied to the wider bank and was rebased after it, the other three caught): `qdiv_missing_via` (the drawn divider's via2 from each
 slice's coupling cap to its input trunk left out; check lvs), `vco_bank_msb` (the bank's MSB at bit
-3's weight; row vco_msb_overlap, −100 %), `cp_r0_long` (the pump's current resistor drawn twice as
+3's weight; row vco_msb_overlap, −100 % on the earlier bank), `cp_r0_long` (the pump's current resistor drawn twice as
 long; row cp_icp_r1, 1.68 .. 1.92 V), `logic_window_rising` (lock windows ending on the reference's
 rising edges; row logic_bench, 28 failures). The blocks' own figures are in the datasheet
 (`doc/datasheet.md`), every review finding with its status in `doc/design_review.rst`, and every

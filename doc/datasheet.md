@@ -121,11 +121,16 @@ Tuning curves at the three corners (same run; `make tuning-corners`): `doc/plots
 
 ![tuning curves at tt, ss and ff](plots/tuning_corners.png)
 
-Phase noise (**estimate**, `signoff sim signoff/hushlane.toml model --corner tt`, `model/noise.py`,
-schematic blocks): open-loop L(1 MHz) −122.6 dBc/Hz, flicker corner 190 kHz, pushing −9.77 MHz/mA at
-tt. Noise runs of the blocks by hand at ss and ff (the model's code, with a stand-in linear loop):
-L(1 MHz) −122.1 / −122.3 dBc/Hz, flicker corner 131 / 291 kHz, pushing −9.3 / −11.9 MHz/mA.
-Plot of the phase noise by source at tt: `doc/plots/phase_noise.png` (same run).
+Phase noise (**estimate**, `signoff sim signoff/hushlane.toml model --corner C` at commit e5ad416,
+`model/noise.py`, schematic blocks): open-loop L(1 MHz) −117.4 / −123.0 / −115.6 dBc/Hz, flicker
+corner 638 / 382 / 542 kHz, pushing −13.1 / −7.4 / −10.6 MHz/mA at tt / ss / ff. The tail's and
+bias's current noise reaches the pushing through the amplitude loop: an upper bound of its error
+response from a 0.4 mA tail step (two 1.52 µs runs) is −20.8 / −0.9 / −22.4 dB at 10 kHz, −14.2 /
+−0.1 / −15.9 dB at 100 kHz and −2.8 / +0.8 / −3.1 dB at 1 MHz (at ss the loop has taken back only
+half the step by the record's end, so the bound gives the open loop back). Jitter 0.986 / 1.083 /
+0.941 ps, of which the tail's pushing 0.357 / 0.276 / 0.392, the pump 0.789 / 0.959 / 0.682, the MASH
+0.442 / 0.367 / 0.480 ps. Plot of the phase noise by source at tt: `doc/plots/phase_noise.png` (same
+run).
 
 ![phase noise by source, tt, estimate](plots/phase_noise.png)
 
