@@ -271,7 +271,7 @@ listed in ``signoff/pending``). Figures are schematic unless said.
      - high
      - R38's amplitude loop; the model run at the crossings.
      - model bench at the crossings
-     - shown at three of the four crossings: bandwidth 0.841 .. 1.174 MHz at x_ss_hot, 0.607 .. 1.082 at x_ss_plow, 0.668 .. 1.083 at x_ff_hot, peaking ≤ 1.04 / 1.84 / 1.68 dB (model bench at the crossings, `make crossings`, on the MIM tank, model); x_ff_cold: see the crossings in the datasheet
+     - shown at three of the four crossings: bandwidth 0.841 .. 1.174 MHz at x_ss_hot, 0.607 .. 1.082 at x_ss_plow, 0.668 .. 1.083 at x_ff_hot, peaking ≤ 1.04 / 1.84 / 1.68 dB (model bench at the crossings, `make crossings`, on the MIM tank, model); not met at x_ff_cold: 0.574 MHz at 4 of 94 lock points (bands 3 and 4 at vlock 1.25 .. 1.26 V, the top of the window, where Kvco is least), printed by a run that then stopped on the kit's negative channel noise of the on bank switches (listed: crossing-model-bw, crossing-model-jitter)
    * - R40
      - The jitter estimate passes the modulator's noise through the linear loop only; pfd + cp fold it through their charge curve's knee (about 2.5 .. 3 ps).
      - high
