@@ -351,32 +351,36 @@ monitor: about 74 ps rising and 60 ps falling (20..80 %) at nominal. ss and ff w
 quad_err, duty_err, qtrim-cases, qtrim-straddle).
 
 ## Closed loop (whole IP)
-Runs: the `loop` bench in the CI rehearsal (`bash .ci/run` on a clean clone at commit 5d0707b: the
-present corners, the pfd with its resistor-and-MOS-capacitor reset, the pump with its 600 µm up
-source, the divider's low-Vt converter, the varactors' replica bias, the third-cut monitor), at tt,
-ss and ff, with the drawn divider's extraction in every transistor run. Each: the fit on the
-oscillator as it sits in the IP, the whole-IP transistor run (10 reference cycles from 400 ps late,
-the modulator pre-rolled 25 clocks, pck held low through the operating point), the settling run (321
-reference cycles, oscillator and dividers behavioural, fitted at the corner, the quadrature divider
-idle; pfd, cp, lf, bias and the MASH as they are), and the model from its own lock point near the
-fit's, its parameters measured by the model bench's code on the fit's band and two each side.
+Runs: the `loop` bench in the CI rehearsal (`bash .ci/run` on a clean clone at commit 1bb7caa: the
+present corners, the oscillator with its amplitude loop and MIM tank, the pfd with its
+resistor-and-MOS-capacitor reset, the pump with its 600 µm up source, the divider's low-Vt converter,
+the varactors' replica bias, the third-cut monitor), at tt, ss and ff, with the drawn divider's
+extraction in every transistor run. Each: the fit on the oscillator as it sits in the IP, the
+whole-IP transistor run (10 reference cycles from 400 ps late, the modulator pre-rolled 25 clocks,
+pck held low through the operating point, the oscillator preset from its settled point, the
+quadrature divider's latches given a start state), the settling run (321 reference cycles,
+oscillator and dividers behavioural, fitted at the corner, the quadrature divider idle; pfd, cp, lf,
+bias and the MASH as they are), and the model from its own lock point near the fit's, its parameters
+measured by the model bench's code on the fit's band and two each side.
 
 | figure | tt | ss | ff | run |
 |---|---|---|---|---|
-| band, lock vtune, Kvco of the fit | 12, 0.745 V, −28.8 MHz/V | 12, 0.792 V, −40.4 MHz/V | 14, 0.663 V, −21.5 MHz/V | fit, schematic, qdiv extracted |
-| fit_gap: the IP's oscillator against the fit (MHz) | +0.136 | +0.169 | +0.072 | finding run, schematic, qdiv extracted |
-| the dividers' drive in the model bench (V a side, the smallest swing of its oscillator) | 0.614 | 0.423 | 0.855 | loop bench's model part |
-| lock_err, mean phase error of the last 16 cycles (ps) | 27.4 | 34.5 | 24.8 | settling run |
+| band, lock vtune, Kvco of the fit | 15, 1.044 V, −29.2 MHz/V | 22, 0.948 V, −33.0 MHz/V | 6, 0.895 V, −28.1 MHz/V | fit, schematic, qdiv extracted |
+| fit_gap: the IP's oscillator against the fit (MHz) | −0.074 | −0.150 | −0.031 | finding run, schematic, qdiv extracted |
+| the dividers' drive in the model part (V a side, the smallest swing of its oscillator) | 0.575 | 0.529 | 0.619 | loop bench's model part |
+| lock_err, mean phase error of the last 16 cycles (ps) | 31.5 | 36.0 | 30.4 | settling run |
 | count_err (wrong divisions, N against the modulator's reference, fb − ref edges, the four phases) | 0 | 0 | 0 | transistor run |
-| the four phases' rising edges I / Q / Ib / Qb (expected) | 128 / 129 / 129 / 128 (128.5) | 128 / 129 / 129 / 128 (129) | 129 / 128 / 128 / 129 (128.5) | transistor run |
-| worst adjacent spacing of the phases against 90° | 0.62° | 0.57° | 0.62° | transistor run |
-| first correction from +398.9 ps: vtune change over a cycle (mV) | −16.6 | −11.9 | −20.8 | transistor run (raises the frequency) |
-| supply power (mW) | 23.6 | 16.6 | 34.9 | transistor run |
-| model's own lock point (band, vtune) | 12, 0.863 V | 12, 0.839 V | 14, 0.783 V | model |
-| model against the transistor run, agree_pct (% of 400 ps) | 0.33 | 0.27 | 0.07 | model and transistor run |
-| model against the settling run (% of 400 ps) | 5.55 | 10.13 | 4.83 | model and settling run |
-| frequency error over the settling run's last 256 divisions (ppm) | 5.2 | 8.6 | 4.5 | settling run |
+| the four phases' rising edges I / Q / Ib / Qb (expected 128.5) | 128 / 129 / 129 / 129 | 128 / 129 / 129 / 128 | 129 / 129 / 128 / 129 | transistor run |
+| worst adjacent spacing of the phases against 90° | 0.70° | 0.55° | 0.69° | transistor run |
+| first correction from +398.9 ps: vtune change over a cycle (mV) | −16.5 | −11.6 | −20.8 | transistor run (raises the frequency) |
+| supply power (mW) | 22.8 | 17.4 | 31.3 | transistor run |
+| model's own lock point (band, vtune) | 14, 0.817 V | 21, 0.805 V | 6, 0.987 V | model |
+| model against the transistor run, agree_pct (% of 400 ps) | 2.37 | 1.41 | 0.74 | model and transistor run |
+| model against the settling run (% of 400 ps) | 6.50 | 10.11 | 7.40 | model and settling run |
+| frequency error over the settling run's last 256 divisions (ppm) | 4.7 | 5.2 | −0.4 | settling run |
 
+Without the latches' start state the ff transistor run read count_err 516 (CI at commit b1b444a:
+every latch node at 1.497 V, no phase edge; design failures).
 With the previous divider the ss transistor run read count_err 516 (no edge on any phase) once the
 bench counted the phases, and 0 before it did, with 11.1 mW of supply power (design failures). With the
 varactors' previous bias the agreement against the settling run at ss was 27.3 % (CI rehearsal at
@@ -396,30 +400,30 @@ pfd and cp deliver 0.339 fC/ps of offset near zero and 0.284 fC/ps beyond ±200 
 zero offset, where the model takes I × t (0.290 fC/ps at vmid); under the modulator's offsets the
 transistor loop settles to another mean phase. The model's charge per edge from a measured charge
 curve is listed.
-Plot: `doc/plots/lock_tt.png` (tools/plots.py from the CI rehearsal's tt run at commit 7d2ebe4; its
-run label names the extracted divider, as the loop bench now writes it).
+Plot: `doc/plots/lock_tt.png` (tools/plots.py from the CI rehearsal's tt run at commit 1bb7caa).
 
 ## Loop model (model/)
-Run: the `model` bench in the CI rehearsal at commit 4f98cf1 (**model**, every parameter measured on
-the schematic blocks at the corner by `benches/model.py`, the dividers' load on the tank with the
-drawn divider extracted).
+Run: the `model` bench, `signoff sim signoff/hushlane.toml model --corner C` at commit e5ad416
+(**model**, every parameter measured on the schematic blocks at the corner by `benches/model.py`, the
+oscillator settled and with its amplitude loop, the dividers' load on the tank with the drawn divider
+extracted); the bandwidth and peaking read the same in the CI rehearsal at commit 1bb7caa.
 
 | | tt | ss | ff |
 |---|---|---|---|
-| bandwidth over every band and lock voltage (MHz) | 0.693 .. 1.068 | 0.671 .. 0.984 | 0.759 .. 1.109 |
-| peaking (dB) | 1.08 .. 1.41 | 0.95 .. 1.19 | 1.28 .. 1.63 |
-| smallest phase margin inside the window, with e^(−sT/2) | 63.8° | 62.5° | 64.2° |
+| bandwidth over every band and lock voltage (MHz) | 0.771 .. 1.171 | 0.814 .. 1.207 | 0.621 .. 1.078 |
+| peaking (dB) | 1.03 .. 1.32 | 0.89 .. 1.12 | 1.23 .. 1.77 |
+| smallest phase margin inside the window, with e^(−sT/2) | 63.2° | 61.3° | 62.3° |
 | power-up to lock, band search included (µs; logic RTL around the model) | 13.690 | 13.690 | 13.690 |
-| jitter 10 kHz .. 20 MHz, F near ½ (ps, estimate) | 0.928 | 0.901 | 0.998 |
-| oscillator phase noise at 1 MHz (dBc/Hz, estimate) / flicker corner (kHz) | −122.5 / 193 | −121.9 / 133 | −122.2 / 293 |
-| R1 / C1 measured (kΩ / pF) | 12.07 / 122.3 | 14.33 / 137.2 | 10.18 / 108.1 |
-| hold park time, measured (µs) | 0.31 | 0.39 | 0.26 |
-| vwin thresholds (V) | 0.499 / 1.200 | 0.474 / 1.140 | 0.525 / 1.260 |
+| jitter 10 kHz .. 20 MHz, F near ½ (ps, estimate) | 0.986 | 1.083 | 0.941 |
+| oscillator phase noise at 1 MHz, open loop (dBc/Hz, estimate) / flicker corner (kHz) | −117.4 / 638 | −123.0 / 382 | −115.6 / 542 |
+| R1 / C1 measured (kΩ / pF) | 12.07 / 122.3 | 13.15 / 137.2 | 11.09 / 108.1 |
+| vwin thresholds (V) | 0.499 / 1.200 | 0.475 / 1.140 | 0.524 / 1.260 |
 
-Jitter shares at tt, same run (estimate, ps): pump 0.789, MASH 0.417, oscillator bias through
-pushing 0.219, tail 0.076, pair 0.064, coil 0.047, tail through pushing 0.044, R1 0.044, R3 0.032,
-dividers/retiming/pfd 0.016 (a hand estimate, listed); total 0.928 ps. The pump's share fell from
-0.887 ps with the first cut's 307 ps reset pulse (rehearsal at commit 7d2ebe4). Below the window (vtune
+Jitter shares at tt, same run (estimate, ps): pump 0.789, MASH 0.442, tail through pushing 0.357
+(through the bound of the amplitude loop's error response; 1.602 with the loop taken open, CI
+rehearsal at 1bb7caa), bias through pushing 0.102, tail 0.076, pair 0.067, coil 0.051, R1 0.045,
+R3 0.033, dividers/retiming/pfd 0.016 (a hand estimate, listed), tank 0.014; total 0.986 ps. The
+pump's share fell from 0.887 ps with the first cut's 307 ps reset pulse (rehearsal at commit 7d2ebe4). Below the window (vtune
 0.4 V, where the logic would not hold lock) the margin falls to 57.1° at ff, printed as drift
 points beside the rows. Lock time reads the same at every corner; the sequence's fixed counts
 (oscillator start, five search steps of 144 reference cycles, two lock windows of 32) appear to set
