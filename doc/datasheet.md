@@ -424,7 +424,7 @@ Jitter shares at tt, same run (estimate, ps): pump 0.789, MASH 0.442, tail throu
 rehearsal at 1bb7caa), bias through pushing 0.102, tail 0.076, pair 0.067, coil 0.051, R1 0.045,
 R3 0.033, dividers/retiming/pfd 0.016 (a hand estimate, listed), tank 0.014; total 0.986 ps. The
 pump's share fell from 0.887 ps with the first cut's 307 ps reset pulse (rehearsal at commit 7d2ebe4). Below the window (vtune
-0.4 V, where the logic would not hold lock) the margin falls to 57.1° at ff, printed as drift
+0.4 V, where the logic would not hold lock) the margin fell to 57.1° at ff (rehearsal at commit 4f98cf1, not read since), printed as drift
 points beside the rows. Lock time reads the same at every corner; the sequence's fixed counts
 (oscillator start, five search steps of 144 reference cycles, two lock windows of 32) appear to set
 it, which was not examined further.
