@@ -127,7 +127,7 @@ UP_FREQ_TOL = 0.015  # the run's end against the settled point's frequency: with
                      # about -0.8 %, not a wrong state; a band is 0.4 to 0.8 % apart)
 UP_AMP_TOL = 10e-3   # V: the run's end amplitude a side against the settled point's (1.5 mV apart at tt,
                      # scratch run; step-insensitive, so it shows the loop ends where the settle run did)
-UP_AMP_SPAN = 20e-9  # s: the end amplitude is read over the run's last 20 ns
+UP_AMP_SPAN = 20e-9  # s: the end amplitude and the reference current are read over the run's last 20 ns
 UP_WINDOW = 16      # cycles averaged for each frequency reading of the power-up run (about 6.4 ns)
 UP_TIMEOUT_S = 3600
 # supply-ramp run: vdd of the vco and the bias block 0 -> corner vdd over T_RAMP, the block's en on its
@@ -851,7 +851,7 @@ def run_powerup(band, vtune, header, netlist, workdir):
     t, vp, vn, _, _, iib = read_data(data)
     stress, dev, pair = device_stress(devices, read_stress_log(log.read_text(), pairs))
     end = t >= t[-1] - UP_AMP_SPAN
-    return t, vp - vn, {"ib_end_a": float(np.mean(iib[t >= t[-1] - 20e-9])), "stress_v": stress,
+    return t, vp - vn, {"ib_end_a": float(np.mean(iib[end])), "stress_v": stress,
                         "stress_dev": f"{dev} {pair}", "amp_end_v": tank_amplitude(t[end], vp[end], vn[end])}
 
 
