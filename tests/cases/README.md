@@ -16,3 +16,8 @@
   (14 violations) and the DRC and antenna counts of its log (lines of the log only).
 - `pfd_stub.sp`: a stand-in for the pfd whose up and dn pulses are 200 and 150 ps wide at vdd/2 (known
   answers), for tests/test_pfd_reset.py's run of benches/pfd_reset.sp.
+- `model_params_tt_e5ad416.json`: the loop's parameters measured at tt by the model bench
+  (`signoff sim signoff/hushlane.toml model --corner tt` at commit e5ad416, schematic blocks; the run
+  the datasheet's "Loop model" section names), its params.json copied unchanged (the CI rehearsal at
+  commit 1bb7caa wrote the same file byte for byte). tests/test_fracpll.py holds the linear loop at
+  its band 14, vmid, and at every lock point to the outside package fracpll.
