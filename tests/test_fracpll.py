@@ -227,6 +227,21 @@ def test_margin_against_the_exact_per_cycle_loop(point):
     assert 0.8 < exact["phase_margin_deg"] - pm < 1.6
 
 
+def test_third_pole_left_out_is_a_miss(point):
+    """fracpll's per-cycle loop has no R3-C3 section; fed R3-C3 as a plain branch at vctrl (the
+    oscillator then at vctrl, the third pole at 1/(2 pi R3 C3) left out) it reads a margin more than
+    5 % over the model's: a comparison made that way misses by definition, so the figures above use
+    the averaged third-order impedance."""
+    _, _, _, loop = point
+    branch = fracpll.sampled_margins(loop.icp, loop.kvco, loop.n, 1.0 / loop.tref, loop.c2,
+                                     [(loop.r1, loop.c1), (loop.r3, loop.c3)], pump_polarity=loop.pfd_to_cp)
+    pm = loop.phase_margin_deg()
+    pole = 1.0 / (2 * math.pi * loop.r3 * loop.c3)
+    print(f"xcheck R3-C3 as a branch: fracpll per-cycle margin {branch['phase_margin_deg']:.3f} deg against "
+          f"the model's {pm:.3f} ({100 * rel(pm, branch['phase_margin_deg']):+.2f} %), third pole {pole / 1e6:.2f} MHz")
+    assert rel(pm, branch["phase_margin_deg"]) < -TOL
+
+
 def test_every_lock_point_within_5pct():
     """The same three figures at every band and lock voltage of the recorded run (68 points)."""
     p = recorded_params()
