@@ -435,6 +435,55 @@ bandwidth missed at every lock point) and peaking up to 2.55 dB, with lock time 
 printed (model, schematic blocks): the fault is caught without a crash at the corner of the highest
 bandwidth. The sign-off's own fault run is part of CI.
 
+## Cross-check against fracpll (model)
+Run: `python3 -m pytest -q -s tests/test_fracpll.py` at commit ae466bf (**model** against an outside
+package: the linear loop of `model/linear.py` and the modulator's open-loop noise `mash_open` of
+`model/noise.py` against fracpll 0.7.0, a charge-pump fractional-N design package from the Python
+package registry, pinned in requirements.txt; 17 tests, 3.1 s). The lock point is the model bench's
+run at tt at commit e5ad416 (the run of "Loop model" above, blocks on the schematic; its parameters
+are the test's case file): band 14 at vmid 0.847 V, 2.449 GHz, N 24.490, Kvco −31.85 MHz/V, Icp
+290.9 µA. The limit is 5 % of fracpll's figure.
+
+| figure | model | fracpll | difference |
+|---|---|---|---|
+| bandwidth, −3 dB of H = G/(1+G) (MHz) | 1.0851 | 1.0568 | +2.67 % |
+| peaking, largest \|H\| (dB) | 1.0714 | 1.0501 | +2.03 % |
+| phase margin at \|G\| = 1 | 63.74° | 64.97° | −1.90 % |
+| the same at all 68 lock points of that run, largest \|difference\| (bandwidth / peaking / margin) | | | 2.83 / 2.21 / 2.04 % |
+| MASH 1-1-1 open-loop S_φ, 1 kHz .. 50 MHz (fracpll's `dsm_phase_psd`, orders 2 and 3) | | | < 10⁻¹² |
+| MASH 1-1-1 against the exact line spectrum of 0x80005 / 2²⁰ (fracpll's `mash_line_spectrum`, no dither), 0.1–1 / 1–10 / 10–50 MHz | | | +0.92 / −0.37 / −0.03 % |
+| MASH's jitter 10 kHz .. 20 MHz through the closed loop (ps) | 0.4416 | 0.4411 | +0.10 % |
+
+No figure misses the 5 %. The definitions were read from fracpll's own docstrings. Both sides take
+the bandwidth and peaking of the same transfer, reference to feedback phase. Both MASH densities are
+one-sided S_φ of the oscillator's phase, (2π)²/(6 fref)·(2 sin(πf/fref))⁴ with L(f) = S_φ/2, so they
+agree to rounding. fracpll names the filter's shunt capacitor C1 and its series branch R2–C2, where
+the project names them C2 and R1–C1. A test checks that taking the names literally misses the open
+loop by more than 50 %.
+
+**The hold.** The model's open loop is fracpll's averaged loop times e^(−sT/2), the detector's
+half-period delay (design review, R16); the test holds the two to 10⁻⁹ over 1 kHz .. 316 MHz. This
+hold accounts for the whole 2 to 3 %. With it folded into fracpll's impedance, the figures meet to
+−0.14 % (bandwidth: the model's grid of 0.58 % steps), −0.011 % and under 0.001 %. It takes 180° × f_c /
+fref = 1.24° of margin at the 0.686 MHz crossover.
+
+**The exact per-cycle loop.** fracpll's per-cycle loop (`sampled_margins`) takes each edge's charge as
+a kick and reads the phase at the following edges, so it has no hold. It takes no R3–C3 section, so
+this comparison removes R3 on both sides, and C3 joins the shunt. The per-cycle margin is 68.08°,
+the averaged margin without the hold 68.12° and the model's with it 66.87°. At this bandwidth the
+sampling itself costs 0.04°. The model's hold lowers the margin by about 1.2° more than the
+per-cycle loop does (the test holds that to 0.8 .. 1.6°). So the margins of "Loop model" are on the
+safe side by about that much. They stay the model's figures.
+
+**The third pole.** fracpll's per-cycle loop and its edge simulator take no R3–C3 section. Given
+R3–C3 as a plain branch at vctrl, which leaves out the pole at 1/(2π R3 C3) = 11.80 MHz, fracpll's
+per-cycle margin reads 68.22°, 6.58 % over the model's. That comparison misses by definition, so the
+table uses fracpll's averaged third-order impedance (a test keeps the miss shown).
+
+Not compared: fracpll's edge simulator (tri-state detector with reset delay and mismatch) against
+the model's edge-by-edge loop; the modulator with the project's dither against fracpll's exact lines
+(fracpll's modulator has none); the ss and ff runs' lock points.
+
 ## Logic (rtl/)
 Run: `signoff sim signoff/hushlane.toml logic` (**RTL**, Icarus with cocotb around `model/plant.py`
 with the plan's figures, `Params.nominal()`): 14 cases, 93 checks, failures 0; the Icarus reset test
