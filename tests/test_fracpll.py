@@ -133,6 +133,17 @@ def test_case_is_the_recorded_run(point):
     assert 280e-6 < loop.icp < 300e-6                      # the pump's 290 uA at vmid (datasheet)
 
 
+def test_lock_point_known_answer_both_orders():
+    """The plan's bands (centres 2.33 .. 2.68 GHz in 32 steps of 11.29 MHz): 2.45 GHz lies 4.2 MHz
+    from band 11 and 7.1 MHz from band 10; with the table's bands reversed, band 20."""
+    p = Params.nominal()
+    assert lock_point(p) == (11, p.vmid)
+    d = p.to_dict()
+    d["f_table"] = list(reversed(d["f_table"]))
+    assert lock_point(Params.from_dict(d)) == (20, p.vmid)
+    assert lock_point(p, 2.60e9)[0] == 24
+
+
 def test_recorded_params_refuses_missing_and_garbled(tmp_path):
     with pytest.raises(ParamsError):
         recorded_params(tmp_path / "none.json")
