@@ -436,10 +436,10 @@ printed (model, schematic blocks): the fault is caught without a crash at the co
 bandwidth. The sign-off's own fault run is part of CI.
 
 ## Cross-check against fracpll (model)
-Run: `python3 -m pytest -q -s tests/test_fracpll.py` at commit ae466bf (**model** against an outside
+Run: `python3 -m pytest -q -s tests/test_fracpll.py` at commit 3e24b3d (**model** against an outside
 package: the linear loop of `model/linear.py` and the modulator's open-loop noise `mash_open` of
 `model/noise.py` against fracpll 0.7.0, a charge-pump fractional-N design package from the Python
-package registry, pinned in requirements.txt; 17 tests, 3.1 s). The lock point is the model bench's
+package registry, pinned in requirements.txt; 18 tests, 3.8 s). The lock point is the model bench's
 run at tt at commit e5ad416 (the run of "Loop model" above, blocks on the schematic; its parameters
 are the test's case file): band 14 at vmid 0.847 V, 2.449 GHz, N 24.490, Kvco −31.85 MHz/V, Icp
 290.9 µA. The limit is 5 % of fracpll's figure.
