@@ -112,7 +112,8 @@ bash tools/setup.sh && make test        # the tests, then the whole sign-off (wh
 ```
 
 `tools/setup.sh` installs the Debian and Python packages the project uses (pinned in
-`requirements.txt`, cocotb among them). `make loop-tt` runs the loop, vco and model benches at tt
+`requirements.txt`, cocotb among them, and fracpll, the outside package the tests hold the loop model's
+bandwidth, peaking, margin and modulator noise to: datasheet, "Cross-check against fracpll"). `make loop-tt` runs the loop, vco and model benches at tt
 (`signoff sim`), printing a line as each run starts and ends (bench, corner, elapsed time; the loop
 alone takes about 25 minutes), then every row with its status, met or not, and writes its plots to
 `build/plots/` (`lock_tt.png`, `tuning.png`, `phase_noise.png`); it fails only when a run left no data
