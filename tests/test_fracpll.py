@@ -131,6 +131,8 @@ def test_case_is_the_recorded_run(point):
     assert (band, round(v, 4)) == (14, 0.847)             # the case's known lock point
     assert abs(loop.n - 24.49) < 0.01 and loop.kvco < 0 and loop.pfd_to_cp == -1
     assert 280e-6 < loop.icp < 300e-6                      # the pump's 290 uA at vmid (datasheet)
+    # the linear loop reads the run's measured currents, never a field filled from the plan
+    assert loop.icp == 0.5 * (p.i_up(v) + p.i_dn(v))
 
 
 def test_lock_point_known_answer_both_orders():
