@@ -39,7 +39,7 @@ machine shared with other runs). `signoff/qdiv.toml` ended SIGNOFF PASS. `signof
 SIGNOFF FAIL on two causes, both mended in the commits after it: the jitter row at ff (2.139 ps, the
 estimate then taking the tail's noise with the amplitude loop open; the model bench with the loop's
 measured response below) and the planted fault vco_bank_msb, whose patch no longer applied to the
-wider bank (rebased; the three trim rows stay listed). Every figure is **schematic** (transistor-level
+wider bank (rebased; the three trim rows stay listed). The CI run of commit f155dcb (5,477 s) then ended `signoff/hushlane.toml` SIGNOFF OPEN (30 of 33 rows met at every corner; the three trim rows listed; jitter 0.941 .. 1.083 ps, the spur −79.72 .. −75.19 dBc) and `signoff/qdiv.toml` SIGNOFF FAIL on one cause: its quad bench had not ended at tt within its 40-minute time-out (26 and 38 minutes in two rehearsals), since raised to 90. Every figure is **schematic** (transistor-level
 SPICE of the hand-written blocks with junction areas and estimated wire loads), with the drawn
 quadrature divider **extracted** wherever a bench holds it, or **model**, **RTL** or **routed** (the
 logic through the kit's flow). Jitter and the spur are **estimates**.
