@@ -820,3 +820,10 @@ first, then low, and measure after it.
   From the same runs the bound is −20.8 / −0.9 / −22.4 dB at 10 kHz and −2.8 / +0.8 / −3.1 dB at
   1 MHz at tt / ss / ff (model bench's files, schematic, estimate): at ss it gives the open loop's
   figure back, where the open loop was 1.085 ps.
+
+## The divider's configuration in CI (signoff/qdiv.toml)
+- **The quad bench ran past its time-out.** Once the oscillator's amplitude loop settled in the
+  quad deck first, its one transient grew from 45 to 335 ns: 26 and 38 minutes at tt in two
+  clean-clone rehearsals and over 40 in the CI run of commit f155dcb, whose time-out of 40 minutes
+  stopped it (SIGNOFF FAIL, no figure). Cause: a limit set for the shorter deck on a machine that
+  runs the IP's nine benches beside it. Fix: the time-out 90 minutes (no row or deck changed).
