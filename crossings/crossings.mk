@@ -26,7 +26,7 @@ CROSS_CORNERS := x_ss_hot x_ff_cold x_ss_plow x_ff_hot
 CROSS_DECKS   := bias pfd_pulse vwin
 # the benches that hold the oscillator (each starts it settled: the amplitude loop's operating point
 # has the tail at its full current) and those that do not
-CROSS_OSC     := vco_ends quad
+CROSS_OSC     := vco_ends quad qstart
 CROSS_BARE    := pfd_pulse vwin cp_hold cp_match cp_step
 CROSS_BENCHES := bias $(CROSS_OSC) $(CROSS_BARE) qmon model
 # the bias at tt as well: the reference of its currents' change
@@ -41,7 +41,7 @@ CROSS_BIAS = $(call CROSS_LOG,bias) $(CROSS_DIR)/runs/bias/tt.log
 CROSS_LOGS := $(call CROSS_LOG,$(CROSS_BENCHES)) $(foreach r,$(CROSS_EXTRA) $(CROSS_DIV),$(CROSS_DIR)/runs/$(r).log)
 
 .PHONY: crossings crossings-table crossings-runs crossings-decks crossings-clean crossings-bias crossings-vco \
-  crossings-mon crossings-rest crossings-deck crossings-quad crossings-divider crossings-model crossings-bare
+  crossings-mon crossings-rest crossings-deck crossings-quad crossings-qstart crossings-divider crossings-model crossings-bare
 
 crossings:
 	@start=$$(date +%s); $(CROSS_MAKE) crossings-bias && \
@@ -116,7 +116,8 @@ crossings-vco: $(call CROSS_LOG,vco_ends)
 crossings-mon: $(call CROSS_LOG,qmon)
 crossings-deck: $(call CROSS_LOG,$(CROSS_BARE))
 crossings-quad: $(call CROSS_LOG,quad)
-crossings-rest: crossings-deck crossings-quad
+crossings-qstart: $(call CROSS_LOG,qstart)
+crossings-rest: crossings-deck crossings-quad crossings-qstart
 crossings-divider: $(foreach r,$(CROSS_DIV),$(CROSS_DIR)/runs/$(r).log)
 crossings-model: $(call CROSS_LOG,model)
 # the parts that do not hold the oscillator, in the same two lanes

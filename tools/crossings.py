@@ -44,7 +44,7 @@ FIG_RE = re.compile(r"^([a-z][a-z0-9_.\-]*)\s*=\s*(\S+)")
 DIRECT_LABEL_RE = re.compile(r"_(?:tt|ss|ff)_t-?[0-9.]+_v[0-9.]+_res(?:high|low|typ)_cap(?:high|low|typ)")
 
 BLOCK = {"bias": "bias", "pfd_pulse": "pfd", "cp_hold": "cp", "cp_match": "cp", "cp_step": "cp",
-         "vwin": "vwin", "divider": "presc, counters, retime", "quad": "qdiv",
+         "vwin": "vwin", "divider": "presc, counters, retime", "quad": "qdiv", "qstart": "qdiv (from power-up)",
          "divider_op": "presc, counters, retime", "divider_chain": "presc, counters, retime",
          "qmon": "mon", "vco_ends": "vco", "model": "loop model (all blocks)"}
 
@@ -57,6 +57,7 @@ SHOW = {
     "cp_step": ["settle_ns", "overshoot_pct"],
     "vwin": ["vth_lo_v", "vth_hi_v", "hyst_lo_mv", "hyst_hi_mv"],
     "quad": ["skew_deg", "duty_pct", "ratio", "pwr_mw"],
+    "qstart": ["start_err", "t_start_us", "start_amp_v", "tank_amp_v", "ftank_ghz"],
     "qmon": ["sign_ok", "offset_deg", "gain_mv_deg", "comp_offset_mv", "power_uw"],
     "vco_ends": ["fmin_ghz", "fmax_ghz", "overlap_pct", "swing_side_min_v", "swing_side_max_v", "stress_v",
                  "amp_side_min_v", "amp_side_max_v", "ib_vco_min_ua", "ib_vco_max_ua", "idd_max_ma",
