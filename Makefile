@@ -5,7 +5,7 @@ BUILD  := build
 CORNER ?= tt
 SIM    := $(BUILD)/signoff
 
-.PHONY: all tables cosim gds extract unit test signoff loop-tt tuning-corners doc-plots loop-long cp-charge qdiv-codes qdiv-noise qdiv-gm qdiv-mc qdiv-mc-one flow qmon qtrim clean
+.PHONY: all tables cosim gds extract unit test signoff loop-tt tuning-corners doc-plots loop-long cp-charge qdiv-codes qdiv-noise qdiv-gm qdiv-mc qdiv-mc-one qdiv-drive flow qmon qtrim clean
 
 all: tables cosim gds extract
 
@@ -109,6 +109,19 @@ qdiv-noise: ; $(call QDIV_RUN,,qdiv_noise)
 qdiv-gm: $(if $(QDIV_TAG),extract) ; $(call QDIV_RUN,,qdiv_gm)
 qdiv-mc-one: $(if $(QDIV_TAG),extract) ; $(call QDIV_RUN,_mm,quad)
 qdiv-mc: ; for s in 1 2 3 4 5; do $(MAKE) --no-print-directory qdiv-mc-one SEED=$$s || exit 1; done
+
+# The drawn divider driven from its symmetric operating point (benches/qdiv_drive.sp, no start state)
+# at each amplitude a side of AMPS and FIN, at CORNER: tt, ss, ff or a crossing of crossings/crossings.toml
+# (x_...); one line a run: amplitude, divides (1/0), ratio, the latches' peak-to-peak. About 30 s a run.
+AMPS ?= 0.2 0.25 0.3 0.4 0.5 0.6 0.7
+FIN ?= 2.56e9
+qdiv-drive: $(if $(QDIV_TAG),extract)
+	@mkdir -p $(BUILD)/qdiv; for a in $(AMPS); do d=$(BUILD)/qdiv/qdiv_drive_$(CORNER)_$${a}_$(FIN)$(QDIV_TAG).sp; \
+	  { echo "* qdiv_drive at $(CORNER), amp $$a, fin $(FIN), $(QDIV_NET)"; \
+	    $(PYTHON) -c "import sys; from pathlib import Path; sys.path.insert(0, 'tools'); import kit_tables as k; n = '$(CORNER)'; c = k.corner_of(n, Path('crossings/crossings.toml')) if n.startswith('x_') else k.corner_of(n); print(k.model_lines(c, '$(PDK_ROOT)')); print('.temp', c['temp']); print('.param vdd=%g' % c['vdd'])"; \
+	    cat $(QDIV_NET); sed -e 1d -e "s/^\.param amp=.*/.param amp=$$a fin=$(FIN)/" benches/qdiv_drive.sp; } > $$d && \
+	  ngspice -b $$d > $${d%.sp}.log 2>&1 || { echo "qdiv-drive: ngspice failed, see $${d%.sp}.log"; exit 1; }; \
+	  echo "$(CORNER) $$(grep -E '^(amp_v|fin_ghz|divides|ratio|latch_pp_v) = ' $${d%.sp}.log | tr '\n' ' ')"; done
 
 # The logic (rtl/, joined by flow/hl_top.sv) through the kit's stock OpenROAD flow on two cores, in
 # build/flow: the same script as the sign-off's bench `flow`; prints the routing and antenna

@@ -139,10 +139,10 @@ STANDIN_SETTLE = {"vco": "vco_dig", "presc": "presc_dig", "counters": "counters"
 TANK_WIRES = ("Cw_outp", "Cw_outn")  # dropped from the settling run's copy of the top level (digital tank)
 
 STDCELLS = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
-# the quadrature divider's start state, as the divider's own benches give it: its two CML latches
-# sit at their symmetric equilibrium in the operating point, which the simulation (no noise, a
-# symmetric layout) never leaves: the whole-IP run at ff had no phase edge in 10 cycles without it;
-# with 10 mV there it divides within 0.5 ns (scratch run), so the state is unstable, as noise would show
+# the quadrature divider's start state, as the divider's own benches give it, for speed: the run starts
+# from a kicked tank near lock, and the latches from a start state divide from the first cycle. This
+# run does not stand in for the divider's own start from the IP's power-up with nothing preset, which
+# the bench qstart shows (row qdiv_start)
 QDIV_START = "v(xip.xqdiv.sp)=1.6 v(xip.xqdiv.sn)=1.2"
 COIL = ROOT / "ip" / "coil.sp"
 TOP = ROOT / "ip" / "hushlane.sp"
@@ -397,7 +397,7 @@ Rs0 ms0a ms0 1k
 .model m_mash d_cosim(simulation="{COSIM}" delay=100e-12)
 .model m_dac dac_bridge(out_low=0 out_high={vdd} out_undef={vdd / 2:.4f} input_load=1e-15 t_rise=100e-12 t_fall=100e-12)
 * preset: vtune on every filter node; a small kick starts the tank and a start state the quadrature
-* divider's latches (its symmetric state is an equilibrium the simulation never leaves by itself);
+* divider's latches, for speed (their own start from power-up: the qstart bench);
 * pck held low through the operating point: the TSPC counters float with pck high at DC
 .ic {ics} v(xip.lp)=0.1 v(xip.ln)=-0.1 v(pck)=0 {QDIV_START}
 {osc_ic_block(osc_ic)}

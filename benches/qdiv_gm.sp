@@ -17,7 +17,7 @@
 .param fin=2.56e9 amp=0.4
 .options method=trap
 .include ip/bias.sp
-.ic v(xdut.sp)=1.6 v(xdut.sn)=1.2                                 $ a start state for the latches
+.ic v(xdut.sp)=1.6 v(xdut.sn)=1.2                                 $ a start state for the latches, for speed (their own start: the qstart bench, row qdiv_start)
 
 Vsup vdd 0 {vdd}                                                    $ the divider's supply alone
 Vbsup vddb 0 {vdd}                                                  $ the bias block's supply

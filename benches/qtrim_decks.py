@@ -55,7 +55,7 @@ def divider_deck(header, netlist, schedule, tstop, tmax, out, title="qtrim divid
     lines = [f"* {title}", f".include {header}", f".include {netlist}", ""]
     lines += [
         ".param fin=2.5e9 amp=0.5",
-        ".ic v(xdut.sp)=1.6 v(xdut.sn)=1.2                      $ a start state: the symmetric op point would not break by itself",
+        ".ic v(xdut.sp)=1.6 v(xdut.sn)=1.2                      $ a start state for speed (the divider's own start from power-up: the qstart bench)",
         f".nodeset v(xmon.{a1})={{vdd/2}} v(xmon.{a2})={{vdd/2}} v(xmon.{b1})={{vdd/2}} v(xmon.{b2})={{vdd/2}}"
         "   $ the monitor's averages: without it the op point's first iterations drive a"
         " poly resistor's model out of range (an ngspice error) under signoff's hsa reading",

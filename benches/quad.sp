@@ -37,7 +37,7 @@
 .include ip/bias.sp
 .include ip/vco.sp
 .include ip/coil.sp
-.ic v(xdut.sp)=1.6 v(xdut.sn)=1.2 v(lp)=0.1 v(ln)=-0.1           $ a start state for latches and tank
+.ic v(xdut.sp)=1.6 v(xdut.sn)=1.2 v(lp)=0.1 v(ln)=-0.1           $ start states for speed: the latches (their own start from the IP's power-up is the qstart bench's row qdiv_start, which this deck does not stand in for) and the tank
 
 Vsup vdd 0 {vdd}                                                    $ the divider's supply alone
 Vosc vddo 0 {vdd}                                                   $ the bias block's and the oscillator's supply

@@ -628,8 +628,9 @@ def write_deck(band, vtune, header, netlist, workdir, what="point", ic=None):
         fields.update(fast="0", ic=KICK + ("\n" + ic_lines(ic, "xdut") if ic else ""), tstep=TMAX, tstop=TSTOP, tsave=TSAVE,
                       tmax=TMAX, write=f"wrdata {data} {OUT_VECTORS}\nwrdata {nodes} " + " ".join(f"v({n})" for n in nets))
         if what == "dividers":
-            # with the quadrature divider's latches given a start state, as its own benches do: their
-            # symmetric equilibrium is never left in a noiseless run, and a still divider is no stress case
+            # with the quadrature divider's latches given a start state, as its own benches do, for speed:
+            # the stress is read on a dividing divider from the run's start (the divider's own start from
+            # the IP's power-up is the qstart bench's row qdiv_start, which this run does not stand in for)
             fields.update(loads=DIV_LOADS, vb_note="; here vb_cml feeds the dividers' tails as well",
                           ic=fields["ic"] + "\n.ic v(xqdiv.sp)=1.6 v(xqdiv.sn)=1.2")
     elif what == "powerup":

@@ -3,7 +3,7 @@ Design review table
 
 Every finding of the design reviews ("Design review of the plan" R1 to R13, "Second review of the
 plan" S1 to S3, "Review of the first transistor loop" R14 to R27, "Review of the revised plan" R28
-to R35, "Review of the trim, the crossings and the loop's figures" R36 to R58) with its failing case in a line, its severity, the fix (or the reason for none), the run or
+to R35, "Review of the trim, the crossings and the loop's figures" R36 to R58, and D1 from the project's own runs) with its failing case in a line, its severity, the fix (or the reason for none), the run or
 test that covers it, and its status. Severity: **high**, a binding row would be missed or the IP
 would not work; **medium**, a check is blind or a margin is gone; **minor**, a budget or a document.
 Status: **shown**, the named run or test was made and answers it; **built**, the part exists and
@@ -151,7 +151,7 @@ listed in ``signoff/pending``). Figures are schematic unless said.
      - medium
      - Dividers benched from 0.4 V a side.
      - divider bench at 0.4 V; crossing runs
-     - shown for the feedback dividers at the corners and the crossings: 0 wrong divisions at 0.4 V a side at tt, ss, ff and at the four crossings (divider bench, schematic; make crossings); not met at the crossings for the oscillator and qdiv: the tank swings 0.400 / 0.385 V a side at ss −40 °C / ff −40 °C with passives high (the tail follows the constant-gm bias, −34 %), and the drawn qdiv gives no output edge at ss 1.71 V −40 °C passives high (quad, extracted; the schematic divides) (listed: crossing-vco-swing, crossing-qdiv-cold); at the present corners the drawn divider divides at ss from 0.4 V a side (make qdiv-gm, extracted) but not at ff (listed: qdiv-04v-ff), and the oscillator's smallest swing at ss is 0.400 V a side (vco bench, bias-fed; listed: vco-swing)
+     - shown for the feedback dividers at the corners and the crossings: 0 wrong divisions at 0.4 V a side at tt, ss, ff and at the four crossings (divider bench, schematic; make crossings); not met at the crossings for the oscillator and qdiv: the tank swings 0.400 / 0.385 V a side at ss −40 °C / ff −40 °C with passives high (the tail follows the constant-gm bias, −34 %), and the drawn qdiv gives no output edge at ss 1.71 V −40 °C passives high (quad, extracted; the schematic divides) (listed: crossing-vco-swing, crossing-qdiv-cold); at the present corners the drawn divider divides from 0.4 V a side at tt, ss and ff (make qdiv-gm, extracted, the 8 µm hold pair), and the oscillator's smallest swing at ss is 0.400 V a side (vco bench, bias-fed; listed: vco-swing)
    * - R20
      - The TSPC counters float with pck high at DC: the whole IP's operating point failed at ss and ff.
      - high
@@ -259,7 +259,7 @@ listed in ``signoff/pending``). Figures are schematic unless said.
      - high
      - Re-cut the converter for slow-cold (low-Vt devices or a differential stage), gm/2πC ≥ 2× the output frequency on the extraction.
      - quad at ss, extracted, bias-fed; the 0.4 V run at ss
-     - shown: low-Vt first stage, duty signal pair and pre-driver, long pull-up units; on the extraction, bias-fed and driven by the oscillator, skew 0.290 / 0.214 / 0.415° and duty 1.050 / 1.522 / 1.269 % at tt / ss / ff (rows qdiv_skew, qdiv_duty met; CI rehearsal); at 0.4 V a side the first stage's gm/2πC is 3.98 GHz at ss, 3.11× the 1.28 GHz output (make qdiv-gm, extracted); the latches do not divide at 0.4 V at ff (listed: qdiv-04v-ff)
+     - shown: low-Vt first stage, duty signal pair and pre-driver, long pull-up units; on the extraction, bias-fed and driven by the oscillator, skew 0.290 / 0.214 / 0.415° and duty 1.050 / 1.522 / 1.269 % at tt / ss / ff (rows qdiv_skew, qdiv_duty met; CI rehearsal); at 0.4 V a side the first stage's gm/2πC is 3.98 GHz at ss, 3.11× the 1.28 GHz output (make qdiv-gm, extracted); with the 8 µm hold pair the latches divide at 0.4 V at ff too
    * - R38
      - The tail current, not the amplitude, set the swing: 1.09 V a side and 2.277 V of stress at slow-hot 1.89 V with resistors low; 0.385 .. 0.400 V at slow-cold.
      - high
@@ -386,6 +386,12 @@ listed in ``signoff/pending``). Figures are schematic unless said.
      - A reset delay sized for slow-cold with fast-hot kept inside.
      - pump bench at ss and ff (own row pfd_reset)
      - shown: the reset delay is an n-diffusion resistor into a MOS capacitor read by a low-Vt pfet, which spread less than plain gates over slow-cold and fast-hot; reset pulse 205.4 / 230.2 / 204.3 ps up (tt / ss / ff, pump bench, own row pfd_reset met) and 167.4 .. 246.4 ps over the four crossings (pfd_reset deck, schematic)
+   * - D1
+     - From the IP's power-up the divider never started at ff or x_ff_hot.
+     - high
+     - Hold pair 5 → 8 µm.
+     - qstart bench (row qdiv_start), corners and crossings
+     - shown: start_err 0 at all seven (qstart, divider extracted)
 
 The second review's cases in detail
 -----------------------------------

@@ -39,8 +39,8 @@ XMmck1 msn ckpi mt vss sky130_fd_pr__nfet_01v8 W=3 L=0.15 nf=1 m=2 ad=0.87 as=0.
 XMmck2 mhd ckni mt vss sky130_fd_pr__nfet_01v8 W=3 L=0.15 nf=1 m=2 ad=0.87 as=0.87 pd=6.58 ps=6.58         $ clock to hold pair
 XMms1 mn sn msn vss sky130_fd_pr__nfet_01v8 W=3.5 L=0.15 nf=1 m=2 ad=1.015 as=1.015 pd=7.58 ps=7.58             $ sense: gm/ID = 8 at 300 uA (41.6 uA/um)
 XMms2 mp sp msn vss sky130_fd_pr__nfet_01v8 W=3.5 L=0.15 nf=1 m=2 ad=1.015 as=1.015 pd=7.58 ps=7.58             $ sense
-XMmh1 mn mp mhd vss sky130_fd_pr__nfet_01v8 W=2.5 L=0.15 nf=1 m=2 ad=0.725 as=0.725 pd=5.58 ps=5.58             $ hold: gm x R about 2 > 1 at 300 uA, less load than the sense pair
-XMmh2 mp mn mhd vss sky130_fd_pr__nfet_01v8 W=2.5 L=0.15 nf=1 m=2 ad=0.725 as=0.725 pd=5.58 ps=5.58             $ hold
+XMmh1 mn mp mhd vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58                 $ hold, 8 um: gm x R 2.4 at half the tail at tt, ss and ff (5 um: 1.7 at ff, where a strong clock held the latches in their symmetric state); kit sweep
+XMmh2 mp mn mhd vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58                 $ hold
 XRmp vdd mp vss sky130_fd_pr__res_high_po W=1 L=1.9                 $ about 1.1 kohm load (325 ohm/sq + heads)
 XRmn vdd mn vss sky130_fd_pr__res_high_po W=1 L=1.9                 $ about 1.1 kohm load
 
@@ -50,8 +50,8 @@ XMsck1 ssn ckni st vss sky130_fd_pr__nfet_01v8 W=3 L=0.15 nf=1 m=2 ad=0.87 as=0.
 XMsck2 shd ckpi st vss sky130_fd_pr__nfet_01v8 W=3 L=0.15 nf=1 m=2 ad=0.87 as=0.87 pd=6.58 ps=6.58         $ clock to hold pair
 XMss1 sn mp ssn vss sky130_fd_pr__nfet_01v8 W=3.5 L=0.15 nf=1 m=2 ad=1.015 as=1.015 pd=7.58 ps=7.58             $ sense, as the master
 XMss2 sp mn ssn vss sky130_fd_pr__nfet_01v8 W=3.5 L=0.15 nf=1 m=2 ad=1.015 as=1.015 pd=7.58 ps=7.58             $ sense
-XMsh1 sn sp shd vss sky130_fd_pr__nfet_01v8 W=2.5 L=0.15 nf=1 m=2 ad=0.725 as=0.725 pd=5.58 ps=5.58             $ hold
-XMsh2 sp sn shd vss sky130_fd_pr__nfet_01v8 W=2.5 L=0.15 nf=1 m=2 ad=0.725 as=0.725 pd=5.58 ps=5.58             $ hold
+XMsh1 sn sp shd vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58                 $ hold
+XMsh2 sp sn shd vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58                 $ hold
 XRsp vdd sp vss sky130_fd_pr__res_high_po W=1 L=1.9                 $ about 1.1 kohm load
 XRsn vdd sn vss sky130_fd_pr__res_high_po W=1 L=1.9                 $ about 1.1 kohm load
 

@@ -30,7 +30,7 @@ import gdstk
 TAIL_W, TAIL_L, TAIL_M = 10.0, 0.5, 6   # tail: 600 uA at 10 uA/um from vb; L as vb_cml's mirror
 CK_W, CK_M = 3.0, 2                     # clock pair: 6 um keeps the tank load low
 SENSE_W, SENSE_M = 3.5, 2               # sense pair: gm/ID = 8 at 300 uA
-HOLD_W, HOLD_M = 2.5, 2                 # hold pair: loop gain about 2
+HOLD_W, HOLD_M = 4.0, 2                 # hold pair: gm x R 2.4 at half the tail, fast-hot too
 LOAD_W, LOAD_L = 1.0, 1.9               # CML load, res_high_po: about 1.1 kohm
 CKCAP_W, VCKCAP_W = 6.0, 10.0           # MIMs: clock coupling 76 fF, vck hold 200 fF
 RCK_W, RCK1_L, RCK2_L = 0.69, 7.9, 23.6  # vck divider (res_xhigh_po): top, bottom

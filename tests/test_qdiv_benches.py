@@ -383,3 +383,41 @@ def test_gm_no_gain_gives_no_figure(tmp_path):
     """A stage without gain (|v(b)/v(a)| below 1 everywhere) has no crossing: no speed figure."""
     fig = run_gm(tmp_path, 1e-9, 50e-15)
     assert "gm_2pic_ghz" not in fig and "speed_x" not in fig
+
+
+# ------------------------------------------------------------------------------- drive bench
+
+DRIVE = ROOT / "benches" / "qdiv_drive.sp"
+FIN = 2.56e9                                 # the deck's default input frequency
+
+
+def drive_run(tmp_path, i_source, name):
+    """The drive deck with the divider replaced: i_source stands in for phase I and a 0.1 V sine for
+    the master's mp; the deck's own sine drive stays (it feeds nothing here)."""
+    src = [i_source, "Vmp xdut.mp 0 SIN(1.5 0.1 1.28e9)"]
+    return run(tmp_path, DRIVE, src, name=name, tank_lines=[])
+
+
+def test_drive_divides_by_two(tmp_path):
+    fig, _ = drive_run(tmp_path, square("i", 0, 50, FIN / 2), "div2")
+    assert fig["divides"] == 1
+    assert fig["ratio"] == pytest.approx(2.0, abs=1e-3)
+    assert fig["i_low_v"] < 0.05 and fig["i_high_v"] > 1.75
+    assert fig["latch_pp_v"] == pytest.approx(0.2, abs=2e-3)
+    assert fig["amp_v"] == pytest.approx(0.4) and fig["fin_ghz"] == pytest.approx(2.56)
+
+
+@pytest.mark.parametrize("f, ratio", [(FIN, 1.0), (FIN / 4, 4.0)])
+def test_drive_wrong_rate_does_not_divide(tmp_path, f, ratio):
+    fig, _ = drive_run(tmp_path, square("i", 0, 50, f), f"rate{ratio:g}")
+    assert fig["divides"] == 0
+    if ratio == 1.0:
+        assert fig["ratio"] == pytest.approx(1.0, abs=1e-3)
+
+
+def test_drive_half_swing_or_dead_does_not_divide(tmp_path):
+    half = f"Bi i 0 V = 0.9 + 0.5*tanh(20*sin(2*pi*{FIN / 2:.6g}*time))"
+    fig, _ = drive_run(tmp_path, half, "half")
+    assert fig["divides"] == 0 and fig["ratio"] == pytest.approx(2.0, abs=1e-3)
+    fig, _ = drive_run(tmp_path, "Vi i 0 0", "dead")
+    assert fig["divides"] == 0 and fig["ratio"] == 0

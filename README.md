@@ -71,8 +71,9 @@ logic through the kit's flow). Jitter and the spur are **estimates**.
 | logic_bench, logic_reset (= 0) | 0 failures, 0 unknown bits | | | `logic`, RTL | met |
 | flow_violations (= 0), hold_slack (≥ 0) | 0; +0.1625 ns (fast) | | | `flow`, routed, kit's slow and fast views, 5 % derate | met |
 | setup_slack (≥ 0) | +0.0653 ns (slow view) | | | `flow`, routed | met |
-| qdiv_skew (≤ 2.5°) | 0.289° | 0.221° | 0.410° | `quad` of `signoff/qdiv.toml`, extracted divider alone, mid-code, bias-fed, driven by the oscillator (0.716 / 0.559 / 0.899 V a side) | met |
-| qdiv_duty (≤ 3 %) | 1.05 % | 1.49 % | 1.28 % | `quad`, extracted | met |
+| qdiv_skew (≤ 2.5°) | 0.246° | 0.261° | 0.361° | `quad` of `signoff/qdiv.toml`, extracted divider alone, mid-code, bias-fed, driven by the oscillator (0.636 / 0.608 / 0.646 V a side); signoff sim on the 8 µm hold pair | met |
+| qdiv_duty (≤ 3 %) | 1.06 % | 1.20 % | 1.79 % | `quad`, extracted, same runs | met |
+| qdiv_start (own, = 0) | 0 | 0 | 0 | `qstart`: the IP's power-up with nothing preset (bias block's en, band 16, fast high, vtune at vmid), qdiv extracted, four phases over the last 50 ns; 0 at the four crossings too (signoff sim by hand, before this commit's CI run); with the earlier 5 µm hold pair 256 at ff | met |
 | qdiv drc, lvs, pex; area (stretch) | 0 errors (KLayout deck, Magic's full rules); 153 devices, 57 ports match; 42,382 µm² | | | `signoff/qdiv.toml`, extracted | passed |
 | monitor_sign (= 1, 5 samples) | 1 (5 of 5); offset 0.061 .. 0.523° | 1 (5 of 5) | 1 (5 of 5) | `qmon` (`make qmon`, outside CI), schematic, mismatch, at the earlier corners (ss 1.71 V 125 °C, ff 1.89 V −40 °C); not run at the present ss and ff | met outside CI at the earlier corners (listed) |
 | quad_err (≤ 1.5°, 5 samples) | **2.017** / 1.406 / 1.129 / 0.703 / **1.513°**, 3 of 5 met | not run | not run | `qtrim` (`make qtrim CORNER=tt`, outside CI, at commit b8078aa, before the divider's present cut) | **missed** (listed) |
@@ -122,7 +123,7 @@ the unit tests (`pytest`) and `signoff run` on each configuration in `signoff/` 
 `signoff/hushlane.toml`, and the drawn quadrature divider, `signoff/qdiv.toml`) side by side, each
 one's output printed whole when it ends; it fails if any of them fails. `make loop-long` runs the
 whole-IP transistor run for 40 reference cycles at tt (about 95 minutes, outside CI). Outside CI too: `make qdiv-codes CORNER=tt` (every
-code of a phase's two trims), `make qdiv-mc` (five mismatch seeds), `make qdiv-noise`, `make qdiv-gm CORNER=ss` (the converter's gm/2πC at 0.4 V a side), `make gds`
+code of a phase's two trims), `make qdiv-mc` (five mismatch seeds), `make qdiv-noise`, `make qdiv-gm CORNER=ss` (the converter's gm/2πC at 0.4 V a side), `make qdiv-drive CORNER=C` (the divider driven from its symmetric state at 0.2 .. 0.7 V a side; C may be a crossing), `make gds`
 (the divider's GDS from `layout/qdiv.py`), `make extract` (its extraction through signoff, with each
 device's parallel fingers merged into one instance with m by `tools/merge_parallel.py`: the netlist
 that both configurations simulate), `make cp-charge` (the pump's charge per cycle against the

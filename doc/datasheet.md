@@ -153,45 +153,69 @@ With the tank still, pck rests low (the converter is AC-coupled with an 80 mV of
 latches), so the TSPC counters never float with pck high and the prescaler does not run by itself.
 
 ## Quadrature divider (qdiv)
-Runs (the present cut: low-Vt CML-to-CMOS stages, design notes): the `quad` bench of
-`signoff/qdiv.toml` (every code at 32, 40 fF a phase, vb from the bias block at the corner, driven by
-the oscillator itself with its coil and its tail from the same bias block, band 18 at vtune 1.3 V,
-about 2.5 GHz; the CI rehearsal below and `signoff sim` by hand), `make qdiv-codes CORNER=C`
-(benches/qdiv.sp, every code of phase I's two trims, fed the same way, on the extraction),
-`make qdiv-gm CORNER=C` (benches/qdiv_gm.sp: the first stage's gm/(2πC) at 0.4 V a side and
-2.56 GHz), `make qdiv-mc` (the quad deck with the kit's mismatch, seeds 1..5, tt) and
-`make qdiv-noise` (schematic).
+Runs (the present cut: low-Vt CML-to-CMOS stages and the 8 µm hold pair, design notes): the `quad`
+bench of `signoff/qdiv.toml` (every code at 32, 40 fF a phase, vb from the bias block at the corner,
+driven by the oscillator itself with its coil and its tail from the same bias block, band 18 at
+vtune 1.3 V, about 2.5 GHz; its latches given a start state), the `qstart` bench of
+`signoff/hushlane.toml` (the IP's power-up with nothing preset, row qdiv_start, below),
+`make qdiv-drive CORNER=C FIN=F` (benches/qdiv_drive.sp: an ideal sine through 50 Ω from the
+divider's symmetric operating point, at each amplitude of 0.2 .. 0.7 V a side), `make qdiv-codes
+CORNER=C` (benches/qdiv.sp, every code of phase I's two trims, fed as the quad bench, on the
+extraction), `make qdiv-gm CORNER=C` (benches/qdiv_gm.sp: the first stage's gm/(2πC) at 0.4 V a
+side and 2.56 GHz), `make qdiv-mc` (the quad deck with the kit's mismatch, seeds 1..5, tt) and
+`make qdiv-noise` (schematic). Every figure of the table but the last row is of the present
+cut: `signoff sim` of quad and qstart, and the make targets, by hand at the commit that brought the
+8 µm hold pair (its message names the runs).
 
 | | tt | ss | ff | run |
 |---|---|---|---|---|
-| worst adjacent spacing error at mid-code, skew_deg (°; row qdiv_skew ≤ 2.5) | 0.289 | 0.221 | 0.410 | quad, extracted (CI rehearsal at 5d0707b) |
-| worst duty error at mid-code, duty_pct (%; row qdiv_duty ≤ 3) | 1.050 | 1.495 | 1.276 | quad, extracted (same run) |
-| tank swing a side that the divider saw (V) | 0.716 | 0.559 | 0.899 | quad, extracted (same run) |
-| the bias block's ib_vco (µA) | 101.0 | 68.7 | 156.1 | quad, extracted |
-| power (mW) | 8.11 | 6.10 | 11.32 | quad, extracted (same run) |
-| first stage gm/(2πC) at 0.4 V a side (GHz; ≥ 2× the 1.28 GHz output) | 4.86 (3.80×) | 3.98 (3.11×) | 4.95 (3.87×) | qdiv-gm, extracted |
-| divides by 2 from 0.4 V a side at 2.56 GHz | yes | yes (duty 51.8 %) | **no** (0.6 V divides) | qdiv-gm, extracted |
-| delay step, min..max over the codes (° a code) | 0.228..0.248 | 0.260..0.272 | 0.218..0.246 | qdiv-codes, extracted |
-| delay range, codes 0 / 63 (°) | −7.69 / +7.15 | −8.55 / +8.15 | −7.54 / +6.91 | qdiv-codes, extracted |
-| duty step about code 32, min..max (% a code) | 0.175, 0.168..0.384 | 0.209, 0.205..0.503 | 0.198, 0.197..0.423 | qdiv-codes, extracted |
-| duty range, codes 0 / 63 (%) | −6.00 / +7.42 | −7.51 / +9.15 | −7.27 / +8.30 | qdiv-codes, extracted |
-| rising-edge shift of the duty code, codes 0 / 63 (°) | +12.6 / −12.7 | +14.8 / −13.7 | +14.9 / −14.1 | qdiv-codes, extracted |
-| duty moved by the delay code, codes 0 / 63 (%) | +0.73 / −0.78 | +1.26 / −1.37 | +0.44 / −0.49 | qdiv-codes, extracted |
+| worst adjacent spacing error at mid-code, skew_deg (°; row qdiv_skew ≤ 2.5) | 0.246 | 0.261 | 0.361 | quad, extracted |
+| worst duty error at mid-code, duty_pct (%; row qdiv_duty ≤ 3) | 1.056 | 1.200 | 1.791 | quad, extracted |
+| tank swing a side that the divider saw, half the peak-to-peak of ckp (V) | 0.636 | 0.608 | 0.646 | quad, extracted |
+| the bias block's ib_vco (µA) | 101.2 | 68.7 | 156.5 | quad, extracted |
+| power (mW) | 8.09 | 5.92 | 11.60 | quad, extracted |
+| from the IP's power-up, nothing preset: start_err (row qdiv_start = 0) | 0 | 0 | 0 | qstart, schematic blocks, qdiv extracted |
+| the four phases rise from (µs), with the tank then (V a side, mean over the 10 ns before) | 0.698, 0.143 | 0.814, 0.084 | 0.474, 0.238 | qstart |
+| the tank over the run's last 50 ns (V a side; at ss still growing at 1.3 µs) | 0.634 | 0.533 | 0.644 | qstart |
+| least drive that divides by 2 from the symmetric state, at 2.44 and 2.56 GHz (V a side, of 0.2 .. 0.7) | 0.2 | 0.2 | 0.25 | qdiv-drive, extracted |
+| first stage gm/(2πC) at 0.4 V a side (GHz; ≥ 2× the 1.28 GHz output) | 4.86 (3.80×) | 3.98 (3.11×) | 4.94 (3.86×) | qdiv-gm, extracted |
+| divides by 2 from 0.4 V a side at 2.56 GHz (its latches given a start state) | yes (duty 49.2 %) | yes (52.1 %) | yes (48.0 %) | qdiv-gm, extracted |
+| delay step, min..max over the codes (° a code) | 0.225..0.244 | 0.244..0.255 | 0.227..0.255 | qdiv-codes, extracted |
+| delay range, codes 0 / 63 (°) | −7.58 / +7.08 | −8.05 / +7.66 | −7.81 / +7.17 | qdiv-codes, extracted |
+| duty step about code 32, min..max (% a code) | 0.164, 0.161..0.374 | 0.180, 0.170..0.410 | 0.216, 0.206..0.458 | qdiv-codes, extracted |
+| duty range, codes 0 / 63 (%) | −5.74 / +7.16 | −6.31 / +7.74 | −7.74 / +9.00 | qdiv-codes, extracted |
+| rising-edge shift of the duty code, codes 0 / 63 (°) | +11.6 / −11.8 | +12.6 / −11.7 | +15.3 / −15.0 | qdiv-codes, extracted |
+| duty moved by the delay code, codes 0 / 63 (%) | +0.71 / −0.76 | +1.13 / −1.21 | +0.43 / −0.49 | qdiv-codes, extracted |
 | monotonic over every code, no missing code (delay, duty) | yes, yes | yes, yes | yes, yes | qdiv-codes, extracted |
-| jitter of one slice's first stage, 10 kHz..20 MHz (ps, estimate) | 0.0375 | | | qdiv-noise, schematic |
+| jitter of one slice's first stage, 10 kHz..20 MHz (ps, estimate; the 5 µm hold pair, not rerun) | 0.0375 | | | qdiv-noise, schematic |
 
-The previous cut (a self-biased inverter of standard devices in the first stage) gave no output edge
+**Start.** The divider has no start circuit: it leaves its symmetric state by itself. From the IP's
+power-up (the bias block's en rising, band 16, fast high, vtune at vmid, every trim at 32, no initial
+condition on the latches or the tank; 1.3 µs) the four phases divide the tank by two in the order I,
+Q, Ib, Qb at every corner and at the four crossings (start_err 0 at x_ss_hot, x_ff_cold, x_ss_plow and
+x_ff_hot, with the phases rising from 0.812 / 0.567 / 0.437 / 0.491 µs and the tank then at 0.167 /
+0.123 / 0.271 / 0.243 V a side: qstart by `signoff sim crossings/crossings.toml qstart --corner C
+--samples 0`); they start while the tank is still growing. Driven from its symmetric operating point
+(qdiv-drive), it divides by 2 at both ends of the band from 0.2 V a side at tt, ss, x_ss_hot and
+x_ff_cold, from 0.25 V at ff and x_ff_hot and from 0.3 V at x_ss_plow, and at every amplitude up to
+0.7 V; under that the latches leave the symmetric state and run free (0.48 .. 0.57 V peak-to-peak on
+mp) without locking to the drive. The oscillator's amplitude loop holds 0.58 .. 0.65 V a side there.
+With the previous 5 µm hold pair a strong clock held the latches in their symmetric state: no start at
+ff or x_ff_hot from the power-up, and from the operating point no division at ff and x_ss_plow at any
+amplitude up to 0.7 V (design failures). The benches that give the latches a start state for speed
+are quad, qdiv (codes), qdiv_gm, qdiv_noise, qtrim's divider decks, the loop bench's transistor runs
+and the vco bench's dividers run; none of them stands in for the start, which only qstart judges.
+
+The previous converter (a self-biased inverter of standard devices in the first stage) gave no output edge
 at ss on the extraction: its two thresholds add up to 1.734 V against vdd 1.71 V at −40 °C, so it
 idled at 5.7 µA with gm 0.21 mS. The present first stage (low-Vt, nfet 2 µm at L 0.15 and pfet 5 µm at
 L 0.35) runs at 62 / 151 / 252 µA with gm 1.05 / 1.34 / 1.37 mS at ss / tt / ff; the duty stage's
 signal pair and the pre-driver are low-Vt too, and the pull-up rail's units long-channel like the
 pull-down's, so both rails lose drive alike from cold to hot (design failures: the duty error was
-+3.55 % at ss and −5.53 % at ff with the first stage alone changed). At ff the latches do not divide at
-0.4 V a side (each tail about 940 µA from the bias's 156 µA by the mirror ratio; latch nodes ±0.09 V;
-listed): at the oscillator's own swing there (0.90 V a side) they do. The delay step is 0.22 .. 0.27°
++3.55 % at ss and −5.53 % at ff with the first stage alone changed). The delay step is 0.22 .. 0.26°
 a code against the plan's 0.2° (listed).
 
-Untrimmed with mismatch (tt, seeds 1..5, schematic): worst spacing error 1.97 / 1.36 / 5.31 / 2.53 /
+Untrimmed with mismatch (tt, seeds 1..5, schematic, the 5 µm hold pair; not rerun): worst spacing error 1.97 / 1.36 / 5.31 / 2.53 /
 6.49°, worst duty error 0.78 / 0.36 / 1.92 / 0.48 / 2.81 %; nulling the spacings asks about ±3.3° of
 one phase's delay (seeds 3 and 5).
 
@@ -201,7 +225,7 @@ The low-Vt devices sit under the kit's low-Vt implant. The master and slave latc
 strap band on the midline, the clock coupling caps and bias above them; the four slices are one cell
 placed as mirror images about both axes (I and Ib left, Q and Qb right); wells and substrate tied by
 taps in every device row; every port labelled on metal in the top cell. DRC: 0 errors in the kit's
-KLayout deck and in Magic's full rules; LVS: 153 devices and 57 ports match; 2,221 fF of wiring extracted (same run). Plot:
+KLayout deck and in Magic's full rules; LVS: 153 devices and 57 ports match; 2,225 fF of wiring extracted (`signoff run signoff/qdiv.toml --only drc,lvs,pex` on the 8 µm hold pair; the latch rows grew within the block's outline, the area is unchanged). Plot:
 `doc/plots/qdiv_layout.png`.
 
 **Extracted netlist.** `make extract` has signoff write Magic's extraction (build/extracted/qdiv.spice)
@@ -648,7 +672,15 @@ What the runs show:
   −30.4 .. −41.7 MHz/V in bands 30 and 31 (listed: crossing-vco-kvco, against the plan's 25 ± 20 %).
 - **The drawn divider's duty at x_ff_cold**: 3.64 % against 3 % (every phase at 46.4 %, a common
   shift, with the tank at +0.722 / −0.657 V; quad, qdiv extracted), 2.06 % at x_ss_hot, 0.43 / 0.14 %
-  at x_ss_plow / x_ff_hot; the skew 0.36 .. 0.52° everywhere (listed: crossing-qdiv-duty).
+  at x_ss_plow / x_ff_hot; the skew 0.36 .. 0.52° everywhere (listed: crossing-qdiv-duty). These
+  quad rows of the table are of the 5 µm hold pair. With the present 8 µm pair (`signoff sim
+  crossings/crossings.toml quad --corner C --samples 0`, one run a crossing, by hand): duty 4.00 % at
+  x_ff_cold (every phase at 46.0 %; listed), 2.27 / 0.03 / 0.30 % at x_ss_hot / x_ss_plow / x_ff_hot,
+  skew 0.24 .. 0.35°.
+- **The drawn divider from the IP's power-up** (qstart, added after the table's runs; the same
+  `signoff sim` by hand, the 8 µm hold pair): row qdiv_start met at all four crossings, start_err 0,
+  the phases rising from 0.812 / 0.567 / 0.437 / 0.491 µs at x_ss_hot / x_ff_cold / x_ss_plow /
+  x_ff_hot (quadrature divider, "Start").
 
 ## Design notes
 The sizing notes of each block: the equations its devices were sized from, the kit-table figures
@@ -744,6 +776,14 @@ named.
   inverter, duty-trim stage, quad-trim stage, pre-driver, driver) give rail-to-rail i ib q qb at
   1.22..1.28 GHz into 40 fF each (the serializer's kit MIM cap, outside this cell) plus the
   monitor's < 5 fF. i has the sense of the master's mp, q of the slave's sp.
+- Hold pairs 8 µm (two 4 µm fingers), the sense pairs 7 µm: with a full-swing clock each latch
+  alternates between tracking, where nothing regenerates, and holding, where the hold pair does; the
+  symmetric state is left only when a period's regeneration outgrows what the track phase loses. At
+  half of each tail (kit sweep, nfet_01v8 L 0.15, 0.65 V of drain, source at 0 V) the 8 µm pair's
+  gm × R is 2.44 / 2.40 / 2.40 at tt / ss / ff with the load's 997 / 1097 / 903 Ω; the earlier 5 µm
+  pair's 1.76 / 1.82 / 1.70 let a strong clock hold the latches symmetric at fast-hot (design
+  failures). The extra 6 µm of gate and drain on each latch node leave the speed at ss: it divides at
+  3.2 GHz from 0.4 V a side there and at x_ss_hot (`make qdiv-drive FIN=3.2e9 AMPS=0.4`).
 - ckp, ckn: coupled through kit MIM caps into the cell's own clock bias. vb: loaded with gates only
   (two tails, 6 × 10 µm each: 2 × 600 µA).
 - Four identical slices (subcircuit qslice): I from the master's mn, Ib from mp, Q from the

@@ -423,7 +423,8 @@ Each entry: what happened, why, what changed. Figures are schematic simulations 
   CORNER=ff, extracted, an ideal 2.56 GHz sine): the latch nodes swing ±0.09 V and no phase toggles;
   0.5 V fails too, 0.6 V divides (2.44 GHz at 0.4 V fails as well). The bias block gives 156 µA there,
   so each tail carries about 940 µA by the mirror ratio. ss and tt divide at 0.4 V. In the quad bench
-  the oscillator gives 0.90 V a side at ff and the rows are met. Open.
+  the oscillator gives 0.90 V a side at ff and the rows are met. Mended by the hold pair of the
+  section "Quadrature divider from the IP's power-up at fast-hot".
 
 ## Sign-off runs on a loaded machine
 - **CI failed in spec on commit 93329aa with every row met** (CI log's tail: faults 3 of 3 caught,
@@ -800,8 +801,9 @@ first, then low, and measure after it.
   0 V throughout; signoff sim of the loop bench at ff here gave the same). The divider's two CML
   latches sat at their symmetric equilibrium (every latch node 1.497 V), which a noiseless run with
   a symmetric layout never leaves; the divider's own benches give their latches a start state, the
-  loop bench did not. With 10 mV there it divides within 0.5 ns (scratch run), so the state is
-  unstable and noise would leave it. Fix: the loop bench's transistor, finding and fit runs and the
+  loop bench did not. With 10 mV there it divides within 0.5 ns (scratch run), which was read as
+  proof that the state is unstable and noise would leave it; it was not (0.2 to 3 mV decayed back
+  to it: the next section but one). Fix: the loop bench's transistor, finding and fit runs and the
   vco bench's dividers run give the latches the start state the divider's benches use.
 - **The jitter estimate missed at ff once the tank was linear.** The CI rehearsal at commit 1bb7caa
   (the MIM tank) read the jitter row 1.891 / 1.085 / 2.139 ps at tt / ss / ff (model bench,
@@ -827,3 +829,42 @@ first, then low, and measure after it.
   clean-clone rehearsals and over 40 in the CI run of commit f155dcb, whose time-out of 40 minutes
   stopped it (SIGNOFF FAIL, no figure). Cause: a limit set for the shorter deck on a machine that
   runs the IP's nine benches beside it. Fix: the time-out 90 minutes (no row or deck changed).
+
+## Quadrature divider from the IP's power-up at fast-hot (ip/qdiv.sp, layout/qdiv.py, benches/qstart.py)
+- **The divider never started at ff.** Powered up as the sequencer powers the IP (the bias block's
+  en rising, band 16, fast high, vtune at vmid, no initial condition on the latches or the tank), the
+  drawn divider gave no phase edge at ff (1.89 V, 125 °C, passives low) nor at the crossing x_ff_hot
+  (1.71 V): start_err 256, every phase at 0.0002 of vdd over the last 50 ns, with the tank settled at
+  0.644 / 0.584 V a side (qstart, signoff sim, schematic blocks with qdiv extracted; the same at ff
+  with 10 ps steps by hand). At tt it started at 0.80 µs once the tank passed 0.41 V a side. Driven
+  by an ideal sine through 50 Ω from its operating point (make qdiv-drive on the previous
+  extraction), it divided at no amplitude of 0.2 .. 0.7 V a side at ff and x_ss_plow, only at 0.7 V
+  at x_ff_hot, from 0.5 V at x_ss_hot and from 0.4 V at tt and x_ff_cold (ss: from 0.2 V). Below that
+  its latches left the symmetric state and ran free (about ±0.15 V at their own rate); above it a
+  strong clock held them in it (mp within ±0.02 V). The benches had never shown it: every bench that
+  holds the divider gave its latches a start state (`.ic` on the slave's outputs), and the loop
+  bench's start state was taken on after its run at ff read no phase edge.
+- **Cause.** With a full-swing clock each latch alternates between tracking (no regeneration: the
+  sense pair copies the other latch's difference through the RC of its load) and holding (the hold
+  pair regenerates it). The symmetric state is stable when one clock period's regeneration does not
+  outgrow what the track phase loses. At fast-hot the 5 µm hold pair carried half of each latch's
+  940 µA tail at about 94 µA/µm into the lowest load resistance: its gm × R was 1.7 (kit sweep,
+  source at 0 V, 0.65 V of drain: 1.88 mS × 903 Ω; 1.76 at tt, 1.82 at ss), too little against the
+  corners' faster, larger track phase.
+- **Attempts** (scratch copies of the drive deck, an ideal sine through 50 Ω from the operating
+  point, at ff and the hot crossings, 0.3 .. 0.7 V a side, 2.44 .. 2.56 GHz, on a layout and
+  schematic variant built and extracted for each): the loads 2.5 µm long instead of 1.9 (ff from
+  0.4 V, x_ss_plow at none of 0.3 .. 0.5 V, the latch swing 0.84 V at ff); five tail fingers instead
+  of six (ff from 0.6 V only); the hold pair 6 µm (phases toggling at ff from 0.5 V, at x_ff_hot from
+  0.6 V, at x_ss_plow at none up to 0.6 V), 7 µm (every corner and crossing from 0.3 V, but at
+  x_ss_plow unlocked at 0.3 V), 8 µm (every corner and crossing from 0.3 V at both frequencies) and
+  10 µm (from 0.25 V, with 2 µm more gate and drain on each latch node). On the schematic, which
+  divided at ff at 0.6 V where the extraction did not, the clock's bias vck at 0.65 × vdd stopped
+  it at 0.6 V and 0.55 × vdd kept it: not taken further, as the schematic did not show the fault.
+- **Fix**: the hold pair 8 µm (two 4 µm fingers, gm × R 2.4 at half the tail at tt, ss and ff, the
+  same kit sweep), drawn and extracted (DRC 0, LVS match, area unchanged). From the IP's power-up it
+  starts at every corner and crossing (row qdiv_start: start_err 0 at tt, ss, ff, x_ss_hot,
+  x_ff_cold, x_ss_plow and x_ff_hot), while the tank grows, at 0.08 .. 0.27 V a side. The quad
+  bench's rows stay met (skew 0.246 / 0.261 / 0.361°, duty 1.056 / 1.200 / 1.791 % at tt / ss / ff),
+  and it divides at ss at 3.2 GHz from 0.4 V (make qdiv-drive). The benches that keep a start
+  state keep it for speed only and say so; none stands in for the row.
