@@ -39,7 +39,7 @@ machine shared with other runs). `signoff/qdiv.toml` ended SIGNOFF PASS. `signof
 SIGNOFF FAIL on two causes, both mended in the commits after it: the jitter row at ff (2.139 ps, the
 estimate then taking the tail's noise with the amplitude loop open; the model bench with the loop's
 measured response below) and the planted fault vco_bank_msb, whose patch no longer applied to the
-wider bank (rebased; the three trim rows stay listed). The CI run of commit f155dcb (5,477 s) then ended `signoff/hushlane.toml` SIGNOFF OPEN (30 of 33 rows met at every corner; the three trim rows listed; jitter 0.941 .. 1.083 ps, the spur −79.72 .. −75.19 dBc) and `signoff/qdiv.toml` SIGNOFF FAIL on one cause: its quad bench had not ended at tt within its 40-minute time-out (26 and 38 minutes in two rehearsals), since raised to 90. Every figure is **schematic** (transistor-level
+wider bank (rebased; the three trim rows stay listed). A clean-clone CI rehearsal of commit b2c97ed (the divider's 8 µm hold pair and its start-up bench qstart; `bash .ci/run` with an empty HOME, 4,935 s) gave tests 718 passed, `signoff/qdiv.toml` SIGNOFF PASS (skew 0.246 .. 0.361°, duty 1.06 .. 1.79 %) and `signoff/hushlane.toml` SIGNOFF OPEN (31 of 34 rows met at every corner, the new qdiv_start among them; the three trim rows listed; lock_count 0 with 128 / 129 edges a phase, vco_stress 1.946 V at ff). The CI run of commit f155dcb (5,477 s) then ended `signoff/hushlane.toml` SIGNOFF OPEN (30 of 33 rows met at every corner; the three trim rows listed; jitter 0.941 .. 1.083 ps, the spur −79.72 .. −75.19 dBc) and `signoff/qdiv.toml` SIGNOFF FAIL on one cause: its quad bench had not ended at tt within its 40-minute time-out (26 and 38 minutes in two rehearsals), since raised to 90. Every figure is **schematic** (transistor-level
 SPICE of the hand-written blocks with junction areas and estimated wire loads), with the drawn
 quadrature divider **extracted** wherever a bench holds it, or **model**, **RTL** or **routed** (the
 logic through the kit's flow). Jitter and the spur are **estimates**.
@@ -73,7 +73,7 @@ logic through the kit's flow). Jitter and the spur are **estimates**.
 | setup_slack (≥ 0) | +0.0653 ns (slow view) | | | `flow`, routed | met |
 | qdiv_skew (≤ 2.5°) | 0.246° | 0.261° | 0.361° | `quad` of `signoff/qdiv.toml`, extracted divider alone, mid-code, bias-fed, driven by the oscillator (0.636 / 0.608 / 0.646 V a side); signoff sim on the 8 µm hold pair | met |
 | qdiv_duty (≤ 3 %) | 1.06 % | 1.20 % | 1.79 % | `quad`, extracted, same runs | met |
-| qdiv_start (own, = 0) | 0 | 0 | 0 | `qstart`: the IP's power-up with nothing preset (bias block's en, band 16, fast high, vtune at vmid), qdiv extracted, four phases over the last 50 ns; 0 at the four crossings too (signoff sim by hand, before this commit's CI run); with the earlier 5 µm hold pair 256 at ff | met |
+| qdiv_start (own, = 0) | 0 | 0 | 0 | `qstart`: the IP's power-up with nothing preset (bias block's en, band 16, fast high, vtune at vmid), qdiv extracted, four phases over the last 50 ns; the phases rise from 0.698 / 0.814 / 0.474 µs (clean-clone CI rehearsal at b2c97ed); 0 at the four crossings too (signoff sim by hand); with the earlier 5 µm hold pair 256 at ff | met |
 | qdiv drc, lvs, pex; area (stretch) | 0 errors (KLayout deck, Magic's full rules); 153 devices, 57 ports match; 42,382 µm² | | | `signoff/qdiv.toml`, extracted | passed |
 | monitor_sign (= 1, 5 samples) | 1 (5 of 5); offset 0.061 .. 0.523° | 1 (5 of 5) | 1 (5 of 5) | `qmon` (`make qmon`, outside CI), schematic, mismatch, at the earlier corners (ss 1.71 V 125 °C, ff 1.89 V −40 °C); not run at the present ss and ff | met outside CI at the earlier corners (listed) |
 | quad_err (≤ 1.5°, 5 samples) | **2.017** / 1.406 / 1.129 / 0.703 / **1.513°**, 3 of 5 met | not run | not run | `qtrim` (`make qtrim CORNER=tt`, outside CI, at commit b8078aa, before the divider's present cut) | **missed** (listed) |

@@ -165,7 +165,7 @@ extraction), `make qdiv-gm CORNER=C` (benches/qdiv_gm.sp: the first stage's gm/(
 side and 2.56 GHz), `make qdiv-mc` (the quad deck with the kit's mismatch, seeds 1..5, tt) and
 `make qdiv-noise` (schematic). Every figure of the table but the last row is of the present
 cut: `signoff sim` of quad and qstart, and the make targets, by hand at the commit that brought the
-8 µm hold pair (its message names the runs).
+8 µm hold pair (its message names the runs); the clean-clone CI rehearsal at commit b2c97ed gave the same quad and qstart figures at tt, ss and ff.
 
 | | tt | ss | ff | run |
 |---|---|---|---|---|
