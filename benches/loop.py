@@ -78,15 +78,7 @@ sys.path.insert(0, str(ROOT))                     # the model package (model/) b
 import model.loop as model_loop  # noqa: E402
 
 
-def _model_bench():
-    """benches/model.py (the model bench's measurements), loaded under its own name: the package
-    model/ holds the name `model`."""
-    import importlib.util
-    spec = importlib.util.spec_from_file_location("model_bench", HERE / "model.py")
-    mod = importlib.util.module_from_spec(spec)
-    sys.modules["model_bench"] = mod
-    spec.loader.exec_module(mod)
-    return mod
+from model_loader import model_bench as _model_bench  # noqa: E402  (benches/model.py's measurements)
 
 # ---- the loop's operating point (specification and block-interface page)
 FREF = 100e6                      # Hz

@@ -84,17 +84,10 @@ TIMEOUT_S = 600                    # s: any one ngspice run (about 30 s each at 
 KVCO_MHZ_PER_V = {"tt": 39.2, "ss": 36.2, "ff": 39.4}
 
 
-def _model_bench():
-    """benches/model.py (the model bench), loaded under its own name: the package model/ holds the
-    name `model`. Its run_deck and BenchError serve this bench too."""
-    spec = importlib.util.spec_from_file_location("model_bench", HERE / "model.py")
-    mod = importlib.util.module_from_spec(spec)
-    sys.modules["model_bench"] = mod
-    spec.loader.exec_module(mod)
-    return mod
+sys.path.append(str(HERE))         # after ROOT: `model` stays the package, benches/ serves the loader
+from model_loader import model_bench  # noqa: E402
 
-
-_MB = _model_bench()
+_MB = model_bench()                # benches/model.py: its run_deck and BenchError serve this bench too
 BenchError = _MB.BenchError      # a simulation that failed or a figure that could not be made
 
 

@@ -47,8 +47,6 @@ from __future__ import annotations
 
 import os
 import pathlib
-import re
-import subprocess
 import sys
 
 import numpy as np
@@ -58,6 +56,7 @@ ROOT = HERE.parent
 sys.path.insert(0, str(HERE))
 import measure  # noqa: E402
 from measure import MeasureError  # noqa: E402
+from model_loader import model_bench  # noqa: E402
 
 COIL = ROOT / "ip" / "coil.sp"
 BAND = 16                 # the sequencer's reset band (rtl/hl_seq.sv, hl_regs.sv)
@@ -157,22 +156,6 @@ def write_deck(corner, header, netlist, workdir):
     return deck, data
 
 
-def run_deck(deck, timeout=TIMEOUT_S):
-    """ngspice on the deck; its log beside it. Raises MeasureError on any failure."""
-    log = deck.with_suffix(".log")
-    try:
-        run = subprocess.run(["ngspice", "-b", str(deck)], cwd=str(deck.parent), capture_output=True,
-                             text=True, timeout=timeout)
-    except subprocess.TimeoutExpired as exc:
-        raise MeasureError(f"{deck.name}: ngspice ran past {timeout} s") from exc
-    out = run.stdout + run.stderr
-    log.write_text(out)
-    bad = [ln for ln in out.splitlines() if re.match(r"\s*(error|fatal)", ln, re.IGNORECASE)
-           or "aborted" in ln.lower() or "timestep too small" in ln.lower()]
-    if run.returncode != 0 or bad:
-        raise MeasureError(f"{deck.name}: ngspice failed (exit {run.returncode}); {bad[:3]}; see {log}")
-
-
 def half_pp(t, v, t0, t1):
     """Half the peak-to-peak of v over [t0, t1]; fewer than two samples there raise."""
     s = (t >= t0) & (t <= t1)
@@ -258,12 +241,13 @@ def main():
     if sys.argv[1:]:
         print(f"qstart: unknown arguments {sys.argv[1:]}", file=sys.stderr)
         return 2
+    mb = model_bench()                # benches/model.py: its run_deck (ngspice, its log, any error fails)
     try:
         deck, data = write_deck(corner, header, netlist, workdir)
-        run_deck(deck)
+        mb.run_deck(deck, deck.read_text(), TIMEOUT_S)
         w = measure.read_wrdata(data, VECTORS)
         figs = start_figures(w, vdd)
-    except (MeasureError, OSError, ValueError) as exc:
+    except (mb.BenchError, MeasureError, OSError, ValueError) as exc:
         print(f"qstart: {exc}", file=sys.stderr)
         return 1
     print(f"# qstart at {corner}: band {BAND}, fast high, vtune at {VMID:.4f} vdd, every trim at code "
