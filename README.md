@@ -73,7 +73,7 @@ logic through the kit's flow). Jitter and the spur are **estimates**.
 | setup_slack (≥ 0) | +0.0653 ns (slow view) | | | `flow`, routed | met |
 | qdiv_skew (≤ 2.5°) | 0.246° | 0.261° | 0.361° | `quad` of `signoff/qdiv.toml`, extracted divider alone, mid-code, bias-fed, driven by the oscillator (0.636 / 0.608 / 0.646 V a side); signoff sim on the 8 µm hold pair | met |
 | qdiv_duty (≤ 3 %) | 1.06 % | 1.20 % | 1.79 % | `quad`, extracted, same runs | met |
-| qdiv_start (own, = 0) | 0 | 0 | 0 | `qstart`: the IP's power-up with nothing preset (bias block's en, band 16, fast high, vtune at vmid), qdiv extracted, four phases over the last 50 ns; the phases rise from 0.698 / 0.814 / 0.474 µs (clean-clone CI rehearsal at b2c97ed); 0 at the four crossings too (signoff sim by hand); with the earlier 5 µm hold pair 256 at ff | met |
+| qdiv_start (own, = 0) | 0 | 0 | 0 | `qstart`: the IP's power-up with nothing preset (bias block's en, band 16, fast high, vtune at vmid), schematic blocks with qdiv extracted, four phases over the last 50 ns; the phases rise from 0.698 / 0.814 / 0.474 µs (clean-clone CI rehearsal at b2c97ed); 0 at the four crossings too (signoff sim by hand); with the earlier 5 µm hold pair 256 at ff | met |
 | qdiv drc, lvs, pex; area (stretch) | 0 errors (KLayout deck, Magic's full rules); 153 devices, 57 ports match; 42,382 µm² | | | `signoff/qdiv.toml`, extracted | passed |
 | monitor_sign (= 1, 5 samples) | 1 (5 of 5); offset 0.061 .. 0.523° | 1 (5 of 5) | 1 (5 of 5) | `qmon` (`make qmon`, outside CI), schematic, mismatch, at the earlier corners (ss 1.71 V 125 °C, ff 1.89 V −40 °C); not run at the present ss and ff | met outside CI at the earlier corners (listed) |
 | quad_err (≤ 1.5°, 5 samples) | **2.017** / 1.406 / 1.129 / 0.703 / **1.513°**, 3 of 5 met | not run | not run | `qtrim` (`make qtrim CORNER=tt`, outside CI, at commit b8078aa, before the divider's present cut) | **missed** (listed) |

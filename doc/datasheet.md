@@ -175,8 +175,8 @@ cut: `signoff sim` of quad and qstart, and the make targets, by hand at the comm
 | the bias block's ib_vco (µA) | 101.2 | 68.7 | 156.5 | quad, extracted |
 | power (mW) | 8.09 | 5.92 | 11.60 | quad, extracted |
 | from the IP's power-up, nothing preset: start_err (row qdiv_start = 0) | 0 | 0 | 0 | qstart, schematic blocks, qdiv extracted |
-| the four phases rise from (µs), with the tank then (V a side, mean over the 10 ns before) | 0.698, 0.143 | 0.814, 0.084 | 0.474, 0.238 | qstart |
-| the tank over the run's last 50 ns (V a side; at ss still growing at 1.3 µs) | 0.634 | 0.533 | 0.644 | qstart |
+| the four phases rise from (µs), with the tank then (V a side, mean over the 10 ns before) | 0.698, 0.143 | 0.814, 0.084 | 0.474, 0.238 | qstart, schematic blocks, qdiv extracted |
+| the tank over the run's last 50 ns (V a side; at ss still growing at 1.3 µs) | 0.634 | 0.533 | 0.644 | qstart, schematic blocks, qdiv extracted |
 | least drive that divides by 2 from the symmetric state, at 2.44 and 2.56 GHz (V a side, of 0.2 .. 0.7) | 0.2 | 0.2 | 0.25 | qdiv-drive, extracted |
 | first stage gm/(2πC) at 0.4 V a side (GHz; ≥ 2× the 1.28 GHz output) | 4.86 (3.80×) | 3.98 (3.11×) | 4.94 (3.86×) | qdiv-gm, extracted |
 | divides by 2 from 0.4 V a side at 2.56 GHz (its latches given a start state) | yes (duty 49.2 %) | yes (52.1 %) | yes (48.0 %) | qdiv-gm, extracted |
@@ -194,13 +194,13 @@ power-up (the bias block's en rising, band 16, fast high, vtune at vmid, every t
 condition on the latches or the tank; 1.3 µs) the four phases divide the tank by two in the order I,
 Q, Ib, Qb at every corner and at the four crossings (start_err 0 at x_ss_hot, x_ff_cold, x_ss_plow and
 x_ff_hot, with the phases rising from 0.812 / 0.567 / 0.437 / 0.491 µs and the tank then at 0.167 /
-0.123 / 0.271 / 0.243 V a side: qstart by `signoff sim crossings/crossings.toml qstart --corner C
+0.123 / 0.271 / 0.243 V a side: qstart, schematic blocks with qdiv extracted, by `signoff sim crossings/crossings.toml qstart --corner C
 --samples 0`); they start while the tank is still growing. Driven from its symmetric operating point
-(qdiv-drive), it divides by 2 at both ends of the band from 0.2 V a side at tt, ss, x_ss_hot and
+(make qdiv-drive at both band ends, extracted), it divides by 2 at both ends of the band from 0.2 V a side at tt, ss, x_ss_hot and
 x_ff_cold, from 0.25 V at ff and x_ff_hot and from 0.3 V at x_ss_plow, and at every amplitude up to
 0.7 V; under that the latches leave the symmetric state and run free (0.48 .. 0.57 V peak-to-peak on
 mp) without locking to the drive. The oscillator's amplitude loop holds 0.58 .. 0.65 V a side there.
-With the previous 5 µm hold pair a strong clock held the latches in their symmetric state: no start at
+With the previous 5 µm hold pair (the same qstart and qdiv-drive runs on its extraction) a strong clock held the latches in their symmetric state: no start at
 ff or x_ff_hot from the power-up, and from the operating point no division at ff and x_ss_plow at any
 amplitude up to 0.7 V (design failures). The benches that give the latches a start state for speed
 are quad, qdiv (codes), qdiv_gm, qdiv_noise, qtrim's divider decks, the loop bench's transistor runs
@@ -673,11 +673,11 @@ What the runs show:
 - **The drawn divider's duty at x_ff_cold**: 3.64 % against 3 % (every phase at 46.4 %, a common
   shift, with the tank at +0.722 / −0.657 V; quad, qdiv extracted), 2.06 % at x_ss_hot, 0.43 / 0.14 %
   at x_ss_plow / x_ff_hot; the skew 0.36 .. 0.52° everywhere (listed: crossing-qdiv-duty). These
-  quad rows of the table are of the 5 µm hold pair. With the present 8 µm pair (`signoff sim
+  quad rows of the table are of the 5 µm hold pair. With the present 8 µm pair (schematic blocks, qdiv extracted; `signoff sim
   crossings/crossings.toml quad --corner C --samples 0`, one run a crossing, by hand): duty 4.00 % at
   x_ff_cold (every phase at 46.0 %; listed), 2.27 / 0.03 / 0.30 % at x_ss_hot / x_ss_plow / x_ff_hot,
   skew 0.24 .. 0.35°.
-- **The drawn divider from the IP's power-up** (qstart, added after the table's runs; the same
+- **The drawn divider from the IP's power-up** (qstart, schematic blocks with qdiv extracted, added after the table's runs; the same
   `signoff sim` by hand, the 8 µm hold pair): row qdiv_start met at all four crossings, start_err 0,
   the phases rising from 0.812 / 0.567 / 0.437 / 0.491 µs at x_ss_hot / x_ff_cold / x_ss_plow /
   x_ff_hot (quadrature divider, "Start").
@@ -779,11 +779,11 @@ named.
 - Hold pairs 8 µm (two 4 µm fingers), the sense pairs 7 µm: with a full-swing clock each latch
   alternates between tracking, where nothing regenerates, and holding, where the hold pair does; the
   symmetric state is left only when a period's regeneration outgrows what the track phase loses. At
-  half of each tail (kit sweep, nfet_01v8 L 0.15, 0.65 V of drain, source at 0 V) the 8 µm pair's
+  half of each tail (a by-hand ngspice sweep of the kit's devices, schematic: nfet_01v8 L 0.15, 0.65 V of drain, source at 0 V, the load a res_high_po W 1 L 1.9 at 0.3 V) the 8 µm pair's
   gm × R is 2.44 / 2.40 / 2.40 at tt / ss / ff with the load's 997 / 1097 / 903 Ω; the earlier 5 µm
   pair's 1.76 / 1.82 / 1.70 let a strong clock hold the latches symmetric at fast-hot (design
   failures). The extra 6 µm of gate and drain on each latch node leave the speed at ss: it divides at
-  3.2 GHz from 0.4 V a side there and at x_ss_hot (`make qdiv-drive FIN=3.2e9 AMPS=0.4`).
+  3.2 GHz from 0.4 V a side there and at x_ss_hot (`make qdiv-drive FIN=3.2e9 AMPS=0.4`, extracted).
 - ckp, ckn: coupled through kit MIM caps into the cell's own clock bias. vb: loaded with gates only
   (two tails, 6 × 10 µm each: 2 × 600 µA).
 - Four identical slices (subcircuit qslice): I from the master's mn, Ib from mp, Q from the

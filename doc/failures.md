@@ -840,7 +840,7 @@ first, then low, and measure after it.
   by an ideal sine through 50 Ω from its operating point (make qdiv-drive on the previous
   extraction), it divided at no amplitude of 0.2 .. 0.7 V a side at ff and x_ss_plow, only at 0.7 V
   at x_ff_hot, from 0.5 V at x_ss_hot and from 0.4 V at tt and x_ff_cold (ss: from 0.2 V). Below that
-  its latches left the symmetric state and ran free (about ±0.15 V at their own rate); above it a
+  its latches left the symmetric state and ran free (0.14 .. 0.28 V peak-to-peak on mp at 0.2 V); above it a
   strong clock held them in it (mp within ±0.02 V). The benches had never shown it: every bench that
   holds the divider gave its latches a start state (`.ic` on the slave's outputs), and the loop
   bench's start state was taken on after its run at ff read no phase edge.
@@ -848,7 +848,7 @@ first, then low, and measure after it.
   sense pair copies the other latch's difference through the RC of its load) and holding (the hold
   pair regenerates it). The symmetric state is stable when one clock period's regeneration does not
   outgrow what the track phase loses. At fast-hot the 5 µm hold pair carried half of each latch's
-  940 µA tail at about 94 µA/µm into the lowest load resistance: its gm × R was 1.7 (kit sweep,
+  940 µA tail at about 94 µA/µm into the lowest load resistance: its gm × R was 1.7 (a by-hand ngspice sweep of the kit's nfet and load resistor, schematic,
   source at 0 V, 0.65 V of drain: 1.88 mS × 903 Ω; 1.76 at tt, 1.82 at ss), too little against the
   corners' faster, larger track phase.
 - **Attempts** (scratch copies of the drive deck, an ideal sine through 50 Ω from the operating
@@ -868,3 +868,12 @@ first, then low, and measure after it.
   bench's rows stay met (skew 0.246 / 0.261 / 0.361°, duty 1.056 / 1.200 / 1.791 % at tt / ss / ff),
   and it divides at ss at 3.2 GHz from 0.4 V (make qdiv-drive). The benches that keep a start
   state keep it for speed only and say so; none stands in for the row.
+- **The start-up bench's first runs at ss and ff gave no figure** ("the oscillator's edge list does
+  not span the window", measure.quad_phases): the tank's rising crossings were taken over the whole
+  run, and before the oscillator grows the noise kicks cross zero far more often than the tank
+  does, so the mean period that quad_phases' span test uses came out 279 ps against 392 ps. Fix: the
+  tank's edges from the last one before the judged window on (benches/qstart.py), with a test of a
+  noisy tank before a late start. The runs' data, read again by the mended code, gave the figures.
+- **Three `make qdiv-codes` and `qdiv-gm` runs started at once stopped at their first step**
+  (signoff: "another run is using build/signoff/qdiv.extract.qdiv"): each target rebuilds the
+  extraction first. Fix: one `make extract`, then the sweeps with `make -o extract -o gds`.
