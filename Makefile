@@ -95,11 +95,16 @@ loop-long: cosim extract
 # mismatch runs simulate the divider's extraction (QDIV_NET=ip/qdiv.sp for its schematic); the noise
 # run probes a slice's inner nodes, so it runs on the schematic.
 SEED ?= 1
+# the kit lines, seed, .temp and .param vdd at CORNER for a hand-run deck (tools/kit_tables.py
+# deck_header; CORNER may be a crossing x_... of crossings/crossings.toml); $(1): _mm for the kit's
+# mismatch sections, $(2): the seed or None
+KIT_HEADER = $(PYTHON) -c "import sys; sys.path.insert(0, 'tools'); import kit_tables as k; \
+  print(k.deck_header('$(CORNER)', '$(PDK_ROOT)', mismatch='$(1)' == '_mm', seed=$(2)))"
 QDIV_NET ?= $(BUILD)/extracted/qdiv_m.spice
 QDIV_TAG = $(if $(findstring extracted,$(QDIV_NET)),_ext,)
 # $(1): "" or _mm (the kit's mismatch section), $(2): the deck under benches/
 QDIV_RUN = mkdir -p $(BUILD)/qdiv && { echo "* $(2) at $(CORNER)$(1), seed $(SEED), $(QDIV_NET)"; \
-  $(PYTHON) -c "import sys; sys.path.insert(0, 'tools'); import kit_tables as k; c = k.corner_of('$(CORNER)'); c['process'] += '$(1)'; print(k.model_lines(c, '$(PDK_ROOT)')); print('.option seed=$(SEED)'); print('.temp', c['temp']); print('.param vdd=%g' % c['vdd'])"; \
+  $(call KIT_HEADER,$(1),$(SEED)); \
   cat $(QDIV_NET); sed 1d benches/$(2).sp; } > $(BUILD)/qdiv/$(2)_$(CORNER)$(1)$(QDIV_TAG)_$(SEED).sp && \
   ngspice -b $(BUILD)/qdiv/$(2)_$(CORNER)$(1)$(QDIV_TAG)_$(SEED).sp > $(BUILD)/qdiv/$(2)_$(CORNER)$(1)$(QDIV_TAG)_$(SEED).log 2>&1 && \
   grep -E '^[a-z_0-9]+ = ' $(BUILD)/qdiv/$(2)_$(CORNER)$(1)$(QDIV_TAG)_$(SEED).log
@@ -118,7 +123,7 @@ FIN ?= 2.56e9
 qdiv-drive: $(if $(QDIV_TAG),extract)
 	@mkdir -p $(BUILD)/qdiv; for a in $(AMPS); do d=$(BUILD)/qdiv/qdiv_drive_$(CORNER)_$${a}_$(FIN)$(QDIV_TAG).sp; \
 	  { echo "* qdiv_drive at $(CORNER), amp $$a, fin $(FIN), $(QDIV_NET)"; \
-	    $(PYTHON) -c "import sys; from pathlib import Path; sys.path.insert(0, 'tools'); import kit_tables as k; n = '$(CORNER)'; c = k.corner_of(n, Path('crossings/crossings.toml')) if n.startswith('x_') else k.corner_of(n); print(k.model_lines(c, '$(PDK_ROOT)')); print('.temp', c['temp']); print('.param vdd=%g' % c['vdd'])"; \
+	    $(call KIT_HEADER,,None); \
 	    cat $(QDIV_NET); sed -e 1d -e "s/^\.param amp=.*/.param amp=$$a fin=$(FIN)/" benches/qdiv_drive.sp; } > $$d && \
 	  ngspice -b $$d > $${d%.sp}.log 2>&1 || { echo "qdiv-drive: ngspice failed, see $${d%.sp}.log"; exit 1; }; \
 	  echo "$(CORNER) $$(grep -E '^(amp_v|fin_ghz|divides|ratio|latch_pp_v) = ' $${d%.sp}.log | tr '\n' ' ')"; done

@@ -111,6 +111,24 @@ def model_lines(corner, pdk_root):
     return text
 
 
+CROSSINGS = ROOT / "crossings" / "crossings.toml"
+
+
+def deck_header(name, pdk_root, mismatch=False, seed=None):
+    """The lines that a hand-run deck of a block bench starts with at corner `name`: the kit's section
+    (its mismatch twin when mismatch), the seed, .temp and .param vdd. A name x_... is a crossing of
+    crossings/crossings.toml, any other a corner of the specification's table (the Makefile's qdiv
+    targets)."""
+    c = corner_of(name, CROSSINGS if name.startswith("x_") else LIMITS)
+    if mismatch:
+        c = dict(c, process=c["process"] + "_mm")
+    lines = [model_lines(c, pdk_root)]
+    if seed is not None:
+        lines.append(f".option seed={int(seed)}")
+    lines += [f".temp {c['temp']:g}", f".param vdd={c['vdd']:g}"]
+    return "\n".join(lines)
+
+
 def junctions(w):
     """ad = as = 0.29 W um^2, pd = ps = 2 (W + 0.29) um (one finger), as the interfaces page fixes."""
     return f"ad={0.29 * w:.4g} as={0.29 * w:.4g} pd={2 * (w + 0.29):.4g} ps={2 * (w + 0.29):.4g}"
